@@ -42,3 +42,5 @@ sim: headers
 
 clean:
 	rm -rf $(BUILD)
+
+-include mk/*.mk

@@ -1,0 +1,47 @@
+RTL_BUILD := $(BUILD)/rtl
+RTL_SOURCES := $(wildcard rtl/*.sv)
+RTL_COSIM_SOURCES := rtl/hcg_cosim.sv rtl/hcg_pi.sv rtl/hcg_lock.sv
+RTL_COSIM_PARAMS ?= -GKP=1024 -GKI=256
+
+.PHONY: rtl-lint rtl-cosim rtl-test
+
+# every module linted as its own top, submodules found by name in rtl/
+rtl-lint:
+	@mkdir -p $(RTL_BUILD)
+	@for file in $(RTL_SOURCES); do \
+	  echo "verilator --lint-only -Wall $$file"; \
+	  verilator --lint-only -Wall -y rtl +libext+.sv --top-module $$(basename $$file .sv) $$file \
+	    || exit 1; \
+	done
+	yosys -q -l $(RTL_BUILD)/yosys.log -p "read_slang $(RTL_SOURCES); synth -top hcg_cosim"
+
+rtl-cosim: $(RTL_BUILD)/hcg_cosim.so
+
+# vlnggen names its outputs after the first argument ending in .v, so the
+# sources are copied under that extension. the smoke deck expects the gains
+# in RTL_COSIM_PARAMS.
+$(RTL_BUILD)/hcg_cosim.so: $(RTL_COSIM_SOURCES) mk/rtl.mk
+	@mkdir -p $(RTL_BUILD)/src
+	rm -rf $@ $(RTL_BUILD)/hcg_cosim_obj_dir
+	for file in $(RTL_COSIM_SOURCES); do cp $$file $(RTL_BUILD)/src/$$(basename $$file .sv).v; done
+	cd $(RTL_BUILD) && ngspice -- vlnggen --build-jobs 1 --top-module hcg_cosim $(RTL_COSIM_PARAMS) \
+	  $(patsubst rtl/%.sv,src/%.v,$(RTL_COSIM_SOURCES)) > vlnggen.log 2>&1
+	@test -f $@ || { echo "vlnggen failed, see $(RTL_BUILD)/vlnggen.log"; exit 1; }
+
+# every bench runs before any verdict, so one failure does not hide another
+rtl-test: rtl-cosim
+	@mkdir -p $(RTL_BUILD)
+	@status=0; \
+	iverilog -g2012 -Wall -o $(RTL_BUILD)/hcg_pi_tb.vvp tb/hcg_pi_tb.sv rtl/hcg_pi.sv || status=1; \
+	iverilog -g2012 -Wall -o $(RTL_BUILD)/hcg_lock_tb.vvp tb/hcg_lock_tb.sv $(RTL_COSIM_SOURCES) || status=1; \
+	vvp -n $(RTL_BUILD)/hcg_pi_tb.vvp > $(RTL_BUILD)/hcg_pi_tb.log 2>&1; \
+	vvp -n $(RTL_BUILD)/hcg_lock_tb.vvp > $(RTL_BUILD)/hcg_lock_tb.log 2>&1; \
+	cd $(RTL_BUILD) && ngspice -b $(abspath tb/cosim_smoke.sp) > cosim_smoke.log 2>&1; cd $(CURDIR); \
+	for bench in hcg_pi_tb hcg_lock_tb cosim_smoke; do \
+	  log=$(RTL_BUILD)/$$bench.log; \
+	  grep "^FAIL" $$log; \
+	  result=$$(grep -E "^[0-9]+ passed, [0-9]+ failed$$" $$log | tail -1); \
+	  echo "$$bench: $${result:-no result}"; \
+	  case "$$result" in *" 0 failed") ;; *) status=1 ;; esac; \
+	done; \
+	exit $$status

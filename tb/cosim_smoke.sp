@@ -1,0 +1,94 @@
+loop logic co-simulated through d_cosim, smoke test
+
+* run from the folder that holds hcg_cosim.so, built with KP = 4 and KI = 1 fine codes per step
+
+* stimulus
+vref ref_a 0 pulse(0 1 1n 20p 20p 1.98n 4n)
+vrst rst_a 0 pwl(0 0 10.5n 0 10.52n 1)
+vlow low_a 0 dc 0
+
+* tdc taps, changed 200 ps after a rising edge of ref
+* q[7:0] q[9:8] q[15:10]: 00ff from the start, 03ff (+2) at 61 ns,
+* ff00 (falling edge, -8) at 69 ns, 00ff again at 73 ns
+vtaplow taplow_a 0 pwl(0 1 69.2n 1 69.22n 0 73.2n 0 73.22n 1)
+vtapmid tapmid_a 0 pwl(0 0 61.2n 0 61.22n 1 73.2n 1 73.22n 0)
+vtaphigh taphigh_a 0 pwl(0 0 69.2n 0 69.22n 1 73.2n 1 73.22n 0)
+
+abridge [ref_a rst_a low_a taplow_a tapmid_a taphigh_a]
++ [ref rst_n low taplow tapmid taphigh] tobits
+.model tobits adc_bridge(in_low=0.4 in_high=0.6 rise_delay=1p fall_delay=1p)
+
+* d_cosim takes the msb of each vector first: din[22] down to din[0], dout[31] down to dout[0]
+acosim [low low low low low
++ taphigh taphigh taphigh taphigh taphigh taphigh tapmid tapmid
++ taplow taplow taplow taplow taplow taplow taplow taplow
++ rst_n ref]
++ [lock chop detrst cmpclk dcc4 dcc3 dcc2 dcc1 dcc0 dco_en sync n3 n2 n1 n0
++ ilfd3 ilfd2 ilfd1 ilfd0 band4 band3 band2 band1 band0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0] logic
+.model logic d_cosim(simulation="./hcg_cosim.so" delay=10p)
+
+* readback
+abits [fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dco_en lock]
++ [f7 f6 f5 f4 f3 f2 f1 f0 dco_en_a lock_a] toanalog
+.model toanalog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p)
+bfine fine_a 0 v=128*v(f7)+64*v(f6)+32*v(f5)+16*v(f4)+8*v(f3)+4*v(f2)+2*v(f1)+v(f0)
+
+.control
+set num_threads=1
+tran 10p 80n
+
+meas tran dco_en_reset find v(dco_en_a) at=12n
+meas tran dco_en_run find v(dco_en_a) at=20n
+meas tran fine_start find v(fine_a) at=60n
+meas tran fine_edge find v(fine_a) at=64.9n
+meas tran fine_step find v(fine_a) at=65.5n
+meas tran fine_next find v(fine_a) at=69.5n
+meas tran fine_falling find v(fine_a) at=73.5n
+meas tran fine_zero find v(fine_a) at=77.5n
+meas tran lock_flag find v(lock_a) at=77.5n
+
+* dco_en, fine codes at the sample points, lock flag
+* a measure that found nothing leaves -1, which fails
+let expected = vector(9)
+let measured = vector(9) * 0 - 1
+let expected[0] = 0
+let measured[0] = dco_en_reset
+let expected[1] = 1
+let measured[1] = dco_en_run
+let expected[2] = 128
+let measured[2] = fine_start
+let expected[3] = 128
+let measured[3] = fine_edge
+let expected[4] = 118
+let measured[4] = fine_step
+let expected[5] = 116
+let measured[5] = fine_next
+let expected[6] = 164
+let measured[6] = fine_falling
+let expected[7] = 132
+let measured[7] = fine_zero
+let expected[8] = 0
+let measured[8] = lock_flag
+
+set names = ( dco_en_reset dco_en_run fine_start fine_edge fine_step fine_next fine_falling fine_zero lock_flag )
+let passed = 0
+let failed = 0
+let k = 0
+while k < 9
+  let got = measured[k]
+  let want = expected[k]
+  let slot = k + 1
+  if abs(got - want) < 0.01
+    let passed = passed + 1
+  else
+    let failed = failed + 1
+    echo "FAIL $names[$&slot] reads $&got, expected $&want"
+  end
+  let k = k + 1
+end
+echo "$&passed passed, $&failed failed"
+quit
+.endc
+
+.end
