@@ -10,9 +10,32 @@ corner_tt := TT 0.70 25 1.0 1.0 1.0
 corner_ss := SS 0.665 125 1.2 1.2 1.0
 corner_ff := FF 0.735 -40 0.8 0.8 1.0
 
-.PHONY: all headers sim clean
+.PHONY: all deps headers sim test loop-tt clean
 
-all: headers
+all: headers meas loop rtl-cosim rtl-lint
+
+# the Debian packages the build needs; the simulators and signoff come with the machine
+deps:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq g++ make libfftw3-dev > /dev/null
+	@for tool in ngspice verilator iverilog yosys signoff; do \
+	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+# the closed loop at the typical corner, through the project's sign-off configuration
+loop-tt: all
+	signoff sim signoff/henclockgen.toml loop --corner tt
+
+# unit tests of the measurements and the logic benches, with one closing count
+test:
+	@mkdir -p $(BUILD)
+	@status=0; $(MAKE) -k -s --no-print-directory meas-test rtl-test > $(BUILD)/test.log 2>&1 || status=1; \
+	cat $(BUILD)/test.log; \
+	counts=$$(grep -E '^([a-z_]+: )?[0-9]+ passed, [0-9]+ failed$$' $(BUILD)/test.log | sed 's/^[a-z_]*: //'); \
+	passed=$$(echo "$$counts" | awk '{s += $$1} END {print s + 0}'); \
+	failed=$$(echo "$$counts" | awk '{s += $$3} END {print s + 0}'); \
+	[ -n "$$counts" ] || status=1; \
+	[ "$$failed" = 0 ] || status=1; \
+	echo "$$passed passed, $$failed failed"; exit $$status
 
 headers: $(BUILD)/corner/tt.sp $(BUILD)/corner/ss.sp $(BUILD)/corner/ff.sp $(BUILD)/corner/spiceinit
 

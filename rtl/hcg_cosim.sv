@@ -7,7 +7,8 @@ module hcg_cosim #(
   parameter int N_PRESET = 15,
   parameter int DCC_PRESET = 16,
   parameter int KP = 576,
-  parameter int KI = 16
+  parameter int KI = 16,
+  parameter int START_CYCLES = 4
 ) (
   input  logic [22:0] din,
   output logic [31:0] dout
@@ -40,6 +41,27 @@ module hcg_cosim #(
 
   assign rst_sync_n = rst_sync[1];
 
+  // start-up hold
+  // the filter holds its preset and the lock count waits for START_CYCLES
+  // reference cycles after release, while the DCO and the ILFD start. this
+  // stands in for the sequencer's hand-over until the sequencer lands.
+  logic [7:0] start_count;
+  logic started, lock_rst_n;
+
+  always_ff @(posedge ref_clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      start_count <= '0;
+      started <= 1'b0;
+    end else if (!started) begin
+      start_count <= start_count + 8'd1;
+      started <= (start_count + 8'd1 >= 8'(START_CYCLES));
+    end
+
+  // a flop of its own, so that no net is both a data input and a reset
+  always_ff @(posedge ref_clk or negedge rst_sync_n)
+    if (!rst_sync_n) lock_rst_n <= 1'b0;
+    else             lock_rst_n <= started;
+
   // reading, saturation flags and lock count are left open here because their
   // readers (gain calibration, band stepping, registers) are not in yet.
   /* verilator lint_off PINCONNECTEMPTY */
@@ -50,7 +72,7 @@ module hcg_cosim #(
   ) pi (
     .ref_clk(ref_clk),
     .rst_n(rst_sync_n),
-    .hold(1'b0),
+    .hold(!started),
     .q(q),
     .reading(),
     .fine(fine),
@@ -60,7 +82,7 @@ module hcg_cosim #(
 
   hcg_lock lock (
     .ref_clk(ref_clk),
-    .rst_n(rst_sync_n),
+    .rst_n(lock_rst_n),
     .in1(in1),
     .in2(in2),
     .locked(locked),

@@ -1,0 +1,765 @@
+#include "meas.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <sys/wait.h>
+#include <unistd.h>
+
+namespace {
+
+struct Failure : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+constexpr double reference_period = 4e-9;
+constexpr double first_reference_edge = 1e-9;
+constexpr double reset_release = 10e-9;
+constexpr int divide_ratio = 32;
+constexpr double phase_step = 30e-12;
+
+// the first reference edge whose TDC sample reaches the filter; the wrapper holds
+// the filter for START_CYCLES edges after reset leaves its synchroniser (edge 4)
+constexpr int start_cycles = 4;
+constexpr int first_sample_edge = 4 + start_cycles;
+
+constexpr int settle_cycles = 100;
+constexpr int transistor_cycles = 10;
+constexpr int lock_hold_cycles = 32;
+constexpr double band_step_codes = 180.0;
+
+// loop gains in fine codes per TDC step, times 2^8 (the register table's N2 = 16 entry)
+constexpr int gain_kp = 330;
+constexpr int gain_ki = 7;
+
+struct Corner {
+    std::string name;
+    std::string header;
+    std::string netlist;
+    std::string dir;
+    std::string root;
+    double vdd = 0.0;
+};
+
+std::string required(const char* name)
+{
+    const char* value = std::getenv(name);
+    if (!value || !*value)
+        throw Failure(std::string(name) + " is not set; run this bench through signoff");
+    return value;
+}
+
+Corner read_corner()
+{
+    Corner corner;
+    corner.name = required("SIGNOFF_CORNER");
+    corner.header = required("SIGNOFF_HEADER");
+    corner.netlist = required("SIGNOFF_NETLIST");
+    corner.dir = required("SIGNOFF_DIR");
+    corner.vdd = std::stod(required("SIGNOFF_VDD"));
+    char cwd[4096];
+    if (!getcwd(cwd, sizeof cwd))
+        throw Failure("cannot read the working folder");
+    corner.root = cwd;
+    return corner;
+}
+
+std::string number(double value)
+{
+    std::ostringstream text;
+    text.precision(9);
+    text << value;
+    return text.str();
+}
+
+void write_file(const std::string& path, const std::string& text)
+{
+    std::ofstream file(path);
+    file << text;
+    if (!file)
+        throw Failure("cannot write " + path);
+}
+
+std::string read_file(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw Failure("cannot read " + path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+int run(const std::string& command)
+{
+    int status = std::system(command.c_str());
+    return status == 0 ? 0 : (WIFEXITED(status) ? WEXITSTATUS(status) : 1);
+}
+
+// ngspice can end a transient early and still exit 0, so every deck ends with a
+// marker and every waveform is checked to reach its stop time
+void simulate(const Corner& corner, const std::string& stem, const std::string& deck)
+{
+    write_file(corner.dir + "/" + stem + ".sp", deck);
+    const int status = run("cd '" + corner.dir + "' && ngspice -b " + stem + ".sp > " + stem + ".log 2>&1");
+    const std::string log = read_file(corner.dir + "/" + stem + ".log");
+    if (status != 0)
+        throw Failure(stem + ": ngspice exited with status " + std::to_string(status));
+    for (const char* bad : {"Timestep too small", "timestep too small", "Simulation interrupted",
+                            "simulation(s) aborted", "Error on line", "ERROR", "doAnalyses"}) {
+        if (log.find(bad) != std::string::npos)
+            throw Failure(stem + ": ngspice reported '" + bad + "', see " + stem + ".log");
+    }
+    if (log.find("loop_deck_done") == std::string::npos)
+        throw Failure(stem + ": the deck did not reach its end, see " + stem + ".log");
+}
+
+meas::Waveform waveform(const Corner& corner, const std::string& file, double stop)
+{
+    meas::Waveform wave = meas::read_waveform(corner.dir + "/" + file, meas::Layout::pairs);
+    if (wave.time.empty() || wave.time.back() < stop - 1e-12)
+        throw Failure(file + " ends before " + number(stop) + " s");
+    return wave;
+}
+
+std::vector<double> rising(const meas::Waveform& wave, int signal, double threshold)
+{
+    return meas::edge_times(wave.time, wave.signals.at(signal), threshold, meas::Edge::rising);
+}
+
+// deck parts
+
+std::string preamble(const Corner& corner, const std::string& title, bool top)
+{
+    std::string text = title + "\n";
+    text += ".include " + corner.header + "\n";
+    text += ".include " + corner.netlist + "\n";
+    if (top)
+        text += ".include " + corner.root + "/spice/henclockgen.sp\n";
+    text += "Vsupply vdd 0 {vdd}\n";
+    text += "Vbench vbench 0 {vdd}\n";
+    text +=
+        ".subckt bench_inv a y vdd vss\n"
+        "Nbp y a vdd vdd pmos_lvt l=20n nfin=4\n"
+        "Nbn y a vss vss nmos_lvt l=20n nfin=4\n"
+        ".ends\n";
+    text += ".options method=trap\n";
+    return text;
+}
+
+std::string code_source(const std::string& net, double level)
+{
+    return "V" + net + " " + net + "_s 0 dc " + number(level) + "\nR" + net + " " + net + "_s " + net + " 1k\n";
+}
+
+std::string code_sources(const std::string& prefix, int bits, int value, double vdd)
+{
+    std::string text;
+    for (int k = 0; k < bits; ++k)
+        text += code_source(prefix + std::to_string(k), ((value >> k) & 1) ? vdd : 0.0);
+    return text;
+}
+
+std::string alter_code(const std::string& prefix, int bits, int value, double vdd)
+{
+    std::string text;
+    for (int k = 0; k < bits; ++k)
+        text += "alter V" + prefix + std::to_string(k) + " dc = " + number(((value >> k) & 1) ? vdd : 0.0) + "\n";
+    return text;
+}
+
+// reference edges at 1 ns + 4 ns k, every edge from first_sample_edge on moved by shift
+std::vector<double> reference_edges(int count, double shift)
+{
+    std::vector<double> edges;
+    for (int k = 0; k < count; ++k)
+        edges.push_back(first_reference_edge + k * reference_period + (k >= first_sample_edge ? shift : 0.0));
+    return edges;
+}
+
+// 30 ps edges, high for half a period
+std::string reference_source(const std::vector<double>& edges, double vdd)
+{
+    const double edge = 30e-12;
+    std::string text = "Vref_s ref_s 0 pwl(0 0";
+    for (double t : edges) {
+        text += "\n+ " + number(t - edge / 2) + " 0 " + number(t + edge / 2) + " " + number(vdd);
+        text += " " + number(t + reference_period / 2 - edge / 2) + " " + number(vdd) + " " +
+                number(t + reference_period / 2 + edge / 2) + " 0";
+    }
+    text += ")\nRref ref_s ref_in 100\n";
+    return text;
+}
+
+// measured blocks at this corner
+
+struct DcoPoint {
+    int band;
+    int fine;
+    double frequency;
+};
+
+struct Presets {
+    int band = 0;
+    int fine = 0;
+    int ilfd = 0;
+    std::vector<double> table_codes;
+    std::vector<double> table_frequencies;
+    double setpoint = 0.0;
+    double tap_delay = 0.0;
+};
+
+std::string front_end(const Corner& corner, int band, int fine, int ilfd, bool run_dco)
+{
+    std::string text = preamble(corner, "dco and ilfd with their loads", false);
+    text += "Xdco en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 dco_out vdd 0 dco\n";
+    text += "Xilfd dco_out icode0 icode1 icode2 icode3 ilfd_out vdd 0 ilfd\n";
+    text += "Xdiv ilfd_out n0 n1 n2 n3 sync div divq_i divq_q vdd 0 tspc_div\n";
+    text += "Xdcc dco_out dcc0 dcc1 dcc2 dcc3 dcc4 dcc_out vdd 0 dcc\n";
+    text += "Cw_dco_out dco_out 0 {1f*wire}\nCw_ilfd_out ilfd_out 0 {1f*wire}\nCw_div div 0 {1f*wire}\n";
+    text += "Cw_dcc_out dcc_out 0 {1f*wire}\n";
+    text += code_sources("band", 5, band, corner.vdd) + code_sources("fine", 8, fine, corner.vdd);
+    text += code_sources("icode", 4, ilfd, corner.vdd) + code_sources("n", 4, divide_ratio / 2 - 1, corner.vdd);
+    text += code_sources("dcc", 5, 16, corner.vdd) + code_source("sync", 0.0);
+    if (run_dco)
+        text += "Ven en_s 0 pwl(0 0 50p 0 60p " + number(corner.vdd) + ")\nRen en_s en 1k\n";
+    else
+        text += code_source("en", 0.0);
+    return text;
+}
+
+std::vector<DcoPoint> sweep_dco(const Corner& corner, const std::string& stem,
+                                const std::vector<std::pair<int, int>>& codes)
+{
+    const double stop = 3e-9;
+    std::string deck = front_end(corner, codes.front().first, codes.front().second, 8, true);
+    deck += ".control\nset num_threads=1\n";
+    for (std::size_t i = 0; i < codes.size(); ++i) {
+        deck += alter_code("band", 5, codes[i].first, corner.vdd) + alter_code("fine", 8, codes[i].second, corner.vdd);
+        deck += "tran 1p " + number(stop) + " 0 1p\n";
+        deck += "wrdata " + stem + "_" + std::to_string(i) + ".txt v(dco_out)\n";
+    }
+    deck += "echo loop_deck_done\n.endc\n.end\n";
+    simulate(corner, stem, deck);
+
+    std::vector<DcoPoint> points;
+    for (std::size_t i = 0; i < codes.size(); ++i) {
+        meas::Waveform wave = waveform(corner, stem + "_" + std::to_string(i) + ".txt", stop);
+        auto edges = meas::in_window(rising(wave, 0, corner.vdd / 2), {1.0e-9, stop});
+        points.push_back({codes[i].first, codes[i].second, meas::measure_frequency(edges).frequency});
+    }
+    return points;
+}
+
+// one band step is exactly band_step_codes fine codes by construction of the coarse bank,
+// so the DCO is searched on the combined code band_step_codes * band + fine
+void find_dco_presets(const Corner& corner, double target, Presets& presets)
+{
+    std::vector<std::pair<int, int>> probes;
+    for (int band : {2, 10, 18, 26, 31})
+        probes.push_back({band, 128});
+    auto points = sweep_dco(corner, "dco_bands", probes);
+    for (const auto& point : points)
+        std::cout << "# band " << point.band << " fine " << point.fine << ": " << point.frequency / 1e9 << " GHz\n";
+
+    double combined = -1;
+    for (std::size_t i = 1; i < points.size(); ++i) {
+        const double f0 = points[i - 1].frequency, f1 = points[i].frequency;
+        if (!(f1 > f0))
+            throw Failure("the band code is not monotonic");
+        if (target >= f0 && target <= f1) {
+            const double c0 = band_step_codes * points[i - 1].band + 128.0;
+            const double c1 = band_step_codes * points[i].band + 128.0;
+            combined = c0 + (target - f0) / (f1 - f0) * (c1 - c0);
+        }
+    }
+    if (combined < 0)
+        throw Failure("the probed bands do not hold " + number(target / 1e9) + " GHz");
+    const int band = std::clamp(static_cast<int>(std::lround((combined - 128.0) / band_step_codes)), 0, 31);
+
+    std::vector<std::pair<int, int>> table;
+    for (int fine : {0, 64, 128, 192, 255})
+        table.push_back({band, fine});
+    auto fine_points = sweep_dco(corner, "dco_fine", table);
+    presets.band = band;
+    presets.table_codes.clear();
+    presets.table_frequencies.clear();
+    for (const auto& point : fine_points) {
+        std::cout << "# band " << point.band << " fine " << point.fine << ": " << point.frequency / 1e9 << " GHz\n";
+        presets.table_codes.push_back(point.fine);
+        presets.table_frequencies.push_back(point.frequency);
+    }
+    for (std::size_t i = 1; i < fine_points.size(); ++i)
+        if (!(presets.table_frequencies[i] > presets.table_frequencies[i - 1]))
+            throw Failure("the fine code is not monotonic at band " + std::to_string(band));
+
+    for (std::size_t i = 1; i < fine_points.size(); ++i) {
+        const double f0 = presets.table_frequencies[i - 1], f1 = presets.table_frequencies[i];
+        if (target >= f0 && target <= f1) {
+            const double c0 = presets.table_codes[i - 1], c1 = presets.table_codes[i];
+            presets.fine = static_cast<int>(std::lround(c0 + (target - f0) / (f1 - f0) * (c1 - c0)));
+            return;
+        }
+    }
+    throw Failure("8 GHz is outside the fine range of band " + std::to_string(band));
+}
+
+double table_frequency(const Presets& presets, double code)
+{
+    const auto& c = presets.table_codes;
+    const auto& f = presets.table_frequencies;
+    for (std::size_t i = 1; i < c.size(); ++i)
+        if (code <= c[i])
+            return f[i - 1] + (code - c[i - 1]) / (c[i] - c[i - 1]) * (f[i] - f[i - 1]);
+    return f.back();
+}
+
+// the SAR's criterion: a binary search for the free-running frequency nearest half the
+// target with the DCO stopped, then the neighbour; the code must then divide the running DCO by 2
+double ilfd_free_running(const Corner& corner, const Presets& presets, int code)
+{
+    const double stop = 3e-9;
+    const std::string stem = "ilfd_free_" + std::to_string(code);
+    std::string deck = front_end(corner, presets.band, presets.fine, code, false);
+    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 1p\n";
+    deck += "wrdata " + stem + ".txt v(ilfd_out)\necho loop_deck_done\n.endc\n.end\n";
+    simulate(corner, stem, deck);
+    meas::Waveform wave = waveform(corner, stem + ".txt", stop);
+    auto edges = meas::in_window(rising(wave, 0, corner.vdd / 2), {1.0e-9, stop});
+    const double frequency = meas::measure_frequency(edges).frequency;
+    std::cout << "# ilfd code " << code << " free-running: " << frequency / 1e9 << " GHz\n";
+    return frequency;
+}
+
+void find_ilfd_preset(const Corner& corner, double target, Presets& presets)
+{
+    std::map<int, double> measured;
+    auto free_running = [&](int code) {
+        if (!measured.count(code))
+            measured[code] = ilfd_free_running(corner, presets, code);
+        return measured[code];
+    };
+    int code = 0;
+    for (int bit = 3; bit >= 0; --bit)
+        if (free_running(code | (1 << bit)) <= target / 2)
+            code |= 1 << bit;
+    int best = code;
+    if (code < 15 && std::fabs(free_running(code + 1) - target / 2) < std::fabs(free_running(code) - target / 2))
+        best = code + 1;
+    presets.ilfd = best;
+
+    const double lock_stop = 5e-9;
+    std::string check = front_end(corner, presets.band, presets.fine, best, true);
+    check += ".control\nset num_threads=1\ntran 1p " + number(lock_stop) + " 0 1p\n";
+    check += "wrdata ilfd_lock.txt v(dco_out) v(ilfd_out)\necho loop_deck_done\n.endc\n.end\n";
+    simulate(corner, "ilfd_lock", check);
+    meas::Waveform wave = waveform(corner, "ilfd_lock.txt", lock_stop);
+    const meas::Window window{3.0e-9, lock_stop};
+    const double dco = meas::measure_frequency(meas::in_window(rising(wave, 0, corner.vdd / 2), window)).frequency;
+    const double ilfd = meas::measure_frequency(meas::in_window(rising(wave, 1, corner.vdd / 2), window)).frequency;
+    std::cout << "# ilfd code " << best << " with the DCO running at " << dco / 1e9 << " GHz: " << ilfd / 1e9
+              << " GHz\n";
+    if (std::fabs(dco / ilfd - 2.0) > 1e-3)
+        throw Failure("the ILFD at code " + std::to_string(best) + " does not divide the DCO by 2");
+}
+
+// TDC transfer: div leads ref by a staircase of offsets, one reference cycle each
+void find_tdc_setpoint(const Corner& corner, Presets& presets)
+{
+    std::vector<double> offsets;
+    for (double offset = 140e-12; offset > -20e-12; offset -= 8e-12)
+        offsets.push_back(offset);
+    const int cycles = static_cast<int>(offsets.size()) + 1;
+    const double stop = first_reference_edge + cycles * reference_period;
+    auto edges = reference_edges(cycles, 0.0);
+
+    std::string deck = preamble(corner, "tdc transfer at the loop's drive", false);
+    deck += reference_source(edges, corner.vdd);
+    deck += "Xrefbuf ref_in ref vdd 0 refbuf\n";
+    deck += "Xtdc div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
+    deck += "Xwindow ref tap8 in1 in2 vdd 0 ld_window\n";
+    deck += "Cw_ref ref 0 {2f*wire}\nCw_div div 0 {1f*wire}\nCw_tap8 tap8 0 {1f*wire}\n";
+    std::string pwl = "Vdiv_s div_s 0 pwl(0 0";
+    const double edge = 15e-12;
+    for (std::size_t k = 0; k < offsets.size(); ++k) {
+        const double t = edges[k + 1] - offsets[k];
+        pwl += "\n+ " + number(t - edge / 2) + " 0 " + number(t + edge / 2) + " " + number(corner.vdd) + " " +
+               number(t + 2e-9 - edge / 2) + " " + number(corner.vdd) + " " + number(t + 2e-9 + edge / 2) + " 0";
+    }
+    deck += pwl + ")\nXdrv1 div_s div_b vbench 0 bench_inv\nXdrv2 div_b div vbench 0 bench_inv\n";
+    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 2p\n";
+    deck += "wrdata tdc_transfer.txt v(ref_in) v(div)";
+    for (int k = 0; k < 16; ++k)
+        deck += " v(q" + std::to_string(k) + ")";
+    deck += "\necho loop_deck_done\n.endc\n.end\n";
+    simulate(corner, "tdc_transfer", deck);
+
+    meas::Waveform wave = waveform(corner, "tdc_transfer.txt", stop);
+    auto ref_edges = rising(wave, 0, corner.vdd / 2);
+    auto div_edges = rising(wave, 1, corner.vdd / 2);
+    std::vector<double> measured_offsets, readings;
+    for (std::size_t k = 0; k < offsets.size(); ++k) {
+        const double t_ref = ref_edges.at(k + 1);
+        const auto after = std::lower_bound(div_edges.begin(), div_edges.end(), t_ref - 200e-12);
+        if (after == div_edges.end())
+            throw Failure("tdc transfer: no div edge near reference edge " + std::to_string(k + 1));
+        const double sample_time = t_ref + 1.5e-9;
+        const auto row = std::lower_bound(wave.time.begin(), wave.time.end(), sample_time) - wave.time.begin();
+        int ones = 0;
+        for (int bit = 0; bit < 16; ++bit)
+            ones += wave.signals.at(2 + bit).at(row) > corner.vdd / 2;
+        measured_offsets.push_back(t_ref - *after);
+        readings.push_back(ones);
+        std::cout << "# tdc offset " << (t_ref - *after) * 1e12 << " ps: " << ones << " ones\n";
+    }
+
+    // set point: centre of the offsets that read 8; tap delay from the readings 4 and 12
+    auto centre_of = [&](int reading) {
+        double sum = 0.0;
+        int count = 0;
+        for (std::size_t k = 0; k < readings.size(); ++k)
+            if (readings[k] == reading) {
+                sum += measured_offsets[k];
+                ++count;
+            }
+        if (count == 0) {
+            for (std::size_t k = 1; k < readings.size(); ++k)
+                if ((readings[k - 1] - reading) * (readings[k] - reading) < 0)
+                    return measured_offsets[k - 1] + (reading - readings[k - 1]) / (readings[k] - readings[k - 1]) *
+                                                         (measured_offsets[k] - measured_offsets[k - 1]);
+            throw Failure("tdc transfer never reads " + std::to_string(reading));
+        }
+        return sum / count;
+    };
+    presets.setpoint = centre_of(8);
+    presets.tap_delay = (centre_of(12) - centre_of(4)) / 8.0;
+}
+
+// logic through d_cosim, built for this corner's presets
+
+std::string build_logic(const Corner& corner, const Presets& presets)
+{
+    const std::string dir = corner.dir + "/logic";
+    std::string command = "rm -rf '" + dir + "' && mkdir -p '" + dir + "/src'";
+    for (const char* module : {"hcg_cosim", "hcg_pi", "hcg_lock"})
+        command += " && cp '" + corner.root + "/rtl/" + module + ".sv' '" + dir + "/src/" + module + ".v'";
+    command += " && cd '" + dir + "' && ngspice -- vlnggen --build-jobs 1 --top-module hcg_cosim";
+    command += " -GBAND_PRESET=" + std::to_string(presets.band) + " -GFINE_PRESET=" + std::to_string(presets.fine);
+    command += " -GILFD_PRESET=" + std::to_string(presets.ilfd) + " -GN_PRESET=" + std::to_string(divide_ratio / 2 - 1);
+    command += " -GKP=" + std::to_string(gain_kp) + " -GKI=" + std::to_string(gain_ki);
+    command += " -GSTART_CYCLES=" + std::to_string(start_cycles);
+    command += " src/hcg_cosim.v src/hcg_pi.v src/hcg_lock.v > vlnggen.log 2>&1";
+    run(command);
+    const std::string library = dir + "/hcg_cosim.so";
+    if (!std::ifstream(library))
+        throw Failure("vlnggen did not build the logic, see logic/vlnggen.log");
+    return library;
+}
+
+// analog to logic, the logic, and its fine and lock outputs back to analog
+std::string logic_instance(const std::string& library, double vdd, bool transistors)
+{
+    std::string text;
+    text += "Vrst_s rst_s 0 pwl(0 0 " + number(reset_release) + " 0 " + number(reset_release + 20e-12) + " " +
+            number(vdd) + ")\n";
+    text += "Vlow low_s 0 dc 0\n";
+    text += "abridge [ref rst_s";
+    for (int k = 0; k < 16; ++k)
+        text += " q" + std::to_string(k);
+    text += " in1 in2";
+    text += transistors ? " cmp_q divq_i divq_q" : " low_s low_s low_s";
+    text += "]\n+ [d_ref d_rst";
+    for (int k = 0; k < 16; ++k)
+        text += " d_q" + std::to_string(k);
+    text += " d_in1 d_in2 d_cmp d_divq_i d_divq_q] tobits\n";
+    text += ".model tobits adc_bridge(in_low=" + number(0.45 * vdd) + " in_high=" + number(0.55 * vdd) +
+            " rise_delay=1p fall_delay=1p)\n";
+
+    // d_cosim lists each vector from its most significant bit
+    text += "alogic [d_divq_q d_divq_i d_cmp d_in2 d_in1";
+    for (int k = 15; k >= 0; --k)
+        text += " d_q" + std::to_string(k);
+    text += " d_rst d_ref]\n+ [d_lock d_chop d_det_rst d_cmp_clk d_dcc4 d_dcc3 d_dcc2 d_dcc1 d_dcc0 d_en d_sync";
+    text += " d_n3 d_n2 d_n1 d_n0 d_icode3 d_icode2 d_icode1 d_icode0 d_band4 d_band3 d_band2 d_band1 d_band0";
+    for (int k = 7; k >= 0; --k)
+        text += " d_fine" + std::to_string(k);
+    text += "] logic\n";
+    text += ".model logic d_cosim(simulation=\"" + library + "\" delay=10p)\n";
+
+    text += "aread [d_lock";
+    for (int k = 0; k < 8; ++k)
+        text += " d_fine" + std::to_string(k);
+    text += "] [lock_a";
+    for (int k = 0; k < 8; ++k)
+        text += " fine_a" + std::to_string(k);
+    text += "] readback\n.model readback dac_bridge(out_low=0 out_high=1 t_rise=5p t_fall=5p)\n";
+    text += "Rlock_a lock_a 0 1meg\n";
+    for (int k = 0; k < 8; ++k)
+        text += "Rfine_a" + std::to_string(k) + " fine_a" + std::to_string(k) + " 0 1meg\n";
+    text += "Bfine fine_code 0 v=";
+    for (int k = 0; k < 8; ++k)
+        text += (k ? "+" : "") + std::to_string(1 << k) + "*v(fine_a" + std::to_string(k) + ")";
+    text += "\n";
+
+    if (transistors) {
+        // logic outputs reach the blocks through the bridge and a 1 kOhm source
+        const char* nets[] = {"fine0", "fine1", "fine2", "fine3", "fine4", "fine5", "fine6", "fine7",
+                              "band0", "band1", "band2", "band3", "band4", "icode0", "icode1", "icode2",
+                              "icode3", "n0", "n1", "n2", "n3", "sync", "en", "dcc0", "dcc1", "dcc2",
+                              "dcc3", "dcc4", "cmp_clk", "det_rst", "det_chop"};
+        text += "adrive [";
+        for (const char* net : nets)
+            text += std::string(" d_") + net;
+        text += "]\n+ [";
+        for (const char* net : nets)
+            text += std::string(" ") + net + "_s";
+        text += "] codes\n.model codes dac_bridge(out_low=0 out_high=" + number(vdd) + " t_rise=20p t_fall=20p)\n";
+        for (const char* net : nets)
+            text += std::string("R") + net + " " + net + "_s " + net + " 1k\nCw_" + net + " " + net + " 0 {1f*wire}\n";
+    }
+    return text;
+}
+
+// first div rising edge after the filter's first sample is placed phase_step late
+double reference_shift(const std::vector<double>& div_edges, double div_period, double setpoint)
+{
+    if (div_edges.empty())
+        throw Failure("no div edge before the filter starts");
+    const double nominal = first_reference_edge + first_sample_edge * reference_period;
+    const double wanted = div_edges.back() + setpoint - phase_step;
+    double shift = std::fmod(wanted - nominal, div_period);
+    if (shift < 0)
+        shift += div_period;
+    return shift;
+}
+
+struct SettleResult {
+    int locked = 0;
+    double lock_cycle = -1;
+    double held_cycles = 0;
+    double final_error = 0;
+};
+
+std::string settle_deck(const Corner& corner, const Presets& presets, const std::string& library, double shift,
+                        int cycles, const std::string& data)
+{
+    const auto edges = reference_edges(first_sample_edge + cycles + 1, shift);
+    const double stop = edges.back();
+    std::string deck = preamble(corner, "settling run, behavioural DCO and dividers", false);
+    deck += reference_source(edges, corner.vdd);
+    deck += "Xrefbuf ref_in ref vdd 0 refbuf\n";
+    deck += "Xtdc div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
+    deck += "Xwindow ref tap8 in1 in2 vdd 0 ld_window\n";
+    deck += "Cw_ref ref 0 {2f*wire}\nCw_div div 0 {1f*wire}\nCw_tap8 tap8 0 {1f*wire}\n";
+    for (int k = 0; k < 16; ++k)
+        deck += "Cw_q" + std::to_string(k) + " q" + std::to_string(k) + " 0 {1f*wire}\n";
+    deck += "Cw_in1 in1 0 {1f*wire}\nCw_in2 in2 0 {1f*wire}\n";
+    deck += logic_instance(library, corner.vdd, false);
+
+    // DCO from its measured fine table at the preset band, ILFD and divider as one divide by 32
+    deck += "aosc fine_code dco_d dco\n.model dco d_osc(cntl_array=[";
+    for (double c : presets.table_codes)
+        deck += " " + number(c);
+    deck += "] freq_array=[";
+    for (double f : presets.table_frequencies)
+        deck += " " + number(f);
+    deck += "] duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)\n";
+    deck += "adivide dco_d div_d dividers\n.model dividers d_fdiv(div_factor=" + std::to_string(divide_ratio) +
+            " high_cycles=" + std::to_string(divide_ratio / 2) + " i_count=0 rise_delay=1e-13 fall_delay=1e-13)\n";
+    deck += "adiv [div_d] [div_s] todiv\n.model todiv dac_bridge(out_low=0 out_high=" + number(corner.vdd) +
+            " t_rise=15p t_fall=15p)\n";
+    deck += "Xdrv1 div_s div_b vbench 0 bench_inv\nXdrv2 div_b div vbench 0 bench_inv\n";
+
+    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 4p\n";
+    deck += "wrdata " + data + " v(ref_in) v(div) v(lock_a) v(fine_code)\necho loop_deck_done\n.endc\n.end\n";
+    return deck;
+}
+
+SettleResult settling_run(const Corner& corner, const Presets& presets, const std::string& library)
+{
+    // placement pass: the filter holds its preset, so div runs at the table's frequency
+    const double f0 = table_frequency(presets, presets.fine);
+    const double div_period = divide_ratio / f0;
+    const double probe_stop = first_reference_edge + (first_sample_edge - 0.5) * reference_period;
+    std::string probe = settle_deck(corner, presets, library, 0.0, 0, "settle_probe.txt");
+    simulate(corner, "settle_probe", probe);
+    meas::Waveform wave = waveform(corner, "settle_probe.txt", probe_stop);
+    auto div_edges = meas::in_window(rising(wave, 1, corner.vdd / 2), {0.0, probe_stop});
+    const double shift = reference_shift(div_edges, div_period, presets.setpoint);
+
+    const auto edges = reference_edges(first_sample_edge + settle_cycles + 1, shift);
+    std::string deck = settle_deck(corner, presets, library, shift, settle_cycles, "settle.txt");
+    simulate(corner, "settle", deck);
+    wave = waveform(corner, "settle.txt", edges.back());
+
+    SettleResult result;
+    auto lock_edges = meas::crossings(wave.time, wave.signals.at(2), 0.5);
+    const double start = edges[first_sample_edge];
+    for (const auto& crossing : lock_edges) {
+        if (crossing.rising && result.lock_cycle < 0)
+            result.lock_cycle = (crossing.time - start) / reference_period;
+        if (!crossing.rising && result.lock_cycle >= 0)
+            result.lock_cycle = -2;
+    }
+    if (result.lock_cycle >= 0) {
+        result.held_cycles = (edges.back() - start) / reference_period - result.lock_cycle;
+        result.locked = result.held_cycles >= lock_hold_cycles ? 1 : 0;
+    }
+    auto errors = meas::phase_errors(meas::in_window(rising(wave, 0, corner.vdd / 2), {start, edges.back()}),
+                                     rising(wave, 1, corner.vdd / 2));
+    result.final_error = errors.back() - presets.setpoint;
+    for (std::size_t k = 0; k < errors.size(); k += 10)
+        std::cout << "# settle cycle " << k << ": phase error " << (errors[k] - presets.setpoint) * 1e12 << " ps\n";
+    return result;
+}
+
+struct TransistorResult {
+    int correct = 0;
+    int count_min = 0;
+    int count_max = 0;
+    int sign_right = 0;
+    double error_start = 0;
+    double error_end = 0;
+    double spur_dbc = 0;
+    double power_mw = 0;
+};
+
+std::string transistor_deck(const Corner& corner, const std::string& library, double shift, int cycles, double stop,
+                            const std::string& data)
+{
+    const auto edges = reference_edges(first_sample_edge + cycles + 1, shift);
+    std::string deck = preamble(corner, "closed loop on transistors", true);
+    deck += reference_source(edges, corner.vdd);
+    deck += "Xpll ref_in ref fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 band0 band1 band2 band3 band4\n";
+    deck += "+ icode0 icode1 icode2 icode3 n0 n1 n2 n3 sync en dcc0 dcc1 dcc2 dcc3 dcc4 cmp_clk det_rst det_chop\n";
+    deck += "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 in1 in2 cmp_q div divq_i divq_q dco_out spine\n";
+    deck += "+ vdd 0 henclockgen\n";
+
+    // spine load: 50 fF of wire and the input of a BUFx16f, drawn as its input inverter
+    deck += "Cspine spine 0 {50f*wire}\n";
+    deck += "Nspine_p spine_y spine vbench vbench pmos_rvt l=20n nfin=6\nNspine_n spine_y spine 0 0 nmos_rvt l=20n nfin=6\n";
+    deck += logic_instance(library, corner.vdd, true);
+    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 1p\n";
+    deck += "wrdata " + data + " v(ref_in) v(div) v(dco_out) v(spine) i(Vsupply) v(fine_code) v(lock_a)\n";
+    deck += "echo loop_deck_done\n.endc\n.end\n";
+    return deck;
+}
+
+TransistorResult transistor_run(const Corner& corner, const Presets& presets, const std::string& library)
+{
+    // placement pass: the filter holds its preset while the DCO, ILFD and divider start
+    const double probe_stop = first_reference_edge + (first_sample_edge - 0.5) * reference_period;
+    simulate(corner, "transistor_probe", transistor_deck(corner, library, 0.0, 0, probe_stop, "transistor_probe.txt"));
+    meas::Waveform wave = waveform(corner, "transistor_probe.txt", probe_stop);
+    const double settle_from = probe_stop - 1.5 * reference_period;
+    auto dco_edges = meas::in_window(rising(wave, 2, corner.vdd / 2), {settle_from, probe_stop});
+    const double f0 = meas::measure_frequency(dco_edges).frequency;
+    auto div_edges = meas::in_window(rising(wave, 1, corner.vdd / 2), {0.0, probe_stop});
+    std::cout << "# transistor start-up: DCO at " << f0 / 1e9 << " GHz, " << div_edges.size() << " div edges\n";
+    const double shift = reference_shift(div_edges, divide_ratio / f0, presets.setpoint);
+
+    const auto edges = reference_edges(first_sample_edge + transistor_cycles + 1, shift);
+    const double stop = edges.back() + 0.5e-9;
+    simulate(corner, "transistor", transistor_deck(corner, library, shift, transistor_cycles, stop, "transistor.txt"));
+    wave = waveform(corner, "transistor.txt", stop);
+
+    TransistorResult result;
+    const double start = edges[first_sample_edge];
+    const double end = edges.back();
+    auto ref_rising = meas::in_window(rising(wave, 0, corner.vdd / 2), {start - 1e-10, end + 1e-10});
+    auto div_rising = rising(wave, 1, corner.vdd / 2);
+    auto dco_rising = rising(wave, 2, corner.vdd / 2);
+
+    // DCO cycles in every divided cycle of the run
+    auto div_in_run = meas::in_window(div_rising, {start - reference_period, end});
+    auto counts = meas::cycle_counts(div_in_run, dco_rising);
+    if (counts.size() < static_cast<std::size_t>(transistor_cycles))
+        throw Failure("transistor run: only " + std::to_string(counts.size()) + " divided cycles");
+    result.count_min = *std::min_element(counts.begin(), counts.end());
+    result.count_max = *std::max_element(counts.begin(), counts.end());
+
+    auto errors = meas::phase_errors(ref_rising, div_rising);
+    result.error_start = errors.front() - presets.setpoint;
+    result.error_end = errors.back() - presets.setpoint;
+    for (std::size_t k = 0; k < errors.size(); ++k)
+        std::cout << "# transistor cycle " << k << ": phase error " << (errors[k] - presets.setpoint) * 1e12
+                  << " ps\n";
+
+    // the first code after the held preset must move against the error
+    const auto& fine = wave.signals.at(5);
+    auto fine_at = [&](double t) {
+        const auto row = std::lower_bound(wave.time.begin(), wave.time.end(), t) - wave.time.begin();
+        return fine.at(std::min<std::size_t>(row, fine.size() - 1));
+    };
+    const double before = fine_at(start + 0.5e-9);
+    const double after = fine_at(start + reference_period + 0.5e-9);
+    std::cout << "# fine code " << before << " then " << after << "\n";
+    result.sign_right = (after - before) * (-result.error_start) > 0 ? 1 : 0;
+
+    const bool counts_right = result.count_min == divide_ratio && result.count_max == divide_ratio;
+    const bool shrinking = std::fabs(result.error_end) < std::fabs(result.error_start);
+    result.correct = counts_right && result.sign_right && shrinking ? 1 : 0;
+
+    const meas::Window locked{start + 2 * reference_period, end};
+    meas::SpurOptions options;
+    options.reference_frequency = 1.0 / reference_period;
+    result.spur_dbc = meas::spur_from_waveform(wave.time, wave.signals.at(3), corner.vdd / 2, locked, options).worst_dbc;
+    result.power_mw = 1e3 * meas::average_power(wave.time, corner.vdd, wave.signals.at(4), locked);
+    return result;
+}
+
+void print(const std::string& name, double value)
+{
+    std::cout << name << " = " << number(value) << "\n";
+}
+
+}
+
+int main()
+{
+    try {
+        const Corner corner = read_corner();
+        write_file(corner.dir + "/.spiceinit", "osdi " + required("PDK_ROOT") + "/asap7/models/osdi/bsimcmg.osdi\n");
+        const double target = divide_ratio / reference_period;
+
+        Presets presets;
+        find_dco_presets(corner, target, presets);
+        find_ilfd_preset(corner, target, presets);
+        find_tdc_setpoint(corner, presets);
+        print("preset_band", presets.band);
+        print("preset_fine", presets.fine);
+        print("preset_ilfd", presets.ilfd);
+        print("tdc_setpoint_ps", presets.setpoint * 1e12);
+        print("tdc_step_ps", presets.tap_delay * 1e12);
+
+        const std::string library = build_logic(corner, presets);
+
+        const SettleResult settle = settling_run(corner, presets, library);
+        print("settle_lock_cycle", settle.lock_cycle);
+        print("settle_held_cycles", settle.held_cycles);
+        print("settle_error_ps", settle.final_error * 1e12);
+        print("settle_locked", settle.locked);
+
+        const TransistorResult tran = transistor_run(corner, presets, library);
+        print("tran_count_min", tran.count_min);
+        print("tran_count_max", tran.count_max);
+        print("tran_error_start_ps", tran.error_start * 1e12);
+        print("tran_error_end_ps", tran.error_end * 1e12);
+        print("tran_sign_right", tran.sign_right);
+        print("tran_correct", tran.correct);
+        print("spur_dbc", tran.spur_dbc);
+        print("power_mw", tran.power_mw);
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "loop: " << error.what() << "\n";
+        return 1;
+    }
+}
