@@ -23,7 +23,7 @@ Xwindow ref tap8 in1 in2 VDD VSS ld_window
 * output path
 Xdcc dco_out dcc0 dcc1 dcc2 dcc3 dcc4 dcc_out VDD VSS dcc
 Xoutbuf dcc_out spine VDD VSS outbuf
-Xdet spine spine_b det_rst det_chop det_p det_n VDD VSS duty_det
+Xdet spine spine det_rst det_chop det_p det_n VDD VSS duty_det
 Xcmp cmp_clk det_p det_n cmp_q VDD VSS strongarm
 
 * wires between blocks
