@@ -60,8 +60,9 @@ sim: headers
 	@mkdir -p $(RUN)
 	@cp $(BUILD)/corner/spiceinit $(RUN)/.spiceinit
 	@cd $(RUN) && ngspice -b $(abspath $(DECK)) > sim.log 2>&1; status=$$?; \
-	  grep -q -i "error" $(RUN)/sim.log && echo "ngspice reported an error, see $(RUN)/sim.log"; \
-	  cat $(RUN)/sim.log | grep -E "^[a-z_0-9]+ += " ; exit $$status
+	  if grep -q -E "^Error|imestep too small|simulation\(s\) aborted" $(RUN)/sim.log; then \
+	    echo "ngspice reported an error or an aborted analysis, see $(RUN)/sim.log"; status=1; fi; \
+	  grep -E "^[a-z_0-9]+ += " $(RUN)/sim.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)

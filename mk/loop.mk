@@ -6,4 +6,4 @@ loop: $(LOOP_PROGRAM)
 
 $(LOOP_PROGRAM): tb/loop/loop.cpp meas/meas.hpp $(MEAS_LIBRARY)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Imeas $< $(MEAS_LIBRARY) $(MEAS_LIBS) -o $@
+	$(CXX) $(CXXFLAGS) -pthread -Imeas $< $(MEAS_LIBRARY) $(MEAS_LIBS) -o $@

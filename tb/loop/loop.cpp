@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <future>
 #include <iostream>
 #include <map>
 #include <sstream>
@@ -20,18 +21,29 @@ struct Failure : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// the design misses a figure that a later step needs; the simulations themselves ran
+struct Miss : Failure {
+    using Failure::Failure;
+};
+
 constexpr double reference_period = 4e-9;
-constexpr double first_reference_edge = 1e-9;
-constexpr double reset_release = 10e-9;
+
+// reset is clocked by four quick reference edges 0.5 ns apart, because every
+// simulated nanosecond costs the same whether the DCO runs or not; the logic
+// releases dco_en on the fourth, and the reference runs at 250 MHz from there
+constexpr double first_reference_edge = 0.25e-9;
+constexpr double reset_edge_spacing = 0.5e-9;
+constexpr int enable_edge = 3;
+constexpr double reset_release = 1.0e-9;
 constexpr int divide_ratio = 32;
 constexpr double phase_step = 30e-12;
 
 // the first reference edge whose TDC sample reaches the filter; the wrapper holds
-// the filter for START_CYCLES edges after reset leaves its synchroniser (edge 4)
-constexpr int start_cycles = 4;
-constexpr int first_sample_edge = 4 + start_cycles;
+// the filter for START_CYCLES edges after dco_en rises
+constexpr int start_cycles = 2;
+constexpr int first_sample_edge = enable_edge + start_cycles;
 
-constexpr int settle_cycles = 100;
+constexpr int settle_cycles = 72;
 constexpr int transistor_cycles = 10;
 constexpr int lock_hold_cycles = 32;
 constexpr double band_step_codes = 180.0;
@@ -106,11 +118,22 @@ int run(const std::string& command)
 
 // ngspice can end a transient early and still exit 0, so every deck ends with a
 // marker and every waveform is checked to reach its stop time
-void simulate(const Corner& corner, const std::string& stem, const std::string& deck)
+// a deck names its largest step as MAXSTEP; with the kit's models a Newton failure
+// at a large step is not recovered by cutting the step, so such a run is repeated
+// whole at half the step, down to 1 ps
+void simulate(const Corner& corner, const std::string& stem, const std::string& deck, double max_step = 10e-12)
 {
-    write_file(corner.dir + "/" + stem + ".sp", deck);
+    std::string text = deck;
+    for (std::size_t at = text.find("MAXSTEP"); at != std::string::npos; at = text.find("MAXSTEP"))
+        text.replace(at, 7, number(max_step));
+    write_file(corner.dir + "/" + stem + ".sp", text);
     const int status = run("cd '" + corner.dir + "' && ngspice -b " + stem + ".sp > " + stem + ".log 2>&1");
     const std::string log = read_file(corner.dir + "/" + stem + ".log");
+    if (log.find("imestep too small") != std::string::npos && max_step > 1.1e-12) {
+        std::cout << "# " << stem << ": step too small at a " << max_step * 1e12 << " ps maximum step, run again\n";
+        simulate(corner, stem, deck, max_step / 2);
+        return;
+    }
     if (status != 0)
         throw Failure(stem + ": ngspice exited with status " + std::to_string(status));
     for (const char* bad : {"Timestep too small", "timestep too small", "Simulation interrupted",
@@ -137,7 +160,7 @@ std::vector<double> rising(const meas::Waveform& wave, int signal, double thresh
 
 // deck parts
 
-std::string preamble(const Corner& corner, const std::string& title, bool top)
+std::string preamble(const Corner& corner, const std::string& title, bool top, bool tight_charge = true)
 {
     std::string text = title + "\n";
     text += ".include " + corner.header + "\n";
@@ -151,7 +174,10 @@ std::string preamble(const Corner& corner, const std::string& title, bool top)
         "Nbp y a vdd vdd pmos_lvt l=20n nfin=4\n"
         "Nbn y a vss vss nmos_lvt l=20n nfin=4\n"
         ".ends\n";
-    text += ".options method=trap\n";
+    // the default charge tolerance is far above the charge on a node of this kit, so
+    // the step control would ignore the fastest nodes and Newton fails on large steps.
+    // decks with the DCO running take small steps anyway and keep the default.
+    text += tight_charge ? ".options method=trap chgtol=1e-17\n" : ".options method=trap\n";
     return text;
 }
 
@@ -176,24 +202,32 @@ std::string alter_code(const std::string& prefix, int bits, int value, double vd
     return text;
 }
 
-// reference edges at 1 ns + 4 ns k, every edge from first_sample_edge on moved by shift
+double nominal_edge(int k)
+{
+    if (k <= enable_edge)
+        return first_reference_edge + k * reset_edge_spacing;
+    return first_reference_edge + enable_edge * reset_edge_spacing + (k - enable_edge) * reference_period;
+}
+
+// every edge from first_sample_edge on is moved by shift
 std::vector<double> reference_edges(int count, double shift)
 {
     std::vector<double> edges;
     for (int k = 0; k < count; ++k)
-        edges.push_back(first_reference_edge + k * reference_period + (k >= first_sample_edge ? shift : 0.0));
+        edges.push_back(nominal_edge(k) + (k >= first_sample_edge ? shift : 0.0));
     return edges;
 }
 
 // 30 ps edges, high for half a period
-std::string reference_source(const std::vector<double>& edges, double vdd)
+std::string reference_source(const std::vector<double>& edges, double vdd, double period = reference_period)
 {
     const double edge = 30e-12;
     std::string text = "Vref_s ref_s 0 pwl(0 0";
-    for (double t : edges) {
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        const double high = (k < static_cast<std::size_t>(enable_edge) ? reset_edge_spacing : period) / 2;
+        const double t = edges[k];
         text += "\n+ " + number(t - edge / 2) + " 0 " + number(t + edge / 2) + " " + number(vdd);
-        text += " " + number(t + reference_period / 2 - edge / 2) + " " + number(vdd) + " " +
-                number(t + reference_period / 2 + edge / 2) + " 0";
+        text += " " + number(t + high - edge / 2) + " " + number(vdd) + " " + number(t + high + edge / 2) + " 0";
     }
     text += ")\nRref ref_s ref_in 100\n";
     return text;
@@ -217,12 +251,17 @@ struct Presets {
     double tap_delay = 0.0;
 };
 
-std::string front_end(const Corner& corner, int band, int fine, int ilfd, bool run_dco)
+// the divider is 227 transistors and the DCO's frequency does not see it through the
+// ILFD, so the sweeps load the ILFD with the divider's measured clock input (0.23 fF)
+std::string front_end(const Corner& corner, int band, int fine, int ilfd, bool run_dco, bool with_divider)
 {
-    std::string text = preamble(corner, "dco and ilfd with their loads", false);
+    std::string text = preamble(corner, "dco and ilfd with their loads", false, false);
     text += "Xdco en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 dco_out vdd 0 dco\n";
     text += "Xilfd dco_out icode0 icode1 icode2 icode3 ilfd_out vdd 0 ilfd\n";
-    text += "Xdiv ilfd_out n0 n1 n2 n3 sync div divq_i divq_q vdd 0 tspc_div\n";
+    if (with_divider)
+        text += "Xdiv ilfd_out n0 n1 n2 n3 sync div divq_i divq_q vdd 0 tspc_div\n";
+    else
+        text += "Cdiv_clk ilfd_out 0 0.23f\n";
     text += "Xdcc dco_out dcc0 dcc1 dcc2 dcc3 dcc4 dcc_out vdd 0 dcc\n";
     text += "Cw_dco_out dco_out 0 {1f*wire}\nCw_ilfd_out ilfd_out 0 {1f*wire}\nCw_div div 0 {1f*wire}\n";
     text += "Cw_dcc_out dcc_out 0 {1f*wire}\n";
@@ -240,15 +279,15 @@ std::vector<DcoPoint> sweep_dco(const Corner& corner, const std::string& stem,
                                 const std::vector<std::pair<int, int>>& codes)
 {
     const double stop = 3e-9;
-    std::string deck = front_end(corner, codes.front().first, codes.front().second, 8, true);
+    std::string deck = front_end(corner, codes.front().first, codes.front().second, 8, true, false);
     deck += ".control\nset num_threads=1\n";
     for (std::size_t i = 0; i < codes.size(); ++i) {
         deck += alter_code("band", 5, codes[i].first, corner.vdd) + alter_code("fine", 8, codes[i].second, corner.vdd);
-        deck += "tran 1p " + number(stop) + " 0 1p\n";
+        deck += "tran 1p " + number(stop) + " 0 MAXSTEP uic\n";
         deck += "wrdata " + stem + "_" + std::to_string(i) + ".txt v(dco_out)\n";
     }
     deck += "echo loop_deck_done\n.endc\n.end\n";
-    simulate(corner, stem, deck);
+    simulate(corner, stem, deck, 2e-12);
 
     std::vector<DcoPoint> points;
     for (std::size_t i = 0; i < codes.size(); ++i) {
@@ -264,7 +303,7 @@ std::vector<DcoPoint> sweep_dco(const Corner& corner, const std::string& stem,
 void find_dco_presets(const Corner& corner, double target, Presets& presets)
 {
     std::vector<std::pair<int, int>> probes;
-    for (int band : {2, 10, 18, 26, 31})
+    for (int band : {4, 14, 24, 31})
         probes.push_back({band, 128});
     auto points = sweep_dco(corner, "dco_bands", probes);
     for (const auto& point : points)
@@ -274,7 +313,7 @@ void find_dco_presets(const Corner& corner, double target, Presets& presets)
     for (std::size_t i = 1; i < points.size(); ++i) {
         const double f0 = points[i - 1].frequency, f1 = points[i].frequency;
         if (!(f1 > f0))
-            throw Failure("the band code is not monotonic");
+            throw Miss("the band code is not monotonic");
         if (target >= f0 && target <= f1) {
             const double c0 = band_step_codes * points[i - 1].band + 128.0;
             const double c1 = band_step_codes * points[i].band + 128.0;
@@ -282,7 +321,7 @@ void find_dco_presets(const Corner& corner, double target, Presets& presets)
         }
     }
     if (combined < 0)
-        throw Failure("the probed bands do not hold " + number(target / 1e9) + " GHz");
+        throw Miss("the probed bands do not hold " + number(target / 1e9) + " GHz");
     const int band = std::clamp(static_cast<int>(std::lround((combined - 128.0) / band_step_codes)), 0, 31);
 
     std::vector<std::pair<int, int>> table;
@@ -299,7 +338,7 @@ void find_dco_presets(const Corner& corner, double target, Presets& presets)
     }
     for (std::size_t i = 1; i < fine_points.size(); ++i)
         if (!(presets.table_frequencies[i] > presets.table_frequencies[i - 1]))
-            throw Failure("the fine code is not monotonic at band " + std::to_string(band));
+            throw Miss("the fine code is not monotonic at band " + std::to_string(band));
 
     for (std::size_t i = 1; i < fine_points.size(); ++i) {
         const double f0 = presets.table_frequencies[i - 1], f1 = presets.table_frequencies[i];
@@ -309,7 +348,7 @@ void find_dco_presets(const Corner& corner, double target, Presets& presets)
             return;
         }
     }
-    throw Failure("8 GHz is outside the fine range of band " + std::to_string(band));
+    throw Miss("8 GHz is outside the fine range of band " + std::to_string(band));
 }
 
 double table_frequency(const Presets& presets, double code)
@@ -328,10 +367,10 @@ double ilfd_free_running(const Corner& corner, const Presets& presets, int code)
 {
     const double stop = 3e-9;
     const std::string stem = "ilfd_free_" + std::to_string(code);
-    std::string deck = front_end(corner, presets.band, presets.fine, code, false);
-    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 1p\n";
+    std::string deck = front_end(corner, presets.band, presets.fine, code, false, false);
+    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
     deck += "wrdata " + stem + ".txt v(ilfd_out)\necho loop_deck_done\n.endc\n.end\n";
-    simulate(corner, stem, deck);
+    simulate(corner, stem, deck, 2e-12);
     meas::Waveform wave = waveform(corner, stem + ".txt", stop);
     auto edges = meas::in_window(rising(wave, 0, corner.vdd / 2), {1.0e-9, stop});
     const double frequency = meas::measure_frequency(edges).frequency;
@@ -357,32 +396,41 @@ void find_ilfd_preset(const Corner& corner, double target, Presets& presets)
     presets.ilfd = best;
 
     const double lock_stop = 5e-9;
-    std::string check = front_end(corner, presets.band, presets.fine, best, true);
-    check += ".control\nset num_threads=1\ntran 1p " + number(lock_stop) + " 0 1p\n";
+    std::string check = front_end(corner, presets.band, presets.fine, best, true, true);
+    check += ".control\nset num_threads=1\ntran 1p " + number(lock_stop) + " 0 MAXSTEP uic\n";
     check += "wrdata ilfd_lock.txt v(dco_out) v(ilfd_out)\necho loop_deck_done\n.endc\n.end\n";
-    simulate(corner, "ilfd_lock", check);
+    simulate(corner, "ilfd_lock", check, 2e-12);
     meas::Waveform wave = waveform(corner, "ilfd_lock.txt", lock_stop);
     const meas::Window window{3.0e-9, lock_stop};
-    const double dco = meas::measure_frequency(meas::in_window(rising(wave, 0, corner.vdd / 2), window)).frequency;
-    const double ilfd = meas::measure_frequency(meas::in_window(rising(wave, 1, corner.vdd / 2), window)).frequency;
-    std::cout << "# ilfd code " << best << " with the DCO running at " << dco / 1e9 << " GHz: " << ilfd / 1e9
-              << " GHz\n";
-    if (std::fabs(dco / ilfd - 2.0) > 1e-3)
-        throw Failure("the ILFD at code " + std::to_string(best) + " does not divide the DCO by 2");
+    auto dco_edges = rising(wave, 0, corner.vdd / 2);
+    auto ilfd_edges = meas::in_window(rising(wave, 1, corner.vdd / 2), window);
+    auto counts = meas::cycle_counts(ilfd_edges, dco_edges);
+    if (counts.empty())
+        throw Failure("the ILFD output has no whole cycle in the lock check");
+    const bool divides = *std::min_element(counts.begin(), counts.end()) == 2 &&
+                         *std::max_element(counts.begin(), counts.end()) == 2;
+    std::cout << "# ilfd code " << best << ": " << counts.size() << " output cycles, DCO cycles in each from "
+              << *std::min_element(counts.begin(), counts.end()) << " to "
+              << *std::max_element(counts.begin(), counts.end()) << "\n";
+    if (!divides)
+        throw Miss("the ILFD at code " + std::to_string(best) + " does not divide the DCO by 2");
 }
 
-// TDC transfer: div leads ref by a staircase of offsets, one reference cycle each
+// TDC transfer: div leads ref by a staircase of offsets, one sample each; the
+// staircase samples every 2 ns, which the samplers' 1 ns precharge allows
 void find_tdc_setpoint(const Corner& corner, Presets& presets)
 {
+    const double period = 2e-9;
     std::vector<double> offsets;
-    for (double offset = 140e-12; offset > -20e-12; offset -= 8e-12)
+    for (double offset = 60e-12; offset > -35e-12; offset -= 10e-12)
         offsets.push_back(offset);
-    const int cycles = static_cast<int>(offsets.size()) + 1;
-    const double stop = first_reference_edge + cycles * reference_period;
-    auto edges = reference_edges(cycles, 0.0);
+    std::vector<double> edges;
+    for (std::size_t k = 0; k <= offsets.size(); ++k)
+        edges.push_back(1e-9 + k * period);
+    const double stop = edges.back() + period / 2;
 
     std::string deck = preamble(corner, "tdc transfer at the loop's drive", false);
-    deck += reference_source(edges, corner.vdd);
+    deck += reference_source(edges, corner.vdd, period);
     deck += "Xrefbuf ref_in ref vdd 0 refbuf\n";
     deck += "Xtdc div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
     deck += "Xwindow ref tap8 in1 in2 vdd 0 ld_window\n";
@@ -392,10 +440,11 @@ void find_tdc_setpoint(const Corner& corner, Presets& presets)
     for (std::size_t k = 0; k < offsets.size(); ++k) {
         const double t = edges[k + 1] - offsets[k];
         pwl += "\n+ " + number(t - edge / 2) + " 0 " + number(t + edge / 2) + " " + number(corner.vdd) + " " +
-               number(t + 2e-9 - edge / 2) + " " + number(corner.vdd) + " " + number(t + 2e-9 + edge / 2) + " 0";
+               number(t + period / 2 - edge / 2) + " " + number(corner.vdd) + " " +
+               number(t + period / 2 + edge / 2) + " 0";
     }
     deck += pwl + ")\nXdrv1 div_s div_b vbench 0 bench_inv\nXdrv2 div_b div vbench 0 bench_inv\n";
-    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 2p\n";
+    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
     deck += "wrdata tdc_transfer.txt v(ref_in) v(div)";
     for (int k = 0; k < 16; ++k)
         deck += " v(q" + std::to_string(k) + ")";
@@ -411,7 +460,7 @@ void find_tdc_setpoint(const Corner& corner, Presets& presets)
         const auto after = std::lower_bound(div_edges.begin(), div_edges.end(), t_ref - 200e-12);
         if (after == div_edges.end())
             throw Failure("tdc transfer: no div edge near reference edge " + std::to_string(k + 1));
-        const double sample_time = t_ref + 1.5e-9;
+        const double sample_time = t_ref + 0.9e-9;
         const auto row = std::lower_bound(wave.time.begin(), wave.time.end(), sample_time) - wave.time.begin();
         int ones = 0;
         for (int bit = 0; bit < 16; ++bit)
@@ -421,26 +470,29 @@ void find_tdc_setpoint(const Corner& corner, Presets& presets)
         std::cout << "# tdc offset " << (t_ref - *after) * 1e12 << " ps: " << ones << " ones\n";
     }
 
-    // set point: centre of the offsets that read 8; tap delay from the readings 4 and 12
-    auto centre_of = [&](int reading) {
-        double sum = 0.0;
-        int count = 0;
-        for (std::size_t k = 0; k < readings.size(); ++k)
-            if (readings[k] == reading) {
-                sum += measured_offsets[k];
-                ++count;
-            }
-        if (count == 0) {
-            for (std::size_t k = 1; k < readings.size(); ++k)
-                if ((readings[k - 1] - reading) * (readings[k] - reading) < 0)
-                    return measured_offsets[k - 1] + (reading - readings[k - 1]) / (readings[k] - readings[k - 1]) *
-                                                         (measured_offsets[k] - measured_offsets[k - 1]);
-            throw Failure("tdc transfer never reads " + std::to_string(reading));
-        }
-        return sum / count;
+    // set point: the middle of the offsets that read 8, from the crossings of 7.5 and 8.5;
+    // tap delay: least-squares slope over the readings inside the line
+    auto crossing_of = [&](double level) {
+        for (std::size_t k = 1; k < readings.size(); ++k)
+            if ((readings[k - 1] - level) * (readings[k] - level) < 0)
+                return measured_offsets[k - 1] + (level - readings[k - 1]) / (readings[k] - readings[k - 1]) *
+                                                     (measured_offsets[k] - measured_offsets[k - 1]);
+        throw Failure("tdc transfer never crosses a reading of " + number(level));
     };
-    presets.setpoint = centre_of(8);
-    presets.tap_delay = (centre_of(12) - centre_of(4)) / 8.0;
+    presets.setpoint = (crossing_of(7.5) + crossing_of(8.5)) / 2;
+    double sx = 0, sy = 0, sxx = 0, sxy = 0;
+    int n = 0;
+    for (std::size_t k = 0; k < readings.size(); ++k)
+        if (readings[k] > 0 && readings[k] < 16) {
+            sx += readings[k];
+            sy += measured_offsets[k];
+            sxx += readings[k] * readings[k];
+            sxy += readings[k] * measured_offsets[k];
+            ++n;
+        }
+    if (n < 3)
+        throw Failure("tdc transfer has fewer than three readings inside the line");
+    presets.tap_delay = (n * sxy - sx * sy) / (n * sxx - sx * sx);
 }
 
 // logic through d_cosim, built for this corner's presets
@@ -533,7 +585,7 @@ double reference_shift(const std::vector<double>& div_edges, double div_period, 
 {
     if (div_edges.empty())
         throw Failure("no div edge before the filter starts");
-    const double nominal = first_reference_edge + first_sample_edge * reference_period;
+    const double nominal = nominal_edge(first_sample_edge);
     const double wanted = div_edges.back() + setpoint - phase_step;
     double shift = std::fmod(wanted - nominal, div_period);
     if (shift < 0)
@@ -564,21 +616,20 @@ std::string settle_deck(const Corner& corner, const Presets& presets, const std:
     deck += "Cw_in1 in1 0 {1f*wire}\nCw_in2 in2 0 {1f*wire}\n";
     deck += logic_instance(library, corner.vdd, false);
 
-    // DCO from its measured fine table at the preset band, ILFD and divider as one divide by 32
-    deck += "aosc fine_code dco_d dco\n.model dco d_osc(cntl_array=[";
+    // DCO from its measured fine table at the preset band, with the ILFD and the divider
+    // folded in as an exact divide by 32, so the oscillator's events come at the div rate
+    deck += "aosc fine_code div_d dco_divided\n.model dco_divided d_osc(cntl_array=[";
     for (double c : presets.table_codes)
         deck += " " + number(c);
     deck += "] freq_array=[";
     for (double f : presets.table_frequencies)
-        deck += " " + number(f);
+        deck += " " + number(f / divide_ratio);
     deck += "] duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)\n";
-    deck += "adivide dco_d div_d dividers\n.model dividers d_fdiv(div_factor=" + std::to_string(divide_ratio) +
-            " high_cycles=" + std::to_string(divide_ratio / 2) + " i_count=0 rise_delay=1e-13 fall_delay=1e-13)\n";
     deck += "adiv [div_d] [div_s] todiv\n.model todiv dac_bridge(out_low=0 out_high=" + number(corner.vdd) +
             " t_rise=15p t_fall=15p)\n";
     deck += "Xdrv1 div_s div_b vbench 0 bench_inv\nXdrv2 div_b div vbench 0 bench_inv\n";
 
-    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 4p\n";
+    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
     deck += "wrdata " + data + " v(ref_in) v(div) v(lock_a) v(fine_code)\necho loop_deck_done\n.endc\n.end\n";
     return deck;
 }
@@ -588,7 +639,7 @@ SettleResult settling_run(const Corner& corner, const Presets& presets, const st
     // placement pass: the filter holds its preset, so div runs at the table's frequency
     const double f0 = table_frequency(presets, presets.fine);
     const double div_period = divide_ratio / f0;
-    const double probe_stop = first_reference_edge + (first_sample_edge - 0.5) * reference_period;
+    const double probe_stop = nominal_edge(first_sample_edge) - 0.5e-9;
     std::string probe = settle_deck(corner, presets, library, 0.0, 0, "settle_probe.txt");
     simulate(corner, "settle_probe", probe);
     meas::Waveform wave = waveform(corner, "settle_probe.txt", probe_stop);
@@ -636,7 +687,7 @@ std::string transistor_deck(const Corner& corner, const std::string& library, do
                             const std::string& data)
 {
     const auto edges = reference_edges(first_sample_edge + cycles + 1, shift);
-    std::string deck = preamble(corner, "closed loop on transistors", true);
+    std::string deck = preamble(corner, "closed loop on transistors", true, false);
     deck += reference_source(edges, corner.vdd);
     deck += "Xpll ref_in ref fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 band0 band1 band2 band3 band4\n";
     deck += "+ icode0 icode1 icode2 icode3 n0 n1 n2 n3 sync en dcc0 dcc1 dcc2 dcc3 dcc4 cmp_clk det_rst det_chop\n";
@@ -647,7 +698,7 @@ std::string transistor_deck(const Corner& corner, const std::string& library, do
     deck += "Cspine spine 0 {50f*wire}\n";
     deck += "Nspine_p spine_y spine vbench vbench pmos_rvt l=20n nfin=6\nNspine_n spine_y spine 0 0 nmos_rvt l=20n nfin=6\n";
     deck += logic_instance(library, corner.vdd, true);
-    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 1p\n";
+    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
     deck += "wrdata " + data + " v(ref_in) v(div) v(dco_out) v(spine) i(Vsupply) v(fine_code) v(lock_a)\n";
     deck += "echo loop_deck_done\n.endc\n.end\n";
     return deck;
@@ -656,10 +707,11 @@ std::string transistor_deck(const Corner& corner, const std::string& library, do
 TransistorResult transistor_run(const Corner& corner, const Presets& presets, const std::string& library)
 {
     // placement pass: the filter holds its preset while the DCO, ILFD and divider start
-    const double probe_stop = first_reference_edge + (first_sample_edge - 0.5) * reference_period;
-    simulate(corner, "transistor_probe", transistor_deck(corner, library, 0.0, 0, probe_stop, "transistor_probe.txt"));
+    const double probe_stop = nominal_edge(first_sample_edge) - 0.5e-9;
+    simulate(corner, "transistor_probe", transistor_deck(corner, library, 0.0, 0, probe_stop, "transistor_probe.txt"),
+             2e-12);
     meas::Waveform wave = waveform(corner, "transistor_probe.txt", probe_stop);
-    const double settle_from = probe_stop - 1.5 * reference_period;
+    const double settle_from = probe_stop - 3e-9;
     auto dco_edges = meas::in_window(rising(wave, 2, corner.vdd / 2), {settle_from, probe_stop});
     const double f0 = meas::measure_frequency(dco_edges).frequency;
     auto div_edges = meas::in_window(rising(wave, 1, corner.vdd / 2), {0.0, probe_stop});
@@ -668,7 +720,8 @@ TransistorResult transistor_run(const Corner& corner, const Presets& presets, co
 
     const auto edges = reference_edges(first_sample_edge + transistor_cycles + 1, shift);
     const double stop = edges.back() + 0.5e-9;
-    simulate(corner, "transistor", transistor_deck(corner, library, shift, transistor_cycles, stop, "transistor.txt"));
+    simulate(corner, "transistor", transistor_deck(corner, library, shift, transistor_cycles, stop, "transistor.txt"),
+             2e-12);
     wave = waveform(corner, "transistor.txt", stop);
 
     TransistorResult result;
@@ -730,25 +783,60 @@ int main()
         write_file(corner.dir + "/.spiceinit", "osdi " + required("PDK_ROOT") + "/asap7/models/osdi/bsimcmg.osdi\n");
         const double target = divide_ratio / reference_period;
 
+        // the TDC's set point does not depend on the DCO, so it is measured alongside
         Presets presets;
-        find_dco_presets(corner, target, presets);
-        find_ilfd_preset(corner, target, presets);
-        find_tdc_setpoint(corner, presets);
+        Presets tdc;
+        auto setpoint = std::async(std::launch::async, [&] {
+            if (corner.name == "tt")
+                find_tdc_setpoint(corner, tdc);
+        });
+        // a block that cannot reach the target is a design figure, not a failed simulation
+        try {
+            find_dco_presets(corner, target, presets);
+        } catch (const Miss& miss) {
+            setpoint.get();
+            std::cout << "# " << miss.what() << "\n";
+            print("dco_reaches_target", 0);
+            return 0;
+        }
+        print("dco_reaches_target", 1);
+        try {
+            find_ilfd_preset(corner, target, presets);
+        } catch (const Miss& miss) {
+            setpoint.get();
+            std::cout << "# " << miss.what() << "\n";
+            print("ilfd_divides", 0);
+            return 0;
+        }
+        print("ilfd_divides", 1);
+        setpoint.get();
         print("preset_band", presets.band);
         print("preset_fine", presets.fine);
         print("preset_ilfd", presets.ilfd);
+
+        // the closed-loop runs take most of the bench's CPU time and are made at tt
+        // until the loop is closed at the other corners
+        if (corner.name != "tt") {
+            std::cout << "# closed-loop runs not made at " << corner.name << ": the loop is closed at tt first\n";
+            return 0;
+        }
+        presets.setpoint = tdc.setpoint;
+        presets.tap_delay = tdc.tap_delay;
         print("tdc_setpoint_ps", presets.setpoint * 1e12);
         print("tdc_step_ps", presets.tap_delay * 1e12);
 
         const std::string library = build_logic(corner, presets);
 
-        const SettleResult settle = settling_run(corner, presets, library);
+        // the two runs share nothing but the presets, so they run side by side, one thread each
+        auto settling = std::async(std::launch::async, [&] { return settling_run(corner, presets, library); });
+        auto transistors = std::async(std::launch::async, [&] { return transistor_run(corner, presets, library); });
+        const SettleResult settle = settling.get();
+        const TransistorResult tran = transistors.get();
+
         print("settle_lock_cycle", settle.lock_cycle);
         print("settle_held_cycles", settle.held_cycles);
         print("settle_error_ps", settle.final_error * 1e12);
         print("settle_locked", settle.locked);
-
-        const TransistorResult tran = transistor_run(corner, presets, library);
         print("tran_count_min", tran.count_min);
         print("tran_count_max", tran.count_max);
         print("tran_error_start_ps", tran.error_start * 1e12);

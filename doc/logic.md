@@ -78,8 +78,11 @@ The gain defaults are starting values. The register block will scale them as 1/N
 | DCC_PRESET | 16 |
 | KP | 576 |
 | KI | 16 |
+| START_CYCLES | 4 |
 
 Each parameter is an `int`, so a bench can set it with Verilator's -G option (for example `-GKP=1024`).
+
+After reset release the wrapper holds the PI filter at its preset and keeps the lock detector in reset for START_CYCLES reference cycles, while the DCO, the ILFD and the divider start. This stands in for the sequencer's hand-over. The first TDC sample that reaches the filter is the one launched by the reference edge on which the hold ends.
 
 | vector | bits | signal | state in this cut |
 |---|---|---|---|
@@ -108,6 +111,12 @@ d_cosim numbers the bits of each vector from the most significant one. Index i o
 The held levels assume that the divider counts while sync is low, that the StrongARM comparator precharges while its clock is low, and that the duty detector's integrator is cleared while rst is high.
 
 Verilator is two-state and sees no falling edge on a reset that is low from time zero. The registers then take their reset values on the first rising edge of ref while rst_n is low, and the outputs read zero until that edge. A co-simulation must therefore hold rst_n low across at least two rising edges of ref.
+
+## Sequencer rules for the parts still to come
+
+The loss-of-lock check on the band must allow the permitted map error (half the ILFD's lock range, in bands) plus one band of code rounding, because one ILFD code spans two bands and a target midway between codes adds a band. A restart caused by that check counts as a retry, so a search that keeps ending in the same false lock still reaches cal_fail after three retries. The model's cold starts must require that lock holds after it is declared, not only that it was reached.
+
+A band step during tracking moves the integrator by exactly 180 fine codes, the number of fine units in one coarse step of the DCO's bank.
 
 ## Verification
 
