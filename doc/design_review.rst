@@ -21,7 +21,7 @@ The architecture was reviewed before design by reviewers who had no part in it. 
      - A stopped DCO held the ILFD's footer on, so the SAR tuned a free-running frequency that is not the centre of the lock range. A footer on every stage lets the ring lock as a divide-by-3, so the loop can lock at 7.5 GHz on the 5.0 GHz channel.
      - high
      - Injection into one stage through a coupling capacitor onto a footer biased at its running average. A lock whose band is far from the map restarts the search.
-     - The ilfd bench at tt prints the division ratio from 1.0 to 3.5 times the free-running frequency and the offset of the free-running frequency from the lock-range centre. Every corner and the band check come with the ilfd bench and the sequencer (pending).
+     - tb/ilfd_ratio.sp at tt prints the division ratio from 1.0 to 3.5 times the free-running frequency, and tb/ilfd_tt.sp the offset of the free-running frequency from the lock-range centre (0.068 of the half range). The ratio run still shows a divide-by-3 near 3.0 times, so single-stage injection alone does not close this case and the band check carries it (pending with the sequencer, as are every corner and the ilfd bench).
    * - R3
      - The binary search can keep a code almost a step from the target, and the lock detector can stop the search on a partial code with 0.2 % of lock range left.
      - high
@@ -41,7 +41,7 @@ The architecture was reviewed before design by reviewers who had no part in it. 
      - A 300 ns transistor settling run ends before a 64-cycle lock flag can rise and be seen to hold, and the full transistor deck at every corner pushes CI to 90 minutes on 2 cores.
      - medium
      - Lock flag after 32 cycles. settle_locked means the flag rose and held 32 cycles before the run ended. The two-run form (behavioural settling run, ten transistor cycles) unless a measured 2 ns slice projects under 30 minutes a corner.
-     - The loop bench prints the flag's rise cycle and the cycles it held (rows lock_settle_tt and lock_tran_tt). The slice cost and the bench times are recorded in the notes.
+     - The loop bench prints the flag's rise cycle and the cycles it held (rows lock_settle_tt and lock_tran_tt). At tt the flag rose at cycle 38 and held 34 cycles. A 2 ns slice of the whole transistor deck took 96.8 s at tt and 99.8 s at ss, so the bench takes the two-run form. The bench's times are in the notes on its cost. The timed run on two cores is not made yet.
    * - R7
      - The outbuf after the sensing point adds mismatch outside the duty loop, and the search ends up to a full DCC step off, for 2.4 % against the 2.5 % row.
      - medium

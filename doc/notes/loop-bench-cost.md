@@ -12,4 +12,17 @@ The settling run keeps refbuf, tdc and ld_window as transistors, about 700 insta
 
 ## Time of each run at tt
 
-BENCH_TIMES
+Measured with `signoff sim signoff/henclockgen.toml loop --corner tt` on an 8-core machine. The two closed-loop runs go side by side, one ngspice thread each, and so does the TDC transfer beside the DCO and ILFD search. The whole bench took 40 min 23 s of wall time and 69 min 44 s of CPU.
+
+| run | wall time |
+|---|---|
+| DCO search, 4 band probes and 5 fine codes at the chosen band | 1 min 44 s |
+| ILFD search, 4 free-running codes and the divide-by-2 check with the divider | 1 min 35 s |
+| TDC transfer, 10 offsets (first tried at a 10 ps step, then at 5 ps), beside the two searches | 2 min 57 s |
+| logic build through vlnggen | 18 s |
+| settling run, placement pass (9.25 ns) | 1 min 50 s |
+| settling run, 72 reference cycles (298 ns) | 33 min 36 s |
+| transistor run, placement pass (9.25 ns) | 3 min 45 s |
+| transistor run, ten reference cycles (52 ns) | 22 min 38 s |
+
+The bench is therefore far over its budget of 15 core-minutes at a corner, and stands in the pending list. The settling run is the longer one, and most of its time goes to the TDC's samplers and the lock window's flops. A TDC with a single line of non-inverting taps and true single-phase flip-flops, and a smaller lock window, are the planned cut. At ss and ff the bench measures the DCO and ILFD presets only and makes no closed-loop run yet, so those corners cost a few minutes each.
