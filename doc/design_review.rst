@@ -61,4 +61,4 @@ The architecture was reviewed before design by reviewers who had no part in it. 
      - A band step during tracking moves the integrator by the band's width in fine codes, but nothing fixes that width over corners, so a 10 % width error leaves a 55 ps phase step and lock is lost.
      - medium
      - Each coarse step is built from a fixed number W of the fine bank's varactor units, and the logic uses W when it steps bands.
-     - The coarse bank is built from W = 180 fine units for each step of the band code. The band stepping and the model's drift case come with the logic and the model (pending).
+     - The coarse bank is built from W = 180 fine units for each step of the band code, and tb/dco_tt.sp measures one band step as 180.006 fine codes at tt. The band stepping and the model's drift case at every corner come with the logic and the model (pending).

@@ -4,6 +4,7 @@ LOOP_PROGRAM := $(BUILD)/tb/loop
 
 loop: $(LOOP_PROGRAM)
 
-$(LOOP_PROGRAM): tb/loop/loop.cpp meas/meas.hpp $(MEAS_LIBRARY)
+# mk/meas.mk is read after this file, so the library is named by its path
+$(LOOP_PROGRAM): tb/loop/loop.cpp meas/meas.hpp $(BUILD)/meas/libmeas.a
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -pthread -Imeas $< $(MEAS_LIBRARY) $(MEAS_LIBS) -o $@
+	$(CXX) $(CXXFLAGS) -pthread -Imeas $< $(BUILD)/meas/libmeas.a $(MEAS_LIBS) -o $@
