@@ -25,4 +25,4 @@ Measured with `signoff sim signoff/henclockgen.toml loop --corner tt` on an 8-co
 | transistor run, placement pass (9.25 ns) | 3 min 45 s |
 | transistor run, ten reference cycles (52 ns) | 22 min 38 s |
 
-The bench is therefore far over its budget of 15 core-minutes at a corner, and stands in the pending list. The settling run is the longer one, and most of its time goes to the TDC's samplers and the lock window's flops. A TDC with a single line of non-inverting taps and true single-phase flip-flops, and a smaller lock window, are the planned cut. At ss and ff the bench measures the DCO and ILFD presets only and makes no closed-loop run yet, so those corners cost a few minutes each.
+The bench is therefore far over its budget of 15 core-minutes at a corner, and stands in the pending list. The settling run is the longer one, and most of its time goes to the TDC's samplers and the lock window's flops. A TDC with a single line of non-inverting taps and true single-phase flip-flops, and a smaller lock window, are the planned cut. A first candidate of that kind (230 and 58 instances against 520 and 176) ran a 20 ns transient of TDC, lock window and refbuf in 52 s against 92 s at tt, 1.7 times faster, because it needs about a third more Newton iterations after each reference edge. Its tap delay is then set mostly by the line's own gates rather than by the varactor units, which undoes the cancellation between the DCO's fine step and the TDC step (design review R4), so it is not adopted. At ss and ff the bench measures the DCO and ILFD presets only and makes no closed-loop run yet, so those corners cost a few minutes each.
