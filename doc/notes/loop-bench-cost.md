@@ -26,3 +26,7 @@ Measured with `signoff sim signoff/henclockgen.toml loop --corner tt` on an 8-co
 | transistor run, ten reference cycles (52 ns) | 22 min 38 s |
 
 The bench is therefore far over its budget of 15 core-minutes at a corner, and stands in the pending list. The settling run is the longer one, and most of its time goes to the TDC's samplers and the lock window's flops. A TDC with a single line of non-inverting taps and true single-phase flip-flops, and a smaller lock window, are the planned cut. A first candidate of that kind (230 and 58 instances against 520 and 176) ran a 20 ns transient of TDC, lock window and refbuf in 52 s against 92 s at tt, 1.7 times faster, because it needs about a third more Newton iterations after each reference edge. Its tap delay is then set mostly by the line's own gates rather than by the varactor units, which undoes the cancellation between the DCO's fine step and the TDC step (design review R4), so it is not adopted. At ss and ff the bench measures the DCO and ILFD presets only and makes no closed-loop run yet, so those corners cost a few minutes each.
+
+## Time of the whole CI run
+
+`.ci/run` on a clean clone with an empty HOME, on an 8-core machine, took 46 min 8 s of wall time and 84 min 40 s of CPU, of which `signoff run` took 45 min (its spec check 2,721 s). The loop bench took 36 s at ss, where the DCO's band probes stop it because 8.0 GHz is out of range, and 3 min 26 s at ff, where it finds the presets (band 18, fine 173, ILFD code 8) and makes no closed-loop run. The run on two cores was not timed; with the two closed-loop runs of tt side by side it should take about as long, but that is an estimate.
