@@ -142,6 +142,18 @@ void print(std::ostream& out, const std::string& name, double value)
     out << line.str();
 }
 
+// mean, smallest and largest of a series, as name_mean, name_min and name_max
+void print_spread(std::ostream& out, const std::string& name, const std::string& unit,
+                  const std::vector<double>& values, double scale)
+{
+    double sum = 0.0;
+    for (double v : values)
+        sum += v;
+    print(out, name + "_mean" + unit, sum / static_cast<double>(values.size()) * scale);
+    print(out, name + "_min" + unit, smallest(values) * scale);
+    print(out, name + "_max" + unit, largest(values) * scale);
+}
+
 void print_series(std::ostream& out, const std::string& name, const std::vector<double>& values, double scale)
 {
     for (std::size_t k = 0; k < values.size(); ++k)
@@ -262,12 +274,7 @@ void count_command(const Arguments& arguments, std::ostream& out)
     const std::vector<int> counts = cycle_counts(reference, clock);
     const std::vector<double> values(counts.begin(), counts.end());
 
-    double sum = 0.0;
-    for (double v : values)
-        sum += v;
-    print(out, "count_mean", sum / static_cast<double>(values.size()));
-    print(out, "count_min", smallest(values));
-    print(out, "count_max", largest(values));
+    print_spread(out, "count", "", values, 1.0);
     print(out, "reference_cycles", static_cast<double>(values.size()));
     if (arguments.flags.count("series"))
         print_series(out, "count", values, 1.0);
@@ -280,12 +287,7 @@ void phase_command(const Arguments& arguments, std::ostream& out)
     const std::vector<double> divided = context.edges("divided", true);
     const std::vector<double> errors = phase_errors(reference, divided);
 
-    double sum = 0.0;
-    for (double e : errors)
-        sum += e;
-    print(out, "phase_mean_ps", sum / static_cast<double>(errors.size()) * 1e12);
-    print(out, "phase_min_ps", smallest(errors) * 1e12);
-    print(out, "phase_max_ps", largest(errors) * 1e12);
+    print_spread(out, "phase", "_ps", errors, 1e12);
     print(out, "phase_first_ps", errors.front() * 1e12);
     print(out, "phase_last_ps", errors.back() * 1e12);
     print(out, "reference_edges", static_cast<double>(errors.size()));
