@@ -48,7 +48,8 @@ constexpr int transistor_cycles = 10;
 constexpr int lock_hold_cycles = 32;
 constexpr double band_step_codes = 180.0;
 
-// loop gains in fine codes per TDC step, times 2^8 (the register table's N2 = 16 entry)
+// loop gains in fine codes per TDC step, times 2^8, for N2 = 16; the register block
+// that will scale them as 1/N2 is not built yet
 constexpr int gain_kp = 330;
 constexpr int gain_ki = 7;
 
@@ -117,10 +118,10 @@ int run(const std::string& command)
 }
 
 // ngspice can end a transient early and still exit 0, so every deck ends with a
-// marker and every waveform is checked to reach its stop time
-// a deck names its largest step as MAXSTEP; with the kit's models a Newton failure
-// at a large step is not recovered by cutting the step, so such a run is repeated
-// whole at half the step, down to 1 ps
+// marker and every waveform is checked to reach its stop time. a deck names its
+// largest step as MAXSTEP; with the kit's models a Newton failure at a large step
+// is not recovered by cutting the step, so such a run is repeated whole at half
+// the step, down to 1 ps
 void simulate(const Corner& corner, const std::string& stem, const std::string& deck, double max_step = 10e-12)
 {
     std::string text = deck;
@@ -299,12 +300,14 @@ std::vector<DcoPoint> sweep_dco(const Corner& corner, const std::string& stem,
 }
 
 // one band step is exactly band_step_codes fine codes by construction of the coarse bank,
-// so the DCO is searched on the combined code band_step_codes * band + fine
+// so the DCO is searched on the combined code band_step_codes * band + fine. the probes
+// include both ends of the range, so a target outside them is outside the DCO's reach.
 void find_dco_presets(const Corner& corner, double target, Presets& presets)
 {
-    std::vector<std::pair<int, int>> probes;
-    for (int band : {4, 14, 24, 31})
+    std::vector<std::pair<int, int>> probes{{0, 0}};
+    for (int band : {4, 14, 24})
         probes.push_back({band, 128});
+    probes.push_back({31, 255});
     auto points = sweep_dco(corner, "dco_bands", probes);
     for (const auto& point : points)
         std::cout << "# band " << point.band << " fine " << point.fine << ": " << point.frequency / 1e9 << " GHz\n";
@@ -315,8 +318,8 @@ void find_dco_presets(const Corner& corner, double target, Presets& presets)
         if (!(f1 > f0))
             throw Miss("the band code is not monotonic");
         if (target >= f0 && target <= f1) {
-            const double c0 = band_step_codes * points[i - 1].band + 128.0;
-            const double c1 = band_step_codes * points[i].band + 128.0;
+            const double c0 = band_step_codes * points[i - 1].band + points[i - 1].fine;
+            const double c1 = band_step_codes * points[i].band + points[i].fine;
             combined = c0 + (target - f0) / (f1 - f0) * (c1 - c0);
         }
     }

@@ -16,7 +16,7 @@ Measured with `signoff sim signoff/henclockgen.toml loop --corner tt` on an 8-co
 
 | run | wall time |
 |---|---|
-| DCO search, 4 band probes and 5 fine codes at the chosen band | 1 min 44 s |
+| DCO search, 4 band probes at fine 128 and 5 fine codes at the chosen band | 1 min 44 s |
 | ILFD search, 4 free-running codes and the divide-by-2 check with the divider | 1 min 35 s |
 | TDC transfer, 10 offsets (first tried at a 10 ps step, then at 5 ps), beside the two searches | 2 min 57 s |
 | logic build through vlnggen | 18 s |
@@ -30,3 +30,5 @@ The bench is therefore far over its budget of 15 core-minutes at a corner, and s
 ## Time of the whole CI run
 
 `.ci/run` on a clean clone with an empty HOME, on an 8-core machine, took 46 min 8 s of wall time and 84 min 40 s of CPU, of which `signoff run` took 45 min (its spec check 2,721 s). The loop bench took 36 s at ss, where the DCO's band probes stop it because 8.0 GHz is out of range, and 3 min 26 s at ff, where it finds the presets (band 18, fine 173, ILFD code 8) and makes no closed-loop run. The run on two cores was not timed; with the two closed-loop runs of tt side by side it should take about as long, but that is an estimate.
+
+After these runs the DCO search was changed to probe the two ends of its range, (0, 0) and (31, 255), with bands 4, 14 and 24 at fine 128 in between, so that a target outside the probes is outside the DCO's reach. At tt this chose the same band 28, fine 222 and ILFD code 13, and at ff the same band 18, fine 173 and ILFD code 8, so the closed-loop decks are unchanged. The search now makes one more transient than before, which was not timed separately.
