@@ -4,7 +4,7 @@ LOOP_PROGRAM := $(BUILD)/tb/loop
 
 loop: $(LOOP_PROGRAM)
 
-# mk/meas.mk is read after this file, so the library is named by its path
-$(LOOP_PROGRAM): tb/loop/loop.cpp meas/meas.hpp $(BUILD)/meas/libmeas.a
+# the libraries are named by their paths, because mk/meas.mk is read after this file
+$(LOOP_PROGRAM): tb/loop/loop.cpp $(wildcard tb/bench/*.hpp) meas/meas.hpp $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -pthread -Imeas $< $(BUILD)/meas/libmeas.a $(MEAS_LIBS) -o $@
+	$(CXX) $(CXXFLAGS) -pthread -Imeas -Itb/bench $< $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a -lfftw3 -lm -o $@

@@ -1,30 +1,17 @@
-#include "meas.hpp"
+#include "bench.hpp"
 
 #include <algorithm>
 #include <cmath>
-#include <cstdlib>
 #include <fstream>
 #include <future>
 #include <iostream>
 #include <map>
-#include <sstream>
-#include <stdexcept>
 #include <string>
 #include <vector>
 
-#include <sys/wait.h>
-#include <unistd.h>
-
 namespace {
 
-struct Failure : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
-
-// the design misses a figure that a later step needs; the simulations themselves ran
-struct Miss : Failure {
-    using Failure::Failure;
-};
+using namespace bench;
 
 constexpr double reference_period = 4e-9;
 
@@ -53,155 +40,7 @@ constexpr double band_step_codes = 180.0;
 constexpr int gain_kp = 330;
 constexpr int gain_ki = 7;
 
-struct Corner {
-    std::string name;
-    std::string header;
-    std::string netlist;
-    std::string dir;
-    std::string root;
-    double vdd = 0.0;
-};
-
-std::string required(const char* name)
-{
-    const char* value = std::getenv(name);
-    if (!value || !*value)
-        throw Failure(std::string(name) + " is not set; run this bench through signoff");
-    return value;
-}
-
-Corner read_corner()
-{
-    Corner corner;
-    corner.name = required("SIGNOFF_CORNER");
-    corner.header = required("SIGNOFF_HEADER");
-    corner.netlist = required("SIGNOFF_NETLIST");
-    corner.dir = required("SIGNOFF_DIR");
-    corner.vdd = std::stod(required("SIGNOFF_VDD"));
-    char cwd[4096];
-    if (!getcwd(cwd, sizeof cwd))
-        throw Failure("cannot read the working folder");
-    corner.root = cwd;
-    return corner;
-}
-
-std::string number(double value)
-{
-    std::ostringstream text;
-    text.precision(9);
-    text << value;
-    return text.str();
-}
-
-void write_file(const std::string& path, const std::string& text)
-{
-    std::ofstream file(path);
-    file << text;
-    if (!file)
-        throw Failure("cannot write " + path);
-}
-
-std::string read_file(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file)
-        throw Failure("cannot read " + path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-int run(const std::string& command)
-{
-    int status = std::system(command.c_str());
-    return status == 0 ? 0 : (WIFEXITED(status) ? WEXITSTATUS(status) : 1);
-}
-
-// ngspice can end a transient early and still exit 0, so every deck ends with a
-// marker and every waveform is checked to reach its stop time. a deck names its
-// largest step as MAXSTEP; with the kit's models a Newton failure at a large step
-// is not recovered by cutting the step, so such a run is repeated whole at half
-// the step, down to 1 ps
-void simulate(const Corner& corner, const std::string& stem, const std::string& deck, double max_step = 10e-12)
-{
-    std::string text = deck;
-    for (std::size_t at = text.find("MAXSTEP"); at != std::string::npos; at = text.find("MAXSTEP"))
-        text.replace(at, 7, number(max_step));
-    write_file(corner.dir + "/" + stem + ".sp", text);
-    const int status = run("cd '" + corner.dir + "' && ngspice -b " + stem + ".sp > " + stem + ".log 2>&1");
-    const std::string log = read_file(corner.dir + "/" + stem + ".log");
-    if (log.find("imestep too small") != std::string::npos && max_step > 1.1e-12) {
-        std::cout << "# " << stem << ": step too small at a " << max_step * 1e12 << " ps maximum step, run again\n";
-        simulate(corner, stem, deck, max_step / 2);
-        return;
-    }
-    if (status != 0)
-        throw Failure(stem + ": ngspice exited with status " + std::to_string(status));
-    for (const char* bad : {"Timestep too small", "timestep too small", "Simulation interrupted",
-                            "simulation(s) aborted", "Error on line", "ERROR", "doAnalyses"}) {
-        if (log.find(bad) != std::string::npos)
-            throw Failure(stem + ": ngspice reported '" + bad + "', see " + stem + ".log");
-    }
-    if (log.find("loop_deck_done") == std::string::npos)
-        throw Failure(stem + ": the deck did not reach its end, see " + stem + ".log");
-}
-
-meas::Waveform waveform(const Corner& corner, const std::string& file, double stop)
-{
-    meas::Waveform wave = meas::read_waveform(corner.dir + "/" + file, meas::Layout::pairs);
-    if (wave.time.empty() || wave.time.back() < stop - 1e-12)
-        throw Failure(file + " ends before " + number(stop) + " s");
-    return wave;
-}
-
-std::vector<double> rising(const meas::Waveform& wave, int signal, double threshold)
-{
-    return meas::edge_times(wave.time, wave.signals.at(signal), threshold, meas::Edge::rising);
-}
-
 // deck parts
-
-std::string preamble(const Corner& corner, const std::string& title, bool top, bool tight_charge = true)
-{
-    std::string text = title + "\n";
-    text += ".include " + corner.header + "\n";
-    text += ".include " + corner.netlist + "\n";
-    if (top)
-        text += ".include " + corner.root + "/spice/henclockgen.sp\n";
-    text += "Vsupply vdd 0 {vdd}\n";
-    text += "Vbench vbench 0 {vdd}\n";
-    text +=
-        ".subckt bench_inv a y vdd vss\n"
-        "Nbp y a vdd vdd pmos_lvt l=20n nfin=4\n"
-        "Nbn y a vss vss nmos_lvt l=20n nfin=4\n"
-        ".ends\n";
-    // the default charge tolerance is far above the charge on a node of this kit, so
-    // the step control would ignore the fastest nodes and Newton fails on large steps.
-    // decks with the DCO running take small steps anyway and keep the default.
-    text += tight_charge ? ".options method=trap chgtol=1e-17\n" : ".options method=trap\n";
-    return text;
-}
-
-std::string code_source(const std::string& net, double level)
-{
-    return "V" + net + " " + net + "_s 0 dc " + number(level) + "\nR" + net + " " + net + "_s " + net + " 1k\n";
-}
-
-std::string code_sources(const std::string& prefix, int bits, int value, double vdd)
-{
-    std::string text;
-    for (int k = 0; k < bits; ++k)
-        text += code_source(prefix + std::to_string(k), ((value >> k) & 1) ? vdd : 0.0);
-    return text;
-}
-
-std::string alter_code(const std::string& prefix, int bits, int value, double vdd)
-{
-    std::string text;
-    for (int k = 0; k < bits; ++k)
-        text += "alter V" + prefix + std::to_string(k) + " dc = " + number(((value >> k) & 1) ? vdd : 0.0) + "\n";
-    return text;
-}
 
 double nominal_edge(int k)
 {
@@ -772,10 +611,6 @@ TransistorResult transistor_run(const Corner& corner, const Presets& presets, co
     return result;
 }
 
-void print(const std::string& name, double value)
-{
-    std::cout << name << " = " << number(value) << "\n";
-}
 
 }
 
@@ -783,7 +618,7 @@ int main()
 {
     try {
         const Corner corner = read_corner();
-        write_file(corner.dir + "/.spiceinit", "osdi " + required("PDK_ROOT") + "/asap7/models/osdi/bsimcmg.osdi\n");
+        write_spiceinit(corner);
         const double target = divide_ratio / reference_period;
 
         // the TDC's set point does not depend on the DCO, so it is measured alongside

@@ -1,0 +1,172 @@
+#include "bench.hpp"
+
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include <sys/wait.h>
+#include <unistd.h>
+
+namespace bench {
+
+std::string required(const char* name)
+{
+    const char* value = std::getenv(name);
+    if (!value || !*value)
+        throw Failure(std::string(name) + " is not set; run this bench through signoff");
+    return value;
+}
+
+namespace {
+
+double optional_number(const char* name, double fallback)
+{
+    const char* value = std::getenv(name);
+    return value && *value ? std::stod(value) : fallback;
+}
+
+}
+
+Corner read_corner()
+{
+    Corner corner;
+    corner.name = required("SIGNOFF_CORNER");
+    corner.header = required("SIGNOFF_HEADER");
+    corner.netlist = required("SIGNOFF_NETLIST");
+    corner.dir = required("SIGNOFF_DIR");
+    corner.vdd = std::stod(required("SIGNOFF_VDD"));
+    corner.temp = optional_number("SIGNOFF_TEMP", 25.0);
+    corner.rscale = optional_number("SIGNOFF_RSCALE", 1.0);
+    corner.cscale = optional_number("SIGNOFF_CSCALE", 1.0);
+    corner.wire = optional_number("SIGNOFF_WIRE", 1.0);
+    corner.seed = static_cast<unsigned>(optional_number("SIGNOFF_SEED", 0.0));
+    char cwd[4096];
+    if (!getcwd(cwd, sizeof cwd))
+        throw Failure("cannot read the working folder");
+    corner.root = cwd;
+    return corner;
+}
+
+void write_spiceinit(const Corner& corner)
+{
+    write_file(corner.dir + "/.spiceinit", "osdi " + required("PDK_ROOT") + "/asap7/models/osdi/bsimcmg.osdi\n");
+}
+
+std::string number(double value)
+{
+    std::ostringstream text;
+    text.precision(9);
+    text << value;
+    return text.str();
+}
+
+void write_file(const std::string& path, const std::string& text)
+{
+    std::ofstream file(path);
+    file << text;
+    if (!file)
+        throw Failure("cannot write " + path);
+}
+
+std::string read_file(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw Failure("cannot read " + path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+int run(const std::string& command)
+{
+    int status = std::system(command.c_str());
+    return status == 0 ? 0 : (WIFEXITED(status) ? WEXITSTATUS(status) : 1);
+}
+
+void simulate(const Corner& corner, const std::string& stem, const std::string& deck, double max_step)
+{
+    std::string text = deck;
+    for (std::size_t at = text.find("MAXSTEP"); at != std::string::npos; at = text.find("MAXSTEP"))
+        text.replace(at, 7, number(max_step));
+    write_file(corner.dir + "/" + stem + ".sp", text);
+    const int status = run("cd '" + corner.dir + "' && ngspice -b " + stem + ".sp > " + stem + ".log 2>&1");
+    const std::string log = read_file(corner.dir + "/" + stem + ".log");
+    if (log.find("imestep too small") != std::string::npos && max_step > 1.1e-12) {
+        std::cout << "# " << stem << ": step too small at a " << max_step * 1e12 << " ps maximum step, run again\n";
+        simulate(corner, stem, deck, max_step / 2);
+        return;
+    }
+    if (status != 0)
+        throw Failure(stem + ": ngspice exited with status " + std::to_string(status));
+    for (const char* bad : {"Timestep too small", "timestep too small", "Simulation interrupted",
+                            "simulation(s) aborted", "Error on line", "ERROR", "doAnalyses"}) {
+        if (log.find(bad) != std::string::npos)
+            throw Failure(stem + ": ngspice reported '" + bad + "', see " + stem + ".log");
+    }
+    if (log.find("loop_deck_done") == std::string::npos)
+        throw Failure(stem + ": the deck did not reach its end, see " + stem + ".log");
+}
+
+meas::Waveform waveform(const Corner& corner, const std::string& file, double stop)
+{
+    meas::Waveform wave = meas::read_waveform(corner.dir + "/" + file, meas::Layout::pairs);
+    if (wave.time.empty() || wave.time.back() < stop - 1e-12)
+        throw Failure(file + " ends before " + number(stop) + " s");
+    return wave;
+}
+
+std::vector<double> rising(const meas::Waveform& wave, int signal, double threshold)
+{
+    return meas::edge_times(wave.time, wave.signals.at(signal), threshold, meas::Edge::rising);
+}
+
+std::string preamble(const Corner& corner, const std::string& title, bool top, bool tight_charge)
+{
+    std::string text = title + "\n";
+    text += ".include " + corner.header + "\n";
+    text += ".include " + corner.netlist + "\n";
+    if (top)
+        text += ".include " + corner.root + "/spice/henclockgen.sp\n";
+    text += "Vsupply vdd 0 {vdd}\n";
+    text += "Vbench vbench 0 {vdd}\n";
+    text +=
+        ".subckt bench_inv a y vdd vss\n"
+        "Nbp y a vdd vdd pmos_lvt l=20n nfin=4\n"
+        "Nbn y a vss vss nmos_lvt l=20n nfin=4\n"
+        ".ends\n";
+    // the default charge tolerance is far above the charge on a node of this kit, so
+    // the step control would ignore the fastest nodes and Newton fails on large steps.
+    // decks with the DCO running take small steps anyway and keep the default.
+    text += tight_charge ? ".options method=trap chgtol=1e-17\n" : ".options method=trap\n";
+    return text;
+}
+
+std::string code_source(const std::string& net, double level)
+{
+    return "V" + net + " " + net + "_s 0 dc " + number(level) + "\nR" + net + " " + net + "_s " + net + " 1k\n";
+}
+
+std::string code_sources(const std::string& prefix, int bits, int value, double vdd)
+{
+    std::string text;
+    for (int k = 0; k < bits; ++k)
+        text += code_source(prefix + std::to_string(k), ((value >> k) & 1) ? vdd : 0.0);
+    return text;
+}
+
+std::string alter_code(const std::string& prefix, int bits, int value, double vdd)
+{
+    std::string text;
+    for (int k = 0; k < bits; ++k)
+        text += "alter V" + prefix + std::to_string(k) + " dc = " + number(((value >> k) & 1) ? vdd : 0.0) + "\n";
+    return text;
+}
+
+void print(const std::string& name, double value)
+{
+    std::cout << name << " = " << number(value) << "\n";
+}
+
+}

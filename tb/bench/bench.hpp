@@ -1,0 +1,66 @@
+#pragma once
+
+#include "meas.hpp"
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace bench {
+
+struct Failure : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// the design misses a figure that a later step needs; the simulations themselves ran
+struct Miss : Failure {
+    using Failure::Failure;
+};
+
+// one corner as signoff hands it to a command bench
+struct Corner {
+    std::string name;
+    std::string header;
+    std::string netlist;
+    std::string dir;
+    std::string root;
+    double vdd = 0.0;
+    double temp = 0.0;
+    double rscale = 1.0;
+    double cscale = 1.0;
+    double wire = 1.0;
+    unsigned seed = 0;
+};
+
+std::string required(const char* name);
+Corner read_corner();
+
+// writes the .spiceinit that loads the kit's BSIM-CMG model into the run folder
+void write_spiceinit(const Corner& corner);
+
+std::string number(double value);
+void write_file(const std::string& path, const std::string& text);
+std::string read_file(const std::string& path);
+int run(const std::string& command);
+
+// ngspice can end a transient early and still exit 0, so every deck ends with
+// "echo loop_deck_done" and every waveform is checked to reach its stop time. a deck
+// names its largest step as MAXSTEP; with the kit's models a Newton failure at a large
+// step is not recovered by cutting the step, so such a run is repeated whole at half
+// the step, down to 1 ps
+void simulate(const Corner& corner, const std::string& stem, const std::string& deck, double max_step = 10e-12);
+
+meas::Waveform waveform(const Corner& corner, const std::string& file, double stop);
+std::vector<double> rising(const meas::Waveform& wave, int signal, double threshold);
+
+// title, corner header, the listed cells, supplies, a bench inverter and options
+std::string preamble(const Corner& corner, const std::string& title, bool top, bool tight_charge = true);
+
+// a code bit from a DC source through 1 kOhm, the drive of the logic's bridge
+std::string code_source(const std::string& net, double level);
+std::string code_sources(const std::string& prefix, int bits, int value, double vdd);
+std::string alter_code(const std::string& prefix, int bits, int value, double vdd);
+
+void print(const std::string& name, double value);
+
+}
