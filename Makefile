@@ -12,7 +12,8 @@ corner_ff := FF 0.735 -40 0.8 0.8 1.0
 
 .PHONY: all deps headers sim test loop-tt clean
 
-all: headers meas loop rtl-cosim rtl-lint
+# mk files add their programs to all as well
+all: headers meas bench-library loop rtl-cosim rtl-lint
 
 # the Debian packages the build needs; the simulators and signoff come with the machine
 deps:
@@ -25,10 +26,12 @@ deps:
 loop-tt: all
 	signoff sim signoff/henclockgen.toml loop --corner tt
 
-# unit tests of the measurements and the logic benches, with one closing count
+# unit tests and logic benches, with one closing count; mk files add to TEST_TARGETS
+TEST_TARGETS := meas-test rtl-test
+
 test:
 	@mkdir -p $(BUILD)
-	@status=0; $(MAKE) -k -s --no-print-directory meas-test rtl-test > $(BUILD)/test.log 2>&1 || status=1; \
+	@status=0; $(MAKE) -k -s --no-print-directory $(TEST_TARGETS) > $(BUILD)/test.log 2>&1 || status=1; \
 	cat $(BUILD)/test.log; \
 	counts=$$(grep -E '^([a-z_]+: )?[0-9]+ passed, [0-9]+ failed$$' $(BUILD)/test.log | sed 's/^[a-z_]*: //'); \
 	passed=$$(echo "$$counts" | awk '{s += $$1} END {print s + 0}'); \
