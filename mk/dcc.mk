@@ -1,0 +1,13 @@
+DCC_BUILD := $(BUILD)/dcc
+
+.PHONY: dcc-rtl-test
+
+dcc-rtl-test:
+	@mkdir -p $(DCC_BUILD)
+	@iverilog -g2012 -Wall -o $(DCC_BUILD)/hcg_dcc_tb.vvp tb/dcc/hcg_dcc_tb.sv rtl/hcg_dcc.sv
+	@vvp -n $(DCC_BUILD)/hcg_dcc_tb.vvp > $(DCC_BUILD)/hcg_dcc_tb.log 2>&1; \
+	  grep "^FAIL" $(DCC_BUILD)/hcg_dcc_tb.log; \
+	  result=$$(grep -E "^[0-9]+ passed, [0-9]+ failed$$" $(DCC_BUILD)/hcg_dcc_tb.log | tail -1); \
+	  echo "hcg_dcc_tb: $${result:-0 passed, 1 failed}"
+
+TEST_TARGETS += dcc-rtl-test
