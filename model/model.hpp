@@ -1,0 +1,253 @@
+#pragma once
+
+#include <complex>
+#include <cstdint>
+#include <functional>
+#include <iosfwd>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace model {
+
+// every figure that cannot be made throws this
+struct Error : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+constexpr double reference_frequency = 250e6;
+constexpr double reference_period = 1.0 / reference_frequency;
+constexpr int bands = 32;
+constexpr int fine_codes = 256;
+constexpr int ilfd_codes = 16;
+
+// block figures at one corner, as the block benches measure them
+struct Blocks {
+    std::string corner;
+
+    // dco: every band at fine 0 and 255, a fine table at one band, W, noise
+    int band_step_codes = 0;
+    std::vector<double> band_fine0;
+    std::vector<double> band_fine255;
+    int table_band = -1;
+    std::vector<double> table_codes;
+    std::vector<double> table_frequencies;
+    double noise_carrier = 0.0;
+    double thermal_dbc_1mhz = 0.0;
+    double flicker_corner = 0.0;
+
+    // ilfd: free-running output frequency of each code, and the DCO frequencies
+    // that each code divides by 2 and by 3
+    std::vector<double> ilfd_free;
+    std::vector<double> ilfd_half_low;
+    std::vector<double> ilfd_half_high;
+    std::vector<double> ilfd_third_low;
+    std::vector<double> ilfd_third_high;
+
+    // tdc and lock window, times in seconds; the set point is ref after div
+    double tdc_step = 0.0;
+    double tdc_setpoint = 0.0;
+    double window_centre = 0.0;
+    double window_dt = 0.0;
+
+    // rms timing noise of one divided edge and its TDC sample together
+    double edge_jitter = 0.0;
+};
+
+Blocks parse_blocks(std::istream& input, const std::string& source);
+Blocks read_blocks(const std::string& path);
+void write_blocks(const Blocks& blocks, std::ostream& output);
+void check_blocks(const Blocks& blocks);
+
+// dco and ilfd behaviour
+double dco_frequency(const Blocks& blocks, int band, double fine);
+double fine_gain(const Blocks& blocks, int band, double fine);
+double band_of_frequency(const Blocks& blocks, double frequency);
+enum class IlfdMode { free_running, half, third };
+IlfdMode ilfd_mode(const Blocks& blocks, int code, double dco);
+
+// single-sideband phase noise of the DCO at its carrier, and of the reference, in 1/Hz
+double dco_noise(const Blocks& blocks, double carrier, double offset, bool thermal, bool flicker);
+double reference_noise(double offset);
+
+// gains at N2 = 16 in fine codes per TDC step times 2^8, scaled as 1/N2 by the logic
+struct Gains {
+    int kp_at_16 = 0;
+    int ki_at_16 = 0;
+};
+
+// linear loop per reference cycle with one cycle of latency:
+// L(z) = z^-2 (alpha + beta / (1 - z^-1)) / (1 - z^-1)
+struct LinearLoop {
+    double alpha = 0.0;
+    double beta = 0.0;
+};
+
+LinearLoop linear_loop(const Blocks& blocks, const Gains& gains, int n2, int band, double fine);
+std::complex<double> open_loop(const LinearLoop& loop, double frequency);
+std::complex<double> closed_loop(const LinearLoop& loop, double frequency);
+double damping(const LinearLoop& loop);
+
+struct Response {
+    double bandwidth = 0.0;
+    double peaking_db = 0.0;
+};
+
+Response response(const LinearLoop& loop);
+std::vector<double> linear_step(const LinearLoop& loop, double step, int cycles);
+
+// least-squares fit of alpha and beta to a phase-step response: error[k] is the
+// divided clock's lateness against the set point at the k-th edge after a step of size step
+LinearLoop fit_step(const std::vector<double>& error, double step);
+
+// spectra and jitter
+std::vector<std::complex<double>> fft(std::vector<std::complex<double>> data, bool inverse = false);
+
+// one-sided power spectral density of samples taken at sample_rate, Welch with Hann
+// windows of segment samples, half overlapped
+struct Spectrum {
+    std::vector<double> frequency;
+    std::vector<double> density;
+};
+
+Spectrum welch(const std::vector<double>& samples, double sample_rate, std::size_t segment);
+double integrate(const Spectrum& spectrum, double low, double high);
+double rms_jitter(const std::vector<double>& samples, double sample_rate, double low, double high,
+                  std::size_t segment);
+
+// stationary noise with a given one-sided density, by shaping white noise in frequency
+std::vector<double> shaped_noise(const std::function<double(double)>& density, double sample_rate,
+                                 std::size_t count, std::uint64_t seed);
+
+struct Contribution {
+    std::string source;
+    double jitter = 0.0;
+};
+
+std::vector<Contribution> jitter_breakdown(const Blocks& blocks, const LinearLoop& loop, int n2, int band,
+                                           double fine, double low, double high);
+
+// worst over channels
+double worst_bandwidth(const std::vector<double>& values, double low, double high);
+double largest(const std::vector<double>& values);
+
+// first cycle from which the flag stays high for hold cycles; -1 if none
+int lock_cycle(const std::vector<int>& flag, int hold);
+
+// the loop logic, behind one interface so the simulator does not see Verilator
+struct LogicInputs {
+    bool rst_n = false;
+    std::uint16_t q = 0x00ff;
+    bool in1 = false;
+    bool in2 = false;
+    bool divq_i = false;
+    bool divq_q = false;
+    bool cmp_q = false;
+};
+
+struct LogicOutputs {
+    int fine = 0;
+    int band = 0;
+    int ilfd_code = 0;
+    int n = 0;
+    bool sync = false;
+    bool dco_en = false;
+    int dcc_code = 0;
+    bool det_chop = false;
+    bool locked = false;
+    bool cal_fail = false;
+    int state = 0;
+};
+
+class Logic {
+public:
+    virtual ~Logic() = default;
+    virtual void rising(const LogicInputs& inputs) = 0;
+    virtual void falling(const LogicInputs& inputs) = 0;
+    virtual void write_register(int address, int data) = 0;
+    virtual LogicOutputs outputs() const = 0;
+};
+
+// the Verilated hcg_ctrl with the parameters it was built with
+std::unique_ptr<Logic> verilated_logic();
+
+// the loop around the logic, one reference cycle a step
+struct Sources {
+    bool dco_thermal = false;
+    bool dco_flicker = false;
+    bool reference = false;
+    bool edges = false;
+};
+
+struct RunOptions {
+    int n2 = 16;
+    double start_phase = 0.0;
+    int map_offset = 0;
+    bool write_map_offset = false;
+    double drift = 0.0;
+    double drift_start = 0.0;
+    Sources sources;
+    std::uint64_t seed = 1;
+    int noise_cycles = 0;
+};
+
+struct CycleRecord {
+    int cycle = 0;
+    double time = 0.0;
+    double error = 0.0;
+    double output_error = 0.0;
+    LogicOutputs logic;
+    IlfdMode ilfd = IlfdMode::free_running;
+    double dco = 0.0;
+};
+
+class Loop {
+public:
+    Loop(const Blocks& blocks, Logic& logic, const RunOptions& options);
+    void reset(int cycles);
+    CycleRecord step();
+
+    // moves every reference edge after the next one, because the loop has already
+    // been advanced to the next
+    void shift_reference(double delay);
+    void set_drift(double drift);
+
+private:
+    void advance(double interval, double noise);
+    LogicInputs sample(double time);
+
+    const Blocks& blocks_;
+    Logic& logic_;
+    RunOptions options_;
+    std::vector<double> dco_noise_;
+    std::vector<double> reference_noise_;
+    std::vector<double> edge_noise_;
+    std::uint64_t random_state_ = 0;
+    int cycle_ = 0;
+    double time_ = 0.0;
+    double reference_shift_ = 0.0;
+    double dco_phase_ = 0.0;
+    double ilfd_phase_ = 0.0;
+    double div_phase_ = 0.0;
+    double div_rate_ = 0.0;
+    double dco_ = 0.0;
+    double f_carrier_ = 0.0;
+    IlfdMode mode_ = IlfdMode::free_running;
+    LogicOutputs out_;
+};
+
+// presets of a run that starts in lock
+struct Presets {
+    int n2 = 16;
+    int band = 0;
+    int fine = 0;
+    int ilfd_code = 0;
+};
+
+// the divided clock's lateness against the set point at each of cycles reference edges
+// after the divided clock is put step late, from lock at presets
+std::vector<double> phase_step_response(const Blocks& blocks, const Presets& presets, int cycles,
+                                        double step = 30e-12);
+
+}

@@ -1,0 +1,207 @@
+#include "run.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <ctime>
+#include <iomanip>
+#include <ostream>
+
+namespace model {
+
+namespace {
+
+constexpr int reset_cycles = 4;
+constexpr int lock_hold = 100;
+constexpr int settle_cycles = 1500;
+constexpr double step_size = 30e-12;
+constexpr int step_cycles = 160;
+constexpr int step_repeats = 8;
+constexpr std::size_t jitter_samples = 1 << 18;
+constexpr std::size_t jitter_segment = 1 << 16;
+constexpr double jitter_low = 10e3;
+constexpr double jitter_high = 125e6;
+
+std::clock_t simulated_clock = 0;
+long simulated_cycles = 0;
+
+// a loop with its own logic, counting the CPU time of every cycle it runs
+struct Session {
+    std::unique_ptr<Logic> logic;
+    Loop loop;
+    std::clock_t started;
+
+    Session(const Blocks& blocks, const RunOptions& options)
+        : logic(verilated_logic()), loop(blocks, *logic, options), started(std::clock())
+    {
+    }
+
+    ~Session() { simulated_clock += std::clock() - started; }
+
+    CycleRecord step()
+    {
+        ++simulated_cycles;
+        return loop.step();
+    }
+};
+
+void start(Session& session, const RunOptions& options)
+{
+    session.loop.reset(reset_cycles);
+    if (options.write_map_offset)
+        session.logic->write_register(register_map_offset, options.map_offset & 0x3f);
+    // a write of N2 restarts the search, so it comes last
+    session.logic->write_register(register_n2, options.n2);
+}
+
+// cycles counted from reset release; lock must hold lock_hold cycles after it is declared
+int run_to_lock(Session& session, int max_cycles, CycleRecord* last = nullptr)
+{
+    std::vector<int> flag;
+    for (int k = 0; k < max_cycles; ++k) {
+        const CycleRecord record = session.step();
+        flag.push_back(record.logic.locked ? 1 : 0);
+        if (last)
+            *last = record;
+        const int found = lock_cycle(flag, lock_hold);
+        if (found >= 0)
+            return found;
+    }
+    return -1;
+}
+
+}
+
+int ideal_map_offset(const Blocks& blocks)
+{
+    double sum = 0.0;
+    int count = 0;
+    for (int code = 0; code < ilfd_codes; ++code) {
+        try {
+            sum += band_of_frequency(blocks, 2 * blocks.ilfd_free[code]) - 2 * code;
+            ++count;
+        } catch (const Error&) {
+        }
+    }
+    if (!count)
+        throw Error("no ILFD code has a free-running frequency that the DCO reaches at twice");
+    return static_cast<int>(std::lround(sum / count));
+}
+
+ColdStart cold_start(const Blocks& blocks, const RunOptions& options, int max_cycles)
+{
+    Session session(blocks, options);
+    start(session, options);
+    CycleRecord last;
+    ColdStart result;
+    result.lock_cycle = run_to_lock(session, max_cycles, &last);
+    result.cal_fail = last.logic.cal_fail;
+    result.band = last.logic.band;
+    result.fine = last.logic.fine;
+    result.ilfd_code = last.logic.ilfd_code;
+    result.dco = last.dco;
+    return result;
+}
+
+StepFit step_fit(const Blocks& blocks, int n2, int map_offset)
+{
+    std::vector<double> mean(step_cycles, 0.0);
+    for (int repeat = 0; repeat < step_repeats; ++repeat) {
+        RunOptions options;
+        options.n2 = n2;
+        options.start_phase = (repeat + 0.5) / step_repeats;
+        options.map_offset = map_offset;
+        options.write_map_offset = true;
+        Session session(blocks, options);
+        start(session, options);
+        if (run_to_lock(session, cold_start_cycles) < 0)
+            throw Error("N2 = " + std::to_string(n2) + ": no lock before the step response");
+        double baseline = 0.0;
+        for (int k = 0; k < settle_cycles; ++k) {
+            const double e = session.step().error;
+            if (k >= settle_cycles - 256)
+                baseline += e / 256;
+        }
+        session.loop.shift_reference(-step_size);
+        session.step();
+        for (int k = 0; k < step_cycles; ++k)
+            mean[k] += (session.step().error - baseline) / step_repeats;
+    }
+    StepFit fit;
+    fit.error = mean;
+    fit.loop = fit_step(mean, step_size);
+    fit.response = response(fit.loop);
+    return fit;
+}
+
+JitterRun jitter_run(const Blocks& blocks, int n2, int map_offset, const Sources& sources, std::uint64_t seed)
+{
+    RunOptions options;
+    options.n2 = n2;
+    options.start_phase = 0.25;
+    options.map_offset = map_offset;
+    options.write_map_offset = true;
+    options.sources = sources;
+    options.seed = seed;
+    options.noise_cycles = cold_start_cycles + settle_cycles + static_cast<int>(jitter_samples);
+    Session session(blocks, options);
+    start(session, options);
+    if (run_to_lock(session, cold_start_cycles) < 0)
+        throw Error("N2 = " + std::to_string(n2) + ": no lock before the jitter run");
+    CycleRecord record;
+    for (int k = 0; k < settle_cycles; ++k)
+        record = session.step();
+    JitterRun run;
+    run.band = record.logic.band;
+    run.fine = record.logic.fine;
+    std::vector<double> output;
+    int lost = 0;
+    for (std::size_t k = 0; k < jitter_samples; ++k) {
+        record = session.step();
+        output.push_back(record.output_error);
+        lost += record.logic.locked ? 0 : 1;
+    }
+    if (lost)
+        throw Error("N2 = " + std::to_string(n2) + ": lock lost during the jitter run");
+    run.jitter = rms_jitter(output, reference_frequency, jitter_low, jitter_high, jitter_segment);
+    return run;
+}
+
+DriftRun drift_run(const Blocks& blocks, int map_offset, double drift, int cycles)
+{
+    RunOptions options;
+    options.n2 = 16;
+    options.start_phase = 0.5;
+    options.map_offset = map_offset;
+    options.write_map_offset = true;
+    Session session(blocks, options);
+    start(session, options);
+    DriftRun run;
+    if (run_to_lock(session, cold_start_cycles) < 0)
+        throw Error("drift case: no lock before the drift starts");
+    CycleRecord record = session.step();
+    run.first_band = record.logic.band;
+    run.last_band = record.logic.band;
+    session.loop.set_drift(drift);
+    double worst = 0.0;
+    for (int k = 0; k < cycles; ++k) {
+        record = session.step();
+        if (!record.logic.locked)
+            run.lost_lock = true;
+        worst = std::max(worst, std::fabs(record.error));
+        if (record.logic.band != run.last_band)
+            ++run.band_steps;
+        run.last_band = record.logic.band;
+    }
+    run.worst_error = worst;
+    return run;
+}
+
+double simulated_seconds_per_microsecond()
+{
+    if (!simulated_cycles)
+        throw Error("no cycle has been simulated");
+    const double cpu = static_cast<double>(simulated_clock) / CLOCKS_PER_SEC;
+    return cpu / (simulated_cycles * reference_period / 1e-6);
+}
+
+}

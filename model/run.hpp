@@ -1,0 +1,59 @@
+#pragma once
+
+#include "model.hpp"
+
+namespace model {
+
+// register addresses of hcg_ctrl that the model writes
+constexpr int register_n2 = 0x0;
+constexpr int register_map_offset = 0x2;
+constexpr int register_kp = 0x3;
+constexpr int register_ki = 0x4;
+
+constexpr int cold_start_cycles = 20000;
+
+int ideal_map_offset(const Blocks& blocks);
+
+struct ColdStart {
+    int lock_cycle = -1;
+    bool cal_fail = false;
+    int band = 0;
+    int fine = 0;
+    int ilfd_code = 0;
+    double dco = 0.0;
+};
+
+ColdStart cold_start(const Blocks& blocks, const RunOptions& options, int max_cycles);
+
+struct StepFit {
+    std::vector<double> error;
+    LinearLoop loop;
+    Response response;
+};
+
+StepFit step_fit(const Blocks& blocks, int n2, int map_offset);
+
+struct JitterRun {
+    double jitter = 0.0;
+    int band = 0;
+    int fine = 0;
+};
+
+JitterRun jitter_run(const Blocks& blocks, int n2, int map_offset, const Sources& sources, std::uint64_t seed);
+
+struct DriftRun {
+    bool lost_lock = false;
+    int first_band = 0;
+    int last_band = 0;
+    int band_steps = 0;
+    double worst_error = 0.0;
+};
+
+DriftRun drift_run(const Blocks& blocks, int map_offset, double drift, int cycles);
+
+double simulated_seconds_per_microsecond();
+
+// every figure of the model bench, as name = value lines and # comments
+void report(const Blocks& blocks, std::ostream& out);
+
+}
