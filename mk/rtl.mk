@@ -1,7 +1,7 @@
 RTL_BUILD := $(BUILD)/rtl
 RTL_SOURCES := $(wildcard rtl/*.sv)
-RTL_COSIM_SOURCES := rtl/hcg_cosim.sv rtl/hcg_pi.sv rtl/hcg_lock.sv
-RTL_COSIM_PARAMS ?= -GKP=1024 -GKI=256
+RTL_COSIM_SOURCES := rtl/hcg_cosim.sv $(filter-out rtl/hcg_cosim.sv,$(RTL_SOURCES))
+RTL_COSIM_PARAMS ?= -GKP_AT_16=1024 -GKI_AT_16=256 -GTRACK_AT_RESET=1
 
 .PHONY: rtl-lint rtl-cosim rtl-test
 
@@ -13,13 +13,13 @@ rtl-lint:
 	  verilator --lint-only -Wall -y rtl +libext+.sv --top-module $$(basename $$file .sv) $$file \
 	    || exit 1; \
 	done
-	yosys -q -l $(RTL_BUILD)/yosys.log -p "read_slang $(RTL_SOURCES); synth -top hcg_cosim"
+	yosys -q -l $(RTL_BUILD)/yosys.log -p "read_slang --top hcg_ctrl $(RTL_SOURCES); synth -top hcg_ctrl"
 
 rtl-cosim: $(RTL_BUILD)/hcg_cosim.so
 
 # vlnggen names its outputs after the first argument ending in .v, so the
-# sources are copied under that extension. the smoke deck expects the gains
-# in RTL_COSIM_PARAMS.
+# sources are copied under that extension, with hcg_cosim first. the smoke deck
+# expects the gains and the start in RTL_COSIM_PARAMS.
 $(RTL_BUILD)/hcg_cosim.so: $(RTL_COSIM_SOURCES) mk/rtl.mk
 	@mkdir -p $(RTL_BUILD)/src
 	rm -rf $@ $(RTL_BUILD)/hcg_cosim_obj_dir

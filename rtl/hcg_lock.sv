@@ -3,6 +3,7 @@
 module hcg_lock (
   input  logic       ref_clk,
   input  logic       rst_n,
+  input  logic       enable,
   input  logic       in1,
   input  logic       in2,
   output logic       locked,
@@ -31,6 +32,10 @@ module hcg_lock (
   // run lengths
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
+      count <= '0;
+      misses <= '0;
+      locked <= 1'b0;
+    end else if (!enable) begin
       count <= '0;
       misses <= '0;
       locked <= 1'b0;

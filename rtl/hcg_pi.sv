@@ -2,29 +2,39 @@
 
 module hcg_pi #(
   parameter int FRAC = 8,
-  parameter int KP = 576,
-  parameter int KI = 16,
+  parameter int BAND_STEP = 180,
+  parameter int BAND_PRESET = 16,
   parameter int FINE_PRESET = 128
 ) (
-  input  logic              ref_clk,
-  input  logic              rst_n,
-  input  logic              hold,
-  input  logic [15:0]       q,
-  output logic signed [4:0] reading,
-  output logic [7:0]        fine,
-  output logic              sat_hi,
-  output logic              sat_lo
+  input  logic               ref_clk,
+  input  logic               rst_n,
+  input  logic               run,
+  input  logic               load,
+  input  logic [4:0]         load_band,
+  input  logic [7:0]         load_fine,
+  input  logic               adjust,
+  input  logic signed [15:0] adjust_fine,
+  input  logic [11:0]        kp,
+  input  logic [11:0]        ki,
+  input  logic [15:0]        q,
+  output logic signed [4:0]  reading,
+  output logic [7:0]         fine,
+  output logic [4:0]         band,
+  output logic               stepping,
+  output logic               sat_hi,
+  output logic               sat_lo
 );
 
-  localparam int WIDTH = FRAC + 16;
+  localparam int WIDTH = FRAC + 17;
   localparam logic signed [WIDTH-1:0] ACC_MAX = WIDTH'(255) <<< FRAC;
   localparam logic signed [WIDTH-1:0] ACC_PRESET = WIDTH'(FINE_PRESET) <<< FRAC;
-  localparam logic signed [WIDTH-1:0] KP_FIXED = WIDTH'(KP);
-  localparam logic signed [WIDTH-1:0] KI_FIXED = WIDTH'(KI);
+  localparam logic signed [WIDTH-1:0] ACC_STEP = WIDTH'(BAND_STEP) <<< FRAC;
 
   logic [15:0] q_fall;
   logic [4:0] ones;
+  logic signed [WIDTH-1:0] kp_wide, ki_wide, reading_wide;
   logic signed [WIDTH-1:0] acc, acc_sum, acc_next, level, dithered, code;
+  logic [4:0] band_next;
   logic [FRAC-1:0] residue;
 
   // tdc capture
@@ -49,35 +59,67 @@ module hcg_pi #(
   assign ones = count_ones(q_fall[14:0]);
   assign reading = q_fall[15] ? (q_fall[0] ? 5'sd8 : -5'sd8) : $signed(ones) - 5'sd8;
 
-  // integrator
+  assign kp_wide = $signed(WIDTH'(kp));
+  assign ki_wide = $signed(WIDTH'(ki));
+  assign reading_wide = WIDTH'(reading);
+
+  // integrator and band stepping
+  // the integrator may leave 0 .. 255 after a frequency-mode adjustment. it then
+  // moves one band a cycle, by BAND_STEP fine codes, until it is back in range or
+  // the band bank is at its end.
   always_comb begin
-    acc_sum = acc - KI_FIXED * WIDTH'(reading);
-    if (acc_sum > ACC_MAX)  acc_next = ACC_MAX;
-    else if (acc_sum < 0)   acc_next = '0;
-    else                    acc_next = acc_sum;
+    acc_sum = acc;
+    if (run)    acc_sum = acc_sum - ki_wide * reading_wide;
+    if (adjust) acc_sum = acc_sum + (WIDTH'(adjust_fine) <<< FRAC);
+
+    band_next = band;
+    acc_next = acc_sum;
+    if (acc_sum > ACC_MAX) begin
+      if (band != 5'd31) begin
+        band_next = band + 5'd1;
+        acc_next = acc_sum - ACC_STEP;
+      end else begin
+        acc_next = ACC_MAX;
+      end
+    end else if (acc_sum < 0) begin
+      if (band != 5'd0) begin
+        band_next = band - 5'd1;
+        acc_next = acc_sum + ACC_STEP;
+      end else begin
+        acc_next = '0;
+      end
+    end
   end
 
   // proportional path and error-feedback dither
   always_comb begin
-    level = acc_next - KP_FIXED * WIDTH'(reading);
-    dithered = level + WIDTH'({1'b0, residue});
+    level = run ? acc_next - kp_wide * reading_wide : acc_next;
+    dithered = run ? level + WIDTH'({1'b0, residue}) : level;
     code = dithered >>> FRAC;
   end
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       acc <= ACC_PRESET;
+      band <= 5'(BAND_PRESET);
       residue <= '0;
       fine <= 8'(FINE_PRESET);
-    end else if (!hold) begin
+    end else if (load) begin
+      acc <= WIDTH'(load_fine) <<< FRAC;
+      band <= load_band;
+      residue <= '0;
+      fine <= load_fine;
+    end else begin
       acc <= acc_next;
-      residue <= dithered[FRAC-1:0];
+      band <= band_next;
+      residue <= run ? dithered[FRAC-1:0] : '0;
       if (code > 255)    fine <= 8'd255;
       else if (code < 0) fine <= 8'd0;
       else               fine <= code[7:0];
     end
 
-  assign sat_hi = (acc == ACC_MAX);
-  assign sat_lo = (acc == 0);
+  assign stepping = (acc > ACC_MAX && band != 5'd31) || (acc < 0 && band != 5'd0);
+  assign sat_hi = acc >= ACC_MAX && band == 5'd31;
+  assign sat_lo = acc <= 0 && band == 5'd0;
 
 endmodule

@@ -21,13 +21,14 @@ module hcg_lock_tb;
   hcg_lock dut (
     .ref_clk(ref_clk),
     .rst_n(rst_n),
+    .enable(1'b1),
     .in1(in1),
     .in2(in2),
     .locked(locked),
     .count(count)
   );
 
-  hcg_cosim wrapper (.din(din), .dout(dout));
+  hcg_cosim #(.TRACK_AT_RESET(1'b1)) wrapper (.din(din), .dout(dout));
 
   always #(PERIOD / 2) ref_clk = ~ref_clk;
 

@@ -9,21 +9,36 @@ module hcg_pi_tb;
   logic ref_clk = 1'b0;
   logic rst_n = 1'b0;
   logic hold = 1'b0;
+  logic load = 1'b0;
+  logic [4:0] load_band = 5'd16;
+  logic [7:0] load_fine = 8'd128;
+  logic adjust = 1'b0;
+  logic signed [15:0] adjust_fine = '0;
   logic [15:0] q = 16'h00ff;
   logic signed [4:0] reading;
   logic [7:0] fine;
-  logic sat_hi, sat_lo;
+  logic [4:0] band;
+  logic stepping, sat_hi, sat_lo;
 
   int passed = 0;
   int failed = 0;
 
-  hcg_pi #(.KP(512), .KI(64), .FINE_PRESET(128)) dut (
+  hcg_pi #(.BAND_STEP(180), .BAND_PRESET(16), .FINE_PRESET(128)) dut (
     .ref_clk(ref_clk),
     .rst_n(rst_n),
-    .hold(hold),
+    .run(!hold),
+    .load(load),
+    .load_band(load_band),
+    .load_fine(load_fine),
+    .adjust(adjust),
+    .adjust_fine(adjust_fine),
+    .kp(12'd512),
+    .ki(12'd64),
     .q(q),
     .reading(reading),
     .fine(fine),
+    .band(band),
+    .stepping(stepping),
     .sat_hi(sat_hi),
     .sat_lo(sat_lo)
   );
@@ -34,7 +49,7 @@ module hcg_pi_tb;
     if (ok) passed++;
     else begin
       failed++;
-      $display("FAIL %s (reading %0d, fine %0d, sat %b%b)", name, reading, fine, sat_hi, sat_lo);
+      $display("FAIL %s (reading %0d, band %0d, fine %0d, sat %b%b)", name, reading, band, fine, sat_hi, sat_lo);
     end
   endtask
 
@@ -44,6 +59,25 @@ module hcg_pi_tb;
     hold = 1'b0;
     repeat (2) @(posedge ref_clk);
     #LAUNCH rst_n = 1'b1;
+  endtask
+
+  task automatic load_codes(input int new_band, input int new_fine);
+    @(posedge ref_clk);
+    #LAUNCH;
+    load = 1'b1;
+    load_band = 5'(new_band);
+    load_fine = 8'(new_fine);
+    @(posedge ref_clk);
+    #LAUNCH load = 1'b0;
+  endtask
+
+  task automatic add_fine(input int amount);
+    @(posedge ref_clk);
+    #LAUNCH;
+    adjust = 1'b1;
+    adjust_fine = 16'(amount);
+    @(posedge ref_clk);
+    #LAUNCH adjust = 1'b0;
   endtask
 
   // q launched just after a rising edge, as the TDC flops are clocked by ref
@@ -126,19 +160,44 @@ module hcg_pi_tb;
     // hold
     launch(16'hffff);
     hold = 1'b1;
+    launch(16'hffff);
     held = fine;
     repeat (8) launch(16'hffff);
     check("hold freezes fine", fine == held);
     hold = 1'b0;
 
-    // clamp
+    // band steps on saturation
     restart();
+    load_codes(16, 254);
+    launch(16'h0000);
+    repeat (2) launch(16'h00ff);
+    check("integrator past 255 steps the band up by 180 codes", band == 17 && fine == 76);
+    load_codes(16, 1);
+    launch(16'hffff);
+    repeat (2) launch(16'h00ff);
+    check("integrator below 0 steps the band down by 180 codes", band == 15 && fine == 179);
+
+    // frequency-mode adjustment over several bands
+    hold = 1'b1;
+    load_codes(10, 100);
+    add_fine(500);
+    check("adjustment past the range sets stepping", stepping);
+    repeat (4) launch(16'h00ff);
+    check("500 codes up steps 2 bands", band == 12 && fine == 240 && !stepping);
+    add_fine(-700);
+    repeat (4) launch(16'h00ff);
+    check("700 codes down steps 3 bands", band == 9 && fine == 80 && !stepping);
+    hold = 1'b0;
+
+    // clamp at the ends of the band bank
+    load_codes(0, 128);
     repeat (80) launch(16'hffff);
     launch(16'hffff);
-    check("clamps at 0", fine == 0 && sat_lo && !sat_hi);
+    check("clamps at 0 in band 0", fine == 0 && band == 0 && sat_lo && !sat_hi);
+    load_codes(31, 128);
     repeat (150) launch(16'h0000);
     launch(16'h0000);
-    check("clamps at 255", fine == 255 && sat_hi && !sat_lo);
+    check("clamps at 255 in band 31", fine == 255 && band == 31 && sat_hi && !sat_lo);
     launch(16'h00ff);
     launch(16'h00ff);
     check("stays at 255 on a zero reading", fine == 255 && sat_hi);

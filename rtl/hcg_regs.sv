@@ -1,0 +1,120 @@
+`timescale 1ps/1fs
+
+module hcg_regs #(
+  parameter int N2_RESET = 16,
+  parameter int MAP_OFFSET_RESET = 0,
+  parameter int KP_AT_16 = 330,
+  parameter int KI_AT_16 = 7,
+  parameter int FD_GAIN_AT_16 = 37,
+  parameter int BAND_GAIN_AT_16 = 53
+) (
+  input  logic              ref_clk,
+  input  logic              rst_n,
+  input  logic              reg_write,
+  input  logic [3:0]        reg_address,
+  input  logic [15:0]       reg_write_data,
+  output logic [15:0]       reg_read_data,
+  input  logic [15:0]       status,
+  input  logic [15:0]       codes,
+  input  logic [15:0]       search,
+  input  logic [15:0]       count,
+  input  logic [15:0]       duty,
+  output logic [4:0]        n2,
+  output logic signed [5:0] map_offset,
+  output logic [11:0]       kp,
+  output logic [11:0]       ki,
+  output logic [11:0]       fd_gain,
+  output logic [11:0]       band_gain,
+  output logic              restart
+);
+
+  localparam logic [3:0] ADDRESS_N2 = 4'h0;
+  localparam logic [3:0] ADDRESS_CONTROL = 4'h1;
+  localparam logic [3:0] ADDRESS_MAP_OFFSET = 4'h2;
+  localparam logic [3:0] ADDRESS_KP = 4'h3;
+  localparam logic [3:0] ADDRESS_KI = 4'h4;
+  localparam logic [3:0] ADDRESS_FD_GAIN = 4'h5;
+  localparam logic [3:0] ADDRESS_BAND_GAIN = 4'h6;
+  localparam logic [3:0] ADDRESS_STATUS = 4'h8;
+  localparam logic [3:0] ADDRESS_CODES = 4'h9;
+  localparam logic [3:0] ADDRESS_SEARCH = 4'hA;
+  localparam logic [3:0] ADDRESS_COUNT = 4'hB;
+  localparam logic [3:0] ADDRESS_DUTY = 4'hC;
+
+  logic [15:0] kp_at_16, ki_at_16, fd_gain_at_16, band_gain_at_16;
+  logic [8:0] scale;
+  logic [4:0] n2_field, n2_written;
+  logic [15:0] map_offset_read;
+
+  // writes outside 10 .. 16 are clamped
+  assign n2_field = reg_write_data[4:0];
+  assign n2_written = n2_field < 5'd10 ? 5'd10 : n2_field > 5'd16 ? 5'd16 : n2_field;
+  assign map_offset_read = 16'(map_offset);
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      n2 <= 5'(N2_RESET);
+      map_offset <= 6'(MAP_OFFSET_RESET);
+      kp_at_16 <= 16'(KP_AT_16);
+      ki_at_16 <= 16'(KI_AT_16);
+      fd_gain_at_16 <= 16'(FD_GAIN_AT_16);
+      band_gain_at_16 <= 16'(BAND_GAIN_AT_16);
+      restart <= 1'b0;
+    end else begin
+      restart <= 1'b0;
+      if (reg_write)
+        case (reg_address)
+          ADDRESS_N2: begin
+            n2 <= n2_written;
+            restart <= 1'b1;
+          end
+          ADDRESS_CONTROL:    restart <= reg_write_data[0];
+          ADDRESS_MAP_OFFSET: map_offset <= reg_write_data[5:0];
+          ADDRESS_KP:         kp_at_16 <= reg_write_data;
+          ADDRESS_KI:         ki_at_16 <= reg_write_data;
+          ADDRESS_FD_GAIN:    fd_gain_at_16 <= reg_write_data;
+          ADDRESS_BAND_GAIN:  band_gain_at_16 <= reg_write_data;
+          default: ;
+        endcase
+    end
+
+  // 16 / N2 in 1/256
+  always_comb
+    case (n2)
+      5'd10:   scale = 9'd410;
+      5'd11:   scale = 9'd372;
+      5'd12:   scale = 9'd341;
+      5'd13:   scale = 9'd315;
+      5'd14:   scale = 9'd293;
+      5'd15:   scale = 9'd273;
+      default: scale = 9'd256;
+    endcase
+
+  function automatic logic [11:0] scaled(input logic [15:0] gain_at_16, input logic [8:0] factor);
+    logic [24:0] product;
+    product = (25'(gain_at_16) * 25'(factor) + 25'd128) >> 8;
+    scaled = product > 25'd4095 ? 12'd4095 : product[11:0];
+  endfunction
+
+  assign kp = scaled(kp_at_16, scale);
+  assign ki = scaled(ki_at_16, scale);
+  assign fd_gain = scaled(fd_gain_at_16, scale);
+  assign band_gain = scaled(band_gain_at_16, scale);
+
+  always_comb
+    case (reg_address)
+      ADDRESS_N2:         reg_read_data = {11'd0, n2};
+      ADDRESS_MAP_OFFSET: reg_read_data = map_offset_read;
+      ADDRESS_KP:         reg_read_data = kp_at_16;
+      ADDRESS_KI:         reg_read_data = ki_at_16;
+      ADDRESS_FD_GAIN:    reg_read_data = fd_gain_at_16;
+      ADDRESS_BAND_GAIN:  reg_read_data = band_gain_at_16;
+      ADDRESS_STATUS:     reg_read_data = status;
+      ADDRESS_CODES:      reg_read_data = codes;
+      ADDRESS_SEARCH:     reg_read_data = search;
+      ADDRESS_COUNT:      reg_read_data = count;
+      ADDRESS_DUTY:       reg_read_data = duty;
+      default:            reg_read_data = '0;
+    endcase
+
+endmodule

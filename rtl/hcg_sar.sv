@@ -1,0 +1,101 @@
+`timescale 1ps/1fs
+
+module hcg_sar #(
+  parameter int EARLY_STOP_COUNT = 23
+) (
+  input  logic               ref_clk,
+  input  logic               rst_n,
+  input  logic               clear,
+  input  logic               decide,
+  input  logic signed [10:0] count,
+  output logic [3:0]         trial,
+  output logic [3:0]         code,
+  output logic               picking,
+  output logic               finished,
+  output logic               early,
+  output logic [3:0]         measured_code,
+  output logic signed [10:0] measured_count
+);
+
+  logic [1:0] bit_index;
+  logic [3:0] neighbour, last_trial;
+  logic signed [10:0] last_count;
+  logic code_measured, keep;
+
+  function automatic logic [10:0] magnitude(input logic signed [10:0] value);
+    magnitude = value < 0 ? -value : value;
+  endfunction
+
+  assign trial = picking ? neighbour : code | (4'd1 << bit_index);
+
+  // a trial whose divided ILFD runs slower than ref (count at or below zero) is
+  // below the target, so its bit stays set
+  assign keep = count <= 0;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      code <= '0;
+      bit_index <= 2'd3;
+      picking <= 1'b0;
+      finished <= 1'b0;
+      early <= 1'b0;
+      neighbour <= '0;
+      last_trial <= '0;
+      last_count <= '0;
+      code_measured <= 1'b0;
+      measured_code <= '0;
+      measured_count <= '0;
+    end else if (clear) begin
+      code <= '0;
+      bit_index <= 2'd3;
+      picking <= 1'b0;
+      finished <= 1'b0;
+      early <= 1'b0;
+      code_measured <= 1'b0;
+    end else if (decide && !picking) begin
+      last_trial <= trial;
+      last_count <= count;
+
+      // binary step
+      if (keep) begin
+        code <= trial;
+        code_measured <= 1'b1;
+        measured_code <= trial;
+        measured_count <= count;
+        early <= magnitude(count) <= 11'(EARLY_STOP_COUNT);
+      end else begin
+        early <= 1'b0;
+        if (!code_measured) begin
+          measured_code <= trial;
+          measured_count <= count;
+        end
+      end
+
+      // after bit 0 the other code on the target's side is measured too
+      if (bit_index == 2'd0) begin
+        if (keep && trial == 4'd15) begin
+          finished <= 1'b1;
+        end else begin
+          picking <= 1'b1;
+          neighbour <= keep ? trial + 4'd1 : trial - 4'd1;
+        end
+      end else begin
+        bit_index <= bit_index - 2'd1;
+      end
+    end else if (decide) begin
+      // final pick, ties keep the bit-0 trial
+      picking <= 1'b0;
+      finished <= 1'b1;
+      early <= 1'b0;
+      if (magnitude(count) < magnitude(last_count)) begin
+        code <= neighbour;
+        measured_code <= neighbour;
+        measured_count <= count;
+      end else begin
+        code <= last_trial;
+        measured_code <= last_trial;
+        measured_count <= last_count;
+      end
+    end
+
+endmodule
