@@ -15,6 +15,8 @@ MODEL_LOGIC_LIBRARIES := $(MODEL_VERILATED)/libVhcg_ctrl.a $(MODEL_VERILATED)/li
 
 .PHONY: model model-test
 
+all: model
+
 model: $(MODEL_PROGRAM)
 
 # hcg_ctrl through Verilator's C++ interface, one build job; the runtime is compiled

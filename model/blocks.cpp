@@ -55,6 +55,7 @@ std::map<std::string, Field> fields(Blocks& b)
     map["tdc_setpoint_s"] = {nullptr, &b.tdc_setpoint, nullptr, nullptr, 1};
     map["window_centre_s"] = {nullptr, &b.window_centre, nullptr, nullptr, 1};
     map["window_dt_s"] = {nullptr, &b.window_dt, nullptr, nullptr, 1};
+    map["window_dt2_s"] = {nullptr, &b.window_dt2, nullptr, nullptr, 1};
     map["edge_jitter_s"] = {nullptr, &b.edge_jitter, nullptr, nullptr, 1};
     return map;
 }
@@ -169,6 +170,7 @@ void write_blocks(const Blocks& b, std::ostream& out)
     out << "tdc_setpoint_s = " << b.tdc_setpoint << "\n";
     out << "window_centre_s = " << b.window_centre << "\n";
     out << "window_dt_s = " << b.window_dt << "\n";
+    out << "window_dt2_s = " << b.window_dt2 << "\n";
     out << "edge_jitter_s = " << b.edge_jitter << "\n";
     out.precision(old);
 }
@@ -216,8 +218,8 @@ void check_blocks(const Blocks& b)
         throw Error("tdc_step_s must lie between 0.5 and 50 ps");
     if (!(std::fabs(b.tdc_setpoint) < reference_period / 2))
         throw Error("tdc_setpoint_s must lie within half a reference period");
-    if (!(b.window_dt > 0 && b.window_dt < reference_period / 4))
-        throw Error("window_dt_s must be positive and under a quarter period");
+    if (!(b.window_dt > 0 && b.window_dt2 > b.window_dt && b.window_dt2 < reference_period / 4))
+        throw Error("the lock window needs 0 < dT < 2dT under a quarter period");
     if (!(b.edge_jitter >= 0 && b.edge_jitter < 10e-12))
         throw Error("edge_jitter_s must lie between 0 and 10 ps");
 }

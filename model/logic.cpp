@@ -9,6 +9,10 @@ namespace model {
 
 namespace {
 
+// the logic leaves reset on the second rising edge after rst_n rises, and a write
+// before then is lost
+constexpr int release_edges = 2;
+
 class VerilatedLogic : public Logic {
 public:
     VerilatedLogic() : context_(new VerilatedContext), top_(new Vhcg_ctrl(context_.get(), "hcg_ctrl"))
@@ -25,7 +29,8 @@ public:
     void rising(const LogicInputs& in) override
     {
         apply(in);
-        if (!writes_.empty() && in.rst_n) {
+        released_ = in.rst_n ? released_ + 1 : 0;
+        if (!writes_.empty() && released_ > release_edges) {
             top_->reg_write = 1;
             top_->reg_address = writes_.front().first;
             top_->reg_write_data = writes_.front().second;
@@ -82,6 +87,7 @@ private:
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vhcg_ctrl> top_;
     std::deque<std::pair<int, int>> writes_;
+    int released_ = 0;
 };
 
 }

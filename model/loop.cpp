@@ -89,7 +89,7 @@ LogicInputs Loop::sample(double time)
     }
     const double distance = std::fabs(offset - blocks_.window_centre);
     in.in1 = distance < blocks_.window_dt;
-    in.in2 = distance < 2 * blocks_.window_dt;
+    in.in2 = distance < blocks_.window_dt2;
 
     const long count = static_cast<long>(std::floor(div_phase_));
     const long quarter = ((count % 4) + 4) % 4;

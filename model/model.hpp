@@ -50,6 +50,7 @@ struct Blocks {
     double tdc_setpoint = 0.0;
     double window_centre = 0.0;
     double window_dt = 0.0;
+    double window_dt2 = 0.0;
 
     // rms timing noise of one divided edge and its TDC sample together
     double edge_jitter = 0.0;
@@ -185,6 +186,8 @@ struct RunOptions {
     double start_phase = 0.0;
     int map_offset = 0;
     bool write_map_offset = false;
+    Gains gains;
+    bool write_gains = false;
     double drift = 0.0;
     double drift_start = 0.0;
     Sources sources;

@@ -49,6 +49,10 @@ void start(Session& session, const RunOptions& options)
     session.loop.reset(reset_cycles);
     if (options.write_map_offset)
         session.logic->write_register(register_map_offset, options.map_offset & 0x3f);
+    if (options.write_gains) {
+        session.logic->write_register(register_kp, options.gains.kp_at_16);
+        session.logic->write_register(register_ki, options.gains.ki_at_16);
+    }
     // a write of N2 restarts the search, so it comes last
     session.logic->write_register(register_n2, options.n2);
 }
@@ -102,7 +106,7 @@ ColdStart cold_start(const Blocks& blocks, const RunOptions& options, int max_cy
     return result;
 }
 
-StepFit step_fit(const Blocks& blocks, int n2, int map_offset)
+StepFit step_fit(const Blocks& blocks, int n2, int map_offset, const Gains* gains)
 {
     std::vector<double> mean(step_cycles, 0.0);
     for (int repeat = 0; repeat < step_repeats; ++repeat) {
@@ -111,6 +115,10 @@ StepFit step_fit(const Blocks& blocks, int n2, int map_offset)
         options.start_phase = (repeat + 0.5) / step_repeats;
         options.map_offset = map_offset;
         options.write_map_offset = true;
+        if (gains) {
+            options.gains = *gains;
+            options.write_gains = true;
+        }
         Session session(blocks, options);
         start(session, options);
         if (run_to_lock(session, cold_start_cycles) < 0)
@@ -194,6 +202,59 @@ DriftRun drift_run(const Blocks& blocks, int map_offset, double drift, int cycle
     }
     run.worst_error = worst;
     return run;
+}
+
+// KI has a coarse step of 1/256 code, so the linear model picks the whole KI whose
+// 5 MHz KP gives the damping nearest the target, and the fitted step response of the
+// logic itself then corrects KP
+GainSearch find_gains(const Blocks& blocks, double bandwidth, double zeta, int map_offset)
+{
+    const int n2 = 16;
+    const double f = 2.0 * n2 * reference_frequency;
+    const double position = band_of_frequency(blocks, f);
+    const int band = static_cast<int>(std::lround(position));
+    const double fine = std::clamp(128.0 + (position - band) * blocks.band_step_codes, 0.0, 255.0);
+    const double per_code = fine_gain(blocks, band, fine) / (blocks.tdc_step * f * reference_frequency);
+
+    auto alpha_for = [&](double beta, double target) {
+        double low = 1e-3, high = 0.5;
+        for (int k = 0; k < 60; ++k) {
+            const double mid = std::sqrt(low * high);
+            (response({mid, beta}).bandwidth < target ? low : high) = mid;
+        }
+        return std::sqrt(low * high);
+    };
+
+    GainSearch search;
+    double best = 1e9;
+    for (int ki = 1; ki <= 64; ++ki) {
+        const double beta = ki * per_code / 256;
+        double alpha = 0.0;
+        try {
+            alpha = alpha_for(beta, bandwidth);
+        } catch (const Error&) {
+            continue;
+        }
+        const double miss = std::fabs(damping({alpha, beta}) - zeta);
+        if (miss < best) {
+            best = miss;
+            search.linear = {static_cast<int>(std::lround(alpha / per_code * 256)), ki};
+        }
+    }
+    if (best > 1e8)
+        throw Error("no whole KI gives the bandwidth");
+
+    Gains gains = search.linear;
+    for (int iteration = 0; iteration < 3; ++iteration) {
+        const StepFit fit = step_fit(blocks, n2, map_offset, &gains);
+        search.gains = gains;
+        search.fit = fit;
+        const double ratio = bandwidth / fit.response.bandwidth;
+        if (std::fabs(ratio - 1) < 0.02)
+            break;
+        gains.kp_at_16 = static_cast<int>(std::lround(gains.kp_at_16 * ratio));
+    }
+    return search;
 }
 
 double simulated_seconds_per_microsecond()

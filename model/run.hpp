@@ -31,7 +31,16 @@ struct StepFit {
     Response response;
 };
 
-StepFit step_fit(const Blocks& blocks, int n2, int map_offset);
+StepFit step_fit(const Blocks& blocks, int n2, int map_offset, const Gains* gains = nullptr);
+
+// KP_AT_16 and KI_AT_16 for a bandwidth and damping at N2 = 16
+struct GainSearch {
+    Gains linear;
+    Gains gains;
+    StepFit fit;
+};
+
+GainSearch find_gains(const Blocks& blocks, double bandwidth, double zeta, int map_offset);
 
 struct JitterRun {
     double jitter = 0.0;
@@ -53,7 +62,8 @@ DriftRun drift_run(const Blocks& blocks, int map_offset, double drift, int cycle
 
 double simulated_seconds_per_microsecond();
 
-// every figure of the model bench, as name = value lines and # comments
-void report(const Blocks& blocks, std::ostream& out);
+// every figure of the model bench, as name = value lines and # comments; false when
+// a part could not be made
+bool report(const Blocks& blocks, std::ostream& out);
 
 }
