@@ -58,3 +58,18 @@ model-test: $(MODEL_TEST)
 	$(MODEL_TEST) tests/cases/model
 
 TEST_TARGETS += model-test
+
+# the command bench: block measurements through the shared bench library, then the model
+MODEL_BENCH := $(MODEL_BUILD)/bench
+
+.PHONY: model-bench
+
+model-bench: $(MODEL_BENCH)
+
+$(MODEL_BUILD)/bench.o: model/bench.cpp model/model.hpp model/run.hpp $(wildcard tb/bench/*.hpp) meas/meas.hpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imodel -Itb/bench -Imeas -c $< -o $@
+
+$(MODEL_BENCH): $(MODEL_BUILD)/bench.o $(MODEL_LIBRARY) $(MODEL_LOGIC_LIBRARIES) $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a
+	$(CXX) $(CXXFLAGS) -pthread $(MODEL_BUILD)/bench.o $(MODEL_LIBRARY) $(BUILD)/tb/bench/libbench.a \
+	  $(BUILD)/meas/libmeas.a $(MODEL_LOGIC_LIBRARIES) -lfftw3 -lm -o $@

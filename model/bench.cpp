@@ -1,0 +1,125 @@
+#include "bench.hpp"
+#include "ilfd.hpp"
+#include "tdc.hpp"
+
+#include "run.hpp"
+
+#include <chrono>
+#include <cmath>
+#include <fstream>
+#include <iostream>
+
+namespace {
+
+using bench::Corner;
+using bench::Failure;
+
+constexpr double target_low = 5.0e9;
+
+// gate delays that a divided edge and its TDC sample pass through: the ILFD stage,
+// the counter and its output, the div wire's buffers, up to eight taps and the sampler
+constexpr int edge_path_gates = 20;
+constexpr int ring_stages = 3;
+
+double elapsed(std::chrono::steady_clock::time_point since)
+{
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - since).count();
+}
+
+void measure_dco(const Corner&, model::Blocks&)
+{
+    throw Failure("the DCO cannot be measured yet: the shared bench library has no DCO band table, fine table "
+                  "or noise function (tb/bench/dco.hpp)");
+}
+
+// divide-by-2 range of every code; divide-by-3 only for the code that the SAR keeps on
+// the 5.0 GHz channel, scanned across three times its free-running frequency
+void measure_ilfd(const Corner& corner, model::Blocks& blocks)
+{
+    const auto load = ilfd::Load::divider_input;
+    blocks.ilfd_free = ilfd::free_running(corner, load, "model_ilfd_free");
+    std::vector<int> codes;
+    for (int code = 0; code < ilfd::code_count; ++code)
+        codes.push_back(code);
+    const auto ranges = ilfd::lock_ranges(corner, codes, blocks.ilfd_free, load, "model_ilfd_lock");
+    blocks.ilfd_half_low.assign(ilfd::code_count, 0.0);
+    blocks.ilfd_half_high.assign(ilfd::code_count, 0.0);
+    for (const auto& range : ranges) {
+        blocks.ilfd_half_low.at(range.code) = range.low;
+        blocks.ilfd_half_high.at(range.code) = range.high;
+    }
+
+    const int code = ilfd::sar_code(blocks.ilfd_free, target_low);
+    const double centre = 3 * blocks.ilfd_free[code];
+    std::vector<ilfd::Step> steps;
+    for (int k = -8; k <= 8; ++k)
+        steps.push_back({code, centre * (1 + 0.02 * k), 4e-9, 2e-9});
+    const auto results = ilfd::run_steps(corner, "model_ilfd_third", steps, load);
+    blocks.ilfd_third_low.assign(ilfd::code_count, 0.0);
+    blocks.ilfd_third_high.assign(ilfd::code_count, 0.0);
+    for (const auto& result : results)
+        if (result.divide == 3) {
+            double& low = blocks.ilfd_third_low[code];
+            double& high = blocks.ilfd_third_high[code];
+            low = low > 0 ? std::min(low, result.input) : result.input;
+            high = std::max(high, result.input);
+        }
+    std::cout << "# ilfd code " << code << " divides by 3 from " << blocks.ilfd_third_low[code] / 1e9 << " to "
+              << blocks.ilfd_third_high[code] / 1e9 << " GHz (0 when never)\n";
+}
+
+void measure_tdc(const Corner& corner, model::Blocks& blocks)
+{
+    const auto figures = bench::measure_tdc(corner, "model_tdc");
+    blocks.tdc_step = figures.step;
+    blocks.tdc_setpoint = figures.setpoint;
+    blocks.window_centre = figures.window_centre;
+    blocks.window_dt = figures.dt;
+    blocks.window_dt2 = figures.dt2;
+}
+
+// no bench measures the noise of the dividers and the TDC, so it is taken as that of
+// edge_path_gates ring stages, each with the DCO's own jitter per stage delay
+double edge_jitter(const model::Blocks& blocks)
+{
+    const double level = std::pow(10.0, blocks.thermal_dbc_1mhz / 10);
+    const double per_second = level * 1e12 / (blocks.noise_carrier * blocks.noise_carrier);
+    const double stage = std::sqrt(per_second / blocks.noise_carrier / (2 * ring_stages));
+    return stage * std::sqrt(static_cast<double>(edge_path_gates));
+}
+
+}
+
+int main()
+{
+    const auto started = std::chrono::steady_clock::now();
+    try {
+        const Corner corner = bench::read_corner();
+        bench::write_spiceinit(corner);
+        model::Blocks blocks;
+        blocks.corner = corner.name;
+
+        auto timed = [&](const char* name, auto&& body) {
+            const auto start = std::chrono::steady_clock::now();
+            body();
+            std::cout << "# " << name << ": " << elapsed(start) << " s\n";
+        };
+        timed("dco measurements", [&] { measure_dco(corner, blocks); });
+        timed("ilfd measurements", [&] { measure_ilfd(corner, blocks); });
+        timed("tdc measurements", [&] { measure_tdc(corner, blocks); });
+        blocks.edge_jitter = edge_jitter(blocks);
+        model::check_blocks(blocks);
+
+        std::ofstream record(corner.dir + "/blocks.txt");
+        model::write_blocks(blocks, record);
+
+        const auto start = std::chrono::steady_clock::now();
+        const bool complete = model::report(blocks, std::cout);
+        std::cout << "# model: " << elapsed(start) << " s, bench in all: " << elapsed(started) << " s\n";
+        return complete ? 0 : 1;
+    } catch (const std::exception& error) {
+        std::cout.flush();
+        std::cerr << "model bench: " << error.what() << "\n";
+        return 1;
+    }
+}
