@@ -29,15 +29,23 @@ $(RTL_BUILD)/hcg_cosim.so: $(RTL_COSIM_SOURCES) mk/rtl.mk
 	@test -f $@ || { echo "vlnggen failed, see $(RTL_BUILD)/vlnggen.log"; exit 1; }
 
 # every bench runs before any verdict, so one failure does not hide another
+RTL_LOGIC_SOURCES := $(filter-out rtl/hcg_cosim.sv,$(RTL_SOURCES)) rtl/hcg_cosim.sv
+
 rtl-test: rtl-cosim
 	@mkdir -p $(RTL_BUILD)
 	@status=0; \
 	iverilog -g2012 -Wall -o $(RTL_BUILD)/hcg_pi_tb.vvp tb/hcg_pi_tb.sv rtl/hcg_pi.sv || status=1; \
-	iverilog -g2012 -Wall -o $(RTL_BUILD)/hcg_lock_tb.vvp tb/hcg_lock_tb.sv $(RTL_COSIM_SOURCES) || status=1; \
-	vvp -n $(RTL_BUILD)/hcg_pi_tb.vvp > $(RTL_BUILD)/hcg_pi_tb.log 2>&1; \
-	vvp -n $(RTL_BUILD)/hcg_lock_tb.vvp > $(RTL_BUILD)/hcg_lock_tb.log 2>&1; \
+	iverilog -g2012 -Wall -o $(RTL_BUILD)/hcg_lock_tb.vvp tb/hcg_lock_tb.sv $(RTL_COSIM_SOURCES) \
+	  > $(RTL_BUILD)/hcg_lock_tb.build.log 2>&1 || { cat $(RTL_BUILD)/hcg_lock_tb.build.log; status=1; }; \
+	for bench in hcg_ctrl_tb hcg_reset_tb; do \
+	  iverilog -g2012 -o $(RTL_BUILD)/$$bench.vvp tb/logic/$$bench.sv $(RTL_LOGIC_SOURCES) \
+	    > $(RTL_BUILD)/$$bench.build.log 2>&1 || { cat $(RTL_BUILD)/$$bench.build.log; status=1; }; \
+	done; \
+	for bench in hcg_pi_tb hcg_lock_tb hcg_ctrl_tb hcg_reset_tb; do \
+	  vvp -n $(RTL_BUILD)/$$bench.vvp > $(RTL_BUILD)/$$bench.log 2>&1; \
+	done; \
 	cd $(RTL_BUILD) && ngspice -b $(abspath tb/cosim_smoke.sp) > cosim_smoke.log 2>&1; cd $(CURDIR); \
-	for bench in hcg_pi_tb hcg_lock_tb cosim_smoke; do \
+	for bench in hcg_pi_tb hcg_lock_tb hcg_ctrl_tb hcg_reset_tb cosim_smoke; do \
 	  log=$(RTL_BUILD)/$$bench.log; \
 	  grep "^FAIL" $$log; \
 	  result=$$(grep -E "^[0-9]+ passed, [0-9]+ failed$$" $$log | tail -1); \

@@ -77,7 +77,7 @@ module hcg_seq #(
   localparam int RETRIES = 3;
 
   logic [9:0] timer;
-  logic window_on, decided, final_relock, to_sync, track_locked, dcc_started;
+  logic window_on, decided, final_relock, to_sync, track_locked, dcc_started, freq_long;
   logic [3:0] windows;
   logic signed [10:0] last_count;
 
@@ -123,6 +123,7 @@ module hcg_seq #(
                          magnitude(fd_count) >= magnitude(last_count) && magnitude(fd_count) > 11'd2;
 
   // outputs decoded from the state
+  assign fd_long = state == FREQ && freq_long;
   assign pi_run = state == PHASE || state == CHECK || state == TRACK;
   assign lock_enable = pi_run;
   assign sync = state == SYNC;
@@ -167,7 +168,7 @@ module hcg_seq #(
       dcc_started <= 1'b0;
       windows <= '0;
       last_count <= '0;
-      fd_long <= 1'b0;
+      freq_long <= 1'b0;
       cal_fail <= 1'b0;
       retries <= '0;
     end else if (restart) begin
@@ -248,7 +249,7 @@ module hcg_seq #(
             timer <= '0;
             windows <= '0;
             last_count <= '0;
-            fd_long <= 1'b0;
+            freq_long <= 1'b0;
             to_sync <= 1'b0;
           end
         end
@@ -268,7 +269,7 @@ module hcg_seq #(
             if (count_small && fd_long) begin
               to_sync <= 1'b1;
             end else if (count_small) begin
-              fd_long <= 1'b1;
+              freq_long <= 1'b1;
               last_count <= '0;
             end else begin
               last_count <= fd_count;

@@ -1,0 +1,537 @@
+`timescale 1ps/1fs
+
+module hcg_ctrl_tb;
+
+  localparam real PERIOD = 4000.0;
+  localparam real TAP = 6.4;
+  localparam real SET_POINT = 8.5 * TAP;
+  localparam real WINDOW = 20.0;
+  localparam real DIV_DELAY = 50.0;
+  localparam real JITTER = 1.5;
+  localparam real LAUNCH = 100.0;
+  localparam real CYCLE_US = 0.004;
+
+  // DCO: f = A / (B - x) GHz, x = band W + fine, 4.1 to 11.1 GHz at tt
+  localparam real DCO_A = 37940.0;
+  localparam real DCO_B = 9253.0;
+  localparam int MAP_TRUE = 1;
+
+  // ILFD division zones, in DCO over free-running frequency
+  localparam real HALF_LOW = 1.5;
+  localparam real HALF_HIGH = 2.5;
+  localparam real THIRD_LOW = 2.9;
+  localparam real THIRD_HIGH = 3.1;
+
+  localparam int STATE_RESET = 0;
+  localparam int STATE_FREQ = 3;
+  localparam int STATE_SYNC = 4;
+  localparam int STATE_PHASE = 5;
+  localparam int STATE_CHECK = 6;
+  localparam int STATE_TRACK = 7;
+  localparam int STATE_FAIL = 8;
+
+  logic ref_clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic [15:0] q = 16'h0000;
+  logic in1 = 1'b0;
+  logic in2 = 1'b0;
+  logic divq_i = 1'b0;
+  logic divq_q = 1'b0;
+  logic cmp_q = 1'b0;
+  logic reg_write = 1'b0;
+  logic [3:0] reg_address = '0;
+  logic [15:0] reg_write_data = '0;
+  logic [15:0] reg_read_data;
+  logic [7:0] fine;
+  logic [4:0] band;
+  logic [3:0] ilfd_code, n, state;
+  logic sync, dco_en, cmp_clk, det_rst, det_chop, locked, cal_fail;
+  logic [4:0] dcc_code;
+
+  hcg_ctrl #(.MAP_OFFSET_RESET(MAP_TRUE)) dut (.*);
+
+  always #(PERIOD / 2) ref_clk = ~ref_clk;
+
+  // model settings, set by each case
+  real dco_scale, dco_offset, drift_per_cycle, ilfd_shift, release_phase, release_kick;
+  int band_step_model, duty_at_zero, duty_step, comparator_offset;
+  bit force_third, kick_armed, half_period_start;
+
+  // model state
+  real phase, f_dco, f0, f_div, rho;
+  int ratio, div_edges, seed, cycle;
+  bit div_held;
+
+  // case records
+  int passed = 0;
+  int failed = 0;
+  int resets, freq_band_steps, track_band_steps, losses, reset_run, longest_reset_run;
+  int first_track_cycle, dcc_start_cycle, chop_cycles;
+  real max_dco_forced;
+  logic [4:0] last_band;
+  logic [3:0] last_state;
+  logic last_locked;
+
+  function automatic real dco_ghz(input real band_value, input real fine_value);
+    return DCO_A / (DCO_B - (band_value * band_step_model + fine_value));
+  endfunction
+
+  function automatic real ilfd_free_ghz(input int code);
+    return dco_ghz(2.0 * (code + ilfd_shift) + MAP_TRUE, 128.0) / 2.0;
+  endfunction
+
+  function automatic real wrap(input real value, input real span);
+    return value - span * $floor(value / span + 0.5);
+  endfunction
+
+  function automatic real target_ghz(input int n2);
+    return 0.5 * n2;
+  endfunction
+
+  // ILFD division at the present codes, 0 when it runs free
+  function automatic int division(input real dco, input real free);
+    real ratio_in;
+    if (dco <= 0.0) return 0;
+    ratio_in = dco / free;
+    if (force_third && ratio_in >= HALF_LOW && ratio_in <= THIRD_HIGH) return 3;
+    if (ratio_in >= HALF_LOW && ratio_in <= HALF_HIGH) return 2;
+    if (ratio_in >= THIRD_LOW && ratio_in <= THIRD_HIGH) return 3;
+    return 0;
+  endfunction
+
+  // behavioural DCO, ILFD, divider, TDC and lock window, one reference cycle at a time
+  always @(posedge ref_clk) begin
+    real since, error, delay, next_phase, period_div, x;
+    logic [15:0] taps;
+    int first, last;
+
+    #1;
+    cycle++;
+
+    // TDC and window sample of this edge, launched after it
+    if (div_held || f_div <= 0.0) begin
+      taps = 16'h0000;
+      in1 <= #(LAUNCH) 1'b0;
+      in2 <= #(LAUNCH) 1'b0;
+    end else begin
+      period_div = 1.0 / f_div;
+      since = (phase - $floor(phase)) * period_div + JITTER * ($random(seed) % 1000) / 1000.0;
+      for (int k = 0; k < 16; k++) begin
+        x = since - (k + 1) * TAP;
+        taps[k] = x - period_div * $floor(x / period_div) < period_div / 2.0;
+      end
+      error = wrap(since - SET_POINT, period_div);
+      in1 <= #(LAUNCH) (error < WINDOW && error > -WINDOW);
+      in2 <= #(LAUNCH) (error < 2.0 * WINDOW && error > -2.0 * WINDOW);
+    end
+    q <= #(LAUNCH) taps;
+
+    // oscillators at this cycle's codes
+    dco_offset = dco_offset + drift_per_cycle;
+    f_dco = dco_en ? dco_ghz(band, fine) * dco_scale * (1.0 + dco_offset) : 0.0;
+    f0 = ilfd_free_ghz(ilfd_code);
+    ratio = division(f_dco, f0);
+    rho = f_dco / f0;
+    f_div = (ratio == 0 ? f0 : f_dco / ratio) / (n + 1) * 1.0e-3;
+    if (force_third && f_dco > max_dco_forced) max_dco_forced = f_dco;
+
+    // divider, held by sync and restarted on the edge that releases it
+    if (sync) begin
+      div_held = 1'b1;
+    end else begin
+      if (div_held) begin
+        div_held = 1'b0;
+        phase = half_period_start ? release_phase : -DIV_DELAY * f_div;
+        if (kick_armed) begin
+          dco_offset = dco_offset + release_kick;
+          kick_armed = 1'b0;
+        end
+      end
+      next_phase = phase + f_div * PERIOD;
+      first = $rtoi($floor(phase)) + 1;
+      last = $rtoi($floor(next_phase));
+      for (int m = first; m <= last; m++) begin
+        delay = (m - phase) / f_div - 1.0;
+        if (delay < 0.0) delay = 0.0;
+        div_edges++;
+        case (div_edges % 4)
+          0: begin divq_i <= #(delay) 1'b0; divq_q <= #(delay) 1'b0; end
+          1: begin divq_i <= #(delay) 1'b1; divq_q <= #(delay) 1'b0; end
+          2: begin divq_i <= #(delay) 1'b1; divq_q <= #(delay) 1'b1; end
+          default: begin divq_i <= #(delay) 1'b0; divq_q <= #(delay) 1'b1; end
+        endcase
+      end
+      phase = next_phase;
+    end
+  end
+
+  // duty detector and comparator, chopped, offset in millipercent
+  function automatic int duty(input int code);
+    return duty_at_zero + duty_step * code;
+  endfunction
+
+  always @(posedge cmp_clk) begin
+    int signal;
+    signal = det_chop ? 50000 - duty(int'(dcc_code)) : duty(int'(dcc_code)) - 50000;
+    #50 cmp_q = (signal + comparator_offset) > 0;
+  end
+
+  // records, and a state trace with +trace
+  bit trace;
+  initial trace = $test$plusargs("trace");
+
+  always @(posedge ref_clk) begin
+    #2;
+    if (trace && state != last_state)
+      $display("  cycle %0d: state %0d, trial %0d, code %0d, band %0d, fine %0d, fd count %0d, f_dco %.3f, ratio %0d, retries %0d",
+               cycle, state, dut.sar_trial, dut.sar_code, band, fine, dut.fd_count, f_dco, ratio, dut.seq.retries);
+    if (trace && dut.fd_done)
+      $display("  cycle %0d: window of %0d ends, count %0d, f_dco %.4f, ratio %0d", cycle, dut.fd_long ? 512 : 128,
+               dut.fd_count, f_dco, ratio);
+    if (state == STATE_RESET && last_state != STATE_RESET) resets++;
+    if (state == STATE_RESET) reset_run++;
+    else begin
+      if (reset_run > longest_reset_run) longest_reset_run = reset_run;
+      reset_run = 0;
+    end
+    if (band != last_band && state == STATE_FREQ) freq_band_steps++;
+    if (band != last_band && state == STATE_TRACK && last_state == STATE_TRACK) track_band_steps++;
+    if (last_locked && !locked && last_state == STATE_TRACK) losses++;
+    if (state == STATE_TRACK && first_track_cycle < 0) first_track_cycle = cycle;
+    if (!det_rst && dcc_start_cycle < 0) dcc_start_cycle = cycle;
+    if (det_chop) chop_cycles++;
+    last_band = band;
+    last_state = state;
+    last_locked = locked;
+  end
+
+  task automatic check(input string name, input bit ok);
+    if (ok) passed++;
+    else begin
+      failed++;
+      $display("FAIL %s (state %0d, band %0d, fine %0d, ilfd %0d, f_dco %.4f GHz, ratio %0d)",
+               name, state, band, fine, ilfd_code, f_dco, ratio);
+    end
+  endtask
+
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    @(negedge ref_clk);
+    reg_write = 1'b1;
+    reg_address = address;
+    reg_write_data = data;
+    @(negedge ref_clk);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic clear_records();
+    resets = 0;
+    freq_band_steps = 0;
+    track_band_steps = 0;
+    losses = 0;
+    reset_run = 0;
+    longest_reset_run = 0;
+    first_track_cycle = -1;
+    dcc_start_cycle = -1;
+    chop_cycles = 0;
+    max_dco_forced = 0.0;
+  endtask
+
+  // power-up at tt with the model's own map, then N2 written
+  task automatic power_up(input int n2, input int map_offset);
+    rst_n = 1'b0;
+    dco_scale = 1.0;
+    dco_offset = 0.0;
+    drift_per_cycle = 0.0;
+    ilfd_shift = 0.0;
+    band_step_model = 180;
+    force_third = 1'b0;
+    kick_armed = 1'b0;
+    half_period_start = 1'b0;
+    release_phase = 0.0;
+    release_kick = 0.0;
+    duty_at_zero = 50000 - 16 * 600 - 1400;
+    duty_step = 600;
+    comparator_offset = 900;
+    phase = 0.0;
+    div_held = 1'b0;
+    repeat (3) @(posedge ref_clk);
+    #(PERIOD / 4) rst_n = 1'b1;
+    repeat (2) @(posedge ref_clk);
+    if (map_offset != MAP_TRUE) write_register(4'h2, 16'(map_offset));
+    write_register(4'h0, 16'(n2));
+    clear_records();
+  endtask
+
+  // cycles until tracking with the lock flag, or -1
+  task automatic wait_lock(input int limit, output int cycles);
+    int start;
+    start = cycle;
+    cycles = -1;
+    while (cycle - start < limit && !cal_fail) begin
+      @(posedge ref_clk);
+      #3;
+      if (state == STATE_TRACK && locked) begin
+        cycles = cycle - start;
+        break;
+      end
+    end
+  endtask
+
+  // lock held and on frequency over a stretch of cycles
+  task automatic check_locked(input string name, input int n2, input int stretch);
+    real sum, average, margin;
+    int held, divided, edges_start, ratio_bad;
+    sum = 0.0;
+    held = 0;
+    ratio_bad = 0;
+    edges_start = div_edges;
+    repeat (stretch) begin
+      @(posedge ref_clk);
+      #3;
+      sum += f_dco;
+      if (locked && state == STATE_TRACK) held++;
+      if (ratio != 2) ratio_bad++;
+    end
+    divided = div_edges - edges_start;
+    average = sum / stretch;
+    margin = (f_dco - HALF_LOW * f0 < HALF_HIGH * f0 - f_dco ? f_dco - HALF_LOW * f0 : HALF_HIGH * f0 - f_dco) / f_dco;
+    check({name, ": lock held"}, held == stretch);
+    check({name, ": divide by 2 in the ILFD"}, ratio_bad == 0);
+    check({name, ": one divided edge a reference cycle"}, divided == stretch);
+    check({name, ": DCO on the channel"}, average / target_ghz(n2) - 1.0 < 2.0e-4 && average / target_ghz(n2) - 1.0 > -2.0e-4);
+    check({name, ": ILFD margin at least 3 %"}, margin >= 0.03);
+    $display("  %s: f_dco %.5f GHz, band %0d, fine %0d, ilfd code %0d (free %.3f GHz), margin %.1f %%",
+             name, average, band, fine, ilfd_code, f0, 100.0 * margin);
+  endtask
+
+  // one cold start
+  task automatic cold_start(input string name, input int n2, input int map_offset, output int cycles);
+    power_up(n2, map_offset);
+    wait_lock(20000, cycles);
+    check({name, ": locked"}, cycles > 0);
+    check({name, ": no calibration failure"}, !cal_fail);
+    if (cycles > 0)
+      $display("  %s: lock after %.2f us, %0d retries, ilfd code %0d, band %0d",
+               name, cycles * CYCLE_US, dut.seq.retries, ilfd_code, band);
+  endtask
+
+  string name;
+  int cycles, start_band, state_hold, release_cycle;
+  real worst_lock_us;
+
+  initial begin
+    seed = 1;
+    cycle = 0;
+    div_edges = 0;
+    f_div = 0.0;
+    last_band = '0;
+    last_state = '0;
+    last_locked = 1'b0;
+    worst_lock_us = 0.0;
+    clear_records();
+
+    // cold starts
+    for (int k = $test$plusargs("only10") ? 0 : 0; k < ($test$plusargs("only10") ? 1 : 5); k++) begin
+      int n2;
+      n2 = k == 0 ? 10 : k == 1 ? 12 : k == 2 ? 13 : k == 3 ? 15 : 16;
+      name = $sformatf("cold start N2 = %0d", n2);
+      cold_start(name, n2, MAP_TRUE, cycles);
+      if (cycles > 0) begin
+        check({name, ": lock within 30 us"}, cycles * CYCLE_US <= 30.0);
+        if (cycles * CYCLE_US > worst_lock_us) worst_lock_us = cycles * CYCLE_US;
+        check({name, ": no retry"}, dut.seq.retries == 0);
+        check_locked(name, n2, 256);
+      end
+    end
+
+    // a channel the DCO cannot reach
+    name = "calibration that cannot succeed";
+    power_up(16, MAP_TRUE);
+    dco_scale = 0.6;
+    wait_lock(40000, cycles);
+    check({name, ": no lock"}, cycles < 0);
+    check({name, ": cal_fail set"}, cal_fail);
+    check({name, ": three retries, four searches"}, dut.seq.retries == 3 && resets == 3);
+    state_hold = 0;
+    repeat (2000) begin
+      @(posedge ref_clk);
+      #3;
+      if (state == STATE_FAIL && cal_fail && !dco_en) state_hold++;
+    end
+    check({name, ": sequencer holds with the DCO stopped"}, state_hold == 2000);
+    $display("  %s: cal_fail %0b after %0d searches", name, cal_fail, resets + 1);
+
+    // map_offset two bands off either way
+    name = "map_offset 2 bands high, N2 = 13";
+    cold_start(name, 13, MAP_TRUE + 2, cycles);
+    if (cycles > 0) begin
+      check({name, ": no false lock"}, dut.seq.retries == 0);
+      check_locked(name, 13, 256);
+    end
+    name = "map_offset 2 bands low, N2 = 16";
+    cold_start(name, 16, MAP_TRUE - 2, cycles);
+    if (cycles > 0) begin
+      check({name, ": no false lock"}, dut.seq.retries == 0);
+      check({name, ": frequency mode steps at least 2 bands"}, freq_band_steps >= 2);
+      check_locked(name, 16, 256);
+    end
+
+    // divide-by-3 on the 5.0 GHz channel
+    // the ILFD codes sit 3 bands higher, so code 2 is the channel's code. the
+    // ILFD model is put in its divide-by-3 mode for the relock that can end the
+    // first search, as an ILFD whose footer injects on every stage would be.
+    name = "divide-by-3 false lock at N2 = 10";
+    power_up(10, MAP_TRUE + 3);
+    ilfd_shift = 1.5;
+    fork
+      begin
+        wait (state == 2 && (dut.seq.final_relock || dut.sar_early) && dut.seq.retries == 0);
+        force_third = 1'b1;
+        wait (dut.seq.retries == 1);
+        force_third = 1'b0;
+      end
+    join_none
+    wait_lock(30000, cycles);
+    disable fork;
+    force_third = 1'b0;
+    check({name, ": DCO pulled to 7.5 GHz in divide-by-3"}, max_dco_forced > 7.3);
+    check({name, ": false lock caught and retried once"}, dut.seq.retries == 1);
+    check({name, ": locked after the retry"}, cycles > 0);
+    if (cycles > 0) check_locked(name, 10, 256);
+    $display("  %s: DCO reached %.3f GHz in divide-by-3, retries %0d", name, max_dco_forced, dut.seq.retries);
+
+    // R1: 0.5 % off, released at half a period
+    name = "relock 0.5 % off at half a period, N2 = 14";
+    power_up(14, MAP_TRUE);
+    release_cycle = -1;
+    fork
+      begin
+        wait (state == STATE_SYNC && (dut.seq.final_relock || dut.sar_early));
+        half_period_start = 1'b1;
+        release_phase = 0.5;
+        release_kick = 0.005;
+        kick_armed = 1'b1;
+        wait (state == STATE_PHASE);
+        release_cycle = cycle;
+      end
+    join_none
+    wait_lock(20000, cycles);
+    disable fork;
+    check({name, ": released at half a period, 0.5 % off"}, release_cycle > 0 && !kick_armed);
+    check({name, ": locked"}, cycles > 0);
+    check({name, ": no retry"}, dut.seq.retries == 0);
+    if (cycles > 0 && release_cycle > 0) begin
+      check({name, ": lock within 512 cycles of the release"}, cycle - release_cycle < 512);
+      $display("  %s: lock %0d cycles after the release", name, cycle - release_cycle);
+      check_locked(name, 14, 256);
+    end
+
+    // R3: target 1.1 codes above the bit-1 code
+    name = "target 1.1 codes above the bit-1 code, N2 = 10";
+    power_up(10, MAP_TRUE);
+    ilfd_shift = 3.77 - 3.1;
+    wait_lock(20000, cycles);
+    check({name, ": locked"}, cycles > 0);
+    if (cycles > 0) begin
+      check({name, ": code 2 or 3 kept"}, ilfd_code == 2 || ilfd_code == 3);
+      check_locked(name, 10, 256);
+    end
+
+    // R3: the code below the target 0.8 % off
+    name = "code 0.8 % below the target, N2 = 13";
+    power_up(13, MAP_TRUE);
+    ilfd_shift = 8.63 - 8.12;
+    wait_lock(20000, cycles);
+    check({name, ": locked"}, cycles > 0);
+    if (cycles > 0) begin
+      check({name, ": code 8 kept"}, ilfd_code == 8);
+      check_locked(name, 13, 256);
+    end
+
+    // R12: early stop on the bit-3 trial, several bands from the map
+    name = "early stop on the bit-3 trial, N2 = 15";
+    power_up(15, MAP_TRUE);
+    wait_lock(20000, cycles);
+    check({name, ": locked"}, cycles > 0);
+    if (cycles > 0) begin
+      check({name, ": stopped early on code 8"}, ilfd_code == 8 && !dut.sar.finished);
+      check({name, ": not called false"}, dut.seq.retries == 0);
+      check({name, ": band at least 4 from the map"}, int'(band) - (2 * 8 + MAP_TRUE) >= 4);
+      check_locked(name, 15, 256);
+    end
+    name = "early stop on the bit-3 trial, N2 = 12";
+    power_up(12, MAP_TRUE - 6);
+    ilfd_shift = -3.0;
+    wait_lock(20000, cycles);
+    check({name, ": locked"}, cycles > 0);
+    if (cycles > 0) begin
+      check({name, ": stopped early on code 8"}, ilfd_code == 8 && !dut.sar.finished);
+      check({name, ": not called false"}, dut.seq.retries == 0);
+      check({name, ": band at least 4 from the map"}, int'(band) - (2 * 8 + MAP_TRUE - 6) >= 4);
+      check_locked(name, 12, 256);
+    end
+
+    // two band steps while tracking, the DCO drifting down 8.5 %
+    name = "two band steps in tracking, N2 = 16";
+    cold_start(name, 16, MAP_TRUE, cycles);
+    if (cycles > 0) begin
+      start_band = band;
+      drift_per_cycle = -0.085 / 16000.0;
+      repeat (16000) @(posedge ref_clk);
+      drift_per_cycle = 0.0;
+      #3;
+      check({name, ": band up by at least 2"}, int'(band) - start_band >= 2);
+      check({name, ": lock never lost"}, losses == 0 && resets == 0);
+      check_locked(name, 16, 256);
+      $display("  %s: band %0d to %0d, %0d steps", name, start_band, band, track_band_steps);
+    end
+
+    // loss of lock: the DCO jumps 4 % while tracking
+    name = "loss of lock and relock, N2 = 16";
+    cold_start(name, 16, MAP_TRUE, cycles);
+    if (cycles > 0) begin
+      dco_offset = 0.04;
+      clear_records();
+      wait (state == STATE_RESET);
+      wait_lock(20000, cycles);
+      check({name, ": lock lost once"}, losses == 1);
+      check({name, ": search reset pulse of 4 cycles"}, longest_reset_run == 4);
+      check({name, ": relocked"}, cycles > 0);
+      check({name, ": no retry"}, dut.seq.retries == 0);
+      if (cycles > 0) check_locked(name, 16, 256);
+    end
+
+    // N2 written while tracking
+    name = "N2 written while tracking, 16 to 13";
+    cold_start(name, 16, MAP_TRUE, cycles);
+    if (cycles > 0) begin
+      clear_records();
+      write_register(4'h0, 16'd13);
+      @(posedge ref_clk);
+      #3;
+      check({name, ": search restarted"}, resets == 1);
+      wait_lock(20000, cycles);
+      check({name, ": locked on the new channel"}, cycles > 0 && n == 4'd12);
+      if (cycles > 0) check_locked(name, 13, 256);
+    end
+
+    // DCC search with chopping after lock
+    name = "DCC search after lock, N2 = 16";
+    cold_start(name, 16, MAP_TRUE, cycles);
+    if (cycles > 0) begin
+      repeat (200) @(posedge ref_clk);
+      #3;
+      check({name, ": started once tracking with lock"}, dcc_start_cycle >= first_track_cycle && first_track_cycle > 0);
+      check({name, ": chopped"}, chop_cycles > 0);
+      check({name, ": done"}, dut.dcc_done);
+      check({name, ": duty within half a step"}, duty(int'(dcc_code)) - 50000 <= duty_step / 2 &&
+                                                 50000 - duty(int'(dcc_code)) <= duty_step / 2);
+      $display("  %s: code %0d, duty %.2f %%", name, dcc_code, duty(int'(dcc_code)) / 1000.0);
+    end
+
+    $display("worst cold start %.2f us", worst_lock_us);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule
