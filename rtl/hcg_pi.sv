@@ -32,7 +32,7 @@ module hcg_pi #(
 
   logic [15:0] q_fall;
   logic [4:0] ones;
-  logic signed [WIDTH-1:0] kp_wide, ki_wide, reading_wide;
+  logic signed [17:0] kp_term, ki_term;
   logic signed [WIDTH-1:0] acc, acc_sum, acc_next, level, dithered, code;
   logic [4:0] band_next;
   logic [FRAC-1:0] residue;
@@ -59,9 +59,8 @@ module hcg_pi #(
   assign ones = count_ones(q_fall[14:0]);
   assign reading = q_fall[15] ? (q_fall[0] ? 5'sd8 : -5'sd8) : $signed(ones) - 5'sd8;
 
-  assign kp_wide = $signed(WIDTH'(kp));
-  assign ki_wide = $signed(WIDTH'(ki));
-  assign reading_wide = WIDTH'(reading);
+  assign kp_term = $signed({1'b0, kp}) * reading;
+  assign ki_term = $signed({1'b0, ki}) * reading;
 
   // integrator and band stepping
   // the integrator may leave 0 .. 255 after a frequency-mode adjustment. it then
@@ -69,7 +68,7 @@ module hcg_pi #(
   // the band bank is at its end.
   always_comb begin
     acc_sum = acc;
-    if (run)    acc_sum = acc_sum - ki_wide * reading_wide;
+    if (run)    acc_sum = acc_sum - WIDTH'(ki_term);
     if (adjust) acc_sum = acc_sum + (WIDTH'(adjust_fine) <<< FRAC);
 
     band_next = band;
@@ -93,7 +92,7 @@ module hcg_pi #(
 
   // proportional path and error-feedback dither
   always_comb begin
-    level = run ? acc_next - kp_wide * reading_wide : acc_next;
+    level = run ? acc_next - WIDTH'(kp_term) : acc_next;
     dithered = run ? level + WIDTH'({1'b0, residue}) : level;
     code = dithered >>> FRAC;
   end

@@ -42,7 +42,6 @@ module hcg_regs #(
   localparam logic [3:0] ADDRESS_DUTY = 4'hC;
 
   logic [15:0] kp_at_16, ki_at_16, fd_gain_at_16, band_gain_at_16;
-  logic [8:0] scale;
   logic [4:0] n2_field, n2_written;
   logic [15:0] map_offset_read;
 
@@ -79,16 +78,17 @@ module hcg_regs #(
     end
 
   // 16 / N2 in 1/256
-  always_comb
-    case (n2)
-      5'd10:   scale = 9'd410;
-      5'd11:   scale = 9'd372;
-      5'd12:   scale = 9'd341;
-      5'd13:   scale = 9'd315;
-      5'd14:   scale = 9'd293;
-      5'd15:   scale = 9'd273;
-      default: scale = 9'd256;
+  function automatic logic [8:0] scale_of(input logic [4:0] ratio);
+    case (ratio)
+      5'd10:   scale_of = 9'd410;
+      5'd11:   scale_of = 9'd372;
+      5'd12:   scale_of = 9'd341;
+      5'd13:   scale_of = 9'd315;
+      5'd14:   scale_of = 9'd293;
+      5'd15:   scale_of = 9'd273;
+      default: scale_of = 9'd256;
     endcase
+  endfunction
 
   function automatic logic [11:0] scaled(input logic [15:0] gain_at_16, input logic [8:0] factor);
     logic [24:0] product;
@@ -96,10 +96,32 @@ module hcg_regs #(
     scaled = product > 25'd4095 ? 12'd4095 : product[11:0];
   endfunction
 
-  assign kp = scaled(kp_at_16, scale);
-  assign ki = scaled(ki_at_16, scale);
-  assign fd_gain = scaled(fd_gain_at_16, scale);
-  assign band_gain = scaled(band_gain_at_16, scale);
+  // gain table
+  // one multiplier serves the four gains in turn, so a gain follows a write of
+  // N2 or of its register within four cycles, inside the search reset pulse.
+  logic [1:0] slot;
+  logic [15:0] selected;
+  logic [11:0] slot_scaled;
+
+  assign selected = slot == 2'd0 ? kp_at_16 : slot == 2'd1 ? ki_at_16 : slot == 2'd2 ? fd_gain_at_16 : band_gain_at_16;
+  assign slot_scaled = scaled(selected, scale_of(n2));
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      slot <= '0;
+      kp <= scaled(16'(KP_AT_16), scale_of(5'(N2_RESET)));
+      ki <= scaled(16'(KI_AT_16), scale_of(5'(N2_RESET)));
+      fd_gain <= scaled(16'(FD_GAIN_AT_16), scale_of(5'(N2_RESET)));
+      band_gain <= scaled(16'(BAND_GAIN_AT_16), scale_of(5'(N2_RESET)));
+    end else begin
+      slot <= slot + 2'd1;
+      case (slot)
+        2'd0:    kp <= slot_scaled;
+        2'd1:    ki <= slot_scaled;
+        2'd2:    fd_gain <= slot_scaled;
+        default: band_gain <= slot_scaled;
+      endcase
+    end
 
   always_comb
     case (reg_address)

@@ -85,17 +85,28 @@ module hcg_seq #(
   // the target's offset from the measured code, in bands, is -r / (1 + r) times
   // the bands per unit of frequency, with r = count / 128. the second-order
   // term m^2 / 128 keeps a 20 % offset within half a band of the exact value.
+  function automatic logic signed [23:0] times_gain(input logic signed [11:0] value, input logic [11:0] gain);
+    logic [10:0] value_magnitude;
+    logic [22:0] product;
+    value_magnitude = value < 0 ? 11'(-value) : 11'(value);
+    product = value_magnitude * gain;
+    times_gain = value < 0 ? -24'(product) : 24'(product);
+  endfunction
+
   logic signed [11:0] offset_counts, target_counts;
-  logic signed [23:0] offset_scaled, offset_squared;
+  logic [7:0] offset_magnitude;
+  logic [15:0] offset_square;
+  logic signed [23:0] offset_scaled;
   logic signed [9:0] expected_wide, start_band_wide, band_error;
 
   assign offset_counts = -12'(measured_count);
-  assign offset_squared = 24'(offset_counts) * 24'(offset_counts);
-  assign target_counts = offset_counts + 12'(offset_squared >>> 7);
-  assign offset_scaled = 24'(target_counts) * $signed({12'd0, band_gain}) + 24'sd128;
+  assign offset_magnitude = measured_count < -11'sd255 || measured_count > 11'sd255 ? 8'd255 :
+                            measured_count < 0 ? 8'(-measured_count) : 8'(measured_count);
+  assign offset_square = offset_magnitude * offset_magnitude;
+  assign target_counts = offset_counts + 12'(offset_square >> 7);
+  assign offset_scaled = times_gain(target_counts, band_gain) + 24'sd128;
   assign expected_wide = 10'({measured_code, 1'b0}) + 10'(map_offset) + 10'(offset_scaled >>> 8);
   assign band_error = 10'(band) - expected_wide;
-
   assign expected_band = expected_wide > 10'sd127 ? 8'sd127 : expected_wide < -10'sd128 ? -8'sd128 : 8'(expected_wide);
 
   // relock band, clamped
@@ -108,7 +119,7 @@ module hcg_seq #(
   // one count in a 128-cycle window is fd_gain fine codes, a quarter of that in a
   // 512-cycle window. the result is limited to about 22 bands a window.
   logic signed [23:0] correction, correction_window;
-  assign correction = -(24'(fd_count) * $signed({12'd0, fd_gain}));
+  assign correction = -times_gain(12'(fd_count), fd_gain);
   assign correction_window = fd_long ? (correction + 24'sd2) >>> 2 : correction;
   assign pi_adjust_fine = correction_window > 24'sd4095  ? 16'sd4095 :
                           correction_window < -24'sd4095 ? -16'sd4095 : 16'(correction_window);

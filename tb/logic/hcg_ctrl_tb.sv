@@ -223,6 +223,12 @@ module hcg_ctrl_tb;
     reg_write = 1'b0;
   endtask
 
+  task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+    @(negedge ref_clk);
+    reg_address = address;
+    #1 data = reg_read_data;
+  endtask
+
   task automatic clear_records();
     resets = 0;
     freq_band_steps = 0;
@@ -317,6 +323,7 @@ module hcg_ctrl_tb;
 
   string name;
   int cycles, start_band, state_hold, release_cycle;
+  logic [15:0] word;
   real worst_lock_us;
 
   initial begin
@@ -528,6 +535,35 @@ module hcg_ctrl_tb;
                                                  50000 - duty(int'(dcc_code)) <= duty_step / 2);
       $display("  %s: code %0d, duty %.2f %%", name, dcc_code, duty(int'(dcc_code)) / 1000.0);
     end
+
+    // register block
+    name = "register block";
+    power_up(10, MAP_TRUE);
+    repeat (8) @(posedge ref_clk);
+    read_register(4'h0, word);
+    check({name, ": N2 reads 10"}, word == 16'd10 && n == 4'd9);
+    check({name, ": gains scaled by 16 / 10"}, dut.kp == 12'd529 && dut.ki == 12'd11);
+    write_register(4'h0, 16'd20);
+    read_register(4'h0, word);
+    check({name, ": N2 above 16 clamped"}, word == 16'd16 && n == 4'd15);
+    write_register(4'h0, 16'd3);
+    read_register(4'h0, word);
+    check({name, ": N2 below 10 clamped"}, word == 16'd10);
+    write_register(4'h2, -16'sd3);
+    read_register(4'h2, word);
+    check({name, ": map_offset signed"}, word == 16'hfffd && dut.map_offset == -6'sd3);
+    write_register(4'h3, 16'd400);
+    repeat (4) @(posedge ref_clk);
+    read_register(4'h3, word);
+    check({name, ": Kp at N2 = 16 written and scaled"}, word == 16'd400 && dut.kp == 12'd641);
+    read_register(4'h8, word);
+    check({name, ": status holds the state and flags"}, word[7:4] == state && word[0] == locked && word[1] == cal_fail);
+    read_register(4'h9, word);
+    check({name, ": codes read back"}, word[7:0] == fine && word[12:8] == band);
+    write_register(4'h1, 16'd1);
+    @(posedge ref_clk);
+    #3;
+    check({name, ": restart bit restarts the search"}, state == STATE_RESET);
 
     $display("worst cold start %.2f us", worst_lock_us);
     $display("%0d passed, %0d failed", passed, failed);
