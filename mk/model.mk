@@ -3,7 +3,7 @@ MODEL_RTL ?= rtl
 MODEL_PARAMS ?=
 MODEL_VERILATED := $(MODEL_BUILD)/verilated
 MODEL_CORE_SOURCES := model/blocks.cpp model/analysis.cpp
-MODEL_LOOP_SOURCES := model/loop.cpp model/run.cpp model/report.cpp
+MODEL_LOOP_SOURCES := model/loop.cpp model/run.cpp model/report.cpp model/step.cpp model/build.cpp
 MODEL_CORE_OBJECTS := $(MODEL_CORE_SOURCES:model/%.cpp=$(MODEL_BUILD)/%.o)
 MODEL_LOOP_OBJECTS := $(MODEL_LOOP_SOURCES:model/%.cpp=$(MODEL_BUILD)/%.o) $(MODEL_BUILD)/logic.o
 MODEL_CORE_LIBRARY := $(MODEL_BUILD)/libmodelcore.a
@@ -45,7 +45,7 @@ $(MODEL_LIBRARY): $(MODEL_CORE_OBJECTS) $(MODEL_LOOP_OBJECTS)
 	ar rcs $@ $^
 
 $(MODEL_PROGRAM): $(MODEL_BUILD)/main.o $(MODEL_LIBRARY) $(MODEL_LOGIC_LIBRARIES)
-	$(CXX) $(CXXFLAGS) -pthread $^ -o $@
+	$(CXX) $(CXXFLAGS) -pthread $^ -ldl -o $@
 
 $(MODEL_BUILD)/model_test.o: tests/model_test.cpp model/model.hpp
 	@mkdir -p $(dir $@)
@@ -72,4 +72,4 @@ $(MODEL_BUILD)/bench.o: model/bench.cpp model/model.hpp model/run.hpp $(wildcard
 
 $(MODEL_BENCH): $(MODEL_BUILD)/bench.o $(MODEL_LIBRARY) $(MODEL_LOGIC_LIBRARIES) $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a
 	$(CXX) $(CXXFLAGS) -pthread $(MODEL_BUILD)/bench.o $(MODEL_LIBRARY) $(BUILD)/tb/bench/libbench.a \
-	  $(BUILD)/meas/libmeas.a $(MODEL_LOGIC_LIBRARIES) -lfftw3 -lm -o $@
+	  $(BUILD)/meas/libmeas.a $(MODEL_LOGIC_LIBRARIES) -lfftw3 -ldl -lm -o $@

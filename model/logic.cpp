@@ -7,8 +7,6 @@
 
 namespace model {
 
-namespace {
-
 // the logic leaves reset on the second rising edge after rst_n rises, and a write
 // before then is lost
 constexpr int release_edges = 2;
@@ -55,6 +53,14 @@ public:
         writes_.emplace_back(address & 0xf, data & 0xffff);
     }
 
+    // the read port is combinational, so no clock edge is needed
+    int read_register(int address) override
+    {
+        top_->reg_address = address & 0xf;
+        top_->eval();
+        return top_->reg_read_data;
+    }
+
     LogicOutputs outputs() const override
     {
         LogicOutputs out;
@@ -90,11 +96,15 @@ private:
     int released_ = 0;
 };
 
-}
-
 std::unique_ptr<Logic> verilated_logic()
 {
     return std::make_unique<VerilatedLogic>();
 }
 
+}
+
+// entry point of a logic library built at run time
+extern "C" model::Logic* hcg_model_logic()
+{
+    return new model::VerilatedLogic();
 }

@@ -6,11 +6,24 @@
 int main(int argc, char** argv)
 {
     const bool gains = argc == 3 && std::string(argv[1]) == "--gains";
-    if (argc != 2 && !gains) {
-        std::cerr << "usage: model [--gains] BLOCKS_FILE\n";
+    const bool step = argc == 7 && std::string(argv[1]) == "--step";
+    if (argc != 2 && !gains && !step) {
+        std::cerr << "usage: model BLOCKS_FILE\n       model --gains BLOCKS_FILE\n"
+                     "       model --step BLOCKS_FILE BAND FINE ILFD_CODE FOLDER\n";
         return 2;
     }
     try {
+        if (step) {
+            const model::Blocks blocks = model::read_blocks(argv[2]);
+            model::Presets presets;
+            presets.band = std::stoi(argv[3]);
+            presets.fine = std::stoi(argv[4]);
+            presets.ilfd_code = std::stoi(argv[5]);
+            const auto errors = model::phase_step_response(blocks, presets, 10, 30e-12, argv[6], ".");
+            for (std::size_t k = 0; k < errors.size(); ++k)
+                std::cout << "# cycle " << k << ": " << errors[k] * 1e12 << " ps\n";
+            return 0;
+        }
         const model::Blocks blocks = model::read_blocks(argv[argc - 1]);
         if (!gains)
             return model::report(blocks, std::cout) ? 0 : 1;

@@ -167,11 +167,18 @@ public:
     virtual void rising(const LogicInputs& inputs) = 0;
     virtual void falling(const LogicInputs& inputs) = 0;
     virtual void write_register(int address, int data) = 0;
+    virtual int read_register(int address) = 0;
     virtual LogicOutputs outputs() const = 0;
 };
 
 // the Verilated hcg_ctrl with the parameters it was built with
 std::unique_ptr<Logic> verilated_logic();
+
+// hcg_ctrl built by Verilator at run time in folder, from root/rtl with the given -G
+// options, and loaded as a library; each call of the factory makes a fresh instance
+using LogicFactory = std::function<std::unique_ptr<Logic>()>;
+LogicFactory built_logic(const std::string& folder, const std::string& root,
+                         const std::vector<std::string>& parameters);
 
 // the loop around the logic, one reference cycle a step
 struct Sources {
@@ -240,17 +247,28 @@ private:
     LogicOutputs out_;
 };
 
-// presets of a run that starts in lock
+// codes of a run that starts in track, with the gains at N2 = 16
 struct Presets {
     int n2 = 16;
     int band = 0;
     int fine = 0;
     int ilfd_code = 0;
+    Gains gains{330, 7};
 };
 
-// the divided clock's lateness against the set point at each of cycles reference edges
-// after the divided clock is put step late, from lock at presets
-std::vector<double> phase_step_response(const Blocks& blocks, const Presets& presets, int cycles,
-                                        double step = 30e-12);
+// the divided clock's error against the set point (reference edge less divided edge less
+// set point, so negative while div is late) at each of cycles reference edges, starting
+// at the first edge whose TDC sample the filter reads, where div is put step late. the
+// logic is hcg_ctrl built with TRACK_AT_RESET and the presets in folder, from the
+// sources under root, so the loop starts in track at the presets as the transistor run does
+std::vector<double> phase_step_response(const Blocks& blocks, const Presets& presets, int cycles, double step,
+                                        const std::string& folder, const std::string& root);
 
+// block figures for a run that stays on one band: the band's fine table, W and the TDC and
+// lock window figures. every other band is the table's period shifted by W codes of the
+// table's mean slope a band, every ILFD code divides the whole range by 2, and no source
+// of noise is on
+Blocks one_band_blocks(int band, const std::vector<double>& codes, const std::vector<double>& frequencies,
+                       int band_step_codes, double tdc_step, double tdc_setpoint, double window_centre,
+                       double window_dt, double window_dt2);
 }

@@ -91,6 +91,8 @@ bool report(const Blocks& blocks, std::ostream& out)
         int failures = 0;
         for (int channel = 10; channel <= 16; ++channel) {
             double worst = 0.0;
+            std::string worst_case;
+            int channel_failures = 0;
             for (int error : {-2, 2})
                 for (int phase = 0; phase < lock_phases; ++phase) {
                     RunOptions options;
@@ -101,13 +103,21 @@ bool report(const Blocks& blocks, std::ostream& out)
                     const ColdStart start = cold_start(blocks, options, cold_start_cycles);
                     double us = cold_start_cycles * reference_period / 1e-6;
                     if (start.lock_cycle < 0)
-                        ++failures;
+                        ++channel_failures;
                     else
                         us = start.lock_cycle * reference_period / 1e-6;
-                    worst = std::max(worst, us);
+                    if (us > worst || worst_case.empty()) {
+                        worst = us;
+                        std::ostringstream text;
+                        text << "map_offset " << (error > 0 ? "+" : "") << error << ", start phase " << phase << "/"
+                             << lock_phases << ", ending in state " << start.state << (start.cal_fail ? " with cal_fail" : "")
+                             << " at band " << start.band << ", ILFD code " << start.ilfd_code;
+                        worst_case = text.str();
+                    }
                 }
-            out << "# N2 = " << channel << ": worst cold start " << fixed(worst, 2) << " us over " << 2 * lock_phases
-                << " starts\n";
+            failures += channel_failures;
+            out << "# N2 = " << channel << ": worst cold start " << fixed(worst, 2) << " us (" << worst_case << "), "
+                << channel_failures << " of " << 2 * lock_phases << " starts without a held lock\n";
             lock_times.push_back(worst);
         }
         if (failures)

@@ -99,6 +99,7 @@ ColdStart cold_start(const Blocks& blocks, const RunOptions& options, int max_cy
     ColdStart result;
     result.lock_cycle = run_to_lock(session, max_cycles, &last);
     result.cal_fail = last.logic.cal_fail;
+    result.state = last.logic.state;
     result.band = last.logic.band;
     result.fine = last.logic.fine;
     result.ilfd_code = last.logic.ilfd_code;

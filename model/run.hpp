@@ -17,6 +17,7 @@ int ideal_map_offset(const Blocks& blocks);
 struct ColdStart {
     int lock_cycle = -1;
     bool cal_fail = false;
+    int state = 0;
     int band = 0;
     int fine = 0;
     int ilfd_code = 0;
