@@ -73,11 +73,12 @@ module hcg_seq #(
   localparam int SETTLE_CYCLES = 8;
   localparam int SYNC_CYCLES = 2;
   localparam int LOCK_TIMEOUT = 512;
-  localparam int FREQ_WINDOWS = 8;
+  localparam int FREQ_WINDOWS = 12;
   localparam int RETRIES = 3;
 
   logic [9:0] timer;
-  logic window_on, decided, final_relock, to_sync, track_locked, dcc_started, freq_long;
+  logic window_on, decided, final_relock, to_sync, track_locked, dcc_started, freq_long, freq_damped, warm, warm_start;
+  logic [3:0] warm_code;
   logic [3:0] windows;
   logic signed [10:0] last_count;
 
@@ -110,28 +111,47 @@ module hcg_seq #(
   assign expected_band = expected_wide > 10'sd127 ? 8'sd127 : expected_wide < -10'sd128 ? -8'sd128 : 8'(expected_wide);
 
   // relock band, clamped
+  // a relock on the code that locked last keeps that lock's band and fine code,
+  // which the filter holds through the measure, and starts on the long window
   assign start_band_wide = 10'({sar_code, 1'b0}) + 10'(map_offset);
   assign pi_load_band = state == RESET           ? 5'(BAND_PRESET) :
                         start_band_wide > 10'sd31 ? 5'd31 :
                         start_band_wide < 0       ? 5'd0 : 5'(start_band_wide);
 
-  // frequency-mode correction
-  // one count in a 128-cycle window is fd_gain fine codes, a quarter of that in a
-  // 512-cycle window. the result is limited to about 22 bands a window.
-  logic signed [23:0] correction, correction_window;
-  assign correction = -times_gain(12'(fd_count), fd_gain);
-  assign correction_window = fd_long ? (correction + 24'sd2) >>> 2 : correction;
-  assign pi_adjust_fine = correction_window > 24'sd4095  ? 16'sd4095 :
-                          correction_window < -24'sd4095 ? -16'sd4095 : 16'(correction_window);
-
   function automatic logic [10:0] magnitude(input logic signed [10:0] value);
     magnitude = value < 0 ? -value : value;
   endfunction
 
-  logic count_small, count_stalled;
+  logic count_small, count_stalled, sign_change, damped_next;
   assign count_small = fd_long ? magnitude(fd_count) <= 11'd1 : magnitude(fd_count) <= 11'd2;
   assign count_stalled = last_count != 0 && (fd_count < 0) == (last_count < 0) &&
                          magnitude(fd_count) >= magnitude(last_count) && magnitude(fd_count) > 11'd2;
+  assign sign_change = last_count != 0 && fd_count != 0 && (fd_count < 0) != (last_count < 0);
+  assign damped_next = freq_damped || sign_change;
+
+  // frequency-mode correction
+  // one count in a 128-cycle window is fd_gain fine codes, a quarter of that in a
+  // 512-cycle window. a short window takes the same second-order term as the
+  // expected band, because the DCO's code scale goes as 1/f. once the count has
+  // changed sign in a relock the corrections are halved, so a gain up to twice
+  // too high still settles instead of hunting. the result is limited to about
+  // 22 bands a window.
+  logic signed [11:0] step_counts;
+  logic [7:0] count_magnitude;
+  logic [15:0] count_square;
+  logic signed [23:0] correction, correction_window;
+
+  assign count_magnitude = fd_count < -11'sd255 || fd_count > 11'sd255 ? 8'd255 :
+                           fd_count < 0 ? 8'(-fd_count) : 8'(fd_count);
+  assign count_square = count_magnitude * count_magnitude;
+  assign step_counts = fd_long ? -12'(fd_count) : -12'(fd_count) + 12'(count_square >> 7);
+  assign correction = times_gain(step_counts, fd_gain);
+  assign correction_window = fd_long && damped_next ? (correction + 24'sd4) >>> 3 :
+                             fd_long                ? (correction + 24'sd2) >>> 2 :
+                             damped_next            ? (correction + 24'sd1) >>> 1 : correction;
+  assign pi_adjust_fine = correction_window > 24'sd4095  ? 16'sd4095 :
+                          correction_window < -24'sd4095 ? -16'sd4095 : 16'(correction_window);
+
 
   // outputs decoded from the state
   assign fd_long = state == FREQ && freq_long;
@@ -161,7 +181,7 @@ module hcg_seq #(
                     (state == MEASURE && !decided || state == FREQ && !to_sync && !pi_stepping);
   assign sar_decide = state == MEASURE && window_end;
   assign sar_clear = state == RESET;
-  assign pi_load = state == RESET || state == START && timer == '0;
+  assign pi_load = state == RESET || state == START && timer == '0 && !warm_start;
   assign pi_adjust = freq_end && !give_up;
   assign dcc_start = state == TRACK && locked && !dcc_started;
 
@@ -180,6 +200,10 @@ module hcg_seq #(
       windows <= '0;
       last_count <= '0;
       freq_long <= 1'b0;
+      freq_damped <= 1'b0;
+      warm <= 1'b0;
+      warm_start <= 1'b0;
+      warm_code <= '0;
       cal_fail <= 1'b0;
       retries <= '0;
     end else if (restart) begin
@@ -204,11 +228,16 @@ module hcg_seq #(
       timer <= '0;
       window_on <= 1'b0;
       decided <= 1'b0;
+      if (state == CHECK) begin
+        warm <= 1'b1;
+        warm_code <= sar_code;
+      end
     end else begin
       case (state)
 
         // search reset pulse
         RESET: begin
+          warm <= 1'b0;
           timer <= timer + 10'd1;
           if (timer == 10'(RESET_CYCLES - 1)) begin
             timer <= '0;
@@ -240,6 +269,7 @@ module hcg_seq #(
             timer <= '0;
             if (!sar_picking) begin
               state <= START;
+              warm_start <= warm && warm_code == sar_code;
               final_relock <= sar_finished;
               dco_run <= 1'b1;
             end
@@ -260,7 +290,8 @@ module hcg_seq #(
             timer <= '0;
             windows <= '0;
             last_count <= '0;
-            freq_long <= 1'b0;
+            freq_long <= warm_start;
+            freq_damped <= 1'b0;
             to_sync <= 1'b0;
           end
         end
@@ -277,6 +308,7 @@ module hcg_seq #(
           end else if (fd_done) begin
             window_on <= 1'b0;
             windows <= windows + 4'd1;
+            freq_damped <= damped_next;
             if (count_small && fd_long) begin
               to_sync <= 1'b1;
             end else if (count_small) begin
@@ -305,6 +337,8 @@ module hcg_seq #(
 
         // band check, once a lock
         CHECK: begin
+          warm <= 1'b1;
+          warm_code <= sar_code;
           state <= TRACK;
           track_locked <= 1'b1;
           dcc_started <= 1'b0;

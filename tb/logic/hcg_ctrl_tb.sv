@@ -21,6 +21,7 @@ module hcg_ctrl_tb;
   localparam real HALF_HIGH = 2.5;
   localparam real THIRD_LOW = 2.9;
   localparam real THIRD_HIGH = 3.1;
+  localparam real FORCED_THIRD_HIGH = 3.75;
 
   localparam int STATE_RESET = 0;
   localparam int STATE_FREQ = 3;
@@ -65,7 +66,7 @@ module hcg_ctrl_tb;
   // case records
   int passed = 0;
   int failed = 0;
-  int resets, freq_band_steps, track_band_steps, losses, reset_run, longest_reset_run;
+  int false_locks, resets, freq_band_steps, track_band_steps, losses, reset_run, longest_reset_run;
   int first_track_cycle, dcc_start_cycle, chop_cycles;
   real max_dco_forced;
   logic [4:0] last_band;
@@ -93,7 +94,7 @@ module hcg_ctrl_tb;
     real ratio_in;
     if (dco <= 0.0) return 0;
     ratio_in = dco / free;
-    if (force_third && ratio_in >= HALF_LOW && ratio_in <= THIRD_HIGH) return 3;
+    if (force_third && ratio_in >= HALF_LOW && ratio_in <= FORCED_THIRD_HIGH) return 3;
     if (ratio_in >= HALF_LOW && ratio_in <= HALF_HIGH) return 2;
     if (ratio_in >= THIRD_LOW && ratio_in <= THIRD_HIGH) return 3;
     return 0;
@@ -189,6 +190,7 @@ module hcg_ctrl_tb;
       $display("  cycle %0d: window of %0d ends, count %0d, f_dco %.4f, ratio %0d", cycle, dut.fd_long ? 512 : 128,
                dut.fd_count, f_dco, ratio);
     if (state == STATE_RESET && last_state != STATE_RESET) resets++;
+    if (state == STATE_RESET && last_state == STATE_CHECK) false_locks++;
     if (state == STATE_RESET) reset_run++;
     else begin
       if (reset_run > longest_reset_run) longest_reset_run = reset_run;
@@ -230,6 +232,7 @@ module hcg_ctrl_tb;
   endtask
 
   task automatic clear_records();
+    false_locks = 0;
     resets = 0;
     freq_band_steps = 0;
     track_band_steps = 0;
@@ -283,6 +286,12 @@ module hcg_ctrl_tb;
     end
   endtask
 
+  task automatic report_lock(input string name, input int cycles);
+    if (cycles > 0)
+      $display("  %s: lock after %.2f us, %0d retries, ilfd code %0d, band %0d",
+               name, cycles * CYCLE_US, dut.seq.retries, ilfd_code, band);
+  endtask
+
   // lock held and on frequency over a stretch of cycles
   task automatic check_locked(input string name, input int n2, input int stretch);
     real sum, average, margin;
@@ -316,9 +325,7 @@ module hcg_ctrl_tb;
     wait_lock(20000, cycles);
     check({name, ": locked"}, cycles > 0);
     check({name, ": no calibration failure"}, !cal_fail);
-    if (cycles > 0)
-      $display("  %s: lock after %.2f us, %0d retries, ilfd code %0d, band %0d",
-               name, cycles * CYCLE_US, dut.seq.retries, ilfd_code, band);
+    report_lock(name, cycles);
   endtask
 
   string name;
@@ -338,7 +345,7 @@ module hcg_ctrl_tb;
     clear_records();
 
     // cold starts
-    for (int k = $test$plusargs("only10") ? 0 : 0; k < ($test$plusargs("only10") ? 1 : 5); k++) begin
+    for (int k = 0; k < 5; k++) begin
       int n2;
       n2 = k == 0 ? 10 : k == 1 ? 12 : k == 2 ? 13 : k == 3 ? 15 : 16;
       name = $sformatf("cold start N2 = %0d", n2);
@@ -384,9 +391,10 @@ module hcg_ctrl_tb;
     end
 
     // divide-by-3 on the 5.0 GHz channel
-    // the ILFD codes sit 3 bands higher, so code 2 is the channel's code. the
-    // ILFD model is put in its divide-by-3 mode for the relock that can end the
-    // first search, as an ILFD whose footer injects on every stage would be.
+    // the ILFD codes sit 3 bands higher, so code 2 is the channel's code. for the
+    // relock that can end the first search the ILFD model divides by 3 from 1.5
+    // to 3.75 times its free-running frequency, a wider zone than the block's, so
+    // that frequency mode carries the DCO into a false lock at 7.5 GHz.
     name = "divide-by-3 false lock at N2 = 10";
     power_up(10, MAP_TRUE + 3);
     ilfd_shift = 1.5;
@@ -400,10 +408,12 @@ module hcg_ctrl_tb;
     join_none
     wait_lock(30000, cycles);
     disable fork;
+    report_lock(name, cycles);
     force_third = 1'b0;
     check({name, ": DCO pulled to 7.5 GHz in divide-by-3"}, max_dco_forced > 7.3);
-    check({name, ": false lock caught and retried once"}, dut.seq.retries == 1);
+    check({name, ": false lock caught by the band check and retried once"}, false_locks == 1 && dut.seq.retries == 1);
     check({name, ": locked after the retry"}, cycles > 0);
+    check({name, ": lock within 30 us with the retry"}, cycles > 0 && cycles * CYCLE_US <= 30.0);
     if (cycles > 0) check_locked(name, 10, 256);
     $display("  %s: DCO reached %.3f GHz in divide-by-3, retries %0d", name, max_dco_forced, dut.seq.retries);
 
@@ -424,6 +434,7 @@ module hcg_ctrl_tb;
     join_none
     wait_lock(20000, cycles);
     disable fork;
+    report_lock(name, cycles);
     check({name, ": released at half a period, 0.5 % off"}, release_cycle > 0 && !kick_armed);
     check({name, ": locked"}, cycles > 0);
     check({name, ": no retry"}, dut.seq.retries == 0);
@@ -438,6 +449,7 @@ module hcg_ctrl_tb;
     power_up(10, MAP_TRUE);
     ilfd_shift = 3.77 - 3.1;
     wait_lock(20000, cycles);
+    report_lock(name, cycles);
     check({name, ": locked"}, cycles > 0);
     if (cycles > 0) begin
       check({name, ": code 2 or 3 kept"}, ilfd_code == 2 || ilfd_code == 3);
@@ -449,6 +461,7 @@ module hcg_ctrl_tb;
     power_up(13, MAP_TRUE);
     ilfd_shift = 8.63 - 8.12;
     wait_lock(20000, cycles);
+    report_lock(name, cycles);
     check({name, ": locked"}, cycles > 0);
     if (cycles > 0) begin
       check({name, ": code 8 kept"}, ilfd_code == 8);
@@ -459,6 +472,7 @@ module hcg_ctrl_tb;
     name = "early stop on the bit-3 trial, N2 = 15";
     power_up(15, MAP_TRUE);
     wait_lock(20000, cycles);
+    report_lock(name, cycles);
     check({name, ": locked"}, cycles > 0);
     if (cycles > 0) begin
       check({name, ": stopped early on code 8"}, ilfd_code == 8 && !dut.sar.finished);
@@ -470,6 +484,7 @@ module hcg_ctrl_tb;
     power_up(12, MAP_TRUE - 6);
     ilfd_shift = -3.0;
     wait_lock(20000, cycles);
+    report_lock(name, cycles);
     check({name, ": locked"}, cycles > 0);
     if (cycles > 0) begin
       check({name, ": stopped early on code 8"}, ilfd_code == 8 && !dut.sar.finished);
