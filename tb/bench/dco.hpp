@@ -1,0 +1,96 @@
+#pragma once
+
+#include "bench.hpp"
+
+#include <string>
+#include <vector>
+
+namespace bench {
+
+constexpr int dco_bands = 32;
+constexpr int dco_fine_codes = 256;
+
+struct DcoCode {
+    int band = 0;
+    int fine = 0;
+};
+
+// frequency and dco supply power over an even number of whole periods of one code
+struct DcoPoint {
+    int band = 0;
+    int fine = 0;
+    double frequency = 0.0;
+    double power = 0.0;
+    int periods = 0;
+};
+
+struct DcoBands {
+    std::vector<DcoPoint> points;    // band b at fine 0 is points[2b], at fine 255 points[2b + 1]
+    double f_min = 0.0;
+    double f_max = 0.0;
+    double overlap_pct = 0.0;        // worst pair, in percent of the coarse step
+    int overlap_band = 0;            // lower band of that pair
+    double seconds = 0.0;
+};
+
+struct DcoFine {
+    double target = 0.0;
+    int band = -1;                   // band holding the target, code nearest mid-range
+    int fine = -1;                   // fine code nearest the target in that band
+    DcoPoint at_target;
+    std::vector<DcoPoint> points;    // measured codes at band
+    std::vector<double> table;       // all 256 fine codes at band, from the measured bit weights
+    double band_step_codes = 0.0;    // W measured
+    double kfine = 0.0;              // Hz per fine code at the target
+    double dnl_lsb = 0.0;            // worst of the eight carries
+    double superposition_lsb = 0.0;  // worst miss of the bit-weight table at measured codes
+    double seconds = 0.0;
+};
+
+struct DcoTable {
+    DcoBands bands;
+    DcoFine fine;
+};
+
+// the band table and the fine table at the band holding target, on the real loads
+DcoBands measure_dco_bands(const Corner& corner);
+DcoFine measure_dco_fine(const Corner& corner, const DcoBands& bands, double target = 8e9);
+DcoTable measure_dco(const Corner& corner, double target = 8e9);
+
+// pure parts, tested alone
+double overlap_percent(const std::vector<DcoPoint>& bands, int* worst_band = nullptr);
+int pick_band(const std::vector<DcoPoint>& bands, double target, int* fine = nullptr);
+
+struct FineAnalysis {
+    std::vector<double> table;
+    double dnl_lsb = 0.0;
+    double superposition_lsb = 0.0;
+    double lsb_period = 0.0;
+};
+
+// periods[c] for the codes 0, every 2^k and every 2^k - 1; other entries are ignored
+FineAnalysis analyse_fine(const std::vector<int>& codes, const std::vector<double>& periods);
+
+// phase noise of the dco at the code of the target, an estimate from the impulse
+// sensitivity of each ring node (charge kicks in one transient against a run without
+// them) and from .noise at bias points of the cycle. L(f) = thermal / f^2 + flicker / f^3
+struct DcoNoise {
+    double carrier = 0.0;
+    double thermal = 0.0;            // Hz^2
+    double flicker = 0.0;            // Hz^3
+    double corner_frequency = 0.0;   // flicker / thermal, Hz
+    int kicks = 0;
+    std::vector<double> isf_phase;   // per kick, fraction of the period after the rising output edge
+    std::vector<int> isf_node;
+    std::vector<double> isf;         // rad per coulomb
+    double seconds = 0.0;
+    double dbc(double offset) const;
+};
+
+DcoNoise measure_dco_noise(const Corner& corner, const DcoFine& fine);
+
+// edge offsets of a kicked run against its reference, one step per kick, fitted by least squares
+std::vector<double> kick_steps(const std::vector<double>& kicked, const std::vector<double>& reference,
+                               const std::vector<double>& kick_times, double period);
+
+}

@@ -1,0 +1,50 @@
+#include "dco.hpp"
+
+#include <iostream>
+
+using namespace bench;
+
+int main()
+{
+    try {
+        const Corner corner = read_corner();
+        write_spiceinit(corner);
+
+        const DcoBands bands = measure_dco_bands(corner);
+        for (const auto& point : bands.points)
+            std::cout << "# band " << point.band << " fine " << point.fine << ": " << point.frequency / 1e9
+                      << " GHz\n";
+        print("f_min_ghz", bands.f_min / 1e9);
+        print("f_max_ghz", bands.f_max / 1e9);
+        print("overlap_pct", bands.overlap_pct);
+        print("overlap_worst_band", bands.overlap_band);
+        print("bands_seconds", bands.seconds);
+
+        const DcoFine fine = measure_dco_fine(corner, bands);
+        for (const auto& point : fine.points)
+            std::cout << "# band " << point.band << " fine " << point.fine << ": " << point.frequency / 1e9
+                      << " GHz\n";
+        print("band_8ghz", fine.band);
+        print("fine_8ghz", fine.fine);
+        print("f_8ghz_ghz", fine.at_target.frequency / 1e9);
+        print("band_step_codes", fine.band_step_codes);
+        print("fine_dnl_lsb", fine.dnl_lsb);
+        print("fine_superposition_lsb", fine.superposition_lsb);
+        print("kfine_mhz", fine.kfine / 1e6);
+        print("dco_power_mw", fine.at_target.power * 1e3);
+        print("fine_seconds", fine.seconds);
+
+        const DcoNoise noise = measure_dco_noise(corner, fine);
+        for (int i = 0; i < noise.kicks; ++i)
+            std::cout << "# kick " << i << " node " << noise.isf_node[i] + 1 << " phase " << noise.isf_phase[i]
+                      << ": " << noise.isf[i] << " rad/C\n";
+        print("l100khz_dbc", noise.dbc(1e5));
+        print("l1mhz_dbc", noise.dbc(1e6));
+        print("flicker_corner_mhz", noise.corner_frequency / 1e6);
+        print("noise_seconds", noise.seconds);
+    } catch (const std::exception& error) {
+        std::cerr << "dco: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}

@@ -1,0 +1,33 @@
+dco device noise at bias points of its cycle, ring nodes held at sampled voltages
+.include @header@
+.include @netlist@
+
+* supplies
+Vdco vdco 0 {vdd}
+Ven en 0 dc {vdd} ac 1
+
+* dco at the code of the target, output loaded by its wire only because the held ring
+* nodes isolate the buffer
+Xdco en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 out vdco 0 dco
+Cw_out out 0 {1f*wire}
+@codes@
+
+* holds
+* an op of the running ring has no solution, so each ring node is held at the voltage the
+* transient shows at one phase. the noise current of every device then flows into the holds
+Vhold1 hold1 0 0
+Vsense1 xdco.ring1 hold1 0
+Vhold2 hold2 0 0
+Vsense2 xdco.ring2 hold2 0
+Vhold3 hold3 0 0
+Vsense3 xdco.ring3 hold3 0
+Bsense sense 0 v = i(Vsense1) + i(Vsense2) + i(Vsense3)
+Rsense sense 0 1e12 noisy=0
+
+.options method=trap
+.control
+set num_threads=1
+@points@
+echo loop_deck_done
+.endc
+.end

@@ -1,0 +1,37 @@
+dco code sweep, one transient stepping the code, output loaded by the ilfd and the dcc
+.include @header@
+.include @netlist@
+
+* supplies
+Vdco vdco 0 {vdd}
+Vloads vloads 0 {vdd}
+
+* dco with its own supply, so its power is read alone
+Xdco en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 out vdco 0 dco
+Cw_out out 0 {1f*wire}
+
+* next stages
+* the divider's measured clock input stands for the tspc_div, which the dco does not see
+* through the ilfd
+Xilfd out icode0 icode1 icode2 icode3 ilfd_out vloads 0 ilfd
+Cw_ilfd_out ilfd_out 0 {1f*wire}
+Cdiv_clk ilfd_out 0 {0.23f*cscale}
+Xdcc out dcc0 dcc1 dcc2 dcc3 dcc4 dcc_out vloads 0 dcc
+Cw_dcc_out dcc_out 0 {1f*wire}
+
+* fixed codes of the loads
+@load_codes@
+
+* enable and the stepped code, each bit through the logic's 1 kOhm
+Ven en_s 0 pwl(0 0 50p 0 60p {vdd})
+Ren en_s en 1k
+@codes@
+
+.options method=trap
+.control
+set num_threads=1
+tran 1p @stop@ 0 MAXSTEP uic
+wrdata @data@ v(out) i(vdco)
+echo loop_deck_done
+.endc
+.end
