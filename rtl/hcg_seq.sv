@@ -164,6 +164,8 @@ module hcg_seq #(
                      state == MEASURE                  ? sar_trial : sar_code;
 
   // ends of a relock
+  // a code that was never measured has no count of its own to set the expected
+  // band, so a lock on it is not checked. such a lock cannot end the search.
   logic settled, window_end, freq_end, freq_last, lock_timeout, false_lock, give_up, retry, next_bit;
 
   assign settled = timer == 10'(SETTLE_CYCLES - 1);
@@ -171,7 +173,8 @@ module hcg_seq #(
   assign freq_end = state == FREQ && window_end;
   assign freq_last = windows == 4'(FREQ_WINDOWS - 1);
   assign lock_timeout = state == PHASE && !locked && timer == 10'(LOCK_TIMEOUT - 1);
-  assign false_lock = state == CHECK && (band_error > $signed(10'(B_CHECK)) || band_error < -$signed(10'(B_CHECK)));
+  assign false_lock = state == CHECK && measured_code == sar_code &&
+                      (band_error > $signed(10'(B_CHECK)) || band_error < -$signed(10'(B_CHECK)));
   assign give_up = lock_timeout || freq_end && (count_stalled || freq_last && !(count_small && fd_long));
   assign retry = false_lock || give_up && final_relock;
   assign next_bit = give_up && !final_relock || state == CHECK && !false_lock && !final_relock && !sar_early;

@@ -54,7 +54,7 @@ module hcg_ctrl_tb;
   always #(PERIOD / 2) ref_clk = ~ref_clk;
 
   // model settings, set by each case
-  real dco_scale, dco_offset, drift_per_cycle, ilfd_shift, release_phase, release_kick;
+  real corner_scale, dco_scale, dco_offset, drift_per_cycle, ilfd_shift, release_phase, release_kick;
   int band_step_model, duty_at_zero, duty_step, comparator_offset;
   bit force_third, kick_armed, half_period_start;
 
@@ -74,7 +74,7 @@ module hcg_ctrl_tb;
   logic last_locked;
 
   function automatic real dco_ghz(input real band_value, input real fine_value);
-    return DCO_A / (DCO_B - (band_value * band_step_model + fine_value));
+    return corner_scale * DCO_A / (DCO_B - (band_value * band_step_model + fine_value));
   endfunction
 
   function automatic real ilfd_free_ghz(input int code);
@@ -248,6 +248,7 @@ module hcg_ctrl_tb;
   // power-up at tt with the model's own map, then N2 written
   task automatic power_up(input int n2, input int map_offset);
     rst_n = 1'b0;
+    corner_scale = 1.0;
     dco_scale = 1.0;
     dco_offset = 0.0;
     drift_per_cycle = 0.0;
@@ -357,6 +358,25 @@ module hcg_ctrl_tb;
         check_locked(name, n2, 256);
       end
     end
+
+    // DCO and ILFD together at 0.8 and 1.2 of the model, as a slow and a fast
+    // corner move both, with the gains left at their tt values
+    name = "DCO and ILFD at 0.8 of tt, N2 = 16";
+    power_up(16, MAP_TRUE);
+    corner_scale = 0.8;
+    wait_lock(20000, cycles);
+    report_lock(name, cycles);
+    check({name, ": locked"}, cycles > 0);
+    check({name, ": no retry"}, dut.seq.retries == 0);
+    if (cycles > 0) check_locked(name, 16, 256);
+    name = "DCO and ILFD at 1.2 of tt, N2 = 10";
+    power_up(10, MAP_TRUE);
+    corner_scale = 1.2;
+    wait_lock(20000, cycles);
+    report_lock(name, cycles);
+    check({name, ": locked"}, cycles > 0);
+    check({name, ": no retry"}, dut.seq.retries == 0);
+    if (cycles > 0) check_locked(name, 10, 256);
 
     // a channel the DCO cannot reach
     name = "calibration that cannot succeed";
