@@ -1,26 +1,141 @@
 # Loop logic
 
-The logic runs on ref (250 MHz) alone. The TDC taps, the lock window outputs and the comparator output are launched by ref and captured on its falling edge. The PI filter computes its new fine code in the remaining half cycle and registers it on the next rising edge, so the loop has one cycle of latency. Reset is asserted asynchronously by rst_n low and released on ref through a two-flop synchroniser, so the logic leaves reset on the second rising edge after rst_n rises.
+The loop logic is one synthesisable block, `hcg_ctrl`, clocked by ref (250 MHz) alone. It calibrates the ILFD by a 4-bit SAR search driven by a digital quadricorrelator frequency detector, relocks the loop after each bit, and then tracks with a PI filter on the TDC, stepping the DCO's coarse band when the integrator saturates. It also detects lock and loss of lock, runs the duty-cycle corrector's search once the loop is locked, and holds a small register block. The C++ loop model and the logic bench both run `hcg_ctrl` itself, and `hcg_cosim` wraps it for ngspice's d_cosim.
 
-The first cut contains the PI filter (`hcg_pi`), the lock detector (`hcg_lock`) and the co-simulation wrapper (`hcg_cosim`). The sequencer, frequency detector, SAR, band stepping, DCC search and register block are not in yet. Until they are, the wrapper holds their outputs at presets given as module parameters.
+| module | function |
+|---|---|
+| `hcg_ctrl` | top: reset release, register block, sequencer, FD, SAR, PI filter, lock detector, DCC search |
+| `hcg_seq` | sequencer and reset controller |
+| `hcg_fd` | quadricorrelator frequency detector |
+| `hcg_sar` | 4-bit search with the final neighbour pick |
+| `hcg_pi` | PI filter, band stepping and fine-code dither |
+| `hcg_lock` | lock and loss-of-lock detector |
+| `hcg_dcc` | DCC search (documented with the DCC) |
+| `hcg_regs` | registers and the gain table |
+| `hcg_cosim` | d_cosim wrapper with one input and one output vector |
 
-## PI filter
+## Clocking and reset
 
-`hcg_pi` turns each TDC sample into a reading r from -8 to +8 and runs a proportional-integral filter on it. A positive reading means the divided clock is early, so the DCO is fast and the fine code must fall.
+Analog outputs that ref launches (TDC q, in1, in2, the comparator) are captured on the falling edge of ref. The PI filter computes in the remaining half cycle and registers its code on the next rising edge, so the loop has one cycle of latency. divq_i and divq_q pass through two-flop synchronisers on the rising edge.
+
+rst_n is asserted asynchronously and released on ref through a two-flop synchroniser, so the logic leaves reset on the second rising edge after rst_n rises. Every flop of the block is reset by the synchronised reset. The search reset that the sequencer applies after a loss of lock, a false lock or a restart is a state of the sequencer (RESET), not a second reset net.
+
+Verilator is two-state and sees no falling edge on a reset that is low from time zero. A co-simulation must hold rst_n low across at least two rising edges of ref.
+
+## Ports
 
 | port | direction | function |
 |---|---|---|
 | ref_clk | in | reference clock |
-| rst_n | in | reset, asserted low, already released on ref |
-| hold | in | freezes the integrator, the dither and the fine code |
-| q[15:0] | in | TDC thermometer, captured on the falling edge |
-| reading[4:0] | out | signed reading of the last captured sample |
-| fine[7:0] | out | fine code, registered on the rising edge |
-| sat_hi, sat_lo | out | integrator at its upper or lower end |
+| rst_n | in | reset, asserted low asynchronously |
+| q[15:0] | in | TDC thermometer |
+| in1, in2 | in | lock window outputs (within dT and 2dT) |
+| divq_i, divq_q | in | divider quadrature at div/4, divq_i leading |
+| cmp_q | in | StrongARM comparator decision |
+| reg_write | in | register write strobe, sampled on the rising edge |
+| reg_address[3:0] | in | register address |
+| reg_write_data[15:0] | in | register write data |
+| reg_read_data[15:0] | out | register read data, combinational from reg_address |
+| fine[7:0] | out | DCO fine code |
+| band[4:0] | out | DCO coarse band |
+| ilfd_code[3:0] | out | ILFD switched-load code |
+| n[3:0] | out | divider ratio, N2 - 1 |
+| sync | out | holds the divider while high, released on a rising edge of ref |
+| dco_en | out | DCO enable |
+| dcc_code[4:0] | out | DCC code |
+| cmp_clk, det_rst, det_chop | out | comparator clock, duty detector reset and chop |
+| locked | out | lock flag |
+| cal_fail | out | calibration failed after three retries |
+| state[3:0] | out | sequencer state |
 
-### Reading
+## Parameters
 
-q[k] is high when the rising edge of div had passed tap k+1 when ref rose. The set point is eight ones, which reads zero. The reading is clipped at the ends of the line rather than discarded.
+| parameter | default | meaning |
+|---|---|---|
+| BAND_STEP | 180 | fine codes in one coarse band (the DCO's W) |
+| N2_RESET | 16 | N2 at reset |
+| BAND_PRESET | 16 | band at reset |
+| FINE_PRESET | 128 | fine code at reset and at the start of a relock |
+| ILFD_PRESET | 8 | ILFD code at reset |
+| DCC_PRESET | 16 | DCC code at reset |
+| MAP_OFFSET_RESET | 0 | map_offset at reset, signed, in bands |
+| KP_AT_16 | 330 | proportional gain at N2 = 16, in 2^-8 fine codes per TDC step |
+| KI_AT_16 | 7 | integral gain at N2 = 16, same unit |
+| TRACK_AT_RESET | 0 | track from the presets after every reset, with no calibration |
+| FD_GAIN_AT_16 | 37 | fine codes per FD count of a 128-cycle window, at N2 = 16 |
+| BAND_GAIN_AT_16 | 53 | bands per FD count of a 128-cycle window, in 2^-8, at N2 = 16 |
+| EARLY_STOP_COUNT | 23 | largest FD count magnitude for which the search may stop early |
+| B_CHECK | 3 | bands allowed between a lock's band and the expected band |
+
+The last four set the frequency mode and the band check. FD_GAIN_AT_16 and BAND_GAIN_AT_16 follow from the DCO's fine-code scale at 8 GHz, and EARLY_STOP_COUNT from the ILFD's lock range less 3 % (upper half range L gives 128 (1 / (1 + L - 0.03) - 1), 23 for L = 25 %). The defaults fit the behavioural DCO of the logic bench, and the loop model sets them from the dco and ilfd benches.
+
+## Sequencer
+
+After reset the sequencer runs the search: for each bit from 3 down to 0 it measures the trial code with the DCO stopped, lets the SAR decide, and relocks the loop at the resulting code. After bit 0 the neighbouring code is measured too, the SAR keeps the code with the smaller FD count, and the loop relocks at it for the last time. A lock whose code is the one just measured and kept, with an FD count of at most EARLY_STOP_COUNT, ends the search early. Every lock on a code with a measure of its own is checked once against the expected band. The loop then tracks.
+
+| state | code | dco_en | what happens | leaves for |
+|---|---|---|---|---|
+| RESET | 0 | low | search reset pulse of 4 cycles, band, fine and ILFD code at their presets, SAR cleared | MEASURE, or PRESET with TRACK_AT_RESET |
+| MEASURE | 1 | low | ILFD at the trial code, free running; 8 cycles to settle, then a 128-cycle FD window; the SAR decides | START, or MEASURE for the neighbour after bit 0 |
+| START | 2 | high | band = clamp(2 code + map_offset, 0, 31), fine = FINE_PRESET; 8 cycles to settle | FREQ |
+| FREQ | 3 | high | frequency mode (below) | SYNC, or abandoned |
+| SYNC | 4 | high | sync high for 2 cycles, released on a rising edge of ref | PHASE |
+| PHASE | 5 | high | PI on the TDC, lock detector counting, at most 512 cycles | CHECK, or abandoned |
+| CHECK | 6 | high | one cycle: band check, early stop | TRACK, MEASURE (next bit) or RESET (retry) |
+| TRACK | 7 | high | PI on the TDC with band steps, DCC search at the first lock | RESET on loss of lock |
+| FAIL | 8 | low | cal_fail high, held until a restart or rst_n | RESET on a restart |
+| PRESET | 9 | high | start-up hold of 2 cycles with TRACK_AT_RESET | TRACK |
+
+A write of N2 or of the restart bit sends the sequencer to RESET from any state and clears the retry count and cal_fail.
+
+### Frequency mode
+
+Each window counts the FD over 128 cycles at first and over 512 cycles once a short window reads at most 2. At the end of a window the integrator moves by the count times the FD gain, a quarter of that for a long window, and the PI filter steps the band one band a cycle until the integrator is back inside 0 to 255. For a short window the count c is replaced by c - c|c|/128, because a fine code moves the frequency in proportion to f squared. After the first change of sign of the count in a relock the moves are halved. The next window starts 8 cycles after the band stepping ends. A long window that reads at most 1 ends frequency mode, after its own move.
+
+The attempt is abandoned when a count of more than 2 keeps its sign without shrinking (the divided ILFD no longer follows the DCO), or after 12 windows. A relock on the code that locked last starts from that lock's band and fine code, which the filter holds through the measure, and begins with a long window.
+
+### Band check and early stop
+
+The expected band is
+
+expected = 2 code + map_offset + round(g (m + m^2 / 128)), with m = -count,
+
+where count is the code's own last 128-cycle measure and g the band gain at the current N2 (BAND_GAIN_AT_16 x 16 / N2, in 2^-8 bands per count). The term m^2 / 128 is the second-order part of -r / (1 + r) with r = count / 128 and keeps an offset of 20 % within half a band. A lock is false when its band differs from the expected band by more than B_CHECK. A code that was never measured (a relock after a cleared bit on a code below every trial) has no count of its own, so its lock is not checked. Such a lock cannot end the search.
+
+| event at the end of a relock | intermediate bit | final pick |
+|---|---|---|
+| frequency mode abandoned, or no lock in 512 cycles | next bit | retry |
+| false lock | retry | retry |
+| good lock, code just measured and kept, count at most EARLY_STOP_COUNT | track (early stop) | track |
+| good lock otherwise | next bit | track |
+
+A retry sends the sequencer through RESET and counts one. The fourth failed search (three retries) sets cal_fail and the sequencer holds in FAIL with the DCO stopped.
+
+### Tracking and loss of lock
+
+The DCC search starts on the first cycle of TRACK with the lock flag high. A fall of the lock flag in TRACK (in2 low on 4 consecutive cycles) sends the sequencer to RESET, which holds for exactly 4 cycles, and a new search starts with the retry count cleared.
+
+With TRACK_AT_RESET the sequencer leaves every reset through PRESET, which holds the filter at its presets for 2 cycles with the DCO running, and tracks with the presets and N2_RESET. The ILFD code stays at ILFD_PRESET and sync stays low. After a power-up reset dco_en rises on the second rising edge after rst_n rises, and the first TDC sample that reaches the filter is the one launched by the reference edge on which PRESET ends.
+
+## Frequency detector
+
+`hcg_fd` samples the synchronised divq_i and divq_q, which run through the quadrants 00, 10, 11, 01 as the divider advances, and subtracts a ref/4 counter. Each sample turns the difference by (f_div / f_ref - 1) quadrants, less than one for 0 < f_div / f_ref < 2, so a turn of +1 or -1 quadrant is counted and a turn of 2 is ignored. Over a window of W cycles the count is W (f_div / f_ref - 1), positive when the divided clock is fast, and one count resolves 1 / W of frequency (0.78 % at 128 cycles, 0.20 % at 512).
+
+| port | direction | function |
+|---|---|---|
+| divq_i, divq_q | in | divider quadrature, asynchronous |
+| start | in | starts a window, one cycle |
+| long_window | in | 512 cycles instead of 128, taken at start |
+| count[10:0] | out | signed count of the last window, held |
+| done | out | one cycle after the last sample of a window |
+
+## SAR
+
+`hcg_sar` searches from bit 3 down. A trial whose count is at or below zero (the free-running ILFD divided by N2 is not faster than ref) keeps its bit. After bit 0 the other code of the pair that brackets the target is measured: code + 1 when bit 0 was kept, else the code itself. The code with the smaller count magnitude wins, and a tie keeps the bit-0 trial. When bit 0 is kept on code 15 there is no neighbour and the search ends there. The SAR also keeps the code and count that set the expected band, which is the current code's own measure when it has one.
+
+## PI filter and band stepping
+
+`hcg_pi` turns each TDC sample into a reading r from -8 to +8. q[k] is high when the rising edge of div had passed tap k+1 when ref rose, and the set point is eight ones.
 
 | q pattern | reading |
 |---|---|
@@ -29,101 +144,141 @@ q[k] is high when the rising edge of div had passed tap k+1 when ref rose. The s
 | all zeros | -8 |
 | zeros at the low taps, ones at the high taps (falling edge in the line) | -8 |
 
-A falling edge in the line means the rising edge went by more than half a period before ref, so the next rising edge is less than half a period away and div is late. Decoding it as -8 joins the all-zeros case, and the sign of the reading is right over the whole reference period. The decode looks at q[15] and q[0] to tell the cases apart and counts ones only when q[15] is low, which tolerates bubbles in the rising edge.
+A falling edge in the line means that the next rising edge is less than half a period away, so div is late, and the sign of the reading holds over the whole reference period. Ones are counted only when q[15] is low, which tolerates bubbles.
 
-### Filter and dither
+The integrator acc holds the fine code with 8 fractional bits. On every rising edge:
 
-The integrator acc holds the fine code with FRAC fractional bits. KP and KI are in fine codes per TDC step, scaled by 2^FRAC. On every rising edge, unless hold is asserted:
-
-| quantity | update |
+| condition | update |
 |---|---|
-| acc | acc - KI r, clamped to 0 .. 255 x 2^FRAC |
-| level | new acc - KP r |
-| fine | integer part of level + residue, clamped to 0 .. 255 |
-| residue | fractional bits of level + residue |
+| load | acc = load_fine, band = load_band, dither cleared |
+| run | acc = acc - ki r, fine = integer part of (acc - kp r + residue), clamped to 0 .. 255, residue = its fraction |
+| adjust | acc = acc + adjust_fine |
+| acc above 255 and band below 31 | band + 1, acc - BAND_STEP |
+| acc below 0 and band above 0 | band - 1, acc + BAND_STEP |
+| acc outside 0 .. 255 at band 31 or 0 | acc clamped, sat_hi or sat_lo |
 
-The residue is a first-order error-feedback dither, so over 2^FRAC cycles at a constant level the fine code averages exactly the level. sat_hi and sat_lo are asserted while acc sits at 255 x 2^FRAC or at 0. Reset loads acc with FINE_PRESET and clears the residue. The capture register resets to the set point pattern, so the first cycle after reset reads zero.
-
-| parameter | default | meaning |
-|---|---|---|
-| FRAC | 8 | fractional bits of acc, KP and KI |
-| KP | 576 | proportional gain (2.25 fine codes per TDC step) |
-| KI | 16 | integral gain (0.0625 fine codes per TDC step) |
-| FINE_PRESET | 128 | fine code loaded at reset |
-
-The gain defaults are starting values. The register block will scale them as 1/N2 once it is in.
+Without run the fine code is the integer part of acc and the dither is cleared. The residue is a first-order error-feedback dither, so at a constant level the fine code averages exactly the level over 256 cycles. A band step changes the band and the integrator on the same edge. kp and ki come from the gain table at the current N2.
 
 ## Lock detector
 
-`hcg_lock` samples in1 and in2 on the falling edge of ref. The lock flag rises on the rising edge that follows the 32nd consecutive sample with in1 high, and falls on the rising edge that follows the 4th consecutive sample with in2 low. Runs are counted from reset release. A loss clears the in1 run, so a relock needs 32 new samples.
+`hcg_lock` samples in1 and in2 on the falling edge of ref. While enable is high (PHASE, CHECK and TRACK) the lock flag rises on the rising edge that follows the 32nd consecutive sample with in1 high, and falls on the rising edge that follows the 4th consecutive sample with in2 low. A loss clears the in1 run, so a relock needs 32 new samples. enable low clears the runs and the flag.
 
-| port | direction | function |
-|---|---|---|
-| ref_clk | in | reference clock |
-| rst_n | in | reset, asserted low, already released on ref |
-| in1, in2 | in | lock window outputs (within dT and 2dT) |
-| locked | out | lock flag |
-| count[5:0] | out | current run of in1 high samples, saturating at 32 |
+## Registers
+
+Writes take effect on the rising edge with reg_write high. reg_read_data follows reg_address combinationally. Unlisted addresses read zero and ignore writes.
+
+| address | name | access | bits | reset |
+|---|---|---|---|---|
+| 0x0 | n2 | read, write | [4:0] N2, writes clamped to 10 .. 16; a write restarts the search | N2_RESET |
+| 0x1 | control | write | [0] restart the search; reads zero | |
+| 0x2 | map_offset | read, write | [5:0] signed bands, read sign-extended | MAP_OFFSET_RESET |
+| 0x3 | kp_at_16 | read, write | [15:0] Kp at N2 = 16, 2^-8 fine codes per TDC step | KP_AT_16 |
+| 0x4 | ki_at_16 | read, write | [15:0] Ki at N2 = 16 | KI_AT_16 |
+| 0x5 | fd_gain_at_16 | read, write | [15:0] fine codes per FD count at N2 = 16 | FD_GAIN_AT_16 |
+| 0x6 | band_gain_at_16 | read, write | [15:0] 2^-8 bands per FD count at N2 = 16 | BAND_GAIN_AT_16 |
+| 0x8 | status | read | [0] locked, [1] cal_fail, [3:2] retries, [7:4] state, [11:8] ILFD code, [12] DCC done | |
+| 0x9 | codes | read | [7:0] fine, [12:8] band | |
+| 0xA | search | read | [7:0] expected band (signed), [11:8] code of the count that sets it | |
+| 0xB | count | read | that code's FD count, signed | |
+| 0xC | duty | read | [4:0] DCC code | |
+
+The four gains in use are the register values times 16 / N2, rounded and limited to 4095.
+
+| N2 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|
+| factor, in 2^-8 | 410 | 372 | 341 | 315 | 293 | 273 | 256 |
+
+One multiplier computes the four gains in turn, so a gain follows a write of N2 or of its register within 4 cycles, inside the search reset.
 
 ## Co-simulation wrapper
 
-`hcg_cosim` is the top that ngspice's d_cosim loads, built by Verilator through the vlnggen script. Because vlnggen reorders ports, the wrapper has one input vector and one output vector. It contains the reset synchroniser, one `hcg_pi` and one `hcg_lock`. hold is tied low.
+`hcg_cosim` is the top that d_cosim loads, built by Verilator through vlnggen. It has one input vector and one output vector, because vlnggen reorders ports, and passes every parameter of `hcg_ctrl` through. Its register port is tied off, so every register keeps its reset value. cal_fail, state and the read data have no bit in the vectors.
 
-| parameter | default |
-|---|---|
-| BAND_PRESET | 16 |
-| FINE_PRESET | 128 |
-| ILFD_PRESET | 8 |
-| N_PRESET | 15 (N2 = 16) |
-| DCC_PRESET | 16 |
-| KP | 576 |
-| KI | 16 |
-| START_CYCLES | 4 |
-
-Each parameter is an `int`, so a bench can set it with Verilator's -G option (for example `-GKP=1024`).
-
-After reset release the wrapper holds the PI filter at its preset and keeps the lock detector in reset for START_CYCLES reference cycles, while the DCO, the ILFD and the divider start. This stands in for the sequencer's hand-over. The first TDC sample that reaches the filter is the one launched by the reference edge on which the hold ends.
-
-| vector | bits | signal | state in this cut |
-|---|---|---|---|
-| din | 0 | ref | used |
-| din | 1 | rst_n | used |
-| din | 17:2 | TDC q[15:0] | used |
-| din | 18 | in1 | used |
-| din | 19 | in2 | used |
-| din | 20 | comparator q | not read |
-| din | 21 | divq_i | not read |
-| din | 22 | divq_q | not read |
-| dout | 7:0 | fine[7:0] | driven by the PI filter |
-| dout | 12:8 | band[4:0] | held at BAND_PRESET |
-| dout | 16:13 | ILFD code[3:0] | held at ILFD_PRESET |
-| dout | 20:17 | n[3:0] (N2 - 1) | held at N_PRESET |
-| dout | 21 | sync | held low |
-| dout | 22 | dco_en | low in reset, high after release |
-| dout | 27:23 | DCC code[4:0] | held at DCC_PRESET |
-| dout | 28 | comparator clock | held low |
-| dout | 29 | detector rst | held high |
-| dout | 30 | detector chop | held low |
-| dout | 31 | lock flag | driven by the lock detector |
+| vector | bits | signal |
+|---|---|---|
+| din | 0 | ref |
+| din | 1 | rst_n |
+| din | 17:2 | TDC q[15:0] |
+| din | 18 | in1 |
+| din | 19 | in2 |
+| din | 20 | comparator q |
+| din | 21 | divq_i |
+| din | 22 | divq_q |
+| dout | 7:0 | fine[7:0] |
+| dout | 12:8 | band[4:0] |
+| dout | 16:13 | ILFD code[3:0] |
+| dout | 20:17 | n[3:0] (N2 - 1) |
+| dout | 21 | sync |
+| dout | 22 | dco_en |
+| dout | 27:23 | DCC code[4:0] |
+| dout | 28 | comparator clock |
+| dout | 29 | detector rst |
+| dout | 30 | detector chop |
+| dout | 31 | lock flag |
 
 d_cosim numbers the bits of each vector from the most significant one. Index i of the d_cosim input list is din[22 - i] and index i of the output list is dout[31 - i], so an instance lists its input nodes from divq_q down to ref and its output nodes from the lock flag down to fine[0].
 
-The held levels assume that the divider counts while sync is low, that the StrongARM comparator precharges while its clock is low, and that the duty detector's integrator is cleared while rst is high.
-
-Verilator is two-state and sees no falling edge on a reset that is low from time zero. The registers then take their reset values on the first rising edge of ref while rst_n is low, and the outputs read zero until that edge. A co-simulation must therefore hold rst_n low across at least two rising edges of ref.
-
-## Sequencer rules for the parts still to come
-
-The loss-of-lock check on the band must allow the permitted map error (half the ILFD's lock range, in bands) plus one band of code rounding, because one ILFD code spans two bands and a target midway between codes adds a band. A restart caused by that check counts as a retry, so a search that keeps ending in the same false lock still reaches cal_fail after three retries. The model's cold starts must require that lock holds after it is declared, not only that it was reached.
-
-A band step during tracking moves the integrator by exactly 180 fine codes, the number of fine units in one coarse step of the DCO's bank.
+A library is built from every file in `rtl/`, with `hcg_cosim` first because vlnggen names its outputs after the first `.v` argument. Each parameter is an `int` or a `bit`, so a bench sets it with Verilator's -G option. A closed-loop bench started near lock sets TRACK_AT_RESET = 1, N2_RESET, the presets and the gains, for example `-GTRACK_AT_RESET=1 -GN2_RESET=16 -GBAND_PRESET=28 -GFINE_PRESET=222 -GILFD_PRESET=13`.
 
 ## Verification
 
-| bench | cases |
+| bench | what it covers |
 |---|---|
-| PI testbench (Icarus) | decode of all ones, all zeros, eight ones, the falling edge pattern and a bubble, sign of the reading over one reference period in 10 ps steps, sign and size of the correction, one cycle of latency, dither average over 256 cycles, hold, clamp and saturation flags at both ends |
-| lock testbench (Icarus) | lock on exactly the 32nd sample counted from reset release, no lock when in1 drops after 31 samples, loss on the 4th consecutive in2 low but not on 3 or on a broken run, relock after a loss, wrapper outputs free of x and z at power-up, in reset and after it, held presets and dco_en |
-| co-simulation smoke deck (ngspice, d_cosim) | dco_en in and after reset, fine code before, at and after a step of the reading to +2, the falling edge pattern, lock flag low |
+| PI testbench (Icarus, `tb/hcg_pi_tb.sv`) | decode of all ones, all zeros, eight ones, the falling edge pattern and a bubble, sign of the reading over one reference period, sign and size of the correction, one cycle of latency, dither average, hold, band steps up and down on saturation, a frequency-mode move over 2 and 3 bands, clamp at band 0 and band 31 |
+| lock testbench (Icarus, `tb/hcg_lock_tb.sv`) | lock on exactly the 32nd sample, no lock at 31, loss on the 4th consecutive in2 low and not on 3 or a broken run, relock after a loss, wrapper outputs known in and after reset, dco_en, held presets |
+| logic bench (Icarus, `tb/logic/hcg_ctrl_tb.sv`) | `hcg_ctrl` in closed loop around a behavioural model (below) |
+| reset test (Icarus, `tb/logic/hcg_reset_tb.sv`) | every output of `hcg_ctrl` calibrating, `hcg_ctrl` tracking from the presets and `hcg_cosim`, sampled in a power-up reset, for 1,200 cycles after release, in a reset asserted while running and after a second release; any x or z counts |
+| co-simulation smoke deck (ngspice, `tb/cosim_smoke.sp`) | dco_en in and after reset, fine code before, at and after a step of the reading, the falling edge pattern, lock flag low |
 
-Each bench ends with a line `N passed, N failed`, and a failed case stays in the bench. `make rtl-test` runs all three and fails on any failed case. `make rtl-lint` runs Verilator's lint with -Wall on every module and a Yosys synthesis of `hcg_cosim`.
+Each bench ends with a line `N passed, N failed`, and a failed case stays in the bench. `make rtl-test` runs all five. `make rtl-lint` runs Verilator's lint with -Wall on every module and a Yosys synthesis of `hcg_ctrl` through read_slang.
+
+### Logic bench
+
+The behavioural model advances one reference cycle at a time from the codes that the logic has just registered.
+
+| model | behaviour |
+|---|---|
+| DCO | f = 37,940 / (9,253 - 180 band - fine) GHz, 4.1 to 11.1 GHz at tt, so the fine step goes as f squared |
+| ILFD | free-running at half the DCO's frequency at band 2 code + 1 and fine 128; divides by 2 from 1.5 to 2.5 times that frequency, by 3 from 2.9 to 3.1 times, and runs free elsewhere or with the DCO stopped |
+| divider | N2 = n + 1, div rising 50 ps after sync is released, Johnson counter for divq_i and divq_q |
+| TDC | 16 taps of 6.4 ps, launched 100 ps after ref, with a uniform jitter of 1.5 ps from a fixed seed |
+| lock window | in1 within 20 ps and in2 within 40 ps of the set point (8.5 taps) |
+| duty and comparator | duty 48.5 % at code 16, 0.6 % a code; the comparator has an offset of 0.9 % and its input is swapped by det_chop |
+
+A lock counts as correct when the flag is held for 256 cycles in TRACK with the ILFD dividing by 2, one divided edge a reference cycle and the mean DCO frequency within 2 x 10^-4 of 2 N2 x 250 MHz, and when the DCO lies at least 3 % inside the ILFD's divide-by-2 range.
+
+| case | setting | checks |
+|---|---|---|
+| cold starts | N2 = 10, 12, 13, 15, 16 | correct lock within 30 us, no retry |
+| corner-like model | DCO and ILFD at 0.8 of the model at N2 = 16, at 1.2 at N2 = 10, gains at their defaults | correct lock, no retry |
+| calibration that cannot succeed | DCO at 0.6 of the model, N2 = 16 | no lock, cal_fail after exactly 3 retries, FAIL held 2,000 cycles with the DCO stopped |
+| map_offset off by 2 bands | +2 at N2 = 13, -2 at N2 = 16 | correct lock with no false-lock call; the -2 case steps at least 2 bands in frequency mode |
+| divide-by-3 on the 5.0 GHz channel | ILFD codes 3 bands higher; the ILFD divides by 3 from 1.5 to 3.75 times its free-running frequency during the relock that can end the first search | DCO carried above 7.3 GHz, the false lock caught by the band check, one retry, correct lock within 30 us in all |
+| R1 | N2 = 14; the relock that can end the search releases the divider at half a period with the DCO 0.5 % fast | lock within 512 cycles of the release, no retry |
+| R3 | target 1.1 codes above the bit-1 code (N2 = 10); code 8 0.8 % below the target (N2 = 13) | code kept as expected, correct lock |
+| R12 | N2 = 15; N2 = 12 with the ILFD codes 6 bands lower and map_offset to match | early stop on the bit-3 trial (code 8), band at least 4 from the map, not called false |
+| two band steps in tracking | DCO drifting 8.5 % down over 16,000 cycles at N2 = 16 | band up by 2, lock never lost |
+| loss of lock | DCO 4 % fast in a step while tracking | one loss, a search reset pulse of exactly 4 cycles, relock, no retry |
+| N2 written while tracking | 16 to 13 | search restarted on the next cycle, correct lock at 6.5 GHz |
+| DCC search | after lock at N2 = 16 | started in TRACK with lock, chopped, done, duty within half a step of 50 % |
+| register block | N2 = 10 | N2 clamped on write, gains scaled by 16 / N2, map_offset signed, Kp written and rescaled, status and codes read back, restart bit |
+
+Results of `tb/logic/logic_bench.sh` (Icarus 13.0, no transistor and no corner):
+
+| case | lock time (us) | retries | ILFD code | band |
+|---|---|---|---|---|
+| cold start N2 = 10 | 10.91 | 0 | 2 | 8 |
+| cold start N2 = 12 | 5.78 | 0 | 4 | 15 |
+| cold start N2 = 13 | 4.00 | 0 | 8 | 18 |
+| cold start N2 = 15 | 4.20 | 0 | 8 | 22 |
+| cold start N2 = 16 | 9.50 | 0 | 10 | 24 |
+| model at 0.8, N2 = 16 | 7.42 | 0 | 14 | 30 |
+| model at 1.2, N2 = 10 | 14.83 | 0 | 0 | 0 |
+| divide-by-3 false lock, N2 = 10 | 22.52 | 1 | 2 | 8 |
+| R1, N2 = 14 | 7.62 | 0 | 8 | 20 |
+
+All 174 checks passed, with 0 unknown output bits in the reset test over 2,477 samples.
+
+### Sign-off bench
+
+`tb/logic/logic_bench.sh` builds both Icarus benches in `$SIGNOFF_DIR` (or `build/logic`), runs them, and prints `checks`, `failures` (failed checks of the logic bench), `reset_unknowns` (output bits seen as x or z in the reset test) and `cold_start_us_max`. It exits non-zero when a bench does not build or does not finish. It is the command bench `logic` in the sign-off configuration, run once with no corner, and its planted fault `tests/faults/sar-sign.patch` makes the SAR keep a bit on the wrong sign of the FD count.

@@ -2,16 +2,16 @@
 
 ## Building the d_cosim library
 
-`make rtl-cosim` builds `build/rtl/hcg_cosim.so`. The sources are copied to `build/rtl/src` with a `.v` extension and vlnggen runs in `build/rtl`, so every generated file stays out of the source tree. The command it runs is:
+`make rtl-cosim` builds `build/rtl/hcg_cosim.so` from every file in `rtl/`. The sources are copied to `build/rtl/src` with a `.v` extension and vlnggen runs in `build/rtl`, so every generated file stays out of the source tree. The command it runs is:
 
 ```
-cd build/rtl && ngspice -- vlnggen --build-jobs 1 --top-module hcg_cosim -GKP=1024 -GKI=256 \
-  src/hcg_cosim.v src/hcg_pi.v src/hcg_lock.v
+cd build/rtl && ngspice -- vlnggen --build-jobs 1 --top-module hcg_cosim -GKP_AT_16=1024 -GKI_AT_16=256 -GTRACK_AT_RESET=1 \
+  src/hcg_cosim.v src/hcg_ctrl.v src/hcg_dcc.v src/hcg_fd.v src/hcg_lock.v src/hcg_pi.v src/hcg_regs.v src/hcg_sar.v src/hcg_seq.v
 ```
 
-vlnggen takes the library and object folder names from the first argument that ends in `.v`. With `.sv` sources it finds none and writes a library called `.so` and a folder called `_obj_dir`, which is why the sources are copied. Verilator still reads the copies as SystemVerilog. The build takes about 18 s on one core, almost all of it in g++. ngspice returns 0 even when vlnggen stops on an error, so the make rule checks that the library exists. The Verilator output is in `build/rtl/vlnggen.log`.
+vlnggen takes the library and object folder names from the first argument that ends in `.v`. With `.sv` sources it finds none and writes a library called `.so` and a folder called `_obj_dir`, which is why the sources are copied and `hcg_cosim` goes first. Verilator still reads the copies as SystemVerilog. ngspice returns 0 even when vlnggen stops on an error, so the make rule checks that the library exists. Verilator stops on a -G option that names no parameter of the top, so a bench that set the first cut's KP, KI, N_PRESET or START_CYCLES must now set KP_AT_16, KI_AT_16 and N2_RESET (N2 itself, not N2 - 1); the start-up hold is fixed at 2 cycles by TRACK_AT_RESET.
 
-The gains are set with -G (`RTL_COSIM_PARAMS`) to 4 and 1 fine codes per TDC step, so the smoke deck sees whole code steps. A bench that needs other presets or gains builds its own library with its own -G options.
+The gains are set to 4 and 1 fine codes per TDC step and TRACK_AT_RESET to 1, so the smoke deck sees whole code steps from the presets. A bench that needs other presets or gains builds its own library with its own -G options.
 
 ## Running the smoke deck
 
@@ -23,12 +23,12 @@ Run on this machine with Icarus 13.0, Verilator 5.046, Yosys 0.69 and ngspice 45
 
 | run | result |
 |---|---|
-| `make rtl-lint`, Verilator -Wall on each module | clean, with two waivers in `hcg_cosim` (unconnected outputs, unread inputs), each with its reason in the source |
-| `make rtl-lint`, Yosys read_slang and synth -top hcg_cosim | no errors and no Yosys warnings (ABC notes that a partition is combinational) |
-| PI testbench | 17 passed, 0 failed |
+| `make rtl-lint`, Verilator -Wall on each module | clean, with one waiver in `hcg_ctrl` and one in `hcg_cosim` for outputs left open, each with its reason in the source |
+| `make rtl-lint`, Yosys read_slang and synth -top hcg_ctrl | no errors and no Yosys warnings (ABC notes that a partition is combinational); 5,965 generic cells, 298 of them flops |
+| PI testbench | 22 passed, 0 failed |
 | lock testbench with the wrapper reset test | 22 passed, 0 failed |
 | co-simulation smoke deck | 9 passed, 0 failed |
 
 In the smoke deck the fine code reads 128 until the rising edge at 65 ns, 118 after it and 116 one cycle later, for a reading of +2 launched at 61 ns. The falling edge pattern raises it to 164, and it settles at 132 when the reading returns to zero.
 
-Not run yet: the ORFS flow, the logic bench with the behavioural model, and co-simulation with any transistor block.
+Not run here: the ORFS flow and co-simulation of `hcg_ctrl` with a transistor block.
