@@ -22,6 +22,6 @@ The logic bench closes the loops of `hcg_ctrl` around the behavioural model desc
 |---|---|---|
 | `make run-bench COMMAND=tb/logic/logic_bench.sh CORNER=tt` | checks = 174, failures = 0, reset_unknowns = 0, cold_start_us_max = 10.91 | 12.5 s wall, 12.5 s CPU, one core |
 | the same on the copy with the SAR sign fault | checks = 53, failures = 30, reset_unknowns = 0 | 28 s |
-| `make rtl-test` | PI testbench 22 passed, lock testbench 22, logic bench 174, reset test 4, smoke deck 9, none failed | about 40 s with the vlnggen build |
+| `make rtl-test` | PI testbench 22 passed, lock testbench 22, logic bench 174, reset test 4, smoke deck 9, none failed | 35 s with the vlnggen build |
 
 The bench has no corner, so its time is the same in every run of the sign-off configuration.
