@@ -157,11 +157,19 @@ module hcg_seq #(
   assign fd_long = state == FREQ && freq_long;
   assign pi_run = state == PHASE || state == CHECK || state == TRACK;
   assign lock_enable = pi_run;
-  assign sync = state == SYNC;
   assign pi_load_fine = 8'(FINE_PRESET);
 
-  assign ilfd_code = TRACK_AT_RESET || state == RESET ? 4'(ILFD_PRESET) :
+  logic [3:0] ilfd_next;
+  assign ilfd_next = TRACK_AT_RESET || state == RESET ? 4'(ILFD_PRESET) :
                      state == MEASURE                  ? sar_trial : sar_code;
+
+  // analog controls from flops
+  // the ILFD code follows the state one cycle late, inside the settling time.
+  // sync is set and cleared with the state, so it holds the divider for exactly
+  // the SYNC cycles.
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) ilfd_code <= 4'(ILFD_PRESET);
+    else        ilfd_code <= ilfd_next;
 
   // ends of a relock
   // a code that was never measured has no count of its own to set the expected
@@ -198,6 +206,7 @@ module hcg_seq #(
       decided <= 1'b0;
       final_relock <= 1'b0;
       to_sync <= 1'b0;
+      sync <= 1'b0;
       track_locked <= 1'b0;
       dcc_started <= 1'b0;
       windows <= '0;
@@ -210,12 +219,14 @@ module hcg_seq #(
       cal_fail <= 1'b0;
       retries <= '0;
     end else if (restart) begin
+      sync <= 1'b0;
       state <= RESET;
       dco_run <= 1'b0;
       timer <= '0;
       cal_fail <= 1'b0;
       retries <= '0;
     end else if (retry) begin
+      sync <= 1'b0;
       timer <= '0;
       dco_run <= 1'b0;
       if (retries == 2'(RETRIES)) begin
@@ -226,6 +237,7 @@ module hcg_seq #(
         retries <= retries + 2'd1;
       end
     end else if (next_bit) begin
+      sync <= 1'b0;
       state <= MEASURE;
       dco_run <= 1'b0;
       timer <= '0;
@@ -305,8 +317,12 @@ module hcg_seq #(
             timer <= pi_stepping ? '0 : timer + 10'd1;
             if (!pi_stepping && settled) begin
               timer <= '0;
-              if (to_sync) state <= SYNC;
-              else         window_on <= 1'b1;
+              if (to_sync) begin
+                state <= SYNC;
+                sync <= 1'b1;
+              end else begin
+                window_on <= 1'b1;
+              end
             end
           end else if (fd_done) begin
             window_on <= 1'b0;
@@ -328,6 +344,7 @@ module hcg_seq #(
           timer <= timer + 10'd1;
           if (timer == 10'(SYNC_CYCLES - 1)) begin
             state <= PHASE;
+            sync <= 1'b0;
             timer <= '0;
           end
         end

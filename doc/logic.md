@@ -88,6 +88,8 @@ After reset the sequencer runs the search: for each bit from 3 down to 0 it meas
 
 A write of N2 or of the restart bit sends the sequencer to RESET from any state and clears the retry count and cal_fail.
 
+Every output to the analog blocks comes from a flop. sync is set and cleared with the state, so it is high for exactly the SYNC cycles. The ILFD code follows the state one cycle late, inside the 8 settling cycles of MEASURE and START.
+
 ### Frequency mode
 
 Each window counts the FD over 128 cycles at first and over 512 cycles once a short window reads at most 2. At the end of a window the integrator moves by the count times the FD gain, a quarter of that for a long window, and the PI filter steps the band one band a cycle until the integrator is back inside 0 to 255. For a short window the count c is replaced by c - c|c|/128, because a fine code moves the frequency in proportion to f squared. After the first change of sign of the count in a relock the moves are halved. The next window starts 8 cycles after the band stepping ends. A long window that reads at most 1 ends frequency mode, after its own move.
