@@ -223,7 +223,10 @@ module hcg_ctrl #(
     .done(dcc_done)
   );
 
-  assign n = 4'(n2 - 5'd1);
+  always_ff @(posedge ref_clk or negedge rst_sync_n)
+    if (!rst_sync_n) n <= 4'(N2_RESET - 1);
+    else             n <= 4'(n2 - 5'd1);
+
   assign dco_en = rst_sync_n && dco_run;
 
 endmodule
