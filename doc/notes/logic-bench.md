@@ -24,4 +24,6 @@ The logic bench closes the loops of `hcg_ctrl` around the behavioural model desc
 | the same on the copy with the SAR sign fault | checks = 53, failures = 30, reset_unknowns = 0 | 28 s |
 | `make rtl-test` | PI testbench 22 passed, lock testbench 22, logic bench 174, reset test 4, smoke deck 9, none failed | 35 s with the vlnggen build |
 
+The bench was also built by hand with `verilator --binary --timing` and passed 174 of 174 checks in 0.6 s. Its lock times differ from Icarus by up to 1.9 us (N2 = 15), because `$random` gives another jitter sequence there and a long window can read one count more. This run is not part of any make target.
+
 The bench has no corner, so its time is the same in every run of the sign-off configuration.
