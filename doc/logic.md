@@ -76,8 +76,8 @@ After reset the sequencer runs the search: for each bit from 3 down to 0 it meas
 | state | code | dco_en | what happens | leaves for |
 |---|---|---|---|---|
 | RESET | 0 | low | search reset pulse of 4 cycles, band, fine and ILFD code at their presets, SAR cleared | MEASURE, or PRESET with TRACK_AT_RESET |
-| MEASURE | 1 | low | ILFD at the trial code, free running; 8 cycles to settle, then a 128-cycle FD window; the SAR decides | START, or MEASURE for the neighbour after bit 0 |
-| START | 2 | high | band = clamp(2 code + map_offset, 0, 31), fine = FINE_PRESET; 8 cycles to settle | FREQ |
+| MEASURE | 1 | low | ILFD free-running at the trial code, 8 cycles to settle, a 128-cycle FD window, then the SAR's decision | START, or MEASURE for the neighbour after bit 0 |
+| START | 2 | high | band = clamp(2 code + map_offset, 0, 31) and fine = FINE_PRESET, then 8 cycles to settle | FREQ |
 | FREQ | 3 | high | frequency mode (below) | SYNC, or abandoned |
 | SYNC | 4 | high | sync high for 2 cycles, released on a rising edge of ref | PHASE |
 | PHASE | 5 | high | PI on the TDC, lock detector counting, at most 512 cycles | CHECK, or abandoned |
@@ -171,8 +171,8 @@ Writes take effect on the rising edge with reg_write high. reg_read_data follows
 
 | address | name | access | bits | reset |
 |---|---|---|---|---|
-| 0x0 | n2 | read, write | [4:0] N2, writes clamped to 10 .. 16; a write restarts the search | N2_RESET |
-| 0x1 | control | write | [0] restart the search; reads zero | |
+| 0x0 | n2 | read, write | [4:0] N2, writes clamped to 10 .. 16, and a write restarts the search | N2_RESET |
+| 0x1 | control | write | [0] restarts the search, reads zero | |
 | 0x2 | map_offset | read, write | [5:0] signed bands, read sign-extended | MAP_OFFSET_RESET |
 | 0x3 | kp_at_16 | read, write | [15:0] Kp at N2 = 16, 2^-8 fine codes per TDC step | KP_AT_16 |
 | 0x4 | ki_at_16 | read, write | [15:0] Ki at N2 = 16 | KI_AT_16 |
@@ -229,7 +229,7 @@ A library is built from every file in `rtl/`, with `hcg_cosim` first because vln
 | PI testbench (Icarus, `tb/hcg_pi_tb.sv`) | decode of all ones, all zeros, eight ones, the falling edge pattern and a bubble, sign of the reading over one reference period, sign and size of the correction, one cycle of latency, dither average, hold, band steps up and down on saturation, a frequency-mode move over 2 and 3 bands, clamp at band 0 and band 31 |
 | lock testbench (Icarus, `tb/hcg_lock_tb.sv`) | lock on exactly the 32nd sample, no lock at 31, loss on the 4th consecutive in2 low and not on 3 or a broken run, relock after a loss, wrapper outputs known in and after reset, dco_en, held presets |
 | logic bench (Icarus, `tb/logic/hcg_ctrl_tb.sv`) | `hcg_ctrl` in closed loop around a behavioural model (below) |
-| reset test (Icarus, `tb/logic/hcg_reset_tb.sv`) | every output of `hcg_ctrl` calibrating, `hcg_ctrl` tracking from the presets and `hcg_cosim`, sampled in a power-up reset, for 1,200 cycles after release, in a reset asserted while running and after a second release; any x or z counts |
+| reset test (Icarus, `tb/logic/hcg_reset_tb.sv`) | every output of `hcg_ctrl` calibrating, `hcg_ctrl` tracking from the presets and `hcg_cosim`, sampled in a power-up reset, for 1,200 cycles after release, in a reset asserted while running and after a second release, where any x or z counts |
 | co-simulation smoke deck (ngspice, `tb/cosim_smoke.sp`) | dco_en in and after reset, fine code before, at and after a step of the reading, the falling edge pattern, lock flag low |
 
 Each bench ends with a line `N passed, N failed`, and a failed case stays in the bench. `make rtl-test` runs all five. `make rtl-lint` runs Verilator's lint with -Wall on every module and a Yosys synthesis of `hcg_ctrl` through read_slang.
@@ -241,11 +241,11 @@ The behavioural model advances one reference cycle at a time from the codes that
 | model | behaviour |
 |---|---|
 | DCO | f = 37,940 / (9,253 - 180 band - fine) GHz, 4.1 to 11.1 GHz at tt, so the fine step goes as f squared |
-| ILFD | free-running at half the DCO's frequency at band 2 code + 1 and fine 128; divides by 2 from 1.5 to 2.5 times that frequency, by 3 from 2.9 to 3.1 times, and runs free elsewhere or with the DCO stopped |
+| ILFD | free-running at half the DCO's frequency at band 2 code + 1 and fine 128, dividing by 2 from 1.5 to 2.5 times that frequency and by 3 from 2.9 to 3.1 times, and free elsewhere or with the DCO stopped |
 | divider | N2 = n + 1, div rising 50 ps after sync is released, Johnson counter for divq_i and divq_q |
 | TDC | 16 taps of 6.4 ps, launched 100 ps after ref, with a uniform jitter of 1.5 ps from a fixed seed |
 | lock window | in1 within 20 ps and in2 within 40 ps of the set point (8.5 taps) |
-| duty and comparator | duty 48.5 % at code 16, 0.6 % a code; the comparator has an offset of 0.9 % and its input is swapped by det_chop |
+| duty and comparator | duty 48.5 % at code 16 and 0.6 % a code, comparator offset 0.9 %, input swapped by det_chop |
 
 A lock counts as correct when the flag is held for 256 cycles in TRACK with the ILFD dividing by 2, one divided edge a reference cycle and the mean DCO frequency within 2 x 10^-4 of 2 N2 x 250 MHz, and when the DCO lies at least 3 % inside the ILFD's divide-by-2 range.
 
@@ -254,11 +254,11 @@ A lock counts as correct when the flag is held for 256 cycles in TRACK with the 
 | cold starts | N2 = 10, 12, 13, 15, 16 | correct lock within 30 us, no retry |
 | corner-like model | DCO and ILFD at 0.8 of the model at N2 = 16, at 1.2 at N2 = 10, gains at their defaults | correct lock, no retry |
 | calibration that cannot succeed | DCO at 0.6 of the model, N2 = 16 | no lock, cal_fail after exactly 3 retries, FAIL held 2,000 cycles with the DCO stopped |
-| map_offset off by 2 bands | +2 at N2 = 13, -2 at N2 = 16 | correct lock with no false-lock call; the -2 case steps at least 2 bands in frequency mode |
-| divide-by-3 on the 5.0 GHz channel | ILFD codes 3 bands higher; the ILFD divides by 3 from 1.5 to 3.75 times its free-running frequency during the relock that can end the first search | DCO carried above 7.3 GHz, the false lock caught by the band check, one retry, correct lock within 30 us in all |
-| R1 | N2 = 14; the relock that can end the search releases the divider at half a period with the DCO 0.5 % fast | lock within 512 cycles of the release, no retry |
-| R3 | target 1.1 codes above the bit-1 code (N2 = 10); code 8 0.8 % below the target (N2 = 13) | code kept as expected, correct lock |
-| R12 | N2 = 15; N2 = 12 with the ILFD codes 6 bands lower and map_offset to match | early stop on the bit-3 trial (code 8), band at least 4 from the map, not called false |
+| map_offset off by 2 bands | +2 at N2 = 13, -2 at N2 = 16 | correct lock with no false-lock call, and at least 2 band steps in frequency mode in the -2 case |
+| divide-by-3 on the 5.0 GHz channel | ILFD codes 3 bands higher, and a divide-by-3 zone from 1.5 to 3.75 times the free-running frequency during the relock that can end the first search | DCO carried above 7.3 GHz, the false lock caught by the band check, one retry, correct lock within 30 us in all |
+| R1 | N2 = 14, with the divider released at half a period and the DCO 0.5 % fast in the relock that can end the search | lock within 512 cycles of the release, no retry |
+| R3 | target 1.1 codes above the bit-1 code (N2 = 10), and code 8 0.8 % below the target (N2 = 13) | code kept as expected, correct lock |
+| R12 | N2 = 15, and N2 = 12 with the ILFD codes 6 bands lower and map_offset to match | early stop on the bit-3 trial (code 8), band at least 4 from the map, not called false |
 | two band steps in tracking | DCO drifting 8.5 % down over 16,000 cycles at N2 = 16 | band up by 2, lock never lost |
 | loss of lock | DCO 4 % fast in a step while tracking | one loss, a search reset pulse of exactly 4 cycles, relock, no retry |
 | N2 written while tracking | 16 to 13 | search restarted on the next cycle, correct lock at 6.5 GHz |

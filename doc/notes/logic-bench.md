@@ -6,11 +6,11 @@ The logic bench closes the loops of `hcg_ctrl` around the behavioural model desc
 
 | symptom | cause | fix |
 |---|---|---|
-| cold start at N2 = 10 ended in cal_fail, and so did a write of N2 while tracking | the long-window flag of frequency mode stayed set after a relock, so the next measure counted over 512 cycles and read four times too much; the expected band then fell 14 bands from a correct lock, which was called false on every retry | the long window is an output of the FREQ state only, and every measure is 128 cycles |
+| cold start at N2 = 10 ended in cal_fail, and so did a write of N2 while tracking | the long-window flag of frequency mode stayed set after a relock, so the next measure counted over 512 cycles and read four times too much. The expected band then fell 14 bands from a correct lock, which was called false on every retry | the long window is an output of the FREQ state only, and every measure is 128 cycles |
 | the PI testbench's hold case read one code above the held value | without run, the dither residue was still added on the first held cycle | the residue is added only while the filter runs |
 | the divide-by-3 case took 34 us with one retry against 30 us, and a cold start at N2 = 10 took 15.2 us | each relock spent two short and two long windows in frequency mode, and a relock on the code that had just locked started again from the mapped band | frequency mode takes the second-order term of the count in a short window, and a relock on the code that locked last keeps that lock's band and fine code and starts on a long window (cold start at N2 = 10 down to 10.9 us) |
-| in the divide-by-3 case frequency mode hunted (counts -44, +27, -11, +6 and then +2, -2 on every long window) and was abandoned after its window limit | a gain 1.5 times too high, as at 7.5 GHz against the 5.0 GHz scale, overshoots, and the quantised long count cannot settle | the moves are halved after the first change of sign in a relock, and the limit is 12 windows; the loop then locks at 7.5 GHz in divide-by-3 and the band check catches it |
-| with the model at 1.2 of tt, N2 = 10 ended in cal_fail | the lock on code 0, a code never measured, was checked against the expected band from the bit-3 trial's count of +64, where the second-order estimate is 10 bands short | only a lock on a code with its own measure is checked; such a lock is the only kind that can end the search |
+| in the divide-by-3 case frequency mode hunted (counts -44, +27, -11, +6 and then +2, -2 on every long window) and was abandoned after its window limit | a gain 1.5 times too high, as at 7.5 GHz against the 5.0 GHz scale, overshoots, and the quantised long count cannot settle | the moves are halved after the first change of sign in a relock, and the limit is 12 windows. The loop then locks at 7.5 GHz in divide-by-3 and the band check catches it |
+| with the model at 1.2 of tt, N2 = 10 ended in cal_fail | the lock on code 0, a code never measured, was checked against the expected band from the bit-3 trial's count of +64, where the second-order estimate is 10 bands short | only a lock on a code with its own measure is checked, because only such a lock can end the search |
 
 ## Fault check
 
