@@ -1,5 +1,5 @@
 #!/bin/sh
-# logic bench and reset test in Icarus, run from the project's root
+# run from the project's root
 set -u
 
 root=$(pwd)
