@@ -1,4 +1,5 @@
 #include "bench.hpp"
+#include "dco.hpp"
 #include "ilfd.hpp"
 #include "tdc.hpp"
 
@@ -26,10 +27,29 @@ double elapsed(std::chrono::steady_clock::time_point since)
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - since).count();
 }
 
-void measure_dco(const Corner&, model::Blocks&)
+// the band table, all 256 fine codes at the band that holds 8.0 GHz, and the noise there
+void measure_dco(const Corner& corner, model::Blocks& blocks)
 {
-    throw Failure("the DCO cannot be measured yet: the shared bench library has no DCO band table, fine table "
-                  "or noise function (tb/bench/dco.hpp)");
+    const auto table = bench::measure_dco(corner, 8e9);
+    for (int band = 0; band < bench::dco_bands; ++band) {
+        blocks.band_fine0.push_back(table.bands.points.at(2 * band).frequency);
+        blocks.band_fine255.push_back(table.bands.points.at(2 * band + 1).frequency);
+    }
+    blocks.table_band = table.fine.band;
+    for (int code = 0; code < bench::dco_fine_codes; ++code)
+        blocks.table_codes.push_back(code);
+    blocks.table_frequencies = table.fine.table;
+    blocks.band_step_codes = static_cast<int>(std::lround(table.fine.band_step_codes));
+    std::cout << "# dco: band " << table.fine.band << " holds 8.0 GHz at fine " << table.fine.fine << ", W "
+              << table.fine.band_step_codes << " fine codes, K_fine " << table.fine.kfine / 1e6 << " MHz a code\n";
+
+    const auto noise = bench::measure_dco_noise(corner, table.fine);
+    blocks.noise_carrier = noise.carrier;
+    blocks.thermal_dbc_1mhz = 10 * std::log10(noise.thermal / 1e12);
+    blocks.flicker_corner = noise.corner_frequency;
+    std::cout << "# dco noise at " << noise.carrier / 1e9 << " GHz: " << noise.dbc(1e6)
+              << " dBc/Hz at 1 MHz, flicker corner " << noise.corner_frequency / 1e3 << " kHz (" << noise.kicks
+              << " charge kicks and .noise)\n";
 }
 
 // divide-by-2 range of every code; divide-by-3 only for the code that the SAR keeps on
@@ -102,7 +122,7 @@ int main()
         auto timed = [&](const char* name, auto&& body) {
             const auto start = std::chrono::steady_clock::now();
             body();
-            std::cout << "# " << name << ": " << elapsed(start) << " s\n";
+            std::cout << "# " << name << ": " << elapsed(start) << " s" << std::endl;
         };
         timed("dco measurements", [&] { measure_dco(corner, blocks); });
         timed("ilfd measurements", [&] { measure_ilfd(corner, blocks); });

@@ -63,13 +63,12 @@ void Loop::set_drift(double drift)
 }
 
 // the analog outputs at a reference edge: TDC taps, lock window, divq phases
-LogicInputs Loop::sample(double time)
+LogicInputs Loop::sample()
 {
     LogicInputs in;
     in.rst_n = true;
     const std::size_t k = static_cast<std::size_t>(cycle_);
     const double jitter = k < edge_noise_.size() ? edge_noise_[k] : 0.0;
-    (void)time;
 
     // tap j holds div as it was tau_j before the sample, so eight ones read at the set point
     std::uint16_t q = 0;
@@ -123,7 +122,7 @@ CycleRecord Loop::step()
     CycleRecord record;
     record.cycle = cycle_;
     record.time = time_;
-    const LogicInputs in = sample(time_);
+    const LogicInputs in = sample();
     const double jitter = noise_at(edge_noise_, k);
     if (div_rate_ > 0) {
         const double since = fraction(div_phase_) / div_rate_ + jitter;

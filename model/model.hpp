@@ -225,7 +225,7 @@ public:
 
 private:
     void advance(double interval, double noise);
-    LogicInputs sample(double time);
+    LogicInputs sample();
 
     const Blocks& blocks_;
     Logic& logic_;
@@ -233,7 +233,6 @@ private:
     std::vector<double> dco_noise_;
     std::vector<double> reference_noise_;
     std::vector<double> edge_noise_;
-    std::uint64_t random_state_ = 0;
     int cycle_ = 0;
     double time_ = 0.0;
     double reference_shift_ = 0.0;

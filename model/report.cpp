@@ -50,6 +50,15 @@ bool report(const Blocks& blocks, std::ostream& out)
     out << "# loop model at " << blocks.corner << ", block figures from the block benches at this corner\n";
     const int map = ideal_map_offset(blocks);
     out << "# map_offset that centres the ILFD codes on the bands: " << map << "\n";
+    part("logic constants", [&] {
+        const double f = 32 * reference_frequency;
+        const double position = band_of_frequency(blocks, f);
+        const double gain = fine_gain(blocks, static_cast<int>(std::lround(position)), 128);
+        const double fd_gain = f / 128 / gain;
+        out << "# at 8.0 GHz the blocks give " << fixed(gain / 1e6, 3) << " MHz a fine code, so FD_GAIN_AT_16 "
+            << fixed(fd_gain, 1) << " and BAND_GAIN_AT_16 " << fixed(fd_gain / blocks.band_step_codes * 256, 1)
+            << "\n";
+    });
 
     // bandwidth and peaking
     part("bandwidth", [&] {
@@ -76,6 +85,9 @@ bool report(const Blocks& blocks, std::ostream& out)
                "the DCO, with TDC and fine-code quantisation from the logic itself\n";
         out << "# time-domain run with every source, " << (1 << 18) << " reference cycles: "
             << fixed(total.jitter * 1e12, 3) << " ps rms (band " << total.band << ", fine " << total.fine << ")\n";
+        const JitterRun quiet = jitter_run(blocks, n2, map, Sources{}, 1);
+        out << "# time-domain run with no random source: " << fixed(quiet.jitter * 1e12, 3)
+            << " ps rms, the deterministic jitter of TDC and fine-code quantisation in the logic\n";
         double sum = 0.0;
         for (const auto& part : jitter_breakdown(blocks, fit.loop, n2, total.band, total.fine, 10e3, 125e6)) {
             out << "#   " << part.source << ": " << fixed(part.jitter * 1e12, 3) << " ps (linear model, fitted loop)\n";

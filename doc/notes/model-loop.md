@@ -1,0 +1,57 @@
+# Loop model
+
+The loop model is an event-driven C++ simulator of the whole PLL that steps once a reference cycle. It runs `hcg_ctrl` itself through Verilator's C++ interface, so the sequencer, the frequency detector, the SAR, the PI filter with its dither and band stepping, and the lock detector are the RTL. The analog blocks are behavioural and take their tables, gains and noise from the block benches at the same corner. The model bench (`build/model/bench`, from `model/bench.cpp`) measures the blocks through the shared bench library and then runs the model, so every figure it prints comes from the model on blocks simulated at that corner.
+
+## Blocks
+
+Between two reference edges the codes that the logic registered on the first edge hold, so every phase advances linearly and no edge needs a time step of its own.
+
+| block | behaviour | figures it takes |
+|---|---|---|
+| DCO | frequency of (band, fine) from the band table and the fine table. The period of each band moves with the fine code as the measured table's period does at its own band, so the fine table's DNL is carried to every band. Stopped while dco_en is low. | every band at fine 0 and 255, all 256 fine codes at the band that holds 8.0 GHz, W, L(f) at that band |
+| ILFD | divides by 2 while the DCO lies in the code's lock range, by 3 inside its divide-by-3 range, and otherwise runs at the code's free-running frequency, as it does while the DCO is stopped. Pulling outside the lock range is not modelled. | free-running frequency and divide-by-2 range of each code, divide-by-3 range of the code kept on the 5.0 GHz channel |
+| divider | counts ILFD cycles by N2 = n + 1. divq_i leads divq_q by one divided cycle (a quarter of their period). sync holds the counter, and it restarts from the run's start phase on the reference edge that releases it. | none |
+| TDC | tap j holds div as it was (set point + (j - 7.5) step) before the reference edge, so eight ones read zero at the set point, and the clipped patterns (all ones, all zeros, the falling edge) come out of div's own waveform | set point, step |
+| lock window | in1 while the nearest divided edge lies within dT of the window centre, in2 within 2dT | centre, dT, 2dT |
+| duty detector | the comparator reads the DCC code against mid range, inverted by det_chop, so the DCC search runs but does not act on the loop | none |
+
+## Noise
+
+Every source is a seeded sequence, one sample a reference cycle, made by shaping white Gaussian noise in frequency to the source's one-sided density.
+
+| source | density | enters at |
+|---|---|---|
+| DCO, thermal and flicker | L(f) = L(1 MHz) (1 MHz / f)^2 (1 + f_c / f), scaled by the carrier squared from the measured carrier | the DCO's phase |
+| reference | -140 dBc/Hz at 10 kHz falling to -155 dBc/Hz at 1 MHz, flat above | the reference edges |
+| dividers and TDC | white, rms edge jitter per sample | the TDC's sampling instant |
+| fine-code and TDC quantisation | from the logic itself (the dither and the reading) | |
+
+The DCO's noise is the DCO bench's estimate from the impulse sensitivity function (charge kicks in one transient) and .noise at bias points of the cycle, so the integrated jitter is an estimate on the same grounds. No bench measures the noise of the dividers and the TDC. The model bench takes it as that of 20 ring stages in a row (the ILFD stage, the counter, the div buffers, up to eight taps and the sampler), each with the DCO's own jitter per stage delay, sqrt(c / (6 f0)) with c = L(f) f^2 / f0^2.
+
+## Measurements
+
+| figure | how it is made |
+|---|---|
+| jitter_ps | a cold start to lock at N2 = 16 with every source on, 1,500 cycles of settling, then 2^18 reference cycles of the DCO's time error at the reference edges. Welch spectrum with Hann windows of 2^16 samples, half overlapped, integrated from 10 kHz to 125 MHz. |
+| breakdown | the linear loop fitted below, with each random source through its transfer (the DCO's through 1 - H, the reference's, the edge jitter's and the TDC's Delta^2/12 through H, the dithered fine code as white timing noise of g / sqrt(12) through 1 - H). A run with no random source gives the deterministic jitter of the quantisation in the logic. |
+| bw_mhz, peaking_db | at N2 = 10, 13 and 16: a cold start, 1,500 cycles of settling, then every reference edge after the next one moved 30 ps early, so div reads 30 ps late. The mean of 8 runs from different start phases is fitted by least squares with L(z) = z^-2 (alpha + beta / (1 - z^-1)) / (1 - z^-1), and the -3 dB frequency and the largest gain of L / (1 + L) are read from the fit. The worst channel is the one whose bandwidth lies nearest a limit of 3.5 and 6.5 MHz, and the largest peaking. |
+| lock_us | cold starts over N2 = 10 to 16, 32 start phases of the ring, the ILFD and the divider (the last also sets where the divider restarts after sync), and map_offset 2 bands either side of the value that centres the ILFD codes on the bands. Time from the release of rst_n to the rise of the lock flag, counted only when the flag then holds 100 cycles. A start that does not hold lock in 20,000 cycles counts as 80 us and is listed. |
+| false_lock_distance_bands | the band that holds 7.5 GHz less the band that holds 5.0 GHz, each as band + (fine - 128) / W. The report says whether the code kept on the 5.0 GHz channel divides 7.5 GHz by 3. |
+| drift_lost_lock | after a lock at N2 = 16 the ring drifts by 3 bands over 500 us, down and then up in a second run. 1 when the lock flag falls in either, and the case fails when no band step happens. |
+| speed_ratio | the transistor deck's cost of a simulated microsecond (about 47 ms of CPU a time point at about 1 ps steps, so 47,000 s) over the model's CPU time a simulated microsecond, measured over every cycle that the bench simulates. |
+
+Gains are stated at N2 = 16 in fine codes per TDC step times 2^8, and the logic scales them as 1/N2. The loop gain per reference cycle is alpha = Kp K_fine / (Delta f f_ref), and damping is alpha / (2 sqrt(beta)).
+
+## Phase-step response for the loop bench
+
+`model::phase_step_response(blocks, presets, cycles, step, folder, root)` (model/model.hpp) returns the divided clock's error against the set point (reference edge less divided edge less set point, in seconds, negative while div is late) at each of `cycles` reference edges. It builds `hcg_ctrl` with TRACK_AT_RESET, N2_RESET, BAND_PRESET, FINE_PRESET, ILFD_PRESET, KP_AT_16 and KI_AT_16 from `presets` in `folder` from the sources under `root`, and loads it as a library. The first edge is the first whose TDC sample the filter reads, and div is placed `step` late there by a placement pass, as the ten-cycle transistor run does. `model::one_band_blocks` makes the block figures of such a run from the preset band's fine table, W and the TDC and lock window figures. A program that calls them links `build/model/libmodel.a`, `build/model/verilated/libVhcg_ctrl.a`, `build/model/verilated/libverilated.a`, `-ldl` and `-pthread`, and needs Verilator at run time. The build takes about 20 s.
+
+## Programs
+
+| command | what it does |
+|---|---|
+| `make model` | builds `hcg_ctrl` through Verilator and `build/model/model` |
+| `build/model/model FILE` | the model on a block file (for example `tests/cases/model/first_cut_tt.txt`) |
+| `build/model/model --gains FILE` | KP_AT_16 and KI_AT_16 for 5 MHz and damping 1.1 at N2 = 16 |
+| `make model-bench` | builds `build/model/bench`, the sign-off command bench |
+| `make model-test` | the tests of the model's measurements |
