@@ -1,44 +1,72 @@
-* switched load on one ring node, binary weighted, code high takes its capacitance out
-.subckt ilfd_bank n code0 code1 code2 code3 VSS
-Nv0 code0 n code0 VSS nmos_lvt l=20n nfin=25 $ lsb, 25 units a node make one code step about two dco band steps
-Nv1 code1 n code1 VSS nmos_lvt l=20n nfin=50 $ twice the lsb
-Nv2 code2 n code2 VSS nmos_lvt l=20n nfin=100 $ four times the lsb
-Nv3 code3 n code3 VSS nmos_lvt l=20n nfin=200 $ eight times the lsb
-.ends
-
 .subckt ilfd inj code0 code1 code2 code3 out VDD VSS
 
-* ring, stage one starved by the injection devices
-Np1 n1 n3 hd VDD pmos_lvt l=40n nfin=8 $ twice minimum length keeps the bank small at 2.3 to 4.1 GHz
-Nn1 n1 n3 ft VSS nmos_lvt l=40n nfin=8 $ same as the pmos, near-equal rise and fall
-Np2 n2 n1 VDD VDD pmos_lvt l=40n nfin=8 $ as stage one
-Nn2 n2 n1 VSS VSS nmos_lvt l=40n nfin=8 $ as stage one
-Np3 n3 n2 VDD VDD pmos_lvt l=40n nfin=8 $ as stage one
-Nn3 n3 n2 VSS VSS nmos_lvt l=40n nfin=8 $ as stage one
-Nf ft gn VSS VSS nmos_lvt l=20n nfin=8 $ at its bias, cuts the fall current of n1 to about a third
-Nh hd gp VDD VDD pmos_lvt l=20n nfin=8 $ at its bias, cuts the rise current of n1 to about a third
+* ring
+* The stage is the dco's inverter scaled to 8 fins, and every node carries the same
+* shared unit as the dco's banks, so the codes move with the dco's bands over corners.
+Np1 n1 n3 hd VDD pmos_lvt l=20n nfin=8 $ stage one, its pull-up under the header
+Nn1 n1 n3 ft VSS nmos_lvt l=20n nfin=8 $ stage one, its pull-down over the footer
+Np2 n2 n1 VDD VDD pmos_lvt l=20n nfin=8 $ as stage one
+Nn2 n2 n1 VSS VSS nmos_lvt l=20n nfin=8 $ as stage one
+Np3 n3 n2 VDD VDD pmos_lvt l=20n nfin=8 $ as stage one
+Nn3 n3 n2 VSS VSS nmos_lvt l=20n nfin=8 $ as stage one
 
-* injection
-* The header is driven from the inverted input, so at divide-by-2 both edges of n1 are
-* pulled toward the same input phase. The ring still locks as divide-by-3 near three
-* times its free-running frequency.
+* injection into stage one
+* At divide-by-2 the footer and the header, driven from opposite phases of inj, pull
+* both edges of n1 toward the same input phase, which centres the lock range.
+Nf ft gn VSS VSS nmos_lvt l=20n nfin=8 $ same fins as the stage, starves its fall at the bias
+Nh hd gp VDD VDD pmos_lvt l=20n nfin=8 $ same fins as the stage, starves its rise at the bias
 Ni1 injb inj VDD VDD pmos_lvt l=20n nfin=2 $ two fins drive the header coupling
 Ni2 injb inj VSS VSS nmos_lvt l=20n nfin=2 $ same as the pmos
-Ccn inj gn {3f*cscale} $ several times the footer gate, so the gate swings about 0.6 V
+Ccn inj gn {3f*cscale} $ several times the footer gate, so most of the swing of inj reaches it
 Ccp injb gp {3f*cscale} $ as the footer coupling
 
-* bias at the running average of each gate
-Rn VDD bn {8.7k*rscale} $ 36 uA centres the lock range on twice the free-running frequency
-Nbn bn bn VSS VSS nmos_lvt l=20n nfin=4 $ puts bn near 0.39 V at tt
-Rgn bn gn {250k*rscale} $ about 1 ns with the gate, so the bias recovers soon after the dco stops
-Rp bp VSS {8.7k*rscale} $ as the footer bias
-Nbp bp bp VDD VDD pmos_lvt l=20n nfin=4 $ puts bp near 0.29 V at tt
+* bias from a replica stage
+* A resistor here would move the free-running frequency against the dco's by its own
+* spread, so each bias current comes from a ring device held fully on.
+Nrp bn VSS VDD VDD pmos_lvt l=20n nfin=1 $ ring pull-up held on, its current follows the ring's drive
+Nrn bn bn VSS VSS nmos_lvt l=20n nfin=3 $ diode, three fins put twice the free-running frequency within 0.1 half range of the lock centre
+Rgn bn gn {250k*rscale} $ about 1 ns with the gate, the gate sits at its running average
+Nrn2 bp VDD VSS VSS nmos_lvt l=20n nfin=1 $ ring pull-down held on, its current follows the ring's drive
+Nrp2 bp bp VDD VDD pmos_lvt l=20n nfin=3 $ diode, as the footer's
 Rgp bp gp {250k*rscale} $ as the footer
 
-* switched load
-Xb1 n1 code0 code1 code2 code3 VSS ilfd_bank
-Xb2 n2 code0 code1 code2 code3 VSS ilfd_bank
-Xb3 n3 code0 code1 code2 code3 VSS ilfd_bank
+* code line drivers, one fin for every unit a line serves, as in the dco
+Ncb0_p code_bar0 code0 VDD VDD pmos_lvt l=20n nfin=3 $ fanout 16
+Ncb0_n code_bar0 code0 VSS VSS nmos_lvt l=20n nfin=3 $ fanout 16
+Ncl0_p line0 code_bar0 VDD VDD pmos_lvt l=20n nfin=51 $ 51 units
+Ncl0_n line0 code_bar0 VSS VSS nmos_lvt l=20n nfin=51 $ 51 units
+Ncb1_p code_bar1 code1 VDD VDD pmos_lvt l=20n nfin=6 $ fanout 16
+Ncb1_n code_bar1 code1 VSS VSS nmos_lvt l=20n nfin=6 $ fanout 16
+Ncl1_p line1 code_bar1 VDD VDD pmos_lvt l=20n nfin=102 $ 102 units
+Ncl1_n line1 code_bar1 VSS VSS nmos_lvt l=20n nfin=102 $ 102 units
+Ncb2_p code_bar2 code2 VDD VDD pmos_lvt l=20n nfin=13 $ fanout 16
+Ncb2_n code_bar2 code2 VSS VSS nmos_lvt l=20n nfin=13 $ fanout 16
+Ncl2_p line2 code_bar2 VDD VDD pmos_lvt l=20n nfin=204 $ 204 units
+Ncl2_n line2 code_bar2 VSS VSS nmos_lvt l=20n nfin=204 $ 204 units
+Ncb3_p code_bar3 code3 VDD VDD pmos_lvt l=20n nfin=26 $ fanout 16
+Ncb3_n code_bar3 code3 VSS VSS nmos_lvt l=20n nfin=26 $ fanout 16
+Ncl3_p line3 code_bar3 VDD VDD pmos_lvt l=20n nfin=408 $ 408 units
+Ncl3_n line3 code_bar3 VSS VSS nmos_lvt l=20n nfin=408 $ 408 units
+
+* switched load, binary, the same units on every node
+Xb0_1 n1 line0 VSS varactor nfin=17 $ lsb, one code step is two dco band steps at tt
+Xb0_2 n2 line0 VSS varactor nfin=17
+Xb0_3 n3 line0 VSS varactor nfin=17
+Xb1_1 n1 line1 VSS varactor nfin=34
+Xb1_2 n2 line1 VSS varactor nfin=34
+Xb1_3 n3 line1 VSS varactor nfin=34
+Xb2_1 n1 line2 VSS varactor nfin=68
+Xb2_2 n2 line2 VSS varactor nfin=68
+Xb2_3 n3 line2 VSS varactor nfin=68
+Xb3_1 n1 line3 VSS varactor nfin=136
+Xb3_2 n2 line3 VSS varactor nfin=136
+Xb3_3 n3 line3 VSS varactor nfin=136
+
+* fixed units, always on
+* They set the ratio of fixed to switched load, so code c sits at band 2c over the whole range.
+Xf_1 n1 VSS VSS varactor nfin=46
+Xf_2 n2 VSS VSS varactor nfin=46
+Xf_3 n3 VSS VSS varactor nfin=46
 
 * output to the divider clock
 No1 ob n2 VDD VDD pmos_lvt l=20n nfin=2 $ small, light load on the ring
@@ -58,4 +86,12 @@ Cw_injb injb VSS {0.15f*wire}
 Cw_bn bn VSS {0.15f*wire}
 Cw_bp bp VSS {0.15f*wire}
 Cw_ob ob VSS {0.15f*wire}
+Cw_code_bar0 code_bar0 VSS {0.15f*wire}
+Cw_code_bar1 code_bar1 VSS {0.15f*wire}
+Cw_code_bar2 code_bar2 VSS {0.15f*wire}
+Cw_code_bar3 code_bar3 VSS {0.15f*wire}
+Cw_line0 line0 VSS {0.15f*wire}
+Cw_line1 line1 VSS {0.15f*wire}
+Cw_line2 line2 VSS {0.15f*wire}
+Cw_line3 line3 VSS {0.15f*wire}
 .ends

@@ -1,0 +1,532 @@
+#include "ilfd.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <sstream>
+
+namespace ilfd {
+
+using bench::Corner;
+using bench::Failure;
+using bench::number;
+
+namespace {
+
+constexpr double edge_time = 10e-12;
+constexpr double source_resistance = 100.0;
+constexpr int divider_n2 = 16;
+constexpr double maximum_step = 2e-12;
+
+// a step counts as locked when the phase of out against inj moves less than this
+constexpr double phase_tolerance = 0.03;
+
+// lock-range search, in ratios of the input to twice the free-running frequency; the
+// highest input is above the dco's top band at every corner
+constexpr double first_probe = 0.28;
+constexpr double probe_stride = 0.05;
+constexpr int search_rounds = 3;
+constexpr double highest_input = 16e9;
+
+struct Device {
+    std::string line;
+    std::vector<std::string> tokens;
+};
+
+std::vector<std::string> split(const std::string& text)
+{
+    std::istringstream stream(text);
+    std::vector<std::string> tokens;
+    for (std::string token; stream >> token;)
+        tokens.push_back(token);
+    return tokens;
+}
+
+std::string lower(std::string text)
+{
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+// the lines of one subcircuit, continuation lines joined and comments dropped
+std::vector<std::string> subckt_lines(const std::string& netlist, const std::string& name, std::string& header)
+{
+    std::istringstream stream(netlist);
+    std::vector<std::string> joined;
+    for (std::string line; std::getline(stream, line);) {
+        const auto comment = line.find('$');
+        if (comment != std::string::npos)
+            line.erase(comment);
+        if (!line.empty() && line[0] == '+' && !joined.empty())
+            joined.back() += " " + line.substr(1);
+        else
+            joined.push_back(line);
+    }
+    std::vector<std::string> body;
+    bool inside = false;
+    for (const auto& line : joined) {
+        const auto tokens = split(line);
+        if (tokens.empty() || tokens[0][0] == '*')
+            continue;
+        if (!inside && tokens.size() > 1 && lower(tokens[0]) == ".subckt" && tokens[1] == name) {
+            inside = true;
+            header = line;
+            continue;
+        }
+        if (inside && lower(tokens[0]).rfind(".ends", 0) == 0)
+            return body;
+        if (inside)
+            body.push_back(line);
+    }
+    throw Failure("the netlist holds no complete subcircuit " + name);
+}
+
+// the complementary pair whose drains are on net
+std::vector<Device> pair_driving(const std::vector<Device>& devices, const std::string& net)
+{
+    std::vector<Device> pair;
+    for (const auto& device : devices)
+        if (device.tokens.size() > 5 && device.tokens[1] == net)
+            pair.push_back(device);
+    if (pair.size() != 2 || pair[0].tokens[2] != pair[1].tokens[2] ||
+        lower(pair[0].tokens[5]).find("pmos") == lower(pair[1].tokens[5]).find("pmos"))
+        throw Failure("the dco's net " + net + " is not driven by one inverter");
+    return pair;
+}
+
+// the complementary pair whose gates are on net
+std::vector<Device> pair_driven_by(const std::vector<Device>& devices, const std::string& net)
+{
+    std::vector<Device> pair;
+    for (const auto& device : devices)
+        if (device.tokens.size() > 5 && device.tokens[2] == net)
+            pair.push_back(device);
+    if (pair.size() != 2 || pair[0].tokens[1] != pair[1].tokens[1] ||
+        lower(pair[0].tokens[5]).find("pmos") == lower(pair[1].tokens[5]).find("pmos"))
+        throw Failure("the net " + net + " does not drive exactly one inverter");
+    return pair;
+}
+
+void read_devices(const std::vector<std::string>& body, std::vector<Device>& devices,
+                  std::vector<std::string>& capacitors)
+{
+    for (const auto& line : body) {
+        auto tokens = split(line);
+        if (tokens.empty())
+            continue;
+        const char kind = static_cast<char>(std::toupper(static_cast<unsigned char>(tokens[0][0])));
+        if (kind == 'N' || kind == 'M')
+            devices.push_back({line, tokens});
+        else if (kind == 'C')
+            capacitors.push_back(line);
+    }
+}
+
+std::string capacitors_on(const std::vector<std::string>& capacitors, const std::string& net)
+{
+    std::string text;
+    for (const auto& line : capacitors) {
+        const auto tokens = split(line);
+        if (tokens.size() > 3 && (tokens[1] == net || tokens[2] == net))
+            text += line + "\n";
+    }
+    return text;
+}
+
+std::string replace_net(const Device& device, const std::string& from, const std::string& to)
+{
+    std::string text = device.tokens[0];
+    for (std::size_t k = 1; k < device.tokens.size(); ++k)
+        text += " " + ((k <= 4 && device.tokens[k] == from) ? to : device.tokens[k]);
+    return text + "\n";
+}
+
+double stop_of(const std::vector<Step>& steps)
+{
+    double stop = 0.0;
+    for (const auto& step : steps)
+        stop += step.length;
+    return stop;
+}
+
+std::string code_pwl(const std::vector<Step>& steps, int bit, double vdd)
+{
+    std::string text = "Vcode" + std::to_string(bit) + " code" + std::to_string(bit) + "_s 0 pwl(0 ";
+    double level = ((steps.front().code >> bit) & 1) ? vdd : 0.0;
+    text += number(level);
+    double start = 0.0;
+    for (const auto& step : steps) {
+        const double next = ((step.code >> bit) & 1) ? vdd : 0.0;
+        if (next != level && start > 0.0)
+            text += "\n+ " + number(start) + " " + number(level) + " " + number(start + edge_time) + " " + number(next);
+        level = next;
+        start += step.length;
+    }
+    text += ")\nRcode" + std::to_string(bit) + " code" + std::to_string(bit) + "_s code" + std::to_string(bit) + " 1k\n";
+    return text;
+}
+
+// the stimulus is a cosine of a piecewise-linear phase in cycles, so every step has its
+// own frequency and the phase never jumps. a stopped step holds the phase at a whole
+// cycle, where the ring node of the dco sits high.
+std::string phase_pwl(const std::vector<Step>& steps)
+{
+    std::string text = "Vphase phase 0 pwl(0 0";
+    double time = 0.0;
+    double phase = 0.0;
+    for (const auto& step : steps) {
+        if (step.frequency <= 0.0 && phase != std::floor(phase))
+            throw Failure("a stopped step must not follow a running one");
+        time += step.length;
+        phase += step.frequency * step.length;
+        text += "\n+ " + number(time) + " " + number(phase);
+    }
+    return text + ")\n";
+}
+
+}
+
+std::string drive_stage(const Corner& corner)
+{
+    std::string header;
+    const auto body = subckt_lines(bench::read_file(corner.netlist), "dco", header);
+    const auto ports = split(header);
+    if (std::find(ports.begin(), ports.end(), "out") == ports.end())
+        throw Failure("the dco subcircuit has no port out");
+
+    std::vector<Device> devices;
+    std::vector<std::string> capacitors;
+    read_devices(body, devices, capacitors);
+
+    const auto last = pair_driving(devices, "out");
+    const std::string middle = last[0].tokens[2];
+    const auto first = pair_driving(devices, middle);
+    const std::string ring = first[0].tokens[2];
+
+    std::string text = ".subckt ilfd_drive in out VDD VSS\n";
+    for (const auto& device : first)
+        text += replace_net(device, ring, "in");
+    for (const auto& device : last)
+        text += replace_net(device, ring, "in");
+    return text + capacitors_on(capacitors, middle) + ".ends\n";
+}
+
+std::string divider_input(const Corner& corner)
+{
+    std::string header;
+    const auto body = subckt_lines(bench::read_file(corner.netlist), "tspc_div", header);
+    const auto ports = split(header);
+    if (ports.size() < 3 || ports[2] != "clk")
+        throw Failure("the tspc_div subcircuit does not start with port clk");
+
+    std::vector<Device> devices;
+    std::vector<std::string> capacitors;
+    read_devices(body, devices, capacitors);
+    const auto first = pair_driven_by(devices, "clk");
+    const std::string middle = first[0].tokens[1];
+    const auto second = pair_driven_by(devices, middle);
+    const std::string last = second[0].tokens[1];
+
+    std::string text = ".subckt ilfd_divider_input clk VDD VSS\n";
+    for (const auto& device : first)
+        text += device.line + "\n";
+    for (const auto& device : second)
+        text += device.line + "\n";
+    return text + capacitors_on(capacitors, middle) + capacitors_on(capacitors, last) + ".ends\n";
+}
+
+std::vector<StepResult> run_steps(const Corner& corner, const std::string& stem, const std::vector<Step>& steps,
+                                  Load load)
+{
+    if (steps.empty())
+        throw Failure(stem + ": no steps");
+    const double vdd = corner.vdd;
+    const double stop = stop_of(steps);
+    const bool starts_stopped = steps.front().frequency <= 0.0;
+
+    std::string deck = bench::preamble(corner, "ilfd stepped through codes and input frequencies", false, false);
+    deck += drive_stage(corner);
+    deck += phase_pwl(steps);
+    deck += "Bstimulus stimulus 0 v=" + number(vdd / 2) + "*(1+cos(6.283185307179586*v(phase)))\n";
+    deck += "Rstimulus stimulus ring " + number(source_resistance) + "\n";
+    deck += "Xdrive ring inj vdd 0 ilfd_drive\n";
+    deck += "Xilfd inj code0 code1 code2 code3 out vdd 0 ilfd\n";
+    deck += "Cw_inj inj 0 {1f*wire}\nCw_out out 0 {1f*wire}\n";
+    if (load == Load::divider) {
+        deck += "Xdiv out n0 n1 n2 n3 sync div divq_i divq_q vdd 0 tspc_div\n";
+        deck += "Cw_div div 0 {1f*wire}\nCw_divq_i divq_i 0 {1f*wire}\nCw_divq_q divq_q 0 {1f*wire}\n";
+        deck += bench::code_sources("n", 4, divider_n2 - 1, vdd) + bench::code_source("sync", 0.0);
+    } else {
+        deck += divider_input(corner);
+        deck += "Xdiv out vdd 0 ilfd_divider_input\n";
+    }
+    for (int bit = 0; bit < 4; ++bit)
+        deck += code_pwl(steps, bit, vdd);
+
+    // the coupling capacitors start charged to the gate bias against inj's average, so the
+    // gates need not settle; a short run of the bias branch gives the bias at this corner
+    std::string bias = bench::preamble(corner, "ilfd bias", false);
+    bias += "Vinj inj 0 " + number(vdd / 2) + "\n";
+    bias += bench::code_sources("code", 4, 0, vdd);
+    bias += "Xilfd inj code0 code1 code2 code3 out vdd 0 ilfd\n";
+    bias += ".control\nset num_threads=1\ntran 1p 100p 0 1p uic\n";
+    bias += "wrdata " + stem + "_bias.txt v(xilfd.bn) v(xilfd.bp)\necho loop_deck_done\n.endc\n.end\n";
+    bench::simulate(corner, stem + "_bias", bias, 1e-12);
+    const meas::Waveform bias_wave = bench::waveform(corner, stem + "_bias.txt", 100e-12);
+    const double bn = bias_wave.signals.at(0).back();
+    const double bp = bias_wave.signals.at(1).back();
+    const double inj_start = starts_stopped ? vdd : vdd / 2;
+    deck += ".ic v(inj)=" + number(inj_start) + " v(xilfd.injb)=" + number(vdd - inj_start);
+    deck += " v(xilfd.gn)=" + number(bn) + " v(xilfd.gp)=" + number(bp) + "\n";
+
+    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
+    deck += "wrdata " + stem + ".txt v(inj) v(out)\necho loop_deck_done\n.endc\n.end\n";
+    bench::simulate(corner, stem, deck, maximum_step);
+
+    const meas::Waveform wave = bench::waveform(corner, stem + ".txt", stop);
+    const auto inj_edges = bench::rising(wave, 0, vdd / 2);
+    const auto out_edges = bench::rising(wave, 1, vdd / 2);
+
+    std::vector<StepResult> results;
+    double start = 0.0;
+    for (const auto& step : steps) {
+        StepResult result;
+        result.step = step;
+        const meas::Window window{start + step.settle, start + step.length};
+        start += step.length;
+        const auto outs = meas::in_window(out_edges, window);
+        if (outs.size() < 2) {
+            results.push_back(result);
+            continue;
+        }
+        result.output = (outs.size() - 1) / (outs.back() - outs.front());
+        if (step.frequency <= 0.0) {
+            results.push_back(result);
+            continue;
+        }
+        const auto ins = meas::in_window(inj_edges, window);
+        if (ins.size() < 2)
+            throw Failure(stem + ": inj does not switch in a running step");
+        result.input = (ins.size() - 1) / (ins.back() - ins.front());
+
+        // input cycles in every output cycle, and the output's phase against the input
+        const auto counts = meas::cycle_counts(outs, inj_edges);
+        const int divide = counts.front();
+        bool steady = std::all_of(counts.begin(), counts.end(), [&](int n) { return n == divide; });
+        std::vector<double> phases;
+        for (double t : outs) {
+            const auto after = std::upper_bound(inj_edges.begin(), inj_edges.end(), t);
+            if (after == inj_edges.begin() || after == inj_edges.end())
+                continue;
+            phases.push_back((t - *(after - 1)) / (*after - *(after - 1)));
+        }
+        double spread = 0.0;
+        for (double phase : phases) {
+            double difference = phase - phases.front();
+            difference -= std::round(difference);
+            spread = std::max(spread, std::fabs(difference));
+        }
+        result.phase_spread = spread;
+        result.divide = steady && divide > 0 && spread < phase_tolerance ? divide : 0;
+        results.push_back(result);
+    }
+    return results;
+}
+
+std::vector<double> free_running(const Corner& corner, Load load, const std::string& stem)
+{
+    std::vector<Step> steps;
+    for (int code = 0; code < code_count; ++code)
+        steps.push_back({code, 0.0, 1.4e-9, 0.4e-9});
+    const auto results = run_steps(corner, stem, steps, load);
+    std::vector<double> frequencies;
+    for (const auto& result : results) {
+        if (!(result.output > 0.0))
+            throw Failure(stem + ": code " + std::to_string(result.step.code) + " does not oscillate");
+        frequencies.push_back(result.output);
+    }
+    return frequencies;
+}
+
+namespace {
+
+// one open edge of one code: the ratio of the input to twice the free-running frequency
+// that locked last, and the one that failed, 0 while none has
+struct Edge {
+    double inside = 1.0;
+    double outside = 0.0;
+    double input = 0.0;
+};
+
+double next_probe(const Edge& edge, int side)
+{
+    if (edge.outside > 0.0)
+        return (edge.inside + edge.outside) / 2;
+    return edge.inside == 1.0 ? 1.0 + side * first_probe : edge.inside + side * probe_stride;
+}
+
+}
+
+std::vector<LockRange> lock_ranges(const Corner& corner, const std::vector<int>& codes,
+                                   const std::vector<double>& free_running, Load load, const std::string& stem)
+{
+    std::map<int, Edge> lows, highs;
+    for (int code : codes) {
+        lows[code] = {};
+        highs[code] = {};
+    }
+
+    for (int round = 0; round < search_rounds; ++round) {
+        // the first round starts every code at twice its free-running frequency, which must
+        // lock; after that each probe starts from the state the one before left
+        std::vector<Step> steps;
+        for (int code : codes) {
+            const double centre = 2 * free_running.at(code);
+            if (round == 0)
+                steps.push_back({code, centre, 5 * 2 / centre, 2 * 2 / centre});
+            for (int side : {-1, 1}) {
+                const Edge& edge = side < 0 ? lows[code] : highs[code];
+                const double probe = std::min(next_probe(edge, side) * centre, highest_input);
+                steps.push_back({code, probe, 4 * 2 / probe, 2 * 2 / probe});
+            }
+        }
+        const auto results = run_steps(corner, stem + "_" + std::to_string(round), steps, load);
+
+        for (const auto& result : results) {
+            const int code = result.step.code;
+            const double ratio = result.step.frequency / (2 * free_running.at(code));
+            if (ratio == 1.0) {
+                if (result.divide != 2)
+                    throw bench::Miss("code " + std::to_string(code) +
+                                      " does not divide by 2 at twice its free-running frequency");
+                continue;
+            }
+            Edge& edge = ratio < 1.0 ? lows[code] : highs[code];
+            if (result.divide == 2) {
+                edge.inside = ratio;
+                edge.input = result.input;
+            } else {
+                edge.outside = ratio;
+            }
+        }
+    }
+
+    std::vector<LockRange> ranges;
+    for (int code : codes) {
+        LockRange range;
+        range.code = code;
+        range.free_running = free_running.at(code);
+        const Edge& low = lows[code];
+        const Edge& high = highs[code];
+        range.low = low.input > 0.0 ? low.input : 2 * range.free_running;
+        range.high = high.input > 0.0 ? high.input : 2 * range.free_running;
+        range.low_open = !(low.outside > 0.0);
+        range.high_open = !(high.outside > 0.0);
+        ranges.push_back(range);
+    }
+    return ranges;
+}
+
+std::vector<double> dco_bands(const Corner& corner, const std::vector<int>& bands, int fine, const std::string& stem)
+{
+    const double start = 0.3e-9;
+    const double length = 0.8e-9;
+    const double settle = 0.2e-9;
+    const double vdd = corner.vdd;
+    const double stop = start + length * bands.size();
+
+    std::string deck = bench::preamble(corner, "dco bands with the ilfd as load", false, false);
+    deck += "Xdco en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 inj vdd 0 dco\n";
+    deck += "Xilfd inj code0 code1 code2 code3 out vdd 0 ilfd\n";
+    deck += divider_input(corner) + "Xdiv out vdd 0 ilfd_divider_input\n";
+    deck += "Cw_inj inj 0 {1f*wire}\nCw_out out 0 {1f*wire}\n";
+    deck += bench::code_sources("fine", 8, fine, vdd) + bench::code_sources("code", 4, 8, vdd);
+    deck += "Ven en_s 0 pwl(0 0 20p 0 30p " + number(vdd) + ")\nRen en_s en 1k\n";
+    for (int bit = 0; bit < 5; ++bit) {
+        std::string pwl = "Vband" + std::to_string(bit) + " band" + std::to_string(bit) + "_s 0 pwl(0 ";
+        double level = ((bands.front() >> bit) & 1) ? vdd : 0.0;
+        pwl += number(level);
+        for (std::size_t k = 1; k < bands.size(); ++k) {
+            const double next = ((bands[k] >> bit) & 1) ? vdd : 0.0;
+            if (next != level)
+                pwl += "\n+ " + number(start + k * length) + " " + number(level) + " " +
+                       number(start + k * length + edge_time) + " " + number(next);
+            level = next;
+        }
+        deck += pwl + ")\nRband" + std::to_string(bit) + " band" + std::to_string(bit) + "_s band" +
+                std::to_string(bit) + " 1k\n";
+    }
+    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
+    deck += "wrdata " + stem + ".txt v(inj)\necho loop_deck_done\n.endc\n.end\n";
+    bench::simulate(corner, stem, deck, 2e-12);
+
+    const meas::Waveform wave = bench::waveform(corner, stem + ".txt", stop);
+    const auto edges = bench::rising(wave, 0, vdd / 2);
+    std::vector<double> frequencies;
+    for (std::size_t k = 0; k < bands.size(); ++k) {
+        const auto inside = meas::in_window(edges, {start + k * length + settle, start + (k + 1) * length});
+        if (inside.size() < 2)
+            throw Failure(stem + ": the dco has fewer than two cycles at band " + std::to_string(bands[k]));
+        frequencies.push_back((inside.size() - 1) / (inside.back() - inside.front()));
+    }
+    return frequencies;
+}
+
+double band_of(const std::vector<double>& table, double frequency)
+{
+    if (table.size() < 2)
+        throw Failure("the band table has fewer than two bands");
+    for (std::size_t k = 1; k < table.size(); ++k)
+        if (!(table[k] > table[k - 1]))
+            throw Failure("the band table is not monotonic at band " + std::to_string(k));
+    // beyond either end the nearest step is carried on
+    std::size_t k = 1;
+    while (k + 1 < table.size() && frequency > table[k])
+        ++k;
+    const double low = std::log(table[k - 1]), high = std::log(table[k]);
+    return (k - 1) + (std::log(frequency) - low) / (high - low);
+}
+
+int sar_code(const std::vector<double>& free_running, double target)
+{
+    if (free_running.size() != static_cast<std::size_t>(code_count))
+        throw Failure("the SAR needs the free-running frequency of all 16 codes");
+    int code = 0;
+    for (int bit = 3; bit >= 0; --bit)
+        if (free_running[code | (1 << bit)] <= target / 2)
+            code |= 1 << bit;
+    if (code < code_count - 1 &&
+        std::fabs(free_running[code + 1] - target / 2) < std::fabs(free_running[code] - target / 2))
+        ++code;
+    return code;
+}
+
+double margin_pct(const LockRange& range, double input)
+{
+    return 100.0 * std::min(range.high / input - 1.0, 1.0 - range.low / input);
+}
+
+double worst_margin_pct(const std::vector<LockRange>& ranges, double low, double high, double* worst_input)
+{
+    if (ranges.empty())
+        throw Failure("no lock ranges to judge");
+    // the best code's margin changes slope only at edges and their crossings, so a grid
+    // of 1 MHz finds the worst input to within that
+    double worst = 1e9;
+    const int points = static_cast<int>(std::lround((high - low) / 1e6));
+    for (int k = 0; k <= points; ++k) {
+        const double input = low + (high - low) * k / points;
+        double best = -1e9;
+        for (const auto& range : ranges)
+            best = std::max(best, margin_pct(range, input));
+        if (best < worst) {
+            worst = best;
+            if (worst_input)
+                *worst_input = input;
+        }
+    }
+    return worst;
+}
+
+}

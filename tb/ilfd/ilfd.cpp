@@ -1,0 +1,176 @@
+#include "dco.hpp"
+#include "ilfd.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <iostream>
+#include <string>
+#include <vector>
+
+namespace {
+
+using bench::print;
+
+constexpr double lowest_channel = 5.0e9;
+constexpr double highest_channel = 8.0e9;
+constexpr double channel_step = 0.5e9;
+
+// the logic's reset value of the band map, band = 2 code + map_offset
+constexpr int map_offset = 0;
+
+// the margin wanted at the code the SAR keeps
+constexpr double sar_target = 0.05;
+
+double seconds_since(std::chrono::steady_clock::time_point start)
+{
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
+
+// band centres at this corner: the dco's bands at fine 0 and 255, their geometric mean
+std::vector<double> band_table(const bench::Corner& corner)
+{
+    const bench::DcoBands bands = bench::measure_dco_bands(corner);
+    std::vector<double> table;
+    for (int band = 0; band < bench::dco_bands; ++band) {
+        const double low = bands.points.at(2 * band).frequency;
+        const double high = bands.points.at(2 * band + 1).frequency;
+        table.push_back(std::sqrt(low * high));
+        std::cout << "# dco band " << band << ": " << low / 1e9 << " to " << high / 1e9 << " GHz\n";
+    }
+    return table;
+}
+
+// division ratio of one code from 1.0 to 3.5 times its free-running frequency
+struct RatioScan {
+    double divide3_low = 0.0;
+    double divide3_high = 0.0;
+};
+
+RatioScan ratio_scan(const bench::Corner& corner, int code, double free_running)
+{
+    std::vector<ilfd::Step> steps;
+    for (int k = 0; k <= 10; ++k) {
+        const double input = free_running * (1.0 + 0.25 * k);
+        const double cycle = 1.0 / free_running;
+        steps.push_back({code, input, 8 * cycle, 3 * cycle});
+    }
+    const auto results = ilfd::run_steps(corner, "ilfd_ratio", steps, ilfd::Load::divider_input);
+    RatioScan scan;
+    for (const auto& result : results) {
+        std::cout << "# ratio scan, code " << code << ", " << result.step.frequency / free_running
+                  << " times free-running (" << result.input / 1e9 << " GHz): ";
+        if (result.divide)
+            std::cout << "divides by " << result.divide << "\n";
+        else
+            std::cout << "not locked, phase spread " << result.phase_spread << " of a cycle\n";
+        if (result.divide == 3) {
+            if (scan.divide3_low == 0.0)
+                scan.divide3_low = result.input;
+            scan.divide3_high = result.input;
+        }
+    }
+    return scan;
+}
+
+}
+
+int main()
+{
+    try {
+        const auto start = std::chrono::steady_clock::now();
+        const bench::Corner corner = bench::read_corner();
+        bench::write_spiceinit(corner);
+
+        const auto table = band_table(corner);
+
+        auto stage = std::chrono::steady_clock::now();
+        auto lap = [&](const char* what) {
+            std::cout << "# " << what << ": " << seconds_since(stage) << " s\n";
+            stage = std::chrono::steady_clock::now();
+        };
+        lap("dco band table");
+        const auto free_running = ilfd::free_running(corner, ilfd::Load::divider_input);
+        lap("free-running frequencies");
+        std::vector<int> codes;
+        for (int code = 0; code < ilfd::code_count; ++code)
+            codes.push_back(code);
+        const auto ranges = ilfd::lock_ranges(corner, codes, free_running, ilfd::Load::divider_input);
+        lap("lock ranges");
+
+        // per code: lock range, centre offset and the band its centre sits at
+        double worst_offset = 0.0;
+        double worst_map = 0.0;
+        double map_sum = 0.0;
+        int open_edges = 0;
+        for (const auto& range : ranges) {
+            const double band = ilfd::band_of(table, range.centre());
+            const double map_error = band - 2 * range.code - map_offset;
+            std::cout << "# code " << range.code << ": free-running " << range.free_running / 1e9 << " GHz, locks "
+                      << range.low / 1e9 << (range.low_open ? " or lower" : "") << " to " << range.high / 1e9
+                      << (range.high_open ? " or higher" : "") << " GHz, centre offset " << range.centre_offset()
+                      << " of the half range, centre at band " << band << "\n";
+            if (range.low_open || range.high_open) {
+                ++open_edges;
+                continue;
+            }
+            worst_offset = std::max(worst_offset, std::fabs(range.centre_offset()));
+            worst_map = std::max(worst_map, std::fabs(map_error));
+            map_sum += map_error;
+        }
+        if (open_edges == ilfd::code_count)
+            throw bench::Failure("no code has both lock-range edges inside the search");
+
+        double worst_input = 0.0;
+        const double margin = ilfd::worst_margin_pct(ranges, lowest_channel, highest_channel, &worst_input);
+
+        // the code the SAR keeps on every channel
+        double sar_margin = 1e9;
+        int sar_low_code = -1;
+        int sar_high_code = -1;
+        for (double target = lowest_channel; target <= highest_channel + 1.0; target += channel_step) {
+            const int code = ilfd::sar_code(free_running, target);
+            const double channel_margin = ilfd::margin_pct(ranges.at(code), target);
+            std::cout << "# channel " << target / 1e9 << " GHz: SAR code " << code << ", margin " << channel_margin
+                      << " %\n";
+            sar_margin = std::min(sar_margin, channel_margin);
+            if (sar_low_code < 0)
+                sar_low_code = code;
+            sar_high_code = code;
+        }
+
+        // the SAR's codes on the lowest and highest channels again, 5 % either side of the
+        // channel, with the whole divider as load
+        std::vector<ilfd::Step> steps;
+        for (const auto& [code, target] : {std::pair{sar_low_code, lowest_channel}, {sar_high_code, highest_channel}})
+            for (double input : {target * (1 - sar_target), target * (1 + sar_target)})
+                steps.push_back({code, input, 5 * 2 / input, 2 * 2 / input});
+        const auto loaded = ilfd::run_steps(corner, "ilfd_loaded", steps, ilfd::Load::divider);
+        int loaded_failures = 0;
+        for (const auto& result : loaded) {
+            std::cout << "# with tspc_div, code " << result.step.code << " at " << result.input / 1e9
+                      << " GHz: divides by " << result.divide << "\n";
+            loaded_failures += result.divide == 2 ? 0 : 1;
+        }
+        lap("checks with tspc_div");
+
+        const RatioScan scan = ratio_scan(corner, sar_low_code, free_running.at(sar_low_code));
+        lap("ratio scan");
+
+        print("margin_pct", margin);
+        print("margin_input_ghz", worst_input / 1e9);
+        print("sar_margin_pct", sar_margin);
+        print("map_error_bands", worst_map);
+        print("map_offset_mean", map_sum / (ilfd::code_count - open_edges));
+        print("centre_offset", worst_offset);
+        print("open_edge_codes", open_edges);
+        print("loaded_failures", loaded_failures);
+        print("divide3_low_ghz", scan.divide3_low / 1e9);
+        print("divide3_high_ghz", scan.divide3_high / 1e9);
+        print("seconds", seconds_since(start));
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "ilfd: " << error.what() << "\n";
+        return 1;
+    }
+}
