@@ -9,3 +9,16 @@ dco: $(DCO_PROGRAM)
 $(DCO_PROGRAM): tb/dco/dco.cpp $(wildcard tb/bench/*.hpp) meas/meas.hpp $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -pthread -Imeas -Itb/bench $< $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a -lfftw3 -lm -o $@
+
+DCO_TEST := $(BUILD)/tb/dco_test
+
+.PHONY: dco-test
+
+TEST_TARGETS += dco-test
+
+dco-test: $(DCO_TEST)
+	$(DCO_TEST)
+
+$(DCO_TEST): tb/dco/dco_test.cpp $(wildcard tb/bench/*.hpp) meas/meas.hpp $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -pthread -Imeas -Itb/bench $< $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a -lfftw3 -lm -o $@

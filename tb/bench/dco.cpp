@@ -17,8 +17,8 @@ constexpr int all_codes = 31 * 180 + 255;
 constexpr double settle_time = 100e-12;
 constexpr double start_time = 300e-12;
 constexpr double code_edge = 20e-12;
-constexpr int band_periods = 4;
-constexpr int fine_periods = 8;
+constexpr int band_periods = 6;
+constexpr int fine_periods = 12;
 constexpr int ilfd_code = 8;
 constexpr int dcc_code = 16;
 constexpr double max_step = 2e-12;
@@ -110,8 +110,9 @@ std::vector<DcoPoint> sweep(const Corner& corner, const std::string& stem, const
     for (std::size_t i = 0; i < codes.size(); ++i) {
         const double end = i + 1 < starts.size() ? starts[i + 1] : stop;
         const auto inside = meas::in_window(edges, {starts[i] + settle_time, end});
-        // the ilfd loads alternate dco cycles differently, so only even counts of periods are used
-        const int count = inside.empty() ? 0 : (static_cast<int>(inside.size()) - 1) / 2 * 2;
+        // the ilfd at its fixed code divides by 2 or 3 and loads the dco's cycles unequally in
+        // that pattern, so periods are counted in multiples of 6
+        const int count = inside.empty() ? 0 : (static_cast<int>(inside.size()) - 1) / 6 * 6;
         if (count < periods)
             throw Failure(stem + ": band " + std::to_string(codes[i].band) + " fine " + std::to_string(codes[i].fine) +
                           " has " + std::to_string(count) + " whole periods in its window, " +
@@ -249,19 +250,54 @@ FineAnalysis analyse_fine(const std::vector<int>& codes, const std::vector<doubl
         result.dnl_lsb = std::max(result.dnl_lsb, std::fabs(step - 1.0));
     }
 
-    std::vector<double> weight(8);
-    for (int k = 0; k < 8; ++k)
-        weight[k] = at(1 << k) - at(0);
-    auto predicted = [&](int code) {
-        double value = at(0);
+    // table: one weight a bit plus a square term for the ring's own curvature, fitted by least squares
+    const int unknowns = 10;
+    auto basis = [&](int code) {
+        std::vector<double> row(unknowns, 0.0);
+        row[0] = 1.0;
         for (int k = 0; k < 8; ++k)
-            if ((code >> k) & 1)
-                value += weight[k];
-        return value;
+            row[1 + k] = (code >> k) & 1;
+        row[9] = (code / 255.0) * (code / 255.0);
+        return row;
+    };
+    if (period.size() < static_cast<std::size_t>(unknowns))
+        throw Failure("the fine table needs at least " + std::to_string(unknowns) + " measured codes");
+    std::vector<std::vector<double>> normal(unknowns, std::vector<double>(unknowns + 1, 0.0));
+    for (const auto& [code, value] : period) {
+        const auto row = basis(code);
+        const double scaled = (value - at(0)) / result.lsb_period;
+        for (int i = 0; i < unknowns; ++i) {
+            for (int j = 0; j < unknowns; ++j)
+                normal[i][j] += row[i] * row[j];
+            normal[i][unknowns] += row[i] * scaled;
+        }
+    }
+    for (int i = 0; i < unknowns; ++i) {
+        int pivot = i;
+        for (int r = i + 1; r < unknowns; ++r)
+            if (std::fabs(normal[r][i]) > std::fabs(normal[pivot][i]))
+                pivot = r;
+        std::swap(normal[i], normal[pivot]);
+        if (std::fabs(normal[i][i]) < 1e-12)
+            throw Failure("the fine codes measured do not fix every bit's weight");
+        for (int r = 0; r < unknowns; ++r) {
+            if (r == i)
+                continue;
+            const double factor = normal[r][i] / normal[i][i];
+            for (int c = i; c <= unknowns; ++c)
+                normal[r][c] -= factor * normal[i][c];
+        }
+    }
+    auto predicted = [&](int code) {
+        const auto row = basis(code);
+        double value = 0.0;
+        for (int i = 0; i < unknowns; ++i)
+            value += row[i] * normal[i][unknowns] / normal[i][i];
+        return at(0) + value * result.lsb_period;
     };
     for (const auto& [code, value] : period)
-        result.superposition_lsb =
-            std::max(result.superposition_lsb, std::fabs(predicted(code) - value) / result.lsb_period);
+        result.table_fit_lsb =
+            std::max(result.table_fit_lsb, std::fabs(predicted(code) - value) / result.lsb_period);
     for (int code = 0; code < dco_fine_codes; ++code)
         result.table.push_back(1.0 / predicted(code));
     return result;
@@ -334,18 +370,20 @@ DcoFine measure_dco_fine(const Corner& corner, const DcoBands& bands, double tar
     guesses.push_back(bands.points[2 * neighbour].frequency);
 
     const auto points = sweep(corner, "dco_fine", codes, guesses, fine_periods);
+    std::vector<int> measured;
     std::vector<double> periods;
-    for (std::size_t i = 0; i < fine_codes.size(); ++i) {
+    for (std::size_t i = 0; i <= fine_codes.size(); ++i) {
         result.points.push_back(points[i]);
+        measured.push_back(points[i].fine);
         periods.push_back(1.0 / points[i].frequency);
     }
     result.at_target = points[fine_codes.size()];
     const DcoPoint& other = points[fine_codes.size() + 1];
 
-    const FineAnalysis fine = analyse_fine(fine_codes, periods);
+    const FineAnalysis fine = analyse_fine(measured, periods);
     result.table = fine.table;
     result.dnl_lsb = fine.dnl_lsb;
-    result.superposition_lsb = fine.superposition_lsb;
+    result.table_fit_lsb = fine.table_fit_lsb;
     result.kfine = target * target * fine.lsb_period;
     const double band_period = 1.0 / result.points.front().frequency;
     const double other_period = 1.0 / other.frequency;
@@ -367,7 +405,7 @@ DcoTable measure_dco(const Corner& corner, double target)
 
 namespace {
 
-constexpr int isf_phases = 16;
+constexpr int isf_phases = 12;
 constexpr int ring_nodes = 3;
 constexpr int kick_spacing = 3;
 constexpr double kick_charge = 1e-15;

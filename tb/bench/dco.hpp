@@ -15,7 +15,7 @@ struct DcoCode {
     int fine = 0;
 };
 
-// frequency and dco supply power over an even number of whole periods of one code
+// frequency and dco supply power over whole periods of one code, a multiple of 6
 struct DcoPoint {
     int band = 0;
     int fine = 0;
@@ -43,7 +43,7 @@ struct DcoFine {
     double band_step_codes = 0.0;    // W measured
     double kfine = 0.0;              // Hz per fine code at the target
     double dnl_lsb = 0.0;            // worst of the eight carries
-    double superposition_lsb = 0.0;  // worst miss of the bit-weight table at measured codes
+    double table_fit_lsb = 0.0;  // worst miss of the fitted table at a measured code
     double seconds = 0.0;
 };
 
@@ -64,11 +64,12 @@ int pick_band(const std::vector<DcoPoint>& bands, double target, int* fine = nul
 struct FineAnalysis {
     std::vector<double> table;
     double dnl_lsb = 0.0;
-    double superposition_lsb = 0.0;
+    double table_fit_lsb = 0.0;
     double lsb_period = 0.0;
 };
 
-// periods[c] for the codes 0, every 2^k and every 2^k - 1; other entries are ignored
+// periods of the codes 0, every 2^k and every 2^k - 1, and any others; the table is a bit weight
+// each and a square term, fitted to every measured code
 FineAnalysis analyse_fine(const std::vector<int>& codes, const std::vector<double>& periods);
 
 // phase noise of the dco at the code of the target, an estimate from the impulse
@@ -89,7 +90,8 @@ struct DcoNoise {
 
 DcoNoise measure_dco_noise(const Corner& corner, const DcoFine& fine);
 
-// edge offsets of a kicked run against its reference, one step per kick, fitted by least squares
+// edge shifts of a kicked run against its reference, one step a kick, from the settled edges
+// between it and the next kick
 std::vector<double> kick_steps(const std::vector<double>& kicked, const std::vector<double>& reference,
                                const std::vector<double>& kick_times, double period);
 

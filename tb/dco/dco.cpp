@@ -29,7 +29,7 @@ int main()
         print("f_8ghz_ghz", fine.at_target.frequency / 1e9);
         print("band_step_codes", fine.band_step_codes);
         print("fine_dnl_lsb", fine.dnl_lsb);
-        print("fine_superposition_lsb", fine.superposition_lsb);
+        print("fine_table_fit_lsb", fine.table_fit_lsb);
         print("kfine_mhz", fine.kfine / 1e6);
         print("dco_power_mw", fine.at_target.power * 1e3);
         print("fine_seconds", fine.seconds);
