@@ -236,6 +236,22 @@ std::string divider_input(const Corner& corner)
     return text + capacitors_on(capacitors, middle) + capacitors_on(capacitors, last) + ".ends\n";
 }
 
+std::string initial_conditions(const Corner& corner, const std::string& stem, bool stopped)
+{
+    const double vdd = corner.vdd;
+    std::string bias = bench::preamble(corner, "ilfd bias", false);
+    bias += "Vinj inj 0 " + number(vdd / 2) + "\n";
+    bias += bench::code_sources("code", 4, 0, vdd);
+    bias += "Xilfd inj code0 code1 code2 code3 out vdd 0 ilfd\n";
+    bias += ".control\nset num_threads=1\ntran 1p 100p 0 1p uic\n";
+    bias += "wrdata " + stem + "_bias.txt v(xilfd.bn) v(xilfd.bp)\necho loop_deck_done\n.endc\n.end\n";
+    bench::simulate(corner, stem + "_bias", bias, 1e-12);
+    const meas::Waveform wave = bench::waveform(corner, stem + "_bias.txt", 100e-12);
+    const double inj = stopped ? vdd : vdd / 2;
+    return ".ic v(inj)=" + number(inj) + " v(xilfd.injb)=" + number(vdd - inj) + " v(xilfd.gn)=" +
+           number(wave.signals.at(0).back()) + " v(xilfd.gp)=" + number(wave.signals.at(1).back()) + "\n";
+}
+
 std::vector<StepResult> run_steps(const Corner& corner, const std::string& stem, const std::vector<Step>& steps,
                                   Load load)
 {
@@ -264,21 +280,7 @@ std::vector<StepResult> run_steps(const Corner& corner, const std::string& stem,
     for (int bit = 0; bit < 4; ++bit)
         deck += code_pwl(steps, bit, vdd);
 
-    // the coupling capacitors start charged to the gate bias against inj's average, so the
-    // gates need not settle; a short run of the bias branch gives the bias at this corner
-    std::string bias = bench::preamble(corner, "ilfd bias", false);
-    bias += "Vinj inj 0 " + number(vdd / 2) + "\n";
-    bias += bench::code_sources("code", 4, 0, vdd);
-    bias += "Xilfd inj code0 code1 code2 code3 out vdd 0 ilfd\n";
-    bias += ".control\nset num_threads=1\ntran 1p 100p 0 1p uic\n";
-    bias += "wrdata " + stem + "_bias.txt v(xilfd.bn) v(xilfd.bp)\necho loop_deck_done\n.endc\n.end\n";
-    bench::simulate(corner, stem + "_bias", bias, 1e-12);
-    const meas::Waveform bias_wave = bench::waveform(corner, stem + "_bias.txt", 100e-12);
-    const double bn = bias_wave.signals.at(0).back();
-    const double bp = bias_wave.signals.at(1).back();
-    const double inj_start = starts_stopped ? vdd : vdd / 2;
-    deck += ".ic v(inj)=" + number(inj_start) + " v(xilfd.injb)=" + number(vdd - inj_start);
-    deck += " v(xilfd.gn)=" + number(bn) + " v(xilfd.gp)=" + number(bp) + "\n";
+    deck += initial_conditions(corner, stem, starts_stopped);
 
     deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
     deck += "wrdata " + stem + ".txt v(inj) v(out)\necho loop_deck_done\n.endc\n.end\n";
@@ -291,47 +293,49 @@ std::vector<StepResult> run_steps(const Corner& corner, const std::string& stem,
     std::vector<StepResult> results;
     double start = 0.0;
     for (const auto& step : steps) {
-        StepResult result;
-        result.step = step;
         const meas::Window window{start + step.settle, start + step.length};
         start += step.length;
-        const auto outs = meas::in_window(out_edges, window);
-        if (outs.size() < 2) {
-            results.push_back(result);
-            continue;
-        }
-        result.output = (outs.size() - 1) / (outs.back() - outs.front());
-        if (step.frequency <= 0.0) {
-            results.push_back(result);
-            continue;
-        }
-        const auto ins = meas::in_window(inj_edges, window);
-        if (ins.size() < 2)
-            throw Failure(stem + ": inj does not switch in a running step");
-        result.input = (ins.size() - 1) / (ins.back() - ins.front());
-
-        // input cycles in every output cycle, and the output's phase against the input
-        const auto counts = meas::cycle_counts(outs, inj_edges);
-        const int divide = counts.front();
-        bool steady = std::all_of(counts.begin(), counts.end(), [&](int n) { return n == divide; });
-        std::vector<double> phases;
-        for (double t : outs) {
-            const auto after = std::upper_bound(inj_edges.begin(), inj_edges.end(), t);
-            if (after == inj_edges.begin() || after == inj_edges.end())
-                continue;
-            phases.push_back((t - *(after - 1)) / (*after - *(after - 1)));
-        }
-        double spread = 0.0;
-        for (double phase : phases) {
-            double difference = phase - phases.front();
-            difference -= std::round(difference);
-            spread = std::max(spread, std::fabs(difference));
-        }
-        result.phase_spread = spread;
-        result.divide = steady && divide > 0 && spread < phase_tolerance ? divide : 0;
-        results.push_back(result);
+        results.push_back(judge_step(step, inj_edges, out_edges, window));
     }
     return results;
+}
+
+StepResult judge_step(const Step& step, const std::vector<double>& input_edges,
+                      const std::vector<double>& output_edges, meas::Window window)
+{
+    StepResult result;
+    result.step = step;
+    const auto outs = meas::in_window(output_edges, window);
+    if (outs.size() < 2)
+        return result;
+    result.output = (outs.size() - 1) / (outs.back() - outs.front());
+    if (step.frequency <= 0.0)
+        return result;
+    const auto ins = meas::in_window(input_edges, window);
+    if (ins.size() < 2)
+        throw Failure("the input does not switch in a running step");
+    result.input = (ins.size() - 1) / (ins.back() - ins.front());
+
+    // input cycles in every output cycle, and the output's phase against the input
+    const auto counts = meas::cycle_counts(outs, input_edges);
+    const int divide = counts.front();
+    const bool steady = std::all_of(counts.begin(), counts.end(), [&](int n) { return n == divide; });
+    std::vector<double> phases;
+    for (double t : outs) {
+        const auto after = std::upper_bound(input_edges.begin(), input_edges.end(), t);
+        if (after == input_edges.begin() || after == input_edges.end())
+            continue;
+        phases.push_back((t - *(after - 1)) / (*after - *(after - 1)));
+    }
+    if (phases.size() < 2)
+        return result;
+    for (double phase : phases) {
+        double difference = phase - phases.front();
+        difference -= std::round(difference);
+        result.phase_spread = std::max(result.phase_spread, std::fabs(difference));
+    }
+    result.divide = steady && divide > 0 && result.phase_spread < phase_tolerance ? divide : 0;
+    return result;
 }
 
 std::vector<double> free_running(const Corner& corner, Load load, const std::string& stem)
@@ -426,51 +430,6 @@ std::vector<LockRange> lock_ranges(const Corner& corner, const std::vector<int>&
         ranges.push_back(range);
     }
     return ranges;
-}
-
-std::vector<double> dco_bands(const Corner& corner, const std::vector<int>& bands, int fine, const std::string& stem)
-{
-    const double start = 0.3e-9;
-    const double length = 0.8e-9;
-    const double settle = 0.2e-9;
-    const double vdd = corner.vdd;
-    const double stop = start + length * bands.size();
-
-    std::string deck = bench::preamble(corner, "dco bands with the ilfd as load", false, false);
-    deck += "Xdco en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 inj vdd 0 dco\n";
-    deck += "Xilfd inj code0 code1 code2 code3 out vdd 0 ilfd\n";
-    deck += divider_input(corner) + "Xdiv out vdd 0 ilfd_divider_input\n";
-    deck += "Cw_inj inj 0 {1f*wire}\nCw_out out 0 {1f*wire}\n";
-    deck += bench::code_sources("fine", 8, fine, vdd) + bench::code_sources("code", 4, 8, vdd);
-    deck += "Ven en_s 0 pwl(0 0 20p 0 30p " + number(vdd) + ")\nRen en_s en 1k\n";
-    for (int bit = 0; bit < 5; ++bit) {
-        std::string pwl = "Vband" + std::to_string(bit) + " band" + std::to_string(bit) + "_s 0 pwl(0 ";
-        double level = ((bands.front() >> bit) & 1) ? vdd : 0.0;
-        pwl += number(level);
-        for (std::size_t k = 1; k < bands.size(); ++k) {
-            const double next = ((bands[k] >> bit) & 1) ? vdd : 0.0;
-            if (next != level)
-                pwl += "\n+ " + number(start + k * length) + " " + number(level) + " " +
-                       number(start + k * length + edge_time) + " " + number(next);
-            level = next;
-        }
-        deck += pwl + ")\nRband" + std::to_string(bit) + " band" + std::to_string(bit) + "_s band" +
-                std::to_string(bit) + " 1k\n";
-    }
-    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
-    deck += "wrdata " + stem + ".txt v(inj)\necho loop_deck_done\n.endc\n.end\n";
-    bench::simulate(corner, stem, deck, 2e-12);
-
-    const meas::Waveform wave = bench::waveform(corner, stem + ".txt", stop);
-    const auto edges = bench::rising(wave, 0, vdd / 2);
-    std::vector<double> frequencies;
-    for (std::size_t k = 0; k < bands.size(); ++k) {
-        const auto inside = meas::in_window(edges, {start + k * length + settle, start + (k + 1) * length});
-        if (inside.size() < 2)
-            throw Failure(stem + ": the dco has fewer than two cycles at band " + std::to_string(bands[k]));
-        frequencies.push_back((inside.size() - 1) / (inside.back() - inside.front()));
-    }
-    return frequencies;
 }
 
 double band_of(const std::vector<double>& table, double frequency)

@@ -55,28 +55,35 @@ std::string divider_input(const bench::Corner& corner);
 // its flops sit behind the buffer and the ILFD's own output stage
 enum class Load { divider, divider_input };
 
+// .ic line for an ILFD instance xilfd whose input net is inj: the coupling capacitors start
+// charged to the gate bias against the average of inj (vdd with the dco stopped, half of
+// it running), so the gates need not settle; a short run of the bias branch gives the bias
+std::string initial_conditions(const bench::Corner& corner, const std::string& stem, bool stopped);
+
 // the ILFD driven through the DCO's output stage from a phase-continuous stimulus,
 // stepped through the given codes and frequencies in one transient
 std::vector<StepResult> run_steps(const bench::Corner& corner, const std::string& stem, const std::vector<Step>& steps,
                                   Load load);
 
+// one step judged from the rising edges of the input and the output within a window; a
+// running step whose input has fewer than two edges there is a failure
+StepResult judge_step(const Step& step, const std::vector<double>& input_edges,
+                      const std::vector<double>& output_edges, meas::Window window);
+
 // free-running frequency of every code with the DCO stopped
 std::vector<double> free_running(const bench::Corner& corner, Load load, const std::string& stem = "ilfd_free");
 
-// lowest and highest input at which each listed code divides by exactly 2; the input is
-// stepped outward from twice the free-running frequency, coarse steps first, then a
-// fixed number of halvings at each edge
+// lowest and highest input at which each listed code divides by exactly 2. Three rounds,
+// each one transient over all codes: probes 28 % either side of twice the free-running
+// frequency, then 5 % further out until an edge is passed, then halvings. An edge 28 to
+// 38 % out is found to within 2.5 or 5 % of twice the free-running frequency, others more
+// coarsely, and every edge is reported on its locked side.
 std::vector<LockRange> lock_ranges(const bench::Corner& corner, const std::vector<int>& codes,
                                    const std::vector<double>& free_running, Load load,
                                    const std::string& stem = "ilfd_lock");
 
-// the dco's frequency at each listed band and one fine code, running and loaded by the ILFD,
-// all bands in one transient
-std::vector<double> dco_bands(const bench::Corner& corner, const std::vector<int>& bands, int fine,
-                              const std::string& stem = "ilfd_dco_bands");
-
-// the band, with fractions, at which the dco runs at a frequency, from a table of all 32
-// bands at one fine code; log frequency is interpolated linearly between bands
+// the band, with fractions, at which the dco runs at a frequency, from a table of band
+// frequencies; log frequency is interpolated linearly between bands
 double band_of(const std::vector<double>& table, double frequency);
 
 // the code a 4-bit SAR keeps for a target input: binary search of the free-running

@@ -1,5 +1,16 @@
 # ILFD code step against the DCO bands
 
-The first bank used varactor units of nmos_lvt at 40 nm, 20 fins a node for the LSB, to reach a wide range while the lock range was still narrow. Its codes spanned 2.03 to 4.91 GHz at tt, so a code step grew from 4% at code 0 to 10% at code 15, three to five DCO band steps instead of two. Against the DCO band table at fine code 128, the offset in band = 2 code + offset then drifted by about 18 bands across the codes, far beyond the 2 bands that the loss-of-lock rule allows.
+The sequencer starts each relock at band = 2 code + map_offset, so one ILFD code step must move twice the free-running frequency by exactly two DCO band steps over the whole range, and at every corner. The ILFD therefore uses the DCO's own inverter (lvt, 20 nm, equal fins, scaled from 74 to 8 fins) and the shared 60 nm varactor unit, in a binary bank of 17, 34, 68 and 136 units on each ring node plus 46 fixed units that are always on. Both rings then share the ratio of fixed to switched load, and their codes move together over corners.
 
-With the wider lock range of the complementary injection the range is no longer the limit, so the bank uses the DCO's own unit, one fin of nmos_lvt at 20 nm, with 25 units a node for the LSB. The codes span 2.32 to 4.11 GHz at tt (tb/ilfd_tt.sp), and the offset stays between -1.85 and -0.46 bands over all 16 codes, so a map offset of -1 puts every code within one band of its DCO band at tt. The DCO band table is the one in the DCO run folder at the time, from its current netlist, and will have to be compared again when the DCO is final.
+## Sizing runs
+
+Each run measured the DCO at fine code 128 on all 32 bands in one transient (the DCO loaded by this ILFD), and the free-running frequency of all 16 codes with the DCO stopped. The band of a code is where twice its free-running frequency falls in that table, interpolated in log frequency.
+
+| attempt | bank on each node | code step at tt | band of 2 f_free minus 2 code, codes 1 to 15 |
+|---|---|---|---|
+| 1 | 24, 48, 96, 192 units, no fixed units | 2.85 bands | -8.7 at code 1 to +3.1 at code 15 (tt) |
+| 2 | 17, 34, 68, 136 units and 46 fixed units | 2.0 bands | -0.33 to -0.25 (tt), -1.09 to -0.20 (ss), 0.00 to +0.86 (ff) |
+
+In attempt 1 the ring's own capacitance was a smaller share of the node than in the DCO, so the ILFD tuned by 3.4 over its codes against 2.55 for the DCO over 31 bands. The fixed units restore the DCO's share, and the smaller LSB brings the level back to band 2 code. Code 0 sits just below band 0 at tt and ss, where the table is extrapolated.
+
+These were sizing runs of a scratch program on the bench's functions. The figures that judge the design come from the ilfd bench, which takes the band centres from the DCO bench's band table and the lock-range centre of each code rather than twice its free-running frequency (see the note on the ILFD bench).
