@@ -5,8 +5,8 @@
 #include <cmath>
 #include <future>
 #include <iostream>
+#include <iterator>
 #include <map>
-#include <sstream>
 
 namespace bench {
 
@@ -70,10 +70,14 @@ std::string stepped_bit(const std::string& net, const std::vector<int>& levels, 
     return text;
 }
 
+struct ShortWindow : Failure {
+    using Failure::Failure;
+};
+
 // every code gets a window of the settle time and enough periods at its guessed frequency;
 // the guesses only size the windows, and a window left with too few periods fails
-std::vector<DcoPoint> sweep(const Corner& corner, const std::string& stem, const std::vector<DcoCode>& codes,
-                            const std::vector<double>& guesses, int periods)
+std::vector<DcoPoint> sweep_once(const Corner& corner, const std::string& stem, const std::vector<DcoCode>& codes,
+                                 const std::vector<double>& guesses, int periods)
 {
     std::vector<double> starts;
     double t = start_time;
@@ -114,7 +118,7 @@ std::vector<DcoPoint> sweep(const Corner& corner, const std::string& stem, const
         // that pattern, so periods are counted in multiples of 6
         const int count = inside.empty() ? 0 : (static_cast<int>(inside.size()) - 1) / 6 * 6;
         if (count < periods)
-            throw Failure(stem + ": band " + std::to_string(codes[i].band) + " fine " + std::to_string(codes[i].fine) +
+            throw ShortWindow(stem + ": band " + std::to_string(codes[i].band) + " fine " + std::to_string(codes[i].fine) +
                           " has " + std::to_string(count) + " whole periods in its window, " +
                           std::to_string(periods) + " needed");
         const double first = inside[0], last = inside[count];
@@ -127,6 +131,20 @@ std::vector<DcoPoint> sweep(const Corner& corner, const std::string& stem, const
         points.push_back(point);
     }
     return points;
+}
+
+// a code that runs slower than guessed, as when the bank is miswired, gets the run again with
+// every window sized for the slowest code of the dco
+std::vector<DcoPoint> sweep(const Corner& corner, const std::string& stem, const std::vector<DcoCode>& codes,
+                            const std::vector<double>& guesses, int periods, double slowest)
+{
+    try {
+        return sweep_once(corner, stem, codes, guesses, periods);
+    } catch (const ShortWindow& error) {
+        std::cout << "# " << error.what() << "; run again with every window sized for " << slowest / 1e9
+                  << " GHz\n";
+    }
+    return sweep_once(corner, stem, codes, std::vector<double>(codes.size(), slowest), periods);
 }
 
 // 1/f is close to linear in the number of units that are on
@@ -308,22 +326,34 @@ DcoBands measure_dco_bands(const Corner& corner)
     const auto start = std::chrono::steady_clock::now();
     DcoBands result;
 
-    const auto ends = sweep(corner, "dco_ends", {{0, 0}, {31, 255}}, {3e9, 7e9}, band_periods);
+    // every unit is on at code 0 and off at the top code, however the banks are wired
+    const auto ends = sweep(corner, "dco_ends", {{0, 0}, {31, 255}}, {3e9, 7e9}, band_periods, 2e9);
     const double f_low = ends[0].frequency, f_high = ends[1].frequency;
 
-    // two halves side by side, one thread each
-    auto half = [&](int first_band, const std::string& stem) {
+    // two decks side by side, one thread each, split where the guessed run times are equal
+    std::vector<double> band_time(dco_bands, 0.0);
+    double total = 0.0;
+    for (int b = 0; b < dco_bands; ++b) {
+        for (int fine : {0, 255})
+            band_time[b] += settle_time + (band_periods + 1.5) / guess_frequency(f_low, f_high, b, fine);
+        total += band_time[b];
+    }
+    int split = 1;
+    for (double sum = band_time[0]; split < dco_bands - 1 && sum + band_time[split] <= total / 2; ++split)
+        sum += band_time[split];
+
+    auto part = [&](int first_band, int end_band, const std::string& stem) {
         std::vector<DcoCode> codes;
         std::vector<double> guesses;
-        for (int b = first_band; b < first_band + dco_bands / 2; ++b)
+        for (int b = first_band; b < end_band; ++b)
             for (int fine : {0, 255}) {
                 codes.push_back({b, fine});
                 guesses.push_back(guess_frequency(f_low, f_high, b, fine));
             }
-        return sweep(corner, stem, codes, guesses, band_periods);
+        return sweep(corner, stem, codes, guesses, band_periods, f_low);
     };
-    auto low = std::async(std::launch::async, half, 0, "dco_bands_low");
-    auto high = std::async(std::launch::async, half, dco_bands / 2, "dco_bands_high");
+    auto low = std::async(std::launch::async, part, 0, split, "dco_bands_low");
+    auto high = std::async(std::launch::async, part, split, dco_bands, "dco_bands_high");
     result.points = low.get();
     for (const auto& point : high.get())
         result.points.push_back(point);
@@ -369,7 +399,19 @@ DcoFine measure_dco_fine(const Corner& corner, const DcoBands& bands, double tar
     codes.push_back({neighbour, 0});
     guesses.push_back(bands.points[2 * neighbour].frequency);
 
-    const auto points = sweep(corner, "dco_fine", codes, guesses, fine_periods);
+    // two decks side by side
+    const std::size_t half = codes.size() / 2;
+    auto first = std::async(std::launch::async, [&] {
+        return sweep(corner, "dco_fine_a", {codes.begin(), codes.begin() + half},
+                     {guesses.begin(), guesses.begin() + half}, fine_periods, bands.f_min);
+    });
+    auto second = std::async(std::launch::async, [&] {
+        return sweep(corner, "dco_fine_b", {codes.begin() + half, codes.end()}, {guesses.begin() + half, guesses.end()},
+                     fine_periods, bands.f_min);
+    });
+    auto points = first.get();
+    for (const auto& point : second.get())
+        points.push_back(point);
     std::vector<int> measured;
     std::vector<double> periods;
     for (std::size_t i = 0; i <= fine_codes.size(); ++i) {

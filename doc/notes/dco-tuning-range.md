@@ -1,19 +1,26 @@
 # DCO tuning range
 
-## Ring length at tt
+## Design
 
-An earlier sizing used twice the minimum length in the ring (l=40n, 56 fins in the inverters). At tt its end codes (0, 0) and (31, 255) ran at 4.68 and 8.01 GHz, a ratio of 1.71, which leaves no margin at 8.0 GHz. The varactor unit sets the ceiling. One fin of nmos_lvt at 20 nm averages 46 aF over a rail-to-rail ramp when its line is low and 22.6 aF when its line is high, so the banks alone tune by about 2.0, and every transistor capacitance on a ring node lowers that ratio. Gate capacitance grows faster with length than drive falls, so the ring was moved to l=20n with 41 fins in the inverters and 62 in each NAND pull-down device. The full range at tt is now 4.71 to 8.69 GHz, a ratio of 1.85 (tb/dco_tt.sp). The ring therefore does not follow the twice-minimum-length preference for flicker noise.
+The DCO is a three-stage ring of minimum-length lvt devices (222 fins in the inverters, 333 in each NAND pull-down device) loaded by three kinds of the shared varactor unit on every ring node. A unit in the DCO is three fins of the `varactor` cell, which is nmos_lvt at 60 nm. The banks hold 85 fine units and 1,860 coarse units a node, switched by their code lines, and 165 fixed units a node have their line tied to VSS, so they are always on.
 
-## Corner coverage (open)
+The long unit tunes by about 4 (91 aF on against 22.6 aF off for one fin over a rail-to-rail swing), which is more than the ring needs. The fixed units take up that excess. They lower the top of the range more than the bottom, so the range can be placed where the corners need it without changing the number of switched units, which the band step of 180 fine codes fixes. Because they are the same unit as the banks, they follow the banks over corners.
 
-The same block does not cover 5.0 to 8.0 GHz at the other corners:
+## Measured range
 
-| corner | lowest code (GHz) | highest code (GHz) | deck |
-|---|---|---|---|
-| ss, 0.665 V, 125 C | 3.78 | 6.47 | tb/dco_ends_ss.sp |
-| tt, 0.70 V, 25 C | 4.71 | 8.69 | tb/dco_tt.sp |
-| ff, 0.735 V, -40 C | 5.60 | 11.66 | tb/dco_ends_ff.sp |
+| corner | f_min (GHz) | f_max (GHz) | worst overlap (%) | band step (codes) | run |
+|---|---|---|---|---|---|
+| tt, 0.70 V, 25 C | 4.125 | 11.27 | 40.1 | 180.03 | dco bench, schematic |
+| ss, 0.665 V, 125 C | 3.552 | 8.685 | 37.1 | 179.77 | dco bench, schematic |
+| ff, 0.735 V, -40 C | 4.465 | 14.26 | 42.3 | 180.07 | dco bench, schematic |
 
-The top of the range falls to 0.745 of tt at ss and the bottom rises to 1.19 of tt at ff. To cover both corners, the range at tt would have to span a ratio of about 2.6, and no sizing of the ring reaches that with this unit.
+The ss and ff lines come from the bench before it counted periods in multiples of 6 (see the notes on the dco bench), which moved the tt overlap from 39.1 % to 40.1 % and the tt ends by less than 0.01 %. The specification needs 5.0 to 8.0 GHz at every corner, and the plan asks for 3 % beyond each end, so f_min must be at most 4.85 GHz and f_max at least 8.24 GHz. The tight end is the top at ss (8.685 GHz, 5.4 % above 8.24 GHz). The bottom at ff has 8 % to spare.
 
-A longer unit raises the ratio because only its channel part grows. One fin of nmos_lvt at 40 nm keeps 22.6 aF off but averages 68 aF on, and 91 aF at 60 nm. On a copy of this block with 40 nm units and nothing else changed, the end codes ran at 3.30 and 8.69 GHz at tt (ratio 2.63). That would also about double K_fine and change the kind of capacitance that the TDC taps share with the fine bank, so the unit is kept at 20 nm until that is decided for both blocks. The other way out is a range control on the ring strength, which is outside the block's present port list.
+## Attempts
+
+1. First cut: one fin of nmos_lvt at 20 nm a unit, a ring of 41 fins, 1,945 units a node. It ran 4.71 to 8.69 GHz at tt, 3.78 to 6.47 GHz at ss and 5.60 to 11.66 GHz at ff, so dco_high failed at ss and dco_low at ff. The 20 nm unit tunes by about 2.0, and the ring's own capacitance brings that to 1.85.
+2. The 60 nm unit with the same 1,945 units a node and a ring of 74 fins ran 4.56 to 14.44 GHz at tt (a two-code deck, 2 ps maximum step). The ratio of 3.17 was ample, but the whole range sat too high and the coarse steps at the top were wasted.
+3. The same with 187 fixed units a node ran 4.08 to 10.94 GHz at tt, 3.51 to 8.45 GHz at ss and 4.42 to 13.78 GHz at ff (same deck). This met both ends at every corner, with 2.6 % to spare at the ss top beyond the 3 %.
+4. For phase noise the ring, the banks and the fixed units were made three times larger, and the fixed units were cut to 165 a node to raise the range by about 2.5 %, since the ss top was the tighter end. This is the design in the table above. Its DCO draws 3.46 mW at tt and 8.0 GHz against a budget of 4.0 mW.
+
+The ring stays at minimum length, because its gate capacitance cannot be tuned, and the corner spread of the top of the range (0.77 of tt at ss) is set by the ring's drive, not by the units.
