@@ -11,3 +11,15 @@ dcc-rtl-test:
 	  echo "hcg_dcc_tb: $${result:-0 passed, 1 failed}"
 
 TEST_TARGETS += dcc-rtl-test
+
+DCC_PROGRAM := $(BUILD)/tb/dcc
+
+.PHONY: dcc
+
+all: dcc
+
+dcc: $(DCC_PROGRAM)
+
+$(DCC_PROGRAM): tb/dcc/dcc.cpp $(wildcard tb/bench/*.hpp) meas/meas.hpp $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imeas -Itb/bench $< $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a -lfftw3 -lm -o $@

@@ -1,21 +1,21 @@
 .subckt strongarm clk inp inn q VDD VSS
 
 * input pair and tail
-Ntail tail clk VSS VSS nmos_lvt l=20n nfin=4 $ decides 1 mv in about 30 ps
-Ninp dp inp tail VSS nmos_slvt l=20n nfin=4 $ slvt for headroom at a 0.35 v common mode
-Ninn dn inn tail VSS nmos_slvt l=20n nfin=4 $ as Ninp
+Ntail tail clk VSS VSS nmos_lvt l=20n nfin=8 $ a third of the input pair, decides 0.1 mv well inside half a reference cycle
+Ninp dp inp tail VSS nmos_slvt l=20n nfin=24 $ 8.7 mv offset sigma for the pair, about 1.2 % of duty; slvt for headroom at a 0.35 v common mode
+Ninn dn inn tail VSS nmos_slvt l=20n nfin=24 $ as Ninp
 
 * cross-coupled latch
-Nlnp op on dp VSS nmos_lvt l=20n nfin=2 $ regeneration, half the input pair
-Nlnn on op dn VSS nmos_lvt l=20n nfin=2 $ as Nlnp
-Nlpp op on VDD VDD pmos_lvt l=20n nfin=2 $ regeneration
-Nlpn on op VDD VDD pmos_lvt l=20n nfin=2 $ as Nlpp
+Nlnp op on dp VSS nmos_lvt l=20n nfin=6 $ regeneration; the input pair's gain divides its offset
+Nlnn on op dn VSS nmos_lvt l=20n nfin=6 $ as Nlnp
+Nlpp op on VDD VDD pmos_lvt l=20n nfin=4 $ regeneration
+Nlpn on op VDD VDD pmos_lvt l=20n nfin=4 $ as Nlpp
 
 * precharge while clk is low
-Nrop op clk VDD VDD pmos_lvt l=20n nfin=1 $ a nanosecond to precharge, one fin is ample
-Nron on clk VDD VDD pmos_lvt l=20n nfin=1 $ as Nrop
-Nrdp dp clk VDD VDD pmos_lvt l=20n nfin=1 $ clears the input pair drains so no decision carries over
-Nrdn dn clk VDD VDD pmos_lvt l=20n nfin=1 $ as Nrdp
+Nrop op clk VDD VDD pmos_lvt l=20n nfin=2 $ precharges within the low half of the reference cycle
+Nron on clk VDD VDD pmos_lvt l=20n nfin=2 $ as Nrop
+Nrdp dp clk VDD VDD pmos_lvt l=20n nfin=2 $ clears the input pair drains so no decision carries over
+Nrdn dn clk VDD VDD pmos_lvt l=20n nfin=2 $ as Nrdp
 
 * latch node buffers
 * the sr latch loads op and on unequally in its two states, which gave several mv of hysteresis, so it sits behind inverters

@@ -14,14 +14,14 @@ Nc2p ck ck1 vddb vddb pmos_lvt l=20n nfin=2
 Cck1 ck1 0 {1f*wire}
 Cck ck 0 {1f*wire}
 
-* inputs: the detector's 500 fF integrators behind 10 k
+* inputs: the detector's last pole, 36 k onto 3 fF
 * inp steps -1 mV then +1 mV for the delay, then ramps 0.5 mV up and back down for the offset
 Vip vip 0 pwl(0 {0.35-1m} 10n {0.35-1m} 10.1n {0.35+1m} 40n {0.35+1m} 40.1n {0.35-0.25m} 60n {0.35-0.25m} 260n {0.35+0.25m} 460n {0.35-0.25m})
 Vin vin 0 0.35
-Rip vip inp {10k*rscale}
-Rin vin inn {10k*rscale}
-Cip inp 0 {500f*cscale}
-Cin inn 0 {500f*cscale}
+Rip vip inp {36k*rscale}
+Rin vin inn {36k*rscale}
+Cip inp 0 {3f*cscale}
+Cin inn 0 {3f*cscale}
 
 X1 ck inp inn q vdd 0 strongarm
 Cq q 0 2f
