@@ -128,10 +128,11 @@ int main()
         timed("ilfd measurements", [&] { measure_ilfd(corner, blocks); });
         timed("tdc measurements", [&] { measure_tdc(corner, blocks); });
         blocks.edge_jitter = edge_jitter(blocks);
+        {
+            std::ofstream record(corner.dir + "/blocks.txt");
+            model::write_blocks(blocks, record);
+        }
         model::check_blocks(blocks);
-
-        std::ofstream record(corner.dir + "/blocks.txt");
-        model::write_blocks(blocks, record);
 
         const auto start = std::chrono::steady_clock::now();
         const bool complete = model::report(blocks, std::cout);

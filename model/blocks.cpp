@@ -202,8 +202,11 @@ void check_blocks(const Blocks& b)
         throw Error("the fine table must run from code 0 to code 255");
     positive(b.table_frequencies, "table_hz");
     for (std::size_t k = 1; k < b.table_codes.size(); ++k)
-        if (!(b.table_codes[k] > b.table_codes[k - 1]) || !(b.table_frequencies[k] > b.table_frequencies[k - 1]))
-            throw Error("the fine table is not monotonic at code " + std::to_string(b.table_codes[k]));
+        if (!(b.table_codes[k] > b.table_codes[k - 1]))
+            throw Error("the fine table's codes do not rise at entry " + std::to_string(k));
+    // a fine step of the wrong sign at a carry is the DCO's own DNL and is simulated as it is
+    if (!(b.table_frequencies.back() > b.table_frequencies.front()))
+        throw Error("the fine table does not rise from code 0 to code 255");
     if (!(b.noise_carrier > 0) || !(b.thermal_dbc_1mhz < 0) || !(b.flicker_corner >= 0))
         throw Error("the DCO noise needs a carrier, a level below 0 dBc/Hz and a flicker corner");
     positive(b.ilfd_free, "ilfd_free_hz");

@@ -7,8 +7,10 @@ int main(int argc, char** argv)
 {
     const bool gains = argc == 3 && std::string(argv[1]) == "--gains";
     const bool step = argc == 7 && std::string(argv[1]) == "--step";
-    if (argc != 2 && !gains && !step) {
+    const bool written = argc == 5 && std::string(argv[1]) == "--with-gains";
+    if (argc != 2 && !gains && !step && !written) {
         std::cerr << "usage: model BLOCKS_FILE\n       model --gains BLOCKS_FILE\n"
+                     "       model --with-gains KP_AT_16 KI_AT_16 BLOCKS_FILE\n"
                      "       model --step BLOCKS_FILE BAND FINE ILFD_CODE FOLDER\n";
         return 2;
     }
@@ -25,6 +27,8 @@ int main(int argc, char** argv)
             return 0;
         }
         const model::Blocks blocks = model::read_blocks(argv[argc - 1]);
+        if (written)
+            model::write_gains({std::stoi(argv[2]), std::stoi(argv[3])});
         if (!gains)
             return model::report(blocks, std::cout) ? 0 : 1;
         const int map = model::ideal_map_offset(blocks);

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <ctime>
 #include <iomanip>
+#include <optional>
 #include <ostream>
 
 namespace model {
@@ -23,6 +24,7 @@ constexpr double jitter_high = 125e6;
 
 std::clock_t simulated_clock = 0;
 long simulated_cycles = 0;
+std::optional<Gains> written_gains;
 
 // a loop with its own logic, counting the CPU time of every cycle it runs
 struct Session {
@@ -49,9 +51,10 @@ void start(Session& session, const RunOptions& options)
     session.loop.reset(reset_cycles);
     if (options.write_map_offset)
         session.logic->write_register(register_map_offset, options.map_offset & 0x3f);
-    if (options.write_gains) {
-        session.logic->write_register(register_kp, options.gains.kp_at_16);
-        session.logic->write_register(register_ki, options.gains.ki_at_16);
+    const std::optional<Gains> gains = options.write_gains ? std::optional<Gains>(options.gains) : written_gains;
+    if (gains) {
+        session.logic->write_register(register_kp, gains->kp_at_16);
+        session.logic->write_register(register_ki, gains->ki_at_16);
     }
     // a write of N2 restarts the search, so it comes last
     session.logic->write_register(register_n2, options.n2);
@@ -73,6 +76,11 @@ int run_to_lock(Session& session, int max_cycles, CycleRecord* last = nullptr)
     return -1;
 }
 
+}
+
+void write_gains(const Gains& gains)
+{
+    written_gains = gains;
 }
 
 int ideal_map_offset(const Blocks& blocks)

@@ -12,6 +12,9 @@ constexpr int register_ki = 0x4;
 
 constexpr int cold_start_cycles = 20000;
 
+// every later run writes these gains to the register block instead of keeping the logic's own
+void write_gains(const Gains& gains);
+
 int ideal_map_offset(const Blocks& blocks);
 
 struct ColdStart {

@@ -222,12 +222,17 @@ void test_blocks()
     near(10 * std::log10(model::reference_noise(100e3)), -147.5, 1e-9, "reference at 100 kHz");
     near(10 * std::log10(model::reference_noise(5e6)), -155, 1e-9, "reference floor");
 
+    // a carry whose step has the wrong sign is the DCO's own DNL and is kept
+    const auto dip = model::read_blocks(cases + "/fine_dip.txt");
+    check(model::dco_frequency(dip, 28, 192) < model::dco_frequency(dip, 28, 128), "a dip in the fine table is kept");
+    check(model::fine_gain(dip, 28, 160) < 0, "the fine gain inside a dip is negative");
+
     const std::vector<std::pair<std::string, std::string>> broken = {
         {"missing_key.txt", "'tdc_step_s' is missing"},
         {"garbled_number.txt", "is not a number"},
         {"unknown_name.txt", "unknown name"},
         {"short_list.txt", "needs 32 values"},
-        {"fine_not_monotonic.txt", "not monotonic"},
+        {"fine_falling.txt", "does not rise from code 0"},
         {"no_equals.txt", "expected 'name = value'"},
         {"empty.txt", "is missing"},
         {"does_not_exist.txt", "cannot read"},
