@@ -13,7 +13,7 @@ module hcg_cosim #(
   parameter bit TRACK_AT_RESET = 1'b0,
   parameter int FD_GAIN_AT_16 = 37,
   parameter int BAND_GAIN_AT_16 = 53,
-  parameter int EARLY_STOP_COUNT = 23,
+  parameter int EARLY_STOP_COUNT = 19,
   parameter int B_CHECK = 3
 ) (
   input  logic [22:0] din,

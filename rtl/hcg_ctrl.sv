@@ -13,7 +13,7 @@ module hcg_ctrl #(
   parameter bit TRACK_AT_RESET = 1'b0,
   parameter int FD_GAIN_AT_16 = 37,
   parameter int BAND_GAIN_AT_16 = 53,
-  parameter int EARLY_STOP_COUNT = 23,
+  parameter int EARLY_STOP_COUNT = 19,
   parameter int B_CHECK = 3
 ) (
   input  logic        ref_clk,
@@ -54,7 +54,7 @@ module hcg_ctrl #(
   logic [3:0] sar_trial, sar_code, measured_code;
   logic signed [10:0] measured_count;
 
-  logic pi_run, pi_load, pi_adjust, pi_stepping;
+  logic pi_run, pi_load, pi_adjust, pi_stepping, pi_sat_hi, pi_sat_lo;
   logic [4:0] pi_load_band;
   logic [7:0] pi_load_fine;
   logic signed [15:0] pi_adjust_fine;
@@ -99,6 +99,7 @@ module hcg_ctrl #(
   );
 
   hcg_seq #(
+    .BAND_STEP(BAND_STEP),
     .FINE_PRESET(FINE_PRESET),
     .BAND_PRESET(BAND_PRESET),
     .ILFD_PRESET(ILFD_PRESET),
@@ -131,7 +132,9 @@ module hcg_ctrl #(
     .pi_adjust(pi_adjust),
     .pi_adjust_fine(pi_adjust_fine),
     .band(band),
+    .fine(fine),
     .pi_stepping(pi_stepping),
+    .pi_saturated(pi_sat_hi || pi_sat_lo),
     .lock_enable(lock_enable),
     .locked(locked),
     .dcc_start(dcc_start),
@@ -172,7 +175,7 @@ module hcg_ctrl #(
     .measured_count(measured_count)
   );
 
-  // the reading, the saturation flags and the lock count are left open because nothing reads them here
+  // the reading and the lock count are left open because nothing reads them here
   /* verilator lint_off PINCONNECTEMPTY */
   hcg_pi #(
     .BAND_STEP(BAND_STEP),
@@ -194,8 +197,8 @@ module hcg_ctrl #(
     .fine(fine),
     .band(band),
     .stepping(pi_stepping),
-    .sat_hi(),
-    .sat_lo()
+    .sat_hi(pi_sat_hi),
+    .sat_lo(pi_sat_lo)
   );
 
   hcg_lock lock (

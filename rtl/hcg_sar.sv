@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 
 module hcg_sar #(
-  parameter int EARLY_STOP_COUNT = 23
+  parameter int EARLY_STOP_COUNT = 19
 ) (
   input  logic               ref_clk,
   input  logic               rst_n,
@@ -20,13 +20,15 @@ module hcg_sar #(
   logic [1:0] bit_index;
   logic [3:0] neighbour, last_trial;
   logic signed [10:0] last_count;
-  logic code_measured, keep;
+  logic code_measured, keep, zero_pending, neighbour_pending;
 
   function automatic logic [10:0] magnitude(input logic signed [10:0] value);
     magnitude = value < 0 ? -value : value;
   endfunction
 
-  assign trial = picking ? neighbour : code | (4'd1 << bit_index);
+  assign picking = zero_pending || neighbour_pending;
+  assign trial = neighbour_pending ? neighbour :
+                 zero_pending      ? 4'd0 : code | (4'd1 << bit_index);
 
   // a trial whose divided ILFD runs slower than ref (count at or below zero) is
   // below the target, so its bit stays set
@@ -36,7 +38,8 @@ module hcg_sar #(
     if (!rst_n) begin
       code <= '0;
       bit_index <= 2'd3;
-      picking <= 1'b0;
+      zero_pending <= 1'b0;
+      neighbour_pending <= 1'b0;
       finished <= 1'b0;
       early <= 1'b0;
       neighbour <= '0;
@@ -48,11 +51,25 @@ module hcg_sar #(
     end else if (clear) begin
       code <= '0;
       bit_index <= 2'd3;
-      picking <= 1'b0;
+      zero_pending <= 1'b0;
+      neighbour_pending <= 1'b0;
       finished <= 1'b0;
       early <= 1'b0;
       code_measured <= 1'b0;
-    end else if (decide && !picking) begin
+    end else if (decide && zero_pending) begin
+      // code 0 measured after bit 3 cleared, so that its relock can end the
+      // search. a code 0 that is already fast leaves nothing lower to try.
+      zero_pending <= 1'b0;
+      code_measured <= 1'b1;
+      measured_code <= 4'd0;
+      measured_count <= count;
+      if (keep) begin
+        early <= magnitude(count) <= 11'(EARLY_STOP_COUNT);
+      end else begin
+        early <= 1'b0;
+        finished <= 1'b1;
+      end
+    end else if (decide && !neighbour_pending) begin
       last_trial <= trial;
       last_count <= count;
 
@@ -71,20 +88,30 @@ module hcg_sar #(
         end
       end
 
-      // after bit 0 the other code on the target's side is measured too
+      // after bit 0 the other code on the target's side is measured too, unless
+      // it has a measure of its own already
       if (bit_index == 2'd0) begin
         if (keep && trial == 4'd15) begin
           finished <= 1'b1;
+        end else if (!keep && code_measured) begin
+          finished <= 1'b1;
+          early <= 1'b0;
+          if (magnitude(count) <= magnitude(measured_count)) begin
+            code <= trial;
+            measured_code <= trial;
+            measured_count <= count;
+          end
         end else begin
-          picking <= 1'b1;
+          neighbour_pending <= 1'b1;
           neighbour <= keep ? trial + 4'd1 : trial - 4'd1;
         end
       end else begin
+        if (bit_index == 2'd3 && !keep) zero_pending <= 1'b1;
         bit_index <= bit_index - 2'd1;
       end
     end else if (decide) begin
       // final pick, ties keep the bit-0 trial
-      picking <= 1'b0;
+      neighbour_pending <= 1'b0;
       finished <= 1'b1;
       early <= 1'b0;
       if (magnitude(count) < magnitude(last_count)) begin

@@ -1,6 +1,7 @@
 `timescale 1ps/1fs
 
 module hcg_seq #(
+  parameter int BAND_STEP = 180,
   parameter int FINE_PRESET = 128,
   parameter int BAND_PRESET = 16,
   parameter int ILFD_PRESET = 8,
@@ -41,7 +42,9 @@ module hcg_seq #(
   output logic               pi_adjust,
   output logic signed [15:0] pi_adjust_fine,
   input  logic [4:0]         band,
+  input  logic [7:0]         fine,
   input  logic               pi_stepping,
+  input  logic               pi_saturated,
 
   // lock and duty
   output logic               lock_enable,
@@ -75,12 +78,18 @@ module hcg_seq #(
   localparam int LOCK_TIMEOUT = 512;
   localparam int FREQ_WINDOWS = 12;
   localparam int RETRIES = 3;
+  localparam int JUMP_COUNT = 16;
+  localparam int GAIN_MIN_SPAN = 32;
+  localparam int DIVIDE_STEPS = 12;
+  localparam int TRACK_STEP_AT = BAND_STEP + BAND_STEP / 8;
 
   logic [9:0] timer;
   logic window_on, decided, final_relock, to_sync, track_locked, dcc_started, freq_long, freq_damped, warm, warm_start;
-  logic [3:0] warm_code;
+  logic long_from_short, abandoned, skip_relock;
+  logic [3:0] warm_code, abandoned_code;
   logic [3:0] windows;
   logic signed [10:0] last_count;
+  logic settled, window_end, freq_end, freq_last, lock_timeout, false_lock, give_up, retry, next_bit;
 
   // expected band
   // the target's offset from the measured code, in bands, is -r / (1 + r) times
@@ -94,20 +103,34 @@ module hcg_seq #(
     times_gain = value < 0 ? -24'(product) : 24'(product);
   endfunction
 
+  logic [11:0] gain_in_use;
   logic signed [11:0] offset_counts, target_counts;
   logic [7:0] offset_magnitude;
   logic [15:0] offset_square;
-  logic signed [23:0] offset_scaled;
-  logic signed [9:0] expected_wide, start_band_wide, band_error;
+  logic signed [23:0] offset_product, offset_scaled;
+  logic signed [23:0] offset_fine, lock_position, expected_position, position_error;
+  logic signed [9:0] base_band, expected_wide, start_band_wide;
 
   assign offset_counts = -12'(measured_count);
   assign offset_magnitude = measured_count < -11'sd255 || measured_count > 11'sd255 ? 8'd255 :
                             measured_count < 0 ? 8'(-measured_count) : 8'(measured_count);
   assign offset_square = offset_magnitude * offset_magnitude;
   assign target_counts = offset_counts + 12'(offset_square >> 7);
-  assign offset_scaled = times_gain(target_counts, band_gain) + 24'sd128;
-  assign expected_wide = 10'({measured_code, 1'b0}) + 10'(map_offset) + 10'(offset_scaled >>> 8);
-  assign band_error = 10'(band) - expected_wide;
+  assign offset_product = times_gain(target_counts, gain_in_use);
+  assign offset_scaled = offset_product + 24'sd128;
+  assign base_band = 10'({measured_code, 1'b0}) + 10'(map_offset);
+  assign expected_wide = base_band + 10'(offset_scaled >>> 8);
+
+  // the check compares positions in fine codes, so neither the lock's fine code
+  // nor the fraction of the expected band is rounded away. a lock is false when
+  // it lies more than B_CHECK whole bands from the expected band, that is, more
+  // than B_CHECK + 0.5 bands from its position.
+  localparam int CHECK_SPAN = B_CHECK * BAND_STEP + BAND_STEP / 2;
+
+  assign offset_fine = 24'((32'(offset_product) * 32'(BAND_STEP)) >>> 8);
+  assign lock_position = $signed(24'(band) * 24'(BAND_STEP) + 24'(fine));
+  assign expected_position = 24'(base_band) * 24'(BAND_STEP) + 24'(FINE_PRESET) + offset_fine;
+  assign position_error = lock_position - expected_position;
   assign expected_band = expected_wide > 10'sd127 ? 8'sd127 : expected_wide < -10'sd128 ? -8'sd128 : 8'(expected_wide);
 
   // relock band, clamped
@@ -152,6 +175,95 @@ module hcg_seq #(
   assign pi_adjust_fine = correction_window > 24'sd4095  ? 16'sd4095 :
                           correction_window < -24'sd4095 ? -16'sd4095 : 16'(correction_window);
 
+  // band gain seen in the relock
+  // the corner scales the DCO's gain per fine code, and the register tables
+  // hold the typical one. the first move of a cold relock and the change of
+  // count it causes give the gain in 2^-8 bands per count, 1024 F / (W dv),
+  // with counts linearised as 4 (-c + c^2 / 128). a move that ends clamped at
+  // band 0 or 31, a change of under 8 counts or a gain outside half to twice
+  // the table's is not used.
+  logic gain_valid, gain_first, gain_clamped, dividing, divided, gain_sample;
+  logic signed [15:0] first_move;
+  logic signed [13:0] first_offset, window_offset;
+  logic signed [14:0] offset_change;
+  logic [14:0] change_magnitude;
+  logic [15:0] move_magnitude;
+  logic [33:0] remainder, divisor;
+  logic [3:0] divide_count;
+  logic [11:0] quotient, measured_gain;
+
+  assign window_offset = -14'(fd_count) * 14'sd4 + 14'(count_square >> 5);
+  assign offset_change = 15'(first_offset) - 15'(window_offset);
+  assign change_magnitude = offset_change < 0 ? 15'(-offset_change) : 15'(offset_change);
+  assign move_magnitude = first_move < 0 ? 16'(-first_move) : 16'(first_move);
+  assign gain_sample = gain_first && freq_end && !give_up && !gain_clamped && !pi_saturated &&
+                       (first_move < 0) == (offset_change < 0) && change_magnitude >= 15'(GAIN_MIN_SPAN);
+  assign gain_in_use = gain_valid ? measured_gain : band_gain;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      gain_valid <= 1'b0;
+      gain_first <= 1'b0;
+      gain_clamped <= 1'b0;
+      dividing <= 1'b0;
+      divided <= 1'b0;
+      first_move <= '0;
+      first_offset <= '0;
+      remainder <= '0;
+      divisor <= '0;
+      divide_count <= '0;
+      quotient <= '0;
+      measured_gain <= '0;
+    end else if (restart || state == RESET) begin
+      gain_valid <= 1'b0;
+      gain_first <= 1'b0;
+      dividing <= 1'b0;
+      divided <= 1'b0;
+    end else begin
+      divided <= 1'b0;
+
+      // first window of a cold relock
+      if (state == START) begin
+        gain_first <= 1'b0;
+      end else if (freq_end && windows == '0 && !fd_long && !count_small && !give_up) begin
+        gain_first <= 1'b1;
+        gain_clamped <= 1'b0;
+        first_move <= pi_adjust_fine;
+        first_offset <= window_offset;
+      end else if (freq_end) begin
+        gain_first <= 1'b0;
+      end else if (gain_first && pi_saturated) begin
+        gain_clamped <= 1'b1;
+      end
+
+      // restoring division, rounded
+      if (gain_sample) begin
+        dividing <= 1'b1;
+        divide_count <= 4'(DIVIDE_STEPS - 1);
+        quotient <= '0;
+        divisor <= 34'(change_magnitude) * 34'(BAND_STEP) << (DIVIDE_STEPS - 1);
+        remainder <= (34'(move_magnitude) << 10) + (34'(change_magnitude) * 34'(BAND_STEP) >> 1);
+      end else if (dividing) begin
+        if (remainder >= divisor) begin
+          remainder <= remainder - divisor;
+          quotient <= {quotient[10:0], 1'b1};
+        end else begin
+          quotient <= {quotient[10:0], 1'b0};
+        end
+        divisor <= divisor >> 1;
+        divide_count <= divide_count - 4'd1;
+        if (divide_count == '0) begin
+          dividing <= 1'b0;
+          divided <= 1'b1;
+        end
+      end
+
+      if (divided && quotient >= band_gain >> 1 && 13'(quotient) <= 13'(band_gain) << 1) begin
+        gain_valid <= 1'b1;
+        measured_gain <= quotient;
+      end
+    end
+
 
   // outputs decoded from the state
   assign fd_long = state == FREQ && freq_long;
@@ -159,9 +271,10 @@ module hcg_seq #(
   assign lock_enable = pi_run;
   assign pi_load_fine = 8'(FINE_PRESET);
 
-  logic [3:0] ilfd_next;
+  logic [3:0] ilfd_next, track_code;
   assign ilfd_next = TRACK_AT_RESET || state == RESET ? 4'(ILFD_PRESET) :
-                     state == MEASURE                  ? sar_trial : sar_code;
+                     state == MEASURE                  ? sar_trial :
+                     state == TRACK                    ? track_code : sar_code;
 
   // analog controls from flops
   // the ILFD code follows the state one cycle late, inside the settling time.
@@ -171,10 +284,47 @@ module hcg_seq #(
     if (!rst_n) ilfd_code <= 4'(ILFD_PRESET);
     else        ilfd_code <= ilfd_next;
 
+  // ILFD code in tracking
+  // the ILFD is built from the ring's stage, so it drifts with the DCO. its
+  // code moves two bands, and it is stepped when the DCO has moved 1.125 bands
+  // from where the code was set, which leaves 0.25 band of hysteresis.
+  logic signed [13:0] position, track_anchor, track_error;
+
+  assign position = 14'(band) * 14'(BAND_STEP) + 14'(fine);
+  assign track_error = position - track_anchor;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      track_code <= 4'(ILFD_PRESET);
+      track_anchor <= '0;
+    end else if (state == CHECK) begin
+      track_code <= sar_code;
+      track_anchor <= position;
+    end else if (state == TRACK) begin
+      if (track_error >= 14'(TRACK_STEP_AT) && track_code != 4'd15) begin
+        track_code <= track_code + 4'd1;
+        track_anchor <= track_anchor + 14'(2 * BAND_STEP);
+      end else if (track_error <= -14'(TRACK_STEP_AT) && track_code != 4'd0) begin
+        track_code <= track_code - 4'd1;
+        track_anchor <= track_anchor - 14'(2 * BAND_STEP);
+      end
+    end
+
+  // abandoned relock
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      abandoned <= 1'b0;
+      abandoned_code <= '0;
+    end else if (restart || state == RESET) begin
+      abandoned <= 1'b0;
+    end else if (give_up) begin
+      abandoned <= 1'b1;
+      abandoned_code <= sar_code;
+    end
+
   // ends of a relock
   // a code that was never measured has no count of its own to set the expected
   // band, so a lock on it is not checked. such a lock cannot end the search.
-  logic settled, window_end, freq_end, freq_last, lock_timeout, false_lock, give_up, retry, next_bit;
 
   assign settled = timer == 10'(SETTLE_CYCLES - 1);
   assign window_end = window_on && fd_done;
@@ -182,9 +332,15 @@ module hcg_seq #(
   assign freq_last = windows == 4'(FREQ_WINDOWS - 1);
   assign lock_timeout = state == PHASE && !locked && timer == 10'(LOCK_TIMEOUT - 1);
   assign false_lock = state == CHECK && measured_code == sar_code &&
-                      (band_error > $signed(10'(B_CHECK)) || band_error < -$signed(10'(B_CHECK)));
-  assign give_up = lock_timeout || freq_end && (count_stalled || freq_last && !(count_small && fd_long));
-  assign retry = false_lock || give_up && final_relock;
+                      (position_error > 24'(CHECK_SPAN) || position_error < -24'(CHECK_SPAN));
+  // a long window that reads more than JUMP_COUNT after a short one read 2 or
+  // less means the DCO has left the ILFD's range, and a relock on a code
+  // abandoned earlier in the same search is not run again
+  logic count_jumped;
+  assign count_jumped = fd_long && long_from_short && magnitude(fd_count) > 11'(JUMP_COUNT);
+  assign give_up = lock_timeout || freq_end && (count_stalled || count_jumped || freq_last && !(count_small && fd_long));
+  assign skip_relock = state == MEASURE && decided && !sar_picking && abandoned && abandoned_code == sar_code;
+  assign retry = false_lock || give_up && final_relock || skip_relock && sar_finished;
   assign next_bit = give_up && !final_relock || state == CHECK && !false_lock && !final_relock && !sar_early;
 
   // strobes
@@ -212,6 +368,7 @@ module hcg_seq #(
       windows <= '0;
       last_count <= '0;
       freq_long <= 1'b0;
+      long_from_short <= 1'b0;
       freq_damped <= 1'b0;
       warm <= 1'b0;
       warm_start <= 1'b0;
@@ -282,7 +439,7 @@ module hcg_seq #(
           if (decided) begin
             decided <= 1'b0;
             timer <= '0;
-            if (!sar_picking) begin
+            if (!sar_picking && !skip_relock) begin
               state <= START;
               warm_start <= warm && warm_code == sar_code;
               final_relock <= sar_finished;
@@ -306,6 +463,7 @@ module hcg_seq #(
             windows <= '0;
             last_count <= '0;
             freq_long <= warm_start;
+            long_from_short <= 1'b0;
             freq_damped <= 1'b0;
             to_sync <= 1'b0;
           end
@@ -332,6 +490,7 @@ module hcg_seq #(
               to_sync <= 1'b1;
             end else if (count_small) begin
               freq_long <= 1'b1;
+              long_from_short <= 1'b1;
               last_count <= '0;
             end else begin
               last_count <= fd_count;

@@ -10,6 +10,8 @@ module hcg_ctrl_tb;
   localparam real JITTER = 1.5;
   localparam real LAUNCH = 100.0;
   localparam real CYCLE_US = 0.004;
+  localparam real SLOW_SCALE = 0.745;
+  localparam real FAST_SCALE = 1.19;
 
   // DCO: f = A / (B - x) GHz, x = band W + fine, 4.1 to 11.1 GHz at tt
   localparam real DCO_A = 37940.0;
@@ -24,6 +26,8 @@ module hcg_ctrl_tb;
   localparam real FORCED_THIRD_HIGH = 3.75;
 
   localparam int STATE_RESET = 0;
+  localparam int STATE_MEASURE = 1;
+  localparam int STATE_START = 2;
   localparam int STATE_FREQ = 3;
   localparam int STATE_SYNC = 4;
   localparam int STATE_PHASE = 5;
@@ -56,7 +60,7 @@ module hcg_ctrl_tb;
   // model settings, set by each case
   real corner_scale, dco_scale, dco_offset, drift_per_cycle, ilfd_shift, release_phase, release_kick;
   int band_step_model, duty_at_zero, duty_step, comparator_offset;
-  bit force_third, kick_armed, half_period_start;
+  bit force_third, kick_armed, half_period_start, ilfd_drifts;
 
   // model state
   real phase, f_dco, f0, f_div, rho;
@@ -67,9 +71,12 @@ module hcg_ctrl_tb;
   int passed = 0;
   int failed = 0;
   int false_locks, resets, freq_band_steps, track_band_steps, losses, reset_run, longest_reset_run;
-  int first_track_cycle, dcc_start_cycle, chop_cycles;
+  int first_track_cycle, dcc_start_cycle, chop_cycles, abandons, repeated_abandons, ilfd_track_steps;
+  int relock_start_cycle, longest_abandoned;
+  logic [15:0] abandoned_codes;
   real max_dco_forced;
   logic [4:0] last_band;
+  logic [3:0] last_ilfd_code;
   logic [3:0] last_state;
   logic last_locked;
 
@@ -77,8 +84,9 @@ module hcg_ctrl_tb;
     return corner_scale * DCO_A / (DCO_B - (band_value * band_step_model + fine_value));
   endfunction
 
+  // the ILFD shares the ring's stage, so a drift case may move it with the DCO
   function automatic real ilfd_free_ghz(input int code);
-    return dco_ghz(2.0 * (code + ilfd_shift) + MAP_TRUE, 128.0) / 2.0;
+    return dco_ghz(2.0 * (code + ilfd_shift) + MAP_TRUE, 128.0) / 2.0 * (ilfd_drifts ? 1.0 + dco_offset : 1.0);
   endfunction
 
   function automatic real wrap(input real value, input real span);
@@ -190,6 +198,16 @@ module hcg_ctrl_tb;
       $display("  cycle %0d: window of %0d ends, count %0d, f_dco %.4f, ratio %0d", cycle, dut.fd_long ? 512 : 128,
                dut.fd_count, f_dco, ratio);
     if (state == STATE_RESET && last_state != STATE_RESET) resets++;
+    if (state == STATE_RESET) abandoned_codes = '0;
+    if ((last_state == STATE_FREQ || last_state == STATE_PHASE) && (state == STATE_MEASURE || state == STATE_RESET)) begin
+      abandons++;
+      abandoned_codes[dut.sar_code] = 1'b1;
+      if (cycle - relock_start_cycle > longest_abandoned) longest_abandoned = cycle - relock_start_cycle;
+    end
+    if (state == STATE_START && last_state != STATE_START) relock_start_cycle = cycle;
+    if (state == STATE_START && last_state != STATE_START && abandoned_codes[dut.sar_code]) repeated_abandons++;
+    if (state == STATE_TRACK && last_state == STATE_TRACK && ilfd_code != last_ilfd_code) ilfd_track_steps++;
+    last_ilfd_code = ilfd_code;
     if (state == STATE_RESET && last_state == STATE_CHECK) false_locks++;
     if (state == STATE_RESET) reset_run++;
     else begin
@@ -243,6 +261,12 @@ module hcg_ctrl_tb;
     dcc_start_cycle = -1;
     chop_cycles = 0;
     max_dco_forced = 0.0;
+    abandons = 0;
+    repeated_abandons = 0;
+    ilfd_track_steps = 0;
+    longest_abandoned = 0;
+    relock_start_cycle = cycle;
+    abandoned_codes = '0;
   endtask
 
   // power-up at tt with the model's own map, then N2 written
@@ -255,6 +279,7 @@ module hcg_ctrl_tb;
     ilfd_shift = 0.0;
     band_step_model = 180;
     force_third = 1'b0;
+    ilfd_drifts = 1'b0;
     kick_armed = 1'b0;
     half_period_start = 1'b0;
     release_phase = 0.0;
@@ -294,6 +319,8 @@ module hcg_ctrl_tb;
   endtask
 
   // lock held and on frequency over a stretch of cycles
+  real last_margin;
+
   task automatic check_locked(input string name, input int n2, input int stretch);
     real sum, average, margin;
     int held, divided, edges_start, ratio_bad;
@@ -311,6 +338,7 @@ module hcg_ctrl_tb;
     divided = div_edges - edges_start;
     average = sum / stretch;
     margin = (f_dco - HALF_LOW * f0 < HALF_HIGH * f0 - f_dco ? f_dco - HALF_LOW * f0 : HALF_HIGH * f0 - f_dco) / f_dco;
+    last_margin = margin;
     check({name, ": lock held"}, held == stretch);
     check({name, ": divide by 2 in the ILFD"}, ratio_bad == 0);
     check({name, ": one divided edge a reference cycle"}, divided == stretch);
@@ -472,8 +500,10 @@ module hcg_ctrl_tb;
     report_lock(name, cycles);
     check({name, ": locked"}, cycles > 0);
     if (cycles > 0) begin
-      check({name, ": code 2 or 3 kept"}, ilfd_code == 2 || ilfd_code == 3);
+      check({name, ": code 2 or 3 kept, or code 0 stopped early"},
+            ilfd_code == 2 || ilfd_code == 3 || ilfd_code == 0 && !dut.sar.finished);
       check_locked(name, 10, 256);
+      check({name, ": ILFD margin at least 5 %"}, last_margin >= 0.05);
     end
 
     // R3: the code below the target 0.8 % off
@@ -489,8 +519,22 @@ module hcg_ctrl_tb;
     end
 
     // R12: early stop on the bit-3 trial, several bands from the map
-    name = "early stop on the bit-3 trial, N2 = 15";
+    // code 8 reads -21 here, which leaves 4.2 % of the ILFD's range, so it must
+    // not end the search
+    name = "no early stop on the bit-3 trial, N2 = 15";
     power_up(15, MAP_TRUE);
+    wait_lock(20000, cycles);
+    report_lock(name, cycles);
+    check({name, ": locked"}, cycles > 0);
+    if (cycles > 0) begin
+      check({name, ": no early stop on code 8"}, !(ilfd_code == 8 && !dut.sar.finished));
+      check({name, ": not called false"}, dut.seq.retries == 0);
+      check_locked(name, 15, 256);
+      check({name, ": ILFD margin at least 5 %"}, last_margin >= 0.05);
+    end
+    name = "early stop on the bit-3 trial 5 bands from the map, N2 = 15";
+    power_up(15, MAP_TRUE);
+    ilfd_shift = 0.64;
     wait_lock(20000, cycles);
     report_lock(name, cycles);
     check({name, ": locked"}, cycles > 0);
@@ -499,6 +543,7 @@ module hcg_ctrl_tb;
       check({name, ": not called false"}, dut.seq.retries == 0);
       check({name, ": band at least 4 from the map"}, int'(band) - (2 * 8 + MAP_TRUE) >= 4);
       check_locked(name, 15, 256);
+      check({name, ": ILFD margin at least 5 %"}, last_margin >= 0.05);
     end
     name = "early stop on the bit-3 trial, N2 = 12";
     power_up(12, MAP_TRUE - 6);
@@ -511,6 +556,100 @@ module hcg_ctrl_tb;
       check({name, ": not called false"}, dut.seq.retries == 0);
       check({name, ": band at least 4 from the map"}, int'(band) - (2 * 8 + MAP_TRUE - 6) >= 4);
       check_locked(name, 12, 256);
+    end
+
+
+    // slow and fast corners, with the DCO and ILFD scaled together and the gains
+    // at their tt values. map_offset is written as 0 and the ILFD's codes sit at
+    // band 2 code + e, so the map is off by e bands.
+    for (int corner = 0; corner < 2; corner++)
+      for (int map_error = -2; map_error <= 2; map_error++)
+        for (int n2 = 10; n2 <= 16; n2 += 2) begin
+          name = $sformatf("%s, map error %0d, N2 = %0d", corner == 0 ? "ss" : "ff", map_error, n2);
+          power_up(n2, 0);
+          corner_scale = corner == 0 ? SLOW_SCALE : FAST_SCALE;
+          ilfd_shift = (map_error - MAP_TRUE) / 2.0;
+          wait_lock(20000, cycles);
+          report_lock(name, cycles);
+          check({name, ": locked"}, cycles > 0);
+          check({name, ": no false lock or retry"}, false_locks == 0 && dut.seq.retries == 0);
+          if (cycles > 0) begin
+            check({name, ": lock within 30 us"}, cycles * CYCLE_US <= 30.0);
+            if (cycles * CYCLE_US > worst_lock_us) worst_lock_us = cycles * CYCLE_US;
+            check_locked(name, n2, 256);
+          end
+        end
+
+    // fast corner with the ILFD 3 bands above the map, one band beyond the map
+    // error allowed. a correct lock can then be called false once, and the
+    // specification's lock time with one retry applies.
+    for (int n2 = 12; n2 <= 14; n2 += 2) begin
+      name = $sformatf("ff, map error 3, N2 = %0d", n2);
+      power_up(n2, 0);
+      corner_scale = FAST_SCALE;
+      ilfd_shift = 1.0;
+      wait_lock(20000, cycles);
+      report_lock(name, cycles);
+      check({name, ": locked"}, cycles > 0);
+      check({name, ": at most one retry"}, dut.seq.retries <= 1);
+      if (cycles > 0) begin
+        check({name, ": lock within 30 us"}, cycles * CYCLE_US <= 30.0);
+        check_locked(name, n2, 256);
+      end
+    end
+
+    // divide-by-3 at ff, where 5.0 GHz clears every bit
+    name = "divide-by-3 false lock at ff, N2 = 10";
+    power_up(10, MAP_TRUE + 3);
+    corner_scale = FAST_SCALE;
+    ilfd_shift = 1.5;
+    fork
+      begin
+        wait (state == 2 && (dut.seq.final_relock || dut.sar_early) && dut.seq.retries == 0);
+        force_third = 1'b1;
+        wait (dut.seq.retries == 1);
+        force_third = 1'b0;
+      end
+    join_none
+    wait_lock(30000, cycles);
+    disable fork;
+    report_lock(name, cycles);
+    force_third = 1'b0;
+    check({name, ": DCO pulled to 7.5 GHz in divide-by-3"}, max_dco_forced > 7.3);
+    check({name, ": false lock caught by the band check and retried once"}, false_locks == 1 && dut.seq.retries == 1);
+    check({name, ": locked after the retry"}, cycles > 0);
+    check({name, ": lock within 30 us with the retry"}, cycles > 0 && cycles * CYCLE_US <= 30.0);
+    if (cycles > 0) check_locked(name, 10, 256);
+
+    // a relock that cannot lock: code 8's divide-by-2 range ends at 7.38 GHz
+    name = "relock beyond the ILFD's range, N2 = 15, map error -1";
+    power_up(15, 0);
+    ilfd_shift = -1.0;
+    wait_lock(20000, cycles);
+    report_lock(name, cycles);
+    check({name, ": relock abandoned"}, abandons >= 1);
+    check({name, ": abandoned within 4 us"}, longest_abandoned > 0 && longest_abandoned * CYCLE_US <= 4.0);
+    check({name, ": abandoned relock not repeated"}, repeated_abandons == 0);
+    check({name, ": locked"}, cycles > 0);
+    check({name, ": no retry"}, dut.seq.retries == 0);
+    if (cycles > 0) begin
+      check({name, ": lock within 12 us"}, cycles * CYCLE_US <= 12.0);
+      check_locked(name, 15, 256);
+    end
+    $display("  %s: %0d abandoned, longest %.2f us", name, abandons, longest_abandoned * CYCLE_US);
+
+    // early stop margin at the code the search keeps
+    name = "early stop margin at ff, N2 = 14, map error -1";
+    power_up(14, 0);
+    corner_scale = FAST_SCALE;
+    ilfd_shift = -1.0;
+    wait_lock(20000, cycles);
+    report_lock(name, cycles);
+    check({name, ": locked"}, cycles > 0);
+    check({name, ": no retry"}, dut.seq.retries == 0);
+    if (cycles > 0) begin
+      check_locked(name, 14, 256);
+      check({name, ": ILFD margin at least 5 %"}, last_margin >= 0.05);
     end
 
     // two band steps while tracking, the DCO drifting down 8.5 %
@@ -526,6 +665,28 @@ module hcg_ctrl_tb;
       check({name, ": lock never lost"}, losses == 0 && resets == 0);
       check_locked(name, 16, 256);
       $display("  %s: band %0d to %0d, %0d steps", name, start_band, band, track_band_steps);
+    end
+
+    // the DCO and the ILFD drifting down 8.5 % together
+    for (int k = 0; k < 2; k++) begin
+      int n2, start_code;
+      n2 = k == 0 ? 15 : 16;
+      name = $sformatf("DCO and ILFD drifting together, N2 = %0d", n2);
+      cold_start(name, n2, MAP_TRUE, cycles);
+      if (cycles > 0) begin
+        start_band = band;
+        start_code = ilfd_code;
+        ilfd_drifts = 1'b1;
+        drift_per_cycle = -0.085 / 16000.0;
+        repeat (16000) @(posedge ref_clk);
+        drift_per_cycle = 0.0;
+        #3;
+        check({name, ": band up by at least 2"}, int'(band) - start_band >= 2);
+        check({name, ": ILFD code stepped up"}, int'(ilfd_code) > start_code);
+        check({name, ": lock never lost"}, losses == 0 && resets == 0);
+        check_locked(name, n2, 256);
+        $display("  %s: band %0d to %0d, ILFD code %0d to %0d", name, start_band, band, start_code, ilfd_code);
+      end
     end
 
     // loss of lock: the DCO jumps 4 % while tracking
