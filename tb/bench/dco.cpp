@@ -435,6 +435,42 @@ DcoFine measure_dco_fine(const Corner& corner, const DcoBands& bands, double tar
     return result;
 }
 
+DcoFineSweep measure_dco_fine_all(const Corner& corner, const DcoBands& bands, const DcoFine& fine)
+{
+    const auto start = std::chrono::steady_clock::now();
+    const DcoPoint& low = bands.points[2 * fine.band];
+    const DcoPoint& high = bands.points[2 * fine.band + 1];
+    auto part = [&](int first, int end, const std::string& stem) {
+        std::vector<DcoCode> codes;
+        std::vector<double> guesses;
+        for (int code = first; code < end; ++code) {
+            codes.push_back({fine.band, code});
+            guesses.push_back(1.0 / interpolate_period(low, high, code));
+        }
+        return sweep(corner, stem, codes, guesses, fine_periods, bands.f_min);
+    };
+    auto first = std::async(std::launch::async, part, 0, dco_fine_codes / 2, "dco_all_fine_a");
+    auto second = std::async(std::launch::async, part, dco_fine_codes / 2, dco_fine_codes, "dco_all_fine_b");
+    DcoFineSweep result;
+    result.points = first.get();
+    for (const auto& point : second.get())
+        result.points.push_back(point);
+
+    const double lsb = (1 / result.points.front().frequency - 1 / result.points.back().frequency) / 255.0;
+    for (int code = 1; code < dco_fine_codes; ++code) {
+        const double step = (1 / result.points[code - 1].frequency - 1 / result.points[code].frequency) / lsb;
+        if (std::fabs(step - 1.0) > result.dnl_lsb) {
+            result.dnl_lsb = std::fabs(step - 1.0);
+            result.dnl_code = code;
+        }
+    }
+    for (int code = 0; code < dco_fine_codes; ++code)
+        result.table_miss_lsb = std::max(
+            result.table_miss_lsb, std::fabs(1 / result.points[code].frequency - 1 / fine.table.at(code)) / lsb);
+    result.seconds = seconds_since(start);
+    return result;
+}
+
 DcoTable measure_dco(const Corner& corner, double target)
 {
     DcoTable table;

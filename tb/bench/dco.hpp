@@ -57,6 +57,17 @@ DcoBands measure_dco_bands(const Corner& corner);
 DcoFine measure_dco_fine(const Corner& corner, const DcoBands& bands, double target = 8e9);
 DcoTable measure_dco(const Corner& corner, double target = 8e9);
 
+// every fine code at the band of the target, for checking the carry method outside sign-off
+struct DcoFineSweep {
+    std::vector<DcoPoint> points;
+    double dnl_lsb = 0.0;            // worst step of all 255
+    int dnl_code = 0;                // upper code of that step
+    double table_miss_lsb = 0.0;     // worst difference from the fitted table
+    double seconds = 0.0;
+};
+
+DcoFineSweep measure_dco_fine_all(const Corner& corner, const DcoBands& bands, const DcoFine& fine);
+
 // pure parts, tested alone
 double overlap_percent(const std::vector<DcoPoint>& bands, int* worst_band = nullptr);
 int pick_band(const std::vector<DcoPoint>& bands, double target, int* fine = nullptr);

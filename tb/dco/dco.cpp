@@ -1,11 +1,13 @@
 #include "dco.hpp"
 
 #include <iostream>
+#include <string>
 
 using namespace bench;
 
-int main()
+int main(int argc, char** argv)
 {
+    const bool all_fine = argc > 1 && std::string(argv[1]) == "--all-fine";
     try {
         const Corner corner = read_corner();
         write_spiceinit(corner);
@@ -33,6 +35,19 @@ int main()
         print("kfine_mhz", fine.kfine / 1e6);
         print("dco_power_mw", fine.at_target.power * 1e3);
         print("fine_seconds", fine.seconds);
+
+        // every fine code instead of the phase noise, a check of the carry method that sign-off does not run
+        if (all_fine) {
+            const DcoFineSweep sweep = measure_dco_fine_all(corner, bands, fine);
+            for (const auto& point : sweep.points)
+                std::cout << "# band " << point.band << " fine " << point.fine << ": " << point.frequency / 1e9
+                          << " GHz\n";
+            print("all_fine_dnl_lsb", sweep.dnl_lsb);
+            print("all_fine_dnl_code", sweep.dnl_code);
+            print("all_fine_table_miss_lsb", sweep.table_miss_lsb);
+            print("all_fine_seconds", sweep.seconds);
+            return 0;
+        }
 
         const DcoNoise noise = measure_dco_noise(corner, fine);
         for (int i = 0; i < noise.kicks; ++i)

@@ -9,8 +9,8 @@ Each code gets a window in one transient that steps the code. A window is 100 ps
 | run | codes | periods a code |
 |---|---|---|
 | ends | (0, 0) and (31, 255) | 6 |
-| bands, two decks side by side | every band at fine 0 and 255 | 6 |
-| fine | at the band holding 8.0 GHz: 0, every single bit, every carry code 2^k - 1, 255, the code for 8.0 GHz, and fine 0 of the next band | 12 |
+| bands, two decks side by side, split at equal guessed run time | every band at fine 0 and 255 | 6 |
+| fine, two decks side by side | at the band holding 8.0 GHz: 0, every single bit, every carry code 2^k - 1, 255, the code for 8.0 GHz, and fine 0 of the next band | 12 |
 
 All 256 fine codes do not fit the time budget, so the fine run measures the 17 codes that fix the DNL of a bank of equal units. A step from code 2^k - 1 to 2^k is the worst step with k trailing ones, and every other step with k trailing ones differs from it only by the lines' interaction, which the fitted table checks. The DNL is measured in periods, because the period of the ring is linear in its capacitance. The fine table for the model has one weight a bit and a square term, fitted to all measured codes, and `fine_table_fit_lsb` gives its worst miss. W is 255 times the period step from fine 0 of the band to fine 0 of the next band, over the period step across the band's own 255 codes. K_fine is the square of 8.0 GHz times the period step of one code.
 
@@ -33,6 +33,14 @@ A failed transient, a missing file, a short window or a missing band for 8.0 GHz
 
 The ILFD at its fixed code loads the DCO's output unequally on alternate cycles, and the buffer passes some of that back to the ring. At tt in band 3 the period alternated by 0.15 ps of 231 ps where the ILFD divided by 2, and at ss in the 8 GHz band it repeated every three cycles (about 0.1 ps) where the ILFD locked as a divide-by-3. Windows of odd or uneven period counts then read frequencies off by up to 1e-3, and the first ss run gave a carry DNL of 0.57 LSB from measurement scatter alone. The bench now counts periods in multiples of 6, which cancels both patterns. At tt this moved the worst overlap from 39.1 % to 40.1 % and the DNL from 0.20 to 0.11 LSB. The phase noise transients take the kicked run against a run without kicks, so the pattern cancels there too.
 
+## Noise plots
+
+A `.noise` with a summary leaves its summary plot current, so a `wrdata` of the device contributions right after it found no vectors and wrote no file. The deck now selects the spectrum plot by name (noise1, noise3 and so on) before each `wrdata`, and the bench fails on a missing file.
+
+## Coarse-order fault
+
+With `tests/faults/dco-coarse-order.patch` applied to a copy, the bench at tt ran one band deck again with long windows, found f_min and f_max unchanged (4.129 and 11.30 GHz) and an overlap of -124.7 % (bands 13 and 14), and ended with every figure printed and a zero exit, so dco_overlap fails on its figure.
+
 ## Step size
 
 A 4 ps maximum step read every band low, by 0.1 % at 4 GHz and 0.5 % at 11 GHz (tt, against 2 ps), so the bench keeps 2 ps, which is 44 steps a cycle at the top of the tt range.
@@ -41,6 +49,9 @@ A 4 ps maximum step read every band low, by 0.1 % at 4 GHz and 0.5 % at 11 GHz (
 
 | corner | wall time | CPU time | run |
 |---|---|---|---|
-| tt | 6 min 35 s | 9 min 26 s | make run-bench, periods in sixes, 36 kicks |
+| tt | 6 min 35 s | 9 min 26 s | band decks split in halves of the code range |
+| ss | 7 min 45 s | 14 min 14 s | band decks split at equal run time, fine deck in two |
+| ff | 6 min 17 s | 10 min 49 s | as ss |
+| tt, coarse-order fault | 8 min 41 s | 12 min 24 s | one band deck run again with long windows |
 
-The plan's target is 3 core-minutes a corner. The cost is device evaluation at about 7 ms a time point for about 200 BSIM-CMG instances (the DCO with its 52 code-driver devices, the ILFD and the DCC), with about 46,000 points in the band decks, 12,000 in the fine deck and 8,000 in each of the two phase noise transients.
+The budget is 3 core-minutes a corner, so the bench costs three to five times its share. The cost is device evaluation at about 7 ms a time point for about 200 BSIM-CMG instances (the DCO with its 52 code-driver devices, the ILFD and the DCC), with about 51,000 points in the band decks at ss, 17,000 in the fine decks and 8,000 in each of the two phase noise transients. The ss run shared the machine with a load of about 6, which raised its time a point.

@@ -10,11 +10,11 @@ The long unit tunes by about 4 (91 aF on against 22.6 aF off for one fin over a 
 
 | corner | f_min (GHz) | f_max (GHz) | worst overlap (%) | band step (codes) | run |
 |---|---|---|---|---|---|
-| tt, 0.70 V, 25 C | 4.125 | 11.27 | 40.1 | 180.03 | dco bench, schematic |
-| ss, 0.665 V, 125 C | 3.552 | 8.685 | 37.1 | 179.77 | dco bench, schematic |
-| ff, 0.735 V, -40 C | 4.465 | 14.26 | 42.3 | 180.07 | dco bench, schematic |
+| tt, 0.70 V, 25 C | 4.125 | 11.27 | 40.1 (bands 2, 3) | 180.03 | dco bench, schematic |
+| ss, 0.665 V, 125 C | 3.552 | 8.685 | 39.1 (bands 4, 5) | 180.14 | dco bench, schematic |
+| ff, 0.735 V, -40 C | 4.465 | 14.26 | 39.5 (bands 16, 17) | 180.09 | dco bench, schematic |
 
-The ss and ff lines come from the bench before it counted periods in multiples of 6 (see the notes on the dco bench), which moved the tt overlap from 39.1 % to 40.1 % and the tt ends by less than 0.01 %. The specification needs 5.0 to 8.0 GHz at every corner, and the plan asks for 3 % beyond each end, so f_min must be at most 4.85 GHz and f_max at least 8.24 GHz. The tight end is the top at ss (8.685 GHz, 5.4 % above 8.24 GHz). The bottom at ff has 8 % to spare.
+The specification needs 5.0 to 8.0 GHz at every corner. With 3 % kept beyond each end, f_min must be at most 4.85 GHz and f_max at least 8.24 GHz. The tight end is the top at ss (8.685 GHz, 5.4 % above 8.24 GHz), and the bottom at ff has 8 % to spare. The overlap row needs 15 %. The design target of 40 % is met at tt and missed by 0.9 and 0.5 points at ss and ff, because 255 fine codes over a step of 180 leave 41.7 % only where the period is exactly linear in the code.
 
 ## Attempts
 
