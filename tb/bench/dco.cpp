@@ -118,9 +118,9 @@ std::vector<DcoPoint> sweep_once(const Corner& corner, const std::string& stem, 
         // that pattern, so periods are counted in multiples of 6
         const int count = inside.empty() ? 0 : (static_cast<int>(inside.size()) - 1) / 6 * 6;
         if (count < periods)
-            throw ShortWindow(stem + ": band " + std::to_string(codes[i].band) + " fine " + std::to_string(codes[i].fine) +
-                          " has " + std::to_string(count) + " whole periods in its window, " +
-                          std::to_string(periods) + " needed");
+            throw ShortWindow(stem + ": band " + std::to_string(codes[i].band) + " fine " +
+                              std::to_string(codes[i].fine) + " has " + std::to_string(count) +
+                              " whole periods in its window, " + std::to_string(periods) + " needed");
         const double first = inside[0], last = inside[count];
         DcoPoint point;
         point.band = codes[i].band;
