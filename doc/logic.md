@@ -63,20 +63,20 @@ Verilator is two-state and sees no falling edge on a reset that is low from time
 | KI_AT_16 | 7 | integral gain at N2 = 16, same unit |
 | TRACK_AT_RESET | 0 | track from the presets after every reset, with no calibration |
 | FD_GAIN_AT_16 | 37 | fine codes per FD count of a 128-cycle window, at N2 = 16 |
-| BAND_GAIN_AT_16 | 53 | bands per FD count of a 128-cycle window, in 2^-8, at N2 = 16 |
-| EARLY_STOP_COUNT | 23 | largest FD count magnitude for which the search may stop early |
-| B_CHECK | 3 | bands allowed between a lock's band and the expected band |
+| BAND_GAIN_AT_16 | 53 | bands per FD count of a 128-cycle window, in 2^-8, at N2 = 16, used by the band check when a relock gives no gain of its own |
+| EARLY_STOP_COUNT | 19 | largest FD count magnitude for which the search may stop early |
+| B_CHECK | 3 | whole bands allowed between a lock and the expected band |
 
-The last four set the frequency mode and the band check. FD_GAIN_AT_16 and BAND_GAIN_AT_16 follow from the DCO's fine-code scale at 8 GHz, and EARLY_STOP_COUNT from the ILFD's lock range less 3 % (upper half range L gives 128 (1 / (1 + L - 0.03) - 1), 23 for L = 25 %). The defaults fit the behavioural DCO of the logic bench, and the loop model sets them from the dco and ilfd benches.
+The last four set the frequency mode and the band check. FD_GAIN_AT_16 and BAND_GAIN_AT_16 follow from the DCO's fine-code scale at 8 GHz at tt. They are fixed for every corner, because the chip cannot know its corner, and the band check measures the gain it uses in the relock. EARLY_STOP_COUNT keeps the target at least 5 % inside the top of the divide-by-2 range of the code that ends the search. With L the smallest upper half range over corners, in percent of the target, it is 128 (1 - 1.05 / (1 + L)) less one count for the FD's truncation, 19 for L = 25 %. The defaults fit the behavioural DCO of the logic bench.
 
 ## Sequencer
 
-After reset the sequencer runs the search: for each bit from 3 down to 0 it measures the trial code with the DCO stopped, lets the SAR decide, and relocks the loop at the resulting code. After bit 0 the neighbouring code is measured too, the SAR keeps the code with the smaller FD count, and the loop relocks at it for the last time. A lock whose code is the one just measured and kept, with an FD count of at most EARLY_STOP_COUNT, ends the search early. Every lock on a code with a measure of its own is checked once against the expected band. The loop then tracks.
+After reset the sequencer runs the search: for each bit from 3 down to 0 it measures the trial code with the DCO stopped, lets the SAR decide, and relocks the loop at the resulting code. When bit 3 clears, code 0 is measured before the relock, so that every relock of the search is on a code with a measure of its own. After bit 0 the neighbouring code is measured too, unless it has been measured already, the SAR keeps the code with the smaller FD count, and the loop relocks at it for the last time. A lock whose code is the one just measured and kept, with an FD count of at most EARLY_STOP_COUNT, ends the search early. Every lock on a code with a measure of its own is checked once against the expected band. The loop then tracks.
 
 | state | code | dco_en | what happens | leaves for |
 |---|---|---|---|---|
 | RESET | 0 | low | search reset pulse of 4 cycles, band, fine and ILFD code at their presets, SAR cleared | MEASURE, or PRESET with TRACK_AT_RESET |
-| MEASURE | 1 | low | ILFD free-running at the trial code, 8 cycles to settle, a 128-cycle FD window, then the SAR's decision | START, or MEASURE for the neighbour after bit 0 |
+| MEASURE | 1 | low | ILFD free-running at the trial code, 8 cycles to settle, a 128-cycle FD window, then the SAR's decision | START, MEASURE for code 0 after bit 3 clears, for the neighbour after bit 0 or in place of a relock on an abandoned code, or RESET when that relock is the last |
 | START | 2 | high | band = clamp(2 code + map_offset, 0, 31) and fine = FINE_PRESET, then 8 cycles to settle | FREQ |
 | FREQ | 3 | high | frequency mode (below) | SYNC, or abandoned |
 | SYNC | 4 | high | sync high for 2 cycles, released on a rising edge of ref | PHASE |
@@ -92,21 +92,34 @@ Every output to the analog blocks comes from a flop. sync is set and cleared wit
 
 ### Frequency mode
 
-Each window counts the FD over 128 cycles at first and over 512 cycles once a short window reads at most 2. At the end of a window the integrator moves by the count times the FD gain, a quarter of that for a long window, and the PI filter steps the band one band a cycle until the integrator is back inside 0 to 255. For a short window the count c is replaced by c - c|c|/128, because a fine code moves the frequency in proportion to f squared. After the first change of sign of the count in a relock the moves are halved. The next window starts 8 cycles after the band stepping ends. A long window that reads at most 1 ends frequency mode, after its own move.
+Each window counts the FD over 128 cycles at first and over 512 cycles once a short window reads at most 2. At the end of a short window that reads c the integrator moves by g (-c + c^2 / 128) fine codes, with g the FD gain at the current N2. This is the second-order expansion of 128 (128 / (128 + c) - 1), the move that brings the count to zero when a fine code moves the period by a fixed step, and it holds for either sign of c (52.5 counts against an exact 58.2 at c = -40). A long window moves the integrator by -g c / 4. The PI filter then steps the band one band a cycle until the integrator is back inside 0 to 255. After the first change of sign of the count in a relock the moves are halved. The next window starts 8 cycles after the band stepping ends. A long window that reads at most 1 ends frequency mode, after its own move.
 
-The attempt is abandoned when a count of more than 2 keeps its sign without shrinking (the divided ILFD no longer follows the DCO), or after 12 windows. A relock on the code that locked last starts from that lock's band and fine code, which the filter holds through the measure, and begins with a long window.
+The attempt is abandoned when the divided ILFD no longer follows the DCO. This shows as a count of more than 2 that keeps its sign without shrinking, or as a long window that reads more than 16 after a short window of at most 2, because a followed move from there cannot leave more than a few counts. It is also abandoned after 12 windows. Once a relock has been abandoned, a later relock in the same search on the same code is not run. The sequencer measures the next bit instead, or retries if that relock was the last. A relock on the code that locked last starts from that lock's band and fine code, which the filter holds through the measure, and begins with a long window.
 
 ### Band check and early stop
 
 The expected band is
 
-expected = 2 code + map_offset + round(g (m + m^2 / 128)), with m = -count,
+expected = 2 code + map_offset + g (m + m^2 / 128), with m = -count,
 
-where count is the code's own last 128-cycle measure and g the band gain at the current N2 (BAND_GAIN_AT_16 x 16 / N2, in 2^-8 bands per count). The term m^2 / 128 is the second-order part of -r / (1 + r) with r = count / 128 and keeps an offset of 20 % within half a band. A lock is false when its band differs from the expected band by more than B_CHECK. A code that was never measured (a relock after a cleared bit on a code below every trial) has no count of its own, so its lock is not checked. Such a lock cannot end the search.
+where count is the code's own last 128-cycle measure and g the band gain in 2^-8 bands per count. The term m^2 / 128 is the second-order part of -r / (1 + r) with r = count / 128 and keeps an offset of 20 % within half a band.
+
+The band gain moves with the corner (0.745 of tt at ss and 1.19 at ff for the behavioural model), so a fixed g would misplace an early stop's band by up to 2.6 bands. g is therefore measured in the relock. The first move F of a cold relock, made after a short window that read c1, is followed by a short window that reads c2. With the counts linearised as u = 4 (-c + c^2 / 128), the gain is
+
+g = 1024 F / (BAND_STEP (u1 - u2)),
+
+computed by a 12-step division during the next window. The gain is not taken when the move ended clamped at band 0 or 31, when u1 - u2 is under 32 (8 counts), when F and u1 - u2 differ in sign, or when g lies outside half to twice BAND_GAIN_AT_16 x 16 / N2. The last gain measured in the search is used, and the table's gain before any has been measured. A search reset clears it.
+
+The check compares positions in fine codes, so that neither the lock's fine code nor the fraction of the expected offset is rounded away. A lock at band b and fine code f is false when
+
+|b BAND_STEP + f - (2 code + map_offset) BAND_STEP - FINE_PRESET - BAND_STEP g (m + m^2 / 128) / 256| > (B_CHECK + 0.5) BAND_STEP,
+
+that is, when it lies more than B_CHECK whole bands from the expected band. The search register reads the expected band rounded to a whole band. A lock on a code without a measure of its own is not checked, but because code 0 is measured when bit 3 clears, every relock of the search is on a measured code.
 
 | event at the end of a relock | intermediate bit | final pick |
 |---|---|---|
 | frequency mode abandoned, or no lock in 512 cycles | next bit | retry |
+| relock on a code abandoned earlier in the search | next bit, not run | retry, not run |
 | false lock | retry | retry |
 | good lock, code just measured and kept, count at most EARLY_STOP_COUNT | track (early stop) | track |
 | good lock otherwise | next bit | track |
@@ -114,6 +127,8 @@ where count is the code's own last 128-cycle measure and g the band gain at the 
 A retry sends the sequencer through RESET and counts one. The fourth failed search (three retries) sets cal_fail and the sequencer holds in FAIL with the DCO stopped.
 
 ### Tracking and loss of lock
+
+The ILFD is built from the ring's stage, so it drifts with the DCO. In TRACK its code follows the DCO's position (BAND_STEP band + fine). When the position has moved 1.125 bands from where the code was set, the code steps by one in the same direction and its reference moves by two bands, which leaves a quarter of a band of hysteresis. The code stays within 0 to 15. With TRACK_AT_RESET the code stays at ILFD_PRESET.
 
 The DCC search starts on the first cycle of TRACK with the lock flag high. A fall of the lock flag in TRACK (in2 low on 4 consecutive cycles) sends the sequencer to RESET, which holds for exactly 4 cycles, and a new search starts with the retry count cleared.
 
@@ -133,7 +148,7 @@ With TRACK_AT_RESET the sequencer leaves every reset through PRESET, which holds
 
 ## SAR
 
-`hcg_sar` searches from bit 3 down. A trial whose count is at or below zero (the free-running ILFD divided by N2 is not faster than ref) keeps its bit. After bit 0 the other code of the pair that brackets the target is measured: code + 1 when bit 0 was kept, else the code itself. The code with the smaller count magnitude wins, and a tie keeps the bit-0 trial. When bit 0 is kept on code 15 there is no neighbour and the search ends there. The SAR also keeps the code and count that set the expected band, which is the current code's own measure when it has one.
+`hcg_sar` searches from bit 3 down. A trial whose count is at or below zero (the free-running ILFD divided by N2 is not faster than ref) keeps its bit. When bit 3 clears, code 0 is measured next. If code 0 is faster than ref too, nothing lower can be tried, so code 0 is final. Otherwise it may end the search early like any kept trial. After bit 0 the other code of the pair that brackets the target is compared: code + 1 when bit 0 was kept, else the code itself, which is compared on its earlier count when it has one and measured otherwise. The code with the smaller count magnitude wins, and a tie keeps the bit-0 trial. When bit 0 is kept on code 15 there is no neighbour and the search ends there. The SAR also keeps the code and count that set the expected band, which is the current code's own measure when it has one.
 
 ## PI filter and band stepping
 
@@ -241,7 +256,7 @@ The behavioural model advances one reference cycle at a time from the codes that
 | model | behaviour |
 |---|---|
 | DCO | f = 37,940 / (9,253 - 180 band - fine) GHz, 4.1 to 11.1 GHz at tt, so the fine step goes as f squared |
-| ILFD | free-running at half the DCO's frequency at band 2 code + 1 and fine 128, dividing by 2 from 1.5 to 2.5 times that frequency and by 3 from 2.9 to 3.1 times, and free elsewhere or with the DCO stopped |
+| ILFD | free-running at half the DCO's frequency at band 2 code + 1 and fine 128 (or at another band for a map error), dividing by 2 from 1.5 to 2.5 times that frequency and by 3 from 2.9 to 3.1 times, and free elsewhere or with the DCO stopped. A corner scales it with the DCO, and in one drift case it drifts with the DCO |
 | divider | N2 = n + 1, div rising 50 ps after sync is released, Johnson counter for divq_i and divq_q |
 | TDC | 16 taps of 6.4 ps, launched 100 ps after ref, with a uniform jitter of 1.5 ps from a fixed seed |
 | lock window | in1 within 20 ps and in2 within 40 ps of the set point (8.5 taps) |
@@ -253,13 +268,19 @@ A lock counts as correct when the flag is held for 256 cycles in TRACK with the 
 |---|---|---|
 | cold starts | N2 = 10, 12, 13, 15, 16 | correct lock within 30 us, no retry |
 | corner-like model | DCO and ILFD at 0.8 of the model at N2 = 16, at 1.2 at N2 = 10, gains at their defaults | correct lock, no retry |
+| slow and fast corners | DCO and ILFD at 0.745 and 1.19 of the model, map_offset 0 with the ILFD codes at band 2 code + e, e from -2 to +2, N2 = 10, 12, 14, 16 (40 starts), gains at their defaults | correct lock within 30 us, no false lock, no retry |
+| map error beyond the allowance | ff, e = +3, N2 = 12 and 14 | correct lock within 30 us with at most one retry |
 | calibration that cannot succeed | DCO at 0.6 of the model, N2 = 16 | no lock, cal_fail after exactly 3 retries, FAIL held 2,000 cycles with the DCO stopped |
 | map_offset off by 2 bands | +2 at N2 = 13, -2 at N2 = 16 | correct lock with no false-lock call, and at least 2 band steps in frequency mode in the -2 case |
-| divide-by-3 on the 5.0 GHz channel | ILFD codes 3 bands higher, and a divide-by-3 zone from 1.5 to 3.75 times the free-running frequency during the relock that can end the first search | DCO carried above 7.3 GHz, the false lock caught by the band check, one retry, correct lock within 30 us in all |
+| divide-by-3 on the 5.0 GHz channel | ILFD codes 3 bands higher, and a divide-by-3 zone from 1.5 to 3.75 times the free-running frequency during the relock that can end the first search, at tt and at ff (where 5.0 GHz clears every bit) | DCO carried above 7.3 GHz, the false lock caught by the band check, one retry, correct lock within 30 us in all |
+| relock beyond the ILFD's range | N2 = 15, e = -1, where code 8 divides by 2 only up to 7.38 GHz | relock abandoned within 4 us and not repeated, correct lock within 12 us, no retry |
+| early stop margin | ff, N2 = 14, e = -1 | correct lock, ILFD margin at least 5 % |
 | R1 | N2 = 14, with the divider released at half a period and the DCO 0.5 % fast in the relock that can end the search | lock within 512 cycles of the release, no retry |
-| R3 | target 1.1 codes above the bit-1 code (N2 = 10), and code 8 0.8 % below the target (N2 = 13) | code kept as expected, correct lock |
-| R12 | N2 = 15, and N2 = 12 with the ILFD codes 6 bands lower and map_offset to match | early stop on the bit-3 trial (code 8), band at least 4 from the map, not called false |
+| R3 | target 1.1 codes above the bit-1 code (N2 = 10), and code 8 0.8 % below the target (N2 = 13) | code kept as expected (2 or 3, or code 0 stopped early, at N2 = 10), correct lock, and 5 % margin at N2 = 10 |
+| R12 | N2 = 15 with the ILFD codes 1.3 bands higher, and N2 = 12 with the ILFD codes 6 bands lower and map_offset to match | early stop on the bit-3 trial (code 8), band at least 4 from the map, not called false |
+| no early stop below 5 % | N2 = 15, where code 8 reads -21 and would leave 4.2 % | no early stop on code 8, no retry, 5 % margin |
 | two band steps in tracking | DCO drifting 8.5 % down over 16,000 cycles at N2 = 16 | band up by 2, lock never lost |
+| DCO and ILFD drifting together | both 8.5 % down over 16,000 cycles at N2 = 15 and 16 | band up by 2, ILFD code stepped up, lock never lost |
 | loss of lock | DCO 4 % fast in a step while tracking | one loss, a search reset pulse of exactly 4 cycles, relock, no retry |
 | N2 written while tracking | 16 to 13 | search restarted on the next cycle, correct lock at 6.5 GHz |
 | DCC search | after lock at N2 = 16 | started in TRACK with lock, chopped, done, duty within half a step of 50 % |
@@ -267,20 +288,28 @@ A lock counts as correct when the flag is held for 256 cycles in TRACK with the 
 
 Results of `tb/logic/logic_bench.sh` (Icarus 13.0, no transistor and no corner):
 
-| case | lock time (us) | retries | ILFD code | band |
-|---|---|---|---|---|
-| cold start N2 = 10 | 10.91 | 0 | 2 | 8 |
-| cold start N2 = 12 | 5.78 | 0 | 4 | 15 |
-| cold start N2 = 13 | 4.00 | 0 | 8 | 18 |
-| cold start N2 = 15 | 4.20 | 0 | 8 | 22 |
-| cold start N2 = 16 | 9.50 | 0 | 10 | 24 |
-| model at 0.8, N2 = 16 | 7.42 | 0 | 14 | 30 |
-| model at 1.2, N2 = 10 | 14.83 | 0 | 0 | 0 |
-| divide-by-3 false lock, N2 = 10 | 22.52 | 1 | 2 | 8 |
-| R1, N2 = 14 | 7.62 | 0 | 8 | 20 |
+| case | lock time (us) | retries | ILFD code | band | ILFD margin (%) |
+|---|---|---|---|---|---|
+| cold start N2 = 10 | 4.58 | 0 | 0 | 8 | 6.0 |
+| cold start N2 = 12 | 13.16 | 0 | 6 | 15 | 16.5 |
+| cold start N2 = 13 | 4.00 | 0 | 8 | 18 | 20.3 |
+| cold start N2 = 15 | 12.97 | 0 | 10 | 22 | 18.3 |
+| cold start N2 = 16 | 8.99 | 0 | 10 | 24 | 10.9 |
+| model at 0.8, N2 = 16 | 9.50 | 0 | 14 | 30 | 21.4 |
+| model at 1.2, N2 = 10 | 6.10 | 0 | 0 | 0 | 23.7 |
+| ss, e = -2 to +2, 20 starts | 16.29 at most (e = -1, N2 = 16) | 0 | | | 7.0 at least |
+| ff, e = -2 to +2, 20 starts | 15.01 at most (e = 0, N2 = 14) | 0 | | | 6.8 at least |
+| ff, e = +3, N2 = 12 | 14.55 | 1 | 0 | 9 | 9.6 |
+| ff, e = +3, N2 = 14 | 7.44 | 0 | 4 | 15 | 12.8 |
+| divide-by-3 false lock, N2 = 10 | 13.73 | 1 | 0 | 8 | 12.8 |
+| divide-by-3 false lock at ff, N2 = 10 | 16.14 | 1 | 0 | 1 | 19.4 |
+| relock beyond the ILFD's range, N2 = 15 | 8.34 (abandoned after 3.23) | 0 | 10 | 22 | 10.8 |
+| early stop margin at ff, N2 = 14 | 4.14 | 0 | 8 | 15 | 24.7 |
+| early stop 5 bands from the map, N2 = 15 | 4.03 | 0 | 8 | 22 | 8.4 |
+| R1, N2 = 14 | 7.47 | 0 | 8 | 21 | 11.7 |
 
-All 174 checks passed, with 0 unknown output bits in the reset test over 2,477 samples.
+In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. All 569 checks passed, with 0 unknown output bits in the reset test over 2,477 samples. The bench ran in 43 s on one core.
 
 ### Sign-off bench
 
-`tb/logic/logic_bench.sh` builds both Icarus benches in `$SIGNOFF_DIR` (or `build/logic`), runs them, and prints `checks`, `failures` (failed checks of the logic bench), `reset_unknowns` (output bits seen as x or z in the reset test) and `cold_start_us_max`. It exits non-zero when a bench does not build or does not finish. It is the command bench `logic` in the sign-off configuration, run once with no corner, and its planted fault `tests/faults/sar-sign.patch` makes the SAR keep a bit on the wrong sign of the FD count.
+`tb/logic/logic_bench.sh` builds both Icarus benches in `$SIGNOFF_DIR` (or `build/logic`), runs them, and prints `checks`, `failures` (failed checks of the logic bench), `reset_unknowns` (output bits seen as x or z in the reset test) and `cold_start_us_max` (the slowest cold start without a retry, the corner cases included). It exits non-zero when a bench does not build or does not finish. It is the command bench `logic` in the sign-off configuration, run once with no corner, and its planted fault `tests/faults/sar-sign.patch` makes the SAR keep a bit on the wrong sign of the FD count.

@@ -1,6 +1,6 @@
 # Logic bench: failures met and runs
 
-The logic bench closes the loops of `hcg_ctrl` around the behavioural model described in the logic reference. It was brought up case by case, and every failure below was a fault of the logic that the bench exposed. Each fix is in the logic, and no case was changed to pass.
+The logic bench closes the loops of `hcg_ctrl` around the behavioural model described in the logic reference. It was brought up case by case, and every failure below was a fault of the logic that the bench exposed. Each fix is in the logic. The cases added after the design review of the logic as built, and the two checks that its fixes changed, are described in the note on that review.
 
 ## Failures and fixes
 
@@ -10,20 +10,22 @@ The logic bench closes the loops of `hcg_ctrl` around the behavioural model desc
 | the PI testbench's hold case read one code above the held value | without run, the dither residue was still added on the first held cycle | the residue is added only while the filter runs |
 | the divide-by-3 case took 34 us with one retry against 30 us, and a cold start at N2 = 10 took 15.2 us | each relock spent two short and two long windows in frequency mode, and a relock on the code that had just locked started again from the mapped band | frequency mode takes the second-order term of the count in a short window, and a relock on the code that locked last keeps that lock's band and fine code and starts on a long window (cold start at N2 = 10 down to 10.9 us) |
 | in the divide-by-3 case frequency mode hunted (counts -44, +27, -11, +6 and then +2, -2 on every long window) and was abandoned after its window limit | a gain 1.5 times too high, as at 7.5 GHz against the 5.0 GHz scale, overshoots, and the quantised long count cannot settle | the moves are halved after the first change of sign in a relock, and the limit is 12 windows. The loop then locks at 7.5 GHz in divide-by-3 and the band check catches it |
-| with the model at 1.2 of tt, N2 = 10 ended in cal_fail | the lock on code 0, a code never measured, was checked against the expected band from the bit-3 trial's count of +64, where the second-order estimate is 10 bands short | only a lock on a code with its own measure is checked, because only such a lock can end the search |
+| with the model at 1.2 of tt, N2 = 10 ended in cal_fail | the lock on code 0, a code never measured, was checked against the expected band from the bit-3 trial's count of +64, where the second-order estimate is 10 bands short | only a lock on a code with its own measure is checked, because only such a lock can end the search (code 0 is now measured when bit 3 clears) |
+| ss, e = -2, N2 = 12 ended in cal_fail once the band check compared fine-code positions against exactly B_CHECK bands | the relock's first move was too small to give a gain (counts -3 then +2), the earlier relock had lost the ILFD, and the table's tt gain put the expected position 3.0 bands from the lock | a lock is false only beyond B_CHECK + 0.5 bands, the plan's rule of B_CHECK whole bands |
 
 ## Fault check
 
-`tests/faults/sar-sign.patch` was applied by hand to a copy of `rtl/`, `tb/` and `tests/` in `/tmp`. The logic bench then printed `failures = 30` of 53 checks (most cold starts end in cal_fail), against `failures = 0` of 174 on the clean copy.
+`tests/faults/sar-sign.patch` was applied with `git apply` to a copy of `rtl/`, `tb/` and `tests/` in `/tmp` (its hunk moved by two lines with the review's fixes and was regenerated). The logic bench then printed `failures = 118` of 199 checks (most cold starts end in cal_fail), against `failures = 0` of 569 on the clean copy.
 
 ## Runs
 
 | run | result | time |
 |---|---|---|
-| `make run-bench COMMAND=tb/logic/logic_bench.sh CORNER=tt` | checks = 174, failures = 0, reset_unknowns = 0, cold_start_us_max = 10.91 | 12.5 s wall, 12.5 s CPU, one core |
-| the same on the copy with the SAR sign fault | checks = 53, failures = 30, reset_unknowns = 0 | 28 s |
-| `make rtl-test` | PI testbench 22 passed, lock testbench 22, logic bench 174, reset test 4, smoke deck 9, none failed | 35 s with the vlnggen build |
+| `make run-bench COMMAND=tb/logic/logic_bench.sh CORNER=tt` | checks = 569, failures = 0, reset_unknowns = 0, cold_start_us_max = 16.29 | 40.7 s wall, 40.5 s CPU, one core |
+| the same bench on the copy with the SAR sign fault | checks = 199, failures = 118, reset_unknowns = 0 | 61 s |
+| the same bench on the logic before the review's fixes | checks = 547, failures = 10, cold_start_us_max = 17.98 | 54 s |
+| `make rtl-test` | PI testbench 22 passed, lock testbench 22, logic bench 569, reset test 4, smoke deck 9, none failed | 70 s with the vlnggen build |
 
-The bench was also built by hand with `verilator --binary --timing` and passed 174 of 174 checks in 0.6 s. Its lock times differ from Icarus by up to 1.9 us (N2 = 15), because `$random` gives another jitter sequence there and a long window can read one count more. This run is not part of any make target.
+Before the review's fixes the bench was also built by hand with `verilator --binary --timing` and passed 174 of 174 checks in 0.6 s. Its lock times differed from Icarus by up to 1.9 us (N2 = 15), because `$random` gives another jitter sequence there and a long window can read one count more. This run is not part of any make target and was not repeated after the fixes.
 
 The bench has no corner, so its time is the same in every run of the sign-off configuration.

@@ -24,7 +24,7 @@ Run on this machine with Icarus 13.0, Verilator 5.046, Yosys 0.69 and ngspice 45
 | run | result |
 |---|---|
 | `make rtl-lint`, Verilator -Wall on each module | clean, with one waiver in `hcg_ctrl` and one in `hcg_cosim` for outputs left open, each with its reason in the source |
-| `make rtl-lint`, Yosys read_slang and synth -top hcg_ctrl | no errors and no Yosys warnings (ABC notes that a partition is combinational); 6,553 generic cells, 355 of them flops |
+| `make rtl-lint`, Yosys read_slang and synth -top hcg_ctrl | no errors and no Yosys warnings (ABC notes that a partition is combinational); 9,038 generic cells, 516 of them flops, after the fixes of the design review of the logic as built |
 | PI testbench | 22 passed, 0 failed |
 | lock testbench with the wrapper reset test | 22 passed, 0 failed |
 | co-simulation smoke deck | 9 passed, 0 failed |
