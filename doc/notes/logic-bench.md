@@ -26,6 +26,6 @@ The logic bench closes the loops of `hcg_ctrl` around the behavioural model desc
 | the same bench on the logic before the review's fixes | checks = 547, failures = 10, cold_start_us_max = 17.98 | 54 s |
 | `make rtl-test` | PI testbench 22 passed, lock testbench 22, logic bench 569, reset test 4, smoke deck 9, none failed | 70 s with the vlnggen build |
 
-Before the review's fixes the bench was also built by hand with `verilator --binary --timing` and passed 174 of 174 checks in 0.6 s. Its lock times differed from Icarus by up to 1.9 us (N2 = 15), because `$random` gives another jitter sequence there and a long window can read one count more. This run is not part of any make target and was not repeated after the fixes.
+The bench was also built by hand with `verilator --binary --timing` and passed 569 of 569 checks in 1.7 s (174 of 174 before the review's fixes). Its lock times differ from Icarus, because `$random` gives another jitter sequence there and a long window can read one count more. This run is not part of any make target.
 
 The bench has no corner, so its time is the same in every run of the sign-off configuration.

@@ -31,7 +31,7 @@ Two checks of the earlier bench described behaviour that the fixes remove, and t
 
 The lower early-stop count costs time at tt. The cold starts at N2 = 12 and 15 now take 13.16 and 12.97 us (5.78 and 4.20 us before), because the early stops on codes 4 and 8, which left under 5 % of the ILFD's range, are no longer taken. Both miss the plan's 12 us target for a usual cold start and meet the specification's 30 us.
 
-The new bench was run on the logic as it stood before the fixes (a copy in /tmp): 10 of its 547 checks failed, one or more in each of the cases above, and its slowest cold start without a retry was 17.98 us. On the fixed logic all 569 checks pass.
+The new bench, before the two cases with e = +3 were added, was run on the logic as it stood before the fixes (a copy in /tmp). 10 of its 547 checks failed: the ss start at e = -2 and N2 = 10 (cal_fail), the divide-by-3 case at ff (lock after 39.12 us with the retry), the relock beyond the ILFD's range (abandoned late and repeated), the N2 = 15 start that stopped early with 4.2 % margin, and both cases with the ILFD drifting (lock lost at N2 = 15, 1.5 % margin left at N2 = 16). The early-stop margin case at ff passed on that logic too, because the bench's jitter never lets code 8 read +1 there. On the fixed logic all 569 checks pass.
 
 The behavioural model of the review was also run, outside the project, on the fixed logic over ss, tt and ff, e from -2 to +2, N2 = 10 to 16 and 4 start phases (420 cold starts). Every start locked with no retry, the slowest in 16.3 us (ss, e = -1, N2 = 16), with at least 6.0 % ILFD margin. 54 of them exceed the plan's 12 us target for a usual cold start. The review's own sweep of the logic before the fixes, over the same grid, had 4 starts ending in cal_fail and 78 over 12 us. The divide-by-3 construction at ss, tt and ff over N2 = 10 to 12 and the same phases caught every false lock and locked within 20.7 us with the retry. With e = -3 at ss the band check still calls correct locks false (N2 = 12, 14 and 15), as expected for a map error beyond the 2 bands allowed.
 
