@@ -11,7 +11,7 @@ The logic bench closes the loops of `hcg_ctrl` around the behavioural model desc
 | the divide-by-3 case took 34 us with one retry against 30 us, and a cold start at N2 = 10 took 15.2 us | each relock spent two short and two long windows in frequency mode, and a relock on the code that had just locked started again from the mapped band | frequency mode takes the second-order term of the count in a short window, and a relock on the code that locked last keeps that lock's band and fine code and starts on a long window (cold start at N2 = 10 down to 10.9 us) |
 | in the divide-by-3 case frequency mode hunted (counts -44, +27, -11, +6 and then +2, -2 on every long window) and was abandoned after its window limit | a gain 1.5 times too high, as at 7.5 GHz against the 5.0 GHz scale, overshoots, and the quantised long count cannot settle | the moves are halved after the first change of sign in a relock, and the limit is 12 windows. The loop then locks at 7.5 GHz in divide-by-3 and the band check catches it |
 | with the model at 1.2 of tt, N2 = 10 ended in cal_fail | the lock on code 0, a code never measured, was checked against the expected band from the bit-3 trial's count of +64, where the second-order estimate is 10 bands short | only a lock on a code with its own measure is checked, because only such a lock can end the search (code 0 is now measured when bit 3 clears) |
-| ss, e = -2, N2 = 12 ended in cal_fail once the band check compared fine-code positions against exactly B_CHECK bands | the relock's first move was too small to give a gain (counts -3 then +2), the earlier relock had lost the ILFD, and the table's tt gain put the expected position 3.0 bands from the lock | a lock is false only beyond B_CHECK + 0.5 bands, the plan's rule of B_CHECK whole bands |
+| ss, e = -2, N2 = 12 ended in cal_fail once the band check compared fine-code positions against exactly B_CHECK bands | the relock's first move was too small to give a gain (counts -3 then +2), the earlier relock had lost the ILFD, and the table's tt gain put the expected position 3.0 bands from the lock | a lock is false only beyond B_CHECK + 0.5 bands, the rule of B_CHECK whole bands in the architecture's Logic section |
 
 ## Fault check
 
