@@ -1,24 +1,26 @@
 * tdc: 16-tap pseudo-differential inverter line started by div, sampled by ref
 
-* line stage with its tap load
-* the varactor units are the fine bank's unit with source and drain on VSS, so each sits
-* in its inverted, high-capacitance state over the upper half of the swing and the tap step
-* follows the same gate capacitance that sets the dco's fine step
-.subckt tdc_stage a y VDD VSS units=8
-Nn y a VSS VSS nmos_lvt l=20n nfin=2 $ two fins, halves the mismatch of one fin
-Np y a VDD VDD pmos_lvt l=20n nfin=2 $ two fins, matches the nmos drive
-Nv y VSS VSS VSS nmos_lvt l=20n nfin=1 m={units} $ fine bank unit, count sets the 6 ps tap
+* line stage loaded by the shared varactor unit, gate on the tap and line on VSS as the
+* fine bank's unit has its gate on the ring, so the tap step tracks the fine step. the
+* stage is eight fins wide, because a narrow stage's own gates and wire would set most of
+* the 6 ps; at eight fins about half of the step comes from the units
+.subckt tdc_stage a y VDD VSS units=15
+Nn y a VSS VSS nmos_lvt l=20n nfin=8 $ wide, so the units outweigh the stage's own load
+Np y a VDD VDD pmos_lvt l=20n nfin=8 $ matches the nmos drive
+Xv y VSS VSS varactor nfin={units} $ count sets the 6 ps tap
 .ends
 
 * back-to-back pair that holds the two lines complementary
 .subckt tdc_couple x y VDD VSS
-Nn1 y x VSS VSS nmos_lvt l=20n nfin=1 $ half the line drive, aligns without stalling the edge
-Np1 y x VDD VDD pmos_lvt l=20n nfin=1 $ half the line drive
-Nn2 x y VSS VSS nmos_lvt l=20n nfin=1 $ half the line drive
-Np2 x y VDD VDD pmos_lvt l=20n nfin=1 $ half the line drive
+Nn1 y x VSS VSS nmos_lvt l=20n nfin=2 $ a quarter of the line drive, aligns without stalling the edge
+Np1 y x VDD VDD pmos_lvt l=20n nfin=2 $ a quarter of the line drive
+Nn2 x y VSS VSS nmos_lvt l=20n nfin=2 $ a quarter of the line drive
+Np2 x y VDD VDD pmos_lvt l=20n nfin=2 $ a quarter of the line drive
 .ends
 
-* strongarm sampler and nand latch, q = (inp > inn) at the rising clk edge
+* strongarm sampler with a set-keeper latch, q = (inp > inn) at the rising clk edge
+* om and op each drive one set device, so the decision stays symmetric. xp and xn recharge
+* through the cross-coupled pair while clk is low, so they have no precharge devices
 .subckt tdc_sa clk inp inn q VDD VSS
 
 * input pair and tail
@@ -35,43 +37,32 @@ Npn op om VDD VDD pmos_lvt l=20n nfin=1 $ minimum, regeneration
 * precharge while clk is low
 Nrp om clk VDD VDD pmos_lvt l=20n nfin=1 $ minimum, 2 ns to precharge
 Nrn op clk VDD VDD pmos_lvt l=20n nfin=1 $ minimum, 2 ns to precharge
-Nrxp xp clk VDD VDD pmos_lvt l=20n nfin=1 $ minimum, clears the last decision from xp
-Nrxn xn clk VDD VDD pmos_lvt l=20n nfin=1 $ minimum, clears the last decision from xn
 
-* set-reset latch, holds through the precharge half cycle
-Nsp1 lq om VDD VDD pmos_lvt l=20n nfin=1 $ minimum nand
-Nsp2 lq lqb VDD VDD pmos_lvt l=20n nfin=1 $ minimum nand
-Nsn1 lq om ls VSS nmos_lvt l=20n nfin=1 $ minimum nand
-Nsn2 ls lqb VSS VSS nmos_lvt l=20n nfin=1 $ minimum nand
-Nrp1 lqb op VDD VDD pmos_lvt l=20n nfin=1 $ minimum nand
-Nrp2 lqb lq VDD VDD pmos_lvt l=20n nfin=1 $ minimum nand
-Nrn1 lqb op lr VSS nmos_lvt l=20n nfin=1 $ minimum nand
-Nrn2 lr lq VSS VSS nmos_lvt l=20n nfin=1 $ minimum nand
-
-* output driver
-Nqn q lqb VSS VSS nmos_lvt l=20n nfin=1 $ minimum, 1 fF wire and the bridge, 2 ns to settle
-Nqp q lqb VDD VDD pmos_lvt l=20n nfin=1 $ minimum, same load
+* set-keeper latch, holds q through the precharge half cycle
+Nsp q om VDD VDD pmos_lvt l=20n nfin=2 $ two fins overpower the one-fin keeper
+Nsn qb op VDD VDD pmos_lvt l=20n nfin=2 $ as nsp
+Nkn1 q qb VSS VSS nmos_lvt l=20n nfin=1 $ keeper, also drives the 1 fF wire and the bridge
+Nkp1 q qb VDD VDD pmos_lvt l=20n nfin=1 $ keeper
+Nkn2 qb q VSS VSS nmos_lvt l=20n nfin=1 $ keeper
+Nkp2 qb q VDD VDD pmos_lvt l=20n nfin=1 $ keeper
 
 Cw_tail tail VSS {0.15f*wire}
 Cw_xp xp VSS {0.15f*wire}
 Cw_xn xn VSS {0.15f*wire}
 Cw_om om VSS {0.15f*wire}
 Cw_op op VSS {0.15f*wire}
-Cw_lq lq VSS {0.15f*wire}
-Cw_lqb lqb VSS {0.15f*wire}
-Cw_ls ls VSS {0.15f*wire}
-Cw_lr lr VSS {0.15f*wire}
+Cw_qb qb VSS {0.15f*wire}
 .ends
 
 .subckt tdc start stop q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 VDD VSS
 
 * start buffer and complementary launch
-Nbn1 s1 start VSS VSS nmos_lvt l=20n nfin=2 $ drives both launch paths
-Nbp1 s1 start VDD VDD pmos_lvt l=20n nfin=2 $ drives both launch paths
-Nbn2 a0 s1 VSS VSS nmos_lvt l=20n nfin=2 $ line-sized
-Nbp2 a0 s1 VDD VDD pmos_lvt l=20n nfin=2 $ line-sized
-Ntgn b0 VDD s1 VSS nmos_lvt l=20n nfin=2 $ pass gate, about one inverter delay like the a side
-Ntgp b0 VSS s1 VDD pmos_lvt l=20n nfin=2 $ pass gate, same
+Nbn1 s1 start VSS VSS nmos_lvt l=20n nfin=4 $ drives both launch paths
+Nbp1 s1 start VDD VDD pmos_lvt l=20n nfin=4 $ drives both launch paths
+Nbn2 a0 s1 VSS VSS nmos_lvt l=20n nfin=8 $ line-sized
+Nbp2 a0 s1 VDD VDD pmos_lvt l=20n nfin=8 $ line-sized
+Ntgn b0 VDD s1 VSS nmos_lvt l=20n nfin=8 $ pass gate, about one inverter delay like the a side
+Ntgp b0 VSS s1 VDD pmos_lvt l=20n nfin=8 $ pass gate, same
 
 * two complementary lines, a has the polarity of start at even taps
 Xa1 a0 a1 VDD VSS tdc_stage
@@ -95,9 +86,9 @@ X6 a6 b6 VDD VSS tdc_couple
 Xa7 a6 a7 VDD VSS tdc_stage
 Xb7 b6 b7 VDD VSS tdc_stage
 X7 a7 b7 VDD VSS tdc_couple
-* tap 8 drives the tap8 buffer and its dummy in place of seven units
-Xa8 a7 a8 VDD VSS tdc_stage units=1
-Xb8 b7 b8 VDD VSS tdc_stage units=1
+* tap 8 also drives the tap8 buffer or its dummy, worth about one unit
+Xa8 a7 a8 VDD VSS tdc_stage units=14
+Xb8 b7 b8 VDD VSS tdc_stage units=14
 X8 a8 b8 VDD VSS tdc_couple
 Xa9 a8 a9 VDD VSS tdc_stage
 Xb9 b8 b9 VDD VSS tdc_stage
@@ -146,19 +137,16 @@ Xs14 stop b15 a15 q14 VDD VSS tdc_sa
 Xs15 stop a16 b16 q15 VDD VSS tdc_sa
 
 * tap 8 buffer for the lock window, with a matching dummy on b8
-Ntn1 t8b a8 VSS VSS nmos_lvt l=20n nfin=1 $ minimum, loads a8 like seven units
+Ntn1 t8b a8 VSS VSS nmos_lvt l=20n nfin=1 $ minimum, light load on a8
 Ntp1 t8b a8 VDD VDD pmos_lvt l=20n nfin=1 $ minimum
 Ntn2 tap8 t8b VSS VSS nmos_lvt l=20n nfin=2 $ two fins for the 1 fF wire and the window input
 Ntp2 tap8 t8b VDD VDD pmos_lvt l=20n nfin=2 $ two fins, same load
 Ndn1 d8b b8 VSS VSS nmos_lvt l=20n nfin=1 $ copy of ntn1 so b8 sees the load of a8
 Ndp1 d8b b8 VDD VDD pmos_lvt l=20n nfin=1 $ copy of ntp1
-Ndn2 d8 d8b VSS VSS nmos_lvt l=20n nfin=2 $ copy of ntn2, gives d8b the load of t8b
-Ndp2 d8 d8b VDD VDD pmos_lvt l=20n nfin=2 $ copy of ntp2
 
 Cw_s1 s1 VSS {0.15f*wire}
 Cw_t8b t8b VSS {0.15f*wire}
 Cw_d8b d8b VSS {0.15f*wire}
-Cw_d8 d8 VSS {0.15f*wire}
 Cw_a0 a0 VSS {0.15f*wire}
 Cw_a1 a1 VSS {0.15f*wire}
 Cw_a2 a2 VSS {0.15f*wire}

@@ -1,6 +1,7 @@
 reference buffer at tt
 
 .include ../build/corner/tt.sp
+.include ../spice/varactor.sp
 .include ../spice/refbuf.sp
 .include ../spice/tdc.sp
 .include ../spice/ld_window.sp
@@ -30,10 +31,9 @@ Cb_ref ref 0 {1f*cscale}
 Xtdc 0 ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc
 Xwin ref 0 in1 in2 vdd 0 ld_window
 
-.ic v(xtdc.xs0.lq)=0 v(xtdc.xs1.lq)=0 v(xtdc.xs2.lq)=0 v(xtdc.xs3.lq)=0
-.ic v(xtdc.xs4.lq)=0 v(xtdc.xs5.lq)=0 v(xtdc.xs6.lq)=0 v(xtdc.xs7.lq)=0
-.ic v(xtdc.xs8.lq)=0 v(xtdc.xs9.lq)=0 v(xtdc.xs10.lq)=0 v(xtdc.xs11.lq)=0
-.ic v(xtdc.xs12.lq)=0 v(xtdc.xs13.lq)=0 v(xtdc.xs14.lq)=0 v(xtdc.xs15.lq)=0
+.ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
+.ic v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
+.ic v(xwin.qa1)=0 v(xwin.qb1)=0 v(xwin.qa2)=0 v(xwin.qb2)=0
 
 .control
 set num_threads=1

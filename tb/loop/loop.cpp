@@ -1,17 +1,36 @@
 #include "bench.hpp"
+#include "model.hpp"
+#include "tdc.hpp"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <fstream>
 #include <future>
 #include <iostream>
 #include <map>
+#include <regex>
 #include <string>
 #include <vector>
 
 namespace {
 
 using namespace bench;
+
+// wall time of one stage, printed as a comment line when it ends
+class StageTimer {
+public:
+    explicit StageTimer(std::string name) : name_(std::move(name)), start_(std::chrono::steady_clock::now()) {}
+    ~StageTimer()
+    {
+        const std::chrono::duration<double> elapsed = std::chrono::steady_clock::now() - start_;
+        std::cout << ("# time " + name_ + ": " + number(elapsed.count()) + " s\n");
+    }
+
+private:
+    std::string name_;
+    std::chrono::steady_clock::time_point start_;
+};
 
 constexpr double reference_period = 4e-9;
 
@@ -33,12 +52,16 @@ constexpr int first_sample_edge = enable_edge + start_cycles;
 constexpr int settle_cycles = 72;
 constexpr int transistor_cycles = 10;
 constexpr int lock_hold_cycles = 32;
-constexpr double band_step_codes = 180.0;
+// first guess of W for the coarse search; the bench measures W at the chosen band
+constexpr double band_step_guess = 180.0;
 
-// loop gains in fine codes per TDC step, times 2^8, for N2 = 16; the register block
-// that will scale them as 1/N2 is not built yet
-constexpr int gain_kp = 330;
-constexpr int gain_ki = 7;
+// loop targets for the gains at N2 = 16
+constexpr double loop_bandwidth = 5e6;
+constexpr double loop_damping = 1.1;
+constexpr int gain_fraction_bits = 8;
+
+// the behavioural div's edge lags the d_osc event by half the bridge's 15 ps ramp
+constexpr double bridge_half_ramp = 7.5e-12;
 
 // deck parts
 
@@ -87,8 +110,11 @@ struct Presets {
     int ilfd = 0;
     std::vector<double> table_codes;
     std::vector<double> table_frequencies;
-    double setpoint = 0.0;
-    double tap_delay = 0.0;
+    double band_step = NAN;
+    double k_fine = 0.0;
+    TdcFigures tdc;
+    int gain_kp = 0;
+    int gain_ki = 0;
 };
 
 // the divider is 227 transistors and the DCO's frequency does not see it through the
@@ -138,10 +164,9 @@ std::vector<DcoPoint> sweep_dco(const Corner& corner, const std::string& stem,
     return points;
 }
 
-// one band step is exactly band_step_codes fine codes by construction of the coarse bank,
-// so the DCO is searched on the combined code band_step_codes * band + fine. the probes
-// include both ends of the range, so a target outside them is outside the DCO's reach.
-void find_dco_presets(const Corner& corner, double target, Presets& presets)
+// the coarse search runs on the combined code W band + fine, with W guessed; the probes
+// include both ends of the range, so a target outside them is outside the DCO's reach
+int coarse_band(const Corner& corner, double target)
 {
     std::vector<std::pair<int, int>> probes{{0, 0}};
     for (int band : {4, 14, 24})
@@ -157,40 +182,86 @@ void find_dco_presets(const Corner& corner, double target, Presets& presets)
         if (!(f1 > f0))
             throw Miss("the band code is not monotonic");
         if (target >= f0 && target <= f1) {
-            const double c0 = band_step_codes * points[i - 1].band + points[i - 1].fine;
-            const double c1 = band_step_codes * points[i].band + points[i].fine;
+            const double c0 = band_step_guess * points[i - 1].band + points[i - 1].fine;
+            const double c1 = band_step_guess * points[i].band + points[i].fine;
             combined = c0 + (target - f0) / (f1 - f0) * (c1 - c0);
         }
     }
     if (combined < 0)
         throw Miss("the probed bands do not hold " + number(target / 1e9) + " GHz");
-    const int band = std::clamp(static_cast<int>(std::lround((combined - 128.0) / band_step_codes)), 0, 31);
+    return std::clamp(static_cast<int>(std::lround((combined - 128.0) / band_step_guess)), 0, 31);
+}
 
-    std::vector<std::pair<int, int>> table;
-    for (int fine : {0, 64, 128, 192, 255})
-        table.push_back({band, fine});
-    auto fine_points = sweep_dco(corner, "dco_fine", table);
-    presets.band = band;
-    presets.table_codes.clear();
-    presets.table_frequencies.clear();
-    for (const auto& point : fine_points) {
-        std::cout << "# band " << point.band << " fine " << point.fine << ": " << point.frequency / 1e9 << " GHz\n";
-        presets.table_codes.push_back(point.fine);
-        presets.table_frequencies.push_back(point.frequency);
-    }
-    for (std::size_t i = 1; i < fine_points.size(); ++i)
-        if (!(presets.table_frequencies[i] > presets.table_frequencies[i - 1]))
-            throw Miss("the fine code is not monotonic at band " + std::to_string(band));
+// fine table at the band, the next band's bottom for W, and the preset fine code; a band
+// whose fine range misses the target hands over to its neighbour, at most twice
+void find_dco_presets(const Corner& corner, double target, Presets& presets)
+{
+    int band = coarse_band(corner, target);
+    for (int attempt = 0; attempt < 3; ++attempt) {
+        std::vector<std::pair<int, int>> table;
+        for (int fine : {0, 64, 128, 192, 255})
+            table.push_back({band, fine});
+        if (band < 31)
+            table.push_back({band + 1, 0});
+        auto points = sweep_dco(corner, "dco_fine_" + std::to_string(band), table);
+        for (const auto& point : points)
+            std::cout << "# band " << point.band << " fine " << point.fine << ": " << point.frequency / 1e9 << " GHz\n";
 
-    for (std::size_t i = 1; i < fine_points.size(); ++i) {
-        const double f0 = presets.table_frequencies[i - 1], f1 = presets.table_frequencies[i];
-        if (target >= f0 && target <= f1) {
-            const double c0 = presets.table_codes[i - 1], c1 = presets.table_codes[i];
-            presets.fine = static_cast<int>(std::lround(c0 + (target - f0) / (f1 - f0) * (c1 - c0)));
-            return;
+        presets.band = band;
+        presets.table_codes.clear();
+        presets.table_frequencies.clear();
+        for (std::size_t i = 0; i < 5; ++i) {
+            presets.table_codes.push_back(points[i].fine);
+            presets.table_frequencies.push_back(points[i].frequency);
         }
+        const auto& f = presets.table_frequencies;
+        for (std::size_t i = 1; i < f.size(); ++i)
+            if (!(f[i] > f[i - 1]))
+                throw Miss("the fine code is not monotonic at band " + std::to_string(band));
+
+        if (target < f.front() && band > 0) {
+            --band;
+            continue;
+        }
+        if (target > f.back() && band < 31) {
+            ++band;
+            continue;
+        }
+
+        // W: the fine code of this band that meets the next band's bottom
+        presets.band_step = NAN;
+        if (points.size() > 5) {
+            const double next = points[5].frequency;
+            for (std::size_t i = 1; i < f.size(); ++i)
+                if (next >= f[i - 1] && next <= f[i])
+                    presets.band_step = presets.table_codes[i - 1] + (next - f[i - 1]) / (f[i] - f[i - 1]) *
+                                                                     (presets.table_codes[i] - presets.table_codes[i - 1]);
+        }
+
+        for (std::size_t i = 1; i < f.size(); ++i) {
+            if (target >= f[i - 1] && target <= f[i]) {
+                const double c0 = presets.table_codes[i - 1], c1 = presets.table_codes[i];
+                presets.fine = static_cast<int>(std::lround(c0 + (target - f[i - 1]) / (f[i] - f[i - 1]) * (c1 - c0)));
+                presets.k_fine = (f[i] - f[i - 1]) / (c1 - c0);
+                return;
+            }
+        }
+        break;
     }
-    throw Miss("8 GHz is outside the fine range of band " + std::to_string(band));
+    throw Miss(number(target / 1e9) + " GHz is outside the fine range of band " + std::to_string(band) +
+               " and its neighbours");
+}
+
+// PI gains in fine codes per TDC step times 2^8 for a type-2 loop of the given bandwidth
+// and damping, from the gain per reference cycle K_fine / (step f f_ref) of one code
+void set_gains(Presets& presets, double frequency)
+{
+    const double cycle_gain = presets.k_fine * reference_period / (presets.tdc.step * frequency);
+    const double z2 = 1 + 2 * loop_damping * loop_damping;
+    const double natural = 2 * M_PI * loop_bandwidth * reference_period / std::sqrt(z2 + std::sqrt(z2 * z2 + 1));
+    const double scale = std::ldexp(1.0, gain_fraction_bits);
+    presets.gain_kp = std::max(1, static_cast<int>(std::lround(2 * loop_damping * natural / cycle_gain * scale)));
+    presets.gain_ki = std::max(1, static_cast<int>(std::lround(natural * natural / cycle_gain * scale)));
 }
 
 double table_frequency(const Presets& presets, double code)
@@ -258,99 +329,39 @@ void find_ilfd_preset(const Corner& corner, double target, Presets& presets)
         throw Miss("the ILFD at code " + std::to_string(best) + " does not divide the DCO by 2");
 }
 
-// TDC transfer: div leads ref by a staircase of offsets, one sample each; the
-// staircase samples every 2 ns, which the samplers' 1 ns precharge allows
-void find_tdc_setpoint(const Corner& corner, Presets& presets)
-{
-    const double period = 2e-9;
-    std::vector<double> offsets;
-    for (double offset = 60e-12; offset > -35e-12; offset -= 10e-12)
-        offsets.push_back(offset);
-    std::vector<double> edges;
-    for (std::size_t k = 0; k <= offsets.size(); ++k)
-        edges.push_back(1e-9 + k * period);
-    const double stop = edges.back() + period / 2;
-
-    std::string deck = preamble(corner, "tdc transfer at the loop's drive", false);
-    deck += reference_source(edges, corner.vdd, period);
-    deck += "Xrefbuf ref_in ref vdd 0 refbuf\n";
-    deck += "Xtdc div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
-    deck += "Xwindow ref tap8 in1 in2 vdd 0 ld_window\n";
-    deck += "Cw_ref ref 0 {2f*wire}\nCw_div div 0 {1f*wire}\nCw_tap8 tap8 0 {1f*wire}\n";
-    std::string pwl = "Vdiv_s div_s 0 pwl(0 0";
-    const double edge = 15e-12;
-    for (std::size_t k = 0; k < offsets.size(); ++k) {
-        const double t = edges[k + 1] - offsets[k];
-        pwl += "\n+ " + number(t - edge / 2) + " 0 " + number(t + edge / 2) + " " + number(corner.vdd) + " " +
-               number(t + period / 2 - edge / 2) + " " + number(corner.vdd) + " " +
-               number(t + period / 2 + edge / 2) + " 0";
-    }
-    deck += pwl + ")\nXdrv1 div_s div_b vbench 0 bench_inv\nXdrv2 div_b div vbench 0 bench_inv\n";
-    deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
-    deck += "wrdata tdc_transfer.txt v(ref_in) v(div)";
-    for (int k = 0; k < 16; ++k)
-        deck += " v(q" + std::to_string(k) + ")";
-    deck += "\necho loop_deck_done\n.endc\n.end\n";
-    simulate(corner, "tdc_transfer", deck);
-
-    meas::Waveform wave = waveform(corner, "tdc_transfer.txt", stop);
-    auto ref_edges = rising(wave, 0, corner.vdd / 2);
-    auto div_edges = rising(wave, 1, corner.vdd / 2);
-    std::vector<double> measured_offsets, readings;
-    for (std::size_t k = 0; k < offsets.size(); ++k) {
-        const double t_ref = ref_edges.at(k + 1);
-        const auto after = std::lower_bound(div_edges.begin(), div_edges.end(), t_ref - 200e-12);
-        if (after == div_edges.end())
-            throw Failure("tdc transfer: no div edge near reference edge " + std::to_string(k + 1));
-        const double sample_time = t_ref + 0.9e-9;
-        const auto row = std::lower_bound(wave.time.begin(), wave.time.end(), sample_time) - wave.time.begin();
-        int ones = 0;
-        for (int bit = 0; bit < 16; ++bit)
-            ones += wave.signals.at(2 + bit).at(row) > corner.vdd / 2;
-        measured_offsets.push_back(t_ref - *after);
-        readings.push_back(ones);
-        std::cout << "# tdc offset " << (t_ref - *after) * 1e12 << " ps: " << ones << " ones\n";
-    }
-
-    // set point: the middle of the offsets that read 8, from the crossings of 7.5 and 8.5;
-    // tap delay: least-squares slope over the readings inside the line
-    auto crossing_of = [&](double level) {
-        for (std::size_t k = 1; k < readings.size(); ++k)
-            if ((readings[k - 1] - level) * (readings[k] - level) < 0)
-                return measured_offsets[k - 1] + (level - readings[k - 1]) / (readings[k] - readings[k - 1]) *
-                                                     (measured_offsets[k] - measured_offsets[k - 1]);
-        throw Failure("tdc transfer never crosses a reading of " + number(level));
-    };
-    presets.setpoint = (crossing_of(7.5) + crossing_of(8.5)) / 2;
-    double sx = 0, sy = 0, sxx = 0, sxy = 0;
-    int n = 0;
-    for (std::size_t k = 0; k < readings.size(); ++k)
-        if (readings[k] > 0 && readings[k] < 16) {
-            sx += readings[k];
-            sy += measured_offsets[k];
-            sxx += readings[k] * readings[k];
-            sxy += readings[k] * measured_offsets[k];
-            ++n;
-        }
-    if (n < 3)
-        throw Failure("tdc transfer has fewer than three readings inside the line");
-    presets.tap_delay = (n * sxy - sx * sy) / (n * sxx - sx * sx);
-}
-
 // logic through d_cosim, built for this corner's presets
 
+// every rtl source goes in, and each setting is passed only if the wrapper has that parameter,
+// so that the bench builds the wrapper with held presets and the one around hcg_ctrl alike
 std::string build_logic(const Corner& corner, const Presets& presets)
 {
     const std::string dir = corner.dir + "/logic";
+    const std::string wrapper = read_file(corner.root + "/rtl/hcg_cosim.sv");
+    auto has = [&](const std::string& name) {
+        return std::regex_search(wrapper, std::regex("parameter\\s+(\\w+\\s+)?" + name + "\\b"));
+    };
+
+    const int band_step = std::isnan(presets.band_step) ? static_cast<int>(band_step_guess)
+                                                        : static_cast<int>(std::lround(presets.band_step));
+    const std::vector<std::pair<std::string, int>> settings{
+        {"BAND_PRESET", presets.band},    {"FINE_PRESET", presets.fine},
+        {"ILFD_PRESET", presets.ilfd},    {"N_PRESET", divide_ratio / 2 - 1},
+        {"N2_RESET", divide_ratio / 2},
+        {"KP", presets.gain_kp},          {"KI", presets.gain_ki},
+        {"KP_AT_16", presets.gain_kp},    {"KI_AT_16", presets.gain_ki},
+        {"START_CYCLES", start_cycles},   {"TRACK_AT_RESET", 1},
+        {"BAND_STEP", band_step}};
+
     std::string command = "rm -rf '" + dir + "' && mkdir -p '" + dir + "/src'";
-    for (const char* module : {"hcg_cosim", "hcg_pi", "hcg_lock"})
-        command += " && cp '" + corner.root + "/rtl/" + module + ".sv' '" + dir + "/src/" + module + ".v'";
+    command += " && for file in '" + corner.root + "'/rtl/*.sv; do cp \"$file\" '" + dir +
+               "/src/'$(basename \"$file\" .sv).v; done";
     command += " && cd '" + dir + "' && ngspice -- vlnggen --build-jobs 1 --top-module hcg_cosim";
-    command += " -GBAND_PRESET=" + std::to_string(presets.band) + " -GFINE_PRESET=" + std::to_string(presets.fine);
-    command += " -GILFD_PRESET=" + std::to_string(presets.ilfd) + " -GN_PRESET=" + std::to_string(divide_ratio / 2 - 1);
-    command += " -GKP=" + std::to_string(gain_kp) + " -GKI=" + std::to_string(gain_ki);
-    command += " -GSTART_CYCLES=" + std::to_string(start_cycles);
-    command += " src/hcg_cosim.v src/hcg_pi.v src/hcg_lock.v > vlnggen.log 2>&1";
+    for (const auto& [name, value] : settings)
+        if (has(name)) {
+            command += " -G" + name + "=" + std::to_string(value);
+            std::cout << "# logic " << name << " = " << value << "\n";
+        }
+    command += " src/hcg_cosim.v $(ls src/*.v | grep -v '/hcg_cosim.v$') > vlnggen.log 2>&1";
     run(command);
     const std::string library = dir + "/hcg_cosim.so";
     if (!std::ifstream(library))
@@ -394,7 +405,7 @@ std::string logic_instance(const std::string& library, double vdd, bool transist
     text += "] [lock_a";
     for (int k = 0; k < 8; ++k)
         text += " fine_a" + std::to_string(k);
-    text += "] readback\n.model readback dac_bridge(out_low=0 out_high=1 t_rise=5p t_fall=5p)\n";
+    text += "] readback\n.model readback dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)\n";
     text += "Rlock_a lock_a 0 1meg\n";
     for (int k = 0; k < 8; ++k)
         text += "Rfine_a" + std::to_string(k) + " fine_a" + std::to_string(k) + " 0 1meg\n";
@@ -435,27 +446,30 @@ double reference_shift(const std::vector<double>& div_edges, double div_period, 
     return shift;
 }
 
-struct SettleResult {
-    int locked = 0;
-    double lock_cycle = -1;
-    double held_cycles = 0;
-    double final_error = 0;
-};
-
+// the behavioural-only form (no refbuf, tdc or ld_window, the logic's inputs held low) is
+// the probe that finds the d_osc's phase; it costs seconds
 std::string settle_deck(const Corner& corner, const Presets& presets, const std::string& library, double shift,
-                        int cycles, const std::string& data)
+                        double init_phase, int cycles, const std::string& data, bool behavioural_only = false)
 {
     const auto edges = reference_edges(first_sample_edge + cycles + 1, shift);
-    const double stop = edges.back();
+    const double stop = behavioural_only ? nominal_edge(first_sample_edge) - 0.5e-9 : edges.back();
     std::string deck = preamble(corner, "settling run, behavioural DCO and dividers", false);
+    deck += tdc_options();
     deck += reference_source(edges, corner.vdd);
-    deck += "Xrefbuf ref_in ref vdd 0 refbuf\n";
-    deck += "Xtdc div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
-    deck += "Xwindow ref tap8 in1 in2 vdd 0 ld_window\n";
-    deck += "Cw_ref ref 0 {2f*wire}\nCw_div div 0 {1f*wire}\nCw_tap8 tap8 0 {1f*wire}\n";
-    for (int k = 0; k < 16; ++k)
-        deck += "Cw_q" + std::to_string(k) + " q" + std::to_string(k) + " 0 {1f*wire}\n";
-    deck += "Cw_in1 in1 0 {1f*wire}\nCw_in2 in2 0 {1f*wire}\n";
+    if (behavioural_only) {
+        deck += "Rref_tie ref_in ref 1\n";
+        for (int k = 0; k < 16; ++k)
+            deck += "Rq_tie" + std::to_string(k) + " q" + std::to_string(k) + " 0 1\n";
+        deck += "Rin1_tie in1 0 1\nRin2_tie in2 0 1\n";
+    } else {
+        deck += "Xrefbuf ref_in ref vdd 0 refbuf\n";
+        deck += "Xtdc div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
+        deck += "Xwindow ref tap8 in1 in2 vdd 0 ld_window\n";
+        deck += "Cw_ref ref 0 {2f*wire}\nCw_div div 0 {1f*wire}\nCw_tap8 tap8 0 {1f*wire}\n";
+        for (int k = 0; k < 16; ++k)
+            deck += "Cw_q" + std::to_string(k) + " q" + std::to_string(k) + " 0 {1f*wire}\n";
+        deck += "Cw_in1 in1 0 {1f*wire}\nCw_in2 in2 0 {1f*wire}\n";
+    }
     deck += logic_instance(library, corner.vdd, false);
 
     // DCO from its measured fine table at the preset band, with the ILFD and the divider
@@ -466,32 +480,57 @@ std::string settle_deck(const Corner& corner, const Presets& presets, const std:
     deck += "] freq_array=[";
     for (double f : presets.table_frequencies)
         deck += " " + number(f / divide_ratio);
-    deck += "] duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)\n";
+    deck += "] duty_cycle=0.5 init_phase=" + number(init_phase) + " rise_delay=1e-13 fall_delay=1e-13)\n";
     deck += "adiv [div_d] [div_s] todiv\n.model todiv dac_bridge(out_low=0 out_high=" + number(corner.vdd) +
             " t_rise=15p t_fall=15p)\n";
-    deck += "Xdrv1 div_s div_b vbench 0 bench_inv\nXdrv2 div_b div vbench 0 bench_inv\n";
+    if (behavioural_only)
+        deck += "Rdiv_s div_s 0 1meg\n";
+    else
+        deck += "Xdrv1 div_s div_b vbench 0 bench_inv\nXdrv2 div_b div vbench 0 bench_inv\n";
 
     deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
-    deck += "wrdata " + data + " v(ref_in) v(div) v(lock_a) v(fine_code)\necho loop_deck_done\n.endc\n.end\n";
+    deck += "wrdata " + data + " v(ref_in) v(" + std::string(behavioural_only ? "div_s" : "div") +
+            ") v(lock_a) v(fine_code)\necho loop_deck_done\n.endc\n.end\n";
     return deck;
 }
 
-SettleResult settling_run(const Corner& corner, const Presets& presets, const std::string& library)
+// the d_osc's init_phase moves its edges earlier by that fraction of its period, so the
+// settling run meets the reference edges that the transistor run's probe placed
+double settle_phase(const Corner& corner, const Presets& presets, const std::string& library, double shift)
 {
-    // placement pass: the filter holds its preset, so div runs at the table's frequency
-    const double f0 = table_frequency(presets, presets.fine);
-    const double div_period = divide_ratio / f0;
     const double probe_stop = nominal_edge(first_sample_edge) - 0.5e-9;
-    std::string probe = settle_deck(corner, presets, library, 0.0, 0, "settle_probe.txt");
-    simulate(corner, "settle_probe", probe);
+    simulate(corner, "settle_probe", settle_deck(corner, presets, library, shift, 0.0, 0, "settle_probe.txt", true));
     meas::Waveform wave = waveform(corner, "settle_probe.txt", probe_stop);
-    auto div_edges = meas::in_window(rising(wave, 1, corner.vdd / 2), {0.0, probe_stop});
-    const double shift = reference_shift(div_edges, div_period, presets.setpoint);
+    auto div_edges = rising(wave, 1, corner.vdd / 2);
+    if (div_edges.empty())
+        throw Failure("settling probe: no div edge before the filter starts");
 
+    const double period = divide_ratio / table_frequency(presets, presets.fine);
+    const double target = nominal_edge(first_sample_edge) + shift - presets.tdc.setpoint + phase_step;
+    double advance = std::fmod(div_edges.back() + presets.tdc.drive_delay - target, period);
+    if (advance < 0)
+        advance += period;
+    return 360.0 * advance / period;
+}
+
+struct SettleResult {
+    int locked = 0;
+    double lock_cycle = -1;
+    double held_cycles = 0;
+    double start_error = 0;
+    double final_error = 0;
+};
+
+SettleResult settling_run(const Corner& corner, const Presets& presets, const std::string& library, double shift)
+{
+    const double init_phase = settle_phase(corner, presets, library, shift);
+    std::cout << ("# settling run: d_osc init_phase " + number(init_phase) + " degrees\n");
     const auto edges = reference_edges(first_sample_edge + settle_cycles + 1, shift);
-    std::string deck = settle_deck(corner, presets, library, shift, settle_cycles, "settle.txt");
-    simulate(corner, "settle", deck);
-    wave = waveform(corner, "settle.txt", edges.back());
+    // a sampler left metastable by an edge on a threshold stopped the run at 10 ps after
+    // 224 ns, and 5 ps costs about the same here, because the edges set the steps
+    simulate(corner, "settle", settle_deck(corner, presets, library, shift, init_phase, settle_cycles, "settle.txt"),
+             5e-12);
+    meas::Waveform wave = waveform(corner, "settle.txt", edges.back());
 
     SettleResult result;
     auto lock_edges = meas::crossings(wave.time, wave.signals.at(2), 0.5);
@@ -506,11 +545,17 @@ SettleResult settling_run(const Corner& corner, const Presets& presets, const st
         result.held_cycles = (edges.back() - start) / reference_period - result.lock_cycle;
         result.locked = result.held_cycles >= lock_hold_cycles ? 1 : 0;
     }
-    auto errors = meas::phase_errors(meas::in_window(rising(wave, 0, corner.vdd / 2), {start, edges.back()}),
+    auto errors = meas::phase_errors(meas::in_window(rising(wave, 0, corner.vdd / 2), {start - 1e-10, edges.back()}),
                                      rising(wave, 1, corner.vdd / 2));
-    result.final_error = errors.back() - presets.setpoint;
-    for (std::size_t k = 0; k < errors.size(); k += 10)
-        std::cout << "# settle cycle " << k << ": phase error " << (errors[k] - presets.setpoint) * 1e12 << " ps\n";
+    if (errors.empty())
+        throw Failure("settling run: no phase error could be measured");
+    const double setpoint = presets.tdc.setpoint;
+    result.start_error = errors.front() - setpoint;
+    result.final_error = errors.back() - setpoint;
+    std::string lines;
+    for (std::size_t k = 0; k < errors.size(); k += 8)
+        lines += "# settle cycle " + std::to_string(k) + ": phase error " + number((errors[k] - setpoint) * 1e12) + " ps\n";
+    std::cout << lines;
     return result;
 }
 
@@ -523,6 +568,7 @@ struct TransistorResult {
     double error_end = 0;
     double spur_dbc = 0;
     double power_mw = 0;
+    std::vector<double> errors;
 };
 
 std::string transistor_deck(const Corner& corner, const std::string& library, double shift, int cycles, double stop,
@@ -546,9 +592,10 @@ std::string transistor_deck(const Corner& corner, const std::string& library, do
     return deck;
 }
 
-TransistorResult transistor_run(const Corner& corner, const Presets& presets, const std::string& library)
+// the one placement pass: the whole deck starts while the filter holds its preset, and its
+// div edges place the reference for both runs
+double place_reference(const Corner& corner, const Presets& presets, const std::string& library)
 {
-    // placement pass: the filter holds its preset while the DCO, ILFD and divider start
     const double probe_stop = nominal_edge(first_sample_edge) - 0.5e-9;
     simulate(corner, "transistor_probe", transistor_deck(corner, library, 0.0, 0, probe_stop, "transistor_probe.txt"),
              2e-12);
@@ -558,13 +605,17 @@ TransistorResult transistor_run(const Corner& corner, const Presets& presets, co
     const double f0 = meas::measure_frequency(dco_edges).frequency;
     auto div_edges = meas::in_window(rising(wave, 1, corner.vdd / 2), {0.0, probe_stop});
     std::cout << "# transistor start-up: DCO at " << f0 / 1e9 << " GHz, " << div_edges.size() << " div edges\n";
-    const double shift = reference_shift(div_edges, divide_ratio / f0, presets.setpoint);
+    return reference_shift(div_edges, divide_ratio / f0, presets.tdc.setpoint);
+}
 
+TransistorResult transistor_run(const Corner& corner, const Presets& presets, const std::string& library,
+                                double shift)
+{
     const auto edges = reference_edges(first_sample_edge + transistor_cycles + 1, shift);
     const double stop = edges.back() + 0.5e-9;
     simulate(corner, "transistor", transistor_deck(corner, library, shift, transistor_cycles, stop, "transistor.txt"),
              2e-12);
-    wave = waveform(corner, "transistor.txt", stop);
+    meas::Waveform wave = waveform(corner, "transistor.txt", stop);
 
     TransistorResult result;
     const double start = edges[first_sample_edge];
@@ -582,11 +633,16 @@ TransistorResult transistor_run(const Corner& corner, const Presets& presets, co
     result.count_max = *std::max_element(counts.begin(), counts.end());
 
     auto errors = meas::phase_errors(ref_rising, div_rising);
-    result.error_start = errors.front() - presets.setpoint;
-    result.error_end = errors.back() - presets.setpoint;
+    const double setpoint = presets.tdc.setpoint;
+    for (double error : errors)
+        result.errors.push_back(error - setpoint);
+    result.error_start = errors.front() - setpoint;
+    result.error_end = errors.back() - setpoint;
+    std::string lines;
     for (std::size_t k = 0; k < errors.size(); ++k)
-        std::cout << "# transistor cycle " << k << ": phase error " << (errors[k] - presets.setpoint) * 1e12
-                  << " ps\n";
+        lines += "# transistor cycle " + std::to_string(k) + ": phase error " + number((errors[k] - setpoint) * 1e12) +
+                 " ps\n";
+    std::cout << lines;
 
     // the first code after the held preset must move against the error
     const auto& fine = wave.signals.at(5);
@@ -596,7 +652,7 @@ TransistorResult transistor_run(const Corner& corner, const Presets& presets, co
     };
     const double before = fine_at(start + 0.5e-9);
     const double after = fine_at(start + reference_period + 0.5e-9);
-    std::cout << "# fine code " << before << " then " << after << "\n";
+    std::cout << ("# fine code " + number(before) + " then " + number(after) + "\n");
     result.sign_right = (after - before) * (-result.error_start) > 0 ? 1 : 0;
 
     const bool counts_right = result.count_min == divide_ratio && result.count_max == divide_ratio;
@@ -614,6 +670,33 @@ TransistorResult transistor_run(const Corner& corner, const Presets& presets, co
 
 }
 
+// the model from the same presets and the same start lateness, against the transistor
+// run's error at each reference edge from the first sample on, in percent of the 30 ps step
+double step_error_percent(const Corner& corner, const Presets& presets, const TransistorResult& tran)
+{
+    const int band_step = std::isnan(presets.band_step) ? static_cast<int>(band_step_guess)
+                                                        : static_cast<int>(std::lround(presets.band_step));
+    const model::Blocks blocks = model::one_band_blocks(
+        presets.band, presets.table_codes, presets.table_frequencies, band_step, presets.tdc.step,
+        presets.tdc.setpoint, presets.tdc.window_centre, presets.tdc.dt, presets.tdc.dt2);
+    model::Presets start;
+    start.n2 = divide_ratio / 2;
+    start.band = presets.band;
+    start.fine = presets.fine;
+    start.ilfd_code = presets.ilfd;
+    start.gains = {presets.gain_kp, presets.gain_ki};
+    const auto predicted = model::phase_step_response(blocks, start, static_cast<int>(tran.errors.size()),
+                                                      -tran.errors.front(), corner.dir + "/model_logic", corner.root);
+
+    double worst = 0;
+    for (std::size_t k = 0; k < tran.errors.size() && k < predicted.size(); ++k) {
+        std::cout << "# step response cycle " << k << ": transistors " << tran.errors[k] * 1e12 << " ps, model "
+                  << predicted[k] * 1e12 << " ps\n";
+        worst = std::max(worst, std::fabs(predicted[k] - tran.errors[k]));
+    }
+    return 100.0 * worst / phase_step;
+}
+
 int main()
 {
     try {
@@ -621,56 +704,78 @@ int main()
         write_spiceinit(corner);
         const double target = divide_ratio / reference_period;
 
-        // the TDC's set point does not depend on the DCO, so it is measured alongside
+        // the TDC does not depend on the DCO, so it is measured alongside the searches
         Presets presets;
-        Presets tdc;
-        auto setpoint = std::async(std::launch::async, [&] {
-            if (corner.name == "tt")
-                find_tdc_setpoint(corner, tdc);
+        auto tdc = std::async(std::launch::async, [&] {
+            StageTimer timer("tdc measurement");
+            return measure_tdc(corner);
         });
+
         // a block that cannot reach the target is a design figure, not a failed simulation
         try {
+            StageTimer timer("dco search");
             find_dco_presets(corner, target, presets);
         } catch (const Miss& miss) {
-            setpoint.get();
+            tdc.get();
             std::cout << "# " << miss.what() << "\n";
             print("dco_reaches_target", 0);
             return 0;
         }
         print("dco_reaches_target", 1);
         try {
+            StageTimer timer("ilfd search");
             find_ilfd_preset(corner, target, presets);
         } catch (const Miss& miss) {
-            setpoint.get();
+            tdc.get();
             std::cout << "# " << miss.what() << "\n";
             print("ilfd_divides", 0);
             return 0;
         }
         print("ilfd_divides", 1);
-        setpoint.get();
+        presets.tdc = tdc.get();
+        set_gains(presets, target);
+
         print("preset_band", presets.band);
         print("preset_fine", presets.fine);
         print("preset_ilfd", presets.ilfd);
+        if (!std::isnan(presets.band_step))
+            print("band_step_codes", presets.band_step);
+        else
+            std::cout << "# W not measured: the next band's bottom is outside band " << presets.band << "\n";
+        print("k_fine_mhz", presets.k_fine / 1e6);
+        print("tdc_setpoint_ps", presets.tdc.setpoint * 1e12);
+        print("tdc_step_ps", presets.tdc.step * 1e12);
+        print("window_centre_ps", (presets.tdc.window_centre - presets.tdc.setpoint) * 1e12);
+        print("window_dt_ps", presets.tdc.dt * 1e12);
+        print("window_dt2_ps", presets.tdc.dt2 * 1e12);
+        print("gain_kp", presets.gain_kp);
+        print("gain_ki", presets.gain_ki);
 
-        // the closed-loop runs take most of the bench's CPU time and are made at tt
-        // until the loop is closed at the other corners
-        if (corner.name != "tt") {
-            std::cout << "# closed-loop runs not made at " << corner.name << ": the loop is closed at tt first\n";
-            return 0;
+        std::string library;
+        {
+            StageTimer timer("logic build");
+            library = build_logic(corner, presets);
         }
-        presets.setpoint = tdc.setpoint;
-        presets.tap_delay = tdc.tap_delay;
-        print("tdc_setpoint_ps", presets.setpoint * 1e12);
-        print("tdc_step_ps", presets.tap_delay * 1e12);
+        double shift = 0;
+        {
+            StageTimer timer("placement pass");
+            shift = place_reference(corner, presets, library);
+        }
 
-        const std::string library = build_logic(corner, presets);
-
-        // the two runs share nothing but the presets, so they run side by side, one thread each
-        auto settling = std::async(std::launch::async, [&] { return settling_run(corner, presets, library); });
-        auto transistors = std::async(std::launch::async, [&] { return transistor_run(corner, presets, library); });
+        // the two runs share nothing but the presets and the placement, so they run side by
+        // side, one thread each
+        auto settling = std::async(std::launch::async, [&] {
+            StageTimer timer("settling run");
+            return settling_run(corner, presets, library, shift);
+        });
+        auto transistors = std::async(std::launch::async, [&] {
+            StageTimer timer("transistor run");
+            return transistor_run(corner, presets, library, shift);
+        });
         const SettleResult settle = settling.get();
         const TransistorResult tran = transistors.get();
 
+        print("settle_error_start_ps", settle.start_error * 1e12);
         print("settle_lock_cycle", settle.lock_cycle);
         print("settle_held_cycles", settle.held_cycles);
         print("settle_error_ps", settle.final_error * 1e12);
@@ -682,7 +787,15 @@ int main()
         print("tran_sign_right", tran.sign_right);
         print("tran_correct", tran.correct);
         print("spur_dbc", tran.spur_dbc);
-        print("power_mw", tran.power_mw);
+        if (corner.name == "tt")
+            print("power_mw", tran.power_mw);
+        else
+            std::cout << "# power at " << corner.name << ": " << tran.power_mw << " mW\n";
+        std::cout.flush();
+        {
+            StageTimer timer("model step response");
+            print("step_error_pct", step_error_percent(corner, presets, tran));
+        }
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "loop: " << error.what() << "\n";

@@ -1,0 +1,32 @@
+#pragma once
+
+#include "bench.hpp"
+
+#include <string>
+#include <vector>
+
+namespace bench {
+
+// offsets are the 50% crossing of ref_in less that of div, in seconds
+struct TdcFigures {
+    double setpoint = 0.0;       // offset at the middle of the reading of 8
+    double step = 0.0;           // tap delay, from the slope of the readings inside the line
+    double window_centre = 0.0;  // offset at the middle of in1
+    double dt = 0.0;             // half width of in1
+    double dt2 = 0.0;            // half width of in2
+    double drive_delay = 0.0;    // div's 50% crossing after the middle of its source edge
+    std::vector<double> offsets; // every sample, by offset
+    std::vector<int> readings;
+    std::vector<int> in1;
+    std::vector<int> in2;
+};
+
+// refbuf, tdc and ld_window at the corner as the loop wires them, ref_in from 100 Ohm with
+// 30 ps edges and div through two bench inverters. two transients in stem's files: a coarse
+// staircase of offsets, then samples around the set point and the four window edges
+TdcFigures measure_tdc(const Corner& corner, const std::string& stem = "tdc");
+
+// the deck lines that the loop's decks share: .options for the TDC's small nodes
+std::string tdc_options();
+
+}
