@@ -14,6 +14,8 @@ Each code gets a window in one transient that steps the code. A window is 100 ps
 
 All 256 fine codes do not fit the time budget, so the fine run measures the 17 codes that fix the DNL of a bank of equal units. A step from code 2^k - 1 to 2^k is the worst step with k trailing ones, and every other step with k trailing ones differs from it only by the lines' interaction, which the fitted table checks. The DNL is measured in periods, because the period of the ring is linear in its capacitance. The fine table for the model has one weight a bit and a square term, fitted to all measured codes, and `fine_table_fit_lsb` gives its worst miss. W is 255 times the period step from fine 0 of the band to fine 0 of the next band, over the period step across the band's own 255 codes. K_fine is the square of 8.0 GHz times the period step of one code.
 
+`make dco-all-fine CORNER=tt RUN=...` runs the bench with every fine code in place of the phase noise, to check the carry method. At tt (band 24) the worst of all 255 steps was 0.33 LSB, at code 128, with an rms of 0.08 LSB, and the fitted table from the 17 codes lay within 0.31 LSB of every code. The carry method in the same run gave 0.17 LSB. The two disagree only by the scatter of one frequency measure (about 7e-5, or 0.3 LSB). That run took 18 min 32 s of wall time and 35 min 37 s of CPU.
+
 ## Figures
 
 | figure | meaning |
