@@ -98,7 +98,7 @@ Response response(const LinearLoop& loop)
     return result;
 }
 
-// error[k] = ref - div - set point; the divided clock is put step late at edge 0
+// error[k] is ref less div less the set point, with div put step late at edge 0
 std::vector<double> linear_step(const LinearLoop& loop, double step, int cycles)
 {
     std::vector<double> error(cycles, 0.0);

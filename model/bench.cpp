@@ -52,8 +52,8 @@ void measure_dco(const Corner& corner, model::Blocks& blocks)
               << " charge kicks and .noise)\n";
 }
 
-// divide-by-2 range of every code; divide-by-3 only for the code that the SAR keeps on
-// the 5.0 GHz channel, scanned across three times its free-running frequency
+// divide-by-2 range of every code, and divide-by-3 only for the code that the SAR keeps
+// on the 5.0 GHz channel, scanned across three times its free-running frequency
 void measure_ilfd(const Corner& corner, model::Blocks& blocks)
 {
     const auto load = ilfd::Load::divider_input;

@@ -285,7 +285,7 @@ IlfdMode ilfd_mode(const Blocks& b, int code, double dco)
     return IlfdMode::free_running;
 }
 
-// thermal noise falls as 1/f^2 and flicker as 1/f^3 below its corner; at a fixed
+// thermal noise falls as 1/f^2 and flicker as 1/f^3 below its corner. at a fixed
 // jitter per cycle the level scales as the carrier squared
 double dco_noise(const Blocks& b, double carrier, double offset, bool thermal, bool flicker)
 {

@@ -176,7 +176,7 @@ void Loop::advance(double interval, double noise)
     dco_phase_ += dco_step;
     ilfd_phase_ += ilfd_step;
 
-    // sync holds the counter; it counts from its start phase once released
+    // sync holds the counter, which restarts from the start phase on release
     if (out_.sync) {
         div_phase_ = options_.start_phase;
         div_rate_ = 0.0;

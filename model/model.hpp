@@ -45,7 +45,7 @@ struct Blocks {
     std::vector<double> ilfd_third_low;
     std::vector<double> ilfd_third_high;
 
-    // tdc and lock window, times in seconds; the set point is ref after div
+    // tdc and lock window, times in seconds, with the set point as ref after div
     double tdc_step = 0.0;
     double tdc_setpoint = 0.0;
     double window_centre = 0.0;
@@ -133,7 +133,7 @@ std::vector<Contribution> jitter_breakdown(const Blocks& blocks, const LinearLoo
 double worst_bandwidth(const std::vector<double>& values, double low, double high);
 double largest(const std::vector<double>& values);
 
-// first cycle from which the flag stays high for hold cycles; -1 if none
+// first cycle from which the flag stays high for hold cycles, or -1
 int lock_cycle(const std::vector<int>& flag, int hold);
 
 // the loop logic, behind one interface so the simulator does not see Verilator
@@ -175,7 +175,7 @@ public:
 std::unique_ptr<Logic> verilated_logic();
 
 // hcg_ctrl built by Verilator at run time in folder, from root/rtl with the given -G
-// options, and loaded as a library; each call of the factory makes a fresh instance
+// options, and loaded as a library. each call of the factory makes a fresh instance
 using LogicFactory = std::function<std::unique_ptr<Logic>()>;
 LogicFactory built_logic(const std::string& folder, const std::string& root,
                          const std::vector<std::string>& parameters);

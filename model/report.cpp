@@ -14,6 +14,7 @@ namespace {
 constexpr int lock_phases = 32;
 constexpr int drift_cycles = 125000;
 constexpr double drift_bands = 3.0;
+constexpr double drift_margin = 0.5;
 
 // transistor deck: about 47 ms of CPU a time point at about 1 ps steps
 constexpr double transistor_seconds_per_microsecond = 47e-3 * 1e6;
@@ -156,12 +157,21 @@ bool report(const Blocks& blocks, std::ostream& out)
 
     // slow drift across bands in track, both ways
     part("drift case", [&] {
-        const double band_fraction = fine_gain(blocks, 28, 128) * blocks.band_step_codes / (16 * 2 * reference_frequency);
-        const double drift = drift_bands * band_fraction / (drift_cycles * reference_period);
+        // the drift stays inside the bands that the DCO has on each side of 8.0 GHz
+        const double locked = band_of_frequency(blocks, 32 * reference_frequency);
+        const double top = bands - 1 + 127.0 / blocks.band_step_codes;
+        const double bottom = -128.0 / blocks.band_step_codes;
+        const double band_fraction = fine_gain(blocks, static_cast<int>(std::lround(locked)), 128) *
+                                     blocks.band_step_codes / (32 * reference_frequency);
         bool lost = false;
         for (double sign : {-1.0, 1.0}) {
+            const double room = sign < 0 ? top - locked - drift_margin : locked - bottom - drift_margin;
+            const double size = std::min(drift_bands, room);
+            if (size < 1.0)
+                throw Error("less than a band of room to drift " + std::string(sign < 0 ? "down" : "up"));
+            const double drift = size * band_fraction / (drift_cycles * reference_period);
             const DriftRun run = drift_run(blocks, map, sign * drift, drift_cycles);
-            out << "# drift " << (sign < 0 ? "down" : "up") << " by " << drift_bands << " bands over "
+            out << "# drift " << (sign < 0 ? "down" : "up") << " by " << fixed(size, 2) << " bands over "
                 << drift_cycles * reference_period * 1e6 << " us: band " << run.first_band << " to " << run.last_band
                 << " in " << run.band_steps << " steps, worst phase error " << fixed(run.worst_error * 1e12, 1)
                 << " ps, lock " << (run.lost_lock ? "lost" : "held") << "\n";
