@@ -64,6 +64,8 @@ MODEL_BENCH := $(MODEL_BUILD)/bench
 
 .PHONY: model-bench
 
+all: model-bench
+
 model-bench: $(MODEL_BENCH)
 
 $(MODEL_BUILD)/bench.o: model/bench.cpp model/model.hpp model/run.hpp $(wildcard tb/bench/*.hpp) meas/meas.hpp

@@ -42,6 +42,39 @@ The DCO's noise is the DCO bench's estimate from the impulse sensitivity functio
 
 Gains are stated at N2 = 16 in fine codes per TDC step times 2^8, and the logic scales them as 1/N2. The loop gain per reference cycle is alpha = Kp K_fine / (Delta f f_ref), and damping is alpha / (2 sqrt(beta)).
 
+## Results
+
+Model bench (`make run-bench COMMAND=build/model/bench CORNER=...`), with the block figures that the bench measured at each corner and recorded in its run folder. The model was rerun on those figures with the logic as committed after its review (KP_AT_16 330, KI_AT_16 7), and the drift case at ss was sized to the two bands the DCO has above 8.0 GHz there. Jitter is an estimate from the impulse sensitivity function and .noise.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| jitter_ps | at most 5.0 | 1.59 | 2.02 | |
+| bw_mhz (worst of N2 = 10, 13, 16) | 3.5 to 6.5 | 10.42 | 7.99 | |
+| peaking_db | at most 2 | 0.69 | 0.95 | |
+| lock_us | at most 30 | 17.1 | 18.6 | |
+| false_lock_distance_bands | | 14.1 | 12.9 | |
+| drift_lost_lock | 0 | 0 | 0 | |
+| speed_ratio | | 9.3e7 | 8.5e7 | |
+
+At tt the DCO's band 24 holds 8.0 GHz at fine 159, with K_fine 1.70 MHz a code, W 180 and L(1 MHz) -89.8 dBc/Hz (flicker corner 1.42 MHz). The TDC step is 6.27 ps. The jitter of 1.59 ps splits, by the linear model on the fitted loop, into DCO thermal 0.32, DCO flicker 0.18, fine-code quantisation 0.24, TDC quantisation 0.63, reference 0.07 and dividers with TDC 0.02 ps, and a run with no random source gives 1.37 ps, so the deterministic jitter of the TDC's dead band sets most of it. The bandwidth is twice the target with these gains. The gains that give 5 MHz are in the note on loop gains.
+
+The model simulates a microsecond in about 0.5 ms of CPU, against 47,000 s for the transistor deck at 47 ms a time point and 10^6 points, a ratio of about 10^8.
+
+## Bench time
+
+The bench makes every block measurement itself, one ngspice at a time except the DCO's noise estimate, which runs its two transients side by side. The budget is 6 core-minutes a corner.
+
+| part | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| DCO: band table, fine table, noise | 376 | 333 | |
+| ILFD: free-running, lock ranges, divide-by-3 scan | 198 | 262 | |
+| TDC and lock window (4 reruns at half the step at tt) | 627 | 322 | |
+| model | 5 | 6 | |
+| whole bench, wall time | 1,206 | 923 | |
+| whole bench, CPU | 1,364 | 1,179 | |
+
+The bench is therefore about four times over its budget at tt, all of it in the block measurements of the shared bench library.
+
 ## Phase-step response for the loop bench
 
 `model::phase_step_response(blocks, presets, cycles, step, folder, root)` (model/model.hpp) returns the divided clock's error against the set point (reference edge less divided edge less set point, in seconds, negative while div is late) at each of `cycles` reference edges. It builds `hcg_ctrl` with TRACK_AT_RESET, N2_RESET, BAND_PRESET, FINE_PRESET, ILFD_PRESET, KP_AT_16 and KI_AT_16 from `presets` in `folder` from the sources under `root`, and loads it as a library. The first edge is the first whose TDC sample the filter reads, and div is placed `step` late there by a placement pass, as the ten-cycle transistor run does. `model::one_band_blocks` makes the block figures of such a run from the preset band's fine table, W and the TDC and lock window figures. A program that calls them links `build/model/libmodel.a`, `build/model/verilated/libVhcg_ctrl.a`, `build/model/verilated/libverilated.a`, `-ldl` and `-pthread`, and needs Verilator at run time. The build takes about 20 s.
