@@ -55,5 +55,6 @@ A 4 ps maximum step read every band low, by 0.1 % at 4 GHz and 0.5 % at 11 GHz (
 | ss | 7 min 45 s | 14 min 14 s | band decks split at equal run time, fine deck in two |
 | ff | 6 min 17 s | 10 min 49 s | as ss |
 | tt, coarse-order fault | 8 min 41 s | 12 min 24 s | one band deck run again with long windows |
+| ss, wire = 2 | 5 min 14 s | 9 min 39 s | as ss |
 
 The budget is 3 core-minutes a corner, so the bench costs three to five times its share. The cost is device evaluation at about 7 ms a time point for about 200 BSIM-CMG instances (the DCO with its 52 code-driver devices, the ILFD and the DCC), with about 51,000 points in the band decks at ss, 17,000 in the fine decks and 8,000 in each of the two phase noise transients. The ss run shared the machine with a load of about 6, which raised its time a point.

@@ -23,7 +23,7 @@ Not in the estimate: the code-line drivers, whose noise reaches a ring node thro
 | ss, 0.665 V, 125 C | -61.0 | -88.1 | 0.85 | 2.24 | dco bench, schematic, estimate |
 | ff, 0.735 V, -40 C | -63.0 | -91.4 | 1.92 | 5.43 | dco bench, schematic, estimate |
 
-The design target, at most -88 dBc/Hz at 1 MHz at ss, is met by 0.07 dB, which is far inside the error of the estimate. The power budget of 4.0 mW at tt leaves room for about 15 % more ring, worth about 0.6 dB.
+The design target, at most -88 dBc/Hz at 1 MHz at ss, is met by 0.07 dB (-88.1 dBc/Hz at wire = 2 as well), which is far inside the error of the estimate. The power budget of 4.0 mW at tt leaves room for about 15 % more ring, worth about 0.6 dB.
 
 At tt the flicker at 1 MHz comes mostly from the nmos devices of the two inverters (about -97.5 dBc/Hz each), and the white part is spread over all the ring devices.
 

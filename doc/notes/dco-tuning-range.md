@@ -14,6 +14,8 @@ The long unit tunes by about 4 (91 aF on against 22.6 aF off for one fin over a 
 | ss, 0.665 V, 125 C | 3.552 | 8.685 | 39.1 (bands 4, 5) | 180.14 | dco bench, schematic |
 | ff, 0.735 V, -40 C | 4.465 | 14.26 | 39.5 (bands 16, 17) | 180.09 | dco bench, schematic |
 
+With every wire load doubled (wire = 2) at ss, the same bench gave 3.551 to 8.679 GHz, a worst overlap of 37.8 % (bands 0 and 1) and a band step of 180.06 codes, so the doubled wire moves the range by less than 0.1 %. The bench prints these under its usual names, and the `_wire2` figures are not printed yet.
+
 The specification needs 5.0 to 8.0 GHz at every corner. With 3 % kept beyond each end, f_min must be at most 4.85 GHz and f_max at least 8.24 GHz. The tight end is the top at ss (8.685 GHz, 5.4 % above 8.24 GHz), and the bottom at ff has 8 % to spare. The overlap row needs 15 %. The design target of 40 % is met at tt and missed by 0.9 and 0.5 points at ss and ff, because 255 fine codes over a step of 180 leave 41.7 % only where the period is exactly linear in the code.
 
 ## Attempts
