@@ -4,14 +4,16 @@ The gains are stated at N2 = 16 in fine codes per TDC step times 2^8, and the re
 
 ## Results
 
-Block figures from the model bench at tt (DCO band 24 holds 8.0 GHz at fine 159, K_fine 1.70 MHz a code, W 180, TDC step 6.27 ps), recorded by the bench in its run folder and rerun with `--gains` and `--with-gains`.
+Block figures from the model bench at each corner (at tt, DCO band 24 holds 8.0 GHz at fine 159, K_fine 1.70 MHz a code, W 180, TDC step 6.27 ps), recorded by the bench in its run folder, with the model rerun on them by `--gains` and `--with-gains` and the logic as committed after its review.
 
-| gains (KP_AT_16, KI_AT_16) | source | bandwidth at N2 = 10, 13, 16 (MHz) | worst peaking (dB) | lock_us | cold starts without a held lock |
+| attempt | gains (KP_AT_16, KI_AT_16) | worst bandwidth tt, ss, ff (MHz) | worst peaking (dB) | lock_us tt, ss, ff | cold starts without a held lock |
 |---|---|---|---|---|---|
-| 330, 7 | the logic's defaults, sized on the first cut | 10.20, 10.42, 10.21 | 0.69 | 16.3 | 0 of 448 |
-| 179, 4 | linear model 186 and 4, KP corrected on the fitted step response | 5.19, 5.33, 5.08 | 0.97 | 80 (limit of the run) | 3 of 448 |
+| the logic's defaults, sized on the first cut | 330, 7 | 10.42, 7.99, 12.77 | 0.95 | 17.1, 18.6, 14.6 | none |
+| linear model 186 and 4, KP corrected on the fitted step response at tt | 179, 4 | 5.33, 4.18, 6.34 | 1.10 | 80, 22.4, 16.5 | 3 at tt |
+| KP lowered to centre the spread between ss and ff | 170, 4 | 5.16, 4.04, 6.06 | 1.21 | 80, 80, 80 | 13 at tt, 1 at ss, 5 at ff |
+| 179 and 4, with the sequencer's lock timeout raised from 512 to 1023 cycles on a copy of the logic | 179, 4 | 5.33, 4.18, 6.34 | 1.10 | 19.1, 22.4, 16.7 | none |
 
-With 330 and 7 the bandwidth row fails (bandwidth_high, 6.5 MHz). With 179 and 4 the bandwidth and peaking rows are met at tt, and the spread over the three channels is 1.05, well inside the 1.84 that one cycle of latency tolerates. The same gains leave 3 cold starts without lock: 2 at N2 = 10 and 1 at N2 = 12, all from the start phase that puts the divided clock half a period from the set point after sync. At the lower gains the phase mode needs about 500 cycles to pull in from half a period, and the sequencer's 512-cycle lock timeout then abandons some relocks. The lock_time row therefore depends on the phase that sync leaves, which the model scans over the whole period because no bench measures it, and on the timeout or an acquisition gain in the logic.
+With 330 and 7 the bandwidth row fails at every corner. With 179 and 4 the bandwidth and peaking rows are met at every corner, and the spread over corners and channels is 1.52, inside the 1.84 that one cycle of latency tolerates. Every start that then failed began from the phase that leaves the divided clock half a period from the set point after sync. At the lower gains the phase mode needs about 500 cycles to pull in from there, and the sequencer's 512-cycle lock timeout abandons the relock, so lower KP makes it worse. With the timeout at 1023 cycles (the largest its 10-bit timer holds) every row of the model is met at every corner. The model scans the phase after sync over the whole period because no bench measures where the divider's release puts the divided clock.
 
 ## First-cut figures
 

@@ -48,15 +48,15 @@ Model bench (`make run-bench COMMAND=build/model/bench CORNER=...`), with the bl
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| jitter_ps | at most 5.0 | 1.59 | 2.02 | |
-| bw_mhz (worst of N2 = 10, 13, 16) | 3.5 to 6.5 | 10.42 | 7.99 | |
-| peaking_db | at most 2 | 0.69 | 0.95 | |
-| lock_us | at most 30 | 17.1 | 18.6 | |
-| false_lock_distance_bands | | 14.1 | 12.9 | |
-| drift_lost_lock | 0 | 0 | 0 | |
-| speed_ratio | | 9.3e7 | 8.5e7 | |
+| jitter_ps | at most 5.0 | 1.59 | 2.02 | 1.30 |
+| bw_mhz (worst of N2 = 10, 13, 16) | 3.5 to 6.5 | 10.42 | 7.99 | 12.77 |
+| peaking_db | at most 2 | 0.69 | 0.95 | 0.63 |
+| lock_us | at most 30 | 17.1 | 18.6 | 14.6 |
+| false_lock_distance_bands | | 14.1 | 12.9 | 14.1 |
+| drift_lost_lock | 0 | 0 | 0 | 0 |
+| speed_ratio | | 9.3e7 | 8.5e7 | 8.7e7 |
 
-At tt the DCO's band 24 holds 8.0 GHz at fine 159, with K_fine 1.70 MHz a code, W 180 and L(1 MHz) -89.8 dBc/Hz (flicker corner 1.42 MHz). The TDC step is 6.27 ps. The jitter of 1.59 ps splits, by the linear model on the fitted loop, into DCO thermal 0.32, DCO flicker 0.18, fine-code quantisation 0.24, TDC quantisation 0.63, reference 0.07 and dividers with TDC 0.02 ps, and a run with no random source gives 1.37 ps, so the deterministic jitter of the TDC's dead band sets most of it. The bandwidth is twice the target with these gains. The gains that give 5 MHz are in the note on loop gains.
+At tt the DCO's band 24 holds 8.0 GHz at fine 159, with K_fine 1.70 MHz a code, W 180 and L(1 MHz) -89.8 dBc/Hz (flicker corner 1.42 MHz). The TDC step is 6.27 ps. The jitter of 1.59 ps splits, by the linear model on the fitted loop, into DCO thermal 0.32, DCO flicker 0.18, fine-code quantisation 0.24, TDC quantisation 0.63, reference 0.07 and dividers with TDC 0.02 ps, and a run with no random source gives 1.37 ps, so the deterministic jitter of the TDC's dead band sets most of it. With these gains the bandwidth row fails at every corner (1.6 to 2.6 times the target). The gains that meet it, and the change of the sequencer's lock timeout that keeps the cold starts within 30 us with them, are in the note on loop gains.
 
 The model simulates a microsecond in about 0.5 ms of CPU, against 47,000 s for the transistor deck at 47 ms a time point and 10^6 points, a ratio of about 10^8.
 
@@ -66,14 +66,14 @@ The bench makes every block measurement itself, one ngspice at a time except the
 
 | part | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| DCO: band table, fine table, noise | 376 | 333 | |
-| ILFD: free-running, lock ranges, divide-by-3 scan | 198 | 262 | |
-| TDC and lock window (4 reruns at half the step at tt) | 627 | 322 | |
-| model | 5 | 6 | |
-| whole bench, wall time | 1,206 | 923 | |
-| whole bench, CPU | 1,364 | 1,179 | |
+| DCO: band table, fine table, noise | 376 | 333 | 346 |
+| ILFD: free-running, lock ranges, divide-by-3 scan | 198 | 262 | 210 |
+| TDC and lock window (4 reruns at half the step at tt) | 627 | 322 | 360 |
+| model | 5 | 6 | 5 |
+| whole bench, wall time | 1,206 | 923 | 921 |
+| whole bench, CPU | 1,364 | 1,179 | 1,171 |
 
-The bench is therefore about four times over its budget at tt, all of it in the block measurements of the shared bench library.
+The bench is therefore three to four times over its budget, all of it in the block measurements of the shared bench library.
 
 ## Phase-step response for the loop bench
 
