@@ -55,10 +55,15 @@ constexpr int lock_hold_cycles = 32;
 // first guess of W for the coarse search; the bench measures W at the chosen band
 constexpr double band_step_guess = 180.0;
 
-// loop targets for the gains at N2 = 16
+// PI gains at N2 = 16 in fine codes per TDC step times 2^8, fixed like the logic's own table:
+// 5 MHz and a damping of 1.1 for the gain per reference cycle K_fine / (step f f_ref) of one
+// code measured at tt (K_fine 1.694 MHz, step 6.27 ps), which is 0.1351. every corner runs
+// with them, so the loop's gain moves with the blocks' spread over corners
+constexpr int gain_kp = 198;
+constexpr int gain_ki = 4;
+constexpr double design_cycle_gain = 0.1351;
 constexpr double loop_bandwidth = 5e6;
 constexpr double loop_damping = 1.1;
-constexpr int gain_fraction_bits = 8;
 
 // the behavioural div's edge lags the d_osc event by half the bridge's 15 ps ramp
 constexpr double bridge_half_ramp = 7.5e-12;
@@ -113,8 +118,6 @@ struct Presets {
     double band_step = NAN;
     double k_fine = 0.0;
     TdcFigures tdc;
-    int gain_kp = 0;
-    int gain_ki = 0;
 };
 
 // the divider is 227 transistors and the DCO's frequency does not see it through the
@@ -252,16 +255,23 @@ void find_dco_presets(const Corner& corner, double target, Presets& presets)
                " and its neighbours");
 }
 
-// PI gains in fine codes per TDC step times 2^8 for a type-2 loop of the given bandwidth
-// and damping, from the gain per reference cycle K_fine / (step f f_ref) of one code
-void set_gains(Presets& presets, double frequency)
+// gain per reference cycle of one fine code, and the gains that would give the target
+// bandwidth and damping at this corner (continuous-time type-2 approximation)
+struct LoopGain {
+    double cycle_gain = 0.0;
+    double ideal_kp = 0.0;
+    double ideal_ki = 0.0;
+};
+
+LoopGain loop_gain(const Presets& presets, double frequency)
 {
-    const double cycle_gain = presets.k_fine * reference_period / (presets.tdc.step * frequency);
+    LoopGain gain;
+    gain.cycle_gain = presets.k_fine * reference_period / (presets.tdc.step * frequency);
     const double z2 = 1 + 2 * loop_damping * loop_damping;
     const double natural = 2 * M_PI * loop_bandwidth * reference_period / std::sqrt(z2 + std::sqrt(z2 * z2 + 1));
-    const double scale = std::ldexp(1.0, gain_fraction_bits);
-    presets.gain_kp = std::max(1, static_cast<int>(std::lround(2 * loop_damping * natural / cycle_gain * scale)));
-    presets.gain_ki = std::max(1, static_cast<int>(std::lround(natural * natural / cycle_gain * scale)));
+    gain.ideal_kp = 2 * loop_damping * natural / gain.cycle_gain * 256;
+    gain.ideal_ki = natural * natural / gain.cycle_gain * 256;
+    return gain;
 }
 
 double table_frequency(const Presets& presets, double code)
@@ -347,8 +357,8 @@ std::string build_logic(const Corner& corner, const Presets& presets)
         {"BAND_PRESET", presets.band},    {"FINE_PRESET", presets.fine},
         {"ILFD_PRESET", presets.ilfd},    {"N_PRESET", divide_ratio / 2 - 1},
         {"N2_RESET", divide_ratio / 2},
-        {"KP", presets.gain_kp},          {"KI", presets.gain_ki},
-        {"KP_AT_16", presets.gain_kp},    {"KI_AT_16", presets.gain_ki},
+        {"KP", gain_kp},                  {"KI", gain_ki},
+        {"KP_AT_16", gain_kp},            {"KI_AT_16", gain_ki},
         {"START_CYCLES", start_cycles},   {"TRACK_AT_RESET", 1},
         {"BAND_STEP", band_step}};
 
@@ -684,7 +694,7 @@ double step_error_percent(const Corner& corner, const Presets& presets, const Tr
     start.band = presets.band;
     start.fine = presets.fine;
     start.ilfd_code = presets.ilfd;
-    start.gains = {presets.gain_kp, presets.gain_ki};
+    start.gains = {gain_kp, gain_ki};
     const auto predicted = model::phase_step_response(blocks, start, static_cast<int>(tran.errors.size()),
                                                       -tran.errors.front(), corner.dir + "/model_logic", corner.root);
 
@@ -733,7 +743,7 @@ int main()
         }
         print("ilfd_divides", 1);
         presets.tdc = tdc.get();
-        set_gains(presets, target);
+        const LoopGain gain = loop_gain(presets, target);
 
         print("preset_band", presets.band);
         print("preset_fine", presets.fine);
@@ -748,8 +758,9 @@ int main()
         print("window_centre_ps", (presets.tdc.window_centre - presets.tdc.setpoint) * 1e12);
         print("window_dt_ps", presets.tdc.dt * 1e12);
         print("window_dt2_ps", presets.tdc.dt2 * 1e12);
-        print("gain_kp", presets.gain_kp);
-        print("gain_ki", presets.gain_ki);
+        print("loop_gain_relative", gain.cycle_gain / design_cycle_gain);
+        std::cout << "# gains " << gain_kp << " and " << gain_ki << "; " << number(gain.ideal_kp) << " and "
+                  << number(gain.ideal_ki) << " would give 5 MHz and a damping of 1.1 here\n";
 
         std::string library;
         {
