@@ -37,7 +37,7 @@ The DCO's noise is the DCO bench's estimate from the impulse sensitivity functio
 | bw_mhz, peaking_db | at N2 = 10, 13 and 16: a cold start, 1,500 cycles of settling, then every reference edge after the next one moved 30 ps early, so div reads 30 ps late. The mean of 8 runs from different start phases is fitted by least squares with L(z) = z^-2 (alpha + beta / (1 - z^-1)) / (1 - z^-1), and the -3 dB frequency and the largest gain of L / (1 + L) are read from the fit. The worst channel is the one whose bandwidth lies nearest a limit of 3.5 and 6.5 MHz, and the largest peaking. |
 | lock_us | cold starts over N2 = 10 to 16, 32 start phases of the ring, the ILFD and the divider (the last also sets where the divider restarts after sync), and map_offset 2 bands either side of the value that centres the ILFD codes on the bands. Time from the release of rst_n to the rise of the lock flag, counted only when the flag then holds 100 cycles. A start that does not hold lock in 20,000 cycles counts as 80 us and is listed. |
 | false_lock_distance_bands | the band that holds 7.5 GHz less the band that holds 5.0 GHz, each as band + (fine - 128) / W. The report says whether the code kept on the 5.0 GHz channel divides 7.5 GHz by 3. |
-| drift_lost_lock | after a lock at N2 = 16 the ring drifts by 3 bands over 500 us, down and then up in a second run. 1 when the lock flag falls in either, and the case fails when no band step happens. |
+| drift_lost_lock | after a lock at N2 = 16 the ring drifts over 500 us by 3 bands, or by as many as the DCO has on that side less half a band, down and then up in a second run. 1 when the lock flag falls in either. The case fails when no band step happens or when less than one band of room is left. |
 | speed_ratio | the transistor deck's cost of a simulated microsecond (about 47 ms of CPU a time point at about 1 ps steps, so 47,000 s) over the model's CPU time a simulated microsecond, measured over every cycle that the bench simulates. |
 
 Gains are stated at N2 = 16 in fine codes per TDC step times 2^8, and the logic scales them as 1/N2. The loop gain per reference cycle is alpha = Kp K_fine / (Delta f f_ref), and damping is alpha / (2 sqrt(beta)).
