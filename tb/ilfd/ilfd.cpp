@@ -82,13 +82,13 @@ int main()
         const bench::Corner corner = bench::read_corner();
         bench::write_spiceinit(corner);
 
-        const auto table = band_table(corner);
-
-        auto stage = std::chrono::steady_clock::now();
+        auto stage = start;
         auto lap = [&](const char* what) {
             std::cout << "# " << what << ": " << seconds_since(stage) << " s\n";
             stage = std::chrono::steady_clock::now();
         };
+
+        const auto table = band_table(corner);
         lap("dco band table");
         const auto free_running = ilfd::free_running(corner, ilfd::Load::divider_input);
         lap("free-running frequencies");

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <cstdlib>
 #include <cmath>
 #include <fstream>
 #include <future>
@@ -199,7 +200,7 @@ RatioResult analyse(const Corner& corner, const std::string& stem, int n2, int c
 
 }
 
-int main()
+int main(int argc, char** argv)
 {
     try {
         const auto start = std::chrono::steady_clock::now();
@@ -208,9 +209,17 @@ int main()
         const std::string library = build_detector(corner);
         const auto free_running = ilfd::free_running(corner, ilfd::Load::divider_input, "ratio_free");
 
+        // every N2 unless some are named on the command line
         std::vector<int> channels;
-        for (int n2 = 10; n2 <= 16; ++n2)
+        for (int k = 1; k < argc; ++k) {
+            const int n2 = std::atoi(argv[k]);
+            if (n2 < 10 || n2 > 16)
+                throw Failure(std::string("N2 must be 10 to 16, not ") + argv[k]);
             channels.push_back(n2);
+        }
+        if (channels.empty())
+            for (int n2 = 10; n2 <= 16; ++n2)
+                channels.push_back(n2);
         std::vector<RatioResult> results;
         for (std::size_t first = 0; first < channels.size(); first += parallel_runs) {
             std::vector<std::future<RatioResult>> runs;

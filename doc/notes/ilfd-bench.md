@@ -1,0 +1,37 @@
+# ILFD bench
+
+The ilfd bench (`build/tb/ilfd`, from `tb/ilfd/ilfd.cpp` and the functions in `tb/bench/ilfd.cpp`) runs once a corner under signoff. The ILFD is driven by the DCO's own output stage, whose devices the bench copies from the corner's netlist (the two inverters behind the dco's out port), fed through 100 Ohm by a cosine of a piecewise-linear phase. Each step of a run therefore has its own input frequency, the phase never jumps, and a stopped step holds the ring node high as a stopped DCO does. One transient holds many steps, and the code lines switch between steps.
+
+## Runs
+
+| run | what is stepped | load on the ILFD's out |
+|---|---|---|
+| band table | the DCO bench's band table at fine 0 and 255 (`measure_dco_bands`), band centres taken as their geometric mean | the DCO bench's own |
+| free-running | all 16 codes with the DCO stopped, 1.4 ns each | tspc_div's clock buffer |
+| lock ranges | three rounds of probes for all 16 codes, described in `ilfd.hpp` | tspc_div's clock buffer |
+| divider check | the SAR's codes on 5.0 and 8.0 GHz at 5 % below and above the channel | the whole tspc_div at N2 = 16 |
+| ratio scan | the SAR's code on 5.0 GHz from 1.0 to 3.5 times its free-running frequency in steps of 0.25 | tspc_div's clock buffer |
+
+A step counts as locked at divide-by-n when every output cycle after the step's settling time holds exactly n input cycles and the output's phase against the input moves by less than 0.03 of an input cycle. The SAR's code is found as the logic finds it: a binary search of the free-running frequency against half the channel, then the code above if it is nearer.
+
+The whole divider is 227 transistors and made a step run nine times slower (11 ms a time point against 0.9 ms at tt). Its flops sit behind its two-inverter clock buffer and the ILFD's own output stage, and on an early sizing at tt the free-running frequency moved by 0.02 % between the two loads. The searches therefore drive the clock buffer alone, which the bench copies from the netlist, and the divider check repeats the points that the design target judges with the whole divider.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| margin_pct | worst input from 5.0 to 8.0 GHz of how far the best code's lock range extends beyond it on both sides, in percent of the input (the specification's divider_margin) |
+| margin_input_ghz | the input where that worst margin sits |
+| sar_margin_pct | worst over the seven channels of the margin at the code the SAR keeps |
+| map_error_bands | worst over the codes of the band at which the lock-range centre sits, against 2 code + map_offset, map_offset = 0 |
+| map_offset_mean | mean of that error, the map_offset that would centre it at this corner |
+| centre_offset | worst over the codes of the free-running frequency against the lock-range centre, in half ranges |
+| open_edge_codes | codes whose search ended inside the lock range (the search stops at 16 GHz), left out of the last three figures |
+| loaded_failures | divider-check points that do not divide by 2 |
+| divide3_low_ghz, divide3_high_ghz | lowest and highest input of the ratio scan that divides by 3 |
+| seconds | wall time of the bench |
+
+## Hazards met
+
+- The coupling capacitors start uncharged under `uic`, so the footer and header gates sat near 0 V and took about 3 ns to reach their bias, with stage one starved almost to a stop meanwhile. Every deck now sets the gates to the bias of a 100 ps run of the bias branch, and inj to its average (VDD stopped, half of it running).
+- A first divider check repeated the lock-range edges themselves with the whole divider. At ss code 15 did not lock at 5.30 GHz, its last locked low probe, after a step from 7.79 GHz, while it had locked there in the search when reached from another step. An edge is only known to the search's resolution and depends on the step that reaches it, so the check now uses the SAR's design target points (5 % either side of the lowest and highest channels), which are far inside every range.

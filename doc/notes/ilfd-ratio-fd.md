@@ -1,0 +1,14 @@
+# Division ratio and frequency-detector sign
+
+`make ilfd-ratio` runs `build/tb/ilfd_ratio` (from `tb/ilfd/ratio.cpp`) at one corner. For each N2 it runs the transistor ILFD at the code the SAR keeps for the channel (N2 times 500 MHz), driven by the DCO's output stage, into the whole tspc_div with n = N2 - 1. The divider's divq_i and divq_q go through adc bridges into the Verilated hcg_fd (`tb/ilfd/fd_cosim.sv` gives it one input and one output vector) with a window of 6 reference cycles, and the reference runs at 250 MHz with 30 ps edges.
+
+The input sits 25 % above the channel for the first window and 25 % below it for the second, so div runs at 1.25 and then 0.75 times the reference. The FD's phase difference then turns by a quarter quadrant a sample, and a window of 6 samples must count +1 or +2 above the channel and -1 or -2 below it. A channel passes when every divided cycle away from the start and the switch holds exactly 2 N2 input cycles, divq_q rises within 0.05 of its period of a quarter period after divq_i, and both counts have the right sign. The program prints `ratio_failures` and `fd_sign_failures`.
+
+## Results
+
+| corner | N2 | divided cycle | divq_q lag | FD count above, below | run |
+|---|---|---|---|---|---|
+| tt | 10 to 16 | 2 N2 input cycles at every N2 | 0.2501 of its period at every N2 | +1, -1 at every N2 but 13, which gave +1, -2 | all seven channels, 41 core-minutes |
+| ss | 10 | 20 input cycles | 0.2501 | +1, -1 | N2 = 10 alone |
+
+At tt ratio_failures = 0 and fd_sign_failures = 0. A channel takes about 5 core-minutes, because the divider's 227 transistors set the cost of every time point, so the program is a make target and not part of the sign-off bench.
