@@ -20,3 +20,16 @@ $(LOOP_PROGRAM): tb/loop/loop.cpp $(wildcard tb/bench/*.hpp) meas/meas.hpp model
 $(TDC_PROBE): tb/loop/tdc_probe.cpp $(wildcard tb/bench/*.hpp) meas/meas.hpp $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeas -Itb/bench $< $(LOOP_LINK) -o $@
+
+TDC_TEST := $(BUILD)/tb/tdc_test
+
+.PHONY: tdc-test
+
+$(TDC_TEST): tb/loop/tdc_test.cpp tb/bench/tdc.hpp tb/bench/bench.hpp $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imeas -Itb/bench $< $(LOOP_LINK) -o $@
+
+tdc-test: $(TDC_TEST)
+	$(TDC_TEST)
+
+TEST_TARGETS += tdc-test

@@ -16,14 +16,6 @@ constexpr double sample_delay = 0.4e-9;
 constexpr double reference_edge = 30e-12;
 constexpr double div_edge = 15e-12;
 
-struct Sample {
-    double offset;
-    int reading;
-    int in1;
-    int in2;
-    double drive_delay;
-};
-
 // the first edge is a dummy that sets every latch before the samples count
 std::string tdc_deck(const Corner& corner, const std::vector<double>& offsets, const std::string& data)
 {
@@ -70,7 +62,7 @@ std::string tdc_deck(const Corner& corner, const std::vector<double>& offsets, c
 
 // a sample near a threshold leaves a sampler metastable, and its late regeneration stops
 // Newton at 10 and 20 ps steps, so the staircases run at 5 ps
-std::vector<Sample> run_samples(const Corner& corner, const std::string& stem, const std::vector<double>& offsets)
+std::vector<TdcSample> run_samples(const Corner& corner, const std::string& stem, const std::vector<double>& offsets)
 {
     simulate(corner, stem, tdc_deck(corner, offsets, stem + ".txt"), 5e-12);
     const double stop = first_edge + offsets.size() * sample_period + sample_period * 0.6;
@@ -79,7 +71,7 @@ std::vector<Sample> run_samples(const Corner& corner, const std::string& stem, c
     auto ref_edges = rising(wave, 0, half);
     auto div_edges = rising(wave, 1, half);
 
-    std::vector<Sample> samples;
+    std::vector<TdcSample> samples;
     for (std::size_t k = 1; k <= offsets.size(); ++k) {
         const double nominal = first_edge + k * sample_period;
         auto ref_at = std::lower_bound(ref_edges.begin(), ref_edges.end(), nominal - 0.2e-9);
@@ -94,8 +86,8 @@ std::vector<Sample> run_samples(const Corner& corner, const std::string& stem, c
         if (static_cast<std::size_t>(row) >= wave.time.size())
             throw Failure(stem + ": the run ends before sample " + std::to_string(k) + " is read");
         const double div_source = nominal - offsets[k - 1];
-        Sample sample{*ref_at - *div_at, 0, wave.signals.at(2).at(row) > half, wave.signals.at(3).at(row) > half,
-                      *div_at - div_source};
+        TdcSample sample{*ref_at - *div_at, 0, wave.signals.at(2).at(row) > half, wave.signals.at(3).at(row) > half,
+                         *div_at - div_source};
         for (int bit = 0; bit < 16; ++bit)
             sample.reading += wave.signals.at(4 + bit).at(row) > half;
         samples.push_back(sample);
@@ -104,7 +96,7 @@ std::vector<Sample> run_samples(const Corner& corner, const std::string& stem, c
 }
 
 // edges of the high run of a window output over offsets in increasing order
-std::pair<double, double> window_edges(const std::vector<Sample>& sorted, int Sample::*flag, const char* name)
+std::pair<double, double> window_edges(const std::vector<TdcSample>& sorted, int TdcSample::*flag, const char* name)
 {
     double low = NAN, high = NAN;
     for (std::size_t k = 1; k < sorted.size(); ++k) {
@@ -121,7 +113,7 @@ std::pair<double, double> window_edges(const std::vector<Sample>& sorted, int Sa
 }
 
 // readings that a bubble or the clipped ends would bias are left out of the slope
-double fit_step(const std::vector<Sample>& samples, double& setpoint)
+double fit_step(const std::vector<TdcSample>& samples, double& setpoint)
 {
     double sx = 0, sy = 0, sxx = 0, sxy = 0;
     int n = 0;
@@ -154,6 +146,29 @@ std::string tdc_options()
     return ".options chgtol=1e-16 xmu=0.4\n";
 }
 
+TdcFigures analyse_tdc(const std::vector<TdcSample>& samples)
+{
+    auto sorted = samples;
+    std::sort(sorted.begin(), sorted.end(),
+              [](const TdcSample& a, const TdcSample& b) { return a.offset < b.offset; });
+    TdcFigures figures;
+    figures.step = fit_step(sorted, figures.setpoint);
+    const auto in1 = window_edges(sorted, &TdcSample::in1, "in1");
+    const auto in2 = window_edges(sorted, &TdcSample::in2, "in2");
+    figures.window_centre = (in1.first + in1.second) / 2;
+    figures.dt = (in1.second - in1.first) / 2;
+    figures.dt2 = (in2.second - in2.first) / 2;
+    figures.window_centre2 = (in2.first + in2.second) / 2;
+    for (const auto& sample : sorted) {
+        figures.drive_delay += sample.drive_delay / sorted.size();
+        figures.offsets.push_back(sample.offset);
+        figures.readings.push_back(sample.reading);
+        figures.in1.push_back(sample.in1);
+        figures.in2.push_back(sample.in2);
+    }
+    return figures;
+}
+
 TdcFigures measure_tdc(const Corner& corner, const std::string& stem)
 {
     // coarse staircase over the whole line and both windows
@@ -161,47 +176,25 @@ TdcFigures measure_tdc(const Corner& corner, const std::string& stem)
     for (int k = 0; k < 16; ++k)
         coarse.push_back(-50e-12 + 12e-12 * k);
     auto samples = run_samples(corner, stem + "_coarse", coarse);
+    const TdcFigures first = analyse_tdc(samples);
 
     double bias = 0;
     for (std::size_t k = 0; k < coarse.size(); ++k)
         bias += samples[k].offset - coarse[k];
     bias /= coarse.size();
 
-    auto sorted = samples;
-    std::sort(sorted.begin(), sorted.end(), [](const Sample& a, const Sample& b) { return a.offset < b.offset; });
-    double setpoint = 0;
-    double step = fit_step(sorted, setpoint);
-    const auto in1 = window_edges(sorted, &Sample::in1, "in1");
-    const auto in2 = window_edges(sorted, &Sample::in2, "in2");
-
-    // fine samples: an even spread across the line for the slope, three inside each window bracket
+    // fine samples: an even spread across the line for the slope, three around each window edge
     std::vector<double> fine;
     for (int k = 0; k < 12; ++k)
-        fine.push_back(setpoint - 6.6 * step + k * 1.2 * step - bias);
-    for (double edge : {in1.first, in1.second, in2.first, in2.second})
+        fine.push_back(first.setpoint - 6.6 * first.step + k * 1.2 * first.step - bias);
+    const double low1 = first.window_centre - first.dt, high1 = first.window_centre + first.dt;
+    const double low2 = first.window_centre2 - first.dt2, high2 = first.window_centre2 + first.dt2;
+    for (double edge : {low1, high1, low2, high2})
         for (double part : {-0.25, 0.0, 0.25})
             fine.push_back(edge + part * 12e-12 - bias);
     auto more = run_samples(corner, stem + "_fine", fine);
     samples.insert(samples.end(), more.begin(), more.end());
-
-    sorted = samples;
-    std::sort(sorted.begin(), sorted.end(), [](const Sample& a, const Sample& b) { return a.offset < b.offset; });
-    TdcFigures figures;
-    figures.step = fit_step(sorted, figures.setpoint);
-    const auto fine_in1 = window_edges(sorted, &Sample::in1, "in1");
-    const auto fine_in2 = window_edges(sorted, &Sample::in2, "in2");
-    figures.window_centre = (fine_in1.first + fine_in1.second) / 2;
-    figures.dt = (fine_in1.second - fine_in1.first) / 2;
-    figures.dt2 = (fine_in2.second - fine_in2.first) / 2;
-    for (const auto& sample : sorted)
-        figures.drive_delay += sample.drive_delay / sorted.size();
-    for (const auto& sample : sorted) {
-        figures.offsets.push_back(sample.offset);
-        figures.readings.push_back(sample.reading);
-        figures.in1.push_back(sample.in1);
-        figures.in2.push_back(sample.in2);
-    }
-    return figures;
+    return analyse_tdc(samples);
 }
 
 }

@@ -14,12 +14,29 @@ struct TdcFigures {
     double window_centre = 0.0;  // offset at the middle of in1
     double dt = 0.0;             // half width of in1
     double dt2 = 0.0;            // half width of in2
+    double window_centre2 = 0.0; // offset at the middle of in2
     double drive_delay = 0.0;    // div's 50% crossing after the middle of its source edge
     std::vector<double> offsets; // every sample, by offset
     std::vector<int> readings;
     std::vector<int> in1;
     std::vector<int> in2;
 };
+
+// one sample of the transfer: the offset, the ones counted, the window outputs and the delay
+// of the bench's div driver
+struct TdcSample {
+    double offset = 0.0;
+    int reading = 0;
+    int in1 = 0;
+    int in2 = 0;
+    double drive_delay = 0.0;
+};
+
+// step and set point from a straight-line fit over the readings inside the line (1 to 15),
+// window edges halfway between the samples on either side; samples in any order. throws
+// Failure with fewer than four readings inside the line, a reading that falls with the
+// offset, or a window output with no high run inside the samples
+TdcFigures analyse_tdc(const std::vector<TdcSample>& samples);
 
 // refbuf, tdc and ld_window at the corner as the loop wires them, ref_in from 100 Ohm with
 // 30 ps edges and div through two bench inverters. two transients in stem's files: a coarse

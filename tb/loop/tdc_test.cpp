@@ -1,0 +1,109 @@
+#include "tdc.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <functional>
+#include <iostream>
+#include <string>
+#include <vector>
+
+namespace {
+
+using bench::TdcSample;
+
+int passed = 0;
+int failed = 0;
+
+void check(bool condition, const std::string& name)
+{
+    if (condition) {
+        ++passed;
+    } else {
+        ++failed;
+        std::cout << "FAIL " << name << "\n";
+    }
+}
+
+void check_near(double value, double expected, double tolerance, const std::string& name)
+{
+    const bool ok = std::fabs(value - expected) <= tolerance;
+    if (!ok)
+        std::cout << name << ": " << value << " against " << expected << "\n";
+    check(ok, name);
+}
+
+void check_throws(const std::function<void()>& body, const std::string& name)
+{
+    bool threw = false;
+    try {
+        body();
+    } catch (const bench::Failure&) {
+        threw = true;
+    }
+    check(threw, name);
+}
+
+// an ideal line: thresholds at first + k step for readings k = 1 .. 16, windows around centre
+std::vector<TdcSample> staircase(double step, double setpoint, double centre, double dt, double dt2, double spacing,
+                                 double from, double to)
+{
+    const double first = setpoint - 7.5 * step;
+    std::vector<TdcSample> samples;
+    for (double offset = from; offset <= to; offset += spacing) {
+        TdcSample sample;
+        sample.offset = offset;
+        sample.reading = std::clamp(static_cast<int>(std::floor((offset - first) / step)) + 1, 0, 16);
+        sample.in1 = std::fabs(offset - centre) < dt;
+        sample.in2 = std::fabs(offset - centre) < dt2;
+        sample.drive_delay = 9e-12;
+        samples.push_back(sample);
+    }
+    return samples;
+}
+
+}
+
+int main()
+{
+    // known line: 6 ps taps, set point 30 ps, windows of 18 and 39 ps centred 1 ps late
+    const auto line = staircase(6e-12, 30e-12, 31e-12, 18e-12, 39e-12, 0.7e-12, -30e-12, 90e-12);
+    const auto figures = bench::analyse_tdc(line);
+    check_near(figures.step, 6e-12, 0.1e-12, "step of a known line");
+    check_near(figures.setpoint, 30e-12, 0.4e-12, "set point of a known line");
+    check_near(figures.window_centre, 31e-12, 0.4e-12, "in1 centre");
+    check_near(figures.dt, 18e-12, 0.4e-12, "dT");
+    check_near(figures.dt2, 39e-12, 0.4e-12, "2dT");
+    check_near(figures.drive_delay, 9e-12, 1e-15, "drive delay");
+    check(std::is_sorted(figures.offsets.begin(), figures.offsets.end()), "samples returned by offset");
+
+    // twice the step must read as twice the step, not as the same line
+    const auto wide = bench::analyse_tdc(staircase(12e-12, 60e-12, 60e-12, 36e-12, 78e-12, 1.3e-12, -60e-12, 180e-12));
+    check_near(wide.step, 12e-12, 0.2e-12, "twice the step");
+
+    // the same samples in reverse order give the same figures
+    auto reversed = line;
+    std::reverse(reversed.begin(), reversed.end());
+    const auto back = bench::analyse_tdc(reversed);
+    check_near(back.setpoint, figures.setpoint, 1e-16, "set point in reverse order");
+    check_near(back.dt2, figures.dt2, 1e-16, "2dT in reverse order");
+
+    // a reading that falls as the offset grows is a swapped edge
+    auto swapped = line;
+    for (auto& sample : swapped)
+        sample.reading = 16 - sample.reading;
+    check_throws([&] { bench::analyse_tdc(swapped); }, "swapped edge fails");
+
+    // clipped readings only, or a window that never opens, must fail
+    auto clipped = line;
+    for (auto& sample : clipped)
+        sample.reading = sample.reading > 8 ? 16 : 0;
+    check_throws([&] { bench::analyse_tdc(clipped); }, "clipped readings fail");
+    auto shut = line;
+    for (auto& sample : shut)
+        sample.in1 = 0;
+    check_throws([&] { bench::analyse_tdc(shut); }, "closed in1 fails");
+    check_throws([&] { bench::analyse_tdc({}); }, "no samples fail");
+
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}

@@ -16,7 +16,7 @@ Device evaluation sets the cost of a time point, and the edges set the number of
 | current | 531 | chgtol 1e-17, 50 ps | 2,458 | 52.0 s |
 | current | 531 | chgtol 1e-16, 50 ps | 1,625 | 28.1 s |
 
-The instance cut (tdc 520 to 422, ld_window 176 to 101) saves only about a tenth, because the current line is eight fins wide and steps a little finer around each edge. The looser charge tolerance saves about half (see the note on step control), but a 50 ps or even a 10 ps maximum step does not survive a sampler that is left metastable, which happens in every long run, so the TDC decks and the settling run run at 5 ps. In the settling run 5 ps cost about the same per simulated nanosecond as 10 ps (11.6 against 11.8 ns a minute), because the edges set the steps.
+The instance cut (tdc 520 to 422, ld_window 176 to 101) saves only about a tenth, because the current line is eight fins wide and steps a little finer around each edge. The looser charge tolerance saves about half (see the note on step control), but a 50 ps or even a 10 ps maximum step did not survive a sampler left metastable, which stopped the tt settling run and most TDC staircases, so the TDC decks and the settling run run at 5 ps. In the settling run 5 ps cost about the same per simulated nanosecond as 10 ps (10.6 against 11.8 ns a minute), because the edges set the steps.
 
 ## Instance cut
 
@@ -41,6 +41,7 @@ A line of non-inverting taps with single-ended flops would have cut further, but
 | placement pass (whole deck, 9.25 ns) and the behavioural settling probe | 4 min 14 s | one pass for both runs |
 | transistor run, ten reference cycles (52 ns) | 20 min 57 s | beside the settling run |
 | settling run at 10 ps | 18 min 51 s | stopped at 224 ns on a metastable sampler |
-| settling run at 5 ps, 72 reference cycles (300 ns) | see the table of corners | |
+| settling run at 5 ps, 72 reference cycles (300 ns) | 28 min 22 s | rerun whole after the stop |
+| model step response (hcg_ctrl built by Verilator, 11 cycles) | about 1 min | run outside the bench at tt |
 
-The first run's CPU came to about 83 core-minutes, of which 19 went to the settling run that stopped and 3 to the TDC attempts at large steps. With the TDC and the settling run started at 5 ps the same bench comes to about 61 core-minutes, which is over the budget of 45 core-minutes a corner.
+The whole bench took 62 min 21 s of wall time and 86 min 10 s of CPU, of which 19 minutes went to the settling run that stopped and 3 to the TDC attempts at large steps. With the TDC and the settling run started at 5 ps, as the bench now does, the same runs come to about 66 core-minutes and about 45 minutes of wall time. That is over the budget of 45 core-minutes a corner, so the loop bench's budget stays a pending item. The settling run is the longest part, and its time goes to the edges of the 531 transistor instances, not to the maximum step.
