@@ -26,10 +26,10 @@ Cin inn 0 {3f*cscale}
 X1 ck inp inn q vdd 0 strongarm
 Cq q 0 2f
 
-.options method=trap
+.options method=trap chgtol=1e-17
 .control
 set num_threads=1
-tran 1p 460n 0 5p
+tran 1p 460n 0 2p
 let vd = v(inp)-v(inn)
 
 * decision delay at 1 mV, from the clock edge to the latch node buffer
