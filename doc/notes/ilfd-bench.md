@@ -31,6 +31,18 @@ The whole divider is 227 transistors and made a step run nine times slower (11 m
 | divide3_low_ghz, divide3_high_ghz | lowest and highest input of the ratio scan that divides by 3 |
 | seconds | wall time of the bench |
 
+## Cost
+
+Measured on runs of `make run-bench COMMAND=build/tb/ilfd` at each corner, one bench at a time (the band table runs two ngspice processes side by side, the rest one):
+
+| corner | wall time | CPU time | band table (wall) | free-running | lock ranges | divider check | ratio scan |
+|---|---|---|---|---|---|---|---|
+| tt | 6.9 min | 9.5 min | 182 s | 16 s | 157 s | 39 s | 21 s |
+| ss | 8.1 min | 11.0 min | 202 s | 22 s | 190 s | 39 s | 35 s |
+| ff | 6.4 min | 8.9 min | 180 s | 21 s | 129 s | 26 s | 24 s |
+
+The plan gives the bench about 4 core-minutes a corner. The ILFD's own runs take 3.3 to 4.8 of them, and the DCO bench's band table, which measures all 64 band ends, takes another 5.6 to 6.2. A band-centre table of one transient at fine 128 took 35 s in the sizing runs.
+
 ## Hazards met
 
 - The coupling capacitors start uncharged under `uic`, so the footer and header gates sat near 0 V and took about 3 ns to reach their bias, with stage one starved almost to a stop meanwhile. Every deck now sets the gates to the bias of a 100 ps run of the bias branch, and inj to its average (VDD stopped, half of it running).

@@ -8,6 +8,6 @@ The ilfd bench scans the code that the SAR keeps on the 5.0 GHz channel from 1.0
 |---|---|---|---|---|---|
 | tt | 5 | 1.0 | 1.5 to 2.5 | 3.0 and 3.25 (7.65 and 8.29 GHz) | 1.25, 2.75, 3.5 |
 | ss | 8 | 1.0 | 1.5 to 2.5 | 3.0 and 3.25 (7.39 and 8.01 GHz) | 1.25, 2.75, 3.5 |
-| ff | | | | | |
+| ff | 2 | none (1.0 misses by a phase spread of 0.033 against 0.03) | 1.5 to 2.5 | none | 1.0, 1.25, 2.75 to 3.5 |
 
-At ss the zone holds 7.5 GHz, where a DCO that overshoots on the 5.0 GHz channel would sit, and at tt it comes within 2 % of it on this grid. The block allows that false lock, and the system relies on the sequencer's band check, which finds the DCO many bands above the expected band.
+At ff the grid finds no divide-by-3 step, and 3.0 times comes closest with a phase spread of 0.09. At ss the zone holds 7.5 GHz, where a DCO that overshoots on the 5.0 GHz channel would sit, and at tt it comes within 2 % of it on this grid. The block allows that false lock, and the system relies on the sequencer's band check, which finds the DCO many bands above the expected band.

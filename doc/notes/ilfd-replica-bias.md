@@ -17,12 +17,12 @@ With two-fin diodes the footer and header starved stage one too little, so twice
 
 ## Result
 
-From the ilfd bench, every code at every corner (the ILFD driven by the DCO's output stage, schematic):
+From the ilfd bench, every code at every corner (the ILFD driven by the DCO's output stage, schematic, runs of `make run-bench COMMAND=build/tb/ilfd` at each corner):
 
 | corner | margin_pct | sar_margin_pct | map_error_bands (mean) | centre_offset | code 15 locks up to |
 |---|---|---|---|---|---|
 | tt | 27.8 | 27.9 | 0.92 (-0.74) | 0.04 | 13.2 GHz |
 | ss | 28.2 | 28.7 | 1.08 (-0.82) | 0.08 | 10.4 GHz |
-| ff | | | | | |
+| ff | 29.4 | 29.4 | 0.53 (-0.22) | 0.04 | 16.0 GHz or more (the search stops there) |
 
 The specification's divider_margin asks for 3 %, the design target at the SAR's code is 5 %, the map error must stay within 2 bands and the centre offset within a third of the half range. The map error leans the same way at every corner, because the DCO's fixed units changed after the ILFD was sized, so a map_offset of -1 would centre it. Cutting the ILFD's fixed units from 46 to about 42 would do the same in the block (an estimate from the fitted capacitances, not run).

@@ -13,4 +13,4 @@ Each run measured the DCO at fine code 128 on all 32 bands in one transient (the
 
 In attempt 1 the ring's own capacitance was a smaller share of the node than in the DCO, so the ILFD tuned by 3.4 over its codes against 2.55 for the DCO over 31 bands. The fixed units restore the DCO's share, and the smaller LSB brings the level back to band 2 code. Code 0 sits just below band 0 at tt and ss, where the table is extrapolated.
 
-These were sizing runs of a scratch program on the bench's functions. The figures that judge the design come from the ilfd bench, which takes the band centres from the DCO bench's band table and the lock-range centre of each code rather than twice its free-running frequency (see the note on the ILFD bench).
+The sizing runs used the DCO of 74 fins with 187 fixed units a node. The DCO was then scaled three times, with 495 fixed units a node (165 at the old scale), which raised its bands a little, and the ilfd bench now finds the lock centres 0.74 band below band 2 code on average at tt and 0.82 at ss (see the note on the replica bias). These were sizing runs of a scratch program on the bench's functions. The figures that judge the design come from the ilfd bench, which takes the band centres from the DCO bench's band table and the lock-range centre of each code rather than twice its free-running frequency (see the note on the ILFD bench).
