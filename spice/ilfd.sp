@@ -50,23 +50,22 @@ Ncl3_n line3 code_bar3 VSS VSS nmos_lvt l=20n nfin=408 $ 408 units
 
 * switched load, binary, the same units on every node
 Xb0_1 n1 line0 VSS varactor nfin=17 $ lsb, one code step is two dco band steps at tt
-Xb0_2 n2 line0 VSS varactor nfin=17
-Xb0_3 n3 line0 VSS varactor nfin=17
-Xb1_1 n1 line1 VSS varactor nfin=34
-Xb1_2 n2 line1 VSS varactor nfin=34
-Xb1_3 n3 line1 VSS varactor nfin=34
-Xb2_1 n1 line2 VSS varactor nfin=68
-Xb2_2 n2 line2 VSS varactor nfin=68
-Xb2_3 n3 line2 VSS varactor nfin=68
-Xb3_1 n1 line3 VSS varactor nfin=136
-Xb3_2 n2 line3 VSS varactor nfin=136
-Xb3_3 n3 line3 VSS varactor nfin=136
+Xb0_2 n2 line0 VSS varactor nfin=17 $ as the lsb on n1
+Xb0_3 n3 line0 VSS varactor nfin=17 $ as the lsb on n1
+Xb1_1 n1 line1 VSS varactor nfin=34 $ twice the lsb
+Xb1_2 n2 line1 VSS varactor nfin=34 $ twice the lsb
+Xb1_3 n3 line1 VSS varactor nfin=34 $ twice the lsb
+Xb2_1 n1 line2 VSS varactor nfin=68 $ four times the lsb
+Xb2_2 n2 line2 VSS varactor nfin=68 $ four times the lsb
+Xb2_3 n3 line2 VSS varactor nfin=68 $ four times the lsb
+Xb3_1 n1 line3 VSS varactor nfin=136 $ eight times the lsb
+Xb3_2 n2 line3 VSS varactor nfin=136 $ eight times the lsb
+Xb3_3 n3 line3 VSS varactor nfin=136 $ eight times the lsb
 
 * fixed units, always on
-* They set the ratio of fixed to switched load, so code c sits at band 2c over the whole range.
-Xf_1 n1 VSS VSS varactor nfin=46
-Xf_2 n2 VSS VSS varactor nfin=46
-Xf_3 n3 VSS VSS varactor nfin=46
+Xf_1 n1 VSS VSS varactor nfin=46 $ sets the share of fixed load, so code c sits near band 2c over the whole range
+Xf_2 n2 VSS VSS varactor nfin=46 $ as on n1
+Xf_3 n3 VSS VSS varactor nfin=46 $ as on n1
 
 * output to the divider clock
 No1 ob n2 VDD VDD pmos_lvt l=20n nfin=2 $ small, light load on the ring
