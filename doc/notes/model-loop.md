@@ -75,6 +75,10 @@ The bench makes every block measurement itself, one ngspice at a time except the
 
 The bench is therefore three to four times over its budget, all of it in the block measurements of the shared bench library.
 
+## Planted fault
+
+`tests/faults/fine-unit.patch` builds the fine bank from a unit of twelve fins instead of three. On a copy of the project with the patch applied, the model bench at tt measured K_fine 6.8 MHz a code and W 45. The loop then rang at N2 = 10 (59 MHz, 7.6 dB fitted) and did not hold lock at N2 = 13 and 16, so bw_mhz, peaking_db and jitter_ps were not printed, 227 of 448 cold starts failed and the bench exited with status 1 after 1,368 s. bandwidth_high therefore fails with the fault. It passes without it only once the logic's gains give 5 MHz (see the note on loop gains).
+
 ## Phase-step response for the loop bench
 
 `model::phase_step_response(blocks, presets, cycles, step, folder, root)` (model/model.hpp) returns the divided clock's error against the set point (reference edge less divided edge less set point, in seconds, negative while div is late) at each of `cycles` reference edges. It builds `hcg_ctrl` with TRACK_AT_RESET, N2_RESET, BAND_PRESET, FINE_PRESET, ILFD_PRESET, KP_AT_16 and KI_AT_16 from `presets` in `folder` from the sources under `root`, and loads it as a library. The first edge is the first whose TDC sample the filter reads, and div is placed `step` late there by a placement pass, as the ten-cycle transistor run does. `model::one_band_blocks` makes the block figures of such a run from the preset band's fine table, W and the TDC and lock window figures. A program that calls them links `build/model/libmodel.a`, `build/model/verilated/libVhcg_ctrl.a`, `build/model/verilated/libverilated.a`, `-ldl` and `-pthread`, and needs Verilator at run time. The build takes about 20 s.
