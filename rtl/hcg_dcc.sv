@@ -17,6 +17,7 @@ module hcg_dcc #(
   logic [2:0] bit_index;
   logic [7:0] wait_count;
   logic high;
+  logic [6:0] sum;
   logic [5:0] midpoint;
 
   // the comparator evaluates while ref is high and precharges while it is low.
@@ -30,8 +31,10 @@ module hcg_dcc #(
   assign kept = trial & ~(5'(high) << bit_index);
 
   // each flip lies half a step above its code, so the centre between the two
-  // flips is their sum plus one, halved; a tie rounds up
-  assign midpoint = (6'(flip_low) + 6'(kept) + 6'd2) >> 1;
+  // flips is their sum plus one, halved; a tie rounds up. the sum needs seven
+  // bits, because two flips at code 31 give 64.
+  assign sum = 7'(flip_low) + 7'(kept) + 7'd2;
+  assign midpoint = 6'(sum >> 1);
 
   // search, one decision a reference cycle
   // the code moves on the falling edge right after the decision is read, and the

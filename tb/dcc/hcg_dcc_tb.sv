@@ -92,6 +92,8 @@ module hcg_dcc_tb;
     search("offset beyond the range", 44000, 600, 20000);
     search("flip between codes", 40700, 600, 1100);
     search("step larger than usual", 41000, 650, -700);
+    search("duty below the range", 20000, 600, 0);
+    search("duty above the range", 70000, 600, 0);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
