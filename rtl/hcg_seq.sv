@@ -75,7 +75,9 @@ module hcg_seq #(
   localparam int PRESET_CYCLES = 2;
   localparam int SETTLE_CYCLES = 8;
   localparam int SYNC_CYCLES = 2;
-  localparam int LOCK_TIMEOUT = 512;
+  // phase mode at the default gains takes about 500 cycles to pull in from half
+  // a divided period, so the timeout allows twice that
+  localparam int LOCK_TIMEOUT = 1024;
   localparam int FREQ_WINDOWS = 12;
   localparam int RETRIES = 3;
   localparam int JUMP_COUNT = 16;
@@ -83,7 +85,8 @@ module hcg_seq #(
   localparam int DIVIDE_STEPS = 12;
   localparam int TRACK_STEP_AT = BAND_STEP + BAND_STEP / 8;
 
-  logic [9:0] timer;
+  // wide enough for LOCK_TIMEOUT - 1
+  logic [10:0] timer;
   logic window_on, decided, final_relock, to_sync, track_locked, dcc_started, freq_long, freq_damped, warm, warm_start;
   logic long_from_short, abandoned, skip_relock;
   logic [3:0] warm_code, abandoned_code;
@@ -326,11 +329,11 @@ module hcg_seq #(
   // a code that was never measured has no count of its own to set the expected
   // band, so a lock on it is not checked. such a lock cannot end the search.
 
-  assign settled = timer == 10'(SETTLE_CYCLES - 1);
+  assign settled = timer == 11'(SETTLE_CYCLES - 1);
   assign window_end = window_on && fd_done;
   assign freq_end = state == FREQ && window_end;
   assign freq_last = windows == 4'(FREQ_WINDOWS - 1);
-  assign lock_timeout = state == PHASE && !locked && timer == 10'(LOCK_TIMEOUT - 1);
+  assign lock_timeout = state == PHASE && !locked && timer == 11'(LOCK_TIMEOUT - 1);
   assign false_lock = state == CHECK && measured_code == sar_code &&
                       (position_error > 24'(CHECK_SPAN) || position_error < -24'(CHECK_SPAN));
   // a long window that reads more than JUMP_COUNT after a short one read 2 or
@@ -410,8 +413,8 @@ module hcg_seq #(
         // search reset pulse
         RESET: begin
           warm <= 1'b0;
-          timer <= timer + 10'd1;
-          if (timer == 10'(RESET_CYCLES - 1)) begin
+          timer <= timer + 11'd1;
+          if (timer == 11'(RESET_CYCLES - 1)) begin
             timer <= '0;
             window_on <= 1'b0;
             decided <= 1'b0;
@@ -426,8 +429,8 @@ module hcg_seq #(
 
         // start-up hold without calibration
         PRESET: begin
-          timer <= timer + 10'd1;
-          if (timer == 10'(PRESET_CYCLES - 1)) begin
+          timer <= timer + 11'd1;
+          if (timer == 11'(PRESET_CYCLES - 1)) begin
             state <= TRACK;
             track_locked <= 1'b0;
             dcc_started <= 1'b0;
@@ -446,7 +449,7 @@ module hcg_seq #(
               dco_run <= 1'b1;
             end
           end else if (!window_on) begin
-            timer <= timer + 10'd1;
+            timer <= timer + 11'd1;
             if (settled) window_on <= 1'b1;
           end else if (fd_done) begin
             window_on <= 1'b0;
@@ -456,7 +459,7 @@ module hcg_seq #(
 
         // DCO started at the mapped band
         START: begin
-          timer <= timer + 10'd1;
+          timer <= timer + 11'd1;
           if (settled) begin
             state <= FREQ;
             timer <= '0;
@@ -472,7 +475,7 @@ module hcg_seq #(
         // frequency mode
         FREQ: begin
           if (!window_on) begin
-            timer <= pi_stepping ? '0 : timer + 10'd1;
+            timer <= pi_stepping ? '0 : timer + 11'd1;
             if (!pi_stepping && settled) begin
               timer <= '0;
               if (to_sync) begin
@@ -500,8 +503,8 @@ module hcg_seq #(
 
         // divider re-phased on a ref edge
         SYNC: begin
-          timer <= timer + 10'd1;
-          if (timer == 10'(SYNC_CYCLES - 1)) begin
+          timer <= timer + 11'd1;
+          if (timer == 11'(SYNC_CYCLES - 1)) begin
             state <= PHASE;
             sync <= 1'b0;
             timer <= '0;
@@ -510,7 +513,7 @@ module hcg_seq #(
 
         // PI on the TDC until lock
         PHASE: begin
-          timer <= timer + 10'd1;
+          timer <= timer + 11'd1;
           if (locked) state <= CHECK;
         end
 

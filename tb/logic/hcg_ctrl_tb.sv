@@ -738,7 +738,8 @@ module hcg_ctrl_tb;
     repeat (8) @(posedge ref_clk);
     read_register(4'h0, word);
     check({name, ": N2 reads 10"}, word == 16'd10 && n == 4'd9);
-    check({name, ": gains scaled by 16 / 10"}, dut.kp == 12'd529 && dut.ki == 12'd11);
+    check({name, ": gains scaled by 16 / 10"}, dut.kp == 12'((dut.KP_AT_16 * 410 + 128) / 256) &&
+                                               dut.ki == 12'((dut.KI_AT_16 * 410 + 128) / 256));
     write_register(4'h0, 16'd20);
     read_register(4'h0, word);
     check({name, ": N2 above 16 clamped"}, word == 16'd16 && n == 4'd15);

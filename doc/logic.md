@@ -58,14 +58,16 @@ Verilator is two-state and sees no falling edge on a reset that is low from time
 | FINE_PRESET | 128 | fine code at reset and at the start of a relock |
 | ILFD_PRESET | 8 | ILFD code at reset |
 | DCC_PRESET | 16 | DCC code at reset |
-| MAP_OFFSET_RESET | 0 | map_offset at reset, signed, in bands |
-| KP_AT_16 | 330 | proportional gain at N2 = 16, in 2^-8 fine codes per TDC step |
-| KI_AT_16 | 7 | integral gain at N2 = 16, same unit |
+| MAP_OFFSET_RESET | -1 | map_offset at reset, signed, in bands |
+| KP_AT_16 | 179 | proportional gain at N2 = 16, in 2^-8 fine codes per TDC step |
+| KI_AT_16 | 4 | integral gain at N2 = 16, same unit |
 | TRACK_AT_RESET | 0 | track from the presets after every reset, with no calibration |
 | FD_GAIN_AT_16 | 37 | fine codes per FD count of a 128-cycle window, at N2 = 16 |
 | BAND_GAIN_AT_16 | 53 | bands per FD count of a 128-cycle window, in 2^-8, at N2 = 16, used by the band check when a relock gives no gain of its own |
 | EARLY_STOP_COUNT | 19 | largest FD count magnitude for which the search may stop early |
 | B_CHECK | 3 | whole bands allowed between a lock and the expected band |
+
+KP_AT_16 and KI_AT_16 give the specification's bandwidth at every corner in the loop model with the DCO, ILFD and TDC figures measured at that corner. MAP_OFFSET_RESET centres the ILFD codes on the DCO's bands at tt and ss. The figures and the runs that made them are in the notes on loop gains and on the loop model.
 
 The last four set the frequency mode and the band check. FD_GAIN_AT_16 and BAND_GAIN_AT_16 follow from the DCO's fine-code scale at 8 GHz at tt. They are fixed for every corner, because the chip cannot know its corner, and the band check measures the gain it uses in the relock. EARLY_STOP_COUNT keeps the target at least 5 % inside the top of the divide-by-2 range of the code that ends the search. With L the smallest upper half range over corners, in percent of the target, it is 128 (1 - 1.05 / (1 + L)) less one count for the FD's truncation, 19 for L = 25 %. The defaults fit the behavioural DCO of the logic bench.
 
@@ -80,7 +82,7 @@ After reset the sequencer runs the search: for each bit from 3 down to 0 it meas
 | START | 2 | high | band = clamp(2 code + map_offset, 0, 31) and fine = FINE_PRESET, then 8 cycles to settle | FREQ |
 | FREQ | 3 | high | frequency mode (below) | SYNC, or abandoned |
 | SYNC | 4 | high | sync high for 2 cycles, released on a rising edge of ref | PHASE |
-| PHASE | 5 | high | PI on the TDC, lock detector counting, at most 512 cycles | CHECK, or abandoned |
+| PHASE | 5 | high | PI on the TDC, lock detector counting, at most 1,024 cycles | CHECK, or abandoned |
 | CHECK | 6 | high | one cycle: band check, early stop | TRACK, MEASURE (next bit) or RESET (retry) |
 | TRACK | 7 | high | PI on the TDC with band steps, DCC search at the first lock | RESET on loss of lock |
 | FAIL | 8 | low | cal_fail high, held until a restart or rst_n | RESET on a restart |
@@ -118,7 +120,7 @@ that is, when it lies more than B_CHECK whole bands from the expected band. The 
 
 | event at the end of a relock | intermediate bit | final pick |
 |---|---|---|
-| frequency mode abandoned, or no lock in 512 cycles | next bit | retry |
+| frequency mode abandoned, or no lock in 1,024 cycles | next bit | retry |
 | relock on a code abandoned earlier in the search | next bit, not run | retry, not run |
 | false lock | retry | retry |
 | good lock, code just measured and kept, count at most EARLY_STOP_COUNT | track (early stop) | track |
@@ -290,25 +292,25 @@ Results of `tb/logic/logic_bench.sh` (Icarus 13.0, no transistor and no corner):
 
 | case | lock time (us) | retries | ILFD code | band | ILFD margin (%) |
 |---|---|---|---|---|---|
-| cold start N2 = 10 | 4.58 | 0 | 0 | 8 | 6.0 |
-| cold start N2 = 12 | 13.16 | 0 | 6 | 15 | 16.5 |
-| cold start N2 = 13 | 4.00 | 0 | 8 | 18 | 20.3 |
-| cold start N2 = 15 | 12.97 | 0 | 10 | 22 | 18.3 |
-| cold start N2 = 16 | 8.99 | 0 | 10 | 24 | 10.9 |
-| model at 0.8, N2 = 16 | 9.50 | 0 | 14 | 30 | 21.4 |
-| model at 1.2, N2 = 10 | 6.10 | 0 | 0 | 0 | 23.7 |
-| ss, e = -2 to +2, 20 starts | 16.29 at most (e = -1, N2 = 16) | 0 | | | 7.0 at least |
-| ff, e = -2 to +2, 20 starts | 15.01 at most (e = 0, N2 = 14) | 0 | | | 6.8 at least |
-| ff, e = +3, N2 = 12 | 14.55 | 1 | 0 | 9 | 9.6 |
-| ff, e = +3, N2 = 14 | 7.44 | 0 | 4 | 15 | 12.8 |
-| divide-by-3 false lock, N2 = 10 | 13.73 | 1 | 0 | 8 | 12.8 |
-| divide-by-3 false lock at ff, N2 = 10 | 16.14 | 1 | 0 | 1 | 19.4 |
-| relock beyond the ILFD's range, N2 = 15 | 8.34 (abandoned after 3.23) | 0 | 10 | 22 | 10.8 |
-| early stop margin at ff, N2 = 14 | 4.14 | 0 | 8 | 15 | 24.7 |
-| early stop 5 bands from the map, N2 = 15 | 4.03 | 0 | 8 | 22 | 8.4 |
-| R1, N2 = 14 | 7.47 | 0 | 8 | 21 | 11.7 |
+| cold start N2 = 10 | 4.61 | 0 | 0 | 8 | 6.0 |
+| cold start N2 = 12 | 13.46 | 0 | 6 | 15 | 16.5 |
+| cold start N2 = 13 | 4.18 | 0 | 8 | 18 | 20.3 |
+| cold start N2 = 15 | 13.27 | 0 | 10 | 22 | 18.3 |
+| cold start N2 = 16 | 9.12 | 0 | 10 | 24 | 10.9 |
+| model at 0.8, N2 = 16 | 9.53 | 0 | 14 | 30 | 21.4 |
+| model at 1.2, N2 = 10 | 6.14 | 0 | 0 | 0 | 23.7 |
+| ss, e = -2 to +2, 20 starts | 16.54 at most (e = -1, N2 = 16) | 0 | | | 7.0 at least |
+| ff, e = -2 to +2, 20 starts | 15.09 at most (e = +1, N2 = 12) | 0 | | | 6.8 at least |
+| ff, e = +3, N2 = 12 | 14.74 | 1 | 0 | 9 | 9.6 |
+| ff, e = +3, N2 = 14 | 7.54 | 0 | 4 | 15 | 12.8 |
+| divide-by-3 false lock, N2 = 10 | 13.82 | 1 | 0 | 8 | 12.8 |
+| divide-by-3 false lock at ff, N2 = 10 | 16.42 | 1 | 0 | 1 | 19.4 |
+| relock beyond the ILFD's range, N2 = 15 | 8.52 (abandoned after 3.23) | 0 | 10 | 22 | 10.8 |
+| early stop margin at ff, N2 = 14 | 4.26 | 0 | 8 | 15 | 24.7 |
+| early stop 5 bands from the map, N2 = 15 | 4.08 | 0 | 8 | 22 | 8.4 |
+| R1, N2 = 14 | 9.20 (822 cycles after the release) | 0 | 8 | 21 | 11.7 |
 
-In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. All 569 checks passed, with 0 unknown output bits in the reset test over 2,477 samples. The bench ran in 43 s on one core.
+In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. 568 of the 569 checks passed, with 0 unknown output bits in the reset test over 2,477 samples. The check that fails is the R1 case's lock within 512 cycles of the release. At KP_AT_16 = 179 the phase mode needs 822 cycles to pull in from half a period, which the sequencer's timeout of 1,024 cycles allows, so the case locks with no retry. The bench ran in 41 s on one core.
 
 ### Sign-off bench
 
