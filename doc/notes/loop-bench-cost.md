@@ -45,3 +45,30 @@ A line of non-inverting taps with single-ended flops would have cut further, but
 | model step response (hcg_ctrl built by Verilator, 11 cycles) | about 1 min | run outside the bench at tt |
 
 The whole bench took 62 min 21 s of wall time and 86 min 10 s of CPU, of which 19 minutes went to the settling run that stopped and 3 to the TDC attempts at large steps. With the TDC and the settling run started at 5 ps, as the bench now does, the same runs come to about 66 core-minutes and about 45 minutes of wall time. That is over the budget of 45 core-minutes a corner, so the loop bench's budget stays a pending item. The settling run is the longest part, and its time goes to the edges of the 531 transistor instances, not to the maximum step.
+
+## Time of each run at ss
+
+The same command at ss, with the TDC and the settling run started at 5 ps. No run stopped.
+
+| run | wall time |
+|---|---|
+| DCO search (three fine tables, because the first two bands missed 8.0 GHz) | 3 min 19 s |
+| ILFD search | 1 min 24 s |
+| TDC measurement, beside the two searches | 4 min 54 s |
+| logic build | 17 s |
+| placement pass | 3 min 17 s |
+| transistor run | 19 min 3 s |
+| settling run, beside the transistor run | 26 min 31 s |
+| model step response | 24 s |
+
+The bench took 35 min 24 s of wall time and 58 min 30 s of CPU, against the budget of 45 core-minutes a corner. ff was not run.
+
+## Attempts on the budget
+
+| attempt | change | result |
+|---|---|---|
+| 1 | fewer instances in tdc and ld_window (704 to 531) | 10 % on a 21 ns deck of the three blocks |
+| 2 | chgtol 1e-16 and a 50 ps maximum step in the TDC decks and the settling run | half the time points, but the runs stopped on metastable samplers; 5 ps is needed, and costs about what 10 ps did |
+| 3 | one placement pass for both runs, the settling run placed by a behavioural probe of a few seconds | 4 min 14 s and 3 min 17 s of placement against 6 min before |
+
+The bench stays over its budget (58.5 core-minutes at ss, about 66 at tt without a rerun). The settling run holds about 45 % of it. What remains is to cut the time points of each reference cycle, which the two div edges through the whole line and the window set.

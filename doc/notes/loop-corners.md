@@ -22,18 +22,21 @@ KP and KI at N2 = 16 are fixed in the bench, as the logic's gain table fixes the
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| presets (band, fine, ILFD code) | 24, 159, 12 | | not run |
-| W (fine codes a band, measured) | 179.8 | | |
-| K_fine at the preset (MHz a code) | 1.694 | | |
-| settling run: start error, lock cycle, cycles held, final error | -19.3 ps, 35.0, 37.0, -1.1 ps | | |
-| settle_locked | 1 | | |
-| transistor run: DCO cycles in each divided cycle | 32 to 32 | | |
-| transistor run: error at the first and last cycle | -30.0 ps, -7.6 ps | | |
-| tran_correct | 1 | | |
-| spur_dbc (transistor run) | -65.5 | | |
-| power_mw (transistor run, analog blocks, logic not included) | 3.98 | | |
-| step_error_pct (model against the transistor run) | 9.95 | | |
+| presets (band, fine, ILFD code) | 24, 159, 12 | 30, 97, 14 | not run |
+| W (fine codes a band, measured) | 179.8 | 179.9 | |
+| K_fine at the preset (MHz a code) | 1.694 | 1.855 | |
+| loop_gain_relative (gain per cycle against tt) | 1 | 0.856 | |
+| settling run: start error, lock cycle, cycles held, final error | -19.3 ps, 35.0, 37.0, -1.1 ps | -20.4 ps, 32.0, 40.0, -0.3 ps | |
+| settle_locked | 1 | 1 | |
+| transistor run: DCO cycles in each divided cycle | 32 to 32 | 32 to 32 | |
+| transistor run: error at the first and last cycle | -30.0 ps, -7.6 ps | -29.9 ps, -9.8 ps | |
+| tran_correct | 1 | 1 | |
+| spur_dbc (transistor run) | -65.5 | -59.8 | |
+| power_mw (transistor run, analog blocks, logic not included) | 3.98 | 2.64 (printed as a comment) | |
+| step_error_pct (model against the transistor run) | 9.95 | 7.03 | |
 
-At tt the run used KP = 198 and KI = 4, computed from the same run's K_fine and step. The step error at tt comes from the model's `phase_step_response` called on the tt figures of that run, outside the bench, because that run's program did not yet call the model. The model is 1.3 to 3.0 ps later than the transistors from cycle 4 on, so its loop corrects a little more slowly. The ff closed-loop run was not made.
+At tt the run used KP = 198 and KI = 4, computed from the same run's K_fine and step. The step error at tt comes from the model's `phase_step_response` called on the tt figures of that run, outside the bench, because that run's program did not yet call the model. At both corners the model is 1.3 to 3.0 ps later than the transistors from cycle 4 on, so its loop corrects a little more slowly. The ff closed-loop run was not made, for lack of time.
+
+At ss the gain per reference cycle is 0.856 of tt, because the TDC step grows by 1.28 and the fine gain only by 1.10. The shared unit sets about half of the tap delay, and the DCO's fine gain at a fixed frequency follows the ring's drive less than the tap does, so the two do not cancel. The ratio lies inside the 0.69 to 1.27 that the loop tolerates.
 
 The settling run starts 19.3 ps late instead of 30 ps. Its reference is placed by the transistor run's probe, and the behavioural divider's phase by a d_osc initial phase computed from a probe of the behavioural part alone, and that computation comes out about 11 ps early. The cause was not found. The transistor run starts at -30.0 ps as intended.
