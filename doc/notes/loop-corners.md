@@ -37,6 +37,6 @@ KP and KI at N2 = 16 are fixed in the bench, as the logic's gain table fixes the
 
 At tt the run used KP = 198 and KI = 4, computed from the same run's K_fine and step. The step error at tt comes from the model's `phase_step_response` called on the tt figures of that run, outside the bench, because that run's program did not yet call the model. At both corners the model is 1.3 to 3.0 ps later than the transistors from cycle 4 on, so its loop corrects a little more slowly. The ff closed-loop run was not made, for lack of time.
 
-At ss the gain per reference cycle is 0.856 of tt, because the TDC step grows by 1.28 and the fine gain only by 1.10. The shared unit sets about half of the tap delay, and the DCO's fine gain at a fixed frequency follows the ring's drive less than the tap does, so the two do not cancel. The ratio lies inside the 0.69 to 1.27 that the loop tolerates.
+At ss the gain per reference cycle is 0.856 of tt, because the TDC step grows by 1.28 and the fine gain only by 1.10. The shared unit sets only about half of the tap delay, so only part of the spread cancels. The ratio lies inside the 0.69 to 1.27 that the loop tolerates.
 
 The settling run starts 19.3 ps late instead of 30 ps. Its reference is placed by the transistor run's probe, and the behavioural divider's phase by a d_osc initial phase computed from a probe of the behavioural part alone, and that computation comes out about 11 ps early. The cause was not found. The transistor run starts at -30.0 ps as intended.
