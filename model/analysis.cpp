@@ -56,7 +56,7 @@ double damping(const LinearLoop& loop)
     return loop.alpha / (2 * std::sqrt(loop.beta));
 }
 
-Response response(const LinearLoop& loop)
+Response unit_circle_response(const LinearLoop& loop)
 {
     if (!(loop.alpha > 0) || !(loop.beta > 0))
         throw Error("the loop gains must be positive");
@@ -65,6 +65,7 @@ Response response(const LinearLoop& loop)
     auto gain_db = [&](double f) { return 20 * std::log10(std::abs(closed_loop(loop, f))); };
 
     Response result;
+    result.bandwidth = high;
     double previous_f = low;
     bool found = false;
     for (int k = 0; k <= points; ++k) {
@@ -84,18 +85,33 @@ Response response(const LinearLoop& loop)
         }
         previous_f = f;
     }
-    if (!found)
-        throw Error("the closed loop does not fall 3 dB below half the reference frequency");
 
     // an unstable loop can still show a finite gain on the unit circle
     auto step = linear_step(loop, 1.0, 4000);
     double tail = 0.0;
     for (std::size_t k = step.size() - 200; k < step.size(); ++k)
         tail = std::isfinite(step[k]) ? std::max(tail, std::fabs(step[k])) : 1e300;
-    if (!(tail < 1e-3))
+    result.settles = tail < 1e-3;
+    return result;
+}
+
+Response response(const LinearLoop& loop)
+{
+    const Response result = unit_circle_response(loop);
+    if (!(result.bandwidth < reference_frequency / 2))
+        throw Error("the closed loop does not fall 3 dB below half the reference frequency");
+    if (!result.settles)
         throw Error("the linear loop does not settle: alpha " + std::to_string(loop.alpha) + ", beta " +
                     std::to_string(loop.beta));
     return result;
+}
+
+LinearLoop channel_loop(const Blocks& blocks, const Gains& gains, int n2)
+{
+    const double position = band_of_frequency(blocks, 2.0 * n2 * reference_frequency);
+    const int band = std::clamp(static_cast<int>(std::lround(position)), 0, bands - 1);
+    const double fine = std::clamp(128.0 + (position - band) * blocks.band_step_codes, 0.0, 255.0);
+    return linear_loop(blocks, gains, n2, band, fine);
 }
 
 // error[k] is ref less div less the set point, with div put step late at edge 0

@@ -31,7 +31,7 @@ int main(int argc, char** argv)
             model::write_gains({std::stoi(argv[2]), std::stoi(argv[3])});
         if (!gains)
             return model::report(blocks, std::cout) ? 0 : 1;
-        const int map = model::ideal_map_offset(blocks);
+        const int map = model::logic_constants().map_offset;
         const auto search = model::find_gains(blocks, 5e6, 1.1, map);
         std::cout << "# linear model: KP_AT_16 " << search.linear.kp_at_16 << ", KI_AT_16 " << search.linear.ki_at_16
                   << "\n";

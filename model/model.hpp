@@ -16,6 +16,12 @@ struct Error : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// the loop did not hold lock where a run needed it: a figure of the design, not a
+// failed simulation
+struct NoLock : Error {
+    using Error::Error;
+};
+
 constexpr double reference_frequency = 250e6;
 constexpr double reference_period = 1.0 / reference_frequency;
 constexpr int bands = 32;
@@ -93,9 +99,18 @@ double damping(const LinearLoop& loop);
 struct Response {
     double bandwidth = 0.0;
     double peaking_db = 0.0;
+    bool settles = true;
 };
 
 Response response(const LinearLoop& loop);
+
+// the same figures with no check of stability: bandwidth is half the reference
+// frequency when the gain never falls 3 dB, and settles says whether the step dies out
+Response unit_circle_response(const LinearLoop& loop);
+
+// the linear loop at the band and fine code that hold 2 N2 f_ref
+LinearLoop channel_loop(const Blocks& blocks, const Gains& gains, int n2);
+
 std::vector<double> linear_step(const LinearLoop& loop, double step, int cycles);
 
 // least-squares fit of alpha and beta to a phase-step response: error[k] is the

@@ -4,6 +4,7 @@
 #include <functional>
 #include <cmath>
 #include <iomanip>
+#include <optional>
 #include <ostream>
 #include <sstream>
 
@@ -49,9 +50,17 @@ bool report(const Blocks& blocks, std::ostream& out)
     };
 
     out << "# loop model at " << blocks.corner << ", block figures from the block benches at this corner\n";
-    const int map = ideal_map_offset(blocks);
-    out << "# map_offset that centres the ILFD codes on the bands: " << map << "\n";
+    const LogicConstants constants = logic_constants();
+    const int map = constants.map_offset;
+    const Gains gains = gains_in_use(constants);
+    out << "# logic's reset values: MAP_OFFSET_RESET " << map << ", KP_AT_16 " << constants.gains.kp_at_16
+        << ", KI_AT_16 " << constants.gains.ki_at_16 << ", FD_GAIN_AT_16 " << constants.fd_gain_at_16
+        << ", BAND_GAIN_AT_16 " << constants.band_gain_at_16 << "\n";
+    if (gains.kp_at_16 != constants.gains.kp_at_16 || gains.ki_at_16 != constants.gains.ki_at_16)
+        out << "# every run writes KP_AT_16 " << gains.kp_at_16 << " and KI_AT_16 " << gains.ki_at_16
+            << " instead of the logic's own\n";
     part("logic constants", [&] {
+        out << "# map_offset that would centre the ILFD codes on these bands: " << ideal_map_offset(blocks) << "\n";
         const double f = 32 * reference_frequency;
         const double position = band_of_frequency(blocks, f);
         const double gain = fine_gain(blocks, static_cast<int>(std::lround(position)), 128);
@@ -61,41 +70,81 @@ bool report(const Blocks& blocks, std::ostream& out)
             << "\n";
     });
 
-    // bandwidth and peaking
+    // bandwidth and peaking, from the fitted step response where the loop holds lock and
+    // from the linear loop on the measured blocks where it does not
+    std::optional<LinearLoop> fitted_16;
     part("bandwidth", [&] {
         std::vector<double> bandwidths, peakings;
+        bool settles = true;
         for (int n2 : {10, 13, 16}) {
-            const StepFit fit = step_fit(blocks, n2, map);
-            bandwidths.push_back(fit.response.bandwidth / 1e6);
-            peakings.push_back(fit.response.peaking_db);
-            out << "# N2 = " << n2 << ": bandwidth " << fixed(fit.response.bandwidth / 1e6, 3) << " MHz, peaking "
-                << fixed(fit.response.peaking_db, 3) << " dB, fitted alpha " << fixed(fit.loop.alpha, 5) << " beta "
-                << fixed(fit.loop.beta, 6) << ", damping " << fixed(damping(fit.loop), 3) << "\n";
+            Response r;
+            try {
+                const StepFit fit = step_fit(blocks, n2, map);
+                r = fit.response;
+                if (n2 == 16)
+                    fitted_16 = fit.loop;
+                out << "# N2 = " << n2 << ": bandwidth " << fixed(r.bandwidth / 1e6, 3) << " MHz, peaking "
+                    << fixed(r.peaking_db, 3) << " dB, fitted on the time-domain step response, alpha "
+                    << fixed(fit.loop.alpha, 5) << " beta " << fixed(fit.loop.beta, 6) << ", damping "
+                    << fixed(damping(fit.loop), 3) << "\n";
+            } catch (const NoLock& error) {
+                const LinearLoop loop = channel_loop(blocks, gains, n2);
+                r = unit_circle_response(loop);
+                settles = settles && r.settles;
+                out << "# " << error.what() << ", so bandwidth " << fixed(r.bandwidth / 1e6, 3)
+                    << " MHz and peaking " << fixed(r.peaking_db, 3)
+                    << " dB come from the linear loop on the measured blocks and the logic's gains, alpha "
+                    << fixed(loop.alpha, 5) << " beta " << fixed(loop.beta, 6)
+                    << (r.settles ? "" : ", a loop that does not settle") << "\n";
+            }
+            bandwidths.push_back(r.bandwidth / 1e6);
+            peakings.push_back(r.peaking_db);
         }
         figure(out, "bw_mhz", worst_bandwidth(bandwidths, 3.5, 6.5));
         figure(out, "peaking_db", largest(peakings));
+        figure(out, "linear_loop_settles", settles ? 1 : 0);
     });
 
     // jitter at 8.0 GHz
     part("jitter", [&] {
         const int n2 = 16;
-        const StepFit fit = step_fit(blocks, n2, map);
-        Sources all{true, true, true, true};
-        const JitterRun total = jitter_run(blocks, n2, map, all, 1);
         out << "# jitter at N2 = 16, 10 kHz to 125 MHz: an estimate from the impulse sensitivity function and .noise of "
                "the DCO, with TDC and fine-code quantisation from the logic itself\n";
-        out << "# time-domain run with every source, " << (1 << 18) << " reference cycles: "
-            << fixed(total.jitter * 1e12, 3) << " ps rms (band " << total.band << ", fine " << total.fine << ")\n";
-        const JitterRun quiet = jitter_run(blocks, n2, map, Sources{}, 1);
-        out << "# time-domain run with no random source: " << fixed(quiet.jitter * 1e12, 3)
-            << " ps rms, the deterministic jitter of TDC and fine-code quantisation in the logic\n";
-        double sum = 0.0;
-        for (const auto& part : jitter_breakdown(blocks, fit.loop, n2, total.band, total.fine, 10e3, 125e6)) {
-            out << "#   " << part.source << ": " << fixed(part.jitter * 1e12, 3) << " ps (linear model, fitted loop)\n";
-            sum += part.jitter * part.jitter;
+        Sources all{true, true, true, true};
+        try {
+            if (!fitted_16)
+                throw NoLock("N2 = 16: no fitted step response");
+            const JitterRun total = jitter_run(blocks, n2, map, all, 1);
+            out << "# time-domain run with every source, " << (1 << 18) << " reference cycles: "
+                << fixed(total.jitter * 1e12, 3) << " ps rms (band " << total.band << ", fine " << total.fine << ")\n";
+            const JitterRun quiet = jitter_run(blocks, n2, map, Sources{}, 1);
+            out << "# time-domain run with no random source: " << fixed(quiet.jitter * 1e12, 3)
+                << " ps rms, the deterministic jitter of TDC and fine-code quantisation in the logic\n";
+            double sum = 0.0;
+            for (const auto& part : jitter_breakdown(blocks, *fitted_16, n2, total.band, total.fine, 10e3, 125e6)) {
+                out << "#   " << part.source << ": " << fixed(part.jitter * 1e12, 3) << " ps (linear model, fitted loop)\n";
+                sum += part.jitter * part.jitter;
+            }
+            out << "#   sum of squares: " << fixed(std::sqrt(sum) * 1e12, 3) << " ps\n";
+            figure(out, "jitter_ps", total.jitter * 1e12);
+        } catch (const NoLock& error) {
+            // the linear loop's random sources only, with no time-domain run to add the
+            // logic's deterministic quantisation
+            const LinearLoop loop = channel_loop(blocks, gains, n2);
+            if (!unit_circle_response(loop).settles)
+                throw Error("N2 = 16 holds no lock and its linear loop does not settle, so no jitter can be given");
+            const double position = band_of_frequency(blocks, 2.0 * n2 * reference_frequency);
+            const int band = std::clamp(static_cast<int>(std::lround(position)), 0, bands - 1);
+            const double fine = std::clamp(128.0 + (position - band) * blocks.band_step_codes, 0.0, 255.0);
+            out << "# " << error.what() << ", so jitter_ps is the linear model's sum of squares on the measured "
+                   "blocks and the logic's gains\n";
+            double sum = 0.0;
+            for (const auto& part : jitter_breakdown(blocks, loop, n2, band, fine, 10e3, 125e6)) {
+                out << "#   " << part.source << ": " << fixed(part.jitter * 1e12, 3) << " ps (linear model, logic's gains)\n";
+                sum += part.jitter * part.jitter;
+            }
+            figure(out, "jitter_ps", std::sqrt(sum) * 1e12);
         }
-        out << "#   sum of squares: " << fixed(std::sqrt(sum) * 1e12, 3) << " ps\n";
-        figure(out, "jitter_ps", total.jitter * 1e12);
     });
 
     // cold starts
@@ -106,7 +155,7 @@ bool report(const Blocks& blocks, std::ostream& out)
             double worst = 0.0;
             std::string worst_case;
             int channel_failures = 0;
-            for (int error : {-2, 2})
+            for (int error = -2; error <= 2; ++error)
                 for (int phase = 0; phase < lock_phases; ++phase) {
                     RunOptions options;
                     options.n2 = channel;
@@ -122,7 +171,7 @@ bool report(const Blocks& blocks, std::ostream& out)
                     if (us > worst || worst_case.empty()) {
                         worst = us;
                         std::ostringstream text;
-                        text << "map_offset " << (error > 0 ? "+" : "") << error << ", start phase " << phase << "/"
+                        text << "map_offset " << map + error << ", start phase " << phase << "/"
                              << lock_phases << ", ending in state " << start.state << (start.cal_fail ? " with cal_fail" : "")
                              << " at band " << start.band << ", ILFD code " << start.ilfd_code;
                         worst_case = text.str();
@@ -130,12 +179,15 @@ bool report(const Blocks& blocks, std::ostream& out)
                 }
             failures += channel_failures;
             out << "# N2 = " << channel << ": worst cold start " << fixed(worst, 2) << " us (" << worst_case << "), "
-                << channel_failures << " of " << 2 * lock_phases << " starts without a held lock\n";
+                << channel_failures << " of " << 5 * lock_phases << " starts without a held lock\n";
             lock_times.push_back(worst);
         }
+        out << "# lock_us is the slowest cold start from the release of rst_n to a lock flag held 100 cycles, "
+               "over N2 = 10 to 16, map_offset MAP_OFFSET_RESET - 2 to + 2 and "
+            << lock_phases << " start phases. a start that never holds lock counts as its "
+            << fixed(cold_start_cycles * reference_period / 1e-6, 0) << " us run\n";
         if (failures)
-            out << "# " << failures << " cold starts did not hold lock within " << cold_start_cycles
-                << " cycles and count as that many cycles\n";
+            out << "# " << failures << " cold starts never held lock, so lock_us stands for a loop that does not lock\n";
         figure(out, "cold_start_failures", failures);
         figure(out, "lock_us", largest(lock_times));
     });
@@ -170,7 +222,14 @@ bool report(const Blocks& blocks, std::ostream& out)
             if (size < 1.0)
                 throw Error("less than a band of room to drift " + std::string(sign < 0 ? "down" : "up"));
             const double drift = size * band_fraction / (drift_cycles * reference_period);
-            const DriftRun run = drift_run(blocks, map, sign * drift, drift_cycles);
+            DriftRun run;
+            try {
+                run = drift_run(blocks, map, sign * drift, drift_cycles);
+            } catch (const NoLock& error) {
+                out << "# " << error.what() << ", so the lock counts as lost\n";
+                lost = true;
+                continue;
+            }
             out << "# drift " << (sign < 0 ? "down" : "up") << " by " << fixed(size, 2) << " bands over "
                 << drift_cycles * reference_period * 1e6 << " us: band " << run.first_band << " to " << run.last_band
                 << " in " << run.band_steps << " steps, worst phase error " << fixed(run.worst_error * 1e12, 1)

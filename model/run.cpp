@@ -83,6 +83,30 @@ void write_gains(const Gains& gains)
     written_gains = gains;
 }
 
+LogicConstants logic_constants()
+{
+    auto logic = verilated_logic();
+    LogicInputs inputs;
+    for (int k = 0; k < 2 * reset_cycles; ++k) {
+        inputs.rst_n = k >= reset_cycles;
+        logic->rising(inputs);
+        logic->falling(inputs);
+    }
+    LogicConstants constants;
+    constants.map_offset = static_cast<std::int16_t>(logic->read_register(register_map_offset));
+    constants.gains = {logic->read_register(register_kp), logic->read_register(register_ki)};
+    constants.fd_gain_at_16 = logic->read_register(register_fd_gain);
+    constants.band_gain_at_16 = logic->read_register(register_band_gain);
+    if (constants.gains.kp_at_16 <= 0 || constants.gains.ki_at_16 <= 0)
+        throw Error("the logic reads back gains of zero after reset");
+    return constants;
+}
+
+Gains gains_in_use(const LogicConstants& constants)
+{
+    return written_gains ? *written_gains : constants.gains;
+}
+
 int ideal_map_offset(const Blocks& blocks)
 {
     double sum = 0.0;
@@ -131,7 +155,7 @@ StepFit step_fit(const Blocks& blocks, int n2, int map_offset, const Gains* gain
         Session session(blocks, options);
         start(session, options);
         if (run_to_lock(session, cold_start_cycles) < 0)
-            throw Error("N2 = " + std::to_string(n2) + ": no lock before the step response");
+            throw NoLock("N2 = " + std::to_string(n2) + ": no lock before the step response");
         double baseline = 0.0;
         for (int k = 0; k < settle_cycles; ++k) {
             const double e = session.step().error;
@@ -163,7 +187,7 @@ JitterRun jitter_run(const Blocks& blocks, int n2, int map_offset, const Sources
     Session session(blocks, options);
     start(session, options);
     if (run_to_lock(session, cold_start_cycles) < 0)
-        throw Error("N2 = " + std::to_string(n2) + ": no lock before the jitter run");
+        throw NoLock("N2 = " + std::to_string(n2) + ": no lock before the jitter run");
     CycleRecord record;
     for (int k = 0; k < settle_cycles; ++k)
         record = session.step();
@@ -178,7 +202,7 @@ JitterRun jitter_run(const Blocks& blocks, int n2, int map_offset, const Sources
         lost += record.logic.locked ? 0 : 1;
     }
     if (lost)
-        throw Error("N2 = " + std::to_string(n2) + ": lock lost during the jitter run");
+        throw NoLock("N2 = " + std::to_string(n2) + ": lock lost during the jitter run");
     run.jitter = rms_jitter(output, reference_frequency, jitter_low, jitter_high, jitter_segment);
     return run;
 }
@@ -194,7 +218,7 @@ DriftRun drift_run(const Blocks& blocks, int map_offset, double drift, int cycle
     start(session, options);
     DriftRun run;
     if (run_to_lock(session, cold_start_cycles) < 0)
-        throw Error("drift case: no lock before the drift starts");
+        throw NoLock("drift case: no lock before the drift starts");
     CycleRecord record = session.step();
     run.first_band = record.logic.band;
     run.last_band = record.logic.band;

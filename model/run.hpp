@@ -9,13 +9,29 @@ constexpr int register_n2 = 0x0;
 constexpr int register_map_offset = 0x2;
 constexpr int register_kp = 0x3;
 constexpr int register_ki = 0x4;
+constexpr int register_fd_gain = 0x5;
+constexpr int register_band_gain = 0x6;
 
 constexpr int cold_start_cycles = 20000;
 
 // every later run writes these gains to the register block instead of keeping the logic's own
 void write_gains(const Gains& gains);
 
+// the map_offset that centres the ILFD codes on these blocks' bands, a design aid only
 int ideal_map_offset(const Blocks& blocks);
+
+// reset values of the logic's registers, read back from hcg_ctrl as built
+struct LogicConstants {
+    int map_offset = 0;
+    Gains gains;
+    int fd_gain_at_16 = 0;
+    int band_gain_at_16 = 0;
+};
+
+LogicConstants logic_constants();
+
+// the gains every run uses: the written ones if any, else the logic's own
+Gains gains_in_use(const LogicConstants& constants);
 
 struct ColdStart {
     int lock_cycle = -1;

@@ -119,6 +119,17 @@ void test_response()
     throws([&] { model::response({0.9, 0.2}); }, "a loop past its stability edge fails", "");
     throws([&] { model::response({-0.1, 0.002}); }, "a negative gain fails", "positive");
 
+    // the unit circle's figures without the stability check
+    const auto circle = model::unit_circle_response(loop);
+    near(circle.bandwidth / 1e6, 5.727, 0.03, "unit-circle bandwidth of alpha 0.1, damping 1.1");
+    near(circle.peaking_db, 1.186, 0.02, "unit-circle peaking of alpha 0.1, damping 1.1");
+    check(circle.settles, "a stable loop settles");
+    check(!model::unit_circle_response({1.5, 0.5}).settles, "an unstable loop does not settle, and gives figures");
+    check(!model::unit_circle_response({0.9, 0.2}).settles, "a loop past its stability edge does not settle");
+    check(model::unit_circle_response({0.2, loop.beta * 4}).bandwidth > 1.8 * circle.bandwidth,
+          "twice the gain nearly doubles the unit-circle bandwidth");
+    throws([&] { model::unit_circle_response({0.1, -0.002}); }, "a negative integral gain fails", "positive");
+
     // a step response starts at minus the step and holds for the cycle of latency
     const auto step = model::linear_step(loop, 30e-12, 6);
     near(step[0] / 1e-12, -30.0, 1e-9, "step starts 30 ps late");
@@ -203,6 +214,11 @@ void test_blocks()
     near(model::fine_gain(blocks, 28, 160) / 1e6, (8.0431 - 7.8898) * 1e3 / 64, 0.05, "fine gain near 8 GHz");
     near(model::band_of_frequency(blocks, model::dco_frequency(blocks, 20, 128)), 20.0, 1e-3,
          "band of a mid-code frequency");
+
+    // 8.0 GHz lies near fine 170 of band 28, about 2.39 MHz a code, and the TDC step is 6.36 ps
+    const auto channel = model::channel_loop(blocks, {256, 64}, 16);
+    near(channel.alpha, 2.39e6 / (6.36e-12 * 8e9 * f_ref), 0.01, "loop gain of one fine code a TDC step at 8.0 GHz");
+    near(channel.beta / channel.alpha, 0.25, 1e-12, "integral gain in proportion, kp and ki not swapped");
     check(model::ilfd_mode(blocks, 8, 7.5e9) == model::IlfdMode::third, "code 8 divides 7.5 GHz by 3");
     check(model::ilfd_mode(blocks, 8, 5.0e9) == model::IlfdMode::half, "code 8 divides 5.0 GHz by 2");
     check(model::ilfd_mode(blocks, 8, 7.0e9) == model::IlfdMode::free_running, "code 8 runs free at 7.0 GHz");
