@@ -55,12 +55,9 @@ constexpr int lock_hold_cycles = 32;
 // first guess of W for the coarse search; the bench measures W at the chosen band
 constexpr double band_step_guess = 180.0;
 
-// PI gains at N2 = 16 in fine codes per TDC step times 2^8, fixed like the logic's own table:
-// 5 MHz and a damping of 1.1 for the gain per reference cycle K_fine / (step f f_ref) of one
-// code measured at tt (K_fine 1.694 MHz, step 6.27 ps), which is 0.1351. every corner runs
-// with them, so the loop's gain moves with the blocks' spread over corners
-constexpr int gain_kp = 198;
-constexpr int gain_ki = 4;
+// the gain per reference cycle K_fine / (step f f_ref) of one code measured at tt (K_fine 1.694 MHz,
+// step 6.27 ps), for which the logic's KP_AT_16 and KI_AT_16 give 5 MHz and a damping of 1.1. every
+// corner runs with the logic's own gains, so the loop's gain moves with the blocks' spread
 constexpr double design_cycle_gain = 0.1351;
 constexpr double loop_bandwidth = 5e6;
 constexpr double loop_damping = 1.1;
@@ -341,6 +338,16 @@ void find_ilfd_preset(const Corner& corner, double target, Presets& presets)
 
 // logic through d_cosim, built for this corner's presets
 
+// a parameter's default as the wrapper declares it, so the bench runs the logic's own constants
+int wrapper_default(const Corner& corner, const std::string& name)
+{
+    const std::string wrapper = read_file(corner.root + "/rtl/hcg_cosim.sv");
+    std::smatch match;
+    if (!std::regex_search(wrapper, match, std::regex("parameter\\s+int\\s+" + name + "\\s*=\\s*(-?[0-9]+)")))
+        throw Failure("rtl/hcg_cosim.sv declares no integer parameter " + name);
+    return std::stoi(match[1]);
+}
+
 // every rtl source goes in, and each setting is passed only if the wrapper has that parameter,
 // so that the bench builds the wrapper with held presets and the one around hcg_ctrl alike
 std::string build_logic(const Corner& corner, const Presets& presets)
@@ -357,8 +364,6 @@ std::string build_logic(const Corner& corner, const Presets& presets)
         {"BAND_PRESET", presets.band},    {"FINE_PRESET", presets.fine},
         {"ILFD_PRESET", presets.ilfd},    {"N_PRESET", divide_ratio / 2 - 1},
         {"N2_RESET", divide_ratio / 2},
-        {"KP", gain_kp},                  {"KI", gain_ki},
-        {"KP_AT_16", gain_kp},            {"KI_AT_16", gain_ki},
         {"START_CYCLES", start_cycles},   {"TRACK_AT_RESET", 1},
         {"BAND_STEP", band_step}};
 
@@ -694,7 +699,7 @@ double step_error_percent(const Corner& corner, const Presets& presets, const Tr
     start.band = presets.band;
     start.fine = presets.fine;
     start.ilfd_code = presets.ilfd;
-    start.gains = {gain_kp, gain_ki};
+    start.gains = {wrapper_default(corner, "KP_AT_16"), wrapper_default(corner, "KI_AT_16")};
     const auto predicted = model::phase_step_response(blocks, start, static_cast<int>(tran.errors.size()),
                                                       -tran.errors.front(), corner.dir + "/model_logic", corner.root);
 
@@ -759,7 +764,7 @@ int main()
         print("window_dt_ps", presets.tdc.dt * 1e12);
         print("window_dt2_ps", presets.tdc.dt2 * 1e12);
         print("loop_gain_relative", gain.cycle_gain / design_cycle_gain);
-        std::cout << "# gains " << gain_kp << " and " << gain_ki << "; " << number(gain.ideal_kp) << " and "
+        std::cout << "# gains " << wrapper_default(corner, "KP_AT_16") << " and " << wrapper_default(corner, "KI_AT_16") << "; " << number(gain.ideal_kp) << " and "
                   << number(gain.ideal_ki) << " would give 5 MHz and a damping of 1.1 here\n";
 
         std::string library;
