@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan by reading and arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added three cases (S1 to S3). The table keeps each fault, its severity, the fix and the test or run that covers it. Where that test comes with a later part, the row says so, and the part stands in the pending list.
+The architecture was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan by reading and arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added three cases (S1 to S3). After the first loop closed at tt, the revised plan was broken again by a reviewer who had no part in the revision, working from a capacitance model fitted to the measured first cut and a discrete model of the PI loop (R8 to R14). The logic as built departs from the plan in its relock order, its frequency mode and its band check, so it was reviewed in the same way by running hcg_ctrl around a behavioural model of the DCO and the ILFD scaled for the slow and fast corners (L1 to L5). The table keeps each fault, its severity, the fix and the test or run that covers it. Where that test comes with a later part, the row says so, and the part stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -16,49 +16,109 @@ The architecture was reviewed before design by reviewers who had no part in it. 
      - After a SAR bit, relock can end with the frequency between the FD's resolution (0.78 %) and the TDC's capture (0.34 %), so the phase takes 500 to 1,250 cycles to reach the line and the cold start passes 30 us or ends in cal_fail. 2 code + map_offset could also wrap past band 31.
      - high
      - Frequency mode until the FD count is at most one in a 512-cycle window, then sync re-phases the divider on a ref edge and the PI runs on the clipped TDC reading (all ones +8, all zeros -8, the falling-edge pattern -8). map_offset is signed and the band is clamped.
-     - The clipped reading is built and covered by the PI testbench (decode cases and the sign over a whole period). The divider's sync is built and covered by the tspc_div bench at tt. The frequency mode, the clamp and the model's cold starts come with the sequencer and the model (pending).
+     - Built in hcg_seq, hcg_fd and hcg_pi. The logic bench closes the loops around a behavioural model and covers the R1 case (0.5 % off at half a period) with cold starts at N2 = 10 to 16. The model's cold starts over N2 = 10 to 16, 32 start phases and map_offset off by 2 bands give lock_us at every corner.
    * - R2
      - A stopped DCO held the ILFD's footer on, so the SAR tuned a free-running frequency that is not the centre of the lock range. A footer on every stage lets the ring lock as a divide-by-3, so the loop can lock at 7.5 GHz on the 5.0 GHz channel.
      - high
      - Injection into one stage through a coupling capacitor onto a footer biased at its running average. A lock whose band is far from the map restarts the search.
-     - tb/ilfd_ratio.sp at tt prints the division ratio from 1.0 to 3.5 times the free-running frequency, and tb/ilfd_tt.sp the offset of the free-running frequency from the lock-range centre (0.068 of the half range). The ratio run still shows a divide-by-3 near 3.0 times, so single-stage injection alone does not close this case and the band check carries it (pending with the sequencer, as are every corner and the ilfd bench).
+     - The ilfd bench scans the SAR's code on the 5.0 GHz channel from 1.0 to 3.5 times its free-running frequency at every corner and prints where it divides by 3, and prints the offset of the free-running frequency from the lock-range centre. The divide-by-3 lock is still possible, so the band check carries this case. The logic bench's divide-by-3 case (caught and retried, also at ff) and the model's false-lock distance cover it.
    * - R3
      - The binary search can keep a code almost a step from the target, and the lock detector can stop the search on a partial code with 0.2 % of lock range left.
      - high
      - After bit 0 the neighbouring code is measured and the smaller FD count wins. The early stop is honoured only for the code just measured, inside its lock range less 3 %.
-     - Comes with the SAR, the ilfd bench's margin at the code the SAR picks, and the logic bench (pending).
+     - Built in hcg_sar and hcg_seq. The logic bench covers the target 1.1 codes above the bit-1 code and a code below the target less than 1 % off, and the ilfd bench prints the margin at the code the SAR keeps (sar_margin_pct) at every corner.
    * - R4
      - Loop gain spread of up to 3.8:1 from the 1/f term, passive spread between the fine bank and the TDC, and two cycles of latency, so bandwidth_high fails at ss and at 5.0 GHz.
      - high
      - Kp and Ki scale as 1/N2. The TDC taps carry the same MOS varactor unit as the fine bank. One cycle of latency (capture on ref's falling edge, code on the next rising edge).
-     - The shared unit is built into dco and tdc. The latency is covered by the PI testbench and the co-simulation smoke deck. The gain table and the model's bandwidth at N2 = 10, 13 and 16 at every corner come with the register block and the model (pending).
+     - The shared unit loads the DCO's banks, the ILFD's bank and the TDC taps. The loop bench prints the loop gain against tt at every corner (0.856 at ss). The model's bandwidth and peaking at N2 = 10, 13 and 16 at every corner judge the spread.
    * - R5
      - A binary fine bank of 57 aF bits under 0.15 fF of wire on each switch net loses its low bits' weight, so the proportional path rounds to zero near lock and the jitter reaches 14.6 ps rms.
      - high
      - A fine bank of 255 equal digitally driven MOS varactor units with no floating switch net, a first-order sigma-delta dither of the fine code's fractional bits, and a DCO target of -84 dBc/Hz at 1 MHz.
-     - The bank is built into dco (bit k drives 2^k units). The dither average is covered by the PI testbench. The 256-code DNL sweep and the model's jitter come with the dco bench and the model (pending).
+     - The dco bench measures 17 fine codes (each bit, each carry and the 8 GHz code) at every corner, fits the table and prints its DNL (at most 0.18 LSB). A run of all 256 codes at tt agreed with the fit within 0.31 LSB. The model's jitter uses the fitted table.
    * - R6
      - A 300 ns transistor settling run ends before a 64-cycle lock flag can rise and be seen to hold, and the full transistor deck at every corner pushes CI to 90 minutes on 2 cores.
      - medium
      - Lock flag after 32 cycles. settle_locked means the flag rose and held 32 cycles before the run ended. The two-run form (behavioural settling run, ten transistor cycles) unless a measured 2 ns slice projects under 30 minutes a corner.
-     - The loop bench prints the flag's rise cycle and the cycles it held (rows lock_settle_tt and lock_tran_tt). At tt the flag rose at cycle 38 and held 34 cycles. A 2 ns slice of the whole transistor deck took 96.8 s at tt and 99.8 s at ss, so the bench takes the two-run form. The bench's times are in the notes on its cost. The timed run on two cores is not made yet.
+     - The loop bench prints the flag's rise cycle and the cycles it held, at every corner. Its stage times are in the notes on its cost. The timed run on two cores is not made yet.
    * - R7
      - The outbuf after the sensing point adds mismatch outside the duty loop, and the search ends up to a full DCC step off, for 2.4 % against the 2.5 % row.
      - medium
      - Sense the duty cycle at the spine node after outbuf, a final rounding decision in the DCC search, and an outbuf tapered from at least 16 fins.
-     - The top netlist wires the detector to the spine node. The search and the 8-seed bench come with hcg_dcc and the dcc bench (pending).
+     - The dcc bench runs the search through the Verilated hcg_dcc on the transistor output path at the spine node over 8 fixed mismatch samples at every corner. The 32-sample sweep is not made yet (pending).
    * - S1
      - With map_offset off by two bands, a correct lock sits three bands from the map and is taken as a loss of lock. The same search then gives the same lock without end, and cal_fail is never set because only a failed final pick counts as a retry.
      - high
      - The band check allows the permitted map error plus one band of code rounding, its restarts count as retries, and the model's cold starts require that lock holds after it is declared.
-     - Not built yet. The rule stands in the sequencer's description and the case in the pending list.
+     - Built in hcg_seq. The logic bench covers map_offset off by 2 bands (the lock is kept), the calibration that cannot succeed (cal_fail after 3 retries) and a lock that must hold after it is declared. The model's cold starts span map_offset -2 to +2.
    * - S2
      - The transistor loop runs only at N2 = 16 with the FD idle, so a reversed divq order or a wrong modulus decode passes every row.
      - high
      - n holds N2 - 1, and divq_i leads divq_q by a quarter of their period. Every N2 runs on the transistor ILFD and tspc_div into the Verilated FD at every corner, checking the ratio and the FD sign.
-     - The encoding and the order are built into tspc_div and covered by its bench at tt (every N2 from 10 to 16, the divq order). The FD and the run into it come with hcg_fd (pending).
+     - The ratio program (make ilfd-ratio) runs the transistor ILFD and tspc_div at every N2 into the Verilated hcg_fd, above and below the channel. It found no ratio or sign failure at tt and ss. It takes about 40 core-minutes a corner, so it is a make target outside sign-off, and ff is not run yet (pending).
    * - S3
      - A band step during tracking moves the integrator by the band's width in fine codes, but nothing fixes that width over corners, so a 10 % width error leaves a 55 ps phase step and lock is lost.
      - medium
      - Each coarse step is built from a fixed number W of the fine bank's varactor units, and the logic uses W when it steps bands.
-     - The coarse bank is built from W = 180 fine units for each step of the band code, and tb/dco_tt.sp measures one band step as 180.006 fine codes at tt. The band stepping and the model's drift case at every corner come with the logic and the model (pending).
+     - The dco bench measures W at every corner (180.03 at tt, 180.14 at ss, 180.09 at ff). The logic bench covers two band steps in relock and in tracking, and the model's drift case steps bands while tracking without losing lock.
+   * - R8
+     - The DCO covers 3.78 to 6.47 GHz at ss and 5.60 to 11.66 GHz at ff, so dco_high fails at ss and dco_low at ff. The 20 nm unit tunes by 2.0 and the ring by 1.85.
+     - high
+     - The shared unit is one fin of nmos_lvt at 60 nm. The DCO takes 3 units as its own unit, with fixed units that place the range, and the ring and banks were scaled three times for noise. Each band step is 180 units.
+     - The dco bench at every corner: 4.13 to 11.27 GHz at tt, 3.55 to 8.69 GHz at ss and 4.47 to 14.26 GHz at ff, with a band overlap of at least 39.1 %.
+   * - R9
+     - At ss the ILFD's top code locks only up to 7.65 GHz, against 8.24 GHz.
+     - high
+     - The ILFD uses the DCO's inverter and the shared unit, with fixed units that give it the DCO's share of fixed load, so its codes move with the DCO's bands.
+     - The ilfd bench at every corner (divider_margin, the margin at the SAR's code, the map error).
+   * - R10
+     - The loop bench took 70 core-minutes at tt, and device evaluation sets the cost.
+     - medium
+     - Fewer instances in tdc (422) and ld_window (101), one placement pass for both runs, the two runs side by side.
+     - The loop bench prints the time of each stage. It took 58.5 core-minutes at ss and 86 at tt (with one rerun at half the step), against 45. The budget stays open (pending).
+   * - R11
+     - Decks were copied for each corner, and the DCO deck loaded its output with an ideal 4 fF.
+     - medium
+     - One bench a block, run at every corner from the corner's header, each block loaded by its real next stage.
+     - The dco, ilfd, dcc, model and loop benches in the sign-off configuration. The dco bench loads the DCO with the ILFD, the DCC and the wire.
+   * - R12
+     - At tt on N2 = 15 the bit-3 trial is kept and stops the search early, and frequency mode takes the DCO 5 bands from the map, so the correct lock is called false on every retry.
+     - high
+     - The band at a lock is checked once against the expected band, which adds the target's offset from the code's last measure count.
+     - Logic-bench cold starts at N2 = 12 and 15 and the divide-by-3 case on the 5.0 GHz channel.
+   * - R13
+     - The ILFD's footer and header currents are set by 8.7 kOhm times rscale, so its free-running frequency moves against the DCO's by -1.8 to +3.0 bands over the passive spread.
+     - medium
+     - The bias comes from a transistor replica of the ring stage.
+     - The ilfd bench's map error at every corner. The passives-against-transistors crossing is not run yet (pending).
+   * - R14
+     - The TDC's and the lock window's load units had the gate at VSS and the drain on the tap, so the loop gain was 0.84 of tt at ss and 1.28 at ff.
+     - medium
+     - The taps carry the shared varactor cell with the gate on the tap and the line on VSS.
+     - The loop bench's loop gain against tt (0.856 at ss) and the model's bandwidth at every corner.
+   * - L1
+     - The band check used the typical corner's band gain, so at ss and ff a correct lock was called false until cal_fail (ss, N2 = 10, map error -2).
+     - high
+     - The band gain is measured in each cold relock from its first frequency-mode move and the change of count it causes, and the check compares positions in fine codes.
+     - Logic-bench cold starts at ss and ff scaling (0.745 and 1.19) with map errors -2 to +2 at N2 = 10, 12, 14 and 16.
+   * - L2
+     - A cold start with one retry took 38 us at ff, N2 = 10, because code 0 was relocked three times without a measure of its own.
+     - high
+     - Code 0 is measured when bit 3 clears, and its lock can stop the search.
+     - Logic-bench divide-by-3 case at ff, N2 = 10 (16.1 us with the retry).
+   * - L3
+     - A relock that cannot lock took 7.4 us to abandon and then ran again.
+     - medium
+     - A long window reading more than 16 after a short window of at most 2 abandons the relock, and an abandoned code is not relocked in the same search.
+     - Logic-bench impossible-relock case.
+   * - L4
+     - The early stop left 1.6 to 2.5 % ILFD margin against the 5 % target, and the drift case drifted the DCO alone.
+     - medium
+     - EARLY_STOP_COUNT = 19, and the ILFD code follows the DCO's position in tracking.
+     - Logic-bench early-stop margin case at ff, and the DCO and ILFD drifting together at N2 = 15 and 16.
+   * - L5
+     - The logic reference gave the frequency-mode move for negative counts with the wrong sign.
+     - low
+     - The reference gives the move as g (-c + c^2 / 128), as the logic computes it.
+     - None, a text fault.
