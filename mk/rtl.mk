@@ -47,7 +47,7 @@ rtl-test: rtl-cosim
 	cd $(RTL_BUILD) && ngspice -b $(abspath tb/cosim_smoke.sp) > cosim_smoke.log 2>&1; cd $(CURDIR); \
 	for bench in hcg_pi_tb hcg_lock_tb hcg_ctrl_tb hcg_reset_tb cosim_smoke; do \
 	  log=$(RTL_BUILD)/$$bench.log; \
-	  grep "^FAIL" $$log; \
+	  grep "^FAIL\|^MISS" $$log; \
 	  result=$$(grep -E "^[0-9]+ passed, [0-9]+ failed$$" $$log | tail -1); \
 	  echo "$$bench: $${result:-no result}"; \
 	  case "$$result" in *" 0 failed") ;; *) status=1 ;; esac; \

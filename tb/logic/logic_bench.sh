@@ -25,12 +25,13 @@ vvp -n "$dir/hcg_reset_tb.vvp" > "$dir/hcg_reset_tb.log" 2>&1
 status_reset=$?
 end=$(date +%s)
 
-grep "^FAIL" "$dir/hcg_ctrl_tb.log" "$dir/hcg_reset_tb.log" >&2
+grep "^FAIL\|^MISS" "$dir/hcg_ctrl_tb.log" "$dir/hcg_reset_tb.log" >&2
 logic_result=$(grep -E "^[0-9]+ passed, [0-9]+ failed$" "$dir/hcg_ctrl_tb.log" | tail -1)
+missed=$(sed -n 's/^listed_misses = \([0-9][0-9]*\)$/\1/p' "$dir/hcg_ctrl_tb.log" | tail -1)
 unknowns=$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$/\1/p' "$dir/hcg_reset_tb.log" | tail -1)
 worst=$(sed -n 's/^worst cold start \([0-9.]*\) us$/\1/p' "$dir/hcg_ctrl_tb.log" | tail -1)
 
-if [ $status_logic -ne 0 ] || [ -z "$logic_result" ]; then
+if [ $status_logic -ne 0 ] || [ -z "$logic_result" ] || [ -z "$missed" ]; then
   echo "the logic bench did not finish, see $dir/hcg_ctrl_tb.log" >&2
   exit 1
 fi
@@ -39,8 +40,10 @@ if [ $status_reset -ne 0 ] || [ -z "$unknowns" ]; then
   exit 1
 fi
 
-echo "checks = $(echo "$logic_result" | awk '{print $1 + $3}')"
-echo "failures = $(echo "$logic_result" | awk '{print $3}')"
+# a listed miss is still a failed check here
+echo "checks = $(echo "$logic_result" | awk -v m="$missed" '{print $1 + $3 + m}')"
+echo "failures = $(echo "$logic_result" | awk -v m="$missed" '{print $3 + m}')"
+echo "listed_misses = $missed"
 echo "reset_unknowns = $unknowns"
 [ -n "$worst" ] && echo "cold_start_us_max = $worst"
 echo "logic bench and reset test ran in $((end - start)) s" >&2

@@ -249,7 +249,7 @@ A library is built from every file in `rtl/`, with `hcg_cosim` first because vln
 | reset test (Icarus, `tb/logic/hcg_reset_tb.sv`) | every output of `hcg_ctrl` calibrating, `hcg_ctrl` tracking from the presets and `hcg_cosim`, sampled in a power-up reset, for 1,200 cycles after release, in a reset asserted while running and after a second release, where any x or z counts |
 | co-simulation smoke deck (ngspice, `tb/cosim_smoke.sp`) | dco_en in and after reset, fine code before, at and after a step of the reading, the falling edge pattern, lock flag low |
 
-Each bench ends with a line `N passed, N failed`, and a failed case stays in the bench. `make rtl-test` runs all five. `make rtl-lint` runs Verilator's lint with -Wall on every module and a Yosys synthesis of `hcg_ctrl` through read_slang.
+Each bench ends with a line `N passed, N failed`, and a failed case stays in the bench. A check of the logic bench that fails on the design as it stands is kept in a list of known misses in the bench. It prints as MISS, stays out of the failed count of the closing line, and is still counted by the sign-off bench. `make rtl-test` runs all five. `make rtl-lint` runs Verilator's lint with -Wall on every module and a Yosys synthesis of `hcg_ctrl` through read_slang.
 
 ### Logic bench
 
@@ -310,8 +310,8 @@ Results of `tb/logic/logic_bench.sh` (Icarus 13.0, no transistor and no corner):
 | early stop 5 bands from the map, N2 = 15 | 4.08 | 0 | 8 | 22 | 8.4 |
 | R1, N2 = 14 | 9.20 (822 cycles after the release) | 0 | 8 | 21 | 11.7 |
 
-In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. 568 of the 569 checks passed, with 0 unknown output bits in the reset test over 2,477 samples. The check that fails is the R1 case's lock within 512 cycles of the release. At KP_AT_16 = 179 the phase mode needs 822 cycles to pull in from half a period, which the sequencer's timeout of 1,024 cycles allows, so the case locks with no retry. The bench ran in 41 s on one core.
+In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. 568 of the 569 checks passed, with 0 unknown output bits in the reset test over 2,477 samples. The check that fails, and is listed as a known miss, is the R1 case's lock within 512 cycles of the release. At KP_AT_16 = 179 the phase mode needs 822 cycles to pull in from half a period, which the sequencer's timeout of 1,024 cycles allows, so the case locks with no retry. The bench ran in 41 s on one core.
 
 ### Sign-off bench
 
-`tb/logic/logic_bench.sh` builds both Icarus benches in `$SIGNOFF_DIR` (or `build/logic`), runs them, and prints `checks`, `failures` (failed checks of the logic bench), `reset_unknowns` (output bits seen as x or z in the reset test) and `cold_start_us_max` (the slowest cold start without a retry, the corner cases included). It exits non-zero when a bench does not build or does not finish. It is the command bench `logic` in the sign-off configuration, run once with no corner, and its planted fault `tests/faults/sar-sign.patch` makes the SAR keep a bit on the wrong sign of the FD count.
+`tb/logic/logic_bench.sh` builds both Icarus benches in `$SIGNOFF_DIR` (or `build/logic`), runs them, and prints `checks`, `failures` (failed checks of the logic bench, listed misses included), `listed_misses`, `reset_unknowns` (output bits seen as x or z in the reset test) and `cold_start_us_max` (the slowest cold start without a retry, the corner cases included). It exits non-zero when a bench does not build or does not finish. It is the command bench `logic` in the sign-off configuration, run once with no corner, and its planted fault `tests/faults/sar-sign.patch` makes the SAR keep a bit on the wrong sign of the FD count.
