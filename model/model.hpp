@@ -267,7 +267,7 @@ struct Presets {
     int band = 0;
     int fine = 0;
     int ilfd_code = 0;
-    Gains gains{330, 7};
+    Gains gains{179, 4};
 };
 
 // the divided clock's error against the set point (reference edge less divided edge less
