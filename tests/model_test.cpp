@@ -219,6 +219,11 @@ void test_blocks()
     const auto channel = model::channel_loop(blocks, {256, 64}, 16);
     near(channel.alpha, 2.39e6 / (6.36e-12 * 8e9 * f_ref), 0.01, "loop gain of one fine code a TDC step at 8.0 GHz");
     near(channel.beta / channel.alpha, 0.25, 1e-12, "integral gain in proportion, kp and ki not swapped");
+    auto slow = blocks;
+    for (auto* table : {&slow.band_fine0, &slow.band_fine255, &slow.table_frequencies})
+        for (auto& f : *table)
+            f *= 0.5;
+    throws([&] { model::channel_loop(slow, {256, 64}, 16); }, "a channel that no band holds fails", "no band holds");
     check(model::ilfd_mode(blocks, 8, 7.5e9) == model::IlfdMode::third, "code 8 divides 7.5 GHz by 3");
     check(model::ilfd_mode(blocks, 8, 5.0e9) == model::IlfdMode::half, "code 8 divides 5.0 GHz by 2");
     check(model::ilfd_mode(blocks, 8, 7.0e9) == model::IlfdMode::free_running, "code 8 runs free at 7.0 GHz");
