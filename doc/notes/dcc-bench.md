@@ -32,7 +32,13 @@ Device evaluation sets the cost: the deck holds about 1,100 BSIM-CMG instances a
 | DCC recentred and 25 % longer varactors | tt | band 24, fine 159, 7.9993 GHz | 49.93 % | 50.55 % | 0.81 % | 11.54 %, 10.97 % | 1,337 s |
 | DCC recentred and 25 % longer varactors | ss | band 30, fine 97, 7.9998 GHz | 49.84 % | 51.01 % | 1.05 % | 14.21 %, 12.47 % | 1,295 s |
 | DCC recentred and 25 % longer varactors | ff | band 20, fine 175, 8.0003 GHz | 49.11 % | 50.09 % | 0.87 % | 12.43 %, 11.90 % | 1,828 s |
+| as above, wire = 2 | ff | band 20, fine 176, 8.0001 GHz | 49.48 % | 50.44 % | 1.00 % | 13.25 %, 12.96 % | 1,914 s |
+| as above, wire = 2, midpoint fixed | ss | band 30, fine 100, 7.9997 GHz | 44.55 % | 52.18 % | 2.19 % | 25.59 %, 25.19 % | 1,188 s |
 
 The nominal path crosses 50 % near code 9 in the first run at tt and near code 14 in the second. The samples ended at codes 2 to 17 in the first run and at codes 7 to 22 in the second. At ss the nominal path crosses 50 % near code 21 and the samples ended at codes 10 to 31. Sample 2 read low at every trial code in both halves of the search, so it ended at code 31 with 49.84 %, at the top of the range. At ff the nominal path crosses 50 % near code 10 and the samples ended at codes 4 to 15. Every sample at ff ended between 49.1 and 50.1 %, so the loop settles about 0.5 % below 50 % at that corner. That points to the difference between the spine's area, which the detector compares with half the supply, and its 50 % crossings.
+
+The runs at wire = 2 were made by hand (`WIRE=2` with the project's runner), because the bench prints its figures at the corner's own wire scale only. The first one at ss found the midpoint overflow of the search (see the note on it), and the ff run at wire = 2 was made with the logic before that fix, which no sample there reached.
+
+At ss with doubled wire loads the nominal path gives 42.1 % at code 16 and crosses 50 % near code 21, and the steps grow to 1.4 to 2.2 %, because the slower varactor nodes pass a narrow pulse with more gain. Three samples needed all of the range, and sample 2 ended at code 31 with 44.55 %, so duty_low_wire2 is missed at ss. The DCC's code 16 sits too low at ss for the wire = 2 case, which the next step of the centring must take into account.
 
 The rows duty_low and duty_high (47.5 and 52.5 %) and their stretch rows (48.5 and 51.5 %) are met at tt, ss and ff by the second design. The margin that remains is in the range at ss, where one sample needed all of it.
