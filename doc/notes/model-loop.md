@@ -32,31 +32,36 @@ The DCO's noise is the DCO bench's estimate from the impulse sensitivity functio
 
 | figure | how it is made |
 |---|---|
-| jitter_ps | a cold start to lock at N2 = 16 with every source on, 1,500 cycles of settling, then 2^18 reference cycles of the DCO's time error at the reference edges. Welch spectrum with Hann windows of 2^16 samples, half overlapped, integrated from 10 kHz to 125 MHz. |
+| jitter_ps | a cold start to lock at N2 = 16 with every source on, 1,500 cycles of settling, then 2^18 reference cycles of the DCO's time error at the reference edges. Welch spectrum with Hann windows of 2^16 samples, half overlapped, integrated from 10 kHz to 125 MHz. When N2 = 16 does not hold lock, the breakdown's sum of squares on the linear loop with the logic's gains, which leaves out the deterministic jitter of the logic, and the output says so. |
 | breakdown | the linear loop fitted below, with each random source through its transfer (the DCO's through 1 - H, the reference's, the edge jitter's and the TDC's Delta^2/12 through H, the dithered fine code as white timing noise of g / sqrt(12) through 1 - H). A run with no random source gives the deterministic jitter of the quantisation in the logic. |
-| bw_mhz, peaking_db | at N2 = 10, 13 and 16: a cold start, 1,500 cycles of settling, then every reference edge after the next one moved 30 ps early, so div reads 30 ps late. The mean of 8 runs from different start phases is fitted by least squares with L(z) = z^-2 (alpha + beta / (1 - z^-1)) / (1 - z^-1), and the -3 dB frequency and the largest gain of L / (1 + L) are read from the fit. The worst channel is the one whose bandwidth lies nearest a limit of 3.5 and 6.5 MHz, and the largest peaking. |
-| lock_us | cold starts over N2 = 10 to 16, 32 start phases of the ring, the ILFD and the divider (the last also sets where the divider restarts after sync), and map_offset 2 bands either side of the value that centres the ILFD codes on the bands. Time from the release of rst_n to the rise of the lock flag, counted only when the flag then holds 100 cycles. A start that does not hold lock in 20,000 cycles counts as 80 us and is listed. |
+| bw_mhz, peaking_db | at N2 = 10, 13 and 16: a cold start, 1,500 cycles of settling, then every reference edge after the next one moved 30 ps early, so div reads 30 ps late. The mean of 8 runs from different start phases is fitted by least squares with L(z) = z^-2 (alpha + beta / (1 - z^-1)) / (1 - z^-1), and the -3 dB frequency and the largest gain of L / (1 + L) are read from the fit. A channel that does not hold lock for the step takes both figures from the linear loop instead, with alpha and beta from the measured fine gain at 2 N2 f_ref, the TDC step and the logic's gains, and the output says which channel did. The worst channel is the one whose bandwidth lies nearest a limit of 3.5 and 6.5 MHz, and the largest peaking. linear_loop_settles is 0 when such a linear loop does not settle. |
+| lock_us | cold starts over N2 = 10 to 16, 32 start phases of the ring, the ILFD and the divider (the last also sets where the divider restarts after sync), and map_offset from MAP_OFFSET_RESET - 2 to MAP_OFFSET_RESET + 2, 1,120 starts in all. Time from the release of rst_n to the rise of the lock flag, counted only when the flag then holds 100 cycles. A start that does not hold lock in 20,000 cycles counts as 80 us, so the row fails, and cold_start_failures gives their number. |
 | false_lock_distance_bands | the band that holds 7.5 GHz less the band that holds 5.0 GHz, each as band + (fine - 128) / W. The report says whether the code kept on the 5.0 GHz channel divides 7.5 GHz by 3. |
-| drift_lost_lock | after a lock at N2 = 16 the ring drifts over 500 us by 3 bands, or by as many as the DCO has on that side less half a band, down and then up in a second run. 1 when the lock flag falls in either. The case fails when no band step happens or when less than one band of room is left. |
+| drift_lost_lock | after a lock at N2 = 16 the ring drifts over 500 us by 3 bands, or by as many as the DCO has on that side less half a band, down and then up in a second run. 1 when the lock flag falls in either, or when no lock is held before the drift. The case fails when no band step happens or when less than one band of room is left. |
 | speed_ratio | the transistor deck's cost of a simulated microsecond (about 47 ms of CPU a time point at about 1 ps steps, so 47,000 s) over the model's CPU time a simulated microsecond, measured over every cycle that the bench simulates. |
+
+Every run uses the logic with its own reset values, read back from hcg_ctrl after reset and printed: MAP_OFFSET_RESET, KP_AT_16, KI_AT_16, FD_GAIN_AT_16 and BAND_GAIN_AT_16. Only the cold starts write map_offset. The output also gives the map_offset that would centre the ILFD codes on the measured bands and the FD and band gains that the measured fine gain implies, as design aids. The bench exits non-zero only when a block measurement or a simulation cannot be made, and a loop that does not lock is reported through its figures.
 
 Gains are stated at N2 = 16 in fine codes per TDC step times 2^8, and the logic scales them as 1/N2. The loop gain per reference cycle is alpha = Kp K_fine / (Delta f f_ref), and damping is alpha / (2 sqrt(beta)).
 
 ## Results
 
-Model bench (`make run-bench COMMAND=build/model/bench CORNER=...`), with the block figures that the bench measured at each corner and recorded in its run folder. The model was rerun on those figures with the logic as committed after its review (KP_AT_16 330, KI_AT_16 7), and the drift case at ss was sized to the two bands the DCO has above 8.0 GHz there. Jitter is an estimate from the impulse sensitivity function and .noise.
+Model bench (`make run-bench COMMAND=build/model/bench CORNER=...`), with the block figures that the bench measured at each corner and recorded in its run folder. The model was rerun on those figures by `build/model/model` with the logic at its own reset values (KP_AT_16 179, KI_AT_16 4, MAP_OFFSET_RESET -1, FD_GAIN_AT_16 37, BAND_GAIN_AT_16 53) and the sequencer's lock timeout at 1,024 cycles. Jitter is an estimate from the impulse sensitivity function and .noise.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| jitter_ps | at most 5.0 | 1.59 | 2.02 | 1.30 |
-| bw_mhz (worst of N2 = 10, 13, 16) | 3.5 to 6.5 | 10.42 | 7.99 | 12.77 |
-| peaking_db | at most 2 | 0.69 | 0.95 | 0.63 |
-| lock_us | at most 30 | 17.1 | 18.6 | 14.6 |
+| jitter_ps | at most 5.0 | 1.74 | 2.21 | 1.42 |
+| bw_mhz (worst of N2 = 10, 13, 16) | 3.5 to 6.5 | 5.31 | 4.20 | 6.37 |
+| peaking_db | at most 2 | 0.92 | 1.05 | 0.93 |
+| lock_us | at most 30 | 20.8 | 22.4 | 22.7 |
+| cold_start_failures (of 1,120) | | 0 | 0 | 0 |
 | false_lock_distance_bands | | 14.1 | 12.9 | 14.1 |
 | drift_lost_lock | 0 | 0 | 0 | 0 |
-| speed_ratio | | 9.3e7 | 8.5e7 | 8.7e7 |
+| speed_ratio | | 7.1e7 | 6.8e7 | 6.9e7 |
 
-At tt the DCO's band 24 holds 8.0 GHz at fine 159, with K_fine 1.70 MHz a code, W 180 and L(1 MHz) -89.8 dBc/Hz (flicker corner 1.42 MHz). The TDC step is 6.27 ps. The jitter of 1.59 ps splits, by the linear model on the fitted loop, into DCO thermal 0.32, DCO flicker 0.18, fine-code quantisation 0.24, TDC quantisation 0.63, reference 0.07 and dividers with TDC 0.02 ps, and a run with no random source gives 1.37 ps, so the deterministic jitter of the TDC's dead band sets most of it. With these gains the bandwidth row fails at every corner (1.6 to 2.6 times the target). The gains that meet it, and the change of the sequencer's lock timeout that keeps the cold starts within 30 us with them, are in the note on loop gains.
+The whole model bench was then run once at tt with these constants (`make run-bench COMMAND=build/model/bench CORNER=tt RUN=/tmp/hcg/tune/model-tt`, new block measurements). It printed bw_mhz = 5.32 (5.20, 5.29 and 5.32 MHz at N2 = 10, 13 and 16, all from the fitted step response), peaking_db = 0.94, jitter_ps = 1.70, lock_us = 20.8 with cold_start_failures = 0, false_lock_distance_bands = 14.1, drift_lost_lock = 0 and speed_ratio = 5.2e7, and exited with status 0. Its blocks put 8.0 GHz at band 24, fine 160, with K_fine 1.70 MHz a code, W 180 and a TDC step of 6.27 ps, and gave a centring map_offset of -1 and FD_GAIN_AT_16 37.4 and BAND_GAIN_AT_16 53.2, against the logic's 37 and 53.
+
+Every bandwidth, peaking and jitter figure above comes from the fitted time-domain step response or the time-domain jitter run, because every channel held lock. The bandwidth at ff (6.37 MHz at N2 = 16) lies 0.13 MHz inside the specification's limit. At tt the DCO's band 24 holds 8.0 GHz at fine 159, with K_fine 1.70 MHz a code, W 180 and L(1 MHz) -89.8 dBc/Hz (flicker corner 1.42 MHz). The TDC step is 6.27 ps. The jitter of 1.74 ps splits, by the linear model on the fitted loop, into DCO thermal 0.41, DCO flicker 0.30, fine-code quantisation 0.23, TDC quantisation 0.45, reference 0.05 and dividers with TDC 0.01 ps, and a run with no random source gives 1.51 ps, so the deterministic jitter of the TDC's dead band still sets most of it. The earlier gains (330 and 7) gave 10.42, 7.99 and 12.77 MHz on the same records, so the bandwidth row failed at every corner with them.
 
 The model simulates a microsecond in about 0.5 ms of CPU, against 47,000 s for the transistor deck at 47 ms a time point and 10^6 points, a ratio of about 10^8.
 
@@ -73,11 +78,15 @@ The bench makes every block measurement itself, one ngspice at a time except the
 | whole bench, wall time | 1,206 | 923 | 921 |
 | whole bench, CPU | 1,364 | 1,179 | 1,171 |
 
+The run at tt with the logic's new constants took 335 s for the DCO, 233 s for the ILFD, 344 s for the TDC and lock window and 24 s for the model (1,120 cold starts), 935 s of wall time and 1,158 s of CPU in all.
+
 The bench is therefore three to four times over its budget, all of it in the block measurements of the shared bench library.
 
 ## Planted fault
 
-`tests/faults/fine-unit.patch` builds the fine bank from a unit of twelve fins instead of three. On a copy of the project with the patch applied, the model bench at tt measured K_fine 6.8 MHz a code and W 45. The loop then rang at N2 = 10 (59 MHz, 7.6 dB fitted) and did not hold lock at N2 = 13 and 16, so bw_mhz, peaking_db and jitter_ps were not printed, 227 of 448 cold starts failed and the bench exited with status 1 after 1,368 s. bandwidth_high therefore fails with the fault. It passes without it only once the logic's gains give 5 MHz (see the note on loop gains).
+`tests/faults/fine-unit.patch` builds the fine bank from a unit of twelve fins instead of three. On a copy of the project with the patch applied, the model bench at tt measured K_fine 6.8 MHz a code and W 45. With the logic's gains of that time (330 and 7) the loop rang at N2 = 10 (59 MHz, 7.6 dB fitted) and did not hold lock at N2 = 13 and 16, and the bench exited with status 1 after 1,368 s without printing bw_mhz, which sign-off counts as a fault not caught.
+
+The model was rerun by `build/model/model` on the block figures that run recorded, with the logic at its present defaults. No channel held lock for the step, so bw_mhz = 43.9 and peaking_db = 1.85 came from the linear loop (alpha 0.43 at N2 = 16, a loop that settles), 853 of 1,120 cold starts never held lock (lock_us = 80, cold_start_failures = 853), drift_lost_lock = 1, and the model exited with status 0. bandwidth_high therefore fails with the fault, and so do the lock time and drift rows.
 
 ## Phase-step response for the loop bench
 
