@@ -16,25 +16,48 @@ ref_in -> refbuf -> ref ------------------------------+-------------------+
 
 ## Results
 
-Every figure is from the schematic (no block is drawn on ASAP7), at the typical corner (tt, 0.70 V, 25 C), and names the run that made it. Rows not yet met or not yet built stand in `signoff/pending`.
+Every figure is from the schematic (no block is drawn on ASAP7) or from the loop model, as its row says. The benches run at tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.2) and ff (0.735 V, -40 C, passives 0.8) with the wire loads of the specification. The figures below come from one run of each bench at each corner through the project's runner (`make run-bench COMMAND=<bench> CORNER=<corner>`), which hands the bench the same variables, header and cells that `signoff run` does. Rows not yet met or not yet built stand in `signoff/pending`.
 
-The run is the loop bench (`tb/loop`, built from `tb/loop/loop.cpp`) at tt through `signoff sim signoff/henclockgen.toml loop --corner tt`, which is what `make loop-tt` runs and what `signoff run` runs at that corner. It measures the blocks, starts the loop from the presets it finds with the divided clock 30 ps late, and makes two runs side by side: a settling run of 72 reference cycles with the DCO, the ILFD and the divider behavioural (an XSPICE oscillator at the divided rate, driven by the logic's fine code through the fine table just measured) and refbuf, tdc and ld_window as transistors, and ten reference cycles of the whole transistor deck. The logic is the Verilated `hcg_cosim` through d_cosim in both.
+| row | limit | tt | ss | ff | run, source |
+|---|---|---|---|---|---|
+| dco_low | at most 5.0 GHz | 4.125 | 3.552 | 4.465 | dco bench, schematic |
+| dco_high | at least 8.0 GHz | 11.27 | 8.685 | 14.26 | dco bench, schematic |
+| dco_overlap | at least 15 % | 40.1 | 39.1 | 39.5 | dco bench, schematic |
+| divider_margin | at least 3 % | 27.8 | 28.2 | 29.4 | ilfd bench, schematic |
+| duty_low, duty_high | 47.5 % to 52.5 % | 49.93 to 50.55 | 49.84 to 51.01 | 49.11 to 50.09 | dcc bench, 8 mismatch samples, schematic |
+| jitter | at most 5.0 ps rms | 1.74 | 2.21 | 1.42 | model bench rerun on its block records with the logic's own constants, model (an estimate from the impulse sensitivity function and .noise) |
+| bandwidth_low, bandwidth_high | 3.5 to 6.5 MHz | 5.31 | 4.20 | 6.37 | model bench rerun on its block records with the logic's own constants, model |
+| peaking | at most 2 dB | 0.92 | 1.05 | 0.93 | as bandwidth |
+| lock_time | at most 30 us | 20.8 | 22.4 | 22.7 | as bandwidth, 1,120 cold starts a corner |
+| lock_settle | at least 1 | 1 (flag at cycle 35, held 37) | 1 (cycle 32, held 40) | in the CI run | loop bench, settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window) |
+| lock_tran | at least 1 | 1 (-30.0 to -7.6 ps) | 1 (-29.9 to -9.8 ps) | in the CI run | loop bench, ten reference cycles of the whole transistor deck |
+| ref_spur | at most -32 dBc | -65.5 | -59.8 | in the CI run | loop bench, transistor run |
+| power | at most 40 mW at tt | 3.98 mW | | | loop bench, transistor run (analog blocks; the logic is not in it) |
+| model_agreement | at most 20 % | 9.95 | 7.03 | in the CI run | loop bench, model against the transistor run on the 30 ps step |
+| logic_bench | 0 failures | 1 listed miss of 569 checks | | | logic bench (Icarus, no corner) |
+| logic_reset | 0 unknowns | 0 | | | logic bench (Icarus, no corner) |
+| flow_setup, flow_hold, flow_route | no negative slack, no violation | not built yet | | | |
+| the `_wire2` rows | as their rows | not printed by the benches yet | | | |
 
-| row | limit | figure at tt | run | status |
+The loop bench's tt run above passed the gains 198 and 4 to the logic. The bench now runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4), and the model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The logic bench's one miss is the R1 relock (0.5 % off at half a period, N2 = 14), which no longer locks within 512 cycles of the release since the gains were lowered; it stays in the bench as a listed miss.
+
+Other figures of the block benches:
+
+| figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| lock_settle_tt | settle_locked at least 1 | 1 (lock flag at cycle 38, held 34 cycles, final error 1.6 ps) | settling run | met |
-| lock_tran_tt | tran_correct at least 1 | 1 (32 DCO cycles in every divided cycle, error -29.9 ps to -4.2 ps, fine code 222 to 228) | ten-cycle transistor run | met |
-| ref_spur | at most -32 dBc | -57.0 dBc | ten-cycle transistor run, last 8 cycles | met at tt; ss and ff pending |
-| power | at most 40 mW | 1.09 mW (analog blocks; the logic is not in it) | ten-cycle transistor run, last 8 cycles | met |
-| lock_settle, lock_tran | at least 1 at every corner | 1 at tt | as above | ss and ff pending |
-| dco_low, dco_high, dco_overlap | 5.0 GHz, 8.0 GHz, 15 % | no bench yet | | pending |
-| divider_margin | 3 % | no bench yet | | pending |
-| duty_low, duty_high | 47.5 % to 52.5 % | no bench yet | | pending |
-| jitter, bandwidth_low, bandwidth_high, peaking, lock_time | 5.0 ps, 3.5 to 6.5 MHz, 2 dB, 30 us | no model yet | | pending |
-| model_agreement | 20 % | no model yet | | pending |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | 0 failures, 0 unknowns, no negative slack, no violation | no bench yet | | pending |
+| band step W (fine codes) | 180.03 | 180.14 | 180.09 | dco |
+| fine DNL (LSB) | 0.11 | 0.17 | 0.18 | dco |
+| K_fine at 8.0 GHz (MHz a code) | 1.696 | 1.862 | 1.687 | dco |
+| L(1 MHz) at 8.0 GHz (dBc/Hz, estimate) | -89.8 | -88.1 | -91.4 | dco |
+| DCO power at 8.0 GHz (mW) | 3.46 | 2.24 | 5.43 | dco |
+| ILFD margin at the SAR's code (%) | 27.9 | 28.7 | 29.4 | ilfd |
+| ILFD map error (bands) | 0.92 | 1.08 | 0.53 | ilfd |
+| TDC step, set point (ps) | 6.27, 29.6 | 8.02, 35.4 | 5.33, 27.1 | loop |
+| loop gain against tt | 1 | 0.856 | | loop |
 
-Presets found at tt: band 28, fine 222, ILFD code 13 (free-running 3.98 GHz), DCO at 8.0001 GHz. TDC set point 22.97 ps (ref_in after div) with a step of 6.36 ps.
+At tt the jitter of 1.74 ps splits, on the linear loop fitted to the model's step response, into DCO thermal 0.41, DCO flicker 0.30, fine-code quantisation 0.23, TDC quantisation 0.45, reference 0.05, and dividers with TDC 0.01 ps rms, and a run of the model with no random source gives 1.51 ps, so the deterministic jitter of the logic's quantisation sets most of it (notes on the loop model). The whole model bench at tt with new block measurements gave the same rows within 0.03 (bw_mhz 5.32, peaking_db 0.94, jitter_ps 1.70, lock_us 20.8).
+
+The bench times at each corner are in the notes on each bench. Most benches take longer than the plan's budget, and CI as a whole takes longer than 45 minutes on 8 cores, which stands in the pending list.
 
 ## Getting started
 
@@ -43,6 +66,7 @@ On a fresh machine of this project's kind, as root, from the repository's root:
 | what | command |
 |---|---|
 | the closed loop at tt, printing its figures | `make deps loop-tt` |
+| one bench at one corner in its own folder | `make run-bench COMMAND=build/tb/dco CORNER=ss RUN=/tmp/dco-ss` |
 | the tests | `make deps test` |
 
 `make deps` installs the Debian packages of the build (g++, make, FFTW3). The simulators come with the machine: ngspice 45 with XSPICE and OSDI, Verilator 5, Icarus Verilog, Yosys with read_slang, and the ASAP7 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
@@ -53,10 +77,11 @@ On a fresh machine of this project's kind, as root, from the repository's root:
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a block, and the top netlist `henclockgen.sp` |
-| `rtl/` | the loop logic and its co-simulation wrapper |
-| `tb/` | block decks, logic testbenches and the loop bench (`tb/loop`) |
+| `spice/` | one subcircuit a block, the shared varactor unit, and the top netlist `henclockgen.sp` |
+| `rtl/` | the loop logic (`hcg_ctrl` and its modules) and its co-simulation wrapper |
+| `tb/` | the block benches (`tb/dco`, `tb/ilfd`, `tb/dcc`), the loop bench (`tb/loop`), the logic bench (`tb/logic`) and the shared bench library (`tb/bench`) |
+| `model/` | the C++ loop model around the Verilated logic, and the model bench |
 | `meas/` | measurement library and command-line program |
-| `tests/` | unit tests of the measurements, with their inputs in `tests/cases` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurements, the model and the benches' analyses, with their inputs in `tests/cases`, and the planted faults in `tests/faults` |
+| `signoff/` | the sign-off configuration, one file a bench in `signoff/benches`, the locked limits and the pending list |
 | `doc/` | the design review, the logic's reference, and notes on design failures |
