@@ -86,7 +86,7 @@ The bench is therefore three to four times over its budget, all of it in the blo
 
 `tests/faults/fine-unit.patch` builds the fine bank from a unit of twelve fins instead of three. On a copy of the project with the patch applied, the model bench at tt measured K_fine 6.8 MHz a code and W 45. With the logic's gains of that time (330 and 7) the loop rang at N2 = 10 (59 MHz, 7.6 dB fitted) and did not hold lock at N2 = 13 and 16, and the bench exited with status 1 after 1,368 s without printing bw_mhz, which sign-off counts as a fault not caught.
 
-The model was rerun by `build/model/model` on the block figures that run recorded, with the logic at its present defaults. No channel held lock for the step, so bw_mhz = 43.9 and peaking_db = 1.85 came from the linear loop (alpha 0.43 at N2 = 16, a loop that settles), 853 of 1,120 cold starts never held lock (lock_us = 80, cold_start_failures = 853), drift_lost_lock = 1, and the model exited with status 0. bandwidth_high therefore fails with the fault, and so do the lock time and drift rows.
+The model was rerun by `build/model/model` on the block figures that run recorded, with the logic at its present defaults. No channel held lock for the step, so bw_mhz = 43.9 and peaking_db = 1.85 came from the linear loop (alpha 0.43 at N2 = 16, a loop that settles), 853 of 1,120 cold starts never held lock (lock_us = 80, cold_start_failures = 853), drift_lost_lock = 1, and the model exited with status 0. bandwidth_high therefore fails with the fault, and so do the lock time and drift rows. The whole model bench was then run on a new copy with the patch applied (`make run-bench COMMAND=build/model/bench CORNER=tt RUN=/tmp/hcg/tune/fault-tt`, new block measurements). It printed the same figures (bw_mhz = 43.9, peaking_db = 1.85, jitter_ps = 1.88 from the linear loop, lock_us = 80 with 853 failed starts, drift_lost_lock = 1) and exited with status 0 after 1,741 s of wall time (1,986 s of CPU, 335 s of it in the model).
 
 ## Phase-step response for the loop bench
 
