@@ -10,7 +10,7 @@ The loop logic is one synthesisable block, `hcg_ctrl`, clocked by ref (250 MHz) 
 | `hcg_sar` | 4-bit search with the final neighbour pick |
 | `hcg_pi` | PI filter, band stepping and fine-code dither |
 | `hcg_lock` | lock and loss-of-lock detector |
-| `hcg_dcc` | DCC search (documented with the DCC) |
+| `hcg_dcc` | DCC search, chopped, with a rounded midpoint |
 | `hcg_regs` | registers and the gain table |
 | `hcg_cosim` | d_cosim wrapper with one input and one output vector |
 
@@ -177,6 +177,33 @@ The integrator acc holds the fine code with 8 fractional bits. On every rising e
 | acc outside 0 .. 255 at band 31 or 0 | acc clamped, sat_hi or sat_lo |
 
 Without run the fine code is the integer part of acc and the dither is cleared. The residue is a first-order error-feedback dither, so at a constant level the fine code averages exactly the level over 256 cycles. A band step changes the band and the integrator on the same edge. kp and ki come from the gain table at the current N2.
+
+## DCC search
+
+`hcg_dcc` sets the 5-bit DCC code from the decisions of the duty detector and the StrongARM comparator. It makes a binary search for the flip code with the detector's inputs straight (det_chop low), then the same search with them swapped (det_chop high), and sets the code to the midpoint of the two flip codes, so the offset of the detector and the comparator cancels.
+
+| port | direction | function |
+|---|---|---|
+| ref_clk | in | reference clock |
+| rst_n | in | reset, asserted low |
+| start | in | one-cycle pulse from a rising edge of ref, starts a search |
+| cmp_q | in | comparator decision, high when det_p is above det_n |
+| code[4:0] | out | DCC code, DCC_PRESET after reset |
+| cmp_clk | out | comparator clock, ref gated by the search |
+| det_rst | out | detector reset, asserted while no search runs |
+| det_chop | out | detector input swap |
+| done | out | asserted when a search has ended, cleared by start |
+
+| parameter | default | meaning |
+|---|---|---|
+| DCC_PRESET | 16 | code from reset until the first search ends |
+| SETTLE_CYCLES | 0 | whole reference cycles added before each decision |
+
+Every register of the search changes on the falling edge of ref. cmp_clk is ref gated by a flag that changes on the falling edge only, so the comparator evaluates while ref is high and precharges while it is low, and the clock has no glitch. A decision made on a rising edge is read on the next falling edge, where the code also moves, which leaves the detector 2 ns to settle before the next decision. The search takes ten decisions (bits 4 to 0 straight, then swapped) and ends 40 ns after the falling edge that sees start.
+
+In each bit the trial code has the bit set, and the bit is cleared when the duty reads high, which is cmp_q high with det_chop low or cmp_q low with det_chop high. The result of each half is the last code that reads low. With R0 and R1 the two results, the final code is (R0 + R1 + 2) >> 1, clipped at 31, which is the centre between the two flips rounded up. The sum is seven bits wide, so two flips at code 31 do not wrap to code 0. Both flips must lie inside the DCC's range for the offset to cancel.
+
+Note that cmp_clk is derived from ref through a gate and the search uses falling-edge flops, so the flow's constraints need a generated clock for it.
 
 ## Lock detector
 
