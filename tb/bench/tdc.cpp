@@ -43,13 +43,7 @@ std::string tdc_deck(const Corner& corner, const std::vector<double>& offsets, c
     }
     deck += ")\nXdrv1 div_s div_b vbench 0 bench_inv\nXdrv2 div_b div vbench 0 bench_inv\n";
 
-    deck += "Xrefbuf ref_in ref vdd 0 refbuf\n";
-    deck += "Xtdc div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
-    deck += "Xwindow ref tap8 in1 in2 vdd 0 ld_window\n";
-    deck += "Cw_ref ref 0 {2f*wire}\nCw_div div 0 {1f*wire}\nCw_tap8 tap8 0 {1f*wire}\n";
-    for (int k = 0; k < 16; ++k)
-        deck += "Cw_q" + std::to_string(k) + " q" + std::to_string(k) + " 0 {1f*wire}\n";
-    deck += "Cw_in1 in1 0 {1f*wire}\nCw_in2 in2 0 {1f*wire}\n";
+    deck += phase_detector();
 
     const double stop = edge_time(count - 1) + sample_period * 0.6;
     deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
@@ -135,6 +129,18 @@ double fit_step(const std::vector<TdcSample>& samples, double& setpoint)
     return 1.0 / slope;
 }
 
+}
+
+std::string phase_detector()
+{
+    std::string text = "Xrefbuf ref_in ref vdd 0 refbuf\n";
+    text += "Xtdc div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
+    text += "Xwindow ref tap8 in1 in2 vdd 0 ld_window\n";
+    text += "Cw_ref ref 0 {2f*wire}\nCw_div div 0 {1f*wire}\nCw_tap8 tap8 0 {1f*wire}\n";
+    for (int k = 0; k < 16; ++k)
+        text += "Cw_q" + std::to_string(k) + " q" + std::to_string(k) + " 0 {1f*wire}\n";
+    text += "Cw_in1 in1 0 {1f*wire}\nCw_in2 in2 0 {1f*wire}\n";
+    return text;
 }
 
 std::string tdc_options()

@@ -46,4 +46,7 @@ TdcFigures measure_tdc(const Corner& corner, const std::string& stem = "tdc");
 // the deck lines that the loop's decks share: .options for the TDC's small nodes
 std::string tdc_options();
 
+// refbuf, tdc and ld_window with their wire loads, driven by ref_in and div
+std::string phase_detector();
+
 }

@@ -477,13 +477,7 @@ std::string settle_deck(const Corner& corner, const Presets& presets, const std:
             deck += "Rq_tie" + std::to_string(k) + " q" + std::to_string(k) + " 0 1\n";
         deck += "Rin1_tie in1 0 1\nRin2_tie in2 0 1\n";
     } else {
-        deck += "Xrefbuf ref_in ref vdd 0 refbuf\n";
-        deck += "Xtdc div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
-        deck += "Xwindow ref tap8 in1 in2 vdd 0 ld_window\n";
-        deck += "Cw_ref ref 0 {2f*wire}\nCw_div div 0 {1f*wire}\nCw_tap8 tap8 0 {1f*wire}\n";
-        for (int k = 0; k < 16; ++k)
-            deck += "Cw_q" + std::to_string(k) + " q" + std::to_string(k) + " 0 {1f*wire}\n";
-        deck += "Cw_in1 in1 0 {1f*wire}\nCw_in2 in2 0 {1f*wire}\n";
+        deck += phase_detector();
     }
     deck += logic_instance(library, corner.vdd, false);
 
