@@ -1,6 +1,7 @@
 # a command bench at one corner in its own run folder, with the variables that signoff
 # sets: make run-bench COMMAND=build/tb/dco CORNER=ss RUN=/tmp/hcg/dco-ss
-# the netlist is every block file, as signoff builds it from the listed cells
+# the netlist is an .include line for every block file, the form in which signoff hands over the
+# listed cells
 RUN_CORNER_tt := 0.70 25 1.0 1.0 1.0
 RUN_CORNER_ss := 0.665 125 1.2 1.2 1.0
 RUN_CORNER_ff := 0.735 -40 0.8 0.8 1.0
@@ -12,7 +13,7 @@ SEED ?= 1
 run-bench: headers
 	@test -n "$(COMMAND)" || { echo "name the bench program: COMMAND=..."; exit 1; }
 	@mkdir -p $(RUN)
-	@cat $(filter-out spice/henclockgen.sp,$(wildcard spice/*.sp)) > $(RUN)/netlist.sp
+	@for file in $(filter-out spice/henclockgen.sp,$(wildcard spice/*.sp)); do echo ".include \"$(abspath .)/$$file\""; done > $(RUN)/netlist.sp
 	@set -- $(RUN_CORNER_$(CORNER)); \
 	  wire=$${WIRE:-$$5}; \
 	  sed "s/^.param wire=.*/.param wire=$$wire/" $(BUILD)/corner/$(CORNER).sp > $(RUN)/header.sp; \

@@ -1,5 +1,6 @@
 #include "bench.hpp"
 
+#include <cctype>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
@@ -77,6 +78,41 @@ std::string read_file(const std::string& path)
     std::ostringstream text;
     text << file.rdbuf();
     return text.str();
+}
+
+namespace {
+
+std::string expand_includes(const std::string& path, int depth)
+{
+    if (depth > 8)
+        throw Failure("the .include lines of " + path + " nest too deep");
+    const std::string folder = path.find('/') == std::string::npos ? "." : path.substr(0, path.rfind('/'));
+    std::istringstream lines(read_file(path));
+    std::string text;
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string keyword, name;
+        words >> keyword >> name;
+        for (char& c : keyword)
+            c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+        if (keyword != ".include" && keyword != ".inc") {
+            text += line + "\n";
+            continue;
+        }
+        if (name.size() >= 2 && (name.front() == '"' || name.front() == '\'') && name.back() == name.front())
+            name = name.substr(1, name.size() - 2);
+        if (name.empty())
+            throw Failure("an .include line of " + path + " names no file");
+        text += expand_includes(name.front() == '/' ? name : folder + "/" + name, depth + 1);
+    }
+    return text;
+}
+
+}
+
+std::string read_netlist(const Corner& corner)
+{
+    return expand_includes(corner.netlist, 0);
 }
 
 int run(const std::string& command)

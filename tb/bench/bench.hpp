@@ -43,6 +43,10 @@ void write_file(const std::string& path, const std::string& text);
 std::string read_file(const std::string& path);
 int run(const std::string& command);
 
+// the netlist's text with every .include line replaced by the file it names, because
+// signoff hands the cells over as .include lines of the project's spice files
+std::string read_netlist(const Corner& corner);
+
 // ngspice can end a transient early and still exit 0, so every deck ends with
 // "echo loop_deck_done" and every waveform is checked to reach its stop time. a deck
 // names its largest step as MAXSTEP; with the kit's models a Newton failure at a large

@@ -190,7 +190,7 @@ std::string phase_pwl(const std::vector<Step>& steps)
 std::string drive_stage(const Corner& corner)
 {
     std::string header;
-    const auto body = subckt_lines(bench::read_file(corner.netlist), "dco", header);
+    const auto body = subckt_lines(bench::read_netlist(corner), "dco", header);
     const auto ports = split(header);
     if (std::find(ports.begin(), ports.end(), "out") == ports.end())
         throw Failure("the dco subcircuit has no port out");
@@ -215,7 +215,7 @@ std::string drive_stage(const Corner& corner)
 std::string divider_input(const Corner& corner)
 {
     std::string header;
-    const auto body = subckt_lines(bench::read_file(corner.netlist), "tspc_div", header);
+    const auto body = subckt_lines(bench::read_netlist(corner), "tspc_div", header);
     const auto ports = split(header);
     if (ports.size() < 3 || ports[2] != "clk")
         throw Failure("the tspc_div subcircuit does not start with port clk");

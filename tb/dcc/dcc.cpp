@@ -120,7 +120,7 @@ std::string mismatched_cell(const std::vector<std::string>& lines, const std::st
 
 std::string write_mismatch(const Corner& corner)
 {
-    const std::string netlist = read_file(corner.netlist);
+    const std::string netlist = read_netlist(corner);
     std::string text = "* the output path cells once for each mismatch sample (written by the dcc bench)\n";
     int devices = 0;
     for (int sample = 1; sample <= samples; ++sample) {
