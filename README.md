@@ -29,17 +29,17 @@ Every figure is from the schematic (no block is drawn on ASAP7) or from the loop
 | bandwidth_low, bandwidth_high | 3.5 to 6.5 MHz | 5.31 | 4.20 | 6.37 | model bench rerun on its block records with the logic's own constants, model |
 | peaking | at most 2 dB | 0.92 | 1.05 | 0.93 | as bandwidth |
 | lock_time | at most 30 us | 20.8 | 22.4 | 22.7 | as bandwidth, 1,120 cold starts a corner |
-| lock_settle | at least 1 | 1 (flag at cycle 35, held 37) | 1 (cycle 32, held 40) | in the CI run | loop bench, settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window) |
-| lock_tran | at least 1 | 1 (-30.0 to -7.6 ps) | 1 (-29.9 to -9.8 ps) | in the CI run | loop bench, ten reference cycles of the whole transistor deck |
-| ref_spur | at most -32 dBc | -65.5 | -59.8 | in the CI run | loop bench, transistor run |
-| power | at most 40 mW at tt | 3.98 mW | | | loop bench, transistor run (analog blocks; the logic is not in it) |
-| model_agreement | at most 20 % | 9.95 | 7.03 | in the CI run | loop bench, model against the transistor run on the 30 ps step |
+| lock_settle | at least 1 | 1 (flag at cycle 35, held 37) | 1 (cycle 32, held 40) | 1 (cycle 35, held 37) | loop bench in the CI run, settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window) |
+| lock_tran | at least 1 | 1 (-30.0 to -10.2 ps) | 1 (-29.9 to -10.8 ps) | 1 (-30.0 to +10.0 ps) | loop bench in the CI run, ten reference cycles of the whole transistor deck |
+| ref_spur | at most -32 dBc | -56.1 | -59.8 | -58.2 | loop bench in the CI run, transistor run |
+| power | at most 40 mW at tt | 3.98 mW | | | loop bench in the CI run, transistor run (analog blocks; the logic is not in it) |
+| model_agreement | at most 20 % | 6.97 | 5.92 | 63.7 (not met) | loop bench in the CI run, model against the transistor run on the 30 ps step |
 | logic_bench | 0 failures | 1 listed miss of 569 checks | | | logic bench (Icarus, no corner) |
 | logic_reset | 0 unknowns | 0 | | | logic bench (Icarus, no corner) |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | not built yet | | | |
 | the `_wire2` rows | as their rows | not printed by the benches yet | | | |
 
-The loop bench's tt run above passed the gains 198 and 4 to the logic. The bench now runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4), and the model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The logic bench's one miss is the R1 relock (0.5 % off at half a period, N2 = 14), which no longer locks within 512 cycles of the release since the gains were lowered; it stays in the bench as a listed miss.
+At ff the loop gain is 1.16 of tt and the ten-cycle transistor run overshoots from -30.0 to +10.0 ps, which the model's step response does not follow, so model_agreement is not met there and stands in the pending list. The loop rows come from the loop bench in a `signoff run` of a clean clone (`.ci/run`, commit 211e99d), which runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4). The model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The logic bench's one miss is the R1 relock (0.5 % off at half a period, N2 = 14), which no longer locks within 512 cycles of the release since the gains were lowered; it stays in the bench as a listed miss.
 
 Other figures of the block benches:
 
