@@ -92,7 +92,10 @@ std::string expand_includes(const std::string& path, int depth)
     for (std::string line; std::getline(lines, line);) {
         std::istringstream words(line);
         std::string keyword, name;
-        words >> keyword >> name;
+        words >> keyword;
+        std::getline(words >> std::ws, name);
+        while (!name.empty() && std::isspace(static_cast<unsigned char>(name.back())))
+            name.pop_back();
         for (char& c : keyword)
             c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
         if (keyword != ".include" && keyword != ".inc") {
