@@ -261,13 +261,16 @@ private:
     LogicOutputs out_;
 };
 
+// KP_AT_16 and KI_AT_16 as the Verilated hcg_ctrl reads them back after reset
+Gains reset_gains();
+
 // codes of a run that starts in track, with the gains at N2 = 16
 struct Presets {
     int n2 = 16;
     int band = 0;
     int fine = 0;
     int ilfd_code = 0;
-    Gains gains{179, 4};
+    Gains gains = reset_gains();
 };
 
 // the divided clock's error against the set point (reference edge less divided edge less

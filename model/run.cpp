@@ -102,6 +102,11 @@ LogicConstants logic_constants()
     return constants;
 }
 
+Gains reset_gains()
+{
+    return logic_constants().gains;
+}
+
 Gains gains_in_use(const LogicConstants& constants)
 {
     return written_gains ? *written_gains : constants.gains;

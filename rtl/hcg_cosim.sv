@@ -14,7 +14,9 @@ module hcg_cosim #(
   parameter int FD_GAIN_AT_16 = 37,
   parameter int BAND_GAIN_AT_16 = 53,
   parameter int EARLY_STOP_COUNT = 19,
-  parameter int B_CHECK = 3
+  parameter int B_CHECK = 3,
+  parameter int GEAR_CYCLES = 4,
+  parameter int GEAR_SHIFT = 3
 ) (
   input  logic [22:0] din,
   output logic [31:0] dout
@@ -37,7 +39,9 @@ module hcg_cosim #(
     .FD_GAIN_AT_16(FD_GAIN_AT_16),
     .BAND_GAIN_AT_16(BAND_GAIN_AT_16),
     .EARLY_STOP_COUNT(EARLY_STOP_COUNT),
-    .B_CHECK(B_CHECK)
+    .B_CHECK(B_CHECK),
+    .GEAR_CYCLES(GEAR_CYCLES),
+    .GEAR_SHIFT(GEAR_SHIFT)
   ) ctrl (
     .ref_clk(din[0]),
     .rst_n(din[1]),

@@ -14,7 +14,9 @@ module hcg_ctrl #(
   parameter int FD_GAIN_AT_16 = 37,
   parameter int BAND_GAIN_AT_16 = 53,
   parameter int EARLY_STOP_COUNT = 19,
-  parameter int B_CHECK = 3
+  parameter int B_CHECK = 3,
+  parameter int GEAR_CYCLES = 4,
+  parameter int GEAR_SHIFT = 3
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -54,7 +56,7 @@ module hcg_ctrl #(
   logic [3:0] sar_trial, sar_code, measured_code;
   logic signed [10:0] measured_count;
 
-  logic pi_run, pi_load, pi_adjust, pi_stepping, pi_sat_hi, pi_sat_lo;
+  logic pi_run, pi_load, pi_adjust, pi_stepping, pi_sat_hi, pi_sat_lo, pi_gear_enable;
   logic [4:0] pi_load_band;
   logic [7:0] pi_load_fine;
   logic signed [15:0] pi_adjust_fine;
@@ -126,6 +128,7 @@ module hcg_ctrl #(
     .measured_code(measured_code),
     .measured_count(measured_count),
     .pi_run(pi_run),
+    .pi_gear_enable(pi_gear_enable),
     .pi_load(pi_load),
     .pi_load_band(pi_load_band),
     .pi_load_fine(pi_load_fine),
@@ -175,12 +178,15 @@ module hcg_ctrl #(
     .measured_count(measured_count)
   );
 
-  // the reading and the lock count are left open because nothing reads them here
+  // the reading, the gear flag and the lock count are left open because nothing
+  // reads them here
   /* verilator lint_off PINCONNECTEMPTY */
   hcg_pi #(
     .BAND_STEP(BAND_STEP),
     .BAND_PRESET(BAND_PRESET),
-    .FINE_PRESET(FINE_PRESET)
+    .FINE_PRESET(FINE_PRESET),
+    .GEAR_CYCLES(GEAR_CYCLES),
+    .GEAR_SHIFT(GEAR_SHIFT)
   ) pi (
     .ref_clk(ref_clk),
     .rst_n(rst_sync_n),
@@ -192,13 +198,15 @@ module hcg_ctrl #(
     .adjust_fine(pi_adjust_fine),
     .kp(kp),
     .ki(ki),
+    .gear_enable(pi_gear_enable),
     .q(q),
     .reading(),
     .fine(fine),
     .band(band),
     .stepping(pi_stepping),
     .sat_hi(pi_sat_hi),
-    .sat_lo(pi_sat_lo)
+    .sat_lo(pi_sat_lo),
+    .gear()
   );
 
   hcg_lock lock (

@@ -4,7 +4,9 @@ module hcg_pi #(
   parameter int FRAC = 8,
   parameter int BAND_STEP = 180,
   parameter int BAND_PRESET = 16,
-  parameter int FINE_PRESET = 128
+  parameter int FINE_PRESET = 128,
+  parameter int GEAR_CYCLES = 4,
+  parameter int GEAR_SHIFT = 3
 ) (
   input  logic               ref_clk,
   input  logic               rst_n,
@@ -16,13 +18,15 @@ module hcg_pi #(
   input  logic signed [15:0] adjust_fine,
   input  logic [11:0]        kp,
   input  logic [11:0]        ki,
+  input  logic               gear_enable,
   input  logic [15:0]        q,
   output logic signed [4:0]  reading,
   output logic [7:0]         fine,
   output logic [4:0]         band,
   output logic               stepping,
   output logic               sat_hi,
-  output logic               sat_lo
+  output logic               sat_lo,
+  output logic               gear
 );
 
   localparam int WIDTH = FRAC + 17;
@@ -32,7 +36,10 @@ module hcg_pi #(
 
   logic [15:0] q_fall;
   logic [4:0] ones;
-  logic signed [17:0] kp_term, ki_term;
+  logic signed [21:0] kp_term, ki_term;
+  logic [15:0] kp_used, ki_used;
+  logic [3:0] clip_run;
+  logic clipped;
   logic signed [WIDTH-1:0] acc, acc_sum, acc_next, level, dithered, code;
   logic [4:0] band_next;
   logic [FRAC-1:0] residue;
@@ -59,8 +66,23 @@ module hcg_pi #(
   assign ones = count_ones(q_fall[14:0]);
   assign reading = q_fall[15] ? (q_fall[0] ? 5'sd8 : -5'sd8) : $signed(ones) - 5'sd8;
 
-  assign kp_term = $signed({1'b0, kp}) * reading;
-  assign ki_term = $signed({1'b0, ki}) * reading;
+  // gear shift
+  // while the reading has been clipped at +8 or -8 for GEAR_CYCLES samples in a
+  // row, both gains are raised by 2^GEAR_SHIFT, because a clipped reading holds
+  // only the sign of a phase error that may be a whole half period. the first
+  // reading back inside the line runs at the normal gains.
+  assign clipped = reading == 5'sd8 || reading == -5'sd8;
+  assign gear = gear_enable && run && clipped && clip_run >= 4'(GEAR_CYCLES - 1);
+  assign kp_used = gear ? 16'(kp) << GEAR_SHIFT : 16'(kp);
+  assign ki_used = gear ? 16'(ki) << GEAR_SHIFT : 16'(ki);
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n)                                 clip_run <= '0;
+    else if (!(gear_enable && run) || !clipped) clip_run <= '0;
+    else if (clip_run != 4'hf)                  clip_run <= clip_run + 4'd1;
+
+  assign kp_term = $signed({1'b0, kp_used}) * reading;
+  assign ki_term = $signed({1'b0, ki_used}) * reading;
 
   // integrator and band stepping
   // the integrator may leave 0 .. 255 after a frequency-mode adjustment. it then

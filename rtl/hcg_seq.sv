@@ -36,6 +36,7 @@ module hcg_seq #(
 
   // filter
   output logic               pi_run,
+  output logic               pi_gear_enable,
   output logic               pi_load,
   output logic [4:0]         pi_load_band,
   output logic [7:0]         pi_load_fine,
@@ -271,6 +272,7 @@ module hcg_seq #(
   // outputs decoded from the state
   assign fd_long = state == FREQ && freq_long;
   assign pi_run = state == PHASE || state == CHECK || state == TRACK;
+  assign pi_gear_enable = state == PHASE && !locked;
   assign lock_enable = pi_run;
   assign pi_load_fine = 8'(FINE_PRESET);
 

@@ -9,6 +9,7 @@ module hcg_pi_tb;
   logic ref_clk = 1'b0;
   logic rst_n = 1'b0;
   logic hold = 1'b0;
+  logic gear_enable = 1'b0;
   logic load = 1'b0;
   logic [4:0] load_band = 5'd16;
   logic [7:0] load_fine = 8'd128;
@@ -18,12 +19,12 @@ module hcg_pi_tb;
   logic signed [4:0] reading;
   logic [7:0] fine;
   logic [4:0] band;
-  logic stepping, sat_hi, sat_lo;
+  logic stepping, sat_hi, sat_lo, gear;
 
   int passed = 0;
   int failed = 0;
 
-  hcg_pi #(.BAND_STEP(180), .BAND_PRESET(16), .FINE_PRESET(128)) dut (
+  hcg_pi #(.BAND_STEP(180), .BAND_PRESET(16), .FINE_PRESET(128), .GEAR_CYCLES(4), .GEAR_SHIFT(3)) dut (
     .ref_clk(ref_clk),
     .rst_n(rst_n),
     .run(!hold),
@@ -34,13 +35,15 @@ module hcg_pi_tb;
     .adjust_fine(adjust_fine),
     .kp(12'd512),
     .ki(12'd64),
+    .gear_enable(gear_enable),
     .q(q),
     .reading(reading),
     .fine(fine),
     .band(band),
     .stepping(stepping),
     .sat_hi(sat_hi),
-    .sat_lo(sat_lo)
+    .sat_lo(sat_lo),
+    .gear(gear)
   );
 
   always #(PERIOD / 2) ref_clk = ~ref_clk;
@@ -98,7 +101,17 @@ module hcg_pi_tb;
       tdc[k] = ((since - (k + 1) * TAP) % PERIOD + PERIOD) % PERIOD < PERIOD / 2;
   endfunction
 
-  int sum, held, misses;
+  int sum, held, misses, gears;
+  logic [4:0] gear_trace;
+
+  // clipped readings in a row, counting the samples that ran in gear
+  task automatic clip_run(input int count, input logic [15:0] pattern);
+    repeat (count) begin
+      launch(pattern);
+      @(negedge ref_clk);
+      #LAUNCH gears += gear;
+    end
+  endtask
 
   initial begin
     restart();
@@ -201,6 +214,45 @@ module hcg_pi_tb;
     launch(16'h00ff);
     launch(16'h00ff);
     check("stays at 255 on a zero reading", fine == 255 && sat_hi);
+
+    // gear shift on clipped readings
+    // at kp 512 and ki 64 a reading of -8 moves the integrator by 2 codes and the
+    // proportional term by 16. in gear both are 8 times larger.
+    restart();
+    gear_enable = 1'b1;
+    load_codes(16, 20);
+    gear_trace = '0;
+    for (int k = 0; k < 5; k++) begin
+      launch(16'h0000);
+      @(negedge ref_clk);
+      #LAUNCH gear_trace = {gear_trace[3:0], gear};
+    end
+    launch(16'h007f);
+    check("gear from the 4th clipped reading in a row", gear_trace == 5'b00011);
+    check("gear raises both gains by 8", fine == 186);
+    @(negedge ref_clk);
+    #LAUNCH check("no gear on the first reading inside the line", !gear);
+    launch(16'h00ff);
+    check("normal gains inside the line", fine == 60);
+
+    gears = 0;
+    clip_run(3, 16'h0000);
+    clip_run(1, 16'h00ff);
+    clip_run(3, 16'hffff);
+    check("a reading inside the line restarts the count", gears == 0);
+    gears = 0;
+    gear_enable = 1'b0;
+    clip_run(8, 16'h0000);
+    check("no gear without gear_enable", gears == 0);
+    gear_enable = 1'b1;
+    hold = 1'b1;
+    clip_run(8, 16'h0000);
+    check("no gear while held", gears == 0);
+    hold = 1'b0;
+    clip_run(1, 16'h00ff);
+    clip_run(4, 16'h0000);
+    check("gear again after the hold", gears == 1);
+    gear_enable = 1'b0;
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -74,10 +74,11 @@ module hcg_ctrl_tb;
 
   // known misses of the design, printed and counted apart so that the unit tests
   // stay green while the sign-off figure still counts them
-  string listed_misses [1] = '{"relock 0.5 % off at half a period, N2 = 14: lock within 512 cycles of the release"};
+  string listed_misses [$];
   int false_locks, resets, freq_band_steps, track_band_steps, losses, reset_run, longest_reset_run;
   int first_track_cycle, dcc_start_cycle, chop_cycles, abandons, repeated_abandons, ilfd_track_steps;
   int relock_start_cycle, longest_abandoned;
+  int gear_cycles, track_clipped, track_gear, gear_in_lock;
   logic [15:0] abandoned_codes;
   real max_dco_forced;
   logic [4:0] last_band;
@@ -225,6 +226,10 @@ module hcg_ctrl_tb;
     if (state == STATE_TRACK && first_track_cycle < 0) first_track_cycle = cycle;
     if (!det_rst && dcc_start_cycle < 0) dcc_start_cycle = cycle;
     if (det_chop) chop_cycles++;
+    if (dut.pi.gear) gear_cycles++;
+    if (dut.pi.gear && (locked || state == STATE_TRACK)) gear_in_lock++;
+    if (dut.pi.clipped && state == STATE_TRACK) track_clipped++;
+    if (dut.pi.gear && state == STATE_TRACK) track_gear++;
     last_band = band;
     last_state = state;
     last_locked = locked;
@@ -282,6 +287,9 @@ module hcg_ctrl_tb;
     longest_abandoned = 0;
     relock_start_cycle = cycle;
     abandoned_codes = '0;
+    gear_cycles = 0;
+    track_clipped = 0;
+    track_gear = 0;
   endtask
 
   // power-up at tt with the model's own map, then N2 written
@@ -386,6 +394,7 @@ module hcg_ctrl_tb;
     last_state = '0;
     last_locked = 1'b0;
     worst_lock_us = 0.0;
+    gear_in_lock = 0;
     clear_records();
 
     // cold starts
@@ -480,31 +489,35 @@ module hcg_ctrl_tb;
     if (cycles > 0) check_locked(name, 10, 256);
     $display("  %s: DCO reached %.3f GHz in divide-by-3, retries %0d", name, max_dco_forced, dut.seq.retries);
 
-    // R1: 0.5 % off, released at half a period
-    name = "relock 0.5 % off at half a period, N2 = 14";
-    power_up(14, MAP_TRUE);
-    release_cycle = -1;
-    fork
-      begin
-        wait (state == STATE_SYNC && (dut.seq.final_relock || dut.sar_early));
-        half_period_start = 1'b1;
-        release_phase = 0.5;
-        release_kick = 0.005;
-        kick_armed = 1'b1;
-        wait (state == STATE_PHASE);
-        release_cycle = cycle;
+    // R1: 0.5 % off, released at half a period, fast and then slow
+    for (int sign = 1; sign >= -1; sign -= 2) begin
+      name = sign > 0 ? "relock 0.5 % off at half a period, N2 = 14" : "relock 0.5 % slow at half a period, N2 = 14";
+      power_up(14, MAP_TRUE);
+      release_cycle = -1;
+      fork
+        begin
+          wait (state == STATE_SYNC && (dut.seq.final_relock || dut.sar_early));
+          half_period_start = 1'b1;
+          release_phase = 0.5;
+          release_kick = 0.005 * sign;
+          kick_armed = 1'b1;
+          wait (state == STATE_PHASE);
+          release_cycle = cycle;
+          gear_cycles = 0;
+        end
+      join_none
+      wait_lock(20000, cycles);
+      disable fork;
+      report_lock(name, cycles);
+      check({name, ": released at half a period, 0.5 % off"}, release_cycle > 0 && !kick_armed);
+      check({name, ": locked"}, cycles > 0);
+      check({name, ": no retry"}, dut.seq.retries == 0);
+      if (cycles > 0 && release_cycle > 0) begin
+        check({name, ": lock within 512 cycles of the release"}, cycle - release_cycle < 512);
+        check({name, ": gear shift used on the clipped reading"}, gear_cycles > 0);
+        $display("  %s: lock %0d cycles after the release, %0d cycles in gear", name, cycle - release_cycle, gear_cycles);
+        check_locked(name, 14, 256);
       end
-    join_none
-    wait_lock(20000, cycles);
-    disable fork;
-    report_lock(name, cycles);
-    check({name, ": released at half a period, 0.5 % off"}, release_cycle > 0 && !kick_armed);
-    check({name, ": locked"}, cycles > 0);
-    check({name, ": no retry"}, dut.seq.retries == 0);
-    if (cycles > 0 && release_cycle > 0) begin
-      check({name, ": lock within 512 cycles of the release"}, cycle - release_cycle < 512);
-      $display("  %s: lock %0d cycles after the release", name, cycle - release_cycle);
-      check_locked(name, 14, 256);
     end
 
     // R3: target 1.1 codes above the bit-1 code
@@ -713,6 +726,7 @@ module hcg_ctrl_tb;
       wait (state == STATE_RESET);
       wait_lock(20000, cycles);
       check({name, ": lock lost once"}, losses == 1);
+      check({name, ": clipped readings in tracking, no gear shift there"}, track_clipped > 0 && track_gear == 0);
       check({name, ": search reset pulse of 4 cycles"}, longest_reset_run == 4);
       check({name, ": relocked"}, cycles > 0);
       check({name, ": no retry"}, dut.seq.retries == 0);
@@ -776,6 +790,9 @@ module hcg_ctrl_tb;
     @(posedge ref_clk);
     #3;
     check({name, ": restart bit restarts the search"}, state == STATE_RESET);
+
+    // over every case above
+    check("gear shift never acts with the lock flag high or in tracking", gear_in_lock == 0);
 
     $display("worst cold start %.2f us", worst_lock_us);
     $display("listed_misses = %0d", missed);
