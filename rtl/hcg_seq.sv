@@ -76,8 +76,8 @@ module hcg_seq #(
   localparam int PRESET_CYCLES = 2;
   localparam int SETTLE_CYCLES = 8;
   localparam int SYNC_CYCLES = 2;
-  // phase mode at the default gains takes about 500 cycles to pull in from half
-  // a divided period, so the timeout allows twice that
+  // with the gear shift, phase mode pulls in from half a divided period in
+  // under 250 cycles at the default gains, and the timeout allows four times that
   localparam int LOCK_TIMEOUT = 1024;
   localparam int FREQ_WINDOWS = 12;
   localparam int RETRIES = 3;

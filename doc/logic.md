@@ -66,6 +66,8 @@ Verilator is two-state and sees no falling edge on a reset that is low from time
 | BAND_GAIN_AT_16 | 53 | bands per FD count of a 128-cycle window, in 2^-8, at N2 = 16, used by the band check when a relock gives no gain of its own |
 | EARLY_STOP_COUNT | 19 | largest FD count magnitude for which the search may stop early |
 | B_CHECK | 3 | whole bands allowed between a lock and the expected band |
+| GEAR_CYCLES | 4 | clipped TDC readings in a row, in PHASE, after which the gear shift acts |
+| GEAR_SHIFT | 3 | the gear shift multiplies Kp and Ki by 2^GEAR_SHIFT, and 0 turns it off |
 
 KP_AT_16 and KI_AT_16 give the specification's bandwidth at every corner in the loop model with the DCO, ILFD and TDC figures measured at that corner. MAP_OFFSET_RESET centres the ILFD codes on the DCO's bands at tt and ss. The figures and the runs that made them are in the notes on loop gains and on the loop model.
 
@@ -82,7 +84,7 @@ After reset the sequencer runs the search: for each bit from 3 down to 0 it meas
 | START | 2 | high | band = clamp(2 code + map_offset, 0, 31) and fine = FINE_PRESET, then 8 cycles to settle | FREQ |
 | FREQ | 3 | high | frequency mode (below) | SYNC, or abandoned |
 | SYNC | 4 | high | sync high for 2 cycles, released on a rising edge of ref | PHASE |
-| PHASE | 5 | high | PI on the TDC, lock detector counting, at most 1,024 cycles | CHECK, or abandoned |
+| PHASE | 5 | high | PI on the TDC with the gear shift, lock detector counting, at most 1,024 cycles | CHECK, or abandoned |
 | CHECK | 6 | high | one cycle: band check, early stop | TRACK, MEASURE (next bit) or RESET (retry) |
 | TRACK | 7 | high | PI on the TDC with band steps, DCC search at the first lock | RESET on loss of lock |
 | FAIL | 8 | low | cal_fail high, held until a restart or rst_n | RESET on a restart |
@@ -178,6 +180,19 @@ The integrator acc holds the fine code with 8 fractional bits. On every rising e
 
 Without run the fine code is the integer part of acc and the dither is cleared. The residue is a first-order error-feedback dither, so at a constant level the fine code averages exactly the level over 256 cycles. A band step changes the band and the integrator on the same edge. kp and ki come from the gain table at the current N2.
 
+### Gear shift
+
+After sync the divided clock can be anywhere in the reference period, and frequency mode can leave the DCO a few tenths of a percent off (the R1 case of the logic bench takes 0.5 %). The TDC line spans only about 100 ps of the 4 ns period, so for most of the pull-in the reading is clipped at +8 or -8 and the filter sees only the sign of the error. At the 5 MHz gains (KP_AT_16 179, KI_AT_16 4) and without the gear shift, 36 of 60 such relocks in the behavioural model took more than 512 cycles to lock, and 2 ran past the 1,024-cycle timeout.
+
+The filter therefore shifts gear while the reading stays clipped. In PHASE, with the lock flag low, a reading of +8 or -8 that follows GEAR_CYCLES - 1 clipped readings in a row is applied with kp and ki both multiplied by 2^GEAR_SHIFT (8 by default). The gains return to normal on the first reading inside the line, and the count restarts. The gear never acts in CHECK or TRACK, or while the lock flag is high, so the bandwidth and noise of the locked loop are those of the normal gains. In TRACK a clipped reading means in2 is low as well, and four of them in a row are a loss of lock.
+
+| condition | gains used |
+|---|---|
+| PHASE, lock flag low, clipped reading after GEAR_CYCLES - 1 clipped readings | kp x 2^GEAR_SHIFT, ki x 2^GEAR_SHIFT |
+| otherwise | kp, ki |
+
+The factor of 8 was chosen on a sweep of the R1 relock in the logic bench's behavioural model over N2 = 10 to 16, release phases from 0.1 to 0.9 of a period, and the DCO 0.5 % fast, on frequency or 0.5 % slow. Factors of 4, 8 and 16 gave at most 330, 234 and 2,359 cycles from the release to the lock flag. At 16 the integrator overshoots as the phase enters the line, and the phase hunts. The scaled gains are at most 4095, so the products in gear stay within the filter's widths for any value written to the register block.
+
 ## DCC search
 
 `hcg_dcc` sets the 5-bit DCC code from the decisions of the duty detector and the StrongARM comparator. It makes a binary search for the flip code with the detector's inputs straight (det_chop low), then the same search with them swapped (det_chop high), and sets the code to the midpoint of the two flip codes, so the offset of the detector and the comparator cancels.
@@ -270,7 +285,7 @@ A library is built from every file in `rtl/`, with `hcg_cosim` first because vln
 
 | bench | what it covers |
 |---|---|
-| PI testbench (Icarus, `tb/hcg_pi_tb.sv`) | decode of all ones, all zeros, eight ones, the falling edge pattern and a bubble, sign of the reading over one reference period, sign and size of the correction, one cycle of latency, dither average, hold, band steps up and down on saturation, a frequency-mode move over 2 and 3 bands, clamp at band 0 and band 31 |
+| PI testbench (Icarus, `tb/hcg_pi_tb.sv`) | decode of all ones, all zeros, eight ones, the falling edge pattern and a bubble, sign of the reading over one reference period, sign and size of the correction, one cycle of latency, dither average, hold, band steps up and down on saturation, a frequency-mode move over 2 and 3 bands, clamp at band 0 and band 31, gear shift from the 4th clipped reading in a row with both gains 8 times larger, normal gains on the first reading inside the line, no gear after a broken run, without gear_enable or while held |
 | lock testbench (Icarus, `tb/hcg_lock_tb.sv`) | lock on exactly the 32nd sample, no lock at 31, loss on the 4th consecutive in2 low and not on 3 or a broken run, relock after a loss, wrapper outputs known in and after reset, dco_en, held presets |
 | logic bench (Icarus, `tb/logic/hcg_ctrl_tb.sv`) | `hcg_ctrl` in closed loop around a behavioural model (below) |
 | reset test (Icarus, `tb/logic/hcg_reset_tb.sv`) | every output of `hcg_ctrl` calibrating, `hcg_ctrl` tracking from the presets and `hcg_cosim`, sampled in a power-up reset, for 1,200 cycles after release, in a reset asserted while running and after a second release, where any x or z counts |
@@ -304,40 +319,42 @@ A lock counts as correct when the flag is held for 256 cycles in TRACK with the 
 | divide-by-3 on the 5.0 GHz channel | ILFD codes 3 bands higher, and a divide-by-3 zone from 1.5 to 3.75 times the free-running frequency during the relock that can end the first search, at tt and at ff (where 5.0 GHz clears every bit) | DCO carried above 7.3 GHz, the false lock caught by the band check, one retry, correct lock within 30 us in all |
 | relock beyond the ILFD's range | N2 = 15, e = -1, where code 8 divides by 2 only up to 7.38 GHz | relock abandoned within 4 us and not repeated, correct lock within 12 us, no retry |
 | early stop margin | ff, N2 = 14, e = -1 | correct lock, ILFD margin at least 5 % |
-| R1 | N2 = 14, with the divider released at half a period and the DCO 0.5 % fast in the relock that can end the search | lock within 512 cycles of the release, no retry |
+| R1 | N2 = 14, with the divider released at half a period and the DCO 0.5 % fast, and again 0.5 % slow, in the relock that can end the search | lock within 512 cycles of the release, gear shift used, no retry |
 | R3 | target 1.1 codes above the bit-1 code (N2 = 10), and code 8 0.8 % below the target (N2 = 13) | code kept as expected (2 or 3, or code 0 stopped early, at N2 = 10), correct lock, and 5 % margin at N2 = 10 |
 | R12 | N2 = 15 with the ILFD codes 1.3 bands higher, and N2 = 12 with the ILFD codes 6 bands lower and map_offset to match | early stop on the bit-3 trial (code 8), band at least 4 from the map, not called false |
 | no early stop below 5 % | N2 = 15, where code 8 reads -21 and would leave 4.2 % | no early stop on code 8, no retry, 5 % margin |
 | two band steps in tracking | DCO drifting 8.5 % down over 16,000 cycles at N2 = 16 | band up by 2, lock never lost |
 | DCO and ILFD drifting together | both 8.5 % down over 16,000 cycles at N2 = 15 and 16 | band up by 2, ILFD code stepped up, lock never lost |
-| loss of lock | DCO 4 % fast in a step while tracking | one loss, a search reset pulse of exactly 4 cycles, relock, no retry |
+| loss of lock | DCO 4 % fast in a step while tracking | one loss, clipped readings in TRACK with no gear shift, a search reset pulse of exactly 4 cycles, relock, no retry |
 | N2 written while tracking | 16 to 13 | search restarted on the next cycle, correct lock at 6.5 GHz |
 | DCC search | after lock at N2 = 16 | started in TRACK with lock, chopped, done, duty within half a step of 50 % |
 | register block | N2 = 10 | N2 clamped on write, gains scaled by 16 / N2, map_offset signed, Kp written and rescaled, status and codes read back, restart bit |
+| every case | | no gear shift with the lock flag high or in TRACK |
 
 Results of `tb/logic/logic_bench.sh` (Icarus 13.0, no transistor and no corner):
 
 | case | lock time (us) | retries | ILFD code | band | ILFD margin (%) |
 |---|---|---|---|---|---|
-| cold start N2 = 10 | 4.61 | 0 | 0 | 8 | 6.0 |
-| cold start N2 = 12 | 13.46 | 0 | 6 | 15 | 16.5 |
-| cold start N2 = 13 | 4.18 | 0 | 8 | 18 | 20.3 |
-| cold start N2 = 15 | 13.27 | 0 | 10 | 22 | 18.3 |
-| cold start N2 = 16 | 9.12 | 0 | 10 | 24 | 10.9 |
-| model at 0.8, N2 = 16 | 9.53 | 0 | 14 | 30 | 21.4 |
-| model at 1.2, N2 = 10 | 6.14 | 0 | 0 | 0 | 23.7 |
+| cold start N2 = 10 | 4.79 | 0 | 0 | 8 | 6.0 |
+| cold start N2 = 12 | 13.52 | 0 | 6 | 15 | 16.5 |
+| cold start N2 = 13 | 4.16 | 0 | 8 | 18 | 20.3 |
+| cold start N2 = 15 | 13.44 | 0 | 10 | 22 | 18.3 |
+| cold start N2 = 16 | 9.11 | 0 | 10 | 24 | 10.9 |
+| model at 0.8, N2 = 16 | 9.56 | 0 | 14 | 30 | 21.4 |
+| model at 1.2, N2 = 10 | 6.08 | 0 | 0 | 0 | 23.7 |
 | ss, e = -2 to +2, 20 starts | 16.54 at most (e = -1, N2 = 16) | 0 | | | 7.0 at least |
-| ff, e = -2 to +2, 20 starts | 15.09 at most (e = +1, N2 = 12) | 0 | | | 6.8 at least |
-| ff, e = +3, N2 = 12 | 14.74 | 1 | 0 | 9 | 9.6 |
-| ff, e = +3, N2 = 14 | 7.54 | 0 | 4 | 15 | 12.8 |
-| divide-by-3 false lock, N2 = 10 | 13.82 | 1 | 0 | 8 | 12.8 |
-| divide-by-3 false lock at ff, N2 = 10 | 16.42 | 1 | 0 | 1 | 19.4 |
-| relock beyond the ILFD's range, N2 = 15 | 8.52 (abandoned after 3.23) | 0 | 10 | 22 | 10.8 |
-| early stop margin at ff, N2 = 14 | 4.26 | 0 | 8 | 15 | 24.7 |
-| early stop 5 bands from the map, N2 = 15 | 4.08 | 0 | 8 | 22 | 8.4 |
-| R1, N2 = 14 | 9.20 (822 cycles after the release) | 0 | 8 | 21 | 11.7 |
+| ff, e = -2 to +2, 20 starts | 15.18 at most (e = 0, N2 = 14) | 0 | | | 6.8 at least |
+| ff, e = +3, N2 = 12 | 14.64 | 1 | 0 | 9 | 9.6 |
+| ff, e = +3, N2 = 14 | 7.38 | 0 | 4 | 15 | 12.8 |
+| divide-by-3 false lock, N2 = 10 | 13.76 | 1 | 0 | 8 | 12.8 |
+| divide-by-3 false lock at ff, N2 = 10 | 16.37 | 1 | 0 | 1 | 19.4 |
+| relock beyond the ILFD's range, N2 = 15 | 8.58 (abandoned after 3.23) | 0 | 10 | 22 | 10.8 |
+| early stop margin at ff, N2 = 14 | 4.24 | 0 | 8 | 15 | 24.7 |
+| early stop 5 bands from the map, N2 = 15 | 4.16 | 0 | 8 | 22 | 8.4 |
+| R1, 0.5 % fast, N2 = 14 | 6.66 (186 cycles after the release, 75 in gear) | 0 | 8 | 21 | 11.7 |
+| R1, 0.5 % slow, N2 = 14 | 6.76 (211 cycles after the release, 89 in gear) | 0 | 8 | 21 | 11.7 |
 
-In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. 568 of the 569 checks passed, with 0 unknown output bits in the reset test over 2,477 samples. The check that fails, and is listed as a known miss, is the R1 case's lock within 512 cycles of the release. At KP_AT_16 = 179 the phase mode needs 822 cycles to pull in from half a period, which the sequencer's timeout of 1,024 cycles allows, so the case locks with no retry. The bench ran in 41 s on one core.
+In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. All 582 checks passed, with no listed miss, and the reset test saw 0 unknown output bits over 2,477 samples. In the loss-of-lock case the reading was clipped in TRACK and the gear did not act. The bench ran in 46 s on one core.
 
 ### Sign-off bench
 
