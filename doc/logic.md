@@ -184,7 +184,7 @@ Without run the fine code is the integer part of acc and the dither is cleared. 
 
 After sync the divided clock can be anywhere in the reference period, and frequency mode can leave the DCO a few tenths of a percent off (the R1 case of the logic bench takes 0.5 %). The TDC line spans only about 100 ps of the 4 ns period, so for most of the pull-in the reading is clipped at +8 or -8 and the filter sees only the sign of the error. At the 5 MHz gains (KP_AT_16 179, KI_AT_16 4) and without the gear shift, 36 of 60 such relocks in the behavioural model took more than 512 cycles to lock, and 2 ran past the 1,024-cycle timeout.
 
-The filter therefore shifts gear while the reading stays clipped. In PHASE, with the lock flag low, a reading of +8 or -8 that follows GEAR_CYCLES - 1 clipped readings in a row is applied with kp and ki both multiplied by 2^GEAR_SHIFT (8 by default). The gains return to normal on the first reading inside the line, and the count restarts. The gear never acts in CHECK or TRACK, or while the lock flag is high, so the bandwidth and noise of the locked loop are those of the normal gains. In TRACK a clipped reading means in2 is low as well, and four of them in a row are a loss of lock.
+The filter therefore shifts gear while the reading stays clipped. In PHASE, with the lock flag low, a reading of +8 or -8 that follows GEAR_CYCLES - 1 clipped readings in a row is applied with kp and ki both multiplied by 2^GEAR_SHIFT (8 by default). The gains return to normal on the first reading inside the line, and the count restarts. The gear never acts in CHECK or TRACK, or while the lock flag is high, so the bandwidth and noise of the locked loop are those of the normal gains.
 
 | condition | gains used |
 |---|---|
