@@ -25,21 +25,21 @@ Every figure is from the schematic (no block is drawn on ASAP7) or from the loop
 | dco_overlap | at least 15 % | 40.1 | 39.1 | 39.5 | dco bench, schematic |
 | divider_margin | at least 3 % | 27.8 | 28.2 | 29.4 | ilfd bench, schematic |
 | duty_low, duty_high | 47.5 % to 52.5 % | 49.93 to 50.55 | 49.84 to 51.01 | 49.11 to 50.09 | dcc bench, 8 mismatch samples, schematic |
-| jitter | at most 5.0 ps rms | 1.74 | 2.21 | 1.42 | model bench rerun on its block records with the logic's own constants, model (an estimate from the impulse sensitivity function and .noise) |
-| bandwidth_low, bandwidth_high | 3.5 to 6.5 MHz | 5.31 | 4.20 | 6.37 | model bench rerun on its block records with the logic's own constants, model |
-| peaking | at most 2 dB | 0.92 | 1.05 | 0.93 | as bandwidth |
-| lock_time | at most 30 us | 20.8 | 22.4 | 22.7 | as bandwidth, 1,120 cold starts a corner |
+| jitter | at most 5.0 ps rms | 1.76 | 2.21 | 1.42 | `build/model/model` rerun on the model bench's block records with the logic's own constants and its gear shift, model (an estimate from the impulse sensitivity function and .noise) |
+| bandwidth_low, bandwidth_high | 3.5 to 6.5 MHz | 5.39 | 4.20 | 6.35 | as jitter, model |
+| peaking | at most 2 dB | 0.91 | 1.06 | 0.83 | as jitter, model |
+| lock_time | at most 30 us | 17.7 | 19.9 | 19.5 | as jitter, 1,120 cold starts a corner, model |
 | lock_settle | at least 1 | 1 (flag at cycle 35, held 37) | 1 (cycle 32, held 40) | 1 (cycle 35, held 37) | loop bench in the CI run, settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window) |
 | lock_tran | at least 1 | 1 (-30.0 to -10.2 ps) | 1 (-29.9 to -10.8 ps) | 1 (-30.0 to +10.0 ps) | loop bench in the CI run, ten reference cycles of the whole transistor deck |
 | ref_spur | at most -32 dBc | -56.1 | -59.8 | -58.2 | loop bench in the CI run, transistor run |
 | power | at most 40 mW at tt | 3.98 mW | | | loop bench in the CI run, transistor run (analog blocks; the logic is not in it) |
 | model_agreement | at most 20 % | 6.97 | 5.92 | 63.7 (not met) | loop bench in the CI run, model against the transistor run on the 30 ps step |
-| logic_bench | 0 failures | 1 listed miss of 569 checks | | | logic bench (Icarus, no corner) |
+| logic_bench | 0 failures | 0 of 582 checks | | | logic bench (Icarus, no corner), `make run-bench` |
 | logic_reset | 0 unknowns | 0 | | | logic bench (Icarus, no corner) |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | not built yet | | | |
 | the `_wire2` rows | as their rows | not printed by the benches yet | | | |
 
-At ff the loop gain is 1.16 of tt and the ten-cycle transistor run overshoots from -30.0 to +10.0 ps, which the model's step response does not follow, so model_agreement is not met there and stands in the pending list. The loop rows come from the loop bench in a `signoff run` of a clean clone (`.ci/run`, commit 211e99d), which runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4). The model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The logic bench's one miss is the R1 relock (0.5 % off at half a period, N2 = 14), which no longer locks within 512 cycles of the release since the gains were lowered; it stays in the bench as a listed miss.
+At ff the loop gain is 1.16 of tt and the ten-cycle transistor run overshoots from -30.0 to +10.0 ps, which the model's step response does not follow, so model_agreement is not met there and stands in the pending list. The loop rows come from the loop bench in a `signoff run` of a clean clone (`.ci/run`, commit 211e99d), which runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4). The model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The R1 relock (0.5 % off at half a period) locks within its 512 cycles through the phase path's gear shift, which raises both gains eight times while the TDC reading stays clipped before lock (the logic reference, loop filter).
 
 Other figures of the block benches:
 
