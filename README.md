@@ -39,7 +39,7 @@ Every figure is from the schematic (no block is drawn on ASAP7) or from the loop
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | not built yet | | | |
 | the `_wire2` rows | as their rows | not printed by the benches yet | | | |
 
-At ff the loop gain is 1.16 of tt and the ten-cycle transistor run overshoots from -30.0 to +10.0 ps, which the model's step response does not follow, so model_agreement is not met there and stands in the pending list. The loop rows come from the loop bench in a `signoff run` of a clean clone (`.ci/run`, commit 211e99d), which runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4). The model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The R1 relock (0.5 % off at half a period) locks within its 512 cycles through the phase path's gear shift, which raises both gains eight times while the TDC reading stays clipped before lock (the logic reference, loop filter).
+At ff the loop gain is 1.16 of tt and the ten-cycle transistor run overshoots from -30.0 to +10.0 ps, which the model's step response does not follow, so model_agreement is not met there and stands in the pending list. The loop rows come from the loop bench in a `signoff run` of a clean clone (`.ci/run`, commit 211e99d), which runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4). The model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The R1 relock (0.5 % off at half a period) locks within its 512 cycles through the phase path's gear shift, which raises both gains eight times while the TDC reading stays clipped before lock (Loop logic, Gear shift).
 
 Other figures of the block benches:
 
