@@ -16,7 +16,7 @@ The architecture was reviewed before design by reviewers who had no part in it. 
      - After a SAR bit, relock can end with the frequency between the FD's resolution (0.78 %) and the TDC's capture (0.34 %), so the phase takes 500 to 1,250 cycles to reach the line and the cold start passes 30 us or ends in cal_fail. 2 code + map_offset could also wrap past band 31.
      - high
      - Frequency mode until the FD count is at most one in a 512-cycle window, then sync re-phases the divider on a ref edge and the PI runs on the clipped TDC reading (all ones +8, all zeros -8, the falling-edge pattern -8). map_offset is signed and the band is clamped.
-     - Built in hcg_seq, hcg_fd and hcg_pi. The logic bench closes the loops around a behavioural model with cold starts at N2 = 10 to 16. Its R1 case (0.5 % off at half a period, N2 = 14) locks with no retry but after 822 cycles of phase mode against the 512 it checks, since the gains were lowered for 5 MHz and the relock's time-out raised to 1,024 cycles. It stays in the bench as a listed miss (pending). The model's cold starts over N2 = 10 to 16, 32 start phases and map_offset off by 2 bands give lock_us at every corner.
+     - Built in hcg_seq, hcg_fd and hcg_pi. The logic bench closes the loops around a behavioural model with cold starts at N2 = 10 to 16. Its R1 case (0.5 % off at half a period, N2 = 14) took 822 cycles of phase mode against the 512 it checks once the gains were lowered for 5 MHz. The phase path's gear shift (both gains times 8 after four clipped TDC readings in a row, in phase mode before lock) brings it within 512, and the case now runs 0.5 % fast and slow, each checked to use the gear; a sweep of 60 relocks on the behavioural model gave at most 234 cycles (notes on the gear shift). The gear has not run on transistors, since the loop bench starts in tracking (pending). The model's cold starts over N2 = 10 to 16, 32 start phases and map_offset off by 2 bands give lock_us at every corner.
    * - R2
      - A stopped DCO held the ILFD's footer on, so the SAR tuned a free-running frequency that is not the centre of the lock range. A footer on every stage lets the ring lock as a divide-by-3, so the loop can lock at 7.5 GHz on the 5.0 GHz channel.
      - high
