@@ -1,4 +1,5 @@
 #include "dco.hpp"
+#include "ilfd.hpp"
 
 #include <algorithm>
 #include <chrono>
@@ -17,10 +18,11 @@ constexpr int all_codes = 31 * 180 + 255;
 constexpr double settle_time = 100e-12;
 constexpr double start_time = 300e-12;
 constexpr double code_edge = 20e-12;
-constexpr int band_periods = 6;
-constexpr int fine_periods = 12;
+constexpr int band_periods = 4;
+constexpr int fine_periods = 10;
+constexpr int centre_periods = 4;
+constexpr double window_margin = 0.75;
 constexpr int ilfd_code = 8;
-constexpr int dcc_code = 16;
 constexpr double max_step = 2e-12;
 
 constexpr double pi = 3.14159265358979323846;
@@ -42,12 +44,14 @@ std::string deck_template(const Corner& corner, const std::string& name)
     std::string text = read_file(corner.root + "/tb/dco/" + name);
     text = replace_all(text, "@header@", corner.header);
     text = replace_all(text, "@netlist@", corner.netlist);
+    if (text.find("@dcc_input@") != std::string::npos)
+        text = replace_all(text, "@dcc_input@", ilfd::input_stages(corner, "dcc", "in", "dco_dcc_input"));
     return text;
 }
 
 std::string load_codes(const Corner& corner)
 {
-    return code_sources("icode", 4, ilfd_code, corner.vdd) + code_sources("dcc", 5, dcc_code, corner.vdd);
+    return code_sources("icode", 4, ilfd_code, corner.vdd);
 }
 
 std::string dc_codes(const Corner& corner, int band, int fine)
@@ -70,12 +74,9 @@ std::string stepped_bit(const std::string& net, const std::vector<int>& levels, 
     return text;
 }
 
-struct ShortWindow : Failure {
-    using Failure::Failure;
-};
-
-// every code gets a window of the settle time and enough periods at its guessed frequency;
-// the guesses only size the windows, and a window left with too few periods fails
+// every code gets a window of the settle time and enough periods at its guessed frequency.
+// the guesses only size the windows. a window left with too few periods comes back with no
+// periods and, where it holds two edges, a rough frequency
 std::vector<DcoPoint> sweep_once(const Corner& corner, const std::string& stem, const std::vector<DcoCode>& codes,
                                  const std::vector<double>& guesses, int periods)
 {
@@ -83,7 +84,7 @@ std::vector<DcoPoint> sweep_once(const Corner& corner, const std::string& stem, 
     double t = start_time;
     for (double guess : guesses) {
         starts.push_back(t);
-        t += settle_time + (periods + 1.5) / guess;
+        t += settle_time + (periods + window_margin) / guess;
     }
     const double stop = t;
 
@@ -109,42 +110,71 @@ std::vector<DcoPoint> sweep_once(const Corner& corner, const std::string& stem, 
     simulate(corner, stem, deck, max_step);
 
     const meas::Waveform wave = waveform(corner, stem + ".txt", stop);
-    const auto edges = rising(wave, 0, corner.vdd / 2);
+    const auto rises = rising(wave, 0, corner.vdd / 2);
+    const auto falls = meas::edge_times(wave.time, wave.signals.at(0), corner.vdd / 2, meas::Edge::falling);
     std::vector<DcoPoint> points;
     for (std::size_t i = 0; i < codes.size(); ++i) {
         const double end = i + 1 < starts.size() ? starts[i + 1] : stop;
-        const auto inside = meas::in_window(edges, {starts[i] + settle_time, end});
-        // the ilfd at its fixed code divides by 2 or 3 and loads the dco's cycles unequally in
-        // that pattern, so periods are counted in multiples of 6
-        const int count = inside.empty() ? 0 : (static_cast<int>(inside.size()) - 1) / 6 * 6;
-        if (count < periods)
-            throw ShortWindow(stem + ": band " + std::to_string(codes[i].band) + " fine " +
-                              std::to_string(codes[i].fine) + " has " + std::to_string(count) +
-                              " whole periods in its window, " + std::to_string(periods) + " needed");
-        const double first = inside[0], last = inside[count];
+
+        // count from whichever edge comes first after the settle time, so no window waits more
+        // than half a period for its first edge
+        const meas::Window window{starts[i] + settle_time, end};
+        auto inside = meas::in_window(rises, window);
+        const auto falling = meas::in_window(falls, window);
+        if (!falling.empty() && (inside.empty() || falling.front() < inside.front()))
+            inside = falling;
+
         DcoPoint point;
         point.band = codes[i].band;
         point.fine = codes[i].fine;
+        int count = 0;
+        const double period = inside.size() < 5 ? 0.0 : pattern_free_period(inside, &count);
+        if (count < periods) {
+            if (inside.size() >= 2)
+                point.frequency = (inside.size() - 1) / (inside.back() - inside.front());
+            points.push_back(point);
+            continue;
+        }
+        const double first = inside[0], last = inside[count];
         point.periods = count;
-        point.frequency = count / (last - first);
+        point.frequency = 1.0 / period;
         point.power = meas::average_power(wave.time, corner.vdd, wave.signals.at(1), {first, last});
         points.push_back(point);
     }
     return points;
 }
 
-// a code that runs slower than guessed, as when the bank is miswired, gets the run again with
-// every window sized for the slowest code of the dco
+// codes that run slower than guessed, as when a bank is miswired, get a second deck of their
+// own, each window sized from the rough frequency of its first one, or for the slowest code of
+// the dco where it had none
 std::vector<DcoPoint> sweep(const Corner& corner, const std::string& stem, const std::vector<DcoCode>& codes,
                             const std::vector<double>& guesses, int periods, double slowest)
 {
-    try {
-        return sweep_once(corner, stem, codes, guesses, periods);
-    } catch (const ShortWindow& error) {
-        std::cout << "# " << error.what() << "; run again with every window sized for " << slowest / 1e9
-                  << " GHz\n";
+    auto points = sweep_once(corner, stem, codes, guesses, periods);
+    std::vector<DcoCode> again;
+    std::vector<double> again_guesses;
+    std::vector<std::size_t> where;
+    for (std::size_t i = 0; i < points.size(); ++i) {
+        if (points[i].periods >= periods)
+            continue;
+        again.push_back(codes[i]);
+        again_guesses.push_back(points[i].frequency > 0 ? 0.95 * points[i].frequency : slowest);
+        where.push_back(i);
     }
-    return sweep_once(corner, stem, codes, std::vector<double>(codes.size(), slowest), periods);
+    if (again.empty())
+        return points;
+
+    std::cout << "# " << stem << ": " << again.size() << " windows held fewer than " << periods
+              << " periods, run again in a deck of their own\n";
+    const auto redone = sweep_once(corner, stem + "_again", again, again_guesses, periods);
+    for (std::size_t k = 0; k < redone.size(); ++k) {
+        if (redone[k].periods < periods)
+            throw Failure(stem + "_again: band " + std::to_string(again[k].band) + " fine " +
+                          std::to_string(again[k].fine) + " still has fewer than " + std::to_string(periods) +
+                          " periods in its window");
+        points[where[k]] = redone[k];
+    }
+    return points;
 }
 
 // 1/f is close to linear in the number of units that are on
@@ -188,6 +218,22 @@ double interpolate(const std::vector<double>& time, const std::vector<double>& v
     return value[i - 1] + x * (value[i] - value[i - 1]);
 }
 
+}
+
+double pattern_free_period(const std::vector<double>& edges, int* periods)
+{
+    if (edges.size() < 5)
+        throw Failure("a period free of the load pattern needs at least five edges");
+    for (std::size_t i = 1; i < edges.size(); ++i)
+        if (!(edges[i] > edges[i - 1]))
+            throw Failure("edges out of order at edge " + std::to_string(i));
+    const int starts = (static_cast<int>(edges.size()) - 3) / 2 * 2;
+    double sum = 0.0;
+    for (int k = 0; k < starts; ++k)
+        sum += edges[k + 3] - edges[k];
+    if (periods)
+        *periods = starts + 2;
+    return sum / (3.0 * starts);
 }
 
 double overlap_percent(const std::vector<DcoPoint>& bands, int* worst_band)
@@ -321,21 +367,30 @@ FineAnalysis analyse_fine(const std::vector<int>& codes, const std::vector<doubl
     return result;
 }
 
+namespace {
+
+// every unit is on at code 0 and off at the top code, however the banks are wired
+std::pair<double, double> measure_ends(const Corner& corner)
+{
+    const auto ends = sweep(corner, "dco_ends", {{0, 0}, {31, 255}}, {3e9, 7e9}, band_periods, 2e9);
+    return {ends[0].frequency, ends[1].frequency};
+}
+
+}
+
 DcoBands measure_dco_bands(const Corner& corner)
 {
     const auto start = std::chrono::steady_clock::now();
     DcoBands result;
 
-    // every unit is on at code 0 and off at the top code, however the banks are wired
-    const auto ends = sweep(corner, "dco_ends", {{0, 0}, {31, 255}}, {3e9, 7e9}, band_periods, 2e9);
-    const double f_low = ends[0].frequency, f_high = ends[1].frequency;
+    const auto [f_low, f_high] = measure_ends(corner);
 
     // two decks side by side, one thread each, split where the guessed run times are equal
     std::vector<double> band_time(dco_bands, 0.0);
     double total = 0.0;
     for (int b = 0; b < dco_bands; ++b) {
         for (int fine : {0, 255})
-            band_time[b] += settle_time + (band_periods + 1.5) / guess_frequency(f_low, f_high, b, fine);
+            band_time[b] += settle_time + (band_periods + window_margin) / guess_frequency(f_low, f_high, b, fine);
         total += band_time[b];
     }
     int split = 1;
@@ -366,6 +421,18 @@ DcoBands measure_dco_bands(const Corner& corner)
     result.overlap_pct = overlap_percent(result.points, &result.overlap_band);
     result.seconds = seconds_since(start);
     return result;
+}
+
+std::vector<DcoPoint> measure_dco_centres(const Corner& corner, int fine)
+{
+    const auto [f_low, f_high] = measure_ends(corner);
+    std::vector<DcoCode> codes;
+    std::vector<double> guesses;
+    for (int b = 0; b < dco_bands; ++b) {
+        codes.push_back({b, fine});
+        guesses.push_back(guess_frequency(f_low, f_high, b, fine));
+    }
+    return sweep(corner, "dco_centres", codes, guesses, centre_periods, f_low);
 }
 
 DcoFine measure_dco_fine(const Corner& corner, const DcoBands& bands, double target)
@@ -612,8 +679,9 @@ DcoNoise measure_dco_noise(const Corner& corner, const DcoFine& fine)
     const auto reference_edges = rising(reference, 0, corner.vdd / 2);
     const auto steps = kick_steps(rising(kicked, 0, corner.vdd / 2), reference_edges, kick_times, period);
 
-    // phase of each kick after the reference run's rising output edge, and the ring's bias there
-    std::string points;
+    // phase of each kick after the reference run's rising output edge, and the ring's bias there.
+    // the bias points go to two decks side by side
+    std::vector<std::string> points(2);
     std::string vectors;
     for (const auto& device : ring_devices)
         vectors += std::string(" onoise_n.xdco.") + device.name + " onoise_n.xdco." + device.name + "_1overf";
@@ -625,19 +693,28 @@ DcoNoise measure_dco_noise(const Corner& corner, const DcoFine& fine)
         result.isf_phase.push_back(phase - std::floor(phase));
         result.isf_node.push_back(kick_nodes[i]);
         result.isf.push_back(-2 * pi * steps[i] / period / kick_charges[i]);
+        const int part = 2 * i / kicks;
+        const int analysis = i - part * kicks / 2;
         for (int node = 0; node < ring_nodes; ++node)
-            points += "alter vhold" + std::to_string(node + 1) + " dc = " +
-                      number(interpolate(reference.time, reference.signals.at(node + 1), kick_times[i])) + "\n";
-        // each analysis makes a spectrum plot and a summary plot, and leaves the summary current
-        points += "noise v(sense) Ven dec 3 1e6 1e9 1\nsetplot noise" + std::to_string(2 * i + 1) + "\n";
-        points += "wrdata dco_noise_" + std::to_string(i) + ".txt" + vectors + "\n";
+            points[part] += "alter vhold" + std::to_string(node + 1) + " dc = " +
+                            number(interpolate(reference.time, reference.signals.at(node + 1), kick_times[i])) + "\n";
+        // each analysis makes a spectrum plot and a summary plot, and leaves the summary current.
+        // only 1 MHz and 1 GHz are read
+        points[part] += "noise v(sense) Ven lin 2 1e6 1e9 1\nsetplot noise" + std::to_string(2 * analysis + 1) + "\n";
+        points[part] += "wrdata dco_noise_" + std::to_string(i) + ".txt" + vectors + "\n";
     }
     result.kicks = kicks;
 
-    std::string deck = deck_template(corner, "noise.sp");
-    deck = replace_all(deck, "@codes@", dc_codes(corner, fine.band, fine.fine));
-    deck = replace_all(deck, "@points@", points);
-    simulate(corner, "dco_noise", deck, max_step);
+    auto noise_deck = [&](int part, const std::string& stem) {
+        std::string deck = deck_template(corner, "noise.sp");
+        deck = replace_all(deck, "@codes@", dc_codes(corner, fine.band, fine.fine));
+        deck = replace_all(deck, "@points@", points[part]);
+        simulate(corner, stem, deck, max_step);
+    };
+    auto first_half = std::async(std::launch::async, noise_deck, 0, "dco_noise_a");
+    auto second_half = std::async(std::launch::async, noise_deck, 1, "dco_noise_b");
+    first_half.get();
+    second_half.get();
 
     // white part from the top of the sweep, flicker from its own term at 1 MHz
     std::vector<std::vector<std::pair<double, double>>> white(ring_nodes);

@@ -15,7 +15,7 @@ struct DcoCode {
     int fine = 0;
 };
 
-// frequency and dco supply power over whole periods of one code, a multiple of 6
+// frequency and dco supply power of one code, over the periods that its frequency spans
 struct DcoPoint {
     int band = 0;
     int fine = 0;
@@ -57,6 +57,9 @@ DcoBands measure_dco_bands(const Corner& corner);
 DcoFine measure_dco_fine(const Corner& corner, const DcoBands& bands, double target = 8e9);
 DcoTable measure_dco(const Corner& corner, double target = 8e9);
 
+// every band at one fine code, with the precision that the ilfd's band map needs
+std::vector<DcoPoint> measure_dco_centres(const Corner& corner, int fine = 128);
+
 // every fine code at the band of the target, for checking the carry method outside sign-off
 struct DcoFineSweep {
     std::vector<DcoPoint> points;
@@ -69,6 +72,11 @@ struct DcoFineSweep {
 DcoFineSweep measure_dco_fine_all(const Corner& corner, const DcoBands& bands, const DcoFine& fine);
 
 // pure parts, tested alone
+
+// period from rising edges, free of a load pattern that repeats every 2 or 3 cycles (the ilfd
+// dividing by 2 or 3): spans of three periods averaged over an even number of consecutive
+// starts. periods gets the span used, from the first edge
+double pattern_free_period(const std::vector<double>& edges, int* periods = nullptr);
 double overlap_percent(const std::vector<DcoPoint>& bands, int* worst_band = nullptr);
 int pick_band(const std::vector<DcoPoint>& bands, double target, int* fine = nullptr);
 

@@ -212,28 +212,34 @@ std::string drive_stage(const Corner& corner)
     return text + capacitors_on(capacitors, middle) + ".ends\n";
 }
 
-std::string divider_input(const Corner& corner)
+std::string input_stages(const Corner& corner, const std::string& cell, const std::string& port,
+                         const std::string& name)
 {
     std::string header;
-    const auto body = subckt_lines(bench::read_netlist(corner), "tspc_div", header);
+    const auto body = subckt_lines(bench::read_netlist(corner), cell, header);
     const auto ports = split(header);
-    if (ports.size() < 3 || ports[2] != "clk")
-        throw Failure("the tspc_div subcircuit does not start with port clk");
+    if (std::find(ports.begin() + 2, ports.end(), port) == ports.end())
+        throw Failure("the " + cell + " subcircuit has no port " + port);
 
     std::vector<Device> devices;
     std::vector<std::string> capacitors;
     read_devices(body, devices, capacitors);
-    const auto first = pair_driven_by(devices, "clk");
+    const auto first = pair_driven_by(devices, port);
     const std::string middle = first[0].tokens[1];
     const auto second = pair_driven_by(devices, middle);
     const std::string last = second[0].tokens[1];
 
-    std::string text = ".subckt ilfd_divider_input clk VDD VSS\n";
+    std::string text = ".subckt " + name + " " + port + " VDD VSS\n";
     for (const auto& device : first)
         text += device.line + "\n";
     for (const auto& device : second)
         text += device.line + "\n";
     return text + capacitors_on(capacitors, middle) + capacitors_on(capacitors, last) + ".ends\n";
+}
+
+std::string divider_input(const Corner& corner)
+{
+    return input_stages(corner, "tspc_div", "clk", "ilfd_divider_input");
 }
 
 std::string initial_conditions(const Corner& corner, const std::string& stem, bool stopped)

@@ -46,8 +46,12 @@ struct LockRange {
 // netlist as subcircuit ilfd_drive (in out VDD VSS), so the ILFD sees the DCO's own edges
 std::string drive_stage(const bench::Corner& corner);
 
-// the clock buffer at the front of tspc_div (two inverters and their wire loads), copied
-// from the corner's netlist as subcircuit ilfd_divider_input (clk VDD VSS)
+// the two inverters behind an input port of a cell and their wire loads, copied from the
+// corner's netlist as subcircuit name (port VDD VSS)
+std::string input_stages(const bench::Corner& corner, const std::string& cell, const std::string& port,
+                         const std::string& name);
+
+// the clock buffer at the front of tspc_div, as subcircuit ilfd_divider_input (clk VDD VSS)
 std::string divider_input(const bench::Corner& corner);
 
 // what the ILFD's out drives: the whole tspc_div at N2 = 16, or only its clock buffer.

@@ -83,6 +83,48 @@ void test_overlap()
     check(throws([&] { overlap_percent(bands); }), "a garbled band table fails");
 }
 
+// rising edges of a 125 ps ring whose cycles carry a repeating load pattern
+std::vector<double> patterned_edges(int count, const std::vector<double>& pattern)
+{
+    std::vector<double> edges;
+    double t = 1e-9;
+    for (int n = 0; n < count; ++n) {
+        edges.push_back(t);
+        t += 125e-12 + pattern[n % pattern.size()];
+    }
+    return edges;
+}
+
+void test_pattern_free_period()
+{
+    int periods = 0;
+    check(near(pattern_free_period(patterned_edges(5, {0.0}), &periods), 125e-12, 1e-20) && periods == 4,
+          "five edges of a plain ring give its period over four periods");
+    check(near(pattern_free_period(patterned_edges(5, {0.1e-12, -0.1e-12})), 125e-12, 1e-20),
+          "a pattern of two cycles cancels");
+    check(near(pattern_free_period(patterned_edges(5, {0.2e-12, -0.05e-12, -0.15e-12})), 125e-12, 1e-20),
+          "a pattern of three cycles cancels");
+    check(near(pattern_free_period(patterned_edges(13, {0.2e-12, -0.05e-12, -0.15e-12}), &periods), 125e-12,
+               1e-20) && periods == 12,
+          "thirteen edges use twelve periods");
+    check(near(pattern_free_period(patterned_edges(6, {0.1e-12, -0.1e-12}), &periods), 125e-12, 1e-20) &&
+              periods == 4,
+          "an odd count of periods drops the last one");
+    check(!near(pattern_free_period(patterned_edges(5, {0.0, 0.0, 0.0, 0.6e-12})), 125e-12, 1e-14),
+          "a pattern of four cycles is not cancelled");
+
+    auto doubled = patterned_edges(9, {0.0});
+    for (double& edge : doubled)
+        edge *= 2;
+    check(near(pattern_free_period(doubled), 2 * 125e-12, 1e-20), "twice the period reads twice");
+
+    auto swapped = patterned_edges(9, {0.0});
+    std::swap(swapped[3], swapped[4]);
+    check(throws([&] { pattern_free_period(swapped); }), "swapped edges fail");
+    check(throws([&] { pattern_free_period(patterned_edges(4, {0.0})); }), "four edges fail");
+    check(throws([&] { pattern_free_period({}); }), "no edges fail");
+}
+
 void test_pick_band()
 {
     // band 7 spans 4.70 to 4.84 GHz and band 8 spans 4.80 to 4.94 GHz
@@ -177,6 +219,7 @@ int main()
 {
     test_overlap();
     test_pick_band();
+    test_pattern_free_period();
     test_fine();
     test_kicks();
     test_noise();

@@ -12,8 +12,7 @@ Cw_out out 0 {1f*wire}
 Xilfd out icode0 icode1 icode2 icode3 ilfd_out vloads 0 ilfd
 Cw_ilfd_out ilfd_out 0 {1f*wire}
 Cdiv_clk ilfd_out 0 {0.23f*cscale}
-Xdcc out dcc0 dcc1 dcc2 dcc3 dcc4 dcc_out vloads 0 dcc
-Cw_dcc_out dcc_out 0 {1f*wire}
+@dcc_input@Xdcc out vloads 0 dco_dcc_input
 
 * codes
 @load_codes@

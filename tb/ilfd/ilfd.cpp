@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <future>
 #include <iostream>
 #include <string>
 #include <vector>
@@ -27,17 +28,22 @@ double seconds_since(std::chrono::steady_clock::time_point start)
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
-// band centres at this corner: the dco's bands at fine 0 and 255, their geometric mean
-std::vector<double> band_table(const bench::Corner& corner)
+// band centres at this corner, every band at mid fine code, where the logic's band count
+// places it
+constexpr int centre_fine = 128;
+
+struct BandTable {
+    std::vector<double> centres;
+    double seconds = 0.0;
+};
+
+BandTable band_table(const bench::Corner& corner)
 {
-    const bench::DcoBands bands = bench::measure_dco_bands(corner);
-    std::vector<double> table;
-    for (int band = 0; band < bench::dco_bands; ++band) {
-        const double low = bands.points.at(2 * band).frequency;
-        const double high = bands.points.at(2 * band + 1).frequency;
-        table.push_back(std::sqrt(low * high));
-        std::cout << "# dco band " << band << ": " << low / 1e9 << " to " << high / 1e9 << " GHz\n";
-    }
+    const auto start = std::chrono::steady_clock::now();
+    BandTable table;
+    for (const auto& point : bench::measure_dco_centres(corner, centre_fine))
+        table.centres.push_back(point.frequency);
+    table.seconds = seconds_since(start);
     return table;
 }
 
@@ -88,8 +94,9 @@ int main()
             stage = std::chrono::steady_clock::now();
         };
 
-        const auto table = band_table(corner);
-        lap("dco band table");
+        // the dco's decks run beside the ilfd's, which need nothing from them
+        auto table_run = std::async(std::launch::async, band_table, corner);
+
         const auto free_running = ilfd::free_running(corner, ilfd::Load::divider_input);
         lap("free-running frequencies");
         std::vector<int> codes;
@@ -97,6 +104,13 @@ int main()
             codes.push_back(code);
         const auto ranges = ilfd::lock_ranges(corner, codes, free_running, ilfd::Load::divider_input);
         lap("lock ranges");
+
+        const BandTable band_run = table_run.get();
+        const auto& table = band_run.centres;
+        for (int band = 0; band < bench::dco_bands; ++band)
+            std::cout << "# dco band " << band << " at fine " << centre_fine << ": " << table.at(band) / 1e9
+                      << " GHz\n";
+        std::cout << "# dco band table, beside the above: " << band_run.seconds << " s\n";
 
         // per code: lock range, centre offset and the band its centre sits at
         double worst_offset = 0.0;

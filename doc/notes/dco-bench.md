@@ -1,20 +1,29 @@
 # DCO bench
 
-The dco bench (`build/tb/dco`, from `tb/dco/dco.cpp` and the measurement functions in `tb/bench/dco.cpp`) runs the DCO with its output loaded by the ILFD at code 8, the DCC at code 16 and 1 fF of wire times `wire`. The ILFD output carries the divider's measured clock input (0.23 fF) in place of the tspc_div, because the DCO does not see the divider through the ILFD. Every code bit comes through 1 kOhm with 20 ps edges. The decks are `tb/dco/sweep.sp`, `tb/dco/isf.sp` and `tb/dco/noise.sp`, and the program fills in the corner, the codes and the kicks.
+The dco bench (`build/tb/dco`, from `tb/dco/dco.cpp` and the measurement functions in `tb/bench/dco.cpp`) runs the DCO with its output loaded by the ILFD at code 8, the DCC's input stage and 1 fF of wire times `wire`. The ILFD output carries the divider's measured clock input (0.23 fF) in place of the tspc_div, because the DCO does not see the divider through the ILFD. Every code bit comes through 1 kOhm with 20 ps edges. The decks are `tb/dco/sweep.sp`, `tb/dco/isf.sp` and `tb/dco/noise.sp`, and the program fills in the corner, the codes and the kicks.
 
 ## Method
 
-Each code gets a window in one transient that steps the code. A window is 100 ps for the code lines to settle, then whole periods of the output, counted from the first rising edge after the settle time. The end codes are run first, and the other windows are sized from them, because the period is close to linear in the number of units that are on. A window with too few periods makes the deck run again with every window sized for the slowest code, which only a miswired bank needs.
+Each code gets a window in one transient that steps the code, so the ring keeps running from one code to the next. A window is 100 ps for the code lines and the ILFD to settle, then the periods that the code needs, counted from the first output edge of either polarity after the settle time. The end codes are run first, and the other windows are sized from them, because the period is close to linear in the number of units that are on.
 
 | run | codes | periods a code |
 |---|---|---|
-| ends | (0, 0) and (31, 255) | 6 |
-| bands, two decks side by side, split at equal guessed run time | every band at fine 0 and 255 | 6 |
-| fine, two decks side by side | at the band holding 8.0 GHz: 0, every single bit, every carry code 2^k - 1, 255, the code for 8.0 GHz, and fine 0 of the next band | 12 |
+| ends | (0, 0) and (31, 255) | 4 |
+| bands, two decks side by side, split at equal guessed run time | every band at fine 0 and 255 | 4 |
+| fine, two decks side by side | at the band holding 8.0 GHz: 0, every single bit, every carry code 2^k - 1, 255, the code for 8.0 GHz, and fine 0 of the next band | 10 |
+| band centres, for the ilfd bench | every band at fine 128 | 4 |
+
+The period of a window is the mean of its three-period spans, taken over an even number of consecutive starting edges (`pattern_free_period`). This cancels the ILFD's load pattern whether it repeats every two or every three cycles (see below), so four periods do the work that six did when they were counted end to end. A window that holds fewer periods than its code needs comes back with a rough frequency from the edges it has, and every such code is measured again in a second deck of its own, sized from that frequency. Only a miswired bank does this.
 
 All 256 fine codes do not fit the time budget, so the fine run measures the 17 codes that fix the DNL of a bank of equal units. A step from code 2^k - 1 to 2^k is the worst step with k trailing ones, and every other step with k trailing ones differs from it only by the lines' interaction, which the fitted table checks. The DNL is measured in periods, because the period of the ring is linear in its capacitance. The fine table for the model has one weight a bit and a square term, fitted to all measured codes, and `fine_table_fit_lsb` gives its worst miss. W is 255 times the period step from fine 0 of the band to fine 0 of the next band, over the period step across the band's own 255 codes. K_fine is the square of 8.0 GHz times the period step of one code.
 
-`make dco-all-fine CORNER=tt RUN=...` runs the bench with every fine code in place of the phase noise, to check the carry method. At tt (band 24) the worst of all 255 steps was 0.33 LSB, at code 128, with an rms of 0.08 LSB, and the fitted table from the 17 codes lay within 0.31 LSB of every code. The carry method in the same run gave 0.17 LSB. The two disagree only by the scatter of one frequency measure (about 7e-5, or 0.3 LSB). That run took 18 min 32 s of wall time and 35 min 37 s of CPU.
+`make dco-all-fine CORNER=tt RUN=...` runs the bench with every fine code in place of the phase noise, to check the carry method. At tt (band 24) the worst of all 255 steps was 0.33 LSB, at code 128, with an rms of 0.08 LSB, and the fitted table from the 17 codes lay within 0.31 LSB of every code. The carry method in the same run gave 0.17 LSB. The two disagree only by the scatter of one frequency measure (about 7e-5, or 0.3 LSB). That run was made with 12 periods a fine code counted end to end, and took 18 min 32 s of wall time and 35 min 37 s of CPU.
+
+## The DCC's input stage
+
+The DCO's output drives one 1-fin inverter of the DCC, whose output drives the first 2-fin edge driver. The rest of the DCC (the other edge drivers, the varactor banks, the code lines and the output stages) sits behind them. The bench copies those two inverters and their wire loads from the corner's netlist (`ilfd::input_stages`) and loads the DCO with them instead of the whole DCC, which had 68 devices against the DCO's 103 and the ILFD's 49.
+
+The fine deck of the tt run below was run twice by hand with the same windows, once with the whole DCC at code 16 and once with the copied stages. The nine frequencies differed by 0.15 to 0.63 ppm, far below the scatter of a window (tens of ppm), and the deck took 57 s of CPU against 89 s.
 
 ## Figures
 
@@ -28,26 +37,61 @@ All 256 fine codes do not fit the time budget, so the fine run measures the 17 c
 | kfine_mhz | K_fine at 8.0 GHz |
 | dco_power_mw | DCO supply alone at the 8.0 GHz code, code drivers and output buffer included |
 | l100khz_dbc, l1mhz_dbc, flicker_corner_mhz | phase noise estimate at 8.0 GHz (see the notes on the DCO's phase noise) |
+| bands_seconds, fine_seconds, noise_seconds | wall time of each stage |
 
-A failed transient, a missing file, a short window or a missing band for 8.0 GHz ends the bench with a non-zero exit, after the figures already measured.
+A failed transient, a missing file, a window still short in its second deck or a missing band for 8.0 GHz ends the bench with a non-zero exit, after the figures already measured.
 
 ## The ILFD's load pattern
 
-The ILFD at its fixed code loads the DCO's output unequally on alternate cycles, and the buffer passes some of that back to the ring. At tt in band 3 the period alternated by 0.15 ps of 231 ps where the ILFD divided by 2, and at ss in the 8 GHz band it repeated every three cycles (about 0.1 ps) where the ILFD locked as a divide-by-3. Windows of odd or uneven period counts then read frequencies off by up to 1e-3, and the first ss run gave a carry DNL of 0.57 LSB from measurement scatter alone. The bench now counts periods in multiples of 6, which cancels both patterns. At tt this moved the worst overlap from 39.1 % to 40.1 % and the DNL from 0.20 to 0.11 LSB. The phase noise transients take the kicked run against a run without kicks, so the pattern cancels there too.
+The ILFD at its fixed code loads the DCO's output unequally on alternate cycles, and the buffer passes some of that back to the ring. At tt in band 3 the period alternated by 0.15 ps of 231 ps where the ILFD divided by 2, and at ss in the 8 GHz band it repeated every three cycles (about 0.1 ps) where the ILFD locked as a divide-by-3. Windows of odd or uneven period counts then read frequencies off by up to 1e-3, and the first ss run gave a carry DNL of 0.57 LSB from measurement scatter alone. The bench first counted periods in multiples of 6, which cancels both patterns, and now averages three-period spans as described above, which cancels them with fewer periods. The phase noise transients take the kicked run against a run without kicks, so the pattern cancels there too.
+
+Where the ILFD does not lock to the DCO (near 8 GHz at tt, for instance), its load beats slowly against the ring, and a window reads a frequency that depends on where it falls in that beat. The same code then reads differently by tens of ppm from one window to the next, which sets the scatter of the DNL and of W.
+
+## Settling after a code step
+
+The ILFD takes longer than the code lines to settle after a code step. On the waveforms of the tt run with six periods a band, counting from 130 ps instead of 100 ps after each step moved single band frequencies by up to 1.6e-4, and the worst overlap from 40.1 % (bands 2 and 3) to 42.1 % (bands 3 and 4). The worst overlap therefore carries a scatter of about 2 points, and the band that holds it can change from run to run. Every overlap stays near 40 to 45 %, against the specification's 15 %.
 
 ## Noise plots
 
-A `.noise` with a summary leaves its summary plot current, so a `wrdata` of the device contributions right after it found no vectors and wrote no file. The deck now selects the spectrum plot by name (noise1, noise3 and so on) before each `wrdata`, and the bench fails on a missing file.
+A `.noise` with a summary leaves its summary plot current, so a `wrdata` of the device contributions right after it found no vectors and wrote no file. The deck now selects the spectrum plot by name (noise1, noise3 and so on) before each `wrdata`, and the bench fails on a missing file. Only 1 MHz and 1 GHz of each spectrum are read, so each analysis runs at those two frequencies alone, and the 36 bias points are split over two decks side by side.
 
 ## Coarse-order fault
 
-With `tests/faults/dco-coarse-order.patch` applied to a copy, the bench at tt ran one band deck again with long windows, found f_min and f_max unchanged (4.129 and 11.30 GHz) and an overlap of -124.7 % (bands 13 and 14), and ended with every figure printed and a zero exit, so dco_overlap fails on its figure.
+With `tests/faults/dco-coarse-order.patch` applied to a copy, the bench at tt (before the cuts below) ran one band deck again with long windows, found f_min and f_max unchanged (4.129 and 11.30 GHz) and an overlap of -124.7 % (bands 13 and 14), and ended with every figure printed and a zero exit, so dco_overlap fails on its figure.
 
 ## Step size
 
-A 4 ps maximum step read every band low, by 0.1 % at 4 GHz and 0.5 % at 11 GHz (tt, against 2 ps), so the bench keeps 2 ps, which is 44 steps a cycle at the top of the tt range.
+A 4 ps maximum step read every band low, by 0.1 % at 4 GHz and 0.5 % at 11 GHz (tt, against 2 ps), so the bench keeps 2 ps, which is 44 steps a cycle at the top of the tt range. Nearly every time point of the band decks is at that maximum step (20,681 points over 41.0 ns in one tt deck), so the cost of a deck is its simulated time.
 
 ## Run time
+
+The cost is device evaluation, about 7 to 10 ms a time point for the DCO and its loads depending on the load on the machine. Runs through `make run-bench`, one bench at a time, on a machine shared with other runs (load average 6 to 8 on 8 cores), with the wall and CPU time from `/usr/bin/time -v`:
+
+| corner | version | wall time | CPU time | time points (ends, bands, fine, kicked transient) |
+|---|---|---|---|---|
+| tt | six periods a band, twelve a fine code, whole DCC | 7 min 33 s | 12 min 53 s | 2,066, 43,664, 16,851, 7,811 |
+| tt | as below, before the edge polarity, the short-window rerun and the split noise decks | 4 min 30 s | 7 min 26 s | 1,531, 31,744, 14,267, 7,811 |
+| tt | four periods a band, ten a fine code, DCC input stage | 3 min 35 s | 5 min 56 s | 1,412, 29,099, 13,702, 7,811 |
+
+Figures of the first and last tt runs:
+
+| figure | before | after |
+|---|---|---|
+| f_min_ghz | 4.12471 | 4.12464 |
+| f_max_ghz | 11.2720 | 11.2716 |
+| overlap_pct (band) | 40.14 (2) | 41.19 (4) |
+| band_8ghz, fine_8ghz | 24, 160 | 24, 160 |
+| f_8ghz_ghz | 8.00104 | 8.00105 |
+| band_step_codes | 180.19 | 179.99 |
+| fine_dnl_lsb | 0.171 | 0.131 |
+| fine_table_fit_lsb | 0.140 | 0.054 |
+| kfine_mhz | 1.6956 | 1.6955 |
+| dco_power_mw | 3.4611 | 3.4611 |
+| l100khz_dbc | -61.81 | -61.82 |
+| l1mhz_dbc | -89.77 | -89.78 |
+| flicker_corner_mhz | 1.406 | 1.404 |
+
+Earlier runs, before the cuts, for reference:
 
 | corner | wall time | CPU time | run |
 |---|---|---|---|
@@ -57,4 +101,4 @@ A 4 ps maximum step read every band low, by 0.1 % at 4 GHz and 0.5 % at 11 GHz (
 | tt, coarse-order fault | 8 min 41 s | 12 min 24 s | one band deck run again with long windows |
 | ss, wire = 2 | 5 min 14 s | 9 min 39 s | as ss |
 
-The budget is 3 core-minutes a corner, so the bench costs three to five times its share. The cost is device evaluation at about 7 ms a time point for about 200 BSIM-CMG instances (the DCO with its 52 code-driver devices, the ILFD and the DCC), with about 51,000 points in the band decks at ss, 17,000 in the fine decks and 8,000 in each of the two phase noise transients. The ss run shared the machine with a load of about 6, which raised its time a point.
+The plan's budget is 3 core-minutes a corner.

@@ -6,7 +6,7 @@ The ilfd bench (`build/tb/ilfd`, from `tb/ilfd/ilfd.cpp` and the functions in `t
 
 | run | what is stepped | load on the ILFD's out |
 |---|---|---|
-| band table | the DCO bench's band table at fine 0 and 255 (`measure_dco_bands`), band centres taken as their geometric mean | the DCO bench's own |
+| band centres | every band of the DCO at fine 128 (`measure_dco_centres`), four periods a band, beside the ILFD's own runs | the DCO bench's own |
 | free-running | all 16 codes with the DCO stopped, 1.4 ns each | tspc_div's clock buffer |
 | lock ranges | three rounds of probes for all 16 codes, described in `ilfd.hpp` | tspc_div's clock buffer |
 | divider check | the SAR's codes on 5.0 and 8.0 GHz at 5 % below and above the channel | the whole tspc_div at N2 = 16 |
@@ -23,7 +23,7 @@ The whole divider is 227 transistors and made a step run nine times slower (11 m
 | margin_pct | worst input from 5.0 to 8.0 GHz of how far the best code's lock range extends beyond it on both sides, in percent of the input (the specification's divider_margin) |
 | margin_input_ghz | the input where that worst margin sits |
 | sar_margin_pct | worst over the seven channels of the margin at the code the SAR keeps |
-| map_error_bands | worst over the codes of the band at which the lock-range centre sits, against 2 code + map_offset, map_offset = 0 |
+| map_error_bands | worst over the codes of the band at which the lock-range centre sits, against 2 code + map_offset, map_offset = 0, with each band placed at its fine code 128 |
 | map_offset_mean | mean of that error, the map_offset that would centre it at this corner |
 | centre_offset | worst over the codes of the free-running frequency against the lock-range centre, in half ranges |
 | open_edge_codes | codes whose search ended inside the lock range (the search stops at 16 GHz), left out of the last three figures |
@@ -31,9 +31,22 @@ The whole divider is 227 transistors and made a step run nine times slower (11 m
 | divide3_low_ghz, divide3_high_ghz | lowest and highest input of the ratio scan that divides by 3 |
 | seconds | wall time of the bench |
 
+## Band centres
+
+The logic counts the DCO's position as band + (fine - 128) / W, so a band is placed at its frequency at fine code 128. The bench measures that one code a band, in one transient beside the ILFD's own decks, and reads log frequency linearly between bands. It used to measure the DCO bench's whole band table (64 band ends, six periods each) and take the geometric mean of each band's ends. At tt that table took 341 s of wall time on two processes, and the map error moved from 0.922 to 0.912 bands when the centres replaced it, with every lock range unchanged. The lock-range centres themselves are only known to the resolution of the search (2.5 to 5 % of twice the free-running frequency, about a band), so four periods a band, good to about 1e-4, are ample.
+
 ## Cost
 
-Measured on runs of `make run-bench COMMAND=build/tb/ilfd` at each corner, one bench at a time (the band table runs two ngspice processes side by side, the rest one):
+Runs of `make run-bench COMMAND=build/tb/ilfd` at each corner, one bench at a time, on a machine shared with other runs (load average 6 to 8 on 8 cores), with the wall and CPU time from `/usr/bin/time -v`. The stage columns are wall times from the bench's own timers.
+
+| corner | version | wall time | CPU time | band table | free-running | lock ranges | divider check | ratio scan |
+|---|---|---|---|---|---|---|---|---|
+| tt | whole band table before the ILFD's runs | 11 min 47 s | 12 min 49 s | 341 s | 33 s | 246 s | 47 s | 41 s |
+| tt | band centres beside the ILFD's runs | 3 min 51 s | 5 min 18 s | 90 s, beside | 21 s | 153 s | 30 s | 27 s |
+
+Every figure of the tt run was the same before and after except the two that read the band table: map_error_bands 0.922 and 0.912, map_offset_mean -0.741 and -0.734. margin_pct stayed 27.846 % at 7.999 GHz, sar_margin_pct 27.850 %, centre_offset 0.039, no open edges and no loaded failures, and the divide-by-3 range 7.648 to 8.285 GHz.
+
+Earlier runs, before the band centres, at a lighter load:
 
 | corner | wall time | CPU time | band table (wall) | free-running | lock ranges | divider check | ratio scan |
 |---|---|---|---|---|---|---|---|
@@ -41,7 +54,11 @@ Measured on runs of `make run-bench COMMAND=build/tb/ilfd` at each corner, one b
 | ss | 8.1 min | 11.0 min | 202 s | 22 s | 190 s | 39 s | 35 s |
 | ff | 6.4 min | 8.9 min | 180 s | 21 s | 129 s | 26 s | 24 s |
 
-The plan gives the bench about 4 core-minutes a corner. The ILFD's own runs take 3.3 to 4.8 of them, and the DCO bench's band table, which measures all 64 band ends, takes another 5.6 to 6.2. A band-centre table of one transient at fine 128 took 35 s in the sizing runs.
+The plan gives the bench about 4 core-minutes a corner. The ILFD's own runs take 3.3 to 4.8 of them at a light load, all at a 2 ps maximum step. The free-running deck took 3.2 Newton iterations a time point, and device evaluation was 15.7 s of its 17.0 s of analysis.
+
+## Step size
+
+A larger step was tried on the ILFD's decks and dropped. On the free-running deck at tt a 3 ps maximum step read the codes 0.007 to 0.05 % low and a 4 ps step 0.02 to 0.11 % low, against 2 ps, at two thirds and half the time points. With 3 ps the whole bench at tt (207 s of wall time, 298 s of CPU) moved the low lock-range edge of codes 10 to 15 down by one probe of the search (4.66 to 4.49 GHz for code 10) and the high edge of code 0 from 5.42 to 5.32 GHz, so margin_pct read 29.55 % instead of 27.85 % and map_error_bands 1.28 instead of 0.92. A probe near an edge locks or not on the numerical detail of its run, so every ILFD deck keeps 2 ps.
 
 ## Hazards met
 
