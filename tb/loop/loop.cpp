@@ -577,6 +577,7 @@ struct TransistorResult {
     double error_end = 0;
     double spur_dbc = 0;
     double power_mw = 0;
+    double dco_at_preset = 0;
     std::vector<double> errors;
 };
 
@@ -653,12 +654,21 @@ TransistorResult transistor_run(const Corner& corner, const Presets& presets, co
                  " ps\n";
     std::cout << lines;
 
-    // the first code after the held preset must move against the error
     const auto& fine = wave.signals.at(5);
     auto fine_at = [&](double t) {
         const auto row = std::lower_bound(wave.time.begin(), wave.time.end(), t) - wave.time.begin();
         return fine.at(std::min<std::size_t>(row, fine.size() - 1));
     };
+
+    // DCO at the held preset, from the reference edge before the first sample to the first code
+    const meas::Window held{edges[first_sample_edge - 1], start + 0.5e-9};
+    for (std::size_t row = 0; row < wave.time.size(); ++row)
+        if (wave.time[row] >= held.start && wave.time[row] <= held.stop &&
+            std::fabs(fine[row] - presets.fine) > 0.5)
+            throw Failure("transistor run: the fine code leaves its preset before the first sample");
+    result.dco_at_preset = meas::measure_frequency(meas::in_window(dco_rising, held)).frequency;
+
+    // the first code after the held preset must move against the error
     const double before = fine_at(start + 0.5e-9);
     const double after = fine_at(start + reference_period + 0.5e-9);
     std::cout << ("# fine code " + number(before) + " then " + number(after) + "\n");
@@ -685,8 +695,20 @@ double step_error_percent(const Corner& corner, const Presets& presets, const Tr
 {
     const int band_step = std::isnan(presets.band_step) ? static_cast<int>(band_step_guess)
                                                         : static_cast<int>(std::lround(presets.band_step));
+
+    // the ring's simulated frequency falls by about 0.07 % from a 1 ps to a 2 ps maximum step, and
+    // the whole deck reruns at 1 ps where 2 ps fails, so the table is scaled to the run's own DCO
+    // at the preset; otherwise the offset adds a phase ramp of up to 3 ps a cycle
+    const double scale = tran.dco_at_preset / table_frequency(presets, presets.fine);
+    std::vector<double> frequencies;
+    for (double f : presets.table_frequencies)
+        frequencies.push_back(f * scale);
+    std::cout << "# model table scaled by " << number(scale) << " to the transistor run's DCO at fine "
+              << presets.fine << " (" << number(tran.dco_at_preset / 1e9) << " GHz, "
+              << number((scale - 1) * table_frequency(presets, presets.fine) / 1e6) << " MHz above the table)\n";
+
     const model::Blocks blocks = model::one_band_blocks(
-        presets.band, presets.table_codes, presets.table_frequencies, band_step, presets.tdc.step,
+        presets.band, presets.table_codes, frequencies, band_step, presets.tdc.step,
         presets.tdc.setpoint, presets.tdc.window_centre, presets.tdc.dt, presets.tdc.dt2);
     model::Presets start;
     start.n2 = divide_ratio / 2;
