@@ -41,6 +41,7 @@ The ff transistor run overshoots because the 5.5 MHz offset is a real frequency 
 | attempt | change | result |
 |---|---|---|
 | 1 | model run outside the bench on the ff figures of the clean-clone run, table scaled to the DCO of the transistor run | 1.7 % of the step over the ten cycles |
-| 2 | the loop bench at ff with the scaling (`make run-bench`, the clean-clone run's sources) | step_error_pct 5.66 % (the table scaled by 1.00069, 5.51 MHz); every other figure as in the clean-clone run, with settle_locked and tran_correct 1 |
+| 2 | the loop bench at ff with the scaling (the runner's environment on a copy of the committed sources, 58 min 8 s of wall time, 95.8 core-minutes) | step_error_pct 5.66 % (the table scaled by 1.00069, 5.51 MHz); every other figure as in the clean-clone run, with settle_locked and tran_correct 1 |
+| 3 | the model outside the bench on the tt and ss figures of the clean-clone run, each table scaled to its transistor run's DCO at the preset (0.11 MHz and 0.08 MHz below the table) | 6.03 % at tt and 7.24 % at ss, against 6.97 % and 5.92 % unscaled |
 
 In the bench run the model trails the transistors by 0.2 to 1.7 ps from the second cycle on, as at tt and ss.
