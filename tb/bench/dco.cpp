@@ -15,7 +15,12 @@ namespace {
 
 constexpr double nominal_step_codes = 180.0;
 constexpr int all_codes = 31 * 180 + 255;
-constexpr double settle_time = 100e-12;
+// the ilfd and the band lines take up to 250 ps to settle after a band step: at ss, four
+// periods counted from 100 ps read up to 450 ppm off (124 ppm rms over the bands) and from
+// 250 ps up to 110 ppm (21 ppm rms). the fine deck's steps are small, and its windows read
+// the same from 100 and 300 ps
+constexpr double band_settle = 250e-12;
+constexpr double fine_settle = 100e-12;
 constexpr double start_time = 300e-12;
 constexpr double code_edge = 20e-12;
 constexpr int band_periods = 4;
@@ -78,13 +83,13 @@ std::string stepped_bit(const std::string& net, const std::vector<int>& levels, 
 // the guesses only size the windows. a window left with too few periods comes back with no
 // periods and, where it holds two edges, a rough frequency
 std::vector<DcoPoint> sweep_once(const Corner& corner, const std::string& stem, const std::vector<DcoCode>& codes,
-                                 const std::vector<double>& guesses, int periods)
+                                 const std::vector<double>& guesses, int periods, double settle)
 {
     std::vector<double> starts;
     double t = start_time;
     for (double guess : guesses) {
         starts.push_back(t);
-        t += settle_time + (periods + window_margin) / guess;
+        t += settle + (periods + window_margin) / guess;
     }
     const double stop = t;
 
@@ -118,7 +123,7 @@ std::vector<DcoPoint> sweep_once(const Corner& corner, const std::string& stem, 
 
         // count from whichever edge comes first after the settle time, so no window waits more
         // than half a period for its first edge
-        const meas::Window window{starts[i] + settle_time, end};
+        const meas::Window window{starts[i] + settle, end};
         auto inside = meas::in_window(rises, window);
         const auto falling = meas::in_window(falls, window);
         if (!falling.empty() && (inside.empty() || falling.front() < inside.front()))
@@ -148,9 +153,9 @@ std::vector<DcoPoint> sweep_once(const Corner& corner, const std::string& stem, 
 // own, each window sized from the rough frequency of its first one, or for the slowest code of
 // the dco where it had none
 std::vector<DcoPoint> sweep(const Corner& corner, const std::string& stem, const std::vector<DcoCode>& codes,
-                            const std::vector<double>& guesses, int periods, double slowest)
+                            const std::vector<double>& guesses, int periods, double settle, double slowest)
 {
-    auto points = sweep_once(corner, stem, codes, guesses, periods);
+    auto points = sweep_once(corner, stem, codes, guesses, periods, settle);
     std::vector<DcoCode> again;
     std::vector<double> again_guesses;
     std::vector<std::size_t> where;
@@ -166,7 +171,7 @@ std::vector<DcoPoint> sweep(const Corner& corner, const std::string& stem, const
 
     std::cout << "# " << stem << ": " << again.size() << " windows held fewer than " << periods
               << " periods, run again in a deck of their own\n";
-    const auto redone = sweep_once(corner, stem + "_again", again, again_guesses, periods);
+    const auto redone = sweep_once(corner, stem + "_again", again, again_guesses, periods, settle);
     for (std::size_t k = 0; k < redone.size(); ++k) {
         if (redone[k].periods < periods)
             throw Failure(stem + "_again: band " + std::to_string(again[k].band) + " fine " +
@@ -372,7 +377,7 @@ namespace {
 // every unit is on at code 0 and off at the top code, however the banks are wired
 std::pair<double, double> measure_ends(const Corner& corner)
 {
-    const auto ends = sweep(corner, "dco_ends", {{0, 0}, {31, 255}}, {3e9, 7e9}, band_periods, 2e9);
+    const auto ends = sweep(corner, "dco_ends", {{0, 0}, {31, 255}}, {3e9, 7e9}, band_periods, fine_settle, 2e9);
     return {ends[0].frequency, ends[1].frequency};
 }
 
@@ -390,7 +395,7 @@ DcoBands measure_dco_bands(const Corner& corner)
     double total = 0.0;
     for (int b = 0; b < dco_bands; ++b) {
         for (int fine : {0, 255})
-            band_time[b] += settle_time + (band_periods + window_margin) / guess_frequency(f_low, f_high, b, fine);
+            band_time[b] += band_settle + (band_periods + window_margin) / guess_frequency(f_low, f_high, b, fine);
         total += band_time[b];
     }
     int split = 1;
@@ -405,7 +410,7 @@ DcoBands measure_dco_bands(const Corner& corner)
                 codes.push_back({b, fine});
                 guesses.push_back(guess_frequency(f_low, f_high, b, fine));
             }
-        return sweep(corner, stem, codes, guesses, band_periods, f_low);
+        return sweep(corner, stem, codes, guesses, band_periods, band_settle, f_low);
     };
     auto low = std::async(std::launch::async, part, 0, split, "dco_bands_low");
     auto high = std::async(std::launch::async, part, split, dco_bands, "dco_bands_high");
@@ -432,7 +437,7 @@ std::vector<DcoPoint> measure_dco_centres(const Corner& corner, int fine)
         codes.push_back({b, fine});
         guesses.push_back(guess_frequency(f_low, f_high, b, fine));
     }
-    return sweep(corner, "dco_centres", codes, guesses, centre_periods, f_low);
+    return sweep(corner, "dco_centres", codes, guesses, centre_periods, band_settle, f_low);
 }
 
 DcoFine measure_dco_fine(const Corner& corner, const DcoBands& bands, double target)
@@ -470,11 +475,11 @@ DcoFine measure_dco_fine(const Corner& corner, const DcoBands& bands, double tar
     const std::size_t half = codes.size() / 2;
     auto first = std::async(std::launch::async, [&] {
         return sweep(corner, "dco_fine_a", {codes.begin(), codes.begin() + half},
-                     {guesses.begin(), guesses.begin() + half}, fine_periods, bands.f_min);
+                     {guesses.begin(), guesses.begin() + half}, fine_periods, fine_settle, bands.f_min);
     });
     auto second = std::async(std::launch::async, [&] {
         return sweep(corner, "dco_fine_b", {codes.begin() + half, codes.end()}, {guesses.begin() + half, guesses.end()},
-                     fine_periods, bands.f_min);
+                     fine_periods, fine_settle, bands.f_min);
     });
     auto points = first.get();
     for (const auto& point : second.get())
@@ -514,7 +519,7 @@ DcoFineSweep measure_dco_fine_all(const Corner& corner, const DcoBands& bands, c
             codes.push_back({fine.band, code});
             guesses.push_back(1.0 / interpolate_period(low, high, code));
         }
-        return sweep(corner, stem, codes, guesses, fine_periods, bands.f_min);
+        return sweep(corner, stem, codes, guesses, fine_periods, fine_settle, bands.f_min);
     };
     auto first = std::async(std::launch::async, part, 0, dco_fine_codes / 2, "dco_all_fine_a");
     auto second = std::async(std::launch::async, part, dco_fine_codes / 2, dco_fine_codes, "dco_all_fine_b");

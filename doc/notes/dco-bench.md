@@ -4,14 +4,14 @@ The dco bench (`build/tb/dco`, from `tb/dco/dco.cpp` and the measurement functio
 
 ## Method
 
-Each code gets a window in one transient that steps the code, so the ring keeps running from one code to the next. A window is 100 ps for the code lines and the ILFD to settle, then the periods that the code needs, counted from the first output edge of either polarity after the settle time. The end codes are run first, and the other windows are sized from them, because the period is close to linear in the number of units that are on.
+Each code gets a window in one transient that steps the code, so the ring keeps running from one code to the next. A window is a settling time for the code lines and the ILFD, then the periods that the code needs, counted from the first output edge of either polarity after the settling time. The end codes are run first, and the other windows are sized from them, because the period is close to linear in the number of units that are on.
 
-| run | codes | periods a code |
-|---|---|---|
-| ends | (0, 0) and (31, 255) | 4 |
-| bands, two decks side by side, split at equal guessed run time | every band at fine 0 and 255 | 4 |
-| fine, two decks side by side | at the band holding 8.0 GHz: 0, every single bit, every carry code 2^k - 1, 255, the code for 8.0 GHz, and fine 0 of the next band | 10 |
-| band centres, for the ilfd bench | every band at fine 128 | 4 |
+| run | codes | settling time (ps) | periods a code |
+|---|---|---|---|
+| ends | (0, 0) and (31, 255) | 100 | 4 |
+| bands, two decks side by side, split at equal guessed run time | every band at fine 0 and 255 | 250 | 4 |
+| fine, two decks side by side | at the band holding 8.0 GHz: 0, every single bit, every carry code 2^k - 1, 255, the code for 8.0 GHz, and fine 0 of the next band | 100 | 10 |
+| band centres, for the ilfd bench | every band at fine 128 | 250 | 4 |
 
 The period of a window is the mean of its three-period spans, taken over an even number of consecutive starting edges (`pattern_free_period`). This cancels the ILFD's load pattern whether it repeats every two or every three cycles (see below), so four periods do the work that six did when they were counted end to end. A window that holds fewer periods than its code needs comes back with a rough frequency from the edges it has, and every such code is measured again in a second deck of its own, sized from that frequency. Only a miswired bank does this.
 
@@ -23,7 +23,7 @@ All 256 fine codes do not fit the time budget, so the fine run measures the 17 c
 
 The DCO's output drives one 1-fin inverter of the DCC, whose output drives the first 2-fin edge driver. The rest of the DCC (the other edge drivers, the varactor banks, the code lines and the output stages) sits behind them. The bench copies those two inverters and their wire loads from the corner's netlist (`ilfd::input_stages`) and loads the DCO with them instead of the whole DCC, which had 68 devices against the DCO's 103 and the ILFD's 49.
 
-The fine deck of the tt run below was run twice by hand with the same windows, once with the whole DCC at code 16 and once with the copied stages. The nine frequencies differed by 0.15 to 0.63 ppm, far below the scatter of a window (tens of ppm), and the deck took 57 s of CPU against 89 s.
+One fine deck of the tt run before the cuts (nine codes of band 24, with the whole DCC at code 16) was run again by hand with the same windows and the copied stages in place of the DCC. The nine frequencies moved by 0.15 to 0.63 ppm, far below the scatter of a window (tens of ppm), and the deck took 57 s of CPU against 89 s for the same deck with the whole DCC.
 
 ## Figures
 
@@ -49,7 +49,21 @@ Where the ILFD does not lock to the DCO (near 8 GHz at tt, for instance), its lo
 
 ## Settling after a code step
 
-The ILFD takes longer than the code lines to settle after a code step. On the waveforms of the tt run with six periods a band, counting from 130 ps instead of 100 ps after each step moved single band frequencies by up to 1.6e-4, and the worst overlap from 40.1 % (bands 2 and 3) to 42.1 % (bands 3 and 4). The worst overlap therefore carries a scatter of about 2 points, and the band that holds it can change from run to run. Every overlap stays near 40 to 45 %, against the specification's 15 %.
+The ILFD and the band lines take longer than the 100 ps that the bench first allowed to settle after a code step. A step between fine 0 and 255 (4.6 % in frequency) disturbs the ILFD most, and a step of the band4 line, whose driver has the largest input, settles last. Every band window of one ss deck was run with twelve periods (a copy of the bench with a longer window, stopped after its band decks), and each window's frequency from its last eight periods was taken as its settled value. Against that value:
+
+| counted from (ps after the step) | four periods from either edge, worst (ppm) | rms (ppm) | six periods from a rising edge, worst (ppm) | rms (ppm) |
+|---|---|---|---|---|
+| 100 | 452 | 124 | 450 | 114 |
+| 150 | 142 | 41 | 127 | 33 |
+| 200 | 142 | 24 | 67 | 19 |
+| 250 | 109 | 21 | 53 | 13 |
+| 300 | 66 | 18 | 42 | 12 |
+
+The band windows therefore settle for 250 ps, and read every band end about five times closer to its settled value than the six periods from 100 ps that the bench used before. The residue of about 20 ppm is the ILFD's beat, which the settled values carry too. A fine step moves the frequency by at most 2.7 %, and the fine windows of the tt and ss runs before the cuts read the same, within 30 ppm, counted from 100, 200 or 300 ps, so the fine deck keeps 100 ps.
+
+The first version of the cuts counted the band windows from 100 ps. At ss it read band 16 at fine 0 (all five band lines stepping) 0.24 % low, because its first period ended 345 ps after the step, 1.5 % long.
+
+On the waveforms of the tt run before the cuts, counting from 130 ps instead of 100 ps after each step moved single band frequencies by up to 1.6e-4, and the worst overlap from 40.1 % (bands 2 and 3) to 42.1 % (bands 3 and 4). The worst overlap of that version therefore carried a scatter of about 2 points, and the band that holds it can change from run to run. Every overlap stays near 40 to 45 %, against the specification's 15 %.
 
 ## Noise plots
 
@@ -57,7 +71,7 @@ A `.noise` with a summary leaves its summary plot current, so a `wrdata` of the 
 
 ## Coarse-order fault
 
-With `tests/faults/dco-coarse-order.patch` applied to a copy, the bench at tt (before the cuts below) ran one band deck again with long windows, found f_min and f_max unchanged (4.129 and 11.30 GHz) and an overlap of -124.7 % (bands 13 and 14), and ended with every figure printed and a zero exit, so dco_overlap fails on its figure.
+With `tests/faults/dco-coarse-order.patch` applied to a copy, the bench at tt ran 22 of the 64 band windows again in decks of their own (2 and 20 in the two halves), found f_min and f_max unchanged (4.129 and 11.30 GHz) and an overlap of -124.2 % (bands 29 and 30), and ended with every figure printed and a zero exit after 4 min 8 s of wall time and 7 min 2 s of CPU, so dco_overlap fails on its figure. Before the cuts the same fault ran one whole band deck again with long windows, read -124.7 % (bands 13 and 14) and took 8 min 41 s of wall time and 12 min 24 s of CPU.
 
 ## Step size
 
@@ -65,33 +79,40 @@ A 4 ps maximum step read every band low, by 0.1 % at 4 GHz and 0.5 % at 11 GHz (
 
 ## Run time
 
-The cost is device evaluation, about 7 to 10 ms a time point for the DCO and its loads depending on the load on the machine. Runs through `make run-bench`, one bench at a time, on a machine shared with other runs (load average 6 to 8 on 8 cores), with the wall and CPU time from `/usr/bin/time -v`:
+The cost is device evaluation, about 3.7 Newton iterations a time point (8,515 points of one fine deck took 31,476 iterations, 30.7 s of its 33.5 s in device evaluation). Runs through `make run-bench`, one bench at a time, on a machine shared with other runs (load average 5 to 8 on 8 cores, which moves the CPU time of a point by about a third from run to run), with the wall and CPU time from `/usr/bin/time -v`:
 
-| corner | version | wall time | CPU time | time points (ends, bands, fine, kicked transient) |
+| corner | version | wall time | CPU time | time points (ends, bands, fine, the two noise transients) |
 |---|---|---|---|---|
-| tt | six periods a band, twelve a fine code, whole DCC | 7 min 33 s | 12 min 53 s | 2,066, 43,664, 16,851, 7,811 |
-| tt | as below, before the edge polarity, the short-window rerun and the split noise decks | 4 min 30 s | 7 min 26 s | 1,531, 31,744, 14,267, 7,811 |
-| tt | four periods a band, ten a fine code, DCC input stage | 3 min 35 s | 5 min 56 s | 1,412, 29,099, 13,702, 7,811 |
+| tt | six periods a band and twelve a fine code counted end to end from 100 ps, whole DCC | 7 min 33 s | 12 min 53 s | 2,066, 43,664, 16,851, 15,209 |
+| tt | four periods a band and ten a fine code from 100 ps, DCC input stage | 3 min 35 s | 5 min 56 s | 1,412, 29,099, 13,702, 15,209 |
+| tt | as above, band windows from 250 ps | 3 min 56 s | 7 min 13 s | 1,412, 33,898, 13,688, 15,211 |
+| ss | six and twelve periods from 100 ps, whole DCC | 4 min 46 s | 8 min 47 s | 2,066, 51,524, 16,676, 15,210 |
+| ss | four and ten periods from 100 ps, DCC input stage | 2 min 44 s | 5 min 9 s | 1,411, 34,072, 13,548, 15,212 |
+| ss | as above, band windows from 250 ps | 3 min 37 s | 6 min 33 s | 1,411, 38,872, 13,550, 15,210 |
 
-Figures of the first and last tt runs:
+The last row of each corner is the bench as it stands. It simulates 19 % fewer time points than before at ss and 17 % fewer at tt, and the DCC's input stage makes each point about a third cheaper. The noise estimate's `.noise` points took 50 s on one process before and 37 s after the cut to two frequencies, and now run on two.
 
-| figure | before | after |
-|---|---|---|
-| f_min_ghz | 4.12471 | 4.12464 |
-| f_max_ghz | 11.2720 | 11.2716 |
-| overlap_pct (band) | 40.14 (2) | 41.19 (4) |
-| band_8ghz, fine_8ghz | 24, 160 | 24, 160 |
-| f_8ghz_ghz | 8.00104 | 8.00105 |
-| band_step_codes | 180.19 | 179.99 |
-| fine_dnl_lsb | 0.171 | 0.131 |
-| fine_table_fit_lsb | 0.140 | 0.054 |
-| kfine_mhz | 1.6956 | 1.6955 |
-| dco_power_mw | 3.4611 | 3.4611 |
-| l100khz_dbc | -61.81 | -61.82 |
-| l1mhz_dbc | -89.77 | -89.78 |
-| flicker_corner_mhz | 1.406 | 1.404 |
+Figures of the runs before the cuts and of the bench as it stands:
 
-Earlier runs, before the cuts, for reference:
+| figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| f_min_ghz | 4.12471 | 4.12462 | 3.55223 | 3.55220 |
+| f_max_ghz | 11.2720 | 11.2715 | 8.68509 | 8.68504 |
+| overlap_pct (band) | 40.14 (2) | 42.64 (3) | 39.15 (4) | 42.64 (0) |
+| band_8ghz, fine_8ghz | 24, 160 | 24, 159 | 30, 97 | 30, 97 |
+| f_8ghz_ghz | 8.00104 | 7.99935 | 7.99977 | 7.99982 |
+| band_step_codes | 180.19 | 180.03 | 180.14 | 179.96 |
+| fine_dnl_lsb | 0.171 | 0.105 | 0.166 | 0.096 |
+| fine_table_fit_lsb | 0.140 | 0.062 | 0.149 | 0.044 |
+| kfine_mhz | 1.6956 | 1.6954 | 1.8624 | 1.8629 |
+| dco_power_mw | 3.4611 | 3.4611 | 2.2381 | 2.2382 |
+| l100khz_dbc | -61.81 | -61.84 | -60.97 | -60.97 |
+| l1mhz_dbc | -89.77 | -89.81 | -88.07 | -88.07 |
+| flicker_corner_mhz | 1.406 | 1.411 | 0.847 | 0.846 |
+
+The worst overlap rose by 2.5 and 3.5 points because the band ends are now read after the ILFD has settled. The ss deck with twelve periods a band gave a settled worst overlap of 42.71 % at band 0, against 42.64 % from the bench, and every overlap of the tt and ss runs now lies between 42.6 and 44.9 %, rising smoothly with the band. At tt the code for 8.0 GHz lies near half way between fine 159 and 160 (159.6 from the band ends before, 159.3 after), so it moved by one code, and the frequency and the noise estimate there moved with it.
+
+Earlier runs, before the cuts, at a lighter load:
 
 | corner | wall time | CPU time | run |
 |---|---|---|---|
@@ -101,4 +122,4 @@ Earlier runs, before the cuts, for reference:
 | tt, coarse-order fault | 8 min 41 s | 12 min 24 s | one band deck run again with long windows |
 | ss, wire = 2 | 5 min 14 s | 9 min 39 s | as ss |
 
-The plan's budget is 3 core-minutes a corner.
+The plan's budget is 3 core-minutes a corner, and the bench still takes about twice that.

@@ -42,9 +42,13 @@ Runs of `make run-bench COMMAND=build/tb/ilfd` at each corner, one bench at a ti
 | corner | version | wall time | CPU time | band table | free-running | lock ranges | divider check | ratio scan |
 |---|---|---|---|---|---|---|---|---|
 | tt | whole band table before the ILFD's runs | 11 min 47 s | 12 min 49 s | 341 s | 33 s | 246 s | 47 s | 41 s |
-| tt | band centres beside the ILFD's runs | 3 min 51 s | 5 min 18 s | 90 s, beside | 21 s | 153 s | 30 s | 27 s |
+| tt | band centres beside the ILFD's runs, counted from 100 ps | 3 min 51 s | 5 min 18 s | 90 s, beside | 21 s | 153 s | 30 s | 27 s |
+| ss | whole band table before the ILFD's runs | 7 min 52 s | 10 min 54 s | 227 s | 16 s | 158 s | 36 s | 36 s |
+| ss | band centres beside the ILFD's runs, counted from 250 ps | 4 min 48 s | 6 min 48 s | 125 s, beside | 20 s | 203 s | 35 s | 30 s |
 
-Every figure of the tt run was the same before and after except the two that read the band table: map_error_bands 0.922 and 0.912, map_offset_mean -0.741 and -0.734. margin_pct stayed 27.846 % at 7.999 GHz, sar_margin_pct 27.850 %, centre_offset 0.039, no open edges and no loaded failures, and the divide-by-3 range 7.648 to 8.285 GHz.
+At both corners every lock range, and so every figure that does not read the band table, was the same before and after: margin_pct 27.846 % at tt and 28.221 % at ss, sar_margin_pct 27.850 % and 28.663 %, centre_offset 0.039 and 0.082, no open edges and no loaded failures, and the divide-by-3 range 7.648 to 8.285 GHz at tt and 7.393 to 8.009 GHz at ss. The figures that read the band table moved by less than 0.011 band: map_error_bands from 0.922 to 0.912 at tt and from 1.085 to 1.082 at ss, map_offset_mean from -0.741 to -0.734 and from -0.822 to -0.819. The band centres are counted from 250 ps after each step, as the DCO bench's bands are (see the notes on the DCO bench).
+
+The CPU time of the ILFD's own runs varies with the load on the machine (the lock ranges took 158 s before and 203 s after at ss, on the same decks), so the cut is the band table's: 64 band ends in two decks replaced by 32 centres in one, beside the rest.
 
 Earlier runs, before the band centres, at a lighter load:
 
