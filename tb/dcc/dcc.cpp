@@ -13,6 +13,8 @@
 #include <string>
 #include <vector>
 
+#include <sys/resource.h>
+
 namespace {
 
 using namespace bench;
@@ -25,21 +27,26 @@ constexpr int code_count = 32;
 constexpr double sigma_one_fin = 30e-3;
 const std::vector<std::string> mismatch_cells = {"dcc", "outbuf", "duty_det", "strongarm"};
 
-// search deck timing, from tb/dcc/search.sp: the first comparator clock is at 8.5 ns and
-// the tenth decision is read on the falling edge at 46.5 ns, when the final code is set
-constexpr double first_decision = 8.5e-9;
+// search deck timing, from tb/dcc/search.sp: the first comparator clock is at 6.5 ns and
+// the tenth decision is read on the falling edge at 44.5 ns, when the final code is set
+constexpr double first_decision = 6.5e-9;
 constexpr double reference_period = 4e-9;
 constexpr int decisions = 10;
-constexpr double final_from = 47.0e-9;
-constexpr double search_stop = 48.5e-9;
+constexpr double final_from = 45.0e-9;
+constexpr double search_stop = 46.5e-9;
 
 // the sweep holds each code for 1.4 ns and measures its last 0.75 ns
-constexpr double sweep_start = 3.0e-9;
+constexpr double sweep_start = 1.5e-9;
 constexpr double sweep_hold = 1.4e-9;
 constexpr double sweep_measured = 0.75e-9;
 
 constexpr double probe_stop = 1.5e-9;
 constexpr double probe_from = 0.6e-9;
+constexpr double probe_step = 2e-12;
+
+// a 4 ps limit gained little, because the edges of nine paths already hold the step near
+// 2.5 ps, and the run at tt stopped on a step too small at 42.5 ns
+constexpr double search_step = 2e-12;
 
 std::string fill(std::string text, const std::map<std::string, std::string>& values)
 {
@@ -137,47 +144,96 @@ std::string write_mismatch(const Corner& corner)
 
 // dco code nearest 8 GHz
 
-double dco_frequency(const Corner& corner, int band, int fine)
-{
-    const std::string stem = "dco_b" + std::to_string(band) + "_f" + std::to_string(fine);
-    const std::string deck = fill(template_text(corner, "dco_probe.sp"),
-                                  {{"HEADER", corner.header},
-                                   {"NETLIST", corner.netlist},
-                                   {"DCO_CODE", code_sources("band", 5, band, corner.vdd) +
-                                                    code_sources("fine", 8, fine, corner.vdd)},
-                                   {"STOP", number(probe_stop)},
-                                   {"DATA", stem + ".txt"}});
-    simulate(corner, stem, deck, 2e-12);
-    const meas::Waveform wave = waveform(corner, stem + ".txt", probe_stop);
-    const auto edges = meas::in_window(rising(wave, 0, corner.vdd / 2), {probe_from, probe_stop});
-    return meas::measure_frequency(edges).frequency;
-}
-
 struct DcoCode {
     int band = 0;
     int fine = 0;
     double frequency = 0;
 };
 
-// largest code at or below the target by bisection (the frequency rises with either
-// code), then the nearer of it and the next fine code
-DcoCode find_dco_code(const Corner& corner)
+class DcoProbe {
+public:
+    explicit DcoProbe(const Corner& corner) : corner_(corner) {}
+
+    double frequency(int band, int fine)
+    {
+        const auto known = measured_.find({band, fine});
+        if (known != measured_.end())
+            return known->second;
+        const std::string stem = "dco_b" + std::to_string(band) + "_f" + std::to_string(fine);
+        const std::string deck = fill(template_text(corner_, "dco_probe.sp"),
+                                      {{"HEADER", corner_.header},
+                                       {"NETLIST", corner_.netlist},
+                                       {"DCO_CODE", code_sources("band", 5, band, corner_.vdd) +
+                                                        code_sources("fine", 8, fine, corner_.vdd)},
+                                       {"STOP", number(probe_stop)},
+                                       {"DATA", stem + ".txt"}});
+        simulate(corner_, stem, deck, probe_step);
+        const meas::Waveform wave = waveform(corner_, stem + ".txt", probe_stop);
+        const auto edges = meas::in_window(rising(wave, 0, corner_.vdd / 2), {probe_from, probe_stop});
+        const double value = meas::measure_frequency(edges).frequency;
+        measured_[{band, fine}] = value;
+        return value;
+    }
+
+    int probes() const { return static_cast<int>(measured_.size()); }
+
+private:
+    const Corner& corner_;
+    std::map<std::pair<int, int>, double> measured_;
+};
+
+// the largest code from first to last whose frequency is at or below the target, or
+// first when none is. the frequency rises with the code and the period is close to
+// linear in it, so after both ends of the range each trial is the code that the
+// bracket's periods point at, and that trial and the one above it usually close the
+// bracket. two trials in a row on the same side fall back to a bisection step
+template <typename Frequency>
+int largest_at_or_below(int first, int last, Frequency frequency)
 {
-    int band = 0;
-    for (int bit = 4; bit >= 0; --bit) {
-        const int trial = band | (1 << bit);
-        if (dco_frequency(corner, trial, 0) <= target_frequency)
-            band = trial;
+    int below = first - 1;
+    int above = last + 1;
+    double below_period = 0, above_period = 0;
+    int same_side = 0;
+    bool last_below = false;
+    const double target_period = 1 / target_frequency;
+
+    while (above - below > 1) {
+        int trial;
+        if (below < first)
+            trial = first;
+        else if (above > last)
+            trial = last;
+        else if (same_side >= 2)
+            trial = (below + above) / 2;
+        else {
+            const double share = (below_period - target_period) / (below_period - above_period);
+            trial = below + static_cast<int>(std::floor(share * (above - below)));
+        }
+        trial = std::clamp(trial, below + 1, above - 1);
+
+        const double value = frequency(trial);
+        const bool is_below = value <= target_frequency;
+        same_side = (is_below == last_below) ? same_side + 1 : 1;
+        last_below = is_below;
+        if (is_below) {
+            below = trial;
+            below_period = 1 / value;
+        } else {
+            above = trial;
+            above_period = 1 / value;
+        }
     }
-    int fine = 0;
-    for (int bit = 7; bit >= 0; --bit) {
-        const int trial = fine | (1 << bit);
-        if (dco_frequency(corner, band, trial) <= target_frequency)
-            fine = trial;
-    }
-    DcoCode code{band, fine, dco_frequency(corner, band, fine)};
+    return std::max(below, first);
+}
+
+// the band at fine 0, then the fine code, then the nearer of it and the next fine code
+DcoCode find_dco_code(DcoProbe& probe)
+{
+    const int band = largest_at_or_below(0, 31, [&](int code) { return probe.frequency(code, 0); });
+    const int fine = largest_at_or_below(0, 255, [&](int code) { return probe.frequency(band, code); });
+    DcoCode code{band, fine, probe.frequency(band, fine)};
     if (fine < 255) {
-        const double above = dco_frequency(corner, band, fine + 1);
+        const double above = probe.frequency(band, fine + 1);
         if (std::fabs(above - target_frequency) < std::fabs(code.frequency - target_frequency))
             code = {band, fine + 1, above};
     }
@@ -321,22 +377,42 @@ int code_at(const meas::Waveform& wave, int first_bit, double at, double vdd)
     return code;
 }
 
+// cpu seconds of every child process that has ended
+double child_seconds()
+{
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+void stage_time(const std::string& stage, double& mark)
+{
+    const double now = child_seconds();
+    std::cout << "# cpu " << stage << ": " << now - mark << " s\n";
+    mark = now;
+}
+
 }
 
 int main()
 {
     const auto started = std::chrono::steady_clock::now();
+    double mark = child_seconds();
     try {
         const Corner corner = read_corner();
         write_spiceinit(corner);
 
         const Logic logic = build_logic(corner);
+        stage_time("logic build", mark);
         const std::string mismatch = write_mismatch(corner);
-        const DcoCode code = find_dco_code(corner);
+        DcoProbe probe(corner);
+        const DcoCode code = find_dco_code(probe);
         std::cout << "# dco: band " << code.band << ", fine " << code.fine << ", " << code.frequency / 1e9
                   << " GHz\n";
+        stage_time(std::to_string(probe.probes()) + " dco probes", mark);
 
-        simulate(corner, "search", search_deck(corner, code, logic, mismatch), 2e-12);
+        simulate(corner, "search", search_deck(corner, code, logic, mismatch), search_step);
+        stage_time("search deck", mark);
         const meas::Waveform wave = waveform(corner, "search.txt", search_stop);
         const double vdd = corner.vdd;
 
@@ -379,6 +455,6 @@ int main()
         return 1;
     }
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-    std::cout << "# bench time " << seconds << " s\n";
+    std::cout << "# bench time " << seconds << " s, cpu of the child processes " << child_seconds() << " s\n";
     return 0;
 }

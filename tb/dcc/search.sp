@@ -26,10 +26,12 @@ Cout z vss 20f
 .ends
 
 * reference, reset and start
-* reset covers the falling edge at 2.5 ns and start the one at 6.5 ns, which begins the search
-Vref ref_a 0 pulse(0 {vdd} 0.5n 30p 30p 1.97n 4n)
-Vrst rst_a 0 pwl(0 0 3n 0 3.02n {vdd})
-Vstart start_a 0 pwl(0 0 3n 0 3.02n {vdd} 7n {vdd} 7.02n 0)
+* ref starts high, so its first falling edge comes at 0.5 ns. reset covers that edge and start
+* the one at 4.5 ns, which begins the search. the logic acts on falling edges only, so one
+* edge in reset is enough
+Vref ref_a 0 pulse({vdd} 0 0.5n 30p 30p 1.97n 4n)
+Vrst rst_a 0 pwl(0 0 1n 0 1.02n {vdd})
+Vstart start_a 0 pwl(0 0 1n 0 1.02n {vdd} 5n {vdd} 5.02n 0)
 abridge [ref_a rst_a start_a] [d_ref d_rst d_start] tobits
 .model tobits adc_bridge(in_low=@LOW@ in_high=@HIGH@ rise_delay=1p fall_delay=1p)
 .model drive dac_bridge(out_low=0 out_high=@VDD@ t_rise=20p t_fall=20p)

@@ -4,11 +4,11 @@ The dcc bench (`build/tb/dcc`, from `tb/dcc/dcc.cpp` and the decks `tb/dcc/*.sp`
 
 ## Form
 
-The bench first finds the DCO code nearest 8.0 GHz by bisection, band at fine 0 and then fine, with the DCO loaded by the DCC (`tb/dcc/dco_probe.sp`, 1.5 ns a probe). It fails if no code comes within 1 % of 8.0 GHz.
+The bench first finds the DCO code nearest 8.0 GHz, band at fine 0 and then fine, with the DCO loaded by the DCC (`tb/dcc/dco_probe.sp`, 1.5 ns a probe at a 2 ps maximum step). Each search probes both ends of its range and then the code that the periods of the bracket's ends point at, because the period is close to linear in either code. Two trials on the same side in a row fall back to a bisection step, and no code is probed twice. The result is the same code a bisection finds whenever the frequency rises with the code. The nearer of that code and the next fine code is used. The bench fails if no code comes within 1 % of 8.0 GHz.
 
 It then writes a copy of the dcc, outbuf, duty_det and strongarm cells for each sample, each device with BSIM-CMG's delvtrand drawn from a normal distribution of 30 mV over the square root of its fin count. Sample k draws from a Mersenne Twister seeded with k, in the order of the devices in the netlist. The DCO's own devices carry no offset.
 
-One transient (`tb/dcc/search.sp`, one `tb/dcc/path.sp` a sample) holds the DCO at that code, driving eight output paths and a ninth without mismatch. Each sample's path is the DCC, the outbuf, the spine load (50 fF of wire and the BUFx16f drawn as its two stages with the extracted capacitance of its input net), the detector on the spine and the comparator. The eight searches are the Verilated `hcg_dcc`, eight instances in one d_cosim wrapper (`tb/dcc/dcc_cosim.sv`), on a 250 MHz reference with 30 ps edges. Their outputs reach the blocks through a bridge and 1 kOhm, with 1 fF of wire on every net. The search starts on the falling edge at 6.5 ns and sets its final code at 46.5 ns. The spine's duty is measured at the 50 % crossings over the 12 cycles from 47.0 to 48.5 ns. The ninth path steps through every code for 1.4 ns each and gives the step and the range from the duty over the last 0.75 ns of each code.
+One transient (`tb/dcc/search.sp`, one `tb/dcc/path.sp` a sample) holds the DCO at that code, driving eight output paths and a ninth without mismatch. Each sample's path is the DCC, the outbuf, the spine load (50 fF of wire and the BUFx16f drawn as its two stages with the extracted capacitance of its input net), the detector on the spine and the comparator. The eight searches are the Verilated `hcg_dcc`, eight instances in one d_cosim wrapper (`tb/dcc/dcc_cosim.sv`), on a 250 MHz reference with 30 ps edges. Their outputs reach the blocks through a bridge and 1 kOhm, with 1 fF of wire on every net. The reference starts high, reset covers its first falling edge at 0.5 ns, and start covers the one at 4.5 ns, which begins the search. The final code is set at 44.5 ns, and the spine's duty is measured at the 50 % crossings over the 12 cycles from 45.0 to 46.5 ns. The ninth path steps through every code for 1.4 ns each from 1.5 ns and gives the step and the range from the duty over the last 0.75 ns of each code. The transient runs at trap with a 2 ps maximum step.
 
 | figure | meaning |
 |---|---|
@@ -22,7 +22,45 @@ Note that the vlnggen shim of this ngspice did not compile a wrapper with one 72
 
 ## Cost
 
-Device evaluation sets the cost: the deck holds about 1,100 BSIM-CMG instances and needs about 24,000 time points. The searches cannot go faster than one decision a reference cycle, and ten decisions with the start take 48.5 ns. Eight separate decks cost the same, because one output path alone took 3.7 s of CPU a nanosecond at tt against 28 s for the eight paths together. The bench took 22 min at tt, 22 min at ss and 30 min at ff of CPU (one thread, the times in the table), four to six times the plan's 5 core-minutes a corner.
+Device evaluation sets the cost. The search deck holds about 1,100 BSIM-CMG instances, and a time point takes close to four Newton iterations. The searches cannot go faster than one decision a reference cycle, and ten decisions with the start and the final measurement take 46.5 ns. Eight separate decks cost the same, because one output path alone took 3.7 s of CPU a nanosecond at tt against 28 s for the eight paths together.
+
+Before the cuts below, the bench took 1,653 s of CPU at tt (`/usr/bin/time -v`, 29 min 28 s of wall time beside other benches). The logic build took about 21 s, the 15 DCO probes about 85 s (one code was probed twice) and the search deck the rest. The search deck took 25,046 time points over 48.5 ns, a mean step of 1.94 ps against its limit of 2 ps.
+
+Two cuts are kept, and neither changes a check. The DCO search probes 7 codes at tt where the bisection probed 15, and it reaches the same code. The search starts on the reference's first falling edge after reset, 2 ns earlier than before, so the deck ends at 46.5 ns. The bench prints the CPU time of the logic build, the probes and the search deck.
+
+| run at tt | logic build | DCO probes | search deck | bench, CPU | bench, wall |
+|---|---|---|---|---|---|
+| before the cuts | about 21 s | 15, about 85 s | about 1,550 s | 1,653 s | 29 min 28 s |
+| after the cuts | 16 s | 7, 33 s | 1,347 s | 1,398 s | 23 min 20 s |
+
+Both runs had five or six other simulations beside them on the 8 cores. The same bench before the cuts took 1,337 s of CPU on a quieter machine (see the results), so CPU times from different days differ by a fifth. The cuts save about 15 %, and the bench stays at about 23 min of CPU at tt against the plan's 5 core-minutes a corner and the target of 8. The cost is the time points times the instances, and neither can come down much without dropping a sample, a decision or the accuracy of the step, as the sections below show.
+
+### Maximum step
+
+The step was tried on a 12 ns deck at tt with the DCO at band 24 and fine 159, the path of sample 1 with its comparator (code 16 stepped to 8 at 6.5 ns, comparator clocked at 250 MHz, detector released at 3 ns) and the nominal path at code 0. The run at a 1 ps maximum step is the reference. Duties are at the 50 % crossings over 4.0 to 6.4 ns and 9.5 to 12 ns, and the detector reading is det_p less det_n at 8.45 ns, just before a comparator clock.
+
+| maximum step | options | time points | Newton iterations | CPU | sample 1 spine | nominal spine | detector |
+|---|---|---|---|---|---|---|---|
+| 1 ps | | 12,061 | 40,105 | 98 s | 52.389 %, 46.972 % | 39.480 %, 39.481 % | -18.666 mV |
+| 2 ps | | 6,062 | 22,838 | 86 s | 52.401 %, 46.989 % | 39.518 %, 39.511 % | -18.593 mV |
+| 3 ps | | 4,065 | 16,127 | 40 s | 52.397 %, 47.005 % | 39.529 %, 39.539 % | -18.537 mV |
+| 4 ps | | 3,063 | 12,722 | 38 s | 52.407 %, 47.019 % | 39.560 %, 39.565 % | -18.406 mV |
+| 4 ps | reltol 2e-3 | 3,062 | 12,487 | 33 s | 52.406 %, 47.019 % | 39.556 %, 39.558 % | -18.419 mV |
+| 5 ps | chgtol 1e-17 | 12,983 | 44,525 | 165 s | 52.398 %, 46.972 % | 39.511 %, 39.496 % | -18.712 mV |
+| 6 ps | | 2,076 | 9,512 | 21 s | 52.888 %, 47.274 % | 39.410 %, 39.603 % | -19.923 mV |
+| 8 ps | | 1,964 | 9,722 | 21 s | 52.738 %, 47.331 % | 39.007 %, 39.209 % | -15.882 mV |
+
+The CPU time of the same run varied by half with the load of the shared machine, so the iterations are the steadier measure. Up to 4 ps every duty stayed within 0.09 % and the detector within 0.3 mV (0.04 % of duty) of the 1 ps run, while 6 ps moved the spine by 0.5 %. A charge tolerance of 1e-17 C lets the step control follow the small nodes, which took 1.3 ps steps and twice the iterations of the 2 ps run. A looser reltol saved 2 % of the iterations. Gear integration at 4 ps stopped early.
+
+The whole search deck at a 4 ps limit then took 2.53 ps steps on average, because with nine paths some edge is nearly always under way and the step control held the step near 2.5 ps. It stopped with a step too small at 42.5 ns, the tenth comparator clock, after about 17 min of CPU, and the bench began the deck again at 2 ps as it is built to. That second run was stopped. A 4 ps limit would therefore save about a fifth of the time points and risks a whole second run, so the limit stays at 2 ps.
+
+### Other ideas checked
+
+The nominal path's sweep could run in a deck of its own, but inside the search deck it adds about 96 of the 1,100 instances for the same time. Alone it needs the DCO as well, about 200 instances for 46 ns, so it would cost twice as much.
+
+The DCO's ring could be replaced by a recorded waveform on the input of its own output stage. That removes at most the DCO's 103 instances (under a tenth of the deck), and a source would then stand in for part of the DCO, which the project's rules exclude for the IP's analog blocks. It was not tried.
+
+Built at -O0 (Verilator's `OPT_GLOBAL`), the logic took 16 s against about 21 s, which was not worth a second build setup.
 
 ## Results
 
@@ -34,6 +72,10 @@ Device evaluation sets the cost: the deck holds about 1,100 BSIM-CMG instances a
 | DCC recentred and 25 % longer varactors | ff | band 20, fine 175, 8.0003 GHz | 49.11 % | 50.09 % | 0.87 % | 12.43 %, 11.90 % | 1,828 s |
 | as above, wire = 2 | ff | band 20, fine 176, 8.0001 GHz | 49.48 % | 50.44 % | 1.00 % | 13.25 %, 12.96 % | 1,914 s |
 | as above, wire = 2, midpoint fixed | ss | band 30, fine 100, 7.9997 GHz | 44.55 % | 52.18 % | 2.19 % | 25.59 %, 25.19 % | 1,188 s |
+| as above, before the cuts in the bench | tt | band 24, fine 159, 7.9993 GHz | 49.93 % | 50.55 % | 0.81 % | 11.54 %, 10.97 % | 1,653 s |
+| after the cuts in the bench | tt | band 24, fine 159, 7.9993 GHz | 49.93 % | 50.55 % | 0.82 % | 11.56 %, 10.96 % | 1,398 s |
+
+In the runs at tt before and after the cuts every sample tried the same codes and ended at the same code. The duties agree within 0.002 %, the step within 0.004 % and the ranges within 0.013 %, a little of which comes from the sweep starting at 1.5 ns instead of 3 ns.
 
 The nominal path crosses 50 % near code 9 in the first run at tt and near code 14 in the second. The samples ended at codes 2 to 17 in the first run and at codes 7 to 22 in the second. At ss the nominal path crosses 50 % near code 21 and the samples ended at codes 10 to 31. Sample 2 read low at every trial code in both halves of the search, so it ended at code 31 with 49.84 %, at the top of the range. At ff the nominal path crosses 50 % near code 10 and the samples ended at codes 4 to 15. Every sample at ff ended between 49.1 and 50.1 %, so the loop settles about 0.5 % below 50 % at that corner. That points to the difference between the spine's area, which the detector compares with half the supply, and its 50 % crossings.
 
