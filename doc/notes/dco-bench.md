@@ -73,6 +73,17 @@ A `.noise` with a summary leaves its summary plot current, so a `wrdata` of the 
 
 With `tests/faults/dco-coarse-order.patch` applied to a copy, the bench at tt ran 22 of the 64 band windows again in decks of their own (2 and 20 in the two halves), found f_min and f_max unchanged (4.129 and 11.30 GHz) and an overlap of -124.2 % (bands 29 and 30), and ended with every figure printed and a zero exit after 4 min 8 s of wall time and 7 min 2 s of CPU, so dco_overlap fails on its figure. Before the cuts the same fault ran one whole band deck again with long windows, read -124.7 % (bands 13 and 14) and took 8 min 41 s of wall time and 12 min 24 s of CPU.
 
+## Cuts tried and dropped
+
+Each was tried on the waveforms or decks of the tt run before the cuts.
+
+| cut | result |
+|---|---|
+| the kicked noise transient alone, its unkicked edges extrapolated from the edges before the first kick | the eight edges before the first kick, in the ring's start-up, read the period 9.4e-5 long, which moved every kick's step (0.10 ps rms) by 0.01 to 0.08 ps (0.035 ps rms), so the run without kicks stays |
+| kicks two periods apart instead of three, which shortens both noise transients by a third | the steps read from the one edge between 1.2 and 2 periods after each kick differed from the full reading by 0.019 ps rms, and 7 of 36 kicks had no such edge |
+| `reltol` 2e-3 on a fine deck, for fewer Newton iterations | 30,770 iterations against 31,476 for the same 8,514 points |
+| `rshunt` of 1 TOhm on the noise deck, which removes the gmin stepping of each bias point | the same densities within 4e-6 and no shorter run |
+
 ## Step size
 
 A 4 ps maximum step read every band low, by 0.1 % at 4 GHz and 0.5 % at 11 GHz (tt, against 2 ps), so the bench keeps 2 ps, which is 44 steps a cycle at the top of the tt range. Nearly every time point of the band decks is at that maximum step (20,681 points over 41.0 ns in one tt deck), so the cost of a deck is its simulated time.
@@ -89,8 +100,9 @@ The cost is device evaluation, about 3.7 Newton iterations a time point (8,515 p
 | ss | six and twelve periods from 100 ps, whole DCC | 4 min 46 s | 8 min 47 s | 2,066, 51,524, 16,676, 15,210 |
 | ss | four and ten periods from 100 ps, DCC input stage | 2 min 44 s | 5 min 9 s | 1,411, 34,072, 13,548, 15,212 |
 | ss | as above, band windows from 250 ps | 3 min 37 s | 6 min 33 s | 1,411, 38,872, 13,550, 15,210 |
+| ff | band windows from 250 ps (load average 4) | 2 min 36 s | 4 min 44 s | 1,415, 31,095, 13,725, 15,211 |
 
-The last row of each corner is the bench as it stands. It simulates 19 % fewer time points than before at ss and 17 % fewer at tt, and the DCC's input stage makes each point about a third cheaper. The noise estimate's `.noise` points took 50 s on one process before and 37 s after the cut to two frequencies, and now run on two.
+The last row of each corner is the bench as it stands. At ff it gave f_min_ghz 4.4649, f_max_ghz 14.263, overlap_pct 42.90 (band 1), band 20 at fine 174 for 8.0 GHz (7.99920 GHz), band_step_codes 179.99, fine_dnl_lsb 0.109, fine_table_fit_lsb 0.063, kfine_mhz 1.6866, dco_power_mw 5.434, l100khz_dbc -62.98, l1mhz_dbc -91.38 and flicker_corner_mhz 1.916, the ff figures of the Results table in the project overview within their scatter, except the worst overlap, which rose from 39.5 % for the reason below. It simulates 19 % fewer time points than before at ss and 17 % fewer at tt, and the DCC's input stage makes each point about a third cheaper. The noise estimate's `.noise` points took 50 s on one process before and 37 s after the cut to two frequencies, and now run on two.
 
 Figures of the runs before the cuts and of the bench as it stands:
 

@@ -33,7 +33,7 @@ The whole divider is 227 transistors and made a step run nine times slower (11 m
 
 ## Band centres
 
-The logic counts the DCO's position as band + (fine - 128) / W, so a band is placed at its frequency at fine code 128. The bench measures that one code a band, in one transient beside the ILFD's own decks, and reads log frequency linearly between bands. It used to measure the DCO bench's whole band table (64 band ends, six periods each) and take the geometric mean of each band's ends. At tt that table took 341 s of wall time on two processes, and the map error moved from 0.922 to 0.912 bands when the centres replaced it, with every lock range unchanged. The lock-range centres themselves are only known to the resolution of the search (2.5 to 5 % of twice the free-running frequency, about a band), so four periods a band, good to about 1e-4, are ample.
+The logic counts the DCO's position as band + (fine - 128) / W, so a band is placed at its frequency at fine code 128. The bench measures that one code a band, in one transient beside the ILFD's own decks, and reads log frequency linearly between bands. It used to measure the DCO bench's whole band table (64 band ends, six periods each) and take the geometric mean of each band's ends. At tt that table took 341 s of wall time on two processes. The lock-range centres themselves are only known to the resolution of the search (2.5 to 5 % of twice the free-running frequency, about a band), so four periods a band, good to about 1e-4, are ample.
 
 ## Cost
 
@@ -43,10 +43,12 @@ Runs of `make run-bench COMMAND=build/tb/ilfd` at each corner, one bench at a ti
 |---|---|---|---|---|---|---|---|---|
 | tt | whole band table before the ILFD's runs | 11 min 47 s | 12 min 49 s | 341 s | 33 s | 246 s | 47 s | 41 s |
 | tt | band centres beside the ILFD's runs, counted from 100 ps | 3 min 51 s | 5 min 18 s | 90 s, beside | 21 s | 153 s | 30 s | 27 s |
+| tt | band centres counted from 250 ps | 4 min 1 s | 5 min 47 s | 109 s, beside | 22 s | 161 s | 32 s | 27 s |
 | ss | whole band table before the ILFD's runs | 7 min 52 s | 10 min 54 s | 227 s | 16 s | 158 s | 36 s | 36 s |
 | ss | band centres beside the ILFD's runs, counted from 250 ps | 4 min 48 s | 6 min 48 s | 125 s, beside | 20 s | 203 s | 35 s | 30 s |
+| ff | band centres counted from 250 ps (load average 4) | 3 min 18 s | 4 min 32 s | 75 s, beside | 14 s | 119 s | 32 s | 33 s |
 
-At both corners every lock range, and so every figure that does not read the band table, was the same before and after: margin_pct 27.846 % at tt and 28.221 % at ss, sar_margin_pct 27.850 % and 28.663 %, centre_offset 0.039 and 0.082, no open edges and no loaded failures, and the divide-by-3 range 7.648 to 8.285 GHz at tt and 7.393 to 8.009 GHz at ss. The figures that read the band table moved by less than 0.011 band: map_error_bands from 0.922 to 0.912 at tt and from 1.085 to 1.082 at ss, map_offset_mean from -0.741 to -0.734 and from -0.822 to -0.819. The band centres are counted from 250 ps after each step, as the DCO bench's bands are (see the notes on the DCO bench).
+At both corners every lock range, and so every figure that does not read the band table, was the same before and after: margin_pct 27.846 % at tt and 28.221 % at ss, sar_margin_pct 27.850 % and 28.663 %, centre_offset 0.039 and 0.082, no open edges and no loaded failures, and the divide-by-3 range 7.648 to 8.285 GHz at tt and 7.393 to 8.009 GHz at ss. The figures that read the band table moved by less than 0.011 band: map_error_bands from 0.922 to 0.920 at tt and from 1.085 to 1.082 at ss, map_offset_mean from -0.741 to -0.736 and from -0.822 to -0.819 (0.912 and -0.734 at tt with the centres counted from 100 ps). The band centres are counted from 250 ps after each step, as the DCO bench's bands are (see the notes on the DCO bench). At ff the bench gave margin_pct 29.41 % at 6.50 GHz, sar_margin_pct 29.41 %, map_error_bands 0.533 (mean -0.220), centre_offset 0.040, one open edge (code 15 still locks at 16 GHz, where the search stops), no loaded failures and no divide-by-3 step in the ratio scan, as before the cuts (notes on the ILFD's replica bias and on its divide-by-3 lock).
 
 The CPU time of the ILFD's own runs varies with the load on the machine (the lock ranges took 158 s before and 203 s after at ss, on the same decks), so the cut is the band table's: 64 band ends in two decks replaced by 32 centres in one, beside the rest.
 
