@@ -75,7 +75,7 @@ With `tests/faults/dco-coarse-order.patch` applied to a copy, the bench at tt ra
 
 ## Cuts tried and dropped
 
-Each was tried on the waveforms or decks of the tt run before the cuts.
+Each was tried at tt on the waveforms or decks of the runs below.
 
 | cut | result |
 |---|---|
@@ -135,3 +135,5 @@ Earlier runs, before the cuts, at a lighter load:
 | ss, wire = 2 | 5 min 14 s | 9 min 39 s | as ss |
 
 The plan's budget is 3 core-minutes a corner, and the bench still takes about twice that.
+
+The model bench calls the same functions for its DCO figures. Run at tt from a clean copy of the project with these cuts (`make run-bench COMMAND=build/model/bench CORNER=tt`), its DCO measurements took 210 s of wall time (335 s in the last recorded run before the cuts) and gave band 24 at fine 159 for 8.0 GHz, W 180.03, K_fine 1.695 MHz a code and -89.81 dBc/Hz at 1 MHz, the figures of the dco bench at tt above.

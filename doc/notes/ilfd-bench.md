@@ -50,7 +50,7 @@ Runs of `make run-bench COMMAND=build/tb/ilfd` at each corner, one bench at a ti
 
 At both corners every lock range, and so every figure that does not read the band table, was the same before and after: margin_pct 27.846 % at tt and 28.221 % at ss, sar_margin_pct 27.850 % and 28.663 %, centre_offset 0.039 and 0.082, no open edges and no loaded failures, and the divide-by-3 range 7.648 to 8.285 GHz at tt and 7.393 to 8.009 GHz at ss. The figures that read the band table moved by less than 0.011 band: map_error_bands from 0.922 to 0.920 at tt and from 1.085 to 1.082 at ss, map_offset_mean from -0.741 to -0.736 and from -0.822 to -0.819 (0.912 and -0.734 at tt with the centres counted from 100 ps). The band centres are counted from 250 ps after each step, as the DCO bench's bands are (see the notes on the DCO bench). At ff the bench gave margin_pct 29.41 % at 6.50 GHz, sar_margin_pct 29.41 %, map_error_bands 0.533 (mean -0.220), centre_offset 0.040, one open edge (code 15 still locks at 16 GHz, where the search stops), no loaded failures and no divide-by-3 step in the ratio scan, as before the cuts (notes on the ILFD's replica bias and on its divide-by-3 lock).
 
-The CPU time of the ILFD's own runs varies with the load on the machine (the lock ranges took 158 s before and 203 s after at ss, on the same decks), so the cut is the band table's: 64 band ends in two decks replaced by 32 centres in one, beside the rest.
+The model bench calls the same free-running and lock-range runs, unchanged, and its ILFD measurements took 259 s of wall time at tt in the same run as the DCO's 210 s (233 s in the last recorded run before the cuts, at a lighter load). The CPU time of the ILFD's own runs varies with the load on the machine (the lock ranges took 158 s before and 203 s after at ss, on the same decks), so the cut is the band table's: 64 band ends in two decks replaced by 32 centres in one, beside the rest.
 
 Earlier runs, before the band centres, at a lighter load:
 
