@@ -40,18 +40,18 @@ The runs at tt had five or six other simulations beside them on the 8 cores. An 
 
 The step was tried on a 12 ns deck at tt with the DCO at band 24 and fine 159, the path of sample 1 with its comparator (code 16 stepped to 8 at 6.5 ns, comparator clocked at 250 MHz, detector released at 3 ns) and the nominal path at code 0. The run at a 1 ps maximum step is the reference. Duties are at the 50 % crossings over 4.0 to 6.4 ns and 9.5 to 12 ns, and the detector reading is det_p less det_n at 8.45 ns, just before a comparator clock.
 
-| maximum step | options | time points | Newton iterations | CPU | sample 1 spine | nominal spine | detector |
+| maximum step | options | accepted time points | Newton iterations | CPU | sample 1 spine | nominal spine | detector |
 |---|---|---|---|---|---|---|---|
-| 1 ps | | 12,061 | 40,105 | 98 s | 52.389 %, 46.972 % | 39.480 %, 39.481 % | -18.666 mV |
-| 2 ps | | 6,062 | 22,838 | 86 s | 52.401 %, 46.989 % | 39.518 %, 39.511 % | -18.593 mV |
-| 3 ps | | 4,065 | 16,127 | 40 s | 52.397 %, 47.005 % | 39.529 %, 39.539 % | -18.537 mV |
-| 4 ps | | 3,063 | 12,722 | 38 s | 52.407 %, 47.019 % | 39.560 %, 39.565 % | -18.406 mV |
-| 4 ps | reltol 2e-3 | 3,062 | 12,487 | 33 s | 52.406 %, 47.019 % | 39.556 %, 39.558 % | -18.419 mV |
-| 5 ps | chgtol 1e-17 | 12,983 | 44,525 | 165 s | 52.398 %, 46.972 % | 39.511 %, 39.496 % | -18.712 mV |
-| 6 ps | | 2,076 | 9,512 | 21 s | 52.888 %, 47.274 % | 39.410 %, 39.603 % | -19.923 mV |
-| 8 ps | | 1,964 | 9,722 | 21 s | 52.738 %, 47.331 % | 39.007 %, 39.209 % | -15.882 mV |
+| 1 ps | | 12,060 | 40,105 | 98 s | 52.389 %, 46.972 % | 39.480 %, 39.481 % | -18.666 mV |
+| 2 ps | | 6,061 | 22,838 | 86 s | 52.401 %, 46.989 % | 39.518 %, 39.511 % | -18.593 mV |
+| 3 ps | | 4,064 | 16,127 | 40 s | 52.397 %, 47.005 % | 39.529 %, 39.539 % | -18.537 mV |
+| 4 ps | | 3,062 | 12,722 | 38 s | 52.407 %, 47.019 % | 39.560 %, 39.565 % | -18.406 mV |
+| 4 ps | reltol 2e-3 | 3,061 | 12,487 | 33 s | 52.406 %, 47.019 % | 39.556 %, 39.558 % | -18.419 mV |
+| 5 ps | chgtol 1e-17 | 9,325 (3,658 rejected) | 44,525 | 165 s | 52.398 %, 46.972 % | 39.511 %, 39.496 % | -18.712 mV |
+| 6 ps | | 2,071 | 9,512 | 21 s | 52.888 %, 47.274 % | 39.410 %, 39.603 % | -19.923 mV |
+| 8 ps | | 1,686 (278 rejected) | 9,722 | 21 s | 52.738 %, 47.331 % | 39.007 %, 39.209 % | -15.882 mV |
 
-The CPU time of the same run varied by half with the load of the shared machine, so the iterations are the steadier measure. Up to 4 ps every duty stayed within 0.09 % and the detector within 0.3 mV (0.04 % of duty) of the 1 ps run, while 6 ps moved the spine by 0.5 %. A charge tolerance of 1e-17 C lets the step control follow the small nodes, which took 1.3 ps steps and twice the iterations of the 2 ps run. A looser reltol saved 2 % of the iterations. Gear integration at 4 ps stopped early.
+An iteration took from 2.4 to 3.7 ms of CPU across these runs with the load of the shared machine, so the iterations are the steadier measure. Up to 4 ps every duty stayed within 0.09 % and the detector within 0.3 mV (0.04 % of duty) of the 1 ps run, while 6 ps moved the spine by 0.5 %. A charge tolerance of 1e-17 C lets the step control follow the small nodes, which took 1.3 ps steps and twice the iterations of the 2 ps run. A looser reltol saved 2 % of the iterations. Gear integration at 4 ps stopped early.
 
 The whole search deck at a 4 ps limit then took 2.53 ps steps on average, because with nine paths some edge is nearly always under way and the step control held the step near 2.5 ps. It stopped with a step too small at 42.5 ns, the tenth comparator clock, after about 17 min of CPU, and the bench began the deck again at 2 ps as it is built to. That second run was stopped. A 4 ps limit would therefore save about a fifth of the time points and risks a whole second run, so the limit stays at 2 ps.
 
