@@ -20,6 +20,19 @@ all: dcc
 
 dcc: $(DCC_PROGRAM)
 
-$(DCC_PROGRAM): tb/dcc/dcc.cpp $(wildcard tb/bench/*.hpp) meas/meas.hpp $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a
+$(DCC_PROGRAM): tb/dcc/dcc.cpp tb/dcc/code_search.hpp $(wildcard tb/bench/*.hpp) meas/meas.hpp $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeas -Itb/bench $< $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a -lfftw3 -lm -o $@
+
+DCC_SEARCH_TEST := $(BUILD)/tb/dcc_code_search_test
+
+.PHONY: dcc-code-search-test
+
+TEST_TARGETS += dcc-code-search-test
+
+dcc-code-search-test: $(DCC_SEARCH_TEST)
+	@$(DCC_SEARCH_TEST)
+
+$(DCC_SEARCH_TEST): tb/dcc/code_search_test.cpp tb/dcc/code_search.hpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $< -o $@

@@ -1,4 +1,5 @@
 #include "bench.hpp"
+#include "code_search.hpp"
 
 #include <algorithm>
 #include <chrono>
@@ -182,55 +183,13 @@ private:
     std::map<std::pair<int, int>, double> measured_;
 };
 
-// the largest code from first to last whose frequency is at or below the target, or
-// first when none is. the frequency rises with the code and the period is close to
-// linear in it, so after both ends of the range each trial is the code that the
-// bracket's periods point at, and that trial and the one above it usually close the
-// bracket. two trials in a row on the same side fall back to a bisection step
-template <typename Frequency>
-int largest_at_or_below(int first, int last, Frequency frequency)
-{
-    int below = first - 1;
-    int above = last + 1;
-    double below_period = 0, above_period = 0;
-    int same_side = 0;
-    bool last_below = false;
-    const double target_period = 1 / target_frequency;
-
-    while (above - below > 1) {
-        int trial;
-        if (below < first)
-            trial = first;
-        else if (above > last)
-            trial = last;
-        else if (same_side >= 2)
-            trial = (below + above) / 2;
-        else {
-            const double share = (below_period - target_period) / (below_period - above_period);
-            trial = below + static_cast<int>(std::floor(share * (above - below)));
-        }
-        trial = std::clamp(trial, below + 1, above - 1);
-
-        const double value = frequency(trial);
-        const bool is_below = value <= target_frequency;
-        same_side = (is_below == last_below) ? same_side + 1 : 1;
-        last_below = is_below;
-        if (is_below) {
-            below = trial;
-            below_period = 1 / value;
-        } else {
-            above = trial;
-            above_period = 1 / value;
-        }
-    }
-    return std::max(below, first);
-}
-
 // the band at fine 0, then the fine code, then the nearer of it and the next fine code
 DcoCode find_dco_code(DcoProbe& probe)
 {
-    const int band = largest_at_or_below(0, 31, [&](int code) { return probe.frequency(code, 0); });
-    const int fine = largest_at_or_below(0, 255, [&](int code) { return probe.frequency(band, code); });
+    const int band =
+        dcc::largest_at_or_below(0, 31, target_frequency, [&](int code) { return probe.frequency(code, 0); });
+    const int fine =
+        dcc::largest_at_or_below(0, 255, target_frequency, [&](int code) { return probe.frequency(band, code); });
     DcoCode code{band, fine, probe.frequency(band, fine)};
     if (fine < 255) {
         const double above = probe.frequency(band, fine + 1);

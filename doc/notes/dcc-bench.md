@@ -4,7 +4,7 @@ The dcc bench (`build/tb/dcc`, from `tb/dcc/dcc.cpp` and the decks `tb/dcc/*.sp`
 
 ## Form
 
-The bench first finds the DCO code nearest 8.0 GHz, band at fine 0 and then fine, with the DCO loaded by the DCC (`tb/dcc/dco_probe.sp`, 1.5 ns a probe at a 2 ps maximum step). Each search probes both ends of its range and then the code that the periods of the bracket's ends point at, because the period is close to linear in either code. Two trials on the same side in a row fall back to a bisection step, and no code is probed twice. The result is the same code a bisection finds whenever the frequency rises with the code. The nearer of that code and the next fine code is used. The bench fails if no code comes within 1 % of 8.0 GHz.
+The bench first finds the DCO code nearest 8.0 GHz, band at fine 0 and then fine, with the DCO loaded by the DCC (`tb/dcc/dco_probe.sp`, 1.5 ns a probe at a 2 ps maximum step). Each search probes both ends of its range and then the code that the periods of the bracket's ends point at, because the period is close to linear in either code. Two trials on the same side in a row fall back to a bisection step, and no code is probed twice. The result is the same code a bisection finds whenever the frequency rises with the code. The nearer of that code and the next fine code is used. The bench fails if no code comes within 1 % of 8.0 GHz. `make test` runs the search (`tb/dcc/code_search_test.cpp`) against a bisection on six made-up curves (period linear or curved in the code, frequency linear, flat runs of equal frequencies, one jump), with the target at every code's frequency, halfway between codes and outside the range. It gives the bisection's code in every case, and fewer probes on average where the period is linear.
 
 It then writes a copy of the dcc, outbuf, duty_det and strongarm cells for each sample, each device with BSIM-CMG's delvtrand drawn from a normal distribution of 30 mV over the square root of its fin count. Sample k draws from a Mersenne Twister seeded with k, in the order of the devices in the netlist. The DCO's own devices carry no offset.
 
