@@ -174,7 +174,8 @@ int coarse_band(const Corner& corner, double target)
     probes.push_back({31, 255});
     auto points = sweep_dco(corner, "dco_bands", probes);
     for (const auto& point : points)
-        std::cout << "# band " << point.band << " fine " << point.fine << ": " << point.frequency / 1e9 << " GHz\n";
+        std::cout << ("# band " + std::to_string(point.band) + " fine " + std::to_string(point.fine) + ": " +
+                      number(point.frequency / 1e9) + " GHz\n");
 
     double combined = -1;
     for (std::size_t i = 1; i < points.size(); ++i) {
@@ -205,7 +206,8 @@ void find_dco_presets(const Corner& corner, double target, Presets& presets)
             table.push_back({band + 1, 0});
         auto points = sweep_dco(corner, "dco_fine_" + std::to_string(band), table);
         for (const auto& point : points)
-            std::cout << "# band " << point.band << " fine " << point.fine << ": " << point.frequency / 1e9 << " GHz\n";
+            std::cout << ("# band " + std::to_string(point.band) + " fine " + std::to_string(point.fine) + ": " +
+                          number(point.frequency / 1e9) + " GHz\n");
 
         presets.band = band;
         presets.table_codes.clear();
@@ -282,41 +284,45 @@ double table_frequency(const Presets& presets, double code)
 }
 
 // the SAR's criterion: a binary search for the free-running frequency nearest half the
-// target with the DCO stopped, then the neighbour; the code must then divide the running DCO by 2
-double ilfd_free_running(const Corner& corner, const Presets& presets, int code)
+// target with the DCO stopped, then the neighbour. a stopped DCO holds its output, so its
+// codes do not matter and the search runs beside the DCO's
+double ilfd_free_running(const Corner& corner, int code)
 {
     const double stop = 3e-9;
     const std::string stem = "ilfd_free_" + std::to_string(code);
-    std::string deck = front_end(corner, presets.band, presets.fine, code, false, false);
+    std::string deck = front_end(corner, 0, 0, code, false, false);
     deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
     deck += "wrdata " + stem + ".txt v(ilfd_out)\necho loop_deck_done\n.endc\n.end\n";
     simulate(corner, stem, deck, 2e-12);
     meas::Waveform wave = waveform(corner, stem + ".txt", stop);
     auto edges = meas::in_window(rising(wave, 0, corner.vdd / 2), {1.0e-9, stop});
     const double frequency = meas::measure_frequency(edges).frequency;
-    std::cout << "# ilfd code " << code << " free-running: " << frequency / 1e9 << " GHz\n";
+    std::cout << ("# ilfd code " + std::to_string(code) + " free-running: " + number(frequency / 1e9) + " GHz\n");
     return frequency;
 }
 
-void find_ilfd_preset(const Corner& corner, double target, Presets& presets)
+int choose_ilfd_code(const Corner& corner, double target)
 {
     std::map<int, double> measured;
     auto free_running = [&](int code) {
         if (!measured.count(code))
-            measured[code] = ilfd_free_running(corner, presets, code);
+            measured[code] = ilfd_free_running(corner, code);
         return measured[code];
     };
     int code = 0;
     for (int bit = 3; bit >= 0; --bit)
         if (free_running(code | (1 << bit)) <= target / 2)
             code |= 1 << bit;
-    int best = code;
     if (code < 15 && std::fabs(free_running(code + 1) - target / 2) < std::fabs(free_running(code) - target / 2))
-        best = code + 1;
-    presets.ilfd = best;
+        return code + 1;
+    return code;
+}
 
+// the chosen code must divide the running DCO at the preset by 2
+void check_ilfd_divides(const Corner& corner, const Presets& presets)
+{
     const double lock_stop = 5e-9;
-    std::string check = front_end(corner, presets.band, presets.fine, best, true, true);
+    std::string check = front_end(corner, presets.band, presets.fine, presets.ilfd, true, true);
     check += ".control\nset num_threads=1\ntran 1p " + number(lock_stop) + " 0 MAXSTEP uic\n";
     check += "wrdata ilfd_lock.txt v(dco_out) v(ilfd_out)\necho loop_deck_done\n.endc\n.end\n";
     simulate(corner, "ilfd_lock", check, 2e-12);
@@ -329,11 +335,12 @@ void find_ilfd_preset(const Corner& corner, double target, Presets& presets)
         throw Failure("the ILFD output has no whole cycle in the lock check");
     const bool divides = *std::min_element(counts.begin(), counts.end()) == 2 &&
                          *std::max_element(counts.begin(), counts.end()) == 2;
-    std::cout << "# ilfd code " << best << ": " << counts.size() << " output cycles, DCO cycles in each from "
-              << *std::min_element(counts.begin(), counts.end()) << " to "
-              << *std::max_element(counts.begin(), counts.end()) << "\n";
+    std::cout << ("# ilfd code " + std::to_string(presets.ilfd) + ": " + std::to_string(counts.size()) +
+                  " output cycles, DCO cycles in each from " +
+                  std::to_string(*std::min_element(counts.begin(), counts.end())) + " to " +
+                  std::to_string(*std::max_element(counts.begin(), counts.end())) + "\n");
     if (!divides)
-        throw Miss("the ILFD at code " + std::to_string(best) + " does not divide the DCO by 2");
+        throw Miss("the ILFD at code " + std::to_string(presets.ilfd) + " does not divide the DCO by 2");
 }
 
 // logic through d_cosim, built for this corner's presets
@@ -503,9 +510,10 @@ std::string settle_deck(const Corner& corner, const Presets& presets, const std:
     return deck;
 }
 
-// the d_osc's init_phase moves its edges earlier by that fraction of its period, so the
-// settling run meets the reference edges that the transistor run's probe placed
-double settle_phase(const Corner& corner, const Presets& presets, const std::string& library, double shift)
+// the d_osc's init_phase moves its edges earlier by that fraction of its period, so that div
+// reaches the first sampled reference edge phase_step late
+double settle_phase(const Corner& corner, Presets& presets, const std::string& library, double shift,
+                    const std::shared_future<TdcFigures>& tdc)
 {
     const double probe_stop = nominal_edge(first_sample_edge) - 0.5e-9;
     simulate(corner, "settle_probe", settle_deck(corner, presets, library, shift, 0.0, 0, "settle_probe.txt", true));
@@ -513,6 +521,7 @@ double settle_phase(const Corner& corner, const Presets& presets, const std::str
     auto div_edges = rising(wave, 1, corner.vdd / 2);
     if (div_edges.empty())
         throw Failure("settling probe: no div edge before the filter starts");
+    presets.tdc = tdc.get();
 
     const double period = divide_ratio / table_frequency(presets, presets.fine);
     const double target = nominal_edge(first_sample_edge) + shift - presets.tdc.setpoint + phase_step;
@@ -530,9 +539,11 @@ struct SettleResult {
     double final_error = 0;
 };
 
-SettleResult settling_run(const Corner& corner, const Presets& presets, const std::string& library, double shift)
+// the presets are the run's own copy, which takes the TDC figures once they are measured
+SettleResult settling_run(const Corner& corner, Presets presets, const std::string& library, double shift,
+                          const std::shared_future<TdcFigures>& tdc)
 {
-    const double init_phase = settle_phase(corner, presets, library, shift);
+    const double init_phase = settle_phase(corner, presets, library, shift, tdc);
     std::cout << ("# settling run: d_osc init_phase " + number(init_phase) + " degrees\n");
     const auto edges = reference_edges(first_sample_edge + settle_cycles + 1, shift);
     // a sampler left metastable by an edge on a threshold stopped the run at 10 ps after
@@ -602,9 +613,10 @@ std::string transistor_deck(const Corner& corner, const std::string& library, do
     return deck;
 }
 
-// the one placement pass: the whole deck starts while the filter holds its preset, and its
-// div edges place the reference for both runs
-double place_reference(const Corner& corner, const Presets& presets, const std::string& library)
+// the placement pass: the whole deck starts while the filter holds its preset, and its div
+// edges place the reference of the transistor run
+double place_reference(const Corner& corner, Presets& presets, const std::string& library,
+                       const std::shared_future<TdcFigures>& tdc)
 {
     const double probe_stop = nominal_edge(first_sample_edge) - 0.5e-9;
     simulate(corner, "transistor_probe", transistor_deck(corner, library, 0.0, 0, probe_stop, "transistor_probe.txt"),
@@ -614,7 +626,9 @@ double place_reference(const Corner& corner, const Presets& presets, const std::
     auto dco_edges = meas::in_window(rising(wave, 2, corner.vdd / 2), {settle_from, probe_stop});
     const double f0 = meas::measure_frequency(dco_edges).frequency;
     auto div_edges = meas::in_window(rising(wave, 1, corner.vdd / 2), {0.0, probe_stop});
-    std::cout << "# transistor start-up: DCO at " << f0 / 1e9 << " GHz, " << div_edges.size() << " div edges\n";
+    std::cout << ("# transistor start-up: DCO at " + number(f0 / 1e9) + " GHz, " + std::to_string(div_edges.size()) +
+                  " div edges\n");
+    presets.tdc = tdc.get();
     return reference_shift(div_edges, divide_ratio / f0, presets.tdc.setpoint);
 }
 
@@ -735,11 +749,21 @@ int main()
         write_spiceinit(corner);
         const double target = divide_ratio / reference_period;
 
-        // the TDC does not depend on the DCO, so it is measured alongside the searches
+        // figure lines go out in one write at the end, so that no comment line of a thread
+        // still running can split one
+        std::string figures;
+        auto figure = [&](const std::string& name, double value) { figures += name + " = " + number(value) + "\n"; };
+
+        // neither the TDC nor the stopped ILFD depends on the DCO, so both are measured
+        // alongside the DCO search, one thread each
         Presets presets;
-        auto tdc = std::async(std::launch::async, [&] {
-            StageTimer timer("tdc measurement");
-            return measure_tdc(corner);
+        std::shared_future<TdcFigures> tdc = std::async(std::launch::async, [&] {
+                                                 StageTimer timer("tdc measurement");
+                                                 return measure_tdc(corner);
+                                             }).share();
+        auto ilfd_code = std::async(std::launch::async, [&] {
+            StageTimer timer("ilfd search");
+            return choose_ilfd_code(corner, target);
         });
 
         // a block that cannot reach the target is a design figure, not a failed simulation
@@ -747,87 +771,98 @@ int main()
             StageTimer timer("dco search");
             find_dco_presets(corner, target, presets);
         } catch (const Miss& miss) {
-            tdc.get();
-            std::cout << "# " << miss.what() << "\n";
-            print("dco_reaches_target", 0);
+            tdc.wait();
+            ilfd_code.wait();
+            figure("dco_reaches_target", 0);
+            std::cout << ("# " + std::string(miss.what()) + "\n" + figures);
             return 0;
         }
-        print("dco_reaches_target", 1);
-        try {
-            StageTimer timer("ilfd search");
-            find_ilfd_preset(corner, target, presets);
-        } catch (const Miss& miss) {
-            tdc.get();
-            std::cout << "# " << miss.what() << "\n";
-            print("ilfd_divides", 0);
-            return 0;
-        }
-        print("ilfd_divides", 1);
-        presets.tdc = tdc.get();
-        const LoopGain gain = loop_gain(presets, target);
+        figure("dco_reaches_target", 1);
+        presets.ilfd = ilfd_code.get();
 
-        print("preset_band", presets.band);
-        print("preset_fine", presets.fine);
-        print("preset_ilfd", presets.ilfd);
-        if (!std::isnan(presets.band_step))
-            print("band_step_codes", presets.band_step);
-        else
-            std::cout << "# W not measured: the next band's bottom is outside band " << presets.band << "\n";
-        print("k_fine_mhz", presets.k_fine / 1e6);
-        print("tdc_setpoint_ps", presets.tdc.setpoint * 1e12);
-        print("tdc_step_ps", presets.tdc.step * 1e12);
-        print("window_centre_ps", (presets.tdc.window_centre - presets.tdc.setpoint) * 1e12);
-        print("window_dt_ps", presets.tdc.dt * 1e12);
-        print("window_dt2_ps", presets.tdc.dt2 * 1e12);
-        print("loop_gain_relative", gain.cycle_gain / design_cycle_gain);
-        std::cout << "# gains " << wrapper_default(corner, "KP_AT_16") << " and " << wrapper_default(corner, "KI_AT_16") << "; " << number(gain.ideal_kp) << " and "
-                  << number(gain.ideal_ki) << " would give 5 MHz and a damping of 1.1 here\n";
-
+        // the lock check and the logic build both need only the presets
+        auto divides = std::async(std::launch::async, [&] {
+            StageTimer timer("ilfd lock check");
+            check_ilfd_divides(corner, presets);
+        });
         std::string library;
         {
             StageTimer timer("logic build");
             library = build_logic(corner, presets);
         }
-        double shift = 0;
-        {
-            StageTimer timer("placement pass");
-            shift = place_reference(corner, presets, library);
+        try {
+            divides.get();
+        } catch (const Miss& miss) {
+            tdc.wait();
+            figure("ilfd_divides", 0);
+            std::cout << ("# " + std::string(miss.what()) + "\n" + figures);
+            return 0;
         }
+        figure("ilfd_divides", 1);
 
-        // the two runs share nothing but the presets and the placement, so they run side by
-        // side, one thread each
-        auto settling = std::async(std::launch::async, [&] {
+        // the settling run places its own reference from a behavioural probe, and the placement
+        // pass needs no TDC figure until its run ends, so both start now, each on a copy of the
+        // presets that takes the TDC figures when it needs them
+        auto settling = std::async(std::launch::async, [&, own = presets] {
             StageTimer timer("settling run");
-            return settling_run(corner, presets, library, shift);
+            return settling_run(corner, own, library, 0.0, tdc);
         });
-        auto transistors = std::async(std::launch::async, [&] {
+        auto transistors = std::async(std::launch::async, [&, own = presets]() mutable {
+            double shift = 0;
+            {
+                StageTimer timer("placement pass");
+                shift = place_reference(corner, own, library, tdc);
+            }
             StageTimer timer("transistor run");
-            return transistor_run(corner, presets, library, shift);
+            return transistor_run(corner, own, library, shift);
         });
-        const SettleResult settle = settling.get();
-        const TransistorResult tran = transistors.get();
 
-        print("settle_error_start_ps", settle.start_error * 1e12);
-        print("settle_lock_cycle", settle.lock_cycle);
-        print("settle_held_cycles", settle.held_cycles);
-        print("settle_error_ps", settle.final_error * 1e12);
-        print("settle_locked", settle.locked);
-        print("tran_count_min", tran.count_min);
-        print("tran_count_max", tran.count_max);
-        print("tran_error_start_ps", tran.error_start * 1e12);
-        print("tran_error_end_ps", tran.error_end * 1e12);
-        print("tran_sign_right", tran.sign_right);
-        print("tran_correct", tran.correct);
-        print("spur_dbc", tran.spur_dbc);
+        presets.tdc = tdc.get();
+        const LoopGain gain = loop_gain(presets, target);
+        figure("preset_band", presets.band);
+        figure("preset_fine", presets.fine);
+        figure("preset_ilfd", presets.ilfd);
+        if (!std::isnan(presets.band_step))
+            figure("band_step_codes", presets.band_step);
+        else
+            std::cout << ("# W not measured: the next band's bottom is outside band " + std::to_string(presets.band) +
+                          "\n");
+        figure("k_fine_mhz", presets.k_fine / 1e6);
+        figure("tdc_setpoint_ps", presets.tdc.setpoint * 1e12);
+        figure("tdc_step_ps", presets.tdc.step * 1e12);
+        figure("window_centre_ps", (presets.tdc.window_centre - presets.tdc.setpoint) * 1e12);
+        figure("window_dt_ps", presets.tdc.dt * 1e12);
+        figure("window_dt2_ps", presets.tdc.dt2 * 1e12);
+        figure("loop_gain_relative", gain.cycle_gain / design_cycle_gain);
+        std::cout << ("# gains " + std::to_string(wrapper_default(corner, "KP_AT_16")) + " and " +
+                      std::to_string(wrapper_default(corner, "KI_AT_16")) + "; " + number(gain.ideal_kp) + " and " +
+                      number(gain.ideal_ki) + " would give 5 MHz and a damping of 1.1 here\n");
+
+        const TransistorResult tran = transistors.get();
+        const SettleResult settle = settling.get();
+
+        figure("settle_error_start_ps", settle.start_error * 1e12);
+        figure("settle_lock_cycle", settle.lock_cycle);
+        figure("settle_held_cycles", settle.held_cycles);
+        figure("settle_error_ps", settle.final_error * 1e12);
+        figure("settle_locked", settle.locked);
+        figure("tran_count_min", tran.count_min);
+        figure("tran_count_max", tran.count_max);
+        figure("tran_error_start_ps", tran.error_start * 1e12);
+        figure("tran_error_end_ps", tran.error_end * 1e12);
+        figure("tran_sign_right", tran.sign_right);
+        figure("tran_correct", tran.correct);
+        figure("spur_dbc", tran.spur_dbc);
         if (corner.name == "tt")
-            print("power_mw", tran.power_mw);
+            figure("power_mw", tran.power_mw);
         else
             std::cout << "# power at " << corner.name << ": " << tran.power_mw << " mW\n";
         std::cout.flush();
         {
             StageTimer timer("model step response");
-            print("step_error_pct", step_error_percent(corner, presets, tran));
+            figure("step_error_pct", step_error_percent(corner, presets, tran));
         }
+        std::cout << figures;
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "loop: " << error.what() << "\n";

@@ -70,5 +70,27 @@ The bench took 35 min 24 s of wall time and 58 min 30 s of CPU, against the budg
 | 1 | fewer instances in tdc and ld_window (704 to 531) | 10 % on a 21 ns deck of the three blocks |
 | 2 | chgtol 1e-16 and a 50 ps maximum step in the TDC decks and the settling run | half the time points, but the runs stopped on metastable samplers; 5 ps is needed, and costs about what 10 ps did |
 | 3 | one placement pass for both runs, the settling run placed by a behavioural probe of a few seconds | 4 min 14 s and 3 min 17 s of placement against 6 min before |
+| 4 | each stage started as soon as its inputs exist (see below) | 51 min 3 s of wall time at ff against 58 min 8 s, the same CPU time |
+| 5 | TDC measured from one launch of the line and a few bracketing samples | dropped: the samplers' thresholds depend on the decision before, so the figures moved with the order of the samples (notes on the TDC samplers' history) |
+| 6 | whole deck with `chgtol=1e-16 xmu=0.4` at a 2 ps maximum step, so that ff need not rerun at 1 ps | dropped: the 9.25 ns placement deck at ff ran at about 68 s a simulated nanosecond, slower than the 1 ps rerun with the default options (about 48 s) |
 
-The bench stays over its budget (58.5 core-minutes at ss, about 66 at tt without a rerun). The settling run holds about 45 % of it. What remains is to cut the time points of each reference cycle, which the two div edges through the whole line and the window set.
+## Stages started as soon as their inputs exist
+
+The ILFD's free-running search does not depend on the DCO, because a stopped DCO holds its output whatever its codes, so it runs beside the DCO search and the TDC measurement. The ILFD's lock check runs beside the logic build. The settling run places its own reference from its behavioural probe, so it no longer waits for the placement pass, and the placement pass needs the TDC's set point only after its own run, so it no longer waits for the TDC. Each run takes its own copy of the presets and reads the TDC figures when it needs them. The bench writes its figure lines in one block at the end, so that no comment line of a thread still running can split one.
+
+At ff both whole-deck runs stop at a 2 ps maximum step and are rerun at 1 ps, so the transistor run sets the wall time there. The same bench at ff before and after the change, each alone on its share of the machine with other benches running beside it:
+
+| stage | before (s) | after (s) |
+|---|---|---|
+| DCO search | 323 | 245 |
+| ILFD search (free-running codes, then the lock check) | 228, after the DCO search | 48 beside the DCO search, then 126 beside the logic build |
+| TDC measurement | 568 | 448 |
+| placement pass | 609, after the TDC | 477, from the end of the lock check |
+| settling run | 1,946 | 2,051, with its wait for the TDC |
+| transistor run | 2,253 | 2,196 |
+| whole bench, wall | 3,488 (58 min 8 s) | 3,063 (51 min 3 s) |
+| whole bench, CPU | 5,748 (95.8 core-minutes) | 5,532 (92.2 core-minutes) |
+
+Every figure of the two runs was the same except the settling run's, whose reference is now placed without the transistor run's shift: start error -20.5 against -17.5 ps, lock at cycle 36.0 against 35.0, held 36.0 against 37.0 cycles, final error -1.1 against -1.5 ps, settle_locked 1 in both. The stage times move by up to a fifth between runs with the load of the machine, which other benches shared. The CPU time does not change, because every simulation is still run. At tt the TDC measurement (729 s in the clean-clone run) gates the settling run, which is then the longest chain. From the clean-clone run's stage times the wall time at tt would fall from about 47 to about 43 minutes, because the logic build and the placement pass leave that chain. tt and ss were not rerun with this change.
+
+The bench stays over its budget (58.5 core-minutes at ss, about 66 at tt without a rerun, 92 at ff where both whole-deck runs are rerun at 1 ps) and over the 30 minutes of wall time (51 minutes at ff). The settling run holds about 45 % of it. What remains is to cut the time points of each reference cycle, which the two div edges through the whole line and the window set.
