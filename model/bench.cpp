@@ -8,7 +8,9 @@
 #include <chrono>
 #include <cmath>
 #include <fstream>
+#include <future>
 #include <iostream>
+#include <sstream>
 
 namespace {
 
@@ -40,16 +42,19 @@ void measure_dco(const Corner& corner, model::Blocks& blocks)
         blocks.table_codes.push_back(code);
     blocks.table_frequencies = table.fine.table;
     blocks.band_step_codes = static_cast<int>(std::lround(table.fine.band_step_codes));
-    std::cout << "# dco: band " << table.fine.band << " holds 8.0 GHz at fine " << table.fine.fine << ", W "
-              << table.fine.band_step_codes << " fine codes, K_fine " << table.fine.kfine / 1e6 << " MHz a code\n";
+    std::ostringstream line;
+    line << "# dco: band " << table.fine.band << " holds 8.0 GHz at fine " << table.fine.fine << ", W "
+         << table.fine.band_step_codes << " fine codes, K_fine " << table.fine.kfine / 1e6 << " MHz a code\n";
+    std::cout << line.str();
 
     const auto noise = bench::measure_dco_noise(corner, table.fine);
     blocks.noise_carrier = noise.carrier;
     blocks.thermal_dbc_1mhz = 10 * std::log10(noise.thermal / 1e12);
     blocks.flicker_corner = noise.corner_frequency;
-    std::cout << "# dco noise at " << noise.carrier / 1e9 << " GHz: " << noise.dbc(1e6)
-              << " dBc/Hz at 1 MHz, flicker corner " << noise.corner_frequency / 1e3 << " kHz (" << noise.kicks
-              << " charge kicks and .noise)\n";
+    line.str("");
+    line << "# dco noise at " << noise.carrier / 1e9 << " GHz: " << noise.dbc(1e6) << " dBc/Hz at 1 MHz, flicker corner "
+         << noise.corner_frequency / 1e3 << " kHz (" << noise.kicks << " charge kicks and .noise)\n";
+    std::cout << line.str();
 }
 
 // divide-by-2 range of every code, and divide-by-3 only for the code that the SAR keeps
@@ -84,8 +89,10 @@ void measure_ilfd(const Corner& corner, model::Blocks& blocks)
             low = low > 0 ? std::min(low, result.input) : result.input;
             high = std::max(high, result.input);
         }
-    std::cout << "# ilfd code " << code << " divides by 3 from " << blocks.ilfd_third_low[code] / 1e9 << " to "
-              << blocks.ilfd_third_high[code] / 1e9 << " GHz (0 when never)\n";
+    std::ostringstream line;
+    line << "# ilfd code " << code << " divides by 3 from " << blocks.ilfd_third_low[code] / 1e9 << " to "
+         << blocks.ilfd_third_high[code] / 1e9 << " GHz (0 when never)\n";
+    std::cout << line.str();
 }
 
 void measure_tdc(const Corner& corner, model::Blocks& blocks)
@@ -119,14 +126,23 @@ int main()
         model::Blocks blocks;
         blocks.corner = corner.name;
 
+        // the three blocks share nothing and fill their own fields, so they are measured side by side
         auto timed = [&](const char* name, auto&& body) {
-            const auto start = std::chrono::steady_clock::now();
-            body();
-            std::cout << "# " << name << ": " << elapsed(start) << " s" << std::endl;
+            return std::async(std::launch::async, [&, name, body] {
+                const auto start = std::chrono::steady_clock::now();
+                body();
+                std::cout << ("# " + std::string(name) + ": " + bench::number(elapsed(start)) + " s\n");
+            });
         };
-        timed("dco measurements", [&] { measure_dco(corner, blocks); });
-        timed("ilfd measurements", [&] { measure_ilfd(corner, blocks); });
-        timed("tdc measurements", [&] { measure_tdc(corner, blocks); });
+        auto dco = timed("dco measurements", [&] { measure_dco(corner, blocks); });
+        auto ilfd = timed("ilfd measurements", [&] { measure_ilfd(corner, blocks); });
+        auto tdc = timed("tdc measurements", [&] { measure_tdc(corner, blocks); });
+        dco.wait();
+        ilfd.wait();
+        tdc.wait();
+        dco.get();
+        ilfd.get();
+        tdc.get();
         blocks.edge_jitter = edge_jitter(blocks);
         {
             std::ofstream record(corner.dir + "/blocks.txt");

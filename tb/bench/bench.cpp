@@ -133,7 +133,7 @@ void simulate(const Corner& corner, const std::string& stem, const std::string& 
     const int status = run("cd '" + corner.dir + "' && ngspice -b " + stem + ".sp > " + stem + ".log 2>&1");
     const std::string log = read_file(corner.dir + "/" + stem + ".log");
     if (log.find("imestep too small") != std::string::npos && max_step > 1.1e-12) {
-        std::cout << "# " << stem << ": step too small at a " << max_step * 1e12 << " ps maximum step, run again\n";
+        std::cout << ("# " + stem + ": step too small at a " + number(max_step * 1e12) + " ps maximum step, run again\n");
         simulate(corner, stem, deck, max_step / 2);
         return;
     }

@@ -169,8 +169,8 @@ std::vector<DcoPoint> sweep(const Corner& corner, const std::string& stem, const
     if (again.empty())
         return points;
 
-    std::cout << "# " << stem << ": " << again.size() << " windows held fewer than " << periods
-              << " periods, run again in a deck of their own\n";
+    std::cout << ("# " + stem + ": " + std::to_string(again.size()) + " windows held fewer than " +
+                  std::to_string(periods) + " periods, run again in a deck of their own\n");
     const auto redone = sweep_once(corner, stem + "_again", again, again_guesses, periods, settle);
     for (std::size_t k = 0; k < redone.size(); ++k) {
         if (redone[k].periods < periods)
