@@ -10,7 +10,7 @@ The input sits 25 % above the channel for the first window and 25 % below it for
 |---|---|---|---|---|---|
 | tt | 10 to 16 | 2 N2 input cycles at every N2 | 0.2501 of its period at every N2 | +1, -1 at every N2 but 13, which gave +1, -2 | all seven channels, 41 core-minutes |
 | ss | 10 to 16 | 2 N2 input cycles at every N2 | 0.2501 of its period at every N2 | +1, -1 at every N2 | all seven channels, 39 core-minutes, 23 minutes on two cores |
-
 | ff | 10 and 16 | 20 and 32 input cycles | 0.2501 | +1, -2 at N2 = 10 and +1, -1 at N2 = 16 | two channels, 25 core-minutes, both run again at a 1 ps step after a step-too-small at 2 ps |
+| ff | 11 to 15 | 2 N2 input cycles at every N2 | 0.2501 at every N2 | +1, -1 at N2 = 11, 13 and 15, +1, -2 at N2 = 12 and 14 | one channel at a time (`make ilfd-ratio CORNER=ff N2=11` and so on), 13 to 19 core-minutes a channel, each run again at a 1 ps step |
 
-At every corner run, ratio_failures = 0 and fd_sign_failures = 0. N2 = 11 to 15 were not run at ff. A channel takes about 5 core-minutes, because the divider's 227 transistors set the cost of every time point, so the program is a make target and not part of the sign-off bench.
+At every corner and every N2 from 10 to 16, ratio_failures = 0 and fd_sign_failures = 0. The SAR kept codes 4, 6, 7, 8 and 9 for N2 = 11 to 15 at ff. A channel takes 5 to 19 core-minutes, because the divider's 227 transistors set the cost of every time point and ff needs the 1 ps step, so the program is a make target and not part of the sign-off bench.
