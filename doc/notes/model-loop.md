@@ -67,7 +67,7 @@ The model simulates a microsecond in about 0.5 ms of CPU, against 47,000 s for t
 
 ## Bench time
 
-The bench makes every block measurement itself, one ngspice at a time except the DCO's noise estimate, which runs its two transients side by side. The budget is 6 core-minutes a corner.
+The bench makes every block measurement itself. The DCO, the ILFD and the TDC share nothing, so their measurements run side by side, and the DCO's own decks run two at a time. The budget is 6 core-minutes a corner. The table below is from the bench before the measurements ran side by side.
 
 | part | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
@@ -80,7 +80,14 @@ The bench makes every block measurement itself, one ngspice at a time except the
 
 The run at tt with the logic's new constants took 335 s for the DCO, 233 s for the ILFD, 344 s for the TDC and lock window and 24 s for the model (1,120 cold starts), 935 s of wall time and 1,158 s of CPU in all.
 
-The bench is therefore three to four times over its budget, all of it in the block measurements of the shared bench library.
+With the cheaper DCO and ILFD measurements (notes on the DCO and ILFD benches), two runs at tt through `make run-bench` gave the same figures (bw_mhz 5.13, peaking_db 1.08, jitter_ps 1.73, lock_us 17.68, no failed cold start, drift_lost_lock 0):
+
+| run at tt | DCO (s) | ILFD (s) | TDC and lock window (s) | wall time | CPU |
+|---|---|---|---|---|---|
+| measurements one after another | 197 | 211 | 313 | 12 min 8 s | 14 min 57 s |
+| measurements side by side | 155 | 184 | 306 | 5 min 13 s | 13 min 6 s |
+
+The bench is still about twice its CPU budget, most of it in the TDC staircases and the DCO's decks.
 
 ## Planted fault
 
