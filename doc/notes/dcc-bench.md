@@ -33,8 +33,9 @@ Two cuts are kept, and neither changes a check. The DCO search probes 7 codes at
 | before the cuts | tt | about 21 s | 15, about 85 s | about 1,550 s | 1,653 s | 29 min 28 s |
 | after the cuts | tt | 16 s | 7, 33 s | 1,347 s | 1,398 s | 23 min 20 s |
 | after the cuts | ss | 19 s | 6, 21 s | 1,080 s | 1,121 s | 18 min 44 s |
+| after the cuts | ff | 15 s | 7, 33 s | 1,444 s | 1,495 s | 24 min 55 s |
 
-The runs at tt had five or six other simulations beside them on the 8 cores. An earlier run of the same bench took 1,337 s of CPU at tt (see the results), so CPU times of different runs differ by up to a fifth with the load of the machine. The cuts save about 15 %, and the bench stays at about 23 min of CPU at tt against the plan's 5 core-minutes a corner. The cost is the time points times the instances, and neither can come down much without dropping a sample, a decision or the accuracy of the step, as the sections below show.
+The runs at tt had five or six other simulations beside them on the 8 cores. An earlier run of the same bench took 1,337 s of CPU at tt (see the results), so CPU times of different runs differ by up to a fifth with the load of the machine. The cuts save about 15 %, and the bench stays at 19 to 25 min of CPU a corner against the plan's 5 core-minutes. The cost is the time points times the instances, and neither can come down much without dropping a sample, a decision or the accuracy of the step, as the sections below show.
 
 ### Maximum step
 
@@ -76,8 +77,9 @@ Built at -O0 (Verilator's `OPT_GLOBAL`), the logic took 16 s against about 21 s,
 | as above, before the cuts in the bench | tt | band 24, fine 159, 7.9993 GHz | 49.93 % | 50.55 % | 0.81 % | 11.54 %, 10.97 % | 1,653 s |
 | after the cuts in the bench | tt | band 24, fine 159, 7.9993 GHz | 49.93 % | 50.55 % | 0.82 % | 11.56 %, 10.96 % | 1,398 s |
 | after the cuts in the bench | ss | band 30, fine 97, 7.9998 GHz | 49.83 % | 51.02 % | 1.06 % | 14.22 %, 12.48 % | 1,121 s |
+| after the cuts in the bench | ff | band 20, fine 175, 8.0003 GHz | 49.11 % | 50.09 % | 0.89 % | 12.46 %, 11.88 % | 1,495 s |
 
-In the runs at tt before and after the cuts every sample tried the same codes and ended at the same code. The duties agree within 0.002 %, the step within 0.004 % and the ranges within 0.013 %, a little of which comes from the sweep starting at 1.5 ns instead of 3 ns. At ss the run after the cuts found the same DCO code as the earlier run at ss, the samples again ended at codes 10 to 31 with sample 2 at code 31, and every figure is within about 0.01 % of that run.
+In the runs at tt before and after the cuts every sample tried the same codes and ended at the same code. The duties agree within 0.002 %, the step within 0.004 % and the ranges within 0.013 %, a little of which comes from the sweep starting at 1.5 ns instead of 3 ns. At ss the run after the cuts found the same DCO code as the earlier run at ss, the samples again ended at codes 10 to 31 with sample 2 at code 31, and every figure is within about 0.01 % of that run. At ff the DCO code is the same as in the earlier run at ff, the samples ended at codes 4 to 15 as before, the duties agree within 0.01 %, and the step reads 0.89 % against 0.87 % and the ranges within 0.03 %.
 
 The nominal path crosses 50 % near code 9 in the first run at tt and near code 14 in the second. The samples ended at codes 2 to 17 in the first run and at codes 7 to 22 in the second. At ss the nominal path crosses 50 % near code 21 and the samples ended at codes 10 to 31. Sample 2 read low at every trial code in both halves of the search, so it ended at code 31 with 49.84 %, at the top of the range. At ff the nominal path crosses 50 % near code 10 and the samples ended at codes 4 to 15. Every sample at ff ended between 49.1 and 50.1 %, so the loop settles about 0.5 % below 50 % at that corner. That points to the difference between the spine's area, which the detector compares with half the supply, and its 50 % crossings.
 
