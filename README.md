@@ -29,17 +29,17 @@ Every figure is from the schematic (no block is drawn on ASAP7) or from the loop
 | bandwidth_low, bandwidth_high | 3.5 to 6.5 MHz | 5.13 | 4.20 | 6.35 | as jitter, model |
 | peaking | at most 2 dB | 1.08 | 1.06 | 0.83 | as jitter, model |
 | lock_time | at most 30 us | 17.7 | 19.9 | 19.5 | as jitter, 1,120 cold starts a corner, model |
-| lock_settle | at least 1 | 1 (flag at cycle 35, held 37) | 1 (cycle 32, held 40) | 1 (cycle 36, held 36) | loop bench (tt, ss in the CI run at commit 211e99d, ff through `make run-bench` with the reordered bench), settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window) |
-| lock_tran | at least 1 | 1 (-30.0 to -10.2 ps) | 1 (-29.9 to -10.8 ps) | 1 (-30.0 to +10.0 ps) | as lock_settle, ten reference cycles of the whole transistor deck |
-| ref_spur | at most -32 dBc | -56.1 | -59.8 | -58.2 | as lock_settle, transistor run |
-| power | at most 40 mW at tt | 3.98 mW | | | loop bench in the CI run, transistor run (analog blocks; the logic is not in it) |
-| model_agreement | at most 20 % | 6.03 | 7.24 | 5.66 | ff: loop bench through `make run-bench`; tt, ss: the model rerun on the CI run's figures with the same table scaling; model against the transistor run on the 30 ps step |
+| lock_settle | at least 1 | 1 (flag at cycle 36, held 36) | 1 (cycle 34, held 38) | 1 (cycle 36, held 36) | loop bench through `make run-bench` at each corner with the reordered bench, settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window) |
+| lock_tran | at least 1 | 1 (-29.9 to -10.9 ps) | 1 (-29.9 to -10.8 ps) | 1 (-30.0 to +10.0 ps) | as lock_settle, ten reference cycles of the whole transistor deck |
+| ref_spur | at most -32 dBc | -52.4 | -59.8 | -58.2 | as lock_settle, transistor run |
+| power | at most 40 mW at tt | 3.99 mW | | | as lock_settle, transistor run (analog blocks; the logic is not in it) |
+| model_agreement | at most 20 % | 6.58 | 7.49 | 5.66 | as lock_settle, model against the transistor run on the 30 ps step |
 | logic_bench | 0 failures | 0 of 582 checks | | | logic bench (Icarus, no corner), `make run-bench` |
 | logic_reset | 0 unknowns | 0 | | | logic bench (Icarus, no corner) |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | not built yet | | | |
 | the `_wire2` rows | as their rows | not printed by the benches yet | | | |
 
-At ff the ten-cycle transistor run overshoots from -30.0 to +10.0 ps because its DCO runs 5.5 MHz above the fine table: the whole deck needs a 1 ps step there, and the simulated ring runs about 0.07 % faster at 1 ps than at the 2 ps of the table. The loop bench now scales the model's fine table to the transistor run's own DCO while the preset is held, and the model then follows the run within 1.7 ps (notes on the loop's model agreement). The tt and ss loop rows come from the loop bench in a `signoff run` of a clean clone (`.ci/run`, commit 211e99d), which runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4). The model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The R1 relock (0.5 % off at half a period) locks within its 512 cycles through the phase path's gear shift, which raises both gains eight times while the TDC reading stays clipped before lock (Loop logic, Gear shift).
+At ff the ten-cycle transistor run overshoots from -30.0 to +10.0 ps because its DCO runs 5.5 MHz above the fine table: the whole deck needs a 1 ps step there, and the simulated ring runs about 0.07 % faster at 1 ps than at the 2 ps of the table. The loop bench now scales the model's fine table to the transistor run's own DCO while the preset is held, and the model then follows the run within 1.7 ps (notes on the loop's model agreement). The loop bench runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4). The model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The R1 relock (0.5 % off at half a period) locks within its 512 cycles through the phase path's gear shift, which raises both gains eight times while the TDC reading stays clipped before lock (Loop logic, Gear shift).
 
 Other figures of the block benches:
 

@@ -94,3 +94,18 @@ At ff both whole-deck runs stop at a 2 ps maximum step and are rerun at 1 ps, so
 Every figure of the two runs was the same except the settling run's, whose reference is now placed without the transistor run's shift: start error -20.5 against -17.5 ps, lock at cycle 36.0 against 35.0, held 36.0 against 37.0 cycles, final error -1.1 against -1.5 ps, settle_locked 1 in both. The stage times move by up to a fifth between runs with the load of the machine, which other benches shared. The CPU time does not change, because every simulation is still run. At tt the TDC measurement (729 s in the clean-clone run) gates the settling run, which is then the longest chain. From the clean-clone run's stage times the wall time at tt would fall from about 47 to about 43 minutes, because the logic build and the placement pass leave that chain. tt and ss were not rerun with this change.
 
 The bench stays over its budget (58.5 core-minutes at ss, about 66 at tt without a rerun, 92 at ff where both whole-deck runs are rerun at 1 ps) and over the 30 minutes of wall time (51 minutes at ff). The settling run holds about 45 % of it. What remains is to cut the time points of each reference cycle, which the two div edges through the whole line and the window set.
+
+## The reordered bench at tt and ss
+
+`make run-bench COMMAND=build/tb/loop` at tt and at ss, side by side with each other on an otherwise lightly loaded machine:
+
+| stage | tt (s) | ss (s) |
+|---|---|---|
+| TDC measurement | 268 | 245 |
+| placement pass | 196 | 153 |
+| transistor run | 1,027 | 968 |
+| settling run | 1,543 | 1,245 |
+| whole bench, wall | 1,688 (28 min 8 s) | 1,473 (24 min 33 s) |
+| whole bench, CPU | 3,070 (51 core-minutes) | 2,841 (47 core-minutes) |
+
+Every row was met at both corners: settle_locked 1 (flag at cycle 36.0 and 34.0, held 36.0 and 38.0 cycles), tran_correct 1 (-29.9 to -10.9 ps and -29.9 to -10.8 ps), spur_dbc -52.4 and -59.8 dBc, power_mw 3.99 at tt and step_error_pct 6.58 and 7.49 %. tt and ss now fit the 30 minutes of wall time but not the 45 core-minutes, and ff fits neither.
