@@ -75,8 +75,8 @@ The architecture was reviewed before design by reviewers who had no part in it. 
    * - R10
      - The loop bench took 70 core-minutes at tt, and device evaluation sets the cost.
      - medium
-     - Fewer instances in tdc (422) and ld_window (101), one placement pass for both runs, the two runs side by side.
-     - The loop bench prints the time of each stage. It took 58.5 core-minutes at ss and 86 at tt (with one rerun at half the step), against 45. The budget stays open (pending).
+     - Fewer instances in tdc (422) and ld_window (101), one placement pass for both runs, the two runs side by side, and every stage started as soon as its inputs exist.
+     - The loop bench prints the time of each stage. Through `make run-bench` it took 51 core-minutes and 28 minutes of wall time at tt, 47 and 25 at ss and 92 and 51 at ff, where the whole deck needs a 1 ps step, against 45 core-minutes and 30 minutes. The budget stays open (pending).
    * - R11
      - Decks were copied for each corner, and the DCO deck loaded its output with an ideal 4 fF.
      - medium
