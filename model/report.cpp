@@ -213,14 +213,25 @@ bool report(const Blocks& blocks, std::ostream& out)
         const double locked = band_of_frequency(blocks, 32 * reference_frequency);
         const double top = bands - 1 + 127.0 / blocks.band_step_codes;
         const double bottom = -128.0 / blocks.band_step_codes;
+        if (locked > top || locked < bottom) {
+            out << "# drift: 8.0 GHz lies at band " << fixed(locked, 2) << ", outside the DCO's range, so the lock counts as lost\n";
+            figure(out, "drift_lost_lock", 1);
+            return;
+        }
         const double band_fraction = fine_gain(blocks, static_cast<int>(std::lround(locked)), 128) *
                                      blocks.band_step_codes / (32 * reference_frequency);
         bool lost = false;
         for (double sign : {-1.0, 1.0}) {
             const double room = sign < 0 ? top - locked - drift_margin : locked - bottom - drift_margin;
             const double size = std::min(drift_bands, room);
-            if (size < 1.0)
-                throw Error("less than a band of room to drift " + std::string(sign < 0 ? "down" : "up"));
+            // a DCO locked within a band of its range's end cannot follow a drift that way, which
+            // is the design's failure and not the bench's
+            if (size < 1.0) {
+                out << "# drift " << (sign < 0 ? "down" : "up") << ": only " << fixed(std::max(room, 0.0), 2)
+                    << " bands of room beyond the lock at band " << fixed(locked, 2) << ", so the lock counts as lost\n";
+                lost = true;
+                continue;
+            }
             const double drift = size * band_fraction / (drift_cycles * reference_period);
             DriftRun run;
             try {
@@ -234,8 +245,13 @@ bool report(const Blocks& blocks, std::ostream& out)
                 << drift_cycles * reference_period * 1e6 << " us: band " << run.first_band << " to " << run.last_band
                 << " in " << run.band_steps << " steps, worst phase error " << fixed(run.worst_error * 1e12, 1)
                 << " ps, lock " << (run.lost_lock ? "lost" : "held") << "\n";
-            if (run.band_steps == 0)
-                throw Error("the drift case made no band step");
+            // a fine bank wide enough to take the whole drift leaves the band stepping untested,
+            // so that case fails rather than passes
+            if (run.band_steps == 0) {
+                out << "# drift " << (sign < 0 ? "down" : "up") << " made no band step, so the case counts as lost\n";
+                lost = true;
+                continue;
+            }
             lost = lost || run.lost_lock;
         }
         figure(out, "drift_lost_lock", lost ? 1 : 0);

@@ -57,7 +57,7 @@ Other figures of the block benches:
 
 At tt the jitter of 1.74 ps splits, on the linear loop fitted to the model's step response, into DCO thermal 0.41, DCO flicker 0.30, fine-code quantisation 0.23, TDC quantisation 0.45, reference 0.05, and dividers with TDC 0.01 ps rms, and a run of the model with no random source gives 1.51 ps, so the deterministic jitter of the logic's quantisation sets most of it (notes on the loop model). The whole model bench at tt with new block measurements gave the same rows within 0.03 (bw_mhz 5.32, peaking_db 0.94, jitter_ps 1.70, lock_us 20.8).
 
-The bench times at each corner are in the notes on each bench. Most benches take longer than the plan's budget, and CI as a whole takes longer than 45 minutes on 8 cores, which stands in the pending list.
+The bench times at each corner are in the notes on each bench. Most benches take longer than the plan's budget, and a clean-clone run of `.ci/run` on 8 cores took 89 minutes against the plan's 45, which stands in the pending list.
 
 ## Getting started
 
