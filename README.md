@@ -22,7 +22,7 @@ Every figure is from the schematic (no block is drawn on ASAP7) or from the loop
 |---|---|---|---|---|---|
 | dco_low | at most 5.0 GHz | 4.125 | 3.552 | 4.465 | dco bench through `make run-bench` after the measurement cuts, schematic |
 | dco_high | at least 8.0 GHz | 11.27 | 8.685 | 14.26 | as dco_low |
-| dco_overlap | at least 15 % | 42.6 | 42.6 | 42.9 | dco bench, schematic |
+| dco_overlap | at least 15 % | 42.6 | 42.6 | 42.9 | as dco_low |
 | divider_margin | at least 3 % | 27.8 | 28.2 | 29.4 | ilfd bench through `make run-bench` after the measurement cuts, schematic |
 | duty_low, duty_high | 47.5 % to 52.5 % | 49.93 to 50.55 | 49.83 to 51.02 | 49.11 to 50.09 | dcc bench through `make run-bench` with the interpolating code search, 8 mismatch samples, schematic |
 | jitter | at most 5.0 ps rms | 1.73 | 2.21 | 1.42 | tt: model bench with the gear shift; ss, ff: `build/model/model` rerun on the model bench's earlier block records with the gear shift; model (an estimate from the impulse sensitivity function and .noise) |
