@@ -1,11 +1,14 @@
 #include "bench.hpp"
 
 #include <cctype>
+#include <cerrno>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
+#include <regex>
 #include <sstream>
 
+#include <sys/stat.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -52,6 +55,37 @@ Corner read_corner()
 void write_spiceinit(const Corner& corner)
 {
     write_file(corner.dir + "/.spiceinit", "osdi " + required("PDK_ROOT") + "/asap7/models/osdi/bsimcmg.osdi\n");
+}
+
+Corner with_wire(const Corner& corner, double wire)
+{
+    Corner scaled = corner;
+    scaled.wire = wire;
+    scaled.dir = corner.dir + "/wire" + number(wire);
+    if (mkdir(scaled.dir.c_str(), 0755) != 0 && errno != EEXIST)
+        throw Failure("cannot make " + scaled.dir);
+
+    static const std::regex assignment(R"(((^|[\s,{])wire\s*=\s*)[^\s,}]+)", std::regex::icase);
+    std::istringstream lines(read_file(corner.header));
+    std::string text;
+    int replaced = 0;
+    for (std::string line; std::getline(lines, line);) {
+        std::string head = line.substr(0, 6);
+        for (char& c : head)
+            c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+        if (head == ".param" && std::regex_search(line, assignment)) {
+            line = std::regex_replace(line, assignment, "$01" + number(wire));
+            ++replaced;
+        }
+        text += line + "\n";
+    }
+    if (replaced != 1)
+        throw Failure(corner.header + " sets the wire scale " + std::to_string(replaced) + " times, not once");
+
+    scaled.header = scaled.dir + "/header.sp";
+    write_file(scaled.header, text);
+    write_spiceinit(scaled);
+    return scaled;
 }
 
 std::string number(double value)

@@ -38,6 +38,11 @@ Corner read_corner();
 // writes the .spiceinit that loads the kit's BSIM-CMG model into the run folder
 void write_spiceinit(const Corner& corner);
 
+// the same corner with every wire load scaled by `wire`: a copy of the header with its wire
+// param replaced, and a run folder of its own under the corner's, so decks of the two
+// scales can run side by side
+Corner with_wire(const Corner& corner, double wire);
+
 std::string number(double value);
 void write_file(const std::string& path, const std::string& text);
 std::string read_file(const std::string& path);
