@@ -10,6 +10,13 @@ corner_tt := TT 0.70 25 1.0 1.0 1.0
 corner_ss := SS 0.665 125 1.2 1.2 1.0
 corner_ff := FF 0.735 -40 0.8 0.8 1.0
 
+# the crossings, run once outside sign-off: slow and cold, fast and hot at low supply, and
+# the passives spread against the transistors
+corner_ss_cold := SS 0.665 -40 1.2 1.2 1.0
+corner_ff_hot := FF 0.665 125 0.8 0.8 1.0
+corner_ss_fast_rc := SS 0.665 125 0.8 0.8 1.0
+corner_ff_slow_rc := FF 0.735 -40 1.2 1.2 1.0
+
 .PHONY: all deps headers sim test loop-tt clean
 
 # mk files add their programs to all as well

@@ -30,3 +30,11 @@ $(MEAS_TEST): $(BUILD)/meas/meas_test.o $(MEAS_LIBRARY)
 # the test also runs the program on the files in tests/cases/meas
 meas-test: $(MEAS_TEST) $(MEAS_PROGRAM)
 	$(MEAS_TEST) tests/cases/meas $(MEAS_PROGRAM)
+
+MARGINS := $(BUILD)/meas/margins
+
+meas: $(MARGINS)
+
+$(MARGINS): meas/margins.cpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $< -o $@

@@ -2,9 +2,7 @@
 # sets: make run-bench COMMAND=build/tb/dco CORNER=ss RUN=/tmp/hcg/dco-ss
 # the netlist is an .include line for every block file, the form in which signoff hands over the
 # listed cells
-RUN_CORNER_tt := 0.70 25 1.0 1.0 1.0
-RUN_CORNER_ss := 0.665 125 1.2 1.2 1.0
-RUN_CORNER_ff := 0.735 -40 0.8 0.8 1.0
+# the corner is any corner_<name> of the Makefile
 CORNER ?= tt
 SEED ?= 1
 
@@ -12,9 +10,11 @@ SEED ?= 1
 
 run-bench: headers
 	@test -n "$(COMMAND)" || { echo "name the bench program: COMMAND=..."; exit 1; }
+	@test -n "$(corner_$(CORNER))" || { echo "no corner named $(CORNER) in the Makefile"; exit 1; }
+	@$(MAKE) -s --no-print-directory $(BUILD)/corner/$(CORNER).sp
 	@mkdir -p $(RUN)
 	@for file in $(filter-out spice/henclockgen.sp,$(wildcard spice/*.sp)); do echo ".include \"$(abspath .)/$$file\""; done > $(RUN)/netlist.sp
-	@set -- $(RUN_CORNER_$(CORNER)); \
+	@set -- $(wordlist 2,6,$(corner_$(CORNER))); \
 	  wire=$${WIRE:-$$5}; \
 	  sed "s/^.param wire=.*/.param wire=$$wire/" $(BUILD)/corner/$(CORNER).sp > $(RUN)/header.sp; \
 	  SIGNOFF_CORNER=$(CORNER) SIGNOFF_VDD=$$1 SIGNOFF_TEMP=$$2 SIGNOFF_RSCALE=$$3 SIGNOFF_CSCALE=$$4 \

@@ -1,0 +1,71 @@
+# the wire-load table and the crossings: every bench again outside sign-off, and the tables
+# of rows that meas/margins.cpp writes from the benches' logs
+WIRE_RUNS ?= $(BUILD)/wire
+WIRE1_RUNS ?= $(BUILD)/signoff/henclockgen/spec
+WIRE1_LABEL ?= the sign-off run in $(WIRE1_RUNS)
+CROSS_RUNS ?= $(BUILD)/crossings
+TABLE_JOBS ?= 4
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice tb model rtl meas || echo ", with changes not committed")
+
+program_loop := $(BUILD)/tb/loop
+program_model := $(BUILD)/model/bench
+program_dcc := $(BUILD)/tb/dcc
+program_dco := $(BUILD)/tb/dco
+program_ilfd := $(BUILD)/tb/ilfd
+
+# longest first, so the loop at ff does not start last
+WIRE_JOBS := loop:ff loop:tt loop:ss model:ff model:ss model:tt dcc:ss dcc:tt dcc:ff \
+  dco:tt dco:ss dco:ff ilfd:tt ilfd:ss ilfd:ff
+comma := ,
+CROSS_LIST := ss_cold,ff_hot,ss_fast_rc,ff_slow_rc
+CROSS_CORNERS := $(subst $(comma), ,$(CROSS_LIST))
+CROSS_JOBS := $(foreach b,dcc model dco ilfd,$(foreach c,$(CROSS_CORNERS),$(b):$(c)))
+
+.PHONY: wire-table wire-runs wire-doc crossings crossing-runs crossing-doc bench-job
+
+# one bench at one corner: make bench-job JOB=dco:ss RUNS=folder [WIRE=2]
+bench-job:
+	@bench=$(word 1,$(subst :, ,$(JOB))); corner=$(word 2,$(subst :, ,$(JOB))); \
+	  dir=$(abspath $(RUNS))/$$bench/$$corner; rm -rf $$dir; mkdir -p $$dir; \
+	  echo "started $$bench at $$corner"; \
+	  /usr/bin/time -f "%e %U %S" -o $$dir/time.log \
+	    $(MAKE) -s --no-print-directory run-bench COMMAND=$(program_$(word 1,$(subst :, ,$(JOB)))) \
+	    CORNER=$$corner RUN=$$dir > $$dir/command.log 2> $$dir/stderr.log; \
+	  echo $$? > $$dir/status; echo "$$bench at $$corner: exit $$(cat $$dir/status), $$(cut -d' ' -f1 $$dir/time.log) s"
+
+# the wall and CPU time of each job, for the foot of a table
+define job_times
+  echo; echo "| bench | corner | wall (s) | CPU (s) |"; echo "|---|---|---|---|"; \
+  for job in $(2); do bench=$${job%%:*}; corner=$${job##*:}; \
+    if [ -s $(1)/$$bench/$$corner/time.log ]; then \
+      awk -v b=$$bench -v c=$$corner 'END {printf "| %s | %s | %.0f | %.0f |\n", b, c, $$1, $$2 + $$3}' $(1)/$$bench/$$corner/time.log; \
+    else echo "| $$bench | $$corner | not run | |"; fi; done
+endef
+
+wire-runs: all
+	@printf '%s\n' $(WIRE_JOBS) | xargs -P $(TABLE_JOBS) -I{} $(MAKE) -s --no-print-directory bench-job JOB={} RUNS=$(WIRE_RUNS) WIRE=2
+
+wire-doc: $(MARGINS)
+	@{ $(MARGINS) wire --limits signoff/henclockgen.limits.toml --corners tt,ss,ff --benches dco,ilfd,dcc,model,loop \
+	    --runs $(WIRE1_RUNS) --runs-label "$(WIRE1_LABEL)" --wire2 $(WIRE_RUNS) \
+	    --wire2-label "every bench run with WIRE=2 by make wire-runs at commit $(COMMIT)" \
+	    --generator "make wire-table (meas/margins.cpp)"; status=$$?; \
+	  $(call job_times,$(WIRE_RUNS),$(WIRE_JOBS)); exit $$status; } > doc/wire-table.md
+
+wire-table:
+	@$(MAKE) -s --no-print-directory wire-runs
+	@$(MAKE) -s --no-print-directory wire-doc
+
+crossing-runs: all
+	@printf '%s\n' $(CROSS_JOBS) | xargs -P $(TABLE_JOBS) -I{} $(MAKE) -s --no-print-directory bench-job JOB={} RUNS=$(CROSS_RUNS)
+
+crossing-doc: $(MARGINS)
+	@{ $(MARGINS) corners --limits signoff/henclockgen.limits.toml --corners $(CROSS_LIST) \
+	    --benches dco,ilfd,dcc,model --runs $(CROSS_RUNS) \
+	    --runs-label "each bench by make crossing-runs at commit $(COMMIT)" \
+	    --generator "make crossings (meas/margins.cpp)"; status=$$?; \
+	  $(call job_times,$(CROSS_RUNS),$(CROSS_JOBS)); exit $$status; } > doc/crossings.md
+
+crossings:
+	@$(MAKE) -s --no-print-directory crossing-runs
+	@$(MAKE) -s --no-print-directory crossing-doc
