@@ -38,3 +38,30 @@ meas: $(MARGINS)
 $(MARGINS): meas/margins.cpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $< -o $@
+
+# the table writer on small hand-made logs: a met row, a missed row, a bench that exited
+# with an error, an unparsed line and a folder with no run
+MARGIN_CASES := tests/cases/margins
+
+margins-test: $(MARGINS)
+	@passed=0; failed=0; out=$(BUILD)/meas/margins_test.txt; \
+	check() { if eval "$$2"; then passed=$$((passed + 1)); else failed=$$((failed + 1)); echo "margins-test: $$1 failed"; fi; }; \
+	$(MARGINS) wire --limits $(MARGIN_CASES)/limits.toml --corners tt,ss --benches dco \
+	  --runs $(MARGIN_CASES)/one --wire2 $(MARGIN_CASES)/two > $$out 2> /dev/null; status=$$?; \
+	check "exit on a miss" '[ $$status = 1 ]'; \
+	check "worst corner first" 'grep -A1 -- "---|---|---" $$out | tail -1 | grep -q "| dco_low | at most 5 GHz | tt | 4.1 | 4 | -0.1 | 1 |"'; \
+	check "missed row marked" 'grep -q "| dco_high | at least 8 GHz | ss | 8.7 | 7.9 | -0.8 | -0.1 (missed) bench exited with status 1 |" $$out'; \
+	check "row at its own corners only" '[ $$(grep -c "| dco_power |" $$out) = 1 ]'; \
+	check "count of misses" 'grep -q "^2 of the entries" $$out'; \
+	$(MARGINS) wire --limits $(MARGIN_CASES)/limits.toml --corners tt --benches dco \
+	  --runs $(MARGIN_CASES)/bad --wire2 $(MARGIN_CASES)/two > $$out 2> /dev/null; status=$$?; \
+	check "unparsed line" '[ $$status = 1 ] && grep -q "unparsed line" $$out'; \
+	$(MARGINS) corners --limits $(MARGIN_CASES)/limits.toml --corners tt,ss_cold --benches dco \
+	  --runs $(MARGIN_CASES)/one > $$out 2> /dev/null; status=$$?; \
+	check "missing run" '[ $$status = 1 ] && grep -q "| dco_low | at most 5 GHz | 4.1 | no value (no run) |" $$out'; \
+	$(MARGINS) wire --limits $(MARGIN_CASES)/nokit.toml --corners tt --benches dco \
+	  --runs $(MARGIN_CASES)/one --wire2 $(MARGIN_CASES)/two > $$out 2> /dev/null; status=$$?; \
+	check "missing limits file" '[ $$status = 2 ]'; \
+	echo "margins: $$passed passed, $$failed failed"
+
+TEST_TARGETS += margins-test
