@@ -27,7 +27,7 @@ CROSS_JOBS := $(foreach b,dcc model dco ilfd,$(foreach c,$(CROSS_CORNERS),$(b):$
 bench-job:
 	@bench=$(word 1,$(subst :, ,$(JOB))); corner=$(word 2,$(subst :, ,$(JOB))); \
 	  dir=$(abspath $(RUNS))/$$bench/$$corner; rm -rf $$dir; mkdir -p $$dir; \
-	  echo "started $$bench at $$corner"; \
+	  echo "started $$bench at $$corner"; echo "$(COMMIT)" > $$dir/commit; \
 	  /usr/bin/time -f "%e %U %S" -o $$dir/time.log \
 	    $(MAKE) -s --no-print-directory run-bench COMMAND=$(program_$(word 1,$(subst :, ,$(JOB)))) \
 	    CORNER=$$corner RUN=$$dir > $$dir/command.log 2> $$dir/stderr.log; \
@@ -35,11 +35,12 @@ bench-job:
 
 # the wall and CPU time of each job, for the foot of a table
 define job_times
-  echo; echo "| bench | corner | wall (s) | CPU (s) |"; echo "|---|---|---|---|"; \
+  echo; echo "| bench | corner | commit | wall (s) | CPU (s) |"; echo "|---|---|---|---|---|"; \
   for job in $(2); do bench=$${job%%:*}; corner=$${job##*:}; \
     if [ -s $(1)/$$bench/$$corner/time.log ]; then \
-      awk -v b=$$bench -v c=$$corner 'END {printf "| %s | %s | %.0f | %.0f |\n", b, c, $$1, $$2 + $$3}' $(1)/$$bench/$$corner/time.log; \
-    else echo "| $$bench | $$corner | not run | |"; fi; done
+      awk -v b=$$bench -v c=$$corner -v g="$$(cat $(1)/$$bench/$$corner/commit 2> /dev/null)" \
+        'END {printf "| %s | %s | %s | %.0f | %.0f |\n", b, c, g, $$1, $$2 + $$3}' $(1)/$$bench/$$corner/time.log; \
+    else echo "| $$bench | $$corner | not run | | |"; fi; done
 endef
 
 wire-runs: all
@@ -48,7 +49,7 @@ wire-runs: all
 wire-doc: $(MARGINS)
 	@{ $(MARGINS) wire --limits signoff/henclockgen.limits.toml --corners tt,ss,ff --benches dco,ilfd,dcc,model,loop \
 	    --runs $(WIRE1_RUNS) --runs-label "$(WIRE1_LABEL)" --wire2 $(WIRE_RUNS) \
-	    --wire2-label "every bench run with WIRE=2 by make wire-runs at commit $(COMMIT)" \
+	    --wire2-label "every bench run with WIRE=2 by make wire-runs, at the commits in the table of runs" \
 	    --generator "make wire-table (meas/margins.cpp)"; status=$$?; \
 	  $(call job_times,$(WIRE_RUNS),$(WIRE_JOBS)); exit $$status; } > doc/wire-table.md
 
@@ -62,7 +63,7 @@ crossing-runs: all
 crossing-doc: $(MARGINS)
 	@{ $(MARGINS) corners --limits signoff/henclockgen.limits.toml --corners $(CROSS_LIST) \
 	    --benches dco,ilfd,dcc,model --runs $(CROSS_RUNS) \
-	    --runs-label "each bench by make crossing-runs at commit $(COMMIT)" \
+	    --runs-label "each bench by make crossing-runs, at the commits in the table of runs" \
 	    --generator "make crossings (meas/margins.cpp)"; status=$$?; \
 	  $(call job_times,$(CROSS_RUNS),$(CROSS_JOBS)); exit $$status; } > doc/crossings.md
 
