@@ -316,7 +316,7 @@ int corner_table(const Options& options, const std::vector<Row>& rows)
         for (const auto& corner : options.corners)
             runs[bench + "/" + corner] = read_run(options.first, bench, corner);
     for (const Row& row : rows) {
-        if (!wanted(options, row) || !row.corners.empty())
+        if (!wanted(options, row) || !row.corners.empty() || is_wire2(row))
             continue;
         std::cout << "| " << row.name << " | " << limit_text(row) << " | ";
         for (const auto& corner : options.corners) {
