@@ -22,7 +22,7 @@ dcc: $(DCC_PROGRAM)
 
 $(DCC_PROGRAM): tb/dcc/dcc.cpp tb/dcc/code_search.hpp $(wildcard tb/bench/*.hpp) meas/meas.hpp $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Imeas -Itb/bench $< $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a -lfftw3 -lm -o $@
+	$(CXX) $(CXXFLAGS) -pthread -Imeas -Itb/bench $< $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a -lfftw3 -lm -o $@
 
 DCC_SEARCH_TEST := $(BUILD)/tb/dcc_code_search_test
 
@@ -36,3 +36,11 @@ dcc-code-search-test: $(DCC_SEARCH_TEST)
 $(DCC_SEARCH_TEST): tb/dcc/code_search_test.cpp tb/dcc/code_search.hpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $< -o $@
+
+# 32 mismatch seeds at tt, ss and ff, outside CI, written to doc/dcc-mismatch.md
+DCC_SWEEP_RUN ?= /tmp/hcg/dcc-sweep
+
+.PHONY: dcc-sweep
+
+dcc-sweep: $(DCC_PROGRAM) headers
+	tb/dcc/mismatch_sweep.sh $(DCC_SWEEP_RUN) doc/dcc-mismatch.md

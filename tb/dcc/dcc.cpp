@@ -6,6 +6,8 @@
 #include <cmath>
 #include <cstdint>
 #include <fstream>
+#include <functional>
+#include <future>
 #include <iostream>
 #include <map>
 #include <random>
@@ -126,20 +128,20 @@ std::string mismatched_cell(const std::vector<std::string>& lines, const std::st
     return text;
 }
 
-std::string write_mismatch(const Corner& corner)
+std::string write_mismatch(const Corner& corner, int first_seed)
 {
     const std::string netlist = read_netlist(corner);
     std::string text = "* the output path cells once for each mismatch sample (written by the dcc bench)\n";
     int devices = 0;
     for (int sample = 1; sample <= samples; ++sample) {
-        std::mt19937 generator(static_cast<std::uint32_t>(sample));
+        std::mt19937 generator(static_cast<std::uint32_t>(first_seed + sample - 1));
         for (const std::string& cell : mismatch_cells)
             text += mismatched_cell(cell_lines(netlist, cell), cell, sample, generator, devices);
     }
     const std::string path = corner.dir + "/mismatch.sp";
     write_file(path, text);
-    std::cout << "# mismatch: " << devices / samples << " devices a sample, samples seeded 1 to " << samples
-              << "\n";
+    std::cout << "# mismatch: " << devices / samples << " devices a sample, samples seeded " << first_seed << " to "
+              << first_seed + samples - 1 << "\n";
     return path;
 }
 
@@ -344,76 +346,143 @@ double child_seconds()
     return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
-void stage_time(const std::string& stage, double& mark)
+double seconds_since(std::chrono::steady_clock::time_point start)
 {
-    const double now = child_seconds();
-    std::cout << "# cpu " << stage << ": " << now - mark << " s\n";
-    mark = now;
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
+
+struct ScaleResult {
+    std::string log;
+    std::vector<double> duties;
+    std::vector<double> sweep;
+};
+
+// the dco code, the search deck and its measurements at one wire scale
+ScaleResult run_scale(const Corner& corner, const Logic& logic, const std::string& mismatch, int first_seed)
+{
+    ScaleResult result;
+    std::ostringstream log;
+    const std::string scale = "wire " + number(corner.wire);
+    const auto started = std::chrono::steady_clock::now();
+
+    DcoProbe probe(corner);
+    const DcoCode code = find_dco_code(probe);
+    log << "# " << scale << ", dco: band " << code.band << ", fine " << code.fine << ", " << code.frequency / 1e9
+        << " GHz, " << probe.probes() << " probes in " << seconds_since(started) << " s\n";
+
+    const auto searched = std::chrono::steady_clock::now();
+    simulate(corner, "search", search_deck(corner, code, logic, mismatch), search_step);
+    log << "# " << scale << ", search deck: " << seconds_since(searched) << " s\n";
+    const meas::Waveform wave = waveform(corner, "search.txt", search_stop);
+    const double vdd = corner.vdd;
+
+    // columns: dco_out, spine_sweep, then spine, done and five code bits a sample
+    for (int sample = 1; sample <= samples; ++sample) {
+        const int spine = 2 + (sample - 1) * 7;
+        if (value_at(wave, spine + 1, search_stop - 1e-12) < vdd / 2)
+            throw Failure(scale + ", seed " + std::to_string(first_seed + sample - 1) + ": the search did not finish");
+        std::string trace;
+        for (int k = 0; k < decisions; ++k)
+            trace += " " + std::to_string(code_at(wave, spine + 2, first_decision + k * reference_period - 0.1e-9, vdd));
+        const int final_code = code_at(wave, spine + 2, search_stop - 1e-12, vdd);
+        const double duty = duty_percent(wave, spine, vdd, {final_from, search_stop});
+        log << "# " << scale << ", seed " << first_seed + sample - 1 << ": codes tried" << trace << ", final code " << final_code
+            << ", spine duty " << duty << " %\n";
+        result.duties.push_back(duty);
+    }
+
+    for (int c = 0; c < code_count; ++c) {
+        const double end = sweep_start + (c + 1) * sweep_hold;
+        result.sweep.push_back(duty_percent(wave, 1, vdd, {end - sweep_measured, end}));
+    }
+    double step_min = 100;
+    for (int c = 1; c < code_count; ++c)
+        step_min = std::min(step_min, result.sweep[c] - result.sweep[c - 1]);
+    log << "# " << scale << ", nominal path: duty " << result.sweep[0] << " % at code 0, " << result.sweep[16]
+        << " % at code 16, " << result.sweep[31] << " % at code 31, smallest step " << step_min << " %\n";
+    result.log = log.str();
+    return result;
+}
+
+void print_scale(const ScaleResult& result, const std::string& suffix)
+{
+    double step_max = 0;
+    for (int c = 1; c < code_count; ++c)
+        step_max = std::max(step_max, result.sweep[c] - result.sweep[c - 1]);
+    print("duty_min" + suffix + "_pct", meas::smallest(result.duties));
+    print("duty_max" + suffix + "_pct", meas::largest(result.duties));
+    print("dcc_step" + suffix + "_pct", step_max);
+    print("dcc_range_low" + suffix + "_pct", result.sweep[16] - result.sweep[0]);
+    print("dcc_range_high" + suffix + "_pct", result.sweep[31] - result.sweep[16]);
+}
+
+struct Options {
+    int first_seed = 1;
+    bool wire2 = true;
+};
+
+// --first-seed N draws the samples from seeds N to N + 7, and --no-wire2 leaves out the
+// run at doubled wire loads; the mismatch sweep uses both, the signoff bench neither
+Options read_options(int argc, char** argv)
+{
+    Options options;
+    for (int k = 1; k < argc; ++k) {
+        const std::string word = argv[k];
+        if (word == "--first-seed" && k + 1 < argc)
+            options.first_seed = std::stoi(argv[++k]);
+        else if (word == "--no-wire2")
+            options.wire2 = false;
+        else
+            throw Failure("unknown argument " + word + " (--first-seed N, --no-wire2)");
+    }
+    if (options.first_seed < 1)
+        throw Failure("--first-seed must be at least 1");
+    return options;
 }
 
 }
 
-int main()
+int main(int argc, char** argv)
 {
     const auto started = std::chrono::steady_clock::now();
-    double mark = child_seconds();
     try {
+        const Options options = read_options(argc, argv);
         const Corner corner = read_corner();
         write_spiceinit(corner);
 
         const Logic logic = build_logic(corner);
-        stage_time("logic build", mark);
-        const std::string mismatch = write_mismatch(corner);
-        DcoProbe probe(corner);
-        const DcoCode code = find_dco_code(probe);
-        std::cout << "# dco: band " << code.band << ", fine " << code.fine << ", " << code.frequency / 1e9
-                  << " GHz\n";
-        stage_time(std::to_string(probe.probes()) + " dco probes", mark);
+        std::cout << "# logic build: " << seconds_since(started) << " s\n";
+        const std::string mismatch = write_mismatch(corner, options.first_seed);
 
-        simulate(corner, "search", search_deck(corner, code, logic, mismatch), search_step);
-        stage_time("search deck", mark);
-        const meas::Waveform wave = waveform(corner, "search.txt", search_stop);
-        const double vdd = corner.vdd;
-
-        // columns: dco_out, spine_sweep, then spine, done and five code bits a sample
-        std::vector<double> duties;
-        for (int sample = 1; sample <= samples; ++sample) {
-            const int spine = 2 + (sample - 1) * 7;
-            if (value_at(wave, spine + 1, search_stop - 1e-12) < vdd / 2)
-                throw Failure("sample " + std::to_string(sample) + ": the search did not finish");
-            std::string trace;
-            for (int k = 0; k < decisions; ++k)
-                trace += " " + std::to_string(code_at(wave, spine + 2, first_decision + k * reference_period - 0.1e-9, vdd));
-            const int final_code = code_at(wave, spine + 2, search_stop - 1e-12, vdd);
-            const double duty = duty_percent(wave, spine, vdd, {final_from, search_stop});
-            std::cout << "# sample " << sample << ": codes tried" << trace << ", final code " << final_code
-                      << ", spine duty " << duty << " %\n";
-            duties.push_back(duty);
+        // the doubled wire loads run beside the corner's own scale, with the same samples
+        std::future<ScaleResult> doubled;
+        if (options.wire2) {
+            const Corner wire2 = with_wire(corner, 2.0);
+            doubled = std::async(std::launch::async, run_scale, wire2, std::cref(logic), std::cref(mismatch),
+                                 options.first_seed);
         }
-
-        std::vector<double> sweep;
-        for (int c = 0; c < code_count; ++c) {
-            const double end = sweep_start + (c + 1) * sweep_hold;
-            sweep.push_back(duty_percent(wave, 1, vdd, {end - sweep_measured, end}));
+        std::exception_ptr own_error;
+        ScaleResult own;
+        try {
+            own = run_scale(corner, logic, mismatch, options.first_seed);
+        } catch (...) {
+            own_error = std::current_exception();
         }
-        double step_max = 0, step_min = 100;
-        for (int c = 1; c < code_count; ++c) {
-            step_max = std::max(step_max, sweep[c] - sweep[c - 1]);
-            step_min = std::min(step_min, sweep[c] - sweep[c - 1]);
-        }
-        std::cout << "# nominal path: duty " << sweep[0] << " % at code 0, " << sweep[16] << " % at code 16, "
-                  << sweep[31] << " % at code 31, smallest step " << step_min << " %\n";
+        ScaleResult second;
+        if (options.wire2)
+            second = doubled.get();
+        if (own_error)
+            std::rethrow_exception(own_error);
 
-        print("duty_min_pct", meas::smallest(duties));
-        print("duty_max_pct", meas::largest(duties));
-        print("dcc_step_pct", step_max);
-        print("dcc_range_low_pct", sweep[16] - sweep[0]);
-        print("dcc_range_high_pct", sweep[31] - sweep[16]);
+        std::cout << own.log << second.log;
+        print_scale(own, "");
+        if (options.wire2)
+            print_scale(second, "_wire2");
     } catch (const std::exception& error) {
         std::cerr << "dcc bench: " << error.what() << "\n";
         return 1;
     }
-    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-    std::cout << "# bench time " << seconds << " s, cpu of the child processes " << child_seconds() << " s\n";
+    std::cout << "# bench time " << seconds_since(started) << " s, cpu of the child processes " << child_seconds()
+              << " s\n";
     return 0;
 }
