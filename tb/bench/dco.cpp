@@ -383,14 +383,16 @@ std::pair<double, double> measure_ends(const Corner& corner)
 
 }
 
-DcoBands measure_dco_bands(const Corner& corner)
+DcoBands measure_dco_bands(const Corner& corner, int decks)
 {
+    if (decks != 1 && decks != 2)
+        throw Failure("the band table runs in one deck or two, not " + std::to_string(decks));
     const auto start = std::chrono::steady_clock::now();
     DcoBands result;
 
     const auto [f_low, f_high] = measure_ends(corner);
 
-    // two decks side by side, one thread each, split where the guessed run times are equal
+    // with two decks, side by side and split where the guessed run times are equal
     std::vector<double> band_time(dco_bands, 0.0);
     double total = 0.0;
     for (int b = 0; b < dco_bands; ++b) {
@@ -412,11 +414,15 @@ DcoBands measure_dco_bands(const Corner& corner)
             }
         return sweep(corner, stem, codes, guesses, band_periods, band_settle, f_low);
     };
-    auto low = std::async(std::launch::async, part, 0, split, "dco_bands_low");
-    auto high = std::async(std::launch::async, part, split, dco_bands, "dco_bands_high");
-    result.points = low.get();
-    for (const auto& point : high.get())
-        result.points.push_back(point);
+    if (decks == 1) {
+        result.points = part(0, dco_bands, "dco_bands");
+    } else {
+        auto low = std::async(std::launch::async, part, 0, split, "dco_bands_low");
+        auto high = std::async(std::launch::async, part, split, dco_bands, "dco_bands_high");
+        result.points = low.get();
+        for (const auto& point : high.get())
+            result.points.push_back(point);
+    }
 
     result.f_min = result.f_max = result.points.front().frequency;
     for (const auto& point : result.points) {

@@ -52,8 +52,9 @@ struct DcoTable {
     DcoFine fine;
 };
 
-// the band table and the fine table at the band holding target, on the real loads
-DcoBands measure_dco_bands(const Corner& corner);
+// the band table and the fine table at the band holding target, on the real loads. the band
+// table runs in two decks side by side, or in one where another scale runs beside it
+DcoBands measure_dco_bands(const Corner& corner, int decks = 2);
 DcoFine measure_dco_fine(const Corner& corner, const DcoBands& bands, double target = 8e9);
 DcoTable measure_dco(const Corner& corner, double target = 8e9);
 

@@ -79,6 +79,54 @@ RatioScan ratio_scan(const bench::Corner& corner, int code, double free_running)
     return scan;
 }
 
+// the code the SAR keeps on every channel, and the worst margin there
+struct SarPicks {
+    double margin = 1e9;
+    int low_code = -1;
+    int high_code = -1;
+};
+
+SarPicks sar_picks(const std::vector<double>& free_running, const std::vector<ilfd::LockRange>& ranges,
+                   const std::string& label)
+{
+    SarPicks picks;
+    for (double target = lowest_channel; target <= highest_channel + 1.0; target += channel_step) {
+        const int code = ilfd::sar_code(free_running, target);
+        const double channel_margin = ilfd::margin_pct(ranges.at(code), target);
+        std::cout << "# " << label << "channel " << target / 1e9 << " GHz: SAR code " << code << ", margin "
+                  << channel_margin << " %\n";
+        picks.margin = std::min(picks.margin, channel_margin);
+        if (picks.low_code < 0)
+            picks.low_code = code;
+        picks.high_code = code;
+    }
+    return picks;
+}
+
+// free-running frequencies and lock ranges of every code at one wire scale
+struct Ranges {
+    std::vector<double> free_running;
+    std::vector<ilfd::LockRange> ranges;
+    double free_seconds = 0.0;
+    double lock_seconds = 0.0;
+};
+
+Ranges measure_ranges(const bench::Corner& corner)
+{
+    auto start = std::chrono::steady_clock::now();
+    Ranges result;
+    result.free_running = ilfd::free_running(corner, ilfd::Load::divider_input);
+    result.free_seconds = seconds_since(start);
+
+    start = std::chrono::steady_clock::now();
+    std::vector<int> codes;
+    for (int code = 0; code < ilfd::code_count; ++code)
+        codes.push_back(code);
+    result.ranges = ilfd::lock_ranges(corner, codes, result.free_running, ilfd::Load::divider_input);
+    result.lock_seconds = seconds_since(start);
+    return result;
+}
+
 }
 
 int main()
@@ -87,6 +135,7 @@ int main()
         const auto start = std::chrono::steady_clock::now();
         const bench::Corner corner = bench::read_corner();
         bench::write_spiceinit(corner);
+        const bench::Corner doubled = bench::with_wire(corner, 2.0);
 
         auto stage = start;
         auto lap = [&](const char* what) {
@@ -94,23 +143,50 @@ int main()
             stage = std::chrono::steady_clock::now();
         };
 
-        // the dco's decks run beside the ilfd's, which need nothing from them
-        auto table_run = std::async(std::launch::async, band_table, corner);
+        // a second thread takes the lock ranges at twice the wire scale and then the dco's band
+        // table, neither of which the ilfd's own runs need, so two simulations run at a time
+        auto side_run = std::async(std::launch::async, [&] {
+            Ranges wire2 = measure_ranges(doubled);
+            return std::pair{wire2, band_table(corner)};
+        });
 
-        const auto free_running = ilfd::free_running(corner, ilfd::Load::divider_input);
-        lap("free-running frequencies");
-        std::vector<int> codes;
-        for (int code = 0; code < ilfd::code_count; ++code)
-            codes.push_back(code);
-        const auto ranges = ilfd::lock_ranges(corner, codes, free_running, ilfd::Load::divider_input);
-        lap("lock ranges");
+        const Ranges own = measure_ranges(corner);
+        const auto& free_running = own.free_running;
+        const auto& ranges = own.ranges;
+        std::cout << "# free-running frequencies: " << own.free_seconds << " s\n";
+        std::cout << "# lock ranges: " << own.lock_seconds << " s\n";
+        stage = std::chrono::steady_clock::now();
 
-        const BandTable band_run = table_run.get();
+        double worst_input = 0.0;
+        const double margin = ilfd::worst_margin_pct(ranges, lowest_channel, highest_channel, &worst_input);
+        const SarPicks sar = sar_picks(free_running, ranges, "");
+
+        // the SAR's codes on the lowest and highest channels again, 5 % either side of the
+        // channel, with the whole divider as load
+        std::vector<ilfd::Step> steps;
+        for (const auto& [code, target] : {std::pair{sar.low_code, lowest_channel}, {sar.high_code, highest_channel}})
+            for (double input : {target * (1 - sar_target), target * (1 + sar_target)})
+                steps.push_back({code, input, 5 * 2 / input, 2 * 2 / input});
+        const auto loaded = ilfd::run_steps(corner, "ilfd_loaded", steps, ilfd::Load::divider);
+        int loaded_failures = 0;
+        for (const auto& result : loaded) {
+            std::cout << "# with tspc_div, code " << result.step.code << " at " << result.input / 1e9
+                      << " GHz: divides by " << result.divide << "\n";
+            loaded_failures += result.divide == 2 ? 0 : 1;
+        }
+        lap("checks with tspc_div");
+
+        const RatioScan scan = ratio_scan(corner, sar.low_code, free_running.at(sar.low_code));
+        lap("ratio scan");
+
+        const auto [wire2, band_run] = side_run.get();
         const auto& table = band_run.centres;
+        std::cout << "# wire 2, free-running frequencies: " << wire2.free_seconds << " s, beside the above\n";
+        std::cout << "# wire 2, lock ranges: " << wire2.lock_seconds << " s, beside the above\n";
         for (int band = 0; band < bench::dco_bands; ++band)
             std::cout << "# dco band " << band << " at fine " << centre_fine << ": " << table.at(band) / 1e9
                       << " GHz\n";
-        std::cout << "# dco band table, beside the above: " << band_run.seconds << " s\n";
+        std::cout << "# dco band table, after the wire 2 runs: " << band_run.seconds << " s\n";
 
         // per code: lock range, centre offset and the band its centre sits at
         double worst_offset = 0.0;
@@ -135,45 +211,18 @@ int main()
         if (open_edges == ilfd::code_count)
             throw bench::Failure("no code has both lock-range edges inside the search");
 
-        double worst_input = 0.0;
-        const double margin = ilfd::worst_margin_pct(ranges, lowest_channel, highest_channel, &worst_input);
-
-        // the code the SAR keeps on every channel
-        double sar_margin = 1e9;
-        int sar_low_code = -1;
-        int sar_high_code = -1;
-        for (double target = lowest_channel; target <= highest_channel + 1.0; target += channel_step) {
-            const int code = ilfd::sar_code(free_running, target);
-            const double channel_margin = ilfd::margin_pct(ranges.at(code), target);
-            std::cout << "# channel " << target / 1e9 << " GHz: SAR code " << code << ", margin " << channel_margin
-                      << " %\n";
-            sar_margin = std::min(sar_margin, channel_margin);
-            if (sar_low_code < 0)
-                sar_low_code = code;
-            sar_high_code = code;
-        }
-
-        // the SAR's codes on the lowest and highest channels again, 5 % either side of the
-        // channel, with the whole divider as load
-        std::vector<ilfd::Step> steps;
-        for (const auto& [code, target] : {std::pair{sar_low_code, lowest_channel}, {sar_high_code, highest_channel}})
-            for (double input : {target * (1 - sar_target), target * (1 + sar_target)})
-                steps.push_back({code, input, 5 * 2 / input, 2 * 2 / input});
-        const auto loaded = ilfd::run_steps(corner, "ilfd_loaded", steps, ilfd::Load::divider);
-        int loaded_failures = 0;
-        for (const auto& result : loaded) {
-            std::cout << "# with tspc_div, code " << result.step.code << " at " << result.input / 1e9
-                      << " GHz: divides by " << result.divide << "\n";
-            loaded_failures += result.divide == 2 ? 0 : 1;
-        }
-        lap("checks with tspc_div");
-
-        const RatioScan scan = ratio_scan(corner, sar_low_code, free_running.at(sar_low_code));
-        lap("ratio scan");
+        for (const auto& range : wire2.ranges)
+            std::cout << "# wire 2, code " << range.code << ": free-running " << range.free_running / 1e9
+                      << " GHz, locks " << range.low / 1e9 << (range.low_open ? " or lower" : "") << " to "
+                      << range.high / 1e9 << (range.high_open ? " or higher" : "") << " GHz\n";
+        double worst_input_wire2 = 0.0;
+        const double margin_wire2 =
+            ilfd::worst_margin_pct(wire2.ranges, lowest_channel, highest_channel, &worst_input_wire2);
+        const SarPicks sar_wire2 = sar_picks(wire2.free_running, wire2.ranges, "wire 2, ");
 
         print("margin_pct", margin);
         print("margin_input_ghz", worst_input / 1e9);
-        print("sar_margin_pct", sar_margin);
+        print("sar_margin_pct", sar.margin);
         print("map_error_bands", worst_map);
         print("map_offset_mean", map_sum / (ilfd::code_count - open_edges));
         print("centre_offset", worst_offset);
@@ -181,6 +230,9 @@ int main()
         print("loaded_failures", loaded_failures);
         print("divide3_low_ghz", scan.divide3_low / 1e9);
         print("divide3_high_ghz", scan.divide3_high / 1e9);
+        print("margin_wire2_pct", margin_wire2);
+        print("margin_wire2_input_ghz", worst_input_wire2 / 1e9);
+        print("sar_margin_wire2_pct", sar_wire2.margin);
         print("seconds", seconds_since(start));
         return 0;
     } catch (const std::exception& error) {
