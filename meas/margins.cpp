@@ -234,10 +234,27 @@ bool wanted(const Options& options, const Row& row)
     return std::find(options.benches.begin(), options.benches.end(), row.bench) != options.benches.end();
 }
 
+// the benches that print their wire = 2 figures in the same run name them in the `_wire2`
+// rows, so a row whose figure has such a twin takes its wire = 2 figure from the wire = 1 run
+std::map<std::string, std::string> wire2_twins(const std::vector<Row>& rows)
+{
+    std::map<std::string, std::string> twins;
+    for (const Row& twin : rows) {
+        if (!is_wire2(twin))
+            continue;
+        const std::string base = twin.name.substr(0, twin.name.size() - 6);
+        for (const Row& row : rows)
+            if (row.name == base && row.bench == twin.bench)
+                twins[row.bench + "." + row.figure] = twin.figure;
+    }
+    return twins;
+}
+
 // every row at wire = 1 and at wire = 2, worst corner first by the margin left at wire = 2
 int wire_table(const Options& options, const std::vector<Row>& rows)
 {
     int failures = 0;
+    const auto twins = wire2_twins(rows);
     std::map<std::string, Run> first;
     std::map<std::string, Run> second;
     for (const auto& bench : options.benches)
@@ -262,15 +279,25 @@ int wire_table(const Options& options, const std::vector<Row>& rows)
             if (!row.judged_at(corner))
                 continue;
             Line line{corner, {}, {}, {}};
-            for (auto [runs, slot] : {std::pair{&first, &line.one}, {&second, &line.two}}) {
-                const Run& run = runs->at(row.bench + "/" + corner);
-                const auto found = run.figures.find(row.figure);
+            const auto twin = twins.find(row.bench + "." + row.figure);
+            const bool same_run = twin != twins.end();
+            struct Source {
+                std::map<std::string, Run>* runs;
+                std::string figure;
+                std::optional<double>* slot;
+            };
+            const Source sources[] = {{&first, row.figure, &line.one},
+                                      {same_run ? &first : &second, same_run ? twin->second : row.figure, &line.two}};
+            for (const Source& source : sources) {
+                const Run& run = source.runs->at(row.bench + "/" + corner);
+                const auto found = run.figures.find(source.figure);
                 if (found != run.figures.end())
-                    *slot = found->second;
-                if (!run.problem.empty())
-                    line.problem += (line.problem.empty() ? "" : "; ") + run.problem;
-                else if (found == run.figures.end())
-                    line.problem += (line.problem.empty() ? "" : "; ") + std::string("no figure ") + row.figure;
+                    *source.slot = found->second;
+                if (!run.problem.empty()) {
+                    if (line.problem.find(run.problem) == std::string::npos)
+                        line.problem += (line.problem.empty() ? "" : "; ") + run.problem;
+                } else if (found == run.figures.end())
+                    line.problem += (line.problem.empty() ? "" : "; ") + std::string("no figure ") + source.figure;
             }
             lines.push_back(line);
         }
@@ -350,7 +377,9 @@ int main(int argc, char** argv)
         int failures = 0;
         if (options.mode == "wire") {
             std::cout << "Wire = 1: " << options.first_label << ".\n\n";
-            std::cout << "Wire = 2: " << options.second_label << ".\n\n";
+            std::cout << "Wire = 2: " << options.second_label
+                      << ". The dco, ilfd and dcc benches run their own wire = 2 decks beside their wire = 1 decks, "
+                         "so their rows take the wire = 2 figure from the same run (the figures of the `_wire2` rows).\n\n";
             failures = wire_table(options, rows);
         } else {
             std::cout << "Runs: " << options.first_label << ".\n\n";

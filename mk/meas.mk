@@ -39,8 +39,8 @@ $(MARGINS): meas/margins.cpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $< -o $@
 
-# the table writer on small hand-made logs: a met row, a missed row, a bench that exited
-# with an error, an unparsed line and a folder with no run
+# the table writer on small hand-made logs: a met row, a missed row, a wire = 2 twin, a bench
+# that exited with an error, an unparsed line and a folder with no run
 MARGIN_CASES := tests/cases/margins
 
 margins-test: $(MARGINS)
@@ -49,7 +49,9 @@ margins-test: $(MARGINS)
 	$(MARGINS) wire --limits $(MARGIN_CASES)/limits.toml --corners tt,ss --benches dco \
 	  --runs $(MARGIN_CASES)/one --wire2 $(MARGIN_CASES)/two > $$out 2> /dev/null; status=$$?; \
 	check "exit on a miss" '[ $$status = 1 ]'; \
-	check "worst corner first" 'grep -A1 -- "---|---|---" $$out | tail -1 | grep -q "| dco_low | at most 5 GHz | tt | 4.1 | 4 | -0.1 | 1 |"'; \
+	check "no value first" 'grep -A1 -- "---|---|---" $$out | tail -1 | grep -q "| dco_low | at most 5 GHz | ss | 3.5 | no value |  |  no figure f_min_wire2_ghz |"'; \
+	check "wire = 2 twin from the same run" 'grep -q "| dco_low | at most 5 GHz | tt | 4.1 | 4.05 | -0.05 | 0.95 |" $$out'; \
+	check "worst corner first" 'grep -A1 "| dco_high | at least 8 GHz | ss" $$out | tail -1 | grep -q "| dco_high | at least 8 GHz | tt |"'; \
 	check "missed row marked" 'grep -q "| dco_high | at least 8 GHz | ss | 8.7 | 7.9 | -0.8 | -0.1 (missed) bench exited with status 1 |" $$out'; \
 	check "row at its own corners only" '[ $$(grep -c "| dco_power |" $$out) = 1 ]'; \
 	check "count of misses" 'grep -q "^2 of the entries" $$out'; \

@@ -14,8 +14,7 @@ program_dco := $(BUILD)/tb/dco
 program_ilfd := $(BUILD)/tb/ilfd
 
 # longest first, so the loop at ff does not start last
-WIRE_JOBS := loop:ff loop:tt loop:ss model:ff model:ss model:tt dcc:ss dcc:tt dcc:ff \
-  dco:tt dco:ss dco:ff ilfd:tt ilfd:ss ilfd:ff
+WIRE_JOBS := loop:ff loop:tt loop:ss model:ff model:ss model:tt
 comma := ,
 CROSS_LIST := ss_cold,ff_hot,ss_fast_rc,ff_slow_rc
 CROSS_CORNERS := $(subst $(comma), ,$(CROSS_LIST))

@@ -21,3 +21,9 @@ figure = "dco.power_mw"
 max = 1.0
 unit = "mW"
 corners = ["tt"]
+
+[[spec]]
+name = "dco_low_wire2"
+figure = "dco.f_min_wire2_ghz"
+max = 5.0
+unit = "GHz"
