@@ -13,6 +13,10 @@ program_dcc := $(BUILD)/tb/dcc
 program_dco := $(BUILD)/tb/dco
 program_ilfd := $(BUILD)/tb/ilfd
 
+# the crossings judge the corners at the wire scale of the specification, so the dcc bench
+# leaves out its doubled-wire search there
+crossing_args_dcc := --no-wire2
+
 # longest first, so the loop at ff does not start last
 WIRE_JOBS := loop:ff loop:tt loop:ss model:ff model:ss model:tt
 comma := ,
@@ -28,7 +32,7 @@ bench-job:
 	  dir=$(abspath $(RUNS))/$$bench/$$corner; rm -rf $$dir; mkdir -p $$dir; \
 	  echo "started $$bench at $$corner"; echo "$(COMMIT)" > $$dir/commit; \
 	  /usr/bin/time -f "%e %U %S" -o $$dir/time.log \
-	    $(MAKE) -s --no-print-directory run-bench COMMAND=$(program_$(word 1,$(subst :, ,$(JOB)))) \
+	    $(MAKE) -s --no-print-directory run-bench COMMAND="$(program_$(word 1,$(subst :, ,$(JOB)))) $(if $(CROSSING),$(crossing_args_$(word 1,$(subst :, ,$(JOB)))))" \
 	    CORNER=$$corner RUN=$$dir > $$dir/command.log 2> $$dir/stderr.log; \
 	  echo $$? > $$dir/status; echo "$$bench at $$corner: exit $$(cat $$dir/status), $$(cut -d' ' -f1 $$dir/time.log) s"
 
@@ -57,7 +61,7 @@ wire-table:
 	@$(MAKE) -s --no-print-directory wire-doc
 
 crossing-runs: all
-	@printf '%s\n' $(CROSS_JOBS) | xargs -P $(TABLE_JOBS) -I{} $(MAKE) -s --no-print-directory bench-job JOB={} RUNS=$(CROSS_RUNS)
+	@printf '%s\n' $(CROSS_JOBS) | xargs -P $(TABLE_JOBS) -I{} $(MAKE) -s --no-print-directory bench-job JOB={} RUNS=$(CROSS_RUNS) CROSSING=1
 
 crossing-doc: $(MARGINS)
 	@{ $(MARGINS) corners --limits signoff/henclockgen.limits.toml --corners $(CROSS_LIST) \
