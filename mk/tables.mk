@@ -34,7 +34,7 @@ bench-job:
 	  /usr/bin/time -f "%e %U %S" -o $$dir/time.log \
 	    $(MAKE) -s --no-print-directory run-bench COMMAND="$(program_$(word 1,$(subst :, ,$(JOB)))) $(if $(CROSSING),$(crossing_args_$(word 1,$(subst :, ,$(JOB)))))" \
 	    CORNER=$$corner RUN=$$dir > $$dir/command.log 2> $$dir/stderr.log; \
-	  echo $$? > $$dir/status; echo "$$bench at $$corner: exit $$(cat $$dir/status), $$(cut -d' ' -f1 $$dir/time.log) s"
+	  echo $$? > $$dir/status; echo "$$bench at $$corner: exit $$(cat $$dir/status), $$(tail -1 $$dir/time.log | cut -d' ' -f1) s"
 
 # the wall and CPU time of each job, for the foot of a table
 define job_times
