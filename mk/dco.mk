@@ -27,4 +27,4 @@ $(DCO_TEST): tb/dco/dco_test.cpp $(wildcard tb/bench/*.hpp) meas/meas.hpp $(BUIL
 .PHONY: dco-all-fine
 
 dco-all-fine: $(DCO_PROGRAM)
-	$(MAKE) --no-print-directory run-bench COMMAND="$(DCO_PROGRAM) --all-fine" CORNER=$(CORNER) RUN=$(RUN)
+	$(MAKE) --no-print-directory run-bench COMMAND="$(DCO_PROGRAM) --all-fine --no-wire2" CORNER=$(CORNER) RUN=$(RUN)

@@ -8,17 +8,28 @@ using namespace bench;
 
 int main(int argc, char** argv)
 {
-    const bool all_fine = argc > 1 && std::string(argv[1]) == "--all-fine";
+    bool all_fine = false;
+    bool wire2 = true;
     try {
+        for (int k = 1; k < argc; ++k) {
+            const std::string word = argv[k];
+            if (word == "--all-fine")
+                all_fine = true;
+            else if (word == "--no-wire2")
+                wire2 = false;
+            else
+                throw Failure("unknown argument " + word + " (--all-fine, --no-wire2)");
+        }
         const Corner corner = read_corner();
         write_spiceinit(corner);
 
         // band tables at the corner's wire scale and at twice it, one deck each side by side, so
         // the bench keeps to two simulations at a time
-        const Corner doubled = with_wire(corner, 2.0);
-        auto doubled_run = std::async(std::launch::async, measure_dco_bands, doubled, 1);
-        const DcoBands bands = measure_dco_bands(corner, 1);
-        const DcoBands bands_wire2 = doubled_run.get();
+        std::future<DcoBands> doubled_run;
+        if (wire2)
+            doubled_run = std::async(std::launch::async, measure_dco_bands, with_wire(corner, 2.0), 1);
+        const DcoBands bands = measure_dco_bands(corner, wire2 ? 1 : 2);
+        const DcoBands bands_wire2 = wire2 ? doubled_run.get() : DcoBands{};
 
         for (const auto& point : bands.points)
             std::cout << "# band " << point.band << " fine " << point.fine << ": " << point.frequency / 1e9
@@ -29,14 +40,16 @@ int main(int argc, char** argv)
         print("overlap_worst_band", bands.overlap_band);
         print("bands_seconds", bands.seconds);
 
-        for (const auto& point : bands_wire2.points)
-            std::cout << "# wire 2, band " << point.band << " fine " << point.fine << ": "
-                      << point.frequency / 1e9 << " GHz\n";
-        print("f_min_wire2_ghz", bands_wire2.f_min / 1e9);
-        print("f_max_wire2_ghz", bands_wire2.f_max / 1e9);
-        print("overlap_wire2_pct", bands_wire2.overlap_pct);
-        print("overlap_wire2_worst_band", bands_wire2.overlap_band);
-        print("bands_wire2_seconds", bands_wire2.seconds);
+        if (wire2) {
+            for (const auto& point : bands_wire2.points)
+                std::cout << "# wire 2, band " << point.band << " fine " << point.fine << ": "
+                          << point.frequency / 1e9 << " GHz\n";
+            print("f_min_wire2_ghz", bands_wire2.f_min / 1e9);
+            print("f_max_wire2_ghz", bands_wire2.f_max / 1e9);
+            print("overlap_wire2_pct", bands_wire2.overlap_pct);
+            print("overlap_wire2_worst_band", bands_wire2.overlap_band);
+            print("bands_wire2_seconds", bands_wire2.seconds);
+        }
 
         const DcoFine fine = measure_dco_fine(corner, bands);
         for (const auto& point : fine.points)

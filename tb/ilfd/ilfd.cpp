@@ -129,13 +129,18 @@ Ranges measure_ranges(const bench::Corner& corner)
 
 }
 
-int main()
+int main(int argc, char** argv)
 {
     try {
+        bool wire2 = true;
+        for (int k = 1; k < argc; ++k) {
+            if (std::string(argv[k]) != "--no-wire2")
+                throw bench::Failure(std::string("unknown argument ") + argv[k] + " (--no-wire2)");
+            wire2 = false;
+        }
         const auto start = std::chrono::steady_clock::now();
         const bench::Corner corner = bench::read_corner();
         bench::write_spiceinit(corner);
-        const bench::Corner doubled = bench::with_wire(corner, 2.0);
 
         auto stage = start;
         auto lap = [&](const char* what) {
@@ -146,8 +151,10 @@ int main()
         // a second thread takes the lock ranges at twice the wire scale and then the dco's band
         // table, neither of which the ilfd's own runs need, so two simulations run at a time
         auto side_run = std::async(std::launch::async, [&] {
-            Ranges wire2 = measure_ranges(doubled);
-            return std::pair{wire2, band_table(corner)};
+            Ranges doubled;
+            if (wire2)
+                doubled = measure_ranges(bench::with_wire(corner, 2.0));
+            return std::pair{doubled, band_table(corner)};
         });
 
         const Ranges own = measure_ranges(corner);
@@ -179,14 +186,17 @@ int main()
         const RatioScan scan = ratio_scan(corner, sar.low_code, free_running.at(sar.low_code));
         lap("ratio scan");
 
-        const auto [wire2, band_run] = side_run.get();
+        const auto [doubled, band_run] = side_run.get();
         const auto& table = band_run.centres;
-        std::cout << "# wire 2, free-running frequencies: " << wire2.free_seconds << " s, beside the above\n";
-        std::cout << "# wire 2, lock ranges: " << wire2.lock_seconds << " s, beside the above\n";
+        if (wire2) {
+            std::cout << "# wire 2, free-running frequencies: " << doubled.free_seconds << " s, beside the above\n";
+            std::cout << "# wire 2, lock ranges: " << doubled.lock_seconds << " s, beside the above\n";
+        }
         for (int band = 0; band < bench::dco_bands; ++band)
             std::cout << "# dco band " << band << " at fine " << centre_fine << ": " << table.at(band) / 1e9
                       << " GHz\n";
-        std::cout << "# dco band table, after the wire 2 runs: " << band_run.seconds << " s\n";
+        std::cout << "# dco band table, beside the above" << (wire2 ? " after the wire 2 runs: " : ": ")
+                  << band_run.seconds << " s\n";
 
         // per code: lock range, centre offset and the band its centre sits at
         double worst_offset = 0.0;
@@ -211,14 +221,17 @@ int main()
         if (open_edges == ilfd::code_count)
             throw bench::Failure("no code has both lock-range edges inside the search");
 
-        for (const auto& range : wire2.ranges)
-            std::cout << "# wire 2, code " << range.code << ": free-running " << range.free_running / 1e9
-                      << " GHz, locks " << range.low / 1e9 << (range.low_open ? " or lower" : "") << " to "
-                      << range.high / 1e9 << (range.high_open ? " or higher" : "") << " GHz\n";
+        double margin_wire2 = 0.0;
         double worst_input_wire2 = 0.0;
-        const double margin_wire2 =
-            ilfd::worst_margin_pct(wire2.ranges, lowest_channel, highest_channel, &worst_input_wire2);
-        const SarPicks sar_wire2 = sar_picks(wire2.free_running, wire2.ranges, "wire 2, ");
+        SarPicks sar_wire2;
+        if (wire2) {
+            for (const auto& range : doubled.ranges)
+                std::cout << "# wire 2, code " << range.code << ": free-running " << range.free_running / 1e9
+                          << " GHz, locks " << range.low / 1e9 << (range.low_open ? " or lower" : "") << " to "
+                          << range.high / 1e9 << (range.high_open ? " or higher" : "") << " GHz\n";
+            margin_wire2 = ilfd::worst_margin_pct(doubled.ranges, lowest_channel, highest_channel, &worst_input_wire2);
+            sar_wire2 = sar_picks(doubled.free_running, doubled.ranges, "wire 2, ");
+        }
 
         print("margin_pct", margin);
         print("margin_input_ghz", worst_input / 1e9);
@@ -230,9 +243,11 @@ int main()
         print("loaded_failures", loaded_failures);
         print("divide3_low_ghz", scan.divide3_low / 1e9);
         print("divide3_high_ghz", scan.divide3_high / 1e9);
-        print("margin_wire2_pct", margin_wire2);
-        print("margin_wire2_input_ghz", worst_input_wire2 / 1e9);
-        print("sar_margin_wire2_pct", sar_wire2.margin);
+        if (wire2) {
+            print("margin_wire2_pct", margin_wire2);
+            print("margin_wire2_input_ghz", worst_input_wire2 / 1e9);
+            print("sar_margin_wire2_pct", sar_wire2.margin);
+        }
         print("seconds", seconds_since(start));
         return 0;
     } catch (const std::exception& error) {
