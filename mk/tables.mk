@@ -13,9 +13,11 @@ program_dcc := $(BUILD)/tb/dcc
 program_dco := $(BUILD)/tb/dco
 program_ilfd := $(BUILD)/tb/ilfd
 
-# the crossings judge the corners at the wire scale of the specification, so the dcc bench
-# leaves out its doubled-wire search there
+# the crossings judge the corners at the wire scale of the specification, so the block
+# benches leave out their doubled-wire runs there
 crossing_args_dcc := --no-wire2
+crossing_args_dco := --no-wire2
+crossing_args_ilfd := --no-wire2
 
 # longest first, so the loop at ff does not start last
 WIRE_JOBS := loop:ff loop:tt loop:ss model:ff model:ss model:tt
