@@ -4,7 +4,7 @@ set -eu
 
 run_folder=$1
 output=$2
-corners="tt ss ff"
+corners="ss tt ff"
 first_seeds="1 9 17 25"
 
 mkdir -p "$run_folder"
