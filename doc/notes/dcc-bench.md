@@ -1,6 +1,6 @@
 # dcc bench
 
-The dcc bench (`build/tb/dcc`, from `tb/dcc/dcc.cpp` and the decks `tb/dcc/*.sp`) measures the spine's duty cycle at 8.0 GHz after the search, at one corner, over eight fixed mismatch samples. Every figure below is from the schematic.
+The dcc bench (`build/tb/dcc`, from `tb/dcc/dcc.cpp` and the decks `tb/dcc/*.sp`) measures the spine's duty cycle at 8.0 GHz after the search, at one corner, over eight fixed mismatch samples, once at the corner's own wire scale and once with every wire load doubled. Every figure below is from the schematic.
 
 ## Form
 
@@ -10,11 +10,16 @@ It then writes a copy of the dcc, outbuf, duty_det and strongarm cells for each 
 
 One transient (`tb/dcc/search.sp`, one `tb/dcc/path.sp` a sample) holds the DCO at that code, driving eight output paths and a ninth without mismatch. Each sample's path is the DCC, the outbuf, the spine load (50 fF of wire and the BUFx16f drawn as its two stages with the extracted capacitance of its input net), the detector on the spine and the comparator. The eight searches are the Verilated `hcg_dcc`, eight instances in one d_cosim wrapper (`tb/dcc/dcc_cosim.sv`), on a 250 MHz reference with 30 ps edges. Their outputs reach the blocks through a bridge and 1 kOhm, with 1 fF of wire on every net. The reference starts high, reset covers its first falling edge at 0.5 ns, and start covers the one at 4.5 ns, which begins the search. The final code is set at 44.5 ns, and the spine's duty is measured at the 50 % crossings over the 12 cycles from 45.0 to 46.5 ns. The ninth path steps through every code for 1.4 ns each from 1.5 ns and gives the step and the range from the duty over the last 0.75 ns of each code. The transient runs at trap with a 2 ps maximum step.
 
+The run at wire = 2 goes through the same steps in a run folder of its own (`wire2`, with its own header), beside the run at the corner's own scale, so the bench keeps two ngspice processes busy. It shares the logic build and the mismatch file, so both scales see the same samples, and it finds its own DCO code, because the doubled wire loads slow the ring.
+
 | figure | meaning |
 |---|---|
 | duty_min_pct, duty_max_pct | lowest and highest spine duty after the search over the eight samples |
 | dcc_step_pct | largest step between adjacent codes, nominal path |
 | dcc_range_low_pct, dcc_range_high_pct | duty at code 16 less that at code 0, and at code 31 less that at code 16 |
+| the same names ending in `_wire2` | the same figures with every wire load doubled |
+
+Two options serve the 32-seed sweep (`make dcc-sweep`, outside CI). `--first-seed N` draws the eight samples from seeds N to N + 7, and `--no-wire2` leaves out the run at wire = 2. The signoff run uses neither.
 
 The bench fails on any failed or aborted transient, a waveform that ends early, a search that does not end, or a figure it cannot measure.
 
@@ -26,7 +31,7 @@ Device evaluation sets the cost. The search deck holds about 1,100 BSIM-CMG inst
 
 Before the cuts below, the bench took 1,653 s of CPU at tt (`/usr/bin/time -v`, 29 min 28 s of wall time beside other benches). The logic build took about 21 s, the 15 DCO probes about 85 s (one code was probed twice) and the search deck the rest. The search deck took 25,046 time points over 48.5 ns, a mean step of 1.94 ps against its limit of 2 ps.
 
-Two cuts are kept, and neither changes a check. The DCO search probes 7 codes at tt where the bisection probed 15, and it reaches the same code. The search starts on the reference's first falling edge after reset, 2 ns earlier than before, so the deck ends at 46.5 ns. The bench prints the CPU time of the logic build, the probes and the search deck.
+Two cuts are kept, and neither changes a check. The DCO search probes 7 codes at tt where the bisection probed 15, and it reaches the same code. The search starts on the reference's first falling edge after reset, 2 ns earlier than before, so the deck ends at 46.5 ns. The bench prints the wall time of the logic build and of each scale's probes and search deck, and at its end the CPU time of all its ngspice runs.
 
 | run | corner | logic build | DCO probes | search deck | bench, CPU | bench, wall |
 |---|---|---|---|---|---|---|
@@ -85,6 +90,29 @@ The nominal path crosses 50 % near code 9 in the first run at tt and near code 1
 
 The runs at wire = 2 were made by hand (`WIRE=2` with the project's runner), because the bench prints its figures at the corner's own wire scale only. The first one at ss found the midpoint overflow of the search (see the note on it), and the ff run at wire = 2 was made with the logic before that fix, which no sample there reached.
 
-At ss with doubled wire loads the nominal path gives 42.1 % at code 16 and crosses 50 % near code 21, and the steps grow to 1.4 to 2.2 %, because the slower varactor nodes pass a narrow pulse with more gain. Three samples needed all of the range, and sample 2 ended at code 31 with 44.55 %, so duty_low_wire2 is missed at ss. The DCC's code 16 sits too low at ss for the wire = 2 case, which the next step of the centring must take into account.
+At ss with doubled wire loads the nominal path gave 42.1 % at code 16 and crossed 50 % near code 21, and the steps grew to 1.4 to 2.2 %. Three samples needed all of the range, and sample 2 ended at code 31 with 44.55 %, so duty_low_wire2 was missed at ss. The cause was the outbuf on the doubled spine wire, not the varactor nodes, and the fix is a DCC four times larger and a stronger outbuf (notes on the wire = 2 miss).
 
-The rows duty_low and duty_high (47.5 and 52.5 %) and their stretch rows (48.5 and 51.5 %) are met at tt, ss and ff by the second design. The margin that remains is in the range at ss, where one sample needed all of it.
+The rows duty_low and duty_high (47.5 and 52.5 %) and their stretch rows (48.5 and 51.5 %) were met at tt, ss and ff by the second design at wire = 1. Its margin was in the range at ss, where one sample needed all of it.
+
+### Third design
+
+The third design has a DCC four times larger and a stronger outbuf (notes on the wire = 2 miss). Each run below is one run of the bench through the project's runner at the corner's own wire scale, which prints both scales. The machine ran 8 to 10 ngspice processes on its 8 cores during these runs.
+
+| corner | wire | DCO | duty min | duty max | step | range down, up | code 16 | final codes |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | band 24, fine 159, 7.9994 GHz | 50.01 % | 50.60 % | 0.76 % | 11.11, 10.44 % | 52.75 % | 8 to 16 |
+| tt | 2 | band 24, fine 162, 8.0003 GHz | 50.01 % | 50.63 % | 0.77 % | 11.27, 10.67 % | 53.09 % | 8 to 16 |
+| ss | 1 | band 30, fine 97, 7.9998 GHz | 50.05 % | 50.96 % | 0.75 % | 11.09, 10.12 % | 49.11 % | 12 to 24 |
+| ss | 2 | band 30, fine 100, 7.9997 GHz | 50.18 % | 50.93 % | 0.87 % | 12.58, 11.16 % | 49.19 % | 11 to 24 |
+| ff | 1 | band 20, fine 174, 7.9992 GHz | 49.47 % | 50.05 % | 0.87 % | 12.36, 11.78 % | 55.50 % | 6 to 11 |
+| ff | 2 | band 20, fine 176, 8.0001 GHz | 49.49 % | 49.98 % | 0.86 % | 12.47, 11.77 % | 55.82 % | 5 to 11 |
+
+| corner | bench, wall | bench, CPU | search deck at wire = 1, wall | search deck at wire = 2, wall |
+|---|---|---|---|---|
+| tt | 24 min 29 s | 2,769 s | 1,423 s | 1,415 s |
+| ss | 22 min 16 s | 2,461 s | 1,287 s | 1,251 s |
+| ff | 33 min 14 s | 3,856 s | 1,935 s | 1,835 s |
+
+Every sample at every corner and both scales ended inside the range, at most 11 codes from code 16 and never at code 0 or 31. The duty rows hold at both scales with at least 1.54 % to spare and the stretch rows with at least 0.54 % (ss, 50.96 %). The doubled wire moves code 16 by at most 0.34 % and the step by at most 0.13 %. At ff the samples still settle up to 0.5 % below 50 %, and at tt and ss up to 1 % above it.
+
+The bench's wall time is that of one scale, because the two run side by side, and its CPU time is twice as large as before. The DCO at ff now sits one fine code lower than before (174 against 175), because the DCC's input stage is four times larger and loads the DCO's output more.
