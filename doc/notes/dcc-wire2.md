@@ -50,3 +50,7 @@ Power of one path at code 16 at tt (own supplies for the DCC and for the outbuf 
 |---|---|---|
 | dcc with its line drivers | 0.049 mW | 0.156 mW |
 | outbuf driving the spine | 0.242 mW | 0.279 mW |
+
+## Result
+
+The dcc bench with this design (one run a corner through the project's runner, both scales in each run) gives at wire = 2 a lowest and highest duty of 50.01 and 50.63 % at tt, 50.18 and 50.93 % at ss and 49.49 and 49.98 % at ff, with a step of at most 0.87 %. At wire = 1 it gives 50.01 to 50.60 %, 50.05 to 50.96 % and 49.47 to 50.05 %. No sample needed the ends of the range. The runs and their times are in the notes on the dcc bench.
