@@ -234,6 +234,15 @@ std::string input_stages(const Corner& corner, const std::string& cell, const st
         text += device.line + "\n";
     for (const auto& device : second)
         text += device.line + "\n";
+
+    // MOS capacitors on the last node come along with their line tied to VSS. Without them
+    // that node is driven hard into almost nothing, and at ff the DCO's decks lost Newton
+    // convergence at a 2 ps step behind the DCC's 4-fin input stage
+    for (const auto& device : devices) {
+        const auto& t = device.tokens;
+        if (t.size() > 5 && t[2] == last && t[1] == t[3] && t[1] == t[4])
+            text += replace_net(device, t[1], "VSS");
+    }
     return text + capacitors_on(capacitors, middle) + capacitors_on(capacitors, last) + ".ends\n";
 }
 

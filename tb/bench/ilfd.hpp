@@ -46,8 +46,8 @@ struct LockRange {
 // netlist as subcircuit ilfd_drive (in out VDD VSS), so the ILFD sees the DCO's own edges
 std::string drive_stage(const bench::Corner& corner);
 
-// the two inverters behind an input port of a cell and their wire loads, copied from the
-// corner's netlist as subcircuit name (port VDD VSS)
+// the two inverters behind an input port of a cell, the MOS capacitors on the second one's
+// output and the wire loads, copied from the corner's netlist as subcircuit name (port VDD VSS)
 std::string input_stages(const bench::Corner& corner, const std::string& cell, const std::string& port,
                          const std::string& name);
 
