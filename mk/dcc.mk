@@ -44,3 +44,9 @@ DCC_SWEEP_RUN ?= /tmp/hcg/dcc-sweep
 
 dcc-sweep: $(DCC_PROGRAM) headers
 	tb/dcc/mismatch_sweep.sh $(DCC_SWEEP_RUN) doc/dcc-mismatch.md
+
+# rewrites doc/dcc-mismatch.md from the batches of an earlier sweep
+.PHONY: dcc-sweep-report
+
+dcc-sweep-report:
+	tb/dcc/mismatch_report.sh $(DCC_SWEEP_RUN) doc/dcc-mismatch.md
