@@ -9,7 +9,7 @@ Each code gets a window in one transient that steps the code, so the ring keeps 
 | run | codes | settling time (ps) | periods a code |
 |---|---|---|---|
 | ends | (0, 0) and (31, 255) | 100 | 4 |
-| bands, two decks side by side, split at equal guessed run time | every band at fine 0 and 255 | 250 | 4 |
+| bands, at the corner's wire scale and at twice it, one deck each side by side | every band at fine 0 and 255 | 250 | 4 |
 | fine, two decks side by side | at the band holding 8.0 GHz: 0, every single bit, every carry code 2^k - 1, 255, the code for 8.0 GHz, and fine 0 of the next band | 100 | 10 |
 | band centres, for the ilfd bench | every band at fine 128 | 250 | 4 |
 
@@ -21,9 +21,9 @@ All 256 fine codes do not fit the time budget, so the fine run measures the 17 c
 
 ## The DCC's input stage
 
-The DCO's output drives one 1-fin inverter of the DCC, whose output drives the first 2-fin edge driver. The rest of the DCC (the other edge drivers, the varactor banks, the code lines and the output stages) sits behind them. The bench copies those two inverters and their wire loads from the corner's netlist (`ilfd::input_stages`) and loads the DCO with them instead of the whole DCC, which had 68 devices against the DCO's 103 and the ILFD's 49.
+The DCO's output drives the DCC's 4-fin input inverter, whose output drives the first 8-fin edge driver and its node's varactors. The rest of the DCC (the other edge drivers and varactor banks, the code lines and the output stages) sits behind them. The bench copies those two inverters, the varactors on the driver's output with their lines tied to VSS, and their wire loads from the corner's netlist (`ilfd::input_stages`), and loads the DCO with them instead of the whole DCC, which has 68 devices against the DCO's 103 and the ILFD's 49.
 
-One fine deck of the tt run before the cuts (nine codes of band 24, with the whole DCC at code 16) was run again by hand with the same windows and the copied stages in place of the DCC. The nine frequencies moved by 0.15 to 0.63 ppm, far below the scatter of a window (tens of ppm), and the deck took 57 s of CPU against 89 s for the same deck with the whole DCC.
+With the DCC of 1-fin and 2-fin stages, one fine deck of the tt run before the cuts (nine codes of band 24, with the whole DCC at code 16) was run again by hand with the same windows and the copied stages in place of the DCC. The nine frequencies moved by 0.15 to 0.63 ppm, far below the scatter of a window (tens of ppm), and the deck took 57 s of CPU against 89 s for the same deck with the whole DCC. With the present DCC, the ff ends deck read its two codes within 2.6 ppm of the whole DCC at code 16. The varactors came into the copy when the DCC's stages grew, because without them every deck at ff lost convergence at the 2 ps step (notes on the DCO decks at ff).
 
 ## Figures
 
@@ -37,9 +37,26 @@ One fine deck of the tt run before the cuts (nine codes of band 24, with the who
 | kfine_mhz | K_fine at 8.0 GHz |
 | dco_power_mw | DCO supply alone at the 8.0 GHz code, code drivers and output buffer included |
 | l100khz_dbc, l1mhz_dbc, flicker_corner_mhz | phase noise estimate at 8.0 GHz (see the notes on the DCO's phase noise) |
-| bands_seconds, fine_seconds, noise_seconds | wall time of each stage |
+| f_min_wire2_ghz, f_max_wire2_ghz, overlap_wire2_pct, overlap_wire2_worst_band | the same from the band table with every wire load doubled |
+| bands_seconds, bands_wire2_seconds, fine_seconds, noise_seconds | wall time of each stage |
 
 A failed transient, a missing file, a window still short in its second deck or a missing band for 8.0 GHz ends the bench with a non-zero exit, after the figures already measured.
+
+## Doubled wire loads
+
+The `_wire2` rows judge the range and the overlap with every wire load doubled, which stands in for layout on a kit that draws no analog block. The bench therefore measures the band table a second time, from a copy of the corner's header with `wire` = 2 in a run folder of its own (`bench::with_wire`), with the same ends deck, windows, settling time and periods. The two band tables run side by side in one deck each, and the fine and noise stages start when both are done, so the bench never runs more than two simulations at once. Nothing else is measured at wire = 2, since no other figure of this bench has a `_wire2` row. `--no-wire2` leaves the second table out and splits the band table into two decks again, as the model bench still does.
+
+Runs of `make run-bench COMMAND=build/tb/dco` at each corner, schematic:
+
+| corner | f_min_ghz | f_max_ghz | overlap_pct (band) | f_min_wire2_ghz | f_max_wire2_ghz | overlap_wire2_pct (band) |
+|---|---|---|---|---|---|---|
+| tt | 4.12469 | 11.2724 | 42.54 (0) | 4.12347 | 11.2643 | 42.75 (0) |
+| ss | 3.55218 | 8.68497 | 42.56 (0) | 3.55104 | 8.67859 | 42.58 (0) |
+| ff | 4.46489 | 14.2635 | 42.78 (2) | 4.46416 | 14.2571 | 42.85 (0) |
+
+Doubling the wire lowers both ends of the range by 0.02 to 0.07 %, and every `_wire2` row keeps the margin of its own row. The other figures of the same runs were band 24, 30 and 20 at fine 159, 97 and 174 for 8.0 GHz (tt, ss, ff), W 180.04, 179.95 and 180.05 codes, fine_dnl_lsb 0.099, 0.080 and 0.078, fine_table_fit_lsb 0.070, 0.050 and 0.047, kfine_mhz 1.6956, 1.8630 and 1.6862, dco_power_mw 3.462, 2.239 and 5.436, and l1mhz_dbc -89.82, -88.14 and -91.26.
+
+The second table adds 35,149 time points at tt to the 64,043 of the transient decks at the corner's own scale (55 %), 40,134 to 68,875 at ss (58 %) and 32,345 to 61,275 at ff (53 %), and about as much CPU. The band stage's longest chain grows from one half of one table to a whole table, so the wall time grows by about half the band stage. At tt, both with the DCC input stage copied without its varactors, the bench took 3 min 10 s of wall time and 5 min 55 s of CPU without the second table (load average 4 to 8) and 5 min 10 s and 9 min 49 s with it (load average 7 to 8). Running each table in two decks, four simulations at once, would keep the wall time of the bench without the second table at the same CPU.
 
 ## The ILFD's load pattern
 
@@ -101,8 +118,11 @@ The cost is device evaluation, about 3.7 Newton iterations a time point (8,515 p
 | ss | four and ten periods from 100 ps, DCC input stage | 2 min 44 s | 5 min 9 s | 1,411, 34,072, 13,548, 15,212 |
 | ss | as above, band windows from 250 ps | 3 min 37 s | 6 min 33 s | 1,411, 38,872, 13,550, 15,210 |
 | ff | band windows from 250 ps (load average 4) | 2 min 36 s | 4 min 44 s | 1,415, 31,095, 13,725, 15,211 |
+| tt | band tables at wire = 1 and 2 side by side, DCC input stage of 4 fins with its varactors (load average 9 to 12) | 6 min 11 s | 11 min 48 s | 1,412 + 1,412, 33,732 + 33,737, 13,688, 15,211 |
+| ss | as above (load average 10) | 5 min 20 s | 10 min 23 s | 1,411 + 1,411, 38,704 + 38,723, 13,550, 15,210 |
+| ff | as above (load average 8 to 10) | 6 min 29 s | 12 min 11 s | 1,415 + 1,415, 30,926 + 30,930, 13,723, 15,211 |
 
-The last row of each corner is the bench as it stands. At ff it gave f_min_ghz 4.4649, f_max_ghz 14.263, overlap_pct 42.90 (band 1), band 20 at fine 174 for 8.0 GHz (7.99920 GHz), band_step_codes 179.99, fine_dnl_lsb 0.109, fine_table_fit_lsb 0.063, kfine_mhz 1.6866, dco_power_mw 5.434, l100khz_dbc -62.98, l1mhz_dbc -91.38 and flicker_corner_mhz 1.916, the ff figures of the Results table in the project overview within their scatter, except the worst overlap, which rose from 39.5 % for the reason below. It simulates 19 % fewer time points than before at ss and 17 % fewer at tt, and the DCC's input stage makes each point about a third cheaper. The noise estimate's `.noise` points took 50 s on one process before and 37 s after the cut to two frequencies, and now run on two.
+The last three rows are the bench as it stands, with the points at wire = 1 and 2 added. The machine was loaded more heavily than for the rows above, so their times per point are longer, and the rows before them are the bench before the second band table. At ff, before the second band table, it gave f_min_ghz 4.4649, f_max_ghz 14.263, overlap_pct 42.90 (band 1), band 20 at fine 174 for 8.0 GHz (7.99920 GHz), band_step_codes 179.99, fine_dnl_lsb 0.109, fine_table_fit_lsb 0.063, kfine_mhz 1.6866, dco_power_mw 5.434, l100khz_dbc -62.98, l1mhz_dbc -91.38 and flicker_corner_mhz 1.916, the ff figures of the Results table in the project overview within their scatter, except the worst overlap, which rose from 39.5 % for the reason below. It simulates 19 % fewer time points than before at ss and 17 % fewer at tt, and the DCC's input stage makes each point about a third cheaper. The noise estimate's `.noise` points took 50 s on one process before and 37 s after the cut to two frequencies, and now run on two.
 
 Figures of the runs before the cuts and of the bench as it stands:
 
@@ -132,8 +152,8 @@ Earlier runs, before the cuts, at a lighter load:
 | ss | 7 min 45 s | 14 min 14 s | band decks split at equal run time, fine deck in two |
 | ff | 6 min 17 s | 10 min 49 s | as ss |
 | tt, coarse-order fault | 8 min 41 s | 12 min 24 s | one band deck run again with long windows |
-| ss, wire = 2 | 5 min 14 s | 9 min 39 s | as ss |
+| ss, wire = 2 by hand (WIRE=2) | 5 min 14 s | 9 min 39 s | as ss |
 
-The plan's budget is 3 core-minutes a corner, and the bench still takes about twice that.
+The plan's budget is 3 core-minutes a corner. The bench took about twice that before the second band table and about three times that with it.
 
 The model bench calls the same functions for its DCO figures. Run at tt from a clean copy of the project with these cuts (`make run-bench COMMAND=build/model/bench CORNER=tt`), its DCO measurements took 210 s of wall time (335 s in the last recorded run before the cuts) and gave band 24 at fine 159 for 8.0 GHz, W 180.03, K_fine 1.695 MHz a code and -89.81 dBc/Hz at 1 MHz, the figures of the dco bench at tt above.

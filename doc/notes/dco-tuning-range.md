@@ -10,13 +10,21 @@ The long unit tunes by about 4 (91 aF on against 22.6 aF off for one fin over a 
 
 | corner | f_min (GHz) | f_max (GHz) | worst overlap (%) | band step (codes) | run |
 |---|---|---|---|---|---|
-| tt, 0.70 V, 25 C | 4.125 | 11.27 | 40.1 (bands 2, 3) | 180.03 | dco bench, schematic |
-| ss, 0.665 V, 125 C | 3.552 | 8.685 | 39.1 (bands 4, 5) | 180.14 | dco bench, schematic |
-| ff, 0.735 V, -40 C | 4.465 | 14.26 | 39.5 (bands 16, 17) | 180.09 | dco bench, schematic |
+| tt, 0.70 V, 25 C | 4.125 | 11.27 | 42.5 (bands 0, 1) | 180.04 | dco bench, schematic |
+| ss, 0.665 V, 125 C | 3.552 | 8.685 | 42.6 (bands 0, 1) | 179.95 | dco bench, schematic |
+| ff, 0.735 V, -40 C | 4.465 | 14.26 | 42.8 (bands 2, 3) | 180.05 | dco bench, schematic |
 
-With every wire load doubled (wire = 2) at ss, the same bench gave 3.551 to 8.679 GHz, a worst overlap of 37.8 % (bands 0 and 1) and a band step of 180.06 codes, so the doubled wire moves the range by less than 0.1 %. The bench prints these under its usual names, and the `_wire2` figures are not printed yet.
+With every wire load doubled, the second band table of the same runs (the bench's `_wire2` figures) gave:
 
-The specification needs 5.0 to 8.0 GHz at every corner. With 3 % kept beyond each end, f_min must be at most 4.85 GHz and f_max at least 8.24 GHz. The tight end is the top at ss (8.685 GHz, 5.4 % above 8.24 GHz), and the bottom at ff has 8 % to spare. The overlap row needs 15 %. The design target of 40 % is met at tt and missed by 0.9 and 0.5 points at ss and ff, because 255 fine codes over a step of 180 leave 41.7 % only where the period is exactly linear in the code.
+| corner | f_min (GHz) | f_max (GHz) | worst overlap (%) | run |
+|---|---|---|---|---|
+| tt | 4.123 | 11.26 | 42.8 (bands 0, 1) | dco bench, schematic, wire = 2 |
+| ss | 3.551 | 8.679 | 42.6 (bands 0, 1) | dco bench, schematic, wire = 2 |
+| ff | 4.464 | 14.26 | 42.9 (bands 0, 1) | dco bench, schematic, wire = 2 |
+
+The doubled wire moves the ends of the range by less than 0.1 %, so the `_wire2` rows keep the margins of dco_low, dco_high and dco_overlap.
+
+The specification needs 5.0 to 8.0 GHz at every corner. With 3 % kept beyond each end, f_min must be at most 4.85 GHz and f_max at least 8.24 GHz. The tight end is the top at ss (8.685 GHz, 5.4 % above 8.24 GHz, and 8.679 GHz at wire = 2), and the bottom at ff has 8 % to spare. The overlap row needs 15 %, and 255 fine codes over a step of 180 give 41.7 % where the period is exactly linear in the code. The design target of 40 % is met at every corner. An earlier version of the bench, which read the band ends before the ILFD had settled, gave 39.1 % at ss and 39.5 % at ff, and 37.8 % at ss with the wire doubled by hand (notes on the DCO bench, settling after a code step).
 
 ## Attempts
 
