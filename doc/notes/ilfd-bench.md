@@ -6,15 +6,18 @@ The ilfd bench (`build/tb/ilfd`, from `tb/ilfd/ilfd.cpp` and the functions in `t
 
 | run | what is stepped | load on the ILFD's out |
 |---|---|---|
-| band centres | every band of the DCO at fine 128 (`measure_dco_centres`), four periods a band, beside the ILFD's own runs | the DCO bench's own |
+| band centres | every band of the DCO at fine 128 (`measure_dco_centres`), four periods a band | the DCO bench's own |
 | free-running | all 16 codes with the DCO stopped, 1.4 ns each | tspc_div's clock buffer |
 | lock ranges | three rounds of probes for all 16 codes, described in `ilfd.hpp` | tspc_div's clock buffer |
+| free-running and lock ranges with every wire load doubled | as the two rows above | tspc_div's clock buffer |
 | divider check | the SAR's codes on 5.0 and 8.0 GHz at 5 % below and above the channel | the whole tspc_div at N2 = 16 |
 | ratio scan | the SAR's code on 5.0 GHz from 1.0 to 3.5 times its free-running frequency in steps of 0.25 | tspc_div's clock buffer |
 
 A step counts as locked at divide-by-n when every output cycle after the step's settling time holds exactly n input cycles and the output's phase against the input moves by less than 0.03 of an input cycle. The SAR's code is found as the logic finds it: a binary search of the free-running frequency against half the channel, then the code above if it is nearer.
 
 The whole divider is 227 transistors and made a step run nine times slower (11 ms a time point against 0.9 ms at tt). Its flops sit behind its two-inverter clock buffer and the ILFD's own output stage, and on an early sizing at tt the free-running frequency moved by 0.02 % between the two loads. The searches therefore drive the clock buffer alone, which the bench copies from the netlist, and the divider check repeats the points that the design target judges with the whole divider.
+
+The bench keeps two simulations running. One thread runs the ILFD's own runs at the corner's wire scale in the order of the table, and a second runs the free-running and lock-range decks at wire = 2 (the corner's header with its wire param doubled, in a run folder of its own) and then the band centres, which only the figures at the end need. `--no-wire2` leaves out the wire = 2 runs.
 
 ## Figures
 
@@ -26,14 +29,29 @@ The whole divider is 227 transistors and made a step run nine times slower (11 m
 | map_error_bands | worst over the codes of the band at which the lock-range centre sits, against 2 code + map_offset, map_offset = 0, with each band placed at its fine code 128 |
 | map_offset_mean | mean of that error, the map_offset that would centre it at this corner |
 | centre_offset | worst over the codes of the free-running frequency against the lock-range centre, in half ranges |
-| open_edge_codes | codes whose search ended inside the lock range (the search stops at 16 GHz), left out of the last three figures |
+| margin_wire2_pct, margin_wire2_input_ghz, sar_margin_wire2_pct | margin_pct, margin_input_ghz and sar_margin_pct with every wire load doubled |
+| open_edge_codes | codes whose search ended inside the lock range (the search stops at 16 GHz), left out of map_error_bands, map_offset_mean and centre_offset |
 | loaded_failures | divider-check points that do not divide by 2 |
 | divide3_low_ghz, divide3_high_ghz | lowest and highest input of the ratio scan that divides by 3 |
 | seconds | wall time of the bench |
 
 ## Band centres
 
-The logic counts the DCO's position as band + (fine - 128) / W, so a band is placed at its frequency at fine code 128. The bench measures that one code a band, in one transient beside the ILFD's own decks, and reads log frequency linearly between bands. It used to measure the DCO bench's whole band table (64 band ends, six periods each) and take the geometric mean of each band's ends. At tt that table took 341 s of wall time on two processes. The lock-range centres themselves are only known to the resolution of the search (2.5 to 5 % of twice the free-running frequency, about a band), so four periods a band, good to about 1e-4, are ample.
+The logic counts the DCO's position as band + (fine - 128) / W, so a band is placed at its frequency at fine code 128. The bench measures that one code a band, in one transient in the second thread, and reads log frequency linearly between bands. It used to measure the DCO bench's whole band table (64 band ends, six periods each) and take the geometric mean of each band's ends. At tt that table took 341 s of wall time on two processes. The lock-range centres themselves are only known to the resolution of the search (2.5 to 5 % of twice the free-running frequency, about a band), so four periods a band, good to about 1e-4, are ample.
+
+## Doubled wire loads
+
+The row divider_margin_wire2 judges margin_pct with every wire load doubled. The bench finds it by the same runs and the same search as margin_pct, with the ILFD, its drive stage and its clock-buffer load at wire = 2, and prints the SAR's margin at wire = 2 from the same ranges. The band centres and the other figures stay at the corner's own scale.
+
+| corner | margin_pct (input, GHz) | margin_wire2_pct (input, GHz) | sar_margin_pct | sar_margin_wire2_pct |
+|---|---|---|---|---|
+| tt | 27.85 (8.00) | 29.57 (7.82) | 27.85 | 30.99 |
+| ss | 28.22 (6.46) | 25.69 (8.00) | 28.66 | 25.69 |
+| ff | 29.41 (6.50) | 29.42 (6.46) | 29.41 | 28.63 |
+
+The doubled wire slows every code by 0.6 to 1.1 % at tt. The margins move by up to 3.1 points either way because an edge is found only to a probe of the search (2.5 to 5 % of twice the free-running frequency), and a slower code can put an edge on the other side of a probe. At ss the worst input at wire = 2 is 8.0 GHz, where code 15 locks up to 10.05 GHz against 10.37 GHz at wire = 1. Every margin is at least 25.7 %, against the specification's 3 %.
+
+The wire = 2 runs add about as much CPU as the free-running and lock-range runs at the corner's own scale, about 200 s at tt. The wall time grows less, because they run beside the ILFD's other runs and only the band centres wait for them. At tt, in runs at a load average of about 7, the bench took 4 min 20 s of wall time and 6 min 6 s of CPU without the wire = 2 runs and 5 min 6 s and 9 min 35 s with them.
 
 ## Cost
 
@@ -47,6 +65,9 @@ Runs of `make run-bench COMMAND=build/tb/ilfd` at each corner, one bench at a ti
 | ss | whole band table before the ILFD's runs | 7 min 52 s | 10 min 54 s | 227 s | 16 s | 158 s | 36 s | 36 s |
 | ss | band centres beside the ILFD's runs, counted from 250 ps | 4 min 48 s | 6 min 48 s | 125 s, beside | 20 s | 203 s | 35 s | 30 s |
 | ff | band centres counted from 250 ps (load average 4) | 3 min 18 s | 4 min 32 s | 75 s, beside | 14 s | 119 s | 32 s | 33 s |
+| tt | free-running and lock ranges at wire = 2, then the band centres, beside the ILFD's runs (load average 9 to 12) | 5 min 15 s | 9 min 21 s | 117 s, after 21 s and 178 s at wire = 2 | 21 s | 159 s | 35 s | 36 s |
+| ss | as above (load average 8 to 10) | 6 min 37 s | 11 min 31 s | 158 s, after 24 s and 216 s at wire = 2 | 28 s | 225 s | 42 s | 42 s |
+| ff | as above (load average 8 to 10) | 4 min 41 s | 8 min 26 s | 121 s, after 22 s and 139 s at wire = 2 | 15 s | 137 s | 45 s | 34 s |
 
 At both corners every lock range, and so every figure that does not read the band table, was the same before and after: margin_pct 27.846 % at tt and 28.221 % at ss, sar_margin_pct 27.850 % and 28.663 %, centre_offset 0.039 and 0.082, no open edges and no loaded failures, and the divide-by-3 range 7.648 to 8.285 GHz at tt and 7.393 to 8.009 GHz at ss. The figures that read the band table moved by less than 0.011 band: map_error_bands from 0.922 to 0.920 at tt and from 1.085 to 1.082 at ss, map_offset_mean from -0.741 to -0.736 and from -0.822 to -0.819 (0.912 and -0.734 at tt with the centres counted from 100 ps). The band centres are counted from 250 ps after each step, as the DCO bench's bands are (see the notes on the DCO bench). At ff the bench gave margin_pct 29.41 % at 6.50 GHz, sar_margin_pct 29.41 %, map_error_bands 0.533 (mean -0.220), centre_offset 0.040, one open edge (code 15 still locks at 16 GHz, where the search stops), no loaded failures and no divide-by-3 step in the ratio scan, as before the cuts (notes on the ILFD's replica bias and on its divide-by-3 lock).
 
