@@ -90,6 +90,8 @@ A `.noise` with a summary leaves its summary plot current, so a `wrdata` of the 
 
 With `tests/faults/dco-coarse-order.patch` applied to a copy, the bench at tt ran 22 of the 64 band windows again in decks of their own (2 and 20 in the two halves), found f_min and f_max unchanged (4.129 and 11.30 GHz) and an overlap of -124.2 % (bands 29 and 30), and ended with every figure printed and a zero exit after 4 min 8 s of wall time and 7 min 2 s of CPU, so dco_overlap fails on its figure. Before the cuts the same fault ran one whole band deck again with long windows, read -124.7 % (bands 13 and 14) and took 8 min 41 s of wall time and 12 min 24 s of CPU.
 
+With the second band table, the bench at tt with the fault ran 22 windows again at wire = 1 and 23 at wire = 2, each set in one deck, read -124.19 % at wire = 1 and -124.18 % at wire = 2 (both at bands 29 and 30), and ended with a zero exit after 7 min 29 s of wall time and 14 min 2 s of CPU (load average about 10). The fault therefore fails dco_overlap and dco_overlap_wire2 together, and it costs twice what it did, at every corner where signoff runs it.
+
 ## Cuts tried and dropped
 
 Each was tried at tt on the waveforms or decks of the runs below.
