@@ -16,7 +16,7 @@ The copy ended at the edge driver's output (n2 of the DCC), which in the DCC car
 
 The copy now brings along every MOS capacitor on its last node (a device whose gate is on that node and whose drain, source and bulk share one net), with that net tied to VSS. For the DCC these are the eight varactors on n2. The tspc_div clock buffer that the ilfd bench copies has none, so its decks are unchanged.
 
-On the ff ends deck at 2 ps, the copy with its varactors read the two end codes within 2.6 and 1.3 ppm of the whole DCC at code 16 in the same place, ran with the same 1,415 time points as the copy of the former 1-fin stage, and took 9.6 s of CPU against 13.0 s with the whole DCC. The whole dco bench at ff then ran every deck at 2 ps (93,620 time points against 153,697 with the reruns) and read f_max 14.2635 GHz at wire = 1 and 14.2571 GHz at wire = 2. The same ilfd bench at ff ran its band centres at 2 ps too.
+On the ff ends deck at 2 ps, the copy with its varactors read the two end codes within 2.6 and 1.3 ppm of the whole DCC at code 16 in the same place, ran with the same 1,415 time points as the copy of the former 1-fin stage, and took 9.6 s of CPU against 13.0 s with the whole DCC. The whole dco bench at ff then ran every deck at 2 ps (93,620 time points against 153,697 with the reruns) and read f_max 14.2635 GHz at wire = 1 and 14.2571 GHz at wire = 2. The ilfd bench at ff then ran its band centres at 2 ps as well.
 
 ## Attempts
 
