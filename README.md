@@ -20,11 +20,11 @@ Every figure is from the schematic (no block is drawn on ASAP7) or from the loop
 
 | row | limit | tt | ss | ff | run, source |
 |---|---|---|---|---|---|
-| dco_low | at most 5.0 GHz | 4.125 | 3.552 | 4.465 | dco bench through `make run-bench` after the measurement cuts, schematic |
+| dco_low | at most 5.0 GHz | 4.125 | 3.552 | 4.465 | dco bench through `make run-bench` with the larger DCC input stage as load (commit 7046eea), schematic |
 | dco_high | at least 8.0 GHz | 11.27 | 8.685 | 14.26 | as dco_low |
-| dco_overlap | at least 15 % | 42.6 | 42.6 | 42.9 | as dco_low |
-| divider_margin | at least 3 % | 27.8 | 28.2 | 29.4 | ilfd bench through `make run-bench` after the measurement cuts, schematic |
-| duty_low, duty_high | 47.5 % to 52.5 % | 49.93 to 50.55 | 49.83 to 51.02 | 49.11 to 50.09 | dcc bench through `make run-bench` with the interpolating code search, 8 mismatch samples, schematic |
+| dco_overlap | at least 15 % | 42.5 | 42.6 | 42.8 | as dco_low |
+| divider_margin | at least 3 % | 27.8 | 28.2 | 29.4 | ilfd bench through `make run-bench` with the larger DCC input stage as load (commit 7046eea), schematic |
+| duty_low, duty_high | 47.5 % to 52.5 % | 50.01 to 50.60 | 50.05 to 50.96 | 49.47 to 50.05 | dcc bench through `make run-bench` with the DCC four times larger and the stronger outbuf (commit adf47aa), 8 mismatch samples, schematic |
 | jitter | at most 5.0 ps rms | 1.73 | 2.21 | 1.42 | tt: model bench with the gear shift; ss, ff: `build/model/model` rerun on the model bench's earlier block records with the gear shift; model (an estimate from the impulse sensitivity function and .noise) |
 | bandwidth_low, bandwidth_high | 3.5 to 6.5 MHz | 5.13 | 4.20 | 6.35 | as jitter, model |
 | peaking | at most 2 dB | 1.08 | 1.06 | 0.83 | as jitter, model |
@@ -37,7 +37,11 @@ Every figure is from the schematic (no block is drawn on ASAP7) or from the loop
 | logic_bench | 0 failures | 0 of 582 checks | | | logic bench (Icarus, no corner), `make run-bench` |
 | logic_reset | 0 unknowns | 0 | | | logic bench (Icarus, no corner) |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | not built yet | | | |
-| the `_wire2` rows | as their rows | not printed by the benches yet | | | |
+| dco_low_wire2 | at most 5.0 GHz | 4.123 | 3.551 | 4.464 | as dco_low, band table with every wire load doubled in the same run |
+| dco_high_wire2 | at least 8.0 GHz | 11.26 | 8.679 | 14.26 | as dco_low_wire2 |
+| dco_overlap_wire2 | at least 15 % | 42.8 | 42.6 | 42.9 | as dco_low_wire2 |
+| divider_margin_wire2 | at least 3 % | 29.6 | 25.7 | 29.4 | as divider_margin, free-running frequencies and lock ranges at wire = 2 in the same run |
+| duty_low_wire2, duty_high_wire2 | 47.5 % to 52.5 % | 50.01 to 50.63 | 50.18 to 50.93 | 49.49 to 49.98 | as duty_low, the search at wire = 2 beside the one at wire = 1 in the same run |
 
 At ff the ten-cycle transistor run overshoots from -30.0 to +10.0 ps because its DCO runs 5.5 MHz above the fine table: the whole deck needs a 1 ps step there, and the simulated ring runs about 0.07 % faster at 1 ps than at the 2 ps of the table. The loop bench now scales the model's fine table to the transistor run's own DCO while the preset is held, and the model then follows the run within 1.7 ps (notes on the loop's model agreement). The loop bench runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4). The model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The R1 relock (0.5 % off at half a period) locks within its 512 cycles through the phase path's gear shift, which raises both gains eight times while the TDC reading stays clipped before lock (Loop logic, Gear shift).
 
