@@ -8,16 +8,28 @@ corners="ss tt ff"
 first_seeds="1 9 17 25"
 commit=$(cat "$run_folder/commit")
 
-# every batch must have printed all eight of its seeds and its figures
+# a corner counts only when every batch printed all eight of its seeds and its figures. the
+# others are named in the file as not run to the end, and the script then fails
+complete=""
+incomplete=""
 for corner in $corners; do
+    whole=1
     for first in $first_seeds; do
         out=$run_folder/${corner}_$first.out
-        seeds=$(grep -c "^# wire 1, seed [0-9]*: codes tried" "$out" || true)
-        if [ "$seeds" -ne 8 ] || ! grep -q "^duty_min_pct = " "$out"; then
+        seeds=0
+        if [ -f "$out" ]; then
+            seeds=$(grep -c "^# wire 1, seed [0-9]*: codes tried" "$out" || true)
+        fi
+        if [ "$seeds" -ne 8 ] || ! grep -q "^duty_min_pct = " "$out" 2> /dev/null; then
             echo "dcc-sweep: $out lists $seeds seeds or no figures" >&2
-            exit 1
+            whole=0
         fi
     done
+    if [ $whole -eq 1 ]; then
+        complete="$complete $corner"
+    else
+        incomplete="$incomplete $corner"
+    fi
 done
 
 {
@@ -31,7 +43,10 @@ done
     echo
     echo "| corner | DCO | duty min (%) | duty max (%) | mean (%) | standard deviation (%) | final codes | worst seed | seeds outside 47.5 to 52.5 % |"
     echo "|---|---|---|---|---|---|---|---|---|"
-    for corner in $corners; do
+    for corner in $incomplete; do
+        echo "| $corner | not run to the end | | | | | | | |"
+    done
+    for corner in $complete; do
         cat "$run_folder/${corner}"_*.out | awk -v corner="$corner" '
             /^# wire 1, dco: / { sub(/^# wire 1, dco: /, ""); sub(/, [0-9]+ probes.*/, ""); dco = $0 }
             /^# wire 1, seed [0-9]+: codes tried/ {
@@ -54,7 +69,11 @@ done
     done
     echo
     echo "The DCO code is the one each batch found nearest 8.0 GHz, and the four batches of a corner found the same code."
-    for corner in $corners; do
+    if [ -n "$incomplete" ]; then
+        echo
+        echo "The sweep did not run to the end at$incomplete, so this file has no figures for that corner."
+    fi
+    for corner in $complete; do
         echo
         echo "## $corner"
         echo
@@ -74,7 +93,7 @@ done
 } > "$output"
 
 # the DCO line must agree between the batches of a corner
-for corner in $corners; do
+for corner in $complete; do
     count=$(grep -h "^# wire 1, dco: " "$run_folder/${corner}"_*.out | sed 's/, [0-9]* probes.*//' | sort -u | wc -l)
     if [ "$count" -ne 1 ]; then
         echo "dcc-sweep: the batches at $corner found different DCO codes" >&2
@@ -82,3 +101,6 @@ for corner in $corners; do
     fi
 done
 echo "dcc-sweep: wrote $output"
+if [ -n "$incomplete" ]; then
+    exit 1
+fi
