@@ -26,6 +26,7 @@ constexpr double phase_tolerance = 0.03;
 constexpr double first_probe = 0.28;
 constexpr double probe_stride = 0.05;
 constexpr int search_rounds = 3;
+constexpr int open_rounds = 3;
 constexpr double highest_input = 16e9;
 
 struct Device {
@@ -398,22 +399,7 @@ std::vector<LockRange> lock_ranges(const Corner& corner, const std::vector<int>&
         highs[code] = {};
     }
 
-    for (int round = 0; round < search_rounds; ++round) {
-        // the first round starts every code at twice its free-running frequency, which must
-        // lock; after that each probe starts from the state the one before left
-        std::vector<Step> steps;
-        for (int code : codes) {
-            const double centre = 2 * free_running.at(code);
-            if (round == 0)
-                steps.push_back({code, centre, 5 * 2 / centre, 2 * 2 / centre});
-            for (int side : {-1, 1}) {
-                const Edge& edge = side < 0 ? lows[code] : highs[code];
-                const double probe = std::min(next_probe(edge, side) * centre, highest_input);
-                steps.push_back({code, probe, 4 * 2 / probe, 2 * 2 / probe});
-            }
-        }
-        const auto results = run_steps(corner, stem + "_" + std::to_string(round), steps, load);
-
+    auto record = [&](const std::vector<StepResult>& results) {
         for (const auto& result : results) {
             const int code = result.step.code;
             const double ratio = result.step.frequency / (2 * free_running.at(code));
@@ -431,6 +417,42 @@ std::vector<LockRange> lock_ranges(const Corner& corner, const std::vector<int>&
                 edge.outside = ratio;
             }
         }
+    };
+
+    for (int round = 0; round < search_rounds; ++round) {
+        // the first round starts every code at twice its free-running frequency, which must
+        // lock; after that each probe starts from the state the one before left
+        std::vector<Step> steps;
+        for (int code : codes) {
+            const double centre = 2 * free_running.at(code);
+            if (round == 0)
+                steps.push_back({code, centre, 5 * 2 / centre, 2 * 2 / centre});
+            for (int side : {-1, 1}) {
+                const Edge& edge = side < 0 ? lows[code] : highs[code];
+                const double probe = std::min(next_probe(edge, side) * centre, highest_input);
+                steps.push_back({code, probe, 4 * 2 / probe, 2 * 2 / probe});
+            }
+        }
+        record(run_steps(corner, stem + "_" + std::to_string(round), steps, load));
+    }
+
+    // with strong injection (ss at -40 C) a code can lock past the last probe; its open
+    // edges are walked outwards in strides that double, for a few decks at most
+    for (int round = 0; round < open_rounds; ++round) {
+        std::vector<Step> steps;
+        for (int code : codes) {
+            const double centre = 2 * free_running.at(code);
+            for (int side : {-1, 1}) {
+                const Edge& edge = side < 0 ? lows[code] : highs[code];
+                const double ratio = edge.inside + side * probe_stride * (2 << round);
+                if (edge.outside > 0.0 || ratio <= 0.0 || ratio * centre > highest_input)
+                    continue;
+                steps.push_back({code, ratio * centre, 4 * 2 / (ratio * centre), 2 * 2 / (ratio * centre)});
+            }
+        }
+        if (steps.empty())
+            break;
+        record(run_steps(corner, stem + "_open_" + std::to_string(round), steps, load));
     }
 
     std::vector<LockRange> ranges;
