@@ -356,8 +356,8 @@ StepResult judge_step(const Step& step, const std::vector<double>& input_edges,
 
 std::vector<double> free_running(const Corner& corner, Load load, const std::string& stem)
 {
-    // a 1.8 ns window holds three rising edges down to 1.67 GHz; code 0 runs at 1.93 GHz
-    // at ss, 0.665 V and -40 C, where a 1.0 ns window could hold only one
+    // a 1.8 ns window holds three rising edges down to 1.67 GHz; code 0 runs at 1.73 GHz
+    // at ss, and a 1.0 ns window can hold a single edge below 2 GHz
     std::vector<Step> steps;
     for (int code = 0; code < code_count; ++code)
         steps.push_back({code, 0.0, 2.2e-9, 0.4e-9});
