@@ -46,7 +46,7 @@ The architecture was reviewed before design by reviewers who had no part in it. 
      - The outbuf after the sensing point adds mismatch outside the duty loop, and the search ends up to a full DCC step off, for 2.4 % against the 2.5 % row.
      - medium
      - Sense the duty cycle at the spine node after outbuf, a final rounding decision in the DCC search, and an outbuf tapered from at least 16 fins.
-     - The dcc bench runs the search through the Verilated hcg_dcc on the transistor output path at the spine node over 8 fixed mismatch samples at every corner. The 32-sample sweep is not made yet (pending).
+     - The dcc bench runs the search through the Verilated hcg_dcc on the transistor output path at the spine node over 8 fixed mismatch samples at every corner, at wire = 1 and wire = 2 in the same run. With every wire load doubled the outbuf's gain on the spine reached 2.0 at ss and one sample ended at 44.55 %, so the DCC is now four times larger and the outbuf's last stage 80 and 120 fins (notes on the wire = 2 miss). The 32-seed sweep (make dcc-sweep) is recorded in the DCC mismatch sweep.
    * - S1
      - With map_offset off by two bands, a correct lock sits three bands from the map and is taken as a loss of lock. The same search then gives the same lock without end, and cal_fail is never set because only a failed final pick counts as a retry.
      - high
@@ -56,7 +56,7 @@ The architecture was reviewed before design by reviewers who had no part in it. 
      - The transistor loop runs only at N2 = 16 with the FD idle, so a reversed divq order or a wrong modulus decode passes every row.
      - high
      - n holds N2 - 1, and divq_i leads divq_q by a quarter of their period. Every N2 runs on the transistor ILFD and tspc_div into the Verilated FD at every corner, checking the ratio and the FD sign.
-     - The ratio program (make ilfd-ratio) runs the transistor ILFD and tspc_div at every N2 into the Verilated hcg_fd, above and below the channel. It found no ratio or sign failure at tt and ss. It takes about 40 core-minutes a corner, so it is a make target outside sign-off, and ff is not run yet (pending).
+     - The ratio program (make ilfd-ratio) runs the transistor ILFD and tspc_div at every N2 into the Verilated hcg_fd, above and below the channel. It found no ratio or sign failure at tt, ss and ff. It takes 5 to 19 core-minutes a channel, so it is a make target outside sign-off (pending).
    * - S3
      - A band step during tracking moves the integrator by the band's width in fine codes, but nothing fixes that width over corners, so a 10 % width error leaves a 55 ps phase step and lock is lost.
      - medium
@@ -66,7 +66,7 @@ The architecture was reviewed before design by reviewers who had no part in it. 
      - The DCO covers 3.78 to 6.47 GHz at ss and 5.60 to 11.66 GHz at ff, so dco_high fails at ss and dco_low at ff. The 20 nm unit tunes by 2.0 and the ring by 1.85.
      - high
      - The shared unit is one fin of nmos_lvt at 60 nm. The DCO takes 3 units as its own unit, with fixed units that place the range, and the ring and banks were scaled three times for noise. Each band step is 180 units.
-     - The dco bench at every corner: 4.13 to 11.27 GHz at tt, 3.55 to 8.69 GHz at ss and 4.47 to 14.26 GHz at ff, with a band overlap of at least 39.1 %.
+     - The dco bench at every corner: 4.12 to 11.27 GHz at tt, 3.55 to 8.68 GHz at ss and 4.46 to 14.26 GHz at ff, with a band overlap of at least 42.5 %. With every wire load doubled in the same run the range moves by less than 0.1 % (3.55 to 8.68 GHz at ss). At the crossings the range is widest at ss, 0.665 V and -40 C (4.04 to 9.81 GHz), so ss at 125 C stays the slow corner.
    * - R9
      - At ss the ILFD's top code locks only up to 7.65 GHz, against 8.24 GHz.
      - high
@@ -91,7 +91,7 @@ The architecture was reviewed before design by reviewers who had no part in it. 
      - The ILFD's footer and header currents are set by 8.7 kOhm times rscale, so its free-running frequency moves against the DCO's by -1.8 to +3.0 bands over the passive spread.
      - medium
      - The bias comes from a transistor replica of the ring stage.
-     - The ilfd bench's map error at every corner. The passives-against-transistors crossing is not run yet (pending).
+     - The ilfd bench's map error at every corner, at most 1.08 bands. At the crossings it is 1.29 bands at ss with the passives at 0.8 and 1.44 bands at ff, 0.665 V and 125 C, inside the band check's allowance of the map error plus one band.
    * - R14
      - The TDC's and the lock window's load units had the gate at VSS and the drain on the tap, so the loop gain was 0.84 of tt at ss and 1.28 at ff.
      - medium
