@@ -116,3 +116,5 @@ The third design has a DCC four times larger and a stronger outbuf (notes on the
 Every sample at every corner and both scales ended inside the range, at most 11 codes from code 16 and never at code 0 or 31. The duty rows hold at both scales with at least 1.54 % to spare and the stretch rows with at least 0.54 % (ss, 50.96 %). The doubled wire moves code 16 by at most 0.34 % and the step by at most 0.13 %. At ff the samples still settle up to 0.5 % below 50 %, and at tt and ss up to 1 % above it.
 
 The bench's wall time is that of one scale, because the two run side by side, and its CPU time is twice as large as before. The DCO at ff now sits one fine code lower than before (174 against 175), because the DCC's input stage is four times larger and loads the DCO's output more.
+
+The 32-seed sweep (`make dcc-sweep`, four batches of eight seeds at wire = 1 side by side, results in the DCC mismatch sweep) took 1,660 to 1,697 s of wall time a batch at ss (1,331 to 1,352 s of CPU), 1,612 to 1,652 s at tt (1,444 to 1,489 s) and 1,805 to 1,903 s at ff (1,781 to 1,876 s), with 11 to 15 processes on the 8 cores.
