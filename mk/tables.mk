@@ -22,6 +22,8 @@ crossing_args_ilfd := --no-wire2
 # longest first, so the loop at ff does not start last
 WIRE_JOBS := loop:ff loop:tt loop:ss model:ff model:ss model:tt
 comma := ,
+empty :=
+space := $(empty) $(empty)
 CROSS_LIST := ss_cold,ff_hot,ss_fast_rc,ff_slow_rc
 CROSS_CORNERS := $(subst $(comma), ,$(CROSS_LIST))
 CROSS_JOBS := $(foreach b,dcc model dco ilfd,$(foreach c,$(CROSS_CORNERS),$(b):$(c)))
@@ -70,6 +72,8 @@ crossing-doc: $(MARGINS)
 	    --benches dco,ilfd,dcc,model --runs $(CROSS_RUNS) \
 	    --runs-label "each bench by make crossing-runs, at the commits in the table of runs" \
 	    --generator "make crossings (meas/margins.cpp)"; status=$$?; \
+	  echo; echo "| corner | models | supply (V) | temperature (C) | rscale | cscale | wire |"; echo "|---|---|---|---|---|---|---|"; \
+	  $(foreach c,$(CROSS_CORNERS),echo "| $(c) | $(subst $(space), | ,$(strip $(corner_$(c)))) |";) \
 	  $(call job_times,$(CROSS_RUNS),$(CROSS_JOBS)); exit $$status; } > doc/crossings.md
 
 crossings:
