@@ -70,7 +70,7 @@ crossing-runs: all
 crossing-doc: $(MARGINS)
 	@{ $(MARGINS) corners --limits signoff/henclockgen.limits.toml --corners $(CROSS_LIST) \
 	    --benches dco,ilfd,dcc,model --runs $(CROSS_RUNS) \
-	    --runs-label "each bench by make crossing-runs, at the commits in the table of runs" \
+	    --runs-label "each bench by make crossing-runs, at the commits in the table of runs; the dco, ilfd and dcc figures are from the schematic and the model figures from the loop model on blocks measured at the corner" \
 	    --generator "make crossings (meas/margins.cpp)"; status=$$?; \
 	  echo; echo "| corner | models | supply (V) | temperature (C) | rscale | cscale | wire |"; echo "|---|---|---|---|---|---|---|"; \
 	  $(foreach c,$(CROSS_CORNERS),echo "| $(c) | $(subst $(space), | ,$(strip $(corner_$(c)))) |";) \
