@@ -61,6 +61,12 @@ Other figures of the block benches:
 
 At tt the jitter of 1.74 ps splits, on the linear loop fitted to the model's step response, into DCO thermal 0.41, DCO flicker 0.30, fine-code quantisation 0.23, TDC quantisation 0.45, reference 0.05, and dividers with TDC 0.01 ps rms, and a run of the model with no random source gives 1.51 ps, so the deterministic jitter of the logic's quantisation sets most of it (notes on the loop model). The whole model bench at tt with new block measurements gave the same rows within 0.03 (bw_mhz 5.32, peaking_db 0.94, jitter_ps 1.70, lock_us 20.8).
 
+## Wire loads and crossings
+
+ASAP7 draws no analog block, so the layout step is stood in for by doubling every wire load (wire = 2). The dco, ilfd and dcc benches run their wire = 2 decks beside their wire = 1 decks and print both, and `make wire-table` reruns the model and loop benches with WIRE=2 at tt, ss and ff and writes the wire-load table (`doc/wire-table.md`), every row at both scales with the margin left, worst corner first. Its wire = 1 column is a sign-off run of the same design. The doubled spine wire made the outbuf multiply the DCC's duty error by 2.0 at ss and one mismatch sample missed duty_low, so the DCC is four times larger and the outbuf's last stage 80 and 120 fins (notes on the wire = 2 miss). With every wire load doubled the loop model's bandwidth falls by 7 to 10 % (4.76 MHz at tt and 3.83 MHz at ss against 3.5), because the TDC's taps slow down, and the transistor loop locks at every corner (settling run and ten-cycle transistor run). At ff the model bench stopped at wire = 2 on the operating point of its DCO noise deck, so its ff rows in the table have no value and stand in the pending list. An earlier run of the same bench at ff and wire = 2 (commit 4cce43d, before the copy of the DCC's input stage carried its MOS capacitors) gave 5.89 MHz, 0.89 dB of peaking, 1.47 ps of jitter and a lock in 15.8 us.
+
+`make crossings` runs each block's bench once at four crossings of the corners (`doc/crossings.md`): ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and the passives spread against the transistors (ss with rscale and cscale 0.8, ff with 1.2). Every row holds there. The first runs at ss and -40 C stopped on two faults of the ILFD's measurement, a free-running window too short for 1.93 GHz and a lock-range search that ended inside the range, and both are mended (notes on the ILFD bench at the slow and cold crossing). `make dcc-sweep` runs the DCC's search over 32 mismatch seeds at tt, ss and ff (`doc/dcc-mismatch.md`): the duty stays within 49.37 and 50.96 %, with the worst seeds 18 at ff and 2 at ss.
+
 The bench times at each corner are in the notes on each bench. Most benches take longer than the plan's budget, and a clean-clone run of `.ci/run` on 8 cores took 89 minutes against the plan's 45, which stands in the pending list.
 
 ## Getting started
@@ -72,6 +78,9 @@ On a fresh machine of this project's kind, as root, from the repository's root:
 | the closed loop at tt, printing its figures | `make deps loop-tt` |
 | one bench at one corner in its own folder | `make run-bench COMMAND=build/tb/dco CORNER=ss RUN=/tmp/dco-ss` |
 | the tests | `make deps test` |
+| the wire-load table, after a sign-off run of the same commit | `make wire-table` |
+| the crossings | `make crossings` |
+| the DCC's 32-seed mismatch sweep | `make dcc-sweep` |
 
 `make deps` installs the Debian packages of the build (g++, make, FFTW3). The simulators come with the machine: ngspice 45 with XSPICE and OSDI, Verilator 5, Icarus Verilog, Yosys with read_slang, and the ASAP7 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
@@ -88,4 +97,4 @@ On a fresh machine of this project's kind, as root, from the repository's root:
 | `meas/` | measurement library and command-line program |
 | `tests/` | unit tests of the measurements, the model and the benches' analyses, with their inputs in `tests/cases`, and the planted faults in `tests/faults` |
 | `signoff/` | the sign-off configuration, one file a bench in `signoff/benches`, the locked limits and the pending list |
-| `doc/` | the design review, the logic's reference, and notes on design failures |
+| `doc/` | the design review, the logic's reference, the wire-load table, the crossings, the DCC mismatch sweep, and notes on design failures |
