@@ -32,7 +32,7 @@ Every figure is from the schematic (no block is drawn on ASAP7) or from the loop
 | lock_settle | at least 1 | 1 (flag at cycle 36, held 36) | 1 (cycle 34, held 38) | 1 (cycle 36, held 36) | loop bench through `make run-bench` at each corner with the reordered bench, settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window) |
 | lock_tran | at least 1 | 1 (-29.9 to -10.9 ps) | 1 (-29.9 to -10.8 ps) | 1 (-30.0 to +10.0 ps) | as lock_settle, ten reference cycles of the whole transistor deck |
 | ref_spur | at most -32 dBc | -52.4 | -59.8 | -58.2 | as lock_settle, transistor run |
-| power | at most 40 mW at tt | 3.99 mW | | | as lock_settle, transistor run (analog blocks; the logic is not in it) |
+| power | at most 40 mW at tt | 4.15 mW | | | loop bench in the clean-clone sign-off run of commit 3109bb2, with the larger DCC and outbuf, transistor run (analog blocks; the logic is not in it); 3.99 mW before them |
 | model_agreement | at most 20 % | 6.58 | 7.49 | 5.66 | as lock_settle, model against the transistor run on the 30 ps step |
 | logic_bench | 0 failures | 0 of 582 checks | | | logic bench (Icarus, no corner), `make run-bench` |
 | logic_reset | 0 unknowns | 0 | | | logic bench (Icarus, no corner) |
