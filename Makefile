@@ -22,10 +22,10 @@ corner_ff_slow_rc := FF 0.735 -40 1.2 1.2 1.0
 # mk files add their programs to all as well
 all: headers meas bench-library loop rtl-cosim rtl-lint
 
-# the Debian packages the build needs; the simulators and signoff come with the machine
+# the Debian packages the build and the plots need; the simulators, OpenROAD and signoff come with the machine
 deps:
 	apt-get update -qq
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq g++ make libfftw3-dev > /dev/null
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq g++ make libfftw3-dev gnuplot-nox > /dev/null
 	@for tool in ngspice verilator iverilog yosys signoff; do \
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
