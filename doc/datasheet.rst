@@ -1,0 +1,1305 @@
+henclockgen datasheet
+=====================
+
+henclockgen is the clock generator of the SoC's clock spine. It is an all-digital integer-N PLL on the ASAP7 FinFET PDK at 0.7 V (0.665 to 0.735 V), from -40 to 125 C, that multiplies a 250 MHz reference to 5.0 to 8.0 GHz in seven channels 500 MHz apart. A single-ended three-stage ring DCO with a 5-bit coarse bank and an 8-bit fine bank of equal MOS varactor units feeds a ring-type injection-locked divide-by-2 (ILFD) and a TSPC divide-by-10 to 16. A 16-tap TDC compares the divided clock with the reference, and a PI filter in the logic, clocked by the reference, closes the loop at 5 MHz with a sigma-delta dither of the fine code. At start-up a 4-bit SAR search, driven by a digital quadricorrelator frequency detector (FD), centres the ILFD's free-running frequency on the channel, and the loop relocks after each bit. Once the loop is locked, a switched-edge duty-cycle corrector (DCC), a duty detector on the spine and a StrongARM comparator trim the duty cycle of the spine. The analog blocks are hand-written SPICE and the logic is synthesisable SystemVerilog. The design is pre-layout on predictive models, so every analog figure in this manual comes from the schematic with estimated wire loads, from the loop model built on schematic block simulations, or from the transistor loop, as each table states.
+
+Block diagram
+-------------
+
+::
+
+  ref_in -> refbuf -> ref ------------------------------+-------------------+
+                                                        |                   |
+          +-> dco --+-> dcc -> outbuf -+-> spine        v                   v
+          |   ^     |                  +-> duty_det -> strongarm ->  +------------+
+          |   |     v                                                |            | <- rst_n
+          |   |   ilfd (/2) -> tspc_div (/N2) -> div -> tdc -------->|  hcg_ctrl  | <- reg_write, reg_address, reg_write_data
+          |   |     ^            |  divq_i/q ----------------------->|  (logic,   | -> reg_read_data
+          |   |     |            |                 ld_window ------->|  ref clock)| -> locked, cal_fail, state
+          |   +-----+------------+--- band, fine, ilfd code, N2, sync, dcc code -+
+
+One MOS varactor unit (nmos_lvt at 60 nm) loads the DCO's banks, the ILFD's bank, the TDC's taps and the lock window's delay cells, so their spreads over corners track each other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - block
+     - function
+   * - refbuf
+     - Two buffers that give the TDC's samplers, the lock window and the logic a reference with sharp edges.
+   * - dco
+     - Three-stage ring with one NAND2 stage for the enable, 32 coarse bands and a fine bank of 255 equal units, code line drivers and an output buffer. A code bit of 1 raises the frequency.
+   * - ilfd
+     - Ring divide-by-2 built from the DCO's inverter and varactor unit, with a 4-bit binary load bank. The DCO's output is injected into stage one through a footer and a header whose bias comes from a replica of the ring stage. A code bit of 1 raises the free-running frequency.
+   * - tspc_div
+     - TSPC divide by N2 = n + 1, from 10 to 16. sync holds the counter and releases it on a reference edge. A Johnson counter gives divq_i leading divq_q by a quarter of their period (div/4) for the FD.
+   * - tdc
+     - 16-tap pseudo-differential inverter line started by div and sampled by ref, set point at tap 8. tap8 feeds the lock window.
+   * - ld_window
+     - Delay cells of dT and 2dT with samplers. in1 is high when ref lies within dT of the set point and in2 within 2dT.
+   * - dcc
+     - Switched-edge corrector on varactor-loaded nodes with a 5-bit code. A higher code gives a higher duty cycle.
+   * - outbuf
+     - Three tapered stages (8/9, 24/28 and 80/120 nmos/pmos fins) that drive the spine.
+   * - duty_det
+     - Three-pole filter that compares the spine with half the supply, with its inputs swapped by det_chop.
+   * - strongarm
+     - Clocked comparator with an SR latch behind equal inverters.
+   * - hcg_ctrl
+     - Logic on ref: sequencer, FD, SAR, PI filter with band stepping and fine-code dither, lock detector, DCC search and register block.
+
+Pins
+----
+
+The IP is delivered in two parts, the analog top ``henclockgen`` (``spice/henclockgen.sp``) and the logic ``hcg_ctrl`` (``rtl/hcg_ctrl.sv``). The SoC connects the pins below. The loop bench drives ``ref_in`` through 100 Ohm with 30 ps edges, the loop and dcc benches load ``spine`` with the input of a kit BUFx16f and 50 fF of wire (times the wire scale), and no bench loads ``dco_out`` or ``div`` beyond their wire.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 10 8 54
+
+   * - pin
+     - part
+     - direction
+     - width
+     - description
+   * - ref_in
+     - henclockgen
+     - in
+     - 1
+     - Reference clock, 250 MHz.
+   * - spine
+     - henclockgen
+     - out
+     - 1
+     - Output clock, 2 N2 times the reference, duty cycle corrected.
+   * - dco_out
+     - henclockgen
+     - out
+     - 1
+     - DCO output ahead of the DCC, for observation.
+   * - div
+     - henclockgen
+     - out
+     - 1
+     - Divided clock, 250 MHz in lock, for observation.
+   * - VDD, VSS
+     - henclockgen
+     - supply
+     -
+     - 0.70 V nominal, 0.665 to 0.735 V.
+   * - rst_n
+     - hcg_ctrl
+     - in
+     - 1
+     - Reset, asserted low asynchronously and released on ref through two flops.
+   * - reg_write
+     - hcg_ctrl
+     - in
+     - 1
+     - Register write strobe, sampled on the rising edge of ref.
+   * - reg_address
+     - hcg_ctrl
+     - in
+     - 4
+     - Register address.
+   * - reg_write_data
+     - hcg_ctrl
+     - in
+     - 16
+     - Register write data.
+   * - reg_read_data
+     - hcg_ctrl
+     - out
+     - 16
+     - Register read data, combinational from reg_address.
+   * - locked
+     - hcg_ctrl
+     - out
+     - 1
+     - Lock flag. The spine is on its channel only while it is high.
+   * - cal_fail
+     - hcg_ctrl
+     - out
+     - 1
+     - Calibration failed after three retries.
+   * - state
+     - hcg_ctrl
+     - out
+     - 4
+     - Sequencer state (see the register map).
+
+The two parts are connected as follows. The analog top carries 1 fF of wire (times the wire scale) on each net between its blocks, its outputs to the logic included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 30 10
+
+   * - henclockgen port
+     - direction at henclockgen
+     - hcg_ctrl port
+     - width
+   * - ref
+     - out
+     - ref_clk
+     - 1
+   * - fine0 to fine7
+     - in
+     - fine[7:0]
+     - 8
+   * - band0 to band4
+     - in
+     - band[4:0]
+     - 5
+   * - icode0 to icode3
+     - in
+     - ilfd_code[3:0]
+     - 4
+   * - n0 to n3
+     - in
+     - n[3:0] (N2 - 1)
+     - 4
+   * - sync
+     - in
+     - sync
+     - 1
+   * - dco_en
+     - in
+     - dco_en
+     - 1
+   * - dcc0 to dcc4
+     - in
+     - dcc_code[4:0]
+     - 5
+   * - cmp_clk, det_rst, det_chop
+     - in
+     - cmp_clk, det_rst, det_chop
+     - 3
+   * - q0 to q15
+     - out
+     - q[15:0]
+     - 16
+   * - in1, in2
+     - out
+     - in1, in2
+     - 2
+   * - cmp_q
+     - out
+     - cmp_q
+     - 1
+   * - divq_i, divq_q
+     - out
+     - divq_i, divq_q
+     - 2
+
+The outputs that ref launches in the analog top (q, in1, in2, cmp_q) are captured on the falling edge of ref, and divq_i and divq_q pass through two-flop synchronisers. The PI filter computes in the half cycle after the falling edge and registers its code on the next rising edge, so the loop has one cycle of latency. cmp_clk is ref gated in the logic and the DCC search runs on falling-edge flops, so the logic's timing constraints need a generated clock for cmp_clk.
+
+The logic has parameters whose defaults are the product's settings. TRACK_AT_RESET must stay 0 in the product, because it skips calibration and serves the closed-loop benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - parameter
+     - default
+     - meaning
+   * - BAND_STEP
+     - 180
+     - Fine codes in one coarse band (the DCO's W).
+   * - N2_RESET
+     - 16
+     - Reset value of n2 (register 0x0).
+   * - BAND_PRESET, FINE_PRESET
+     - 16, 128
+     - Band and fine code at reset. Every cold relock starts at FINE_PRESET.
+   * - ILFD_PRESET, DCC_PRESET
+     - 8, 16
+     - ILFD code and DCC code at reset.
+   * - MAP_OFFSET_RESET
+     - -1
+     - Reset value of map_offset (register 0x2).
+   * - KP_AT_16, KI_AT_16
+     - 179, 4
+     - Reset values of kp_at_16 and ki_at_16 (registers 0x3 and 0x4).
+   * - FD_GAIN_AT_16, BAND_GAIN_AT_16
+     - 37, 53
+     - Reset values of fd_gain_at_16 and band_gain_at_16 (registers 0x5 and 0x6).
+   * - EARLY_STOP_COUNT
+     - 19
+     - Largest FD count magnitude for which the search may stop early.
+   * - B_CHECK
+     - 3
+     - Whole bands allowed between a lock and the expected band.
+   * - GEAR_CYCLES, GEAR_SHIFT
+     - 4, 3
+     - Clipped TDC readings in a row after which the gear shift acts, and its factor of 2^GEAR_SHIFT on both gains.
+   * - TRACK_AT_RESET
+     - 0
+     - Track from the presets after every reset with no calibration (benches only).
+
+Register map
+------------
+
+The registers are 16 bits wide and belong to the ref clock domain. A write takes effect on the rising edge of ref with reg_write high, so reg_write, reg_address and reg_write_data must be synchronous to ref. reg_read_data follows reg_address combinationally. Addresses that are not listed (0x7 and 0xD to 0xF) read zero and ignore writes. Bits outside the listed fields ignore writes and read zero, except that map_offset and count read sign-extended. Because the logic leaves reset on the second rising edge of ref after rst_n rises, the first write must come on the third rising edge or later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 8 8 18 12 32
+
+   * - address
+     - register
+     - access
+     - bits
+     - field
+     - reset
+     - meaning
+   * - 0x0
+     - n2
+     - RW
+     - [4:0]
+     - N2
+     - 16
+     - Divider ratio, output at 2 N2 x 250 MHz. A write is clamped to 10 to 16 and restarts the search.
+   * - 0x1
+     - control
+     - W
+     - [0]
+     - restart
+     -
+     - A write of 1 restarts the search. Reads zero.
+   * - 0x2
+     - map_offset
+     - RW
+     - [5:0]
+     - map_offset
+     - -1 (0x3F)
+     - Signed offset in bands of the relock band 2 code + map_offset. Reads sign-extended (0xFFFF at reset).
+   * - 0x3
+     - kp_at_16
+     - RW
+     - [15:0]
+     - kp_at_16
+     - 179 (0x00B3)
+     - Kp at N2 = 16, in 2^-8 fine codes per TDC step.
+   * - 0x4
+     - ki_at_16
+     - RW
+     - [15:0]
+     - ki_at_16
+     - 4 (0x0004)
+     - Ki at N2 = 16, same unit.
+   * - 0x5
+     - fd_gain_at_16
+     - RW
+     - [15:0]
+     - fd_gain_at_16
+     - 37 (0x0025)
+     - Fine codes per FD count of a 128-cycle window at N2 = 16, used in frequency mode.
+   * - 0x6
+     - band_gain_at_16
+     - RW
+     - [15:0]
+     - band_gain_at_16
+     - 53 (0x0035)
+     - 2^-8 bands per FD count of a 128-cycle window at N2 = 16, used by the band check until a relock measures its own gain.
+   * - 0x8
+     - status
+     - R
+     - [0]
+     - locked
+     - 0
+     - Lock flag.
+   * - 0x8
+     - status
+     - R
+     - [1]
+     - cal_fail
+     - 0
+     - Calibration failed.
+   * - 0x8
+     - status
+     - R
+     - [3:2]
+     - retries
+     - 0
+     - Failed searches since the last restart or loss of lock.
+   * - 0x8
+     - status
+     - R
+     - [7:4]
+     - state
+     - 0
+     - Sequencer state (table below).
+   * - 0x8
+     - status
+     - R
+     - [11:8]
+     - ILFD code
+     - 8
+     - ILFD code in use.
+   * - 0x8
+     - status
+     - R
+     - [12]
+     - DCC done
+     - 0
+     - The last DCC search has ended.
+   * - 0x9
+     - codes
+     - R
+     - [7:0]
+     - fine
+     - 128
+     - DCO fine code.
+   * - 0x9
+     - codes
+     - R
+     - [12:8]
+     - band
+     - 16
+     - DCO coarse band.
+   * - 0xA
+     - search
+     - R
+     - [7:0]
+     - expected band
+     -
+     - Expected band of a lock, signed, rounded to a whole band.
+   * - 0xA
+     - search
+     - R
+     - [11:8]
+     - code
+     - 0
+     - ILFD code whose FD count sets the expected band.
+   * - 0xB
+     - count
+     - R
+     - [15:0]
+     - count
+     - 0
+     - That code's FD count over 128 cycles, signed, positive when the divided ILFD is faster than ref.
+   * - 0xC
+     - duty
+     - R
+     - [4:0]
+     - DCC code
+     - 16
+     - DCC code in use.
+
+The four gains in use are the register values times 16 / N2, rounded and limited to 4095. One multiplier computes them in turn, so a gain follows a write of N2 or of its register within 4 cycles. Writes to the gain registers and to map_offset do not restart the search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N2
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+     - 16
+   * - factor, in 2^-8
+     - 410
+     - 372
+     - 341
+     - 315
+     - 293
+     - 273
+     - 256
+
+The state field reads as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 10 70
+
+   * - state
+     - name
+     - DCO
+     - what happens
+   * - 0
+     - RESET
+     - stopped
+     - Search reset of 4 cycles. Band, fine and ILFD code at their presets, SAR cleared.
+   * - 1
+     - MEASURE
+     - stopped
+     - ILFD free-running at the trial code, 8 cycles to settle, one 128-cycle FD window, then the SAR's decision.
+   * - 2
+     - START
+     - running
+     - Band = 2 code + map_offset, clamped to 0 to 31, and fine = FINE_PRESET (a warm relock keeps the last lock's band and fine code), then 8 cycles to settle.
+   * - 3
+     - FREQ
+     - running
+     - Frequency mode.
+   * - 4
+     - SYNC
+     - running
+     - sync high for 2 cycles, released on a rising edge of ref.
+   * - 5
+     - PHASE
+     - running
+     - PI filter on the TDC with the gear shift, lock detector counting, at most 1,024 cycles.
+   * - 6
+     - CHECK
+     - running
+     - One cycle for the band check and the early stop.
+   * - 7
+     - TRACK
+     - running
+     - PI filter with band steps, ILFD code tracking, DCC search after the first lock.
+   * - 8
+     - FAIL
+     - stopped
+     - cal_fail high, held until a restart or rst_n.
+   * - 9
+     - PRESET
+     - running
+     - Start-up hold of 2 cycles, with TRACK_AT_RESET only.
+
+Frequency plan
+--------------
+
+The output runs at f = N x 250 MHz with N = 2 N2, so the ILFD divides by 2 and the TSPC divider by N2. The divided clock runs at 250 MHz in lock and divq_i and divq_q at a quarter of that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N2
+     - n[3:0]
+     - N
+     - spine (GHz)
+     - ILFD output (GHz)
+   * - 10
+     - 9
+     - 20
+     - 5.0
+     - 2.5
+   * - 11
+     - 10
+     - 22
+     - 5.5
+     - 2.75
+   * - 12
+     - 11
+     - 24
+     - 6.0
+     - 3.0
+   * - 13
+     - 12
+     - 26
+     - 6.5
+     - 3.25
+   * - 14
+     - 13
+     - 28
+     - 7.0
+     - 3.5
+   * - 15
+     - 14
+     - 30
+     - 7.5
+     - 3.75
+   * - 16
+     - 15
+     - 32
+     - 8.0
+     - 4.0
+
+The DCO has 32 coarse bands of W fine codes each, with W fixed at 180 by construction, and the fine code runs from 0 to 255. 255 fine codes over a step of 180 give an overlap of 41.7 % of a coarse step where the period is exactly linear in the code. The specification's coverage leaves 3 % beyond each end of 5.0 to 8.0 GHz, so the lowest frequency must be at most 4.85 GHz and the highest at least 8.24 GHz. The tight end is the top of the range at ss. The measured range and overlap are the rows dco_low, dco_high and dco_overlap under Electrical characteristics, and the DCO's tuning curves are plotted under Plots. The dco bench (schematic, commit 7046eea) found 8.0 GHz at band 24, fine 159 at tt, band 30, fine 97 at ss and band 20, fine 174 at ff.
+
+The ILFD has 16 codes. One code step is sized to move twice its free-running frequency by two DCO bands, and because the ILFD is built from the DCO's stage and unit, its codes move with the bands over corners. A relock on code c therefore starts at band 2 c + map_offset. The ilfd bench places each code's lock-range centre against that band (the map error). Its mean is -0.74 bands at tt, -0.82 at ss and -0.22 at ff, so MAP_OFFSET_RESET is -1.
+
+The ILFD can lock as a divide-by-3 near three times its free-running frequency. The ilfd bench scans the code that the SAR keeps on the 5.0 GHz channel from 1.0 to 3.5 times its free-running frequency in steps of 0.25. That code divided by 3 at the steps from 7.65 to 8.29 GHz at tt and from 7.39 to 8.01 GHz at ss, and at no step at ff (schematic). A DCO that overshoots to 7.5 GHz on the 5.0 GHz channel can therefore hold a false lock, which the sequencer's band check catches (see Operation).
+
+Operation
+---------
+
+The logic runs on ref alone. Cycle counts below are reference cycles of 4 ns.
+
+Reset and start-up
+~~~~~~~~~~~~~~~~~~
+
+rst_n is asserted asynchronously and released through a two-flop synchroniser, so the logic leaves reset on the second rising edge of ref after rst_n rises. The registers then hold their reset values (N2 = 16), and the sequencer enters RESET with the DCO stopped and the codes at their presets. After the 4 cycles of RESET the SAR search begins. The spine is stopped in RESET, MEASURE and FAIL and runs off its channel during a relock, so the SoC must treat the spine as a valid clock only while locked is high.
+
+Calibration of the ILFD
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The search runs from bit 3 down to bit 0. For each bit the trial code has that bit set, the DCO is stopped, and the ILFD runs free at the trial code under its operating bias. After 8 cycles to settle, the FD counts the rotation of divq_i and divq_q against ref over a 128-cycle window. The count is 128 (f_div / f_ref - 1), so one count resolves 0.78 % of frequency. A trial whose count is zero or less keeps its bit. When bit 3 clears, code 0 is measured next, and a code 0 that is still fast is final. After bit 0 the other code of the pair that brackets the target is compared too (measured, unless it has a count already), and the code with the smaller count magnitude wins.
+
+After each decision the loop relocks at the resulting code:
+
+1. START. The DCO starts at band 2 code + map_offset, clamped to 0 to 31, and fine code 128, and settles for 8 cycles.
+2. FREQ. Frequency mode moves the integrator from the FD count, first over 128-cycle windows and, once a short window reads at most 2, over 512-cycle windows. The PI filter steps the band one band a cycle while the integrator lies outside 0 to 255. A 512-cycle window that reads at most 1 ends frequency mode. The moves are halved after the first change of sign of the count.
+3. SYNC. sync holds the divider for 2 cycles and releases it on a rising edge of ref, which re-phases div.
+4. PHASE. The PI filter runs on the TDC reading, which is clipped to +8 or -8 outside the line with the right sign over the whole reference period. From the 4th clipped reading in a row before lock, both gains are multiplied by 8 (the gear shift), and they return to normal on the first reading inside the line. The lock flag rises after 32 consecutive samples with in1 high.
+5. CHECK. A lock on a code with its own measure is checked once against the expected band, which is 2 code + map_offset plus the target's offset from that code's count, in bands. A lock more than B_CHECK (3) whole bands from it is false. The search stops early when the lock is on the code just measured and kept and its count is at most EARLY_STOP_COUNT (19) in magnitude. Otherwise the next bit is measured, and after the final pick the loop tracks.
+
+A relock on the code that locked last in the same search (a warm relock) starts from that lock's band and fine code, which the filter holds through the measure, and begins with a 512-cycle window.
+
+A relock is abandoned when the count keeps its sign without shrinking, when a 512-cycle window reads more than 16 after a short window of at most 2 (the DCO has left the ILFD's range), after 12 windows in frequency mode, or when PHASE reaches 1,024 cycles with no lock. An abandoned relock of an intermediate bit passes on to the next bit, and a relock on a code abandoned earlier in the same search is not run again. A false lock, and a final relock that is abandoned or not run, count as a retry. The sequencer then returns to RESET and the search starts again.
+
+The DCO's gain per fine code moves with the corner, so the band gain that the check uses is measured in each cold relock from its first frequency-mode move and the change of count it causes. The table's gain (band_gain_at_16) is used until a relock has measured one.
+
+In the loop model (the lock_time row) the slowest cold start to a lock held for 100 cycles was 17.7 us at tt, 19.9 us at ss and 19.5 us at ff, over N2 = 10 to 16, 32 start phases and map_offset from 2 bands below to 2 bands above MAP_OFFSET_RESET (1,120 starts a corner). In the logic bench's behavioural loop (Icarus) the cold starts at N2 = 10, 12, 13, 15 and 16 locked in 4.16 to 13.52 us with no retry.
+
+Tracking
+~~~~~~~~
+
+In TRACK the PI filter runs on every TDC sample with the normal gains (KP_AT_16 179 and KI_AT_16 4, scaled by 16 / N2). The fine code carries a first-order sigma-delta dither of the integrator's 8 fractional bits. When the integrator leaves 0 to 255, the band steps by one and the integrator moves by W (180) fine codes on the same edge, so the loop follows a drift of several bands without losing lock. The ILFD code follows the DCO's position. It steps by one when the position has moved 1.125 bands from where the code was set, and its reference moves by two bands, which leaves a quarter of a band of hysteresis. The model bench drifts the ring by 3 bands over 500 us after a lock at N2 = 16, down and then up, and the lock held at tt, ss and ff (drift_lost_lock 0, notes on the loop model). In the logic bench the DCO and the ILFD drifting together by 8.5 % over 16,000 cycles raised the band by 2 or 3 and stepped the ILFD code up, with no loss of lock.
+
+Duty-cycle correction
+~~~~~~~~~~~~~~~~~~~~~
+
+The DCC search starts on the first cycle of TRACK with the lock flag high, and again after every later lock. It is a binary search for the code at which the detector's decision flips, made once with the detector's inputs straight (det_chop low) and once with them swapped (det_chop high). The final code is the rounded midpoint of the two flip codes, (R0 + R1 + 2) >> 1 clipped at 31, so the offset of the detector and the comparator cancels. Every register of the search changes on the falling edge of ref, the comparator evaluates while ref is high, and the detector has 2 ns to settle before each decision. The search takes ten decisions and ends 40 ns after the falling edge that sees its start, when DCC done (status bit 12) is asserted. Both flips must lie inside the DCC's range for the offset to cancel. Until the first search ends the code is DCC_PRESET (16).
+
+Loss of lock and relock
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The lock flag falls on the rising edge after the 4th consecutive sample with in2 low, and a relock needs 32 new samples with in1 high. A fall of the lock flag in TRACK sends the sequencer to RESET for exactly 4 cycles, with the DCO stopped and the retry count cleared, and a new search starts from the presets.
+
+Channel change and restart
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A write of N2 (register 0x0), or a write of 1 to the restart bit (register 0x1), sends the sequencer to RESET from any state and clears the retry count and cal_fail. The spine stops and the whole search runs again for the new channel, so a channel change takes a cold start. The gains follow the new N2 within 4 cycles, inside the 4 cycles of RESET.
+
+Calibration failure
+~~~~~~~~~~~~~~~~~~~
+
+A search that ends in a retry counts one. The fourth failed search (three retries) sets cal_fail, and the sequencer holds in FAIL with the DCO stopped until a restart or rst_n. In the logic bench a calibration that cannot succeed (the DCO at 0.6 of its model at N2 = 16) set cal_fail after exactly 3 retries and held FAIL for 2,000 cycles with the DCO stopped.
+
+Electrical characteristics
+--------------------------
+
+Conditions
+~~~~~~~~~~
+
+The specification's corners are the three below. Ideal resistors and capacitors are scaled by rscale and cscale, every local net carries 0.15 fF of wire and every net between blocks 1 fF, both times wire. The duty rows use fixed-seed mismatch, a threshold offset of 30 mV over the square root of the fin count on every device of the dcc, outbuf, duty_det and strongarm cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - models
+     - supply (V)
+     - temperature (C)
+     - rscale, cscale
+     - wire
+   * - tt
+     - TT
+     - 0.70
+     - 25
+     - 1.0
+     - 1.0
+   * - ss
+     - SS
+     - 0.665
+     - 125
+     - 1.2
+     - 1.0
+   * - ff
+     - FF
+     - 0.735
+     - -40
+     - 0.8
+     - 1.0
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter and phase noise figures are estimates from the impulse sensitivity function of the DCO (charge kicks in one transient) and ``.noise`` at bias points of its cycle. No analog block is drawn on ASAP7, so every block figure is from the schematic, and doubled wire loads stand in for layout.
+
+Results
+~~~~~~~
+
+Unless a row says otherwise, its figures come from one run of its bench at each corner through the project's runner (``make run-bench``), which hands the bench the same variables, header and cells as a sign-off run. Stretch rows are printed and gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 12 26 12
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - run
+     - source
+   * - dco_low
+     - at most 5.0 GHz
+     - 4.125
+     - 3.552
+     - 4.465
+     - dco bench with the larger DCC input stage as load (commit 7046eea)
+     - schematic
+   * - dco_high
+     - at least 8.0 GHz
+     - 11.27
+     - 8.685
+     - 14.26
+     - as dco_low
+     - schematic
+   * - dco_overlap
+     - at least 15 %
+     - 42.5
+     - 42.6
+     - 42.8
+     - as dco_low
+     - schematic
+   * - divider_margin
+     - at least 3 %
+     - 27.8
+     - 28.2
+     - 29.4
+     - ilfd bench with the larger DCC input stage as load (commit 7046eea)
+     - schematic
+   * - duty_low
+     - at least 47.5 %
+     - 50.01
+     - 50.05
+     - 49.47
+     - dcc bench with the DCC four times larger and the stronger outbuf (commit adf47aa), 8 mismatch samples
+     - schematic
+   * - duty_high
+     - at most 52.5 %
+     - 50.60
+     - 50.96
+     - 50.05
+     - as duty_low
+     - schematic
+   * - duty_low_stretch
+     - at least 48.5 % (stretch)
+     - 50.01
+     - 50.05
+     - 49.47
+     - as duty_low
+     - schematic
+   * - duty_high_stretch
+     - at most 51.5 % (stretch)
+     - 50.60
+     - 50.96
+     - 50.05
+     - as duty_low
+     - schematic
+   * - jitter
+     - at most 5.0 ps rms
+     - 1.73
+     - 2.21
+     - 1.42
+     - tt: model bench with the gear shift. ss, ff: ``build/model/model`` rerun on the model bench's earlier block records with the gear shift
+     - model (estimate from the impulse sensitivity function and .noise)
+   * - jitter_stretch
+     - at most 4.0 ps rms (stretch)
+     - 1.73
+     - 2.21
+     - 1.42
+     - as jitter
+     - model
+   * - bandwidth_low, bandwidth_high
+     - 3.5 to 6.5 MHz
+     - 5.13
+     - 4.20
+     - 6.35
+     - as jitter
+     - model
+   * - peaking
+     - at most 2 dB
+     - 1.08
+     - 1.06
+     - 0.83
+     - as jitter
+     - model
+   * - lock_time
+     - at most 30 us
+     - 17.7
+     - 19.9
+     - 19.5
+     - as jitter, 1,120 cold starts a corner
+     - model
+   * - lock_settle, lock_settle_tt
+     - at least 1
+     - 1 (flag at cycle 36, held 36)
+     - 1 (cycle 34, held 38)
+     - 1 (cycle 36, held 36)
+     - loop bench at each corner with the reordered bench, settling run
+     - transistor loop (behavioural DCO and dividers, transistor refbuf, tdc and ld_window)
+   * - lock_tran, lock_tran_tt
+     - at least 1
+     - 1 (-29.9 to -10.9 ps)
+     - 1 (-29.9 to -10.8 ps)
+     - 1 (-30.0 to +10.0 ps)
+     - as lock_settle, ten reference cycles
+     - transistor loop (whole deck)
+   * - ref_spur
+     - at most -32 dBc
+     - -52.4
+     - -59.8
+     - -58.2
+     - as lock_settle
+     - transistor loop (whole deck)
+   * - power
+     - at most 40 mW at tt
+     - 4.15 mW
+     -
+     -
+     - loop bench in the clean-clone sign-off run of commit 3109bb2, with the larger DCC and outbuf (analog blocks, the logic is not in it)
+     - transistor loop (whole deck)
+   * - model_agreement
+     - at most 20 %
+     - 6.58
+     - 7.49
+     - 5.66
+     - as lock_settle, model against the transistor run on the 30 ps step
+     - model and transistor loop
+   * - logic_bench
+     - 0 failures
+     - 0 of 582 checks
+     -
+     -
+     - logic bench (Icarus, no corner)
+     - RTL simulation
+   * - logic_reset
+     - 0 unknowns
+     - 0
+     -
+     -
+     - logic bench (Icarus, no corner)
+     - RTL simulation
+   * - flow_setup
+     - at least 0 ps
+     - not built yet
+     -
+     -
+     -
+     -
+   * - flow_hold
+     - at least 0 ps
+     - not built yet
+     -
+     -
+     -
+     -
+   * - flow_route
+     - 0 violations
+     - not built yet
+     -
+     -
+     -
+     -
+   * - dco_low_wire2
+     - at most 5.0 GHz
+     - 4.123
+     - 3.551
+     - 4.464
+     - as dco_low, band table with every wire load doubled in the same run
+     - schematic
+   * - dco_high_wire2
+     - at least 8.0 GHz
+     - 11.26
+     - 8.679
+     - 14.26
+     - as dco_low_wire2
+     - schematic
+   * - dco_overlap_wire2
+     - at least 15 %
+     - 42.8
+     - 42.6
+     - 42.9
+     - as dco_low_wire2
+     - schematic
+   * - divider_margin_wire2
+     - at least 3 %
+     - 29.6
+     - 25.7
+     - 29.4
+     - as divider_margin, free-running frequencies and lock ranges at wire = 2 in the same run
+     - schematic
+   * - duty_low_wire2
+     - at least 47.5 %
+     - 50.01
+     - 50.18
+     - 49.49
+     - as duty_low, the search at wire = 2 beside the one at wire = 1 in the same run
+     - schematic
+   * - duty_high_wire2
+     - at most 52.5 %
+     - 50.63
+     - 50.93
+     - 49.98
+     - as duty_low_wire2
+     - schematic
+
+The ten-cycle transistor run at ff overshoots from -30.0 to +10.0 ps because its DCO runs 5.5 MHz above the fine table. The whole deck needs a 1 ps step there, and the simulated ring runs about 0.07 % faster at 1 ps than at the 2 ps of the table. The loop bench scales the model's fine table to the transistor run's own DCO while the preset is held, and the model then follows the run within 1.7 ps (notes on the loop's model agreement). The model's rows use the logic's own reset values (KP_AT_16 179, KI_AT_16 4), found with the model at tt for 5 MHz and a damping of 1.1 and held at every corner.
+
+Other figures of the same benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - bench
+   * - band step W (fine codes)
+     - 180.03
+     - 179.96
+     - 179.99
+     - dco
+   * - fine DNL (LSB)
+     - 0.11
+     - 0.10
+     - 0.11
+     - dco
+   * - K_fine at 8.0 GHz (MHz a code)
+     - 1.696
+     - 1.862
+     - 1.687
+     - dco
+   * - L(1 MHz) at 8.0 GHz (dBc/Hz, estimate)
+     - -89.8
+     - -88.1
+     - -91.4
+     - dco
+   * - DCO power at 8.0 GHz (mW)
+     - 3.46
+     - 2.24
+     - 5.43
+     - dco
+   * - ILFD margin at the SAR's code (%)
+     - 27.9
+     - 28.7
+     - 29.4
+     - ilfd
+   * - ILFD map error (bands)
+     - 0.92
+     - 1.08
+     - 0.53
+     - ilfd
+   * - TDC step, set point (ps)
+     - 6.27, 29.6
+     - 8.02, 35.4
+     - 5.33, 27.1
+     - loop
+   * - loop gain against tt
+     - 1
+     - 0.856
+     - 1.16
+     - loop
+
+In the rerun of the model at tt on the model bench's block records before the gear shift (notes on the loop model), the jitter of 1.74 ps splits on the linear loop fitted to the model's step response into the sources below. A run of the model with no random source gives 1.51 ps, so the deterministic jitter of the logic's quantisation sets most of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - ps rms at tt
+   * - DCO thermal
+     - 0.41
+   * - DCO flicker
+     - 0.30
+   * - fine-code quantisation
+     - 0.23
+   * - TDC quantisation
+     - 0.45
+   * - reference
+     - 0.05
+   * - dividers with TDC
+     - 0.01
+
+Doubled wire loads
+~~~~~~~~~~~~~~~~~~
+
+Every wire load doubled (wire = 2) stands in for layout. The table gives each row at wire = 2 from the wire-load table. There the dco, ilfd and dcc figures are the ``_wire2`` figures of the clean-clone sign-off run of commit 3109bb2 (the ilfd bench at ss from ``make bench-job`` at commit 856a9d0, and the dcc bench at ff from ``make run-bench`` at commit adf47aa, because both timed out in that run), and the model and loop figures are from those benches run with WIRE=2 by ``make wire-runs`` (model at commit 856a9d0, loop at commit 677fd4e). The same table gives the wire = 1 figure and the change for every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 14 14 14 20
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - source
+   * - dco_low
+     - at most 5 GHz
+     - 4.123
+     - 3.551
+     - 4.464
+     - schematic
+   * - dco_high
+     - at least 8 GHz
+     - 11.26
+     - 8.679
+     - 14.26
+     - schematic
+   * - dco_overlap
+     - at least 15 %
+     - 42.75
+     - 42.58
+     - 42.85
+     - schematic
+   * - divider_margin
+     - at least 3 %
+     - 29.57
+     - 25.68
+     - 29.23
+     - schematic
+   * - duty_low
+     - at least 47.5 %
+     - 50.01
+     - 50.18
+     - 49.49
+     - schematic
+   * - duty_high
+     - at most 52.5 %
+     - 50.63
+     - 50.93
+     - 49.98
+     - schematic
+   * - jitter
+     - at most 5 ps
+     - 1.811
+     - 2.34
+     - no value
+     - model
+   * - bandwidth_low, bandwidth_high
+     - 3.5 to 6.5 MHz
+     - 4.758
+     - 3.827
+     - no value
+     - model
+   * - peaking
+     - at most 2 dB
+     - 1.104
+     - 1.367
+     - no value
+     - model
+   * - lock_time
+     - at most 30 us
+     - 17.24
+     - 18.99
+     - no value
+     - model
+   * - lock_settle
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - transistor loop (settling run)
+   * - lock_tran
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - transistor loop (whole deck)
+   * - ref_spur
+     - at most -32 dBc
+     - -62.38
+     - -54.34
+     - -52.86
+     - transistor loop (whole deck)
+   * - power
+     - at most 40 mW
+     - 4.347
+     -
+     -
+     - transistor loop (whole deck)
+   * - model_agreement
+     - at most 20 %
+     - 9.758
+     - 7.829
+     - 9.463
+     - model and transistor loop
+
+With every wire load doubled the loop model's bandwidth falls by 7 to 10 %, because the TDC's taps slow down, and the transistor loop locks at every corner. At ff the model bench stopped at wire = 2 on the operating point of its DCO noise deck, so its ff figures have no value. An earlier run of the same bench at ff and wire = 2 (commit 4cce43d, before the copy of the DCC's input stage carried its MOS capacitors) gave 5.89 MHz, 0.89 dB of peaking, 1.47 ps of jitter and a lock in 15.8 us.
+
+Crossings
+~~~~~~~~~
+
+Each block's bench was run once by ``make crossing-runs`` at each of four crossings of the corners. The dco, ilfd and dcc figures are from the schematic and the model figures from the loop model on blocks measured at the crossing. Every row holds at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - models
+     - supply (V)
+     - temperature (C)
+     - rscale, cscale
+   * - ss_cold
+     - SS
+     - 0.665
+     - -40
+     - 1.2
+   * - ff_hot
+     - FF
+     - 0.665
+     - 125
+     - 0.8
+   * - ss_fast_rc
+     - SS
+     - 0.665
+     - 125
+     - 0.8
+   * - ff_slow_rc
+     - FF
+     - 0.735
+     - -40
+     - 1.2
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_cold
+     - ff_hot
+     - ss_fast_rc
+     - ff_slow_rc
+   * - dco_low
+     - at most 5 GHz
+     - 4.041
+     - 3.831
+     - 3.552
+     - 4.465
+   * - dco_high
+     - at least 8 GHz
+     - 9.81
+     - 11.49
+     - 8.685
+     - 14.26
+   * - dco_overlap
+     - at least 15 %
+     - 42.65
+     - 42.74
+     - 42.54
+     - 42.38
+   * - divider_margin
+     - at least 3 %
+     - 29.83
+     - 27.42
+     - 29.36
+     - 29.63
+   * - duty_low
+     - at least 47.5 %
+     - 50.03
+     - 50.12
+     - 50.08
+     - 49.79
+   * - duty_high
+     - at most 52.5 %
+     - 50.43
+     - 50.68
+     - 51.04
+     - 50.34
+   * - jitter
+     - at most 5 ps
+     - 1.88
+     - 1.628
+     - 2.201
+     - 1.382
+   * - bandwidth_low, bandwidth_high
+     - 3.5 to 6.5 MHz
+     - 4.445
+     - 5.895
+     - 4.08
+     - 6.403
+   * - peaking
+     - at most 2 dB
+     - 1.161
+     - 0.8548
+     - 1.143
+     - 0.8466
+   * - lock_time
+     - at most 30 us
+     - 20.01
+     - 22.93
+     - 19.94
+     - 15.39
+
+DCC mismatch over 32 seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make dcc-sweep`` ran the dcc bench at tt, ss and ff at wire = 1 over seeds 1 to 32 (commit 07236dfeaecc). Every device of the dcc, outbuf, duty_det and strongarm cells carries a threshold offset drawn from a normal distribution of 30 mV over the square root of its fin count, each seed is searched by the Verilated hcg_dcc, and the duty is measured on the spine at the 50 % crossings (schematic). No seed leaves 47.5 to 52.5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - DCO
+     - duty min (%)
+     - duty max (%)
+     - mean (%)
+     - standard deviation (%)
+     - final codes
+     - worst seed
+   * - ss
+     - band 30, fine 97, 7.99979 GHz
+     - 49.81
+     - 50.96
+     - 50.27
+     - 0.23
+     - 12 to 24
+     - 2 (50.96 %, code 24)
+   * - tt
+     - band 24, fine 159, 7.99935 GHz
+     - 49.86
+     - 50.61
+     - 50.28
+     - 0.24
+     - 8 to 16
+     - 13 (50.61 %, code 12)
+   * - ff
+     - band 20, fine 174, 7.9992 GHz
+     - 49.37
+     - 50.33
+     - 49.82
+     - 0.22
+     - 6 to 11
+     - 18 (49.37 %, code 7)
+
+The DCC's step on the nominal path is 0.76 % at tt, 0.75 % at ss and 0.87 % at ff (0.77, 0.87 and 0.86 % at wire = 2), and its range is 10.1 to 12.6 % each way from code 16 (dcc bench, schematic).
+
+Power
+-----
+
+The loop bench prints the supply power of the whole transistor deck, locked at 8.0 GHz, for the analog blocks together. It does not split it by block, so the rows for single blocks come from the block benches and decks named in each row. The specification states power at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 10 44
+
+   * - block
+     - tt (mW)
+     - ss (mW)
+     - ff (mW)
+     - run
+   * - analog blocks together
+     - 4.15
+     - 2.78
+     - 6.34
+     - loop bench in the clean-clone sign-off run of commit 3109bb2, transistor run at 8.0 GHz (ss and ff printed as comment lines), transistor loop
+   * - dco
+     - 3.46
+     - 2.24
+     - 5.43
+     - dco bench at the code for 8.0 GHz, code drivers and output buffer included, schematic
+   * - dcc with its line drivers
+     - 0.156
+     -
+     -
+     - one output path at code 16, probe deck at tt (notes on the wire = 2 miss of the DCC), schematic
+   * - outbuf driving the spine
+     - 0.279
+     -
+     -
+     - as dcc
+   * - strongarm at 250 MHz
+     - 0.47 uW
+     -
+     -
+     - comparator ramp deck at tt, no mismatch (notes on the comparator's offset), schematic
+   * - ilfd, tspc_div, tdc, ld_window, refbuf, duty_det
+     - not measured alone
+     -
+     -
+     - in the analog total only
+   * - logic (from the OpenROAD flow)
+     - to be filled from the flow run
+     -
+     -
+     -
+
+Unmet rows and open items
+-------------------------
+
+The rows below are not met because the part that they judge is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - row
+     - best figure
+     - reason
+   * - flow_setup, flow_hold, flow_route
+     - none
+     - The ORFS flow of the logic is not built yet. Its planted fault (the flow's clock period written in ns in the picosecond SDC, which fails flow_setup) comes with the flow.
+
+Every other row of the specification is met at tt, ss and ff. The open items of the design and its verification are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - item
+     - state and reason
+   * - model bench at ff, wire = 2
+     - In the wire-load table run (commit 856a9d0) the model bench stopped at ff with wire = 2 on the operating point of its DCO noise deck (singular matrix at the varactor units' inner nodes, gmin and source stepping failed), so the table has no wire = 2 model figures at ff. An earlier run at commit 4cce43d met every model row there (see Doubled wire loads), and the bench at ff and wire = 1 runs.
+   * - ILFD divide-by-3
+     - The ILFD still divides by 3 near three times its free-running frequency (see Frequency plan), so a false lock is caught only by the sequencer's band check.
+   * - ILFD map lean
+     - The ILFD's lock centres sit below 2 code at every corner (see Frequency plan), taken up by MAP_OFFSET_RESET = -1. Fewer fixed units in the ILFD would centre the map in the block.
+   * - gear shift on transistors
+     - The gear shift of phase mode has run only in the logic bench's behavioural loop and the loop model. The loop bench starts in tracking, so phase mode never runs on transistors.
+   * - divider ratio bench
+     - The transistor ILFD and tspc_div into the Verilated FD (``make ilfd-ratio``) found no ratio or sign failure at tt, ss and ff over every N2 from 10 to 16. At 5 to 19 core-minutes a channel the program stays outside the sign-off bench.
+   * - DCC targets
+     - The DCC's step (see DCC mismatch over 32 seeds) exceeds the architecture's design target of 0.6 %, traded for its range of 10.1 to 12.6 % each way. The duty rows are met at both wire scales.
+   * - DCC bias at ff
+     - At ff every sample settles about 0.5 % below 50 %, most likely the difference between the spine's area, which the detector compares with half the supply, and its 50 % crossings.
+   * - output path power
+     - The power of the detector and comparator is measured only in the loop bench's whole transistor deck at tt, not by the dcc bench.
+   * - phase noise margin
+     - L(1 MHz) at 8 GHz is -88.1 dBc/Hz at ss against the architecture's design target of -88, inside the error of the estimate from the impulse sensitivity function and .noise.
+   * - divider and TDC noise
+     - No bench measures the noise of the dividers and the TDC. The model takes it as 20 ring stages of the DCO's stage jitter, about 0.05 ps of edge jitter.
+   * - sync phase
+     - No bench measures where the divider's sync release puts div, so the model scans 32 start phases.
+   * - TDC sampler history
+     - The TDC and lock-window samplers' thresholds move 1 to 3 ps with their previous decision (at ff the readings alternate between about 7.5 and 5 ps wide), most likely from the set-keeper latch loading the two outputs unequally. Equal inverters would cost about 80 instances.
+   * - DCO step dependence
+     - The simulated DCO runs about 0.07 % faster at a 1 ps maximum step than at 2 ps (5.5 to 6 MHz at 8 GHz, tt and ff), so every DCO table read at 2 ps sits that far low. The loop bench scales the model's table to its transistor run, and the range and overlap rows keep their margins of several percent.
+   * - sequencer against the architecture
+     - The logic relocks after the final pick, keeps the last lock's codes on a warm relock, halves its frequency-mode steps after a sign change, measures code 0 when bit 3 clears, checks the band on a measured gain, and times a relock out after 1,024 cycles. These departures from the architecture were reviewed (Design review, L1 to L5), but the architecture itself is not rewritten.
+   * - output path against the architecture
+     - The architecture's block table describes a single-pole integrating detector, a DCC step of about 0.6 % and a range of about 8 %. The detector is now a three-pole filter and the DCC's step and range are as measured, which the review of the architecture has not seen.
+   * - loop bench cost
+     - The loop bench took 28 minutes of wall time and 51 core-minutes at tt, 25 and 47 at ss, and 51 and 92 at ff, against 30 minutes and 45 core-minutes a corner. The settling run and the whole transistor deck hold most of it, at ff at the 1 ps step it needs.
+   * - bench costs
+     - The dco bench takes 10 to 12 core-minutes a corner against 3, the ilfd bench 8.5 to 11.5 against 4, the dcc bench 41 to 64 against 5, and the model bench 13 against 6.
+   * - CI time
+     - A clean-clone run of ``.ci/run`` (commit 516fa85, 8 cores) took 5,316 s against the 45 minutes of the architecture's budget. A later one (commit 3109bb2), made beside other runs, timed out the ilfd bench at ss and the dcc bench at ff, whose time-outs are now 40 and 100 minutes. The run on two cores is not timed.
+   * - shell scripts
+     - The 32-seed DCC sweep (``tb/dcc/mismatch_sweep.sh``, ``mismatch_report.sh``) and the logic bench's runner (``tb/logic/logic_bench.sh``) are shell scripts, where the specification asks for scripts in C++17.
+   * - ngspice notes
+     - The ngspice traps met in the decks belong in the kit's notes, which the project cannot edit.
+
+Plots
+-----
+
+.. figure:: img/dco_tuning_tt.png
+
+   DCO frequency against fine code for every coarse band at tt, with the 5.0 and 8.0 GHz limits marked. Measured by the dco bench (schematic), every band at fine codes 0 and 255 and the measured fine codes of the band that holds 8.0 GHz.
+
+.. figure:: img/dco_tuning_ss.png
+
+   DCO tuning curves at ss from the dco bench (schematic), drawn as at tt. The top of the range at ss is the tightest end of the coverage.
+
+.. figure:: img/dco_tuning_ff.png
+
+   DCO tuning curves at ff from the dco bench (schematic), drawn as at tt. At ff the bottom of the range lies nearest the 5.0 GHz limit.
+
+.. figure:: img/lock_model_tt.png
+
+   A cold start on the 8.0 GHz channel in the loop model at tt, showing the DCO frequency while it runs, the sequencer state and ILFD code through the SAR search and relocks, and the phase error through lock. The model runs hcg_ctrl itself on the model bench's block records at tt.
+
+.. figure:: img/lock_transistor_tt.png
+
+   Phase error of the divided clock at each reference cycle in the loop bench at tt, in the settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window) and in the ten-cycle run of the whole transistor deck from a 30 ps error.
+
+.. figure:: img/phase_noise_tt.png
+
+   Phase noise of the output at 8.0 GHz (N2 = 16) at tt from the loop model, split by source over 10 kHz to 125 MHz, with the integrated jitter of each source. The DCO's noise is an estimate from the impulse sensitivity function and .noise.
