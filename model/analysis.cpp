@@ -313,31 +313,45 @@ std::vector<double> shaped_noise(const std::function<double(double)>& density, d
     return samples;
 }
 
-std::vector<Contribution> jitter_breakdown(const Blocks& blocks, const LinearLoop& loop, int n2, int band,
-                                           double fine, double low, double high)
+std::vector<NoiseSource> noise_sources(const Blocks& blocks, const LinearLoop& loop, int n2, int band, double fine)
 {
     const double f = 2.0 * n2 * reference_frequency;
     const double to_time = 1.0 / (2 * pi * f);
     const double g = fine_gain(blocks, band, fine) / (f * reference_frequency);
-    auto high_pass = [&](double x) { return std::norm(1.0 - closed_loop(loop, x)); };
-    auto low_pass = [&](double x) { return std::norm(closed_loop(loop, x)); };
+    auto high_pass = [loop](double x) { return std::norm(1.0 - closed_loop(loop, x)); };
+    auto low_pass = [loop](double x) { return std::norm(closed_loop(loop, x)); };
     const double white = 2.0 / reference_frequency;
+    const Blocks* b = &blocks;
 
-    std::vector<Contribution> parts;
-    auto add = [&](const char* name, const std::function<double(double)>& density) {
-        parts.push_back({name, std::sqrt(log_integral(density, low, high))});
-    };
-    add("dco thermal", [&](double x) { return 2 * dco_noise(blocks, f, x, true, false) * to_time * to_time * high_pass(x); });
-    add("dco flicker", [&](double x) { return 2 * dco_noise(blocks, f, x, false, true) * to_time * to_time * high_pass(x); });
+    std::vector<NoiseSource> sources;
+    sources.push_back({"dco thermal", [=](double x) {
+                           return 2 * dco_noise(*b, f, x, true, false) * to_time * to_time * high_pass(x);
+                       }});
+    sources.push_back({"dco flicker", [=](double x) {
+                           return 2 * dco_noise(*b, f, x, false, true) * to_time * to_time * high_pass(x);
+                       }});
     // first-order error feedback shapes the code error by (1 - z^-1), which the DCO's
     // integration undoes, so the fine code adds white timing noise of g / sqrt(12)
-    add("fine quantisation", [&](double x) { return g * g / 12 * white * high_pass(x); });
-    add("tdc quantisation", [&](double x) { return blocks.tdc_step * blocks.tdc_step / 12 * white * low_pass(x); });
-    add("reference", [&](double x) {
-        const double t = 1.0 / (2 * pi * reference_frequency);
-        return 2 * reference_noise(x) * t * t * low_pass(x);
-    });
-    add("dividers and tdc noise", [&](double x) { return blocks.edge_jitter * blocks.edge_jitter * white * low_pass(x); });
+    sources.push_back({"fine quantisation", [=](double x) { return g * g / 12 * white * high_pass(x); }});
+    sources.push_back({"tdc quantisation", [=](double x) {
+                           return b->tdc_step * b->tdc_step / 12 * white * low_pass(x);
+                       }});
+    sources.push_back({"reference", [=](double x) {
+                           const double t = 1.0 / (2 * pi * reference_frequency);
+                           return 2 * reference_noise(x) * t * t * low_pass(x);
+                       }});
+    sources.push_back({"dividers and tdc noise", [=](double x) {
+                           return b->edge_jitter * b->edge_jitter * white * low_pass(x);
+                       }});
+    return sources;
+}
+
+std::vector<Contribution> jitter_breakdown(const Blocks& blocks, const LinearLoop& loop, int n2, int band,
+                                           double fine, double low, double high)
+{
+    std::vector<Contribution> parts;
+    for (const auto& source : noise_sources(blocks, loop, n2, band, fine))
+        parts.push_back({source.source, std::sqrt(log_integral(source.density, low, high))});
     return parts;
 }
 

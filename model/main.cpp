@@ -8,10 +8,12 @@ int main(int argc, char** argv)
     const bool gains = argc == 3 && std::string(argv[1]) == "--gains";
     const bool step = argc == 7 && std::string(argv[1]) == "--step";
     const bool written = argc == 5 && std::string(argv[1]) == "--with-gains";
-    if (argc != 2 && !gains && !step && !written) {
+    const bool plot_data = argc == 4 && std::string(argv[1]) == "--plot-data";
+    if (argc != 2 && !gains && !step && !written && !plot_data) {
         std::cerr << "usage: model BLOCKS_FILE\n       model --gains BLOCKS_FILE\n"
                      "       model --with-gains KP_AT_16 KI_AT_16 BLOCKS_FILE\n"
-                     "       model --step BLOCKS_FILE BAND FINE ILFD_CODE FOLDER\n";
+                     "       model --step BLOCKS_FILE BAND FINE ILFD_CODE FOLDER\n"
+                     "       model --plot-data BLOCKS_FILE FOLDER\n";
         return 2;
     }
     try {
@@ -24,6 +26,10 @@ int main(int argc, char** argv)
             const auto errors = model::phase_step_response(blocks, presets, 10, 30e-12, argv[6], ".");
             for (std::size_t k = 0; k < errors.size(); ++k)
                 std::cout << "# cycle " << k << ": " << errors[k] * 1e12 << " ps\n";
+            return 0;
+        }
+        if (plot_data) {
+            model::write_plot_data(model::read_blocks(argv[2]), argv[3]);
             return 0;
         }
         const model::Blocks blocks = model::read_blocks(argv[argc - 1]);

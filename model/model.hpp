@@ -136,6 +136,15 @@ double rms_jitter(const std::vector<double>& samples, double sample_rate, double
 std::vector<double> shaped_noise(const std::function<double(double)>& density, double sample_rate,
                                  std::size_t count, std::uint64_t seed);
 
+// one-sided density of the output's timing error from one source, in s^2/Hz, as the
+// loop shapes it. the densities keep a reference to blocks
+struct NoiseSource {
+    std::string source;
+    std::function<double(double)> density;
+};
+
+std::vector<NoiseSource> noise_sources(const Blocks& blocks, const LinearLoop& loop, int n2, int band, double fine);
+
 struct Contribution {
     std::string source;
     double jitter = 0.0;

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <functional>
 #include <cmath>
+#include <fstream>
 #include <iomanip>
 #include <optional>
 #include <ostream>
@@ -264,6 +265,70 @@ bool report(const Blocks& blocks, std::ostream& out)
         figure(out, "speed_ratio", transistor_seconds_per_microsecond / model_cost);
     });
     return complete;
+}
+
+void write_plot_data(const Blocks& blocks, const std::string& folder)
+{
+    const int n2 = 16;
+    const int map = logic_constants().map_offset;
+    const double carrier = 2.0 * n2 * reference_frequency;
+
+    // cold start from the logic's own map_offset
+    RunOptions options;
+    options.n2 = n2;
+    options.map_offset = map;
+    options.write_map_offset = true;
+    const ColdStartTrace trace = cold_start_trace(blocks, options, cold_start_cycles, 500);
+    if (trace.lock_cycle < 0)
+        throw NoLock("the cold start at N2 = 16 holds no lock within " + std::to_string(cold_start_cycles) + " cycles");
+    std::ofstream start_file(folder + "/cold_start.txt");
+    start_file << "# cold start at " << blocks.corner << ", N2 = 16, map_offset " << map
+               << ", start phase 0, lock held from cycle " << trace.lock_cycle << " ("
+               << fixed(trace.lock_cycle * reference_period * 1e6, 3) << " us)\n";
+    // div_held marks a cycle after one with sync set, whose phase error the model leaves at zero
+    start_file << "# time_us dco_ghz phase_error_ps dco_en state band fine ilfd_code locked div_held\n";
+    for (std::size_t k = 0; k < trace.records.size(); ++k) {
+        const CycleRecord& record = trace.records[k];
+        const bool held = k == 0 || trace.records[k - 1].logic.sync;
+        start_file << fixed(record.time * 1e6, 4) << " " << fixed(record.dco / 1e9, 6) << " "
+                   << fixed(record.error * 1e12, 3) << " " << record.logic.dco_en << " " << record.logic.state << " "
+                   << record.logic.band << " " << record.logic.fine << " " << record.logic.ilfd_code << " "
+                   << record.logic.locked << " " << held << "\n";
+    }
+    if (!start_file)
+        throw Error("cannot write " + folder + "/cold_start.txt");
+
+    // the same loop, channel and split as the jitter figure of the report
+    const StepFit fit = step_fit(blocks, n2, map);
+    const JitterRun total = jitter_run(blocks, n2, map, Sources{true, true, true, true}, 1);
+    const auto sources = noise_sources(blocks, fit.loop, n2, total.band, total.fine);
+    const auto parts = jitter_breakdown(blocks, fit.loop, n2, total.band, total.fine, 10e3, 125e6);
+    std::ofstream noise_file(folder + "/noise.txt");
+    noise_file << "# phase noise at " << fixed(carrier / 1e9, 3) << " GHz, " << blocks.corner << ", band " << total.band
+               << ", fine " << total.fine << ", linear model on the fitted loop\n";
+    double sum = 0.0;
+    for (const auto& part : parts) {
+        noise_file << "# jitter " << part.source << ": " << fixed(part.jitter * 1e12, 3) << " ps\n";
+        sum += part.jitter * part.jitter;
+    }
+    noise_file << "# jitter sum of squares: " << fixed(std::sqrt(sum) * 1e12, 3) << " ps\n";
+    noise_file << "# jitter time-domain run: " << fixed(total.jitter * 1e12, 3) << " ps\n";
+    noise_file << "# offset_hz, then L(f) in dBc/Hz of each source in the order above and of their sum\n";
+    const double to_phase = 2 * 3.14159265358979323846 * carrier;
+    const int points = 400;
+    for (int k = 0; k <= points; ++k) {
+        const double f = 10e3 * std::pow(125e6 / 10e3, static_cast<double>(k) / points);
+        double all = 0.0;
+        noise_file << f;
+        for (const auto& source : sources) {
+            const double density = source.density(f);
+            all += density;
+            noise_file << " " << 10 * std::log10(density * to_phase * to_phase / 2);
+        }
+        noise_file << " " << 10 * std::log10(all * to_phase * to_phase / 2) << "\n";
+    }
+    if (!noise_file)
+        throw Error("cannot write " + folder + "/noise.txt");
 }
 
 }

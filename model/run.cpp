@@ -144,6 +144,23 @@ ColdStart cold_start(const Blocks& blocks, const RunOptions& options, int max_cy
     return result;
 }
 
+ColdStartTrace cold_start_trace(const Blocks& blocks, const RunOptions& options, int max_cycles, int after_lock)
+{
+    Session session(blocks, options);
+    start(session, options);
+    ColdStartTrace trace;
+    std::vector<int> flag;
+    for (int k = 0; k < max_cycles; ++k) {
+        trace.records.push_back(session.step());
+        flag.push_back(trace.records.back().logic.locked ? 1 : 0);
+        if (trace.lock_cycle < 0)
+            trace.lock_cycle = lock_cycle(flag, lock_hold);
+        else if (k >= trace.lock_cycle + lock_hold + after_lock)
+            break;
+    }
+    return trace;
+}
+
 StepFit step_fit(const Blocks& blocks, int n2, int map_offset, const Gains* gains)
 {
     std::vector<double> mean(step_cycles, 0.0);

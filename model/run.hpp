@@ -45,6 +45,14 @@ struct ColdStart {
 
 ColdStart cold_start(const Blocks& blocks, const RunOptions& options, int max_cycles);
 
+// every cycle of one cold start, from the release of rst_n to after_lock cycles past the held lock
+struct ColdStartTrace {
+    std::vector<CycleRecord> records;
+    int lock_cycle = -1;
+};
+
+ColdStartTrace cold_start_trace(const Blocks& blocks, const RunOptions& options, int max_cycles, int after_lock);
+
 struct StepFit {
     std::vector<double> error;
     LinearLoop loop;
@@ -85,5 +93,9 @@ double simulated_seconds_per_microsecond();
 // every figure of the model bench, as name = value lines and # comments; false when
 // a part could not be made
 bool report(const Blocks& blocks, std::ostream& out);
+
+// text files for the datasheet's plots: one cold start at N2 = 16 (cold_start.txt) and the
+// phase noise of each source of the jitter split (noise.txt), in folder
+void write_plot_data(const Blocks& blocks, const std::string& folder);
 
 }
