@@ -47,3 +47,17 @@ plot-runs: all
 
 plots-fresh: plot-runs
 	@$(MAKE) -s --no-print-directory plots RUNS=$(PLOT_FRESH_RUNS)
+
+# the plots program on runs that the test writes itself: one complete set, and one spoilt input a case
+PLOT_TEST := $(BUILD)/meas/plots_test
+
+.PHONY: plots-test
+
+TEST_TARGETS += plots-test
+
+$(PLOT_TEST): meas/plots_test.cpp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $< -o $@
+
+plots-test: $(PLOT_PROGRAM) $(PLOT_TEST)
+	@$(PLOT_TEST) $(PLOT_PROGRAM) $(BUILD)/plots/test
