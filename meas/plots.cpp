@@ -437,7 +437,8 @@ void plot_cold_start(const ColdStart& start, const Options& options)
     gp << "set tmargin at screen 0.90\nset bmargin at screen 0.11\n";
     gp << "set xrange [" << zoom_start << ":" << zoom_stop << "]\nset xtics 0.2\n";
     gp << "set xlabel \"time after reset (us)\"\nset ylabel \"phase error (ps)\"\n";
-    gp << "set label 2 \"lock held from " << number(start.lock_us, 2) << " us\" at graph 0.95, graph 0.06 right tc rgb \"#2ca02c\"\n";
+    gp << "set label 2 \"lock held from " << number(start.lock_us, 2)
+       << " us\" at graph 0.95, graph 0.06 right tc rgb \"#2ca02c\"\n";
     gp << "plot " << data << " using 1:3 with linespoints pt 7 ps 0.3 lw 1 lc rgb \"#1f77b4\"\n";
     gp << "unset multiplot\n";
     write_file(script, gp.str());

@@ -167,8 +167,8 @@ int run(const std::string& program, const fs::path& root)
 {
     auto quoted = [](const fs::path& path) { return "\"" + path.string() + "\""; };
     const std::string command = program + " --runs " + quoted(root / "runs") + " --data " + quoted(root / "data") +
-                                " --images " + quoted(root / "images") + " --dco tt --noise tt --cold-start tt --loop tt > " +
-                                quoted(root / "plots.log") + " 2>&1";
+                                " --images " + quoted(root / "images") +
+                                " --dco tt --noise tt --cold-start tt --loop tt > " + quoted(root / "plots.log") + " 2>&1";
     const int status = std::system(command.c_str());
     return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }

@@ -1,0 +1,24 @@
+# Datasheet plots
+
+`make plots RUNS=<folder>` draws the datasheet's PNGs in `doc/img` from a folder of runs laid out as signoff's spec folder (`<bench>/<corner>/`). The default folder is `build/signoff/henclockgen/spec`. `make plots-fresh` first makes the runs through `make bench-job` into `build/plots/runs` and then draws from there. The plots program (`meas/plots.cpp`) reads and checks every input before it draws, so a missing file, a run without its closing figures or a bench that exited with an error stops it without a plot.
+
+| image | read from | source |
+|---|---|---|
+| `dco-tuning-<corner>.png` | the dco bench's `# band B fine F` lines: the band table before `f_min_ghz`, the fine codes of the 8.0 GHz band before `band_8ghz` | schematic |
+| `phase-noise-<corner>.png` | `noise.txt` of `build/model/model --plot-data` on the model bench's `blocks.txt`, and `jitter_ps` of the same bench | loop model |
+| `lock-model-tt.png` | `cold_start.txt` of the same rerun: one cold start at N2 = 16 from MAP_OFFSET_RESET and start phase 0 | loop model |
+| `lock-loop-tt.png` | the loop bench's `settle.txt` and its `# transistor cycle` and `# step response cycle` lines | settling run and whole transistor deck |
+
+## Model rerun on the block records
+
+The noise split and the cold start come from the model rerun on `blocks.txt`, because the model bench writes neither. The split of the rerun is compared with the bench's own `#   <source>: X ps` lines, and the plot is refused when one differs in the third decimal. At tt, ss and ff of the clean-clone sign-off run of commit 3109bb2 every source agreed.
+
+The rerun is not exactly the bench's run, because `blocks.txt` holds ten significant digits and the Verilated loop's quantisation follows the last of them. On the tt record the rerun gave 1.739 ps in the time-domain jitter run against the bench's 1.725 ps, and 5.090 MHz against 5.092 MHz at N2 = 10. The linear split does not move. The noise plot therefore quotes the bench's `jitter_ps`, and the cold start is labelled as the rerun.
+
+## Settling run
+
+The loop bench prints the settling run's phase error every eighth reference cycle. The plots program measures every cycle from `settle.txt` with the bench's method (reference edge less nearest div edge, less the TDC set point) and aligns the edges on the printed cycles. Every printed cycle must agree within 0.05 ps. On the tt run of the same sign-off run they all did.
+
+## Runs
+
+The split is written by `noise_sources` in the model, which `jitter_breakdown` also integrates, so the plotted densities are the integrated ones. After that change the model bench ran once at tt through `make run-bench` (304 s of wall time, 858 s of CPU). Every line it printed was the same as in the sign-off run but the stage times and `speed_ratio`, and its `blocks.txt` was identical. `make test` passed. `make plots` on the sign-off folder takes about 6 s.
