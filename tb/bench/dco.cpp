@@ -4,10 +4,12 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <cstdio>
 #include <future>
 #include <iostream>
 #include <iterator>
 #include <map>
+#include <sstream>
 
 namespace bench {
 
@@ -581,6 +583,36 @@ constexpr RingDevice ring_devices[] = {
 };
 
 constexpr double flicker_frequency = 1e6;
+constexpr double hold_tolerance = 1e-6;
+
+// the noise analysis keeps no operating point, so the deck runs the same op just before it
+// and writes how far each ring node sits from its hold
+void check_holds(const Corner& corner, const std::string& file, int first, int count)
+{
+    std::istringstream lines(read_file(corner.dir + "/" + file));
+    std::vector<bool> seen(count, false);
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string key;
+        int point = -1;
+        if (!(words >> key))
+            continue;
+        if (key != "held" || !(words >> point) || point < first || point >= first + count)
+            throw Failure(file + ": unreadable line '" + line + "'");
+        for (int node = 0; node < ring_nodes; ++node) {
+            double offset = 0.0;
+            if (!(words >> offset))
+                throw Failure(file + ": unreadable line '" + line + "'");
+            if (!(std::fabs(offset) <= hold_tolerance))
+                throw Failure(file + ": bias point " + std::to_string(point) + " left ring node " +
+                              std::to_string(node + 1) + " " + number(offset) + " V off its hold");
+        }
+        seen[point - first] = true;
+    }
+    for (int i = 0; i < count; ++i)
+        if (!seen[i])
+            throw Failure(file + ": bias point " + std::to_string(first + i) + " has no hold check");
+}
 
 }
 
@@ -709,6 +741,11 @@ DcoNoise measure_dco_noise(const Corner& corner, const DcoFine& fine)
         for (int node = 0; node < ring_nodes; ++node)
             points[part] += "alter vhold" + std::to_string(node + 1) + " dc = " +
                             number(interpolate(reference.time, reference.signals.at(node + 1), kick_times[i])) + "\n";
+        points[part] += "op\n";
+        for (int node = 1; node <= ring_nodes; ++node)
+            points[part] += "let held" + std::to_string(node) + " = v(xdco.ring" + std::to_string(node) + ") - v(hold" +
+                            std::to_string(node) + ")\n";
+        points[part] += "echo held " + std::to_string(i) + " $&held1 $&held2 $&held3 >> @holds@\n";
         // each analysis makes a spectrum plot and a summary plot, and leaves the summary current.
         // only 1 MHz and 1 GHz are read
         points[part] += "noise v(sense) Ven lin 2 1e6 1e9 1\nsetplot noise" + std::to_string(2 * analysis + 1) + "\n";
@@ -719,8 +756,11 @@ DcoNoise measure_dco_noise(const Corner& corner, const DcoFine& fine)
     auto noise_deck = [&](int part, const std::string& stem) {
         std::string deck = deck_template(corner, "noise.sp");
         deck = replace_all(deck, "@codes@", dc_codes(corner, fine.band, fine.fine));
-        deck = replace_all(deck, "@points@", points[part]);
+        const std::string holds = stem + "_holds.txt";
+        std::remove((corner.dir + "/" + holds).c_str());
+        deck = replace_all(deck, "@points@", replace_all(points[part], "@holds@", holds));
         simulate(corner, stem, deck, max_step);
+        check_holds(corner, holds, part * kicks / 2, kicks / 2);
     };
     auto first_half = std::async(std::launch::async, noise_deck, 0, "dco_noise_a");
     auto second_half = std::async(std::launch::async, noise_deck, 1, "dco_noise_b");

@@ -24,7 +24,11 @@ Vsense3 xdco.ring3 hold3 0
 Bsense sense 0 v = i(Vsense1) + i(Vsense2) + i(Vsense3)
 Rsense sense 0 1e12 noisy=0
 
-.options method=trap
+* every op would start from 0 V, where a node that only transistors drive is held by
+* leakage alone and the solver loses its pivots. gmin stepping from there fails now and
+* then at ff and can end with a ring node millivolts off its hold, so source stepping is
+* used alone
+.options method=trap gminsteps=-1 noopiter
 .control
 set num_threads=1
 @points@
