@@ -2,8 +2,8 @@
 # make plots RUNS=<folder>, by default the last sign-off run of this tree
 PLOT_PROGRAM := $(BUILD)/meas/plots
 PLOT_RUNS = $(if $(RUNS),$(RUNS),$(BUILD)/signoff/henclockgen/spec)
-PLOT_DATA := $(BUILD)/plots/data
-PLOT_IMAGES := doc/img
+PLOT_DATA ?= $(BUILD)/plots/data
+PLOT_IMAGES ?= doc/img
 PLOT_DCO_CORNERS ?= tt,ss,ff
 PLOT_NOISE_CORNERS ?= tt,ss,ff
 PLOT_COLD_START_CORNERS ?= tt

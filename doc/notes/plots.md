@@ -21,4 +21,14 @@ The loop bench prints the settling run's phase error every eighth reference cycl
 
 ## Runs
 
-The split is written by `noise_sources` in the model, which `jitter_breakdown` also integrates, so the plotted densities are the integrated ones. After that change the model bench ran once at tt through `make run-bench` (304 s of wall time, 858 s of CPU). Every line it printed was the same as in the sign-off run but the stage times and `speed_ratio`, and its `blocks.txt` was identical. `make test` passed. `make plots` on the sign-off folder takes about 6 s.
+The densities come from `noise_sources` in the model, which `jitter_breakdown` integrates for the printed split, so the plot shows the same densities that the figures integrate. After that change the model bench ran once at tt through `make run-bench` (304 s of wall time, 858 s of CPU). Every line it printed was the same as in the sign-off run but the stage times and `speed_ratio`, and its `blocks.txt` was identical. `make test` passed.
+
+`make plot-runs PLOT_JOBS=1 PLOT_RUN_JOBS="model:tt dco:tt loop:tt"` then made the tt runs through the project's runner on the shared machine, beside other work:
+
+| bench | corner | wall (s) | CPU (s) |
+|---|---|---|---|
+| model | tt | 404 | 1,091 |
+| dco | tt | 283 | 540 |
+| loop | tt | 2,276 | 4,137 |
+
+Their printed lines matched the sign-off run but the times, and the four tt plots drawn from them were byte for byte those drawn from the sign-off folder. The ss and ff runs of `plot-runs` were not made here. `make plots` on the sign-off folder takes about 6 s.
