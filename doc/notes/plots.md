@@ -31,4 +31,4 @@ The densities come from `noise_sources` in the model, which `jitter_breakdown` i
 | dco | tt | 283 | 540 |
 | loop | tt | 2,276 | 4,137 |
 
-Their printed lines matched the sign-off run but the times, and the four tt plots drawn from them were byte for byte those drawn from the sign-off folder. The ss and ff runs of `plot-runs` were not made here. `make plots` on the sign-off folder takes about 6 s.
+Their printed lines matched the sign-off run but the times and the dco bench's noise figures, which moved in the seventh digit (`l1mhz_dbc` -89.8242278 against -89.8242335). The four tt plots drawn from them were byte for byte those drawn from the sign-off folder. The ss and ff runs of `plot-runs` were not made here. `make plots` on the sign-off folder takes about 6 s.
