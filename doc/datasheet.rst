@@ -1280,26 +1280,34 @@ Every other row of the specification is met at tt, ss and ff. The open items of 
 Plots
 -----
 
-.. figure:: img/dco_tuning_tt.png
+.. figure:: img/dco-tuning-tt.png
 
    DCO frequency against fine code for every coarse band at tt, with the 5.0 and 8.0 GHz limits marked. Measured by the dco bench (schematic), every band at fine codes 0 and 255 and the measured fine codes of the band that holds 8.0 GHz.
 
-.. figure:: img/dco_tuning_ss.png
+.. figure:: img/dco-tuning-ss.png
 
    DCO tuning curves at ss from the dco bench (schematic), drawn as at tt. The top of the range at ss is the tightest end of the coverage.
 
-.. figure:: img/dco_tuning_ff.png
+.. figure:: img/dco-tuning-ff.png
 
    DCO tuning curves at ff from the dco bench (schematic), drawn as at tt. At ff the bottom of the range lies nearest the 5.0 GHz limit.
 
-.. figure:: img/lock_model_tt.png
+.. figure:: img/lock-model-tt.png
 
    A cold start on the 8.0 GHz channel in the loop model at tt, showing the DCO frequency while it runs, the sequencer state and ILFD code through the SAR search and relocks, and the phase error through lock. The model runs hcg_ctrl itself on the model bench's block records at tt.
 
-.. figure:: img/lock_transistor_tt.png
+.. figure:: img/lock-loop-tt.png
 
-   Phase error of the divided clock at each reference cycle in the loop bench at tt, in the settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window) and in the ten-cycle run of the whole transistor deck from a 30 ps error.
+   Phase error of the divided clock at each reference cycle in the loop bench at tt, in the settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window) with the lock flag at cycle 36, and in the ten-cycle run of the whole transistor deck from a 30 ps error, beside the loop model on the same step.
 
-.. figure:: img/phase_noise_tt.png
+.. figure:: img/phase-noise-tt.png
 
    Phase noise of the output at 8.0 GHz (N2 = 16) at tt from the loop model, split by source over 10 kHz to 125 MHz, with the integrated jitter of each source. The DCO's noise is an estimate from the impulse sensitivity function and .noise.
+
+.. figure:: img/phase-noise-ss.png
+
+   Phase noise by source at ss from the loop model, drawn as at tt.
+
+.. figure:: img/phase-noise-ff.png
+
+   Phase noise by source at ff from the loop model, drawn as at tt.

@@ -81,8 +81,11 @@ On a fresh machine of this project's kind, as root, from the repository's root:
 | the wire-load table, after a sign-off run of the same commit | `make wire-table` |
 | the crossings | `make crossings` |
 | the DCC's 32-seed mismatch sweep | `make dcc-sweep` |
+| the logic through the OpenROAD flow, as its bench runs it | `make flow-run RUN=/tmp/flow` |
+| the datasheet's plots, from the last sign-off run of this tree | `make plots` |
+| the datasheet's plots, making their own runs first (about 40 minutes for the loop at tt) | `make plots-fresh` |
 
-`make deps` installs the Debian packages of the build (g++, make, FFTW3). The simulators come with the machine: ngspice 45 with XSPICE and OSDI, Verilator 5, Icarus Verilog, Yosys with read_slang, and the ASAP7 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
+`make deps` installs the Debian packages of the build (g++, make, FFTW3, and gnuplot for the plots). The simulators come with the machine: ngspice 45 with XSPICE and OSDI, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the ASAP7 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
 
 `.ci/run` builds everything from source, runs the tests, runs `signoff run signoff/henclockgen.toml` whole and prints `signoff/pending`.
 
@@ -92,9 +95,10 @@ On a fresh machine of this project's kind, as root, from the repository's root:
 |---|---|
 | `spice/` | one subcircuit a block, the shared varactor unit, and the top netlist `henclockgen.sp` |
 | `rtl/` | the loop logic (`hcg_ctrl` and its modules) and its co-simulation wrapper |
-| `tb/` | the block benches (`tb/dco`, `tb/ilfd`, `tb/dcc`), the loop bench (`tb/loop`), the logic bench (`tb/logic`) and the shared bench library (`tb/bench`) |
+| `tb/` | the block benches (`tb/dco`, `tb/ilfd`, `tb/dcc`), the loop bench (`tb/loop`), the logic bench (`tb/logic`), the flow bench (`tb/flow`) and the shared bench library (`tb/bench`) |
 | `model/` | the C++ loop model around the Verilated logic, and the model bench |
-| `meas/` | measurement library and command-line program |
+| `meas/` | measurement library, its command-line program, the table writer and the plots' program |
 | `tests/` | unit tests of the measurements, the model and the benches' analyses, with their inputs in `tests/cases`, and the planted faults in `tests/faults` |
 | `signoff/` | the sign-off configuration, one file a bench in `signoff/benches`, the locked limits and the pending list |
-| `doc/` | the design review, the logic's reference, the wire-load table, the crossings, the DCC mismatch sweep, and notes on design failures |
+| `flow/` | the ORFS configuration and SDC of the logic (`hcg_ctrl`) on asap7 |
+| `doc/` | the datasheet (`datasheet.rst`) and its plots (`img/`), the design review, the logic's reference, the wire-load table, the crossings, the DCC mismatch sweep, and notes on design failures |
