@@ -61,6 +61,10 @@ margins-test: $(MARGINS)
 	$(MARGINS) corners --limits $(MARGIN_CASES)/limits.toml --corners tt,ss_cold --benches dco \
 	  --runs $(MARGIN_CASES)/one > $$out 2> /dev/null; status=$$?; \
 	check "missing run" '[ $$status = 1 ] && grep -q "| dco_low | at most 5 GHz | 4.1 | no value (no run) |" $$out'; \
+	$(MARGINS) results --limits $(MARGIN_CASES)/limits.toml --corners tt,ss --benches dco \
+	  --runs $(MARGIN_CASES)/one > $$out 2> /dev/null; status=$$?; \
+	check "results: row at its own corners only" 'grep -A3 "^   \* - dco_power" $$out | tail -1 | grep -q "^     -$$"'; \
+	check "results: no value at a judged corner" '[ $$status = 1 ] && grep -A3 "^   \* - dco_low_wire2$$" $$out | tail -1 | grep -q "no value (no figure f_min_wire2_ghz)"'; \
 	$(MARGINS) wire --limits $(MARGIN_CASES)/nokit.toml --corners tt --benches dco \
 	  --runs $(MARGIN_CASES)/one --wire2 $(MARGIN_CASES)/two > $$out 2> /dev/null; status=$$?; \
 	check "missing limits file" '[ $$status = 2 ]'; \

@@ -28,7 +28,7 @@ CROSS_LIST := ss_cold,ff_hot,ss_fast_rc,ff_slow_rc
 CROSS_CORNERS := $(subst $(comma), ,$(CROSS_LIST))
 CROSS_JOBS := $(foreach b,dcc model dco ilfd,$(foreach c,$(CROSS_CORNERS),$(b):$(c)))
 
-.PHONY: wire-table wire-runs wire-doc crossings crossing-runs crossing-doc bench-job
+.PHONY: wire-table wire-runs wire-doc crossings crossing-runs crossing-doc bench-job datasheet-results
 
 # one bench at one corner: make bench-job JOB=dco:ss RUNS=folder [WIRE=2]
 bench-job:
@@ -79,3 +79,12 @@ crossing-doc: $(MARGINS)
 crossings:
 	@$(MAKE) -s --no-print-directory crossing-runs
 	@$(MAKE) -s --no-print-directory crossing-doc
+
+# the datasheet's table of results, from a sign-off run: make datasheet-results RESULTS_LABEL="..."
+RESULTS_RUNS ?= $(BUILD)/signoff/henclockgen/spec
+RESULTS_LABEL ?= the sign-off run in $(RESULTS_RUNS)
+
+datasheet-results: $(MARGINS)
+	@$(MARGINS) results --limits signoff/henclockgen.limits.toml --corners tt,ss,ff \
+	  --benches dco,ilfd,dcc,model,loop,logic,flow --runs $(RESULTS_RUNS) --runs-label "$(RESULTS_LABEL)" \
+	  --generator "make datasheet-results (meas/margins.cpp)" > doc/datasheet-results.rst
