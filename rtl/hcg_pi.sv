@@ -30,25 +30,30 @@ module hcg_pi #(
 );
 
   localparam int WIDTH = FRAC + 17;
+  localparam int READINGS = 17;
   localparam logic signed [WIDTH-1:0] ACC_MAX = WIDTH'(255) <<< FRAC;
   localparam logic signed [WIDTH-1:0] ACC_PRESET = WIDTH'(FINE_PRESET) <<< FRAC;
   localparam logic signed [WIDTH-1:0] ACC_STEP = WIDTH'(BAND_STEP) <<< FRAC;
 
-  logic [15:0] q_fall;
   logic [4:0] ones;
-  logic signed [21:0] kp_term, ki_term;
-  logic [15:0] kp_used, ki_used;
+  logic signed [4:0] reading_next;
+  logic [READINGS-1:0] pick, pick_next;
+  logic clipped, gear_ready;
   logic [3:0] clip_run;
-  logic clipped;
-  logic signed [WIDTH-1:0] acc, acc_sum, acc_next, level, dithered, code;
+  logic [15:0] kp_geared, ki_geared;
+  logic signed [WIDTH-1:0] ki_table [READINGS];
+  logic signed [WIDTH-1:0] kp_table [READINGS];
+  logic signed [WIDTH-1:0] sum_table [READINGS];
+  logic signed [WIDTH-1:0] ki_part, kp_part, sum_part;
+  logic signed [WIDTH-1:0] adjust_term, dither;
+  logic signed [WIDTH-1:0] acc_base, acc_up_base, acc_down_base;
+  logic signed [WIDTH-1:0] level_base, level_up_base, level_down_base, level_max_base, level_zero_base;
+  logic signed [WIDTH-1:0] acc_sum, acc_up, acc_down;
+  logic signed [WIDTH-1:0] level, level_up, level_down, level_max, level_zero;
+  logic signed [WIDTH-1:0] acc, acc_next, dithered;
   logic [4:0] band_next;
   logic [FRAC-1:0] residue;
-
-  // tdc capture
-  // reset to the set point pattern, so the first cycle after release reads zero.
-  always_ff @(negedge ref_clk or negedge rst_n)
-    if (!rst_n) q_fall <= 16'h00ff;
-    else        q_fall <= q;
+  logic above, below;
 
   // reading decode
   // q[15] high means div was already high a whole line before ref. with q[0]
@@ -63,60 +68,123 @@ module hcg_pi #(
     for (int k = 0; k < 15; k++) count_ones = count_ones + 5'(bits[k]);
   endfunction
 
-  assign ones = count_ones(q_fall[14:0]);
-  assign reading = q_fall[15] ? (q_fall[0] ? 5'sd8 : -5'sd8) : $signed(ones) - 5'sd8;
+  assign ones = count_ones(q[14:0]);
+  assign reading_next = q[15] ? (q[0] ? 5'sd8 : -5'sd8) : $signed(ones) - 5'sd8;
+
+  always_comb
+    for (int k = 0; k < READINGS; k++) pick_next[k] = reading_next == 5'(k - 8);
+
+  // tdc capture
+  // q is decoded before the falling edge and only the reading and its one-hot
+  // form are held, so the half cycle after the edge has no decode in it. the
+  // reset state is the set point pattern, which reads zero.
+  always_ff @(negedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      reading <= '0;
+      pick <= READINGS'(1) << 8;
+    end else begin
+      reading <= reading_next;
+      pick <= pick_next;
+    end
 
   // gear shift
   // while the reading has been clipped at +8 or -8 for GEAR_CYCLES samples in a
   // row, both gains are raised by 2^GEAR_SHIFT, because a clipped reading holds
   // only the sign of a phase error that may be a whole half period. the first
   // reading back inside the line runs at the normal gains.
-  assign clipped = reading == 5'sd8 || reading == -5'sd8;
-  assign gear = gear_enable && run && clipped && clip_run >= 4'(GEAR_CYCLES - 1);
-  assign kp_used = gear ? 16'(kp) << GEAR_SHIFT : 16'(kp);
-  assign ki_used = gear ? 16'(ki) << GEAR_SHIFT : 16'(ki);
+  assign clipped = pick[0] || pick[READINGS-1];
+  assign gear_ready = gear_enable && run && clip_run >= 4'(GEAR_CYCLES - 1);
+  assign gear = gear_ready && clipped;
+  assign kp_geared = 16'(kp) << GEAR_SHIFT;
+  assign ki_geared = 16'(ki) << GEAR_SHIFT;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n)                                 clip_run <= '0;
     else if (!(gear_enable && run) || !clipped) clip_run <= '0;
     else if (clip_run != 4'hf)                  clip_run <= clip_run + 4'd1;
 
-  assign kp_term = $signed({1'b0, kp_used}) * reading;
-  assign ki_term = $signed({1'b0, ki_used}) * reading;
+  // gain tables
+  // every product of a gain and a reading, negated, from rising-edge state only.
+  // the clipped entries take the raised gains when the gear is ready. with run
+  // low both paths are off and every entry is zero.
+  always_comb
+    for (int k = 0; k < READINGS; k++) begin
+      if (!run) begin
+        ki_table[k] = '0;
+        kp_table[k] = '0;
+      end else if (gear_ready && (k == 0 || k == READINGS - 1)) begin
+        ki_table[k] = -(WIDTH'(ki_geared) * WIDTH'(k - 8));
+        kp_table[k] = -(WIDTH'(kp_geared) * WIDTH'(k - 8));
+      end else begin
+        ki_table[k] = -(WIDTH'(ki) * WIDTH'(k - 8));
+        kp_table[k] = -(WIDTH'(kp) * WIDTH'(k - 8));
+      end
+      sum_table[k] = ki_table[k] + kp_table[k];
+    end
 
-  // integrator and band stepping
-  // the integrator may leave 0 .. 255 after a frequency-mode adjustment. it then
-  // moves one band a cycle, by BAND_STEP fine codes, until it is back in range or
-  // the band bank is at its end.
   always_comb begin
-    acc_sum = acc;
-    if (run)    acc_sum = acc_sum - WIDTH'(ki_term);
-    if (adjust) acc_sum = acc_sum + (WIDTH'(adjust_fine) <<< FRAC);
-
-    band_next = band;
-    acc_next = acc_sum;
-    if (acc_sum > ACC_MAX) begin
-      if (band != 5'd31) begin
-        band_next = band + 5'd1;
-        acc_next = acc_sum - ACC_STEP;
-      end else begin
-        acc_next = ACC_MAX;
-      end
-    end else if (acc_sum < 0) begin
-      if (band != 5'd0) begin
-        band_next = band - 5'd1;
-        acc_next = acc_sum + ACC_STEP;
-      end else begin
-        acc_next = '0;
-      end
+    ki_part = '0;
+    kp_part = '0;
+    sum_part = '0;
+    for (int k = 0; k < READINGS; k++) begin
+      ki_part = ki_part | (pick[k] ? ki_table[k] : '0);
+      kp_part = kp_part | (pick[k] ? kp_table[k] : '0);
+      sum_part = sum_part | (pick[k] ? sum_table[k] : '0);
     end
   end
 
-  // proportional path and error-feedback dither
+  // integrator, band step and proportional path
+  // every outcome of the band step is summed side by side and the comparisons
+  // of the plain sum pick one. the integrator may leave 0 .. 255 after a
+  // frequency-mode adjustment. it then moves one band a cycle, by BAND_STEP fine
+  // codes, until it is back in range or the band bank is at its end.
+  assign adjust_term = adjust ? WIDTH'(adjust_fine) <<< FRAC : '0;
+  assign dither = run ? WIDTH'({1'b0, residue}) : '0;
+
+  assign acc_base = acc + adjust_term;
+  assign acc_up_base = acc - ACC_STEP + adjust_term;
+  assign acc_down_base = acc + ACC_STEP + adjust_term;
+  assign level_base = acc + adjust_term + dither;
+  assign level_up_base = acc - ACC_STEP + adjust_term + dither;
+  assign level_down_base = acc + ACC_STEP + adjust_term + dither;
+  assign level_max_base = ACC_MAX + dither;
+  assign level_zero_base = dither;
+
+  assign acc_sum = acc_base + ki_part;
+  assign acc_up = acc_up_base + ki_part;
+  assign acc_down = acc_down_base + ki_part;
+  assign level = level_base + sum_part;
+  assign level_up = level_up_base + sum_part;
+  assign level_down = level_down_base + sum_part;
+  assign level_max = level_max_base + kp_part;
+  assign level_zero = level_zero_base + kp_part;
+
+  assign above = acc_sum > ACC_MAX;
+  assign below = acc_sum < 0;
+
   always_comb begin
-    level = run ? acc_next - WIDTH'(kp_term) : acc_next;
-    dithered = run ? level + WIDTH'({1'b0, residue}) : level;
-    code = dithered >>> FRAC;
+    band_next = band;
+    acc_next = acc_sum;
+    dithered = level;
+    if (above) begin
+      if (band != 5'd31) begin
+        band_next = band + 5'd1;
+        acc_next = acc_up;
+        dithered = level_up;
+      end else begin
+        acc_next = ACC_MAX;
+        dithered = level_max;
+      end
+    end else if (below) begin
+      if (band != 5'd0) begin
+        band_next = band - 5'd1;
+        acc_next = acc_down;
+        dithered = level_down;
+      end else begin
+        acc_next = '0;
+        dithered = level_zero;
+      end
+    end
   end
 
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -134,9 +202,9 @@ module hcg_pi #(
       acc <= acc_next;
       band <= band_next;
       residue <= run ? dithered[FRAC-1:0] : '0;
-      if (code > 255)    fine <= 8'd255;
-      else if (code < 0) fine <= 8'd0;
-      else               fine <= code[7:0];
+      if (dithered[WIDTH-1])               fine <= 8'd0;
+      else if (|dithered[WIDTH-2:FRAC+8])  fine <= 8'd255;
+      else                                 fine <= dithered[FRAC+7:FRAC];
     end
 
   assign stepping = (acc > ACC_MAX && band != 5'd31) || (acc < 0 && band != 5'd0);
