@@ -1,0 +1,58 @@
+# Logic through the stock ORFS flow
+
+`hcg_ctrl` (every file of `rtl/` but the co-simulation wrapper, default parameters) goes through the stock ORFS flow on asap7 from `flow/config.mk` and `flow/constraint.sdc`. The flow bench (`build/tb/flow`, `make flow-run RUN=<folder>` by hand) runs ORFS's own Makefile with NUM_CORES=2 in an empty work folder under its run folder, never in `$FLOW_HOME`, and reads the flow's own reports.
+
+## What the flow is given
+
+Synthesis runs on the slow libraries (CORNER = WC). Repair and every timing report after synthesis use two corners, `slow` from the WC NLDM list (SS, 0.63 V, 100 C) and `fast` from the BC list (FF, 0.77 V, 25 C), with a hold margin and a setup margin of 20 ps. The SDC is in ps and fF. It sets the 5 % derate (early 0.95, late 1.05) on cells and nets, 50 ps of setup and 10 ps of hold uncertainty, and a BUFx2 driver on every input.
+
+| ports | budget | reason |
+|---|---|---|
+| q[15:0], in1, in2, cmp_q | input delay 0 to 800 ps after ref rises | the samplers and the comparator launch on ref and decide in tens of ps at mV inputs. 800 ps covers a slow decision near metastability and the cmp_clk delay, and the logic captures them on the falling edge at 2000 ps |
+| reg_write, reg_address, reg_write_data | input delay 0 to 1000 ps | the SoC bus launches on ref and reads reg_read_data, which is combinational from reg_address, in the same cycle, so a quarter of the period is left on each side |
+| reg_read_data, locked, cal_fail, state | output delay 0 to 1000 ps | as the bus inputs |
+| divq_i, divq_q | max delay 300 ps, no hold check | asynchronous to ref, each feeds only the first flop of its synchroniser. The bound keeps the two phases together at the samplers |
+| rst_n | max delay 500 ps, no removal check | it reaches only the two flops of the reset synchroniser, whose release is retimed to ref |
+| fine, band, ilfd_code, n, sync, dco_en | settled 500 ps after ref rises (output delay 3500 ps) | the switches of the DCO, ILFD and divider must see a new code early in the cycle to keep the loop's one cycle of latency |
+| dcc_code, det_rst, det_chop | settled 500 ps after ref falls (output delay 1500 ps against the next rising edge) | the detector has the rest of the low phase to settle before the comparator clocks |
+| cmp_clk | within 300 ps of ref (max delay from ref_clk), enable timed to the next rising edge | ref gated by a flop that changes only while ref is low. The cmp_q budget allows for the delay |
+
+The output loads are the input inverters of the blocks the codes drive, at 0.04 fF a fin (8.0 fF for 100 fins of each type in a gate-charge transient at tt), plus 2 fF of wire, twice the load of a net between blocks: 45 fF on band[4], 24 fF on band[3] and dco_en, 13, 7 and 5 fF on band[2:0], 5 fF on dcc_code and 4 fF elsewhere.
+
+The floorplan is set by CORE_UTILIZATION = 40 %, a square core with a 2 um margin, and a placement density of 0.55. Synthesis gives about 9,300 cells (1,045 um2, 521 flops), and the core is then about 51 um on a side. Each repair works on the worst 5 % of the violating endpoints (TNS_END_PERCENT = 5) and always on the worst path. At the default of 100 % the run of attempt 2 spent 179 s in repair after CTS and 316 s after global routing on a path that no repair can mend. A smaller share can leave a miss, never a false pass.
+
+The cells are the SLVT library (ASAP7_USE_VT = SLVT), chosen because no RVT run comes near the half-cycle path of the PI filter (attempts below).
+
+## Bench figures
+
+The bench prints `setup_slack_ps` and `hold_slack_ps` from the final report's metrics (the worst over both corners), checked against the worst paths of the final report, which also name their corner; `violations` from the detailed router's last iteration, checked against the count of records in its DRC report; `logic_power_mw`, the total of the final report's power table at the fast corner, and `logic_power_slow_mw` at the slow one. A missing report, section or line stops the bench with a message.
+
+The power is OpenSTA's estimate with its default activity (0.1 at the inputs, propagated through the logic) at the 250 MHz of ref. It propagates toggle densities through the arithmetic with no glitch filtering and gives tens of mW, far above what the logic can draw, so it is an upper bound and not a datasheet figure. A figure from the logic bench's own activity would need a VCD of the logic.
+
+## Attempts
+
+The setup slack misses at the slow corner. Every run found the same cause. The half-cycle path of the PI filter runs from the falling-edge capture of the TDC (pi.q_fall) through the count of ones, the reading, the proportional and integral products, the integrator with its band step, the proportional path, the dither and the clamp into pi.fine, and also into pi.residue, pi.band and pi.acc. With SLVT cells it needs about 2.6 ns at the slow corner against the 1.95 ns that the falling edge leaves. With RVT cells the full-cycle path from fd.count through the frequency-mode correction (the count's square and the product with fd_gain) into the integrator and pi.fine needs 6.6 ns against 3.95 ns before placement, and the half-cycle path, slower than with SLVT cells, misses as well. Sizing, buffering, cloning and the VT swap of the stock repair recover only 0.1 to 0.2 ns. Both paths are single-cycle and half-cycle paths by design, so no exception applies, and the fix lies in the logic (for example the reading decoded before the falling-edge capture, and the products or the band step registered).
+
+| attempt | change | result | time |
+|---|---|---|---|
+| 1 | RVT cells, CORE_UTILIZATION 50 %, placement density 0.65, repair on every violating endpoint | worst setup slack -2718 ps after synthesis (fd.count to pi.fine), -2561 ps after the floorplan's repair (167 violating endpoints). Stopped during global placement | 4 min wall to that point (synthesis 64 s, floorplan 117 s, of which 94 s in repair) |
+| 1a | RVT cells with Booth multipliers in synthesis (SYNTH_ARGS = -booth), synthesis only | -2626 ps after synthesis, 9,919 cells. Not carried further | 72 s |
+| 2 | SLVT cells, otherwise as attempt 1 | -847 ps after synthesis (pi.q_fall to pi.fine), -741 ps after the floorplan, -642 ps after global placement, -668 ps after CTS with hold +20.0 ps, -783 ps after global routing with hold +20.2 ps. The detailed router's first iteration left 2,033 violations in 7.5 min. Stopped during the router's second iteration to make room for the bench run | 32 min wall, about 50 core-minutes to that point |
+| 3 | SLVT cells, CORE_UTILIZATION 40 %, placement density 0.55, repair on the worst 5 % of violating endpoints | setup -659.4 ps (slow corner, pi.q_fall[0] to pi.fine[6]), hold +18.3 ps (fast corner), 0 routing violations after five iterations of the detailed router (1,805, 199, 144, 4, 0). The lower density did not shorten routing | 2,725 s wall, 4,557 s user and 272 s system CPU (80 core-minutes), of which detailed routing 29 min wall and 54 core-minutes |
+
+## Problems met
+
+| symptom | cause | fix |
+|---|---|---|
+| the first bench run through `make run-bench CORNER=tt` stopped in synthesis with "read_liberty ... No filename given" | make passes its command-line variables down in MAKEFLAGS, so ORFS's own make saw CORNER=tt and looked for a list of tt libraries that does not exist | the bench drops MAKEFLAGS, MAKEOVERRIDES, MFLAGS and MAKELEVEL before it calls ORFS |
+| the SDC failed to load in the flow once the cells were SLVT | the driving cell named the RVT buffer (BUFx2_ASAP7_75t_R), which the SLVT libraries do not hold | the SDC names BUFx2_ASAP7_75t_SL |
+| the path into cmp_clk showed as unconstrained, and OpenSTA infers no clock-gating check on the NOR that gates ref with the armed flop | a gated clock leaving through a port has no capture register | a zero output delay times the armed flop's change to the next rising edge, and a max delay from ref_clk bounds the clock's own delay |
+| the flow's power is tens of mW | OpenSTA's default activity propagated through the arithmetic with no glitch filtering | printed as the flow gives it and described above as an upper bound |
+
+## Runs
+
+| run | figures | time |
+|---|---|---|
+| `make run-bench COMMAND=build/tb/flow CORNER=tt RUN=/tmp/hcg/flow/tt` (attempt 3) | setup_slack_ps = -659.411, hold_slack_ps = 18.3206, violations = 0, logic_power_mw = 74.6 (fast corner), logic_power_slow_mw = 56.6 | 2,725 s wall on 2 threads beside other runs |
+
+Stage times of that run, wall and user CPU: synthesis 80 s and 79 s, floorplan 46 s, placement 193 s and 221 s, CTS 153 s and 246 s, global routing 338 s and 581 s (156 s of it pin access, 100 s repair), detailed routing 1,745 s and 3,229 s, fill and final report 127 s. The plan gives the flow 5 core-minutes. Detailed routing of about 11,000 instances on asap7 alone takes ten times that, and the repair steps would shrink only once the setup paths close.
