@@ -30,20 +30,22 @@ module hcg_pi #(
 );
 
   localparam int WIDTH = FRAC + 17;
-  localparam int READINGS = 17;
+  localparam int MAGNITUDES = 9;
   localparam logic signed [WIDTH-1:0] ACC_MAX = WIDTH'(255) <<< FRAC;
   localparam logic signed [WIDTH-1:0] ACC_PRESET = WIDTH'(FINE_PRESET) <<< FRAC;
   localparam logic signed [WIDTH-1:0] ACC_STEP = WIDTH'(BAND_STEP) <<< FRAC;
 
   logic [4:0] ones;
   logic signed [4:0] reading_next;
-  logic [READINGS-1:0] pick, pick_next;
+  logic [MAGNITUDES-1:0] pick, pick_next;
+  logic [3:0] magnitude_next;
+  logic ahead, ahead_next;
   logic clipped, gear_ready;
   logic [3:0] clip_run;
   logic [15:0] kp_geared, ki_geared;
-  logic signed [WIDTH-1:0] ki_table [READINGS];
-  logic signed [WIDTH-1:0] kp_table [READINGS];
-  logic signed [WIDTH-1:0] sum_table [READINGS];
+  logic [WIDTH-1:0] ki_table [MAGNITUDES];
+  logic [WIDTH-1:0] kp_table [MAGNITUDES];
+  logic [WIDTH-1:0] sum_table [MAGNITUDES];
   logic signed [WIDTH-1:0] ki_part, kp_part, sum_part;
   logic signed [WIDTH-1:0] adjust_term, dither;
   logic signed [WIDTH-1:0] acc_base, acc_up_base, acc_down_base;
@@ -71,19 +73,24 @@ module hcg_pi #(
   assign ones = count_ones(q[14:0]);
   assign reading_next = q[15] ? (q[0] ? 5'sd8 : -5'sd8) : $signed(ones) - 5'sd8;
 
+  assign ahead_next = reading_next > 0;
+  assign magnitude_next = reading_next[4] ? 4'(-reading_next) : 4'(reading_next);
+
   always_comb
-    for (int k = 0; k < READINGS; k++) pick_next[k] = reading_next == 5'(k - 8);
+    for (int m = 0; m < MAGNITUDES; m++) pick_next[m] = magnitude_next == 4'(m);
 
   // tdc capture
-  // q is decoded before the falling edge and only the reading and its one-hot
-  // form are held, so the half cycle after the edge has no decode in it. the
+  // q is decoded before the falling edge and only the reading, its sign and a
+  // one-hot magnitude are held, so the half cycle after the edge has no decode in it. the
   // reset state is the set point pattern, which reads zero.
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       reading <= '0;
-      pick <= READINGS'(1) << 8;
+      ahead <= 1'b0;
+      pick <= MAGNITUDES'(1);
     end else begin
       reading <= reading_next;
+      ahead <= ahead_next;
       pick <= pick_next;
     end
 
@@ -92,7 +99,7 @@ module hcg_pi #(
   // row, both gains are raised by 2^GEAR_SHIFT, because a clipped reading holds
   // only the sign of a phase error that may be a whole half period. the first
   // reading back inside the line runs at the normal gains.
-  assign clipped = pick[0] || pick[READINGS-1];
+  assign clipped = pick[MAGNITUDES-1];
   assign gear_ready = gear_enable && run && clip_run >= 4'(GEAR_CYCLES - 1);
   assign gear = gear_ready && clipped;
   assign kp_geared = 16'(kp) << GEAR_SHIFT;
@@ -104,33 +111,40 @@ module hcg_pi #(
     else if (clip_run != 4'hf)                  clip_run <= clip_run + 4'd1;
 
   // gain tables
-  // every product of a gain and a reading, negated, from rising-edge state only.
-  // the clipped entries take the raised gains when the gear is ready. with run
-  // low both paths are off and every entry is zero.
+  // every product of a gain and a reading magnitude, from rising-edge state only.
+  // the clipped entry takes the raised gains when the gear is ready. with run low
+  // both paths are off and every entry is zero.
   always_comb
-    for (int k = 0; k < READINGS; k++) begin
+    for (int m = 0; m < MAGNITUDES; m++) begin
       if (!run) begin
-        ki_table[k] = '0;
-        kp_table[k] = '0;
-      end else if (gear_ready && (k == 0 || k == READINGS - 1)) begin
-        ki_table[k] = -(WIDTH'(ki_geared) * WIDTH'(k - 8));
-        kp_table[k] = -(WIDTH'(kp_geared) * WIDTH'(k - 8));
+        ki_table[m] = '0;
+        kp_table[m] = '0;
+        sum_table[m] = '0;
+      end else if (gear_ready && m == MAGNITUDES - 1) begin
+        ki_table[m] = WIDTH'(ki_geared) * WIDTH'(m);
+        kp_table[m] = WIDTH'(kp_geared) * WIDTH'(m);
+        sum_table[m] = (WIDTH'(ki_geared) + WIDTH'(kp_geared)) * WIDTH'(m);
       end else begin
-        ki_table[k] = -(WIDTH'(ki) * WIDTH'(k - 8));
-        kp_table[k] = -(WIDTH'(kp) * WIDTH'(k - 8));
+        ki_table[m] = WIDTH'(ki) * WIDTH'(m);
+        kp_table[m] = WIDTH'(kp) * WIDTH'(m);
+        sum_table[m] = (WIDTH'(ki) + WIDTH'(kp)) * WIDTH'(m);
       end
-      sum_table[k] = ki_table[k] + kp_table[k];
     end
 
+  // a reading above zero subtracts, so the picked magnitude is inverted and the
+  // carry added in the sums below
   always_comb begin
     ki_part = '0;
     kp_part = '0;
     sum_part = '0;
-    for (int k = 0; k < READINGS; k++) begin
-      ki_part = ki_part | (pick[k] ? ki_table[k] : '0);
-      kp_part = kp_part | (pick[k] ? kp_table[k] : '0);
-      sum_part = sum_part | (pick[k] ? sum_table[k] : '0);
+    for (int m = 0; m < MAGNITUDES; m++) begin
+      ki_part = ki_part | (pick[m] ? ki_table[m] : '0);
+      kp_part = kp_part | (pick[m] ? kp_table[m] : '0);
+      sum_part = sum_part | (pick[m] ? sum_table[m] : '0);
     end
+    ki_part = ki_part ^ {WIDTH{ahead}};
+    kp_part = kp_part ^ {WIDTH{ahead}};
+    sum_part = sum_part ^ {WIDTH{ahead}};
   end
 
   // integrator, band step and proportional path
@@ -150,14 +164,14 @@ module hcg_pi #(
   assign level_max_base = ACC_MAX + dither;
   assign level_zero_base = dither;
 
-  assign acc_sum = acc_base + ki_part;
-  assign acc_up = acc_up_base + ki_part;
-  assign acc_down = acc_down_base + ki_part;
-  assign level = level_base + sum_part;
-  assign level_up = level_up_base + sum_part;
-  assign level_down = level_down_base + sum_part;
-  assign level_max = level_max_base + kp_part;
-  assign level_zero = level_zero_base + kp_part;
+  assign acc_sum = acc_base + ki_part + WIDTH'(ahead);
+  assign acc_up = acc_up_base + ki_part + WIDTH'(ahead);
+  assign acc_down = acc_down_base + ki_part + WIDTH'(ahead);
+  assign level = level_base + sum_part + WIDTH'(ahead);
+  assign level_up = level_up_base + sum_part + WIDTH'(ahead);
+  assign level_down = level_down_base + sum_part + WIDTH'(ahead);
+  assign level_max = level_max_base + kp_part + WIDTH'(ahead);
+  assign level_zero = level_zero_base + kp_part + WIDTH'(ahead);
 
   assign above = acc_sum > ACC_MAX;
   assign below = acc_sum < 0;
