@@ -80,9 +80,9 @@ module hcg_pi #(
     for (int m = 0; m < MAGNITUDES; m++) pick_next[m] = magnitude_next == 4'(m);
 
   // tdc capture
-  // q is decoded before the falling edge and only the reading, its sign and a
-  // one-hot magnitude are held, so the half cycle after the edge has no decode in it. the
-  // reset state is the set point pattern, which reads zero.
+  // q is decoded before the falling edge, and only the reading, its sign and a
+  // one-hot magnitude are held, to keep the decode out of the half cycle after
+  // the edge. the reset state reads zero, as the set point pattern does.
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       reading <= '0;
@@ -111,9 +111,10 @@ module hcg_pi #(
     else if (clip_run != 4'hf)                  clip_run <= clip_run + 4'd1;
 
   // gain tables
-  // every product of a gain and a reading magnitude, from rising-edge state only.
-  // the clipped entry takes the raised gains when the gear is ready. with run low
-  // both paths are off and every entry is zero.
+  // every product of a gain and a reading magnitude. they depend on rising-edge
+  // state only and settle while q is still on its way. the clipped entry takes
+  // the raised gains when the gear is ready. with run low both paths are off and
+  // every entry is zero.
   always_comb
     for (int m = 0; m < MAGNITUDES; m++) begin
       if (!run) begin
