@@ -49,10 +49,16 @@ The setup slack misses at the slow corner. Every run found the same cause. The h
 | the path into cmp_clk showed as unconstrained, and OpenSTA infers no clock-gating check on the NOR that gates ref with the armed flop | a gated clock leaving through a port has no capture register | a zero output delay times the armed flop's change to the next rising edge, and a max delay from ref_clk bounds the clock's own delay |
 | the flow's power is tens of mW | OpenSTA's default activity propagated through the arithmetic with no glitch filtering | printed as the flow gives it and described above as an upper bound |
 
+## Fault check
+
+`tests/faults/sdc-units.patch` writes the period as 4 (ns) in the ps SDC. It was applied with `patch -p1` to a copy of `Makefile`, `mk/`, `flow/` and `rtl/` in `/tmp/hcg/flow/fault/src` with the built bench, and the bench was started there through `make run-bench CORNER=tt`. The patched flow synthesised and reached the floorplan's repair with 1,061 violating endpoints and a worst setup slack of -3898 ps at pi.fine[6], and was still running when it was stopped after 4 minutes, because a whole run takes about 45 minutes and no more time was left. The bench's own printout under the patch was therefore not seen. The clean run above prints a setup slack of -659 ps, so with this logic the row misses with and without the patch.
+
 ## Runs
 
 | run | figures | time |
 |---|---|---|
 | `make run-bench COMMAND=build/tb/flow CORNER=tt RUN=/tmp/hcg/flow/tt` (attempt 3) | setup_slack_ps = -659.411, hold_slack_ps = 18.3206, violations = 0, logic_power_mw = 74.6 (fast corner), logic_power_slow_mw = 56.6 | 2,725 s wall on 2 threads beside other runs |
+
+These runs synthesised `hcg_pi` as it stood before the PI filter decoded the TDC reading ahead of the falling edge (commit 1f711e0), which was committed while the bench ran.
 
 Stage times of that run, wall and user CPU: synthesis 80 s and 79 s, floorplan 46 s, placement 193 s and 221 s, CTS 153 s and 246 s, global routing 338 s and 581 s (156 s of it pin access, 100 s repair), detailed routing 1,745 s and 3,229 s, fill and final report 127 s. The plan gives the flow 5 core-minutes. Detailed routing of about 11,000 instances on asap7 alone takes ten times that, and the repair steps would shrink only once the setup paths close.
