@@ -26,7 +26,7 @@ all: headers meas bench-library loop rtl-cosim rtl-lint
 deps:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq g++ make libfftw3-dev gnuplot-nox > /dev/null
-	@for tool in ngspice verilator iverilog yosys signoff; do \
+	@for tool in ngspice verilator iverilog yosys openroad gnuplot signoff; do \
 	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 # the closed loop at the typical corner, through the project's sign-off configuration
