@@ -1,4 +1,4 @@
-foreach name {FLOW_HOME FLOW_RESULTS POWER_VCD POWER_DIR} {
+foreach name {FLOW_HOME FLOW_RESULTS POWER_DIR} {
   if { ![info exists ::env($name)] || $::env($name) == "" } {
     puts "error: $name is not set"
     exit 1
@@ -9,7 +9,7 @@ set lib_dir $::env(FLOW_HOME)/platforms/asap7/lib/NLDM
 set out_dir $::env(POWER_DIR)
 
 # SLVT libraries of each corner, as the platform lists them
-set corners {slow typical fast}
+set all_corners {slow typical fast}
 array set process {slow SS typical TT fast FF}
 proc corner_libraries { dir process } {
   return [list \
@@ -20,17 +20,22 @@ proc corner_libraries { dir process } {
     $dir/asap7sc7p5t_SIMPLE_SLVT_${process}_nldm_211120.lib.gz]
 }
 
-foreach file [concat \
-    [list $results/6_final.odb $results/6_final.sdc $results/6_final.spef $::env(POWER_VCD)] \
-    [corner_libraries $lib_dir SS] [corner_libraries $lib_dir TT] [corner_libraries $lib_dir FF]] {
+set inputs [list $results/6_final.odb $results/6_final.sdc $results/6_final.spef]
+foreach corner $all_corners {
+  set inputs [concat $inputs [corner_libraries $lib_dir $process($corner)]]
+}
+if { [info exists ::env(POWER_VCD)] } {
+  lappend inputs $::env(POWER_VCD)
+}
+foreach file $inputs {
   if { ![file readable $file] } {
     puts "error: missing $file"
     exit 1
   }
 }
 
-define_corners {*}$corners
-foreach corner $corners {
+define_corners {*}$all_corners
+foreach corner $all_corners {
   foreach library [corner_libraries $lib_dir $process($corner)] {
     read_liberty -corner $corner $library
   }
@@ -41,13 +46,33 @@ read_sdc $results/6_final.sdc
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
+# delays of the typical corner for a timed simulation
+if { [info exists ::env(POWER_SDF)] } {
+  write_sdf -scene typical -divider / -include_typ -no_timestamp -no_version $::env(POWER_SDF)
+  puts "sdf written"
+  exit 0
+}
+
+if { ![info exists ::env(POWER_VCD)] } {
+  puts "error: neither POWER_VCD nor POWER_SDF is set"
+  exit 1
+}
+set corners $all_corners
+if { [info exists ::env(POWER_CORNERS)] } {
+  set corners $::env(POWER_CORNERS)
+}
+set suffix ""
+if { [info exists ::env(POWER_LABEL)] && $::env(POWER_LABEL) != "" } {
+  set suffix _$::env(POWER_LABEL)
+}
+
 read_vcd -scope power_tb/dut $::env(POWER_VCD)
-report_activity_annotation -report_unannotated > $out_dir/annotation.rpt
+report_activity_annotation -report_unannotated > $out_dir/annotation$suffix.rpt
 
 # one table a corner, read back from its file so that a missing line stops the run
 set groups {Sequential Combinational Clock Total}
 foreach corner $corners {
-  set report $out_dir/power_$corner.rpt
+  set report $out_dir/power_$corner$suffix.rpt
   report_power -corner $corner -digits 4 > $report
   set stream [open $report r]
   set text [read $stream]
@@ -67,7 +92,7 @@ foreach corner $corners {
   }
 }
 
-# split into dynamic and leakage, in mW
+# in mW
 puts [format "%-8s %-14s %10s %10s %10s %10s" corner group internal switching leakage total]
 foreach corner $corners {
   foreach group $groups {
@@ -78,8 +103,8 @@ foreach corner $corners {
 }
 foreach corner $corners {
   lassign $power($corner,Total) internal switching leakage total
-  puts [format "logic_power_%s_mw = %.4f" $corner [expr {$total * 1e3}]]
-  puts [format "logic_dynamic_%s_mw = %.4f" $corner [expr {($internal + $switching) * 1e3}]]
-  puts [format "logic_leakage_%s_mw = %.4f" $corner [expr {$leakage * 1e3}]]
+  puts [format "logic_power_%s%s_mw = %.4f" $corner $suffix [expr {$total * 1e3}]]
+  puts [format "logic_dynamic_%s%s_mw = %.4f" $corner $suffix [expr {($internal + $switching) * 1e3}]]
+  puts [format "logic_leakage_%s%s_mw = %.4f" $corner $suffix [expr {$leakage * 1e3}]]
 }
 exit 0

@@ -10,6 +10,11 @@ module power_tb;
   localparam real JITTER = 1.5;
   localparam real LAUNCH = 100.0;
 
+  // The model reads the codes 600 ps after ref rises, once they have settled in a timed
+  // netlist (500 ps in the SDC), and every check and trace line is taken at 1500 ps.
+  localparam real MODEL_READ = 600.0;
+  localparam real SAMPLE = 1500.0;
+
   // DCO: f = A / (B - x) GHz, x = band W + fine, as in the logic bench at tt
   localparam real DCO_A = 37940.0;
   localparam real DCO_B = 9253.0;
@@ -79,7 +84,7 @@ module power_tb;
     logic [15:0] taps;
     int first, last;
 
-    #1;
+    #(MODEL_READ);
     cycle++;
 
     // tdc and window sample of this edge
@@ -107,6 +112,8 @@ module power_tb;
     f_div = (ratio == 0 ? f0 : f_dco / ratio) / (n + 1) * 1.0e-3;
 
     // divider, held by sync and restarted on the edge that releases it
+    // Its edges run MODEL_READ behind the phase that the tdc reads. Only the frequency
+    // detector sees them, and it reads no fixed phase.
     if (sync) begin
       div_held = 1'b1;
     end else begin
@@ -118,7 +125,7 @@ module power_tb;
       first = $rtoi($floor(phase)) + 1;
       last = $rtoi($floor(next_phase));
       for (int m = first; m <= last; m++) begin
-        delay = (m - phase) / f_div - 1.0;
+        delay = (m - phase) / f_div;
         if (delay < 0.0) delay = 0.0;
         div_edges++;
         case (div_edges % 4)
@@ -148,7 +155,7 @@ module power_tb;
   int trace_file = 0;
 
   always @(posedge ref_clk) begin
-    #3;
+    #(SAMPLE);
     if (trace_file != 0)
       $fdisplay(trace_file, "%0d %h %h %h %h %b%b %h %b%b%b %b%b %h %h",
                 cycle, fine, band, ilfd_code, n, sync, dco_en, dcc_code, cmp_clk, det_rst, det_chop,
@@ -165,7 +172,7 @@ module power_tb;
     reg_address = 4'(STATUS_ADDRESS);
   endtask
 
-  string vcd_name, trace_name;
+  string vcd_name, trace_name, sdf_name;
   int window_cycles, lock_cycle, dcc_cycle, start_cycle, held, fine_low, fine_high, band_start, band_steps;
   bit dcc_started, dcc_done;
   realtime window_start, window_end;
@@ -178,6 +185,7 @@ module power_tb;
     phase = 0.0;
     div_held = 1'b0;
     if ($value$plusargs("trace=%s", trace_name)) trace_file = $fopen(trace_name, "w");
+    if ($value$plusargs("sdf=%s", sdf_name)) $sdf_annotate(sdf_name, dut);
 
     // reset, then the map offset and N2 over the bus
     repeat (3) @(posedge ref_clk);
@@ -191,7 +199,7 @@ module power_tb;
     lock_cycle = -1;
     while (cycle - start_cycle < LOCK_LIMIT && cal_fail !== 1'b1) begin
       @(posedge ref_clk);
-      #3;
+      #(SAMPLE);
       if (state == STATE_TRACK && locked === 1'b1) begin
         lock_cycle = cycle - start_cycle;
         break;
@@ -207,7 +215,7 @@ module power_tb;
     dcc_started = 1'b0;
     repeat (DCC_LIMIT) begin
       @(posedge ref_clk);
-      #3;
+      #(SAMPLE);
       if (det_rst === 1'b0) dcc_started = 1'b1;
       dcc_done = reg_read_data[DCC_DONE_BIT];
       if (dcc_started && det_rst === 1'b1 && dcc_done === 1'b1) begin
@@ -238,13 +246,13 @@ module power_tb;
     band_steps = 0;
     repeat (window_cycles) begin
       @(posedge ref_clk);
-      #3;
+      #(SAMPLE);
       if (state == STATE_TRACK && locked === 1'b1) held++;
       if (fine < fine_low) fine_low = fine;
       if (fine > fine_high) fine_high = fine;
       if (band != band_start) band_steps++;
     end
-    #(PERIOD - 13.0);
+    #(PERIOD - SAMPLE - 10.0);
     window_end = $realtime;
     $dumpall;
     $dumpflush;
