@@ -49,9 +49,17 @@ A whole flow run of design 2 (`make flow-run`, NUM_CORES = 2) gave the following
 | CTS, after repair | +75.7 ps | no setup violation, 120 hold violations repaired with 301 buffers |
 | global routing, after repair | +27.8 ps, fd.count[1] to pi.band[4] | -16.8 ps against the 20 ps margin before repair, mended with 7 buffers |
 
-The worst path after global routing is the full-cycle path from the frequency detector's count, which runs through the sequencer's frequency-mode correction before it reaches the PI filter's sums. No half-cycle path is among the worst.
+The worst path after global routing is the full-cycle path from the frequency detector's count, which runs through the sequencer's frequency-mode correction before it reaches the PI filter's sums. The half-cycle paths are timed on the final netlist below.
 
-The detailed router's first iteration left 2,030 violations, as in the earlier runs of the flow, and the run went on to the router's next iterations.
+The detailed router's first iteration left 2,030 violations and its later iterations cleared them. The bench printed the following, and the run took 2,638 s of wall time on a machine loaded to about 24 runnable processes on 8 cores.
+
+| figure | value | where |
+|---|---|---|
+| setup_slack_ps | +95.6 | slow corner, ref_clk to the cmp_clk port |
+| hold_slack_ps | +17.4 | fast corner, seq.quotient[3] to seq.quotient[4] |
+| violations | 0 | detailed router |
+
+OpenSTA on the final netlist with its SPEF and the flow's written SDC (derate included) at the slow corner gives +554.0 ps on the half-cycle path (pi.pick[5] to pi.band), +574.2 ps from q to the falling-edge flops and +241.3 ps on the full-cycle path from fd.count[1] to pi.band.
 
 ## Problems met
 
