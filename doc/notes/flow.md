@@ -31,7 +31,7 @@ The power is OpenSTA's estimate with its default activity (0.1 at the inputs, pr
 
 ## Attempts
 
-The setup slack misses at the slow corner. Every run found the same cause. The half-cycle path of the PI filter runs from the falling-edge capture of the TDC (pi.q_fall) through the count of ones, the reading, the proportional and integral products, the integrator with its band step, the proportional path, the dither and the clamp into pi.fine, and also into pi.residue, pi.band and pi.acc. With SLVT cells it needs about 2.6 ns at the slow corner against the 1.95 ns that the falling edge leaves. With RVT cells the full-cycle path from fd.count through the frequency-mode correction (the count's square and the product with fd_gain) into the integrator and pi.fine needs 6.6 ns against 3.95 ns before placement, and the half-cycle path, slower than with SLVT cells, misses as well. Sizing, buffering, cloning and the VT swap of the stock repair recover only 0.1 to 0.2 ns. Both paths are single-cycle and half-cycle paths by design, so no exception applies, and the fix lies in the logic (for example the reading decoded before the falling-edge capture, and the products or the band step registered).
+The setup slack misses at the slow corner. Every run found the same cause. The half-cycle path of the PI filter runs from the falling-edge capture of the TDC (pi.q_fall) through the count of ones, the reading, the proportional and integral products, the integrator with its band step, the proportional path, the dither and the clamp into pi.fine, and also into pi.residue, pi.band and pi.acc. With SLVT cells it needs about 2.6 ns at the slow corner against the 1.95 ns that the falling edge leaves. With RVT cells the full-cycle path from fd.count through the frequency-mode correction (the count's square and the product with fd_gain) into the integrator and pi.fine needs 6.6 ns against 3.95 ns before placement, and the half-cycle path, slower than with SLVT cells, misses as well. Sizing, buffering, cloning and the VT swap of the stock repair recover only 0.1 to 0.2 ns. Both paths are single-cycle and half-cycle paths by design, so no exception applies, and the fix lies in the logic. The PI filter now decodes the reading before the falling-edge capture and sums the outcomes of the band step side by side, with the same behaviour in every cycle, and attempt 4 meets every row.
 
 | attempt | change | result | time |
 |---|---|---|---|
@@ -39,6 +39,7 @@ The setup slack misses at the slow corner. Every run found the same cause. The h
 | 1a | RVT cells with Booth multipliers in synthesis (SYNTH_ARGS = -booth), synthesis only | -2626 ps after synthesis, 9,919 cells. Not carried further | 72 s |
 | 2 | SLVT cells, otherwise as attempt 1 | -847 ps after synthesis (pi.q_fall to pi.fine), -741 ps after the floorplan, -642 ps after global placement, -668 ps after CTS with hold +20.0 ps, -783 ps after global routing with hold +20.2 ps. The detailed router's first iteration left 2,033 violations in 7.5 min. Stopped during the router's second iteration to make room for the bench run | 32 min wall, about 50 core-minutes to that point |
 | 3 | SLVT cells, CORE_UTILIZATION 40 %, placement density 0.55, repair on the worst 5 % of violating endpoints | setup -659.4 ps (slow corner, pi.q_fall[0] to pi.fine[6]), hold +18.3 ps (fast corner), 0 routing violations after five iterations of the detailed router (1,805, 199, 144, 4, 0). The lower density did not shorten routing | 2,725 s wall, 4,557 s user and 272 s system CPU (80 core-minutes), of which detailed routing 29 min wall and 54 core-minutes |
+| 4 | as attempt 3, with the PI filter decoding the TDC before the falling edge and summing the band step's outcomes side by side (notes on the PI filter's half-cycle path) | setup +95.6 ps (slow corner, at the cmp_clk port; the worst path into the PI filter, fd.count to pi.band, +241 ps on the final netlist), hold +17.4 ps (fast corner), 0 routing violations | 2,638 s wall at a machine load of about 24 |
 
 ## Problems met
 
@@ -58,7 +59,8 @@ The setup slack misses at the slow corner. Every run found the same cause. The h
 | run | figures | time |
 |---|---|---|
 | `make run-bench COMMAND=build/tb/flow CORNER=tt RUN=/tmp/hcg/flow/tt` (attempt 3) | setup_slack_ps = -659.411, hold_slack_ps = 18.3206, violations = 0, logic_power_mw = 74.6 (fast corner), logic_power_slow_mw = 56.6 | 2,725 s wall on 2 threads beside other runs |
+| `make flow-run RUN=/tmp/hcg/pitiming/flow` (attempt 4, commit cd4bdd8) | setup_slack_ps = 95.6, hold_slack_ps = 17.4, violations = 0, logic_power_mw = 28.9 (fast corner), logic_power_slow_mw = 22.4 | 2,638 s wall on 2 threads beside a sign-off run |
 
-These runs synthesised `hcg_pi` as it stood before the PI filter decoded the TDC reading ahead of the falling edge (commit 1f711e0), which was committed while the bench ran.
+Attempts 1 to 3 synthesised `hcg_pi` as it stood before the PI filter decoded the TDC reading ahead of the falling edge (commit 1f711e0).
 
 Stage times of that run, wall and user CPU: synthesis 80 s and 79 s, floorplan 46 s, placement 193 s and 221 s, CTS 153 s and 246 s, global routing 338 s and 581 s (156 s of it pin access, 100 s repair), detailed routing 1,745 s and 3,229 s, fill and final report 127 s. The plan gives the flow 5 core-minutes. Detailed routing of about 11,000 instances on asap7 alone takes ten times that, and the repair steps would shrink only once the setup paths close.
