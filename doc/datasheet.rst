@@ -192,7 +192,7 @@ The two parts are connected as follows. The analog top carries 1 fF of wire (tim
      - divq_i, divq_q
      - 2
 
-The outputs that ref launches in the analog top (q, in1, in2, cmp_q) are captured on the falling edge of ref, and divq_i and divq_q pass through two-flop synchronisers. The PI filter computes in the half cycle after the falling edge and registers its code on the next rising edge, so the loop has one cycle of latency. cmp_clk is ref gated in the logic and the DCC search runs on falling-edge flops, so the logic's timing constraints need a generated clock for cmp_clk.
+The outputs that ref launches in the analog top (q, in1, in2, cmp_q) are captured on the falling edge of ref, and divq_i and divq_q pass through two-flop synchronisers. The PI filter decodes q as it arrives and captures the reading on the falling edge, runs the integrator and the proportional path in the half cycle after it, and registers its code on the next rising edge, so the loop has one cycle of latency. cmp_clk is ref gated in the logic by a flop that changes only while ref is low, and the DCC search runs on falling-edge flops. The timing budgets of every port are given under Logic implementation.
 
 The logic has parameters whose defaults are the product's settings. TRACK_AT_RESET must stay 0 in the product, because it skips calibration and serves the closed-loop benches.
 

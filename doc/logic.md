@@ -16,7 +16,7 @@ The loop logic is one synthesisable block, `hcg_ctrl`, clocked by ref (250 MHz) 
 
 ## Clocking and reset
 
-Analog outputs that ref launches (TDC q, in1, in2, the comparator) are captured on the falling edge of ref. The PI filter computes in the remaining half cycle and registers its code on the next rising edge, so the loop has one cycle of latency. divq_i and divq_q pass through two-flop synchronisers on the rising edge.
+Analog outputs that ref launches (TDC q, in1, in2, the comparator) are captured on the falling edge of ref. The PI filter decodes q as it arrives and captures the reading, its sign and its magnitude on the falling edge, runs the integrator and the proportional path in the remaining half cycle, and registers its code on the next rising edge, so the loop has one cycle of latency. Its gain tables hold the multiples of the gains by every magnitude and depend only on rising-edge state, and the outcomes of the band step are summed side by side (notes on the PI filter's half-cycle path). divq_i and divq_q pass through two-flop synchronisers on the rising edge.
 
 rst_n is asserted asynchronously and released on ref through a two-flop synchroniser, so the logic leaves reset on the second rising edge after rst_n rises. Every flop of the block is reset by the synchronised reset. The search reset that the sequencer applies after a loss of lock, a false lock or a restart is a state of the sequencer (RESET), not a second reset net.
 
