@@ -254,6 +254,9 @@ module power_tb;
     end
     #(PERIOD - SAMPLE - 10.0);
     window_end = $realtime;
+
+    // read_vcd ends the span at the last time stamp, so the closing time is stamped
+    // with a dump of unchanged values
     $dumpall;
     $dumpflush;
 
