@@ -84,6 +84,7 @@ Times are wall times on one core of a machine shared with a sign-off run.
 | timed netlist simulation (VCD of 69 MB) | 124 s |
 | power from the timed run, typical corner | 33 s |
 | whole target | 264 s |
+| whole target again from the committed files (`/tmp/hcg/power/pi-final`), same figures to the last digit | 295 s |
 | whole target with a 4,000-cycle window (zero-delay run 58 s, timed run 184 s) | 343 s |
 
 The target was developed on the flow run made before the PI filter's restructuring (`/tmp/hcg/flow/tt`, copied to `/tmp/hcg/power/old-make`). That netlist gave 0.571 mW at typical with zero delay, 0.578 mW timed, 1.191 mW slow and 0.668 mW fast.
@@ -92,7 +93,7 @@ The target was developed on the flow run made before the PI filter's restructuri
 
 | symptom | cause | fix |
 |---|---|---|
-| a 30 ps cell delay acted as 30 ns in the timed run | Icarus reads SDF values in the time unit of the cell model (1 ns) and ignores the file's TIMESCALE | the rewrite divides every IOPATH value by 1000, and the cell copies get 1 ps precision in place of 10 ps |
+| a 30 ps cell delay acted as 30 ns in a one-cell test of the annotation | Icarus reads SDF values in the time unit of the cell model (1 ns) and ignores the file's TIMESCALE | the rewrite divides every IOPATH value by 1000, and the cell copies get 1 ps precision in place of 10 ps |
 | the timed run printed no SDF message, and the times of its VCD were those of the zero-delay run | OpenSTA writes `(min::max)` unless asked for the typical value, and Icarus picks the empty typical field, so nothing was annotated | the SDF is written with `-include_typ` |
 | "Invalid/malformed COND" and nothing annotated | Icarus does not parse conditions such as `~B` and stops reading the file | conditional arcs are kept as plain arcs, and any SDF message other than the escaped-dot one stops the target |
 | "Too many errors: syntax error" once the wire delays were dropped | the top cell was left with an empty DELAY block | the top cell, which holds only wire delays, is dropped |
