@@ -1206,29 +1206,84 @@ The loop bench prints the supply power of the whole transistor deck, locked at 8
      -
      -
      - in the analog total only
-   * - logic (from the OpenROAD flow)
-     - to be filled from the flow run
-     -
-     -
-     -
+   * - logic at 250 MHz, locked at 8.0 GHz
+     - 0.58
+     - 1.22
+     - 0.68
+     - ``make logic-power`` on the routed netlist of the flow run at commit cd4bdd8, with the activity of a gate-level simulation of 2,000 reference cycles of tracking (tt: timed run with the typical corner's cell delays; ss, ff: the libraries of the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) corners on the zero-delay run's activity), notes on the logic's power
+
+The total at tt is 4.15 mW of analog blocks and 0.58 mW of logic, 4.73 mW against the specification's 40 mW. The logic's power covers tracking only. OpenSTA's default activity (0.1 at every input, propagated through the arithmetic) gives 22.4 and 28.9 mW on the same netlist, an upper bound that is not used.
+
+Logic implementation
+--------------------
+
+``hcg_ctrl`` goes through the stock OpenROAD flow (ORFS) on the ASAP7 SLVT cells by ``make flow-run``, from ``flow/config.mk`` and ``flow/constraint.sdc``. Synthesis uses the slow libraries, and repair and timing use the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) NLDM libraries, with a 5 % derate (early 0.95, late 1.05), 50 ps of setup and 10 ps of hold uncertainty. The slow libraries sit below the specification's 0.665 V, so the setup slack is pessimistic. The core is set by 40 % utilisation and a placement density of 0.55.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - figure
+     - value
+     - run
+   * - cells at synthesis
+     - 10,036
+     - flow run at commit cd4bdd8 (``make flow-run``, by hand)
+   * - worst setup slack, slow corner
+     - +95.6 ps (at the cmp_clk port)
+     - as above
+   * - worst hold slack, fast corner
+     - +17.4 ps
+     - as above
+   * - routing violations
+     - 0
+     - as above
+   * - flow time
+     - 2,638 s of wall time on 2 threads
+     - as above
+
+The port budgets below are those of the SDC, in ps from the rising edge of ref at 250 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - ports
+     - budget
+     - reason
+   * - q[15:0], in1, in2, cmp_q
+     - arrive 0 to 800 ps after ref rises
+     - launched by the analog blocks on ref, captured by the logic on the falling edge
+   * - reg_write, reg_address, reg_write_data
+     - arrive 0 to 1,000 ps after ref rises
+     - the SoC bus launches on ref and reads reg_read_data in the same cycle
+   * - reg_read_data, locked, cal_fail, state
+     - required 1,000 ps before the next rising edge
+     - as the bus inputs
+   * - divq_i, divq_q
+     - 300 ps at most to the first flop of each synchroniser, no hold check
+     - asynchronous to ref
+   * - rst_n
+     - 500 ps at most, no removal check
+     - reaches only the reset synchroniser
+   * - fine, band, ilfd_code, n, sync, dco_en
+     - settled 500 ps after ref rises
+     - the DCO, ILFD and divider see a new code early in the cycle
+   * - dcc_code, det_rst, det_chop
+     - settled 500 ps after ref falls
+     - the detector settles in the rest of the low phase
+   * - cmp_clk
+     - within 300 ps of ref
+     - ref gated by a flop that changes only while ref is low
+
+The three flow rows of the specification (flow_setup, flow_hold, flow_route) are met in that run, but the sign-off run does not yet include the flow, because one run takes 44 minutes of wall time and 80 core-minutes, and its planted fault as much again, which would take CI past its time limit. They stand in the pending list with these figures.
 
 Unmet rows and open items
 -------------------------
 
-The rows below are not met because the part that they judge is not built yet.
+Every row of the specification is met at tt, ss and ff at both wire scales, except that the three flow rows are met in a hand run of the flow and not yet in the sign-off run (see Logic implementation). The planted fault of the flow (the clock period written in ns in the picosecond SDC, which must fail flow_setup) is committed with the flow but runs only with it. By hand, under that fault, the flow reached -3,898 ps of setup slack at the floorplan's repair.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 60
-
-   * - row
-     - best figure
-     - reason
-   * - flow_setup, flow_hold, flow_route
-     - none
-     - The ORFS flow of the logic is not built yet. Its planted fault (the flow's clock period written in ns in the picosecond SDC, which fails flow_setup) comes with the flow.
-
-Every other row of the specification is met at tt, ss and ff. The open items of the design and its verification are these.
+The open items of the design and its verification are these.
 
 .. list-table::
    :header-rows: 1
@@ -1236,8 +1291,6 @@ Every other row of the specification is met at tt, ss and ff. The open items of 
 
    * - item
      - state and reason
-   * - model bench at ff, wire = 2
-     - In the wire-load table run (commit 856a9d0) the model bench stopped at ff with wire = 2 on the operating point of its DCO noise deck (singular matrix at the varactor units' inner nodes, gmin and source stepping failed), so the table has no wire = 2 model figures at ff. An earlier run at commit 4cce43d met every model row there (see Doubled wire loads), and the bench at ff and wire = 1 runs.
    * - ILFD divide-by-3
      - The ILFD still divides by 3 near three times its free-running frequency (see Frequency plan), so a false lock is caught only by the sequencer's band check.
    * - ILFD map lean
@@ -1271,11 +1324,15 @@ Every other row of the specification is met at tt, ss and ff. The open items of 
    * - bench costs
      - The dco bench takes 10 to 12 core-minutes a corner against 3, the ilfd bench 8.5 to 11.5 against 4, the dcc bench 41 to 64 against 5, and the model bench 13 against 6.
    * - CI time
-     - A clean-clone run of ``.ci/run`` (commit 516fa85, 8 cores) took 5,316 s against the 45 minutes of the architecture's budget. A later one (commit 3109bb2), made beside other runs, timed out the ilfd bench at ss and the dcc bench at ff, whose time-outs are now 40 and 100 minutes. The run on two cores is not timed.
+     - The landing CI of the wire-load work took 6,509 s of wall time on 8 cores against the 45 minutes of the architecture's budget. The run on two cores is not timed.
    * - shell scripts
-     - The 32-seed DCC sweep (``tb/dcc/mismatch_sweep.sh``, ``mismatch_report.sh``) and the logic bench's runner (``tb/logic/logic_bench.sh``) are shell scripts, where the specification asks for scripts in C++17.
+     - The 32-seed DCC sweep (``tb/dcc/mismatch_sweep.sh``, ``mismatch_report.sh``), the logic bench's runner (``tb/logic/logic_bench.sh``) and the logic's power run (``tb/flow/logic_power.sh``) are shell scripts, where the specification asks for scripts in C++17.
    * - ngspice notes
      - The ngspice traps met in the decks belong in the kit's notes, which the project cannot edit.
+   * - logic power
+     - The logic's power covers 2,000 cycles of tracking on the 8.0 GHz channel, not the cold start, other channels or bus traffic, and is not in the transistor power row.
+   * - cmp_clk gating check
+     - OpenSTA infers no clock-gating check on the gate that forms cmp_clk, so the SDC times the enable with a zero output delay and bounds the clock's delay. Freedom from glitches rests on the flop changing only while ref is low.
 
 Plots
 -----
