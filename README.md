@@ -36,7 +36,7 @@ Every figure is from the schematic (no block is drawn on ASAP7) or from the loop
 | model_agreement | at most 20 % | 6.58 | 7.49 | 5.66 | as lock_settle, model against the transistor run on the 30 ps step |
 | logic_bench | 0 failures | 0 of 582 checks | | | logic bench (Icarus, no corner), `make run-bench` |
 | logic_reset | 0 unknowns | 0 | | | logic bench (Icarus, no corner) |
-| flow_setup, flow_hold, flow_route | no negative slack, no violation | not built yet | | | |
+| flow_setup, flow_hold, flow_route | no negative slack, no violation | +95.6 ps setup (slow corner), +17.4 ps hold (fast corner), 0 violations | | | the OpenROAD flow of the logic by hand (`make flow-run`, commit cd4bdd8, 2,638 s); not yet in the sign-off run for its cost, so the rows stand in the pending list |
 | dco_low_wire2 | at most 5.0 GHz | 4.123 | 3.551 | 4.464 | as dco_low, band table with every wire load doubled in the same run |
 | dco_high_wire2 | at least 8.0 GHz | 11.26 | 8.679 | 14.26 | as dco_low_wire2 |
 | dco_overlap_wire2 | at least 15 % | 42.8 | 42.6 | 42.9 | as dco_low_wire2 |
@@ -67,7 +67,11 @@ ASAP7 draws no analog block, so the layout step is stood in for by doubling ever
 
 `make crossings` runs each block's bench once at four crossings of the corners (`doc/crossings.md`): ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and the passives spread against the transistors (ss with rscale and cscale 0.8, ff with 1.2). Every row holds there. The first runs at ss and -40 C stopped on two faults of the ILFD's measurement, a free-running window too short for 1.93 GHz and a lock-range search that ended inside the range, and both are mended (notes on the ILFD bench at the slow and cold crossing). `make dcc-sweep` runs the DCC's search over 32 mismatch seeds at tt, ss and ff (`doc/dcc-mismatch.md`): the duty stays within 49.37 and 50.96 %, with the worst seeds 18 at ff and 2 at ss.
 
-The bench times at each corner are in the notes on each bench. Most benches take longer than the plan's budget, and a clean-clone run of `.ci/run` on 8 cores took 89 minutes against the plan's 45, which stands in the pending list.
+The bench times at each corner are in the notes on each bench. Most benches take longer than the plan's budget, and the landing CI of the wire-load work took 6,509 s on 8 cores against the plan's 45 minutes, which stands in the pending list.
+
+## Logic through the OpenROAD flow
+
+`make flow-run RUN=<folder>` takes `hcg_ctrl` through the stock ORFS flow on the ASAP7 SLVT cells (`flow/config.mk`, `flow/constraint.sdc`, the bench `build/tb/flow`), timed at the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) libraries with a 5 % derate and the port budgets of the SDC, and prints `setup_slack_ps`, `hold_slack_ps` and `violations` from the flow's own reports. The first three runs missed setup by 659 to 847 ps on the PI filter's half-cycle path (notes on the flow). The PI filter now decodes the TDC reading before the falling-edge capture and sums the outcomes of its band step side by side, with the same behaviour in every cycle, which a million-cycle lockstep test against the previous filter shows (`make pi-lockstep`, part of `make test`; notes on the PI filter's half-cycle path). The run at commit cd4bdd8 met every row: +95.6 ps of setup slack, +17.4 ps of hold slack, no routing violation. One run takes 44 minutes of wall time and 80 core-minutes, and its planted fault (`tests/faults/sdc-units.patch`) as much again, so the flow is not yet part of the sign-off run. `make logic-power FLOW_RUN=<folder>` simulates the routed netlist in lock on the 8.0 GHz channel and gives the logic's power from that activity: 0.58 mW at typical, 1.22 mW at the slow corner and 0.68 mW at the fast one (notes on the logic's power).
 
 ## Getting started
 
