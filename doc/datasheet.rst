@@ -612,222 +612,9 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 Results
 ~~~~~~~
 
-Unless a row says otherwise, its figures come from one run of its bench at each corner through the project's runner (``make run-bench``), which hands the bench the same variables, header and cells as a sign-off run. Stretch rows are printed and gate nothing.
+The table below is written by ``make datasheet-results`` from the sign-off run that it names, every row at each corner where the specification judges it. The dco, ilfd and dcc rows come from the schematic benches; jitter, bandwidth, peaking and lock_time from the loop model, which takes its parameters from block simulations made in the same run at the same corner; lock_settle from the settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window); lock_tran, ref_spur, power and model_agreement from the ten cycles of the whole transistor deck (power covers the analog blocks only); the logic rows from the logic bench in Icarus. The ``_tt`` rows hold the same figures at the typical corner alone. The flow rows have no value there because the sign-off run does not include the flow yet; their figures from the hand run are under Logic implementation. Stretch rows are printed and gate nothing. The jitter and phase noise figures are estimates from the impulse sensitivity function and .noise.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 12 12 12 12 26 12
-
-   * - row
-     - limit
-     - tt
-     - ss
-     - ff
-     - run
-     - source
-   * - dco_low
-     - at most 5.0 GHz
-     - 4.125
-     - 3.552
-     - 4.465
-     - dco bench with the larger DCC input stage as load (commit 7046eea)
-     - schematic
-   * - dco_high
-     - at least 8.0 GHz
-     - 11.27
-     - 8.685
-     - 14.26
-     - as dco_low
-     - schematic
-   * - dco_overlap
-     - at least 15 %
-     - 42.5
-     - 42.6
-     - 42.8
-     - as dco_low
-     - schematic
-   * - divider_margin
-     - at least 3 %
-     - 27.8
-     - 28.2
-     - 29.4
-     - ilfd bench with the larger DCC input stage as load (commit 7046eea)
-     - schematic
-   * - duty_low
-     - at least 47.5 %
-     - 50.01
-     - 50.05
-     - 49.47
-     - dcc bench with the DCC four times larger and the stronger outbuf (commit adf47aa), 8 mismatch samples
-     - schematic
-   * - duty_high
-     - at most 52.5 %
-     - 50.60
-     - 50.96
-     - 50.05
-     - as duty_low
-     - schematic
-   * - duty_low_stretch
-     - at least 48.5 % (stretch)
-     - 50.01
-     - 50.05
-     - 49.47
-     - as duty_low
-     - schematic
-   * - duty_high_stretch
-     - at most 51.5 % (stretch)
-     - 50.60
-     - 50.96
-     - 50.05
-     - as duty_low
-     - schematic
-   * - jitter
-     - at most 5.0 ps rms
-     - 1.73
-     - 2.21
-     - 1.42
-     - tt: model bench with the gear shift. ss, ff: ``build/model/model`` rerun on the model bench's earlier block records with the gear shift
-     - model (estimate from the impulse sensitivity function and .noise)
-   * - jitter_stretch
-     - at most 4.0 ps rms (stretch)
-     - 1.73
-     - 2.21
-     - 1.42
-     - as jitter
-     - model
-   * - bandwidth_low, bandwidth_high
-     - 3.5 to 6.5 MHz
-     - 5.13
-     - 4.20
-     - 6.35
-     - as jitter
-     - model
-   * - peaking
-     - at most 2 dB
-     - 1.08
-     - 1.06
-     - 0.83
-     - as jitter
-     - model
-   * - lock_time
-     - at most 30 us
-     - 17.7
-     - 19.9
-     - 19.5
-     - as jitter, 1,120 cold starts a corner
-     - model
-   * - lock_settle, lock_settle_tt
-     - at least 1
-     - 1 (flag at cycle 36, held 36)
-     - 1 (cycle 34, held 38)
-     - 1 (cycle 36, held 36)
-     - loop bench at each corner with the reordered bench, settling run
-     - transistor loop (behavioural DCO and dividers, transistor refbuf, tdc and ld_window)
-   * - lock_tran, lock_tran_tt
-     - at least 1
-     - 1 (-29.9 to -10.9 ps)
-     - 1 (-29.9 to -10.8 ps)
-     - 1 (-30.0 to +10.0 ps)
-     - as lock_settle, ten reference cycles
-     - transistor loop (whole deck)
-   * - ref_spur
-     - at most -32 dBc
-     - -52.4
-     - -59.8
-     - -58.2
-     - as lock_settle
-     - transistor loop (whole deck)
-   * - power
-     - at most 40 mW at tt
-     - 4.15 mW
-     -
-     -
-     - loop bench in the clean-clone sign-off run of commit 3109bb2, with the larger DCC and outbuf (analog blocks, the logic is not in it)
-     - transistor loop (whole deck)
-   * - model_agreement
-     - at most 20 %
-     - 6.58
-     - 7.49
-     - 5.66
-     - as lock_settle, model against the transistor run on the 30 ps step
-     - model and transistor loop
-   * - logic_bench
-     - 0 failures
-     - 0 of 582 checks
-     -
-     -
-     - logic bench (Icarus, no corner)
-     - RTL simulation
-   * - logic_reset
-     - 0 unknowns
-     - 0
-     -
-     -
-     - logic bench (Icarus, no corner)
-     - RTL simulation
-   * - flow_setup
-     - at least 0 ps
-     - not built yet
-     -
-     -
-     -
-     -
-   * - flow_hold
-     - at least 0 ps
-     - not built yet
-     -
-     -
-     -
-     -
-   * - flow_route
-     - 0 violations
-     - not built yet
-     -
-     -
-     -
-     -
-   * - dco_low_wire2
-     - at most 5.0 GHz
-     - 4.123
-     - 3.551
-     - 4.464
-     - as dco_low, band table with every wire load doubled in the same run
-     - schematic
-   * - dco_high_wire2
-     - at least 8.0 GHz
-     - 11.26
-     - 8.679
-     - 14.26
-     - as dco_low_wire2
-     - schematic
-   * - dco_overlap_wire2
-     - at least 15 %
-     - 42.8
-     - 42.6
-     - 42.9
-     - as dco_low_wire2
-     - schematic
-   * - divider_margin_wire2
-     - at least 3 %
-     - 29.6
-     - 25.7
-     - 29.4
-     - as divider_margin, free-running frequencies and lock ranges at wire = 2 in the same run
-     - schematic
-   * - duty_low_wire2
-     - at least 47.5 %
-     - 50.01
-     - 50.18
-     - 49.49
-     - as duty_low, the search at wire = 2 beside the one at wire = 1 in the same run
-     - schematic
-   * - duty_high_wire2
-     - at most 52.5 %
-     - 50.63
-     - 50.93
-     - 49.98
-     - as duty_low_wire2
-     - schematic
+.. include:: datasheet-results.rst
 
 The ten-cycle transistor run at ff overshoots from -30.0 to +10.0 ps because its DCO runs 5.5 MHz above the fine table. The whole deck needs a 1 ps step there, and the simulated ring runs about 0.07 % faster at 1 ps than at the 2 ps of the table. The loop bench scales the model's fine table to the transistor run's own DCO while the preset is held, and the model then follows the run within 1.7 ps (notes on the loop's model agreement). The model's rows use the logic's own reset values (KP_AT_16 179, KI_AT_16 4), found with the model at tt for 5 MHz and a damping of 1.1 and held at every corner.
 
@@ -910,7 +697,7 @@ In the rerun of the model at tt on the model bench's block records before the ge
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
 
-Every wire load doubled (wire = 2) stands in for layout. The table gives each row at wire = 2 from the wire-load table. There the dco, ilfd and dcc figures are the ``_wire2`` figures of the clean-clone sign-off run of commit 3109bb2 (the ilfd bench at ss from ``make bench-job`` at commit 856a9d0, and the dcc bench at ff from ``make run-bench`` at commit adf47aa, because both timed out in that run), and the model and loop figures are from those benches run with WIRE=2 by ``make wire-runs`` (model at commit 856a9d0, loop at commit 677fd4e). The same table gives the wire = 1 figure and the change for every row.
+Every wire load doubled (wire = 2) stands in for layout. The table gives each row at wire = 2 from the wire-load table (``make wire-table``). There the dco, ilfd and dcc figures are the ``_wire2`` figures of the clean-clone sign-off run of commit 7a04479, and the model and loop figures are from those benches run with WIRE=2 by ``make wire-runs`` (model at commit 856a9d0 at tt and ss and 31ab3f3 at ff, loop at commit 677fd4e). The same table gives the wire = 1 figure and the change for every row.
 
 .. list-table::
    :header-rows: 1
@@ -962,25 +749,25 @@ Every wire load doubled (wire = 2) stands in for layout. The table gives each ro
      - at most 5 ps
      - 1.811
      - 2.34
-     - no value
+     - 1.483
      - model
    * - bandwidth_low, bandwidth_high
      - 3.5 to 6.5 MHz
      - 4.758
      - 3.827
-     - no value
+     - 5.854
      - model
    * - peaking
      - at most 2 dB
      - 1.104
      - 1.367
-     - no value
+     - 0.9201
      - model
    * - lock_time
      - at most 30 us
      - 17.24
      - 18.99
-     - no value
+     - 17.45
      - model
    * - lock_settle
      - at least 1
@@ -1013,7 +800,7 @@ Every wire load doubled (wire = 2) stands in for layout. The table gives each ro
      - 9.463
      - model and transistor loop
 
-With every wire load doubled the loop model's bandwidth falls by 7 to 10 %, because the TDC's taps slow down, and the transistor loop locks at every corner. At ff the model bench stopped at wire = 2 on the operating point of its DCO noise deck, so its ff figures have no value. An earlier run of the same bench at ff and wire = 2 (commit 4cce43d, before the copy of the DCC's input stage carried its MOS capacitors) gave 5.89 MHz, 0.89 dB of peaking, 1.47 ps of jitter and a lock in 15.8 us.
+With every wire load doubled the loop model's bandwidth falls by 7 to 10 %, because the TDC's taps slow down, and the transistor loop locks at every corner. At ff the model bench at wire = 2 first stopped on the operating point of its DCO noise deck, and the deck now reaches every operating point by source stepping (notes on the DCO noise deck's operating point).
 
 Crossings
 ~~~~~~~~~

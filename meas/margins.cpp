@@ -111,6 +111,7 @@ struct Run {
 
 Run read_run(const std::string& folder, const std::string& bench, const std::string& corner)
 {
+    static const std::regex figure_start(R"(^[a-z_0-9]+ = )");
     static const std::regex figure_line(R"(^([a-z_0-9]+) = (\S+)$)");
     const std::string base = folder + "/" + bench + "/" + corner;
     Run run;
@@ -120,7 +121,8 @@ Run read_run(const std::string& folder, const std::string& bench, const std::str
         return run;
     }
     for (std::string line; std::getline(log, line);) {
-        if (line.empty() || line[0] == '#')
+        // a bench may print words between its figures, as sign-off reads it
+        if (line.empty() || line[0] == '#' || !std::regex_search(line, figure_start))
             continue;
         std::smatch match;
         char* end = nullptr;

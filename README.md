@@ -16,31 +16,31 @@ ref_in -> refbuf -> ref ------------------------------+-------------------+
 
 ## Results
 
-Every figure is from the schematic (no block is drawn on ASAP7) or from the loop model, as its row says. The benches run at tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.2) and ff (0.735 V, -40 C, passives 0.8) with the wire loads of the specification. The figures below come from one run of each bench at each corner through the project's runner (`make run-bench COMMAND=<bench> CORNER=<corner>`), which hands the bench the same variables, header and cells that `signoff run` does. Rows not yet met or not yet built stand in `signoff/pending`.
+Every figure is from the schematic (no block is drawn on ASAP7) or from the loop model, as its row says. The benches run at tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.2) and ff (0.735 V, -40 C, passives 0.8) with the wire loads of the specification. The figures below come from the clean-clone run of `.ci/run` at commit 7a04479 (`signoff run`, 8 cores), except the flow's, which come from a run by hand. The datasheet (`doc/datasheet.rst`) holds the same run's table, written by `make datasheet-results`. Rows not yet met or not yet built stand in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run, source |
 |---|---|---|---|---|---|
-| dco_low | at most 5.0 GHz | 4.125 | 3.552 | 4.465 | dco bench through `make run-bench` with the larger DCC input stage as load (commit 7046eea), schematic |
+| dco_low | at most 5.0 GHz | 4.125 | 3.552 | 4.465 | dco bench in the clean-clone `.ci/run` at commit 7a04479 (signoff run), schematic |
 | dco_high | at least 8.0 GHz | 11.27 | 8.685 | 14.26 | as dco_low |
 | dco_overlap | at least 15 % | 42.5 | 42.6 | 42.8 | as dco_low |
-| divider_margin | at least 3 % | 27.8 | 28.2 | 29.4 | ilfd bench through `make run-bench` with the larger DCC input stage as load (commit 7046eea), schematic |
-| duty_low, duty_high | 47.5 % to 52.5 % | 50.01 to 50.60 | 50.05 to 50.96 | 49.47 to 50.05 | dcc bench through `make run-bench` with the DCC four times larger and the stronger outbuf (commit adf47aa), 8 mismatch samples, schematic |
-| jitter | at most 5.0 ps rms | 1.73 | 2.21 | 1.42 | tt: model bench with the gear shift; ss, ff: `build/model/model` rerun on the model bench's earlier block records with the gear shift; model (an estimate from the impulse sensitivity function and .noise) |
-| bandwidth_low, bandwidth_high | 3.5 to 6.5 MHz | 5.13 | 4.20 | 6.35 | as jitter, model |
-| peaking | at most 2 dB | 1.08 | 1.06 | 0.83 | as jitter, model |
-| lock_time | at most 30 us | 17.7 | 19.9 | 19.5 | as jitter, 1,120 cold starts a corner, model |
-| lock_settle | at least 1 | 1 (flag at cycle 36, held 36) | 1 (cycle 34, held 38) | 1 (cycle 36, held 36) | loop bench through `make run-bench` at each corner with the reordered bench, settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window) |
-| lock_tran | at least 1 | 1 (-29.9 to -10.9 ps) | 1 (-29.9 to -10.8 ps) | 1 (-30.0 to +10.0 ps) | as lock_settle, ten reference cycles of the whole transistor deck |
-| ref_spur | at most -32 dBc | -52.4 | -59.8 | -58.2 | as lock_settle, transistor run |
-| power | at most 40 mW at tt | 4.15 mW | | | loop bench in the clean-clone sign-off run of commit 3109bb2, with the larger DCC and outbuf, transistor run (analog blocks; the logic is not in it); 3.99 mW before them |
-| model_agreement | at most 20 % | 6.58 | 7.49 | 5.66 | as lock_settle, model against the transistor run on the 30 ps step |
-| logic_bench | 0 failures | 0 of 582 checks | | | logic bench (Icarus, no corner), `make run-bench` |
-| logic_reset | 0 unknowns | 0 | | | logic bench (Icarus, no corner) |
+| divider_margin | at least 3 % | 29.5 | 28.2 | 29.4 | ilfd bench in the same run, schematic |
+| duty_low, duty_high | 47.5 % to 52.5 % | 50.01 to 50.60 | 50.05 to 50.96 | 49.47 to 50.05 | dcc bench in the same run, 8 mismatch samples, schematic |
+| jitter | at most 5.0 ps rms | 1.74 | 2.20 | 1.44 | model bench in the same run, loop model on blocks measured at the corner (an estimate from the impulse sensitivity function and .noise) |
+| bandwidth_low, bandwidth_high | 3.5 to 6.5 MHz | 5.27 | 4.10 | 6.29 | as jitter, model |
+| peaking | at most 2 dB | 1.14 | 1.25 | 0.88 | as jitter, model |
+| lock_time | at most 30 us | 17.7 | 19.9 | 18.8 | as jitter, 1,120 cold starts a corner, model |
+| lock_settle | at least 1 | 1 (flag at cycle 36, held 36) | 1 (cycle 34, held 38) | 1 (cycle 36, held 36) | loop bench in the same run, settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window) |
+| lock_tran | at least 1 | 1 (-30.0 to -12.0 ps) | 1 (-30.0 to -10.8 ps) | 1 (-30.0 to +10.0 ps) | as lock_settle, ten reference cycles of the whole transistor deck |
+| ref_spur | at most -32 dBc | -55.6 | -59.8 | -58.2 | as lock_settle, transistor run |
+| power | at most 40 mW at tt | 4.15 mW analog, 0.58 mW logic | | | analog: as lock_settle, transistor run; logic: `make logic-power` on the routed netlist of commit cd4bdd8 with the activity of its gate-level simulation in lock (notes on the logic's power) |
+| model_agreement | at most 20 % | 5.31 | 7.57 | 5.50 | as lock_settle, model against the transistor run on the 30 ps step |
+| logic_bench | 0 failures | 0 of 582 checks | | | logic bench (Icarus, no corner) in the same run |
+| logic_reset | 0 unknowns | 0 | | | as logic_bench |
 | flow_setup, flow_hold, flow_route | no negative slack, no violation | +95.6 ps setup (slow corner), +17.4 ps hold (fast corner), 0 violations | | | the OpenROAD flow of the logic by hand (`make flow-run`, commit cd4bdd8, 2,638 s); not yet in the sign-off run for its cost, so the rows stand in the pending list |
 | dco_low_wire2 | at most 5.0 GHz | 4.123 | 3.551 | 4.464 | as dco_low, band table with every wire load doubled in the same run |
 | dco_high_wire2 | at least 8.0 GHz | 11.26 | 8.679 | 14.26 | as dco_low_wire2 |
 | dco_overlap_wire2 | at least 15 % | 42.8 | 42.6 | 42.9 | as dco_low_wire2 |
-| divider_margin_wire2 | at least 3 % | 29.6 | 25.7 | 29.4 | as divider_margin, free-running frequencies and lock ranges at wire = 2 in the same run |
+| divider_margin_wire2 | at least 3 % | 29.6 | 25.7 | 29.2 | as divider_margin, free-running frequencies and lock ranges at wire = 2 in the same run |
 | duty_low_wire2, duty_high_wire2 | 47.5 % to 52.5 % | 50.01 to 50.63 | 50.18 to 50.93 | 49.49 to 49.98 | as duty_low, the search at wire = 2 beside the one at wire = 1 in the same run |
 
 At ff the ten-cycle transistor run overshoots from -30.0 to +10.0 ps because its DCO runs 5.5 MHz above the fine table: the whole deck needs a 1 ps step there, and the simulated ring runs about 0.07 % faster at 1 ps than at the 2 ps of the table. The loop bench now scales the model's fine table to the transistor run's own DCO while the preset is held, and the model then follows the run within 1.7 ps (notes on the loop's model agreement). The loop bench runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4). The model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The R1 relock (0.5 % off at half a period) locks within its 512 cycles through the phase path's gear shift, which raises both gains eight times while the TDC reading stays clipped before lock (Loop logic, Gear shift).
@@ -63,7 +63,7 @@ At tt the jitter of 1.74 ps splits, on the linear loop fitted to the model's ste
 
 ## Wire loads and crossings
 
-ASAP7 draws no analog block, so the layout step is stood in for by doubling every wire load (wire = 2). The dco, ilfd and dcc benches run their wire = 2 decks beside their wire = 1 decks and print both, and `make wire-table` reruns the model and loop benches with WIRE=2 at tt, ss and ff and writes the wire-load table (`doc/wire-table.md`), every row at both scales with the margin left, worst corner first. Its wire = 1 column is a sign-off run of the same design. The doubled spine wire made the outbuf multiply the DCC's duty error by 2.0 at ss and one mismatch sample missed duty_low, so the DCC is four times larger and the outbuf's last stage 80 and 120 fins (notes on the wire = 2 miss). With every wire load doubled the loop model's bandwidth falls by 7 to 10 % (4.76 MHz at tt and 3.83 MHz at ss against 3.5), because the TDC's taps slow down, and the transistor loop locks at every corner (settling run and ten-cycle transistor run). At ff the model bench stopped at wire = 2 on the operating point of its DCO noise deck, so its ff rows in the table have no value and stand in the pending list. An earlier run of the same bench at ff and wire = 2 (commit 4cce43d, before the copy of the DCC's input stage carried its MOS capacitors) gave 5.89 MHz, 0.89 dB of peaking, 1.47 ps of jitter and a lock in 15.8 us.
+ASAP7 draws no analog block, so the layout step is stood in for by doubling every wire load (wire = 2). The dco, ilfd and dcc benches run their wire = 2 decks beside their wire = 1 decks and print both, and `make wire-table` reruns the model and loop benches with WIRE=2 at tt, ss and ff and writes the wire-load table (`doc/wire-table.md`), every row at both scales with the margin left, worst corner first. Its wire = 1 column is a sign-off run of the same design. The doubled spine wire made the outbuf multiply the DCC's duty error by 2.0 at ss and one mismatch sample missed duty_low, so the DCC is four times larger and the outbuf's last stage 80 and 120 fins (notes on the wire = 2 miss). With every wire load doubled the loop model's bandwidth falls by 7 to 10 % (4.76 MHz at tt and 3.83 MHz at ss against 3.5), because the TDC's taps slow down, and the transistor loop locks at every corner (settling run and ten-cycle transistor run). At ff the model bench at wire = 2 first stopped on the operating point of its DCO noise deck, where gmin stepping from the zero start failed. The deck now reaches every operating point by source stepping and checks that each ring node sits on its hold (notes on the DCO noise deck's operating point), and the bench at ff and wire = 2 gives 5.85 MHz, 0.92 dB of peaking, 1.48 ps of jitter and a lock in 17.5 us.
 
 `make crossings` runs each block's bench once at four crossings of the corners (`doc/crossings.md`): ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and the passives spread against the transistors (ss with rscale and cscale 0.8, ff with 1.2). Every row holds there. The first runs at ss and -40 C stopped on two faults of the ILFD's measurement, a free-running window too short for 1.93 GHz and a lock-range search that ended inside the range, and both are mended (notes on the ILFD bench at the slow and cold crossing). `make dcc-sweep` runs the DCC's search over 32 mismatch seeds at tt, ss and ff (`doc/dcc-mismatch.md`): the duty stays within 49.37 and 50.96 %, with the worst seeds 18 at ff and 2 at ss.
 
