@@ -67,7 +67,7 @@ ASAP7 draws no analog block, so the layout step is stood in for by doubling ever
 
 `make crossings` runs each block's bench once at four crossings of the corners (`doc/crossings.md`): ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and the passives spread against the transistors (ss with rscale and cscale 0.8, ff with 1.2). Every row holds there. The first runs at ss and -40 C stopped on two faults of the ILFD's measurement, a free-running window too short for 1.93 GHz and a lock-range search that ended inside the range, and both are mended (notes on the ILFD bench at the slow and cold crossing). `make dcc-sweep` runs the DCC's search over 32 mismatch seeds at tt, ss and ff (`doc/dcc-mismatch.md`): the duty stays within 49.37 and 50.96 %, with the worst seeds 18 at ff and 2 at ss.
 
-The bench times at each corner are in the notes on each bench. Most benches take longer than the plan's budget, and the landing CI of the wire-load work took 6,509 s on 8 cores against the plan's 45 minutes, which stands in the pending list.
+The bench times at each corner are in the notes on each bench. Most benches take longer than the plan's budget. The landing CI of the wire-load work took 6,509 s on 8 cores and the clean-clone run of commit 7a04479 7,464 s beside other runs, against the plan's 45 minutes, which stands in the pending list.
 
 ## Logic through the OpenROAD flow
 
