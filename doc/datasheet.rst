@@ -1111,7 +1111,7 @@ The open items of the design and its verification are these.
    * - bench costs
      - The dco bench takes 10 to 12 core-minutes a corner against 3, the ilfd bench 8.5 to 11.5 against 4, the dcc bench 41 to 64 against 5, and the model bench 13 against 6.
    * - CI time
-     - The landing CI of the wire-load work took 6,509 s of wall time on 8 cores against the 45 minutes of the architecture's budget. The run on two cores is not timed.
+     - The landing CI of the wire-load work took 6,509 s of wall time on 8 cores, and the clean-clone run of commit 7a04479 took 7,464 s beside other runs, against the 45 minutes of the architecture's budget. The run on two cores is not timed.
    * - shell scripts
      - The 32-seed DCC sweep (``tb/dcc/mismatch_sweep.sh``, ``mismatch_report.sh``), the logic bench's runner (``tb/logic/logic_bench.sh``) and the logic's power run (``tb/flow/logic_power.sh``) are shell scripts, where the specification asks for scripts in C++17.
    * - ngspice notes
