@@ -86,6 +86,8 @@ On a fresh machine of this project's kind, as root, from the repository's root:
 | the crossings | `make crossings` |
 | the DCC's 32-seed mismatch sweep | `make dcc-sweep` |
 | the logic through the OpenROAD flow, as its bench runs it | `make flow-run RUN=/tmp/flow` |
+| the logic's power from that flow run's routed netlist | `make logic-power FLOW_RUN=/tmp/flow` |
+| the datasheet's table of results, from the last sign-off run of this tree | `make datasheet-results` |
 | the datasheet's plots, from the last sign-off run of this tree | `make plots` |
 | the datasheet's plots, making their own runs first (about 40 minutes for the loop at tt) | `make plots-fresh` |
 
