@@ -1068,7 +1068,7 @@ The three flow rows of the specification (flow_setup, flow_hold, flow_route) are
 Unmet rows and open items
 -------------------------
 
-Every row of the specification is met at tt, ss and ff at both wire scales, except that the three flow rows are met in a hand run of the flow and not yet in the sign-off run (see Logic implementation). The planted fault of the flow (the clock period written in ns in the picosecond SDC, which must fail flow_setup) is committed with the flow but runs only with it. By hand, under that fault, the flow reached -3,898 ps of setup slack at the floorplan's repair.
+Every row of the specification is met at tt, ss and ff at both wire scales, except that the three flow rows are met in a hand run of the flow and not yet in the sign-off run (see Logic implementation). The planted fault of the flow (the clock period written in ns in the picosecond SDC, which must fail flow_setup) is committed with the flow but runs only with it. By hand, under that fault, the flow bench ran to its end and printed a setup slack of -3,144 ps.
 
 The open items of the design and its verification are these.
 

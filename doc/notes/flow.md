@@ -60,6 +60,7 @@ The setup slack misses at the slow corner. Every run found the same cause. The h
 |---|---|---|
 | `make run-bench COMMAND=build/tb/flow CORNER=tt RUN=/tmp/hcg/flow/tt` (attempt 3) | setup_slack_ps = -659.411, hold_slack_ps = 18.3206, violations = 0, logic_power_mw = 74.6 (fast corner), logic_power_slow_mw = 56.6 | 2,725 s wall on 2 threads beside other runs |
 | `make flow-run RUN=/tmp/hcg/pitiming/flow` (attempt 4, commit cd4bdd8) | setup_slack_ps = 95.6, hold_slack_ps = 17.4, violations = 0, logic_power_mw = 28.9 (fast corner), logic_power_slow_mw = 22.4 | 2,638 s wall on 2 threads beside a sign-off run |
+| `make flow-run RUN=/tmp/hcg/lead/fault-sdc/run` on a copy of commit 2fe43d2 with tests/faults/sdc-units.patch applied | setup_slack_ps = -3144.46, hold_slack_ps = -115.288, violations = 0, so the fault fails flow_setup (and flow_hold) and the bench ends normally | 5,427 s wall on 2 threads at nice 5 beside a sign-off run |
 
 Attempts 1 to 3 synthesised `hcg_pi` as it stood before the PI filter decoded the TDC reading ahead of the falling edge (commit 1f711e0).
 
