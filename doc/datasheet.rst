@@ -509,11 +509,11 @@ The output runs at f = N x 250 MHz with N = 2 N2, so the ILFD divides by 2 and t
      - 8.0
      - 4.0
 
-The DCO has 32 coarse bands of W fine codes each, with W fixed at 180 by construction, and the fine code runs from 0 to 255. 255 fine codes over a step of 180 give an overlap of 41.7 % of a coarse step where the period is exactly linear in the code. The specification's coverage leaves 3 % beyond each end of 5.0 to 8.0 GHz, so the lowest frequency must be at most 4.85 GHz and the highest at least 8.24 GHz. The tight end is the top of the range at ss. The measured range and overlap are the rows dco_low, dco_high and dco_overlap under Electrical characteristics, and the DCO's tuning curves are plotted under Plots. The dco bench (schematic, commit 7046eea) found 8.0 GHz at band 24, fine 159 at tt, band 30, fine 97 at ss and band 20, fine 174 at ff.
+The DCO has 32 coarse bands of W fine codes each, with W fixed at 180 by construction, and the fine code runs from 0 to 255. 255 fine codes over a step of 180 give an overlap of 41.7 % of a coarse step where the period is exactly linear in the code. The specification's coverage leaves 3 % beyond each end of 5.0 to 8.0 GHz, so the lowest frequency must be at most 4.85 GHz and the highest at least 8.24 GHz. The tight end is the top of the range at ss. The measured range and overlap are the rows dco_low, dco_high and dco_overlap under Electrical characteristics, and the DCO's tuning curves are plotted under Plots. The dco bench (schematic, in the clean-clone sign-off run of commit 7a04479) found 8.0 GHz at band 24, fine 159 at tt, band 30, fine 97 at ss and band 20, fine 174 at ff.
 
-The ILFD has 16 codes. One code step is sized to move twice its free-running frequency by two DCO bands, and because the ILFD is built from the DCO's stage and unit, its codes move with the bands over corners. A relock on code c therefore starts at band 2 c + map_offset. The ilfd bench places each code's lock-range centre against that band (the map error). Its mean is -0.74 bands at tt, -0.82 at ss and -0.22 at ff, so MAP_OFFSET_RESET is -1.
+The ILFD has 16 codes. One code step is sized to move twice its free-running frequency by two DCO bands, and because the ILFD is built from the DCO's stage and unit, its codes move with the bands over corners. A relock on code c therefore starts at band 2 c + map_offset. The ilfd bench places each code's lock-range centre against that band (the map error). Its mean is -0.84 bands at tt, -0.80 at ss and -0.20 at ff (ilfd bench in the clean-clone sign-off run of commit 7a04479, schematic), so MAP_OFFSET_RESET is -1.
 
-The ILFD can lock as a divide-by-3 near three times its free-running frequency. The ilfd bench scans the code that the SAR keeps on the 5.0 GHz channel from 1.0 to 3.5 times its free-running frequency in steps of 0.25. That code divided by 3 at the steps from 7.65 to 8.29 GHz at tt and from 7.39 to 8.01 GHz at ss, and at no step at ff (schematic). A DCO that overshoots to 7.5 GHz on the 5.0 GHz channel can therefore hold a false lock, which the sequencer's band check catches (see Operation).
+The ILFD can lock as a divide-by-3 near three times its free-running frequency. The ilfd bench scans the code that the SAR keeps on the 5.0 GHz channel from 1.0 to 3.5 times its free-running frequency in steps of 0.25. In the clean-clone sign-off run of commit 7a04479 that code divided by 3 at the steps from 7.65 to 8.29 GHz at tt, from 7.39 to 8.01 GHz at ss and at 7.48 GHz at ff (schematic). A DCO that overshoots to 7.5 GHz on the 5.0 GHz channel can therefore hold a false lock, which the sequencer's band check catches (see Operation).
 
 Operation
 ---------
@@ -618,7 +618,7 @@ The table below is written by ``make datasheet-results`` from the sign-off run t
 
 The ten-cycle transistor run at ff overshoots from -30.0 to +10.0 ps because its DCO runs 5.5 MHz above the fine table. The whole deck needs a 1 ps step there, and the simulated ring runs about 0.07 % faster at 1 ps than at the 2 ps of the table. The loop bench scales the model's fine table to the transistor run's own DCO while the preset is held, and the model then follows the run within 1.7 ps (notes on the loop's model agreement). The model's rows use the logic's own reset values (KP_AT_16 179, KI_AT_16 4), found with the model at tt for 5 MHz and a damping of 1.1 and held at every corner.
 
-Other figures of the same benches:
+Other figures of the same benches, from the same sign-off run (schematic, the loop figures from the loop bench):
 
 .. list-table::
    :header-rows: 1
@@ -629,39 +629,39 @@ Other figures of the same benches:
      - ff
      - bench
    * - band step W (fine codes)
-     - 180.03
-     - 179.96
-     - 179.99
+     - 180.04
+     - 179.95
+     - 180.05
      - dco
    * - fine DNL (LSB)
-     - 0.11
      - 0.10
-     - 0.11
+     - 0.08
+     - 0.08
      - dco
    * - K_fine at 8.0 GHz (MHz a code)
      - 1.696
-     - 1.862
-     - 1.687
+     - 1.863
+     - 1.686
      - dco
    * - L(1 MHz) at 8.0 GHz (dBc/Hz, estimate)
      - -89.8
      - -88.1
-     - -91.4
+     - -91.3
      - dco
    * - DCO power at 8.0 GHz (mW)
      - 3.46
      - 2.24
-     - 5.43
+     - 5.44
      - dco
    * - ILFD margin at the SAR's code (%)
-     - 27.9
+     - 29.0
      - 28.7
      - 29.4
      - ilfd
    * - ILFD map error (bands)
-     - 0.92
-     - 1.08
-     - 0.53
+     - 0.90
+     - 0.99
+     - 0.74
      - ilfd
    * - TDC step, set point (ps)
      - 6.27, 29.6
@@ -670,8 +670,8 @@ Other figures of the same benches:
      - loop
    * - loop gain against tt
      - 1
-     - 0.856
-     - 1.16
+     - 0.855
+     - 1.17
      - loop
 
 In the rerun of the model at tt on the model bench's block records before the gear shift (notes on the loop model), the jitter of 1.74 ps splits on the linear loop fitted to the model's step response into the sources below. A run of the model with no random source gives 1.51 ps, so the deterministic jitter of the logic's quantisation sets most of it.

@@ -45,19 +45,19 @@ Every figure is from the schematic (no block is drawn on ASAP7) or from the loop
 
 At ff the ten-cycle transistor run overshoots from -30.0 to +10.0 ps because its DCO runs 5.5 MHz above the fine table: the whole deck needs a 1 ps step there, and the simulated ring runs about 0.07 % faster at 1 ps than at the 2 ps of the table. The loop bench now scales the model's fine table to the transistor run's own DCO while the preset is held, and the model then follows the run within 1.7 ps (notes on the loop's model agreement). The loop bench runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4). The model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The R1 relock (0.5 % off at half a period) locks within its 512 cycles through the phase path's gear shift, which raises both gains eight times while the TDC reading stays clipped before lock (Loop logic, Gear shift).
 
-Other figures of the block benches:
+Other figures of the block benches, from the same clean-clone run of commit 7a04479 (schematic):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| band step W (fine codes) | 180.03 | 179.96 | 179.99 | dco |
-| fine DNL (LSB) | 0.11 | 0.10 | 0.11 | dco |
-| K_fine at 8.0 GHz (MHz a code) | 1.696 | 1.862 | 1.687 | dco |
-| L(1 MHz) at 8.0 GHz (dBc/Hz, estimate) | -89.8 | -88.1 | -91.4 | dco |
-| DCO power at 8.0 GHz (mW) | 3.46 | 2.24 | 5.43 | dco |
-| ILFD margin at the SAR's code (%) | 27.9 | 28.7 | 29.4 | ilfd |
-| ILFD map error (bands) | 0.92 | 1.08 | 0.53 | ilfd |
+| band step W (fine codes) | 180.04 | 179.95 | 180.05 | dco |
+| fine DNL (LSB) | 0.10 | 0.08 | 0.08 | dco |
+| K_fine at 8.0 GHz (MHz a code) | 1.696 | 1.863 | 1.686 | dco |
+| L(1 MHz) at 8.0 GHz (dBc/Hz, estimate) | -89.8 | -88.1 | -91.3 | dco |
+| DCO power at 8.0 GHz (mW) | 3.46 | 2.24 | 5.44 | dco |
+| ILFD margin at the SAR's code (%) | 29.0 | 28.7 | 29.4 | ilfd |
+| ILFD map error (bands) | 0.90 | 0.99 | 0.74 | ilfd |
 | TDC step, set point (ps) | 6.27, 29.6 | 8.02, 35.4 | 5.33, 27.1 | loop |
-| loop gain against tt | 1 | 0.856 | 1.16 | loop |
+| loop gain against tt | 1 | 0.855 | 1.17 | loop |
 
 At tt the jitter of 1.74 ps splits, on the linear loop fitted to the model's step response, into DCO thermal 0.41, DCO flicker 0.30, fine-code quantisation 0.23, TDC quantisation 0.45, reference 0.05, and dividers with TDC 0.01 ps rms, and a run of the model with no random source gives 1.51 ps, so the deterministic jitter of the logic's quantisation sets most of it (notes on the loop model). The whole model bench at tt with new block measurements gave the same rows within 0.03 (bw_mhz 5.32, peaking_db 0.94, jitter_ps 1.70, lock_us 20.8).
 
