@@ -119,6 +119,7 @@ double edge_jitter(const model::Blocks& blocks)
 
 int main()
 {
+    const bench::CpuReport cpu;
     const auto started = std::chrono::steady_clock::now();
     try {
         const Corner corner = bench::read_corner();

@@ -1,13 +1,20 @@
 #include "bench.hpp"
 
+#include <algorithm>
+#include <atomic>
 #include <cctype>
 #include <cerrno>
+#include <chrono>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
 #include <regex>
 #include <sstream>
+#include <thread>
 
+#include <fcntl.h>
+#include <sys/file.h>
+#include <sys/resource.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -158,13 +165,79 @@ int run(const std::string& command)
     return status == 0 ? 0 : (WIFEXITED(status) ? WEXITSTATUS(status) : 1);
 }
 
+namespace {
+
+std::atomic<bool> first_claim{false};
+
+// a core from the pool: an exclusive lock on one of nproc files, released when the run ends
+// or the process dies. waiting benches poll, the critical one ten times as often
+class Core {
+public:
+    Core()
+    {
+        const char* tmp = std::getenv("TMPDIR");
+        const std::string folder = std::string(tmp && *tmp ? tmp : "/tmp") + "/henclockgen-cores";
+        if (mkdir(folder.c_str(), 0777) != 0 && errno != EEXIST)
+            throw Failure("cannot make " + folder);
+        const unsigned cores = std::max(1u, std::thread::hardware_concurrency());
+        const auto poll = std::chrono::milliseconds(first_claim ? 50 : 500);
+        for (;;) {
+            for (unsigned k = 0; k < cores; ++k) {
+                const std::string path = folder + "/" + std::to_string(k);
+                descriptor = open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0666);
+                if (descriptor < 0)
+                    throw Failure("cannot open " + path);
+                if (flock(descriptor, LOCK_EX | LOCK_NB) == 0)
+                    return;
+                close(descriptor);
+            }
+            std::this_thread::sleep_for(poll);
+        }
+    }
+    Core(const Core&) = delete;
+    Core& operator=(const Core&) = delete;
+    ~Core() { close(descriptor); }
+
+private:
+    int descriptor = -1;
+};
+
+}
+
+void claim_cores_first()
+{
+    first_claim = true;
+}
+
+double cpu_seconds()
+{
+    double seconds = 0;
+    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
+        rusage usage{};
+        getrusage(who, &usage);
+        seconds += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
+                   1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+    }
+    return seconds;
+}
+
+CpuReport::~CpuReport()
+{
+    std::cout.flush();
+    print("cpu_s", cpu_seconds());
+}
+
 void simulate(const Corner& corner, const std::string& stem, const std::string& deck, double max_step)
 {
     std::string text = deck;
     for (std::size_t at = text.find("MAXSTEP"); at != std::string::npos; at = text.find("MAXSTEP"))
         text.replace(at, 7, number(max_step));
     write_file(corner.dir + "/" + stem + ".sp", text);
-    const int status = run("cd '" + corner.dir + "' && ngspice -b " + stem + ".sp > " + stem + ".log 2>&1");
+    int status = 0;
+    {
+        const Core core;
+        status = run("cd '" + corner.dir + "' && ngspice -b " + stem + ".sp > " + stem + ".log 2>&1");
+    }
     const std::string log = read_file(corner.dir + "/" + stem + ".log");
     if (log.find("imestep too small") != std::string::npos && max_step > 1.1e-12) {
         std::cout << ("# " + stem + ": step too small at a " + number(max_step * 1e12) + " ps maximum step, run again\n");

@@ -59,6 +59,22 @@ std::string read_netlist(const Corner& corner);
 // the step, down to 1 ps
 void simulate(const Corner& corner, const std::string& stem, const std::string& deck, double max_step = 10e-12);
 
+// every ngspice run takes one of the machine's cores from a pool of lock files shared by all
+// benches, so the benches that sign-off starts together keep one process a core. a bench on the
+// critical path of the run calls this first, and its decks then take a free core ahead of others
+void claim_cores_first();
+
+// user and system time of this process and of every child it has waited for
+double cpu_seconds();
+
+// prints cpu_s when the bench ends, by any return
+struct CpuReport {
+    CpuReport() = default;
+    CpuReport(const CpuReport&) = delete;
+    CpuReport& operator=(const CpuReport&) = delete;
+    ~CpuReport();
+};
+
 meas::Waveform waveform(const Corner& corner, const std::string& file, double stop);
 std::vector<double> rising(const meas::Waveform& wave, int signal, double threshold);
 

@@ -444,6 +444,7 @@ Options read_options(int argc, char** argv)
 
 int main(int argc, char** argv)
 {
+    const bench::CpuReport cpu;
     const auto started = std::chrono::steady_clock::now();
     try {
         const Options options = read_options(argc, argv);

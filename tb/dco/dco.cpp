@@ -8,6 +8,7 @@ using namespace bench;
 
 int main(int argc, char** argv)
 {
+    const CpuReport cpu;
     bool all_fine = false;
     bool wire2 = true;
     try {

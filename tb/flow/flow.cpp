@@ -31,6 +31,7 @@ std::string must_read(const std::string& path)
 
 int main()
 {
+    const bench::CpuReport cpu;
     try {
         const std::string root = fs::current_path().string();
         const std::string config = root + "/flow/config.mk";

@@ -131,6 +131,7 @@ Ranges measure_ranges(const bench::Corner& corner)
 
 int main(int argc, char** argv)
 {
+    const bench::CpuReport cpu;
     try {
         bool wire2 = true;
         for (int k = 1; k < argc; ++k) {

@@ -744,6 +744,8 @@ double step_error_percent(const Corner& corner, const Presets& presets, const Tr
 
 int main()
 {
+    const CpuReport cpu;
+    claim_cores_first();
     try {
         const Corner corner = read_corner();
         write_spiceinit(corner);
