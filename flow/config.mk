@@ -24,6 +24,14 @@ export SETUP_SLACK_MARGIN = 20
 # global routing.
 export TNS_END_PERCENT = 5
 
+# repair iterations
+# No stock script passes MAX_REPAIR_TIMING_ITER on, so a hook adds it to every repair_timing
+# call of the floorplan, CTS and global routing.
+export MAX_REPAIR_TIMING_ITER = 500
+export PRE_FLOORPLAN_TCL = $(FLOW_SOURCE)/repair_iterations.tcl
+export PRE_CTS_TCL = $(FLOW_SOURCE)/repair_iterations.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_SOURCE)/repair_iterations.tcl
+
 # floorplan
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1

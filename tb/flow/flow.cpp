@@ -20,6 +20,14 @@ std::string quoted(const std::string& text)
     return "'" + text + "'";
 }
 
+// Four threads: sign-off runs the flow beside up to eight ngspice processes on eight cores, and
+// more threads shorten only the detailed routing while adding to the load on the shared cores.
+constexpr int threads = 4;
+
+// A worst setup slack below this after the floorplan's repair ends the run there. The stages
+// after the floorplan moved the worst slack by -40 to +99 ps in the measured runs.
+constexpr double unrecoverable_slack_ps = -500.0;
+
 std::string must_read(const std::string& path)
 {
     if (!fs::is_regular_file(path))
@@ -49,20 +57,53 @@ int main()
 
         // a make above this program (make run-bench CORNER=tt) passes its command-line variables
         // down in MAKEFLAGS, where CORNER would override the flow's own, so they are dropped
-        const std::string command = "cd " + quoted(work) +
-                                    " && env -u MAKEFLAGS -u MAKEOVERRIDES -u MFLAGS -u MAKELEVEL make -f " +
-                                    quoted(makefile) +
-                                    " DESIGN_CONFIG=" + quoted(config) + " WORK_HOME=" + quoted(work) +
-                                    " NUM_CORES=2 > flow.log 2>&1";
+        const std::string make = "cd " + quoted(work) +
+                                 " && env -u MAKEFLAGS -u MAKEOVERRIDES -u MFLAGS -u MAKELEVEL make -f " +
+                                 quoted(makefile) + " DESIGN_CONFIG=" + quoted(config) +
+                                 " WORK_HOME=" + quoted(work) + " NUM_CORES=" + std::to_string(threads);
         const auto start = std::chrono::steady_clock::now();
-        const int status = bench::run(command);
-        const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-        if (status != 0)
-            throw Failure("the flow stopped with exit code " + std::to_string(status) + ", see " + work + "/flow.log");
+        const auto seconds = [&] {
+            return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        };
+        const auto run_flow = [&](const std::string& target, const std::string& redirect) {
+            const int status = bench::run(make + target + redirect + " flow.log 2>&1");
+            if (status != 0)
+                throw Failure("the flow stopped with exit code " + std::to_string(status) + ", see " + work +
+                              "/flow.log");
+        };
 
         const std::string logs = work + "/logs/asap7/hcg_ctrl/base/";
         const std::string reports = work + "/reports/asap7/hcg_ctrl/base/";
         const std::string results = work + "/results/asap7/hcg_ctrl/base/";
+
+        // floorplan
+        // its metrics and its report, both taken after its repair, must agree
+        run_flow(" floorplan", " >");
+        const std::string floorplan_metrics_file = logs + "2_1_floorplan.json";
+        const std::string floorplan_file = reports + "2_floorplan_final.rpt";
+        const std::string floorplan_report = must_read(floorplan_file);
+        const double floorplan_slack = flow::metric(flow::read_metrics(must_read(floorplan_metrics_file)),
+                                                    "floorplan__timing__setup__ws", floorplan_metrics_file);
+        const double floorplan_listed =
+            flow::worst_slack(floorplan_report, "floorplan final report_worst_slack", floorplan_file);
+        const flow::Path floorplan_path =
+            flow::worst_path(floorplan_report, "floorplan final report_checks -path_delay max", floorplan_file);
+        if (std::abs(floorplan_slack - floorplan_listed) > 0.01 ||
+            std::abs(floorplan_slack - floorplan_path.slack) > 0.01)
+            throw Failure("the worst setup slack of " + floorplan_file + " disagrees with " + floorplan_metrics_file);
+
+        if (floorplan_slack < unrecoverable_slack_ps) {
+            std::cout << "# stopped after the floorplan: the worst setup slack after its repair, " << floorplan_slack
+                      << " ps at corner " << floorplan_path.corner << ", is below " << unrecoverable_slack_ps
+                      << " ps, far beyond the 0.2 ns that the later stages recover\n";
+            bench::print("setup_slack_ps", floorplan_slack);
+            bench::print("floorplan_slack_ps", floorplan_slack);
+            bench::print("flow_seconds", seconds());
+            return 0;
+        }
+
+        // the rest of the flow goes on from the floorplan's results in the same work folder
+        run_flow("", " >>");
         if (!fs::is_regular_file(results + "6_final.odb"))
             throw Failure("the flow ended without " + results + "6_final.odb");
 
@@ -103,7 +144,8 @@ int main()
         bench::print("violations", routed);
         bench::print("logic_power_mw", power_fast * 1e3);
         bench::print("logic_power_slow_mw", power_slow * 1e3);
-        bench::print("flow_seconds", seconds);
+        bench::print("floorplan_slack_ps", floorplan_slack);
+        bench::print("flow_seconds", seconds());
     } catch (const std::exception& error) {
         std::cerr << "flow: " << error.what() << "\n";
         return 1;

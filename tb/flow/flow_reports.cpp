@@ -73,6 +73,27 @@ Path worst_path(const std::string& report, const std::string& heading, const std
     return worst;
 }
 
+double worst_slack(const std::string& report, const std::string& heading, const std::string& file)
+{
+    std::istringstream lines(report);
+    std::string line;
+    bool found = false;
+    while (!found && std::getline(lines, line))
+        found = line == heading;
+    if (!found)
+        throw Failure("no section \"" + heading + "\" in " + file);
+
+    static const std::regex slack_line(R"(^worst slack max (-?[0-9]+(\.[0-9]+)?)\s*$)");
+    while (std::getline(lines, line) && line.compare(0, 10, "==========") != 0) {
+        std::smatch match;
+        if (std::regex_match(line, match, slack_line))
+            return std::stod(match[1]);
+        if (line.compare(0, 11, "worst slack") == 0)
+            throw Failure("unreadable line in section \"" + heading + "\" of " + file + ": " + line);
+    }
+    throw Failure("no worst slack in section \"" + heading + "\" of " + file);
+}
+
 double corner_power(const std::string& report, const std::string& corner, const std::string& file)
 {
     // the table of a corner follows its "Corner: NAME" line in the report_power section, and

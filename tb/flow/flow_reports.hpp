@@ -19,6 +19,9 @@ struct Path {
 };
 Path worst_path(const std::string& report, const std::string& heading, const std::string& file);
 
+// the "worst slack max" line of the report_worst_slack section that heading names
+double worst_slack(const std::string& report, const std::string& heading, const std::string& file);
+
 // total power in W of one corner in the report_power tables of an ORFS report
 double corner_power(const std::string& report, const std::string& corner, const std::string& file);
 

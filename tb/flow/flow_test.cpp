@@ -159,6 +159,35 @@ Total                  1.63e-02   1.67e-02   1.21e-05   nan 100.0%
                           49.4%      50.6%       0.0%
 )report";
 
+const std::string floorplan_report = R"report(
+==========================================================================
+floorplan final report_wns
+--------------------------------------------------------------------------
+wns max -3234.88
+
+==========================================================================
+floorplan final report_worst_slack
+--------------------------------------------------------------------------
+worst slack max -3234.88
+
+==========================================================================
+floorplan final report_clock_min_period
+--------------------------------------------------------------------------
+ref_clk period_min = 3238.88 fmax = 308.75
+)report";
+
+const std::string garbled_floorplan_report = R"report(
+==========================================================================
+floorplan final report_worst_slack
+--------------------------------------------------------------------------
+worst slack max -inf
+
+==========================================================================
+floorplan final report_clock_min_period
+--------------------------------------------------------------------------
+worst slack max 104.03
+)report";
+
 const std::string metrics_text = R"report({
     "run__flow__platform__time_units": "1ps",
     "finish__timing__setup__tns": 0,
@@ -240,6 +269,24 @@ int main()
         });
         check_throws("missing section", [&] {
             flow::worst_path(finish, "finish report_checks -unconstrained", "finish.rpt");
+        });
+
+        // worst slack line of a stage
+        check("floorplan worst slack",
+              near(flow::worst_slack(floorplan_report, "floorplan final report_worst_slack", "fp.rpt"), -3234.88));
+        check("worst slack of the final report",
+              near(flow::worst_slack(finish, "finish report_worst_slack", "finish.rpt"), 112.40));
+        check_throws("unreadable worst slack", [&] {
+            flow::worst_slack(garbled_floorplan_report, "floorplan final report_worst_slack", "fp.rpt");
+        });
+        check_throws("worst slack only in the next section", [&] {
+            flow::worst_slack(floorplan_report, "floorplan final report_wns", "fp.rpt");
+        });
+        check_throws("no worst slack line", [&] {
+            flow::worst_slack(floorplan_report, "floorplan final report_clock_min_period", "fp.rpt");
+        });
+        check_throws("missing worst slack section", [&] {
+            flow::worst_slack(violated_report, "floorplan final report_worst_slack", "violated.rpt");
         });
 
         // power tables
