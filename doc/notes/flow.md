@@ -61,7 +61,7 @@ The setup slack misses at the slow corner. Every run found the same cause. The h
 
 ## Fault check
 
-`tests/faults/sdc-units.patch` writes the period as 4 (ns) in the ps SDC. Run by hand to the end of the flow at commit 2fe43d2 it took 5,427 s and printed a setup slack of -3144 ps (runs below). With the two-part run the floorplan's repair finds 1,047 violating endpoints, ends by itself after 469 iterations at -3234.9 ps (slow corner), and the bench stops there after 122 s. The fault fails flow_setup at a cost of 2.3 core-minutes. ORFS's `floorplan` target run alone on the patched copy before the hook existed gave the same 469 iterations and -3234.9 ps in 53 s of repair, so the bound does not act on the fault's floorplan either.
+`tests/faults/sdc-units.patch` writes the period as 4 (ns) in the ps SDC. Run by hand to the end of the flow at commit 2fe43d2 it took 5,427 s and printed a setup slack of -3144 ps (runs below). With the two-part run the floorplan's repair finds 1,047 violating endpoints, ends by itself after 469 iterations at -3234.9 ps (slow corner), and the bench stops there after 122 s. The fault fails flow_setup at a cost of 2.3 core-minutes. ORFS's `floorplan` target run alone on the patched copy before the hook existed gave the same 469 iterations and -3234.9 ps, in a floorplan step of 53 s, so the bound does not act on the fault's floorplan either.
 
 An earlier run of the fault, on the logic of attempt 3, reached the floorplan's repair with 1,061 violating endpoints and -3898 ps, and was stopped by hand 4 minutes later, before its printout.
 
