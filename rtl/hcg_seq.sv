@@ -95,35 +95,127 @@ module hcg_seq #(
   logic signed [10:0] last_count;
   logic settled, window_end, freq_end, freq_last, lock_timeout, false_lock, give_up, retry, next_bit;
 
+  // shared arithmetic
+  // one squarer and one 11 x 12 multiplier serve every product of the
+  // sequencer. the frequency-mode move takes them on the cycle its window ends,
+  // the division's setup on the two cycles after that, and the band check on
+  // CHECK. every other cycle runs a three-step pass that refreshes the expected
+  // band's offset from the measured count and the gain in use, which are
+  // stable for hundreds of cycles before any CHECK.
+  localparam logic [1:0] PASS_PRODUCT = 2'd0;
+  localparam logic [1:0] PASS_HIGH = 2'd1;
+  localparam logic [1:0] PASS_LOW = 2'd2;
+
+  logic move_cycle, check_cycle, setup_high, setup_low, pass_live, gain_sample;
+  logic use_high, use_low;
+  logic [1:0] pass_step;
+  logic signed [10:0] count_in;
+  logic [7:0] count_magnitude;
+  logic [15:0] count_square;
+  logic signed [11:0] step_counts;
+  logic [10:0] step_magnitude, operand_a;
+  logic step_negative;
+  logic [11:0] operand_b, gain_in_use;
+  logic [22:0] product;
+  logic [31:0] scaled_sum;
+
+  // the band-check product or the division's change, split at bit 12
+  logic [22:0] held;
+  logic held_negative;
+  logic [19:0] high_part;
+  logic [14:0] change_magnitude;
+
+  assign move_cycle = freq_end;
+  assign check_cycle = state == CHECK;
+  assign pass_live = !move_cycle && !check_cycle && !setup_high && !setup_low;
+  assign use_high = setup_high || pass_live && pass_step == PASS_HIGH;
+  assign use_low = setup_low || pass_live && pass_step == PASS_LOW;
+
+  // count to step
+  // the target's offset from a code that counted c is -r / (1 + r) in units of
+  // frequency, with r = c / 128, and the step takes its second-order expansion
+  // -c + c^2 / 128. a long window of frequency mode takes -c alone.
+  assign count_in = move_cycle ? fd_count : measured_count;
+  assign count_magnitude = count_in < -11'sd255 || count_in > 11'sd255 ? 8'd255 :
+                           count_in < 0 ? 8'(-count_in) : 8'(count_in);
+  assign count_square = count_magnitude * count_magnitude;
+  assign step_counts = move_cycle && fd_long ? -12'(count_in) : -12'(count_in) + 12'(count_square >> 7);
+  assign step_negative = step_counts < 0;
+  assign step_magnitude = step_negative ? 11'(-step_counts) : 11'(step_counts);
+
+  // multiplier
+  // the scalings by BAND_STEP put the constant on the narrow side
+  logic signed [9:0] base_band;
+  logic [5:0] base_magnitude;
+
+  assign base_magnitude = base_band < 0 ? 6'(-base_band) : 6'(base_band);
+  assign operand_a = move_cycle || !(check_cycle || use_high || use_low) ? step_magnitude : 11'(BAND_STEP);
+  assign operand_b = check_cycle ? 12'(base_magnitude) :
+                     use_high    ? 12'(held[22:12]) :
+                     use_low     ? held[11:0] :
+                     move_cycle  ? fd_gain : gain_in_use;
+  assign product = operand_a * operand_b;
+  assign scaled_sum = {high_part + 20'(product[19:12]), product[11:0]};
+
   // expected band
-  // the target's offset from the measured code, in bands, is -r / (1 + r) times
-  // the bands per unit of frequency, with r = count / 128. the second-order
-  // term m^2 / 128 keeps a 20 % offset within half a band of the exact value.
-  function automatic logic signed [23:0] times_gain(input logic signed [11:0] value, input logic [11:0] gain);
-    logic [10:0] value_magnitude;
-    logic [22:0] product;
-    value_magnitude = value < 0 ? 11'(-value) : 11'(value);
-    product = value_magnitude * gain;
-    times_gain = value < 0 ? -24'(product) : 24'(product);
-  endfunction
+  // the band check's product P = g (m + m^2 / 128) in 2^-8 bands is held with
+  // its sign. the search register reads it rounded to a whole band, and CHECK
+  // compares positions in fine codes with BAND_STEP P / 256 rounded down, which
+  // the pass forms from the halves of P above and below bit 12.
+  logic signed [9:0] band_offset, expected_wide, start_band_wide;
+  logic signed [15:0] offset_fine;
+  logic signed [17:0] base_fine, position_error;
+  logic signed [13:0] position;
+  logic [9:0] offset_whole;
+  logic [7:0] offset_part;
 
-  logic [11:0] gain_in_use;
-  logic signed [11:0] offset_counts, target_counts;
-  logic [7:0] offset_magnitude;
-  logic [15:0] offset_square;
-  logic signed [23:0] offset_product, offset_scaled;
-  logic signed [23:0] offset_fine, lock_position, expected_position, position_error;
-  logic signed [9:0] base_band, expected_wide, start_band_wide;
+  assign offset_whole = product[17:8];
+  assign offset_part = product[7:0];
 
-  assign offset_counts = -12'(measured_count);
-  assign offset_magnitude = measured_count < -11'sd255 || measured_count > 11'sd255 ? 8'd255 :
-                            measured_count < 0 ? 8'(-measured_count) : 8'(measured_count);
-  assign offset_square = offset_magnitude * offset_magnitude;
-  assign target_counts = offset_counts + 12'(offset_square >> 7);
-  assign offset_product = times_gain(target_counts, gain_in_use);
-  assign offset_scaled = offset_product + 24'sd128;
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      pass_step <= PASS_PRODUCT;
+      held <= '0;
+      held_negative <= 1'b0;
+      high_part <= '0;
+      band_offset <= '0;
+      offset_fine <= '0;
+    end else if (!pass_live) begin
+      pass_step <= PASS_PRODUCT;
+      if (gain_sample) held <= 23'(change_magnitude);
+      if (setup_high) high_part <= product[19:0];
+    end else begin
+      case (pass_step)
+        PASS_PRODUCT: begin
+          held <= product;
+          held_negative <= step_negative;
+          // (P + 128) >>> 8 in ten bits, for either sign of P
+          band_offset <= step_negative ? $signed(~offset_whole + 10'(offset_part <= 8'd128)) :
+                                         $signed(offset_whole + 10'(offset_part >= 8'd128));
+          pass_step <= PASS_HIGH;
+        end
+        PASS_HIGH: begin
+          high_part <= product[19:0];
+          pass_step <= PASS_LOW;
+        end
+        PASS_LOW: begin
+          // BAND_STEP P >>> 8, rounded down for either sign. beyond 16 bits the
+          // offset is held at its limit, which lies over 80 bands from any
+          // lock, so the check's verdict is the same.
+          if (scaled_sum[31:23] != '0)
+            offset_fine <= held_negative ? -16'sd32768 : 16'sd32767;
+          else
+            offset_fine <= held_negative ? $signed(~16'(scaled_sum >> 8) + 16'(scaled_sum[7:0] == 8'd0)) :
+                                           $signed(16'(scaled_sum >> 8));
+          pass_step <= PASS_PRODUCT;
+        end
+        default: pass_step <= PASS_PRODUCT;
+      endcase
+    end
+
   assign base_band = 10'({measured_code, 1'b0}) + 10'(map_offset);
-  assign expected_wide = base_band + 10'(offset_scaled >>> 8);
+  assign expected_wide = base_band + band_offset;
+  assign expected_band = expected_wide > 10'sd127 ? 8'sd127 : expected_wide < -10'sd128 ? -8'sd128 : 8'(expected_wide);
 
   // the check compares positions in fine codes, so neither the lock's fine code
   // nor the fraction of the expected band is rounded away. a lock is false when
@@ -131,11 +223,9 @@ module hcg_seq #(
   // than B_CHECK + 0.5 bands from its position.
   localparam int CHECK_SPAN = B_CHECK * BAND_STEP + BAND_STEP / 2;
 
-  assign offset_fine = 24'((32'(offset_product) * 32'(BAND_STEP)) >>> 8);
-  assign lock_position = $signed(24'(band) * 24'(BAND_STEP) + 24'(fine));
-  assign expected_position = 24'(base_band) * 24'(BAND_STEP) + 24'(FINE_PRESET) + offset_fine;
-  assign position_error = lock_position - expected_position;
-  assign expected_band = expected_wide > 10'sd127 ? 8'sd127 : expected_wide < -10'sd128 ? -8'sd128 : 8'(expected_wide);
+  assign position = 14'(band) * 14'(BAND_STEP) + 14'(fine);
+  assign base_fine = base_band < 0 ? -18'(product) : 18'(product);
+  assign position_error = 18'(position) - 18'(FINE_PRESET) - base_fine - 18'(offset_fine);
 
   // relock band, clamped
   // a relock on the code that locked last keeps that lock's band and fine code,
@@ -161,21 +251,18 @@ module hcg_seq #(
   // 512-cycle window. a short window takes the same second-order term as the
   // expected band, because the DCO's code scale goes as 1/f. once the count has
   // changed sign in a relock the corrections are halved, so a gain up to twice
-  // too high still settles instead of hunting. the result is limited to about
-  // 22 bands a window.
-  logic signed [11:0] step_counts;
-  logic [7:0] count_magnitude;
-  logic [15:0] count_square;
-  logic signed [23:0] correction, correction_window;
+  // too high still settles instead of hunting. the result is rounded half up,
+  // limited to about 22 bands a window, and valid on the cycle the window ends
+  // only, the one cycle the filter adds it.
+  logic [1:0] move_shift;
+  logic [3:0] move_round;
+  logic signed [23:0] correction_window;
 
-  assign count_magnitude = fd_count < -11'sd255 || fd_count > 11'sd255 ? 8'd255 :
-                           fd_count < 0 ? 8'(-fd_count) : 8'(fd_count);
-  assign count_square = count_magnitude * count_magnitude;
-  assign step_counts = fd_long ? -12'(fd_count) : -12'(fd_count) + 12'(count_square >> 7);
-  assign correction = times_gain(step_counts, fd_gain);
-  assign correction_window = fd_long && damped_next ? (correction + 24'sd4) >>> 3 :
-                             fd_long                ? (correction + 24'sd2) >>> 2 :
-                             damped_next            ? (correction + 24'sd1) >>> 1 : correction;
+  assign move_shift = {fd_long, damped_next};
+  assign move_round = move_shift == 2'd0 ? 4'd0 : 4'd1 << (move_shift - 2'd1);
+  // a negative step takes the product's complement, with its carry beside the rounding
+  assign correction_window = $signed((24'(product) ^ {24{step_negative}}) + 24'(move_round) +
+                                     24'(step_negative)) >>> move_shift;
   assign pi_adjust_fine = correction_window > 24'sd4095  ? 16'sd4095 :
                           correction_window < -24'sd4095 ? -16'sd4095 : 16'(correction_window);
 
@@ -185,42 +272,59 @@ module hcg_seq #(
   // count it causes give the gain in 2^-8 bands per count, 1024 F / (W dv),
   // with counts linearised as 4 (-c + c^2 / 128). a move that ends clamped at
   // band 0 or 31, a change of under 8 counts or a gain outside half to twice
-  // the table's is not used.
-  logic gain_valid, gain_first, gain_clamped, dividing, divided, gain_sample;
-  logic signed [15:0] first_move;
+  // the table's is not used. the divisor W dv is formed on the multiplier in
+  // the two cycles after the window, so the division ends two cycles later than
+  // a setup in the window's own cycle would.
+  logic gain_valid, gain_first, gain_clamped, dividing, divided;
+  logic signed [12:0] first_move;
   logic signed [13:0] first_offset, window_offset;
   logic signed [14:0] offset_change;
-  logic [14:0] change_magnitude;
-  logic [15:0] move_magnitude;
-  logic [33:0] remainder, divisor;
+  logic [11:0] move_magnitude;
+  logic [22:0] dividend, partial;
+  logic [21:0] partial_left;
+  logic [21:0] divisor;
+  logic [10:0] dividend_low;
   logic [3:0] divide_count;
   logic [11:0] quotient, measured_gain;
+  logic fits;
 
   assign window_offset = -14'(fd_count) * 14'sd4 + 14'(count_square >> 5);
   assign offset_change = 15'(first_offset) - 15'(window_offset);
   assign change_magnitude = offset_change < 0 ? 15'(-offset_change) : 15'(offset_change);
-  assign move_magnitude = first_move < 0 ? 16'(-first_move) : 16'(first_move);
+  assign move_magnitude = first_move < 0 ? 12'(-first_move) : 12'(first_move);
   assign gain_sample = gain_first && freq_end && !give_up && !gain_clamped && !pi_saturated &&
                        (first_move < 0) == (offset_change < 0) && change_magnitude >= 15'(GAIN_MIN_SPAN);
   assign gain_in_use = gain_valid ? measured_gain : band_gain;
+
+  // restoring division with the remainder shifted left past a fixed divisor.
+  // the move is at most 4095 and the change at least GAIN_MIN_SPAN, so the
+  // quotient stays below 1024 and the partial remainder below twice the divisor.
+  assign dividend = (23'(move_magnitude) << 10) + 23'(scaled_sum >> 1);
+  assign fits = partial >= 23'(divisor);
+  assign partial_left = fits ? 22'(partial - 23'(divisor)) : 22'(partial);
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       gain_valid <= 1'b0;
       gain_first <= 1'b0;
       gain_clamped <= 1'b0;
+      setup_high <= 1'b0;
+      setup_low <= 1'b0;
       dividing <= 1'b0;
       divided <= 1'b0;
       first_move <= '0;
       first_offset <= '0;
-      remainder <= '0;
+      partial <= '0;
       divisor <= '0;
+      dividend_low <= '0;
       divide_count <= '0;
       quotient <= '0;
       measured_gain <= '0;
     end else if (restart || state == RESET) begin
       gain_valid <= 1'b0;
       gain_first <= 1'b0;
+      setup_high <= 1'b0;
+      setup_low <= 1'b0;
       dividing <= 1'b0;
       divided <= 1'b0;
     end else begin
@@ -232,7 +336,7 @@ module hcg_seq #(
       end else if (freq_end && windows == '0 && !fd_long && !count_small && !give_up) begin
         gain_first <= 1'b1;
         gain_clamped <= 1'b0;
-        first_move <= pi_adjust_fine;
+        first_move <= 13'(pi_adjust_fine);
         first_offset <= window_offset;
       end else if (freq_end) begin
         gain_first <= 1'b0;
@@ -240,21 +344,20 @@ module hcg_seq #(
         gain_clamped <= 1'b1;
       end
 
-      // restoring division, rounded
-      if (gain_sample) begin
+      // divisor on the multiplier, then twelve quotient bits, rounded
+      setup_high <= gain_sample;
+      setup_low <= setup_high;
+      if (setup_low) begin
         dividing <= 1'b1;
         divide_count <= 4'(DIVIDE_STEPS - 1);
         quotient <= '0;
-        divisor <= 34'(change_magnitude) * 34'(BAND_STEP) << (DIVIDE_STEPS - 1);
-        remainder <= (34'(move_magnitude) << 10) + (34'(change_magnitude) * 34'(BAND_STEP) >> 1);
+        divisor <= 22'(scaled_sum);
+        partial <= dividend >> (DIVIDE_STEPS - 1);
+        dividend_low <= dividend[DIVIDE_STEPS-2:0];
       end else if (dividing) begin
-        if (remainder >= divisor) begin
-          remainder <= remainder - divisor;
-          quotient <= {quotient[10:0], 1'b1};
-        end else begin
-          quotient <= {quotient[10:0], 1'b0};
-        end
-        divisor <= divisor >> 1;
+        quotient <= {quotient[10:0], fits};
+        partial <= {partial_left, dividend_low[DIVIDE_STEPS-2]};
+        dividend_low <= dividend_low << 1;
         divide_count <= divide_count - 4'd1;
         if (divide_count == '0) begin
           dividing <= 1'b0;
@@ -267,7 +370,6 @@ module hcg_seq #(
         measured_gain <= quotient;
       end
     end
-
 
   // outputs decoded from the state
   assign fd_long = state == FREQ && freq_long;
@@ -293,9 +395,8 @@ module hcg_seq #(
   // the ILFD is built from the ring's stage, so it drifts with the DCO. its
   // code moves two bands, and it is stepped when the DCO has moved 1.125 bands
   // from where the code was set, which leaves 0.25 band of hysteresis.
-  logic signed [13:0] position, track_anchor, track_error;
+  logic signed [13:0] track_anchor, track_error;
 
-  assign position = 14'(band) * 14'(BAND_STEP) + 14'(fine);
   assign track_error = position - track_anchor;
 
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -337,7 +438,7 @@ module hcg_seq #(
   assign freq_last = windows == 4'(FREQ_WINDOWS - 1);
   assign lock_timeout = state == PHASE && !locked && timer == 11'(LOCK_TIMEOUT - 1);
   assign false_lock = state == CHECK && measured_code == sar_code &&
-                      (position_error > 24'(CHECK_SPAN) || position_error < -24'(CHECK_SPAN));
+                      (position_error > 18'(CHECK_SPAN) || position_error < -18'(CHECK_SPAN));
   // a long window that reads more than JUMP_COUNT after a short one read 2 or
   // less means the DCO has left the ILFD's range, and a relock on a code
   // abandoned earlier in the same search is not run again
