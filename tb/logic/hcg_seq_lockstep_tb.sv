@@ -81,6 +81,7 @@ module hcg_seq_lockstep_tb;
 
   localparam int PERIOD = 4000;
   parameter int CYCLES = 4_000_000;
+  parameter logic [31:0] SEED = 32'h05e9_2026;
   localparam int SHOWN = 10;
   // cycles the search register may trail a change of the measured count or of
   // the gain in use
@@ -151,7 +152,7 @@ module hcg_seq_lockstep_tb;
   logic gain_valid_before;
 
   // xorshift32 with a fixed seed, the same sequence in any simulator
-  logic [31:0] random_state = 32'h5e9_2026;
+  logic [31:0] random_state = SEED;
 
   function automatic logic [31:0] next_random();
     random_state ^= random_state << 13;

@@ -130,6 +130,21 @@ that is, when it lies more than B_CHECK whole bands from the expected band. The 
 
 A retry sends the sequencer through RESET and counts one. The fourth failed search (three retries) sets cal_fail and the sequencer holds in FAIL with the DCO stopped.
 
+### Shared arithmetic
+
+Every product of the sequencer goes through one 8 x 8 squarer and one 11 x 12 multiplier, each product in a cycle of its own. The frequency-mode move and the band check both start from a count c through the same squarer and the same step -c + min(|c|, 255)^2 / 128, and every scaling by BAND_STEP puts the constant on the multiplier's narrow side.
+
+| cycle | squarer and multiplier | result |
+|---|---|---|
+| a FREQ window ends | c^2 and g \|step\| of the window's count, with g the FD gain | the move added to the integrator in the same cycle, the first move and the window's offset for the band gain |
+| the two cycles after a window that gives a band-gain sample | BAND_STEP dv, above and below bit 12 | the division's divisor and rounding term |
+| CHECK | BAND_STEP \|2 code + map_offset\| | the expected position of the lock |
+| any other cycle, in passes of three | m^2 and g \|m + m^2 / 128\| of the measured count, then BAND_STEP times that product, above and below bit 12 | the expected band's offset, in 2^-8 bands for the search register and in fine codes for the check |
+
+The move is made on the cycle its window ends, as it was with a multiplier of its own, so frequency mode and the search keep their timing to the cycle. The move on adjust_fine is valid only in the cycle that adjust is high. The division starts two cycles after its window, so the measured gain is ready two cycles later than before. It is used only by the band check, which comes at least one long window (520 cycles) later.
+
+The band check does not wait for the multiplier either. Its offset comes from the last complete pass, which trails a change of the measured count or of the gain in use by at most 10 cycles (a pass of 3, put back by a move and a division's setup). The measured count changes only at a decision in MEASURE and the measured gain at the end of a division, each hundreds of cycles before the next CHECK, so the check sees the offset it saw with multipliers of its own. map_offset, the code and the lock's position enter the check in its own cycle. A write of band_gain_at_16 while no gain has been measured reaches the search register and the check within 14 cycles, 4 of them in the register block. The offset in fine codes is held at 16 bits (182 bands), and a lock that far from the expected band is false either way.
+
 ### Tracking and loss of lock
 
 The ILFD is built from the ring's stage, so it drifts with the DCO. In TRACK its code follows the DCO's position (BAND_STEP band + fine). When the position has moved 1.125 bands from where the code was set, the code steps by one in the same direction and its reference moves by two bands, which leaves a quarter of a band of hysteresis. The code stays within 0 to 15. With TRACK_AT_RESET the code stays at ILFD_PRESET.
@@ -289,9 +304,10 @@ A library is built from every file in `rtl/`, with `hcg_cosim` first because vln
 | lock testbench (Icarus, `tb/hcg_lock_tb.sv`) | lock on exactly the 32nd sample, no lock at 31, loss on the 4th consecutive in2 low and not on 3 or a broken run, relock after a loss, wrapper outputs known in and after reset, dco_en, held presets |
 | logic bench (Icarus, `tb/logic/hcg_ctrl_tb.sv`) | `hcg_ctrl` in closed loop around a behavioural model (below) |
 | reset test (Icarus, `tb/logic/hcg_reset_tb.sv`) | every output of `hcg_ctrl` calibrating, `hcg_ctrl` tracking from the presets and `hcg_cosim`, sampled in a power-up reset, for 1,200 cycles after release, in a reset asserted while running and after a second release, where any x or z counts |
+| sequencer lockstep test (Verilator, `tb/logic/hcg_seq_lockstep_tb.sv`) | `hcg_seq` beside the sequencer with a multiplier for each product (`tests/cases/logic-size/hcg_seq_reference.sv`), each with its own SAR, PI filter and lock detector, for 4,000,000 cycles of random counts, gains, map offsets, TDC samples, lock windows, restarts and resets from a fixed seed. Every output, every register both hold with the same timing and every check's verdict and position error must agree in every cycle, the move whenever adjust is high, the search register and the offset in fine codes once their inputs have been steady for 8 cycles, and each division must end 2 cycles after the reference's with the same quotient. The band gain changes only outside FREQ, SYNC, PHASE and CHECK, and each window lasts at least 16 cycles |
 | co-simulation smoke deck (ngspice, `tb/cosim_smoke.sp`) | dco_en in and after reset, fine code before, at and after a step of the reading, the falling edge pattern, lock flag low |
 
-Each bench ends with a line `N passed, N failed`, and a failed case stays in the bench. A check of the logic bench that fails on the design as it stands is kept in a list of known misses in the bench. It prints as MISS, stays out of the failed count of the closing line, and is still counted by the sign-off bench. `make rtl-test` runs all five. `make rtl-lint` runs Verilator's lint with -Wall on every module and a Yosys synthesis of `hcg_ctrl` through read_slang.
+Each bench ends with a line `N passed, N failed`, and a failed case stays in the bench. A check of the logic bench that fails on the design as it stands is kept in a list of known misses in the bench. It prints as MISS, stays out of the failed count of the closing line, and is still counted by the sign-off bench. `make rtl-test` runs the first five, `make seq-lockstep` the lockstep test, and `make test` all six. `make rtl-lint` runs Verilator's lint with -Wall on every module and a Yosys synthesis of `hcg_ctrl` through read_slang.
 
 ### Logic bench
 
@@ -353,6 +369,8 @@ Results of `tb/logic/logic_bench.sh` (Icarus 13.0, no transistor and no corner):
 | early stop 5 bands from the map, N2 = 15 | 4.16 | 0 | 8 | 22 | 8.4 |
 | R1, 0.5 % fast, N2 = 14 | 6.66 (186 cycles after the release, 75 in gear) | 0 | 8 | 21 | 11.7 |
 | R1, 0.5 % slow, N2 = 14 | 6.76 (211 cycles after the release, 89 in gear) | 0 | 8 | 21 | 11.7 |
+
+The sequencer with shared products gives the same log line for line (`make run-bench COMMAND=tb/logic/logic_bench.sh CORNER=tt` at commit 3c45839, against the same bench on commit a069901).
 
 In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. All 582 checks passed, with no listed miss, and the reset test saw 0 unknown output bits over 2,477 samples. In the loss-of-lock case the reading was clipped in TRACK and the gear did not act. The bench ran in 46 s on one core.
 
