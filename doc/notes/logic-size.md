@@ -84,7 +84,7 @@ On attempt 1, before the test compared the position error at CHECK and the offse
 | the same bench on commit a069901 | the same figures and the same log, line for line | 29 s |
 | `make run-bench COMMAND=build/model/bench CORNER=tt RUN=/tmp/hcg/shrink/model-tt` at commit 3c45839 | bw_mhz = 5.27, peaking_db = 1.14, jitter_ps = 1.74, lock_us = 17.66, cold_start_failures = 0, drift_lost_lock = 0, false_lock_distance_bands = 14.1 | 271 s wall, cpu_s = 512 |
 
-The model bench gives the README's figures at tt (5.27 MHz, 1.14 dB, 1.74 ps and 17.7 us), and every row is met.
+The model bench gives the figures of the project's summary table at tt (5.27 MHz, 1.14 dB, 1.74 ps and 17.7 us), and every row is met.
 
 ## Flow run
 
@@ -101,4 +101,4 @@ The model bench gives the README's figures at tt (5.27 MHz, 1.14 dB, 1.74 ps and
 
 Detailed routing took 18.2 minutes of wall time and 1,866 s of CPU, and global routing 117 s and 214 s. The earlier runs of 66 to 80 core-minutes were made on a machine loaded to about 24 runnable processes, so part of the difference comes from the load and not from the smaller netlist. No run of the logic before the change was made beside this one.
 
-OpenSTA on the final netlist with its SPEF and the flow's written SDC, at the slow corner with the SLVT SS libraries (`/tmp/hcg/shrink/sta_paths.tcl`), gives +229.2 ps on the full-cycle path into the PI filter, which now starts at seq.window_on (with fd.done, +239.1 ps) because the window's end selects the multiplier's operands, and ends at pi.band[2]. The same path started at fd.count with +241.3 ps in the flow run of the PI filter's half-cycle path. The half-cycle path from pi.pick[6] to pi.band[2] has +477.4 ps (+554.0 ps in that run, on the same PI filter), and the worst path into the sequencer ends at seq.offset_fine[8] with +1,116 ps.
+OpenSTA in OpenROAD on the final database with its SPEF and the flow's written SDC, at the slow corner with the SLVT SS libraries and propagated clocks, gives +229.2 ps on the full-cycle path into the PI filter, which now starts at seq.window_on (with fd.done, +239.1 ps) because the window's end selects the multiplier's operands, and ends at pi.band[2]. The same path started at fd.count with +241.3 ps in the flow run of the notes on the PI filter's half-cycle path. The half-cycle path from pi.pick[6] to pi.band[2] has +477.4 ps (+554.0 ps in that run, on the same PI filter), and the worst path into the sequencer ends at seq.offset_fine[8] with +1,116 ps.
