@@ -28,11 +28,22 @@ constexpr double code_edge = 20e-12;
 constexpr int band_periods = 4;
 constexpr int fine_periods = 10;
 constexpr int centre_periods = 4;
-constexpr double window_margin = 0.75;
+// counting starts at most half a period after the settle time, so a window must hold 4.5 or
+// 10.5 periods. the rest allows for the guess, which in the band tables at tt, ss and ff missed
+// by at most 0.5 %, and a window that still falls short is measured again in a deck of its own.
+// the fine deck keeps its longer tail: shifted by the shorter one, its windows fell elsewhere in
+// the ilfd's beat and the carry dnl at ff read 0.20 lsb instead of 0.08
+constexpr double window_margin = 0.6;
+constexpr double fine_margin = 0.75;
 constexpr int ilfd_code = 8;
 constexpr double max_step = 2e-12;
 
 constexpr double pi = 3.14159265358979323846;
+
+double tail(int periods)
+{
+    return periods < fine_periods ? window_margin : fine_margin;
+}
 
 double seconds_since(std::chrono::steady_clock::time_point start)
 {
@@ -91,7 +102,7 @@ std::vector<DcoPoint> sweep_once(const Corner& corner, const std::string& stem, 
     double t = start_time;
     for (double guess : guesses) {
         starts.push_back(t);
-        t += settle + (periods + window_margin) / guess;
+        t += settle + (periods + tail(periods)) / guess;
     }
     const double stop = t;
 
@@ -374,32 +385,34 @@ FineAnalysis analyse_fine(const std::vector<int>& codes, const std::vector<doubl
     return result;
 }
 
-namespace {
-
 // every unit is on at code 0 and off at the top code, however the banks are wired
-std::pair<double, double> measure_ends(const Corner& corner)
+DcoEnds measure_dco_ends(const Corner& corner)
 {
     const auto ends = sweep(corner, "dco_ends", {{0, 0}, {31, 255}}, {3e9, 7e9}, band_periods, fine_settle, 2e9);
     return {ends[0].frequency, ends[1].frequency};
 }
 
+DcoBands measure_dco_bands(const Corner& corner, int decks)
+{
+    return measure_dco_bands(corner, measure_dco_ends(corner), decks);
 }
 
-DcoBands measure_dco_bands(const Corner& corner, int decks)
+DcoBands measure_dco_bands(const Corner& corner, const DcoEnds& ends, int decks)
 {
     if (decks != 1 && decks != 2)
         throw Failure("the band table runs in one deck or two, not " + std::to_string(decks));
     const auto start = std::chrono::steady_clock::now();
     DcoBands result;
-
-    const auto [f_low, f_high] = measure_ends(corner);
+    const double f_low = ends.low;
+    const double f_high = ends.high;
 
     // with two decks, side by side and split where the guessed run times are equal
     std::vector<double> band_time(dco_bands, 0.0);
     double total = 0.0;
     for (int b = 0; b < dco_bands; ++b) {
         for (int fine : {0, 255})
-            band_time[b] += band_settle + (band_periods + window_margin) / guess_frequency(f_low, f_high, b, fine);
+            band_time[b] +=
+                band_settle + (band_periods + tail(band_periods)) / guess_frequency(f_low, f_high, b, fine);
         total += band_time[b];
     }
     int split = 1;
@@ -438,7 +451,7 @@ DcoBands measure_dco_bands(const Corner& corner, int decks)
 
 std::vector<DcoPoint> measure_dco_centres(const Corner& corner, int fine)
 {
-    const auto [f_low, f_high] = measure_ends(corner);
+    const auto [f_low, f_high] = measure_dco_ends(corner);
     std::vector<DcoCode> codes;
     std::vector<double> guesses;
     for (int b = 0; b < dco_bands; ++b) {
@@ -549,6 +562,36 @@ DcoFineSweep measure_dco_fine_all(const Corner& corner, const DcoBands& bands, c
             result.table_miss_lsb, std::fabs(1 / result.points[code].frequency - 1 / fine.table.at(code)) / lsb);
     result.seconds = seconds_since(start);
     return result;
+}
+
+DeckWork deck_work(const std::vector<std::string>& folders, std::filesystem::file_time_type since)
+{
+    namespace fs = std::filesystem;
+    DeckWork work;
+    for (const auto& folder : folders) {
+        for (const auto& entry : fs::directory_iterator(folder)) {
+            if (!entry.is_regular_file() || entry.path().extension() != ".log" || entry.last_write_time() < since)
+                continue;
+            std::istringstream lines(read_file(entry.path().string()));
+            long points = -1, iterations = -1;
+            for (std::string line; std::getline(lines, line);) {
+                const auto equals = line.find(" = ");
+                if (equals == std::string::npos)
+                    continue;
+                const std::string key = line.substr(0, equals);
+                if (key == "Transient timepoints")
+                    points = std::stol(line.substr(equals + 3));
+                else if (key == "Total iterations")
+                    iterations = std::stol(line.substr(equals + 3));
+            }
+            if (iterations < 0)
+                continue;
+            ++work.decks;
+            work.points += std::max(points, 0L);
+            work.iterations += iterations;
+        }
+    }
+    return work;
 }
 
 DcoTable measure_dco(const Corner& corner, double target)

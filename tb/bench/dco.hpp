@@ -2,6 +2,7 @@
 
 #include "bench.hpp"
 
+#include <filesystem>
 #include <string>
 #include <vector>
 
@@ -52,9 +53,19 @@ struct DcoTable {
     DcoFine fine;
 };
 
+// frequencies at code (0, 0) and (31, 255), which only size the windows of the other decks
+struct DcoEnds {
+    double low = 0.0;
+    double high = 0.0;
+};
+
+DcoEnds measure_dco_ends(const Corner& corner);
+
 // the band table and the fine table at the band holding target, on the real loads. the band
-// table runs in two decks side by side, or in one where another scale runs beside it
+// table runs in two decks side by side, or in one where another scale runs beside it. the
+// windows are sized from the ends, measured here unless given
 DcoBands measure_dco_bands(const Corner& corner, int decks = 2);
+DcoBands measure_dco_bands(const Corner& corner, const DcoEnds& ends, int decks = 2);
 DcoFine measure_dco_fine(const Corner& corner, const DcoBands& bands, double target = 8e9);
 DcoTable measure_dco(const Corner& corner, double target = 8e9);
 
@@ -109,6 +120,16 @@ struct DcoNoise {
 };
 
 DcoNoise measure_dco_noise(const Corner& corner, const DcoFine& fine);
+
+// time points and Newton iterations of every deck whose log in the folders was written since
+// a time, from the rusage lines that each deck prints at its end
+struct DeckWork {
+    int decks = 0;
+    long points = 0;
+    long iterations = 0;
+};
+
+DeckWork deck_work(const std::vector<std::string>& folders, std::filesystem::file_time_type since);
 
 // edge shifts of a kicked run against its reference, one step a kick, from the settled edges
 // between it and the next kick

@@ -260,7 +260,7 @@ std::string initial_conditions(const Corner& corner, const std::string& stem, bo
     bias += bench::code_sources("code", 4, 0, vdd);
     bias += "Xilfd inj code0 code1 code2 code3 out vdd 0 ilfd\n";
     bias += ".control\nset num_threads=1\ntran 1p 100p 0 1p uic\n";
-    bias += "wrdata " + stem + "_bias.txt v(xilfd.bn) v(xilfd.bp)\necho loop_deck_done\n.endc\n.end\n";
+    bias += "wrdata " + stem + "_bias.txt v(xilfd.bn) v(xilfd.bp)\nrusage totiter tranpoints\necho loop_deck_done\n.endc\n.end\n";
     bench::simulate(corner, stem + "_bias", bias, 1e-12);
     const meas::Waveform wave = bench::waveform(corner, stem + "_bias.txt", 100e-12);
     const double inj = stopped ? vdd : vdd / 2;
@@ -299,7 +299,7 @@ std::vector<StepResult> run_steps(const Corner& corner, const std::string& stem,
     deck += initial_conditions(corner, stem, starts_stopped);
 
     deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
-    deck += "wrdata " + stem + ".txt v(inj) v(out)\necho loop_deck_done\n.endc\n.end\n";
+    deck += "wrdata " + stem + ".txt v(inj) v(out)\nrusage totiter tranpoints\necho loop_deck_done\n.endc\n.end\n";
     bench::simulate(corner, stem, deck, maximum_step);
 
     const meas::Waveform wave = bench::waveform(corner, stem + ".txt", stop);

@@ -1,8 +1,10 @@
 #include "dco.hpp"
 
+#include <filesystem>
 #include <future>
 #include <iostream>
 #include <string>
+#include <vector>
 
 using namespace bench;
 
@@ -21,15 +23,19 @@ int main(int argc, char** argv)
             else
                 throw Failure("unknown argument " + word + " (--all-fine, --no-wire2)");
         }
+        const auto since = std::filesystem::file_time_type::clock::now();
         const Corner corner = read_corner();
         write_spiceinit(corner);
+        const Corner doubled = wire2 ? with_wire(corner, 2.0) : corner;
 
         // band tables at the corner's wire scale and at twice it, one deck each side by side, so
-        // the bench keeps to two simulations at a time
+        // the bench keeps to two simulations at a time. both are sized from the ends at the
+        // corner's own scale, which the doubled wire moves by less than 0.1 %
+        const DcoEnds ends = measure_dco_ends(corner);
         std::future<DcoBands> doubled_run;
         if (wire2)
-            doubled_run = std::async(std::launch::async, measure_dco_bands, with_wire(corner, 2.0), 1);
-        const DcoBands bands = measure_dco_bands(corner, wire2 ? 1 : 2);
+            doubled_run = std::async(std::launch::async, [&] { return measure_dco_bands(doubled, ends, 1); });
+        const DcoBands bands = measure_dco_bands(corner, ends, wire2 ? 1 : 2);
         const DcoBands bands_wire2 = wire2 ? doubled_run.get() : DcoBands{};
 
         for (const auto& point : bands.points)
@@ -87,6 +93,10 @@ int main(int argc, char** argv)
         print("l1mhz_dbc", noise.dbc(1e6));
         print("flicker_corner_mhz", noise.corner_frequency / 1e6);
         print("noise_seconds", noise.seconds);
+
+        const DeckWork work = deck_work(wire2 ? std::vector{corner.dir, doubled.dir} : std::vector{corner.dir}, since);
+        std::cout << "# ngspice work: " << work.decks << " decks, " << work.points << " time points, "
+                  << work.iterations << " Newton iterations\n";
     } catch (const std::exception& error) {
         std::cerr << "dco: " << error.what() << "\n";
         return 1;

@@ -28,6 +28,7 @@ Ren en_s en 1k
 set num_threads=1
 tran 1p @stop@ 0 MAXSTEP uic
 wrdata @data@ v(out) v(xdco.ring1) v(xdco.ring2) v(xdco.ring3)
+rusage totiter tranpoints
 echo loop_deck_done
 .endc
 .end

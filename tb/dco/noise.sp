@@ -32,6 +32,7 @@ Rsense sense 0 1e12 noisy=0
 .control
 set num_threads=1
 @points@
+rusage totiter
 echo loop_deck_done
 .endc
 .end

@@ -35,6 +35,7 @@ Ren en_s en 1k
 set num_threads=1
 tran 1p @stop@ 0 MAXSTEP uic
 wrdata @data@ v(out) i(vdco)
+rusage totiter tranpoints
 echo loop_deck_done
 .endc
 .end

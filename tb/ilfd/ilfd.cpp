@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <filesystem>
 #include <future>
 #include <iostream>
 #include <string>
@@ -140,8 +141,10 @@ int main(int argc, char** argv)
             wire2 = false;
         }
         const auto start = std::chrono::steady_clock::now();
+        const auto since = std::filesystem::file_time_type::clock::now();
         const bench::Corner corner = bench::read_corner();
         bench::write_spiceinit(corner);
+        const bench::Corner doubled = wire2 ? bench::with_wire(corner, 2.0) : corner;
 
         auto stage = start;
         auto lap = [&](const char* what) {
@@ -152,10 +155,10 @@ int main(int argc, char** argv)
         // a second thread takes the lock ranges at twice the wire scale and then the dco's band
         // table, neither of which the ilfd's own runs need, so two simulations run at a time
         auto side_run = std::async(std::launch::async, [&] {
-            Ranges doubled;
+            Ranges ranges;
             if (wire2)
-                doubled = measure_ranges(bench::with_wire(corner, 2.0));
-            return std::pair{doubled, band_table(corner)};
+                ranges = measure_ranges(doubled);
+            return std::pair{ranges, band_table(corner)};
         });
 
         const Ranges own = measure_ranges(corner);
@@ -187,11 +190,12 @@ int main(int argc, char** argv)
         const RatioScan scan = ratio_scan(corner, sar.low_code, free_running.at(sar.low_code));
         lap("ratio scan");
 
-        const auto [doubled, band_run] = side_run.get();
+        const auto [ranges_wire2, band_run] = side_run.get();
         const auto& table = band_run.centres;
         if (wire2) {
-            std::cout << "# wire 2, free-running frequencies: " << doubled.free_seconds << " s, beside the above\n";
-            std::cout << "# wire 2, lock ranges: " << doubled.lock_seconds << " s, beside the above\n";
+            std::cout << "# wire 2, free-running frequencies: " << ranges_wire2.free_seconds
+                      << " s, beside the above\n";
+            std::cout << "# wire 2, lock ranges: " << ranges_wire2.lock_seconds << " s, beside the above\n";
         }
         for (int band = 0; band < bench::dco_bands; ++band)
             std::cout << "# dco band " << band << " at fine " << centre_fine << ": " << table.at(band) / 1e9
@@ -226,12 +230,13 @@ int main(int argc, char** argv)
         double worst_input_wire2 = 0.0;
         SarPicks sar_wire2;
         if (wire2) {
-            for (const auto& range : doubled.ranges)
+            for (const auto& range : ranges_wire2.ranges)
                 std::cout << "# wire 2, code " << range.code << ": free-running " << range.free_running / 1e9
                           << " GHz, locks " << range.low / 1e9 << (range.low_open ? " or lower" : "") << " to "
                           << range.high / 1e9 << (range.high_open ? " or higher" : "") << " GHz\n";
-            margin_wire2 = ilfd::worst_margin_pct(doubled.ranges, lowest_channel, highest_channel, &worst_input_wire2);
-            sar_wire2 = sar_picks(doubled.free_running, doubled.ranges, "wire 2, ");
+            margin_wire2 =
+                ilfd::worst_margin_pct(ranges_wire2.ranges, lowest_channel, highest_channel, &worst_input_wire2);
+            sar_wire2 = sar_picks(ranges_wire2.free_running, ranges_wire2.ranges, "wire 2, ");
         }
 
         print("margin_pct", margin);
@@ -250,6 +255,11 @@ int main(int argc, char** argv)
             print("sar_margin_wire2_pct", sar_wire2.margin);
         }
         print("seconds", seconds_since(start));
+
+        const auto folders = wire2 ? std::vector{corner.dir, doubled.dir} : std::vector{corner.dir};
+        const bench::DeckWork work = bench::deck_work(folders, since);
+        std::cout << "# ngspice work: " << work.decks << " decks, " << work.points << " time points, "
+                  << work.iterations << " Newton iterations\n";
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "ilfd: " << error.what() << "\n";
