@@ -60,11 +60,11 @@ std::map<std::string, Field> fields(Blocks& b)
     return map;
 }
 
+// linear in period between the table entries around the code
 double period_at(const std::vector<double>& codes, const std::vector<double>& frequencies, double code)
 {
-    std::size_t i = 1;
-    while (i + 1 < codes.size() && code > codes[i])
-        ++i;
+    const auto above = std::lower_bound(codes.begin() + 1, codes.end() - 1, code);
+    const std::size_t i = above - codes.begin();
     const double t0 = 1.0 / frequencies[i - 1], t1 = 1.0 / frequencies[i];
     return t0 + (code - codes[i - 1]) / (codes[i] - codes[i - 1]) * (t1 - t0);
 }

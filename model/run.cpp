@@ -60,16 +60,34 @@ void start(Session& session, const RunOptions& options)
     session.logic->write_register(register_n2, options.n2);
 }
 
+// lock_cycle of the flags so far, counted as they come: rescanning every flag each
+// cycle costs the square of a run's length, 0.15 s for a start that never locks
+class HeldLock {
+public:
+    int add(bool locked)
+    {
+        run_ = locked ? run_ + 1 : 0;
+        if (found_ < 0 && run_ == lock_hold)
+            found_ = cycles_ - lock_hold + 1;
+        ++cycles_;
+        return found_;
+    }
+
+private:
+    int cycles_ = 0;
+    int run_ = 0;
+    int found_ = -1;
+};
+
 // cycles counted from reset release; lock must hold lock_hold cycles after it is declared
 int run_to_lock(Session& session, int max_cycles, CycleRecord* last = nullptr)
 {
-    std::vector<int> flag;
+    HeldLock held;
     for (int k = 0; k < max_cycles; ++k) {
         const CycleRecord record = session.step();
-        flag.push_back(record.logic.locked ? 1 : 0);
         if (last)
             *last = record;
-        const int found = lock_cycle(flag, lock_hold);
+        const int found = held.add(record.logic.locked);
         if (found >= 0)
             return found;
     }
@@ -149,12 +167,11 @@ ColdStartTrace cold_start_trace(const Blocks& blocks, const RunOptions& options,
     Session session(blocks, options);
     start(session, options);
     ColdStartTrace trace;
-    std::vector<int> flag;
+    HeldLock held;
     for (int k = 0; k < max_cycles; ++k) {
         trace.records.push_back(session.step());
-        flag.push_back(trace.records.back().logic.locked ? 1 : 0);
         if (trace.lock_cycle < 0)
-            trace.lock_cycle = lock_cycle(flag, lock_hold);
+            trace.lock_cycle = held.add(trace.records.back().logic.locked);
         else if (k >= trace.lock_cycle + lock_hold + after_lock)
             break;
     }
