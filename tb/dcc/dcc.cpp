@@ -30,25 +30,24 @@ constexpr int code_count = 32;
 constexpr double sigma_one_fin = 30e-3;
 const std::vector<std::string> mismatch_cells = {"dcc", "outbuf", "duty_det", "strongarm"};
 
-// search deck timing, from tb/dcc/search.sp: the first comparator clock is at 6.5 ns and
-// the tenth decision is read on the falling edge at 44.5 ns, when the final code is set
-constexpr double first_decision = 6.5e-9;
+// search deck timing, from tb/dcc/search.sp: the first comparator clock is at 2.5 ns and
+// the tenth decision is read on the falling edge at 40.5 ns, when the final code is set
+constexpr double first_decision = 2.5e-9;
 constexpr double reference_period = 4e-9;
 constexpr int decisions = 10;
-constexpr double final_from = 45.0e-9;
-constexpr double search_stop = 46.5e-9;
+constexpr double final_from = 41.0e-9;
+constexpr double search_stop = 42.5e-9;
 
-// the sweep holds each code for 1.4 ns and measures its last 0.75 ns
-constexpr double sweep_start = 1.5e-9;
-constexpr double sweep_hold = 1.4e-9;
+// the sweep holds each code for 1.3 ns, measures its last 0.75 ns and ends with the deck
+constexpr double sweep_hold = 1.3e-9;
+constexpr double sweep_start = search_stop - code_count * sweep_hold;
 constexpr double sweep_measured = 0.75e-9;
 
 constexpr double probe_stop = 1.5e-9;
 constexpr double probe_from = 0.6e-9;
 constexpr double probe_step = 2e-12;
 
-// a 4 ps limit gained little, because the edges of nine paths already hold the step near
-// 2.5 ps, and the run at tt stopped on a step too small at 42.5 ns
+// at 2.5 and 3 ps the detector's reading at ff strayed further from a 1 ps run than at 2 ps
 constexpr double search_step = 2e-12;
 
 std::string fill(std::string text, const std::map<std::string, std::string>& values)

@@ -26,12 +26,12 @@ Cout z vss 20f
 .ends
 
 * reference, reset and start
-* ref starts high, so its first falling edge comes at 0.5 ns. reset covers that edge and start
-* the one at 4.5 ns, which begins the search. the logic acts on falling edges only, so one
-* edge in reset is enough
+* ref starts high, so its first falling edge comes at 0.5 ns, and start covers that edge, which
+* begins the search. reset is a pulse before it, because verilator sees no falling edge on a
+* reset that is low from time zero
 Vref ref_a 0 pulse({vdd} 0 0.5n 30p 30p 1.97n 4n)
-Vrst rst_a 0 pwl(0 0 1n 0 1.02n {vdd})
-Vstart start_a 0 pwl(0 0 1n 0 1.02n {vdd} 5n {vdd} 5.02n 0)
+Vrst rst_a 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0 0.25n 0 0.27n {vdd})
+Vstart start_a 0 pwl(0 0 0.3n 0 0.32n {vdd} 1n {vdd} 1.02n 0)
 abridge [ref_a rst_a start_a] [d_ref d_rst d_start] tobits
 .model tobits adc_bridge(in_low=@LOW@ in_high=@HIGH@ rise_delay=1p fall_delay=1p)
 .model drive dac_bridge(out_low=0 out_high=@VDD@ t_rise=20p t_fall=20p)
@@ -59,6 +59,9 @@ Cw_sweep_n sweep_n 0 {1f*wire}
 .save @SAVED@
 .control
 set num_threads=1
+* with any xspice a device ngspice cuts trtol from 7 to 1 for the whole deck. the bridges and
+* the logic integrate nothing, so the default of every deck without them is restored
+set xtrtol=7
 tran 1p @STOP@ 0 MAXSTEP uic
 wrdata @DATA@ @SAVED@
 echo loop_deck_done
