@@ -67,7 +67,7 @@ The model simulates a microsecond in about 0.5 ms of CPU, against 47,000 s for t
 
 ## Bench time
 
-The bench makes every block measurement itself. The DCO, the ILFD and the TDC share nothing, so their measurements run side by side, and the DCO's own decks run two at a time. The budget is 6 core-minutes a corner. The table below is from the bench before the measurements ran side by side.
+The bench makes every block measurement itself. The DCO, the ILFD and the TDC share nothing, so their measurements run side by side, and the DCO's own decks run two at a time. The plan's budget is 10 core-minutes a corner, and the fine-unit fault reruns the whole bench at every corner. The table below is from the bench before the measurements ran side by side.
 
 | part | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
@@ -87,13 +87,74 @@ With the cheaper DCO and ILFD measurements (notes on the DCO and ILFD benches), 
 | measurements one after another | 197 | 211 | 313 | 12 min 8 s | 14 min 57 s |
 | measurements side by side | 155 | 184 | 306 | 5 min 13 s | 13 min 6 s |
 
-The bench is still about twice its CPU budget, most of it in the TDC staircases and the DCO's decks.
+The CPU time of a deck moves with the other work on the machine (below), so these figures compare only roughly with the ones that follow.
+
+### Cost by part
+
+The CPU time of every ngspice run was taken with `/usr/bin/time`, through a wrapper placed ahead of ngspice on the search path for these runs only, and the rest of `cpu_s` is the bench's own process: the model and the reading of the waveforms. The runs below were made with `make run-bench COMMAND=build/model/bench CORNER=<corner> RUN=/tmp/hcg/model/<run>` at commit 220b326, the fault on a copy of that commit with `tests/faults/fine-unit.patch` applied. Times are CPU seconds.
+
+| part | tt | ss | fine-unit fault, tt |
+|---|---|---|---|
+| DCO: end codes | 5.6 | 2.8 | 3.8 |
+| DCO: band table, two decks | 111.0 | 79.3 | 110.1 (7 windows run again) |
+| DCO: fine table, two decks | 29.6 | 28.9 | 36.3 |
+| DCO: charge kicks, two transients | 31.2 | 34.5 | 39.5 |
+| DCO: .noise at 36 bias points, two decks | 3.4 | 4.7 | 5.0 |
+| ILFD: free-running | 21.7 | 11.2 | 12.5 |
+| ILFD: lock ranges, three rounds | 71.5 | 84.8 | 59.5 |
+| ILFD: divide-by-3 scan | 22.1 | 22.6 | 29.4 |
+| ILFD: five bias runs | 0.5 | 0.4 | 0.4 |
+| TDC: coarse staircase, 16 samples | 77.0 | 47.1 | 78.6 |
+| TDC: fine samples, 24 | 70.3 | 112.7 | 86.5 |
+| ngspice in all | 443.9 | 429.1 | 461.7 |
+| the bench's own process | 4.5 | 7.5 | 116.4 |
+| cpu_s | 448.4 | 436.6 | 578.0 |
+
+The model's own CPU by part was measured by a small program that calls the model's runs on the block records of the same runs (`blocks.txt` in each run folder), before and after the change below:
+
+| part | tt, before | tt, after | ss, before | ss, after | fault, before | fault, after |
+|---|---|---|---|---|---|---|
+| bandwidth: 3 channels of 8 step runs | 0.21 | 0.07 | 0.23 | 0.07 | 0.72 | 0.04 |
+| jitter: two runs of 2^18 cycles after lock | 0.80 | 0.40 | 0.72 | 0.43 | 0.44 | 0.16 |
+| 1,120 cold starts | 4.83 | 1.61 | 4.76 | 1.88 | 161.6 | 11.2 |
+| drift: two runs of 125,000 cycles | 0.13 | 0.10 | 0.19 | 0.10 | 0.50 | 0.02 |
+
+Note that the same decks cost more or less CPU with the other work on the machine. The run at tt after the change simulated exactly the decks of the run before (every waveform file had the same number of time points and the block record was identical), yet ngspice took 568.3 s against 443.9 s, with other runs on the machine in both. Single decks moved by up to 73 % (the TDC's fine samples 70.3 s and 120.1 s, the DCO's reference transient 15.4 s and 26.6 s), so a bench's `cpu_s` holds to about 30 % only. A sign-off run keeps every core busy as well.
+
+### Attempt 1: the model's lock detection and fine table
+
+Each cycle of a run to lock rescanned every lock flag of the run so far, so a start cost the square of its length, and a start that never locks (20,000 cycles) cost about 0.15 s. With the fine-unit fault 1,030 of the 1,120 cold starts never lock. The fine table was also searched code by code for every cycle. The flag's run is now counted as the cycles come, and the table is searched by bisection (commit 9f3a343). Rerun on the records of the runs above, the model printed every line as before at tt, ss and with the fault, and so did `--plot-data` at tt. The whole bench was run again from a copy of commit 9f3a343 (same command, runs `a1-tt`, `a1-ss`, `a1-ff` and, with the patch, `a1-fault-tt`):
+
+| figure | tt | ss | ff | fine-unit fault, tt |
+|---|---|---|---|---|
+| bw_mhz | 5.26966 | 4.10406 | 6.29255 | 43.0668 (linear loop) |
+| peaking_db | 1.13799 | 1.24769 | 0.876587 | 1.67874 |
+| jitter_ps | 1.74124 | 2.20292 | 1.44242 | 1.84024 (linear loop) |
+| lock_us | 17.664 | 19.924 | 18.82 | 80 |
+| cold_start_failures | 0 | 0 | 0 | 1,030 |
+| false_lock_distance_bands | 14.1047 | 12.9468 | 14.1213 | 14.059 |
+| drift_lost_lock | 0 | 0 | 0 | 1 |
+| ngspice CPU (s) | 568.3 | 451.3 | 571.8 | 594.4 |
+| the bench's own process (s) | 4.1 | 4.2 | 5.0 | 13.6 |
+| cpu_s | 572.4 | 455.5 | 576.8 | 608.0 |
+
+At tt, ss and with the fault every figure is the one the run before the change printed, on an identical block record. ff was not run before the change, and its figures match those of the clean-clone sign-off run of commit 7a04479 (6.29 MHz, 0.88 dB, 1.44 ps, 18.8 us). The fault still fails bandwidth_high (43.1 MHz against 6.5). Outside ngspice the fault's run at tt now takes 13.6 s of CPU instead of 116.4 s, and the healthy bench 4 to 5 s instead of 4.5 to 7.5 s.
+
+### Attempt 2: a shorter divide-by-3 scan
+
+The scan holds each of its 17 inputs for 4 ns and judges the last 2 ns. A program outside the bench ran the scan alone at tt for code 5 with its own steps, and the same scan with steps of 4 and of 6 output cycles (half of each for settling), a third and a half of the time. The shorter steps changed the verdicts. With 4 cycles the step at 8.41 GHz was judged a divide by 3 (phase spread 0.029 over its two checked cycles, against the tolerance of 0.03), and with 6 cycles the step at 7.50 GHz was not (phase spread 0.051). The range read 7.495 to 8.413 GHz and 7.648 to 8.260 GHz against 7.495 to 8.260 GHz, so the scan keeps its 4 ns steps. The three decks took 44.2, 13.8 and 19.8 s of CPU on a busy machine.
+
+### Where the cost lies
+
+Every run of the healthy bench after the change stayed under 10 core-minutes (455 to 577 s at tt, ss and ff), with the decks at 99 % of it. The fault's run took 608 s, 594 s of it in decks that had cost 462 s in the run before the change. The largest parts are the TDC's two decks (a third or more), the DCO's band table and the ILFD's lock ranges. Because the decks' CPU grows by up to a third on a busy machine, the bench and its fault can pass 10 core-minutes inside a full sign-off run. Further savings lie in the shared block measurements, which the DCO, ILFD and loop benches use as well.
 
 ## Planted fault
 
 `tests/faults/fine-unit.patch` builds the fine bank from a unit of twelve fins instead of three. On a copy of the project with the patch applied, the model bench at tt measured K_fine 6.8 MHz a code and W 45. With the logic's gains of that time (330 and 7) the loop rang at N2 = 10 (59 MHz, 7.6 dB fitted) and did not hold lock at N2 = 13 and 16, and the bench exited with status 1 after 1,368 s without printing bw_mhz, which sign-off counts as a fault not caught.
 
 The model was rerun by `build/model/model` on the block figures that run recorded, with the logic at its present defaults. No channel held lock for the step, so bw_mhz = 43.9 and peaking_db = 1.85 came from the linear loop (alpha 0.43 at N2 = 16, a loop that settles), 853 of 1,120 cold starts never held lock (lock_us = 80, cold_start_failures = 853), drift_lost_lock = 1, and the model exited with status 0. bandwidth_high therefore fails with the fault, and so do the lock time and drift rows. The whole model bench was then run on a new copy with the patch applied (`make run-bench COMMAND=build/model/bench CORNER=tt RUN=/tmp/hcg/tune/fault-tt`, new block measurements). It printed the same figures (bw_mhz = 43.9, peaking_db = 1.85, jitter_ps = 1.88 from the linear loop, lock_us = 80 with 853 failed starts, drift_lost_lock = 1) and exited with status 0 after 1,741 s of wall time (1,986 s of CPU, 335 s of it in the model).
+
+On a copy of commit 9f3a343 with the patch applied, the bench at tt (`make run-bench COMMAND=build/model/bench CORNER=tt RUN=/tmp/hcg/model/a1-fault-tt`) measured K_fine 6.81 MHz a code and W 44.9, printed bw_mhz = 43.0668 and peaking_db = 1.679 from the linear loop, jitter_ps = 1.840 from the linear loop, lock_us = 80 with 1,030 failed starts and drift_lost_lock = 1, and exited with status 0 after 608 s of CPU, 13.6 s of it outside ngspice (Bench time).
 
 ## Phase-step response for the loop bench
 
