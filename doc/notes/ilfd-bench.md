@@ -34,6 +34,9 @@ The bench keeps two simulations running. One thread runs the ILFD's own runs at 
 | loaded_failures | divider-check points that do not divide by 2 |
 | divide3_low_ghz, divide3_high_ghz | lowest and highest input of the ratio scan that divides by 3 |
 | seconds | wall time of the bench |
+| cpu_s | user and system time of the bench and every ngspice run |
+
+Every deck prints its time points and Newton iterations (`rusage`) before its end, and the bench adds them up over the decks of the run in a comment line (`# ngspice work`), a measure of its cost that does not depend on the load of the machine.
 
 ## Band centres
 
@@ -81,7 +84,36 @@ Earlier runs, before the band centres, at a lighter load:
 | ss | 8.1 min | 11.0 min | 202 s | 22 s | 190 s | 39 s | 35 s |
 | ff | 6.4 min | 8.9 min | 180 s | 21 s | 129 s | 26 s | 24 s |
 
-The plan gives the bench about 4 core-minutes a corner. The ILFD's own runs take 3.3 to 4.8 of them at a light load, all at a 2 ps maximum step. The free-running deck took 3.2 Newton iterations a time point, and device evaluation was 15.7 s of its 17.0 s of analysis.
+The plan gave the bench about 4 core-minutes a corner when these runs were made. The ILFD's own runs took 3.3 to 4.8 of them at a light load, all at a 2 ps maximum step. The free-running deck took 3.2 Newton iterations a time point, and device evaluation was 15.7 s of its 17.0 s of analysis.
+
+### Under the core pool
+
+Every ngspice run of the benches now takes a core from a pool shared by the whole machine, so the benches never run more simulations than there are cores. Runs of `make run-bench COMMAND=build/tb/ilfd` in that setting, beside other benches (load average 5 to 12 on 8 cores), with `cpu_s` from the bench and the time points and Newton iterations from its decks:
+
+| corner | commit | cpu_s | time points | Newton iterations |
+|---|---|---|---|---|
+| ss | a069901 | 271 | 289,277 | not reported |
+| tt | a069901 | 268 | 253,604 | not reported |
+| ss | 3c4fbc4 | 287 | 288,762 | 926,526 |
+| tt | 3c4fbc4 | 309 | 253,174 | 838,545 |
+| ff | 3c4fbc4 | 286 | 229,876 | 776,467 |
+
+The bench takes 4.5 to 5.1 core-minutes a corner against the plan's 8. The same decks took about half the CPU time of the last three rows of the first table, and the CPU time of a point moved by up to a fifth between these runs alone, so the time points and iterations are the measure to compare.
+
+The iterations of the run at tt, each deck kind weighted by its CPU time an iteration (0.22 ms for the ILFD's decks, 0.63 ms for the band centres and 1.47 ms for the divider check, from single decks at ss), put 57 % of the cost in the lock ranges at both scales, 18 % in the band centres with their ends deck, 11 % in the free-running runs, 8 % in the divider check and 6 % in the ratio scan. Commit 3c4fbc4 ends the band-centre windows 0.6 of a period after their four periods, as the DCO bench's band windows do, which saves about 400 time points, and moves map_error_bands by less than 0.0004 band. Every lock range and every other figure was the same as at commit a069901, at ss and at tt:
+
+| figure | ss | tt | ff, 3c4fbc4 |
+|---|---|---|---|
+| margin_pct (input, GHz) | 28.22 (6.46) | 29.55 (7.90) | 29.42 (6.50) |
+| sar_margin_pct | 28.66 | 29.05 | 29.42 |
+| margin_wire2_pct (input, GHz) | 25.68 (8.00) | 29.57 (7.82) | 29.23 (6.87) |
+| sar_margin_wire2_pct | 25.68 | 31.00 | 26.86 |
+| map_error_bands, map_offset_mean | 0.993, -0.802 | 0.898, -0.838 | 0.742, -0.202 |
+| centre_offset | 0.082 | 0.039 | 0.040 |
+| open_edge_codes, loaded_failures | 0, 0 | 0, 0 | 1, 0 |
+| divide3_low_ghz, divide3_high_ghz | 7.393, 8.009 | 7.648, 8.285 | 7.480, 7.480 |
+
+No cut of the lock ranges was taken. Their probes are the search, each locks or not on the numerical detail of its run (see Step size), and a change to the lock decks moves edges by a probe. A looser tolerance was tried on the first 8.8 ns of the free-running deck at ss: `reltol` 2e-3 gave 13,553 Newton iterations against 13,644, `abstol` 1e-10 12,281, and `abstol` 1e-10 with `vntol` 1e-5 11,564, 15 % fewer for the same 4,435 points. It was not taken, because a current tolerance of 100 pA loosens the coupling-capacitor gates, which only their bias network holds, and an edge of the lock ranges moves on far less numerical detail than that. The band centres' 250 ps of settling stays as well. From the band-centre deck of the DCO bench's settling study at ss (notes on the DCO bench), 200 ps would read them up to 67 ppm off instead of 63 and save about 1 % of the bench.
 
 ## Step size
 
