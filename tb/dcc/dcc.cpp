@@ -38,9 +38,11 @@ constexpr int decisions = 10;
 constexpr double final_from = 41.0e-9;
 constexpr double search_stop = 42.5e-9;
 
-// the sweep holds each code for 1.3 ns, measures its last 0.75 ns and ends with the deck
+// the sweep holds each code for 1.3 ns, measures its last 0.75 ns and ends with the deck.
+// its code edges sit 0.63 ps early, off the grid of a 1 ps rerun: that rerun at ff stopped
+// on a step too small where an edge fell on one of its points
 constexpr double sweep_hold = 1.3e-9;
-constexpr double sweep_start = search_stop - code_count * sweep_hold;
+constexpr double sweep_start = search_stop - code_count * sweep_hold - 0.63e-12;
 constexpr double sweep_measured = 0.75e-9;
 
 constexpr double probe_stop = 1.5e-9;
