@@ -18,9 +18,6 @@ constexpr int drift_cycles = 125000;
 constexpr double drift_bands = 3.0;
 constexpr double drift_margin = 0.5;
 
-// transistor deck: about 47 ms of CPU a time point at about 1 ps steps
-constexpr double transistor_seconds_per_microsecond = 47e-3 * 1e6;
-
 std::string fixed(double value, int digits)
 {
     std::ostringstream text;
@@ -259,10 +256,7 @@ bool report(const Blocks& blocks, std::ostream& out)
     });
 
     part("speed", [&] {
-        const double model_cost = simulated_seconds_per_microsecond();
-        out << "# model: " << fixed(model_cost * 1e3, 3) << " ms of CPU a simulated microsecond, against "
-            << transistor_seconds_per_microsecond << " s for the transistor deck (47 ms a time point, 1e6 points at 1 ps)\n";
-        figure(out, "speed_ratio", transistor_seconds_per_microsecond / model_cost);
+        figure(out, "model_cpu_s_per_us", simulated_seconds_per_microsecond());
     });
     return complete;
 }

@@ -14,6 +14,12 @@ Nn4 qb ck q1 VSS nmos_lvt l=40n nfin=1 $ long and weak to keep the dip on a high
 Nn5 q1 y VSS VSS nmos_lvt l=40n nfin=1 $ long and weak, same reason
 Cw_x x VSS {0.15f*wire}
 Cw_y y VSS {0.15f*wire}
+* the kit's device cards give a diffusion no capacitance of its own, so a node between two
+* series devices held only 0.024 fF of gate overlap and the loop deck at ff went to NaN on the
+* divider's edges at a 2 ps step. every such node in this file carries 0.05 fF of diffusion
+Cd_x1 x1 VSS 0.05f
+Cd_y1 y1 VSS 0.05f
+Cd_q1 q1 VSS 0.05f
 .ends
 
 * static positive-edge flip-flop with asynchronous clear (rst high gives q low)
@@ -43,6 +49,12 @@ Nn10 s1b q VSS VSS nmos_lvt l=20n nfin=1 $ minimum keeper
 Cw_m1 m1 VSS {0.15f*wire}
 Cw_m2 m2 VSS {0.15f*wire}
 Cw_s1 s1 VSS {0.15f*wire}
+Cd_m1a m1a VSS 0.05f
+Cd_m1b m1b VSS 0.05f
+Cd_m2a m2a VSS 0.05f
+Cd_qa qa VSS 0.05f
+Cd_s1a s1a VSS 0.05f
+Cd_s1b s1b VSS 0.05f
 .ends
 
 .subckt tspc_div_inv a y VDD VSS
@@ -55,6 +67,7 @@ Np1 ya a VDD VDD pmos_lvt l=20n nfin=1 $ minimum, logic has slack at 4 GHz
 Np2 y b ya VDD pmos_lvt l=20n nfin=1 $ minimum
 Nn1 y a VSS VSS nmos_lvt l=20n nfin=1 $ minimum
 Nn2 y b VSS VSS nmos_lvt l=20n nfin=1 $ minimum
+Cd_ya ya VSS 0.05f
 .ends
 
 .subckt tspc_div_nand3 a b c y VDD VSS
@@ -64,6 +77,8 @@ Np3 y c VDD VDD pmos_lvt l=20n nfin=1 $ minimum
 Nn1 y a ya VSS nmos_lvt l=20n nfin=1 $ minimum, logic has slack at 4 GHz
 Nn2 ya b yb VSS nmos_lvt l=20n nfin=1 $ minimum
 Nn3 yb c VSS VSS nmos_lvt l=20n nfin=1 $ minimum
+Cd_ya ya VSS 0.05f
+Cd_yb yb VSS 0.05f
 .ends
 
 * y = not((a and b) or (c and d))
@@ -76,6 +91,9 @@ Nn1 y a yb VSS nmos_lvt l=20n nfin=1 $ minimum
 Nn2 yb b VSS VSS nmos_lvt l=20n nfin=1 $ minimum
 Nn3 y c yc VSS nmos_lvt l=20n nfin=1 $ minimum
 Nn4 yc d VSS VSS nmos_lvt l=20n nfin=1 $ minimum
+Cd_ya ya VSS 0.05f
+Cd_yb yb VSS 0.05f
+Cd_yc yc VSS 0.05f
 .ends
 
 * y = not(a or b or (c and d))
@@ -88,6 +106,9 @@ Nn1 y a VSS VSS nmos_lvt l=20n nfin=1 $ minimum
 Nn2 y b VSS VSS nmos_lvt l=20n nfin=1 $ minimum
 Nn3 y c yc VSS nmos_lvt l=20n nfin=1 $ minimum
 Nn4 yc d VSS VSS nmos_lvt l=20n nfin=1 $ minimum
+Cd_ya ya VSS 0.05f
+Cd_yb yb VSS 0.05f
+Cd_yc yc VSS 0.05f
 .ends
 
 * y = not((a or b) and c)
@@ -98,6 +119,8 @@ Np3 y c VDD VDD pmos_lvt l=20n nfin=1 $ minimum
 Nn1 y a yc VSS nmos_lvt l=20n nfin=1 $ minimum
 Nn2 y b yc VSS nmos_lvt l=20n nfin=1 $ minimum
 Nn3 yc c VSS VSS nmos_lvt l=20n nfin=1 $ minimum
+Cd_ya ya VSS 0.05f
+Cd_yc yc VSS 0.05f
 .ends
 
 .subckt tspc_div clk n0 n1 n2 n3 sync div divq_i divq_q VDD VSS

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <ctime>
 #include <fstream>
 #include <future>
 #include <iostream>
@@ -51,6 +52,7 @@ constexpr int first_sample_edge = enable_edge + start_cycles;
 
 constexpr int settle_cycles = 72;
 constexpr int transistor_cycles = 10;
+constexpr int speed_cycles = 25000;
 constexpr int lock_hold_cycles = 32;
 // first guess of W for the coarse search; the bench measures W at the chosen band
 constexpr double band_step_guess = 180.0;
@@ -580,6 +582,8 @@ SettleResult settling_run(const Corner& corner, Presets presets, const std::stri
 }
 
 struct TransistorResult {
+    double cpu_s = 0;
+    double simulated_s = 0;
     int correct = 0;
     int count_min = 0;
     int count_max = 0;
@@ -592,8 +596,37 @@ struct TransistorResult {
     std::vector<double> errors;
 };
 
+// ngspice's own rusage figures are wall times, so the deck reads its process's user and system
+// time from /proc through this script, which walks up from its shell to ngspice
+const char* const ngspice_cpu_script =
+    "pid=$$\n"
+    "while [ \"$pid\" -gt 1 ] && [ \"$(cat /proc/$pid/comm)\" != ngspice ]; do\n"
+    "    pid=$(cut -d ' ' -f 4 /proc/$pid/stat)\n"
+    "done\n"
+    "[ \"$pid\" -gt 1 ] || exit 1\n"
+    "awk -v tick=\"$(getconf CLK_TCK)\" '{ print ($14 + $15) / tick }' /proc/$pid/stat > \"$1\"\n";
+
+// CPU seconds of the ngspice process up to the end of its analysis
+double ngspice_cpu(const Corner& corner, const std::string& file)
+{
+    std::ifstream in(corner.dir + "/" + file);
+    double seconds = NAN;
+    if (!(in >> seconds) || !(seconds > 0))
+        throw Failure(file + " holds no CPU time of the ngspice run");
+    return seconds;
+}
+
+int time_points(const Corner& corner, const std::string& log)
+{
+    std::smatch match;
+    const std::string text = read_file(corner.dir + "/" + log);
+    if (!std::regex_search(text, match, std::regex("Transient timepoints = ([0-9]+)")))
+        throw Failure(log + " gives no count of time points");
+    return std::stoi(match[1]);
+}
+
 std::string transistor_deck(const Corner& corner, const std::string& library, double shift, int cycles, double stop,
-                            const std::string& data)
+                            const std::string& data, const std::string& cpu)
 {
     const auto edges = reference_edges(first_sample_edge + cycles + 1, shift);
     std::string deck = preamble(corner, "closed loop on transistors", true, false);
@@ -609,6 +642,7 @@ std::string transistor_deck(const Corner& corner, const std::string& library, do
     deck += logic_instance(library, corner.vdd, true);
     deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
     deck += "wrdata " + data + " v(ref_in) v(div) v(dco_out) v(spine) i(Vsupply) v(fine_code) v(lock_a)\n";
+    deck += "rusage tranpoints\nshell sh ngspice_cpu.sh " + cpu + "\n";
     deck += "echo loop_deck_done\n.endc\n.end\n";
     return deck;
 }
@@ -619,8 +653,11 @@ double place_reference(const Corner& corner, Presets& presets, const std::string
                        const std::shared_future<TdcFigures>& tdc)
 {
     const double probe_stop = nominal_edge(first_sample_edge) - 0.5e-9;
-    simulate(corner, "transistor_probe", transistor_deck(corner, library, 0.0, 0, probe_stop, "transistor_probe.txt"),
+    simulate(corner, "transistor_probe",
+             transistor_deck(corner, library, 0.0, 0, probe_stop, "transistor_probe.txt", "transistor_probe_cpu.txt"),
              2e-12);
+    std::cout << ("# placement pass: " + number(ngspice_cpu(corner, "transistor_probe_cpu.txt")) + " s of CPU, " +
+                  std::to_string(time_points(corner, "transistor_probe.log")) + " time points\n");
     meas::Waveform wave = waveform(corner, "transistor_probe.txt", probe_stop);
     const double settle_from = probe_stop - 3e-9;
     auto dco_edges = meas::in_window(rising(wave, 2, corner.vdd / 2), {settle_from, probe_stop});
@@ -637,11 +674,18 @@ TransistorResult transistor_run(const Corner& corner, const Presets& presets, co
 {
     const auto edges = reference_edges(first_sample_edge + transistor_cycles + 1, shift);
     const double stop = edges.back() + 0.5e-9;
-    simulate(corner, "transistor", transistor_deck(corner, library, shift, transistor_cycles, stop, "transistor.txt"),
+    simulate(corner, "transistor",
+             transistor_deck(corner, library, shift, transistor_cycles, stop, "transistor.txt", "transistor_cpu.txt"),
              2e-12);
     meas::Waveform wave = waveform(corner, "transistor.txt", stop);
 
     TransistorResult result;
+    result.cpu_s = ngspice_cpu(corner, "transistor_cpu.txt");
+    result.simulated_s = stop;
+    const int points = time_points(corner, "transistor.log");
+    std::cout << ("# transistor run: " + number(result.cpu_s) + " s of CPU for " + number(stop * 1e9) + " ns, " +
+                  std::to_string(points) + " time points, " + number(1e3 * result.cpu_s / points) +
+                  " ms a time point\n");
     const double start = edges[first_sample_edge];
     const double end = edges.back();
     auto ref_rising = meas::in_window(rising(wave, 0, corner.vdd / 2), {start - 1e-10, end + 1e-10});
@@ -703,23 +747,37 @@ TransistorResult transistor_run(const Corner& corner, const Presets& presets, co
 
 }
 
+struct StepComparison {
+    double error_percent = 0;
+    double model_cpu_s = 0;
+    double model_simulated_s = 0;
+};
+
+double thread_cpu_seconds()
+{
+    timespec now{};
+    clock_gettime(CLOCK_THREAD_CPUTIME_ID, &now);
+    return now.tv_sec + 1e-9 * now.tv_nsec;
+}
+
 // the model from the same presets and the same start lateness, against the transistor
 // run's error at each reference edge from the first sample on, in percent of the 30 ps step
-double step_error_percent(const Corner& corner, const Presets& presets, const TransistorResult& tran)
+StepComparison compare_step(const Corner& corner, const Presets& presets, const TransistorResult& tran)
 {
     const int band_step = std::isnan(presets.band_step) ? static_cast<int>(band_step_guess)
                                                         : static_cast<int>(std::lround(presets.band_step));
+    std::string lines;
 
-    // the ring's simulated frequency falls by about 0.07 % from a 1 ps to a 2 ps maximum step, and
-    // the whole deck reruns at 1 ps where 2 ps fails, so the table is scaled to the run's own DCO
-    // at the preset; otherwise the offset adds a phase ramp of up to 3 ps a cycle
+    // the fine table comes from a deck of the DCO and its loads alone, and the ring's simulated
+    // frequency moves by up to 0.07 % with the deck and its step, so the table is scaled to the run's
+    // own DCO at the preset; otherwise the offset adds a phase ramp of up to 3 ps a cycle
     const double scale = tran.dco_at_preset / table_frequency(presets, presets.fine);
     std::vector<double> frequencies;
     for (double f : presets.table_frequencies)
         frequencies.push_back(f * scale);
-    std::cout << "# model table scaled by " << number(scale) << " to the transistor run's DCO at fine "
-              << presets.fine << " (" << number(tran.dco_at_preset / 1e9) << " GHz, "
-              << number((scale - 1) * table_frequency(presets, presets.fine) / 1e6) << " MHz above the table)\n";
+    lines += "# model table scaled by " + number(scale) + " to the transistor run's DCO at fine " +
+             std::to_string(presets.fine) + " (" + number(tran.dco_at_preset / 1e9) + " GHz, " +
+             number((scale - 1) * table_frequency(presets, presets.fine) / 1e6) + " MHz above the table)\n";
 
     const model::Blocks blocks = model::one_band_blocks(
         presets.band, presets.table_codes, frequencies, band_step, presets.tdc.step,
@@ -730,16 +788,28 @@ double step_error_percent(const Corner& corner, const Presets& presets, const Tr
     start.fine = presets.fine;
     start.ilfd_code = presets.ilfd;
     start.gains = {wrapper_default(corner, "KP_AT_16"), wrapper_default(corner, "KI_AT_16")};
-    const auto predicted = model::phase_step_response(blocks, start, static_cast<int>(tran.errors.size()),
-                                                      -tran.errors.front(), corner.dir + "/model_logic", corner.root);
+
+    // the step response runs on for 100 us so that loading the logic (about 2 ms) does not set
+    // its CPU time a microsecond; only its first cycles are compared. the logic's build is a
+    // child process and stays out of this thread's time
+    StepComparison comparison;
+    const double cpu_start = thread_cpu_seconds();
+    const auto predicted = model::phase_step_response(blocks, start, speed_cycles, -tran.errors.front(),
+                                                      corner.dir + "/model_logic", corner.root);
+    comparison.model_cpu_s = thread_cpu_seconds() - cpu_start;
+    comparison.model_simulated_s = predicted.size() * reference_period;
 
     double worst = 0;
     for (std::size_t k = 0; k < tran.errors.size() && k < predicted.size(); ++k) {
-        std::cout << "# step response cycle " << k << ": transistors " << tran.errors[k] * 1e12 << " ps, model "
-                  << predicted[k] * 1e12 << " ps\n";
+        lines += "# step response cycle " + std::to_string(k) + ": transistors " + number(tran.errors[k] * 1e12) +
+                 " ps, model " + number(predicted[k] * 1e12) + " ps\n";
         worst = std::max(worst, std::fabs(predicted[k] - tran.errors[k]));
     }
-    return 100.0 * worst / phase_step;
+    if (predicted.size() < tran.errors.size())
+        throw Failure("the model's step response is shorter than the transistor run");
+    std::cout << lines;
+    comparison.error_percent = 100.0 * worst / phase_step;
+    return comparison;
 }
 
 int main()
@@ -749,6 +819,7 @@ int main()
     try {
         const Corner corner = read_corner();
         write_spiceinit(corner);
+        write_file(corner.dir + "/ngspice_cpu.sh", ngspice_cpu_script);
         const double target = divide_ratio / reference_period;
 
         // figure lines go out in one write at the end, so that no comment line of a thread
@@ -783,40 +854,50 @@ int main()
         presets.ilfd = ilfd_code.get();
 
         // the lock check and the logic build both need only the presets
-        auto divides = std::async(std::launch::async, [&] {
-            StageTimer timer("ilfd lock check");
-            check_ilfd_divides(corner, presets);
-        });
+        std::shared_future<void> divides = std::async(std::launch::async, [&] {
+                                               StageTimer timer("ilfd lock check");
+                                               check_ilfd_divides(corner, presets);
+                                           }).share();
         std::string library;
         {
             StageTimer timer("logic build");
             library = build_logic(corner, presets);
         }
+
+        // the placement pass starts beside the lock check, and the transistor run waits for that
+        // check and the TDC's set point only once the placement exists
+        auto transistors = std::async(std::launch::async, [&, own = presets, divides, tdc]() mutable {
+            double shift = 0;
+            {
+                StageTimer timer("placement pass");
+                shift = place_reference(corner, own, library, tdc);
+            }
+            divides.get();
+            TransistorResult tran;
+            {
+                StageTimer timer("transistor run");
+                tran = transistor_run(corner, own, library, shift);
+            }
+            StageTimer timer("model step response");
+            return std::make_pair(tran, compare_step(corner, own, tran));
+        });
+
         try {
             divides.get();
         } catch (const Miss& miss) {
             tdc.wait();
+            transistors.wait();
             figure("ilfd_divides", 0);
             std::cout << ("# " + std::string(miss.what()) + "\n" + figures);
             return 0;
         }
         figure("ilfd_divides", 1);
 
-        // the settling run places its own reference from a behavioural probe, and the placement
-        // pass needs no TDC figure until its run ends, so both start now, each on a copy of the
-        // presets that takes the TDC figures when it needs them
+        // the settling run places its own reference from a behavioural probe and takes the TDC
+        // figures on its own copy of the presets when it needs them
         auto settling = std::async(std::launch::async, [&, own = presets] {
             StageTimer timer("settling run");
             return settling_run(corner, own, library, 0.0, tdc);
-        });
-        auto transistors = std::async(std::launch::async, [&, own = presets]() mutable {
-            double shift = 0;
-            {
-                StageTimer timer("placement pass");
-                shift = place_reference(corner, own, library, tdc);
-            }
-            StageTimer timer("transistor run");
-            return transistor_run(corner, own, library, shift);
         });
 
         presets.tdc = tdc.get();
@@ -840,7 +921,7 @@ int main()
                       std::to_string(wrapper_default(corner, "KI_AT_16")) + "; " + number(gain.ideal_kp) + " and " +
                       number(gain.ideal_ki) + " would give 5 MHz and a damping of 1.1 here\n");
 
-        const TransistorResult tran = transistors.get();
+        const auto [tran, step] = transistors.get();
         const SettleResult settle = settling.get();
 
         figure("settle_error_start_ps", settle.start_error * 1e12);
@@ -859,11 +940,14 @@ int main()
             figure("power_mw", tran.power_mw);
         else
             std::cout << "# power at " << corner.name << ": " << tran.power_mw << " mW\n";
-        std::cout.flush();
-        {
-            StageTimer timer("model step response");
-            figure("step_error_pct", step_error_percent(corner, presets, tran));
-        }
+        figure("step_error_pct", step.error_percent);
+
+        // CPU of each run over the time it simulates
+        const double transistor_cost = tran.cpu_s / (tran.simulated_s / 1e-6);
+        const double model_cost = step.model_cpu_s / (step.model_simulated_s / 1e-6);
+        figure("transistor_cpu_s_per_us", transistor_cost);
+        figure("model_cpu_s_per_us", model_cost);
+        figure("speed_ratio", transistor_cost / model_cost);
         std::cout << figures;
         return 0;
     } catch (const std::exception& error) {
