@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan by reading and arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added three cases (S1 to S3). After the first loop closed at tt, the revised plan was broken again by a reviewer who had no part in the revision, working from a capacitance model fitted to the measured first cut and a discrete model of the PI loop (R8 to R14). The logic as built departs from the plan in its relock order, its frequency mode and its band check, so it was reviewed in the same way by running hcg_ctrl around a behavioural model of the DCO and the ILFD scaled for the slow and fast corners (L1 to L5). The table keeps each fault, its severity, the fix and the test or run that covers it. Where that test comes with a later part, the row says so, and the part stands in the pending list.
+The architecture was reviewed before design by reviewers who had no part in it. They worked concrete cases through the plan by reading and arithmetic, and reported only faults that they could show. A second reading of the plan and the specification added three cases (S1 to S3). After the first loop closed at tt, the revised plan was broken again by a reviewer who had no part in the revision, working from a capacitance model fitted to the measured first cut and a discrete model of the PI loop (R8 to R14). The logic as built departs from the plan in its relock order, its frequency mode and its band check, so it was reviewed in the same way by running hcg_ctrl around a behavioural model of the DCO and the ILFD scaled for the slow and fast corners (L1 to L5). Once every row had been met at tt, ss and ff, a clean-clone sign-off run of the built design was read and the plan was broken a third time on the cost of its own verification and on the jitter budget (R15 to R20). The table keeps each fault, its severity, the fix and the test or run that covers it. Where that test comes with a later part, the row says so, and the part stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,36 @@ The architecture was reviewed before design by reviewers who had no part in it. 
      - medium
      - The taps carry the shared varactor cell with the gate on the tap and the line on VSS.
      - The loop bench's loop gain against tt (0.856 at ss) and the model's bandwidth at every corner.
+   * - R15
+     - The flow (80 core-minutes on two threads) and its planted fault inside sign-off take CI to about 122 minutes. Each bench starts several decks at once, so up to 20 processes shared the 8 cores, and the loop bench at ff, the longest, started 17 minutes in and ran alone for the last 25.
+     - high
+     - Every ngspice run takes a core from a machine-wide pool of lock files, one process a core, and the loop bench's decks take a free core first. The flow runs on four threads with its repair bounded, and the sequencer's once-a-window products share one squarer and one multiplier (8,772 cells at the flow's synthesis against 10,036). The locked rows and the configuration list the benches longest first.
+     - The benches print their CPU seconds. Under the pool the same decks took 2.1 to 2.8 times less CPU than in the earlier runs (notes on the DCO and ILFD benches), the dcc bench 15 to 21 core-minutes a corner, the model 8 to 10, the dco and ilfd 5 each, the loop 30 at tt and 35 at ff, and the flow 39 (notes on each bench and on the logic's size). The clean-clone run of the whole CI is recorded in the README with each bench's and fault's time from sign-off's report.
+   * - R16
+     - At ff the whole transistor deck stops at a 2 ps step and is rerun at 1 ps, so the loop bench needs 92 core-minutes and about 49 minutes even alone.
+     - high
+     - The divider's nodes between series devices held only 0.024 fF of gate overlap, because the kit's cards give a diffusion no capacitance, and the deck went to NaN on the divider's terminal count. Each of those 64 nodes now carries 0.05 fF of diffusion. The placement pass starts beside the ILFD's lock check and the transistor run right after it.
+     - Loop bench at ff (``make run-bench``, commit e434d52): both whole-deck runs at 2 ps from their first attempt, every loop row met, 2,116 s of CPU (notes on the loop decks at ff).
+   * - R17
+     - The planted SDC-units fault makes repair chase -3.9 ns of slack for 5,427 s, past the bench's time-out.
+     - high
+     - Every repair_timing call is bounded by MAX_REPAIR_TIMING_ITER through a stage hook, and the flow bench stops after the floorplan's repair when its worst setup slack is below -500 ps, printing that slack. The clean design sits at +104 ps there.
+     - The flow by hand (notes on the flow): the clean run to its end with +95.6 ps setup, +17.4 ps hold and no violation in 38.9 core-minutes, and the fault stopped at -3235 ps in 122 s. The sdc_units fault runs in sign-off.
+   * - R18
+     - The jitter split does not add up. The random sources add 2.1 to 3.7 times their linear power in the time-domain runs, above the DCO's 0.9 ps target.
+     - medium
+     - The model prints the time-domain jitter with one source on at a time and with none, and the largest spur of the noiseless run with its offset, and the budget is judged on those.
+     - Comes with the later work on noise from every block. Until then it stands in the pending list (jitter-split).
+   * - R19
+     - A retry repeats the whole search, so a false lock found at the final check gives a lock near 40 us at ss, and the model never forces a retry.
+     - medium
+     - A retry keeps the band gain of the failed search and skips the code that locked falsely. The model adds a cold start with one forced retry at every corner.
+     - Comes with the later work on the retry. Until then it stands in the pending list (retry-search).
+   * - R20
+     - The dco bench's noise deck fails its operating point at ss, -40 C and 0.665 V on the current design, and the crossings were recorded on an earlier commit.
+     - medium
+     - The noise decks reach their operating point at every corner and crossing, and the crossings are rerun on the design as it stands whenever a bench changes.
+     - Comes with the later work on the crossings. Until then it stands in the pending list (crossings-current).
    * - L1
      - The band check used the typical corner's band gain, so at ss and ff a correct lock was called false until cal_fail (ss, N2 = 10, map error -2).
      - high
