@@ -45,3 +45,9 @@ The ff transistor run overshoots because the 5.5 MHz offset is a real frequency 
 | 3 | the model outside the bench on the tt and ss figures of the clean-clone run, each table scaled to its transistor run's DCO at the preset (0.11 MHz and 0.08 MHz below the table) | 6.03 % at tt and 7.24 % at ss, against 6.97 % and 5.92 % unscaled |
 
 In the bench run the model trails the transistors by 0.2 to 1.7 ps from the second cycle on, as at tt and ss.
+
+## Every corner at 2 ps
+
+Since the divider's series nodes carry their diffusion (notes on the loop decks at ff and the divider's series nodes), both whole-deck runs at ff run at 2 ps. The DCO of the transistor run still lay 3.63 MHz above the fine table at the preset (scale 1.00045) in the loop bench at ff at commit e434d52. The offset comes from the integration's tolerance, not from the circuit: ngspice lowers trtol to 1 in decks with XSPICE devices, and the ILFD lock-check deck of the same run read the DCO at 7.99919 GHz as built and at 8.00301 GHz with `trtol=1`, both at 2 ps. Measured cycle by cycle over the ten-cycle run, the DCO then followed the scaled table within 0.12 MHz at every fine code the loop chose (174 to 178).
+
+In that run the model trailed the transistors from the third cycle on and reached 3.5 ps behind at cycle 9, so step_error_pct was 11.7 % (5.7 % in the earlier ff run at 1 ps). The transistor run went from -30.0 to +4.8 ps and the model to +1.3 ps. The gap is smaller than one TDC step (5.33 ps), and with the DCO on its table in every cycle it lies in the codes that the two loops chose. The transistor run's TDC words were not written out, so it is not known in which cycle the two readings first differ.

@@ -73,12 +73,14 @@ The bench took 35 min 24 s of wall time and 58 min 30 s of CPU, against the budg
 | 4 | each stage started as soon as its inputs exist (see below) | 51 min 3 s of wall time at ff against 58 min 8 s, the same CPU time |
 | 5 | TDC measured from one launch of the line and a few bracketing samples | dropped: the samplers' thresholds depend on the decision before, so the figures moved with the order of the samples (notes on the TDC samplers' history) |
 | 6 | whole deck with `chgtol=1e-16 xmu=0.4` at a 2 ps maximum step, so that ff need not rerun at 1 ps | dropped: the 9.25 ns placement deck at ff ran at about 68 s a simulated nanosecond, slower than the 1 ps rerun with the default options (about 48 s) |
+| 7 | 0.05 fF on every node between series devices of the divider, where the whole deck at ff went to NaN at 2 ps (notes on the loop decks at ff and the divider's series nodes) | both whole-deck runs at ff run at 2 ps from their first attempt. On the same machine the 9.25 ns placement deck at ff took 139.6 s of CPU at 2 ps (6,396 time points) against 179.9 s for the former deck at 1 ps (9,355), and the placement deck at tt kept its 4,954 time points and its CPU (104.5 against 104.9 s) |
+| 8 | the placement pass started beside the ILFD lock check, the model's step response right after the transistor run, beside the settling run | the lock check's 19 s off the transistor chain at ff and the model's 10 s off the end of the bench, from the stage times of the run below, not measured on its own |
 
 ## Stages started as soon as their inputs exist
 
 The ILFD's free-running search does not depend on the DCO, because a stopped DCO holds its output whatever its codes, so it runs beside the DCO search and the TDC measurement. The ILFD's lock check runs beside the logic build. The settling run places its own reference from its behavioural probe, so it no longer waits for the placement pass, and the placement pass needs the TDC's set point only after its own run, so it no longer waits for the TDC. Each run takes its own copy of the presets and reads the TDC figures when it needs them. The bench writes its figure lines in one block at the end, so that no comment line of a thread still running can split one.
 
-At ff both whole-deck runs stop at a 2 ps maximum step and are rerun at 1 ps, so the transistor run sets the wall time there. The same bench at ff before and after the change, each alone on its share of the machine with other benches running beside it:
+At ff both whole-deck runs then stopped at a 2 ps maximum step and were rerun at 1 ps, so the transistor run set the wall time there. The same bench at ff before and after the change, each alone on its share of the machine with other benches running beside it:
 
 | stage | before (s) | after (s) |
 |---|---|---|
@@ -109,3 +111,42 @@ The bench stays over its budget (58.5 core-minutes at ss, about 66 at tt without
 | whole bench, CPU | 3,070 (51 core-minutes) | 2,841 (47 core-minutes) |
 
 Every row was met at both corners: settle_locked 1 (flag at cycle 36.0 and 34.0, held 36.0 and 38.0 cycles), tran_correct 1 (-29.9 to -10.9 ps and -29.9 to -10.8 ps), spur_dbc -52.4 and -59.8 dBc, power_mw 3.99 at tt and step_error_pct 6.58 and 7.49 %. tt and ss now fit the 30 minutes of wall time but not the 45 core-minutes, and ff fits neither.
+
+## Every corner at the 2 ps step
+
+With the divider's series nodes loaded (attempt 7), neither whole-deck run stops at any corner that was run, and the chain of the transistor run is the DCO search, the logic build, the placement pass and the transistor run. The placement pass starts as soon as the logic is built, beside the ILFD lock check, and the transistor run waits for the lock check and the TDC's set point only once the placement exists. The model's step response follows the transistor run on the same thread, so it no longer waits for the settling run.
+
+`make run-bench COMMAND=build/tb/loop` at commit e434d52, at ff and then at tt, on a lightly loaded machine (the program was copied out of `build/tb/loop` first, so that a build in the shared tree could not replace it during the run). Wall times in seconds, and the CPU of the two whole-deck runs as their ngspice processes report it:
+
+| stage | ff | tt |
+|---|---|---|
+| DCO search | 82.9 | 52.5 |
+| ILFD search, beside the DCO search | 18.8 | 17.0 |
+| TDC measurement, from the start | 200.2 | 133.0 |
+| logic build | 8.6 | 8.3 |
+| ILFD lock check, beside the logic build and the placement pass | 19.0 | 16.6 |
+| placement pass (9.25 ns) | 195.4 (193.9 CPU, 6,396 time points) | 101.6 (101.5 CPU, 4,954 time points) |
+| transistor run (52 ns) | 766.2 (765.9 CPU, 37,598 time points, 20.4 ms a point) | 602.1 (601.9 CPU, 27,759 time points, 21.7 ms a point) |
+| model step response, with the build of its logic | 10.6 | 10.2 |
+| settling run, with its wait for the TDC | 916.4 | 844.2 |
+| whole bench, wall | 1,064 (17 min 44 s) | 913 (15 min 13 s) |
+| whole bench, CPU | 2,116 (35.3 core-minutes) | 1,721 (28.7 core-minutes) |
+
+Both corners meet the plan's 50 core-minutes and 40 minutes of wall time alone. The transistor chain sets the wall time at ff (1,064 s against about 1,027 s for the settling run's end), and the settling run at tt. Part of the fall against the earlier runs comes from the machine and not from the bench: at tt, where the change moved no time point of the placement deck, the bench took 28.7 core-minutes against 51 in the run beside the ss bench. ss was not run with this change.
+
+| figure | ff | tt |
+|---|---|---|
+| presets (band, fine, ILFD code) | 20, 174, 10 | 24, 159, 11 |
+| settling run: start error, lock cycle, cycles held, final error | -20.4 ps, 36.0, 36.0, -1.5 ps | -21.2 ps, 36.0, 36.0, -1.6 ps |
+| settle_locked | 1 | 1 |
+| transistor run: DCO cycles in each divided cycle, error at the first and last cycle | 32 to 32, -30.0 to +4.8 ps | 32 to 32, -30.0 to -10.3 ps |
+| tran_correct | 1 | 1 |
+| spur_dbc | -52.0 | -56.7 |
+| power_mw (analog blocks) | 6.34 (printed as a comment) | 4.15 |
+| model's fine table scaled to the run's DCO at the preset | 1.00045 (+3.63 MHz) | 0.99995 (-0.42 MHz) |
+| step_error_pct | 11.7 | 8.73 |
+| transistor_cpu_s_per_us | 14,680 | 11,558 |
+| model_cpu_s_per_us | 2.48e-4 | 2.26e-4 |
+| speed_ratio | 5.9e7 | 5.1e7 |
+
+The speed figures come from the bench's own runs. transistor_cpu_s_per_us is the CPU of the ten-cycle transistor run's ngspice process, read from /proc at the end of its analysis, over the 52 ns it simulates from time zero. ngspice's own `rusage` times are wall times and were not used. model_cpu_s_per_us is the CPU of the thread that runs the model's step response over the time it simulates. That response runs on for 25,000 reference cycles (100 us), of which the first eleven are compared, because loading the logic costs about 2 ms and would otherwise set the figure (0.05 s a microsecond over the eleven cycles alone, measured outside the bench). The Verilator build of the logic is a child process and is not counted.

@@ -18,6 +18,12 @@ A sample that lands within a fraction of a picosecond of a threshold leaves a st
 
 The TDC measurement therefore starts at 5 ps. The settling run starts at 10 ps, and `simulate` reruns any deck whole at half the step after "timestep too small".
 
+## NaN from nodes without capacitance
+
+A Newton step that produces NaN leaves NaN in every node, and no cut of the step recovers from it, which is one way a run stops with its step cut to 2.5e-24 s. ngspice names the node only with `set ngdebug`. The whole loop deck at ff stopped this way on the divider's edges, because a node between two series devices held only 0.024 fF. Every such node of the divider now carries 0.05 fF (notes on the loop decks at ff and the divider's series nodes).
+
+ngspice lowers trtol to 1 in every deck that holds XSPICE devices, so the loop decks with the d_cosim logic take different steps from decks of the same blocks without it, and a stop found in one may not show in the other.
+
 ## Runs started with uic are not repeatable
 
 Two runs of the same deck started with `uic` took different first steps (4.6e-14 s against 2.8e-14 s) and then different step sequences, so one stopped and the other ran through. The same deck started from an operating point with `.ic` on every latch output and `gminsteps=-1` repeated exactly. The loop decks keep `uic`, because the operating point of the whole loop with the d_cosim logic was not tried, so a stop in one run says little about the next.

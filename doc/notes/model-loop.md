@@ -38,7 +38,7 @@ The DCO's noise is the DCO bench's estimate from the impulse sensitivity functio
 | lock_us | cold starts over N2 = 10 to 16, 32 start phases of the ring, the ILFD and the divider (the last also sets where the divider restarts after sync), and map_offset from MAP_OFFSET_RESET - 2 to MAP_OFFSET_RESET + 2, 1,120 starts in all. Time from the release of rst_n to the rise of the lock flag, counted only when the flag then holds 100 cycles. A start that does not hold lock in 20,000 cycles counts as 80 us, so the row fails, and cold_start_failures gives their number. |
 | false_lock_distance_bands | the band that holds 7.5 GHz less the band that holds 5.0 GHz, each as band + (fine - 128) / W. The report says whether the code kept on the 5.0 GHz channel divides 7.5 GHz by 3. |
 | drift_lost_lock | after a lock at N2 = 16 the ring drifts over 500 us by 3 bands, or by as many as the DCO has on that side less half a band, down and then up in a second run. 1 when the lock flag falls in either, or when no lock is held before the drift. The case fails when no band step happens or when less than one band of room is left. |
-| speed_ratio | the transistor deck's cost of a simulated microsecond (about 47 ms of CPU a time point at about 1 ps steps, so 47,000 s) over the model's CPU time a simulated microsecond, measured over every cycle that the bench simulates. |
+| model_cpu_s_per_us | the model's CPU time a simulated microsecond, measured over every cycle that the bench simulates. The bench states no transistor cost. The loop bench measures the ratio on its own runs (`speed_ratio` there). |
 
 Every run uses the logic with its own reset values, read back from hcg_ctrl after reset and printed: MAP_OFFSET_RESET, KP_AT_16, KI_AT_16, FD_GAIN_AT_16 and BAND_GAIN_AT_16. Only the cold starts write map_offset. The output also gives the map_offset that would centre the ILFD codes on the measured bands and the FD and band gains that the measured fine gain implies, as design aids. The bench exits non-zero only when a block measurement or a simulation cannot be made, and a loop that does not lock is reported through its figures.
 
@@ -57,13 +57,13 @@ Model bench (`make run-bench COMMAND=build/model/bench CORNER=...`), with the bl
 | cold_start_failures (of 1,120) | | 0 | 0 | 0 |
 | false_lock_distance_bands | | 14.1 | 12.9 | 14.1 |
 | drift_lost_lock | 0 | 0 | 0 | 0 |
-| speed_ratio | | 7.1e7 | 6.8e7 | 6.9e7 |
+| model_cpu_s_per_us (47,000 s over the speed_ratio these runs printed against a stated 47 ms a time point) | | 6.6e-4 | 6.9e-4 | 6.8e-4 |
 
-The whole model bench was then run once at tt with these constants (`make run-bench COMMAND=build/model/bench CORNER=tt RUN=/tmp/hcg/tune/model-tt`, new block measurements). It printed bw_mhz = 5.32 (5.20, 5.29 and 5.32 MHz at N2 = 10, 13 and 16, all from the fitted step response), peaking_db = 0.94, jitter_ps = 1.70, lock_us = 20.8 with cold_start_failures = 0, false_lock_distance_bands = 14.1, drift_lost_lock = 0 and speed_ratio = 5.2e7, and exited with status 0. Its blocks put 8.0 GHz at band 24, fine 160, with K_fine 1.70 MHz a code, W 180 and a TDC step of 6.27 ps, and gave a centring map_offset of -1 and FD_GAIN_AT_16 37.4 and BAND_GAIN_AT_16 53.2, against the logic's 37 and 53.
+The whole model bench was then run once at tt with these constants (`make run-bench COMMAND=build/model/bench CORNER=tt RUN=/tmp/hcg/tune/model-tt`, new block measurements). It printed bw_mhz = 5.32 (5.20, 5.29 and 5.32 MHz at N2 = 10, 13 and 16, all from the fitted step response), peaking_db = 0.94, jitter_ps = 1.70, lock_us = 20.8 with cold_start_failures = 0, false_lock_distance_bands = 14.1, drift_lost_lock = 0 and speed_ratio = 5.2e7 (against the stated transistor cost, so 9.0e-4 s of model CPU a microsecond), and exited with status 0. Its blocks put 8.0 GHz at band 24, fine 160, with K_fine 1.70 MHz a code, W 180 and a TDC step of 6.27 ps, and gave a centring map_offset of -1 and FD_GAIN_AT_16 37.4 and BAND_GAIN_AT_16 53.2, against the logic's 37 and 53.
 
 Every bandwidth, peaking and jitter figure above comes from the fitted time-domain step response or the time-domain jitter run, because every channel held lock. The bandwidth at ff (6.37 MHz at N2 = 16) lies 0.13 MHz inside the specification's limit. At tt the DCO's band 24 holds 8.0 GHz at fine 159, with K_fine 1.70 MHz a code, W 180 and L(1 MHz) -89.8 dBc/Hz (flicker corner 1.42 MHz). The TDC step is 6.27 ps. The jitter of 1.74 ps splits, by the linear model on the fitted loop, into DCO thermal 0.41, DCO flicker 0.30, fine-code quantisation 0.23, TDC quantisation 0.45, reference 0.05 and dividers with TDC 0.01 ps, and a run with no random source gives 1.51 ps, so the deterministic jitter of the TDC's dead band still sets most of it. The earlier gains (330 and 7) gave 10.42, 7.99 and 12.77 MHz on the same records, so the bandwidth row failed at every corner with them.
 
-The model simulates a microsecond in about 0.5 ms of CPU, against 47,000 s for the transistor deck at 47 ms a time point and 10^6 points, a ratio of about 10^8.
+The model simulates a microsecond in about 0.7 ms of CPU in this bench. The loop bench measures both sides on its own runs: at ff (commit e434d52) the ten-cycle transistor run took 14,680 s of CPU a simulated microsecond (20.4 ms a time point) and the model's step response 0.25 ms, a speed_ratio of 5.9e7 (notes on the loop bench's cost).
 
 ## Bench time
 
