@@ -40,16 +40,25 @@ double metric(const std::map<std::string, double>& metrics, const std::string& k
     return found->second;
 }
 
+namespace {
+
+// a section runs from its heading line to the next ruled line of the report
+void seek_section(std::istringstream& lines, const std::string& heading, const std::string& file)
+{
+    std::string line;
+    while (std::getline(lines, line))
+        if (line == heading)
+            return;
+    throw Failure("no section \"" + heading + "\" in " + file);
+}
+
+}
+
 Path worst_path(const std::string& report, const std::string& heading, const std::string& file)
 {
-    // a section runs from its heading line to the next ruled line of the report
     std::istringstream lines(report);
+    seek_section(lines, heading, file);
     std::string line;
-    bool found = false;
-    while (!found && std::getline(lines, line))
-        found = line == heading;
-    if (!found)
-        throw Failure("no section \"" + heading + "\" in " + file);
 
     static const std::regex slack_line(R"(^\s*(-?[0-9]+(\.[0-9]+)?)\s+slack \((MET|VIOLATED)\)\s*$)");
     Path worst;
@@ -76,12 +85,8 @@ Path worst_path(const std::string& report, const std::string& heading, const std
 double worst_slack(const std::string& report, const std::string& heading, const std::string& file)
 {
     std::istringstream lines(report);
+    seek_section(lines, heading, file);
     std::string line;
-    bool found = false;
-    while (!found && std::getline(lines, line))
-        found = line == heading;
-    if (!found)
-        throw Failure("no section \"" + heading + "\" in " + file);
 
     static const std::regex slack_line(R"(^worst slack max (-?[0-9]+(\.[0-9]+)?)\s*$)");
     while (std::getline(lines, line) && line.compare(0, 10, "==========") != 0) {
