@@ -509,11 +509,11 @@ The output runs at f = N x 250 MHz with N = 2 N2, so the ILFD divides by 2 and t
      - 8.0
      - 4.0
 
-The DCO has 32 coarse bands of W fine codes each, with W fixed at 180 by construction, and the fine code runs from 0 to 255. 255 fine codes over a step of 180 give an overlap of 41.7 % of a coarse step where the period is exactly linear in the code. The specification's coverage leaves 3 % beyond each end of 5.0 to 8.0 GHz, so the lowest frequency must be at most 4.85 GHz and the highest at least 8.24 GHz. The tight end is the top of the range at ss. The measured range and overlap are the rows dco_low, dco_high and dco_overlap under Electrical characteristics, and the DCO's tuning curves are plotted under Plots. The dco bench (schematic, in the clean-clone sign-off run of commit 7a04479) found 8.0 GHz at band 24, fine 159 at tt, band 30, fine 97 at ss and band 20, fine 174 at ff.
+The DCO has 32 coarse bands of W fine codes each, with W fixed at 180 by construction, and the fine code runs from 0 to 255. 255 fine codes over a step of 180 give an overlap of 41.7 % of a coarse step where the period is exactly linear in the code. The specification's coverage leaves 3 % beyond each end of 5.0 to 8.0 GHz, so the lowest frequency must be at most 4.85 GHz and the highest at least 8.24 GHz. The tight end is the top of the range at ss. The measured range and overlap are the rows dco_low, dco_high and dco_overlap under Electrical characteristics, and the DCO's tuning curves are plotted under Plots. The dco bench (schematic, in the clean-clone sign-off run of commit d08a461) found 8.0 GHz at band 24, fine 159 at tt, band 30, fine 97 at ss and band 20, fine 174 at ff.
 
-The ILFD has 16 codes. One code step is sized to move twice its free-running frequency by two DCO bands, and because the ILFD is built from the DCO's stage and unit, its codes move with the bands over corners. A relock on code c therefore starts at band 2 c + map_offset. The ilfd bench places each code's lock-range centre against that band (the map error). Its mean is -0.84 bands at tt, -0.80 at ss and -0.20 at ff (ilfd bench in the clean-clone sign-off run of commit 7a04479, schematic), so MAP_OFFSET_RESET is -1.
+The ILFD has 16 codes. One code step is sized to move twice its free-running frequency by two DCO bands, and because the ILFD is built from the DCO's stage and unit, its codes move with the bands over corners. A relock on code c therefore starts at band 2 c + map_offset. The ilfd bench places each code's lock-range centre against that band (the map error). Its mean is -0.84 bands at tt, -0.80 at ss and -0.20 at ff (ilfd bench in the clean-clone sign-off run of commit d08a461, schematic), so MAP_OFFSET_RESET is -1.
 
-The ILFD can lock as a divide-by-3 near three times its free-running frequency. The ilfd bench scans the code that the SAR keeps on the 5.0 GHz channel from 1.0 to 3.5 times its free-running frequency in steps of 0.25. In the clean-clone sign-off run of commit 7a04479 that code divided by 3 at the steps from 7.65 to 8.29 GHz at tt, from 7.39 to 8.01 GHz at ss and at 7.48 GHz at ff (schematic). A DCO that overshoots to 7.5 GHz on the 5.0 GHz channel can therefore hold a false lock, which the sequencer's band check catches (see Operation).
+The ILFD can lock as a divide-by-3 near three times its free-running frequency. The ilfd bench scans the code that the SAR keeps on the 5.0 GHz channel from 1.0 to 3.5 times its free-running frequency in steps of 0.25. In the clean-clone sign-off run of commit d08a461 that code divided by 3 at the steps from 7.65 to 8.29 GHz at tt, from 7.39 to 8.01 GHz at ss and at 7.48 GHz at ff (schematic). A DCO that overshoots to 7.5 GHz on the 5.0 GHz channel can therefore hold a false lock, which the sequencer's band check catches (see Operation).
 
 Operation
 ---------
@@ -616,7 +616,7 @@ The table below is written by ``make datasheet-results`` from the sign-off run t
 
 .. include:: datasheet-results.rst
 
-The ten-cycle transistor run at ff overshoots from -30.0 to +10.0 ps because its DCO runs 5.5 MHz above the fine table. The whole deck needs a 1 ps step there, and the simulated ring runs about 0.07 % faster at 1 ps than at the 2 ps of the table. The loop bench scales the model's fine table to the transistor run's own DCO while the preset is held, and the model then follows the run within 1.7 ps (notes on the loop's model agreement). The model's rows use the logic's own reset values (KP_AT_16 179, KI_AT_16 4), found with the model at tt for 5 MHz and a damping of 1.1 and held at every corner.
+The whole transistor deck runs at a 2 ps maximum step at every corner. At ff the ten-cycle run corrects the 30 ps step to +4.8 ps, and the model follows it within 3.5 ps, under one TDC step of 5.33 ps (model_agreement 11.7 %). A deck with XSPICE devices runs at a trtol of 1, which reads the ring 3.6 MHz faster at 8 GHz at ff than the fine table, so the loop bench scales the model's fine table to the transistor run's own DCO while the preset is held (notes on the loop's model agreement and on the loop decks at ff). The model's rows use the logic's own reset values (KP_AT_16 179, KI_AT_16 4), found with the model at tt for 5 MHz and a damping of 1.1 and held at every corner.
 
 Other figures of the same benches, from the same sign-off run (schematic, the loop figures from the loop bench):
 
@@ -999,7 +999,7 @@ The loop bench prints the supply power of the whole transistor deck, locked at 8
      - 0.68
      - ``make logic-power`` on the routed netlist of the flow run at commit cd4bdd8, with the activity of a gate-level simulation of 2,000 reference cycles of tracking (tt: timed run with the typical corner's cell delays; ss, ff: the libraries of the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) corners on the zero-delay run's activity), notes on the logic's power
 
-The total at tt is 4.15 mW of analog blocks and 0.58 mW of logic, 4.73 mW against the specification's 40 mW. The logic's power covers tracking only. OpenSTA's default activity (0.1 at every input, propagated through the arithmetic) gives 22.4 and 28.9 mW on the same netlist, an upper bound that is not used.
+The total at tt is 4.15 mW of analog blocks and 0.58 mW of logic, 4.73 mW against the specification's 40 mW. The logic's power covers tracking only. OpenSTA's default activity (0.1 at every input, propagated through the arithmetic) gave 22.4 and 28.9 mW on the same netlist, an upper bound that is not used. The logic has since shared the sequencer's products in one squarer and one multiplier (8,772 cells against 10,036), and the power run was not repeated on it. The flow's own report for the current logic gives 7.69 and 9.59 mW with the default activity (clean-clone sign-off run of commit d08a461).
 
 Logic implementation
 --------------------
@@ -1014,19 +1014,19 @@ Logic implementation
      - value
      - run
    * - cells at synthesis
-     - 10,036
-     - flow run at commit cd4bdd8 (``make flow-run``, by hand)
+     - 8,772
+     - flow run at commit 3c45839 (``make flow-run``, by hand), the logic of commit d08a461
    * - worst setup slack, slow corner
-     - +95.6 ps (at the cmp_clk port)
-     - as above
+     - +71.9 ps
+     - flow bench in the clean-clone sign-off run of commit d08a461
    * - worst hold slack, fast corner
-     - +17.4 ps
+     - +18.2 ps
      - as above
    * - routing violations
      - 0
      - as above
    * - flow time
-     - 2,638 s of wall time on 2 threads
+     - 970 s of wall time and 32 core-minutes on 4 threads
      - as above
 
 The port budgets below are those of the SDC, in ps from the rising edge of ref at 250 MHz.
@@ -1063,12 +1063,12 @@ The port budgets below are those of the SDC, in ps from the rising edge of ref a
      - within 300 ps of ref
      - ref gated by a flop that changes only while ref is low
 
-The three flow rows of the specification (flow_setup, flow_hold, flow_route) are met in that run, but the sign-off run does not yet include the flow, because one run takes 44 minutes of wall time and 80 core-minutes, and its planted fault as much again, which would take CI past its time limit. They stand in the pending list with these figures.
+The flow runs inside the sign-off run on four threads. Every repair_timing call of the flow is bounded to 500 iterations, and the flow bench stops after the floorplan's repair when the worst setup slack there is below -500 ps, printing that slack (the clean design sits near +100 ps there). Its planted fault, the clock period written in ns in the picosecond SDC, therefore stops after the floorplan in about two minutes and fails flow_setup.
 
 Unmet rows and open items
 -------------------------
 
-Every row of the specification is met at tt, ss and ff at both wire scales, except that the three flow rows are met in a hand run of the flow and not yet in the sign-off run (see Logic implementation). The planted fault of the flow (the clock period written in ns in the picosecond SDC, which must fail flow_setup) is committed with the flow but runs only with it. By hand, under that fault, the flow bench ran to its end and printed a setup slack of -3,144 ps.
+Every row of the specification is met at tt, ss and ff at both wire scales in the clean-clone sign-off run of commit d08a461, which ended in SIGNOFF PASS, and the four planted faults were caught there (dco_coarse_order failed dco_overlap at -125.3 %, fine_unit failed bandwidth_high at 50.1 MHz, sar_sign failed logic_bench with 121 failures and sdc_units failed flow_setup at -3,348 ps after the floorplan).
 
 The open items of the design and its verification are these.
 
@@ -1101,21 +1101,21 @@ The open items of the design and its verification are these.
    * - TDC sampler history
      - The TDC and lock-window samplers' thresholds move 1 to 3 ps with their previous decision (at ff the readings alternate between about 7.5 and 5 ps wide), most likely from the set-keeper latch loading the two outputs unequally. Equal inverters would cost about 80 instances.
    * - DCO step dependence
-     - The simulated DCO runs about 0.07 % faster at a 1 ps maximum step than at 2 ps (5.5 to 6 MHz at 8 GHz, tt and ff), so every DCO table read at 2 ps sits that far low. The loop bench scales the model's table to its transistor run, and the range and overlap rows keep their margins of several percent.
-   * - sequencer against the architecture
-     - The logic relocks after the final pick, keeps the last lock's codes on a warm relock, halves its frequency-mode steps after a sign change, measures code 0 when bit 3 clears, checks the band on a measured gain, and times a relock out after 1,024 cycles. These departures from the architecture were reviewed (Design review, L1 to L5), but the architecture itself is not rewritten.
-   * - output path against the architecture
-     - The architecture's block table describes a single-pole integrating detector, a DCC step of about 0.6 % and a range of about 8 %. The detector is now a three-pole filter and the DCC's step and range are as measured, which the review of the architecture has not seen.
-   * - loop bench cost
-     - The loop bench took 28 minutes of wall time and 51 core-minutes at tt, 25 and 47 at ss, and 51 and 92 at ff, against 30 minutes and 45 core-minutes a corner. The settling run and the whole transistor deck hold most of it, at ff at the 1 ps step it needs.
-   * - bench costs
-     - The dco bench takes 10 to 12 core-minutes a corner against 3, the ilfd bench 8.5 to 11.5 against 4, the dcc bench 41 to 64 against 5, and the model bench 13 against 6.
+     - The simulated DCO runs about 0.07 % faster at a 1 ps maximum step than at 2 ps, and a deck with XSPICE devices, where ngspice cuts trtol to 1, reads the ring about 3.6 MHz faster at 8 GHz at ff than the fine table. The loop bench scales the model's table to its transistor run, and the range and overlap rows keep their margins of several percent.
+   * - jitter by source
+     - The jitter budget by source is still the linear split. The time-domain runs with one random source on at a time, with none and with all, and the largest spur of the noiseless run, are not yet printed (Design review, R18).
+   * - retry
+     - A retry repeats the whole search, and the model has no cold start with a forced retry (Design review, R19).
+   * - crossings
+     - The dco bench's noise deck fails its operating point at ss, -40 C and 0.665 V on the current design, and the crossings were recorded on an earlier commit (Design review, R20).
+   * - DCC sweep
+     - The 32-seed DCC sweep was made before the search deck took ngspice's default trtol and started on the first reference edge. Under the new deck two samples end one code apart (seed 2 at ss, seed 1 at ff).
+   * - kit notes
+     - Traps of ngspice found in the bench work (trtol cut to 1 by XSPICE devices, a solution of NaN behind a step cut to 2.5e-24 s) and the measured cost of a time point belong in the kit's notes, which the project cannot edit.
    * - CI time
-     - The landing CI of the wire-load work took 6,509 s of wall time on 8 cores, and the clean-clone run of commit 7a04479 took 7,464 s beside other runs, against the 45 minutes of the architecture's budget. The run on two cores is not timed.
+     - The clean-clone run of ``.ci/run`` at commit d08a461 took 2,243 s on 8 cores (sign-off's benches 1,663 s, its faults 464 s), within the architecture's 75 minutes but over the specification's aim of 30 minutes. Each bench is within its budget of core-minutes in that run (see the README). The run on two cores is not timed.
    * - shell scripts
      - The 32-seed DCC sweep (``tb/dcc/mismatch_sweep.sh``, ``mismatch_report.sh``), the logic bench's runner (``tb/logic/logic_bench.sh``) and the logic's power run (``tb/flow/logic_power.sh``) are shell scripts, where the specification asks for scripts in C++17.
-   * - ngspice notes
-     - The ngspice traps met in the decks belong in the kit's notes, which the project cannot edit.
    * - logic power
      - The logic's power covers 2,000 cycles of tracking on the 8.0 GHz channel, not the cold start, other channels or bus traffic, and is not in the transistor power row.
    * - cmp_clk gating check

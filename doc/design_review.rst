@@ -101,7 +101,7 @@ The architecture was reviewed before design by reviewers who had no part in it. 
      - The flow (80 core-minutes on two threads) and its planted fault inside sign-off take CI to about 122 minutes. Each bench starts several decks at once, so up to 20 processes shared the 8 cores, and the loop bench at ff, the longest, started 17 minutes in and ran alone for the last 25.
      - high
      - Every ngspice run takes a core from a machine-wide pool of lock files, one process a core, and the loop bench's decks take a free core first. The flow runs on four threads with its repair bounded, and the sequencer's once-a-window products share one squarer and one multiplier (8,772 cells at the flow's synthesis against 10,036). The locked rows and the configuration list the benches longest first.
-     - The benches print their CPU seconds. Under the pool the same decks took 2.1 to 2.8 times less CPU than in the earlier runs (notes on the DCO and ILFD benches), the dcc bench 15 to 21 core-minutes a corner, the model 8 to 10, the dco and ilfd 5 each, the loop 30 at tt and 35 at ff, and the flow 39 (notes on each bench and on the logic's size). The clean-clone run of the whole CI is recorded in the README with each bench's and fault's time from sign-off's report.
+     - The benches print their CPU seconds. Under the pool the same decks took 2.1 to 2.8 times less CPU than in the earlier runs (notes on the DCO and ILFD benches). The clean-clone run of ``.ci/run`` at commit d08a461 took 2,243 s on 8 cores with the flow and every fault in sign-off (benches 1,663 s, faults 464 s), and in it each bench kept to its budget a corner: loop 24.5 to 35.5 core-minutes, dcc 16.6 to 17.8, model 6.4 to 7.7, dco 3.7 to 4.1, ilfd 3.4 to 4.1, flow 32 (README, CI time).
    * - R16
      - At ff the whole transistor deck stops at a 2 ps step and is rerun at 1 ps, so the loop bench needs 92 core-minutes and about 49 minutes even alone.
      - high
@@ -111,7 +111,7 @@ The architecture was reviewed before design by reviewers who had no part in it. 
      - The planted SDC-units fault makes repair chase -3.9 ns of slack for 5,427 s, past the bench's time-out.
      - high
      - Every repair_timing call is bounded by MAX_REPAIR_TIMING_ITER through a stage hook, and the flow bench stops after the floorplan's repair when its worst setup slack is below -500 ps, printing that slack. The clean design sits at +104 ps there.
-     - The flow by hand (notes on the flow): the clean run to its end with +95.6 ps setup, +17.4 ps hold and no violation in 38.9 core-minutes, and the fault stopped at -3235 ps in 122 s. The sdc_units fault runs in sign-off.
+     - The flow by hand (notes on the flow): the clean run to its end with +95.6 ps setup, +17.4 ps hold and no violation in 38.9 core-minutes, and the fault stopped at -3235 ps in 122 s. In the clean-clone sign-off run of commit d08a461 the sdc_units fault was caught at -3,348 ps in 155 s.
    * - R18
      - The jitter split does not add up. The random sources add 2.1 to 3.7 times their linear power in the time-domain runs, above the DCO's 0.9 ps target.
      - medium

@@ -16,41 +16,43 @@ ref_in -> refbuf -> ref ------------------------------+-------------------+
 
 ## Results
 
-Every figure is from the schematic (no block is drawn on ASAP7) or from the loop model, as its row says. The benches run at tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.2) and ff (0.735 V, -40 C, passives 0.8) with the wire loads of the specification. The figures below come from the clean-clone run of `.ci/run` at commit 7a04479 (`signoff run`, 8 cores), except the flow's, which come from a run by hand. The datasheet (`doc/datasheet.rst`) holds the same run's table, written by `make datasheet-results`. Rows not yet met or not yet built stand in `signoff/pending`.
+Every figure is from the schematic (no block is drawn on ASAP7) or from the loop model, as its row says. The benches run at tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.2) and ff (0.735 V, -40 C, passives 0.8) with the wire loads of the specification. The figures below come from the clean-clone run of `.ci/run` at commit d08a461 (`signoff run`, 8 cores, SIGNOFF PASS, 2,243 s), except the logic's power, which comes from a run by hand. The datasheet (`doc/datasheet.rst`) holds the same run's table, written by `make datasheet-results`. Parts not yet built and figures not yet met stand in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run, source |
 |---|---|---|---|---|---|
-| dco_low | at most 5.0 GHz | 4.125 | 3.552 | 4.465 | dco bench in the clean-clone `.ci/run` at commit 7a04479 (signoff run), schematic |
+| dco_low | at most 5.0 GHz | 4.125 | 3.552 | 4.465 | dco bench in the clean-clone `.ci/run` at commit d08a461 (signoff run), schematic |
 | dco_high | at least 8.0 GHz | 11.27 | 8.685 | 14.26 | as dco_low |
-| dco_overlap | at least 15 % | 42.5 | 42.6 | 42.8 | as dco_low |
+| dco_overlap | at least 15 % | 42.4 | 42.6 | 42.7 | as dco_low |
 | divider_margin | at least 3 % | 29.5 | 28.2 | 29.4 | ilfd bench in the same run, schematic |
-| duty_low, duty_high | 47.5 % to 52.5 % | 50.01 to 50.60 | 50.05 to 50.96 | 49.47 to 50.05 | dcc bench in the same run, 8 mismatch samples, schematic |
-| jitter | at most 5.0 ps rms | 1.74 | 2.20 | 1.44 | model bench in the same run, loop model on blocks measured at the corner (an estimate from the impulse sensitivity function and .noise) |
-| bandwidth_low, bandwidth_high | 3.5 to 6.5 MHz | 5.27 | 4.10 | 6.29 | as jitter, model |
-| peaking | at most 2 dB | 1.14 | 1.25 | 0.88 | as jitter, model |
+| duty_low, duty_high | 47.5 % to 52.5 % | 49.97 to 50.55 | 50.04 to 50.80 | 49.64 to 50.21 | dcc bench in the same run, 8 mismatch samples, schematic |
+| jitter | at most 5.0 ps rms | 1.73 | 2.19 | 1.44 | model bench in the same run, loop model on blocks measured at the corner (an estimate from the impulse sensitivity function and .noise) |
+| bandwidth_low, bandwidth_high | 3.5 to 6.5 MHz | 5.22 | 4.14 | 6.22 | as jitter, model |
+| peaking | at most 2 dB | 0.95 | 1.21 | 0.89 | as jitter, model |
 | lock_time | at most 30 us | 17.7 | 19.9 | 18.8 | as jitter, 1,120 cold starts a corner, model |
 | lock_settle | at least 1 | 1 (flag at cycle 36, held 36) | 1 (cycle 34, held 38) | 1 (cycle 36, held 36) | loop bench in the same run, settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window) |
-| lock_tran | at least 1 | 1 (-30.0 to -12.0 ps) | 1 (-30.0 to -10.8 ps) | 1 (-30.0 to +10.0 ps) | as lock_settle, ten reference cycles of the whole transistor deck |
-| ref_spur | at most -32 dBc | -55.6 | -59.8 | -58.2 | as lock_settle, transistor run |
-| power | at most 40 mW at tt | 4.15 mW analog, 0.58 mW logic | | | analog: as lock_settle, transistor run; logic: `make logic-power` on the routed netlist of commit cd4bdd8 with the activity of its gate-level simulation in lock (notes on the logic's power) |
-| model_agreement | at most 20 % | 5.31 | 7.57 | 5.50 | as lock_settle, model against the transistor run on the 30 ps step |
+| lock_tran | at least 1 | 1 (-30.0 to -10.3 ps) | 1 (-29.9 to -10.8 ps) | 1 (-30.0 to +4.8 ps) | as lock_settle, ten reference cycles of the whole transistor deck |
+| ref_spur | at most -32 dBc | -56.7 | -59.8 | -52.0 | as lock_settle, transistor run |
+| power | at most 40 mW at tt | 4.15 mW analog, 0.58 mW logic | | | analog: as lock_settle, transistor run; logic: `make logic-power` on the routed netlist of commit cd4bdd8, before the sequencer's shared arithmetic, with the activity of its gate-level simulation in lock (notes on the logic's power) |
+| model_agreement | at most 20 % | 8.73 | 7.21 | 11.66 | as lock_settle, model against the transistor run on the 30 ps step |
 | logic_bench | 0 failures | 0 of 582 checks | | | logic bench (Icarus, no corner) in the same run |
 | logic_reset | 0 unknowns | 0 | | | as logic_bench |
-| flow_setup, flow_hold, flow_route | no negative slack, no violation | +95.6 ps setup (slow corner), +17.4 ps hold (fast corner), 0 violations | | | the OpenROAD flow of the logic by hand (`make flow-run`, commit cd4bdd8, 2,638 s); not yet in the sign-off run for its cost, so the rows stand in the pending list |
+| flow_setup, flow_hold, flow_route | no negative slack, no violation | +71.9 ps setup (slow corner), +18.2 ps hold (fast corner), 0 violations | | | flow bench in the same run, the OpenROAD flow of the logic on four threads |
 | dco_low_wire2 | at most 5.0 GHz | 4.123 | 3.551 | 4.464 | as dco_low, band table with every wire load doubled in the same run |
 | dco_high_wire2 | at least 8.0 GHz | 11.26 | 8.679 | 14.26 | as dco_low_wire2 |
-| dco_overlap_wire2 | at least 15 % | 42.8 | 42.6 | 42.9 | as dco_low_wire2 |
+| dco_overlap_wire2 | at least 15 % | 42.6 | 42.7 | 42.7 | as dco_low_wire2 |
 | divider_margin_wire2 | at least 3 % | 29.6 | 25.7 | 29.2 | as divider_margin, free-running frequencies and lock ranges at wire = 2 in the same run |
-| duty_low_wire2, duty_high_wire2 | 47.5 % to 52.5 % | 50.01 to 50.63 | 50.18 to 50.93 | 49.49 to 49.98 | as duty_low, the search at wire = 2 beside the one at wire = 1 in the same run |
+| duty_low_wire2, duty_high_wire2 | 47.5 % to 52.5 % | 49.99 to 50.60 | 50.18 to 50.93 | 49.71 to 50.27 | as duty_low, the search at wire = 2 beside the one at wire = 1 in the same run |
 
-At ff the ten-cycle transistor run overshoots from -30.0 to +10.0 ps because its DCO runs 5.5 MHz above the fine table: the whole deck needs a 1 ps step there, and the simulated ring runs about 0.07 % faster at 1 ps than at the 2 ps of the table. The loop bench now scales the model's fine table to the transistor run's own DCO while the preset is held, and the model then follows the run within 1.7 ps (notes on the loop's model agreement). The loop bench runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4). The model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The R1 relock (0.5 % off at half a period) locks within its 512 cycles through the phase path's gear shift, which raises both gains eight times while the TDC reading stays clipped before lock (Loop logic, Gear shift).
+The stretch rows are met in the same run: jitter at most 2.19 ps against 4.0, and duty within 49.64 and 50.80 % against 48.5 to 51.5 %.
 
-Other figures of the block benches, from the same clean-clone run of commit 7a04479 (schematic):
+The whole transistor deck runs at a 2 ps step at every corner. At ff it used to stop there and run again at 1 ps, because the divider's nodes between series devices held only 0.024 fF of gate overlap (the kit's device cards give a diffusion no capacitance) and the solution went to NaN on the terminal count. Each of those nodes now carries 0.05 fF of diffusion (notes on the loop decks at ff). A deck with XSPICE devices runs at a trtol of 1, which reads the ring a few MHz faster than the fine table, so the loop bench scales the model's fine table to the transistor run's own DCO while the preset is held (notes on the loop's model agreement). The loop bench runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4). The model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The R1 relock (0.5 % off at half a period) locks within its 512 cycles through the phase path's gear shift, which raises both gains eight times while the TDC reading stays clipped before lock (Loop logic, Gear shift).
+
+Other figures of the block benches, from the same clean-clone run of commit d08a461 (schematic):
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| band step W (fine codes) | 180.04 | 179.95 | 180.05 | dco |
-| fine DNL (LSB) | 0.10 | 0.08 | 0.08 | dco |
+| band step W (fine codes) | 180.02 | 179.96 | 180.05 | dco |
+| fine DNL (LSB) | 0.10 | 0.09 | 0.08 | dco |
 | K_fine at 8.0 GHz (MHz a code) | 1.696 | 1.863 | 1.686 | dco |
 | L(1 MHz) at 8.0 GHz (dBc/Hz, estimate) | -89.8 | -88.1 | -91.3 | dco |
 | DCO power at 8.0 GHz (mW) | 3.46 | 2.24 | 5.44 | dco |
@@ -59,19 +61,33 @@ Other figures of the block benches, from the same clean-clone run of commit 7a04
 | TDC step, set point (ps) | 6.27, 29.6 | 8.02, 35.4 | 5.33, 27.1 | loop |
 | loop gain against tt | 1 | 0.855 | 1.17 | loop |
 
-At tt the jitter of 1.74 ps splits, on the linear loop fitted to the model's step response, into DCO thermal 0.41, DCO flicker 0.30, fine-code quantisation 0.23, TDC quantisation 0.45, reference 0.05, and dividers with TDC 0.01 ps rms, and a run of the model with no random source gives 1.51 ps, so the deterministic jitter of the logic's quantisation sets most of it (notes on the loop model). The whole model bench at tt with new block measurements gave the same rows within 0.03 (bw_mhz 5.32, peaking_db 0.94, jitter_ps 1.70, lock_us 20.8).
+In the model bench run recorded in the notes on the loop model, the jitter of 1.74 ps at tt splits, on the linear loop fitted to the model's step response, into DCO thermal 0.41, DCO flicker 0.30, fine-code quantisation 0.23, TDC quantisation 0.45, reference 0.05, and dividers with TDC 0.01 ps rms, and a run of the model with no random source gives 1.51 ps, so the deterministic jitter of the logic's quantisation sets most of it (notes on the loop model). The whole model bench at tt with new block measurements gave the same rows within 0.03 (bw_mhz 5.32, peaking_db 0.94, jitter_ps 1.70, lock_us 20.8).
 
 ## Wire loads and crossings
 
 ASAP7 draws no analog block, so the layout step is stood in for by doubling every wire load (wire = 2). The dco, ilfd and dcc benches run their wire = 2 decks beside their wire = 1 decks and print both, and `make wire-table` reruns the model and loop benches with WIRE=2 at tt, ss and ff and writes the wire-load table (`doc/wire-table.md`), every row at both scales with the margin left, worst corner first. Its wire = 1 column is a sign-off run of the same design. The doubled spine wire made the outbuf multiply the DCC's duty error by 2.0 at ss and one mismatch sample missed duty_low, so the DCC is four times larger and the outbuf's last stage 80 and 120 fins (notes on the wire = 2 miss). With every wire load doubled the loop model's bandwidth falls by 7 to 10 % (4.76 MHz at tt and 3.83 MHz at ss against 3.5), because the TDC's taps slow down, and the transistor loop locks at every corner (settling run and ten-cycle transistor run). At ff the model bench at wire = 2 first stopped on the operating point of its DCO noise deck, where gmin stepping from the zero start failed. The deck now reaches every operating point by source stepping and checks that each ring node sits on its hold (notes on the DCO noise deck's operating point), and the bench at ff and wire = 2 gives 5.85 MHz, 0.92 dB of peaking, 1.48 ps of jitter and a lock in 17.5 us.
 
-`make crossings` runs each block's bench once at four crossings of the corners (`doc/crossings.md`): ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and the passives spread against the transistors (ss with rscale and cscale 0.8, ff with 1.2). Every row holds there. The first runs at ss and -40 C stopped on two faults of the ILFD's measurement, a free-running window too short for 1.93 GHz and a lock-range search that ended inside the range, and both are mended (notes on the ILFD bench at the slow and cold crossing). `make dcc-sweep` runs the DCC's search over 32 mismatch seeds at tt, ss and ff (`doc/dcc-mismatch.md`): the duty stays within 49.37 and 50.96 %, with the worst seeds 18 at ff and 2 at ss.
+`make crossings` runs each block's bench once at four crossings of the corners (`doc/crossings.md`): ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and the passives spread against the transistors (ss with rscale and cscale 0.8, ff with 1.2). Every row held there in the recorded runs, which predate the current noise deck of the dco bench. That deck now fails its operating point at ss, 0.665 V and -40 C, which stands in the pending list. The first runs at ss and -40 C stopped on two faults of the ILFD's measurement, a free-running window too short for 1.93 GHz and a lock-range search that ended inside the range, and both are mended (notes on the ILFD bench at the slow and cold crossing). `make dcc-sweep` runs the DCC's search over 32 mismatch seeds at tt, ss and ff (`doc/dcc-mismatch.md`): the duty stays within 49.37 and 50.96 %, with the worst seeds 18 at ff and 2 at ss. The sweep was made before the search deck took ngspice's default trtol, and has not been rerun since.
 
-The bench times at each corner are in the notes on each bench. Most benches take longer than the plan's budget. The landing CI of the wire-load work took 6,509 s on 8 cores and the clean-clone run of commit 7a04479 7,464 s beside other runs, against the plan's 45 minutes, which stands in the pending list.
+## CI time
+
+Every ngspice run of the benches takes a core from a pool of lock files shared by all benches on the machine (`tb/bench`), so the benches that sign-off starts together keep one simulation a core, and the loop bench, the longest, takes a free core first. With the same decks and the same time points, the earlier runs with up to 20 processes on the 8 cores had cost 2.1 to 2.8 times the CPU (notes on the DCO and ILFD benches). The clean-clone run of `.ci/run` at commit d08a461 took 2,243 s in all on 8 cores with an empty HOME, of which sign-off's benches took 1,663 s and its faults 464 s. Each bench prints its own CPU seconds (`cpu_s`). From that run's logs:
+
+| bench | tt | ss | ff | budget (core-minutes a corner) |
+|---|---|---|---|---|
+| loop | 1,275 s wall, 28.8 core-minutes | 1,038 s, 24.5 | 1,645 s, 35.5 | 50 |
+| dcc | 865 s, 16.6 | 1,663 s, 17.2 | 1,416 s, 17.8 | 35 |
+| model | 1,432 s, 6.4 | 576 s, 7.5 | 594 s, 7.7 | 10 |
+| dco | 504 s, 3.7 | 290 s, 4.1 | 183 s, 3.8 | 8 |
+| ilfd | 209 s, 3.8 | 188 s, 4.1 | 111 s, 3.4 | 8 |
+| flow (once) | 970 s, 32.1 | | | 40 |
+| logic (once) | 18 s | | | 2 |
+
+The wall times include the wait for a core. The faults ran after the benches, each as its own sign-off run on two workers: dco_coarse_order 463 s (dco_overlap -125.3 % at ff, 16.7 core-minutes over three corners), fine_unit 396 s (bandwidth_high 50.1 MHz at ff, 24.8 core-minutes), sdc_units 155 s (flow_setup -3,348 ps, stopped after the floorplan, 2.2 core-minutes) and sar_sign 46 s (121 failures of the logic bench). The run on two cores is not timed.
 
 ## Logic through the OpenROAD flow
 
-`make flow-run RUN=<folder>` takes `hcg_ctrl` through the stock ORFS flow on the ASAP7 SLVT cells (`flow/config.mk`, `flow/constraint.sdc`, the bench `build/tb/flow`), timed at the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) libraries with a 5 % derate and the port budgets of the SDC, and prints `setup_slack_ps`, `hold_slack_ps` and `violations` from the flow's own reports. The first three runs missed setup by 659 to 847 ps on the PI filter's half-cycle path (notes on the flow). The PI filter now decodes the TDC reading before the falling-edge capture and sums the outcomes of its band step side by side, with the same behaviour in every cycle, which a million-cycle lockstep test against the previous filter shows (`make pi-lockstep`, part of `make test`; notes on the PI filter's half-cycle path). The run at commit cd4bdd8 met every row: +95.6 ps of setup slack, +17.4 ps of hold slack, no routing violation. One run takes 44 minutes of wall time and 80 core-minutes, and its planted fault (`tests/faults/sdc-units.patch`) as much again, so the flow is not yet part of the sign-off run. `make logic-power FLOW_RUN=<folder>` simulates the routed netlist in lock on the 8.0 GHz channel and gives the logic's power from that activity: 0.58 mW at typical, 1.22 mW at the slow corner and 0.68 mW at the fast one (notes on the logic's power).
+`make flow-run RUN=<folder>` takes `hcg_ctrl` through the stock ORFS flow on the ASAP7 SLVT cells (`flow/config.mk`, `flow/constraint.sdc`, the bench `build/tb/flow`), timed at the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) libraries with a 5 % derate and the port budgets of the SDC, and prints `setup_slack_ps`, `hold_slack_ps` and `violations` from the flow's own reports. The first three runs missed setup by 659 to 847 ps on the PI filter's half-cycle path (notes on the flow). The PI filter now decodes the TDC reading before the falling-edge capture and sums the outcomes of its band step side by side, with the same behaviour in every cycle, which a million-cycle lockstep test against the previous filter shows (`make pi-lockstep`, part of `make test`; notes on the PI filter's half-cycle path). The sequencer's once-a-window products (the band check and the frequency-mode move) now share one squarer and one multiplier. Their results are the same as before, except that the search register can trail a change by up to 10 cycles and a written band gain reaches the band check up to 14 cycles later (the logic's reference), which a lockstep test against the previous sequencer shows (`make seq-lockstep`, part of `make test`; notes on the logic's size). That cut the logic from 10,036 to 8,772 cells at the flow's synthesis. The flow runs on four threads inside the sign-off run, every repair_timing call is bounded to 500 iterations, and the bench stops after the floorplan's repair when the worst setup slack there is below -500 ps (the clean design sits at +104 ps there), so that its planted fault (`tests/faults/sdc-units.patch`) ends in minutes (notes on the flow). In the clean-clone run of commit d08a461 the flow met every row with +71.9 ps of setup slack, +18.2 ps of hold slack and no routing violation, in 970 s and 32 core-minutes. `make logic-power FLOW_RUN=<folder>` simulates the routed netlist in lock on the 8.0 GHz channel and gives the logic's power from that activity: 0.58 mW at typical, 1.22 mW at the slow corner and 0.68 mW at the fast one (notes on the logic's power). That run was made on the logic before the sequencer's shared arithmetic.
 
 ## Getting started
 
