@@ -111,9 +111,10 @@ void write_file(const fs::path& path, const std::string& text)
         throw Failure("cannot write " + path.string());
 }
 
-std::string preamble(const fs::path& image)
+std::string preamble(const fs::path& image,
+                     const std::string& terminal = "pngcairo size 800,500 font \"DejaVu Sans,10\" noenhanced")
 {
-    return "set terminal pngcairo size 800,500 font \"DejaVu Sans,10\" noenhanced\n"
+    return "set terminal " + terminal + "\n"
            "set output \"" + image.string() + "\"\n"
            "set border 3\nset tics nomirror\nset grid lc rgb \"#e0e0e0\"\nset key noautotitle\n";
 }
@@ -233,14 +234,26 @@ void plot_tuning(const Tuning& tuning, const Options& options)
 
 // phase noise by source
 
+struct TimeDomainRun {
+    std::string name;
+    double jitter_ps = 0.0;
+};
+
 struct NoiseSplit {
     std::string corner;
     fs::path file;
+    fs::path limit_cycle;
     std::vector<std::string> sources;
     std::vector<double> jitter_ps;
     double sum_ps = 0.0;
     double bench_jitter_ps = 0.0;
+    std::vector<TimeDomainRun> runs;
+    std::string spur;
 };
+
+// the time-domain runs that noise.txt must hold, in the order they are quoted
+const std::vector<std::string> time_domain_names{"none", "dco thermal", "dco flicker", "reference", "edges",
+                                                 "every source"};
 
 // the model rerun on the bench's block records must give the bench's own split, or the plot
 // would show another loop than the one the figures came from
@@ -251,16 +264,27 @@ NoiseSplit read_noise(const fs::path& runs, const fs::path& data, const std::str
     split.file = data / "model" / corner / "noise.txt";
     const auto lines = read_lines(split.file);
     static const std::regex header(R"(^# jitter (.+): (\S+) ps$)");
+    static const std::regex time_domain(R"(^# time-domain (.+): (\S+) ps$)");
+    static const std::regex spur(R"(^# limit-cycle spur: (\S+ dBc at \S+ MHz|none)$)");
+    std::map<std::string, double> time_domain_ps;
     int rows = 0;
     for (const auto& line : lines) {
         std::smatch match;
         if (std::regex_match(line, match, header)) {
             if (match[1] == "sum of squares")
                 split.sum_ps = std::stod(match[2]);
-            else if (match[1] != "time-domain run") {
+            else {
                 split.sources.push_back(match[1]);
                 split.jitter_ps.push_back(std::stod(match[2]));
             }
+            continue;
+        }
+        if (std::regex_match(line, match, time_domain)) {
+            time_domain_ps[match[1]] = std::stod(match[2]);
+            continue;
+        }
+        if (std::regex_match(line, match, spur)) {
+            split.spur = match[1];
             continue;
         }
         if (line.empty() || line[0] == '#')
@@ -279,6 +303,30 @@ NoiseSplit read_noise(const fs::path& runs, const fs::path& data, const std::str
     }
     if (split.sources.empty() || rows < 100)
         throw Failure(split.file.string() + ": no sources or too few rows");
+    for (const auto& name : time_domain_names) {
+        const auto found = time_domain_ps.find(name);
+        if (found == time_domain_ps.end())
+            throw Failure(split.file.string() + ": no time-domain run " + name);
+        split.runs.push_back({name, found->second});
+    }
+    if (split.spur.empty())
+        throw Failure(split.file.string() + ": no limit-cycle spur line");
+
+    // the noiseless run's periodogram, two finite columns a row
+    split.limit_cycle = data / "model" / corner / "limit_cycle.txt";
+    int points = 0;
+    for (const auto& line : read_lines(split.limit_cycle)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream row(line);
+        double f, level;
+        std::string rest;
+        if (!(row >> f >> level) || (row >> rest) || !std::isfinite(f) || !std::isfinite(level))
+            throw Failure(split.limit_cycle.string() + ": unparsed line " + line);
+        ++points;
+    }
+    if (points < 100)
+        throw Failure(split.limit_cycle.string() + ": too few rows");
 
     const BenchLog log = read_bench(runs, "model", corner);
     split.bench_jitter_ps = log.figure("jitter_ps");
@@ -301,7 +349,7 @@ std::string source_title(const std::string& source)
     static const std::map<std::string, std::string> titles{
         {"dco thermal", "DCO thermal"}, {"dco flicker", "DCO flicker"}, {"fine quantisation", "fine-code quantisation"},
         {"tdc quantisation", "TDC quantisation"}, {"reference", "reference"},
-        {"dividers and tdc noise", "dividers and TDC"}};
+        {"dividers and tdc noise", "dividers and TDC"}, {"edges", "dividers and TDC"}, {"none", "no random source"}};
     const auto found = titles.find(source);
     return found == titles.end() ? source : found->second;
 }
@@ -313,17 +361,26 @@ void plot_noise(const NoiseSplit& split, const Options& options)
     const fs::path image = options.images / (stem + ".png");
     const char* colours[] = {"#1f77b4", "#ff7f0e", "#2ca02c", "#d62728", "#9467bd", "#8c564b"};
 
+    // the palette terminal with its own font keeps the jagged periodogram to a small file
     std::ostringstream gp;
-    gp << preamble(image);
+    gp << preamble(image, "png size 800,600 medium noenhanced");
     gp << "set title \"Phase noise at 8.0 GHz by source, " << split.corner << " (loop model, N2 = 16)\"\n";
     gp << "set xlabel \"offset frequency (Hz)\"\nset ylabel \"L(f) (dBc/Hz)\"\n";
     gp << "set logscale x\nset format x \"%.0s%c\"\nset xrange [1e4:1.25e8]\n";
-    gp << "set yrange [-170:-80]\nset key bottom left box opaque font \",9\"\n";
-    gp << "set label 1 \"rms jitter from 10 kHz to 125 MHz in the key (linear model)\" at graph 0.02, graph 0.96 left "
-          "font \",9\"\n";
-    gp << "set label 2 \"time-domain run with every source, jitter_ps: " << number(split.bench_jitter_ps, 2)
-       << " ps\" at graph 0.02, graph 0.91 left font \",9\"\n";
-    gp << "plot ";
+    gp << "set yrange [-170:-40]\nset bmargin 9\nset key at screen 0.5, screen 0.01 center bottom horizontal maxcols 2 box\n";
+
+    // the time-domain split as a table in the upper right
+    std::ostringstream table;
+    table << "time-domain runs, ps rms\\n";
+    for (const auto& run : split.runs)
+        table << (run.name == "none" || run.name == "every source" ? "" : "alone: ") << source_title(run.name) << "  "
+              << number(run.jitter_ps, 2) << "\\n";
+    table << "largest spur, no random source:\\n" << split.spur;
+    gp << "set label 1 \"" << table.str() << "\" at graph 0.98, graph 0.97 right\n";
+    gp << "set label 2 \"jitter in the key from 10 kHz to 125 MHz (linear model)\\nbench's jitter_ps "
+       << number(split.bench_jitter_ps, 2) << " ps\" at graph 0.02, graph 0.96 left\n";
+    gp << "plot \"" << split.limit_cycle.string()
+       << "\" using 1:2 with lines lw 1 lc rgb \"#b0b0b0\" title \"time-domain run, no random source\", \\\n  ";
     for (std::size_t k = 0; k < split.sources.size(); ++k)
         gp << "\"" << split.file.string() << "\" using 1:" << k + 2 << " with lines lw 1.5 lc rgb \""
            << colours[k % 6] << "\" title \"" << source_title(split.sources[k]) << ", "

@@ -105,17 +105,31 @@ std::string noise_log(const std::string& reference_ps)
            " ps (linear model, fitted loop)\njitter_ps = 1.2\n";
 }
 
-std::string noise_data()
+std::string noise_data(bool complete = true)
 {
     std::ostringstream text;
     text << "# phase noise at 8.000 GHz, tt\n# jitter dco thermal: 0.400 ps\n# jitter reference: 0.050 ps\n"
-         << "# jitter sum of squares: 0.403 ps\n# jitter time-domain run: 1.100 ps\n";
+         << "# jitter sum of squares: 0.403 ps\n# time-domain none: 1.000 ps\n# time-domain dco thermal: 1.050 ps\n"
+         << "# time-domain dco flicker: 1.100 ps\n# time-domain reference: 0.990 ps\n"
+         << (complete ? "# time-domain edges: 1.000 ps\n" : "") << "# time-domain every source: 1.200 ps\n"
+         << "# limit-cycle spur: -30.00 dBc at 0.1500 MHz\n";
     for (int k = 0; k <= 200; ++k) {
         const double f = 1e4 * std::pow(1.25e4, k / 200.0);
         const double thermal = -100 - 10 * std::log10(1 + std::pow(f / 5e6, 2));
         const double reference = -110 - 20 * std::log10(1 + f / 5e6);
         text << f << " " << thermal << " " << reference << " "
              << 10 * std::log10(std::pow(10, thermal / 10) + std::pow(10, reference / 10)) << "\n";
+    }
+    return text.str();
+}
+
+std::string limit_cycle_data()
+{
+    std::ostringstream text;
+    text << "# periodogram of the time-domain run with no random source\n# offset_hz L(f) in dBc/Hz\n";
+    for (int k = 0; k < 300; ++k) {
+        const double f = 1e4 * std::pow(1.25e4, k / 300.0);
+        text << f << " " << (std::fabs(f - 1.5e5) < 3e3 ? -60.0 : -130.0 + 5 * std::sin(k)) << "\n";
     }
     return text.str();
 }
@@ -157,6 +171,7 @@ void good_case(const fs::path& root)
     write(root / "runs/loop/tt/command.log", loop_log());
     write(root / "runs/loop/tt/settle.txt", settle_waveform(0.0));
     write(root / "data/model/tt/noise.txt", noise_data());
+    write(root / "data/model/tt/limit_cycle.txt", limit_cycle_data());
     write(root / "data/model/tt/cold_start.txt", cold_start_data());
 }
 
@@ -240,6 +255,11 @@ int main(int argc, char** argv)
     spoiled("noise split differs from the bench",
             [](const fs::path& root) { write(root / "runs/model/tt/command.log", noise_log("0.060")); },
             "the model bench printed");
+    spoiled("noise split without a time-domain run",
+            [](const fs::path& root) { write(root / "data/model/tt/noise.txt", noise_data(false)); },
+            "no time-domain run edges");
+    spoiled("missing limit-cycle periodogram",
+            [](const fs::path& root) { fs::remove(root / "data/model/tt/limit_cycle.txt"); }, "missing input file");
     spoiled("settle waveform differs from the printed cycles",
             [](const fs::path& root) { write(root / "runs/loop/tt/settle.txt", settle_waveform(0.2)); },
             "no run of reference edges");

@@ -290,6 +290,101 @@ double rms_jitter(const std::vector<double>& samples, double sample_rate, double
     return std::sqrt(integrate(welch(samples, sample_rate, segment), low, high));
 }
 
+Spectrum periodogram(const std::vector<double>& samples, double sample_rate)
+{
+    const std::size_t n = samples.size();
+    if (n < 16 || (n & (n - 1)))
+        throw Error("a periodogram needs a record whose length is a power of two of at least 16, not " +
+                    std::to_string(n));
+    if (!(sample_rate > 0))
+        throw Error("the sample rate must be positive");
+    double mean = 0.0;
+    for (double x : samples) {
+        if (!std::isfinite(x))
+            throw Error("a sample is not finite");
+        mean += x / n;
+    }
+
+    std::vector<std::complex<double>> data(n);
+    double power = 0.0;
+    for (std::size_t k = 0; k < n; ++k) {
+        const double x = 2 * pi * k / n;
+        const double w = 0.35875 - 0.48829 * std::cos(x) + 0.14128 * std::cos(2 * x) - 0.01168 * std::cos(3 * x);
+        data[k] = (samples[k] - mean) * w;
+        power += w * w;
+    }
+    data = fft(std::move(data));
+    Spectrum spectrum;
+    for (std::size_t k = 0; k <= n / 2; ++k) {
+        const double scale = (k == 0 || k == n / 2) ? 1.0 : 2.0;
+        spectrum.frequency.push_back(k * sample_rate / n);
+        spectrum.density.push_back(scale * std::norm(data[k]) / (sample_rate * power));
+    }
+    return spectrum;
+}
+
+Tone largest_tone(const Spectrum& periodogram, double low, double high)
+{
+    const auto& f = periodogram.frequency;
+    const auto& d = periodogram.density;
+    const int bins = static_cast<int>(d.size());
+    if (bins < 2 * (tone_lobe_bins + tone_floor_bins) + 1 || f.size() != d.size())
+        throw Error("the periodogram is too short to tell a tone from its floor");
+    if (!(high > low) || low < 0)
+        throw Error("the band must have high above low");
+    const double bin = f[1] - f[0];
+    const double margin = std::pow(10.0, tone_margin_db / 10);
+
+    Tone best;
+    std::vector<double> side;
+    for (int k = 1; k < bins - 1; ++k) {
+        if (f[k] < low || f[k] > high || d[k] <= d[k - 1] || d[k] < d[k + 1])
+            continue;
+        const int first = std::max(0, k - tone_lobe_bins), last = std::min(bins - 1, k + tone_lobe_bins);
+        if (*std::max_element(d.begin() + first, d.begin() + last + 1) > d[k])
+            continue;
+
+        // the geometric mean of the medians on each side, so a floor that falls as a power of
+        // the offset reads near its own level at the tone and not at the lower side's
+        auto median = [&](int from, int to) {
+            side.clear();
+            for (int j = std::max(from, 1); j <= std::min(to, bins - 1); ++j)
+                side.push_back(d[j]);
+            if (side.empty())
+                return 0.0;
+            std::nth_element(side.begin(), side.begin() + side.size() / 2, side.end());
+            return side[side.size() / 2];
+        };
+        const double below = median(k - tone_lobe_bins - tone_floor_bins, k - tone_lobe_bins - 1);
+        const double above = median(k + tone_lobe_bins + 1, k + tone_lobe_bins + tone_floor_bins);
+        const double floor = below > 0 && above > 0 ? std::sqrt(below * above) : std::max(below, above);
+        if (!(d[k] >= margin * floor))
+            continue;
+
+        double power = 0.0, moment = 0.0;
+        for (int j = first; j <= last; ++j) {
+            const double excess = std::max(d[j] - floor, 0.0) * bin;
+            power += excess;
+            moment += excess * f[j];
+        }
+        if (power > best.power) {
+            best.found = true;
+            best.power = power;
+            best.frequency = moment / power;
+            best.floor_density = floor;
+        }
+    }
+    return best;
+}
+
+double tone_dbc(double power, double carrier)
+{
+    if (!(power > 0) || !(carrier > 0))
+        throw Error("a tone's level needs a positive power and carrier");
+    const double to_phase = 2 * pi * carrier;
+    return 10 * std::log10(power * to_phase * to_phase / 2);
+}
+
 std::vector<double> shaped_noise(const std::function<double(double)>& density, double sample_rate,
                                  std::size_t count, std::uint64_t seed)
 {

@@ -132,6 +132,31 @@ double integrate(const Spectrum& spectrum, double low, double high);
 double rms_jitter(const std::vector<double>& samples, double sample_rate, double low, double high,
                   std::size_t segment);
 
+// one-sided power spectral density of one FFT over the whole record, four-term Blackman-Harris
+// window, for a record whose length is a power of two
+Spectrum periodogram(const std::vector<double>& samples, double sample_rate);
+
+// the largest discrete tone between low and high in the periodogram. a tone is a peak that is
+// the largest bin within its main lobe and stands tone_margin_db above the floor, the geometric
+// mean of the median densities of the tone_floor_bins bins on either side beyond the lobe. its
+// power is the density above the floor summed over the lobe, and its frequency the lobe's
+// power-weighted centre
+constexpr double tone_margin_db = 20.0;
+constexpr int tone_lobe_bins = 5;
+constexpr int tone_floor_bins = 64;
+
+struct Tone {
+    bool found = false;
+    double frequency = 0.0;
+    double power = 0.0;
+    double floor_density = 0.0;
+};
+
+Tone largest_tone(const Spectrum& periodogram, double low, double high);
+
+// single-sideband level in dBc of a tone of the output's timing error, power in s^2, at carrier
+double tone_dbc(double power, double carrier);
+
 // stationary noise with a given one-sided density, by shaping white noise in frequency
 std::vector<double> shaped_noise(const std::function<double(double)>& density, double sample_rate,
                                  std::size_t count, std::uint64_t seed);

@@ -25,12 +25,76 @@ std::string fixed(double value, int digits)
     return text.str();
 }
 
+std::string underscored(std::string text)
+{
+    std::replace(text.begin(), text.end(), ' ', '_');
+    return text;
+}
+
 void figure(std::ostream& out, const std::string& name, double value)
 {
     std::ostringstream text;
     text.precision(6);
     text << value;
     out << name << " = " << text.str() << "\n";
+}
+
+// the noiseless run's largest tone, from the same record its jitter comes from
+Tone limit_cycle_tone(const JitterRun& none)
+{
+    return largest_tone(periodogram(none.output, reference_frequency), 10e3, reference_frequency / 2);
+}
+
+void time_domain_split(const JitterSplit& split, std::ostream& out)
+{
+    const std::string record = std::to_string(split.none.output.size());
+    out << "# time-domain runs of " << record << " reference cycles each, seed 1 for every run, so a source alone "
+           "draws the same sequence as beside the others:\n";
+    out << "#   no random source: " << fixed(split.none.jitter * 1e12, 3)
+        << " ps rms, the TDC's limit cycle with the fine code's quantisation\n";
+    for (const auto& alone : split.alone)
+        out << "#   " << alone.source << " alone: " << fixed(alone.run.jitter * 1e12, 3) << " ps rms\n";
+    out << "#   every source: " << fixed(split.all.jitter * 1e12, 3) << " ps rms (band " << split.all.band << ", fine "
+        << split.all.fine << ")\n";
+    figure(out, "jitter_none_ps", split.none.jitter * 1e12);
+    for (const auto& alone : split.alone)
+        figure(out, "jitter_" + underscored(alone.source) + "_ps", alone.run.jitter * 1e12);
+
+    // a difference in power can be negative, where noise breaks up the limit cycle
+    out << "# random part, each run less the run with no random source in power, as a root with the "
+           "difference's sign:\n";
+    double sum = 0.0;
+    for (const auto& alone : split.alone) {
+        const double part = power_difference(alone.run.jitter, split.none.jitter);
+        out << "#   " << alone.source << " alone less none: " << fixed(part * 1e12, 3) << " ps\n";
+        sum += std::copysign(part * part, part);
+    }
+    const double random = power_difference(split.all.jitter, split.none.jitter);
+    out << "#   every source less none: " << fixed(random * 1e12, 3) << " ps, against "
+        << fixed(std::copysign(std::sqrt(std::fabs(sum)), sum) * 1e12, 3)
+        << " ps from the single-source parts added in power\n";
+    for (const auto& alone : split.alone)
+        figure(out, "jitter_" + underscored(alone.source) + "_added_ps",
+               power_difference(alone.run.jitter, split.none.jitter) * 1e12);
+    figure(out, "jitter_random_ps", random * 1e12);
+
+    const double carrier = 32 * reference_frequency;
+    const Tone tone = limit_cycle_tone(split.none);
+    if (!tone.found) {
+        out << "# largest spur of the run with no random source: no tone stands " << fixed(tone_margin_db, 0)
+            << " dB above the floor of its periodogram\n";
+        return;
+    }
+    out << "# largest spur of the run with no random source: " << fixed(tone_dbc(tone.power, carrier), 2) << " dBc at "
+        << fixed(tone.frequency / 1e6, 4) << " MHz from the carrier, " << fixed(std::sqrt(tone.power) * 1e12, 3)
+        << " ps rms of timing error\n";
+    out << "# a tone is a peak of one " << split.none.output.size()
+        << "-point FFT of that record with a Blackman-Harris window, the largest bin of its main lobe (" << tone_lobe_bins
+        << " bins each side), standing " << fixed(tone_margin_db, 0)
+        << " dB above the floor, the geometric mean of the median densities of the " << tone_floor_bins
+        << " bins on either side beyond the lobe. its power is the density above the floor summed over the lobe\n";
+    figure(out, "limit_cycle_spur_dbc", tone_dbc(tone.power, carrier));
+    figure(out, "limit_cycle_spur_offset_mhz", tone.frequency / 1e6);
 }
 
 }
@@ -108,23 +172,27 @@ bool report(const Blocks& blocks, std::ostream& out)
         const int n2 = 16;
         out << "# jitter at N2 = 16, 10 kHz to 125 MHz: an estimate from the impulse sensitivity function and .noise of "
                "the DCO, with TDC and fine-code quantisation from the logic itself\n";
-        Sources all{true, true, true, true};
         try {
             if (!fitted_16)
                 throw NoLock("N2 = 16: no fitted step response");
-            const JitterRun total = jitter_run(blocks, n2, map, all, 1);
-            out << "# time-domain run with every source, " << (1 << 18) << " reference cycles: "
-                << fixed(total.jitter * 1e12, 3) << " ps rms (band " << total.band << ", fine " << total.fine << ")\n";
-            const JitterRun quiet = jitter_run(blocks, n2, map, Sources{}, 1);
-            out << "# time-domain run with no random source: " << fixed(quiet.jitter * 1e12, 3)
-                << " ps rms, the deterministic jitter of TDC and fine-code quantisation in the logic\n";
-            double sum = 0.0;
-            for (const auto& part : jitter_breakdown(blocks, *fitted_16, n2, total.band, total.fine, 10e3, 125e6)) {
+            const JitterSplit split = jitter_split(blocks, n2, map, 1);
+            time_domain_split(split, out);
+
+            out << "# linear model on the fitted loop, at the band and fine code of the run with every source, the "
+                   "sources adding in power:\n";
+            double sum = 0.0, random = 0.0;
+            for (const auto& part : jitter_breakdown(blocks, *fitted_16, n2, split.all.band, split.all.fine, 10e3, 125e6)) {
                 out << "#   " << part.source << ": " << fixed(part.jitter * 1e12, 3) << " ps (linear model, fitted loop)\n";
                 sum += part.jitter * part.jitter;
+                if (part.source != "fine quantisation" && part.source != "tdc quantisation")
+                    random += part.jitter * part.jitter;
             }
             out << "#   sum of squares: " << fixed(std::sqrt(sum) * 1e12, 3) << " ps\n";
-            figure(out, "jitter_ps", total.jitter * 1e12);
+            const double added = split.all.jitter * split.all.jitter - split.none.jitter * split.none.jitter;
+            out << "# the random sources add " << fixed(added / random, 2)
+                << " times their linear power (" << fixed(std::sqrt(random) * 1e12, 3)
+                << " ps) in the time-domain runs\n";
+            figure(out, "jitter_ps", split.all.jitter * 1e12);
         } catch (const NoLock& error) {
             // the linear loop's random sources only, with no time-domain run to add the
             // logic's deterministic quantisation
@@ -292,11 +360,13 @@ void write_plot_data(const Blocks& blocks, const std::string& folder)
     if (!start_file)
         throw Error("cannot write " + folder + "/cold_start.txt");
 
-    // the same loop, channel and split as the jitter figure of the report
+    // the same loop, channel and split as the jitter figures of the report
     const StepFit fit = step_fit(blocks, n2, map);
-    const JitterRun total = jitter_run(blocks, n2, map, Sources{true, true, true, true}, 1);
+    const JitterSplit split = jitter_split(blocks, n2, map, 1);
+    const JitterRun& total = split.all;
     const auto sources = noise_sources(blocks, fit.loop, n2, total.band, total.fine);
     const auto parts = jitter_breakdown(blocks, fit.loop, n2, total.band, total.fine, 10e3, 125e6);
+    const double to_phase = 2 * 3.14159265358979323846 * carrier;
     std::ofstream noise_file(folder + "/noise.txt");
     noise_file << "# phase noise at " << fixed(carrier / 1e9, 3) << " GHz, " << blocks.corner << ", band " << total.band
                << ", fine " << total.fine << ", linear model on the fitted loop\n";
@@ -306,9 +376,17 @@ void write_plot_data(const Blocks& blocks, const std::string& folder)
         sum += part.jitter * part.jitter;
     }
     noise_file << "# jitter sum of squares: " << fixed(std::sqrt(sum) * 1e12, 3) << " ps\n";
-    noise_file << "# jitter time-domain run: " << fixed(total.jitter * 1e12, 3) << " ps\n";
+    noise_file << "# time-domain none: " << fixed(split.none.jitter * 1e12, 3) << " ps\n";
+    for (const auto& alone : split.alone)
+        noise_file << "# time-domain " << alone.source << ": " << fixed(alone.run.jitter * 1e12, 3) << " ps\n";
+    noise_file << "# time-domain every source: " << fixed(total.jitter * 1e12, 3) << " ps\n";
+    const Tone tone = limit_cycle_tone(split.none);
+    if (tone.found)
+        noise_file << "# limit-cycle spur: " << fixed(tone_dbc(tone.power, carrier), 2) << " dBc at "
+                   << fixed(tone.frequency / 1e6, 4) << " MHz\n";
+    else
+        noise_file << "# limit-cycle spur: none\n";
     noise_file << "# offset_hz, then L(f) in dBc/Hz of each source in the order above and of their sum\n";
-    const double to_phase = 2 * 3.14159265358979323846 * carrier;
     const int points = 400;
     for (int k = 0; k <= points; ++k) {
         const double f = 10e3 * std::pow(125e6 / 10e3, static_cast<double>(k) / points);
@@ -323,6 +401,27 @@ void write_plot_data(const Blocks& blocks, const std::string& folder)
     }
     if (!noise_file)
         throw Error("cannot write " + folder + "/noise.txt");
+
+    // the periodogram the spur comes from, as the largest bin of each of groups log-spaced groups
+    const Spectrum spectrum = periodogram(split.none.output, reference_frequency);
+    std::ofstream cycle_file(folder + "/limit_cycle.txt");
+    cycle_file << "# periodogram of the time-domain run with no random source at " << blocks.corner << ", "
+               << split.none.output.size() << " reference cycles, Blackman-Harris window, "
+               << fixed(spectrum.frequency[1], 1) << " Hz bins, the largest bin of each of " << points
+               << " log-spaced groups\n# offset_hz L(f) in dBc/Hz\n";
+    std::size_t bin = 1;
+    for (int k = 0; k < points; ++k) {
+        const double high = 10e3 * std::pow(125e6 / 10e3, static_cast<double>(k + 1) / points);
+        std::size_t peak = 0;
+        for (; bin < spectrum.frequency.size() && spectrum.frequency[bin] <= high; ++bin)
+            if (spectrum.frequency[bin] >= 10e3 && (!peak || spectrum.density[bin] > spectrum.density[peak]))
+                peak = bin;
+        if (peak && spectrum.density[peak] > 0)
+            cycle_file << spectrum.frequency[peak] << " "
+                       << 10 * std::log10(spectrum.density[peak] * to_phase * to_phase / 2) << "\n";
+    }
+    if (!cycle_file)
+        throw Error("cannot write " + folder + "/limit_cycle.txt");
 }
 
 }

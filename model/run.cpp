@@ -243,7 +243,32 @@ JitterRun jitter_run(const Blocks& blocks, int n2, int map_offset, const Sources
     if (lost)
         throw NoLock("N2 = " + std::to_string(n2) + ": lock lost during the jitter run");
     run.jitter = rms_jitter(output, reference_frequency, jitter_low, jitter_high, jitter_segment);
+    run.output = std::move(output);
     return run;
+}
+
+JitterSplit jitter_split(const Blocks& blocks, int n2, int map_offset, std::uint64_t seed)
+{
+    Sources thermal, flicker, reference, edges;
+    thermal.dco_thermal = true;
+    flicker.dco_flicker = true;
+    reference.reference = true;
+    edges.edges = true;
+
+    JitterSplit split;
+    split.all = jitter_run(blocks, n2, map_offset, Sources{true, true, true, true}, seed);
+    split.none = jitter_run(blocks, n2, map_offset, Sources{}, seed);
+    const std::pair<const char*, Sources> alone[] = {
+        {"dco thermal", thermal}, {"dco flicker", flicker}, {"reference", reference}, {"edges", edges}};
+    for (const auto& [name, sources] : alone)
+        split.alone.push_back({name, jitter_run(blocks, n2, map_offset, sources, seed)});
+    return split;
+}
+
+double power_difference(double a, double b)
+{
+    const double difference = a * a - b * b;
+    return std::copysign(std::sqrt(std::fabs(difference)), difference);
 }
 
 DriftRun drift_run(const Blocks& blocks, int map_offset, double drift, int cycles)

@@ -70,13 +70,34 @@ struct GainSearch {
 
 GainSearch find_gains(const Blocks& blocks, double bandwidth, double zeta, int map_offset);
 
+// output is the record the jitter is integrated from: the output's timing error at each
+// reference edge, in seconds
 struct JitterRun {
     double jitter = 0.0;
     int band = 0;
     int fine = 0;
+    std::vector<double> output;
 };
 
 JitterRun jitter_run(const Blocks& blocks, int n2, int map_offset, const Sources& sources, std::uint64_t seed);
+
+// time-domain runs with every random source, with none, and with each alone, all on one seed,
+// so a source alone draws the same sequence as in the run with every source
+struct SourceRun {
+    std::string source;
+    JitterRun run;
+};
+
+struct JitterSplit {
+    JitterRun all;
+    JitterRun none;
+    std::vector<SourceRun> alone;
+};
+
+JitterSplit jitter_split(const Blocks& blocks, int n2, int map_offset, std::uint64_t seed);
+
+// a in power less b in power, as a root that keeps the difference's sign
+double power_difference(double a, double b);
 
 struct DriftRun {
     bool lost_lock = false;

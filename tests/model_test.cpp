@@ -103,6 +103,65 @@ void test_jitter()
            "power of two");
 }
 
+// discrete tones against the noise floor
+
+void test_tone()
+{
+    const std::size_t count = 1 << 18;
+    const double bin = f_ref / count;
+    std::mt19937_64 generator(7);
+    std::normal_distribution<double> normal(0.0, 1e-12);
+    std::vector<double> white(count);
+    for (auto& x : white)
+        x = normal(generator);
+
+    near(model::tone_dbc(0.5e-24, 8e9), 20 * std::log10(pi * 8e-3), 1e-9,
+         "a 1 ps peak tone at 8 GHz reads 20 log10(pi f t) dBc");
+
+    // 0.3 ps peak, 35 dB above the floor of 1 ps white noise in a 954 Hz bin. the noise in
+    // the lobe moves the power by about 0.1 dB rms
+    for (double offset : {0.0, 0.5, 0.27}) {
+        const double f = (1294 + offset) * bin;
+        auto record = tone(0.3e-12, f, count);
+        for (std::size_t k = 0; k < count; ++k)
+            record[k] += white[k];
+        const auto found = model::largest_tone(model::periodogram(record, f_ref), 10e3, 125e6);
+        const std::string label = " of a tone " + std::to_string(offset).substr(0, 4) + " bin off the grid";
+        check(found.found, "the tone is found" + label);
+        near(found.frequency / bin, 1294 + offset, 0.1, "frequency within a tenth of a bin" + label);
+        near(10 * std::log10(found.power / 4.5e-26), 0.0, 0.3, "power within 0.3 dB" + label);
+        near(10 * std::log10(found.floor_density / (2e-24 / f_ref)), 0.0, 1.0, "floor within 1 dB" + label);
+    }
+
+    check(!model::largest_tone(model::periodogram(white, f_ref), 10e3, 125e6).found,
+          "white noise alone holds no tone");
+    auto weak = tone(0.01e-12, 3.3e6, count);
+    for (std::size_t k = 0; k < count; ++k)
+        weak[k] += white[k];
+    check(!model::largest_tone(model::periodogram(weak, f_ref), 10e3, 125e6).found,
+          "a tone 5 dB above the floor is not told from it");
+
+    // the larger of two tones, on a floor falling as 1/f^2
+    const auto walk = model::shaped_noise([](double f) { return 1e-21 / (f * f); }, f_ref, count, 13);
+    auto pair = tone(0.5e-12, 153e3, count);
+    const auto second = tone(1e-12, 40e6, count, 0.7);
+    for (std::size_t k = 0; k < count; ++k)
+        pair[k] += second[k] + walk[k];
+    const auto larger = model::largest_tone(model::periodogram(pair, f_ref), 10e3, 125e6);
+    near(larger.frequency / 1e6, 40.0, 2 * bin / 1e6, "the larger of two tones is taken");
+    near(10 * std::log10(larger.power / 0.5e-24), 0.0, 0.3, "the larger tone's power within 0.3 dB");
+    const auto lower = model::largest_tone(model::periodogram(pair, f_ref), 10e3, 1e6);
+    near(lower.frequency / 1e3, 153.0, 2 * bin / 1e3, "a band to 1 MHz finds the 153 kHz tone on the 1/f^2 floor");
+    near(10 * std::log10(lower.power / 1.25e-25), 0.0, 0.3, "the 153 kHz tone's power within 0.3 dB");
+    check(!model::largest_tone(model::periodogram(walk, f_ref), 10e3, 125e6).found,
+          "the 1/f^2 floor alone holds no tone, down to its steep low end");
+
+    throws([&] { model::periodogram(std::vector<double>(1000, 0.0), f_ref); }, "a record of no power of two fails",
+           "power of two");
+    throws([&] { model::largest_tone(model::periodogram(white, f_ref), 1e6, 1e3); }, "an inverted band fails",
+           "high above low");
+}
+
 // linear loop, fit and response
 
 void test_response()
@@ -269,7 +328,7 @@ int main(int argc, char** argv)
     if (argc > 1)
         cases = argv[1];
     const std::vector<std::pair<const char*, void (*)()>> groups = {
-        {"jitter", test_jitter}, {"response", test_response}, {"worst", test_worst},
+        {"jitter", test_jitter}, {"tone", test_tone}, {"response", test_response}, {"worst", test_worst},
         {"lock", test_lock},     {"blocks", test_blocks}};
     for (const auto& group : groups) {
         try {
