@@ -674,25 +674,125 @@ Other figures of the same benches, from the same sign-off run (schematic, the lo
      - 1.17
      - loop
 
-In the rerun of the model at tt on the model bench's block records before the gear shift (notes on the loop model), the jitter of 1.74 ps splits on the linear loop fitted to the model's step response into the sources below. A run of the model with no random source gives 1.51 ps, so the deterministic jitter of the logic's quantisation sets most of it.
+The jitter row comes from a time-domain run of the loop model at N2 = 16 over 2^18 reference cycles with every random source on, integrated from 10 kHz to 125 MHz. The random sources are the DCO's thermal and flicker noise, the reference's noise, and the timing noise of the divided edges and their TDC samples. On the linear model they come to 0.37 to 0.71 ps, far below the TDC's step of 5.3 to 8.0 ps, and the TDC is not dithered. The phase therefore wanders inside one step until it crosses a threshold and the loop turns it back. This limit cycle is deterministic, so the run with no random source holds it alone, and it sets most of the jitter at every corner. Its largest spur is the cycle's fundamental, 14.5 to 153 kHz from the carrier at -25.3 to -28.4 dBc, which alone carries 1.1 to 1.5 ps rms.
+
+The random sources do not add to the limit cycle in power as the linear model assumes, so the budget by source is judged on time-domain runs with one random source on at a time. DCO flicker adds 13 to 18 times its linear power, most likely because the loop does not correct a slow error while it stays inside one step, and DCO thermal noise adds 1.4 to 2.9 times. The reference's noise lowers the jitter of the run with no random source at every corner, most likely by dithering the TDC, and the noise of the edges lowers it at tt and ss. Every run uses seed 1, so a source alone draws the same sequence as in the run with every source. A difference in power is given as the root of its magnitude with its sign, so a negative entry is a source that lowers the jitter.
+
+Both tables below are from ``build/model/model BLOCKS_FILE`` at commit 975256b, run on the model bench's block records (``blocks.txt``) of the clean-clone sign-off run of commit d08a461 at each corner. The records hold ten significant digits, so the run with every source differs slightly from that sign-off run's own jitter (1.732, 2.194 and 1.438 ps at tt, ss and ff).
 
 .. list-table::
    :header-rows: 1
 
-   * - source
-     - ps rms at tt
+   * - time-domain run, ps rms
+     - figure
+     - tt
+     - ss
+     - ff
+   * - no random source (limit cycle)
+     - jitter_none_ps
+     - 1.51
+     - 1.90
+     - 1.22
+   * - DCO thermal alone
+     - jitter_dco_thermal_ps
+     - 1.61
+     - 2.04
+     - 1.32
+   * - DCO flicker alone
+     - jitter_dco_flicker_ps
+     - 1.90
+     - 2.30
+     - 1.56
+   * - reference alone
+     - jitter_reference_ps
+     - 1.43
+     - 1.79
+     - 1.15
+   * - dividers and TDC alone
+     - jitter_edges_ps
+     - 1.50
+     - 1.87
+     - 1.22
+   * - every source
+     - jitter_ps
+     - 1.74
+     - 2.19
+     - 1.44
+   * - every source less none, in power
+     - jitter_random_ps
+     - 0.86
+     - 1.08
+     - 0.75
+   * - DCO thermal alone less none
+     - jitter_dco_thermal_added_ps
+     - 0.57
+     - 0.74
+     - 0.50
+   * - DCO flicker alone less none
+     - jitter_dco_flicker_added_ps
+     - 1.16
+     - 1.30
+     - 0.96
+   * - reference alone less none
+     - jitter_reference_added_ps
+     - -0.50
+     - -0.64
+     - -0.43
+   * - dividers and TDC alone less none
+     - jitter_edges_added_ps
+     - -0.18
+     - -0.37
+     - 0.04
+   * - largest spur of the run with no random source, dBc
+     - limit_cycle_spur_dbc
+     - -25.6
+     - -25.3
+     - -28.4
+   * - its offset from the carrier, MHz
+     - limit_cycle_spur_offset_mhz
+     - 0.153
+     - 0.0145
+     - 0.123
+
+The spur is read from the same record as the run's jitter, the output's timing error at each reference edge, so a tone above 125 MHz would fold into the band. One 2^18-point FFT with a four-term Blackman-Harris window is taken. A tone is a bin that is the largest of its main lobe (5 bins each side) and stands 20 dB above the floor, the geometric mean of the median densities of the 64 bins on either side of the lobe. Its power is the density above the floor summed over the lobe, and its level is the single sideband of that timing error at 8.0 GHz. The model's unit test reads known tones in white noise and on a floor falling as 1/f^2 to within 0.3 dB, and in white noise to a tenth of a bin.
+
+The linear model on the loop fitted to the model's step response, at the band and fine code of the run with every source, splits the jitter as below. It treats the TDC's quantisation as white noise and adds every source in power, which the time-domain runs above do not bear out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source, linear model, ps rms
+     - tt
+     - ss
+     - ff
    * - DCO thermal
-     - 0.41
+     - 0.40
+     - 0.61
+     - 0.29
    * - DCO flicker
-     - 0.30
-   * - fine-code quantisation
+     - 0.29
+     - 0.36
      - 0.23
+   * - fine-code quantisation
+     - 0.25
+     - 0.28
+     - 0.25
    * - TDC quantisation
-     - 0.45
+     - 0.46
+     - 0.54
+     - 0.42
    * - reference
+     - 0.05
+     - 0.05
      - 0.05
    * - dividers with TDC
      - 0.01
+     - 0.02
+     - 0.01
+   * - sum of squares
+     - 0.72
+     - 0.93
+     - 0.62
 
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
@@ -1146,12 +1246,12 @@ Plots
 
 .. figure:: img/phase-noise-tt.png
 
-   Phase noise of the output at 8.0 GHz (N2 = 16) at tt from the loop model, split by source over 10 kHz to 125 MHz, with the integrated jitter of each source. The DCO's noise is an estimate from the impulse sensitivity function and .noise.
+   Phase noise of the output at 8.0 GHz (N2 = 16) at tt from the loop model. The coloured curves are the linear model's density of each source, with its jitter from 10 kHz to 125 MHz in the key. The grey curve is the periodogram of the time-domain run with no random source (954 Hz bins, the largest bin of each of 400 log-spaced groups), whose peaks are the TDC's limit cycle at 153 kHz and its harmonics. The time-domain runs and the largest spur are listed in the corner. Drawn by ``make plots`` at commit 975256b from the block records and model bench log of the clean-clone sign-off run of commit d08a461. The curves and the time-domain figures are the model rerun on those records, and jitter_ps is the bench's own. The DCO's noise is an estimate from the impulse sensitivity function and .noise.
 
 .. figure:: img/phase-noise-ss.png
 
-   Phase noise by source at ss from the loop model, drawn as at tt.
+   Phase noise by source at ss from the loop model, drawn as at tt. The limit cycle runs at 14.5 kHz.
 
 .. figure:: img/phase-noise-ff.png
 
-   Phase noise by source at ff from the loop model, drawn as at tt.
+   Phase noise by source at ff from the loop model, drawn as at tt. The limit cycle runs at 123 kHz.

@@ -5,7 +5,7 @@
 | image | read from | source |
 |---|---|---|
 | `dco-tuning-<corner>.png` | the dco bench's `# band B fine F` lines: the band table before `f_min_ghz`, the fine codes of the 8.0 GHz band before `band_8ghz` | schematic |
-| `phase-noise-<corner>.png` | `noise.txt` of `build/model/model --plot-data` on the model bench's `blocks.txt`, and `jitter_ps` of the same bench | loop model |
+| `phase-noise-<corner>.png` | `noise.txt` and `limit_cycle.txt` of `build/model/model --plot-data` on the model bench's `blocks.txt`, and `jitter_ps` and the linear split of the same bench | loop model |
 | `lock-model-tt.png` | `cold_start.txt` of the same rerun: one cold start at N2 = 16 from MAP_OFFSET_RESET and start phase 0 | loop model |
 | `lock-loop-tt.png` | the loop bench's `settle.txt` and its `# transistor cycle` and `# step response cycle` lines | settling run and whole transistor deck |
 
@@ -13,7 +13,13 @@
 
 The noise split and the cold start come from the model rerun on `blocks.txt`, because the model bench writes neither. The split of the rerun is compared with the bench's own `#   <source>: X ps` lines, and the plot is refused when one differs in the third decimal. At tt, ss and ff of the clean-clone sign-off run of commit 3109bb2 every source agreed.
 
-The rerun is not exactly the bench's run, because `blocks.txt` holds ten significant digits and the Verilated loop's quantisation follows the last of them. On the tt record the rerun gave 1.739 ps in the time-domain jitter run against the bench's 1.725 ps, and 5.090 MHz against 5.092 MHz at N2 = 10. The linear split does not move. The noise plot therefore quotes the bench's `jitter_ps`, and the cold start is labelled as the rerun.
+The rerun is not exactly the bench's run, because `blocks.txt` holds ten significant digits and the Verilated loop's quantisation follows the last of them. On the tt record the rerun gave 1.739 ps in the time-domain jitter run against the bench's 1.725 ps, and 5.090 MHz against 5.092 MHz at N2 = 10. The linear split does not move. The noise plot therefore quotes the bench's `jitter_ps` beside the rerun's time-domain runs, and the cold start is labelled as the rerun.
+
+## Phase-noise plot
+
+Beside the linear densities the plot draws the periodogram of the time-domain run with no random source, the record whose jitter is `jitter_none_ps` and whose largest tone is `limit_cycle_spur_dbc`. It is one 2^18-point FFT with a Blackman-Harris window (954 Hz bins), converted to L(f) at 8.0 GHz, and `limit_cycle.txt` keeps the largest bin of each of 400 log-spaced groups from 10 kHz to 125 MHz, so tones keep their height. A table in the corner gives the runs with no random source, with each source alone and with all, and the largest spur, from `noise.txt`. The plots program refuses a `noise.txt` without one of those runs or the spur line, and a missing or unparsed `limit_cycle.txt`.
+
+The jagged periodogram made a pngcairo image of about 108 kB. The noise plot is drawn with gnuplot's palette `png` terminal and its built-in font instead, for 41 to 47 kB, where the other plots keep pngcairo.
 
 ## Settling run
 
@@ -32,3 +38,5 @@ The densities come from `noise_sources` in the model, which `jitter_breakdown` i
 | loop | tt | 2,276 | 4,137 |
 
 Their printed lines matched the sign-off run but the times and the dco bench's noise figures, which moved in the seventh digit (`l1mhz_dbc` -89.8242278 against -89.8242335). The four tt plots drawn from them were byte for byte those drawn from the sign-off folder. The ss and ff runs of `plot-runs` were not made here. `make plots` on the sign-off folder takes about 6 s.
+
+The phase-noise images in `doc/img` were drawn by `make plots RUNS=<folder> PLOT_DCO_CORNERS= PLOT_COLD_START_CORNERS= PLOT_LOOP_CORNERS=` at commit 975256b (3.9 s), where the folder held `model/<corner>/blocks.txt` and `model/<corner>/command.log` of the clean-clone sign-off run of commit d08a461 at tt, ss and ff. The rerun's linear split matched the bench's lines at every corner. The other images were not redrawn.

@@ -1,0 +1,34 @@
+# Jitter split in the time domain
+
+The model's linear split did not add up to its time-domain jitter. At tt the linear sources came to 0.72 ps together, the run with every source gave 1.74 ps and the run with no random source 1.51 ps. The random sources are 0.37 to 0.71 ps on the linear model, far below the TDC's step of 5.3 to 8.0 ps, and the TDC is not dithered. The phase wanders inside one step until it crosses a threshold, and the loop turns it back. That limit cycle is deterministic and sets most of the jitter. The linear model treats the TDC as white quantisation noise and adds every source in power, which holds for neither.
+
+## Fix
+
+The model now judges the split on time-domain runs (`jitter_split` in the model): the run with no random source, one run with each random source alone, and the run with every source, all of 2^18 reference cycles at N2 = 16 on seed 1. Each source's generator is seeded from the run's seed and the source alone, so a source alone draws the same sequence as in the run with every source. The report prints each run's jitter, each run less the run with none in power (as a signed root, since the reference's noise lowers the jitter), and the largest tone of the noiseless run. The four extra runs cost about 1.8 s of CPU a corner.
+
+On the block records of the clean-clone sign-off run of commit d08a461 (`build/model/model` at commit 975256b):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_none_ps | 1.511 | 1.904 | 1.223 |
+| jitter_dco_thermal_ps | 1.614 | 2.041 | 1.321 |
+| jitter_dco_flicker_ps | 1.902 | 2.303 | 1.557 |
+| jitter_reference_ps | 1.426 | 1.794 | 1.146 |
+| jitter_edges_ps | 1.500 | 1.868 | 1.224 |
+| jitter_ps | 1.739 | 2.188 | 1.437 |
+| jitter_random_ps | 0.860 | 1.078 | 0.754 |
+| limit_cycle_spur_dbc | -25.60 | -25.34 | -28.36 |
+| limit_cycle_spur_offset_mhz | 0.1529 | 0.0145 | 0.1226 |
+
+The model bench at tt (`signoff sim signoff/henclockgen.toml model --corner tt` at commit 975256b) printed the same `jitter_ps` as that sign-off run, 1.73218 ps, and the split within 0.04 ps of the rerun (`jitter_none_ps` 1.5108, `limit_cycle_spur_dbc` -25.61 at 0.1530 MHz). Its model part took 4.9 s, and the bench 350 s of wall time and 496 s of CPU (`cpu_s`) beside other work.
+
+DCO flicker alone adds 13 to 18 times its linear power, DCO thermal noise 1.4 to 2.9 times. The tone at the limit cycle's fundamental carries 1.48, 1.52 and 1.07 ps rms of the noiseless run's 1.51, 1.90 and 1.22 ps.
+
+## Telling a tone from the floor
+
+The tone is read from one 2^18-point FFT of the noiseless run's output timing error with a four-term Blackman-Harris window. A first cut took the floor as one median of the bins on both sides of the lobe together (256, then 64 each side) and a margin of 15 dB. On a record of 1/f^2 noise alone the steep low end then read as a tone at 12.8 kHz, because most of the bins around it lie higher in frequency and far lower in density. Two changes were made:
+
+- The floor is the geometric mean of the medians of the 64 bins on either side of the lobe, which follows a floor that falls as a power of the offset.
+- The margin is 20 dB. In 20 records each of white and of 1/f^2 noise (2^18 samples, fixed seeds) the largest peak of the noise alone stood at most 15.9 dB and 14.4 dB above that floor.
+
+The model's unit test reads tones of known power and frequency in white noise and on a 1/f^2 floor, and checks that noise alone and a tone 5 dB above the floor give no tone.
