@@ -10,6 +10,9 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 constexpr int taps = 16;
+constexpr int start_state = 2;
+constexpr int check_state = 6;
+constexpr int status_register = 0x8;
 
 double fraction(double phase)
 {
@@ -145,6 +148,7 @@ CycleRecord Loop::step()
     record.logic = out_;
     record.ilfd = mode_;
     record.dco = dco_;
+    record.third_forced = third_forced_;
     time_ = next;
     ++cycle_;
     return record;
@@ -155,10 +159,25 @@ void Loop::advance(double interval, double noise)
 {
     const int n2 = out_.n + 1;
     dco_ = dco_frequency(blocks_, out_.band, out_.fine) * (1.0 + options_.drift * (time_ - options_.drift_start));
+
+    // relocks run from START (2) to CHECK (6)
+    const bool relocking = out_.state >= start_state && out_.state <= check_state;
+    if (out_.state == start_state && last_state_ != start_state)
+        ++relocks_;
+    last_state_ = out_.state;
+    if (options_.third_relock >= 0 && relocks_ - 1 >= options_.third_relock && !retried_)
+        retried_ = (logic_.read_register(status_register) >> 2 & 3) != 0;
+    const bool forced = relocking && options_.third_relock >= 0 && relocks_ - 1 >= options_.third_relock && !retried_;
+    third_forced_ = forced;
+
     double dco_step = 0.0, ilfd_step = 0.0;
     if (out_.dco_en) {
         dco_step = dco_ * (interval + noise);
-        mode_ = ilfd_mode(blocks_, out_.ilfd_code, dco_);
+        const int code = std::clamp(out_.ilfd_code, 0, ilfd_codes - 1);
+        if (forced && dco_ >= blocks_.ilfd_half_low[code] && dco_ <= 1.5 * blocks_.ilfd_half_high[code])
+            mode_ = IlfdMode::third;
+        else
+            mode_ = ilfd_mode(blocks_, out_.ilfd_code, dco_);
     } else {
         mode_ = IlfdMode::free_running;
     }

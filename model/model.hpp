@@ -224,6 +224,11 @@ struct RunOptions {
     Sources sources;
     std::uint64_t seed = 1;
     int noise_cycles = 0;
+    // a fault of the surroundings: from this relock on, counted from 0 in the order
+    // the sequencer starts them, and until the logic counts a retry, the ILFD divides
+    // by 3 from the low end of its divide-by-2 range to 1.5 times its high end. -1
+    // leaves every relock alone
+    int third_relock = -1;
 };
 
 struct CycleRecord {
@@ -234,6 +239,7 @@ struct CycleRecord {
     LogicOutputs logic;
     IlfdMode ilfd = IlfdMode::free_running;
     double dco = 0.0;
+    bool third_forced = false;
 };
 
 class Loop {
@@ -268,6 +274,10 @@ private:
     double f_carrier_ = 0.0;
     IlfdMode mode_ = IlfdMode::free_running;
     LogicOutputs out_;
+    int relocks_ = 0;
+    int last_state_ = 0;
+    bool retried_ = false;
+    bool third_forced_ = false;
 };
 
 // KP_AT_16 and KI_AT_16 as the Verilated hcg_ctrl reads them back after reset

@@ -14,6 +14,7 @@ namespace model {
 namespace {
 
 constexpr int lock_phases = 32;
+constexpr int retry_phases = 8;
 constexpr int drift_cycles = 125000;
 constexpr double drift_bands = 3.0;
 constexpr double drift_margin = 0.5;
@@ -148,7 +149,7 @@ bool report(const Blocks& blocks, std::ostream& out)
     // cold starts
     part("cold start", [&] {
         std::vector<double> lock_times;
-        int failures = 0;
+        int failures = 0, retried = 0;
         for (int channel = 10; channel <= 16; ++channel) {
             double worst = 0.0;
             std::string worst_case;
@@ -161,6 +162,7 @@ bool report(const Blocks& blocks, std::ostream& out)
                     options.map_offset = map + error;
                     options.write_map_offset = true;
                     const ColdStart start = cold_start(blocks, options, cold_start_cycles);
+                    retried += start.retries > 0;
                     double us = cold_start_cycles * reference_period / 1e-6;
                     if (start.lock_cycle < 0)
                         ++channel_failures;
@@ -170,7 +172,8 @@ bool report(const Blocks& blocks, std::ostream& out)
                         worst = us;
                         std::ostringstream text;
                         text << "map_offset " << map + error << ", start phase " << phase << "/"
-                             << lock_phases << ", ending in state " << start.state << (start.cal_fail ? " with cal_fail" : "")
+                             << lock_phases << ", " << start.retries << (start.retries == 1 ? " retry" : " retries")
+                             << ", ending in state " << start.state << (start.cal_fail ? " with cal_fail" : "")
                              << " at band " << start.band << ", ILFD code " << start.ilfd_code;
                         worst_case = text.str();
                     }
@@ -184,10 +187,69 @@ bool report(const Blocks& blocks, std::ostream& out)
                "over N2 = 10 to 16, map_offset MAP_OFFSET_RESET - 2 to + 2 and "
             << lock_phases << " start phases. a start that never holds lock counts as its "
             << fixed(cold_start_cycles * reference_period / 1e-6, 0) << " us run\n";
+        out << "# " << retried << " of " << 35 * lock_phases << " cold starts made a retry\n";
         if (failures)
             out << "# " << failures << " cold starts never held lock, so lock_us stands for a loop that does not lock\n";
         figure(out, "cold_start_failures", failures);
         figure(out, "lock_us", largest(lock_times));
+    });
+
+    // cold starts with one forced retry
+    part("forced retry", [&] {
+        std::vector<double> lock_times;
+        int failures = 0, unforced = 0, most_retries = 0;
+        for (int channel = 10; channel <= 16; ++channel) {
+            double worst = 0.0;
+            std::string worst_case;
+            int channel_failures = 0;
+            for (int error = -2; error <= 2; ++error)
+                for (int phase = 0; phase < retry_phases; ++phase) {
+                    RunOptions options;
+                    options.n2 = channel;
+                    options.start_phase = (phase + 0.5) / retry_phases;
+                    options.map_offset = map + error;
+                    options.write_map_offset = true;
+                    const RetryStart run = retry_start(blocks, options, cold_start_cycles);
+                    if (run.plain.lock_cycle < 0)
+                        throw NoLock("N2 = " + std::to_string(channel) + ", map_offset " + std::to_string(map + error) +
+                                     ": no lock without the fault, so no relock can be forced");
+                    double us = cold_start_cycles * reference_period / 1e-6;
+                    if (run.forced.lock_cycle < 0)
+                        ++channel_failures;
+                    else
+                        us = run.forced.lock_cycle * reference_period / 1e-6;
+                    if (run.retries == 0)
+                        ++unforced;
+                    most_retries = std::max(most_retries, run.retries);
+                    if (us > worst || worst_case.empty()) {
+                        worst = us;
+                        std::ostringstream text;
+                        text << "map_offset " << map + error << ", start phase " << phase << ".5/" << retry_phases
+                             << ", fault from relock " << run.first_forced << " on ILFD code " << run.plain.ilfd_code
+                             << " over " << run.forced_relocks << (run.forced_relocks == 1 ? " relock" : " relocks")
+                             << " with " << run.false_locks << " called false, " << run.retries << (run.retries == 1 ? " retry" : " retries") << ", ending in state "
+                             << run.forced.state << (run.forced.cal_fail ? " with cal_fail" : "") << " at band "
+                             << run.forced.band << ", ILFD code " << run.forced.ilfd_code << ", "
+                             << fixed(run.plain.lock_cycle * reference_period / 1e-6, 2) << " us without the fault";
+                        worst_case = text.str();
+                    }
+                }
+            failures += channel_failures;
+            out << "# N2 = " << channel << ": worst cold start with a forced retry " << fixed(worst, 2) << " us ("
+                << worst_case << "), " << channel_failures << " of " << 5 * retry_phases << " starts without a held lock\n";
+            lock_times.push_back(worst);
+        }
+        out << "# retry_lock_us is the slowest of the same cold starts at " << retry_phases
+            << " start phases, each run again with the ILFD dividing by 3, from the low end of its divide-by-2 "
+               "range to 1.5 times its high end, from the relock whose check ended the search without the fault "
+               "until the logic counts a retry. a start that never holds lock counts as its "
+            << fixed(cold_start_cycles * reference_period / 1e-6, 0) << " us run\n";
+        out << "# at most " << most_retries << (most_retries == 1 ? " retry" : " retries") << " in a start with the fault\n";
+        if (unforced)
+            out << "# " << unforced << " of these starts had no retry, so the fault did not force one\n";
+        figure(out, "retry_failures", failures);
+        figure(out, "retry_unforced", unforced);
+        figure(out, "retry_lock_us", largest(lock_times));
     });
 
     // divide-by-3 lock on the 5.0 GHz channel

@@ -13,6 +13,9 @@ namespace {
 
 constexpr int reset_cycles = 4;
 constexpr int lock_hold = 100;
+constexpr int start_state = 2;
+constexpr int check_state = 6;
+constexpr int track_state = 7;
 constexpr int settle_cycles = 1500;
 constexpr double step_size = 30e-12;
 constexpr int step_cycles = 160;
@@ -159,7 +162,60 @@ ColdStart cold_start(const Blocks& blocks, const RunOptions& options, int max_cy
     result.fine = last.logic.fine;
     result.ilfd_code = last.logic.ilfd_code;
     result.dco = last.dco;
+    result.retries = (session.logic->read_register(register_status) >> 2) & 3;
     return result;
+}
+
+RetryStart retry_start(const Blocks& blocks, const RunOptions& options, int max_cycles)
+{
+    RetryStart run;
+
+    // the last relock started before the held lock, which the lock's hold leaves no room to follow
+    {
+        Session session(blocks, options);
+        start(session, options);
+        HeldLock held;
+        int relocks = 0, state = -1;
+        CycleRecord record;
+        for (int k = 0; k < max_cycles && run.plain.lock_cycle < 0; ++k) {
+            record = session.step();
+            if (record.logic.state == start_state && state != start_state)
+                ++relocks;
+            state = record.logic.state;
+            run.plain.lock_cycle = held.add(record.logic.locked);
+        }
+        run.plain.state = record.logic.state;
+        run.plain.band = record.logic.band;
+        run.plain.ilfd_code = record.logic.ilfd_code;
+        if (run.plain.lock_cycle < 0)
+            return run;
+        run.first_forced = relocks - 1;
+    }
+
+    RunOptions forced = options;
+    forced.third_relock = run.first_forced;
+    Session session(blocks, forced);
+    start(session, forced);
+    HeldLock held;
+    CycleRecord record, last;
+    for (int k = 0; k < max_cycles && run.forced.lock_cycle < 0; ++k) {
+        record = session.step();
+        if (record.third_forced && !last.third_forced)
+            ++run.forced_relocks;
+        // a check left for anything but tracking called the lock false
+        if (last.third_forced && last.logic.state == check_state && record.logic.state != track_state)
+            ++run.false_locks;
+        last = record;
+        run.forced.lock_cycle = held.add(record.logic.locked);
+    }
+    run.forced.cal_fail = record.logic.cal_fail;
+    run.forced.state = record.logic.state;
+    run.forced.band = record.logic.band;
+    run.forced.fine = record.logic.fine;
+    run.forced.ilfd_code = record.logic.ilfd_code;
+    run.forced.dco = record.dco;
+    run.retries = (session.logic->read_register(register_status) >> 2) & 3;
+    return run;
 }
 
 ColdStartTrace cold_start_trace(const Blocks& blocks, const RunOptions& options, int max_cycles, int after_lock)

@@ -11,6 +11,7 @@ constexpr int register_kp = 0x3;
 constexpr int register_ki = 0x4;
 constexpr int register_fd_gain = 0x5;
 constexpr int register_band_gain = 0x6;
+constexpr int register_status = 0x8;
 
 constexpr int cold_start_cycles = 20000;
 
@@ -41,9 +42,23 @@ struct ColdStart {
     int fine = 0;
     int ilfd_code = 0;
     double dco = 0.0;
+    int retries = 0;
 };
 
 ColdStart cold_start(const Blocks& blocks, const RunOptions& options, int max_cycles);
+
+// a cold start run twice: as it is, then with the ILFD dividing by 3 from the relock
+// whose check ended the search in the first run until the logic counts a retry
+struct RetryStart {
+    ColdStart plain;
+    ColdStart forced;
+    int first_forced = -1;
+    int forced_relocks = 0;
+    int false_locks = 0;
+    int retries = 0;
+};
+
+RetryStart retry_start(const Blocks& blocks, const RunOptions& options, int max_cycles);
 
 // every cycle of one cold start, from the release of rst_n to after_lock cycles past the held lock
 struct ColdStartTrace {

@@ -52,8 +52,8 @@ module hcg_ctrl #(
   logic fd_start, fd_long, fd_done;
   logic signed [10:0] fd_count;
 
-  logic sar_clear, sar_decide, sar_picking, sar_finished, sar_early;
-  logic [3:0] sar_trial, sar_code, measured_code;
+  logic sar_clear, sar_decide, sar_take_other, sar_picking, sar_finished, sar_early, other_valid;
+  logic [3:0] sar_trial, sar_code, measured_code, other_code;
   logic signed [10:0] measured_count;
 
   logic pi_run, pi_load, pi_adjust, pi_stepping, pi_sat_hi, pi_sat_lo, pi_gear_enable;
@@ -120,6 +120,7 @@ module hcg_ctrl #(
     .fd_done(fd_done),
     .sar_clear(sar_clear),
     .sar_decide(sar_decide),
+    .sar_take_other(sar_take_other),
     .sar_trial(sar_trial),
     .sar_code(sar_code),
     .sar_picking(sar_picking),
@@ -127,6 +128,8 @@ module hcg_ctrl #(
     .sar_early(sar_early),
     .measured_code(measured_code),
     .measured_count(measured_count),
+    .other_valid(other_valid),
+    .other_code(other_code),
     .pi_run(pi_run),
     .pi_gear_enable(pi_gear_enable),
     .pi_load(pi_load),
@@ -168,6 +171,7 @@ module hcg_ctrl #(
     .rst_n(rst_sync_n),
     .clear(sar_clear),
     .decide(sar_decide),
+    .take_other(sar_take_other),
     .count(fd_count),
     .trial(sar_trial),
     .code(sar_code),
@@ -175,7 +179,9 @@ module hcg_ctrl #(
     .finished(sar_finished),
     .early(sar_early),
     .measured_code(measured_code),
-    .measured_count(measured_count)
+    .measured_count(measured_count),
+    .other_valid(other_valid),
+    .other_code(other_code)
   );
 
   // the reading, the gear flag and the lock count are left open because nothing

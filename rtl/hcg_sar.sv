@@ -7,6 +7,7 @@ module hcg_sar #(
   input  logic               rst_n,
   input  logic               clear,
   input  logic               decide,
+  input  logic               take_other,
   input  logic signed [10:0] count,
   output logic [3:0]         trial,
   output logic [3:0]         code,
@@ -14,12 +15,14 @@ module hcg_sar #(
   output logic               finished,
   output logic               early,
   output logic [3:0]         measured_code,
-  output logic signed [10:0] measured_count
+  output logic signed [10:0] measured_count,
+  output logic               other_valid,
+  output logic [3:0]         other_code
 );
 
   logic [1:0] bit_index;
   logic [3:0] neighbour, last_trial;
-  logic signed [10:0] last_count;
+  logic signed [10:0] last_count, other_count;
   logic code_measured, keep, zero_pending, neighbour_pending;
 
   function automatic logic [10:0] magnitude(input logic signed [10:0] value);
@@ -48,6 +51,9 @@ module hcg_sar #(
       code_measured <= 1'b0;
       measured_code <= '0;
       measured_count <= '0;
+      other_valid <= 1'b0;
+      other_code <= '0;
+      other_count <= '0;
     end else if (clear) begin
       code <= '0;
       bit_index <= 2'd3;
@@ -56,6 +62,14 @@ module hcg_sar #(
       finished <= 1'b0;
       early <= 1'b0;
       code_measured <= 1'b0;
+      other_valid <= 1'b0;
+    end else if (take_other) begin
+      // the final pair's other code, on its own measure
+      code <= other_code;
+      measured_code <= other_code;
+      measured_count <= other_count;
+      other_valid <= 1'b0;
+      early <= 1'b0;
     end else if (decide && zero_pending) begin
       // code 0 measured after bit 3 cleared, so that its relock can end the
       // search. a code 0 that is already fast leaves nothing lower to try.
@@ -68,6 +82,7 @@ module hcg_sar #(
       end else begin
         early <= 1'b0;
         finished <= 1'b1;
+        other_valid <= 1'b0;
       end
     end else if (decide && !neighbour_pending) begin
       last_trial <= trial;
@@ -93,13 +108,22 @@ module hcg_sar #(
       if (bit_index == 2'd0) begin
         if (keep && trial == 4'd15) begin
           finished <= 1'b1;
+          other_valid <= code_measured;
+          other_code <= measured_code;
+          other_count <= measured_count;
         end else if (!keep && code_measured) begin
           finished <= 1'b1;
           early <= 1'b0;
+          other_valid <= 1'b1;
           if (magnitude(count) <= magnitude(measured_count)) begin
             code <= trial;
             measured_code <= trial;
             measured_count <= count;
+            other_code <= measured_code;
+            other_count <= measured_count;
+          end else begin
+            other_code <= trial;
+            other_count <= count;
           end
         end else begin
           neighbour_pending <= 1'b1;
@@ -114,14 +138,19 @@ module hcg_sar #(
       neighbour_pending <= 1'b0;
       finished <= 1'b1;
       early <= 1'b0;
+      other_valid <= 1'b1;
       if (magnitude(count) < magnitude(last_count)) begin
         code <= neighbour;
         measured_code <= neighbour;
         measured_count <= count;
+        other_code <= last_trial;
+        other_count <= last_count;
       end else begin
         code <= last_trial;
         measured_code <= last_trial;
         measured_count <= last_count;
+        other_code <= neighbour;
+        other_count <= count;
       end
     end
 

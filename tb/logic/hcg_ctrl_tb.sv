@@ -78,6 +78,8 @@ module hcg_ctrl_tb;
   int false_locks, resets, freq_band_steps, track_band_steps, losses, reset_run, longest_reset_run;
   int first_track_cycle, dcc_start_cycle, chop_cycles, abandons, repeated_abandons, ilfd_track_steps;
   int relock_start_cycle, longest_abandoned;
+  int false_code, false_cycle, false_gain, false_code_relocks, retry_code, retry_gain;
+  bit false_gain_valid, retry_gain_valid, retry_seen;
   int gear_cycles, track_clipped, track_gear, gear_in_lock;
   logic [15:0] abandoned_codes;
   real max_dco_forced;
@@ -214,7 +216,23 @@ module hcg_ctrl_tb;
     if (state == STATE_START && last_state != STATE_START && abandoned_codes[dut.sar_code]) repeated_abandons++;
     if (state == STATE_TRACK && last_state == STATE_TRACK && ilfd_code != last_ilfd_code) ilfd_track_steps++;
     last_ilfd_code = ilfd_code;
-    if (state == STATE_RESET && last_state == STATE_CHECK) false_locks++;
+    if (dut.seq.false_lock) begin
+      false_locks++;
+      false_code = dut.sar_code;
+      false_cycle = cycle;
+      false_gain = dut.seq.measured_gain;
+      false_gain_valid = dut.seq.gain_valid;
+      retry_seen = 1'b0;
+    end
+    if (state == STATE_START && last_state != STATE_START && false_locks > 0) begin
+      if (dut.sar_code == false_code) false_code_relocks++;
+      if (!retry_seen) begin
+        retry_seen = 1'b1;
+        retry_code = dut.sar_code;
+        retry_gain = dut.seq.measured_gain;
+        retry_gain_valid = dut.seq.gain_valid;
+      end
+    end
     if (state == STATE_RESET) reset_run++;
     else begin
       if (reset_run > longest_reset_run) longest_reset_run = reset_run;
@@ -271,6 +289,15 @@ module hcg_ctrl_tb;
 
   task automatic clear_records();
     false_locks = 0;
+    false_code = -1;
+    false_cycle = -1;
+    false_gain = 0;
+    false_gain_valid = 1'b0;
+    false_code_relocks = 0;
+    retry_seen = 1'b0;
+    retry_code = -1;
+    retry_gain = 0;
+    retry_gain_valid = 1'b0;
     resets = 0;
     freq_band_steps = 0;
     track_band_steps = 0;
@@ -371,6 +398,22 @@ module hcg_ctrl_tb;
              name, average, band, fine, ilfd_code, f0, 100.0 * margin);
   endtask
 
+  // a retry after a false lock keeps the search's gain and result. the lock time
+  // counts from the write of N2.
+  task automatic check_retry(input string name, input int cycles, input bit other_code_left);
+    check({name, ": band gain measured before the false lock"}, false_gain_valid);
+    check({name, ": measured band gain kept by the retry"},
+          retry_seen && retry_gain_valid && retry_gain == false_gain);
+    check({name, ": search not run again"}, resets == 0);
+    if (other_code_left)
+      check({name, ": code that locked falsely not relocked"}, retry_seen && false_code_relocks == 0);
+    else
+      check({name, ": relocked on the only code the search leaves, without a new search"},
+            retry_seen && retry_code == false_code && false_code_relocks == 1);
+    $display("  %s: false lock on code %0d at %.2f us, gain %0d kept, relock on code %0d, lock at %.2f us",
+             name, false_code, (false_cycle - (cycle - cycles)) * CYCLE_US, false_gain, retry_code, cycles * CYCLE_US);
+  endtask
+
   // one cold start
   task automatic cold_start(input string name, input int n2, input int map_offset, output int cycles);
     power_up(n2, map_offset);
@@ -437,7 +480,7 @@ module hcg_ctrl_tb;
     wait_lock(40000, cycles);
     check({name, ": no lock"}, cycles < 0);
     check({name, ": cal_fail set"}, cal_fail);
-    check({name, ": three retries, four searches"}, dut.seq.retries == 3 && resets == 3);
+    check({name, ": three retries, no search repeated"}, dut.seq.retries == 3 && resets == 0);
     state_hold = 0;
     repeat (2000) begin
       @(posedge ref_clk);
@@ -445,7 +488,7 @@ module hcg_ctrl_tb;
       if (state == STATE_FAIL && cal_fail && !dco_en) state_hold++;
     end
     check({name, ": sequencer holds with the DCO stopped"}, state_hold == 2000);
-    $display("  %s: cal_fail %0b after %0d searches", name, cal_fail, resets + 1);
+    $display("  %s: cal_fail %0b after %0d retries and %0d searches", name, cal_fail, dut.seq.retries, resets + 1);
 
     // map_offset two bands off either way
     name = "map_offset 2 bands high, N2 = 13";
@@ -486,6 +529,7 @@ module hcg_ctrl_tb;
     check({name, ": false lock caught by the band check and retried once"}, false_locks == 1 && dut.seq.retries == 1);
     check({name, ": locked after the retry"}, cycles > 0);
     check({name, ": lock within 30 us with the retry"}, cycles > 0 && cycles * CYCLE_US <= 30.0);
+    check_retry(name, cycles, 1'b1);
     if (cycles > 0) check_locked(name, 10, 256);
     $display("  %s: DCO reached %.3f GHz in divide-by-3, retries %0d", name, max_dco_forced, dut.seq.retries);
 
@@ -647,6 +691,8 @@ module hcg_ctrl_tb;
     check({name, ": false lock caught by the band check and retried once"}, false_locks == 1 && dut.seq.retries == 1);
     check({name, ": locked after the retry"}, cycles > 0);
     check({name, ": lock within 30 us with the retry"}, cycles > 0 && cycles * CYCLE_US <= 30.0);
+    // code 0 reads fast here and has no neighbour below it, so the retry relocks it
+    check_retry(name, cycles, 1'b0);
     if (cycles > 0) check_locked(name, 10, 256);
 
     // a relock that cannot lock: code 8's divide-by-2 range ends at 7.38 GHz

@@ -22,11 +22,11 @@ module hcg_seq_harness #(
   output logic signed [15:0] pi_adjust_fine,
   output logic signed [7:0]  expected_band,
   output logic [3:0]         state,
-  output logic [143:0]       observed
+  output logic [159:0]       observed
 );
 
-  logic sar_clear, sar_decide, sar_picking, sar_finished, sar_early;
-  logic [3:0] sar_trial, sar_code, measured_code, ilfd_code;
+  logic sar_clear, sar_decide, sar_take_other, sar_picking, sar_finished, sar_early, other_valid;
+  logic [3:0] sar_trial, sar_code, measured_code, other_code, ilfd_code;
   logic signed [10:0] measured_count;
   logic pi_run, pi_load, pi_stepping, pi_sat_hi, pi_sat_lo, pi_gear_enable;
   logic [4:0] pi_load_band, band;
@@ -44,9 +44,10 @@ module hcg_seq_harness #(
   end
 
   hcg_sar sar (
-    .ref_clk(ref_clk), .rst_n(rst_n), .clear(sar_clear), .decide(sar_decide), .count(fd_count),
-    .trial(sar_trial), .code(sar_code), .picking(sar_picking), .finished(sar_finished),
-    .early(sar_early), .measured_code(measured_code), .measured_count(measured_count)
+    .ref_clk(ref_clk), .rst_n(rst_n), .clear(sar_clear), .decide(sar_decide),
+    .take_other(sar_take_other), .count(fd_count), .trial(sar_trial), .code(sar_code),
+    .picking(sar_picking), .finished(sar_finished), .early(sar_early), .measured_code(measured_code),
+    .measured_count(measured_count), .other_valid(other_valid), .other_code(other_code)
   );
 
   hcg_pi pi (
@@ -65,13 +66,13 @@ module hcg_seq_harness #(
   // their own terms, and every register that both sequencers hold with the
   // same timing
   assign observed = {
-    fd_start, fd_long, sar_clear, sar_decide, pi_run, pi_gear_enable, pi_load, pi_load_band,
+    fd_start, fd_long, sar_clear, sar_decide, sar_take_other, pi_run, pi_gear_enable, pi_load, pi_load_band,
     pi_load_fine, pi_adjust, lock_enable, dcc_start, ilfd_code, dco_run, sync, cal_fail, retries,
     state, sar_trial, sar_code, sar_picking, sar_finished, sar_early, measured_code,
     measured_count, band, fine, locked, gear,
     chosen.seq.timer, chosen.seq.window_on, chosen.seq.decided, chosen.seq.final_relock,
     chosen.seq.to_sync, chosen.seq.freq_long, chosen.seq.freq_damped, chosen.seq.windows,
-    chosen.seq.last_count, chosen.seq.warm, chosen.seq.warm_start, chosen.seq.abandoned,
+    chosen.seq.last_count, chosen.seq.warm, chosen.seq.warm_start, chosen.seq.failed_codes,
     chosen.seq.gain_first, chosen.seq.gain_clamped, 16'(chosen.seq.first_move), chosen.seq.first_offset
   };
 
@@ -115,7 +116,7 @@ module hcg_seq_lockstep_tb;
   logic signed [15:0] pi_adjust_fine_reference, pi_adjust_fine_new;
   logic signed [7:0] expected_band_reference, expected_band_new;
   logic [3:0] state_reference, state_new;
-  logic [143:0] observed_reference, observed_new;
+  logic [159:0] observed_reference, observed_new;
 
   hcg_seq_harness #(.SHARED(1'b0)) reference (
     .ref_clk(ref_clk), .rst_n(rst_n), .restart(restart), .map_offset(map_offset),
@@ -148,6 +149,7 @@ module hcg_seq_lockstep_tb;
   int gain_samples, gains_taken, gains_refused, checks, false_locks, good_locks, early_stops;
   int give_ups, skipped_relocks, fails, restarts, resets, losses, negative_bases, band_clamps;
   int warm_starts, gear_cycles, gain_changes, band_gain_changes, map_changes, offset_limits;
+  int intermediate_false_locks, other_retries, same_retries, kept_gains;
   logic [3:0] state_before;
   logic gain_valid_before;
 
@@ -293,10 +295,17 @@ module hcg_seq_lockstep_tb;
       negative_bases += reference.chosen.seq.base_band < 0;
       if (reference.chosen.seq.false_lock) false_locks++;
       else good_locks++;
+      intermediate_false_locks += reference.chosen.seq.false_lock && !reference.chosen.seq.final_relock;
       early_stops += reference.sar.early;
     end
     give_ups += reference.chosen.seq.give_up;
     skipped_relocks += reference.chosen.seq.skip_relock;
+    if (reference.chosen.seq.retry && !reference.chosen.seq.cal_fail && state_reference != STATE_FAIL &&
+        !(reference.chosen.seq.counted && reference.retries == 2'd3) && !restart) begin
+      if (reference.sar_take_other) other_retries++;
+      else same_retries++;
+      kept_gains += reference.chosen.seq.gain_valid;
+    end
     warm_starts += state_reference == STATE_START && state_before != STATE_START && reference.chosen.seq.warm_start;
     fails += state_reference == STATE_FAIL && state_before != STATE_FAIL;
     losses += state_reference == STATE_TRACK && reference.chosen.seq.track_locked && !reference.locked && !restart;
@@ -412,6 +421,9 @@ module hcg_seq_lockstep_tb;
     check("checks with the offset beyond 16 bits", offset_limits > 0);
     check("early stops", early_stops > 0);
     check("relocks given up and skipped", give_ups > 0 && skipped_relocks > 0);
+    check("false locks at an intermediate relock", intermediate_false_locks > 0);
+    check("retries on the other code and on the final code", other_retries > 0 && same_retries > 0);
+    check("retries with a measured gain kept", kept_gains > 0);
     check("warm starts", warm_starts > 0);
     check("calibration failures", fails > 0);
     check("losses of lock", losses > 0);
@@ -429,6 +441,8 @@ module hcg_seq_lockstep_tb;
              checks, false_locks, good_locks, negative_bases, offset_limits, early_stops);
     $display("give-ups = %0d, skipped = %0d, warm starts = %0d, fails = %0d, losses = %0d, restarts = %0d, resets = %0d",
              give_ups, skipped_relocks, warm_starts, fails, losses, restarts, resets);
+    $display("false locks at an intermediate relock = %0d, retries on the other code = %0d, on the final code = %0d, with a gain kept = %0d",
+             intermediate_false_locks, other_retries, same_retries, kept_gains);
     $display("search register: %0d cycles behind the reference, longest run %0d cycles",
              band_late, band_lag_longest);
     $display("%0d passed, %0d failed", passed, failed);

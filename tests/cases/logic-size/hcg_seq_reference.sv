@@ -1,4 +1,4 @@
-// hcg_seq as committed before its products shared one multiplier (git show a069901:rtl/hcg_seq.sv), with the module renamed to hcg_seq_reference; the lockstep testbench runs it beside rtl/hcg_seq.sv
+// hcg_seq as committed before its products shared one multiplier (git show a069901:rtl/hcg_seq.sv), with the module renamed to hcg_seq_reference and with the later retry rule applied to its control as in rtl/hcg_seq.sv; the lockstep testbench runs it beside rtl/hcg_seq.sv
 `timescale 1ps/1fs
 
 module hcg_seq_reference #(
@@ -27,6 +27,7 @@ module hcg_seq_reference #(
   // search
   output logic               sar_clear,
   output logic               sar_decide,
+  output logic               sar_take_other,
   input  logic [3:0]         sar_trial,
   input  logic [3:0]         sar_code,
   input  logic               sar_picking,
@@ -34,6 +35,8 @@ module hcg_seq_reference #(
   input  logic               sar_early,
   input  logic [3:0]         measured_code,
   input  logic signed [10:0] measured_count,
+  input  logic               other_valid,
+  input  logic [3:0]         other_code,
 
   // filter
   output logic               pi_run,
@@ -90,8 +93,9 @@ module hcg_seq_reference #(
   // wide enough for LOCK_TIMEOUT - 1
   logic [10:0] timer;
   logic window_on, decided, final_relock, to_sync, track_locked, dcc_started, freq_long, freq_damped, warm, warm_start;
-  logic long_from_short, abandoned, skip_relock;
-  logic [3:0] warm_code, abandoned_code;
+  logic long_from_short, skip_relock, other_ready, counted;
+  logic [3:0] warm_code;
+  logic [15:0] failed_codes;
   logic [3:0] windows;
   logic signed [10:0] last_count;
   logic settled, window_end, freq_end, freq_last, lock_timeout, false_lock, give_up, retry, next_bit;
@@ -316,17 +320,11 @@ module hcg_seq_reference #(
       end
     end
 
-  // abandoned relock
+  // codes whose relock was abandoned or locked falsely in this search
   always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
-      abandoned <= 1'b0;
-      abandoned_code <= '0;
-    end else if (restart || state == RESET) begin
-      abandoned <= 1'b0;
-    end else if (give_up) begin
-      abandoned <= 1'b1;
-      abandoned_code <= sar_code;
-    end
+    if (!rst_n)                           failed_codes <= '0;
+    else if (restart || state == RESET)   failed_codes <= '0;
+    else if (give_up || false_lock)       failed_codes[sar_code] <= 1'b1;
 
   // ends of a relock
   // a code that was never measured has no count of its own to set the expected
@@ -340,14 +338,24 @@ module hcg_seq_reference #(
   assign false_lock = state == CHECK && measured_code == sar_code &&
                       (position_error > 24'(CHECK_SPAN) || position_error < -24'(CHECK_SPAN));
   // a long window that reads more than JUMP_COUNT after a short one read 2 or
-  // less means the DCO has left the ILFD's range, and a relock on a code
-  // abandoned earlier in the same search is not run again
+  // less means the DCO has left the ILFD's range, and a relock on a code that
+  // failed earlier in the same search is not run again
   logic count_jumped;
   assign count_jumped = fd_long && long_from_short && magnitude(fd_count) > 11'(JUMP_COUNT);
   assign give_up = lock_timeout || freq_end && (count_stalled || count_jumped || freq_last && !(count_small && fd_long));
-  assign skip_relock = state == MEASURE && decided && !sar_picking && abandoned && abandoned_code == sar_code;
-  assign retry = false_lock || give_up && final_relock || skip_relock && sar_finished;
-  assign next_bit = give_up && !final_relock || state == CHECK && !false_lock && !final_relock && !sar_early;
+  assign skip_relock = state == MEASURE && decided && !sar_picking && failed_codes[sar_code];
+
+  // retry
+  // a retry keeps the search's result and its measured gain and relocks at
+  // once, on the other code of the final pair when that code has a measure
+  // and has not failed, else on the final code again. a skipped relock moves
+  // to the other code without a count, because its own code was counted or
+  // abandoned when it failed.
+  assign retry = final_relock && (false_lock || give_up) || skip_relock && sar_finished;
+  assign other_ready = other_valid && !failed_codes[other_code];
+  assign counted = false_lock || give_up && final_relock || skip_relock && sar_finished && !other_ready;
+  assign sar_take_other = retry && other_ready && !(counted && retries == 2'(RETRIES));
+  assign next_bit = state == CHECK && !final_relock && (false_lock || !sar_early) || give_up && !final_relock;
 
   // strobes
   assign fd_start = !window_on && settled &&
@@ -388,17 +396,24 @@ module hcg_seq_reference #(
       timer <= '0;
       cal_fail <= 1'b0;
       retries <= '0;
-    end else if (retry) begin
+    end else if (counted && retries == 2'(RETRIES)) begin
       sync <= 1'b0;
       timer <= '0;
       dco_run <= 1'b0;
-      if (retries == 2'(RETRIES)) begin
-        state <= FAIL;
-        cal_fail <= 1'b1;
-      end else begin
-        state <= RESET;
-        retries <= retries + 2'd1;
-      end
+      state <= FAIL;
+      cal_fail <= 1'b1;
+    end else if (retry) begin
+      // the filter loads the code's band in START
+      sync <= 1'b0;
+      state <= START;
+      dco_run <= 1'b1;
+      timer <= '0;
+      window_on <= 1'b0;
+      decided <= 1'b0;
+      warm <= 1'b0;
+      warm_start <= 1'b0;
+      final_relock <= 1'b1;
+      if (counted) retries <= retries + 2'd1;
     end else if (next_bit) begin
       sync <= 1'b0;
       state <= MEASURE;
@@ -406,10 +421,10 @@ module hcg_seq_reference #(
       timer <= '0;
       window_on <= 1'b0;
       decided <= 1'b0;
-      if (state == CHECK) begin
-        warm <= 1'b1;
-        warm_code <= sar_code;
-      end
+      // the filter holds the codes of a good lock only
+      warm <= state == CHECK && !false_lock;
+      warm_code <= sar_code;
+      if (counted) retries <= retries + 2'd1;
     end else begin
       case (state)
 
