@@ -80,12 +80,12 @@ After reset the sequencer runs the search: for each bit from 3 down to 0 it meas
 | state | code | dco_en | what happens | leaves for |
 |---|---|---|---|---|
 | RESET | 0 | low | search reset pulse of 4 cycles, band, fine and ILFD code at their presets, SAR cleared | MEASURE, or PRESET with TRACK_AT_RESET |
-| MEASURE | 1 | low | ILFD free-running at the trial code, 8 cycles to settle, a 128-cycle FD window, then the SAR's decision | START, MEASURE for code 0 after bit 3 clears, for the neighbour after bit 0 or in place of a relock on an abandoned code, or RESET when that relock is the last |
+| MEASURE | 1 | low | ILFD free-running at the trial code, 8 cycles to settle, a 128-cycle FD window, then the SAR's decision | START, MEASURE for code 0 after bit 3 clears, for the neighbour after bit 0 or in place of a relock on a failed code, or START on the other code (retry) when that relock is the last |
 | START | 2 | high | band = clamp(2 code + map_offset, 0, 31) and fine = FINE_PRESET, then 8 cycles to settle | FREQ |
-| FREQ | 3 | high | frequency mode (below) | SYNC, or abandoned |
+| FREQ | 3 | high | frequency mode (below) | SYNC, or abandoned (MEASURE or START) |
 | SYNC | 4 | high | sync high for 2 cycles, released on a rising edge of ref | PHASE |
-| PHASE | 5 | high | PI on the TDC with the gear shift, lock detector counting, at most 1,024 cycles | CHECK, or abandoned |
-| CHECK | 6 | high | one cycle: band check, early stop | TRACK, MEASURE (next bit) or RESET (retry) |
+| PHASE | 5 | high | PI on the TDC with the gear shift, lock detector counting, at most 1,024 cycles | CHECK, or abandoned (MEASURE or START) |
+| CHECK | 6 | high | one cycle: band check, early stop | TRACK, MEASURE (next bit) or START (retry) |
 | TRACK | 7 | high | PI on the TDC with band steps, DCC search at the first lock | RESET on loss of lock |
 | FAIL | 8 | low | cal_fail high, held until a restart or rst_n | RESET on a restart |
 | PRESET | 9 | high | start-up hold of 2 cycles with TRACK_AT_RESET | TRACK |
@@ -98,7 +98,7 @@ Every output to the analog blocks comes from a flop. sync is set and cleared wit
 
 Each window counts the FD over 128 cycles at first and over 512 cycles once a short window reads at most 2. At the end of a short window that reads c the integrator moves by g (-c + c^2 / 128) fine codes, with g the FD gain at the current N2. This is the second-order expansion of 128 (128 / (128 + c) - 1), the move that brings the count to zero when a fine code moves the period by a fixed step, and it holds for either sign of c (52.5 counts against an exact 58.2 at c = -40). A long window moves the integrator by -g c / 4. The PI filter then steps the band one band a cycle until the integrator is back inside 0 to 255. After the first change of sign of the count in a relock the moves are halved. The next window starts 8 cycles after the band stepping ends. A long window that reads at most 1 ends frequency mode, after its own move.
 
-The attempt is abandoned when the divided ILFD no longer follows the DCO. This shows as a count of more than 2 that keeps its sign without shrinking, or as a long window that reads more than 16 after a short window of at most 2, because a followed move from there cannot leave more than a few counts. It is also abandoned after 12 windows. Once a relock has been abandoned, a later relock in the same search on the same code is not run. The sequencer measures the next bit instead, or retries if that relock was the last. A relock on the code that locked last starts from that lock's band and fine code, which the filter holds through the measure, and begins with a long window.
+The attempt is abandoned when the divided ILFD no longer follows the DCO. This shows as a count of more than 2 that keeps its sign without shrinking, or as a long window that reads more than 16 after a short window of at most 2, because a followed move from there cannot leave more than a few counts. It is also abandoned after 12 windows. A code whose relock was abandoned or called false has failed, and a later relock in the same search on a failed code is not run. The sequencer measures the next bit instead, or retries if that relock was the last. A relock on the code that locked last starts from that lock's band and fine code, which the filter holds through the measure, and begins with a long window. A relock that fails after that lock overwrites the filter's codes, so it ends this warm start and the next relock on that code starts cold.
 
 ### Band check and early stop
 
@@ -112,7 +112,7 @@ The band gain moves with the corner (0.745 of tt at ss and 1.19 at ff for the be
 
 g = 1024 F / (BAND_STEP (u1 - u2)),
 
-computed by a 12-step division during the next window. The gain is not taken when the move ended clamped at band 0 or 31, when u1 - u2 is under 32 (8 counts), when F and u1 - u2 differ in sign, or when g lies outside half to twice BAND_GAIN_AT_16 x 16 / N2. The last gain measured in the search is used, and the table's gain before any has been measured. A search reset clears it.
+computed by a 12-step division during the next window. The gain is not taken when the move ended clamped at band 0 or 31, when u1 - u2 is under 32 (8 counts), when F and u1 - u2 differ in sign, or when g lies outside half to twice BAND_GAIN_AT_16 x 16 / N2. The last gain measured in the search is used, and the table's gain before any has been measured. A retry keeps it, and a search reset clears it.
 
 The check compares positions in fine codes, so that neither the lock's fine code nor the fraction of the expected offset is rounded away. A lock at band b and fine code f is false when
 
@@ -122,13 +122,24 @@ that is, when it lies more than B_CHECK whole bands from the expected band. The 
 
 | event at the end of a relock | intermediate bit | final pick |
 |---|---|---|
-| frequency mode abandoned, or no lock in 1,024 cycles | next bit | retry |
-| relock on a code abandoned earlier in the search | next bit, not run | retry, not run |
-| false lock | retry | retry |
+| frequency mode abandoned, or no lock in 1,024 cycles | next bit | retry, counted |
+| relock on a code that failed earlier in the search | next bit, not run | retry, not run, counted only when no other code is left |
+| false lock | next bit, counted as a retry | retry, counted |
 | good lock, code just measured and kept, count at most EARLY_STOP_COUNT | track (early stop) | track |
 | good lock otherwise | next bit | track |
 
-A retry sends the sequencer through RESET and counts one. The fourth failed search (three retries) sets cal_fail and the sequencer holds in FAIL with the DCO stopped.
+### Retry
+
+A retry does not run the search again. It keeps the SAR's result, the measured band gain and the failed codes, and goes straight to START for one more relock, cold, with the band and fine code loaded for its code. The SAR keeps the other code of the final pair with that code's own FD count: the neighbour when the final pick compared the bit-0 trial with its neighbour, the code below when the search ends on code 15. The retry relocks on that code, with its count as the measure of the band check, when it has not failed. Otherwise it relocks on the final code again. This happens when the search ends on code 0 because code 0 is already fast, so that no code on the target's other side exists, and when both codes of the pair have failed.
+
+| event | next relock | counted |
+|---|---|---|
+| false lock at an intermediate bit | none, the search goes on with the next bit and skips that code | yes |
+| final relock abandoned or called false | the other code of the final pair, else the final code again | yes |
+| final relock not run because its code failed earlier | the other code of the final pair | no, its failure was counted or was an abandoned intermediate relock |
+| the same, with no other code left | the final code again | yes |
+
+A relock that follows a retry is a final relock, so its own failure is a retry too. The event that would count a fourth retry sets cal_fail instead, and the sequencer holds in FAIL with the DCO stopped. A write of N2 or of the restart bit, and a loss of lock in TRACK, send the sequencer through RESET, which starts a new search with the retry count, the measured gain and the failed codes cleared.
 
 ### Shared arithmetic
 
@@ -143,7 +154,7 @@ Every product of the sequencer goes through one 8 x 8 squarer and one 11 x 12 mu
 
 The move is made on the cycle its window ends, as it was with a multiplier of its own, so frequency mode and the search keep their timing to the cycle. The move on adjust_fine is valid only in the cycle that adjust is high. The division starts two cycles after its window, so the measured gain is ready two cycles later than before. It is used only by the band check, which comes at least one long window (520 cycles) later.
 
-The band check does not wait for the multiplier either. Its offset comes from the last complete pass, which trails a change of the measured count or of the gain in use by at most 10 cycles (a pass of 3, put back by a move and a division's setup). The measured count changes only at a decision in MEASURE and the measured gain at the end of a division, each hundreds of cycles before the next CHECK, so the check sees the offset it saw with multipliers of its own. map_offset, the code and the lock's position enter the check in its own cycle. A write of band_gain_at_16 while no gain has been measured reaches the search register and the check within 14 cycles, 4 of them in the register block. The offset in fine codes is held at 16 bits (182 bands), and a lock that far from the expected band is false either way.
+The band check does not wait for the multiplier either. Its offset comes from the last complete pass, which trails a change of the measured count or of the gain in use by at most 10 cycles (a pass of 3, put back by a move and a division's setup). The measured count changes only at a decision in MEASURE or at a retry on the other code, and the measured gain at the end of a division, each hundreds of cycles before the next CHECK, so the check sees the offset it saw with multipliers of its own. map_offset, the code and the lock's position enter the check in its own cycle. A write of band_gain_at_16 while no gain has been measured reaches the search register and the check within 14 cycles, 4 of them in the register block. The offset in fine codes is held at 16 bits (182 bands), and a lock that far from the expected band is false either way.
 
 ### Tracking and loss of lock
 
@@ -167,7 +178,7 @@ With TRACK_AT_RESET the sequencer leaves every reset through PRESET, which holds
 
 ## SAR
 
-`hcg_sar` searches from bit 3 down. A trial whose count is at or below zero (the free-running ILFD divided by N2 is not faster than ref) keeps its bit. When bit 3 clears, code 0 is measured next. If code 0 is faster than ref too, nothing lower can be tried, so code 0 is final. Otherwise it may end the search early like any kept trial. After bit 0 the other code of the pair that brackets the target is compared: code + 1 when bit 0 was kept, else the code itself, which is compared on its earlier count when it has one and measured otherwise. The code with the smaller count magnitude wins, and a tie keeps the bit-0 trial. When bit 0 is kept on code 15 there is no neighbour and the search ends there. The SAR also keeps the code and count that set the expected band, which is the current code's own measure when it has one.
+`hcg_sar` searches from bit 3 down. A trial whose count is at or below zero (the free-running ILFD divided by N2 is not faster than ref) keeps its bit. When bit 3 clears, code 0 is measured next. If code 0 is faster than ref too, nothing lower can be tried, so code 0 is final. Otherwise it may end the search early like any kept trial. After bit 0 the other code of the pair that brackets the target is compared: code + 1 when bit 0 was kept, else the code itself, which is compared on its earlier count when it has one and measured otherwise. The code with the smaller count magnitude wins, and a tie keeps the bit-0 trial. When bit 0 is kept on code 15 there is no neighbour and the search ends there. The SAR also keeps the code and count that set the expected band, which is the current code's own measure when it has one, and the code and count of the final pair's other code, the one not picked. On a retry onto it (take_other) that code and count become the SAR's code and measure, the search stays finished, and no other code is left. When the search ends on code 0 because code 0 is fast there is no other code.
 
 ## PI filter and band stepping
 
@@ -304,7 +315,7 @@ A library is built from every file in `rtl/`, with `hcg_cosim` first because vln
 | lock testbench (Icarus, `tb/hcg_lock_tb.sv`) | lock on exactly the 32nd sample, no lock at 31, loss on the 4th consecutive in2 low and not on 3 or a broken run, relock after a loss, wrapper outputs known in and after reset, dco_en, held presets |
 | logic bench (Icarus, `tb/logic/hcg_ctrl_tb.sv`) | `hcg_ctrl` in closed loop around a behavioural model (below) |
 | reset test (Icarus, `tb/logic/hcg_reset_tb.sv`) | every output of `hcg_ctrl` calibrating, `hcg_ctrl` tracking from the presets and `hcg_cosim`, sampled in a power-up reset, for 1,200 cycles after release, in a reset asserted while running and after a second release, where any x or z counts |
-| sequencer lockstep test (Verilator, `tb/logic/hcg_seq_lockstep_tb.sv`) | `hcg_seq` beside the sequencer with a multiplier for each product (`tests/cases/logic-size/hcg_seq_reference.sv`), each with its own SAR, PI filter and lock detector, for 4,000,000 cycles of random counts, gains, map offsets, TDC samples, lock windows, restarts and resets from a fixed seed. Every output, every register both hold with the same timing and every check's verdict and position error must agree in every cycle, the move whenever adjust is high, the search register and the offset in fine codes once their inputs have been steady for 8 cycles, and each division must end 2 cycles after the reference's with the same quotient. The band gain changes only outside FREQ, SYNC, PHASE and CHECK, and each window lasts at least 16 cycles |
+| sequencer lockstep test (Verilator, `tb/logic/hcg_seq_lockstep_tb.sv`) | `hcg_seq` beside the sequencer with a multiplier for each product and the same retry rule (`tests/cases/logic-size/hcg_seq_reference.sv`), each with its own SAR, PI filter and lock detector, for 4,000,000 cycles of random counts, gains, map offsets, TDC samples, lock windows, restarts and resets from a fixed seed. Every output, every register both hold with the same timing and every check's verdict and position error must agree in every cycle, the move whenever adjust is high, the search register and the offset in fine codes once their inputs have been steady for 8 cycles, and each division must end 2 cycles after the reference's with the same quotient. The band gain changes only outside FREQ, SYNC, PHASE and CHECK, and each window lasts at least 16 cycles |
 | co-simulation smoke deck (ngspice, `tb/cosim_smoke.sp`) | dco_en in and after reset, fine code before, at and after a step of the reading, the falling edge pattern, lock flag low |
 
 Each bench ends with a line `N passed, N failed`, and a failed case stays in the bench. A check of the logic bench that fails on the design as it stands is kept in a list of known misses in the bench. It prints as MISS, stays out of the failed count of the closing line, and is still counted by the sign-off bench. `make rtl-test` runs the first five, `make seq-lockstep` the lockstep test, and `make test` all six. `make rtl-lint` runs Verilator's lint with -Wall on every module and a Yosys synthesis of `hcg_ctrl` through read_slang.
@@ -330,9 +341,9 @@ A lock counts as correct when the flag is held for 256 cycles in TRACK with the 
 | corner-like model | DCO and ILFD at 0.8 of the model at N2 = 16, at 1.2 at N2 = 10, gains at their defaults | correct lock, no retry |
 | slow and fast corners | DCO and ILFD at 0.745 and 1.19 of the model, map_offset 0 with the ILFD codes at band 2 code + e, e from -2 to +2, N2 = 10, 12, 14, 16 (40 starts), gains at their defaults | correct lock within 30 us, no false lock, no retry |
 | map error beyond the allowance | ff, e = +3, N2 = 12 and 14 | correct lock within 30 us with at most one retry |
-| calibration that cannot succeed | DCO at 0.6 of the model, N2 = 16 | no lock, cal_fail after exactly 3 retries, FAIL held 2,000 cycles with the DCO stopped |
+| calibration that cannot succeed | DCO at 0.6 of the model, N2 = 16 | no lock, cal_fail after exactly 3 retries with no search run again, FAIL held 2,000 cycles with the DCO stopped |
 | map_offset off by 2 bands | +2 at N2 = 13, -2 at N2 = 16 | correct lock with no false-lock call, and at least 2 band steps in frequency mode in the -2 case |
-| divide-by-3 on the 5.0 GHz channel | ILFD codes 3 bands higher, and a divide-by-3 zone from 1.5 to 3.75 times the free-running frequency during the relock that can end the first search, at tt and at ff (where 5.0 GHz clears every bit) | DCO carried above 7.3 GHz, the false lock caught by the band check, one retry, correct lock within 30 us in all |
+| divide-by-3 on the 5.0 GHz channel | ILFD codes 3 bands higher, and a divide-by-3 zone from 1.5 to 3.75 times the free-running frequency during the relock that can end the first search, at tt and at ff (where 5.0 GHz clears every bit) | DCO carried above 7.3 GHz, the false lock caught by the band check, one retry, correct lock within 30 us in all. The band gain was measured before the false lock and the retry keeps it, and no search is run again. At tt the code that locked falsely is not relocked. At ff the search ends on code 0, which reads fast and has no code below it, so the retry relocks code 0 once more |
 | relock beyond the ILFD's range | N2 = 15, e = -1, where code 8 divides by 2 only up to 7.38 GHz | relock abandoned within 4 us and not repeated, correct lock within 12 us, no retry |
 | early stop margin | ff, N2 = 14, e = -1 | correct lock, ILFD margin at least 5 % |
 | R1 | N2 = 14, with the divider released at half a period and the DCO 0.5 % fast, and again 0.5 % slow, in the relock that can end the search | lock within 512 cycles of the release, gear shift used, no retry |
@@ -358,21 +369,21 @@ Results of `tb/logic/logic_bench.sh` (Icarus 13.0, no transistor and no corner):
 | cold start N2 = 16 | 9.11 | 0 | 10 | 24 | 10.9 |
 | model at 0.8, N2 = 16 | 9.56 | 0 | 14 | 30 | 21.4 |
 | model at 1.2, N2 = 10 | 6.08 | 0 | 0 | 0 | 23.7 |
-| ss, e = -2 to +2, 20 starts | 16.54 at most (e = -1, N2 = 16) | 0 | | | 7.0 at least |
-| ff, e = -2 to +2, 20 starts | 15.18 at most (e = 0, N2 = 14) | 0 | | | 6.8 at least |
-| ff, e = +3, N2 = 12 | 14.64 | 1 | 0 | 9 | 9.6 |
+| ss, e = -2 to +2, 20 starts | 16.53 at most (e = -1, N2 = 16) | 0 | | | 7.0 at least |
+| ff, e = -2 to +2, 20 starts | 15.10 at most (e = 0, N2 = 14) | 0 | | | 6.8 at least |
+| ff, e = +3, N2 = 12 | 12.72 | 1 | 2 | 9 | 19.6 |
 | ff, e = +3, N2 = 14 | 7.38 | 0 | 4 | 15 | 12.8 |
-| divide-by-3 false lock, N2 = 10 | 13.76 | 1 | 0 | 8 | 12.8 |
-| divide-by-3 false lock at ff, N2 = 10 | 16.37 | 1 | 0 | 1 | 19.4 |
+| divide-by-3 false lock, N2 = 10 | 13.21 (false lock on code 2 at 9.20, relock on code 3) | 1 | 3 | 9 | 22.3 |
+| divide-by-3 false lock at ff, N2 = 10 | 15.00 (false lock on code 0 at 9.48, relock on code 0) | 1 | 0 | 1 | 19.4 |
 | relock beyond the ILFD's range, N2 = 15 | 8.58 (abandoned after 3.23) | 0 | 10 | 22 | 10.8 |
-| early stop margin at ff, N2 = 14 | 4.24 | 0 | 8 | 15 | 24.7 |
-| early stop 5 bands from the map, N2 = 15 | 4.16 | 0 | 8 | 22 | 8.4 |
-| R1, 0.5 % fast, N2 = 14 | 6.66 (186 cycles after the release, 75 in gear) | 0 | 8 | 21 | 11.7 |
-| R1, 0.5 % slow, N2 = 14 | 6.76 (211 cycles after the release, 89 in gear) | 0 | 8 | 21 | 11.7 |
+| early stop margin at ff, N2 = 14 | 4.25 | 0 | 8 | 15 | 24.7 |
+| early stop 5 bands from the map, N2 = 15 | 4.02 | 0 | 8 | 22 | 8.4 |
+| R1, 0.5 % fast, N2 = 14 | 6.66 (188 cycles after the release, 76 in gear) | 0 | 8 | 21 | 11.7 |
+| R1, 0.5 % slow, N2 = 14 | 6.75 (210 cycles after the release, 89 in gear) | 0 | 8 | 21 | 11.7 |
 
-The sequencer with shared products gives the same log line for line (`make run-bench COMMAND=tb/logic/logic_bench.sh CORNER=tt` at commit 3c45839, against the same bench on commit a069901).
+The figures are from `signoff sim signoff/henclockgen.toml logic` at commit f579248. Against the sequencer that retried through RESET (commit ff7277a), the cases without a retry moved by at most 0.14 us. The TDC jitter of the bench comes from one random stream that runs through all the cases, so a case that ends sooner (here the calibration that cannot succeed) shifts the jitter of every later case.
 
-In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. All 582 checks passed, with no listed miss, and the reset test saw 0 unknown output bits over 2,477 samples. In the loss-of-lock case the reading was clipped in TRACK and the gear did not act. The bench ran in 46 s on one core.
+In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. All 590 checks passed, with no listed miss, and the reset test saw 0 unknown output bits over 2,477 samples. In the loss-of-lock case the reading was clipped in TRACK and the gear did not act. The bench and the reset test ran in 31 s on one core.
 
 ### Sign-off bench
 

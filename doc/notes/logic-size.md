@@ -86,6 +86,8 @@ On attempt 1, before the test compared the position error at CHECK and the offse
 
 The model bench gives the figures of the project's summary table at tt (5.27 MHz, 1.14 dB, 1.74 ps and 17.7 us), and every row is met.
 
+The retry was later changed to keep the search (notes on the retry that keeps the search). The reference got the same change to its control, line for line as in `rtl/hcg_seq.sv` (the other code of the final pair from the SAR, the failed codes, the retry straight to START, the warm start cleared by a failed relock), and none to its products, so the test still compares the shared arithmetic only. The harness also compares the failed codes and the SAR's take_other strobe, and the test checks that its stimulus reaches false locks at an intermediate bit, retries onto the other code and onto the final code, and retries with a measured gain kept. At commit f579248, on its committed seed, `make seq-lockstep` ran 4,000,000 cycles in 19 s of CPU with no mismatch and passed its 26 checks. It saw 832 band checks (615 false, 220 of them at an intermediate bit), 1,912 relocks given up, 529 skipped, 1,302 retries (238 onto the other code and 1,064 onto the final code, 282 with a measured gain kept), 379 calibration failures and 3 warm starts. The search register trailed the reference for at most 5 cycles in a row.
+
 ## Flow run
 
 `make flow-run RUN=/tmp/hcg/shrink/flow` at commit 3c45839 (NUM_CORES = 2), on a machine loaded to 4 to 12 runnable processes on 8 cores, printed the following.
