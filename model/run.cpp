@@ -170,7 +170,7 @@ RetryStart retry_start(const Blocks& blocks, const RunOptions& options, int max_
 {
     RetryStart run;
 
-    // the last relock started before the held lock, which the lock's hold leaves no room to follow
+    // the relock that ended the search, the last one started before the held lock
     {
         Session session(blocks, options);
         start(session, options);
