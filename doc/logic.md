@@ -347,7 +347,7 @@ A lock counts as correct when the flag is held for 256 cycles in TRACK with the 
 | register block | N2 = 10 | N2 clamped on write, gains scaled by 16 / N2, map_offset signed, Kp written and rescaled, status and codes read back, restart bit |
 | every case | | no gear shift with the lock flag high or in TRACK |
 
-Results of `tb/logic/logic_bench.sh` (Icarus 13.0, no transistor and no corner):
+Results of the logic bench (Icarus 13.0, no transistor and no corner):
 
 | case | lock time (us) | retries | ILFD code | band | ILFD margin (%) |
 |---|---|---|---|---|---|
@@ -376,4 +376,6 @@ In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 =
 
 ### Sign-off bench
 
-`tb/logic/logic_bench.sh` builds both Icarus benches in `$SIGNOFF_DIR` (or `build/logic`), runs them, and prints `checks`, `failures` (failed checks of the logic bench, listed misses included), `listed_misses`, `reset_unknowns` (output bits seen as x or z in the reset test) and `cold_start_us_max` (the slowest cold start without a retry, the corner cases included). It exits non-zero when a bench does not build or does not finish. It is the command bench `logic` in the sign-off configuration, run once with no corner, and its planted fault `tests/faults/sar-sign.patch` makes the SAR keep a bit on the wrong sign of the FD count.
+`build/tb/logic_bench` (from `tb/logic/logic_bench.cpp`) builds both Icarus benches in `$SIGNOFF_DIR` (or `build/logic`), runs them, and prints `checks`, `failures` (failed checks of the logic bench, listed misses included), `listed_misses`, `reset_unknowns` (output bits seen as x or z in the reset test) and `cold_start_us_max` (the slowest cold start without a retry, the corner cases included). It exits non-zero when a bench does not build or does not finish, or when a closing line of a log is missing or does not read as a number. Its log reader has a unit test of its own on logs in `tests/cases/logic-bench` (`make logic-bench-log-test`, part of `make test`). It is the command bench `logic` in the sign-off configuration, run once with no corner, and its planted fault `tests/faults/sar-sign.patch` makes the SAR keep a bit on the wrong sign of the FD count.
+
+Up to commit ff7277a the runner was the shell script `tb/logic/logic_bench.sh`, which the older run records name. On that commit the script and the program gave the same figures through `signoff sim signoff/henclockgen.toml logic`: checks = 582, failures = 0, listed_misses = 0, reset_unknowns = 0, cold_start_us_max = 16.54.
