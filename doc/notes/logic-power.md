@@ -1,12 +1,12 @@
 # Logic power from the routed netlist
 
-The power of `hcg_ctrl` in lock is taken from the flow's routed netlist (`6_final.v`, `6_final.odb`, `6_final.spef`) with the activity of a gate-level simulation of that netlist. `make logic-power FLOW_RUN=<flow-run folder>` runs every step and prints the figures. It is not part of `all` or `make test`.
+The power of `hcg_ctrl` in lock is taken from the flow's routed netlist (`6_final.v`, `6_final.odb`, `6_final.spef`) with the activity of a gate-level simulation of that netlist. `make logic-power FLOW_RUN=<flow-run folder>` runs every step through `build/tb/logic_power` (from `tb/flow/logic_power.cpp`) and prints the figures. It is not part of `make test`. The program starts Icarus, vvp and OpenROAD from argument lists and stops with a message when a tool, a flow result or a cell model is missing, a step exits non-zero, a simulation does not reach its last line, a netlist's ports differ from the RTL's, or a figure, an annotation count or an SDF delay does not read. Its readers of the SDF, OpenSTA's log and report and Icarus's log have a unit test on excerpts of the run below in `tests/cases/logic-power` (`make power-reports-test`, part of `make test`).
 
 ## Simulation
 
 `tb/flow/power_tb.sv` instantiates `hcg_ctrl` by name and closes the loops around the behavioural model of the logic bench at tt: the DCO, the ILFD, the divider, the TDC with 1.5 ps of jitter (seed 1), the lock window and the chopped duty comparator. After reset the map offset (1) and N2 = 16 are written over the bus, and the cold start runs on the 8.0 GHz channel until the state is tracking with the lock flag. The duty-cycle search then runs and ends, and 100 cycles later the activity window opens. The bus stays idle at the status address.
 
-The window holds 2,000 reference cycles (8.0 us). It opens and closes 10 ps before a rising edge of ref, so it contains exactly 2,000 periods, and the VCD holds only that span. Every cell pin of the netlist is dumped, and OpenSTA's `read_vcd` annotates all of them (35,950 pins, none left at the default activity). The testbench fails if the lock is lost or the band moves in the window.
+The window holds 2,000 reference cycles (8.0 us). It opens and closes 10 ps before a rising edge of ref, so it contains exactly 2,000 periods, and the VCD holds only that span. Every cell pin of the netlist is dumped, and OpenSTA's `read_vcd` annotates all of them (32,369 pins in the run below, none left at the default activity). The testbench fails if the lock is lost or the band moves in the window.
 
 The model reads the codes 600 ps after ref rises and launches q, in1 and in2 100 ps later. Every check and the port trace are taken 1,500 ps after the rising edge, where a timed netlist has settled.
 
@@ -19,7 +19,7 @@ Two simulations of the netlist are made.
 
 The kit holds Verilog models of the RVT cells only. The run copies them with the suffix `_R` renamed to `_SL` and their precision set to 1 ps. The netlist's ports must match those of the RTL, in the same testbench, cycle for cycle in both runs, because a zero-delay netlist can race in its clock tree and a timed one can miss a path. Both matched over the whole run.
 
-The timed run keeps the cell delays only. Icarus does not read SDF conditions, so each conditional arc is kept as a plain arc, and Icarus applies one of its delays. The conditional delays of one arc differ by 23 % at the median and by up to 16 times (a half adder's B to SN). The wire delays and the timing checks are dropped. The run fails on any SDF message except the one Icarus prints for a flop whose name holds an escaped dot, which it then finds under its whole name (508 messages in the run below). The clock-to-output delays of such flops were read in the VCD on three of them, 33 to 61 ps.
+The timed run keeps the cell delays only. Icarus does not read SDF conditions, so each conditional arc is kept as a plain arc, and Icarus applies one of its delays. The conditional delays of one arc differ by 23 % at the median and by up to 16 times (a half adder's B to SN). The wire delays and the timing checks are dropped. The run fails on any SDF message except the one Icarus prints for a flop whose name holds an escaped dot, which it then finds under its whole name (565 messages in the run below). The clock-to-output delays of such flops were read in the VCD on three of them, 33 to 61 ps.
 
 ## Corners
 
@@ -33,61 +33,63 @@ Each corner uses the SLVT NLDM libraries of the platform at the libraries' own s
 
 ## Results
 
-The run is `make logic-power FLOW_RUN=/tmp/hcg/pitiming/flow POWER_RUN=/tmp/hcg/power/pi`, on the flow run of the current PI filter (10,036 cells at synthesis, setup, hold and routing met). The lock came 1,574 cycles after the N2 write and the duty-cycle search ended 11 cycles later. In the window the fine code moved between 190 and 191 at band 24, ILFD code 10 and DCC code 18. Power is in mW.
+The run is `make logic-power FLOW_RUN=/tmp/hcg/flowrun/d08a461 POWER_RUN=/tmp/hcg/scripts/power-new` on commit ff7277a, on the routed netlist of the clean-clone sign-off run of commit d08a461 (the sequencer with shared arithmetic, 8,772 cells at synthesis, setup, hold and routing met). The lock came 1,574 cycles after the N2 write and the duty-cycle search ended 11 cycles later. In the window the fine code moved between 190 and 191 at band 24, ILFD code 10 and DCC code 18. Power is in mW.
 
 | corner | activity | group | internal | switching | leakage | total |
 |---|---|---|---|---|---|---|
-| slow | zero delay | sequential | 0.1736 | 0.0011 | 0.0892 | 0.2639 |
-| | | combinational | 0.0178 | 0.0128 | 0.6872 | 0.7179 |
-| | | clock | 0.1650 | 0.0565 | 0.0184 | 0.2400 |
-| | | total | 0.3565 | 0.0704 | 0.7949 | 1.2218 |
-| typical | zero delay | sequential | 0.1885 | 0.0013 | 0.0145 | 0.2042 |
-| | | combinational | 0.0158 | 0.0160 | 0.1119 | 0.1437 |
-| | | clock | 0.1559 | 0.0698 | 0.0031 | 0.2288 |
-| | | total | 0.3602 | 0.0871 | 0.1295 | 0.5767 |
-| typical | timed | sequential | 0.1891 | 0.0013 | 0.0145 | 0.2049 |
-| | | combinational | 0.0199 | 0.0180 | 0.1119 | 0.1499 |
-| | | clock | 0.1559 | 0.0698 | 0.0031 | 0.2288 |
-| | | total | 0.3649 | 0.0891 | 0.1295 | 0.5835 |
-| fast | zero delay | sequential | 0.2429 | 0.0016 | 0.0092 | 0.2538 |
-| | | combinational | 0.0217 | 0.0201 | 0.0714 | 0.1132 |
-| | | clock | 0.2229 | 0.0851 | 0.0020 | 0.3099 |
-| | | total | 0.4875 | 0.1068 | 0.0825 | 0.6769 |
+| slow | zero delay | sequential | 0.1957 | 0.0013 | 0.1001 | 0.2971 |
+| | | combinational | 0.0763 | 0.0549 | 0.5824 | 0.7136 |
+| | | clock | 0.1902 | 0.0634 | 0.0209 | 0.2745 |
+| | | total | 0.4622 | 0.1196 | 0.7035 | 1.2853 |
+| typical | zero delay | sequential | 0.2124 | 0.0016 | 0.0163 | 0.2302 |
+| | | combinational | 0.0665 | 0.0684 | 0.0944 | 0.2293 |
+| | | clock | 0.1792 | 0.0783 | 0.0035 | 0.2610 |
+| | | total | 0.4581 | 0.1483 | 0.1142 | 0.7205 |
+| typical | timed | sequential | 0.2149 | 0.0016 | 0.0163 | 0.2328 |
+| | | combinational | 0.1116 | 0.1040 | 0.0944 | 0.3100 |
+| | | clock | 0.1792 | 0.0783 | 0.0035 | 0.2610 |
+| | | total | 0.5057 | 0.1838 | 0.1141 | 0.8037 |
+| fast | zero delay | sequential | 0.2736 | 0.0020 | 0.0104 | 0.2859 |
+| | | combinational | 0.0903 | 0.0859 | 0.0601 | 0.2362 |
+| | | clock | 0.2550 | 0.0950 | 0.0022 | 0.3522 |
+| | | total | 0.6188 | 0.1828 | 0.0727 | 0.8743 |
 
 | corner | dynamic | leakage | total |
 |---|---|---|---|
-| slow, zero delay | 0.427 | 0.795 | 1.222 |
-| typical, zero delay | 0.447 | 0.130 | 0.577 |
-| typical, timed | 0.454 | 0.130 | 0.584 |
-| fast, zero delay | 0.594 | 0.083 | 0.677 |
+| slow, zero delay | 0.582 | 0.704 | 1.285 |
+| typical, zero delay | 0.606 | 0.114 | 0.721 |
+| typical, timed | 0.690 | 0.114 | 0.804 |
+| fast, zero delay | 0.802 | 0.073 | 0.874 |
 
-The logic draws 0.58 mW at typical in lock on the 8.0 GHz channel, within the plan's 0.6 mW for the logic. The clock tree (0.23 mW) and the flops (0.20 mW) make up three quarters of it. The flops' power is internal power with almost no switching at their outputs (0.0013 mW), so it is mostly their clock pins' own. The arithmetic is almost still in lock. Its glitches raise the combinational dynamic power from 0.032 to 0.038 mW at typical (the timed run against the zero-delay run), 1.2 % of the total. At the slow corner the SLVT cells leak 0.79 mW at 100 C, which is two thirds of the 1.22 mW there.
+The logic draws 0.80 mW at typical in lock on the 8.0 GHz channel (timed run), 1.29 mW at the slow corner and 0.87 mW at the fast one (zero-delay activity), above the plan's 0.6 mW for the logic. The clock tree (0.26 mW) and the flops (0.23 mW) make up 0.49 mW of it. The flops' power is internal power with almost no switching at their outputs (0.0016 mW), so it is mostly their clock pins' own. The combinational dynamic power is 0.135 mW with zero delay and 0.216 mW timed, so glitches add 0.081 mW, 10 % of the typical total. The slow and fast figures use the zero-delay activity and leave those glitches out. At the slow corner the SLVT cells leak 0.70 mW at 100 C, more than half of the 1.29 mW there.
 
-The flow's final report on the same netlist gives 22.4 mW at the slow corner and 28.9 mW at the fast one with OpenSTA's default activity (0.1 at every input, propagated through the arithmetic), and the run before the PI filter's restructuring gave 56.6 and 74.6 mW. The current ones are 18 times (slow) and 43 times (fast) the simulated figures and are upper bounds only. The clock groups agree to the three digits of the flow's report, because the clock's activity is the same in both.
+The logic before the sequencer's shared arithmetic (the flow run of commit cd4bdd8 in `/tmp/hcg/pitiming/flow`, 10,036 cells at synthesis) drew 0.584 mW timed and 0.577 mW with zero delay at typical, 1.222 mW slow and 0.677 mW fast, with the same lock cycle, codes and window. Against it the combinational dynamic power at typical went from 0.032 to 0.135 mW with zero delay and from 0.038 to 0.216 mW timed, the flops from 0.204 to 0.230 mW and the clock tree from 0.229 to 0.261 mW, while leakage fell from 0.130 to 0.114 mW. Which nets of the shared squarer and multiplier carry the added activity was not traced.
 
-A window twice as long (`POWER_CYCLES=4000`, run folder `/tmp/hcg/power/pi4000`) gave 0.5830 mW timed and 0.5765 mW with zero delay at typical, 1.2221 mW slow and 0.6764 mW fast, all within 0.1 % of the 2,000-cycle window. The fine code again moved only between 190 and 191.
+The flow's final report on the same netlist gives 7.69 mW at the slow corner and 9.59 mW at the fast one with OpenSTA's default activity (0.1 at every input, propagated through the arithmetic). These are 6 times (slow) and 11 times (fast) the simulated figures and are upper bounds only.
 
 The activity comes from the model at tt and is applied to the libraries of every corner. The cold start, the other channels and bus traffic were not simulated.
 
+Until commit ff7277a the target ran the shell script `tb/flow/logic_power.sh` with the awk filter `tb/flow/sdf_icarus.awk` for the SDF. On that commit the script (run folder `/tmp/hcg/scripts/power-old`) and the program (`/tmp/hcg/scripts/power-new`) printed the same figures from the same netlist. Their rewritten SDF, port traces, annotation reports, power reports, cell model copies and Icarus logs are byte for byte the same, and so are their VCDs after the date line.
+
 ## Runs
 
-Times are wall times on one core of a machine shared with a sign-off run.
+Times are wall times on a machine shared with other runs (load 6 to 9 on 8 cores).
 
-| step | time |
-|---|---|
-| copies of the flow results and the cell models | 0 s |
-| build of the RTL, zero-delay and timed testbenches | 8 s |
-| RTL simulation | 1 s |
-| zero-delay netlist simulation (3,695 reference cycles, VCD of 62 MB) | 39 s |
-| power from the zero-delay run, three corners | 35 s |
-| SDF of the typical corner and its rewrite | 24 s |
-| timed netlist simulation (VCD of 69 MB) | 124 s |
-| power from the timed run, typical corner | 33 s |
-| whole target | 264 s |
-| whole target again from the committed files (`/tmp/hcg/power/pi-final`), same figures to the last digit | 295 s |
-| whole target with a 4,000-cycle window (zero-delay run 58 s, timed run 184 s) | 343 s |
+| step | script (`power-old`) | program (`power-new`) |
+|---|---|---|
+| copies of the flow results and the cell models | 0 s | 0 s |
+| build of the RTL, zero-delay and timed testbenches | 6 s | 4 s |
+| RTL simulation | 0 s | 0 s |
+| zero-delay netlist simulation (3,695 reference cycles, VCD of 87 MB) | 72 s | 29 s |
+| power from the zero-delay run, three corners | 18 s | 17 s |
+| SDF of the typical corner and its rewrite | 9 s | 11 s |
+| timed netlist simulation (VCD of 110 MB) | 62 s | 108 s |
+| power from the timed run, typical corner | 12 s | 15 s |
+| whole target | 179 s, 143 s CPU | 188 s, 164 s CPU |
 
-The target was developed on the flow run made before the PI filter's restructuring (`/tmp/hcg/flow/tt`, copied to `/tmp/hcg/power/old-make`). That netlist gave 0.571 mW at typical with zero delay, 0.578 mW timed, 1.191 mW slow and 0.668 mW fast.
+The step times move with the machine's load, not with the runner: the simulations and OpenROAD take all but a second of each target.
+
+Earlier runs, on the flow run of commit cd4bdd8 before the sequencer's shared arithmetic: the whole target took 264 s, and 295 s again from the committed files (`/tmp/hcg/power/pi-final`) with the same figures to the last digit. A window twice as long (`POWER_CYCLES=4000`, `/tmp/hcg/power/pi4000`) gave 0.5830 mW timed and 0.5765 mW with zero delay at typical, 1.2221 mW slow and 0.6764 mW fast, all within 0.1 % of the 2,000-cycle window, in 343 s. The target was developed on the flow run made before the PI filter's restructuring (`/tmp/hcg/flow/tt`, copied to `/tmp/hcg/power/old-make`). That netlist gave 0.571 mW at typical with zero delay, 0.578 mW timed, 1.191 mW slow and 0.668 mW fast.
 
 ## Problems met
 
