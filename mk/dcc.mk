@@ -37,16 +37,36 @@ $(DCC_SEARCH_TEST): tb/dcc/code_search_test.cpp tb/dcc/code_search.hpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $< -o $@
 
-# 32 mismatch seeds at tt, ss and ff, outside CI, written to doc/dcc-mismatch.md
+# 32 mismatch seeds at tt, ss and ff, outside CI, written to doc/dcc-mismatch.md; a smaller sweep
+# names its own output: make dcc-sweep DCC_SWEEP_CORNERS=tt DCC_SWEEP_SEEDS=8 DCC_SWEEP_OUTPUT=/tmp/dcc.md
 DCC_SWEEP_RUN ?= /tmp/hcg/dcc-sweep
+DCC_SWEEP_OUTPUT ?= doc/dcc-mismatch.md
+DCC_SWEEP_CORNERS ?= ss,tt,ff
+DCC_SWEEP_SEEDS ?= 32
+DCC_SWEEP := $(BUILD)/tb/dcc_sweep
+DCC_SWEEP_TEST := $(BUILD)/tb/dcc_sweep_report_test
+DCC_SWEEP_SOURCES := tb/dcc/sweep_report.cpp tb/dcc/sweep_report.hpp tb/process/process.cpp tb/process/process.hpp
 
-.PHONY: dcc-sweep
+.PHONY: dcc-sweep dcc-sweep-report dcc-sweep-report-test
 
-dcc-sweep: $(DCC_PROGRAM) headers
-	tb/dcc/mismatch_sweep.sh $(DCC_SWEEP_RUN) doc/dcc-mismatch.md
+all: $(DCC_SWEEP)
 
-# rewrites doc/dcc-mismatch.md from the batches of an earlier sweep
-.PHONY: dcc-sweep-report
+$(DCC_SWEEP): tb/dcc/mismatch_sweep.cpp $(DCC_SWEEP_SOURCES)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Itb/process tb/dcc/mismatch_sweep.cpp tb/dcc/sweep_report.cpp tb/process/process.cpp -o $@
 
-dcc-sweep-report:
-	tb/dcc/mismatch_report.sh $(DCC_SWEEP_RUN) doc/dcc-mismatch.md
+dcc-sweep: $(DCC_SWEEP) $(DCC_PROGRAM) headers
+	$(DCC_SWEEP) sweep $(DCC_SWEEP_RUN) $(DCC_SWEEP_OUTPUT) --corners $(DCC_SWEEP_CORNERS) --seeds $(DCC_SWEEP_SEEDS)
+
+# rewrites the output from the batches of an earlier sweep
+dcc-sweep-report: $(DCC_SWEEP)
+	$(DCC_SWEEP) report $(DCC_SWEEP_RUN) $(DCC_SWEEP_OUTPUT) --corners $(DCC_SWEEP_CORNERS) --seeds $(DCC_SWEEP_SEEDS)
+
+TEST_TARGETS += dcc-sweep-report-test
+
+dcc-sweep-report-test: $(DCC_SWEEP_TEST)
+	@$(DCC_SWEEP_TEST) tests/cases/dcc-sweep
+
+$(DCC_SWEEP_TEST): tb/dcc/sweep_report_test.cpp $(DCC_SWEEP_SOURCES)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Itb/process tb/dcc/sweep_report_test.cpp tb/dcc/sweep_report.cpp tb/process/process.cpp -o $@

@@ -21,6 +21,8 @@ The run at wire = 2 goes through the same steps in a run folder of its own (`wir
 
 Two options serve the 32-seed sweep (`make dcc-sweep`, outside CI). `--first-seed N` draws the eight samples from seeds N to N + 7, and `--no-wire2` leaves out the run at wire = 2. The signoff run uses neither.
 
+`make dcc-sweep` runs `build/tb/dcc_sweep` (from `tb/dcc/mismatch_sweep.cpp`). It starts the batches of a corner side by side, each through `make run-bench` with its own `--first-seed`, takes the corners one after the other, and writes the DCC mismatch sweep from the batches' logs. `DCC_SWEEP_CORNERS` (default `ss,tt,ff`) and `DCC_SWEEP_SEEDS` (a multiple of 8, default 32) set a smaller sweep, whose file `DCC_SWEEP_OUTPUT` names, and `make dcc-sweep-report` rewrites the file from the logs of an earlier sweep in `DCC_SWEEP_RUN`. A corner counts only when every batch printed all eight seeds, the DCO line, the nominal path and its figures. Any other corner is listed as not run to the end and the target fails. A failed batch, or a log line that starts like one of those lines and does not read as one, stops the target with a message. The log reader has a unit test on logs in `tests/cases/dcc-sweep` (`make dcc-sweep-report-test`, part of `make test`).
+
 The bench fails on any failed or aborted transient, a waveform that ends early, a search that does not end, or a figure it cannot measure.
 
 Note that the vlnggen shim of this ngspice did not compile a wrapper with one 72-bit output vector, and its source reads every port through a shift of an int, which is wrong above bit 31. The wrapper therefore has one 9-bit output vector a sample, and the bench reads their order from the `outputs.h` that vlnggen wrote. Eight d_cosim instances, each loading its own copy of a one-sample library, ended in a segmentation fault of ngspice at tt, so the eight searches share one instance.
