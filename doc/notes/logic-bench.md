@@ -15,7 +15,7 @@ The logic bench closes the loops of `hcg_ctrl` around the behavioural model desc
 
 ## Fault check
 
-`tests/faults/sar-sign.patch` was applied with `git apply` to a copy of `rtl/`, `tb/` and `tests/` in `/tmp` (its hunk moved by two lines with the review's fixes and was regenerated). The logic bench then printed `failures = 118` of 199 checks (most cold starts end in cal_fail), against `failures = 0` of 569 on the clean copy. With the gains, map_offset and lock timeout set from the loop model the patch still applies unchanged, and the bench on the patched copy again printed `failures = 118` of 199 checks. With the gear shift of phase mode the clean bench prints `failures = 0` of 582 checks with no listed miss, and a copy of the tree patched with `patch -p1` printed `failures = 121` of 203 checks, so sign-off can now see the fault turn logic_bench from passing to failing.
+`tests/faults/sar-sign.patch` was applied with `git apply` to a copy of `rtl/`, `tb/` and `tests/` in `/tmp` (its hunk moved by two lines with the review's fixes and was regenerated). The logic bench then printed `failures = 118` of 199 checks (most cold starts end in cal_fail), against `failures = 0` of 569 on the clean copy. With the gains, map_offset and lock timeout set from the loop model the patch still applies unchanged, and the bench on the patched copy again printed `failures = 118` of 199 checks. With the gear shift of phase mode the clean bench prints `failures = 0` of 582 checks with no listed miss, and a copy of the tree patched with `patch -p1` printed `failures = 121` of 203 checks, so sign-off can now see the fault turn logic_bench from passing to failing. The C++ runner `build/tb/logic_bench`, run from a copy of `rtl/`, `tb/` and `tests/` patched with `patch -p1` at commit ff7277a, printed the same `failures = 121` of 203 checks.
 
 ## Runs
 
@@ -31,6 +31,9 @@ The logic bench closes the loops of `hcg_ctrl` around the behavioural model desc
 | `make run-bench COMMAND=tb/logic/logic_bench.sh CORNER=tt` with the gear shift of phase mode (notes on the gear shift) | checks = 582, failures = 0, listed_misses = 0, reset_unknowns = 0, cold_start_us_max = 16.54 | 46.6 s wall, 43.3 s CPU |
 | the same bench on the copy with the SAR sign fault, with the gear shift | checks = 203, failures = 121, reset_unknowns = 0 | 82 s |
 | `make test` with the gear shift | PI testbench 30 passed, lock testbench 22, logic bench 582, reset test 4, smoke deck 9, none failed, no listed miss | 93 s for every test target |
+| `build/tb/logic_bench` on the copy with the SAR sign fault, commit ff7277a with the C++ runner | checks = 203, failures = 121, listed_misses = 0, reset_unknowns = 0, cold_start_us_max = 8.85 | 53 s wall, 40 s CPU |
+
+The rows before the last name `tb/logic/logic_bench.sh`, the shell runner that `build/tb/logic_bench` replaced after commit ff7277a with the same figures (Loop logic, Sign-off bench).
 
 The register-block case now computes the gains it expects at N2 = 10 from the logic's KP_AT_16 and KI_AT_16, because it held the figures of the earlier defaults (529 and 11) and failed on the new ones for that reason alone.
 

@@ -38,6 +38,8 @@ At 16 the integrator overshoots as the phase enters the line and the phase hunts
 | `make test` | 1,128 passed, 0 failed (PI testbench 30, logic bench 582) | 93 s wall |
 | `make rtl-lint` | no Verilator warning, Yosys synthesis of `hcg_ctrl` 9,119 generic cells and 521 flops (9,038 before) | |
 
+`tb/logic/logic_bench.sh` in these rows is the shell runner that `build/tb/logic_bench` replaced after commit ff7277a with the same figures (Loop logic, Sign-off bench).
+
 ## Loop model
 
 `build/model/model` was rerun on the block records of the model bench at each corner (`/tmp/hcg/model/tt`, `ss` and `ff`, copied to the run folder), once built from the logic before the change and once from the logic with the gear shift. Both use the logic's own reset values.

@@ -84,6 +84,8 @@ On attempt 1, before the test compared the position error at CHECK and the offse
 | the same bench on commit a069901 | the same figures and the same log, line for line | 29 s |
 | `make run-bench COMMAND=build/model/bench CORNER=tt RUN=/tmp/hcg/shrink/model-tt` at commit 3c45839 | bw_mhz = 5.27, peaking_db = 1.14, jitter_ps = 1.74, lock_us = 17.66, cold_start_failures = 0, drift_lost_lock = 0, false_lock_distance_bands = 14.1 | 271 s wall, cpu_s = 512 |
 
+`tb/logic/logic_bench.sh` in these rows is the shell runner that `build/tb/logic_bench` replaced after commit ff7277a with the same figures (Loop logic, Sign-off bench).
+
 The model bench gives the figures of the project's summary table at tt (5.27 MHz, 1.14 dB, 1.74 ps and 17.7 us), and every row is met.
 
 ## Flow run
