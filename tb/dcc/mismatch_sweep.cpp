@@ -89,7 +89,13 @@ void run_corner(const Options& options, const std::string& corner, const std::st
                            "RUN=" + batch};
         child.output = batch + ".out";
         child.errors = batch + ".err";
-        batches.push_back(process::start(child));
+        try {
+            batches.push_back(process::start(child));
+        } catch (const process::Failure&) {
+            for (pid_t started : batches)
+                process::wait(started);
+            throw;
+        }
     }
     bool failed = false;
     for (pid_t batch : batches)

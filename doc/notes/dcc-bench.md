@@ -23,6 +23,8 @@ Two options serve the 32-seed sweep (`make dcc-sweep`, outside CI). `--first-see
 
 `make dcc-sweep` runs `build/tb/dcc_sweep` (from `tb/dcc/mismatch_sweep.cpp`). It starts the batches of a corner side by side, each through `make run-bench` with its own `--first-seed`, takes the corners one after the other, and writes the DCC mismatch sweep from the batches' logs. `DCC_SWEEP_CORNERS` (default `ss,tt,ff`) and `DCC_SWEEP_SEEDS` (a multiple of 8, default 32) set a smaller sweep, whose file `DCC_SWEEP_OUTPUT` names, and `make dcc-sweep-report` rewrites the file from the logs of an earlier sweep in `DCC_SWEEP_RUN`. A corner counts only when every batch printed all eight seeds, the DCO line, the nominal path and its figures. Any other corner is listed as not run to the end and the target fails. A failed batch, or a log line that starts like one of those lines and does not read as one, stops the target with a message. The log reader has a unit test on logs in `tests/cases/dcc-sweep` (`make dcc-sweep-report-test`, part of `make test`).
 
+The program was checked against the shell scripts that it replaced on the smallest sweep, one batch at tt (seeds 1 to 8). The scripts of commit ff7277a, copied with their corner and seed lists cut to tt and seed 1, ran in 582 s of wall time with 546 s of CPU (run folder `/tmp/hcg/scripts/dcc-old`). `make dcc-sweep DCC_SWEEP_CORNERS=tt DCC_SWEEP_SEEDS=8` at commit 4f7dc0b ran in 742 s with 643 s of CPU on a machine at a load of 8 (`/tmp/hcg/scripts/dcc-new`). Both found band 24, fine 159 (7.99935 GHz), and every seed tried the same codes and ended at the same code and duty (49.97 to 50.55 %, worst seed 7 at 50.55 %, code 14), so the two reports have the same tables. Their first lines differ only where the script's text was fixed at 32 seeds. Against the DCC mismatch sweep, these seeds end at the same codes and read 0.03 to 0.06 % lower, as in the runs of the step control below. On batches of 32 seeds a corner made from that batch by renumbering its seeds and offsetting their duties (one set whole, one with a seed line taken out, one with a DCO line changed), the program's report matched the script's, and so did the exit status. The only differences were the generator line and the order of the seeds outside 47.5 to 52.5 %, which the program lists by seed and the script listed by batch file (1, 17, 25, 9). The full sweep of 32 seeds was not run again.
+
 The bench fails on any failed or aborted transient, a waveform that ends early, a search that does not end, or a figure it cannot measure.
 
 Note that the vlnggen shim of this ngspice did not compile a wrapper with one 72-bit output vector, and its source reads every port through a shift of an int, which is wrong above bit 31. The wrapper therefore has one 9-bit output vector a sample, and the bench reads their order from the `outputs.h` that vlnggen wrote. Eight d_cosim instances, each loading its own copy of a one-sample library, ended in a segmentation fault of ngspice at tt, so the eight searches share one instance.

@@ -33,7 +33,7 @@ Each corner uses the SLVT NLDM libraries of the platform at the libraries' own s
 
 ## Results
 
-The run is `make logic-power FLOW_RUN=/tmp/hcg/flowrun/d08a461 POWER_RUN=/tmp/hcg/scripts/power-new` on commit ff7277a, on the routed netlist of the clean-clone sign-off run of commit d08a461 (the sequencer with shared arithmetic, 8,772 cells at synthesis, setup, hold and routing met). The lock came 1,574 cycles after the N2 write and the duty-cycle search ended 11 cycles later. In the window the fine code moved between 190 and 191 at band 24, ILFD code 10 and DCC code 18. Power is in mW.
+The run is `make logic-power FLOW_RUN=/tmp/hcg/flowrun/d08a461 POWER_RUN=/tmp/hcg/scripts/power-new` (commit 1bf9fdf, whose RTL and testbench are those of commit ff7277a), on the routed netlist of the clean-clone sign-off run of commit d08a461 (the sequencer with shared arithmetic, 8,772 cells at synthesis, setup, hold and routing met). The lock came 1,574 cycles after the N2 write and the duty-cycle search ended 11 cycles later. In the window the fine code moved between 190 and 191 at band 24, ILFD code 10 and DCC code 18. Power is in mW.
 
 | corner | activity | group | internal | switching | leakage | total |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The flow's final report on the same netlist gives 7.69 mW at the slow corner and
 
 The activity comes from the model at tt and is applied to the libraries of every corner. The cold start, the other channels and bus traffic were not simulated.
 
-Until commit ff7277a the target ran the shell script `tb/flow/logic_power.sh` with the awk filter `tb/flow/sdf_icarus.awk` for the SDF. On that commit the script (run folder `/tmp/hcg/scripts/power-old`) and the program (`/tmp/hcg/scripts/power-new`) printed the same figures from the same netlist. Their rewritten SDF, port traces, annotation reports, power reports, cell model copies and Icarus logs are byte for byte the same, and so are their VCDs after the date line.
+Until commit ff7277a the target ran the shell script `tb/flow/logic_power.sh` with the awk filter `tb/flow/sdf_icarus.awk` for the SDF. The script on commit ff7277a (run folder `/tmp/hcg/scripts/power-old`) and the program (`/tmp/hcg/scripts/power-new`) printed the same figures from the same netlist. Their rewritten SDF, port traces, annotation reports, power reports, cell model copies and Icarus logs are byte for byte the same, and so are their VCDs after the date line.
 
 ## Runs
 
