@@ -802,7 +802,9 @@ DcoNoise measure_dco_noise(const Corner& corner, const DcoFine& fine)
         const std::string holds = stem + "_holds.txt";
         std::remove((corner.dir + "/" + holds).c_str());
         deck = replace_all(deck, "@points@", replace_all(points[part], "@holds@", holds));
-        simulate(corner, stem, deck, max_step);
+        // no transient here: a step too small in the log is the transient op after a failed
+        // op, which a shorter step cannot help, so the deck is not run again
+        simulate(corner, stem, deck, 0.0);
         check_holds(corner, holds, part * kicks / 2, kicks / 2);
     };
     auto first_half = std::async(std::launch::async, noise_deck, 0, "dco_noise_a");
