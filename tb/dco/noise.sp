@@ -29,8 +29,8 @@ Rsense sense 0 1e12 noisy=0
 * then at ff and can end with a ring node millivolts off its hold, so source stepping is
 * used alone. at low source levels at ss and -40 C even that leakage is lost in the
 * rounding of the 1 mohm inner resistors of the devices, so every node gets a 10 gohm
-* shunt in the op. it moves the op by 1.6 uV at most (the one-fin code inverters at ss
-* and -40 C) and does not enter the noise analysis
+* shunt in the op. it moved the op there by 1.6 uV at most (the one-fin code inverters)
+* and does not enter the noise analysis
 .options method=trap gminsteps=-1 noopiter rshunt=1e10
 .control
 set num_threads=1
