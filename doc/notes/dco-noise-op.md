@@ -113,4 +113,4 @@ Every run is the dco bench at commit 394cb21, the crossings with `make bench-job
 | ss | 143 | 271 | -61.0796 | -88.1406 | 0.830 |
 | ff | 152 | 293 | -62.8431 | -91.2582 | 1.943 |
 
-A second run at ss printed the same figures in 132 s (cpu_s 255). The model bench, which makes the same noise estimate on its own DCO measurement, ran through at ss_cold in 179 s (cpu_s 438, `make bench-job JOB=model:ss_cold RUNS=<folder> CROSSING=1` at commit 394cb21) with -88.9808 dBc/Hz at 1 MHz and a jitter_ps of 1.884. The tt figure matches the -89.82 dBc/Hz at 1 MHz that the model bench printed at tt in the sign-off run of commit d08a461.
+A second run at ss printed the same figures in 132 s (cpu_s 255). The model bench, which makes the same noise estimate on its own DCO measurement, ran through at ss_cold in 179 s (cpu_s 438, `make bench-job JOB=model:ss_cold RUNS=<folder> CROSSING=1` at commit 394cb21) with -88.9808 dBc/Hz at 1 MHz and a jitter_ps of 1.884. At tt the model bench (`signoff sim signoff/henclockgen.toml model --corner tt`, commit 69dcb5e, 143 s, cpu_s 407) printed -89.8191 dBc/Hz at 1 MHz and wrote the same noise records as the sign-off run of commit d08a461 to every digit (thermal_dbc_1mhz -93.68958457, flicker_corner_hz 1438055.002).
