@@ -1,5 +1,6 @@
 #include "bench.hpp"
 #include "dco.hpp"
+#include "edge_noise.hpp"
 #include "ilfd.hpp"
 #include "tdc.hpp"
 
@@ -18,11 +19,7 @@ using bench::Corner;
 using bench::Failure;
 
 constexpr double target_low = 5.0e9;
-
-// gate delays that a divided edge and its TDC sample pass through: the ILFD stage,
-// the counter and its output, the div wire's buffers, up to eight taps and the sampler
-constexpr int edge_path_gates = 20;
-constexpr int ring_stages = 3;
+constexpr double jitter_frequency = 8.0e9;
 
 double elapsed(std::chrono::steady_clock::time_point since)
 {
@@ -105,14 +102,25 @@ void measure_tdc(const Corner& corner, model::Blocks& blocks)
     blocks.window_dt2 = figures.dt2;
 }
 
-// no bench measures the noise of the dividers and the TDC, so it is taken as that of
-// edge_path_gates ring stages, each with the DCO's own jitter per stage delay
-double edge_jitter(const model::Blocks& blocks)
+// the ilfd at the code the SAR keeps for the jitter channel, and the tdc at its set point
+void measure_edges(const Corner& corner, model::Blocks& blocks)
 {
-    const double level = std::pow(10.0, blocks.thermal_dbc_1mhz / 10);
-    const double per_second = level * 1e12 / (blocks.noise_carrier * blocks.noise_carrier);
-    const double stage = std::sqrt(per_second / blocks.noise_carrier / (2 * ring_stages));
-    return stage * std::sqrt(static_cast<double>(edge_path_gates));
+    const int code = ilfd::sar_code(blocks.ilfd_free, jitter_frequency);
+    const auto noise = bench::measure_edge_noise(corner, code, jitter_frequency, blocks.tdc_setpoint);
+    blocks.refbuf_jitter = noise.refbuf;
+    blocks.tdc_jitter = noise.tdc();
+    blocks.ilfd_jitter = noise.ilfd;
+    blocks.divider_jitter = noise.divider;
+    blocks.edge_jitter = noise.total();
+    std::ostringstream lines;
+    lines << bench::describe(noise, code, false);
+    for (const auto& [name, value] : {std::pair<const char*, double>{"refbuf_jitter_fs", noise.refbuf},
+                                      {"tdc_jitter_fs", noise.tdc()},
+                                      {"ilfd_jitter_fs", noise.ilfd},
+                                      {"divider_jitter_fs", noise.divider},
+                                      {"edge_jitter_fs", noise.total()}})
+        lines << name << " = " << bench::number(value * 1e15) << "\n";
+    std::cout << lines.str();
 }
 
 }
@@ -127,7 +135,9 @@ int main()
         model::Blocks blocks;
         blocks.corner = corner.name;
 
-        // the three blocks share nothing and fill their own fields, so they are measured side by side
+        // the three blocks share nothing and fill their own fields, so they are measured side by
+        // side. the edge noise needs the ilfd's code and the tdc's set point, and runs beside
+        // the rest of the dco's measurements
         auto timed = [&](const char* name, auto&& body) {
             return std::async(std::launch::async, [&, name, body] {
                 const auto start = std::chrono::steady_clock::now();
@@ -138,13 +148,17 @@ int main()
         auto dco = timed("dco measurements", [&] { measure_dco(corner, blocks); });
         auto ilfd = timed("ilfd measurements", [&] { measure_ilfd(corner, blocks); });
         auto tdc = timed("tdc measurements", [&] { measure_tdc(corner, blocks); });
-        dco.wait();
         ilfd.wait();
         tdc.wait();
+        auto edges = timed("edge noise measurements", [&] {
+            ilfd.get();
+            tdc.get();
+            measure_edges(corner, blocks);
+        });
+        dco.wait();
+        edges.wait();
         dco.get();
-        ilfd.get();
-        tdc.get();
-        blocks.edge_jitter = edge_jitter(blocks);
+        edges.get();
         {
             std::ofstream record(corner.dir + "/blocks.txt");
             model::write_blocks(blocks, record);

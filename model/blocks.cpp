@@ -31,7 +31,17 @@ struct Field {
     int* integer = nullptr;
     std::string* text = nullptr;
     std::size_t size = 0;
+    bool optional = false;
 };
+
+// the per-block edge noise, which files written before it was measured do not hold
+std::vector<std::pair<std::string, double*>> block_jitters(Blocks& b)
+{
+    return {{"refbuf_jitter_s", &b.refbuf_jitter},
+            {"tdc_jitter_s", &b.tdc_jitter},
+            {"ilfd_jitter_s", &b.ilfd_jitter},
+            {"divider_jitter_s", &b.divider_jitter}};
+}
 
 std::map<std::string, Field> fields(Blocks& b)
 {
@@ -57,6 +67,8 @@ std::map<std::string, Field> fields(Blocks& b)
     map["window_dt_s"] = {nullptr, &b.window_dt, nullptr, nullptr, 1};
     map["window_dt2_s"] = {nullptr, &b.window_dt2, nullptr, nullptr, 1};
     map["edge_jitter_s"] = {nullptr, &b.edge_jitter, nullptr, nullptr, 1};
+    for (const auto& [key, value] : block_jitters(b))
+        map[key] = {nullptr, value, nullptr, nullptr, 1, true};
     return map;
 }
 
@@ -128,8 +140,13 @@ Blocks parse_blocks(std::istream& input, const std::string& source)
     if (input.bad())
         throw Error(source + ": read error");
     for (const auto& [key, field] : map)
-        if (!seen[key])
+        if (!seen[key] && !field.optional)
             throw Error(source + ": '" + key + "' is missing");
+    int given = 0;
+    for (const auto& [key, value] : block_jitters(blocks))
+        given += seen[key] ? 1 : 0;
+    if (given != 0 && given != 4)
+        throw Error(source + ": the block edge noise needs all four of refbuf, tdc, ilfd and divider, or none");
     check_blocks(blocks);
     return blocks;
 }
@@ -171,6 +188,10 @@ void write_blocks(const Blocks& b, std::ostream& out)
     out << "window_centre_s = " << b.window_centre << "\n";
     out << "window_dt_s = " << b.window_dt << "\n";
     out << "window_dt2_s = " << b.window_dt2 << "\n";
+    out << "refbuf_jitter_s = " << b.refbuf_jitter << "\n";
+    out << "tdc_jitter_s = " << b.tdc_jitter << "\n";
+    out << "ilfd_jitter_s = " << b.ilfd_jitter << "\n";
+    out << "divider_jitter_s = " << b.divider_jitter << "\n";
     out << "edge_jitter_s = " << b.edge_jitter << "\n";
     out.precision(old);
 }
@@ -225,6 +246,18 @@ void check_blocks(const Blocks& b)
         throw Error("the lock window needs 0 < dT < 2dT under a quarter period");
     if (!(b.edge_jitter >= 0 && b.edge_jitter < 10e-12))
         throw Error("edge_jitter_s must lie between 0 and 10 ps");
+    double power = 0.0;
+    const std::pair<const char*, double> parts[] = {{"refbuf_jitter_s", b.refbuf_jitter},
+                                                    {"tdc_jitter_s", b.tdc_jitter},
+                                                    {"ilfd_jitter_s", b.ilfd_jitter},
+                                                    {"divider_jitter_s", b.divider_jitter}};
+    for (const auto& [key, value] : parts) {
+        if (!(value >= 0 && value < 10e-12))
+            throw Error(std::string(key) + " must lie between 0 and 10 ps");
+        power += value * value;
+    }
+    if (power > 0 && std::fabs(std::sqrt(power) - b.edge_jitter) > 1e-3 * b.edge_jitter)
+        throw Error("edge_jitter_s is not the sum in power of the block edge noise");
 }
 
 // the band's period moves with the fine code as the table's period does at its own band

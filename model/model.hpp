@@ -58,7 +58,13 @@ struct Blocks {
     double window_dt = 0.0;
     double window_dt2 = 0.0;
 
-    // rms timing noise of one divided edge and its TDC sample together
+    // rms timing noise that each block adds to one comparison of div's edge with ref's
+    // edge, and their sum in power, which the loop draws from. a file without the block
+    // figures reads them as zero and keeps its sum as written
+    double refbuf_jitter = 0.0;
+    double tdc_jitter = 0.0;
+    double ilfd_jitter = 0.0;
+    double divider_jitter = 0.0;
     double edge_jitter = 0.0;
 };
 

@@ -248,7 +248,25 @@ void test_blocks()
     check(model::dco_frequency(dip, 28, 192) < model::dco_frequency(dip, 28, 128), "a dip in the fine table is kept");
     check(model::fine_gain(dip, 28, 160) < 0, "the fine gain inside a dip is negative");
 
+    // edge noise by block; a file from before it was measured reads zero for each block
+    check(blocks.refbuf_jitter == 0 && blocks.tdc_jitter == 0 && blocks.ilfd_jitter == 0 && blocks.divider_jitter == 0,
+          "a file without the block edge noise reads zero for each block");
+    near(blocks.edge_jitter / 1e-12, 0.2, 1e-12, "a file without the block edge noise keeps its sum");
+    const auto edges = model::read_blocks(cases + "/edge_blocks.txt");
+    near(edges.refbuf_jitter / 1e-12, 0.1, 1e-12, "refbuf edge noise read");
+    near(edges.tdc_jitter / 1e-12, 0.1, 1e-12, "tdc edge noise read");
+    near(edges.ilfd_jitter / 1e-12, 0.1, 1e-12, "ilfd edge noise read");
+    near(edges.divider_jitter / 1e-12, 0.1, 1e-12, "divider edge noise read");
+    near(edges.edge_jitter / 1e-12, 0.2, 1e-12, "edge noise sum read");
+    std::stringstream written;
+    model::write_blocks(edges, written);
+    const auto again = model::parse_blocks(written, "written");
+    near(again.ilfd_jitter / 1e-12, 0.1, 1e-12, "block edge noise written and read back");
+    near(again.edge_jitter / 1e-12, 0.2, 1e-12, "edge noise sum written and read back");
+
     const std::vector<std::pair<std::string, std::string>> broken = {
+        {"edge_partial.txt", "needs all four"},
+        {"edge_sum.txt", "not the sum in power"},
         {"missing_key.txt", "'tdc_step_s' is missing"},
         {"garbled_number.txt", "is not a number"},
         {"unknown_name.txt", "unknown name"},
