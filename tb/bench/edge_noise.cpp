@@ -21,7 +21,8 @@ constexpr double band_high = 125e6;
 constexpr double flicker_frequency = 1e6;
 constexpr double white_frequency = 1e9;
 
-// three bias points along each edge, from a tenth of the node's swing to the crossing
+// three bias points along each edge, which starts where the node has left its resting level
+// by a tenth of the way to its crossing
 constexpr int edge_points = 3;
 constexpr double edge_start = 0.1;
 
@@ -152,8 +153,8 @@ std::vector<Edge> find_edges(const Corner& corner, const EdgeDeck& deck, const m
                     throw Failure(what + " crosses " + number((next - edge.crossing) * 1e12) +
                                   " ps ahead of the next node on its path");
             }
-            // the swing is the node's own over the 150 ps before its crossing, because the
-            // ilfd's starved first stage does not reach the rails
+            // the resting level is the node's own over the 150 ps before its crossing, because
+            // the ilfd's starved first stage does not reach the rails
             const auto& signal = wave.signals[edge.hold];
             double low = signal.front(), high = signal.front();
             bool any = false;
@@ -635,7 +636,8 @@ std::string describe(const EdgeNoise& noise, int ilfd_code, bool nodes)
     };
     std::string text =
         "# edge noise, .noise at bias points along each edge with the path's nodes held at their transient voltages: "
-        "the noise charge over each edge from a tenth of its swing to its crossing, over the node's current there, "
+        "the noise charge over each edge from a tenth of the way off its resting level to its crossing, over the "
+        "node's current there, "
         "white and flicker from 10 kHz to 125 MHz\n";
     text += "# refbuf, r1 to ref: " + fs(noise.refbuf) + " rms\n";
     text += "# tdc line, s1 and a0 to a8 and b0 to b8 with a quarter of each line node's power: " + fs(noise.tdc_line) +

@@ -26,7 +26,7 @@ Every source is a seeded sequence, one sample a reference cycle, made by shaping
 | dividers and TDC | white, rms edge jitter per sample | the TDC's sampling instant |
 | fine-code and TDC quantisation | from the logic itself (the dither and the reading) | |
 
-The DCO's noise is the DCO bench's estimate from the impulse sensitivity function (charge kicks in one transient) and .noise at bias points of the cycle, so the integrated jitter is an estimate on the same grounds. No bench measures the noise of the dividers and the TDC. The model bench takes it as that of 20 ring stages in a row (the ILFD stage, the counter, the div buffers, up to eight taps and the sampler), each with the DCO's own jitter per stage delay, sqrt(c / (6 f0)) with c = L(f) f^2 / f0^2.
+The DCO's noise is the DCO bench's estimate from the impulse sensitivity function (charge kicks in one transient) and .noise at bias points of the cycle, so the integrated jitter is an estimate on the same grounds. The noise that refbuf, the TDC, the ILFD and tspc_div add to each comparison of div's edge with ref's edge is measured by the model bench at its corner, from .noise at bias points along each edge of their paths (notes on the edge noise of the dividers, the reference buffer and the TDC), and enters the loop as white timing noise on the TDC's sample.
 
 ## Measurements
 
