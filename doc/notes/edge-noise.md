@@ -63,3 +63,15 @@ The loop model (`build/model/model`, commit 50276d6) on the d08a461 blocks, firs
 The time-domain jitter falls as the edge noise grows, because the extra noise dithers the TDC's limit cycle. Bandwidth, peaking and lock time do not change, since the edge noise is on only in the jitter runs.
 
 The measurement costs 20 to 39 s of CPU and 9 to 23 s of wall time a corner. In the model bench it starts once the ILFD and TDC measurements have ended and runs beside the rest of the DCO's.
+
+## Runs of the model bench
+
+The whole model bench with the measurement, at commit 2c3467a, printed the same edge noise figures as the measurement alone. The tt run went through sign-off (`signoff sim signoff/henclockgen.toml model --corner tt`), and ss and ff through `make bench-job JOB=model:ss` and `JOB=model:ff`. Every row of the bench was met at tt. The last column is the same bench at commit d08a461 in its clean-clone sign-off run.
+
+| corner | edge_jitter_fs | jitter_ps | bw_mhz | peaking_db | lock_us | wall (s) | cpu_s | cpu_s at d08a461 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 282.68 | 1.655 | 5.218 | 0.954 | 17.69 | 167 | 461 | 382 |
+| ss | 447.84 | 2.061 | 4.143 | 1.213 | 19.92 | 153 | 458 | 449 |
+| ff | 198.15 | 1.390 | 6.219 | 0.891 | 18.79 | 198 | 503 | 464 |
+
+The same sign-off run at tt at commit 50276d6 printed the same figures with a cpu_s of 396 in 151 s. The CPU time of a bench moves by tens of seconds with the load of the machine, so the cost of the measurement is taken from its own runs above.
