@@ -4,20 +4,20 @@ Runs: each bench by make crossing-runs, at the commits in the table of runs; the
 
 | row | limit | ss_cold | ff_hot | ss_fast_rc | ff_slow_rc | 
 |---|---|---|---|---|---|
+| duty_low | at least 47.5 % | 50.01 | 50.11 | 50.08 | 49.54 | 
+| duty_high | at most 52.5 % | 50.42 | 50.66 | 51.04 | 50.14 | 
+| duty_low_stretch | at least 48.5 % (stretch) | 50.01 | 50.11 | 50.08 | 49.54 | 
+| duty_high_stretch | at most 51.5 % (stretch) | 50.42 | 50.66 | 51.04 | 50.14 | 
+| jitter | at most 5 ps | 1.813 | 1.558 | 2.069 | 1.389 | 
+| jitter_stretch | at most 4 ps (stretch) | 1.813 | 1.558 | 2.069 | 1.389 | 
+| bandwidth_low | at least 3.5 MHz | 4.444 | 5.971 | 3.987 | 6.231 | 
+| bandwidth_high | at most 6.5 MHz | 4.444 | 5.971 | 3.987 | 6.231 | 
+| peaking | at most 2 dB | 1.109 | 0.9053 | 1.247 | 0.8619 | 
+| lock_time | at most 30 us | 15.54 | 22.94 | 19.94 | 15.6 | 
 | dco_low | at most 5 GHz | 4.041 | 3.831 | 3.552 | 4.465 | 
-| dco_high | at least 8 GHz | 9.81 | 11.49 | 8.685 | 14.26 | 
-| dco_overlap | at least 15 % | 42.65 | 42.74 | 42.54 | 42.38 | 
+| dco_high | at least 8 GHz | 9.809 | 11.49 | 8.685 | 14.26 | 
+| dco_overlap | at least 15 % | 42.65 | 42.31 | 42.57 | 42.9 | 
 | divider_margin | at least 3 % | 29.83 | 27.42 | 29.36 | 29.63 | 
-| duty_low | at least 47.5 % | 50.03 | 50.12 | 50.08 | 49.79 | 
-| duty_high | at most 52.5 % | 50.43 | 50.68 | 51.04 | 50.34 | 
-| duty_low_stretch | at least 48.5 % (stretch) | 50.03 | 50.12 | 50.08 | 49.79 | 
-| duty_high_stretch | at most 51.5 % (stretch) | 50.43 | 50.68 | 51.04 | 50.34 | 
-| jitter | at most 5 ps | 1.88 | 1.628 | 2.201 | 1.382 | 
-| jitter_stretch | at most 4 ps (stretch) | 1.88 | 1.628 | 2.201 | 1.382 | 
-| bandwidth_low | at least 3.5 MHz | 4.445 | 5.895 | 4.08 | 6.403 | 
-| bandwidth_high | at most 6.5 MHz | 4.445 | 5.895 | 4.08 | 6.403 | 
-| peaking | at most 2 dB | 1.161 | 0.8548 | 1.143 | 0.8466 | 
-| lock_time | at most 30 us | 20.01 | 22.93 | 19.94 | 15.39 | 
 
 0 of the entries above miss their row or have no value.
 
@@ -30,19 +30,19 @@ Runs: each bench by make crossing-runs, at the commits in the table of runs; the
 
 | bench | corner | commit | wall (s) | CPU (s) |
 |---|---|---|---|---|
-| dcc | ss_cold | d5d46ec | 2821 | 1393 |
-| dcc | ff_hot | d5d46ec | 2817 | 1372 |
-| dcc | ss_fast_rc | e9c96c9 | 2791 | 1209 |
-| dcc | ff_slow_rc | e9c96c9 | 4420 | 2060 |
-| model | ss_cold | e6d6eb4 | 975 | 1133 |
-| model | ff_hot | 4cce43d | 332 | 856 |
-| model | ss_fast_rc | 4cce43d | 389 | 1032 |
-| model | ff_slow_rc | 4cce43d | 614 | 1474 |
-| dco | ss_cold | e6d6eb4 | 596 | 452 |
-| dco | ff_hot | e6d6eb4 | 542 | 387 |
-| dco | ss_fast_rc | e6d6eb4 | 366 | 367 |
-| dco | ff_slow_rc | e6d6eb4 | 185 | 327 |
-| ilfd | ss_cold | e9c96c9 | 683 | 381 |
-| ilfd | ff_hot | e6d6eb4 | 442 | 305 |
-| ilfd | ss_fast_rc | e6d6eb4 | 553 | 415 |
-| ilfd | ff_slow_rc | e6d6eb4 | 650 | 448 |
+| dcc | ss_cold | ff7277a | 566 | 549 |
+| dcc | ff_hot | ff7277a | 629 | 571 |
+| dcc | ss_fast_rc | ff7277a | 594 | 532 |
+| dcc | ff_slow_rc | ff7277a | 584 | 568 |
+| model | ss_cold | beed98d | 180 | 398 |
+| model | ff_hot | beed98d | 226 | 380 |
+| model | ss_fast_rc | beed98d | 252 | 383 |
+| model | ff_slow_rc | beed98d | 168 | 399 |
+| dco | ss_cold | beed98d | 76 | 140 |
+| dco | ff_hot | beed98d | 77 | 147 |
+| dco | ss_fast_rc | beed98d | 81 | 154 |
+| dco | ff_slow_rc | beed98d | 78 | 148 |
+| ilfd | ss_cold | beed98d | 108 | 149 |
+| ilfd | ff_hot | beed98d | 98 | 140 |
+| ilfd | ss_fast_rc | beed98d | 104 | 144 |
+| ilfd | ff_slow_rc | beed98d | 90 | 125 |
