@@ -540,7 +540,9 @@ After each decision the loop relocks at the resulting code:
 
 A relock on the code that locked last in the same search (a warm relock) starts from that lock's band and fine code, which the filter holds through the measure, and begins with a 512-cycle window.
 
-A relock is abandoned when the count keeps its sign without shrinking, when a 512-cycle window reads more than 16 after a short window of at most 2 (the DCO has left the ILFD's range), after 12 windows in frequency mode, or when PHASE reaches 1,024 cycles with no lock. An abandoned relock of an intermediate bit passes on to the next bit, and a relock on a code abandoned earlier in the same search is not run again. A false lock, and a final relock that is abandoned or not run, count as a retry. The sequencer then returns to RESET and the search starts again.
+A relock is abandoned when the count keeps its sign without shrinking, when a 512-cycle window reads more than 16 after a short window of at most 2 (the DCO has left the ILFD's range), after 12 windows in frequency mode, or when PHASE reaches 1,024 cycles with no lock. An abandoned relock of an intermediate bit passes on to the next bit, and a relock on a code abandoned earlier in the same search is not run again. A false lock, and a final relock that is abandoned or not run, count as a retry.
+
+A retry does not run the search again. It keeps the SAR's result, the measured band gain and the codes that failed, and starts one more cold relock. A false lock at an intermediate bit counts a retry, and the search goes on with the next bit and skips that code. After the final pick the SAR also holds the other code of the final pair with its own FD count, and a failed final relock is followed by a relock on that code, or on the final code again when no other code is left (the search ended on code 0 because code 0 is already fast, or both codes of the pair failed). The relock after a retry is itself a final relock. A write of N2 or of the restart bit, and a loss of lock in TRACK, go through RESET, which clears the retry count, the measured gain and the failed codes (Loop logic, Retry).
 
 The DCO's gain per fine code moves with the corner, so the band gain that the check uses is measured in each cold relock from its first frequency-mode move and the change of count it causes. The table's gain (band_gain_at_16) is used until a relock has measured one.
 
@@ -569,7 +571,7 @@ A write of N2 (register 0x0), or a write of 1 to the restart bit (register 0x1),
 Calibration failure
 ~~~~~~~~~~~~~~~~~~~
 
-A search that ends in a retry counts one. The fourth failed search (three retries) sets cal_fail, and the sequencer holds in FAIL with the DCO stopped until a restart or rst_n. In the logic bench a calibration that cannot succeed (the DCO at 0.6 of its model at N2 = 16) set cal_fail after exactly 3 retries and held FAIL for 2,000 cycles with the DCO stopped.
+The event that would count a fourth retry sets cal_fail, and the sequencer holds in FAIL with the DCO stopped until a restart or rst_n. In the logic bench a calibration that cannot succeed (the DCO at 0.6 of its model at N2 = 16) set cal_fail after exactly 3 retries with no search repeated, and held FAIL for 2,000 cycles with the DCO stopped.
 
 Electrical characteristics
 --------------------------
@@ -1194,28 +1196,26 @@ The open items of the design and its verification are these.
      - The power of the detector and comparator is measured only in the loop bench's whole transistor deck at tt, not by the dcc bench.
    * - phase noise margin
      - L(1 MHz) at 8 GHz is -88.1 dBc/Hz at ss against the architecture's design target of -88, inside the error of the estimate from the impulse sensitivity function and .noise.
-   * - divider and TDC noise
-     - No bench measures the noise of the dividers and the TDC. The model takes it as 20 ring stages of the DCO's stage jitter, about 0.05 ps of edge jitter.
+   * - edge noise estimate
+     - The noise of refbuf, the TDC and the dividers is an estimate from ``.noise`` at bias points along each edge. Charge kicks checked its sensitivity on refbuf's first node at tt only (about 10 % high inside the edge, with a smaller part ahead of the edge left out). The sum is above the architecture's 0.3 ps for this source at ss (0.448 ps) and at the fast and hot crossing (0.382 ps), where the architecture states it at tt (0.283 ps).
    * - sync phase
      - No bench measures where the divider's sync release puts div, so the model scans 32 start phases.
    * - TDC sampler history
      - The TDC and lock-window samplers' thresholds move 1 to 3 ps with their previous decision (at ff the readings alternate between about 7.5 and 5 ps wide), most likely from the set-keeper latch loading the two outputs unequally. Equal inverters would cost about 80 instances.
    * - DCO step dependence
      - The simulated DCO runs about 0.07 % faster at a 1 ps maximum step than at 2 ps, and a deck with XSPICE devices, where ngspice cuts trtol to 1, reads the ring about 3.6 MHz faster at 8 GHz at ff than the fine table. The loop bench scales the model's table to its transistor run, and the range and overlap rows keep their margins of several percent.
-   * - jitter by source
-     - The jitter budget by source is still the linear split. The time-domain runs with one random source on at a time, with none and with all, and the largest spur of the noiseless run, are not yet printed (Design review, R18).
-   * - retry
-     - A retry repeats the whole search, and the model has no cold start with a forced retry (Design review, R19).
-   * - crossings
-     - The dco bench's noise deck fails its operating point at ss, -40 C and 0.665 V on the current design, and the crossings were recorded on an earlier commit (Design review, R20).
+   * - TDC limit cycle
+     - With no random source the loop's phase wanders inside one TDC step until it crosses a threshold. That limit cycle sets most of the jitter and puts a tone of -25 to -28 dBc at 15 to 150 kHz from the carrier (see Jitter and phase noise). No row of the specification judges it. A dither of the TDC's set point would be the design's fix.
+   * - DCO share of the jitter
+     - The runs with DCO thermal or flicker noise alone, each less the run with no random source, exceed the architecture's 0.9 ps for the DCO at every corner, because the limit cycle amplifies slow phase noise (see Jitter and phase noise).
+   * - cold start
+     - The usual cold start takes 16 to 20 us against the architecture's design target of 12 us. The specification's 30 us is met, with one forced retry too (see Operation).
    * - DCC sweep
-     - The 32-seed DCC sweep was made before the search deck took ngspice's default trtol and started on the first reference edge. Under the new deck two samples end one code apart (seed 2 at ss, seed 1 at ff).
+     - The 32-seed DCC sweep was made before the search deck took ngspice's default trtol and started on the first reference edge. Under the new deck two samples end one code apart (seed 2 at ss, seed 1 at ff), and seeds 1 to 8 at tt end at the same codes with duties 0.03 to 0.06 % lower (``make dcc-sweep DCC_SWEEP_CORNERS=tt DCC_SWEEP_SEEDS=8`` at commit 4f7dc0b). The whole sweep has not been rerun.
    * - kit notes
-     - Traps of ngspice found in the bench work (trtol cut to 1 by XSPICE devices, a solution of NaN behind a step cut to 2.5e-24 s) and the measured cost of a time point belong in the kit's notes, which the project cannot edit.
+     - Traps of ngspice found in the bench work (trtol cut to 1 by XSPICE devices, a solution of NaN behind a step cut to 2.5e-24 s, source stepping that stalls in deep subthreshold at ss and -40 C until rshunt is set) and the measured cost of a time point belong in the kit's notes, which the project cannot edit.
    * - CI time
      - The clean-clone run of ``.ci/run`` at commit d08a461 took 2,243 s on 8 cores (sign-off's benches 1,663 s, its faults 464 s), within the architecture's 75 minutes but over the specification's aim of 30 minutes. Each bench is within its budget of core-minutes in that run (see the README). The run on two cores is not timed.
-   * - shell scripts
-     - The 32-seed DCC sweep (``tb/dcc/mismatch_sweep.sh``, ``mismatch_report.sh``), the logic bench's runner (``tb/logic/logic_bench.sh``) and the logic's power run (``tb/flow/logic_power.sh``) are shell scripts, where the specification asks for scripts in C++17.
    * - logic power
      - The logic's power covers 2,000 cycles of tracking on the 8.0 GHz channel, not the cold start, other channels or bus traffic, and is not in the transistor power row.
    * - cmp_clk gating check

@@ -120,13 +120,13 @@ The architecture was reviewed before design by reviewers who had no part in it. 
    * - R19
      - A retry repeats the whole search, so a false lock found at the final check gives a lock near 40 us at ss, and the model never forces a retry.
      - medium
-     - A retry keeps the band gain of the failed search and skips the code that locked falsely. The model adds a cold start with one forced retry at every corner.
-     - Comes with the later work on the retry. Until then it stands in the pending list (retry-search).
+     - A retry keeps the SAR's result, the measured band gain and the codes that failed, and relocks at once on the other code of the final pair (or the final code again when no other is left) instead of searching again. The model adds cold starts with one forced retry at every corner, the ILFD made to divide by 3 from the relock that ends the search until the retry.
+     - The model's forced-retry cold starts on the block records of the clean-clone run of commit d08a461 locked in 23.5, 25.1 and 22.1 us at tt, ss and ff (32.9, 36.0 and 31.0 us with the earlier retry), and at the four crossings in 21.4 to 29.3 us (model bench by ``make crossings`` at commit beed98d, ff at 0.735 V and -40 C with the passives at 1.2 the slowest). The logic bench's divide-by-3 cases relock without a new search and lock within 30 us (notes on the retry).
    * - R20
      - The dco bench's noise deck fails its operating point at ss, -40 C and 0.665 V on the current design, and the crossings were recorded on an earlier commit.
      - medium
      - The noise decks reach their operating point at every corner and crossing, and the crossings are rerun on the design as it stands whenever a bench changes.
-     - Comes with the later work on the crossings. Until then it stands in the pending list (crossings-current).
+     - The DCO's noise decks and the new edge-noise decks reach their operating points with rshunt (1e10 and 1e9 Ohm), which ``.noise`` leaves out, because source stepping from deep subthreshold stalled at ss and -40 C (notes on the DCO noise deck's operating point and on the edge noise). ``make crossings`` with the model, dco and ilfd benches at commit beed98d and the dcc bench at ff7277a, whose bench and blocks are the same, met every entry at all four crossings (``doc/crossings.md``).
    * - L1
      - The band check used the typical corner's band gain, so at ss and ff a correct lock was called false until cal_fail (ss, N2 = 10, map error -2).
      - high

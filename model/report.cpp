@@ -265,7 +265,7 @@ bool report(const Blocks& blocks, std::ostream& out)
     // cold starts with one forced retry
     part("forced retry", [&] {
         std::vector<double> lock_times;
-        int failures = 0, unforced = 0, most_retries = 0;
+        int failures = 0, unforced = 0, unlocked = 0, most_retries = 0;
         for (int channel = 10; channel <= 16; ++channel) {
             double worst = 0.0;
             std::string worst_case;
@@ -278,10 +278,21 @@ bool report(const Blocks& blocks, std::ostream& out)
                     options.map_offset = map + error;
                     options.write_map_offset = true;
                     const RetryStart run = retry_start(blocks, options, cold_start_cycles);
-                    if (run.plain.lock_cycle < 0)
-                        throw NoLock("N2 = " + std::to_string(channel) + ", map_offset " + std::to_string(map + error) +
-                                     ": no lock without the fault, so no relock can be forced");
                     double us = cold_start_cycles * reference_period / 1e-6;
+
+                    // a start that never locks without the fault has no relock to force, and
+                    // counts as a failed start of the run's length
+                    if (run.plain.lock_cycle < 0) {
+                        ++channel_failures;
+                        ++unlocked;
+                        if (us > worst || worst_case.empty()) {
+                            worst = us;
+                            worst_case = "map_offset " + std::to_string(map + error) + ", start phase " +
+                                         std::to_string(phase) + ".5/" + std::to_string(retry_phases) +
+                                         ", no lock without the fault";
+                        }
+                        continue;
+                    }
                     if (run.forced.lock_cycle < 0)
                         ++channel_failures;
                     else
@@ -315,6 +326,8 @@ bool report(const Blocks& blocks, std::ostream& out)
         out << "# at most " << most_retries << (most_retries == 1 ? " retry" : " retries") << " in a start with the fault\n";
         if (unforced)
             out << "# " << unforced << " of these starts had no retry, so the fault did not force one\n";
+        if (unlocked)
+            out << "# " << unlocked << " of these starts held no lock without the fault, so none could be forced, and each counts as a failure\n";
         figure(out, "retry_failures", failures);
         figure(out, "retry_unforced", unforced);
         figure(out, "retry_lock_us", largest(lock_times));

@@ -29,3 +29,7 @@ cold_start_failures, retry_failures and retry_unforced were 0 at every corner, a
 The logic bench (`signoff sim signoff/henclockgen.toml logic` at commit f579248) passed 590 checks with no failure and no listed miss, and the reset test saw no unknown bit. In the divide-by-3 case at tt the search called code 2 false at 9.20 us, kept the band gain measured before (62), went on with bit 0, skipped code 2 and relocked on code 3, with a lock at 13.21 us (13.76 us before). At ff code 0 was called false at 9.48 us and relocked once more, with a lock at 15.00 us (16.37 us before). The calibration that cannot succeed ends in cal_fail after 3 retries and one search, at about 10 us instead of 25 us. `make seq-lockstep` compares the shared arithmetic against the reference with the same retry (notes on the logic size).
 
 The flow (`signoff sim signoff/henclockgen.toml flow --corner tt` at commit f579248, four threads, on a machine loaded to about 8 runnable processes) routed with setup_slack_ps = +96.3, hold_slack_ps = +16.9 and violations = 0, against +71.9, +18.2 and 0 in the sign-off run of commit d08a461. It took flow_seconds = 958 (16.0 minutes) and cpu_s = 2,439.
+
+## A planted fault that the forced-retry starts hid
+
+In the clean-clone run of `.ci/run` at commit 08bd2a6 the fine_unit fault (the fine bank's unit four times too large) was not caught. Its model bench printed bw_mhz = 43.3, which fails bandwidth_high, but then exited 1, because the forced-retry part threw on the first start that held no lock without the fault ("no lock without the fault, so no relock can be forced"). Sign-off reads no figure from a bench that exits non-zero, so the row had no value and the fault counted as a crash. A start that never locks is a figure of the design, not a failed simulation, so such a start now counts as a failure of the run's length (80 us) in retry_failures and retry_lock_us, as the plain cold starts do, and the bench goes on. On that fault's own block record (`build/model/model` on the fault run's tt blocks) the bench now ends with exit 0, bw_mhz = 43.3, retry_failures = 270 and retry_lock_us = 80. On the clean records of the same run the figures did not change.
