@@ -509,11 +509,11 @@ The output runs at f = N x 250 MHz with N = 2 N2, so the ILFD divides by 2 and t
      - 8.0
      - 4.0
 
-The DCO has 32 coarse bands of W fine codes each, with W fixed at 180 by construction, and the fine code runs from 0 to 255. 255 fine codes over a step of 180 give an overlap of 41.7 % of a coarse step where the period is exactly linear in the code. The specification's coverage leaves 3 % beyond each end of 5.0 to 8.0 GHz, so the lowest frequency must be at most 4.85 GHz and the highest at least 8.24 GHz. The tight end is the top of the range at ss. The measured range and overlap are the rows dco_low, dco_high and dco_overlap under Electrical characteristics, and the DCO's tuning curves are plotted under Plots. The dco bench (schematic, in the clean-clone sign-off run of commit d08a461) found 8.0 GHz at band 24, fine 159 at tt, band 30, fine 97 at ss and band 20, fine 174 at ff.
+The DCO has 32 coarse bands of W fine codes each, with W fixed at 180 by construction, and the fine code runs from 0 to 255. 255 fine codes over a step of 180 give an overlap of 41.7 % of a coarse step where the period is exactly linear in the code. The specification's coverage leaves 3 % beyond each end of 5.0 to 8.0 GHz, so the lowest frequency must be at most 4.85 GHz and the highest at least 8.24 GHz. The tight end is the top of the range at ss. The measured range and overlap are the rows dco_low, dco_high and dco_overlap under Electrical characteristics, and the DCO's tuning curves are plotted under Plots. The dco bench (schematic, in the clean-clone sign-off run of commit 5908313) found 8.0 GHz at band 24, fine 159 at tt, band 30, fine 97 at ss and band 20, fine 174 at ff.
 
 The ILFD has 16 codes. One code step is sized to move twice its free-running frequency by two DCO bands, and because the ILFD is built from the DCO's stage and unit, its codes move with the bands over corners. A relock on code c therefore starts at band 2 c + map_offset. The ilfd bench places each code's lock-range centre against that band (the map error). Its mean is -0.84 bands at tt, -0.80 at ss and -0.20 at ff (ilfd bench in the clean-clone sign-off run of commit d08a461, schematic), so MAP_OFFSET_RESET is -1.
 
-The ILFD can lock as a divide-by-3 near three times its free-running frequency. The ilfd bench scans the code that the SAR keeps on the 5.0 GHz channel from 1.0 to 3.5 times its free-running frequency in steps of 0.25. In the clean-clone sign-off run of commit d08a461 that code divided by 3 at the steps from 7.65 to 8.29 GHz at tt, from 7.39 to 8.01 GHz at ss and at 7.48 GHz at ff (schematic). A DCO that overshoots to 7.5 GHz on the 5.0 GHz channel can therefore hold a false lock, which the sequencer's band check catches (see Operation).
+The ILFD can lock as a divide-by-3 near three times its free-running frequency. The ilfd bench scans the code that the SAR keeps on the 5.0 GHz channel from 1.0 to 3.5 times its free-running frequency in steps of 0.25. In the clean-clone sign-off run of commit 5908313 that code divided by 3 at the steps from 7.65 to 8.29 GHz at tt, from 7.39 to 8.01 GHz at ss and at 7.48 GHz at ff (schematic). A DCO that overshoots to 7.5 GHz on the 5.0 GHz channel can therefore hold a false lock, which the sequencer's band check catches (see Operation).
 
 Operation
 ---------
@@ -546,7 +546,7 @@ A retry does not run the search again. It keeps the SAR's result, the measured b
 
 The DCO's gain per fine code moves with the corner, so the band gain that the check uses is measured in each cold relock from its first frequency-mode move and the change of count it causes. The table's gain (band_gain_at_16) is used until a relock has measured one.
 
-In the loop model (the lock_time row) the slowest cold start to a lock held for 100 cycles was 17.7 us at tt, 19.9 us at ss and 19.5 us at ff, over N2 = 10 to 16, 32 start phases and map_offset from 2 bands below to 2 bands above MAP_OFFSET_RESET (1,120 starts a corner). In the logic bench's behavioural loop (Icarus) the cold starts at N2 = 10, 12, 13, 15 and 16 locked in 4.16 to 13.52 us with no retry.
+In the loop model (the lock_time row) the slowest cold start to a lock held for 100 cycles was 17.7 us at tt, 19.9 us at ss and 16.0 us at ff, over N2 = 10 to 16, 32 start phases and map_offset from 2 bands below to 2 bands above MAP_OFFSET_RESET (1,120 starts a corner, model bench in the clean-clone sign-off run of commit 5908313). At ff 34 of those starts made a retry. The same starts at 8 start phases, each run again with the ILFD forced to divide by 3 from the relock that ends the search until the logic counts a retry, locked within 23.5 us at tt, 25.1 us at ss and 22.1 us at ff, and within 29.3 us at the four crossings (ff at 0.735 V and -40 C with the passives at 1.2 the slowest, Crossings). In the logic bench's behavioural loop (Icarus) the cold starts at N2 = 10, 12, 13, 15 and 16 locked in 4.16 to 13.52 us with no retry, and the divide-by-3 false locks at N2 = 10 locked after one retry in 13.21 us (tt) and 15.00 us (ff scaling).
 
 Tracking
 ~~~~~~~~
@@ -676,11 +676,14 @@ Other figures of the same benches, from the same sign-off run (schematic, the lo
      - 1.17
      - loop
 
-The jitter row comes from a time-domain run of the loop model at N2 = 16 over 2^18 reference cycles with every random source on, integrated from 10 kHz to 125 MHz. The random sources are the DCO's thermal and flicker noise, the reference's noise, and the timing noise of the divided edges and their TDC samples. On the linear model they come to 0.37 to 0.71 ps, far below the TDC's step of 5.3 to 8.0 ps, and the TDC is not dithered. The phase therefore wanders inside one step until it crosses a threshold and the loop turns it back. This limit cycle is deterministic, so the run with no random source holds it alone, and it sets most of the jitter at every corner. Its largest spur is the cycle's fundamental, 14.5 to 153 kHz from the carrier at -25.3 to -28.4 dBc, which alone carries 1.1 to 1.5 ps rms.
+Jitter and phase noise
+~~~~~~~~~~~~~~~~~~~~~~
 
-The random sources do not add to the limit cycle in power as the linear model assumes, so the budget by source is judged on time-domain runs with one random source on at a time. DCO flicker adds 13 to 18 times its linear power, most likely because the loop does not correct a slow error while it stays inside one step, and DCO thermal noise adds 1.4 to 2.9 times. The reference's noise lowers the jitter of the run with no random source at every corner, most likely by dithering the TDC, and the noise of the edges lowers it at tt and ss. Every run uses seed 1, so a source alone draws the same sequence as in the run with every source. A difference in power is given as the root of its magnitude with its sign, so a negative entry is a source that lowers the jitter.
+The jitter row comes from a time-domain run of the loop model at N2 = 16 over 2^18 reference cycles with every random source on, integrated from 10 kHz to 125 MHz. The random sources are the DCO's thermal and flicker noise, the reference's noise, and the timing noise of the divided edges and their TDC samples. On the linear model they come to 0.38 to 0.72 ps, far below the TDC's step of 5.3 to 8.0 ps, and the TDC is not dithered. The phase therefore wanders inside one step until it crosses a threshold and the loop turns it back. This limit cycle is deterministic, so the run with no random source holds it alone, and it sets most of the jitter at every corner. Its largest spur is the cycle's fundamental, 14.5 to 153 kHz from the carrier at -25.3 to -28.4 dBc, which alone carries 1.1 to 1.5 ps rms.
 
-Both tables below are from ``build/model/model BLOCKS_FILE`` at commit 975256b, run on the model bench's block records (``blocks.txt``) of the clean-clone sign-off run of commit d08a461 at each corner. The records hold ten significant digits, so the run with every source differs slightly from that sign-off run's own jitter (1.732, 2.194 and 1.438 ps at tt, ss and ff).
+The random sources do not add to the limit cycle in power as the linear model assumes, so the budget by source is judged on time-domain runs with one random source on at a time. DCO flicker adds 13 to 18 times its linear power, most likely because the loop does not correct a slow error while it stays inside one step, and DCO thermal noise adds 1.9 to 2.8 times. The reference's noise and the noise of the edges each lower the jitter of the run with no random source at every corner, most likely by dithering the TDC. Every run uses seed 1, so a source alone draws the same sequence as in the run with every source. A difference in power is given as the root of its magnitude with its sign, so a negative entry is a source that lowers the jitter.
+
+Both tables below are from the model bench of the clean-clone sign-off run of commit 5908313 at each corner, with the dividers', refbuf's and TDC's noise measured at the corner as described below.
 
 .. list-table::
    :header-rows: 1
@@ -697,8 +700,8 @@ Both tables below are from ``build/model/model BLOCKS_FILE`` at commit 975256b, 
      - 1.22
    * - DCO thermal alone
      - jitter_dco_thermal_ps
-     - 1.61
-     - 2.04
+     - 1.62
+     - 2.08
      - 1.32
    * - DCO flicker alone
      - jitter_dco_flicker_ps
@@ -709,52 +712,52 @@ Both tables below are from ``build/model/model BLOCKS_FILE`` at commit 975256b, 
      - jitter_reference_ps
      - 1.43
      - 1.79
-     - 1.15
+     - 1.14
    * - dividers and TDC alone
      - jitter_edges_ps
-     - 1.50
-     - 1.87
-     - 1.22
+     - 1.33
+     - 1.48
+     - 1.12
    * - every source
      - jitter_ps
-     - 1.74
-     - 2.19
-     - 1.44
+     - 1.66
+     - 2.06
+     - 1.39
    * - every source less none, in power
      - jitter_random_ps
-     - 0.86
-     - 1.08
-     - 0.75
+     - 0.68
+     - 0.79
+     - 0.66
    * - DCO thermal alone less none
      - jitter_dco_thermal_added_ps
      - 0.57
-     - 0.74
-     - 0.50
+     - 0.84
+     - 0.48
    * - DCO flicker alone less none
      - jitter_dco_flicker_added_ps
-     - 1.16
-     - 1.30
-     - 0.96
+     - 1.15
+     - 1.29
+     - 0.97
    * - reference alone less none
      - jitter_reference_added_ps
-     - -0.50
-     - -0.64
+     - -0.49
+     - -0.65
      - -0.43
    * - dividers and TDC alone less none
      - jitter_edges_added_ps
-     - -0.18
-     - -0.37
-     - 0.04
+     - -0.72
+     - -1.20
+     - -0.50
    * - largest spur of the run with no random source, dBc
      - limit_cycle_spur_dbc
      - -25.6
      - -25.3
-     - -28.4
+     - -28.3
    * - its offset from the carrier, MHz
      - limit_cycle_spur_offset_mhz
      - 0.153
      - 0.0145
-     - 0.123
+     - 0.122
 
 The spur is read from the same record as the run's jitter, the output's timing error at each reference edge, so a tone above 125 MHz would fold into the band. One 2^18-point FFT with a four-term Blackman-Harris window is taken. A tone is a bin that is the largest of its main lobe (5 bins each side) and stands 20 dB above the floor, the geometric mean of the median densities of the 64 bins on either side of the lobe. Its power is the density above the floor summed over the lobe, and its level is the single sideband of that timing error at 8.0 GHz. The model's unit test reads known tones in white noise and on a floor falling as 1/f^2 to within 0.3 dB, and in white noise to a tenth of a bin.
 
@@ -776,7 +779,7 @@ The linear model on the loop fitted to the model's step response, at the band an
      - 0.36
      - 0.23
    * - fine-code quantisation
-     - 0.25
+     - 0.24
      - 0.28
      - 0.25
    * - TDC quantisation
@@ -788,13 +791,43 @@ The linear model on the loop fitted to the model's step response, at the band an
      - 0.05
      - 0.05
    * - dividers with TDC
-     - 0.01
-     - 0.02
-     - 0.01
+     - 0.07
+     - 0.10
+     - 0.06
    * - sum of squares
      - 0.72
-     - 0.93
+     - 0.94
      - 0.62
+
+The noise of refbuf, the TDC and the dividers is measured by the model bench at each corner. Along each edge of the path from ref_in to the TDC's sample of tap 8, and from the ILFD's injected stage to div, ``.noise`` is run at three bias points with every node of the path held at its transient voltage, and the noise charge over the edge is divided by the node's current at its crossing, for the white and the flicker part. The sampler of tap 8 is taken as an integrator of its input over its decision window. In lock the injection pulls the ILFD's phase every cycle, so only one pass through the ILFD is counted. The sum is drawn once a reference period as white timing noise on the TDC's sample. It is an estimate, and charge kicks on refbuf's first node at tt put it about 10 % high inside an edge (notes on the edge noise).
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge noise, fs rms
+     - tt
+     - ss
+     - ff
+   * - refbuf
+     - 98
+     - 143
+     - 71
+   * - TDC line and sampler
+     - 157
+     - 255
+     - 105
+   * - ILFD
+     - 149
+     - 223
+     - 117
+   * - tspc_div
+     - 153
+     - 256
+     - 97
+   * - sum
+     - 283
+     - 448
+     - 198
 
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
@@ -907,7 +940,7 @@ With every wire load doubled the loop model's bandwidth falls by 7 to 10 %, beca
 Crossings
 ~~~~~~~~~
 
-Each block's bench was run once by ``make crossing-runs`` at each of four crossings of the corners. The dco, ilfd and dcc figures are from the schematic and the model figures from the loop model on blocks measured at the crossing. Every row holds at every crossing.
+Each block's bench was run once by ``make crossing-runs`` at each of four crossings of the corners, the model, dco and ilfd benches at commit beed98d and the dcc bench at commit ff7277a, whose bench and blocks are unchanged since (``doc/crossings.md``). The dco, ilfd and dcc figures are from the schematic and the model figures from the loop model on blocks measured at the crossing. Every row holds at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -955,16 +988,16 @@ Each block's bench was run once by ``make crossing-runs`` at each of four crossi
      - 4.465
    * - dco_high
      - at least 8 GHz
-     - 9.81
+     - 9.809
      - 11.49
      - 8.685
      - 14.26
    * - dco_overlap
      - at least 15 %
      - 42.65
-     - 42.74
-     - 42.54
-     - 42.38
+     - 42.31
+     - 42.57
+     - 42.9
    * - divider_margin
      - at least 3 %
      - 29.83
@@ -973,40 +1006,40 @@ Each block's bench was run once by ``make crossing-runs`` at each of four crossi
      - 29.63
    * - duty_low
      - at least 47.5 %
-     - 50.03
-     - 50.12
+     - 50.01
+     - 50.11
      - 50.08
-     - 49.79
+     - 49.54
    * - duty_high
      - at most 52.5 %
-     - 50.43
-     - 50.68
+     - 50.42
+     - 50.66
      - 51.04
-     - 50.34
+     - 50.14
    * - jitter
      - at most 5 ps
-     - 1.88
-     - 1.628
-     - 2.201
-     - 1.382
+     - 1.813
+     - 1.558
+     - 2.069
+     - 1.389
    * - bandwidth_low, bandwidth_high
      - 3.5 to 6.5 MHz
-     - 4.445
-     - 5.895
-     - 4.08
-     - 6.403
+     - 4.444
+     - 5.971
+     - 3.987
+     - 6.231
    * - peaking
      - at most 2 dB
-     - 1.161
-     - 0.8548
-     - 1.143
-     - 0.8466
+     - 1.109
+     - 0.9053
+     - 1.247
+     - 0.8619
    * - lock_time
      - at most 30 us
-     - 20.01
-     - 22.93
+     - 15.54
+     - 22.94
      - 19.94
-     - 15.39
+     - 15.6
 
 DCC mismatch over 32 seeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1096,12 +1129,12 @@ The loop bench prints the supply power of the whole transistor deck, locked at 8
      -
      - in the analog total only
    * - logic at 250 MHz, locked at 8.0 GHz
-     - 0.58
-     - 1.22
-     - 0.68
-     - ``make logic-power`` on the routed netlist of the flow run at commit cd4bdd8, with the activity of a gate-level simulation of 2,000 reference cycles of tracking (tt: timed run with the typical corner's cell delays; ss, ff: the libraries of the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) corners on the zero-delay run's activity), notes on the logic's power
+     - 0.85
+     - 1.29
+     - 0.87
+     - ``make logic-power`` on the routed netlist of the flow bench in the clean-clone sign-off run of commit 08bd2a6 (the logic of the current commit), with the activity of a gate-level simulation of 2,000 reference cycles of tracking (tt: timed run with the typical corner's cell delays; ss, ff: the libraries of the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) corners on the zero-delay run's activity), notes on the logic's power
 
-The total at tt is 4.15 mW of analog blocks and 0.58 mW of logic, 4.73 mW against the specification's 40 mW. The logic's power covers tracking only. OpenSTA's default activity (0.1 at every input, propagated through the arithmetic) gave 22.4 and 28.9 mW on the same netlist, an upper bound that is not used. The logic has since shared the sequencer's products in one squarer and one multiplier (8,772 cells against 10,036), and the power run was not repeated on it. The flow's own report for the current logic gives 7.69 and 9.59 mW with the default activity (clean-clone sign-off run of commit d08a461).
+The total at tt is 4.15 mW of analog blocks and 0.85 mW of logic, 5.00 mW against the specification's 40 mW. The logic's power covers tracking only, and exceeds the architecture's 0.6 mW for the logic. Before the sequencer's products shared one squarer and one multiplier it was 0.58 mW at tt (routed netlist of commit cd4bdd8), and the shared arithmetic raised the dynamic power of the combinational logic and the clock tree (notes on the logic's power). The flow's own report gives 8.30 mW at the fast corner and 6.76 mW at the slow one with OpenSTA's default activity (0.1 at every input, propagated through the arithmetic), an upper bound that is not used.
 
 Logic implementation
 --------------------
@@ -1116,19 +1149,19 @@ Logic implementation
      - value
      - run
    * - cells at synthesis
-     - 8,772
-     - flow run at commit 3c45839 (``make flow-run``, by hand), the logic of commit d08a461
+     - 8,926
+     - flow bench in the clean-clone sign-off run of commit 5908313 (the synthesis report of its ORFS run)
    * - worst setup slack, slow corner
-     - +71.9 ps
-     - flow bench in the clean-clone sign-off run of commit d08a461
+     - +96.3 ps
+     - as above
    * - worst hold slack, fast corner
-     - +18.2 ps
+     - +16.9 ps
      - as above
    * - routing violations
      - 0
      - as above
    * - flow time
-     - 970 s of wall time and 32 core-minutes on 4 threads
+     - 1,108 s of wall time and 36 core-minutes on 4 threads
      - as above
 
 The port budgets below are those of the SDC, in ps from the rising edge of ref at 250 MHz.
@@ -1170,7 +1203,7 @@ The flow runs inside the sign-off run on four threads. Every repair_timing call 
 Unmet rows and open items
 -------------------------
 
-Every row of the specification is met at tt, ss and ff at both wire scales in the clean-clone sign-off run of commit d08a461, which ended in SIGNOFF PASS, and the four planted faults were caught there (dco_coarse_order failed dco_overlap at -125.3 %, fine_unit failed bandwidth_high at 50.1 MHz, sar_sign failed logic_bench with 121 failures and sdc_units failed flow_setup at -3,348 ps after the floorplan).
+Every row of the specification is met at tt, ss and ff at both wire scales in the clean-clone sign-off run of commit 5908313, which ended in SIGNOFF PASS, and the four planted faults were caught there (dco_coarse_order failed dco_overlap at -125.3 %, fine_unit failed bandwidth_high at 50.1 MHz, sar_sign failed logic_bench with 131 failures and sdc_units failed flow_setup at -3,355 ps after the floorplan). In the run before it, of commit 08bd2a6, fine_unit was not caught, because the model bench stopped on the first forced-retry start that held no lock and sign-off read no figure from it. A start that never locks now counts as a failure of the run's length (notes on the retry).
 
 The open items of the design and its verification are these.
 
@@ -1215,7 +1248,7 @@ The open items of the design and its verification are these.
    * - kit notes
      - Traps of ngspice found in the bench work (trtol cut to 1 by XSPICE devices, a solution of NaN behind a step cut to 2.5e-24 s, source stepping that stalls in deep subthreshold at ss and -40 C until rshunt is set) and the measured cost of a time point belong in the kit's notes, which the project cannot edit.
    * - CI time
-     - The clean-clone run of ``.ci/run`` at commit d08a461 took 2,243 s on 8 cores (sign-off's benches 1,663 s, its faults 464 s), within the architecture's 75 minutes but over the specification's aim of 30 minutes. Each bench is within its budget of core-minutes in that run (see the README). The run on two cores is not timed.
+     - The clean-clone run of ``.ci/run`` at commit 5908313 took 2,342 s on 8 cores (sign-off's benches 1,794 s, its faults 430 s), within the architecture's 75 minutes but over the specification's aim of 30 minutes. Each bench is within its budget of core-minutes in that run (see the README). The run on two cores is not timed.
    * - logic power
      - The logic's power covers 2,000 cycles of tracking on the 8.0 GHz channel, not the cold start, other channels or bus traffic, and is not in the transistor power row.
    * - cmp_clk gating check
@@ -1223,6 +1256,8 @@ The open items of the design and its verification are these.
 
 Plots
 -----
+
+Every plot below was drawn by ``make plots`` from the clean-clone sign-off run of commit 5908313.
 
 .. figure:: img/dco-tuning-tt.png
 
@@ -1246,7 +1281,7 @@ Plots
 
 .. figure:: img/phase-noise-tt.png
 
-   Phase noise of the output at 8.0 GHz (N2 = 16) at tt from the loop model. The coloured curves are the linear model's density of each source, with its jitter from 10 kHz to 125 MHz in the key. The grey curve is the periodogram of the time-domain run with no random source (954 Hz bins, the largest bin of each of 400 log-spaced groups), whose peaks are the TDC's limit cycle at 153 kHz and its harmonics. The time-domain runs and the largest spur are listed in the corner. Drawn by ``make plots`` at commit 975256b from the block records and model bench log of the clean-clone sign-off run of commit d08a461. The curves and the time-domain figures are the model rerun on those records, and jitter_ps is the bench's own. The DCO's noise is an estimate from the impulse sensitivity function and .noise.
+   Phase noise of the output at 8.0 GHz (N2 = 16) at tt from the loop model. The coloured curves are the linear model's density of each source, with its jitter from 10 kHz to 125 MHz in the key. The grey curve is the periodogram of the time-domain run with no random source (954 Hz bins, the largest bin of each of 400 log-spaced groups), whose peaks are the TDC's limit cycle at 153 kHz and its harmonics. The time-domain runs and the largest spur are listed in the corner. Drawn by ``make plots`` at commit 5908313 from the block records and model bench log of the clean-clone sign-off run of that commit. The curves and the time-domain figures are the model rerun on those records, and jitter_ps is the bench's own. The DCO's noise is an estimate from the impulse sensitivity function and .noise.
 
 .. figure:: img/phase-noise-ss.png
 

@@ -115,8 +115,8 @@ The architecture was reviewed before design by reviewers who had no part in it. 
    * - R18
      - The jitter split does not add up. The random sources add 2.1 to 3.7 times their linear power in the time-domain runs, above the DCO's 0.9 ps target.
      - medium
-     - The model prints the time-domain jitter with one source on at a time and with none, and the largest spur of the noiseless run with its offset, and the budget is judged on those.
-     - Comes with the later work on noise from every block. Until then it stands in the pending list (jitter-split).
+     - The model prints the time-domain jitter with one source on at a time and with none, and the largest spur of the noiseless run with its offset, and the budget is judged on those. The dividers', refbuf's and TDC's noise is measured at each corner from ``.noise`` at bias points along each edge instead of an assumed count of ring stages.
+     - Model bench in the clean-clone sign-off run of commit 5908313: the run with no random source gives 1.51, 1.90 and 1.22 ps at tt, ss and ff against 1.66, 2.06 and 1.39 ps with every source, and its largest tone, the limit cycle's fundamental, lies at -25.6 dBc and 153 kHz at tt. The measured edge noise is 283, 448 and 198 fs. The DCO's share still exceeds its 0.9 ps target (1.15 ps for flicker alone less none at tt), and the limit cycle is not judged by any row, so both stand in the pending list (dco-jitter-share, tdc-limit-cycle).
    * - R19
      - A retry repeats the whole search, so a false lock found at the final check gives a lock near 40 us at ss, and the model never forces a retry.
      - medium

@@ -63,6 +63,8 @@ The run is `make logic-power FLOW_RUN=/tmp/hcg/flowrun/d08a461 POWER_RUN=/tmp/hc
 
 The logic draws 0.80 mW at typical in lock on the 8.0 GHz channel (timed run), 1.29 mW at the slow corner and 0.87 mW at the fast one (zero-delay activity), above the plan's 0.6 mW for the logic. The clock tree (0.26 mW) and the flops (0.23 mW) make up 0.49 mW of it. The flops' power is internal power with almost no switching at their outputs (0.0016 mW), so it is mostly their clock pins' own. The combinational dynamic power is 0.135 mW with zero delay and 0.216 mW timed, so glitches add 0.081 mW, 10 % of the typical total. The slow and fast figures use the zero-delay activity and leave those glitches out. At the slow corner the SLVT cells leak 0.70 mW at 100 C, more than half of the 1.29 mW there.
 
+The logic with the retry that keeps the search (8,926 cells at synthesis), on the routed netlist of the flow bench in the clean-clone sign-off run of commit 08bd2a6, gave 0.851 mW timed and 0.717 mW with zero delay at typical, 1.287 mW slow and 0.869 mW fast (`make logic-power`, run folder `/tmp/hcg/lead/power`, 164 s). The added 0.05 mW timed at typical is in the combinational logic (0.358 mW against about 0.31 mW, leakage included).
+
 The logic before the sequencer's shared arithmetic (the flow run of commit cd4bdd8 in `/tmp/hcg/pitiming/flow`, 10,036 cells at synthesis) drew 0.584 mW timed and 0.577 mW with zero delay at typical, 1.222 mW slow and 0.677 mW fast, with the same lock cycle, codes and window. Against it the combinational dynamic power at typical went from 0.032 to 0.135 mW with zero delay and from 0.038 to 0.216 mW timed, the flops from 0.204 to 0.230 mW and the clock tree from 0.229 to 0.261 mW, while leakage fell from 0.130 to 0.114 mW. Which nets of the shared squarer and multiplier carry the added activity was not traced.
 
 The flow's final report on the same netlist gives 7.69 mW at the slow corner and 9.59 mW at the fast one with OpenSTA's default activity (0.1 at every input, propagated through the arithmetic). These are 6 times (slow) and 11 times (fast) the simulated figures and are upper bounds only.
