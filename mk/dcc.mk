@@ -67,6 +67,6 @@ TEST_TARGETS += dcc-sweep-report-test
 dcc-sweep-report-test: $(DCC_SWEEP_TEST)
 	@$(DCC_SWEEP_TEST) tests/cases/dcc-sweep
 
-$(DCC_SWEEP_TEST): tb/dcc/sweep_report_test.cpp $(DCC_SWEEP_SOURCES)
+$(DCC_SWEEP_TEST): tb/dcc/sweep_report_test.cpp tb/process/checks.hpp $(DCC_SWEEP_SOURCES)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Itb/process tb/dcc/sweep_report_test.cpp tb/dcc/sweep_report.cpp tb/process/process.cpp -o $@

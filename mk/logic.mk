@@ -17,6 +17,6 @@ TEST_TARGETS += logic-bench-log-test
 logic-bench-log-test: $(LOGIC_BENCH_TEST)
 	@$(LOGIC_BENCH_TEST) tests/cases/logic-bench
 
-$(LOGIC_BENCH_TEST): tb/logic/bench_log_test.cpp tb/logic/bench_log.cpp tb/logic/bench_log.hpp $(PROCESS_SOURCES)
+$(LOGIC_BENCH_TEST): tb/logic/bench_log_test.cpp tb/logic/bench_log.cpp tb/logic/bench_log.hpp tb/process/checks.hpp $(PROCESS_SOURCES)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Itb/process tb/logic/bench_log_test.cpp tb/logic/bench_log.cpp tb/process/process.cpp -o $@

@@ -23,6 +23,6 @@ TEST_TARGETS += power-reports-test
 power-reports-test: $(POWER_TEST)
 	@$(POWER_TEST) tests/cases/logic-power
 
-$(POWER_TEST): tb/flow/power_reports_test.cpp $(POWER_SOURCES)
+$(POWER_TEST): tb/flow/power_reports_test.cpp tb/process/checks.hpp $(POWER_SOURCES)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Itb/process tb/flow/power_reports_test.cpp tb/flow/power_reports.cpp tb/process/process.cpp -o $@

@@ -1,36 +1,19 @@
+#include "checks.hpp"
 #include "process.hpp"
 #include "sweep_report.hpp"
 
 #include <functional>
-#include <iostream>
 #include <string>
 
 namespace {
 
-int passed = 0;
-int failed = 0;
 std::string cases = "tests/cases/dcc-sweep";
 
-void check(bool condition, const std::string& name)
-{
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name << "\n";
-}
+using checks::check;
 
 void throws(const std::function<void()>& body, const std::string& name, const std::string& fragment)
 {
-    try {
-        body();
-    } catch (const sweep::Failure& error) {
-        const std::string message = error.what();
-        check(message.find(fragment) != std::string::npos, name + " (message: " + message + ")");
-        return;
-    }
-    check(false, name + " did not fail");
+    checks::throws<sweep::Failure>(body, name, fragment);
 }
 
 bool contains(const std::string& text, const std::string& part)
@@ -90,9 +73,7 @@ int main(int argc, char** argv)
         throws([] { sweep::write_report(cases + "/nokit", sweep::read_settings("tt", 8)); }, "no run folder",
                "cannot read");
     } catch (const std::exception& error) {
-        ++failed;
-        std::cout << "FAIL " << error.what() << "\n";
+        checks::check(false, error.what());
     }
-    std::cout << "dcc_sweep_report: " << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return checks::summary("dcc_sweep_report");
 }

@@ -1,36 +1,19 @@
 #include "power_reports.hpp"
+#include "checks.hpp"
 #include "process.hpp"
 
 #include <functional>
-#include <iostream>
 #include <string>
 
 namespace {
 
-int passed = 0;
-int failed = 0;
 std::string cases = "tests/cases/logic-power";
 
-void check(bool condition, const std::string& name)
-{
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name << "\n";
-}
+using checks::check;
 
 void throws(const std::function<void()>& body, const std::string& name, const std::string& fragment)
 {
-    try {
-        body();
-    } catch (const power::Failure& error) {
-        const std::string message = error.what();
-        check(message.find(fragment) != std::string::npos, name + " (message: " + message + ")");
-        return;
-    }
-    check(false, name + " did not fail");
+    checks::throws<power::Failure>(body, name, fragment);
 }
 
 std::string read_case(const std::string& name)
@@ -93,9 +76,7 @@ int main(int argc, char** argv)
               "other SDF message caught");
         check(!power::has_line("power_tb done early\n", "power_tb done"), "closing line in full");
     } catch (const std::exception& error) {
-        ++failed;
-        std::cout << "FAIL " << error.what() << "\n";
+        checks::check(false, error.what());
     }
-    std::cout << "power_reports: " << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return checks::summary("power_reports");
 }

@@ -1,36 +1,19 @@
 #include "bench_log.hpp"
+#include "checks.hpp"
 #include "process.hpp"
 
 #include <functional>
-#include <iostream>
 #include <string>
 
 namespace {
 
-int passed = 0;
-int failed = 0;
 std::string cases = "tests/cases/logic-bench";
 
-void check(bool condition, const std::string& name)
-{
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name << "\n";
-}
+using checks::check;
 
 void throws(const std::function<void()>& body, const std::string& name, const std::string& fragment)
 {
-    try {
-        body();
-    } catch (const logic::Failure& error) {
-        const std::string message = error.what();
-        check(message.find(fragment) != std::string::npos, name + " (message: " + message + ")");
-        return;
-    }
-    check(false, name + " did not fail");
+    checks::throws<logic::Failure>(body, name, fragment);
 }
 
 std::string read_case(const std::string& name)
@@ -81,9 +64,7 @@ int main(int argc, char** argv)
                                             "s.log"); },
                "negative count", "unparsed line 3");
     } catch (const std::exception& error) {
-        ++failed;
-        std::cout << "FAIL " << error.what() << "\n";
+        checks::check(false, error.what());
     }
-    std::cout << "logic_bench_log: " << passed << " passed, " << failed << " failed\n";
-    return failed == 0 ? 0 : 1;
+    return checks::summary("logic_bench_log");
 }
