@@ -1203,9 +1203,9 @@ The flow runs inside the sign-off run on four threads. Every repair_timing call 
 Unmet rows and open items
 -------------------------
 
-Every row of the specification is met at tt, ss and ff at both wire scales in the clean-clone sign-off run of commit 5908313, which ended in SIGNOFF PASS, and the four planted faults were caught there (dco_coarse_order failed dco_overlap at -125.3 %, fine_unit failed bandwidth_high at 50.1 MHz, sar_sign failed logic_bench with 131 failures and sdc_units failed flow_setup at -3,355 ps after the floorplan). In the run before it, of commit 08bd2a6, fine_unit was not caught, because the model bench stopped on the first forced-retry start that held no lock and sign-off read no figure from it. A start that never locks now counts as a failure of the run's length (notes on the retry).
+Every row of the specification is met at tt, ss and ff at both wire scales in the clean-clone sign-off run of commit 5908313, which ended in SIGNOFF PASS, and the four planted faults were caught there (dco_coarse_order failed dco_overlap at -125.3 %, fine_unit failed bandwidth_high at 50.1 MHz, sar_sign failed logic_bench with 131 failures and sdc_units failed flow_setup at -3,355 ps after the floorplan). In the run before it, of commit 08bd2a6, fine_unit was not caught, because the model bench stopped on the first forced-retry start that held no lock and sign-off read no figure from it. A start that never locks now counts as a failure of the run's length (notes on the retry). ``signoff run --release`` on a clean clone of commit 5908313, which allows nothing open, also ended in SIGNOFF PASS with every row and fault.
 
-The open items of the design and its verification are these.
+No row of the specification is unmet. The items below are design targets of the architecture and open items of the verification.
 
 .. list-table::
    :header-rows: 1

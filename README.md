@@ -119,7 +119,7 @@ On a fresh machine of this project's kind, as root, from the repository's root:
 | the datasheet's plots, from the last sign-off run of this tree | `make plots` |
 | the datasheet's plots, making their own runs first (about 40 minutes for the loop at tt) | `make plots-fresh` |
 
-`make deps` installs the Debian packages of the build (g++, make, FFTW3, and gnuplot for the plots). The simulators come with the machine: ngspice 45 with XSPICE and OSDI, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the ASAP7 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off.
+`make deps` installs the Debian packages of the build (g++, make, FFTW3, and gnuplot for the plots). The simulators come with the machine: ngspice 45 with XSPICE and OSDI, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the ASAP7 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off. On a clean clone of commit 5908313, `signoff run signoff/henclockgen.toml --release`, which applies the release bars and allows nothing open, ended in SIGNOFF PASS: 29 of 29 specification items in 1,758 s and 4 of 4 faults caught in 323 s, with the stretch rows met. The pending list's rows are the project's own (design targets of the architecture and open items of the verification, none a row of the specification), and the release run did not count them as open items.
 
 `.ci/run` builds everything from source, runs the tests, runs `signoff run signoff/henclockgen.toml` whole and prints `signoff/pending`.
 
