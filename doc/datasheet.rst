@@ -1248,7 +1248,7 @@ No row of the specification is unmet. The items below are design targets of the 
    * - kit notes
      - Traps of ngspice found in the bench work (trtol cut to 1 by XSPICE devices, a solution of NaN behind a step cut to 2.5e-24 s, source stepping that stalls in deep subthreshold at ss and -40 C until rshunt is set) and the measured cost of a time point belong in the kit's notes, which the project cannot edit.
    * - CI time
-     - The clean-clone run of ``.ci/run`` at commit 5908313 took 2,342 s on 8 cores (sign-off's benches 1,794 s, its faults 430 s), within the architecture's 75 minutes but over the specification's aim of 30 minutes. Each bench is within its budget of core-minutes in that run (see the README). The run on two cores is not timed.
+     - The clean-clone run of ``.ci/run`` at commit 5908313 took 2,342 s on 8 cores (sign-off's benches 1,794 s, its faults 430 s), and that of commit 7d0804f 1,858 s on the otherwise idle machine, within the architecture's 75 minutes but over the specification's aim of 30 minutes. Each bench is within its budget of core-minutes in that run (see the README). The run on two cores is not timed.
    * - logic power
      - The logic's power covers 2,000 cycles of tracking on the 8.0 GHz channel, not the cold start, other channels or bus traffic, and is not in the transistor power row.
    * - cmp_clk gating check

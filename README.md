@@ -95,7 +95,7 @@ Every ngspice run of the benches takes a core from a pool of lock files shared b
 | flow (once) | 1,108 s, 36.2 | | | 40 |
 | logic (once) | 18 s | | | 2 |
 
-The wall times include the wait for a core. The model bench now also measures the edge noise of refbuf, the TDC and the dividers (20 to 40 s of CPU a corner) and runs the jitter split and the forced-retry cold starts, and at ff it comes within 1.2 core-minutes of its budget. The faults ran after the benches, each as its own sign-off run on two workers: dco_coarse_order 344 s (dco_overlap -125.3 % at ff, 15.8 core-minutes over three corners), fine_unit 428 s (bandwidth_high 50.1 MHz at ff, 23.9 core-minutes), sdc_units 118 s (flow_setup -3,355 ps, stopped after the floorplan, 1.6 core-minutes) and sar_sign 21 s (131 failures of the logic bench). The run on two cores is not timed.
+The wall times include the wait for a core. The model bench now also measures the edge noise of refbuf, the TDC and the dividers (20 to 40 s of CPU a corner) and runs the jitter split and the forced-retry cold starts, and at ff it comes within 1.2 core-minutes of its budget. The faults ran after the benches, each as its own sign-off run on two workers: dco_coarse_order 344 s (dco_overlap -125.3 % at ff, 15.8 core-minutes over three corners), fine_unit 428 s (bandwidth_high 50.1 MHz at ff, 23.9 core-minutes), sdc_units 118 s (flow_setup -3,355 ps, stopped after the floorplan, 1.6 core-minutes) and sar_sign 21 s (131 failures of the logic bench). The run on two cores is not timed. A later clean-clone run of `.ci/run`, of commit 7d0804f (the same circuits, logic and benches, with the tests' shared checks), took 1,858 s on the otherwise idle machine, with SIGNOFF PASS, benches 1,434 s and faults 323 s; the loop bench at ff ended it after 1,351 s and 28.3 core-minutes.
 
 ## Logic through the OpenROAD flow
 
