@@ -268,6 +268,16 @@ std::vector<double> rising(const meas::Waveform& wave, int signal, double thresh
     return meas::edge_times(wave.time, wave.signals.at(signal), threshold, meas::Edge::rising);
 }
 
+double interpolate(const std::vector<double>& time, const std::vector<double>& value, double at)
+{
+    auto upper = std::lower_bound(time.begin(), time.end(), at);
+    if (upper == time.begin() || upper == time.end())
+        throw Failure("no sample around " + number(at) + " s");
+    const std::size_t i = upper - time.begin();
+    const double x = (at - time[i - 1]) / (time[i] - time[i - 1]);
+    return value[i - 1] + x * (value[i] - value[i - 1]);
+}
+
 std::string preamble(const Corner& corner, const std::string& title, bool top, bool tight_charge)
 {
     std::string text = title + "\n";

@@ -78,6 +78,9 @@ struct CpuReport {
 meas::Waveform waveform(const Corner& corner, const std::string& file, double stop);
 std::vector<double> rising(const meas::Waveform& wave, int signal, double threshold);
 
+// linear between the samples around at; a time outside the record is a Failure
+double interpolate(const std::vector<double>& time, const std::vector<double>& value, double at);
+
 // title, corner header, the listed cells, supplies, a bench inverter and options
 std::string preamble(const Corner& corner, const std::string& title, bool top, bool tight_charge = true);
 

@@ -226,16 +226,6 @@ double periodic_mean(std::vector<std::pair<double, double>> samples)
     return sum;
 }
 
-double interpolate(const std::vector<double>& time, const std::vector<double>& value, double at)
-{
-    auto upper = std::lower_bound(time.begin(), time.end(), at);
-    if (upper == time.begin() || upper == time.end())
-        throw Failure("no sample around " + number(at) + " s");
-    const std::size_t i = upper - time.begin();
-    const double x = (at - time[i - 1]) / (time[i] - time[i - 1]);
-    return value[i - 1] + x * (value[i] - value[i - 1]);
-}
-
 }
 
 double pattern_free_period(const std::vector<double>& edges, int* periods)

@@ -74,18 +74,6 @@ double seconds_since(std::chrono::steady_clock::time_point start)
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
-double interpolate(const std::vector<double>& time, const std::vector<double>& value, double at)
-{
-    auto above = std::lower_bound(time.begin(), time.end(), at);
-    if (above == time.begin())
-        return value.front();
-    if (above == time.end())
-        return value.back();
-    const std::size_t i = above - time.begin();
-    const double share = (at - time[i - 1]) / (time[i] - time[i - 1]);
-    return value[i - 1] + share * (value[i] - value[i - 1]);
-}
-
 std::vector<double> crossings(const meas::Waveform& wave, int signal, double level, bool rising)
 {
     return meas::edge_times(wave.time, wave.signals.at(signal), level,

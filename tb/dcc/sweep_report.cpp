@@ -1,5 +1,7 @@
 #include "sweep_report.hpp"
 
+#include "process.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -23,12 +25,11 @@ const std::vector<std::string> text_order = {"tt", "ss", "ff"};
 
 std::string read_text(const std::string& path)
 {
-    std::ifstream stream(path, std::ios::binary);
-    if (!stream)
-        throw Failure("cannot read " + path);
-    std::ostringstream text;
-    text << stream.rdbuf();
-    return text.str();
+    try {
+        return process::read_file(path);
+    } catch (const process::Failure& error) {
+        throw Failure(error.what());
+    }
 }
 
 std::string fixed(double value)
