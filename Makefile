@@ -47,9 +47,10 @@ test:
 	[ "$$failed" = 0 ] || status=1; \
 	echo "$$passed passed, $$failed failed"; exit $$status
 
-headers: $(BUILD)/corner/tt.sp $(BUILD)/corner/ss.sp $(BUILD)/corner/ff.sp $(BUILD)/corner/spiceinit
+headers: $(BUILD)/corner/tt.sp $(BUILD)/corner/ss.sp $(BUILD)/corner/ff.sp $(BUILD)/corner/spiceinit \
+  $(BUILD)/corner/ss_cold.sp $(BUILD)/corner/ff_hot.sp $(BUILD)/corner/ss_fast_rc.sp $(BUILD)/corner/ff_slow_rc.sp
 
-# hand-run decks include ../build/corner/<corner>.sp, the same lines signoff's header gives
+# the corner headers of hand-run decks, the same lines that signoff's header gives
 $(BUILD)/corner/%.sp: Makefile
 	@mkdir -p $(dir $@)
 	@set -- $(corner_$*); { \
@@ -65,10 +66,15 @@ $(BUILD)/corner/spiceinit: Makefile
 	@mkdir -p $(dir $@)
 	@echo "osdi $(KIT)/models/osdi/bsimcmg.osdi" > $@
 
-# one deck in its own run folder: make sim DECK=tb/x.sp RUN=/tmp/hcg/x
+# one deck at one corner in its own run folder: make sim DECK=tb/refbuf/refbuf.sp CORNER=ss RUN=/tmp/hcg/x.
+# a deck includes corner.sp, which is copied into the run folder from the corner's header
+CORNER ?= tt
+
 sim: headers
 	@mkdir -p $(RUN)
+	@test -f $(BUILD)/corner/$(CORNER).sp || { echo "no corner $(CORNER)"; exit 1; }
 	@cp $(BUILD)/corner/spiceinit $(RUN)/.spiceinit
+	@cp $(BUILD)/corner/$(CORNER).sp $(RUN)/corner.sp
 	@cd $(RUN) && ngspice -b $(abspath $(DECK)) > sim.log 2>&1; status=$$?; \
 	  if grep -q -E "^Error|imestep too small|simulation\(s\) aborted" $(RUN)/sim.log; then \
 	    echo "ngspice reported an error or an aborted analysis, see $(RUN)/sim.log"; status=1; fi; \

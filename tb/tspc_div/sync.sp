@@ -1,6 +1,6 @@
-tspc_div at tt: sync asserted while dividing, hold, and release at five clk phases
-.include ../build/corner/tt.sp
-.include ../spice/tspc_div.sp
+tspc_div: sync asserted while dividing, hold, and release at five clk phases
+.include corner.sp
+.include ../../spice/tspc_div.sp
 
 .param fclk=4e9 nn=12 tset=4.68n w=2n
 .param tr=20p

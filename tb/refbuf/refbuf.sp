@@ -1,10 +1,10 @@
-reference buffer at tt
+reference buffer
 
-.include ../build/corner/tt.sp
-.include ../spice/varactor.sp
-.include ../spice/refbuf.sp
-.include ../spice/tdc.sp
-.include ../spice/ld_window.sp
+.include corner.sp
+.include ../../spice/varactor.sp
+.include ../../spice/refbuf.sp
+.include ../../spice/tdc.sp
+.include ../../spice/ld_window.sp
 
 * the direct operating point fails on the latches, so go straight to source stepping
 .options method=trap gminsteps=-1

@@ -1,6 +1,6 @@
-strongarm at tt: input offset and hysteresis from a slow differential ramp, decision delay, power
-.include ../build/corner/tt.sp
-.include ../spice/strongarm.sp
+strongarm: input offset and hysteresis from a slow differential ramp, decision delay, power
+.include corner.sp
+.include ../../spice/strongarm.sp
 
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}

@@ -1,6 +1,6 @@
-tspc_div at tt: division ratio, duty, sync latency, divq order, power, clk input capacitance
-.include ../build/corner/tt.sp
-.include ../spice/tspc_div.sp
+tspc_div: division ratio, duty, sync latency, divq order, power, clk input capacitance
+.include corner.sp
+.include ../../spice/tspc_div.sp
 
 .param fclk=4e9 nn=15 trel=1.53n
 .param tr=20p

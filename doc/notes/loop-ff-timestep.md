@@ -29,7 +29,7 @@ The stops went away when the nmos stack nodes of all the divider's aoi22 gates r
 
 Every node between two series devices in the divider (the stacks of its gates and its TSPC and static flops, 64 nodes) carries 0.05 fF of diffusion to VSS, about twice the overlap it already holds. The wire loads and the devices are unchanged.
 
-The divider's function is unchanged. `tb/tspc_div_tt.sp` at tt before and after the fix gave the same ratios at N2 = 10 to 16 at 4 GHz and at the channel's own clock, the same count of clock edges from the release of sync to the first div edge, the same order of divq_i and divq_q (their lag within 0.0001 of a divided cycle), a duty cycle within 0.0004 and a clock input of 0.227 fF in both. The power of the block alone at 4 GHz rose from 15.0 to 16.0 uW at N2 = 16. That deck stops on its operating point at ff as built and after the fix, so it was run at tt only.
+The divider's function is unchanged. The divider deck (`tb/tspc_div/divider.sp`, then `tb/tspc_div_tt.sp`) at tt before and after the fix gave the same ratios at N2 = 10 to 16 at 4 GHz and at the channel's own clock, the same count of clock edges from the release of sync to the first div edge, the same order of divq_i and divq_q (their lag within 0.0001 of a divided cycle), a duty cycle within 0.0004 and a clock input of 0.227 fF in both. The power of the block alone at 4 GHz rose from 15.0 to 16.0 uW at N2 = 16. That deck stops on its operating point at ff as built and after the fix, so it was run at tt only.
 
 The divider is also in the ilfd bench (its lock checks), the model bench (its ILFD measurements through the shared ILFD bench code) and the ilfd-ratio target, whose figures could move by the divider's slightly slower internal edges. Those benches were not rerun with the fix. The loop bench runs on it at every corner.
 
