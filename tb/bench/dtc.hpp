@@ -1,8 +1,10 @@
 #pragma once
 
 #include "bench.hpp"
+#include "edge_noise.hpp"
 
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace bench {
@@ -22,7 +24,8 @@ struct DtcFigures {
     double noise = 0.0;          // rms delay noise at full code, seconds
     double power = 0.0;          // W at 250 MHz
     std::vector<int> simulated;  // the codes whose delay comes from a transient, the rest are built
-    double smallest_step = 0.0;  // smallest simulated step at a carry, seconds
+    std::vector<std::pair<int, double>> steps; // code and simulated step from the code below, seconds
+    double smallest_step = 0.0;  // smallest of steps
     double load_offset = 0.0;    // full code with the real load less full code on the bench load
     double additivity = 0.0;     // largest built less simulated delay over the simulated codes
 };
@@ -35,6 +38,12 @@ void analyse_dtc(DtcFigures& figures);
 // the lock window's ref input. stem names the run's files, so another bench can call it beside
 // its own decks
 DtcFigures measure_dtc(const Corner& corner, const std::string& stem = "dtc");
+
+// the curve alone, and with nodes set also the noise (each path node's share in nodes) and power
+DtcFigures measure_dtc_curve(const Corner& corner, const std::string& stem, std::vector<NodeNoise>* nodes);
+
+// transistor and varactor instances of the dtc cell in the corner's netlist
+int dtc_instances(const Corner& corner);
 
 // the # lines that say which codes were simulated and how the rest were built
 std::string describe(const DtcFigures& figures);
