@@ -7,7 +7,6 @@
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
-#include <future>
 #include <map>
 #include <random>
 #include <regex>
@@ -25,11 +24,12 @@ constexpr std::uint32_t mismatch_seed = 1;
 // one rising ref edge after the nodes have settled from their initial conditions
 constexpr double edge_time = 0.3e-9;
 constexpr double reference_edge = 30e-12;
-constexpr double curve_tail = 0.25e-9;
+constexpr double curve_tail = 0.1e-9;
 constexpr double curve_step = 1e-12;
 
-// the full-code delay is about 0.7 ns at tt and 1.1 ns at ss
-constexpr double longest_delay = 1.6e-9;
+// the curve deck stops this long after the full-code delay that the power deck measured, because
+// its maximum step makes every quiet picosecond a time point
+constexpr double curve_margin = 1.1;
 
 // a whole reference period at full code for the power
 constexpr double period = 4e-9;
@@ -229,7 +229,7 @@ struct CurveRun {
 // every code of curve_codes() on a copy with the bench load, and full code once more with the
 // tdc's stop input and the lock window's ref input as the loop wires them. one rising edge
 // reaches every copy at once, so all delays come from the same time steps
-CurveRun run_curve(const Corner& corner, const std::string& stem, const MismatchedDtc& dtc)
+CurveRun run_curve(const Corner& corner, const std::string& stem, const MismatchedDtc& dtc, double longest)
 {
     const double vdd = corner.vdd;
     std::string deck = preamble(corner, "dtc code-to-delay curve", false);
@@ -255,7 +255,7 @@ CurveRun run_curve(const Corner& corner, const std::string& stem, const Mismatch
 
     // every output must rise exactly once within the run, which is checked below
     CurveRun run;
-    run.stop = edge_time + longest_delay + curve_tail;
+    run.stop = edge_time + longest + curve_tail;
     std::vector<std::string> columns;
     for (int code : codes) {
         columns.push_back("ref_in_" + copy_name(code));
@@ -340,8 +340,13 @@ std::vector<double> build_curve(const std::map<int, double>& simulated)
     return delay;
 }
 
+struct PowerRun {
+    double power = 0.0;
+    double full_delay = 0.0;
+};
+
 // transient of the power deck: the dtc at full code with the bench load through a whole period
-double measure_power(const Corner& corner, const std::string& stem, const MismatchedDtc& dtc)
+PowerRun measure_power(const Corner& corner, const std::string& stem, const MismatchedDtc& dtc)
 {
     const double vdd = corner.vdd;
     std::string deck = preamble(corner, "dtc supply power at full code", false);
@@ -353,15 +358,16 @@ double measure_power(const Corner& corner, const std::string& stem, const Mismat
     deck += "Xload_p out_p vdd 0 dtc_bench_load\n";
     const double from = edge_time - power_start, stop = from + period;
     deck += ".control\nset num_threads=1\ntran 0.1p " + number(stop) + " 0 MAXSTEP uic\nwrdata " + stem +
-            ".txt i(vdtc) v(out_p)\nrusage totiter tranpoints\necho loop_deck_done\n.endc\n.end\n";
+            ".txt i(vdtc) v(out_p) v(ref_in_p)\nrusage totiter tranpoints\necho loop_deck_done\n.endc\n.end\n";
     simulate(corner, stem, deck, 2e-12);
 
     const meas::Waveform wave = waveform(corner, stem + ".txt", stop);
-    if (wave.signals.size() != 2)
-        throw Failure(stem + ".txt holds " + std::to_string(wave.signals.size()) + " signals, not 2");
+    if (wave.signals.size() != 3)
+        throw Failure(stem + ".txt holds " + std::to_string(wave.signals.size()) + " signals, not 3");
     const auto outs = rising(wave, 1, vdd / 2);
-    if (outs.size() != 1)
-        throw Failure(stem + ": the output does not rise exactly once in the period");
+    const auto ins = rising(wave, 2, vdd / 2);
+    if (outs.size() != 1 || ins.size() != 1)
+        throw Failure(stem + ": ref_in and the output do not rise exactly once in the period");
 
     // the supply's charge over one period from just before the rising edge
     double charge = 0;
@@ -372,7 +378,7 @@ double measure_power(const Corner& corner, const std::string& stem, const Mismat
     }
     if (!(charge > 0))
         throw Failure(stem + ": the dtc draws no charge from its supply");
-    return charge * vdd / period;
+    return {charge * vdd / period, outs.front() - ins.front()};
 }
 
 // noise
@@ -452,7 +458,7 @@ double measure_noise(const Corner& corner, const std::string& stem, const Mismat
     std::vector<std::string> holds{"in", "out"};
     std::vector<std::string> recorded{"ref_real", "out_real"};
     for (const auto& net : dtc_nets()) {
-        holds.push_back(net);
+        holds.push_back("xd." + net);
         recorded.push_back("xd_real." + net);
     }
     for (int k = 0; k < dtc_bits; ++k) {
@@ -460,8 +466,10 @@ double measure_noise(const Corner& corner, const std::string& stem, const Mismat
         recorded.push_back("real_code" + std::to_string(k));
     }
     auto hold_of = [&](const std::string& net) {
-        const std::string own = net == "out_real" ? "out" : net.substr(net.find('.') + 1);
-        return static_cast<int>(std::find(holds.begin(), holds.end(), own) - holds.begin());
+        const auto found = std::find(recorded.begin(), recorded.end(), net);
+        if (found == recorded.end())
+            throw Failure("dtc noise: " + net + " is on the path but not held");
+        return static_cast<int>(found - recorded.begin());
     };
 
     std::string deck = preamble(corner, "dtc path noise at bias points", false);
@@ -610,7 +618,8 @@ void analyse_dtc(DtcFigures& figures)
 DtcFigures measure_dtc_curve(const Corner& corner, const std::string& stem, std::vector<NodeNoise>* nodes)
 {
     const MismatchedDtc dtc = mismatched_dtc(corner);
-    const CurveRun run = run_curve(corner, stem + "_curve", dtc);
+    const PowerRun power = measure_power(corner, stem + "_power", dtc);
+    const CurveRun run = run_curve(corner, stem + "_curve", dtc, curve_margin * power.full_delay);
 
     DtcFigures figures;
     figures.delay = build_curve(run.simulated);
@@ -638,9 +647,8 @@ DtcFigures measure_dtc_curve(const Corner& corner, const std::string& stem, std:
         figures.monotonic = false;
 
     if (nodes) {
-        auto power = std::async(std::launch::async, [&] { return measure_power(corner, stem + "_power", dtc); });
         figures.noise = measure_noise(corner, stem + "_noise", dtc, run, *nodes);
-        figures.power = power.get();
+        figures.power = power.power;
     }
     return figures;
 }
