@@ -3,21 +3,21 @@
 * eight inverter stages, each loaded by the shared varactor unit with its gate on the stage
 * output and its line on a code line, as the tdc's stage is. a low line turns the unit on, so
 * each code line is the inverse of its code bit through its own buffer. the stages are nine
-* times as wide as the tdc's with as many units to match: the delay noise of such a chain goes
-* as its delay over its drive, and eight-fin stages gave 300 fs at full code. s8 is twice as
-* wide again, because the output buffer's noise goes as the slope of its input
+* times as wide as the tdc's, with as many more units: the noise power of such a chain goes as
+* its delay over its drive, and eight-fin stages gave 300 fs at full code. s8 is twice as wide
+* again, because the output inverter's noise goes as the slope of its input
 *
 * bit placement: bits 3 to 9 are split evenly over all eight stages (38 x 2^k / 8 fins a
 * stage), so every bit sees the same mix of rising and falling stage edges, of input slews and
 * of stage mismatch, and the delay moves with the total fin count alone. bits 0 to 2 are too
 * small to split eight ways and sit on s3 to s6, each bit half on a rising and half on a
 * falling output, because a unit on a falling output adds about half again the delay of one
-* on a rising output. a fin there weighs about 12% more than the eight-way average (the wide
-* s8 weighs less), so bits 0 to 2 have 34 fins an lsb instead of 38. bits 7, 8 and 9 carry
-* 8, 16 and 32 fins a stage more than binary (64, 128 and 256 fins in all), so every carry at a
-* multiple of 128 steps up by 102 fins (2.7 lsb) nominally and stays positive against the
-* mismatch of the 4,800 to 19,000 fins that change there; the cost is a gap of 1.7 lsb at
-* those carries
+* on a rising output. a fin there weighs more than the eight-way average (with 36 fins an lsb
+* the carry at 7 to 8 came out at 0.67 lsb at tt, and the wide s8 weighs less), so bits 0 to 2
+* have 34 fins an lsb instead of 38. bits 7, 8 and 9 carry 8, 16 and 32 fins a stage more than
+* binary (64, 128 and 256 fins in all), so every carry at a multiple of 128 steps up by 102
+* fins (2.7 lsb) nominally and stays positive against the mismatch of the 4,928 to 19,712 fins
+* of the arriving bit. the cost is a gap of 1.7 lsb at those carries
 *
 * code-line coupling: an on unit couples its stage edge into its line, and the line's other
 * units and its decoupling capacitor hold it. the decoupling makes one instance 1/16 of the
@@ -44,11 +44,10 @@ Nn6 s6 s5 VSS VSS nmos_lvt l=20n nfin=72 $ wide, so the noise charge over the sl
 Np6 s6 s5 VDD VDD pmos_lvt l=20n nfin=72 $ matches the nmos drive
 Nn7 s7 s6 VSS VSS nmos_lvt l=20n nfin=72 $ wide, so the noise charge over the slow edge stays small against the drive
 Np7 s7 s6 VDD VDD pmos_lvt l=20n nfin=72 $ matches the nmos drive
-Nn8 s8 s7 VSS VSS nmos_lvt l=20n nfin=144 $ twice as wide, so s8 gives the output buffer a fast input
+Nn8 s8 s7 VSS VSS nmos_lvt l=20n nfin=144 $ twice as wide, so s8 gives the output inverter a fast input
 Np8 s8 s7 VDD VDD pmos_lvt l=20n nfin=144 $ matches the nmos drive
 
-
-* output buffer
+* output inverter
 Nout_n out s8 VSS VSS nmos_lvt l=20n nfin=144 $ wide, so its current at the crossing of the slow s8 edge keeps its noise small
 Nout_p out s8 VDD VDD pmos_lvt l=20n nfin=144 $ matches nout_n
 
@@ -137,8 +136,8 @@ Xv9_7 s7 l9 VSS varactor nfin=2464 $ 38 x 2^9 / 8 plus 32 for the carry margin
 Xv9_8 s8 l9 VSS varactor nfin=2464 $ 38 x 2^9 / 8 plus 32 for the carry margin
 
 * code-line buffers, one fin for 32 unit fins, so each line settles within the 2 ns after ref falls
-Nl0_n l0 code0 VSS VSS nmos_lvt l=20n nfin=1 $ minimum
-Nl0_p l0 code0 VDD VDD pmos_lvt l=20n nfin=1 $ minimum
+Nl0_n l0 code0 VSS VSS nmos_lvt l=20n nfin=1 $ minimum, 34 unit fins
+Nl0_p l0 code0 VDD VDD pmos_lvt l=20n nfin=1 $ minimum, 34 unit fins
 Nl1_n l1 code1 VSS VSS nmos_lvt l=20n nfin=2 $ 68 unit fins
 Nl1_p l1 code1 VDD VDD pmos_lvt l=20n nfin=2 $ 68 unit fins
 Nl2_n l2 code2 VSS VSS nmos_lvt l=20n nfin=4 $ 136 unit fins

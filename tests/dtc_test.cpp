@@ -1,9 +1,11 @@
 #include "dtc.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <iostream>
 #include <limits>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -110,6 +112,51 @@ void bows()
     check(cubic.bow_line > 0.75 * ps, "bow after a line of a cubic is not smaller than after a parabola");
 }
 
+void built_curves()
+{
+    const auto codes = bench::dtc_curve_codes();
+    check(codes.size() == 28 && codes.front() == 0 && codes.back() == 1023, "28 simulated codes from 0 to 1023");
+    for (int code : {1, 64, 127, 128, 511, 512, 895, 896})
+        check(std::find(codes.begin(), codes.end(), code) != codes.end(), "code " + std::to_string(code) + " simulated");
+
+    // a straight line comes back exactly
+    std::map<int, double> line;
+    for (int code : codes)
+        line[code] = 200 * ps + 0.5 * ps * code;
+    const auto straight = bench::build_dtc_curve(line);
+    check(straight.size() == 1024, "the built curve holds every code");
+    check_near(straight[700] / ps, 550, 1e-9, "a built code on a line");
+    check_near(straight[1023] / ps, 711.5, 1e-9, "full code on a line");
+
+    // bit 0 twice its weight: each segment's simulated span grows by the same half picosecond as
+    // bits 0 to 6 do, so bit 0 keeps its doubled weight in every segment
+    auto heavy = line;
+    for (auto& entry : heavy)
+        if (entry.first % 2 == 1)
+            entry.second += 0.5 * ps;
+    const auto doubled = bench::build_dtc_curve(heavy);
+    check_near((doubled[1] - doubled[0]) / ps, 1.0, 1e-9, "a doubled bit 0 in segment 0");
+    check_near(doubled[128] / ps, 264, 1e-9, "a segment's end stays as simulated");
+    check_near((doubled[513] - doubled[512]) / ps, 1.0, 1e-9, "a doubled bit 0 in segment 4");
+    check_near((doubled[3] - doubled[2]) / ps, 1.0, 1e-9, "a doubled bit 0 above bit 1");
+
+    // a step that falls at the major carry is kept
+    auto fall = line;
+    for (auto& entry : fall)
+        if (entry.first >= 512)
+            entry.second -= 1.0 * ps;
+    const auto fallen = bench::build_dtc_curve(fall);
+    check(fallen[512] < fallen[511], "a simulated fall at 511 to 512 stays in the built curve");
+
+    auto missing = line;
+    missing.erase(384);
+    check_throws([&] { bench::build_dtc_curve(missing); }, "a missing segment end fails");
+    auto flat = line;
+    for (auto& entry : flat)
+        entry.second = 100 * ps;
+    check_throws([&] { bench::build_dtc_curve(flat); }, "bits 0 to 6 with no weight fail");
+}
+
 void bad_input()
 {
     bench::DtcFigures short_curve;
@@ -133,6 +180,7 @@ int main()
     straight_lines();
     steps();
     bows();
+    built_curves();
     bad_input();
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;

@@ -3,7 +3,6 @@
 #include "tdc.hpp"
 
 #include <algorithm>
-#include <chrono>
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -45,7 +44,7 @@ const char* const bench_load =
     ".subckt dtc_bench_load a VDD VSS\n"
     "Nln y a VSS VSS nmos_lvt l=20n nfin=32\n"
     "Nlp y a VDD VDD pmos_lvt l=20n nfin=32\n"
-    "Cly y VSS 1f\n"
+    "Cly y VSS {1f*cscale}\n"
     ".ends\n";
 
 // three bias points along each edge, from a tenth of the way off its resting level to its crossing
@@ -149,7 +148,7 @@ int count_devices(const Corner& corner)
     return devices;
 }
 
-std::vector<int> curve_codes()
+std::vector<int> simulated_codes()
 {
     std::set<int> codes{0, dtc_codes - 1};
     for (int k = 0; k < low_bits; ++k) {
@@ -226,7 +225,7 @@ struct CurveRun {
     double stop = 0.0;
 };
 
-// every code of curve_codes() on a copy with the bench load, and full code once more with the
+// every code of simulated_codes() on a copy with the bench load, and full code once more with the
 // tdc's stop input and the lock window's ref input as the loop wires them. one rising edge
 // reaches every copy at once, so all delays come from the same time steps
 CurveRun run_curve(const Corner& corner, const std::string& stem, const MismatchedDtc& dtc, double longest)
@@ -238,7 +237,7 @@ CurveRun run_curve(const Corner& corner, const std::string& stem, const Mismatch
     deck += "Vdtc vdtc 0 {vdd}\n";
     deck += reference_source(vdd, false);
 
-    const auto codes = curve_codes();
+    const auto codes = simulated_codes();
     for (int code : codes) {
         const std::string name = copy_name(code);
         deck += dtc_copy(name, code, vdd);
@@ -308,7 +307,7 @@ int column(const CurveRun& run, const std::string& net)
 
 // the curve from the simulated codes: each segment of 128 codes runs between its two simulated
 // ends, with the shape inside it from the weights of bits 0 to 6 (code 2^k less code 0)
-std::vector<double> build_curve(const std::map<int, double>& simulated)
+std::vector<double> built_curve(const std::map<int, double>& simulated)
 {
     auto at = [&](int code) {
         const auto found = simulated.find(code);
@@ -622,7 +621,7 @@ DtcFigures measure_dtc_curve(const Corner& corner, const std::string& stem, std:
     const CurveRun run = run_curve(corner, stem + "_curve", dtc, curve_margin * power.full_delay);
 
     DtcFigures figures;
-    figures.delay = build_curve(run.simulated);
+    figures.delay = built_curve(run.simulated);
     figures.load_offset = run.real_full - run.simulated.at(dtc_codes - 1);
     for (double& value : figures.delay)
         value += figures.load_offset;
@@ -657,6 +656,16 @@ DtcFigures measure_dtc(const Corner& corner, const std::string& stem)
 {
     std::vector<NodeNoise> nodes;
     return measure_dtc_curve(corner, stem, &nodes);
+}
+
+std::vector<int> dtc_curve_codes()
+{
+    return simulated_codes();
+}
+
+std::vector<double> build_dtc_curve(const std::map<int, double>& simulated)
+{
+    return built_curve(simulated);
 }
 
 int dtc_instances(const Corner& corner)

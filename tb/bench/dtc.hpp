@@ -3,6 +3,7 @@
 #include "bench.hpp"
 #include "edge_noise.hpp"
 
+#include <map>
 #include <string>
 #include <utility>
 #include <vector>
@@ -33,6 +34,12 @@ struct DtcFigures {
 // the curve's analysis alone: lsb, range, monotonic, dnl, inl and the bows of a curve of
 // dtc_codes delays. throws Failure on a curve of another length or with a value that is not finite
 void analyse_dtc(DtcFigures& figures);
+
+// the codes that the curve deck simulates, and every code's delay built from them: each segment of
+// 128 codes between its two simulated ends, shaped by the weights of bits 0 to 6 (code 2^k less
+// code 0). throws Failure when a code it needs is missing
+std::vector<int> dtc_curve_codes();
+std::vector<double> build_dtc_curve(const std::map<int, double>& simulated);
 
 // refbuf, the dtc with the bench's fixed mismatch seed and, as its load, the tdc's stop input and
 // the lock window's ref input. stem names the run's files, so another bench can call it beside
