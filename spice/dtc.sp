@@ -4,8 +4,8 @@
 * output and its line on a code line, as the tdc's stage is. a low line turns the unit on, so
 * each code line is the inverse of its code bit through its own buffer. the stages are nine
 * times as wide as the tdc's, with as many more units: the noise power of such a chain goes as
-* its delay over its drive, and eight-fin stages gave 300 fs at full code. s8 is twice as wide
-* again, because the output inverter's noise goes as the slope of its input
+* its delay over its drive, and eight-fin stages gave 300 fs at full code. s8 is three times as
+* wide as the others, because the output inverter's noise goes as the slope of its input
 *
 * bit placement: bits 3 to 9 are split evenly over all eight stages (38 x 2^k / 8 fins a
 * stage), so every bit sees the same mix of rising and falling stage edges, of input slews and
@@ -44,8 +44,8 @@ Nn6 s6 s5 VSS VSS nmos_lvt l=20n nfin=72 $ wide, so the noise charge over the sl
 Np6 s6 s5 VDD VDD pmos_lvt l=20n nfin=72 $ matches the nmos drive
 Nn7 s7 s6 VSS VSS nmos_lvt l=20n nfin=72 $ wide, so the noise charge over the slow edge stays small against the drive
 Np7 s7 s6 VDD VDD pmos_lvt l=20n nfin=72 $ matches the nmos drive
-Nn8 s8 s7 VSS VSS nmos_lvt l=20n nfin=144 $ twice as wide, so s8 gives the output inverter a fast input
-Np8 s8 s7 VDD VDD pmos_lvt l=20n nfin=144 $ matches the nmos drive
+Nn8 s8 s7 VSS VSS nmos_lvt l=20n nfin=216 $ three times as wide, so s8 gives the output inverter a fast input
+Np8 s8 s7 VDD VDD pmos_lvt l=20n nfin=216 $ matches the nmos drive
 
 * output inverter
 Nout_n out s8 VSS VSS nmos_lvt l=20n nfin=144 $ wide, so its current at the crossing of the slow s8 edge keeps its noise small

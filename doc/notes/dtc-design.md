@@ -15,7 +15,7 @@ The DTC (`spice/dtc.sp`) delays ref by a base delay plus code times an LSB. It i
 |---|---|---|
 | input inverter | 36 fins each side | a fanout of 4 into s1, and about the 64 fins of gate that ref drove in the 16 samplers before |
 | stages s1 to s7 | 72 fins each side | the delay noise of the chain goes as its delay over its drive |
-| stage s8 | 144 fins each side | a faster input for the output inverter, whose noise goes as the slope of s8 |
+| stage s8 | 216 fins each side | a faster input for the output inverter, whose noise goes as the slope of s8 |
 | output inverter | 144 fins each side | the 16 sampler clocks, the lock window and 1 fF of wire |
 | units | 38 fins an LSB (34 for bits 0 to 2), 39,294 fins in all | range |
 | code-line buffers | one fin for 32 unit fins, at least one | each line settles well within the 2 ns after ref falls |
@@ -29,7 +29,7 @@ The DTC has 104 instances: 20 stage and buffer devices, 64 varactor instances an
 
 Bits 3 to 9 are split evenly over all eight stages, 38 x 2^k / 8 fins a stage. Every such bit then sees the same mix of rising and falling stage edges, of input slews and of stage mismatch, and the delay depends on the total on-fin count of those bits, not on which bits supply it. A carry between split bits exchanges units on the same stages in the same proportion, so the position of a unit cannot make it negative.
 
-Bits 0 to 2 are too small to split eight ways. They sit on the middle stages s3 to s6, each bit half on a rising and half on a falling stage output, because a unit on a falling output adds about half again the delay of one on a rising output. A fin on the middle stages weighs more than the eight-way average (s8 is twice as wide, so its units weigh less), and bits 0 to 2 therefore have 34 fins an LSB instead of 38.
+Bits 0 to 2 are too small to split eight ways. They sit on the middle stages s3 to s6, each bit half on a rising and half on a falling stage output, because a unit on a falling output adds about half again the delay of one on a rising output. A fin on the middle stages weighs more than the eight-way average (s8 is three times as wide, so its units weigh less), and bits 0 to 2 therefore have 34 fins an LSB instead of 38.
 
 Bits 7, 8 and 9 carry 8, 16 and 32 fins a stage more than binary (64, 128 and 256 fins in all). Each of them then exceeds the sum of the bits below it by 102 fins (2.7 LSB) instead of 38, so every carry at a multiple of 128 steps up by about 2.7 LSB against the mismatch of the 4,928 to 19,712 fins of the arriving bit. The cost is a gap of 1.7 LSB at those carries, which the DNL shows.
 
@@ -91,4 +91,4 @@ Bit 0 alone on the rising output s5 weighed 0.79 LSB (0.41 ps against an LSB of 
 
 With the input inverter removed and a small first output inverter (8 fins, o1) after s8, the current of o1 at its crossing on the slow s8 edge was 69 uA, and its noise estimate was 194 fs at tt and 338 fs at ss (`make run-bench COMMAND="build/tb/dtc --no-wire2"`, worktree after commit 4a58606). The output is now one wide inverter driven by a twice-as-wide s8.
 
-With 80-fin stages and a 48-fin output inverter (s8 as the others) the noise at ss was 152 fs, of which out was 79 fs (same command, worktree after commit 4a58606). s8 is now twice as wide as the other stages.
+With 80-fin stages and a 48-fin output inverter (s8 as the others) the noise at ss was 152 fs, of which out was 79 fs (same command, worktree after commit 4a58606). With s8 twice as wide as the others and a 144-fin output inverter it was 143.3 fs, of which out was 53 fs, within 5% of the row (sign-off's run at ss on commit bd9b11c). s8 is now three times as wide as the others.
