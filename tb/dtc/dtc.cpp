@@ -10,7 +10,7 @@ namespace {
 
 using bench::print;
 
-// the tdc's step at each corner from the plan's loop gain, beside which the lsb is printed
+// the tdc step that measure_tdc gives in the loop bench at each corner, beside which the lsb is printed
 const std::map<std::string, double> tdc_step = {{"tt", 6.27e-12}, {"ss", 8.02e-12}, {"ff", 5.33e-12}};
 
 double seconds_since(std::chrono::steady_clock::time_point start)
@@ -65,11 +65,11 @@ int main(int argc, char** argv)
         print("instances", bench::dtc_instances(corner));
         const auto step = tdc_step.find(corner.name);
         if (step != tdc_step.end()) {
-            std::cout << "# lsb over the tdc step of the plan's loop gain at " << corner.name << ": "
+            std::cout << "# lsb over the loop bench's tdc step at " << corner.name << ": "
                       << own.lsb * 1e12 << " ps / " << step->second * 1e12 << " ps\n";
             print("lsb_over_tdc_step", own.lsb / step->second);
         } else {
-            std::cout << "# no tdc step in the plan for corner " << corner.name << ", no ratio printed\n";
+            std::cout << "# no tdc step of the loop bench at corner " << corner.name << ", no ratio printed\n";
         }
 
         if (wire2) {
