@@ -16,14 +16,22 @@ module hcg_cosim #(
   parameter int EARLY_STOP_COUNT = 19,
   parameter int B_CHECK = 3,
   parameter int GEAR_CYCLES = 4,
-  parameter int GEAR_SHIFT = 3
+  parameter int GEAR_SHIFT = 3,
+  parameter int DTC_BASE = 32,
+  parameter int G_AT_16 = 91429,
+  parameter int RATIO_RESET = 7316,
+  parameter int RATIO_SHIFT = 16
 ) (
   input  logic [22:0] din,
-  output logic [31:0] dout
+  output logic [31:0] dout,
+  output logic [15:0] dtc_out
 );
 
   // the register port is tied off, so every register keeps its reset value.
-  // status, state and read data have no bit in the output vector.
+  // status, state and read data have no bit in the output vectors. bits 15:10
+  // of dtc_out are held low for the fractional mode's carry and mode bits.
+  assign dtc_out[15:10] = '0;
+
   /* verilator lint_off PINCONNECTEMPTY */
   hcg_ctrl #(
     .BAND_STEP(BAND_STEP),
@@ -41,7 +49,11 @@ module hcg_cosim #(
     .EARLY_STOP_COUNT(EARLY_STOP_COUNT),
     .B_CHECK(B_CHECK),
     .GEAR_CYCLES(GEAR_CYCLES),
-    .GEAR_SHIFT(GEAR_SHIFT)
+    .GEAR_SHIFT(GEAR_SHIFT),
+    .DTC_BASE(DTC_BASE),
+    .G_AT_16(G_AT_16),
+    .RATIO_RESET(RATIO_RESET),
+    .RATIO_SHIFT(RATIO_SHIFT)
   ) ctrl (
     .ref_clk(din[0]),
     .rst_n(din[1]),
@@ -62,6 +74,7 @@ module hcg_cosim #(
     .sync(dout[21]),
     .dco_en(dout[22]),
     .dcc_code(dout[27:23]),
+    .dtc_code(dtc_out[9:0]),
     .cmp_clk(dout[28]),
     .det_rst(dout[29]),
     .det_chop(dout[30]),

@@ -16,7 +16,11 @@ module hcg_ctrl #(
   parameter int EARLY_STOP_COUNT = 19,
   parameter int B_CHECK = 3,
   parameter int GEAR_CYCLES = 4,
-  parameter int GEAR_SHIFT = 3
+  parameter int GEAR_SHIFT = 3,
+  parameter int DTC_BASE = 32,
+  parameter int G_AT_16 = 91429,
+  parameter int RATIO_RESET = 7316,
+  parameter int RATIO_SHIFT = 16
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -35,6 +39,7 @@ module hcg_ctrl #(
   output logic        sync,
   output logic        dco_en,
   output logic [4:0]  dcc_code,
+  output logic [9:0]  dtc_code,
   output logic        cmp_clk, det_rst, det_chop,
   output logic        locked,
   output logic        cal_fail,
@@ -65,6 +70,11 @@ module hcg_ctrl #(
   logic [1:0] retries;
   logic signed [7:0] expected_band;
 
+  logic dither_on, ratio_load;
+  logic [15:0] ratio;
+  logic signed [4:0] reading;
+  logic signed [17:0] kp_cancel, ki_cancel;
+
   // reset release on ref
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) rst_sync <= 2'b00;
@@ -91,13 +101,16 @@ module hcg_ctrl #(
     .search({4'd0, measured_code, expected_band}),
     .count({{5{measured_count[10]}}, measured_count}),
     .duty({11'd0, dcc_code}),
+    .ratio(ratio),
     .n2(n2),
     .map_offset(map_offset),
     .kp(kp),
     .ki(ki),
     .fd_gain(fd_gain),
     .band_gain(band_gain),
-    .restart(restart)
+    .restart(restart),
+    .dither_on(dither_on),
+    .ratio_load(ratio_load)
   );
 
   hcg_seq #(
@@ -184,8 +197,31 @@ module hcg_ctrl #(
     .other_code(other_code)
   );
 
-  // the reading, the gear flag and the lock count are left open because nothing
-  // reads them here
+  hcg_dtc #(
+    .DTC_BASE(DTC_BASE),
+    .G_AT_16(G_AT_16),
+    .N2_RESET(N2_RESET),
+    .RATIO_RESET(RATIO_RESET),
+    .RATIO_SHIFT(RATIO_SHIFT)
+  ) dtc (
+    .ref_clk(ref_clk),
+    .rst_n(rst_sync_n),
+    .n2(n2),
+    .dither_on(dither_on),
+    .ratio_load(ratio_load),
+    .ratio_load_value(reg_write_data),
+    .run(pi_run),
+    .reading(reading),
+    .kp(kp),
+    .ki(ki),
+    .code(dtc_code),
+    .kp_cancel(kp_cancel),
+    .ki_cancel(ki_cancel),
+    .ratio(ratio)
+  );
+
+  // the gear flag and the lock count are left open because nothing reads them
+  // here
   /* verilator lint_off PINCONNECTEMPTY */
   hcg_pi #(
     .BAND_STEP(BAND_STEP),
@@ -205,8 +241,10 @@ module hcg_ctrl #(
     .kp(kp),
     .ki(ki),
     .gear_enable(pi_gear_enable),
+    .kp_cancel(kp_cancel),
+    .ki_cancel(ki_cancel),
     .q(q),
-    .reading(),
+    .reading(reading),
     .fine(fine),
     .band(band),
     .stepping(pi_stepping),

@@ -19,6 +19,8 @@ module hcg_pi #(
   input  logic [11:0]        kp,
   input  logic [11:0]        ki,
   input  logic               gear_enable,
+  input  logic signed [17:0] kp_cancel,
+  input  logic signed [17:0] ki_cancel,
   input  logic [15:0]        q,
   output logic signed [4:0]  reading,
   output logic [7:0]         fine,
@@ -47,7 +49,7 @@ module hcg_pi #(
   logic [WIDTH-1:0] kp_table [MAGNITUDES];
   logic [WIDTH-1:0] sum_table [MAGNITUDES];
   logic signed [WIDTH-1:0] ki_part, kp_part, sum_part;
-  logic signed [WIDTH-1:0] adjust_term, dither;
+  logic signed [WIDTH-1:0] adjust_term, dither, kp_term, ki_term, acc_shift, level_shift;
   logic signed [WIDTH-1:0] acc_base, acc_up_base, acc_down_base;
   logic signed [WIDTH-1:0] level_base, level_up_base, level_down_base, level_max_base, level_zero_base;
   logic signed [WIDTH-1:0] acc_sum, acc_up, acc_down;
@@ -153,17 +155,24 @@ module hcg_pi #(
   // of the plain sum pick one. the integrator may leave 0 .. 255 after a
   // frequency-mode adjustment. it then moves one band a cycle, by BAND_STEP fine
   // codes, until it is back in range or the band bank is at its end.
+  // kp_cancel and ki_cancel are the gains times the dither term that the
+  // reading carries. they come from rising-edge state, so they join the sums
+  // ahead of the reading and the half cycle still adds one term.
   assign adjust_term = adjust ? WIDTH'(adjust_fine) <<< FRAC : '0;
   assign dither = run ? WIDTH'({1'b0, residue}) : '0;
+  assign kp_term = run ? WIDTH'(kp_cancel) : '0;
+  assign ki_term = run ? WIDTH'(ki_cancel) : '0;
+  assign acc_shift = adjust_term + ki_term;
+  assign level_shift = adjust_term + ki_term + kp_term + dither;
 
-  assign acc_base = acc + adjust_term;
-  assign acc_up_base = acc - ACC_STEP + adjust_term;
-  assign acc_down_base = acc + ACC_STEP + adjust_term;
-  assign level_base = acc + adjust_term + dither;
-  assign level_up_base = acc - ACC_STEP + adjust_term + dither;
-  assign level_down_base = acc + ACC_STEP + adjust_term + dither;
-  assign level_max_base = ACC_MAX + dither;
-  assign level_zero_base = dither;
+  assign acc_base = acc + acc_shift;
+  assign acc_up_base = acc - ACC_STEP + acc_shift;
+  assign acc_down_base = acc + ACC_STEP + acc_shift;
+  assign level_base = acc + level_shift;
+  assign level_up_base = acc - ACC_STEP + level_shift;
+  assign level_down_base = acc + ACC_STEP + level_shift;
+  assign level_max_base = ACC_MAX + dither + kp_term;
+  assign level_zero_base = dither + kp_term;
 
   assign acc_sum = acc_base + ki_part + WIDTH'(ahead);
   assign acc_up = acc_up_base + ki_part + WIDTH'(ahead);

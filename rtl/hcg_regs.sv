@@ -19,13 +19,16 @@ module hcg_regs #(
   input  logic [15:0]       search,
   input  logic [15:0]       count,
   input  logic [15:0]       duty,
+  input  logic [15:0]       ratio,
   output logic [4:0]        n2,
   output logic signed [5:0] map_offset,
   output logic [11:0]       kp,
   output logic [11:0]       ki,
   output logic [11:0]       fd_gain,
   output logic [11:0]       band_gain,
-  output logic              restart
+  output logic              restart,
+  output logic              dither_on,
+  output logic              ratio_load
 );
 
   localparam logic [3:0] ADDRESS_N2 = 4'h0;
@@ -35,11 +38,13 @@ module hcg_regs #(
   localparam logic [3:0] ADDRESS_KI = 4'h4;
   localparam logic [3:0] ADDRESS_FD_GAIN = 4'h5;
   localparam logic [3:0] ADDRESS_BAND_GAIN = 4'h6;
+  localparam logic [3:0] ADDRESS_DTC = 4'h7;
   localparam logic [3:0] ADDRESS_STATUS = 4'h8;
   localparam logic [3:0] ADDRESS_CODES = 4'h9;
   localparam logic [3:0] ADDRESS_SEARCH = 4'hA;
   localparam logic [3:0] ADDRESS_COUNT = 4'hB;
   localparam logic [3:0] ADDRESS_DUTY = 4'hC;
+  localparam logic [3:0] ADDRESS_RATIO = 4'hD;
 
   logic [15:0] kp_at_16, ki_at_16, fd_gain_at_16, band_gain_at_16;
   logic [4:0] n2_field, n2_written;
@@ -59,6 +64,7 @@ module hcg_regs #(
       fd_gain_at_16 <= 16'(FD_GAIN_AT_16);
       band_gain_at_16 <= 16'(BAND_GAIN_AT_16);
       restart <= 1'b0;
+      dither_on <= 1'b1;
     end else begin
       restart <= 1'b0;
       if (reg_write)
@@ -73,13 +79,17 @@ module hcg_regs #(
           ADDRESS_KI:         ki_at_16 <= reg_write_data;
           ADDRESS_FD_GAIN:    fd_gain_at_16 <= reg_write_data;
           ADDRESS_BAND_GAIN:  band_gain_at_16 <= reg_write_data;
+          ADDRESS_DTC:        dither_on <= reg_write_data[0];
           default: ;
         endcase
     end
 
+  // the ratio itself is held in hcg_dtc, which takes the write data on this strobe
+  assign ratio_load = reg_write && reg_address == ADDRESS_RATIO;
+
   // 16 / N2 in 1/256
-  function automatic logic [8:0] scale_of(input logic [4:0] ratio);
-    case (ratio)
+  function automatic logic [8:0] scale_of(input logic [4:0] ratio_n2);
+    case (ratio_n2)
       5'd10:   scale_of = 9'd410;
       5'd11:   scale_of = 9'd372;
       5'd12:   scale_of = 9'd341;
@@ -136,6 +146,8 @@ module hcg_regs #(
       ADDRESS_SEARCH:     reg_read_data = search;
       ADDRESS_COUNT:      reg_read_data = count;
       ADDRESS_DUTY:       reg_read_data = duty;
+      ADDRESS_DTC:        reg_read_data = {15'd0, dither_on};
+      ADDRESS_RATIO:      reg_read_data = ratio;
       default:            reg_read_data = '0;
     endcase
 

@@ -52,6 +52,7 @@ module hcg_ctrl_tb;
   logic [3:0] ilfd_code, n, state;
   logic sync, dco_en, cmp_clk, det_rst, det_chop, locked, cal_fail;
   logic [4:0] dcc_code;
+  logic [9:0] dtc_code;
 
   hcg_ctrl #(.MAP_OFFSET_RESET(MAP_TRUE)) dut (.*);
 

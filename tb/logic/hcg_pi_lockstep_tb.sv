@@ -37,10 +37,13 @@ module hcg_pi_lockstep_tb;
     .sat_lo(sat_lo_reference), .gear(gear_reference)
   );
 
+  // the reference has no subtracted dither term, so both cancel inputs are held
+  // at zero and the comparison covers the filter as it was. the PI testbench
+  // covers the cancel inputs.
   hcg_pi dut (
     .ref_clk(ref_clk), .rst_n(rst_n), .run(run), .load(load), .load_band(load_band),
     .load_fine(load_fine), .adjust(adjust), .adjust_fine(adjust_fine), .kp(kp), .ki(ki),
-    .gear_enable(gear_enable), .q(q), .reading(reading_new), .fine(fine_new),
+    .gear_enable(gear_enable), .kp_cancel(18'sd0), .ki_cancel(18'sd0), .q(q), .reading(reading_new), .fine(fine_new),
     .band(band_new), .stepping(stepping_new), .sat_hi(sat_hi_new),
     .sat_lo(sat_lo_new), .gear(gear_new)
   );

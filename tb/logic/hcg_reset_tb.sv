@@ -24,12 +24,14 @@ module hcg_reset_tb;
   logic cmp_clk_search, cmp_clk_track, det_rst_search, det_rst_track, chop_search, chop_track;
   logic locked_search, locked_track, fail_search, fail_track;
   logic [31:0] dout;
+  logic [15:0] dtc_out;
+  logic [9:0] dtc_search, dtc_track;
 
   hcg_ctrl #(.TRACK_AT_RESET(1'b0)) searching (
     .ref_clk(ref_clk), .rst_n(rst_n), .q(q), .in1(in1), .in2(in2), .divq_i(divq_i), .divq_q(divq_q),
     .cmp_q(cmp_q), .reg_write(1'b0), .reg_address(reg_address), .reg_write_data(16'd0),
     .reg_read_data(read_search), .fine(fine_search), .band(band_search), .ilfd_code(ilfd_search),
-    .n(n_search), .sync(sync_search), .dco_en(en_search), .dcc_code(dcc_search), .cmp_clk(cmp_clk_search),
+    .n(n_search), .sync(sync_search), .dco_en(en_search), .dcc_code(dcc_search), .dtc_code(dtc_search), .cmp_clk(cmp_clk_search),
     .det_rst(det_rst_search), .det_chop(chop_search), .locked(locked_search), .cal_fail(fail_search),
     .state(state_search)
   );
@@ -38,14 +40,15 @@ module hcg_reset_tb;
     .ref_clk(ref_clk), .rst_n(rst_n), .q(q), .in1(in1), .in2(in2), .divq_i(divq_i), .divq_q(divq_q),
     .cmp_q(cmp_q), .reg_write(1'b0), .reg_address(reg_address), .reg_write_data(16'd0),
     .reg_read_data(read_track), .fine(fine_track), .band(band_track), .ilfd_code(ilfd_track),
-    .n(n_track), .sync(sync_track), .dco_en(en_track), .dcc_code(dcc_track), .cmp_clk(cmp_clk_track),
+    .n(n_track), .sync(sync_track), .dco_en(en_track), .dcc_code(dcc_track), .dtc_code(dtc_track), .cmp_clk(cmp_clk_track),
     .det_rst(det_rst_track), .det_chop(chop_track), .locked(locked_track), .cal_fail(fail_track),
     .state(state_track)
   );
 
   hcg_cosim #(.TRACK_AT_RESET(1'b1)) wrapper (
     .din({divq_q, divq_i, cmp_q, in2, in1, q, rst_n, ref_clk}),
-    .dout(dout)
+    .dout(dout),
+    .dtc_out(dtc_out)
   );
 
   always #(PERIOD / 2) ref_clk = ~ref_clk;
@@ -67,21 +70,21 @@ module hcg_reset_tb;
   end
 
   // every output bit of the three instances, in one vector
-  logic [137:0] outputs;
+  logic [173:0] outputs;
   assign outputs = {read_search, fine_search, band_search, ilfd_search, n_search, sync_search, en_search,
                     dcc_search, cmp_clk_search, det_rst_search, chop_search, locked_search, fail_search,
-                    state_search,
+                    state_search, dtc_search,
                     read_track, fine_track, band_track, ilfd_track, n_track, sync_track, en_track,
                     dcc_track, cmp_clk_track, det_rst_track, chop_track, locked_track, fail_track,
-                    state_track, dout};
+                    state_track, dtc_track, dout, dtc_out};
 
-  logic [137:0] ever_unknown = '0;
+  logic [173:0] ever_unknown = '0;
   int samples = 0;
   int passed = 0;
   int failed = 0;
 
   task automatic sample();
-    for (int k = 0; k < 138; k++)
+    for (int k = 0; k < 174; k++)
       if (outputs[k] === 1'bx || outputs[k] === 1'bz) ever_unknown[k] = 1'b1;
     samples++;
   endtask
@@ -136,7 +139,7 @@ module hcg_reset_tb;
     check("outputs known after the second release", ever_unknown == '0);
 
     unknown_bits = 0;
-    for (int k = 0; k < 138; k++) unknown_bits += ever_unknown[k];
+    for (int k = 0; k < 174; k++) unknown_bits += ever_unknown[k];
     if (unknown_bits != 0) $display("unknown output bits: %b", ever_unknown);
     $display("reset_samples = %0d", samples);
     $display("reset_unknowns = %0d", unknown_bits);

@@ -53,7 +53,8 @@ module hcg_seq_harness #(
   hcg_pi pi (
     .ref_clk(ref_clk), .rst_n(rst_n), .run(pi_run), .load(pi_load), .load_band(pi_load_band),
     .load_fine(pi_load_fine), .adjust(pi_adjust), .adjust_fine(pi_adjust_fine), .kp(12'd179),
-    .ki(12'd4), .gear_enable(pi_gear_enable), .q(q), .reading(reading), .fine(fine), .band(band),
+    .ki(12'd4), .gear_enable(pi_gear_enable), .kp_cancel(18'sd0), .ki_cancel(18'sd0), .q(q),
+    .reading(reading), .fine(fine), .band(band),
     .stepping(pi_stepping), .sat_hi(pi_sat_hi), .sat_lo(pi_sat_lo), .gear(gear)
   );
 

@@ -1,6 +1,8 @@
 loop logic co-simulated through d_cosim, smoke test
 
 * run from the folder that holds hcg_cosim.so, built with KP = 4 and KI = 1 fine codes per step
+* the dither is on, so the fine codes carry the subtracted dither term. the
+* expected codes are those of hcg_cosim in Icarus on the same stimulus.
 
 * stimulus
 vref ref_a 0 pulse(0 1 1n 20p 20p 1.98n 4n)
@@ -18,12 +20,16 @@ abridge [ref_a rst_a low_a taplow_a tapmid_a taphigh_a]
 + [ref rst_n low taplow tapmid taphigh] tobits
 .model tobits adc_bridge(in_low=0.4 in_high=0.6 rise_delay=1p fall_delay=1p)
 
-* d_cosim takes the msb of each vector first: din[22] down to din[0], dout[31] down to dout[0]
+* d_cosim takes the msb of each vector first: din[22] down to din[0], then the
+* outputs in the order of vlnggen's outputs.h, dtc_out[15] down to dtc_out[0]
+* and dout[31] down to dout[0]
 acosim [low low low low low
 + taphigh taphigh taphigh taphigh taphigh taphigh tapmid tapmid
 + taplow taplow taplow taplow taplow taplow taplow taplow
 + rst_n ref]
-+ [lock chop detrst cmpclk dcc4 dcc3 dcc2 dcc1 dcc0 dco_en sync n3 n2 n1 n0
++ [spare5 spare4 spare3 spare2 spare1 spare0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ lock chop detrst cmpclk dcc4 dcc3 dcc2 dcc1 dcc0 dco_en sync n3 n2 n1 n0
 + ilfd3 ilfd2 ilfd1 ilfd0 band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0] logic
 .model logic d_cosim(simulation="./hcg_cosim.so" delay=10p)
@@ -33,6 +39,13 @@ abits [fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dco_en lock]
 + [f7 f6 f5 f4 f3 f2 f1 f0 dco_en_a lock_a] toanalog
 .model toanalog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1p t_fall=1p)
 bfine fine_a 0 v=128*v(f7)+64*v(f6)+32*v(f5)+16*v(f4)+8*v(f3)+4*v(f2)+2*v(f1)+v(f0)
+
+* dtc code lines with the edges the dtc's code inputs take
+acode [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 spare5 spare4 spare3 spare2 spare1 spare0]
++ [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 s5 s4 s3 s2 s1 s0] codeline
+.model codeline dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=20p t_fall=20p)
+bcode code_a 0 v=(512*v(c9)+256*v(c8)+128*v(c7)+64*v(c6)+32*v(c5)+16*v(c4)+8*v(c3)+4*v(c2)+2*v(c1)+v(c0))/0.7
+bspare spare_a 0 v=(32*v(s5)+16*v(s4)+8*v(s3)+4*v(s2)+2*v(s1)+v(s0))/0.7
 
 .control
 set num_threads=1
@@ -47,35 +60,64 @@ meas tran fine_next find v(fine_a) at=69.5n
 meas tran fine_falling find v(fine_a) at=73.5n
 meas tran fine_zero find v(fine_a) at=77.5n
 meas tran lock_flag find v(lock_a) at=77.5n
+meas tran code_reset find v(code_a) at=12n
+meas tran code_first find v(code_a) at=30n
+meas tran code_second find v(code_a) at=34n
+meas tran code_third find v(code_a) at=38n
+meas tran code_fourth find v(code_a) at=42n
+meas tran code_late find v(code_a) at=66n
+meas tran code_rise trig v(c0) val=0.07 rise=1 targ v(c0) val=0.63 rise=1
+meas tran spare_max max v(spare_a) from=0 to=80n
 
-* dco_en, fine codes at the sample points, lock flag
+* dco_en, fine codes at the sample points, lock flag, dtc codes of the first
+* dithered edges, the code line's 10-90 % edge under 30 ps, and the spare bits
 * a measure that found nothing leaves -1, which fails
-let expected = vector(9)
-let measured = vector(9) * 0 - 1
+let expected = vector(17)
+let measured = vector(17) * 0 - 1
 let expected[0] = 0
 let measured[0] = dco_en_reset
 let expected[1] = 1
 let measured[1] = dco_en_run
-let expected[2] = 128
+let expected[2] = 125
 let measured[2] = fine_start
-let expected[3] = 128
+let expected[3] = 129
 let measured[3] = fine_edge
 let expected[4] = 118
 let measured[4] = fine_step
-let expected[5] = 116
+let expected[5] = 119
 let measured[5] = fine_next
-let expected[6] = 164
+let expected[6] = 168
 let measured[6] = fine_falling
-let expected[7] = 132
+let expected[7] = 133
 let measured[7] = fine_zero
 let expected[8] = 0
 let measured[8] = lock_flag
+let expected[9] = 211
+let measured[9] = code_reset
+let expected[10] = 210
+let measured[10] = code_first
+let expected[11] = 212
+let measured[11] = code_second
+let expected[12] = 215
+let measured[12] = code_third
+let expected[13] = 209
+let measured[13] = code_fourth
+let expected[14] = 217
+let measured[14] = code_late
+let edge_short = 0
+if code_rise < 30e-12
+  let edge_short = 1
+end
+let expected[15] = 1
+let measured[15] = edge_short
+let expected[16] = 0
+let measured[16] = spare_max
 
-set names = ( dco_en_reset dco_en_run fine_start fine_edge fine_step fine_next fine_falling fine_zero lock_flag )
+set names = ( dco_en_reset dco_en_run fine_start fine_edge fine_step fine_next fine_falling fine_zero lock_flag code_reset code_first code_second code_third code_fourth code_late code_edge_under_30ps spare_max )
 let passed = 0
 let failed = 0
 let k = 0
-while k < 9
+while k < 17
   let got = measured[k]
   let want = expected[k]
   let slot = k + 1

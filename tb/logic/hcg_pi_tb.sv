@@ -15,6 +15,8 @@ module hcg_pi_tb;
   logic [7:0] load_fine = 8'd128;
   logic adjust = 1'b0;
   logic signed [15:0] adjust_fine = '0;
+  logic signed [17:0] kp_cancel = '0;
+  logic signed [17:0] ki_cancel = '0;
   logic [15:0] q = 16'h00ff;
   logic signed [4:0] reading;
   logic [7:0] fine;
@@ -36,6 +38,8 @@ module hcg_pi_tb;
     .kp(12'd512),
     .ki(12'd64),
     .gear_enable(gear_enable),
+    .kp_cancel(kp_cancel),
+    .ki_cancel(ki_cancel),
     .q(q),
     .reading(reading),
     .fine(fine),
@@ -253,6 +257,38 @@ module hcg_pi_tb;
     clip_run(4, 16'h0000);
     check("gear again after the hold", gears == 1);
     gear_enable = 1'b0;
+
+    // subtracted dither term
+    // at the set point a cancel of 3 codes on the integrator and 10 on the
+    // proportional path moves fine by 13 on the next edge, then the integrator
+    // by 3 a cycle. a cancel equal to the gains times a reading of +2 leaves
+    // fine where it was.
+    restart();
+    repeat (2) launch(16'h00ff);
+    ki_cancel = 18'sd768;
+    kp_cancel = 18'sd2560;
+    check("cancel waits for the next rising edge", fine == 128);
+    launch(16'h00ff);
+    check("cancel moves fine by both terms", fine == 141);
+    launch(16'h00ff);
+    check("integrator takes the ki term every cycle", fine == 144);
+    ki_cancel = '0;
+    kp_cancel = '0;
+    launch(16'h00ff);
+    check("proportional term gone with its cancel", fine == 134);
+    launch(16'h03ff);
+    ki_cancel = 18'sd128;
+    kp_cancel = 18'sd1024;
+    repeat (4) launch(16'h03ff);
+    check("a cancel equal to the gains times the reading holds fine", fine == 134);
+    hold = 1'b1;
+    ki_cancel = 18'sd768;
+    kp_cancel = 18'sd2560;
+    repeat (3) launch(16'h00ff);
+    check("no cancel while held", fine == 134);
+    hold = 1'b0;
+    ki_cancel = 18'sd0;
+    kp_cancel = 18'sd0;
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

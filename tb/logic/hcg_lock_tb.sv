@@ -14,6 +14,7 @@ module hcg_lock_tb;
 
   logic [22:0] din;
   logic [31:0] dout;
+  logic [15:0] dtc_out;
 
   int passed = 0;
   int failed = 0;
@@ -28,7 +29,7 @@ module hcg_lock_tb;
     .count(count)
   );
 
-  hcg_cosim #(.TRACK_AT_RESET(1'b1)) wrapper (.din(din), .dout(dout));
+  hcg_cosim #(.TRACK_AT_RESET(1'b1)) wrapper (.din(din), .dout(dout), .dtc_out(dtc_out));
 
   always #(PERIOD / 2) ref_clk = ~ref_clk;
 
@@ -114,7 +115,7 @@ module hcg_lock_tb;
     in1 = 1'b0;
     in2 = 1'b1;
     #LAUNCH;
-    check("wrapper outputs known in reset", !$isunknown(dout));
+    check("wrapper outputs known in reset", !$isunknown(dout) && !$isunknown(dtc_out));
     check("dco_en low in reset", dout[22] == 1'b0);
     repeat (3) @(posedge ref_clk);
     #LAUNCH rst_n = 1'b1;
@@ -122,13 +123,16 @@ module hcg_lock_tb;
     check("reset held for the first rising edge", dout[22] == 1'b0);
     settle();
     check("dco_en high on the second rising edge", dout[22] == 1'b1);
-    check("wrapper outputs known after reset", !$isunknown(dout));
+    check("wrapper outputs known after reset", !$isunknown(dout) && !$isunknown(dtc_out));
+    check("dtc code at base plus g / 2 with the spare bits low", dtc_out == 16'd211);
     check("held outputs at their presets",
           dout[30:8] == {1'b0, 1'b1, 1'b0, 5'd16, 1'b1, 1'b0, 4'd15, 4'd8, 5'd16});
     check("fine at its preset", dout[7:0] == 8'd128);
     check("no lock flag after reset", dout[31] == 1'b0);
     cycles(40, 1'b1, 1'b1);
     check("wrapper lock flag", dout[31] == 1'b1);
+    check("dithered dtc code within 8 codes of 211", dtc_out[15:10] == '0 && dtc_out[9:0] >= 10'd203 &&
+                                                     dtc_out[9:0] <= 10'd218);
     if ($isunknown(dout)) $display("  dout %b", dout);
 
     $display("%0d passed, %0d failed", passed, failed);
