@@ -53,10 +53,11 @@ set rise_codes [get_ports {fine[*] band[*] ilfd_code[*] n[*] sync dco_en}]
 set_output_delay -clock ref_clk -max [expr {$period - 500}] $rise_codes
 set_output_delay -clock ref_clk -min 0 $rise_codes
 
-# dcc code, detector reset and chop move on the falling edge
+# dcc code, dtc code, detector reset and chop move on the falling edge
 # They are launched at 2000 ps and must settle by 2500 ps, which leaves the detector most
-# of the low phase before the comparator clocks on the next rising edge.
-set fall_codes [get_ports {dcc_code[*] det_rst det_chop}]
+# of the low phase before the comparator clocks on the next rising edge, and the DTC's code
+# in place long before the next edge of ref enters it.
+set fall_codes [get_ports {dcc_code[*] dtc_code[*] det_rst det_chop}]
 set_output_delay -clock ref_clk -max [expr {$period / 2 - 500}] $fall_codes
 set_output_delay -clock ref_clk -min 0 $fall_codes
 
@@ -78,3 +79,4 @@ set_load 7 [get_ports {band[1]}]
 set_load 5 [get_ports {band[0]}]
 set_load 24 [get_ports dco_en]
 set_load 5 [get_ports {dcc_code[*]}]
+set_load 5 [get_ports {dtc_code[*]}]

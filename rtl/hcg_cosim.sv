@@ -20,7 +20,8 @@ module hcg_cosim #(
   parameter int DTC_BASE = 32,
   parameter int G_AT_16 = 91429,
   parameter int RATIO_RESET = 7316,
-  parameter int RATIO_SHIFT = 16
+  parameter int RATIO_SHIFT = 14,
+  parameter int DITHER_STEP = 9
 ) (
   input  logic [22:0] din,
   output logic [31:0] dout,
@@ -53,7 +54,8 @@ module hcg_cosim #(
     .DTC_BASE(DTC_BASE),
     .G_AT_16(G_AT_16),
     .RATIO_RESET(RATIO_RESET),
-    .RATIO_SHIFT(RATIO_SHIFT)
+    .RATIO_SHIFT(RATIO_SHIFT),
+    .DITHER_STEP(DITHER_STEP)
   ) ctrl (
     .ref_clk(din[0]),
     .rst_n(din[1]),

@@ -20,7 +20,8 @@ module hcg_ctrl #(
   parameter int DTC_BASE = 32,
   parameter int G_AT_16 = 91429,
   parameter int RATIO_RESET = 7316,
-  parameter int RATIO_SHIFT = 16
+  parameter int RATIO_SHIFT = 14,
+  parameter int DITHER_STEP = 9
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -202,7 +203,8 @@ module hcg_ctrl #(
     .G_AT_16(G_AT_16),
     .N2_RESET(N2_RESET),
     .RATIO_RESET(RATIO_RESET),
-    .RATIO_SHIFT(RATIO_SHIFT)
+    .RATIO_SHIFT(RATIO_SHIFT),
+    .DITHER_STEP(DITHER_STEP)
   ) dtc (
     .ref_clk(ref_clk),
     .rst_n(rst_sync_n),

@@ -5,7 +5,8 @@ module hcg_dtc #(
   parameter int G_AT_16 = 91429,
   parameter int N2_RESET = 16,
   parameter int RATIO_RESET = 7316,
-  parameter int RATIO_SHIFT = 16
+  parameter int RATIO_SHIFT = 14,
+  parameter int DITHER_STEP = 9
 ) (
   input  logic               ref_clk,
   input  logic               rst_n,
@@ -24,40 +25,52 @@ module hcg_dtc #(
 );
 
   // r is held with RATIO_FRAC fractional bits so that the smallest update, one
-  // 2^-8 step of the reading times a half code of the dither, still moves it
-  localparam int RATIO_FRAC = RATIO_SHIFT + 9;
+  // 2^-8 step of the reading, still moves it
+  localparam int RATIO_FRAC = RATIO_SHIFT + 8;
   localparam logic [RATIO_FRAC-1:0] RATIO_MAX = '1;
 
   logic [30:0] lfsr;
-  logic [3:0] fresh;
-  logic signed [3:0] dither_ahead, dither_next, dither_now;
+  logic [10:0] fresh;
+  logic [4:0] step_part;
+  logic signed [5:0] dither_ahead, dither_next;
+  logic half_ahead, half_next, half_now;
   logic [17:0] period, period_at;
   logic [9:0] half_code;
   logic signed [9:0] rounding;
-  logic signed [13:0] offset_ahead;
-  logic signed [29:0] subtract_product;
-  logic signed [12:0] subtract_next, subtract_now;
-  logic signed [24:0] kp_product, ki_product;
+  logic signed [14:0] offset_ahead;
+  logic signed [31:0] subtract_product;
+  logic signed [13:0] subtract_next, subtract_now;
+  logic signed [25:0] kp_product, ki_product;
   logic signed [11:0] code_sum;
   logic [RATIO_FRAC-1:0] ratio_acc;
   logic signed [4:0] sample_reading;
-  logic signed [12:0] sample_subtract;
-  logic signed [3:0] sample_dither;
+  logic signed [13:0] sample_subtract;
+  logic sample_half;
   logic sample_valid;
-  logic signed [13:0] subtracted;
-  logic signed [4:0] centred;
+  logic signed [14:0] subtracted;
   logic signed [18:0] step;
   logic signed [RATIO_FRAC+1:0] ratio_sum;
 
   // lfsr
-  // x^31 + x^28 + 1 stepped four times a cycle. 2^31 - 1 is prime, so the four
-  // steps keep the full period, and the feedback lag of 28 leaves the four new
-  // bits independent of one another.
-  assign fresh = {lfsr[30] ^ lfsr[27], lfsr[29] ^ lfsr[26], lfsr[28] ^ lfsr[25], lfsr[27] ^ lfsr[24]};
+  // x^31 + x^28 + 1 stepped eleven times a cycle. 2^31 - 1 is prime, so the
+  // steps keep the full period, and the feedback lag of 28 leaves the eleven
+  // new bits independent of one another.
+  always_comb
+    for (int j = 0; j < 11; j++) fresh[10 - j] = lfsr[30 - j] ^ lfsr[27 - j];
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) lfsr <= 31'h2a5f_0c3d;
-    else        lfsr <= {lfsr[26:0], fresh};
+    else        lfsr <= {lfsr[19:0], fresh};
+
+  // dither
+  // the dither is uniform over two tdc steps of DITHER_STEP codes each, drawn
+  // as a half (one bit) and a place inside the half (uniform over one step).
+  // averaged over the place, the tdc reading is a straight line in the half
+  // with the ratio as its slope whatever the phase error, so r learns from the
+  // half alone. learned from the whole dither, r settled 9 % high, because
+  // the loop holds the phase error inside a fraction of a step. ten bits scaled
+  // to the step give each place 113 or 114 chances in 1024.
+  assign step_part = 5'((15'(fresh[9:0]) * 15'(DITHER_STEP)) >> 10);
 
   // ilfd period in dtc codes, 2^-8
   function automatic logic [8:0] scale_of(input logic [4:0] ratio_n2);
@@ -95,38 +108,42 @@ module hcg_dtc #(
     if (!rst_n) begin
       dither_ahead <= '0;
       dither_next <= '0;
-      dither_now <= '0;
+      half_ahead <= 1'b0;
+      half_next <= 1'b0;
+      half_now <= 1'b0;
     end else begin
-      dither_ahead <= dither_on ? $signed(fresh) : 4'sd0;
+      dither_ahead <= dither_on ? (fresh[10] ? 6'(step_part) : 6'(step_part) - 6'(DITHER_STEP)) : 6'sd0;
       dither_next <= dither_ahead;
-      dither_now <= dither_next;
+      half_ahead <= fresh[10];
+      half_next <= half_ahead;
+      half_now <= half_next;
     end
 
   // r (d + e) in 2^-8 tdc steps
-  assign offset_ahead = (14'(dither_ahead) <<< 9) + 14'(rounding);
-  assign subtract_product = $signed({1'b0, ratio_acc[RATIO_FRAC-1 -: 16]}) * 30'(offset_ahead);
+  assign offset_ahead = (15'(dither_ahead) <<< 9) + 15'(rounding);
+  assign subtract_product = $signed({1'b0, ratio_acc[RATIO_FRAC-1 -: 16]}) * 32'(offset_ahead);
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       subtract_next <= '0;
       subtract_now <= '0;
     end else begin
-      subtract_next <= 13'((subtract_product + 30'sd65536) >>> 17);
+      subtract_next <= 14'((subtract_product + 32'sd65536) >>> 17);
       subtract_now <= subtract_next;
     end
 
   // gains times the subtracted term, in 2^-8 fine codes, for the reading of
   // this edge
-  assign kp_product = $signed({1'b0, kp}) * 25'(subtract_next);
-  assign ki_product = $signed({1'b0, ki}) * 25'(subtract_next);
+  assign kp_product = $signed({1'b0, kp}) * 26'(subtract_next);
+  assign ki_product = $signed({1'b0, ki}) * 26'(subtract_next);
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       kp_cancel <= '0;
       ki_cancel <= '0;
     end else begin
-      kp_cancel <= 18'((kp_product + 25'sd128) >>> 8);
-      ki_cancel <= 18'((ki_product + 25'sd128) >>> 8);
+      kp_cancel <= 18'((kp_product + 26'sd128) >>> 8);
+      ki_cancel <= 18'((ki_product + 26'sd128) >>> 8);
     end
 
   // dtc code
@@ -142,25 +159,24 @@ module hcg_dtc #(
 
   // ratio update
   // the reading of edge k arrives on the falling edge and is paired here with
-  // that edge's dither and subtracted term. clipped readings and cycles
-  // without the filter running leave r alone. the update uses 2d + 1, which
-  // has no mean, so a mean left in the reading does not move r.
+  // that edge's half and subtracted term. r moves by 2^-RATIO_SHIFT of the
+  // subtracted reading, up in the upper half and down in the lower. clipped
+  // readings and cycles without the filter running leave r alone.
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       sample_reading <= '0;
       sample_subtract <= '0;
-      sample_dither <= '0;
+      sample_half <= 1'b0;
       sample_valid <= 1'b0;
     end else begin
       sample_reading <= reading;
       sample_subtract <= subtract_now;
-      sample_dither <= dither_now;
+      sample_half <= half_now;
       sample_valid <= run && dither_on && reading != 5'sd8 && reading != -5'sd8;
     end
 
-  assign subtracted = (14'(sample_reading) <<< 8) - 14'(sample_subtract);
-  assign centred = (5'(sample_dither) <<< 1) + 5'sd1;
-  assign step = 19'(subtracted) * 19'(centred);
+  assign subtracted = (15'(sample_reading) <<< 8) - 15'(sample_subtract);
+  assign step = sample_half ? 19'(subtracted) : -19'(subtracted);
   assign ratio_sum = $signed({2'b00, ratio_acc}) + (RATIO_FRAC+2)'(step);
 
   always_ff @(posedge ref_clk or negedge rst_n)

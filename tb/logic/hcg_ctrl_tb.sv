@@ -4,7 +4,6 @@ module hcg_ctrl_tb;
 
   localparam real PERIOD = 4000.0;
   localparam real TAP = 6.4;
-  localparam real SET_POINT = 8.5 * TAP;
   localparam real WINDOW = 20.0;
   localparam real DIV_DELAY = 50.0;
   localparam real JITTER = 1.5;
@@ -12,6 +11,19 @@ module hcg_ctrl_tb;
   localparam real CYCLE_US = 0.004;
   localparam real SLOW_SCALE = 0.745;
   localparam real FAST_SCALE = 1.19;
+
+  // DTC in the reference path: ref_d = ref + DTC_DELAY + code DTC_LSB. the LSB
+  // keeps the ratio of 0.7 ps to the TDC's 6.27 ps on the model's tap, and the
+  // tap and the LSB scale together by the TDC's step at ss and ff over tt (8.02
+  // and 5.33 ps over 6.27 ps).
+  localparam real DTC_DELAY = 40.0;
+  localparam real DTC_LSB = 0.7 * TAP / 6.27;
+  localparam real RATIO_TRUE = DTC_LSB / TAP;
+  localparam real SLOW_TDC_SCALE = 8.02 / 6.27;
+  localparam real FAST_TDC_SCALE = 5.33 / 6.27;
+  localparam int RATIO_CYCLES = 16000;
+  localparam int RATIO_NOISE_CYCLES = 32000;
+  localparam int SPAN_CYCLES = 40000;
 
   // DCO: f = A / (B - x) GHz, x = band W + fine, 4.1 to 11.1 GHz at tt
   localparam real DCO_A = 37940.0;
@@ -59,12 +71,13 @@ module hcg_ctrl_tb;
   always #(PERIOD / 2) ref_clk = ~ref_clk;
 
   // model settings, set by each case
-  real corner_scale, dco_scale, dco_offset, drift_per_cycle, ilfd_shift, release_phase, release_kick;
+  real tdc_scale, corner_scale, dco_scale, dco_offset, drift_per_cycle, ilfd_shift, release_phase, release_kick;
   int band_step_model, duty_at_zero, duty_step, comparator_offset;
   bit force_third, kick_armed, half_period_start, ilfd_drifts;
 
   // model state
-  real phase, f_dco, f0, f_div, rho;
+  real phase, f_dco, f0, f_div, rho, dtc_delay, phase_error;
+  int edge_dither, previous_dither;
   int ratio, div_edges, seed, cycle;
   bit div_held;
 
@@ -119,30 +132,36 @@ module hcg_ctrl_tb;
 
   // behavioural DCO, ILFD, divider, TDC and lock window, one reference cycle at a time
   always @(posedge ref_clk) begin
-    real since, error, delay, next_phase, period_div, x;
+    real since, error, delay, next_phase, period_div, x, tap;
     logic [15:0] taps;
     int first, last;
 
     #1;
     cycle++;
 
-    // TDC and window sample of this edge, launched after it
+    // TDC and window sample of this edge at ref_d, launched after it. the code
+    // in place now was registered on the last falling edge for this edge.
+    tap = TAP * tdc_scale;
+    dtc_delay = DTC_DELAY + dtc_code * DTC_LSB * tdc_scale;
+    previous_dither = edge_dither;
+    edge_dither = int'(dtc_code) - (dut.DTC_BASE + int'(dut.dtc.half_code));
     if (div_held || f_div <= 0.0) begin
       taps = 16'h0000;
-      in1 <= #(LAUNCH) 1'b0;
-      in2 <= #(LAUNCH) 1'b0;
+      in1 <= #(LAUNCH + dtc_delay) 1'b0;
+      in2 <= #(LAUNCH + dtc_delay) 1'b0;
     end else begin
       period_div = 1.0 / f_div;
-      since = (phase - $floor(phase)) * period_div + JITTER * ($random(seed) % 1000) / 1000.0;
+      since = (phase - $floor(phase)) * period_div + dtc_delay + JITTER * ($random(seed) % 1000) / 1000.0;
       for (int k = 0; k < 16; k++) begin
-        x = since - (k + 1) * TAP;
+        x = since - (k + 1) * tap;
         taps[k] = x - period_div * $floor(x / period_div) < period_div / 2.0;
       end
-      error = wrap(since - SET_POINT, period_div);
-      in1 <= #(LAUNCH) (error < WINDOW && error > -WINDOW);
-      in2 <= #(LAUNCH) (error < 2.0 * WINDOW && error > -2.0 * WINDOW);
+      error = wrap(since - 8.5 * tap, period_div);
+      phase_error = error;
+      in1 <= #(LAUNCH + dtc_delay) (error < WINDOW && error > -WINDOW);
+      in2 <= #(LAUNCH + dtc_delay) (error < 2.0 * WINDOW && error > -2.0 * WINDOW);
     end
-    q <= #(LAUNCH) taps;
+    q <= #(LAUNCH + dtc_delay) taps;
 
     // oscillators at this cycle's codes
     dco_offset = dco_offset + drift_per_cycle;
@@ -254,6 +273,91 @@ module hcg_ctrl_tb;
     last_locked = locked;
   end
 
+  // dither statistics while collect is set and the sequencer tracks. the raw
+  // reading and the subtracted one of edge k are read on rising edge k + 1 and
+  // paired with the dither that the model saw in edge k's code.
+  bit collect;
+  int collected, window_misses;
+  real max_phase_error, cancel_error_max, ratio_sum, ratio_square_sum;
+  real sum_d, sum_dd, sum_raw, sum_raw_raw, sum_raw_d, sum_sub, sum_sub_sub, sum_sub_d;
+  real sum_h, sum_raw_h, sum_sub_h;
+
+  always @(posedge ref_clk) begin
+    real raw, subtracted, ratio_now, rounding, expected;
+    #3;
+    if (collect && state == STATE_TRACK) begin
+      collected++;
+      raw = dut.pi.reading;
+      subtracted = dut.dtc.subtracted / 256.0;
+      sum_d += previous_dither;
+      sum_dd += previous_dither * previous_dither;
+      sum_raw += raw;
+      sum_raw_raw += raw * raw;
+      sum_raw_d += raw * previous_dither;
+      sum_sub += subtracted;
+      sum_sub_sub += subtracted * subtracted;
+      sum_sub_d += subtracted * previous_dither;
+      sum_h += previous_dither >= 0 ? 1.0 : -1.0;
+      sum_raw_h += previous_dither >= 0 ? raw : -raw;
+      sum_sub_h += previous_dither >= 0 ? subtracted : -subtracted;
+      if (phase_error > max_phase_error) max_phase_error = phase_error;
+      if (-phase_error > max_phase_error) max_phase_error = -phase_error;
+      if (phase_error >= WINDOW || phase_error <= -WINDOW) window_misses++;
+      ratio_now = dut.dtc.ratio / 65536.0;
+      ratio_sum += ratio_now;
+      ratio_square_sum += ratio_now * ratio_now;
+      // the gain products of this edge against kp r (d + e), in 2^-8 fine codes
+      rounding = dut.dtc.half_code - dut.dtc.period / 512.0;
+      expected = dut.kp * ratio_now * (edge_dither + rounding);
+      if (expected - dut.dtc.kp_cancel > cancel_error_max) cancel_error_max = expected - dut.dtc.kp_cancel;
+      if (dut.dtc.kp_cancel - expected > cancel_error_max) cancel_error_max = dut.dtc.kp_cancel - expected;
+      expected = dut.ki * ratio_now * (edge_dither + rounding);
+      if (expected - dut.dtc.ki_cancel > cancel_error_max) cancel_error_max = expected - dut.dtc.ki_cancel;
+      if (dut.dtc.ki_cancel - expected > cancel_error_max) cancel_error_max = dut.dtc.ki_cancel - expected;
+    end
+  end
+
+  task automatic dither_run(input int stretch);
+    collected = 0;
+    window_misses = 0;
+    max_phase_error = 0.0;
+    cancel_error_max = 0.0;
+    ratio_sum = 0.0;
+    ratio_square_sum = 0.0;
+    sum_d = 0.0;
+    sum_dd = 0.0;
+    sum_raw = 0.0;
+    sum_raw_raw = 0.0;
+    sum_raw_d = 0.0;
+    sum_sub = 0.0;
+    sum_sub_sub = 0.0;
+    sum_sub_d = 0.0;
+    sum_h = 0.0;
+    sum_raw_h = 0.0;
+    sum_sub_h = 0.0;
+    @(negedge ref_clk);
+    collect = 1'b1;
+    repeat (stretch) @(posedge ref_clk);
+    #4 collect = 1'b0;
+  endtask
+
+  // correlation of a reading with the dither d, or with its half (+1 for d at
+  // or above zero, -1 below) when half is set
+  function automatic real correlation(input real sum_x, input real sum_xx, input real sum_xd, input bit half);
+    real n, cov, var_x, var_d;
+    n = collected;
+    if (half) begin
+      cov = sum_xd / n - sum_x / n * sum_h / n;
+      var_d = 1.0 - sum_h / n * sum_h / n;
+    end else begin
+      cov = sum_xd / n - sum_x / n * sum_d / n;
+      var_d = sum_dd / n - sum_d / n * sum_d / n;
+    end
+    var_x = sum_xx / n - sum_x / n * sum_x / n;
+    if (n < 1.0 || var_x <= 0.0 || var_d <= 0.0) return 1.0;
+    return cov / $sqrt(var_x * var_d);
+  endfunction
+
   function automatic bit listed(input string name);
     foreach (listed_misses[i])
       if (listed_misses[i] == name) return 1'b1;
@@ -323,6 +427,7 @@ module hcg_ctrl_tb;
   // power-up at tt with the model's own map, then N2 written
   task automatic power_up(input int n2, input int map_offset);
     rst_n = 1'b0;
+    tdc_scale = 1.0;
     corner_scale = 1.0;
     dco_scale = 1.0;
     dco_offset = 0.0;
@@ -641,6 +746,7 @@ module hcg_ctrl_tb;
           name = $sformatf("%s, map error %0d, N2 = %0d", corner == 0 ? "ss" : "ff", map_error, n2);
           power_up(n2, 0);
           corner_scale = corner == 0 ? SLOW_SCALE : FAST_SCALE;
+          tdc_scale = corner == 0 ? SLOW_TDC_SCALE : FAST_TDC_SCALE;
           ilfd_shift = (map_error - MAP_TRUE) / 2.0;
           wait_lock(20000, cycles);
           report_lock(name, cycles);
@@ -660,6 +766,7 @@ module hcg_ctrl_tb;
       name = $sformatf("ff, map error 3, N2 = %0d", n2);
       power_up(n2, 0);
       corner_scale = FAST_SCALE;
+      tdc_scale = FAST_TDC_SCALE;
       ilfd_shift = 1.0;
       wait_lock(20000, cycles);
       report_lock(name, cycles);
@@ -675,6 +782,7 @@ module hcg_ctrl_tb;
     name = "divide-by-3 false lock at ff, N2 = 10";
     power_up(10, MAP_TRUE + 3);
     corner_scale = FAST_SCALE;
+    tdc_scale = FAST_TDC_SCALE;
     ilfd_shift = 1.5;
     fork
       begin
@@ -717,6 +825,7 @@ module hcg_ctrl_tb;
     name = "early stop margin at ff, N2 = 14, map error -1";
     power_up(14, 0);
     corner_scale = FAST_SCALE;
+    tdc_scale = FAST_TDC_SCALE;
     ilfd_shift = -1.0;
     wait_lock(20000, cycles);
     report_lock(name, cycles);
@@ -806,6 +915,121 @@ module hcg_ctrl_tb;
       check({name, ": duty within half a step"}, duty(int'(dcc_code)) - 50000 <= duty_step / 2 &&
                                                  50000 - duty(int'(dcc_code)) <= duty_step / 2);
       $display("  %s: code %0d, duty %.2f %%", name, dcc_code, duty(int'(dcc_code)) / 1000.0);
+    end
+
+    // ratio update from 30 % off either way at tt, N2 = 16. the second run goes
+    // on to the ratio's own noise, the correlation of the readings with the
+    // dither and the dither register.
+    for (int side = 0; side < 2; side++) begin
+      real start_ratio, ratio_now, ratio_mean, ratio_rms, raw_correlation, sub_correlation;
+      real raw_half, sub_half, settled;
+      int within_cycle, codes_off, code_changes;
+      logic [15:0] ratio_before;
+      name = side == 0 ? "ratio from 30 % high, N2 = 16" : "ratio from 30 % low, N2 = 16";
+      cold_start(name, 16, MAP_TRUE, cycles);
+      if (cycles > 0) begin
+        start_ratio = RATIO_TRUE * (side == 0 ? 1.3 : 0.7);
+        write_register(4'hD, 16'($rtoi(start_ratio * 65536.0 + 0.5)));
+        check({name, ": ratio written"}, dut.dtc.ratio > 16'($rtoi(start_ratio * 0.99 * 65536.0)) &&
+                                           dut.dtc.ratio < 16'($rtoi(start_ratio * 1.01 * 65536.0)));
+        // judged on the mean of the last 1,024 cycles, because r's own noise
+        // is a third of the 2 % on a single cycle
+        within_cycle = -1;
+        settled = 0.0;
+        for (int k = 0; k < RATIO_CYCLES; k++) begin
+          @(posedge ref_clk);
+          #3;
+          ratio_now = dut.dtc.ratio / 65536.0;
+          if (within_cycle < 0 && ratio_now < 1.02 * RATIO_TRUE && ratio_now > 0.98 * RATIO_TRUE) within_cycle = k;
+          if (k >= RATIO_CYCLES - 1024) settled += ratio_now / 1024.0;
+        end
+        check({name, $sformatf(": within 2 %% after %0d cycles", RATIO_CYCLES)},
+              settled < 1.02 * RATIO_TRUE && settled > 0.98 * RATIO_TRUE);
+        $display("  %s: %.4f to %.4f against %.4f, first within 2 %% after %0d cycles", name, start_ratio, settled,
+                 RATIO_TRUE, within_cycle);
+        if (side == 1) begin
+          dither_run(RATIO_NOISE_CYCLES);
+          ratio_mean = ratio_sum / collected;
+          ratio_rms = $sqrt(ratio_square_sum / collected - ratio_mean * ratio_mean);
+          raw_correlation = correlation(sum_raw, sum_raw_raw, sum_raw_d, 1'b0);
+          sub_correlation = correlation(sum_sub, sum_sub_sub, sum_sub_d, 1'b0);
+          raw_half = correlation(sum_raw, sum_raw_raw, sum_raw_h, 1'b1);
+          sub_half = correlation(sum_sub, sum_sub_sub, sum_sub_h, 1'b1);
+          check({name, ": every cycle tracked"}, collected == RATIO_NOISE_CYCLES);
+          check({name, ": ratio's mean within 2 %"}, ratio_mean < 1.02 * RATIO_TRUE && ratio_mean > 0.98 * RATIO_TRUE);
+          check({name, ": ratio's own noise at most 1 % rms"}, ratio_rms <= 0.01 * ratio_mean);
+          check({name, ": raw reading follows the dither"}, raw_correlation > 0.5);
+          // what stays of d in the subtracted reading is the tdc's own rounding,
+          // which follows d because the loop holds the phase error inside a
+          // fraction of a step. its part along the half, the part that r
+          // removes, must vanish.
+          check({name, ": subtracted reading carries no dither"},
+                sub_correlation < 0.25 * raw_correlation && sub_correlation > -0.25 * raw_correlation);
+          check({name, ": subtracted reading carries nothing of the dither's half"},
+                sub_half < 0.05 * raw_half && sub_half > -0.05 * raw_half);
+          check({name, ": gain products are kp and ki times r (d + e)"}, cancel_error_max <= 2.0);
+          $display("  %s: ratio %.5f mean, %.2f %% rms over %0d cycles", name, ratio_mean,
+                   100.0 * ratio_rms / ratio_mean, collected);
+          $display("  %s: correlation with d %.3f raw, %.4f subtracted, with its half %.3f raw, %.4f subtracted",
+                   name, raw_correlation, sub_correlation, raw_half, sub_half);
+          $display("  %s: gain products within %.2f of 2^-8 fine codes, phase error at ref_d at most %.1f ps",
+                   name, cancel_error_max, max_phase_error);
+
+          // the dither register: off holds the code at the base plus g / 2
+          // and freezes the ratio, on brings the dither back
+          name = "dither register, N2 = 16";
+          write_register(4'h7, 16'd0);
+          read_register(4'h7, word);
+          check({name, ": reads off"}, word == 16'd0);
+          repeat (4) @(posedge ref_clk);
+          ratio_before = dut.dtc.ratio;
+          codes_off = 0;
+          repeat (1000) begin
+            @(posedge ref_clk);
+            #3;
+            if (dtc_code != 10'(dut.DTC_BASE + 179)) codes_off++;
+          end
+          check({name, ": off holds the code at the base plus g / 2"}, codes_off == 0);
+          check({name, ": off freezes the ratio"}, dut.dtc.ratio == ratio_before);
+          write_register(4'h7, 16'd1);
+          read_register(4'h7, word);
+          check({name, ": reads on"}, word == 16'd1);
+          code_changes = 0;
+          repeat (64) begin
+            @(posedge ref_clk);
+            #3;
+            if (dtc_code != 10'(dut.DTC_BASE + 179)) code_changes++;
+          end
+          check({name, ": on dithers the code again"}, code_changes > 32);
+          read_register(4'hD, word);
+          check({name, ": ratio reads back"}, word == dut.dtc.ratio);
+        end
+        check({name, ": lock never lost"}, losses == 0 && resets == 0);
+      end
+    end
+
+    // the dither's span and the loop's jitter inside dT at the slow and fast
+    // scales, lock held through a long run
+    for (int corner = 0; corner < 2; corner++) begin
+      int n2;
+      n2 = corner == 0 ? 16 : 10;
+      name = $sformatf("dither span at %s, N2 = %0d", corner == 0 ? "ss" : "ff", n2);
+      power_up(n2, 0);
+      corner_scale = corner == 0 ? SLOW_SCALE : FAST_SCALE;
+      tdc_scale = corner == 0 ? SLOW_TDC_SCALE : FAST_TDC_SCALE;
+      ilfd_shift = -MAP_TRUE / 2.0;
+      wait_lock(20000, cycles);
+      report_lock(name, cycles);
+      check({name, ": locked"}, cycles > 0);
+      if (cycles > 0) begin
+        dither_run(SPAN_CYCLES);
+        check({name, ": lock held"}, losses == 0 && resets == 0 && collected == SPAN_CYCLES);
+        check({name, ": phase error at ref_d inside dT on every cycle"}, window_misses == 0);
+        check({name, ": ratio within 2 %"}, dut.dtc.ratio / 65536.0 < 1.02 * RATIO_TRUE &&
+                                             dut.dtc.ratio / 65536.0 > 0.98 * RATIO_TRUE);
+        $display("  %s: dither span %.1f ps, phase error at ref_d at most %.1f ps against dT %.0f ps, %0d misses",
+                 name, 2 * (dut.DITHER_STEP - 1) * DTC_LSB * tdc_scale, max_phase_error, WINDOW, window_misses);
+      end
     end
 
     // register block
