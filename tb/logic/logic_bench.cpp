@@ -12,8 +12,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::vector<std::string> sources = {"hcg_ctrl", "hcg_seq", "hcg_fd",   "hcg_sar",  "hcg_pi",
-                                          "hcg_lock", "hcg_regs", "hcg_dcc", "hcg_cosim"};
+const std::vector<std::string> sources = {"hcg_ctrl", "hcg_seq",  "hcg_fd",  "hcg_sar", "hcg_pi",
+                                          "hcg_lock", "hcg_regs", "hcg_dcc", "hcg_dtc", "hcg_cosim"};
 const std::vector<std::string> benches = {"hcg_ctrl_tb", "hcg_reset_tb"};
 
 }
