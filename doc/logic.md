@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic is one synthesisable block, `hcg_ctrl`, clocked by ref (250 MHz) alone. It calibrates the ILFD by a 4-bit SAR search driven by a digital quadricorrelator frequency detector, relocks the loop after each bit, and then tracks with a PI filter on the TDC, stepping the DCO's coarse band when the integrator saturates. It also detects lock and loss of lock, runs the duty-cycle corrector's search once the loop is locked, and holds a small register block. The C++ loop model and the logic bench both run `hcg_ctrl` itself, and `hcg_cosim` wraps it for ngspice's d_cosim.
+The loop logic is one synthesisable block, `hcg_ctrl`, clocked by ref (250 MHz) alone. It calibrates the ILFD by a 4-bit SAR search driven by a digital quadricorrelator frequency detector, relocks the loop after each bit, and then tracks with a PI filter on the TDC, stepping the DCO's coarse band when the integrator saturates. The TDC is dithered through the DTC in the reference path, and the dither is subtracted from the reading again with a learned ratio of the DTC's LSB to the TDC's step. The logic also detects lock and loss of lock, runs the duty-cycle corrector's search once the loop is locked, and holds a small register block. The C++ loop model and the logic bench both run `hcg_ctrl` itself, and `hcg_cosim` wraps it for ngspice's d_cosim.
 
 | module | function |
 |---|---|
@@ -11,12 +11,13 @@ The loop logic is one synthesisable block, `hcg_ctrl`, clocked by ref (250 MHz) 
 | `hcg_pi` | PI filter, band stepping and fine-code dither |
 | `hcg_lock` | lock and loss-of-lock detector |
 | `hcg_dcc` | DCC search, chopped, with a rounded midpoint |
+| `hcg_dtc` | DTC code in integer mode, its dither, the subtracted term and the ratio's update |
 | `hcg_regs` | registers and the gain table |
-| `hcg_cosim` | d_cosim wrapper with one input and one output vector |
+| `hcg_cosim` | d_cosim wrapper with one input vector and two output vectors |
 
 ## Clocking and reset
 
-Analog outputs that ref launches (TDC q, in1, in2, the comparator) are captured on the falling edge of ref. The PI filter decodes q as it arrives and captures the reading, its sign and its magnitude on the falling edge, runs the integrator and the proportional path in the remaining half cycle, and registers its code on the next rising edge, so the loop has one cycle of latency. Its gain tables hold the multiples of the gains by every magnitude and depend only on rising-edge state, and the outcomes of the band step are summed side by side (notes on the PI filter's half-cycle path). divq_i and divq_q pass through two-flop synchronisers on the rising edge.
+Analog outputs that ref launches (TDC q, in1, in2, the comparator) are captured on the falling edge of ref. The TDC and the lock window are sampled by ref_d, the reference delayed by the DTC, and the DTC code for edge k + 1 is registered on the falling edge of cycle k, after edge k has left the DTC. The PI filter decodes q as it arrives and captures the reading, its sign and its magnitude on the falling edge, runs the integrator and the proportional path in the remaining half cycle, and registers its code on the next rising edge, so the loop has one cycle of latency. Its gain tables hold the multiples of the gains by every magnitude and depend only on rising-edge state, and the outcomes of the band step are summed side by side (notes on the PI filter's half-cycle path). divq_i and divq_q pass through two-flop synchronisers on the rising edge.
 
 rst_n is asserted asynchronously and released on ref through a two-flop synchroniser, so the logic leaves reset on the second rising edge after rst_n rises. Every flop of the block is reset by the synchronised reset. The search reset that the sequencer applies after a loss of lock, a false lock or a restart is a state of the sequencer (RESET), not a second reset net.
 
@@ -43,6 +44,7 @@ Verilator is two-state and sees no falling edge on a reset that is low from time
 | sync | out | holds the divider while high, released on a rising edge of ref |
 | dco_en | out | DCO enable |
 | dcc_code[4:0] | out | DCC code |
+| dtc_code[9:0] | out | DTC code, from the falling edge, for the next edge of ref |
 | cmp_clk, det_rst, det_chop | out | comparator clock, duty detector reset and chop |
 | locked | out | lock flag |
 | cal_fail | out | calibration failed after three retries |
@@ -68,10 +70,17 @@ Verilator is two-state and sees no falling edge on a reset that is low from time
 | B_CHECK | 3 | whole bands allowed between a lock and the expected band |
 | GEAR_CYCLES | 4 | clipped TDC readings in a row, in PHASE, after which the gear shift acts |
 | GEAR_SHIFT | 3 | the gear shift multiplies Kp and Ki by 2^GEAR_SHIFT, and 0 turns it off |
+| DTC_BASE | 32 | DTC code that the fractional mode's g (1 - residue) and the dither are added to |
+| G_AT_16 | 91429 | g, the ILFD period in DTC codes at N2 = 16, in 2^-8 codes (250 ps over a 0.7 ps LSB) |
+| RATIO_RESET | 7316 | r at reset, the DTC's LSB in TDC steps, in 2^-16 (0.7 ps over 6.27 ps, the benches' ratio at tt) |
+| RATIO_SHIFT | 14 | the ratio's update moves r by 2^-RATIO_SHIFT of the subtracted reading |
+| DITHER_STEP | 9 | one TDC step in DTC codes, round(1 / r), the dither's half span |
 
 KP_AT_16 and KI_AT_16 give the specification's bandwidth at every corner in the loop model with the DCO, ILFD and TDC figures measured at that corner. MAP_OFFSET_RESET centres the ILFD codes on the DCO's bands at tt and ss. The figures and the runs that made them are in the notes on loop gains and on the loop model.
 
-The last four set the frequency mode and the band check. FD_GAIN_AT_16 and BAND_GAIN_AT_16 follow from the DCO's fine-code scale at 8 GHz at tt. They are fixed for every corner, because the chip cannot know its corner, and the band check measures the gain it uses in the relock. EARLY_STOP_COUNT keeps the target at least 5 % inside the top of the divide-by-2 range of the code that ends the search. With L the smallest upper half range over corners, in percent of the target, it is 128 (1 - 1.05 / (1 + L)) less one count for the FD's truncation, 19 for L = 25 %. The defaults fit the behavioural DCO of the logic bench.
+The DTC parameters are the benches' values at tt and are set from the measured DTC and TDC (DTC code and dither, below).
+
+The last four of the first group set the frequency mode and the band check. FD_GAIN_AT_16 and BAND_GAIN_AT_16 follow from the DCO's fine-code scale at 8 GHz at tt. They are fixed for every corner, because the chip cannot know its corner, and the band check measures the gain it uses in the relock. EARLY_STOP_COUNT keeps the target at least 5 % inside the top of the divide-by-2 range of the code that ends the search. With L the smallest upper half range over corners, in percent of the target, it is 128 (1 - 1.05 / (1 + L)) less one count for the FD's truncation, 19 for L = 25 %. The defaults fit the behavioural DCO of the logic bench.
 
 ## Sequencer
 
@@ -204,6 +213,8 @@ The integrator acc holds the fine code with 8 fractional bits. On every rising e
 | acc below 0 and band above 0 | band - 1, acc + BAND_STEP |
 | acc outside 0 .. 255 at band 31 or 0 | acc clamped, sat_hi or sat_lo |
 
+kp_cancel and ki_cancel are added to the level and to the integrator in every cycle with run high (the subtracted DTC dither, above). They are rising-edge state and join the sums ahead of the reading.
+
 Without run the fine code is the integer part of acc and the dither is cleared. The residue is a first-order error-feedback dither, so at a constant level the fine code averages exactly the level over 256 cycles. A band step changes the band and the integrator on the same edge. kp and ki come from the gain table at the current N2.
 
 ### Gear shift
@@ -246,6 +257,58 @@ In each bit the trial code has the bit set, and the bit is cleared when the duty
 
 Note that cmp_clk is derived from ref through a gate and the search uses falling-edge flops, so the flow's constraints need a generated clock for it.
 
+## DTC code and dither
+
+`hcg_dtc` sets the DTC code in integer mode and dithers it, so that the TDC's reading is linear and its limit cycle goes away. The TDC sees the dither through ref_d, and the logic takes it out of the reading again before the PI filter.
+
+| port | direction | function |
+|---|---|---|
+| n2[4:0] | in | N2 from the register block |
+| dither_on | in | dither and ratio update on |
+| ratio_load, ratio_load_value[15:0] | in | write of r, in 2^-16 |
+| run | in | the PI filter runs (PHASE, CHECK, TRACK) |
+| reading[4:0] | in | the PI filter's raw reading, from the falling edge |
+| kp[11:0], ki[11:0] | in | the gains in use |
+| code[9:0] | out | DTC code, registered on the falling edge |
+| kp_cancel[17:0], ki_cancel[17:0] | out | kp r (d + e) and ki r (d + e), in 2^-8 fine codes, signed |
+| ratio[15:0] | out | r in 2^-16 TDC steps per DTC code |
+
+### Code
+
+g, the ILFD period in DTC codes, is G_AT_16 scaled by 16 / N2 with the register block's factors (410 to 256 in 2^-8). Integer mode holds the residue at one half, so
+
+code = DTC_BASE + round(g / 2) + d, clamped to 0 .. 1023,
+
+which is 32 + 179 + d at N2 = 16. The code is registered on the falling edge of ref. With the dither off, d = 0 and the code is DTC_BASE + round(g / 2). DTC_BASE leaves room for the fractional mode's DTC_BASE + g (1 - residue) + d. g at N2 = 10 is 571 codes at tt and about a third more at ff, so the largest code there is about 32 + 760 + 8 = 800, which leaves 223 codes (29 % of g) for a larger g, and the smallest is 32 - 9 = 23.
+
+### Dither
+
+The dither is uniform over two TDC steps, d from -9 to +8 codes at DITHER_STEP = 9 (about plus and minus one step, 6.3 ps at tt and 8.0 ps at ss). It is drawn as a half h (one bit) and a place p uniform over one step (0 to 8), d = DITHER_STEP h + p - DITHER_STEP. The bits come from an LFSR on x^31 + x^28 + 1, stepped 11 times a cycle. Its period is 2^31 - 1 cycles (8.6 s) at any number of steps that is not a multiple of the prime 2^31 - 1, so every cycle's 11 bits are fresh and the dither has no tone of its own anywhere in 10 kHz to 125 MHz. The place is the 10 fresh bits times DITHER_STEP over 1024, which gives each place 113 or 114 chances in 1024.
+
+The dither spans whole TDC steps because that makes the TDC's mean response to the half a straight line whose slope is exactly r, for any phase error: averaged over the place, the TDC's rounding of x + r d is the rounding of a value spread uniformly over one step. The ratio is therefore learned from the half alone. A dither learned as a whole would fit a line to the TDC's staircase, and because the loop holds the phase error within a fraction of a step, r then settles about 9 % above the true ratio (notes on the DTC dither).
+
+### Subtraction
+
+The PI filter's input is the reading less r (d + e), with e = round(g / 2) - g / 2 the rounding of the code, a constant in integer mode (0.43 codes at N2 = 16). The gear shift and the clipped reading keep using the raw reading. d of edge k + 2 is drawn on rising edge k, and the terms follow in rising-edge registers, so nothing is added to the filter's half cycle.
+
+| rising edge | register | value, for edge |
+|---|---|---|
+| k | dither d, half h | k + 2 |
+| k + 1 | r (d + e), 2^-8 TDC steps | k + 2 |
+| k + 2 | kp r (d + e) and ki r (d + e), 2^-8 fine codes | k + 2 |
+
+The code of edge k + 2 is registered on the falling edge of cycle k + 1. The filter subtracts kp (reading - r (d + e)) and ki (reading - r (d + e)), so it adds the two products to its sums from rising-edge state, and its half cycle still adds one term (notes on the PI filter's half-cycle path). In gear the products stay at the normal gains, because a clipped reading holds only its sign.
+
+### Ratio update
+
+r is held with 22 fractional bits and read with 16. Each cycle
+
+r = r + 2^-RATIO_SHIFT y s,
+
+with y the subtracted reading in TDC steps and s = +1 in the upper half and -1 in the lower. The reading of edge k is paired with edge k's half and subtracted term on rising edge k + 1 and updates r on rising edge k + 2. r is frozen while the reading is clipped, while the filter does not run, and with the dither off, and it is clamped to 0 .. 1 - 2^-22.
+
+With the ratio r_t, E[y s] = (r_t - r) E[d s] = 4.5 (r_t - r) at DITHER_STEP = 9, so the error decays with a time constant of 2^14 / 4.5 = 3,641 cycles (14.6 us). From 30 % off it is within 2 % after ln(15) x 3,641 = 9,860 cycles (39 us). The part of y that r does not explain is the TDC's rounding, about 1/12 of a step squared, so r's own variance is 2^-14 x (1/12) / 9 = 5.7 x 10^-7, 0.67 % rms of r = 0.112. The trade is fixed by the reading: each halving of the time constant multiplies the noise by 1.41, so RATIO_SHIFT = 13 would reach 2 % in 4,930 cycles with 0.95 % rms, too close to the 1 % allowed. The logic bench measures 8,668 and 9,209 cycles and 0.75 % rms.
+
 ## Lock detector
 
 `hcg_lock` samples in1 and in2 on the falling edge of ref. While enable is high (PHASE, CHECK and TRACK) the lock flag rises on the rising edge that follows the 32nd consecutive sample with in1 high, and falls on the rising edge that follows the 4th consecutive sample with in2 low. A loss clears the in1 run, so a relock needs 32 new samples. enable low clears the runs and the flag.
@@ -263,11 +326,13 @@ Writes take effect on the rising edge with reg_write high. reg_read_data follows
 | 0x4 | ki_at_16 | read, write | [15:0] Ki at N2 = 16 | KI_AT_16 |
 | 0x5 | fd_gain_at_16 | read, write | [15:0] fine codes per FD count at N2 = 16 | FD_GAIN_AT_16 |
 | 0x6 | band_gain_at_16 | read, write | [15:0] 2^-8 bands per FD count at N2 = 16 | BAND_GAIN_AT_16 |
+| 0x7 | dtc | read, write | [0] dither and ratio update on | 1 |
 | 0x8 | status | read | [0] locked, [1] cal_fail, [3:2] retries, [7:4] state, [11:8] ILFD code, [12] DCC done | |
 | 0x9 | codes | read | [7:0] fine, [12:8] band | |
 | 0xA | search | read | [7:0] expected band (signed), [11:8] code of the count that sets it | |
 | 0xB | count | read | that code's FD count, signed | |
 | 0xC | duty | read | [4:0] DCC code | |
+| 0xD | ratio | read, write | [15:0] r, the DTC's LSB in TDC steps, in 2^-16. A write sets r, and the update moves it on from there | RATIO_RESET |
 
 The four gains in use are the register values times 16 / N2, rounded and limited to 4095.
 
@@ -279,7 +344,7 @@ One multiplier computes the four gains in turn, so a gain follows a write of N2 
 
 ## Co-simulation wrapper
 
-`hcg_cosim` is the top that d_cosim loads, built by Verilator through vlnggen. It has one input vector and one output vector, because vlnggen reorders ports, and passes every parameter of `hcg_ctrl` through. Its register port is tied off, so every register keeps its reset value. cal_fail, state and the read data have no bit in the vectors.
+`hcg_cosim` is the top that d_cosim loads, built by Verilator through vlnggen. It has one input vector and two output vectors, each of 32 bits or less, because vlnggen reorders ports and reads every port through a shift of an int. It passes every parameter of `hcg_ctrl` through. Its register port is tied off, so every register keeps its reset value and the dither is on. cal_fail, state and the read data have no bit in the vectors.
 
 | vector | bits | signal |
 |---|---|---|
@@ -302,8 +367,26 @@ One multiplier computes the four gains in turn, so a gain follows a write of N2 
 | dout | 29 | detector rst |
 | dout | 30 | detector chop |
 | dout | 31 | lock flag |
+| dtc_out | 9:0 | DTC code[9:0] |
+| dtc_out | 15:10 | held low, kept for the fractional mode's carry and mode bits |
 
-d_cosim numbers the bits of each vector from the most significant one. Index i of the d_cosim input list is din[22 - i] and index i of the output list is dout[31 - i], so an instance lists its input nodes from divq_q down to ref and its output nodes from the lock flag down to fine[0].
+d_cosim numbers the bits of each vector from the most significant one, and takes the output vectors in the order of the `outputs.h` that vlnggen writes. This build lists dtc_out before dout, and `make rtl-cosim` fails when `outputs.h` lists them in another order. Index i of the d_cosim input list is din[22 - i]. Index i of the output list is dtc_out[15 - i] for i up to 15 and dout[47 - i] from 16 to 47. An instance therefore lists its input nodes from divq_q down to ref, and its output nodes from dtc_out[15] down to dtc_out[0] and then from the lock flag down to fine[0]:
+
+```
+acosim [divq_q divq_i cmp_q in2 in1 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 rst_n ref]
++ [spare5 spare4 spare3 spare2 spare1 spare0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ lock chop detrst cmpclk dcc4 dcc3 dcc2 dcc1 dcc0 dco_en sync n3 n2 n1 n0
++ ilfd3 ilfd2 ilfd1 ilfd0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0] logic
+.model logic d_cosim(simulation="./hcg_cosim.so" delay=10p)
+```
+
+The DTC's code lines need edges of tens of picoseconds, not the bridge's 1 ns default, because the code is registered on the falling edge and must have settled long before the next edge of ref enters the DTC:
+
+```
+acode [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0]
++ [dtc_code9 dtc_code8 dtc_code7 dtc_code6 dtc_code5 dtc_code4 dtc_code3 dtc_code2 dtc_code1 dtc_code0] codeline
+.model codeline dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=20p t_fall=20p)
+```
 
 A library is built from every file in `rtl/`, with `hcg_cosim` first because vlnggen names its outputs after the first `.v` argument. Each parameter is an `int` or a `bit`, so a bench sets it with Verilator's -G option. A closed-loop bench started near lock sets TRACK_AT_RESET = 1, N2_RESET, the presets and the gains, for example `-GTRACK_AT_RESET=1 -GN2_RESET=16 -GBAND_PRESET=28 -GFINE_PRESET=222 -GILFD_PRESET=13`.
 
@@ -311,14 +394,15 @@ A library is built from every file in `rtl/`, with `hcg_cosim` first because vln
 
 | bench | what it covers |
 |---|---|
-| PI testbench (Icarus, `tb/hcg_pi_tb.sv`) | decode of all ones, all zeros, eight ones, the falling edge pattern and a bubble, sign of the reading over one reference period, sign and size of the correction, one cycle of latency, dither average, hold, band steps up and down on saturation, a frequency-mode move over 2 and 3 bands, clamp at band 0 and band 31, gear shift from the 4th clipped reading in a row with both gains 8 times larger, normal gains on the first reading inside the line, no gear after a broken run, without gear_enable or while held |
-| lock testbench (Icarus, `tb/hcg_lock_tb.sv`) | lock on exactly the 32nd sample, no lock at 31, loss on the 4th consecutive in2 low and not on 3 or a broken run, relock after a loss, wrapper outputs known in and after reset, dco_en, held presets |
+| PI testbench (Icarus, `tb/logic/hcg_pi_tb.sv`) | decode of all ones, all zeros, eight ones, the falling edge pattern and a bubble, sign of the reading over one reference period, sign and size of the correction, one cycle of latency, dither average, hold, band steps up and down on saturation, a frequency-mode move over 2 and 3 bands, clamp at band 0 and band 31, gear shift from the 4th clipped reading in a row with both gains 8 times larger, normal gains on the first reading inside the line, no gear after a broken run, without gear_enable or while held, the cancel inputs acting from the next rising edge on both paths, a cancel equal to the gains times the reading holding the fine code, no cancel while held |
+| lock testbench (Icarus, `tb/logic/hcg_lock_tb.sv`) | lock on exactly the 32nd sample, no lock at 31, loss on the 4th consecutive in2 low and not on 3 or a broken run, relock after a loss, wrapper outputs known in and after reset, dco_en, held presets, the DTC code at 211 after reset and within the dither's span of it later, its spare bits low |
 | logic bench (Icarus, `tb/logic/hcg_ctrl_tb.sv`) | `hcg_ctrl` in closed loop around a behavioural model (below) |
 | reset test (Icarus, `tb/logic/hcg_reset_tb.sv`) | every output of `hcg_ctrl` calibrating, `hcg_ctrl` tracking from the presets and `hcg_cosim`, sampled in a power-up reset, for 1,200 cycles after release, in a reset asserted while running and after a second release, where any x or z counts |
+| co-simulation smoke deck (ngspice, `tb/logic/cosim_smoke.sp`) | dco_en in and after reset, fine code before, at and after a step of the reading, the falling edge pattern, lock flag low, the DTC code in reset and on the first five dithered edges, the code line's edge under 30 ps, the spare bits low. The dither is on, so the expected fine codes and DTC codes are those of `hcg_cosim` run in Icarus on the same stimulus |
+| PI lockstep test (Verilator, `tb/logic/hcg_pi_lockstep_tb.sv`) | `hcg_pi` beside its previous form (`tests/cases/pi-timing/hcg_pi_reference.sv`) for 1,000,000 cycles (notes on the PI filter's half-cycle path). The reference has no cancel inputs, so they are held at zero and the test covers the filter without the subtraction, which the PI testbench covers |
 | sequencer lockstep test (Verilator, `tb/logic/hcg_seq_lockstep_tb.sv`) | `hcg_seq` beside the sequencer with a multiplier for each product and the same retry rule (`tests/cases/logic-size/hcg_seq_reference.sv`), each with its own SAR, PI filter and lock detector, for 4,000,000 cycles of random counts, gains, map offsets, TDC samples, lock windows, restarts and resets from a fixed seed. Every output, every register both hold with the same timing and every check's verdict and position error must agree in every cycle, the move whenever adjust is high, the search register and the offset in fine codes once their inputs have been steady for 8 cycles, and each division must end 2 cycles after the reference's with the same quotient. The band gain changes only outside FREQ, SYNC, PHASE and CHECK, and each window lasts at least 16 cycles |
-| co-simulation smoke deck (ngspice, `tb/cosim_smoke.sp`) | dco_en in and after reset, fine code before, at and after a step of the reading, the falling edge pattern, lock flag low |
 
-Each bench ends with a line `N passed, N failed`, and a failed case stays in the bench. A check of the logic bench that fails on the design as it stands is kept in a list of known misses in the bench. It prints as MISS, stays out of the failed count of the closing line, and is still counted by the sign-off bench. `make rtl-test` runs the first five, `make seq-lockstep` the lockstep test, and `make test` all six. `make rtl-lint` runs Verilator's lint with -Wall on every module and a Yosys synthesis of `hcg_ctrl` through read_slang.
+Each bench ends with a line `N passed, N failed`, and a failed case stays in the bench. A check of the logic bench that fails on the design as it stands is kept in a list of known misses in the bench. It prints as MISS, stays out of the failed count of the closing line, and is still counted by the sign-off bench. `make rtl-test` runs the first five, `make pi-lockstep` and `make seq-lockstep` the lockstep tests, and `make test` all seven. `make rtl-lint` runs Verilator's lint with -Wall on every module and a Yosys synthesis of `hcg_ctrl` through read_slang.
 
 ### Logic bench
 
@@ -329,8 +413,9 @@ The behavioural model advances one reference cycle at a time from the codes that
 | DCO | f = 37,940 / (9,253 - 180 band - fine) GHz, 4.1 to 11.1 GHz at tt, so the fine step goes as f squared |
 | ILFD | free-running at half the DCO's frequency at band 2 code + 1 and fine 128 (or at another band for a map error), dividing by 2 from 1.5 to 2.5 times that frequency and by 3 from 2.9 to 3.1 times, and free elsewhere or with the DCO stopped. A corner scales it with the DCO, and in one drift case it drifts with the DCO |
 | divider | N2 = n + 1, div rising 50 ps after sync is released, Johnson counter for divq_i and divq_q |
-| TDC | 16 taps of 6.4 ps, launched 100 ps after ref, with a uniform jitter of 1.5 ps from a fixed seed |
-| lock window | in1 within 20 ps and in2 within 40 ps of the set point (8.5 taps) |
+| DTC | ref_d = ref + 40 ps + code x LSB, with the code in place at the edge. The LSB is 0.7 / 6.27 of the TDC's tap (0.715 ps), so the true ratio is the logic's RATIO_RESET, 0.1116 |
+| TDC | 16 taps of 6.4 ps, sampled at ref_d and launched 100 ps after it, with a uniform jitter of up to 1.5 ps either way from a fixed seed. At the slow and fast scales the tap and the DTC's LSB scale together by 8.02 / 6.27 and 5.33 / 6.27, the TDC's step at ss and ff over tt |
+| lock window | in1 within 20 ps and in2 within 40 ps of the set point (8.5 taps), sampled at ref_d |
 | duty and comparator | duty 48.5 % at code 16 and 0.6 % a code, comparator offset 0.9 %, input swapped by det_chop |
 
 A lock counts as correct when the flag is held for 256 cycles in TRACK with the ILFD dividing by 2, one divided edge a reference cycle and the mean DCO frequency within 2 x 10^-4 of 2 N2 x 250 MHz, and when the DCO lies at least 3 % inside the ILFD's divide-by-2 range.
@@ -339,7 +424,7 @@ A lock counts as correct when the flag is held for 256 cycles in TRACK with the 
 |---|---|---|
 | cold starts | N2 = 10, 12, 13, 15, 16 | correct lock within 30 us, no retry |
 | corner-like model | DCO and ILFD at 0.8 of the model at N2 = 16, at 1.2 at N2 = 10, gains at their defaults | correct lock, no retry |
-| slow and fast corners | DCO and ILFD at 0.745 and 1.19 of the model, map_offset 0 with the ILFD codes at band 2 code + e, e from -2 to +2, N2 = 10, 12, 14, 16 (40 starts), gains at their defaults | correct lock within 30 us, no false lock, no retry |
+| slow and fast corners | DCO and ILFD at 0.745 and 1.19 of the model and the TDC's step with them, map_offset 0 with the ILFD codes at band 2 code + e, e from -2 to +2, N2 = 10, 12, 14, 16 (40 starts), gains at their defaults | correct lock within 30 us, no false lock, no retry |
 | map error beyond the allowance | ff, e = +3, N2 = 12 and 14 | correct lock within 30 us with at most one retry |
 | calibration that cannot succeed | DCO at 0.6 of the model, N2 = 16 | no lock, cal_fail after exactly 3 retries with no search run again, FAIL held 2,000 cycles with the DCO stopped |
 | map_offset off by 2 bands | +2 at N2 = 13, -2 at N2 = 16 | correct lock with no false-lock call, and at least 2 band steps in frequency mode in the -2 case |
@@ -355,6 +440,10 @@ A lock counts as correct when the flag is held for 256 cycles in TRACK with the 
 | loss of lock | DCO 4 % fast in a step while tracking | one loss, clipped readings in TRACK with no gear shift, a search reset pulse of exactly 4 cycles, relock, no retry |
 | N2 written while tracking | 16 to 13 | search restarted on the next cycle, correct lock at 6.5 GHz |
 | DCC search | after lock at N2 = 16 | started in TRACK with lock, chopped, done, duty within half a step of 50 % |
+| ratio from 30 % off | after a lock at N2 = 16, r written 30 % above the true ratio, and in a second run 30 % below | mean of r over the last 1,024 of 16,000 cycles within 2 %, lock never lost |
+| ratio's noise and the subtraction | the second run, 32,000 more cycles in TRACK | mean of r within 2 %, r's own noise at most 1 % rms, the raw reading's correlation with d above 0.5, the subtracted reading's below a quarter of the raw reading's, its correlation with the dither's half below 5 % of the raw reading's, kp_cancel and ki_cancel within 2 of kp r (d + e) and ki r (d + e) in 2^-8 fine codes on every cycle |
+| dither register | the same lock, dither written off for 1,000 cycles and back on | register reads off and on, code held at 211 (DTC_BASE + round(g / 2)) and r frozen while off, code dithered again when on, r reads back |
+| dither span at the slow and fast scales | ss at N2 = 16 and ff at N2 = 10, map error 0, 40,000 cycles in TRACK after lock with the dither on | lock held, phase error at ref_d inside dT (20 ps) on every cycle, r within 2 % |
 | register block | N2 = 10 | N2 clamped on write, gains scaled by 16 / N2, map_offset signed, Kp written and rescaled, status and codes read back, restart bit |
 | every case | | no gear shift with the lock flag high or in TRACK |
 
@@ -362,31 +451,44 @@ Results of the logic bench (Icarus 13.0, no transistor and no corner):
 
 | case | lock time (us) | retries | ILFD code | band | ILFD margin (%) |
 |---|---|---|---|---|---|
-| cold start N2 = 10 | 4.79 | 0 | 0 | 8 | 6.0 |
-| cold start N2 = 12 | 13.52 | 0 | 6 | 15 | 16.5 |
-| cold start N2 = 13 | 4.16 | 0 | 8 | 18 | 20.3 |
-| cold start N2 = 15 | 13.44 | 0 | 10 | 22 | 18.3 |
-| cold start N2 = 16 | 9.11 | 0 | 10 | 24 | 10.9 |
-| model at 0.8, N2 = 16 | 9.56 | 0 | 14 | 30 | 21.4 |
-| model at 1.2, N2 = 10 | 6.08 | 0 | 0 | 0 | 23.7 |
-| ss, e = -2 to +2, 20 starts | 16.53 at most (e = -1, N2 = 16) | 0 | | | 7.0 at least |
-| ff, e = -2 to +2, 20 starts | 15.10 at most (e = 0, N2 = 14) | 0 | | | 6.8 at least |
-| ff, e = +3, N2 = 12 | 12.72 | 1 | 2 | 9 | 19.6 |
-| ff, e = +3, N2 = 14 | 7.38 | 0 | 4 | 15 | 12.8 |
-| divide-by-3 false lock, N2 = 10 | 13.21 (false lock on code 2 at 9.20, relock on code 3) | 1 | 3 | 9 | 22.3 |
-| divide-by-3 false lock at ff, N2 = 10 | 15.00 (false lock on code 0 at 9.48, relock on code 0) | 1 | 0 | 1 | 19.4 |
-| relock beyond the ILFD's range, N2 = 15 | 8.58 (abandoned after 3.23) | 0 | 10 | 22 | 10.8 |
-| early stop margin at ff, N2 = 14 | 4.25 | 0 | 8 | 15 | 24.7 |
-| early stop 5 bands from the map, N2 = 15 | 4.02 | 0 | 8 | 22 | 8.4 |
-| R1, 0.5 % fast, N2 = 14 | 6.66 (188 cycles after the release, 76 in gear) | 0 | 8 | 21 | 11.7 |
-| R1, 0.5 % slow, N2 = 14 | 6.75 (210 cycles after the release, 89 in gear) | 0 | 8 | 21 | 11.7 |
+| cold start N2 = 10 | 4.76 | 0 | 0 | 8 | 6.0 |
+| cold start N2 = 12 | 12.95 | 0 | 6 | 15 | 16.5 |
+| cold start N2 = 13 | 3.99 | 0 | 8 | 18 | 20.3 |
+| cold start N2 = 15 | 13.31 | 0 | 10 | 22 | 18.3 |
+| cold start N2 = 16 | 8.89 | 0 | 10 | 24 | 10.9 |
+| model at 0.8, N2 = 16 | 9.57 | 0 | 14 | 30 | 21.4 |
+| model at 1.2, N2 = 10 | 6.37 | 0 | 0 | 0 | 23.7 |
+| ss, e = -2 to +2, 20 starts | 16.13 at most (e = -1, N2 = 16) | 0 | | | 7.0 at least |
+| ff, e = -2 to +2, 20 starts | 15.24 at most (e = 0, N2 = 14) | 0 | | | 6.8 at least |
+| ff, e = +3, N2 = 12 | 12.36 | 1 | 2 | 9 | 19.6 |
+| ff, e = +3, N2 = 14 | 7.62 | 0 | 4 | 15 | 12.8 |
+| divide-by-3 false lock, N2 = 10 | 15.65 (false lock on code 2 at 9.26, relock on code 3) | 1 | 3 | 9 | 22.3 |
+| divide-by-3 false lock at ff, N2 = 10 | 15.16 (false lock on code 0 at 9.34, relock on code 0) | 1 | 0 | 1 | 19.4 |
+| relock beyond the ILFD's range, N2 = 15 | 8.38 (abandoned after 3.23) | 0 | 10 | 22 | 10.8 |
+| early stop margin at ff, N2 = 14 | 4.00 | 0 | 8 | 15 | 24.7 |
+| early stop 5 bands from the map, N2 = 15 | 4.21 | 0 | 8 | 22 | 8.4 |
+| R1, 0.5 % fast, N2 = 14 | 6.67 (190 cycles after the release, 71 in gear) | 0 | 8 | 21 | 11.7 |
+| R1, 0.5 % slow, N2 = 14 | 6.74 (206 cycles after the release, 73 in gear) | 0 | 8 | 21 | 11.7 |
 
-The figures are from `signoff sim signoff/henclockgen.toml logic` at commit f579248. Against the sequencer that retried through RESET (commit ff7277a), the cases without a retry moved by at most 0.14 us. The TDC jitter of the bench comes from one random stream that runs through all the cases, so a case that ends sooner (here the calibration that cannot succeed) shifts the jitter of every later case.
+| dither case | result |
+|---|---|
+| r from 30 % high (0.1451) | 0.1109 after 16,000 cycles (mean of the last 1,024), first within 2 % after 9,209 cycles |
+| r from 30 % low (0.0781) | 0.1120 after 16,000 cycles, first within 2 % after 8,668 cycles |
+| r over the next 32,000 cycles | mean 0.11161 against 0.11164, 0.75 % rms |
+| correlation with d | 0.887 raw, 0.150 subtracted |
+| correlation with the dither's half | 0.710 raw, -0.0006 subtracted |
+| kp_cancel and ki_cancel against kp r (d + e) and ki r (d + e) | within 0.89 of 2^-8 fine codes |
+| dither span at ss, N2 = 16 | 14.6 ps of dither, phase error at ref_d at most 12.8 ps against dT = 20 ps, no miss in 40,000 cycles, lock held |
+| dither span at ff, N2 = 10 | 9.7 ps of dither, phase error at ref_d at most 11.1 ps, no miss in 40,000 cycles, lock held |
 
-In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. All 590 checks passed, with no listed miss, and the reset test saw 0 unknown output bits over 2,477 samples. In the loss-of-lock case the reading was clipped in TRACK and the gear did not act. The bench and the reset test ran in 31 s on one core.
+The figures are from `signoff sim signoff/henclockgen.toml logic` at commit 53985e3, with the dither on in every case. Against the bench without the DTC (commit f579248) the lock times moved by up to 2.4 us (the divide-by-3 case at tt, 13.21 to 15.65 us) and the margins by none. The slow and fast corner cases now scale the TDC's step too. The TDC jitter of the bench comes from one random stream that runs through all the cases, so a case that ends sooner (here the calibration that cannot succeed) shifts the jitter of every later case.
+
+The subtracted reading keeps a correlation of 0.15 with d. That part is the TDC's own rounding, which follows d because the loop holds the phase error within a fraction of a step, and it is not a part that r can remove: along the dither's half, which r learns from, the correlation is nil.
+
+In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. All 621 checks passed, with no listed miss, and the reset test saw 0 unknown output bits over 2,477 samples. In the loss-of-lock case the reading was clipped in TRACK and the gear did not act. The bench and the reset test took 64 s of CPU on one core (79 s of wall time beside the flow's four threads).
 
 ### Sign-off bench
 
-`build/tb/logic_bench` (from `tb/logic/logic_bench.cpp`) builds both Icarus benches in `$SIGNOFF_DIR` (or `build/logic`), runs them, and prints `checks`, `failures` (failed checks of the logic bench, listed misses included), `listed_misses`, `reset_unknowns` (output bits seen as x or z in the reset test) and `cold_start_us_max` (the slowest cold start without a retry, the corner cases included). It exits non-zero when a bench does not build or does not finish, or when a closing line of a log is missing or does not read as a number. Its log reader has a unit test of its own on logs in `tests/cases/logic-bench` (`make logic-bench-log-test`, part of `make test`). It is the command bench `logic` in the sign-off configuration, run once with no corner, and its planted fault `tests/faults/sar-sign.patch` makes the SAR keep a bit on the wrong sign of the FD count.
+`build/tb/logic_bench` (from `tb/logic/logic_bench.cpp`) builds both Icarus benches in `$SIGNOFF_DIR` (or `build/logic`), runs them, and prints `checks`, `failures` (failed checks of the logic bench, listed misses included), `listed_misses`, `reset_unknowns` (output bits seen as x or z in the reset test) and `cold_start_us_max` (the slowest cold start without a retry, the corner cases included). It exits non-zero when a bench does not build or does not finish, or when a closing line of a log is missing or does not read as a number. Its log reader has a unit test of its own on logs in `tests/cases/logic-bench` (`make logic-bench-log-test`, part of `make test`). It is the command bench `logic` in the sign-off configuration, run once with no corner. Its planted faults are `tests/faults/sar-sign.patch`, which makes the SAR keep a bit on the wrong sign of the FD count, and `tests/faults/dither-sign.patch`, which adds the DTC's dither term to the reading instead of subtracting it. With the second, the logic bench on a patched copy of commit 53985e3 gave failures = 13 of 621 checks: r ran to its clamp at 1.0, the subtracted reading's correlation with d rose to 0.97, the phase error at ref_d reached 57 ps at ss and 46 ps at ff, and the lock was lost at ss and in one drift case.
 
 Up to commit ff7277a the runner was the shell script `tb/logic/logic_bench.sh`, which the older run records name. On that commit the script and the program gave the same figures through `signoff sim signoff/henclockgen.toml logic`: checks = 582, failures = 0, listed_misses = 0, reset_unknowns = 0, cold_start_us_max = 16.54.

@@ -32,3 +32,9 @@ Run on this machine with Icarus 13.0, Verilator 5.046, Yosys 0.69 and ngspice 45
 In the smoke deck the fine code reads 128 until the rising edge at 65 ns, 118 after it and 116 one cycle later, for a reading of +2 launched at 61 ns. The falling edge pattern raises it to 164, and it settles at 132 when the reading returns to zero.
 
 Not run here: the ORFS flow and co-simulation of `hcg_ctrl` with a transistor block.
+
+## Second output vector
+
+The DTC code leaves `hcg_cosim` in a second output vector, dtc_out[15:0], with the code in bits 9:0 and bits 15:10 held low for the fractional mode's carry and mode bits. vlnggen wrote `outputs.h` with dtc_out first and dout second, so the d_cosim output list runs from dtc_out[15] down to dtc_out[0] and then from dout[31] down to dout[0] (the logic's reference, co-simulation wrapper). `make rtl-cosim` reads that order back from `outputs.h` and fails on any other.
+
+The smoke deck moved to `tb/logic/cosim_smoke.sp`. It reads the code through dac_bridge lines with 20 ps edges and checks the code in reset (211) and on the first dithered edges (218, 210, 218, 218, and 207 at 66 ns), the 10-90 % edge of a code line under 30 ps, and the spare bits low. With the dither on, the fine code carries the subtracted dither term, so the expected fine codes changed from 128, 128, 118, 116, 164, 132 to 126, 125, 117, 114, 161, 128. All the expected codes are those of `hcg_cosim` run in Icarus on the same stimulus, and ngspice gave the same codes. At commit 53985e3, `make rtl-test` gave the smoke deck 17 passed, 0 failed, and the library built in 12 s.
