@@ -9,6 +9,7 @@ module power_tb;
   localparam real DIV_DELAY = 50.0;
   localparam real JITTER = 1.5;
   localparam real LAUNCH = 100.0;
+  localparam real DTC_LSB = 0.7 * TAP / 6.27;
 
   // The model reads the codes 600 ps after ref rises, once they have settled in a timed
   // netlist (500 ps in the SDC), and every check and trace line is taken at 1500 ps.
@@ -52,6 +53,7 @@ module power_tb;
   logic [3:0] ilfd_code, n, state;
   logic sync, dco_en, cmp_clk, det_rst, det_chop, locked, cal_fail;
   logic [4:0] dcc_code;
+  logic [9:0] dtc_code;
 
   hcg_ctrl dut (.*);
 
@@ -87,7 +89,7 @@ module power_tb;
     #(MODEL_READ);
     cycle++;
 
-    // tdc and window sample of this edge
+    // tdc and window sample of this edge, at ref delayed by the DTC's code for it
     if (div_held || f_div <= 0.0) begin
       taps = 16'h0000;
       in1 <= #(LAUNCH) 1'b0;
@@ -95,6 +97,7 @@ module power_tb;
     end else begin
       period_div = 1.0 / f_div;
       since = (phase - $floor(phase)) * period_div + JITTER * ($random(seed) % 1000) / 1000.0;
+      if (!$isunknown(dtc_code)) since += DTC_LSB * dtc_code;
       for (int k = 0; k < 16; k++) begin
         x = since - (k + 1) * TAP;
         taps[k] = x - period_div * $floor(x / period_div) < period_div / 2.0;

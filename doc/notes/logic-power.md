@@ -102,3 +102,16 @@ Earlier runs, on the flow run of commit cd4bdd8 before the sequencer's shared ar
 | "Invalid/malformed COND" and nothing annotated | Icarus does not parse conditions such as `~B` and stops reading the file | conditional arcs are kept as plain arcs, and any SDF message other than the escaped-dot one stops the target |
 | "Too many errors: syntax error" once the wire delays were dropped | the top cell was left with an empty DELAY block | the top cell, which holds only wire delays, is dropped |
 | the timed netlist's trace differed from the RTL's from cycle 6, and it locked 7 cycles later | the model read the codes 1 ps after ref and the trace was taken at 3 ps, before the timed netlist's outputs had moved | the model reads the codes at 600 ps and the trace and checks are taken at 1,500 ps |
+
+## With the DTC dither
+
+The logic with `hcg_dtc` (13,029 cells at synthesis) draws about twice as much. The power testbench now delays the TDC's sample by the DTC's code times a 0.715 ps LSB (0.7 / 6.27 of its 6.4 ps tap), so that the dither the logic subtracts is in the reading. On the routed netlist of `make flow-run RUN=/tmp/hcg/rtl/flow` (commit 1a22f57), `make logic-power FLOW_RUN=/tmp/hcg/rtl/flow POWER_RUN=/tmp/hcg/rtl/power` locked after 1,591 cycles, held the lock over the 2,000-cycle window, and gave:
+
+| corner | activity | total (mW) | before (mW) |
+|---|---|---|---|
+| typical | timed | 1.691 | 0.851 |
+| typical | zero delay | 1.313 | 0.717 |
+| slow | zero delay | 2.021 | 1.287 |
+| fast | zero delay | 1.636 | 0.869 |
+
+The timed typical run puts 0.974 mW in the combinational logic (0.358 mW before) and 0.369 mW in the flops (0.23 mW before). The dither changes every cycle, so the three products of the subtraction (r (d + e), and kp and ki times it) switch in every cycle, and their glitches are the largest part of the rise, 0.36 mW between the timed and the zero-delay run against 0.13 mW before. Forming kp r and ki r once per change of r and multiplying them by the 5-bit d by shifts and adds would keep the wide products still. The run took 331 s of CPU.

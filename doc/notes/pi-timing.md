@@ -17,6 +17,8 @@ The only logic that crosses a register is the decode, and it depends on q alone.
 
 `make pi-lockstep` (part of `make test`) runs the previous hcg_pi, kept as `tests/cases/pi-timing/hcg_pi_reference.sv`, and the current one side by side in Verilator for 1,000,000 cycles from a fixed-seed xorshift sequence. The inputs are drawn in 1,000 segments of 1,000 cycles, each with its own ranges of kp and ki (up to 4095), of adjustments (up to the full 16-bit range) and its own shares of clipped, random and bubbled q patterns. q is set anywhere in the first half and moves again after the falling edge in 30 % of the cycles. run, gear_enable, load, adjust and the gains change after the rising edge, and asynchronous resets are applied. Every port and the registers acc, residue and clip_run are compared at six points of every cycle, and once more when q moves after the falling edge.
 
+The filter later gained the cancel inputs kp_cancel and ki_cancel for the subtracted DTC dither, which the reference does not have. The test holds them at zero, so it still compares the filter as it was, and the PI testbench covers the cancel inputs. At commit 53985e3 it gave 1030 passed, 0 failed in 4.5 s of CPU.
+
 Each segment is one check, and 30 more checks confirm that the sequence reached every reading from -8 to +8, the gear, band steps in both directions, both saturations, both clamps of fine, loads, adjustments, resets and gain changes.
 
 | run | result |
