@@ -114,4 +114,4 @@ The logic with `hcg_dtc` (13,029 cells at synthesis) draws about twice as much. 
 | slow | zero delay | 2.021 | 1.287 |
 | fast | zero delay | 1.636 | 0.869 |
 
-The timed typical run puts 0.974 mW in the combinational logic (0.358 mW before) and 0.369 mW in the flops (0.23 mW before). The dither changes every cycle, so the three products of the subtraction (r (d + e), and kp and ki times it) switch in every cycle, and their glitches are the largest part of the rise, 0.36 mW between the timed and the zero-delay run against 0.13 mW before. Forming kp r and ki r once per change of r and multiplying them by the 5-bit d by shifts and adds would keep the wide products still. The run took 331 s of CPU.
+The timed typical run puts 0.974 mW in the combinational logic (0.358 mW before) and 0.369 mW in the flops (about 0.23 mW before). The dither changes every cycle, so the three products of the subtraction (r (d + e), and kp and ki times it) switch in every cycle, and their glitches are the largest part of the rise, 0.36 mW between the timed and the zero-delay run against 0.13 mW before. Forming kp r and ki r once per change of r and multiplying them by the 5-bit d by shifts and adds would keep the wide products still. The run took 331 s of CPU.
