@@ -18,10 +18,10 @@ module hcg_ctrl #(
   parameter int GEAR_CYCLES = 4,
   parameter int GEAR_SHIFT = 3,
   parameter int DTC_BASE = 32,
-  parameter int G_AT_16 = 91429,
-  parameter int RATIO_RESET = 7316,
+  parameter int G_AT_16 = 126233,
+  parameter int RATIO_RESET = 5299,
   parameter int RATIO_SHIFT = 14,
-  parameter int DITHER_STEP = 9
+  parameter int DITHER_STEP = 13
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,

@@ -13,14 +13,17 @@ module hcg_ctrl_tb;
   localparam real FAST_SCALE = 1.19;
 
   // DTC in the reference path: ref_d = ref + DTC_DELAY + code DTC_LSB. the LSB
-  // keeps the ratio of 0.7 ps to the TDC's 6.27 ps on the model's tap, and the
-  // tap and the LSB scale together by the TDC's step at ss and ff over tt (8.02
-  // and 5.33 ps over 6.27 ps).
+  // keeps the measured DTC's ratio of 0.507 ps to the TDC's 6.27 ps on the
+  // model's tap. at ss and ff the tap scales by the TDC's step over tt (8.02 and
+  // 5.33 ps over 6.27 ps) and the LSB by the DTC's (0.550 and 0.507 ps over
+  // 0.507 ps), so the true ratio moves with the corner.
   localparam real DTC_DELAY = 40.0;
-  localparam real DTC_LSB = 0.7 * TAP / 6.27;
+  localparam real DTC_LSB = 0.507 * TAP / 6.27;
   localparam real RATIO_TRUE = DTC_LSB / TAP;
   localparam real SLOW_TDC_SCALE = 8.02 / 6.27;
   localparam real FAST_TDC_SCALE = 5.33 / 6.27;
+  localparam real SLOW_DTC_SCALE = 0.550 / 0.507;
+  localparam real FAST_DTC_SCALE = 1.0;
   localparam int RATIO_CYCLES = 16000;
   localparam int RATIO_NOISE_CYCLES = 32000;
   localparam int SPAN_CYCLES = 40000;
@@ -71,7 +74,7 @@ module hcg_ctrl_tb;
   always #(PERIOD / 2) ref_clk = ~ref_clk;
 
   // model settings, set by each case
-  real tdc_scale, corner_scale, dco_scale, dco_offset, drift_per_cycle, ilfd_shift, release_phase, release_kick;
+  real tdc_scale, dtc_scale, ratio_true, corner_scale, dco_scale, dco_offset, drift_per_cycle, ilfd_shift, release_phase, release_kick;
   int band_step_model, duty_at_zero, duty_step, comparator_offset;
   bit force_third, kick_armed, half_period_start, ilfd_drifts;
 
@@ -142,7 +145,7 @@ module hcg_ctrl_tb;
     // TDC and window sample of this edge at ref_d, launched after it. the code
     // in place now was registered on the last falling edge for this edge.
     tap = TAP * tdc_scale;
-    dtc_delay = DTC_DELAY + dtc_code * DTC_LSB * tdc_scale;
+    dtc_delay = DTC_DELAY + dtc_code * DTC_LSB * dtc_scale;
     previous_dither = edge_dither;
     edge_dither = int'(dtc_code) - (dut.DTC_BASE + int'(dut.dtc.half_code));
     if (div_held || f_div <= 0.0) begin
@@ -428,6 +431,7 @@ module hcg_ctrl_tb;
   task automatic power_up(input int n2, input int map_offset);
     rst_n = 1'b0;
     tdc_scale = 1.0;
+    dtc_scale = 1.0;
     corner_scale = 1.0;
     dco_scale = 1.0;
     dco_offset = 0.0;
@@ -747,6 +751,7 @@ module hcg_ctrl_tb;
           power_up(n2, 0);
           corner_scale = corner == 0 ? SLOW_SCALE : FAST_SCALE;
           tdc_scale = corner == 0 ? SLOW_TDC_SCALE : FAST_TDC_SCALE;
+          dtc_scale = corner == 0 ? SLOW_DTC_SCALE : FAST_DTC_SCALE;
           ilfd_shift = (map_error - MAP_TRUE) / 2.0;
           wait_lock(20000, cycles);
           report_lock(name, cycles);
@@ -767,6 +772,7 @@ module hcg_ctrl_tb;
       power_up(n2, 0);
       corner_scale = FAST_SCALE;
       tdc_scale = FAST_TDC_SCALE;
+      dtc_scale = FAST_DTC_SCALE;
       ilfd_shift = 1.0;
       wait_lock(20000, cycles);
       report_lock(name, cycles);
@@ -783,6 +789,7 @@ module hcg_ctrl_tb;
     power_up(10, MAP_TRUE + 3);
     corner_scale = FAST_SCALE;
     tdc_scale = FAST_TDC_SCALE;
+    dtc_scale = FAST_DTC_SCALE;
     ilfd_shift = 1.5;
     fork
       begin
@@ -826,6 +833,7 @@ module hcg_ctrl_tb;
     power_up(14, 0);
     corner_scale = FAST_SCALE;
     tdc_scale = FAST_TDC_SCALE;
+    dtc_scale = FAST_DTC_SCALE;
     ilfd_shift = -1.0;
     wait_lock(20000, cycles);
     report_lock(name, cycles);
@@ -987,7 +995,7 @@ module hcg_ctrl_tb;
           repeat (1000) begin
             @(posedge ref_clk);
             #3;
-            if (dtc_code != 10'(dut.DTC_BASE + 179)) codes_off++;
+            if (dtc_code != 10'(dut.DTC_BASE + 247)) codes_off++;
           end
           check({name, ": off holds the code at the base plus g / 2"}, codes_off == 0);
           check({name, ": off freezes the ratio"}, dut.dtc.ratio == ratio_before);
@@ -998,7 +1006,7 @@ module hcg_ctrl_tb;
           repeat (64) begin
             @(posedge ref_clk);
             #3;
-            if (dtc_code != 10'(dut.DTC_BASE + 179)) code_changes++;
+            if (dtc_code != 10'(dut.DTC_BASE + 247)) code_changes++;
           end
           check({name, ": on dithers the code again"}, code_changes > 32);
           read_register(4'hD, word);
@@ -1017,6 +1025,8 @@ module hcg_ctrl_tb;
       power_up(n2, 0);
       corner_scale = corner == 0 ? SLOW_SCALE : FAST_SCALE;
       tdc_scale = corner == 0 ? SLOW_TDC_SCALE : FAST_TDC_SCALE;
+      dtc_scale = corner == 0 ? SLOW_DTC_SCALE : FAST_DTC_SCALE;
+      ratio_true = RATIO_TRUE * dtc_scale / tdc_scale;
       ilfd_shift = -MAP_TRUE / 2.0;
       wait_lock(20000, cycles);
       report_lock(name, cycles);
@@ -1025,10 +1035,11 @@ module hcg_ctrl_tb;
         dither_run(SPAN_CYCLES);
         check({name, ": lock held"}, losses == 0 && resets == 0 && collected == SPAN_CYCLES);
         check({name, ": phase error at ref_d inside dT on every cycle"}, window_misses == 0);
-        check({name, ": ratio within 2 %"}, dut.dtc.ratio / 65536.0 < 1.02 * RATIO_TRUE &&
-                                             dut.dtc.ratio / 65536.0 > 0.98 * RATIO_TRUE);
-        $display("  %s: dither span %.1f ps, phase error at ref_d at most %.1f ps against dT %.0f ps, %0d misses",
-                 name, 2 * (dut.DITHER_STEP - 1) * DTC_LSB * tdc_scale, max_phase_error, WINDOW, window_misses);
+        check({name, ": ratio within 2 %"}, dut.dtc.ratio / 65536.0 < 1.02 * ratio_true &&
+                                             dut.dtc.ratio / 65536.0 > 0.98 * ratio_true);
+        $display("  %s: r %.4f against %.4f, dither span %.1f ps, phase error at ref_d at most %.1f ps against dT %.0f ps, %0d misses",
+                 name, dut.dtc.ratio / 65536.0, ratio_true, (2 * dut.DITHER_STEP - 1) * DTC_LSB * dtc_scale,
+                 max_phase_error, WINDOW, window_misses);
       end
     end
 
