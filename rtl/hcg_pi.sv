@@ -163,7 +163,8 @@ module hcg_pi #(
   assign kp_term = run ? WIDTH'(kp_cancel) : '0;
   assign ki_term = run ? WIDTH'(ki_cancel) : '0;
   assign acc_shift = adjust_term + ki_term;
-  assign level_shift = adjust_term + ki_term + kp_term + dither;
+  assign level_zero_base = dither + kp_term;
+  assign level_shift = acc_shift + level_zero_base;
 
   assign acc_base = acc + acc_shift;
   assign acc_up_base = acc - ACC_STEP + acc_shift;
@@ -171,8 +172,7 @@ module hcg_pi #(
   assign level_base = acc + level_shift;
   assign level_up_base = acc - ACC_STEP + level_shift;
   assign level_down_base = acc + ACC_STEP + level_shift;
-  assign level_max_base = ACC_MAX + dither + kp_term;
-  assign level_zero_base = dither + kp_term;
+  assign level_max_base = ACC_MAX + level_zero_base;
 
   assign acc_sum = acc_base + ki_part + WIDTH'(ahead);
   assign acc_up = acc_up_base + ki_part + WIDTH'(ahead);
