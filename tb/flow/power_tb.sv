@@ -9,7 +9,7 @@ module power_tb;
   localparam real DIV_DELAY = 50.0;
   localparam real JITTER = 1.5;
   localparam real LAUNCH = 100.0;
-  localparam real DTC_LSB = 0.7 * TAP / 6.27;
+  localparam real DTC_LSB = 0.507 * TAP / 6.27;
 
   // The model reads the codes 600 ps after ref rises, once they have settled in a timed
   // netlist (500 ps in the SDC), and every check and trace line is taken at 1500 ps.

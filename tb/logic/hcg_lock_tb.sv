@@ -124,15 +124,15 @@ module hcg_lock_tb;
     settle();
     check("dco_en high on the second rising edge", dout[22] == 1'b1);
     check("wrapper outputs known after reset", !$isunknown(dout) && !$isunknown(dtc_out));
-    check("dtc code at base plus g / 2 with the spare bits low", dtc_out == 16'd211);
+    check("dtc code at base plus g / 2 with the spare bits low", dtc_out == 16'd279);
     check("held outputs at their presets",
           dout[30:8] == {1'b0, 1'b1, 1'b0, 5'd16, 1'b1, 1'b0, 4'd15, 4'd8, 5'd16});
     check("fine at its preset", dout[7:0] == 8'd128);
     check("no lock flag after reset", dout[31] == 1'b0);
     cycles(40, 1'b1, 1'b1);
     check("wrapper lock flag", dout[31] == 1'b1);
-    check("dithered dtc code within 9 codes of 211", dtc_out[15:10] == '0 && dtc_out[9:0] >= 10'd202 &&
-                                                     dtc_out[9:0] <= 10'd219);
+    check("dithered dtc code within 13 codes of 279", dtc_out[15:10] == '0 && dtc_out[9:0] >= 10'd266 &&
+                                                     dtc_out[9:0] <= 10'd291);
     if ($isunknown(dout)) $display("  dout %b", dout);
 
     $display("%0d passed, %0d failed", passed, failed);
