@@ -39,13 +39,14 @@ module hcg_dtc #(
   logic [17:0] period, period_at;
   logic [9:0] half_code;
   logic signed [9:0] rounding;
-  logic [2:0] product;
+  logic [2:0] product, position;
   logic [16:0] multiplicand;
-  logic signed [13:0] multiplier;
-  logic signed [29:0] partial;
-  logic [16:0] kp_ratio, ki_ratio;
+  logic [13:0] multiplier;
+  logic signed [29:0] partial, partial_next, addend_high, addend_low;
+  logic [16:0] kp_ratio, ki_ratio, multiplicand_next;
   logic signed [25:0] rounding_ratio;
   logic signed [16:0] kp_rounding, ki_rounding;
+  logic signed [13:0] multiplier_next;
   logic signed [DITHER_WIDTH+15:0] ratio_dither;
   logic signed [30:0] subtract_sum;
   logic signed [13:0] subtract_next, subtract_now;
@@ -141,40 +142,55 @@ module hcg_dtc #(
     end
 
   // products of r
-  // one multiplier forms kp r, ki r, r e, (kp r) e and (ki r) e in turn, one a
-  // cycle. r moves by at most 2^-RATIO_SHIFT of a reading a cycle, so these
-  // may trail it by a round of 5 cycles, and only the products with the small
-  // d are formed every cycle. kp r and ki r are held in 2^-5 of the cancel's
-  // unit per dtc code, their e products in 2^-5 of the cancel's unit and r e in
-  // 2^-25 tdc steps.
+  // one multiplier, two bits of the multiplier a cycle from the top, forms in
+  // turn kp r, ki r, r e, (kp r) e and (ki r) e, 7 cycles each. r moves by at
+  // most 2^-RATIO_SHIFT of a reading a cycle, so these may trail it by a round
+  // of 35 cycles, and only the products with the small d are formed every cycle.
+  // kp r and ki r are held in 2^-5 of the cancel's unit per dtc code, their e
+  // products in 2^-5 of the cancel's unit and r e in 2^-25 tdc steps.
   always_comb
     case (product)
-      3'd0:    begin multiplicand = 17'(ratio);  multiplier = 14'(kp); end
-      3'd1:    begin multiplicand = 17'(ratio);  multiplier = 14'(ki); end
-      3'd2:    begin multiplicand = 17'(ratio);  multiplier = 14'(rounding); end
-      3'd3:    begin multiplicand = kp_ratio;    multiplier = 14'(rounding); end
-      default: begin multiplicand = ki_ratio;    multiplier = 14'(rounding); end
+      3'd4:    begin multiplicand_next = 17'(ratio);  multiplier_next = 14'(kp); end
+      3'd0:    begin multiplicand_next = 17'(ratio);  multiplier_next = 14'(ki); end
+      3'd1:    begin multiplicand_next = 17'(ratio);  multiplier_next = 14'(rounding); end
+      3'd2:    begin multiplicand_next = kp_ratio;    multiplier_next = 14'(rounding); end
+      default: begin multiplicand_next = ki_ratio;    multiplier_next = 14'(rounding); end
     endcase
 
-  assign partial = $signed({1'b0, multiplicand}) * multiplier;
+  // the top bit of the multiplier weighs -2^13
+  assign addend_high = !multiplier[13] ? '0 : position == 3'd6 ? -(30'(multiplicand) << 1) : 30'(multiplicand) << 1;
+  assign addend_low = multiplier[12] ? 30'(multiplicand) : '0;
+  assign partial_next = (partial <<< 2) + addend_high + addend_low;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      product <= '0;
+      product <= 3'd4;
+      position <= '0;
+      multiplicand <= '0;
+      multiplier <= '0;
+      partial <= '0;
       kp_ratio <= '0;
       ki_ratio <= '0;
       rounding_ratio <= '0;
       kp_rounding <= '0;
       ki_rounding <= '0;
-    end else begin
+    end else if (position == 3'd0) begin
       case (product)
-        3'd0:    kp_ratio <= 17'((partial + 30'sd1024) >>> 11);
-        3'd1:    ki_ratio <= 17'((partial + 30'sd1024) >>> 11);
-        3'd2:    rounding_ratio <= 26'(partial);
-        3'd3:    kp_rounding <= 17'((partial + 30'sd256) >>> 9);
-        default: ki_rounding <= 17'((partial + 30'sd256) >>> 9);
+        3'd0:    kp_ratio <= 17'((partial_next + 30'sd1024) >>> 11);
+        3'd1:    ki_ratio <= 17'((partial_next + 30'sd1024) >>> 11);
+        3'd2:    rounding_ratio <= 26'(partial_next);
+        3'd3:    kp_rounding <= 17'((partial_next + 30'sd256) >>> 9);
+        default: ki_rounding <= 17'((partial_next + 30'sd256) >>> 9);
       endcase
       product <= product == 3'd4 ? 3'd0 : product + 3'd1;
+      position <= 3'd6;
+      multiplicand <= multiplicand_next;
+      multiplier <= multiplier_next;
+      partial <= '0;
+    end else begin
+      position <= position - 3'd1;
+      multiplier <= multiplier << 2;
+      partial <= partial_next;
     end
 
   // r (d + e) in 2^-8 tdc steps, with r d of this cycle's r
