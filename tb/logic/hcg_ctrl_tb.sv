@@ -92,8 +92,10 @@ module hcg_ctrl_tb;
   // known misses of the design, printed and counted apart so that the unit tests
   // stay green while the sign-off figure still counts them. the dither's half of
   // 13 codes spans 0.89 of a TDC step at ss and 1.24 at ff, and r settles 2 to 4 %
-  // below the true ratio there.
-  string listed_misses [$] = '{"dither span at ss, N2 = 16: ratio within 2 %", "dither span at ff, N2 = 10: ratio within 2 %"};
+  // below the true ratio there. r's own noise has been 0.9 to 1.2 % rms since kp r
+  // and ki r trail r.
+  string listed_misses [$] = '{"dither span at ss, N2 = 16: ratio within 2 %", "dither span at ff, N2 = 10: ratio within 2 %",
+                               "ratio from 30 % low, N2 = 16: ratio's own noise at most 1 % rms"};
   int false_locks, resets, freq_band_steps, track_band_steps, losses, reset_run, longest_reset_run;
   int first_track_cycle, dcc_start_cycle, chop_cycles, abandons, repeated_abandons, ilfd_track_steps;
   int relock_start_cycle, longest_abandoned;

@@ -71,14 +71,22 @@ Verilator is two-state and sees no falling edge on a reset that is low from time
 | GEAR_CYCLES | 4 | clipped TDC readings in a row, in PHASE, after which the gear shift acts |
 | GEAR_SHIFT | 3 | the gear shift multiplies Kp and Ki by 2^GEAR_SHIFT, and 0 turns it off |
 | DTC_BASE | 32 | DTC code that the fractional mode's g (1 - residue) and the dither are added to |
-| G_AT_16 | 91429 | g, the ILFD period in DTC codes at N2 = 16, in 2^-8 codes (250 ps over a 0.7 ps LSB) |
-| RATIO_RESET | 7316 | r at reset, the DTC's LSB in TDC steps, in 2^-16 (0.7 ps over 6.27 ps, the benches' ratio at tt) |
+| G_AT_16 | 126233 | g, the ILFD period in DTC codes at N2 = 16, in 2^-8 codes (250 ps over the 0.507 ps LSB at tt, 493.1 codes) |
+| RATIO_RESET | 5299 | r at reset, the DTC's LSB in TDC steps, in 2^-16 (0.507 ps over 6.27 ps at tt, 0.0809) |
 | RATIO_SHIFT | 14 | the ratio's update moves r by 2^-RATIO_SHIFT of the subtracted reading |
-| DITHER_STEP | 9 | one TDC step in DTC codes, round(1 / r), the dither's half span |
+| DITHER_STEP | 13 | DTC codes in one half of the dither, about one TDC step (12.4 codes at tt) |
 
 KP_AT_16 and KI_AT_16 give the specification's bandwidth at every corner in the loop model with the DCO, ILFD and TDC figures measured at that corner. MAP_OFFSET_RESET centres the ILFD codes on the DCO's bands at tt and ss. The figures and the runs that made them are in the notes on loop gains and on the loop model.
 
-The DTC parameters are the benches' values at tt and are set from the measured DTC and TDC (DTC code and dither, below).
+The DTC parameters come from the DTC as measured by its own bench in sign-off runs at commit 8d43b8b (branch dtc).
+
+| corner | DTC LSB (ps) | TDC step (ps) | r | one TDC step in codes | 13 codes in TDC steps |
+|---|---|---|---|---|---|
+| tt | 0.507 | 6.27 | 0.0809 | 12.4 | 1.05 |
+| ss | 0.550 | 8.02 | 0.0686 | 14.6 | 0.89 |
+| ff | 0.507 | 5.33 | 0.0951 | 10.5 | 1.24 |
+
+g and r at reset are the tt figures. A half of 13 codes leaves the residual ripple of the subtracted dither's mean error near 0.3 ps at both ends.
 
 The last four of the first group set the frequency mode and the band check. FD_GAIN_AT_16 and BAND_GAIN_AT_16 follow from the DCO's fine-code scale at 8 GHz at tt. They are fixed for every corner, because the chip cannot know its corner, and the band check measures the gain it uses in the relock. EARLY_STOP_COUNT keeps the target at least 5 % inside the top of the divide-by-2 range of the code that ends the search. With L the smallest upper half range over corners, in percent of the target, it is 128 (1 - 1.05 / (1 + L)) less one count for the FD's truncation, 19 for L = 25 %. The defaults fit the behavioural DCO of the logic bench.
 
@@ -279,25 +287,37 @@ g, the ILFD period in DTC codes, is G_AT_16 scaled by 16 / N2 with the register 
 
 code = DTC_BASE + round(g / 2) + d, clamped to 0 .. 1023,
 
-which is 32 + 179 + d at N2 = 16. The code is registered on the falling edge of ref. With the dither off, d = 0 and the code is DTC_BASE + round(g / 2). DTC_BASE leaves room for the fractional mode's DTC_BASE + g (1 - residue) + d. g at N2 = 10 is 571 codes at tt and about a third more at ff, so the largest code there is about 32 + 760 + 8 = 800, which leaves 223 codes (29 % of g) for a larger g, and the smallest is 32 - 9 = 23.
+which is 32 + 247 + d at N2 = 16. The code is registered on the falling edge of ref. With the dither off, d = 0 and the code is DTC_BASE + round(g / 2). DTC_BASE leaves room for the fractional mode's DTC_BASE + g (1 - residue) + d. g at N2 = 10 (400 ps) is 789 codes at the LSB of tt and ff and 727 codes at ss, so the largest code is 32 + 789 + 12 = 833, which leaves 190 codes (24 % of g) below 1023, and the smallest is 32 - 13 = 19.
 
 ### Dither
 
-The dither is uniform over two TDC steps, d from -9 to +8 codes at DITHER_STEP = 9 (about plus and minus one step, 6.3 ps at tt and 8.0 ps at ss). It is drawn as a half h (one bit) and a place p uniform over one step (0 to 8), d = DITHER_STEP h + p - DITHER_STEP. The bits come from an LFSR on x^31 + x^28 + 1, stepped 11 times a cycle. Its period is 2^31 - 1 cycles (8.6 s) at any number of steps that is not a multiple of the prime 2^31 - 1, so every cycle's 11 bits are fresh and the dither has no tone of its own anywhere in 10 kHz to 125 MHz. The place is the 10 fresh bits times DITHER_STEP over 1024, which gives each place 113 or 114 chances in 1024.
+The dither is uniform over two halves, d from -13 to +12 codes at DITHER_STEP = 13 (6.6 ps either way at tt and ff and 7.2 ps at ss, about plus and minus one TDC step). It is drawn as a half h (one bit) and a place p uniform over the half (0 to 12), d = DITHER_STEP h + p - DITHER_STEP. The bits come from an LFSR on x^31 + x^28 + 1, stepped 11 times a cycle. Its period is 2^31 - 1 cycles (8.6 s) at any number of steps that is not a multiple of the prime 2^31 - 1, so every cycle's 11 bits are fresh and the dither has no tone of its own anywhere in 10 kHz to 125 MHz. The place is the 10 fresh bits times DITHER_STEP over 1024, which gives each place 78 or 79 chances in 1024.
 
-The dither spans whole TDC steps because that makes the TDC's mean response to the half a straight line whose slope is exactly r, for any phase error: averaged over the place, the TDC's rounding of x + r d is the rounding of a value spread uniformly over one step. The ratio is therefore learned from the half alone. A dither learned as a whole would fit a line to the TDC's staircase, and because the loop holds the phase error within a fraction of a step, r then settles about 9 % above the true ratio (notes on the DTC dither).
+A half that spans one TDC step makes the TDC's mean response to the half a straight line whose slope is exactly r, for any phase error: averaged over the place, the TDC's rounding of x + r d is the rounding of a value spread uniformly over one step. The ratio is therefore learned from the half alone. A dither learned as a whole would fit a line to the TDC's staircase, and because the loop holds the phase error within a fraction of a step, r then settles about 9 % above the true ratio (notes on the DTC dither). The half is fixed in codes, so it spans 0.89 of a step at ss and 1.24 at ff, and there r settles a few percent below the true ratio (notes on the DTC's logic size).
 
 ### Subtraction
 
-The PI filter's input is the reading less r (d + e), with e = round(g / 2) - g / 2 the rounding of the code, a constant in integer mode (0.43 codes at N2 = 16). The gear shift and the clipped reading keep using the raw reading. d of edge k + 2 is drawn on rising edge k, and the terms follow in rising-edge registers, so nothing is added to the filter's half cycle.
+The PI filter's input is the reading less r (d + e), with e = round(g / 2) - g / 2 the rounding of the code, a constant in integer mode (0.45 codes at N2 = 16). The gear shift and the clipped reading keep using the raw reading. d of edge k + 2 is drawn on rising edge k, and the terms follow in rising-edge registers, so nothing is added to the filter's half cycle.
 
 | rising edge | register | value, for edge |
 |---|---|---|
 | k | dither d, half h | k + 2 |
-| k + 1 | r (d + e), 2^-8 TDC steps | k + 2 |
-| k + 2 | kp r (d + e) and ki r (d + e), 2^-8 fine codes | k + 2 |
+| k + 1 | r (d + e) = r d + (r e), 2^-8 TDC steps | k + 2 |
+| k + 2 | kp r (d + e) = (kp r) d + (kp r e) and ki r (d + e) = (ki r) d + (ki r e), 2^-8 fine codes | k + 2 |
 
-The code of edge k + 2 is registered on the falling edge of cycle k + 1. The filter subtracts kp (reading - r (d + e)) and ki (reading - r (d + e)), so it adds the two products to its sums from rising-edge state, and its half cycle still adds one term (notes on the PI filter's half-cycle path). In gear the products stay at the normal gains, because a clipped reading holds only its sign.
+The code of edge k + 2 is registered on the falling edge of cycle k + 1.
+
+Only the three products with d are formed every cycle: r d with the r of that cycle, as before, and (kp r) d and (ki r) d. d is a 5-bit integer, so each is a small product. The terms in parentheses come from one shared multiplier, which takes two bits of its narrow operand a cycle and forms five products in turn, 7 cycles each, in a round of 35 cycles. Its operands are taken when a product starts and its result is registered when it ends.
+
+| product | narrow operand | held as | trails r by (cycles) |
+|---|---|---|---|
+| kp r | kp | 2^-5 of the cancel's unit (2^-13 fine codes) per code, 17 bits | 7 to 41 |
+| ki r | ki | the same | 7 to 41 |
+| r e | e in 2^-9 codes | 2^-25 TDC steps, 26 bits | 8 to 42 |
+| (kp r) e | e, with kp r | 2^-5 of the cancel's unit, 17 bits | 28 to 62 |
+| (ki r) e | e, with ki r | the same | 28 to 62 |
+
+A lag counts the updates of r between the r that a term uses and the r that the previous form of the block used for the same term (the r before the rising edge that registers r (d + e) for that edge), and it runs through the round. kp, ki and e are taken with the same lags, but they change only on a write of N2 or of a gain, inside the search reset. After reset the five products are zero until their first round ends, 8, 15, 22, 29 and 36 cycles after the first rising edge out of reset, and a write of r reaches kp r and ki r within 42 cycles. r moves by 2^-14 of the subtracted reading a cycle, so even a reading of 8 steps of one sign in every cycle moves r by at most 41 x 8 x 2^-14 = 0.020 in a lag, which moves kp r (d + e) by at most 0.30 fine codes at the largest normal gain (Kp = 287 at N2 = 10). At lock the subtracted reading is mostly within a step, and the logic bench finds the products within 2 of 2^-8 fine codes of kp r (d + e) and ki r (d + e) at the r of the cycle (Logic bench). The held forms round kp r and ki r to 2^-5 of the cancel's unit, so each product is within 0.73 of the cancel's unit of kp r (d + e) at the lagged r, where the previous form, which rounded r (d + e) to 2^-8 of a step before the gain, was within 0.5 + kp / 512. The filter subtracts kp (reading - r (d + e)) and ki (reading - r (d + e)), so it adds the two products to its sums from rising-edge state, and its half cycle still adds one term (notes on the PI filter's half-cycle path). In gear the products stay at the normal gains, because a clipped reading holds only its sign.
 
 ### Ratio update
 
@@ -307,7 +327,7 @@ r = r + 2^-RATIO_SHIFT y s,
 
 with y the subtracted reading in TDC steps and s = +1 in the upper half and -1 in the lower. The reading of edge k is paired with edge k's half and subtracted term on rising edge k + 1 and updates r on rising edge k + 2. r is frozen while the reading is clipped, while the filter does not run, and with the dither off, and it is clamped to 0 .. 1 - 2^-22.
 
-With the ratio r_t, E[y s] = (r_t - r) E[d s] = 4.5 (r_t - r) at DITHER_STEP = 9, so the error decays with a time constant of 2^14 / 4.5 = 3,641 cycles (14.6 us). From 30 % off it is within 2 % after ln(15) x 3,641 = 9,860 cycles (39 us). The part of y that r does not explain is the TDC's rounding, about 1/12 of a step squared, so r's own variance is 2^-14 x (1/12) / 9 = 5.7 x 10^-7, 0.67 % rms of r = 0.112. The trade is fixed by the reading: each halving of the time constant multiplies the noise by 1.41, so RATIO_SHIFT = 13 would reach 2 % in 4,930 cycles with 0.95 % rms, too close to the 1 % allowed. The logic bench measures 8,668 and 9,209 cycles and 0.75 % rms.
+With the ratio r_t, E[y s] = (r_t - r) E[d s] = 6.5 (r_t - r) at DITHER_STEP = 13, so the error decays with a time constant of 2^14 / 6.5 = 2,521 cycles (10.1 us). From 30 % off it is within 2 % after ln(15) x 2,521 = 6,827 cycles (27 us). The part of y that r does not explain is at least the TDC's rounding, about 1/12 of a step squared, so r's own variance is at least 2^-14 x (1/12) / 13 = 3.9 x 10^-7, 0.77 % rms of r = 0.0809. r is smaller than the 0.112 that the bench used before the DTC was measured, so the same update gives more noise relative to r. Each halving of the time constant multiplies the noise by 1.41, and RATIO_SHIFT = 15 would give 0.55 % rms but reach 2 % only after 13,650 cycles. The logic bench's figures are under Logic bench.
 
 ## Lock detector
 
@@ -395,14 +415,15 @@ A library is built from every file in `rtl/`, with `hcg_cosim` first because vln
 | bench | what it covers |
 |---|---|
 | PI testbench (Icarus, `tb/logic/hcg_pi_tb.sv`) | decode of all ones, all zeros, eight ones, the falling edge pattern and a bubble, sign of the reading over one reference period, sign and size of the correction, one cycle of latency, dither average, hold, band steps up and down on saturation, a frequency-mode move over 2 and 3 bands, clamp at band 0 and band 31, gear shift from the 4th clipped reading in a row with both gains 8 times larger, normal gains on the first reading inside the line, no gear after a broken run, without gear_enable or while held, the cancel inputs acting from the next rising edge on both paths, a cancel equal to the gains times the reading holding the fine code, no cancel while held |
-| lock testbench (Icarus, `tb/logic/hcg_lock_tb.sv`) | lock on exactly the 32nd sample, no lock at 31, loss on the 4th consecutive in2 low and not on 3 or a broken run, relock after a loss, wrapper outputs known in and after reset, dco_en, held presets, the DTC code at 211 after reset and within the dither's span of it later, its spare bits low |
+| lock testbench (Icarus, `tb/logic/hcg_lock_tb.sv`) | lock on exactly the 32nd sample, no lock at 31, loss on the 4th consecutive in2 low and not on 3 or a broken run, relock after a loss, wrapper outputs known in and after reset, dco_en, held presets, the DTC code at 279 after reset and within the dither's span of it later, its spare bits low |
 | logic bench (Icarus, `tb/logic/hcg_ctrl_tb.sv`) | `hcg_ctrl` in closed loop around a behavioural model (below) |
 | reset test (Icarus, `tb/logic/hcg_reset_tb.sv`) | every output of `hcg_ctrl` calibrating, `hcg_ctrl` tracking from the presets and `hcg_cosim`, sampled in a power-up reset, for 1,200 cycles after release, in a reset asserted while running and after a second release, where any x or z counts |
 | co-simulation smoke deck (ngspice, `tb/logic/cosim_smoke.sp`) | dco_en in and after reset, fine code before, at and after a step of the reading, the falling edge pattern, lock flag low, the DTC code in reset and on the first five dithered edges, the code line's edge under 30 ps, the spare bits low. The dither is on, so the expected fine codes and DTC codes are those of `hcg_cosim` run in Icarus on the same stimulus |
 | PI lockstep test (Verilator, `tb/logic/hcg_pi_lockstep_tb.sv`) | `hcg_pi` beside its previous form (`tests/cases/pi-timing/hcg_pi_reference.sv`) for 1,000,000 cycles (notes on the PI filter's half-cycle path). The reference has no cancel inputs, so they are held at zero and the test covers the filter without the subtraction, which the PI testbench covers |
 | sequencer lockstep test (Verilator, `tb/logic/hcg_seq_lockstep_tb.sv`) | `hcg_seq` beside the sequencer with a multiplier for each product and the same retry rule (`tests/cases/logic-size/hcg_seq_reference.sv`), each with its own SAR, PI filter and lock detector, for 4,000,000 cycles of random counts, gains, map offsets, TDC samples, lock windows, restarts and resets from a fixed seed. Every output, every register both hold with the same timing and every check's verdict and position error must agree in every cycle, the move whenever adjust is high, the search register and the offset in fine codes once their inputs have been steady for 8 cycles, and each division must end 2 cycles after the reference's with the same quotient. The band gain changes only outside FREQ, SYNC, PHASE and CHECK, and each window lasts at least 16 cycles |
+| DTC lockstep test (Verilator, `tb/logic/hcg_dtc_lockstep_tb.sv`) | `hcg_dtc` beside its previous form with a multiplier for each product (`tests/cases/dtc-size/hcg_dtc_reference.sv`) for 2,000,000 cycles in 1,000 segments from a fixed seed, each with its own gains (half of them up to 4095) and true ratio (0.04 to 0.12), with N2 writes, writes of r, the dither and the filter turned off and on, and resets. The reading follows the code of its edge through the true ratio, a wandering phase and a jitter, with 2 % of the readings clipped. The code must agree in every cycle and r within 32 of 2^-16. Outside 64 cycles after a change of gain, N2 or r, kp_cancel and ki_cancel must agree within 1.5 + g / 512 + 13.5 g D / 2^16 of the cancel's unit, with g the gain and D the spread of r over the last 64 cycles plus the two ratios' difference (2^-16), and the subtracted term within 1 + 6912 D / 2^17 of 2^-8 steps |
 
-Each bench ends with a line `N passed, N failed`, and a failed case stays in the bench. A check of the logic bench that fails on the design as it stands is kept in a list of known misses in the bench. It prints as MISS, stays out of the failed count of the closing line, and is still counted by the sign-off bench. `make rtl-test` runs the first five, `make pi-lockstep` and `make seq-lockstep` the lockstep tests, and `make test` all seven. `make rtl-lint` runs Verilator's lint with -Wall on every module and a Yosys synthesis of `hcg_ctrl` through read_slang.
+Each bench ends with a line `N passed, N failed`, and a failed case stays in the bench. A check of the logic bench that fails on the design as it stands is kept in a list of known misses in the bench. It prints as MISS, stays out of the failed count of the closing line, and is still counted by the sign-off bench. `make rtl-test` runs the first five, `make pi-lockstep`, `make seq-lockstep` and `make dtc-lockstep` the lockstep tests, and `make test` all eight. `make rtl-lint` runs Verilator's lint with -Wall on every module and a Yosys synthesis of `hcg_ctrl` through read_slang.
 
 ### Logic bench
 
@@ -413,8 +434,8 @@ The behavioural model advances one reference cycle at a time from the codes that
 | DCO | f = 37,940 / (9,253 - 180 band - fine) GHz, 4.1 to 11.1 GHz at tt, so the fine step goes as f squared |
 | ILFD | free-running at half the DCO's frequency at band 2 code + 1 and fine 128 (or at another band for a map error), dividing by 2 from 1.5 to 2.5 times that frequency and by 3 from 2.9 to 3.1 times, and free elsewhere or with the DCO stopped. A corner scales it with the DCO, and in one drift case it drifts with the DCO |
 | divider | N2 = n + 1, div rising 50 ps after sync is released, Johnson counter for divq_i and divq_q |
-| DTC | ref_d = ref + 40 ps + code x LSB, with the code in place at the edge. The LSB is 0.7 / 6.27 of the TDC's tap (0.715 ps), so the true ratio is the logic's RATIO_RESET, 0.1116 |
-| TDC | 16 taps of 6.4 ps, sampled at ref_d and launched 100 ps after it, with a uniform jitter of up to 1.5 ps either way from a fixed seed. At the slow and fast scales the tap and the DTC's LSB scale together by 8.02 / 6.27 and 5.33 / 6.27, the TDC's step at ss and ff over tt |
+| DTC | ref_d = ref + 40 ps + code x LSB, with the code in place at the edge. The LSB is 0.507 / 6.27 of the TDC's tap (0.5175 ps), so the true ratio at tt is the logic's RATIO_RESET, 0.0809. At the slow scale the LSB is 0.550 / 0.507 times larger and at the fast scale it is the same, as measured |
+| TDC | 16 taps of 6.4 ps, sampled at ref_d and launched 100 ps after it, with a uniform jitter of up to 1.5 ps either way from a fixed seed. At the slow and fast scales the tap scales by 8.02 / 6.27 and 5.33 / 6.27, the TDC's step at ss and ff over tt, so the true ratio is 0.0686 there and 0.0951 at ff |
 | lock window | in1 within 20 ps and in2 within 40 ps of the set point (8.5 taps), sampled at ref_d |
 | duty and comparator | duty 48.5 % at code 16 and 0.6 % a code, comparator offset 0.9 %, input swapped by det_chop |
 
@@ -442,8 +463,8 @@ A lock counts as correct when the flag is held for 256 cycles in TRACK with the 
 | DCC search | after lock at N2 = 16 | started in TRACK with lock, chopped, done, duty within half a step of 50 % |
 | ratio from 30 % off | after a lock at N2 = 16, r written 30 % above the true ratio, and in a second run 30 % below | mean of r over the last 1,024 of 16,000 cycles within 2 %, lock never lost |
 | ratio's noise and the subtraction | the second run, 32,000 more cycles in TRACK | mean of r within 2 %, r's own noise at most 1 % rms, the raw reading's correlation with d above 0.5, the subtracted reading's below a quarter of the raw reading's, its correlation with the dither's half below 5 % of the raw reading's, kp_cancel and ki_cancel within 2 of kp r (d + e) and ki r (d + e) in 2^-8 fine codes on every cycle |
-| dither register | the same lock, dither written off for 1,000 cycles and back on | register reads off and on, code held at 211 (DTC_BASE + round(g / 2)) and r frozen while off, code dithered again when on, r reads back |
-| dither span at the slow and fast scales | ss at N2 = 16 and ff at N2 = 10, map error 0, 40,000 cycles in TRACK after lock with the dither on | lock held, phase error at ref_d inside dT (20 ps) on every cycle, r within 2 % |
+| dither register | the same lock, dither written off for 1,000 cycles and back on | register reads off and on, code held at 279 (DTC_BASE + round(g / 2)) and r frozen while off, code dithered again when on, r reads back |
+| dither span at the slow and fast scales | ss at N2 = 16 and ff at N2 = 10, map error 0, 40,000 cycles in TRACK after lock with the dither on | lock held, phase error at ref_d inside dT (20 ps) on every cycle, r within 2 % of that scale's true ratio |
 | register block | N2 = 10 | N2 clamped on write, gains scaled by 16 / N2, map_offset signed, Kp written and rescaled, status and codes read back, restart bit |
 | every case | | no gear shift with the lock flag high or in TRACK |
 
