@@ -473,43 +473,43 @@ Results of the logic bench (Icarus 13.0, no transistor and no corner):
 | case | lock time (us) | retries | ILFD code | band | ILFD margin (%) |
 |---|---|---|---|---|---|
 | cold start N2 = 10 | 4.76 | 0 | 0 | 8 | 6.0 |
-| cold start N2 = 12 | 12.95 | 0 | 6 | 15 | 16.5 |
+| cold start N2 = 12 | 12.96 | 0 | 6 | 15 | 16.5 |
 | cold start N2 = 13 | 3.99 | 0 | 8 | 18 | 20.3 |
-| cold start N2 = 15 | 13.31 | 0 | 10 | 22 | 18.3 |
-| cold start N2 = 16 | 8.89 | 0 | 10 | 24 | 10.9 |
-| model at 0.8, N2 = 16 | 9.57 | 0 | 14 | 30 | 21.4 |
+| cold start N2 = 15 | 13.21 | 0 | 10 | 22 | 18.3 |
+| cold start N2 = 16 | 8.90 | 0 | 10 | 24 | 10.9 |
+| model at 0.8, N2 = 16 | 9.58 | 0 | 14 | 30 | 21.4 |
 | model at 1.2, N2 = 10 | 6.37 | 0 | 0 | 0 | 23.7 |
-| ss, e = -2 to +2, 20 starts | 16.13 at most (e = -1, N2 = 16) | 0 | | | 7.0 at least |
-| ff, e = -2 to +2, 20 starts | 15.24 at most (e = 0, N2 = 14) | 0 | | | 6.8 at least |
+| ss, e = -2 to +2, 20 starts | 16.27 at most (e = -1, N2 = 16) | 0 | | | 7.0 at least |
+| ff, e = -2 to +2, 20 starts | 15.34 at most (e = 0, N2 = 14) | 0 | | | 6.8 at least |
 | ff, e = +3, N2 = 12 | 12.36 | 1 | 2 | 9 | 19.6 |
-| ff, e = +3, N2 = 14 | 7.62 | 0 | 4 | 15 | 12.8 |
+| ff, e = +3, N2 = 14 | 7.66 | 0 | 4 | 15 | 12.8 |
 | divide-by-3 false lock, N2 = 10 | 15.65 (false lock on code 2 at 9.26, relock on code 3) | 1 | 3 | 9 | 22.3 |
-| divide-by-3 false lock at ff, N2 = 10 | 15.16 (false lock on code 0 at 9.34, relock on code 0) | 1 | 0 | 1 | 19.4 |
+| divide-by-3 false lock at ff, N2 = 10 | 15.18 (false lock on code 0 at 9.31, relock on code 0) | 1 | 0 | 1 | 19.4 |
 | relock beyond the ILFD's range, N2 = 15 | 8.38 (abandoned after 3.23) | 0 | 10 | 22 | 10.8 |
-| early stop margin at ff, N2 = 14 | 4.00 | 0 | 8 | 15 | 24.7 |
-| early stop 5 bands from the map, N2 = 15 | 4.21 | 0 | 8 | 22 | 8.4 |
-| R1, 0.5 % fast, N2 = 14 | 6.67 (190 cycles after the release, 71 in gear) | 0 | 8 | 21 | 11.7 |
-| R1, 0.5 % slow, N2 = 14 | 6.74 (206 cycles after the release, 73 in gear) | 0 | 8 | 21 | 11.7 |
+| early stop margin at ff, N2 = 14 | 3.99 | 0 | 8 | 15 | 24.7 |
+| early stop 5 bands from the map, N2 = 15 | 4.23 | 0 | 8 | 22 | 8.4 |
+| R1, 0.5 % fast, N2 = 14 | 6.69 (195 cycles after the release, 71 in gear) | 0 | 8 | 21 | 11.7 |
+| R1, 0.5 % slow, N2 = 14 | 6.74 (206 cycles after the release, 75 in gear) | 0 | 8 | 21 | 11.7 |
 
 | dither case | result |
 |---|---|
-| r from 30 % high (0.1451) | 0.1109 after 16,000 cycles (mean of the last 1,024), first within 2 % after 9,209 cycles |
-| r from 30 % low (0.0781) | 0.1120 after 16,000 cycles, first within 2 % after 8,668 cycles |
-| r over the next 32,000 cycles | mean 0.11161 against 0.11164, 0.75 % rms |
-| correlation with d | 0.887 raw, 0.150 subtracted |
-| correlation with the dither's half | 0.710 raw, -0.0006 subtracted |
-| kp_cancel and ki_cancel against kp r (d + e) and ki r (d + e) | within 0.89 of 2^-8 fine codes |
-| dither span at ss, N2 = 16 | 14.6 ps of dither, phase error at ref_d at most 12.8 ps against dT = 20 ps, no miss in 40,000 cycles, lock held |
-| dither span at ff, N2 = 10 | 9.7 ps of dither, phase error at ref_d at most 11.1 ps, no miss in 40,000 cycles, lock held |
+| r from 30 % high (0.1051) | 0.0806 after 16,000 cycles (mean of the last 1,024), first within 2 % after 6,631 cycles |
+| r from 30 % low (0.0566) | 0.0803 after 16,000 cycles, first within 2 % after 7,941 cycles |
+| r over the next 32,000 cycles | mean 0.08026 against 0.0809, 1.08 % rms (listed miss) |
+| correlation with d | 0.895 raw, 0.137 subtracted |
+| correlation with the dither's half | 0.723 raw, -0.0006 subtracted |
+| kp_cancel and ki_cancel against kp r (d + e) and ki r (d + e) | within 1.33 of 2^-8 fine codes |
+| dither span at ss, N2 = 16 | 14.0 ps of dither, phase error at ref_d at most 12.0 ps against dT = 20 ps, no miss in 40,000 cycles, lock held, r 0.0682 against 0.0686 |
+| dither span at ff, N2 = 10 | 12.9 ps of dither, phase error at ref_d at most 9.2 ps, no miss in 40,000 cycles, lock held, r 0.0925 against 0.0951 (2.7 % low, listed miss) |
 
-The figures are from `signoff sim signoff/henclockgen.toml logic` at commit 53985e3, with the dither on in every case. Against the bench without the DTC (commit f579248) the lock times moved by up to 2.4 us (the divide-by-3 case at tt, 13.21 to 15.65 us) and the margins by none. The slow and fast corner cases now scale the TDC's step too. The TDC jitter of the bench comes from one random stream that runs through all the cases, so a case that ends sooner (here the calibration that cannot succeed) shifts the jitter of every later case.
+The figures are from `signoff sim signoff/henclockgen.toml logic --corner tt` at commit e13d9cc, with the dither on in every case and the DTC at the measured LSBs. Against the bench without the DTC (commit f579248) the lock times moved by up to 2.4 us (the divide-by-3 case at tt, 13.21 to 15.65 us) and the margins by none. Against the previous form of `hcg_dtc` with the same parameters, in the same bench, the lock times of the 72 locks moved by at most 0.10 us (13.28 to 13.18 us in the drift case at N2 = 15), the slowest start stayed at 16.27 us, the margins moved by at most 0.1 %, the R1 relocks by at most 5 cycles, and the fine codes at lock by one code (notes on the DTC's logic size). The TDC jitter of the bench comes from one random stream that runs through all the cases, so a case that ends sooner (here the calibration that cannot succeed) shifts the jitter of every later case.
 
-The subtracted reading keeps a correlation of 0.15 with d. That part is the TDC's own rounding, which follows d because the loop holds the phase error within a fraction of a step, and it is not a part that r can remove: along the dither's half, which r learns from, the correlation is nil.
+The subtracted reading keeps a correlation of 0.14 with d. That part is the TDC's own rounding, which follows d because the loop holds the phase error within a fraction of a step, and it is not a part that r can remove: along the dither's half, which r learns from, the correlation is nil.
 
-In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. All 621 checks passed, with no listed miss, and the reset test saw 0 unknown output bits over 2,477 samples. In the loss-of-lock case the reading was clipped in TRACK and the gear did not act. The bench and the reset test took 64 s of CPU on one core (79 s of wall time beside the flow's four threads).
+In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. 619 of the 621 checks passed and 2 are listed misses: r within 2 % at the fast scale (0.0925 against 0.0951), and r's own noise at most 1 % rms (1.08 %). The first comes from the measured DTC, whose half of 13 codes spans 1.24 TDC steps at ff, so r settles low there (at ss it settles 0.6 to 3.4 % low over five seeds, and this seed passes). The second comes from the products that trail r (notes on the DTC's logic size). The reset test saw 0 unknown output bits over 2,477 samples. In the loss-of-lock case the reading was clipped in TRACK and the gear did not act. The bench and the reset test took 60 s of CPU on one core (103 s of wall time beside the flow's four threads).
 
 ### Sign-off bench
 
-`build/tb/logic_bench` (from `tb/logic/logic_bench.cpp`) builds both Icarus benches in `$SIGNOFF_DIR` (or `build/logic`), runs them, and prints `checks`, `failures` (failed checks of the logic bench, listed misses included), `listed_misses`, `reset_unknowns` (output bits seen as x or z in the reset test) and `cold_start_us_max` (the slowest cold start without a retry, the corner cases included). It exits non-zero when a bench does not build or does not finish, or when a closing line of a log is missing or does not read as a number. Its log reader has a unit test of its own on logs in `tests/cases/logic-bench` (`make logic-bench-log-test`, part of `make test`). It is the command bench `logic` in the sign-off configuration, run once with no corner. Its planted faults are `tests/faults/sar-sign.patch`, which makes the SAR keep a bit on the wrong sign of the FD count, and `tests/faults/dither-sign.patch`, which adds the DTC's dither term to the reading instead of subtracting it. With the second, the logic bench on a patched copy of commit 53985e3 gave failures = 13 of 621 checks: r ran to its clamp at 1.0, the subtracted reading's correlation with d rose to 0.97, the phase error at ref_d reached 57 ps at ss and 46 ps at ff, and the lock was lost at ss and in one drift case.
+`build/tb/logic_bench` (from `tb/logic/logic_bench.cpp`) builds both Icarus benches in `$SIGNOFF_DIR` (or `build/logic`), runs them, and prints `checks`, `failures` (failed checks of the logic bench, listed misses included), `listed_misses`, `reset_unknowns` (output bits seen as x or z in the reset test) and `cold_start_us_max` (the slowest cold start without a retry, the corner cases included). It exits non-zero when a bench does not build or does not finish, or when a closing line of a log is missing or does not read as a number. Its log reader has a unit test of its own on logs in `tests/cases/logic-bench` (`make logic-bench-log-test`, part of `make test`). It is the command bench `logic` in the sign-off configuration, run once with no corner. Its planted faults are `tests/faults/sar-sign.patch`, which makes the SAR keep a bit on the wrong sign of the FD count, and `tests/faults/dither-sign.patch`, which adds the DTC's dither term to the reading instead of subtracting it. The patch negates the subtracted term and both cancel products. With it, `signoff sim signoff/henclockgen.toml logic --corner tt` on a patched copy of commit e13d9cc gave failures = 27 of 621 checks (the 2 listed misses among them): r ran to its clamp at 1.0, the subtracted reading's correlation with d rose to 0.97, the phase error at ref_d reached 57.7 ps at ss, and the lock was lost at ss and ff, in two drift cases and in both ratio cases (58 s of CPU).
 
 Up to commit ff7277a the runner was the shell script `tb/logic/logic_bench.sh`, which the older run records name. On that commit the script and the program gave the same figures through `signoff sim signoff/henclockgen.toml logic`: checks = 582, failures = 0, listed_misses = 0, reset_unknowns = 0, cold_start_us_max = 16.54.
