@@ -27,12 +27,12 @@ The products that trail r raised the noise of r in the logic bench. The case aft
 | design | rms of r (%), seeds 1 to 5 | mean of r, seeds 1 to 5 (true 0.0809) |
 |---|---|---|
 | three products every cycle, measured DTC's parameters | 0.77, 0.81, 0.80, 0.75, 0.70 | 0.0807, 0.0809, 0.0809, 0.0809, 0.0805 |
-| shared multiplier, two bits a cycle (committed) | 1.08, 0.99, 0.89, 1.22, not run | 0.0803, 0.0806, 0.0806, 0.0805 |
+| shared multiplier, two bits a cycle (committed) | 1.08, 0.99, 0.89, 1.22, 0.67 | 0.0803, 0.0806, 0.0806, 0.0805, 0.0809 |
 | shared multiplier, one bit a cycle | 0.72 (seed 1 only) | 0.0805 |
 | one parallel multiplier, a product a cycle | 0.72, 0.94, 0.93, 1.17, 0.83 | 0.0809, 0.0806, 0.0806, 0.0804, 0.0805 |
 | products formed every cycle from the newest r, with the committed rounding (not committed) | 0.63, 0.59 (seeds 1 and 2) | 0.0811, 0.0807 |
 
-With the products taken from the newest r the noise is lower than with the three products, and with a lag of 0 to 4 cycles it is already higher. r's update itself does not depend on the lag (the subtracted term takes r d from the r of its cycle), and the cancel terms that trail r differ from kp r (d + e) by at most 1.33 of 2^-8 fine codes in the bench, so the path by which a lag of a few cycles moves r's noise by a third is not understood. The bench's check of at most 1 % rms fails on the committed seed (1.08 %), and it is a listed miss of the logic bench.
+The means over the five seeds are 0.77 % for the three products, 0.97 % for the committed design and 0.92 % for the parallel multiplier. With the products taken from the newest r the noise is lower than with the three products, and with a lag of 0 to 4 cycles it is already higher, although the spread from seed to seed is large. r's update itself does not depend on the lag (the subtracted term takes r d from the r of its cycle), and the cancel terms that trail r differ from kp r (d + e) by at most 1.33 of 2^-8 fine codes in the bench, so the path by which a lag of a few cycles moves r's noise by a third is not understood. The bench's check of at most 1 % rms fails on the committed seed (1.08 %), and it is a listed miss of the logic bench.
 
 ## The slow and fast scales
 
@@ -55,5 +55,5 @@ The two faulted tests were edited copies under `/tmp/hcg/rtl2/lsfault`, run once
 | symptom | cause | fix |
 |---|---|---|
 | the first shared multiplier cut `hcg_dtc` from 4,343 to 2,997 cells in Yosys but the flow's synthesis only from 13,029 to 12,303 | the flow maps adders to full-adder cells, so the saving in products is small there, and the multiplier added 161 flops | none within the products of r; the products with d every cycle remain |
-| r's own noise 0.89 to 1.22 % rms against 0.70 to 0.81 % | the products trailing r, by a path not understood | a parallel multiplier with a lag of 0 to 4 cycles gave 0.72 to 1.17 % at 13,016 cells and was not kept; listed miss |
+| r's own noise 0.67 to 1.22 % rms (0.97 % on average) against 0.70 to 0.81 % (0.77 %) | the products trailing r, by a path not understood | a parallel multiplier with a lag of 0 to 4 cycles gave 0.72 to 1.17 % at 13,016 cells and was not kept; listed miss |
 | r within 2 % fails at ff (and at ss on most seeds) | the half of 13 codes spans 1.24 TDC steps at ff and 0.89 at ss, so averaging over the place leaves a slope that is not r | listed miss; a half that follows r (round(1 / r) codes) would remove it |
