@@ -75,6 +75,7 @@ An earlier run of the fault, on the logic of attempt 3, reached the floorplan's 
 | `make flow-run RUN=/tmp/hcg/flow/clean` (commit 586e231, two-part run, 4 threads, repair bounded) | floorplan_slack_ps = 104.026, setup_slack_ps = 95.5984 (slow corner), hold_slack_ps = 17.4169 (fast corner), violations = 0 (router iterations 2,030, 153, 112, 1, 0), logic_power_mw = 28.9, logic_power_slow_mw = 22.4 | 1,119 s wall, cpu_s = 2,333 (38.9 core-minutes) at a machine load of 8 to 12 |
 | `make flow-run RUN=/tmp/hcg/flow/fault` on a copy of commit 586e231 (Makefile, mk/, flow/, rtl/, tb/, meas/, tests/) with tests/faults/sdc-units.patch applied and its own bench built | stopped after the floorplan, setup_slack_ps = floorplan_slack_ps = -3234.88 (slow corner), no hold_slack_ps or violations, exit code 0 | 122 s wall, cpu_s = 136 |
 | `make flow-run RUN=/tmp/hcg/rtl/flow` (commit 1a22f57, the logic with `hcg_dtc`, 4 threads) | floorplan_slack_ps = 68.2538, setup_slack_ps = 82.6106 (slow corner), hold_slack_ps = 17.4877 (fast corner), violations = 0, logic_power_mw = 22.3, logic_power_slow_mw = 17.6; 13,029 cells at synthesis | 1,560 s wall, cpu_s = 2,969 (49.5 core-minutes) beside the logic bench and the make targets on one more core |
+| `make flow-run RUN=/tmp/hcg/rtl2/flow` (commit a7be239, the products of r on one shared serial multiplier, 4 threads) | floorplan_slack_ps = 142.081, setup_slack_ps = 67.9868 (slow corner, pi.band[4] to the band[4] port), hold_slack_ps = 18.1633 (fast corner, fd.i_sync[1] to fd.difference_last[1]), violations = 0 (router iterations 2,634, 288, 172, 4, 0), logic_power_mw = 10.9, logic_power_slow_mw = 8.88; 12,303 cells at synthesis | 1,430 s wall, cpu_s = 2,981 (49.7 core-minutes) at a machine load of 11 to 14, beside the logic bench on one more core |
 
 Attempts 1 to 3 synthesised `hcg_pi` as it stood before the PI filter decoded the TDC reading ahead of the falling edge (commit 1f711e0).
 
@@ -83,3 +84,7 @@ Stage times of the attempt 3 run, wall and user CPU: synthesis 80 s and 79 s, fl
 Stage times of the clean run of commit 586e231, wall and user CPU: synthesis 39 s and 39 s, floorplan 25 s and 25 s, placement 155 s and 228 s (global placement 106 s and 175 s), CTS 27 s and 27 s, global routing 160 s and 296 s (102 s of it pin access, 8 s repair), detailed routing 627 s and 1,547 s, fill and final report 65 s and 64 s. Detailed routing is two thirds of the CPU time. The run's 38.9 core-minutes are about half of the 80 measured before on 2 threads beside other runs and the 66 on 8 threads on an idle machine, with the same slacks and a similar sequence of router iterations. The cause of the difference was not established, so the plan's 40 core-minutes are met by this one run with little room.
 
 The logic with `hcg_dtc` (commit 1a22f57) has 13,029 cells at the flow's synthesis against 8,926 before, most of them in the three products of the subtraction (r (d + e), kp and ki times it). Its terms come from rising-edge state a cycle ahead, so the PI filter's half cycle still adds one term, and the run met setup with 82.6 ps at the slow corner (95.6 ps before). The 49.5 core-minutes are above the plan's 40 for the flow.
+
+With the products of r on one shared serial multiplier (commit a7be239, notes on the DTC's logic size) the synthesis has 12,303 cells (1,467 um2, 936 flops) against 13,029 (1,485 um2, 789 flops). The run met every row, setup with 68.0 ps at the slow corner on the band[4] port's 500 ps budget and hold with 18.2 ps, but it took 49.7 core-minutes, no less than before: detailed routing alone took 760 s of wall time and 1,952 s of user CPU, placement 129 s and 210 s, and global routing 222 s and 322 s. The flow stays above the plan's 40 core-minutes.
+
+Two earlier runs in the same folder were stopped by hand: one of the same logic at commit 62fc99c, in detailed routing, when the parallel form was tried, and one of the parallel shared multiplier (commit 133dded) after its synthesis gave 13,016 cells (1,520 um2, 876 flops).
