@@ -106,3 +106,19 @@ The retry was later changed to keep the search (notes on the retry that keeps th
 Detailed routing took 18.2 minutes of wall time and 1,866 s of CPU, and global routing 117 s and 214 s. The earlier runs of 66 to 80 core-minutes were made on a machine loaded to about 24 runnable processes, so part of the difference comes from the load and not from the smaller netlist. No run of the logic before the change was made beside this one.
 
 OpenSTA in OpenROAD on the final database with its SPEF and the flow's written SDC, at the slow corner with the SLVT SS libraries and propagated clocks, gives +229.2 ps on the full-cycle path into the PI filter, which now starts at seq.window_on (with fd.done, +239.1 ps) because the window's end selects the multiplier's operands, and ends at pi.band[2]. The same path started at fd.count with +241.3 ps in the flow run of the notes on the PI filter's half-cycle path. The half-cycle path from pi.pick[6] to pi.band[2] has +477.4 ps (+554.0 ps in that run, on the same PI filter), and the worst path into the sequencer ends at seq.offset_fine[8] with +1,116 ps.
+
+## With the DTC
+
+`hcg_dtc` added 4,103 cells at the flow's synthesis (13,029 against 8,926), most of them in three products formed every cycle. Its products of r now trail r and come from one shared serial multiplier, so that only the products with the 5-bit dither are formed every cycle (notes on the DTC's logic size). The counts below are Yosys's, built as at the top of this note, and the flow's synthesis.
+
+| module | before the DTC (85379a4) | three products (3d95e34) | shared multiplier (a7be239) |
+|---|---|---|---|
+| hcg_dtc | | 4,343 | 3,071 |
+| hcg_pi | 3,110 | 3,691 | 3,599 |
+| hcg_seq | 3,741 | 3,704 | 3,712 |
+| hcg_regs | 1,335 | 1,355 | 1,374 |
+| the other modules | 940 | 945 | 945 |
+| sum with the hierarchy kept | 9,126 | 14,038 | 12,701 |
+| flow's synthesis: cells, area (um2), flops | 8,926 | 13,029, 1,485, 789 | 12,303, 1,467, 936 |
+
+The aim was the count before the DTC plus the LFSR and the update, about 9,400 cells, and the design is 2,900 cells above it. The products with d cost about 1,480 Yosys cells and the serial multiplier's 161 flops make up most of the flow's remaining difference, because the flow maps the adders of a product into full-adder cells and its flops are a quarter of the area. The run of `make flow-run RUN=/tmp/hcg/rtl2/flow` at commit a7be239 met setup with 68.0 ps, hold with 18.2 ps and routing with no violation, in 49.7 core-minutes (notes on the logic through the stock ORFS flow).
