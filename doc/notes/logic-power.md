@@ -115,3 +115,16 @@ The logic with `hcg_dtc` (13,029 cells at synthesis) draws about twice as much. 
 | fast | zero delay | 1.636 | 0.869 |
 
 The timed typical run puts 0.974 mW in the combinational logic (0.358 mW before) and 0.369 mW in the flops (about 0.23 mW before). The dither changes every cycle, so the three products of the subtraction (r (d + e), and kp and ki times it) switch in every cycle, and their glitches are the largest part of the rise, 0.36 mW between the timed and the zero-delay run against 0.13 mW before. Forming kp r and ki r once per change of r and multiplying them by the 5-bit d by shifts and adds would keep the wide products still. The run took 331 s of CPU.
+
+## With the shared multiplier
+
+The products of r were then moved onto one shared serial multiplier, so that only the products with the 5-bit dither switch in every cycle (notes on the DTC's logic size), and the power testbench's DTC took the measured LSB, 0.507 / 6.27 of its 6.4 ps tap (0.5175 ps), with the dither of 13 codes. `make logic-power FLOW_RUN=/tmp/hcg/rtl2/flow POWER_RUN=/tmp/hcg/rtl2/power` on the routed netlist of commit a7be239 (12,303 cells at synthesis) locked after 1,597 cycles, held the lock over the 2,000-cycle window, and gave:
+
+| corner | activity | sequential | combinational | clock | total (mW) | three products (mW) |
+|---|---|---|---|---|---|---|
+| typical | timed | 0.434 | 1.001 | 0.404 | 1.839 | 1.691 |
+| typical | zero delay | 0.419 | 0.587 | 0.404 | 1.410 | 1.313 |
+| slow | zero delay | 0.525 | 1.175 | 0.419 | 2.119 | 2.021 |
+| fast | zero delay | 0.526 | 0.697 | 0.551 | 1.773 | 1.636 |
+
+The power rose by 0.15 mW at typical instead of falling. The flops and the clock tree draw 0.84 mW against about 0.72 mW, because the shared multiplier holds 161 flops that are clocked in every cycle, and the combinational logic draws about as much as before (1.00 mW against 0.97 mW timed), because the multiplier's 30-bit sum and its operands move in every cycle as well and the products with d still glitch. The two runs differ in the DTC's LSB and the dither's span as well as in the logic, so the comparison is of the two designs as built, not of the products alone. The aim of 0.85 mW plus the LFSR and the update is not met. The run took 322 s of CPU (326 s of wall time), of which the timed simulation took 182 s.
