@@ -20,6 +20,10 @@ The Yosys counts are `read_slang --keep-hierarchy --top hcg_ctrl` of every file 
 
 The committed design is the fourth row. It saves 726 cells at synthesis and 18 um2 against the three products, far from the 8,926 cells of the logic before the DTC. In Yosys the products with d still cost about 1,480 cells (r d 410, (kp r) d and (ki r) d 1,070), and the shared multiplier with its operand and result registers about 790. In the flow's mapping the products are made of full and half adders, which are cheap, while the shared multiplier's 161 flops (its operands, its partial sum and five results) are not: the netlist has 936 flops against 789, and flops are a quarter of the cell area. A parallel shared multiplier holds only 97 flops, but its own 17 x 14 array costs about 1,700 cells in Yosys, and the netlist came out 13 cells smaller than the first design's.
 
+## Flow and power
+
+`make flow-run RUN=/tmp/hcg/rtl2/flow` at commit a7be239 met setup with 68.0 ps at the slow corner, hold with 18.2 ps and routing with no violation, in 49.7 core-minutes against the plan's 40 (49.5 before). `make logic-power` on that netlist gave 1.84 mW at typical with timed activity against 1.69 mW with the three products, because the multiplier's flops are clocked and its sum moves in every cycle (notes on logic power from the routed netlist). Neither the cell count nor the power comes near the logic before the DTC.
+
 ## r's own noise
 
 The products that trail r raised the noise of r in the logic bench. The case after the write of r 30 % low runs 32,000 cycles in TRACK at N2 = 16 and measures the rms of r over them. The bench draws its TDC jitter from one seed, and the rms of 32,000 cycles, about 13 time constants of r, moves by a fifth from seed to seed, so each design was run on five seeds (seed 1 is the committed one).
@@ -56,4 +60,5 @@ The two faulted tests were edited copies under `/tmp/hcg/rtl2/lsfault`, run once
 |---|---|---|
 | the first shared multiplier cut `hcg_dtc` from 4,343 to 2,997 cells in Yosys but the flow's synthesis only from 13,029 to 12,303 | the flow maps adders to full-adder cells, so the saving in products is small there, and the multiplier added 161 flops | none within the products of r; the products with d every cycle remain |
 | r's own noise 0.67 to 1.22 % rms (0.97 % on average) against 0.70 to 0.81 % (0.77 %) | the products trailing r, by a path not understood | a parallel multiplier with a lag of 0 to 4 cycles gave 0.72 to 1.17 % at 13,016 cells and was not kept; listed miss |
+| power at typical 1.84 mW against 1.69 mW | the shared multiplier's 161 flops and its 30-bit sum switch in every cycle, and the products with d still glitch | none; a multiplier that runs only when r has moved by more than a set amount, or fewer result registers, were not tried |
 | r within 2 % fails at ff (and at ss on most seeds) | the half of 13 codes spans 1.24 TDC steps at ff and 0.89 at ss, so averaging over the place leaves a slope that is not r | listed miss; a half that follows r (round(1 / r) codes) would remove it |
