@@ -1,15 +1,13 @@
 # lockstep tests: a module against its previous version, cycle by cycle, in verilator,
 # because a million cycles take minutes in icarus
-LOCKSTEP_TESTS := pi seq dtc
+LOCKSTEP_TESTS := pi seq
 lockstep_sources_pi := tb/logic/hcg_pi_lockstep_tb.sv tests/cases/pi-timing/hcg_pi_reference.sv rtl/hcg_pi.sv
 lockstep_sources_seq := tb/logic/hcg_seq_lockstep_tb.sv tests/cases/logic-size/hcg_seq_reference.sv \
   rtl/hcg_seq.sv rtl/hcg_sar.sv rtl/hcg_pi.sv rtl/hcg_lock.sv
-lockstep_sources_dtc := tb/logic/hcg_dtc_lockstep_tb.sv tests/cases/dtc-size/hcg_dtc_reference.sv rtl/hcg_dtc.sv
 
 # lines of the log printed with the count
 lockstep_report_pi := ^FAIL\|^mismatch at
 lockstep_report_seq := ^FAIL\|^mismatch at\|^search register at\|^division at
-lockstep_report_dtc := ^FAIL\|^mismatch at
 
 LOCKSTEP_TARGETS := $(LOCKSTEP_TESTS:%=%-lockstep)
 

@@ -21,7 +21,8 @@ module hcg_cosim #(
   parameter int G_AT_16 = 126233,
   parameter int RATIO_RESET = 5299,
   parameter int RATIO_SHIFT = 14,
-  parameter int DITHER_STEP = 13
+  parameter int DITHER_MIN = 8,
+  parameter int DITHER_MAX = 24
 ) (
   input  logic [22:0] din,
   output logic [31:0] dout,
@@ -55,7 +56,8 @@ module hcg_cosim #(
     .G_AT_16(G_AT_16),
     .RATIO_RESET(RATIO_RESET),
     .RATIO_SHIFT(RATIO_SHIFT),
-    .DITHER_STEP(DITHER_STEP)
+    .DITHER_MIN(DITHER_MIN),
+    .DITHER_MAX(DITHER_MAX)
   ) ctrl (
     .ref_clk(din[0]),
     .rst_n(din[1]),

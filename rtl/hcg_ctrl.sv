@@ -21,7 +21,8 @@ module hcg_ctrl #(
   parameter int G_AT_16 = 126233,
   parameter int RATIO_RESET = 5299,
   parameter int RATIO_SHIFT = 14,
-  parameter int DITHER_STEP = 13
+  parameter int DITHER_MIN = 8,
+  parameter int DITHER_MAX = 24
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -204,7 +205,8 @@ module hcg_ctrl #(
     .N2_RESET(N2_RESET),
     .RATIO_RESET(RATIO_RESET),
     .RATIO_SHIFT(RATIO_SHIFT),
-    .DITHER_STEP(DITHER_STEP)
+    .DITHER_MIN(DITHER_MIN),
+    .DITHER_MAX(DITHER_MAX)
   ) dtc (
     .ref_clk(ref_clk),
     .rst_n(rst_sync_n),

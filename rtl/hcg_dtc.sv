@@ -6,7 +6,8 @@ module hcg_dtc #(
   parameter int N2_RESET = 16,
   parameter int RATIO_RESET = 5299,
   parameter int RATIO_SHIFT = 14,
-  parameter int DITHER_STEP = 13
+  parameter int DITHER_MIN = 8,
+  parameter int DITHER_MAX = 24
 ) (
   input  logic               ref_clk,
   input  logic               rst_n,
@@ -28,29 +29,20 @@ module hcg_dtc #(
   // 2^-8 step of the reading, still moves it
   localparam int RATIO_FRAC = RATIO_SHIFT + 8;
   localparam logic [RATIO_FRAC-1:0] RATIO_MAX = '1;
-  localparam int PLACE_WIDTH = $clog2(DITHER_STEP);
-  localparam int DITHER_WIDTH = PLACE_WIDTH + 1;
 
   logic [30:0] lfsr;
   logic [10:0] fresh;
-  logic [PLACE_WIDTH-1:0] step_part;
-  logic signed [DITHER_WIDTH-1:0] dither_ahead, dither_next;
+  logic [4:0] step_part;
+  logic [4:0] dither_step, dither_step_next;
+  logic signed [5:0] dither_ahead, dither_next;
   logic half_ahead, half_next, half_now;
   logic [17:0] period, period_at;
   logic [9:0] half_code;
   logic signed [9:0] rounding;
-  logic [2:0] product, position;
-  logic [16:0] multiplicand;
-  logic [13:0] multiplier;
-  logic signed [29:0] partial, partial_next, addend_high, addend_low;
-  logic [16:0] kp_ratio, ki_ratio, multiplicand_next;
-  logic signed [25:0] rounding_ratio;
-  logic signed [16:0] kp_rounding, ki_rounding;
-  logic signed [13:0] multiplier_next;
-  logic signed [DITHER_WIDTH+15:0] ratio_dither;
-  logic signed [30:0] subtract_sum;
+  logic signed [14:0] offset_ahead;
+  logic signed [31:0] subtract_product;
   logic signed [13:0] subtract_next, subtract_now;
-  logic signed [DITHER_WIDTH+17:0] kp_sum, ki_sum;
+  logic signed [25:0] kp_product, ki_product;
   logic signed [11:0] code_sum;
   logic [RATIO_FRAC-1:0] ratio_acc;
   logic signed [4:0] sample_reading;
@@ -73,14 +65,29 @@ module hcg_dtc #(
     else        lfsr <= {lfsr[19:0], fresh};
 
   // dither
-  // the dither is uniform over two tdc steps of DITHER_STEP codes each, drawn
-  // as a half (one bit) and a place inside the half (uniform over one step).
-  // averaged over the place, the tdc reading is a straight line in the half
-  // with the ratio as its slope whatever the phase error, so r learns from the
-  // half alone. learned from the whole dither, r settled 9 % high, because
-  // the loop holds the phase error inside a fraction of a step. ten bits scaled
-  // to the step give each place 78 or 79 chances in 1024.
-  assign step_part = PLACE_WIDTH'((15'(fresh[9:0]) * 15'(DITHER_STEP)) >> 10);
+  // the dither is uniform over two tdc steps, drawn as a half (one bit) and a
+  // place inside the half. averaged over the place, the tdc reading is a
+  // straight line in the half with the ratio as its slope whatever the phase
+  // error, so r learns from the half alone. learned from the whole dither, r
+  // settled 9 % high, because the loop holds the phase error inside a fraction
+  // of a step. the line is straight only where the place spans one tdc step,
+  // and the dtc's lsb does not track the tdc's step over corners (r is 0.0686
+  // at ss and 0.0951 at ff), so the half is round(1 / r) codes of the learned
+  // r, not a fixed count. ten bits scaled to the half give each place equal
+  // chances within one in 1024.
+  function automatic logic [4:0] half_of(input logic [15:0] ratio_now);
+    half_of = 5'(DITHER_MAX);
+    for (int k = DITHER_MAX - 1; k >= DITHER_MIN; k--)
+      if (32'(ratio_now) * (2 * k + 1) >= 32'd131072) half_of = 5'(k);
+  endfunction
+
+  assign dither_step_next = half_of(ratio_acc[RATIO_FRAC-1 -: 16]);
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) dither_step <= half_of(16'(RATIO_RESET));
+    else        dither_step <= dither_step_next;
+
+  assign step_part = 5'((15'(fresh[9:0]) * 15'(dither_step)) >> 10);
 
   // ilfd period in dtc codes, 2^-8
   function automatic logic [8:0] scale_of(input logic [4:0] ratio_n2);
@@ -99,18 +106,7 @@ module hcg_dtc #(
     period_of = 18'((28'(G_AT_16) * 28'(scale_of(ratio_n2)) + 28'd128) >> 8);
   endfunction
 
-  // the period is read from a table of constants, because a product with the
-  // factor in the loop would be a multiplier of its own
-  always_comb
-    case (n2)
-      5'd10:   period_at = period_of(5'd10);
-      5'd11:   period_at = period_of(5'd11);
-      5'd12:   period_at = period_of(5'd12);
-      5'd13:   period_at = period_of(5'd13);
-      5'd14:   period_at = period_of(5'd14);
-      5'd15:   period_at = period_of(5'd15);
-      default: period_at = period_of(5'd16);
-    endcase
+  assign period_at = period_of(n2);
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) period <= period_of(5'(N2_RESET));
@@ -133,93 +129,38 @@ module hcg_dtc #(
       half_next <= 1'b0;
       half_now <= 1'b0;
     end else begin
-      dither_ahead <= dither_on ? (fresh[10] ? DITHER_WIDTH'(step_part) : DITHER_WIDTH'(step_part) - DITHER_WIDTH'(DITHER_STEP))
-                                : '0;
+      dither_ahead <= dither_on ? (fresh[10] ? 6'(step_part) : 6'(step_part) - 6'(dither_step)) : 6'sd0;
       dither_next <= dither_ahead;
       half_ahead <= fresh[10];
       half_next <= half_ahead;
       half_now <= half_next;
     end
 
-  // products of r
-  // one multiplier, two bits of the multiplier a cycle from the top, forms in
-  // turn kp r, ki r, r e, (kp r) e and (ki r) e, 7 cycles each. r moves by at
-  // most 2^-RATIO_SHIFT of a reading a cycle, so these may trail it by a round
-  // of 35 cycles, and only the products with the small d are formed every cycle.
-  // kp r and ki r are held in 2^-5 of the cancel's unit per dtc code, their e
-  // products in 2^-5 of the cancel's unit and r e in 2^-25 tdc steps.
-  always_comb
-    case (product)
-      3'd4:    begin multiplicand_next = 17'(ratio);  multiplier_next = 14'(kp); end
-      3'd0:    begin multiplicand_next = 17'(ratio);  multiplier_next = 14'(ki); end
-      3'd1:    begin multiplicand_next = 17'(ratio);  multiplier_next = 14'(rounding); end
-      3'd2:    begin multiplicand_next = kp_ratio;    multiplier_next = 14'(rounding); end
-      default: begin multiplicand_next = ki_ratio;    multiplier_next = 14'(rounding); end
-    endcase
-
-  // the top bit of the multiplier weighs -2^13
-  assign addend_high = !multiplier[13] ? '0 : position == 3'd6 ? -(30'(multiplicand) << 1) : 30'(multiplicand) << 1;
-  assign addend_low = multiplier[12] ? 30'(multiplicand) : '0;
-  assign partial_next = (partial <<< 2) + addend_high + addend_low;
-
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
-      product <= 3'd4;
-      position <= '0;
-      multiplicand <= '0;
-      multiplier <= '0;
-      partial <= '0;
-      kp_ratio <= '0;
-      ki_ratio <= '0;
-      rounding_ratio <= '0;
-      kp_rounding <= '0;
-      ki_rounding <= '0;
-    end else if (position == 3'd0) begin
-      case (product)
-        3'd0:    kp_ratio <= 17'((partial_next + 30'sd1024) >>> 11);
-        3'd1:    ki_ratio <= 17'((partial_next + 30'sd1024) >>> 11);
-        3'd2:    rounding_ratio <= 26'(partial_next);
-        3'd3:    kp_rounding <= 17'((partial_next + 30'sd256) >>> 9);
-        default: ki_rounding <= 17'((partial_next + 30'sd256) >>> 9);
-      endcase
-      product <= product == 3'd4 ? 3'd0 : product + 3'd1;
-      position <= 3'd6;
-      multiplicand <= multiplicand_next;
-      multiplier <= multiplier_next;
-      partial <= '0;
-    end else begin
-      position <= position - 3'd1;
-      multiplier <= multiplier << 2;
-      partial <= partial_next;
-    end
-
-  // r (d + e) in 2^-8 tdc steps, with r d of this cycle's r
-  assign ratio_dither = $signed({1'b0, ratio}) * (DITHER_WIDTH+16)'(dither_ahead);
-  assign subtract_sum = (31'(ratio_dither) <<< 9) + 31'(rounding_ratio) + 31'sd65536;
+  // r (d + e) in 2^-8 tdc steps
+  assign offset_ahead = (15'(dither_ahead) <<< 9) + 15'(rounding);
+  assign subtract_product = $signed({1'b0, ratio_acc[RATIO_FRAC-1 -: 16]}) * 32'(offset_ahead);
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       subtract_next <= '0;
       subtract_now <= '0;
     end else begin
-      subtract_next <= 14'(subtract_sum >>> 17);
+      subtract_next <= 14'((subtract_product + 32'sd65536) >>> 17);
       subtract_now <= subtract_next;
     end
 
   // gains times the subtracted term, in 2^-8 fine codes, for the reading of
   // this edge
-  assign kp_sum = $signed({1'b0, kp_ratio}) * (DITHER_WIDTH+18)'(dither_next) + (DITHER_WIDTH+18)'(kp_rounding)
-                  + (DITHER_WIDTH+18)'(16);
-  assign ki_sum = $signed({1'b0, ki_ratio}) * (DITHER_WIDTH+18)'(dither_next) + (DITHER_WIDTH+18)'(ki_rounding)
-                  + (DITHER_WIDTH+18)'(16);
+  assign kp_product = $signed({1'b0, kp}) * 26'(subtract_next);
+  assign ki_product = $signed({1'b0, ki}) * 26'(subtract_next);
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       kp_cancel <= '0;
       ki_cancel <= '0;
     end else begin
-      kp_cancel <= 18'(kp_sum >>> 5);
-      ki_cancel <= 18'(ki_sum >>> 5);
+      kp_cancel <= 18'((kp_product + 26'sd128) >>> 8);
+      ki_cancel <= 18'((ki_product + 26'sd128) >>> 8);
     end
 
   // dtc code

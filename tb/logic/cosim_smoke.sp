@@ -78,9 +78,9 @@ let expected[0] = 0
 let measured[0] = dco_en_reset
 let expected[1] = 1
 let measured[1] = dco_en_run
-let expected[2] = 125
+let expected[2] = 126
 let measured[2] = fine_start
-let expected[3] = 124
+let expected[3] = 125
 let measured[3] = fine_edge
 let expected[4] = 117
 let measured[4] = fine_step
@@ -88,21 +88,21 @@ let expected[5] = 114
 let measured[5] = fine_next
 let expected[6] = 162
 let measured[6] = fine_falling
-let expected[7] = 129
+let expected[7] = 128
 let measured[7] = fine_zero
 let expected[8] = 0
 let measured[8] = lock_flag
 let expected[9] = 279
 let measured[9] = code_reset
-let expected[10] = 290
+let expected[10] = 289
 let measured[10] = code_first
 let expected[11] = 278
 let measured[11] = code_second
-let expected[12] = 289
+let expected[12] = 288
 let measured[12] = code_third
-let expected[13] = 290
+let expected[13] = 289
 let measured[13] = code_fourth
-let expected[14] = 273
+let expected[14] = 274
 let measured[14] = code_late
 let edge_short = 0
 if code_rise < 30e-12

@@ -90,12 +90,8 @@ module hcg_ctrl_tb;
   int missed = 0;
 
   // known misses of the design, printed and counted apart so that the unit tests
-  // stay green while the sign-off figure still counts them. the dither's half of
-  // 13 codes spans 0.89 of a TDC step at ss and 1.24 at ff, and r settles 2 to 4 %
-  // below the true ratio there. r's own noise has been 0.9 to 1.2 % rms since kp r
-  // and ki r trail r.
-  string listed_misses [$] = '{"dither span at ss, N2 = 16: ratio within 2 %", "dither span at ff, N2 = 10: ratio within 2 %",
-                               "ratio from 30 % low, N2 = 16: ratio's own noise at most 1 % rms"};
+  // stay green while the sign-off figure still counts them
+  string listed_misses [$] = '{};
   int false_locks, resets, freq_band_steps, track_band_steps, losses, reset_run, longest_reset_run;
   int first_track_cycle, dcc_start_cycle, chop_cycles, abandons, repeated_abandons, ilfd_track_steps;
   int relock_start_cycle, longest_abandoned;
@@ -1042,7 +1038,7 @@ module hcg_ctrl_tb;
         check({name, ": ratio within 2 %"}, dut.dtc.ratio / 65536.0 < 1.02 * ratio_true &&
                                              dut.dtc.ratio / 65536.0 > 0.98 * ratio_true);
         $display("  %s: r %.4f against %.4f, dither span %.1f ps, phase error at ref_d at most %.1f ps against dT %.0f ps, %0d misses",
-                 name, dut.dtc.ratio / 65536.0, ratio_true, (2 * dut.DITHER_STEP - 1) * DTC_LSB * dtc_scale,
+                 name, dut.dtc.ratio / 65536.0, ratio_true, (2 * dut.dtc.dither_step - 1) * DTC_LSB * dtc_scale,
                  max_phase_error, WINDOW, window_misses);
       end
     end
