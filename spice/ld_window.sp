@@ -13,6 +13,7 @@ Cw_m m VSS {0.15f*wire}
 .ends
 
 * strongarm sampler with a set-keeper latch, q = (inp > inn) at the rising clk edge, qb its inverse
+* the latch sits behind inverters that switch high, as in the tdc sampler, so its state does not move the threshold
 .subckt ld_window_sa clk inp inn q qb VDD VSS
 Ntail tail clk VSS VSS nmos_lvt l=20n nfin=2 $ as the tdc sampler
 Nip xp inp tail VSS nmos_lvt l=20n nfin=1 $ one fin, light load on the delay cell
@@ -23,8 +24,12 @@ Npp om op VDD VDD pmos_lvt l=20n nfin=1 $ minimum, regeneration
 Npn op om VDD VDD pmos_lvt l=20n nfin=1 $ minimum, regeneration
 Nrp om clk VDD VDD pmos_lvt l=20n nfin=1 $ minimum precharge
 Nrn op clk VDD VDD pmos_lvt l=20n nfin=1 $ minimum precharge
-Nsp q om VDD VDD pmos_lvt l=20n nfin=2 $ two fins overpower the one-fin keeper
-Nsn qb op VDD VDD pmos_lvt l=20n nfin=2 $ as nsp
+Nbn1 sm om VSS VSS nmos_lvt l=20n nfin=1 $ isolating inverter as in the tdc sampler, four devices a sampler
+Nbp1 sm om VDD VDD pmos_slvt l=20n nfin=1 $ slvt puts the switching point high, as in the tdc sampler
+Nbn2 sp op VSS VSS nmos_lvt l=20n nfin=1 $ as nbn1
+Nbp2 sp op VDD VDD pmos_slvt l=20n nfin=1 $ as nbp1
+Nsp qb sm VSS VSS nmos_lvt l=20n nfin=2 $ two fins overpower the one-fin keeper
+Nsn q sp VSS VSS nmos_lvt l=20n nfin=2 $ as nsp
 Nkn1 q qb VSS VSS nmos_lvt l=20n nfin=1 $ minimum keeper
 Nkp1 q qb VDD VDD pmos_lvt l=20n nfin=1 $ minimum keeper
 Nkn2 qb q VSS VSS nmos_lvt l=20n nfin=1 $ minimum keeper
@@ -34,6 +39,8 @@ Cw_xp xp VSS {0.15f*wire}
 Cw_xn xn VSS {0.15f*wire}
 Cw_om om VSS {0.15f*wire}
 Cw_op op VSS {0.15f*wire}
+Cw_sm sm VSS {0.15f*wire}
+Cw_sp sp VSS {0.15f*wire}
 .ends
 
 .subckt ld_window ref tap8 in1 in2 VDD VSS

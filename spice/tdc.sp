@@ -19,8 +19,7 @@ Np2 x y VDD VDD pmos_lvt l=20n nfin=2 $ a quarter of the line drive
 .ends
 
 * strongarm sampler with a set-keeper latch, q = (inp > inn) at the rising clk edge
-* om and op each drive one set device, so the decision stays symmetric. xp and xn recharge
-* through the cross-coupled pair while clk is low, so they have no precharge devices
+* xp and xn recharge through the cross-coupled pair while clk is low, so they have no precharge devices
 .subckt tdc_sa clk inp inn q VDD VSS
 
 * input pair and tail
@@ -38,9 +37,17 @@ Npn op om VDD VDD pmos_lvt l=20n nfin=1 $ minimum, regeneration
 Nrp om clk VDD VDD pmos_lvt l=20n nfin=1 $ minimum, 2 ns to precharge
 Nrn op clk VDD VDD pmos_lvt l=20n nfin=1 $ minimum, 2 ns to precharge
 
+* isolating inverters, four devices a sampler (64 in the line)
+* set devices on om and op moved the threshold 5 ps with the previous decision, and equal lvt
+* inverters still 0.7 ps, so the inverters switch high and turn the set devices on early
+Nbn1 sm om VSS VSS nmos_lvt l=20n nfin=1 $ minimum, the same load on om in either state of q
+Nbp1 sm om VDD VDD pmos_slvt l=20n nfin=1 $ slvt against the lvt nmos puts the switching point high
+Nbn2 sp op VSS VSS nmos_lvt l=20n nfin=1 $ as nbn1
+Nbp2 sp op VDD VDD pmos_slvt l=20n nfin=1 $ as nbp1
+
 * set-keeper latch, holds q through the precharge half cycle
-Nsp q om VDD VDD pmos_lvt l=20n nfin=2 $ two fins overpower the one-fin keeper
-Nsn qb op VDD VDD pmos_lvt l=20n nfin=2 $ as nsp
+Nsp qb sm VSS VSS nmos_lvt l=20n nfin=2 $ two fins overpower the one-fin keeper
+Nsn q sp VSS VSS nmos_lvt l=20n nfin=2 $ as nsp
 Nkn1 q qb VSS VSS nmos_lvt l=20n nfin=1 $ keeper, also drives the 1 fF wire and the bridge
 Nkp1 q qb VDD VDD pmos_lvt l=20n nfin=1 $ keeper
 Nkn2 qb q VSS VSS nmos_lvt l=20n nfin=1 $ keeper
@@ -51,6 +58,8 @@ Cw_xp xp VSS {0.15f*wire}
 Cw_xn xn VSS {0.15f*wire}
 Cw_om om VSS {0.15f*wire}
 Cw_op op VSS {0.15f*wire}
+Cw_sm sm VSS {0.15f*wire}
+Cw_sp sp VSS {0.15f*wire}
 Cw_qb qb VSS {0.15f*wire}
 .ends
 
