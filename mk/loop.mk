@@ -33,3 +33,16 @@ tdc-test: $(TDC_TEST)
 	$(TDC_TEST)
 
 TEST_TARGETS += tdc-test
+
+TDC_HISTORY_TEST := $(BUILD)/tb/tdc_history_test
+
+.PHONY: tdc-history-test
+
+$(TDC_HISTORY_TEST): tb/loop/tdc_history_test.cpp tb/bench/tdc.hpp tb/bench/bench.hpp $(BUILD)/tb/bench/libbench.a $(BUILD)/meas/libmeas.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imeas -Itb/bench $< $(LOOP_LINK) -o $@
+
+tdc-history-test: $(TDC_HISTORY_TEST)
+	$(TDC_HISTORY_TEST)
+
+TEST_TARGETS += tdc-history-test

@@ -1,6 +1,7 @@
 #include "tdc.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <iostream>
 #include <utility>
@@ -17,7 +18,8 @@ constexpr double reference_edge = 30e-12;
 constexpr double div_edge = 15e-12;
 
 // the first edge is a dummy that sets every latch before the samples count
-std::string tdc_deck(const Corner& corner, const std::vector<double>& offsets, const std::string& data)
+std::string tdc_deck(const Corner& corner, const std::vector<double>& offsets, const std::string& data,
+                     const std::string& extra = "")
 {
     const double vdd = corner.vdd;
     const std::size_t count = offsets.size() + 1;
@@ -50,22 +52,35 @@ std::string tdc_deck(const Corner& corner, const std::vector<double>& offsets, c
     deck += "wrdata " + data + " v(ref_in) v(div) v(in1) v(in2)";
     for (int k = 0; k < 16; ++k)
         deck += " v(q" + std::to_string(k) + ")";
-    deck += "\necho loop_deck_done\n.endc\n.end\n";
+    deck += extra + "\necho loop_deck_done\n.endc\n.end\n";
     return deck;
 }
 
+// a sample's offset, the delay of the bench's div driver and the level of every signal after
+// v(div) in the deck's wrdata line: in1, in2, q0 to q15 and any extra signals
+struct Record {
+    double offset = 0.0;
+    double drive_delay = 0.0;
+    std::vector<int> levels;
+};
+
 // a sample near a threshold leaves a sampler metastable, and its late regeneration stops
 // Newton at 10 and 20 ps steps, so the staircases run at 5 ps
-std::vector<TdcSample> run_samples(const Corner& corner, const std::string& stem, const std::vector<double>& offsets)
+std::vector<Record> run_records(const Corner& corner, const std::string& stem, const std::vector<double>& offsets,
+                                const std::string& extra = "", std::size_t extra_count = 0)
 {
-    simulate(corner, stem, tdc_deck(corner, offsets, stem + ".txt"), 5e-12);
+    simulate(corner, stem, tdc_deck(corner, offsets, stem + ".txt", extra), 5e-12);
     const double stop = first_edge + offsets.size() * sample_period + sample_period * 0.6;
     meas::Waveform wave = waveform(corner, stem + ".txt", stop);
+    const std::size_t count = 18 + extra_count;
+    if (wave.signals.size() != 2 + count)
+        throw Failure(stem + ": " + std::to_string(wave.signals.size()) + " signals written, not " +
+                      std::to_string(2 + count));
     const double half = corner.vdd / 2;
     auto ref_edges = rising(wave, 0, half);
     auto div_edges = rising(wave, 1, half);
 
-    std::vector<TdcSample> samples;
+    std::vector<Record> records;
     for (std::size_t k = 1; k <= offsets.size(); ++k) {
         const double nominal = first_edge + k * sample_period;
         auto ref_at = std::lower_bound(ref_edges.begin(), ref_edges.end(), nominal - 0.2e-9);
@@ -79,11 +94,21 @@ std::vector<TdcSample> run_samples(const Corner& corner, const std::string& stem
         const auto row = std::lower_bound(wave.time.begin(), wave.time.end(), at) - wave.time.begin();
         if (static_cast<std::size_t>(row) >= wave.time.size())
             throw Failure(stem + ": the run ends before sample " + std::to_string(k) + " is read");
-        const double div_source = nominal - offsets[k - 1];
-        TdcSample sample{*ref_at - *div_at, 0, wave.signals.at(2).at(row) > half, wave.signals.at(3).at(row) > half,
-                         *div_at - div_source};
+        Record record{*ref_at - *div_at, *div_at - (nominal - offsets[k - 1]), {}};
+        for (std::size_t signal = 0; signal < count; ++signal)
+            record.levels.push_back(wave.signals.at(2 + signal).at(row) > half);
+        records.push_back(record);
+    }
+    return records;
+}
+
+std::vector<TdcSample> run_samples(const Corner& corner, const std::string& stem, const std::vector<double>& offsets)
+{
+    std::vector<TdcSample> samples;
+    for (const auto& record : run_records(corner, stem, offsets)) {
+        TdcSample sample{record.offset, 0, record.levels[0], record.levels[1], record.drive_delay};
         for (int bit = 0; bit < 16; ++bit)
-            sample.reading += wave.signals.at(4 + bit).at(row) > half;
+            sample.reading += record.levels[2 + bit];
         samples.push_back(sample);
     }
     return samples;
@@ -201,6 +226,191 @@ TdcFigures measure_tdc(const Corner& corner, const std::string& stem)
     auto more = run_samples(corner, stem + "_fine", fine);
     samples.insert(samples.end(), more.begin(), more.end());
     return analyse_tdc(samples);
+}
+
+namespace {
+
+std::string sampler_name(int sampler)
+{
+    static const char* window[] = {"qa1", "qb1", "qa2", "qb2"};
+    return sampler < 16 ? "tap " + std::to_string(sampler) : std::string("window ") + window[sampler - 16];
+}
+
+// the window's four samplers, whose thresholds are the low and high edges of in1 and in2
+const std::string window_samplers = " v(xwindow.qa1) v(xwindow.qb1) v(xwindow.qa2) v(xwindow.qb2)";
+
+// the search stops once every threshold is bracketed this closely, or after the last iteration
+constexpr double history_resolution = 0.25e-12;
+constexpr int history_iterations = 7;
+
+// a threshold's bounds: the highest offset decided 0 and the lowest decided 1. a bound not yet
+// seen is the search's guess, and a probe beyond it moves it out by reach
+struct Bracket {
+    double low = -INFINITY;
+    double high = INFINITY;
+    double reach = 0.0;
+    bool low_seen = false;
+    bool high_seen = false;
+    bool contradicted = false;
+
+    bool done() const { return contradicted || (low_seen && high_seen && high - low <= history_resolution); }
+    double middle() const { return (low + high) / 2; }
+
+    void add(double offset, int decision)
+    {
+        if (decision) {
+            if (offset < high) {
+                high = offset;
+                high_seen = true;
+            }
+            if (offset <= low) {
+                contradicted = contradicted || low_seen;
+                low = low_seen ? low : offset - reach;
+            }
+        } else {
+            if (offset > low) {
+                low = offset;
+                low_seen = true;
+            }
+            if (offset >= high) {
+                contradicted = contradicted || high_seen;
+                high = high_seen ? high : offset + reach;
+            }
+        }
+    }
+};
+
+// one run of probes in the order that makes the sample before each probe decide `previous`
+// for the probed sampler: ascending for 0, descending for 1. a probe follows the sample before it
+// by at least its guard, and a lead sample is placed where no remaining probe can
+std::vector<double> probe_run(std::vector<std::pair<double, double>> targets, int previous)
+{
+    const double sign = previous ? -1.0 : 1.0;
+    std::sort(targets.begin(), targets.end(),
+              [&](const auto& a, const auto& b) { return sign * a.first < sign * b.first; });
+    std::vector<double> run;
+    bool started = false;
+    double last = 0.0;
+    while (!targets.empty()) {
+        auto next = std::find_if(targets.begin(), targets.end(), [&](const auto& target) {
+            return started && sign * (target.first - last) >= target.second;
+        });
+        if (next == targets.end()) {
+            next = targets.begin();
+            run.push_back(next->first - sign * 2 * next->second);
+        }
+        run.push_back(next->first);
+        last = next->first;
+        started = true;
+        targets.erase(next);
+    }
+    return run;
+}
+
+}
+
+TdcHistory analyse_history(const std::vector<HistoryProbe>& probes, double resolution)
+{
+    std::array<std::array<Bracket, 2>, history_samplers> brackets{};
+    for (const auto& probe : probes) {
+        if (probe.sampler < 0 || probe.sampler >= history_samplers)
+            throw Failure("tdc history: sampler " + std::to_string(probe.sampler) + " does not exist");
+        if ((probe.previous != 0 && probe.previous != 1) || (probe.decision != 0 && probe.decision != 1))
+            throw Failure("tdc history: " + sampler_name(probe.sampler) + " has a decision other than 0 or 1");
+        if (!std::isfinite(probe.offset))
+            throw Failure("tdc history: " + sampler_name(probe.sampler) + " has a probe with no offset");
+        brackets[probe.sampler][probe.previous].add(probe.offset, probe.decision);
+    }
+
+    TdcHistory history;
+    history.resolution = resolution;
+    for (int sampler = 0; sampler < history_samplers; ++sampler) {
+        for (int previous = 0; previous < 2; ++previous) {
+            const Bracket& bracket = brackets[sampler][previous];
+            const std::string name = sampler_name(sampler) + " after a decision of " + std::to_string(previous);
+            if (!bracket.low_seen || !bracket.high_seen)
+                throw Failure("tdc history: " + name + " never decided " + (bracket.low_seen ? "1" : "0"));
+            if (bracket.contradicted)
+                throw Failure("tdc history: " + name + " decided 0 at " + number(bracket.low * 1e12) +
+                              " ps, above a 1 at " + number(bracket.high * 1e12) + " ps");
+            if (bracket.high - bracket.low > resolution)
+                throw Failure("tdc history: " + name + " is undecided between " + number(bracket.low * 1e12) +
+                              " and " + number(bracket.high * 1e12) + " ps");
+        }
+        history.after_zero.push_back(brackets[sampler][0].middle());
+        history.after_one.push_back(brackets[sampler][1].middle());
+        const double shift = std::fabs(history.after_one.back() - history.after_zero.back());
+        double& worst = sampler < 16 ? history.tdc_shift : history.window_shift;
+        worst = std::max(worst, shift);
+    }
+    return history;
+}
+
+TdcHistory measure_tdc_history(const Corner& corner, const TdcFigures& start, const std::string& stem)
+{
+    // first brackets from the transfer's straight line and window edges
+    std::vector<double> predicted;
+    for (int tap = 0; tap < 16; ++tap)
+        predicted.push_back(start.setpoint + (tap - 7.5) * start.step);
+    predicted.push_back(start.window_centre - start.dt);
+    predicted.push_back(start.window_centre + start.dt);
+    predicted.push_back(start.window_centre2 - start.dt2);
+    predicted.push_back(start.window_centre2 + start.dt2);
+    const double span = 0.5 * start.step;
+    const double margin = 0.25 * start.step;
+
+    std::array<std::array<Bracket, 2>, history_samplers> brackets{};
+    for (int sampler = 0; sampler < history_samplers; ++sampler)
+        for (auto& bracket : brackets[sampler]) {
+            bracket.low = predicted[sampler] - span;
+            bracket.high = predicted[sampler] + span;
+            bracket.reach = span;
+        }
+
+    std::vector<HistoryProbe> probes;
+    double bias = -start.drive_delay;
+    for (int iteration = 0; iteration < history_iterations; ++iteration) {
+        std::vector<double> offsets;
+        for (int previous = 0; previous < 2; ++previous) {
+            std::vector<std::pair<double, double>> targets;
+            for (int sampler = 0; sampler < history_samplers; ++sampler) {
+                const Bracket& bracket = brackets[sampler][previous];
+                if (!bracket.done())
+                    targets.emplace_back(bracket.middle(), (bracket.high - bracket.low) / 2 + margin);
+            }
+            for (double offset : probe_run(targets, previous))
+                offsets.push_back(offset - bias);
+        }
+        if (offsets.empty())
+            break;
+
+        const auto records =
+            run_records(corner, stem + "_" + std::to_string(iteration), offsets, window_samplers, 4);
+        double moved = 0;
+        for (std::size_t k = 0; k < records.size(); ++k) {
+            moved += (records[k].offset - offsets[k]) / records.size();
+            if (k == 0)
+                continue;
+            for (int sampler = 0; sampler < history_samplers; ++sampler) {
+                const HistoryProbe probe{sampler, records[k - 1].levels[2 + sampler], records[k].offset,
+                                         records[k].levels[2 + sampler]};
+                probes.push_back(probe);
+                brackets[sampler][probe.previous].add(probe.offset, probe.decision);
+            }
+        }
+        bias = moved;
+
+        // a bound never crossed moves out by a span once the search has closed on it, so a
+        // threshold outside the first bracket is still found
+        for (auto& pair : brackets)
+            for (auto& bracket : pair) {
+                if (!bracket.low_seen && bracket.high - bracket.low <= 2 * history_resolution)
+                    bracket.low -= span;
+                if (!bracket.high_seen && bracket.high - bracket.low <= 2 * history_resolution)
+                    bracket.high += span;
+            }
+    }
+    return analyse_history(probes, history_resolution);
 }
 
 }

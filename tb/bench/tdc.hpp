@@ -43,6 +43,39 @@ TdcFigures analyse_tdc(const std::vector<TdcSample>& samples);
 // staircase of offsets, then samples around the set point and the four window edges
 TdcFigures measure_tdc(const Corner& corner, const std::string& stem = "tdc");
 
+// one sample of the history search as one sampler saw it: the sampler (0 to 15 the TDC's taps,
+// 16 to 19 the window's qa1, qb1, qa2 and qb2), its decision at the sample before, the offset
+// and its decision there. every sampler decides 1 above its threshold
+struct HistoryProbe {
+    int sampler = 0;
+    int previous = 0;
+    double offset = 0.0;
+    int decision = 0;
+};
+
+constexpr int history_samplers = 20;
+
+// thresholds after a decision of 0 and after a decision of 1, by sampler, and the largest
+// shift between them among the taps and among the window's edges
+struct TdcHistory {
+    std::vector<double> after_zero;
+    std::vector<double> after_one;
+    double tdc_shift = 0.0;
+    double window_shift = 0.0;
+    double resolution = 0.0;
+};
+
+// each threshold lies between the highest offset decided 0 and the lowest decided 1 after the
+// same previous decision, and is placed halfway. throws Failure when a threshold has no
+// decision on one side, when a 0 lies above a 1, or when the two are further apart than
+// resolution
+TdcHistory analyse_history(const std::vector<HistoryProbe>& probes, double resolution);
+
+// every sampler's threshold after a decision of 0 and of 1, by bisection from the transfer's
+// figures: one transient an iteration, in which an ascending and a descending run of probes
+// each probe every sampler once, so the sample before each probe sets its previous decision
+TdcHistory measure_tdc_history(const Corner& corner, const TdcFigures& start, const std::string& stem = "tdc_history");
+
 // the deck lines that the loop's decks share: .options for the TDC's small nodes
 std::string tdc_options();
 

@@ -834,6 +834,10 @@ int main()
                                                  StageTimer timer("tdc measurement");
                                                  return measure_tdc(corner);
                                              }).share();
+        auto history = std::async(std::launch::async, [&, tdc] {
+            StageTimer timer("tdc history");
+            return measure_tdc_history(corner, tdc.get());
+        });
         auto ilfd_code = std::async(std::launch::async, [&] {
             StageTimer timer("ilfd search");
             return choose_ilfd_code(corner, target);
@@ -916,6 +920,9 @@ int main()
         figure("window_centre_ps", (presets.tdc.window_centre - presets.tdc.setpoint) * 1e12);
         figure("window_dt_ps", presets.tdc.dt * 1e12);
         figure("window_dt2_ps", presets.tdc.dt2 * 1e12);
+        const TdcHistory memory = history.get();
+        figure("tdc_history_ps", memory.tdc_shift * 1e12);
+        figure("window_history_ps", memory.window_shift * 1e12);
         figure("loop_gain_relative", gain.cycle_gain / design_cycle_gain);
         std::cout << ("# gains " + std::to_string(wrapper_default(corner, "KP_AT_16")) + " and " +
                       std::to_string(wrapper_default(corner, "KI_AT_16")) + "; " + number(gain.ideal_kp) + " and " +
