@@ -280,27 +280,35 @@ struct Bracket {
     }
 };
 
+// a probe aimed at one threshold: where, how far the sample before it must lie, and which
+// sampler and previous decision it serves (a lead sample serves none)
+struct Target {
+    double offset = 0.0;
+    double guard = 0.0;
+    int bracket = -1;
+};
+
 // one run of probes in the order that makes the sample before each probe decide `previous`
 // for the probed sampler: ascending for 0, descending for 1. a probe follows the sample before it
 // by at least its guard, and a lead sample is placed where no remaining probe can
-std::vector<double> probe_run(std::vector<std::pair<double, double>> targets, int previous)
+std::vector<Target> probe_run(std::vector<Target> targets, int previous)
 {
     const double sign = previous ? -1.0 : 1.0;
     std::sort(targets.begin(), targets.end(),
-              [&](const auto& a, const auto& b) { return sign * a.first < sign * b.first; });
-    std::vector<double> run;
+              [&](const Target& a, const Target& b) { return sign * a.offset < sign * b.offset; });
+    std::vector<Target> run;
     bool started = false;
     double last = 0.0;
     while (!targets.empty()) {
-        auto next = std::find_if(targets.begin(), targets.end(), [&](const auto& target) {
-            return started && sign * (target.first - last) >= target.second;
+        auto next = std::find_if(targets.begin(), targets.end(), [&](const Target& target) {
+            return started && sign * (target.offset - last) >= target.guard;
         });
         if (next == targets.end()) {
             next = targets.begin();
-            run.push_back(next->first - sign * 2 * next->second);
+            run.push_back({next->offset - sign * 2 * next->guard, 0.0, -1});
         }
-        run.push_back(next->first);
-        last = next->first;
+        run.push_back(*next);
+        last = next->offset;
         started = true;
         targets.erase(next);
     }
@@ -368,27 +376,33 @@ TdcHistory measure_tdc_history(const Corner& corner, const TdcFigures& start, co
         }
 
     std::vector<HistoryProbe> probes;
-    double bias = -start.drive_delay;
+    // the measured offset less the deck's moves by a few tenths of a picosecond with the
+    // offset, so each threshold's probes are placed by the error of its own last probe
+    std::vector<double> bias(2 * history_samplers, -start.drive_delay);
     for (int iteration = 0; iteration < history_iterations; ++iteration) {
-        std::vector<double> offsets;
+        std::vector<Target> run;
         for (int previous = 0; previous < 2; ++previous) {
-            std::vector<std::pair<double, double>> targets;
+            std::vector<Target> targets;
             for (int sampler = 0; sampler < history_samplers; ++sampler) {
                 const Bracket& bracket = brackets[sampler][previous];
                 if (!bracket.done())
-                    targets.emplace_back(bracket.middle(), (bracket.high - bracket.low) / 2 + margin);
+                    targets.push_back({bracket.middle(), (bracket.high - bracket.low) / 2 + margin,
+                                       2 * sampler + previous});
             }
-            for (double offset : probe_run(targets, previous))
-                offsets.push_back(offset - bias);
+            for (const Target& target : probe_run(targets, previous))
+                run.push_back(target);
         }
-        if (offsets.empty())
+        if (run.empty())
             break;
 
+        std::vector<double> offsets;
+        for (const Target& target : run)
+            offsets.push_back(target.offset - (target.bracket < 0 ? -start.drive_delay : bias[target.bracket]));
         const auto records =
             run_records(corner, stem + "_" + std::to_string(iteration), offsets, window_samplers, 4);
-        double moved = 0;
         for (std::size_t k = 0; k < records.size(); ++k) {
-            moved += (records[k].offset - offsets[k]) / records.size();
+            if (run[k].bracket >= 0)
+                bias[run[k].bracket] = records[k].offset - offsets[k];
             if (k == 0)
                 continue;
             for (int sampler = 0; sampler < history_samplers; ++sampler) {
@@ -398,7 +412,6 @@ TdcHistory measure_tdc_history(const Corner& corner, const TdcFigures& start, co
                 brackets[sampler][probe.previous].add(probe.offset, probe.decision);
             }
         }
-        bias = moved;
 
         // a bound never crossed moves out by a span once the search has closed on it, so a
         // threshold outside the first bracket is still found

@@ -1,8 +1,9 @@
 #include "tdc.hpp"
 
 #include <iostream>
+#include <string>
 
-int main()
+int main(int argc, char** argv)
 {
     try {
         const bench::Corner corner = bench::read_corner();
@@ -17,6 +18,8 @@ int main()
         bench::print("window_dt_ps", tdc.dt * 1e12);
         bench::print("window_dt2_ps", tdc.dt2 * 1e12);
 
+        if (argc < 2 || std::string(argv[1]) != "history")
+            return 0;
         const bench::TdcHistory history = bench::measure_tdc_history(corner, tdc);
         for (std::size_t k = 0; k < history.after_zero.size(); ++k)
             std::cout << "# sampler " << k << ": " << history.after_zero[k] * 1e12 << " ps after a 0, "
