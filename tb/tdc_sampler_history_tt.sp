@@ -96,21 +96,38 @@ Cqm1 qm1 0 {1f*wire}
 set num_threads=1
 tran 1p 161n 0 2p uic
 
-* after a 0, q rises at every probe below the threshold, so its last rise marks the last 1.
-* after a 1, q falls first at the first probe above it. probe m samples 20 + 0.1 m ps
-let probe = 2n
-meas tran last0_d when v(qd0)=0.35 rise=last
-meas tran first1_d when v(qd1)=0.35 fall=1
-meas tran last0_e when v(qe0)=0.35 rise=last
-meas tran first1_e when v(qe1)=0.35 fall=1
-meas tran last0_m when v(qm0)=0.35 rise=last
-meas tran first1_m when v(qm1)=0.35 fall=1
-let after0_direct = 20 + 0.1 * floor((last0_d - 1.5n) / probe) + 0.05
-let after1_direct = 20 + 0.1 * floor((first1_d - 1.5n) / probe) - 0.05
-let after0_equal = 20 + 0.1 * floor((last0_e - 1.5n) / probe) + 0.05
-let after1_equal = 20 + 0.1 * floor((first1_e - 1.5n) / probe) - 0.05
-let after0_mended = 20 + 0.1 * floor((last0_m - 1.5n) / probe) + 0.05
-let after1_mended = 20 + 0.1 * floor((first1_m - 1.5n) / probe) - 0.05
+* each probe's decision is read 400 ps after its edge, on a 1 ps grid, because q can dip for a few tens of
+* picoseconds while a sampler hangs near its threshold. with the decisions ones first and then
+* zeros, the count of ones places the threshold, and the count of changes must be exactly one
+linearize v(qd0) v(qd1) v(qe0) v(qe1) v(qm0) v(qm1)
+let ones = vector(6) * 0
+let changes = vector(6) * 0
+let before = vector(6) * 0 + 1
+let m = 0
+repeat 80
+  let at = floor((1.9075n + 2n * m) / 1p)
+  let now = vector(6) * 0
+  let now[0] = floor(v(qd0)[at] / 0.7 + 0.5)
+  let now[1] = floor(v(qd1)[at] / 0.7 + 0.5)
+  let now[2] = floor(v(qe0)[at] / 0.7 + 0.5)
+  let now[3] = floor(v(qe1)[at] / 0.7 + 0.5)
+  let now[4] = floor(v(qm0)[at] / 0.7 + 0.5)
+  let now[5] = floor(v(qm1)[at] / 0.7 + 0.5)
+  let ones = ones + now
+  let changes = changes + abs(now - before)
+  let before = now
+  let m = m + 1
+end
+let changes_least = vecmin(changes)
+let changes_most = vecmax(changes)
+print changes_least changes_most
+let threshold = 20 + 0.1 * ones - 0.05
+let after0_direct = threshold[0]
+let after1_direct = threshold[1]
+let after0_equal = threshold[2]
+let after1_equal = threshold[3]
+let after0_mended = threshold[4]
+let after1_mended = threshold[5]
 print after0_direct after1_direct after0_equal after1_equal after0_mended after1_mended
 let history_direct_ps = after1_direct - after0_direct
 let history_equal_ps = after1_equal - after0_equal
