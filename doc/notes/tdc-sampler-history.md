@@ -2,7 +2,7 @@
 
 ## Cause
 
-The strongarm samplers of the TDC (`tdc_sa`) and of the lock window (`ld_window_sa`) did not flip at one fixed offset. After a decision of 1 a threshold lay about 5 ps lower than after a decision of 0, so each sampler favoured its previous decision. The set-keeper latch caused it. Its two set devices had their gates on om and op and their drains on q and qb, so the latch that the previous decision left behind loaded om and op unequally while they fell together at the start of an evaluation.
+The strongarm samplers of the TDC (`tdc_sa`) and of the lock window (`ld_window_sa`) did not flip at one fixed offset. After a decision of 1 a threshold lay about 5 ps lower than after a decision of 0, so each sampler favoured its previous decision. The set-keeper latch caused it, since inverters between the latch and om and op remove the shift. The two set devices had their gates on om and op and their drains on q and qb, so the state that the previous decision left in the latch set how each of om and op was loaded while both fell at the start of an evaluation.
 
 `tb/tdc_sampler_history_tt.sp` shows it on one sampler (`make sim DECK=tb/tdc_sampler_history_tt.sp RUN=/tmp/hcg/sampler/deck_tt2` at commit 3692ccc, 111 s of CPU). Ideal differential inputs with 10 ps edges cross 0.1 ps later at each probe, and the clock edge before each probe sets the previous decision (inputs held high across it for 1, left low for 0). The deck holds three samplers side by side.
 
@@ -18,13 +18,13 @@ The shift in the table is the threshold after a 1 less the threshold after a 0 i
 
 Both samplers now drive their latch through inverters (one-fin lvt nmos, one-fin slvt pmos) and nmos set devices of two fins, which pull qb low when om falls and q low when op falls. That adds four devices a sampler, 80 in tdc and ld_window. q keeps its 1 fF of wire and the bridge, and the logic still captures on ref's falling edge.
 
-While a sampler hangs within a fraction of a picosecond of its threshold, both inverters start to rise and q can dip for a few tens of picoseconds before it settles. The study deck saw such a dip 0.5 ps from a threshold at tt, on the probe 18 of the mended sampler after a 1. The logic reads q only on ref's falling edge, 2 ns later, so the dip does no harm, but a measurement must read q late and not at its first crossing.
+While a sampler hangs within a fraction of a picosecond of its threshold, both inverters start to rise and q can dip for a few tens of picoseconds before it settles. The study deck saw such a dip 0.5 ps from a threshold at tt, on the 19th probe of the mended sampler after a 1. The logic reads q only on ref's falling edge, 2 ns later, so the dip does no harm, but a measurement must read q late and not at its first crossing.
 
 ## Thresholds in the TDC as wired
 
 `measure_tdc_history` (tb/bench/tdc.cpp) finds each tap's threshold and the thresholds of the window's four samplers (qa1, qb1, qa2, qb2, which set the low and high edges of in1 and in2) once after a decision of 0 and once after a decision of 1, on refbuf, tdc and ld_window as the loop wires them, with the samples, sample period and options of `measure_tdc`. It starts from the transfer's line and window edges with brackets of plus and minus half a step and bisects all 40 thresholds side by side, one transient an iteration. Each transient holds an ascending run of probes and then a descending one, ordered so that the sample before each probe lies on the intended side of the probed threshold, with lead samples where no probe can follow. Every sample is also a probe of every other sampler, filed under that sampler's own previous decision. The search stops when every bracket is 0.25 ps or narrower, after at most seven iterations, and `analyse_history` fails on a bracket that is wider, one-sided or contradicted. The loop bench prints the largest shift among the taps (`tdc_history_ps`) and among the window's edges (`window_history_ps`). `build/tb/tdc_probe history` prints both with every threshold.
 
-`signoff sim signoff/henclockgen.toml loop --corner tt` at commit 6c3a93c printed `tdc_history_ps = 0.166` and `window_history_ps = 0.135`. Its search ran six iterations (45, 45, 45, 45, 41 and 6 samples) in 1,560 s of wall time on one core at a time, of which about 220 s went to waiting for `measure_tdc`. The search was the last stage of the bench to end, 200 s after the settling run, and the bench took 3,491 s of CPU in all. The search was not run at ss or ff inside the loop bench, so at those corners only the study deck's single sampler was checked.
+`signoff sim signoff/henclockgen.toml loop --corner tt` at commit 6c3a93c printed `tdc_history_ps = 0.166` and `window_history_ps = 0.135`. Its search ran six iterations (45, 45, 45, 45, 41 and 6 samples) in 1,560 s of wall time on one core at a time, of which about 220 s went to waiting for `measure_tdc`. The search was the last stage of the bench to end, and the bench took 3,491 s of CPU in all (the ngspice runs of the search were not timed apart from the rest). The search was not run at ss or ff inside the loop bench, so at those corners only the study deck's single sampler was checked.
 
 The hand runs below, which came before the loop bench's, give every threshold.
 
