@@ -1234,7 +1234,7 @@ No row of the specification is unmet. The items below are design targets of the 
    * - sync phase
      - No bench measures where the divider's sync release puts div, so the model scans 32 start phases.
    * - TDC sampler history
-     - The samplers' set-keeper latches now sit behind inverters that switch high (80 devices in tdc and ld_window). In the loop bench at tt a threshold moves at most 0.17 ps with the previous decision among the taps and 0.14 ps among the window's edges, against about 5 ps before (notes on the TDC samplers' history). At ss and ff the search has not run inside the loop bench yet, and its cost is far above the 6 core-minutes aimed at.
+     - The samplers' set-keeper latches now sit behind inverters that switch high (80 devices in tdc and ld_window). In the loop bench at tt a threshold moves at most 0.17 ps with the previous decision among the taps and 0.14 ps among the window's edges, against about 5 ps before (notes on the TDC samplers' history). At ss the search ended undecided on one tap, because the measured offset scatters by 0.2 to 0.4 ps between transients, so the loop bench fails there until the search allows for it. ff was not run, and the search's cost is far above the 6 core-minutes aimed at.
    * - DCO step dependence
      - The simulated DCO runs about 0.07 % faster at a 1 ps maximum step than at 2 ps, and a deck with XSPICE devices, where ngspice cuts trtol to 1, reads the ring about 3.6 MHz faster at 8 GHz at ff than the fine table. The loop bench scales the model's table to its transistor run, and the range and overlap rows keep their margins of several percent.
    * - TDC limit cycle

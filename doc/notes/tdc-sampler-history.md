@@ -24,7 +24,7 @@ While a sampler hangs within a fraction of a picosecond of its threshold, both i
 
 `measure_tdc_history` (tb/bench/tdc.cpp) finds each tap's threshold and the thresholds of the window's four samplers (qa1, qb1, qa2, qb2, which set the low and high edges of in1 and in2) once after a decision of 0 and once after a decision of 1, on refbuf, tdc and ld_window as the loop wires them, with the samples, sample period and options of `measure_tdc`. It starts from the transfer's line and window edges with brackets of plus and minus half a step and bisects all 40 thresholds side by side, one transient an iteration. Each transient holds an ascending run of probes and then a descending one, ordered so that the sample before each probe lies on the intended side of the probed threshold, with lead samples where no probe can follow. Every sample is also a probe of every other sampler, filed under that sampler's own previous decision. The search stops when every bracket is 0.25 ps or narrower, after at most seven iterations, and `analyse_history` fails on a bracket that is wider, one-sided or contradicted. The loop bench prints the largest shift among the taps (`tdc_history_ps`) and among the window's edges (`window_history_ps`). `build/tb/tdc_probe history` prints both with every threshold.
 
-`signoff sim signoff/henclockgen.toml loop --corner tt` at commit 6c3a93c printed `tdc_history_ps = 0.166` and `window_history_ps = 0.135`. Its search ran six iterations (45, 45, 45, 45, 41 and 6 samples) in 1,560 s of wall time on one core at a time, of which about 220 s went to waiting for `measure_tdc`. The search was the last stage of the bench to end, and the bench took 3,491 s of CPU in all (the ngspice runs of the search were not timed apart from the rest). The search was not run at ss or ff inside the loop bench, so at those corners only the study deck's single sampler was checked.
+`signoff sim signoff/henclockgen.toml loop --corner tt` at commit 6c3a93c printed `tdc_history_ps = 0.166` and `window_history_ps = 0.135`. Its search ran six iterations (45, 45, 45, 45, 41 and 6 samples) in 1,560 s of wall time on one core at a time, of which about 220 s went to waiting for `measure_tdc`. The search was the last stage of the bench to end, and the bench took 3,491 s of CPU in all (the ngspice runs of the search were not timed apart from the rest). The same command at ss failed: the search ended undecided on tap 6 after a 0 (23.17 to 23.56 ps) after seven iterations, so the bench exited with 1 and printed no figure (3,078 s of CPU, search 1,416 s of wall time). Its probes for that threshold landed 0.24 to 0.39 ps away from where they were aimed, although each was placed by the error of its own last probe, so the measured offset itself moves by that much from one transient to the next at ss. Until the search allows for that, for example by stopping at a width above the offset's own scatter, it makes the loop bench fail at ss. ff was not run, so at ss and ff only the study deck's single sampler was checked.
 
 The hand runs below, which came before the loop bench's, give every threshold.
 
