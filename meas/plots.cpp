@@ -242,18 +242,39 @@ struct TimeDomainRun {
 struct NoiseSplit {
     std::string corner;
     fs::path file;
+    fs::path periodogram;
     fs::path limit_cycle;
     std::vector<std::string> sources;
     std::vector<double> jitter_ps;
     double sum_ps = 0.0;
     double bench_jitter_ps = 0.0;
     std::vector<TimeDomainRun> runs;
-    std::string spur;
+    std::string tone;
+    std::string undithered_tone;
 };
 
 // the time-domain runs that noise.txt must hold, in the order they are quoted
-const std::vector<std::string> time_domain_names{"none", "dco thermal", "dco flicker", "reference", "edges",
-                                                 "every source"};
+const std::vector<std::string> time_domain_names{"none",         "dco thermal",      "dco flicker",
+                                                 "reference",    "edges",            "dtc",
+                                                 "every source", "none, undithered", "every source, undithered"};
+
+// two finite columns a row, at least 100 rows
+void check_periodogram(const fs::path& file)
+{
+    int points = 0;
+    for (const auto& line : read_lines(file)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream row(line);
+        double f, level;
+        std::string rest;
+        if (!(row >> f >> level) || (row >> rest) || !std::isfinite(f) || !std::isfinite(level))
+            throw Failure(file.string() + ": unparsed line " + line);
+        ++points;
+    }
+    if (points < 100)
+        throw Failure(file.string() + ": too few rows");
+}
 
 // the model rerun on the bench's block records must give the bench's own split, or the plot
 // would show another loop than the one the figures came from
@@ -265,7 +286,7 @@ NoiseSplit read_noise(const fs::path& runs, const fs::path& data, const std::str
     const auto lines = read_lines(split.file);
     static const std::regex header(R"(^# jitter (.+): (\S+) ps$)");
     static const std::regex time_domain(R"(^# time-domain (.+): (\S+) ps$)");
-    static const std::regex spur(R"(^# limit-cycle spur: (\S+ dBc at \S+ MHz|none)$)");
+    static const std::regex tone(R"(^# largest tone(, undithered)?: ((below )?\S+ dBc at \S+ MHz)$)");
     std::map<std::string, double> time_domain_ps;
     int rows = 0;
     for (const auto& line : lines) {
@@ -283,8 +304,8 @@ NoiseSplit read_noise(const fs::path& runs, const fs::path& data, const std::str
             time_domain_ps[match[1]] = std::stod(match[2]);
             continue;
         }
-        if (std::regex_match(line, match, spur)) {
-            split.spur = match[1];
+        if (std::regex_match(line, match, tone)) {
+            (match[1].matched ? split.undithered_tone : split.tone) = match[2];
             continue;
         }
         if (line.empty() || line[0] == '#')
@@ -309,24 +330,14 @@ NoiseSplit read_noise(const fs::path& runs, const fs::path& data, const std::str
             throw Failure(split.file.string() + ": no time-domain run " + name);
         split.runs.push_back({name, found->second});
     }
-    if (split.spur.empty())
-        throw Failure(split.file.string() + ": no limit-cycle spur line");
+    if (split.tone.empty() || split.undithered_tone.empty())
+        throw Failure(split.file.string() + ": no largest tone line for the dithered and the undithered run");
 
-    // the noiseless run's periodogram, two finite columns a row
+    // the noiseless runs' periodograms, with the dither and without
+    split.periodogram = data / "model" / corner / "periodogram.txt";
     split.limit_cycle = data / "model" / corner / "limit_cycle.txt";
-    int points = 0;
-    for (const auto& line : read_lines(split.limit_cycle)) {
-        if (line.empty() || line[0] == '#')
-            continue;
-        std::istringstream row(line);
-        double f, level;
-        std::string rest;
-        if (!(row >> f >> level) || (row >> rest) || !std::isfinite(f) || !std::isfinite(level))
-            throw Failure(split.limit_cycle.string() + ": unparsed line " + line);
-        ++points;
-    }
-    if (points < 100)
-        throw Failure(split.limit_cycle.string() + ": too few rows");
+    check_periodogram(split.periodogram);
+    check_periodogram(split.limit_cycle);
 
     const BenchLog log = read_bench(runs, "model", corner);
     split.bench_jitter_ps = log.figure("jitter_ps");
@@ -349,7 +360,9 @@ std::string source_title(const std::string& source)
     static const std::map<std::string, std::string> titles{
         {"dco thermal", "DCO thermal"}, {"dco flicker", "DCO flicker"}, {"fine quantisation", "fine-code quantisation"},
         {"tdc quantisation", "TDC quantisation"}, {"reference", "reference"},
-        {"dividers and tdc noise", "dividers and TDC"}, {"edges", "dividers and TDC"}, {"none", "no random source"}};
+        {"dividers and tdc noise", "dividers and TDC"}, {"edges", "dividers and TDC"}, {"none", "no random source"},
+        {"dtc noise", "DTC noise"}, {"dtc", "DTC noise"}, {"none, undithered", "no random source, undithered"},
+        {"every source, undithered", "every source, undithered"}};
     const auto found = titles.find(source);
     return found == titles.end() ? source : found->second;
 }
@@ -359,7 +372,7 @@ void plot_noise(const NoiseSplit& split, const Options& options)
     const std::string stem = "phase-noise-" + split.corner;
     const fs::path script = options.data / (stem + ".gp");
     const fs::path image = options.images / (stem + ".png");
-    const char* colours[] = {"#1f77b4", "#ff7f0e", "#2ca02c", "#d62728", "#9467bd", "#8c564b"};
+    const char* colours[] = {"#1f77b4", "#ff7f0e", "#2ca02c", "#d62728", "#9467bd", "#8c564b", "#e377c2"};
 
     // the palette terminal with its own font keeps the jagged periodogram to a small file
     std::ostringstream gp;
@@ -373,17 +386,19 @@ void plot_noise(const NoiseSplit& split, const Options& options)
     std::ostringstream table;
     table << "time-domain runs, ps rms\\n";
     for (const auto& run : split.runs)
-        table << (run.name == "none" || run.name == "every source" ? "" : "alone: ") << source_title(run.name) << "  "
-              << number(run.jitter_ps, 2) << "\\n";
-    table << "largest spur, no random source:\\n" << split.spur;
+        table << (run.name.rfind("none", 0) == 0 || run.name.rfind("every source", 0) == 0 ? "" : "alone: ")
+              << source_title(run.name) << "  " << number(run.jitter_ps, 2) << "\\n";
+    table << "largest tone, no random source:\\n" << split.tone << "\\nundithered: " << split.undithered_tone;
     gp << "set label 1 \"" << table.str() << "\" at graph 0.98, graph 0.97 right\n";
     gp << "set label 2 \"jitter in the key from 10 kHz to 125 MHz (linear model)\\nbench's jitter_ps "
        << number(split.bench_jitter_ps, 2) << " ps\" at graph 0.02, graph 0.96 left\n";
     gp << "plot \"" << split.limit_cycle.string()
-       << "\" using 1:2 with lines lw 1 lc rgb \"#b0b0b0\" title \"time-domain run, no random source\", \\\n  ";
+       << "\" using 1:2 with lines lw 1 lc rgb \"#d8d8d8\" title \"time-domain run, no random source, undithered\", \\\n  ";
+    gp << "\"" << split.periodogram.string()
+       << "\" using 1:2 with lines lw 1 lc rgb \"#909090\" title \"time-domain run, no random source\", \\\n  ";
     for (std::size_t k = 0; k < split.sources.size(); ++k)
         gp << "\"" << split.file.string() << "\" using 1:" << k + 2 << " with lines lw 1.5 lc rgb \""
-           << colours[k % 6] << "\" title \"" << source_title(split.sources[k]) << ", "
+           << colours[k % 7] << "\" title \"" << source_title(split.sources[k]) << ", "
            << number(split.jitter_ps[k], 3) << " ps\", \\\n  ";
     gp << "\"" << split.file.string() << "\" using 1:" << split.sources.size() + 2
        << " with lines lw 2.5 lc rgb \"black\" title \"sum, " << number(split.sum_ps, 3) << " ps\"\n";

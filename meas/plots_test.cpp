@@ -105,14 +105,17 @@ std::string noise_log(const std::string& reference_ps)
            " ps (linear model, fitted loop)\njitter_ps = 1.2\n";
 }
 
-std::string noise_data(bool complete = true)
+std::string noise_data(bool complete = true, bool tones = true)
 {
     std::ostringstream text;
     text << "# phase noise at 8.000 GHz, tt\n# jitter dco thermal: 0.400 ps\n# jitter reference: 0.050 ps\n"
          << "# jitter sum of squares: 0.403 ps\n# time-domain none: 1.000 ps\n# time-domain dco thermal: 1.050 ps\n"
          << "# time-domain dco flicker: 1.100 ps\n# time-domain reference: 0.990 ps\n"
-         << (complete ? "# time-domain edges: 1.000 ps\n" : "") << "# time-domain every source: 1.200 ps\n"
-         << "# limit-cycle spur: -30.00 dBc at 0.1500 MHz\n";
+         << (complete ? "# time-domain edges: 1.000 ps\n" : "") << "# time-domain dtc: 1.010 ps\n"
+         << "# time-domain every source: 1.200 ps\n# time-domain none, undithered: 1.500 ps\n"
+         << "# time-domain every source, undithered: 1.700 ps\n# largest tone: below -75.00 dBc at 0.0212 MHz\n";
+    if (tones)
+        text << "# largest tone, undithered: -30.00 dBc at 0.1500 MHz\n";
     for (int k = 0; k <= 200; ++k) {
         const double f = 1e4 * std::pow(1.25e4, k / 200.0);
         const double thermal = -100 - 10 * std::log10(1 + std::pow(f / 5e6, 2));
@@ -172,6 +175,7 @@ void good_case(const fs::path& root)
     write(root / "runs/loop/tt/settle.txt", settle_waveform(0.0));
     write(root / "data/model/tt/noise.txt", noise_data());
     write(root / "data/model/tt/limit_cycle.txt", limit_cycle_data());
+    write(root / "data/model/tt/periodogram.txt", limit_cycle_data());
     write(root / "data/model/tt/cold_start.txt", cold_start_data());
 }
 
@@ -258,6 +262,11 @@ int main(int argc, char** argv)
     spoiled("noise split without a time-domain run",
             [](const fs::path& root) { write(root / "data/model/tt/noise.txt", noise_data(false)); },
             "no time-domain run edges");
+    spoiled("noise split without the undithered tone",
+            [](const fs::path& root) { write(root / "data/model/tt/noise.txt", noise_data(true, false)); },
+            "no largest tone line");
+    spoiled("missing dithered periodogram",
+            [](const fs::path& root) { fs::remove(root / "data/model/tt/periodogram.txt"); }, "missing input file");
     spoiled("missing limit-cycle periodogram",
             [](const fs::path& root) { fs::remove(root / "data/model/tt/limit_cycle.txt"); }, "missing input file");
     spoiled("settle waveform differs from the printed cycles",

@@ -344,6 +344,16 @@ Tone largest_tone(const Spectrum& periodogram, double low, double high)
         if (*std::max_element(d.begin() + first, d.begin() + last + 1) > d[k])
             continue;
 
+        double lobe = 0.0, centre = 0.0;
+        for (int j = first; j <= last; ++j) {
+            lobe += d[j] * bin;
+            centre += d[j] * bin * f[j];
+        }
+        if (lobe > best.bound) {
+            best.bound = lobe;
+            best.bound_frequency = centre / lobe;
+        }
+
         // the geometric mean of the medians on each side, so a floor that falls as a power of
         // the offset reads near its own level at the tone and not at the lower side's
         auto median = [&](int from, int to) {
@@ -437,6 +447,9 @@ std::vector<NoiseSource> noise_sources(const Blocks& blocks, const LinearLoop& l
                        }});
     sources.push_back({"dividers and tdc noise", [=](double x) {
                            return b->edge_jitter * b->edge_jitter * white * low_pass(x);
+                       }});
+    sources.push_back({"dtc noise", [=](double x) {
+                           return b->dtc_noise * b->dtc_noise * white * low_pass(x);
                        }});
     return sources;
 }

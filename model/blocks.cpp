@@ -67,6 +67,8 @@ std::map<std::string, Field> fields(Blocks& b)
     map["window_dt_s"] = {nullptr, &b.window_dt, nullptr, nullptr, 1};
     map["window_dt2_s"] = {nullptr, &b.window_dt2, nullptr, nullptr, 1};
     map["edge_jitter_s"] = {nullptr, &b.edge_jitter, nullptr, nullptr, 1};
+    map["dtc_delay_s"] = {&b.dtc_delay, nullptr, nullptr, nullptr, dtc_codes};
+    map["dtc_noise_s"] = {nullptr, &b.dtc_noise, nullptr, nullptr, 1};
     for (const auto& [key, value] : block_jitters(b))
         map[key] = {nullptr, value, nullptr, nullptr, 1, true};
     return map;
@@ -193,6 +195,8 @@ void write_blocks(const Blocks& b, std::ostream& out)
     out << "ilfd_jitter_s = " << b.ilfd_jitter << "\n";
     out << "divider_jitter_s = " << b.divider_jitter << "\n";
     out << "edge_jitter_s = " << b.edge_jitter << "\n";
+    list("dtc_delay_s", b.dtc_delay);
+    out << "dtc_noise_s = " << b.dtc_noise << "\n";
     out.precision(old);
 }
 
@@ -258,6 +262,19 @@ void check_blocks(const Blocks& b)
     }
     if (power > 0 && std::fabs(std::sqrt(power) - b.edge_jitter) > 1e-3 * b.edge_jitter)
         throw Error("edge_jitter_s is not the sum in power of the block edge noise");
+
+    // a step of the wrong sign inside the curve is the DTC's own DNL and is simulated as it is
+    if (b.dtc_delay.size() != dtc_codes)
+        throw Error("the DTC curve needs " + std::to_string(dtc_codes) + " codes, has " +
+                    std::to_string(b.dtc_delay.size()));
+    positive(b.dtc_delay, "dtc_delay_s");
+    const double range = b.dtc_delay.back() - b.dtc_delay.front();
+    if (!(range > 0))
+        throw Error("the DTC curve does not rise from code 0 to code 1023");
+    if (!(range < reference_period / 2))
+        throw Error("the DTC's range must lie within half a reference period");
+    if (!(b.dtc_noise >= 0 && b.dtc_noise < 10e-12))
+        throw Error("dtc_noise_s must lie between 0 and 10 ps");
 }
 
 // the band's period moves with the fine code as the table's period does at its own band

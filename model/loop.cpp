@@ -26,6 +26,11 @@ Loop::Loop(const Blocks& blocks, Logic& logic, const RunOptions& options)
 {
     if (options.n2 < 10 || options.n2 > 16)
         throw Error("N2 must be 10 to 16");
+    if (blocks.dtc_delay.size() != dtc_codes)
+        throw Error("the loop needs the DTC's delay at every code");
+    if (options.dtc_centre < 0 || options.dtc_centre >= dtc_codes)
+        throw Error("the loop needs the DTC code of the logic with the dither off");
+    dtc_centre_delay_ = blocks.dtc_delay[options.dtc_centre];
     f_carrier_ = 2.0 * options.n2 * reference_frequency;
     const std::size_t count = static_cast<std::size_t>(std::max(options.noise_cycles, 0)) + 2;
     const Sources& s = options.sources;
@@ -44,6 +49,13 @@ Loop::Loop(const Blocks& blocks, Logic& logic, const RunOptions& options)
         std::normal_distribution<double> normal(0.0, blocks.edge_jitter);
         edge_noise_.resize(count);
         for (auto& x : edge_noise_)
+            x = normal(generator);
+    }
+    if (options.noise_cycles > 0 && s.dtc) {
+        std::mt19937_64 generator(options.seed * 4 + 4);
+        std::normal_distribution<double> normal(0.0, blocks.dtc_noise);
+        dtc_noise_.resize(count);
+        for (auto& x : dtc_noise_)
             x = normal(generator);
     }
 
@@ -65,13 +77,27 @@ void Loop::set_drift(double drift)
     options_.drift_start = time_;
 }
 
+// the random delay of this reference edge, at the TDC and the lock window, with the DTC
+// at its centre code
+double Loop::noise_shift() const
+{
+    const std::size_t k = static_cast<std::size_t>(cycle_);
+    return (k < edge_noise_.size() ? edge_noise_[k] : 0.0) + (k < dtc_noise_.size() ? dtc_noise_[k] : 0.0);
+}
+
+// ref_d against the reference edge delayed by the DTC at its centre code, so a set point
+// keeps its meaning
+double Loop::sample_shift() const
+{
+    return noise_shift() + blocks_.dtc_delay[dtc_code_] - dtc_centre_delay_;
+}
+
 // the analog outputs at a reference edge: TDC taps, lock window, divq phases
 LogicInputs Loop::sample()
 {
     LogicInputs in;
     in.rst_n = true;
-    const std::size_t k = static_cast<std::size_t>(cycle_);
-    const double jitter = k < edge_noise_.size() ? edge_noise_[k] : 0.0;
+    const double jitter = sample_shift();
 
     // tap j holds div as it was tau_j before the sample, so eight ones read at the set point
     std::uint16_t q = 0;
@@ -115,6 +141,7 @@ void Loop::reset(int cycles)
         logic_.falling(in);
     }
     out_ = logic_.outputs();
+    dtc_code_ = std::clamp(out_.dtc_code, 0, dtc_codes - 1);
 }
 
 CycleRecord Loop::step()
@@ -126,7 +153,7 @@ CycleRecord Loop::step()
     record.cycle = cycle_;
     record.time = time_;
     const LogicInputs in = sample();
-    const double jitter = noise_at(edge_noise_, k);
+    const double jitter = noise_shift();
     if (div_rate_ > 0) {
         const double since = fraction(div_phase_) / div_rate_ + jitter;
         const double until = (1.0 - fraction(div_phase_)) / div_rate_ - jitter;
@@ -138,6 +165,7 @@ CycleRecord Loop::step()
     logic_.rising(in);
     out_ = logic_.outputs();
     logic_.falling(in);
+    dtc_code_ = std::clamp(logic_.outputs().dtc_code, 0, dtc_codes - 1);
 
     // next reference edge
     const double next = (cycle_ + 1) * reference_period + noise_at(reference_noise_, k + 1) + reference_shift_;

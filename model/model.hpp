@@ -27,6 +27,7 @@ constexpr double reference_period = 1.0 / reference_frequency;
 constexpr int bands = 32;
 constexpr int fine_codes = 256;
 constexpr int ilfd_codes = 16;
+constexpr int dtc_codes = 1024;
 
 // block figures at one corner, as the block benches measure them
 struct Blocks {
@@ -66,6 +67,10 @@ struct Blocks {
     double ilfd_jitter = 0.0;
     double divider_jitter = 0.0;
     double edge_jitter = 0.0;
+
+    // dtc: delay of every code from ref_in to its output, and rms delay noise at full code
+    std::vector<double> dtc_delay;
+    double dtc_noise = 0.0;
 };
 
 Blocks parse_blocks(std::istream& input, const std::string& source);
@@ -151,11 +156,15 @@ constexpr double tone_margin_db = 20.0;
 constexpr int tone_lobe_bins = 5;
 constexpr int tone_floor_bins = 64;
 
+// bound is the largest power summed over the lobe of any peak in the band, floor included,
+// which no tone hidden in the floor can exceed
 struct Tone {
     bool found = false;
     double frequency = 0.0;
     double power = 0.0;
     double floor_density = 0.0;
+    double bound = 0.0;
+    double bound_frequency = 0.0;
 };
 
 Tone largest_tone(const Spectrum& periodogram, double low, double high);
@@ -214,6 +223,8 @@ struct LogicOutputs {
     bool locked = false;
     bool cal_fail = false;
     int state = 0;
+    // the code for the next reference edge, registered on ref's falling edge
+    int dtc_code = 0;
 };
 
 class Logic {
@@ -241,6 +252,7 @@ struct Sources {
     bool dco_flicker = false;
     bool reference = false;
     bool edges = false;
+    bool dtc = false;
 };
 
 struct RunOptions {
@@ -260,6 +272,10 @@ struct RunOptions {
     // by 3 from the low end of its divide-by-2 range to 1.5 times its high end. -1
     // leaves every relock alone
     int third_relock = -1;
+    // the TDC dithered through the DTC, and the code that the logic puts out with the dither
+    // off, against whose delay every reference edge is taken
+    bool dither = true;
+    int dtc_centre = -1;
 };
 
 struct CycleRecord {
@@ -287,6 +303,8 @@ public:
 private:
     void advance(double interval, double noise);
     LogicInputs sample();
+    double noise_shift() const;
+    double sample_shift() const;
 
     const Blocks& blocks_;
     Logic& logic_;
@@ -294,6 +312,9 @@ private:
     std::vector<double> dco_noise_;
     std::vector<double> reference_noise_;
     std::vector<double> edge_noise_;
+    std::vector<double> dtc_noise_;
+    double dtc_centre_delay_ = 0.0;
+    int dtc_code_ = 0;
     int cycle_ = 0;
     double time_ = 0.0;
     double reference_shift_ = 0.0;
@@ -314,6 +335,9 @@ private:
 // KP_AT_16 and KI_AT_16 as the Verilated hcg_ctrl reads them back after reset
 Gains reset_gains();
 
+// r, the DTC's LSB in TDC steps, as the Verilated hcg_ctrl reads it back after reset
+double reset_ratio();
+
 // codes of a run that starts in track, with the gains at N2 = 16
 struct Presets {
     int n2 = 16;
@@ -331,11 +355,13 @@ struct Presets {
 std::vector<double> phase_step_response(const Blocks& blocks, const Presets& presets, int cycles, double step,
                                         const std::string& folder, const std::string& root);
 
-// block figures for a run that stays on one band: the band's fine table, W and the TDC and
-// lock window figures. every other band is the table's period shifted by W codes of the
-// table's mean slope a band, every ILFD code divides the whole range by 2, and no source
-// of noise is on
+// block figures for a run that stays on one band: the band's fine table, W, the TDC and
+// lock window figures and the DTC's curve. every other band is the table's period shifted by
+// W codes of the table's mean slope a band, every ILFD code divides the whole range by 2, and
+// no source of noise is on. without a curve the DTC is a straight line whose LSB is the
+// logic's reset ratio times the TDC step
 Blocks one_band_blocks(int band, const std::vector<double>& codes, const std::vector<double>& frequencies,
                        int band_step_codes, double tdc_step, double tdc_setpoint, double window_centre,
-                       double window_dt, double window_dt2);
+                       double window_dt, double window_dt2, const std::vector<double>& dtc_delay = {},
+                       double dtc_noise = 0.0);
 }

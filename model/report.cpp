@@ -40,19 +40,44 @@ void figure(std::ostream& out, const std::string& name, double value)
     out << name << " = " << text.str() << "\n";
 }
 
-// the noiseless run's largest tone, from the same record its jitter comes from
-Tone limit_cycle_tone(const JitterRun& none)
+// the largest tone of a noiseless run's record; where none stands above the floor, the
+// largest lobe of any peak stands for it as a bound
+struct Level {
+    Tone tone;
+    double dbc = 0.0;
+    double frequency = 0.0;
+};
+
+Level largest_level(const JitterRun& none)
 {
-    return largest_tone(periodogram(none.output, reference_frequency), 10e3, reference_frequency / 2);
+    Level level;
+    level.tone = largest_tone(periodogram(none.output, reference_frequency), 10e3, reference_frequency / 2);
+    const double carrier = 32 * reference_frequency;
+    level.dbc = tone_dbc(level.tone.found ? level.tone.power : level.tone.bound, carrier);
+    level.frequency = level.tone.found ? level.tone.frequency : level.tone.bound_frequency;
+    return level;
+}
+
+std::string describe(const Level& level)
+{
+    std::ostringstream text;
+    if (level.tone.found)
+        text << fixed(level.dbc, 2) << " dBc at " << fixed(level.frequency / 1e6, 4) << " MHz from the carrier, "
+             << fixed(std::sqrt(level.tone.power) * 1e12, 3) << " ps rms of timing error";
+    else
+        text << "no tone stands " << fixed(tone_margin_db, 0) << " dB above the floor, and the largest lobe of any peak, "
+             << "floor included, holds " << fixed(level.dbc, 2) << " dBc at " << fixed(level.frequency / 1e6, 4)
+             << " MHz, which bounds any tone";
+    return text.str();
 }
 
 void time_domain_split(const JitterSplit& split, std::ostream& out)
 {
     const std::string record = std::to_string(split.none.output.size());
-    out << "# time-domain runs of " << record << " reference cycles each, seed 1 for every run, so a source alone "
-           "draws the same sequence as beside the others:\n";
+    out << "# time-domain runs of " << record << " reference cycles each, the TDC dithered, seed 1 for every run, "
+           "so a source alone draws the same sequence as beside the others:\n";
     out << "#   no random source: " << fixed(split.none.jitter * 1e12, 3)
-        << " ps rms, the TDC's limit cycle with the fine code's quantisation\n";
+        << " ps rms, the dither's residual with the fine code's quantisation\n";
     for (const auto& alone : split.alone)
         out << "#   " << alone.source << " alone: " << fixed(alone.run.jitter * 1e12, 3) << " ps rms\n";
     out << "#   every source: " << fixed(split.all.jitter * 1e12, 3) << " ps rms (band " << split.all.band << ", fine "
@@ -61,7 +86,7 @@ void time_domain_split(const JitterSplit& split, std::ostream& out)
     for (const auto& alone : split.alone)
         figure(out, "jitter_" + underscored(alone.source) + "_ps", alone.run.jitter * 1e12);
 
-    // a difference in power can be negative, where noise breaks up the limit cycle
+    // a difference in power can be negative where a source lowers the jitter
     out << "# random part, each run less the run with no random source in power, as a root with the "
            "difference's sign:\n";
     double sum = 0.0;
@@ -79,23 +104,26 @@ void time_domain_split(const JitterSplit& split, std::ostream& out)
                power_difference(alone.run.jitter, split.none.jitter) * 1e12);
     figure(out, "jitter_random_ps", random * 1e12);
 
-    const double carrier = 32 * reference_frequency;
-    const Tone tone = limit_cycle_tone(split.none);
-    if (!tone.found) {
-        out << "# largest spur of the run with no random source: no tone stands " << fixed(tone_margin_db, 0)
-            << " dB above the floor of its periodogram\n";
-        return;
-    }
-    out << "# largest spur of the run with no random source: " << fixed(tone_dbc(tone.power, carrier), 2) << " dBc at "
-        << fixed(tone.frequency / 1e6, 4) << " MHz from the carrier, " << fixed(std::sqrt(tone.power) * 1e12, 3)
-        << " ps rms of timing error\n";
+    out << "# the same runs with the dither off through its register: no random source "
+        << fixed(split.undithered_none.jitter * 1e12, 3) << " ps rms, the TDC's limit cycle, every source "
+        << fixed(split.undithered_all.jitter * 1e12, 3) << " ps rms (band " << split.undithered_all.band << ", fine "
+        << split.undithered_all.fine << ")\n";
+    figure(out, "jitter_undithered_none_ps", split.undithered_none.jitter * 1e12);
+    figure(out, "jitter_undithered_ps", split.undithered_all.jitter * 1e12);
+
+    const Level dithered = largest_level(split.none);
+    const Level undithered = largest_level(split.undithered_none);
+    out << "# largest tone from 10 kHz to 125 MHz of the run with no random source: " << describe(dithered) << "\n";
+    out << "# and with the dither off: " << describe(undithered) << "\n";
     out << "# a tone is a peak of one " << split.none.output.size()
         << "-point FFT of that record with a Blackman-Harris window, the largest bin of its main lobe (" << tone_lobe_bins
         << " bins each side), standing " << fixed(tone_margin_db, 0)
         << " dB above the floor, the geometric mean of the median densities of the " << tone_floor_bins
         << " bins on either side beyond the lobe. its power is the density above the floor summed over the lobe\n";
-    figure(out, "limit_cycle_spur_dbc", tone_dbc(tone.power, carrier));
-    figure(out, "limit_cycle_spur_offset_mhz", tone.frequency / 1e6);
+    figure(out, "tone_dbc", dithered.dbc);
+    figure(out, "tone_offset_mhz", dithered.frequency / 1e6);
+    figure(out, "tone_undithered_dbc", undithered.dbc);
+    figure(out, "tone_undithered_offset_mhz", undithered.frequency / 1e6);
 }
 
 }
@@ -122,6 +150,22 @@ bool report(const Blocks& blocks, std::ostream& out)
     if (gains.kp_at_16 != constants.gains.kp_at_16 || gains.ki_at_16 != constants.gains.ki_at_16)
         out << "# every run writes KP_AT_16 " << gains.kp_at_16 << " and KI_AT_16 " << gains.ki_at_16
             << " instead of the logic's own\n";
+    part("dtc", [&] {
+        const auto& delay = blocks.dtc_delay;
+        const double range = delay.back() - delay.front();
+        const double lsb = range / (dtc_codes - 1);
+        int falling = 0;
+        for (int code = 1; code < dtc_codes; ++code)
+            falling += delay[code] < delay[code - 1] ? 1 : 0;
+        const int centre = dither_off_code(*verilated_logic(), 16);
+        out << "# dtc as measured: LSB " << fixed(lsb * 1e12, 4) << " ps, range " << fixed(range * 1e12, 2)
+            << " ps, noise " << fixed(blocks.dtc_noise * 1e15, 1) << " fs rms at full code, " << falling
+            << " codes below the one before\n";
+        out << "# at N2 = 16 the logic puts out code " << centre << " with the dither off, "
+            << fixed(delay[centre] * 1e12, 2) << " ps from ref_in. r is the LSB over the TDC step, "
+            << fixed(lsb / blocks.tdc_step, 5) << " on these blocks, and the logic starts from "
+            << fixed(constants.ratio, 5) << "\n";
+    });
     part("logic constants", [&] {
         out << "# map_offset that would centre the ILFD codes on these bands: " << ideal_map_offset(blocks) << "\n";
         const double f = 32 * reference_frequency;
@@ -455,12 +499,16 @@ void write_plot_data(const Blocks& blocks, const std::string& folder)
     for (const auto& alone : split.alone)
         noise_file << "# time-domain " << alone.source << ": " << fixed(alone.run.jitter * 1e12, 3) << " ps\n";
     noise_file << "# time-domain every source: " << fixed(total.jitter * 1e12, 3) << " ps\n";
-    const Tone tone = limit_cycle_tone(split.none);
-    if (tone.found)
-        noise_file << "# limit-cycle spur: " << fixed(tone_dbc(tone.power, carrier), 2) << " dBc at "
-                   << fixed(tone.frequency / 1e6, 4) << " MHz\n";
-    else
-        noise_file << "# limit-cycle spur: none\n";
+    noise_file << "# time-domain none, undithered: " << fixed(split.undithered_none.jitter * 1e12, 3) << " ps\n";
+    noise_file << "# time-domain every source, undithered: " << fixed(split.undithered_all.jitter * 1e12, 3)
+               << " ps\n";
+    auto tone_line = [&](const char* label, const JitterRun& run) {
+        const Level level = largest_level(run);
+        noise_file << "# " << label << ": " << (level.tone.found ? "" : "below ") << fixed(level.dbc, 2) << " dBc at "
+                   << fixed(level.frequency / 1e6, 4) << " MHz\n";
+    };
+    tone_line("largest tone", split.none);
+    tone_line("largest tone, undithered", split.undithered_none);
     noise_file << "# offset_hz, then L(f) in dBc/Hz of each source in the order above and of their sum\n";
     const int points = 400;
     for (int k = 0; k <= points; ++k) {
@@ -477,26 +525,30 @@ void write_plot_data(const Blocks& blocks, const std::string& folder)
     if (!noise_file)
         throw Error("cannot write " + folder + "/noise.txt");
 
-    // the periodogram the spur comes from, as the largest bin of each of groups log-spaced groups
-    const Spectrum spectrum = periodogram(split.none.output, reference_frequency);
-    std::ofstream cycle_file(folder + "/limit_cycle.txt");
-    cycle_file << "# periodogram of the time-domain run with no random source at " << blocks.corner << ", "
-               << split.none.output.size() << " reference cycles, Blackman-Harris window, "
-               << fixed(spectrum.frequency[1], 1) << " Hz bins, the largest bin of each of " << points
-               << " log-spaced groups\n# offset_hz L(f) in dBc/Hz\n";
-    std::size_t bin = 1;
-    for (int k = 0; k < points; ++k) {
-        const double high = 10e3 * std::pow(125e6 / 10e3, static_cast<double>(k + 1) / points);
-        std::size_t peak = 0;
-        for (; bin < spectrum.frequency.size() && spectrum.frequency[bin] <= high; ++bin)
-            if (spectrum.frequency[bin] >= 10e3 && (!peak || spectrum.density[bin] > spectrum.density[peak]))
-                peak = bin;
-        if (peak && spectrum.density[peak] > 0)
-            cycle_file << spectrum.frequency[peak] << " "
-                       << 10 * std::log10(spectrum.density[peak] * to_phase * to_phase / 2) << "\n";
-    }
-    if (!cycle_file)
-        throw Error("cannot write " + folder + "/limit_cycle.txt");
+    // the periodograms the tones come from, as the largest bin of each of points log-spaced groups
+    auto write_periodogram = [&](const std::string& name, const JitterRun& run, const char* title) {
+        const Spectrum spectrum = periodogram(run.output, reference_frequency);
+        std::ofstream file(folder + "/" + name);
+        file << "# periodogram of the time-domain run with no random source, " << title << ", at " << blocks.corner
+             << ", " << run.output.size() << " reference cycles, Blackman-Harris window, "
+             << fixed(spectrum.frequency[1], 1) << " Hz bins, the largest bin of each of " << points
+             << " log-spaced groups\n# offset_hz L(f) in dBc/Hz\n";
+        std::size_t bin = 1;
+        for (int k = 0; k < points; ++k) {
+            const double high = 10e3 * std::pow(125e6 / 10e3, static_cast<double>(k + 1) / points);
+            std::size_t peak = 0;
+            for (; bin < spectrum.frequency.size() && spectrum.frequency[bin] <= high; ++bin)
+                if (spectrum.frequency[bin] >= 10e3 && (!peak || spectrum.density[bin] > spectrum.density[peak]))
+                    peak = bin;
+            if (peak && spectrum.density[peak] > 0)
+                file << spectrum.frequency[peak] << " "
+                     << 10 * std::log10(spectrum.density[peak] * to_phase * to_phase / 2) << "\n";
+        }
+        if (!file)
+            throw Error("cannot write " + folder + "/" + name);
+    };
+    write_periodogram("periodogram.txt", split.none, "the TDC dithered");
+    write_periodogram("limit_cycle.txt", split.undithered_none, "the dither off");
 }
 
 }

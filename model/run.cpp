@@ -4,6 +4,7 @@
 #include <cmath>
 #include <ctime>
 #include <iomanip>
+#include <map>
 #include <optional>
 #include <ostream>
 
@@ -12,6 +13,7 @@ namespace model {
 namespace {
 
 constexpr int reset_cycles = 4;
+constexpr int centre_cycles = 16;
 constexpr int lock_hold = 100;
 constexpr int start_state = 2;
 constexpr int check_state = 6;
@@ -28,6 +30,18 @@ constexpr double jitter_high = 125e6;
 std::clock_t simulated_clock = 0;
 long simulated_cycles = 0;
 std::optional<Gains> written_gains;
+std::map<int, int> centre_codes;
+
+RunOptions centred(RunOptions options)
+{
+    if (options.dtc_centre < 0) {
+        auto found = centre_codes.find(options.n2);
+        if (found == centre_codes.end())
+            found = centre_codes.emplace(options.n2, dither_off_code(*verilated_logic(), options.n2)).first;
+        options.dtc_centre = found->second;
+    }
+    return options;
+}
 
 // a loop with its own logic, counting the CPU time of every cycle it runs
 struct Session {
@@ -36,7 +50,7 @@ struct Session {
     std::clock_t started;
 
     Session(const Blocks& blocks, const RunOptions& options)
-        : logic(verilated_logic()), loop(blocks, *logic, options), started(std::clock())
+        : logic(verilated_logic()), loop(blocks, *logic, centred(options)), started(std::clock())
     {
     }
 
@@ -52,6 +66,8 @@ struct Session {
 void start(Session& session, const RunOptions& options)
 {
     session.loop.reset(reset_cycles);
+    if (!options.dither)
+        session.logic->write_register(register_dtc_control, dither_off);
     if (options.write_map_offset)
         session.logic->write_register(register_map_offset, options.map_offset & 0x3f);
     const std::optional<Gains> gains = options.write_gains ? std::optional<Gains>(options.gains) : written_gains;
@@ -99,6 +115,26 @@ int run_to_lock(Session& session, int max_cycles, CycleRecord* last = nullptr)
 
 }
 
+int dither_off_code(Logic& logic, int n2)
+{
+    LogicInputs inputs;
+    for (int k = 0; k < reset_cycles; ++k) {
+        logic.rising(inputs);
+        logic.falling(inputs);
+    }
+    inputs.rst_n = true;
+    logic.write_register(register_dtc_control, dither_off);
+    logic.write_register(register_n2, n2);
+    for (int k = 0; k < centre_cycles; ++k) {
+        logic.rising(inputs);
+        logic.falling(inputs);
+    }
+    const int code = logic.outputs().dtc_code;
+    if (code <= 0 || code >= dtc_codes - 1)
+        throw Error("the logic puts out DTC code " + std::to_string(code) + " with the dither off, at an end of the range");
+    return code;
+}
+
 void write_gains(const Gains& gains)
 {
     written_gains = gains;
@@ -118,14 +154,22 @@ LogicConstants logic_constants()
     constants.gains = {logic->read_register(register_kp), logic->read_register(register_ki)};
     constants.fd_gain_at_16 = logic->read_register(register_fd_gain);
     constants.band_gain_at_16 = logic->read_register(register_band_gain);
+    constants.ratio = logic->read_register(register_ratio) / ratio_unit;
     if (constants.gains.kp_at_16 <= 0 || constants.gains.ki_at_16 <= 0)
         throw Error("the logic reads back gains of zero after reset");
+    if (!(constants.ratio > 0))
+        throw Error("the logic reads back a DTC ratio of zero after reset");
     return constants;
 }
 
 Gains reset_gains()
 {
     return logic_constants().gains;
+}
+
+double reset_ratio()
+{
+    return logic_constants().ratio;
 }
 
 Gains gains_in_use(const LogicConstants& constants)
@@ -269,9 +313,11 @@ StepFit step_fit(const Blocks& blocks, int n2, int map_offset, const Gains* gain
     return fit;
 }
 
-JitterRun jitter_run(const Blocks& blocks, int n2, int map_offset, const Sources& sources, std::uint64_t seed)
+JitterRun jitter_run(const Blocks& blocks, int n2, int map_offset, const Sources& sources, std::uint64_t seed,
+                     bool dither)
 {
     RunOptions options;
+    options.dither = dither;
     options.n2 = n2;
     options.start_phase = 0.25;
     options.map_offset = map_offset;
@@ -305,19 +351,26 @@ JitterRun jitter_run(const Blocks& blocks, int n2, int map_offset, const Sources
 
 JitterSplit jitter_split(const Blocks& blocks, int n2, int map_offset, std::uint64_t seed)
 {
-    Sources thermal, flicker, reference, edges;
+    Sources thermal, flicker, reference, edges, dtc;
     thermal.dco_thermal = true;
     flicker.dco_flicker = true;
     reference.reference = true;
     edges.edges = true;
+    dtc.dtc = true;
+    const Sources every{true, true, true, true, true};
 
     JitterSplit split;
-    split.all = jitter_run(blocks, n2, map_offset, Sources{true, true, true, true}, seed);
+    split.all = jitter_run(blocks, n2, map_offset, every, seed);
     split.none = jitter_run(blocks, n2, map_offset, Sources{}, seed);
-    const std::pair<const char*, Sources> alone[] = {
-        {"dco thermal", thermal}, {"dco flicker", flicker}, {"reference", reference}, {"edges", edges}};
+    const std::pair<const char*, Sources> alone[] = {{"dco thermal", thermal},
+                                                     {"dco flicker", flicker},
+                                                     {"reference", reference},
+                                                     {"edges", edges},
+                                                     {"dtc", dtc}};
     for (const auto& [name, sources] : alone)
         split.alone.push_back({name, jitter_run(blocks, n2, map_offset, sources, seed)});
+    split.undithered_all = jitter_run(blocks, n2, map_offset, every, seed, false);
+    split.undithered_none = jitter_run(blocks, n2, map_offset, Sources{}, seed, false);
     return split;
 }
 

@@ -12,6 +12,14 @@ constexpr int register_ki = 0x4;
 constexpr int register_fd_gain = 0x5;
 constexpr int register_band_gain = 0x6;
 constexpr int register_status = 0x8;
+constexpr int register_dtc_control = 0x7;
+constexpr int register_ratio = 0xd;
+
+// the value of register_dtc_control that turns the dither and r's update off
+constexpr int dither_off = 0x0;
+
+// register_ratio reads r in units of 2^-16
+constexpr double ratio_unit = 65536.0;
 
 constexpr int cold_start_cycles = 20000;
 
@@ -27,6 +35,7 @@ struct LogicConstants {
     Gains gains;
     int fd_gain_at_16 = 0;
     int band_gain_at_16 = 0;
+    double ratio = 0.0;
 };
 
 LogicConstants logic_constants();
@@ -94,10 +103,12 @@ struct JitterRun {
     std::vector<double> output;
 };
 
-JitterRun jitter_run(const Blocks& blocks, int n2, int map_offset, const Sources& sources, std::uint64_t seed);
+JitterRun jitter_run(const Blocks& blocks, int n2, int map_offset, const Sources& sources, std::uint64_t seed,
+                     bool dither = true);
 
 // time-domain runs with every random source, with none, and with each alone, all on one seed,
-// so a source alone draws the same sequence as in the run with every source
+// so a source alone draws the same sequence as in the run with every source, and the runs
+// with every source and with none again with the dither off
 struct SourceRun {
     std::string source;
     JitterRun run;
@@ -107,6 +118,8 @@ struct JitterSplit {
     JitterRun all;
     JitterRun none;
     std::vector<SourceRun> alone;
+    JitterRun undithered_all;
+    JitterRun undithered_none;
 };
 
 JitterSplit jitter_split(const Blocks& blocks, int n2, int map_offset, std::uint64_t seed);
@@ -125,6 +138,10 @@ struct DriftRun {
 DriftRun drift_run(const Blocks& blocks, int map_offset, double drift, int cycles);
 
 double simulated_seconds_per_microsecond();
+
+// the DTC code that a fresh logic puts out at n2 with the dither off, the code every
+// reference edge is taken against
+int dither_off_code(Logic& logic, int n2);
 
 // every figure of the model bench, as name = value lines and # comments; false when
 // a part could not be made

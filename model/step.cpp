@@ -1,4 +1,4 @@
-#include "model.hpp"
+#include "run.hpp"
 
 #include <cmath>
 
@@ -54,6 +54,7 @@ std::vector<double> phase_step_response(const Blocks& blocks, const Presets& pre
                                    "-GKI_AT_16=" + std::to_string(presets.gains.ki_at_16)});
     RunOptions options;
     options.n2 = presets.n2;
+    options.dtc_centre = dither_off_code(*make(), presets.n2);
 
     // placement pass
     auto probe = make();
@@ -71,7 +72,7 @@ std::vector<double> phase_step_response(const Blocks& blocks, const Presets& pre
 
 Blocks one_band_blocks(int band, const std::vector<double>& codes, const std::vector<double>& frequencies,
                        int band_step_codes, double tdc_step, double tdc_setpoint, double window_centre,
-                       double window_dt, double window_dt2)
+                       double window_dt, double window_dt2, const std::vector<double>& dtc_delay, double dtc_noise)
 {
     Blocks blocks;
     blocks.corner = "one band";
@@ -112,6 +113,15 @@ Blocks one_band_blocks(int band, const std::vector<double>& codes, const std::ve
     blocks.window_dt = window_dt;
     blocks.window_dt2 = window_dt2;
     blocks.edge_jitter = 0;
+
+    // with no curve the DTC is a line of r TDC steps a code, which the subtraction cancels exactly
+    blocks.dtc_delay = dtc_delay;
+    blocks.dtc_noise = dtc_noise;
+    if (dtc_delay.empty()) {
+        const double lsb = reset_ratio() * tdc_step;
+        for (int code = 0; code < dtc_codes; ++code)
+            blocks.dtc_delay.push_back(tdc_step + code * lsb);
+    }
     check_blocks(blocks);
     return blocks;
 }

@@ -1,5 +1,6 @@
 #include "model.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <functional>
 #include <iostream>
@@ -131,10 +132,19 @@ void test_tone()
         near(found.frequency / bin, 1294 + offset, 0.1, "frequency within a tenth of a bin" + label);
         near(10 * std::log10(found.power / 4.5e-26), 0.0, 0.3, "power within 0.3 dB" + label);
         near(10 * std::log10(found.floor_density / (2e-24 / f_ref)), 0.0, 1.0, "floor within 1 dB" + label);
+        near(10 * std::log10(found.bound / 4.5e-26), 0.0, 0.3, "bound of a tone far above the floor is its power" + label);
     }
 
-    check(!model::largest_tone(model::periodogram(white, f_ref), 10e3, 125e6).found,
-          "white noise alone holds no tone");
+    const auto alone = model::largest_tone(model::periodogram(white, f_ref), 10e3, 125e6);
+    check(!alone.found, "white noise alone holds no tone");
+
+    // the bound of noise alone is a lobe of floor, 11 bins, times the spread of its largest peak
+    const double lobe = 2e-24 / f_ref * (2 * model::tone_lobe_bins + 1) * bin;
+    check(alone.bound > lobe && alone.bound < 10 * lobe, "bound of white noise alone lies 0 to 10 dB above a lobe of floor",
+          "bound " + std::to_string(alone.bound / lobe) + " lobes");
+    const auto narrow = model::largest_tone(model::periodogram(white, f_ref), 1e6, 2e6);
+    check(narrow.bound_frequency >= 1e6 - 6 * bin && narrow.bound_frequency <= 2e6 + 6 * bin,
+          "the bound's peak lies in the band");
     auto weak = tone(0.01e-12, 3.3e6, count);
     for (std::size_t k = 0; k < count; ++k)
         weak[k] += white[k];
@@ -323,6 +333,36 @@ void test_blocks()
     near(again.ilfd_jitter / 1e-12, 0.1, 1e-12, "block edge noise written and read back");
     near(again.edge_jitter / 1e-12, 0.2, 1e-12, "edge noise sum written and read back");
 
+    // dtc curve, read and written back
+    near(blocks.dtc_delay.at(0) / 1e-12, 60.0, 1e-6, "dtc delay at code 0");
+    near(blocks.dtc_delay.at(1023) / 1e-12, 60.0 + 0.7 * 1023, 1e-4, "dtc delay at code 1023");
+    near(blocks.dtc_delay.at(512) - blocks.dtc_delay.at(511), 0.7e-12, 1e-18, "dtc step at the middle carry");
+    near(blocks.dtc_noise / 1e-15, 100.0, 1e-9, "dtc noise read");
+    std::stringstream curve;
+    model::write_blocks(blocks, curve);
+    const auto curve_again = model::parse_blocks(curve, "written");
+    check(curve_again.dtc_delay == blocks.dtc_delay, "dtc curve written and read back");
+    auto cut = blocks;
+    cut.dtc_delay.pop_back();
+    throws([&] { model::check_blocks(cut); }, "a dtc curve short of one code fails", "needs 1024 codes, has 1023");
+    cut.dtc_delay.clear();
+    throws([&] { model::check_blocks(cut); }, "blocks without a dtc curve fail", "needs 1024 codes, has 0");
+    auto reversed = blocks;
+    std::reverse(reversed.dtc_delay.begin(), reversed.dtc_delay.end());
+    throws([&] { model::check_blocks(reversed); }, "a dtc curve falling from code 0 fails", "does not rise");
+    auto notch = blocks;
+    notch.dtc_delay[512] = notch.dtc_delay[510];
+    bool kept = true;
+    try {
+        model::check_blocks(notch);
+    } catch (const model::Error&) {
+        kept = false;
+    }
+    check(kept, "a dtc step of the wrong sign inside the curve is the DTC's own DNL and is kept");
+    auto loud = blocks;
+    loud.dtc_noise = -1e-15;
+    throws([&] { model::check_blocks(loud); }, "a negative dtc noise fails", "dtc_noise_s");
+
     const std::vector<std::pair<std::string, std::string>> broken = {
         {"edge_partial.txt", "needs all four"},
         {"edge_sum.txt", "not the sum in power"},
@@ -331,6 +371,9 @@ void test_blocks()
         {"unknown_name.txt", "unknown name"},
         {"short_list.txt", "needs 32 values"},
         {"fine_falling.txt", "does not rise from code 0"},
+        {"dtc_missing.txt", "'dtc_delay_s' is missing"},
+        {"dtc_short.txt", "'dtc_delay_s' needs 1024 values, has 1000"},
+        {"dtc_falling.txt", "DTC curve does not rise from code 0 to code 1023"},
         {"no_equals.txt", "expected 'name = value'"},
         {"empty.txt", "is missing"},
         {"does_not_exist.txt", "cannot read"},
