@@ -75,6 +75,7 @@ public:
         out.locked = top_->locked;
         out.cal_fail = top_->cal_fail;
         out.state = top_->state;
+        out.dtc_code = top_->dtc_code;
         return out;
     }
 
