@@ -1,5 +1,6 @@
 #include "bench.hpp"
 #include "dco.hpp"
+#include "dtc.hpp"
 #include "edge_noise.hpp"
 #include "ilfd.hpp"
 #include "tdc.hpp"
@@ -102,6 +103,21 @@ void measure_tdc(const Corner& corner, model::Blocks& blocks)
     blocks.window_dt2 = figures.dt2;
 }
 
+// every code's delay and the noise at full code, with the dtc bench's own deck
+void measure_dtc(const Corner& corner, model::Blocks& blocks)
+{
+    const auto figures = bench::measure_dtc(corner, "model_dtc");
+    blocks.dtc_delay = figures.delay;
+    blocks.dtc_noise = figures.noise;
+    std::ostringstream line;
+    line << "# dtc: LSB " << figures.lsb * 1e12 << " ps, range " << figures.range * 1e12 << " ps, "
+         << (figures.monotonic ? "monotonic" : "not monotonic") << ", DNL " << figures.dnl_max << " LSB, INL "
+         << figures.inl_max << " LSB, bow " << figures.bow_line * 1e12 << " ps after a line and "
+         << figures.bow_parabola * 1e12 << " ps after a parabola, noise " << figures.noise * 1e15
+         << " fs rms at full code\n";
+    std::cout << line.str();
+}
+
 // the ilfd at the code the SAR keeps for the jitter channel, and the tdc at its set point
 void measure_edges(const Corner& corner, model::Blocks& blocks)
 {
@@ -135,9 +151,9 @@ int main()
         model::Blocks blocks;
         blocks.corner = corner.name;
 
-        // the three blocks share nothing and fill their own fields, so they are measured side by
-        // side. the edge noise needs the ilfd's code and the tdc's set point, and runs beside
-        // the rest of the dco's measurements
+        // the blocks share nothing and fill their own fields, so they are measured side by side.
+        // the dtc waits for the dco and the ilfd to hold the bench to four cores, and the edge
+        // noise needs the ilfd's code and the tdc's set point
         auto timed = [&](const char* name, auto&& body) {
             return std::async(std::launch::async, [&, name, body] {
                 const auto start = std::chrono::steady_clock::now();
@@ -148,16 +164,19 @@ int main()
         auto dco = timed("dco measurements", [&] { measure_dco(corner, blocks); });
         auto ilfd = timed("ilfd measurements", [&] { measure_ilfd(corner, blocks); });
         auto tdc = timed("tdc measurements", [&] { measure_tdc(corner, blocks); });
+        dco.wait();
         ilfd.wait();
+        auto dtc = timed("dtc measurements", [&] { measure_dtc(corner, blocks); });
         tdc.wait();
         auto edges = timed("edge noise measurements", [&] {
             ilfd.get();
             tdc.get();
             measure_edges(corner, blocks);
         });
-        dco.wait();
+        dtc.wait();
         edges.wait();
         dco.get();
+        dtc.get();
         edges.get();
         {
             std::ofstream record(corner.dir + "/blocks.txt");

@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is an event-driven C++ simulator of the whole PLL that steps once a reference cycle. It runs `hcg_ctrl` itself through Verilator's C++ interface, so the sequencer, the frequency detector, the SAR, the PI filter with its dither and band stepping, and the lock detector are the RTL. The analog blocks are behavioural and take their tables, gains and noise from the block benches at the same corner. The model bench (`build/model/bench`, from `model/bench.cpp`) measures the blocks through the shared bench library and then runs the model, so every figure it prints comes from the model on blocks simulated at that corner.
+The loop model is an event-driven C++ simulator of the whole PLL that steps once a reference cycle. It runs `hcg_ctrl` itself through Verilator's C++ interface, so the sequencer, the frequency detector, the SAR, the PI filter with its dither and band stepping, the lock detector and the DTC's code with the TDC's subtractive dither are the RTL. The analog blocks are behavioural and take their tables, gains and noise from the block benches at the same corner. The model bench (`build/model/bench`, from `model/bench.cpp`) measures the blocks through the shared bench library and then runs the model, so every figure it prints comes from the model on blocks simulated at that corner.
 
 ## Blocks
 
@@ -11,8 +11,9 @@ Between two reference edges the codes that the logic registered on the first edg
 | DCO | frequency of (band, fine) from the band table and the fine table. The period of each band moves with the fine code as the measured table's period does at its own band, so the fine table's DNL is carried to every band. Stopped while dco_en is low. | every band at fine 0 and 255, all 256 fine codes at the band that holds 8.0 GHz, W, L(f) at that band |
 | ILFD | divides by 2 while the DCO lies in the code's lock range, by 3 inside its divide-by-3 range, and otherwise runs at the code's free-running frequency, as it does while the DCO is stopped. Pulling outside the lock range is not modelled. | free-running frequency and divide-by-2 range of each code, divide-by-3 range of the code kept on the 5.0 GHz channel |
 | divider | counts ILFD cycles by N2 = n + 1. divq_i leads divq_q by one divided cycle (a quarter of their period). sync holds the counter, and it restarts from the run's start phase on the reference edge that releases it. | none |
-| TDC | tap j holds div as it was (set point + (j - 7.5) step) before the reference edge, so eight ones read zero at the set point, and the clipped patterns (all ones, all zeros, the falling edge) come out of div's own waveform | set point, step |
-| lock window | in1 while the nearest divided edge lies within dT of the window centre, in2 within 2dT | centre, dT, 2dT |
+| DTC | delays the reference edge that the TDC and the lock window sample (ref_d) by the measured delay at `dtc_code`, the code that the logic registered on ref's falling edge in the cycle before. The delay is taken against the delay at the code that the logic puts out with the dither off (its centre code, read from a fresh hcg_ctrl at the run's N2), so the TDC's set point and the placement of a phase step keep their meaning. A step of the wrong sign in the curve is the DTC's own DNL and is simulated as it is. | every code's delay from ref_in to the DTC's output, rms delay noise at full code |
+| TDC | tap j holds div as it was (set point + (j - 7.5) step) before ref_d, so eight ones read zero at the set point, and the clipped patterns (all ones, all zeros, the falling edge) come out of div's own waveform | set point, step |
+| lock window | in1 while the divided edge nearest ref_d lies within dT of the window centre, in2 within 2dT | centre, dT, 2dT |
 | duty detector | the comparator reads the DCC code against mid range, inverted by det_chop, so the DCC search runs but does not act on the loop | none |
 
 ## Noise
@@ -24,16 +25,21 @@ Every source is a seeded sequence, one sample a reference cycle, made by shaping
 | DCO, thermal and flicker | L(f) = L(1 MHz) (1 MHz / f)^2 (1 + f_c / f), scaled by the carrier squared from the measured carrier | the DCO's phase |
 | reference | -140 dBc/Hz at 10 kHz falling to -155 dBc/Hz at 1 MHz, flat above | the reference edges |
 | dividers and TDC | white, rms edge jitter per sample | the TDC's sampling instant |
-| fine-code and TDC quantisation | from the logic itself (the dither and the reading) | |
+| DTC | white, the measured rms delay noise at full code on every code | the TDC's sampling instant |
+| fine-code and TDC quantisation | from the logic itself (the fine code's dither, the DTC's dither and the reading) | |
 
-The DCO's noise is the DCO bench's estimate from the impulse sensitivity function (charge kicks in one transient) and .noise at bias points of the cycle, so the integrated jitter is an estimate on the same grounds. The noise that refbuf, the TDC, the ILFD and tspc_div add to each comparison of div's edge with ref's edge is measured by the model bench at its corner, from .noise at bias points along each edge of their paths (notes on the edge noise of the dividers, the reference buffer and the TDC), and enters the loop as white timing noise on the TDC's sample.
+The DCO's noise is the DCO bench's estimate from the impulse sensitivity function (charge kicks in one transient) and .noise at bias points of the cycle, so the integrated jitter is an estimate on the same grounds. The noise that refbuf, the TDC, the ILFD and tspc_div add to each comparison of div's edge with ref's edge is measured by the model bench at its corner, from .noise at bias points along each edge of their paths (notes on the edge noise of the dividers, the reference buffer and the TDC), and enters the loop as white timing noise on the TDC's sample. The DTC's noise is measured the same way by the DTC bench's own code at full code and is drawn from its own generator, seeded from the run's seed like the edge noise.
+
+`record.error`, the phase error that the step response, the drift case and the cold-start trace read, is taken at the reference edge delayed by the DTC's centre code, with the edge and DTC noise but without the dither's delay, so the dither does not enter those figures.
 
 ## Measurements
 
 | figure | how it is made |
 |---|---|
-| jitter_ps | a cold start to lock at N2 = 16 with every source on, 1,500 cycles of settling, then 2^18 reference cycles of the DCO's time error at the reference edges. Welch spectrum with Hann windows of 2^16 samples, half overlapped, integrated from 10 kHz to 125 MHz. When N2 = 16 does not hold lock, the breakdown's sum of squares on the linear loop with the logic's gains, which leaves out the deterministic jitter of the logic, and the output says so. |
-| breakdown | the linear loop fitted below, with each random source through its transfer (the DCO's through 1 - H, the reference's, the edge jitter's and the TDC's Delta^2/12 through H, the dithered fine code as white timing noise of g / sqrt(12) through 1 - H). A run with no random source gives the deterministic jitter of the quantisation in the logic. |
+| jitter_ps | a cold start to lock at N2 = 16 with every source on and the TDC dithered, 1,500 cycles of settling, then 2^18 reference cycles of the DCO's time error at the reference edges. Welch spectrum with Hann windows of 2^16 samples, half overlapped, integrated from 10 kHz to 125 MHz. When N2 = 16 does not hold lock, the breakdown's sum of squares on the linear loop with the logic's gains, which leaves out the deterministic jitter of the logic, and the output says so. |
+| breakdown | the linear loop fitted below, with each random source through its transfer (the DCO's through 1 - H, the reference's, the edge jitter's, the DTC's noise and the TDC's Delta^2/12 through H, the dithered fine code as white timing noise of g / sqrt(12) through 1 - H). A run with no random source gives the jitter of the quantisation in the logic, with the dither's residual. |
+| tone_dbc | the largest tone from 10 kHz to 125 MHz of the dithered run with no random source, one 2^18-point FFT of its output timing error (notes on the jitter split, Telling a tone from the floor). Where no peak stands 20 dB above its floor, the figure is the largest power summed over the main lobe of any peak in the band with the floor included, which bounds any tone hidden there, and the output says so. tone_offset_mhz gives its frequency. |
+| jitter_undithered_ps, tone_undithered_dbc | the same runs with every source and with none, with the dither and r's update turned off through the DTC control register before the write of N2, for comparison |
 | bw_mhz, peaking_db | at N2 = 10, 13 and 16: a cold start, 1,500 cycles of settling, then every reference edge after the next one moved 30 ps early, so div reads 30 ps late. The mean of 8 runs from different start phases is fitted by least squares with L(z) = z^-2 (alpha + beta / (1 - z^-1)) / (1 - z^-1), and the -3 dB frequency and the largest gain of L / (1 + L) are read from the fit. A channel that does not hold lock for the step takes both figures from the linear loop instead, with alpha and beta from the measured fine gain at 2 N2 f_ref, the TDC step and the logic's gains, and the output says which channel did. The worst channel is the one whose bandwidth lies nearest a limit of 3.5 and 6.5 MHz, and the largest peaking. linear_loop_settles is 0 when such a linear loop does not settle. |
 | lock_us | cold starts over N2 = 10 to 16, 32 start phases of the ring, the ILFD and the divider (the last also sets where the divider restarts after sync), and map_offset from MAP_OFFSET_RESET - 2 to MAP_OFFSET_RESET + 2, 1,120 starts in all. Time from the release of rst_n to the rise of the lock flag, counted only when the flag then holds 100 cycles. A start that does not hold lock in 20,000 cycles counts as 80 us, so the row fails, and cold_start_failures gives their number. |
 | retry_lock_us | the same cold starts at 8 start phases ((k + 0.5) / 8), 280 in all, each run first as it is and then again with one fault of the surroundings: the ILFD divides by 3 from the low end of its divide-by-2 range to 1.5 times its high end, from the relock whose check ended the search in the first run until the logic's status register counts a retry. Where 1.5 times the channel lies within the DCO's range the relock locks in divide-by-3 and the band check calls it false, and above that it is abandoned. Time as for lock_us, and the output gives the worst start of each channel with the faulted relocks, the locks called false, the retries and the state it ended in. retry_failures counts the starts that never held lock and retry_unforced those in which the fault made no retry, which leaves the figure untested. |

@@ -5,7 +5,7 @@
 | image | read from | source |
 |---|---|---|
 | `dco-tuning-<corner>.png` | the dco bench's `# band B fine F` lines: the band table before `f_min_ghz`, the fine codes of the 8.0 GHz band before `band_8ghz` | schematic |
-| `phase-noise-<corner>.png` | `noise.txt` and `limit_cycle.txt` of `build/model/model --plot-data` on the model bench's `blocks.txt`, and `jitter_ps` and the linear split of the same bench | loop model |
+| `phase-noise-<corner>.png` | `noise.txt`, `periodogram.txt` and `limit_cycle.txt` of `build/model/model --plot-data` on the model bench's `blocks.txt`, and `jitter_ps` and the linear split of the same bench | loop model |
 | `lock-model-tt.png` | `cold_start.txt` of the same rerun: one cold start at N2 = 16 from MAP_OFFSET_RESET and start phase 0 | loop model |
 | `lock-loop-tt.png` | the loop bench's `settle.txt` and its `# transistor cycle` and `# step response cycle` lines | settling run and whole transistor deck |
 
@@ -17,7 +17,7 @@ The rerun is not exactly the bench's run, because `blocks.txt` holds ten signifi
 
 ## Phase-noise plot
 
-Beside the linear densities the plot draws the periodogram of the time-domain run with no random source, the record whose jitter is `jitter_none_ps` and whose largest tone is `limit_cycle_spur_dbc`. It is one 2^18-point FFT with a Blackman-Harris window (954 Hz bins), converted to L(f) at 8.0 GHz, and `limit_cycle.txt` keeps the largest bin of each of 400 log-spaced groups from 10 kHz to 125 MHz, so tones keep their height. A table in the corner gives the runs with no random source, with each source alone and with all, and the largest spur, from `noise.txt`. The plots program refuses a `noise.txt` without one of those runs or the spur line, and a missing or unparsed `limit_cycle.txt`.
+Beside the linear densities (the DTC's noise among them) the plot draws two periodograms of time-domain runs with no random source. `periodogram.txt` is the dithered run, the record whose jitter is `jitter_none_ps` and whose largest tone is `tone_dbc`, and `limit_cycle.txt` is the same run with the dither off, whose largest tone is `tone_undithered_dbc`. Each is one 2^18-point FFT with a Blackman-Harris window (954 Hz bins), converted to L(f) at 8.0 GHz, of which the file keeps the largest bin of each of 400 log-spaced groups from 10 kHz to 125 MHz, so tones keep their height. A table in the corner gives, from `noise.txt`, the runs with no random source, with each source alone (the DTC's noise included) and with all, the two runs with the dither off, and the largest tone of each noiseless run. A tone line reads "below" when no tone stands above the floor and the level is the bound of `tone_dbc`. The plots program refuses a `noise.txt` without one of those runs or either tone line, and a missing or unparsed periodogram file.
 
 The jagged periodogram made a pngcairo image of about 108 kB. The noise plot is drawn with gnuplot's palette `png` terminal and its built-in font instead, for 41 to 47 kB, where the other plots keep pngcairo.
 
