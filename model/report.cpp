@@ -104,6 +104,9 @@ void time_domain_split(const JitterSplit& split, std::ostream& out)
                power_difference(alone.run.jitter, split.none.jitter) * 1e12);
     figure(out, "jitter_random_ps", random * 1e12);
 
+    out << "# r at the end of the run with every source " << fixed(split.all.ratio, 5) << ", and of the run with no random source "
+        << fixed(split.none.ratio, 5) << "\n";
+
     out << "# the same runs with the dither off through its register: no random source "
         << fixed(split.undithered_none.jitter * 1e12, 3) << " ps rms, the TDC's limit cycle, every source "
         << fixed(split.undithered_all.jitter * 1e12, 3) << " ps rms (band " << split.undithered_all.band << ", fine "
@@ -161,9 +164,12 @@ bool report(const Blocks& blocks, std::ostream& out)
         out << "# dtc as measured: LSB " << fixed(lsb * 1e12, 4) << " ps, range " << fixed(range * 1e12, 2)
             << " ps, noise " << fixed(blocks.dtc_noise * 1e15, 1) << " fs rms at full code, " << falling
             << " codes below the one before\n";
+        const int low = std::max(centre - 16, 0), high = std::min(centre + 16, dtc_codes - 1);
+        const double local = (delay[high] - delay[low]) / (high - low);
         out << "# at N2 = 16 the logic puts out code " << centre << " with the dither off, "
             << fixed(delay[centre] * 1e12, 2) << " ps from ref_in. r is the LSB over the TDC step, "
-            << fixed(lsb / blocks.tdc_step, 5) << " on these blocks, and the logic starts from "
+            << fixed(lsb / blocks.tdc_step, 5) << " on these blocks over the whole range and "
+            << fixed(local / blocks.tdc_step, 5) << " over the 32 codes around that code, and the logic starts from "
             << fixed(constants.ratio, 5) << "\n";
     });
     part("logic constants", [&] {

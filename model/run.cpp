@@ -345,6 +345,7 @@ JitterRun jitter_run(const Blocks& blocks, int n2, int map_offset, const Sources
     if (lost)
         throw NoLock("N2 = " + std::to_string(n2) + ": lock lost during the jitter run");
     run.jitter = rms_jitter(output, reference_frequency, jitter_low, jitter_high, jitter_segment);
+    run.ratio = session.logic->read_register(register_ratio) / ratio_unit;
     run.output = std::move(output);
     return run;
 }

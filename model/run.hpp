@@ -100,6 +100,8 @@ struct JitterRun {
     double jitter = 0.0;
     int band = 0;
     int fine = 0;
+    // r as the logic holds it at the end of the run
+    double ratio = 0.0;
     std::vector<double> output;
 };
 
