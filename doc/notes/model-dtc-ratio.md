@@ -20,4 +20,4 @@ The same model was rebuilt with the logic's parameters taken from the measured D
 | tone_dbc (bound) | -60.18 | -59.77 | -60.41 | -57.57 | -59.29 | -59.20 |
 | bw_mhz | 5.55 | 5.45 | 4.63 | 4.57 | 6.38 | 6.51 |
 
-With 12 codes r lands within 1 % at tt and ff and 7 % low at ss. The jitter rises by 0.04 to 0.05 ps, because the wider dither leaves more of the TDC's rounding in the reading, and the bandwidth at ff rises to 6.51 MHz, past the limit of 6.5 MHz, because the dithered TDC's gain grows with the dither's span. The as-built parameters meet every row, and the error in r costs little: the residual (r_true - r) d is white at the filter's input and reaches the output through the loop's low pass. No parameter of the logic was changed on the branch. The setting of DITHER_STEP and RATIO_RESET from the measured DTC is the logic's, and it should be made with the bandwidth at ff in view, or after the loop-gain calibration holds the bandwidth.
+With 12 codes r lands within 1 % at tt and ff and 7 % low at ss. The jitter rises by 0.04 to 0.05 ps, and the bandwidth at ff rises to 6.51 MHz, past the limit of 6.5 MHz. Neither rise was traced further. A likely cause of the second is that a dither of whole steps makes the TDC's mean gain exactly one over its step, where the narrower dither leaves it a little lower. The as-built parameters meet every row, and the error in r costs little: the residual (r_true - r) d is white at the filter's input and reaches the output through the loop's low pass. No parameter of the logic was changed on the branch. The setting of DITHER_STEP and RATIO_RESET from the measured DTC is the logic's, and it should be made with the bandwidth at ff in view, or after the loop-gain calibration holds the bandwidth.
