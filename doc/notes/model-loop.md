@@ -53,6 +53,29 @@ Gains are stated at N2 = 16 in fine codes per TDC step times 2^8, and the logic 
 
 ## Results
 
+The model bench with the TDC dithered through the DTC, run by `signoff sim signoff/henclockgen.toml model --corner <corner>` at commit 2257907 (the logic of commit 1a22f57 and the DTC of commit 8d43b8b), one corner at a time. The logic ran at its reset values (KP_AT_16 179, KI_AT_16 4, MAP_OFFSET_RESET -1, DITHER_STEP 9, RATIO_RESET 7316):
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| jitter_ps | at most 1.2 (stretch 1.0), and 5.0 | 0.699 | 0.870 | 0.631 |
+| tone_dbc (bound, no tone found) | at most -50 (stretch -60) | -60.18 | -60.41 | -59.29 |
+| bw_mhz (worst of N2 = 10, 13, 16) | 3.5 to 6.5 | 5.55 | 4.63 | 6.38 |
+| peaking_db | at most 2 | 1.51 | 1.66 | 1.32 |
+| lock_us | at most 30 | 17.7 | 20.0 | 16.1 |
+| cold_start_failures (of 1,120) | | 0 | 0 | 0 |
+| retry_lock_us | | 23.6 | 25.1 | 22.2 |
+| false_lock_distance_bands | | 14.1 | 12.9 | 14.1 |
+| drift_lost_lock | 0 | 0 | 0 | 0 |
+| jitter_undithered_ps | | 1.642 | 2.042 | 1.385 |
+| tone_undithered_dbc | | -25.61 | -25.34 | -28.21 |
+| DTC LSB, range (ps) | | 0.507, 518.7 | 0.550, 562.9 | 0.507, 518.6 |
+| DTC noise at full code (fs rms) | | 91.6 | 143.3 | 64.9 |
+| cpu_s | at most 840 | 694 | 662 | 604 |
+
+Every row of the model bench is met at every corner, the stretch of jitter_ps too. tone_dbc meets the stretch at tt and ss only by chance (notes on the jitter split, Dithered TDC). The dithered TDC is linear, so the fitted bandwidth is 0.3 to 0.5 MHz higher than with the limit cycle (5.27, 4.10 and 6.29 MHz before) and the peaking 0.3 to 0.6 dB higher. At ff the bandwidth lies 0.12 MHz inside its limit. r ends 15 %, 35 % and 4 % below the true ratio at tt, ss and ff, because the logic's dither and r were set for a 0.7 ps LSB (notes on the learned ratio on the measured DTC).
+
+### Before the dither
+
 Model bench (`make run-bench COMMAND=build/model/bench CORNER=...`), with the block figures that the bench measured at each corner and recorded in its run folder. The model was rerun on those figures by `build/model/model` with the logic at its own reset values (KP_AT_16 179, KI_AT_16 4, MAP_OFFSET_RESET -1, FD_GAIN_AT_16 37, BAND_GAIN_AT_16 53) and the sequencer's lock timeout at 1,024 cycles. Jitter is an estimate from the impulse sensitivity function and .noise.
 
 | figure | limit | tt | ss | ff |
@@ -73,6 +96,8 @@ Every bandwidth, peaking and jitter figure above comes from the fitted time-doma
 The model simulates a microsecond in about 0.7 ms of CPU in this bench. The loop bench measures both sides on its own runs: at ff (commit e434d52) the ten-cycle transistor run took 14,680 s of CPU a simulated microsecond (20.4 ms a time point) and the model's step response 0.25 ms, a speed_ratio of 5.9e7 (notes on the loop bench's cost).
 
 ## Bench time
+
+The DTC's curve and noise are measured by the DTC bench's own code with the stem `model_dtc`. They start once the DCO and the ILFD have ended, so the bench holds at most four cores, and they run beside the TDC and the edge noise. In the runs of the results above the DTC's part took 115, 126 and 103 s of wall time at tt, ss and ff, the whole bench 694, 662 and 604 s of CPU, and the model 10.0, 10.1 and 4.7 s. The budget is 14 core-minutes (840 s) a corner.
 
 The bench makes every block measurement itself. The DCO, the ILFD and the TDC share nothing, so their measurements run side by side, and the DCO's own decks run two at a time. The plan's budget is 10 core-minutes a corner, and the fine-unit fault reruns the whole bench at every corner. The table below is from the bench before the measurements ran side by side.
 
@@ -164,6 +189,8 @@ The model was rerun by `build/model/model` on the block figures that run recorde
 On a copy of commit 9f3a343 with the patch applied, the bench at tt (`make run-bench COMMAND=build/model/bench CORNER=tt RUN=/tmp/hcg/model/a1-fault-tt`) measured K_fine 6.81 MHz a code and W 44.9, printed bw_mhz = 43.0668 and peaking_db = 1.679 from the linear loop, jitter_ps = 1.840 from the linear loop, lock_us = 80 with 1,030 failed starts and drift_lost_lock = 1, and exited with status 0 after 608 s of CPU, 13.6 s of it outside ngspice (Bench time).
 
 ## Phase-step response for the loop bench
+
+The step response takes the DTC's centre code from a fresh instance of the built logic, and `model::one_band_blocks` takes the DTC's curve and noise as two optional arguments. Given no curve, the DTC is a straight line whose LSB is the logic's reset ratio times the TDC step, which the subtraction cancels exactly.
 
 `model::phase_step_response(blocks, presets, cycles, step, folder, root)` (model/model.hpp) returns the divided clock's error against the set point (reference edge less divided edge less set point, in seconds, negative while div is late) at each of `cycles` reference edges. It builds `hcg_ctrl` with TRACK_AT_RESET, N2_RESET, BAND_PRESET, FINE_PRESET, ILFD_PRESET, KP_AT_16 and KI_AT_16 from `presets` in `folder` from the sources under `root`, and loads it as a library. The first edge is the first whose TDC sample the filter reads, and div is placed `step` late there by a placement pass, as the ten-cycle transistor run does. `model::one_band_blocks` makes the block figures of such a run from the preset band's fine table, W and the TDC and lock window figures. A program that calls them links `build/model/libmodel.a`, `build/model/verilated/libVhcg_ctrl.a`, `build/model/verilated/libverilated.a`, `-ldl` and `-pthread`, and needs Verilator at run time. The build takes about 20 s.
 
