@@ -53,26 +53,27 @@ Gains are stated at N2 = 16 in fine codes per TDC step times 2^8, and the logic 
 
 ## Results
 
-The model bench with the TDC dithered through the DTC, run by `signoff sim signoff/henclockgen.toml model --corner <corner>` at commit 2257907 (the logic of commit 1a22f57 and the DTC of commit 8d43b8b), one corner at a time. The logic ran at its reset values (KP_AT_16 179, KI_AT_16 4, MAP_OFFSET_RESET -1, DITHER_STEP 9, RATIO_RESET 7316):
+The model bench with the TDC dithered through the DTC, run by `signoff sim signoff/henclockgen.toml model --corner <corner>` at commit b29d319 (the logic of commit 0163f67 and the DTC of commit 90b9e52), one corner at a time. The logic ran at its reset values (KP_AT_16 179, KI_AT_16 4, MAP_OFFSET_RESET -1, DITHER_STEP 13, RATIO_RESET 5299):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| jitter_ps | at most 1.2 (stretch 1.0), and 5.0 | 0.699 | 0.870 | 0.631 |
-| tone_dbc (bound, no tone found) | at most -50 (stretch -60) | -60.18 | -60.41 | -59.29 |
-| bw_mhz (worst of N2 = 10, 13, 16) | 3.5 to 6.5 | 5.55 | 4.63 | 6.38 |
-| peaking_db | at most 2 | 1.51 | 1.66 | 1.32 |
+| jitter_ps | at most 1.2 (stretch 1.0), and 5.0 | 0.752 | 0.920 | 0.676 |
+| tone_dbc (bound, no tone found) | at most -50 (stretch -60) | -59.86 | -57.50 | -58.93 |
+| bw_mhz (worst of N2 = 10, 13, 16) | 3.5 to 6.5 | 5.47 | 4.61 | 6.44 |
+| peaking_db | at most 2 | 1.37 | 1.58 | 1.16 |
 | lock_us | at most 30 | 17.7 | 20.0 | 16.1 |
 | cold_start_failures (of 1,120) | | 0 | 0 | 0 |
-| retry_lock_us | | 23.6 | 25.1 | 22.2 |
+| retry_lock_us | | 23.7 | 25.2 | 22.3 |
 | false_lock_distance_bands | | 14.1 | 12.9 | 14.1 |
 | drift_lost_lock | 0 | 0 | 0 | 0 |
-| jitter_undithered_ps | | 1.642 | 2.042 | 1.385 |
-| tone_undithered_dbc | | -25.61 | -25.34 | -28.21 |
-| DTC LSB, range (ps) | | 0.507, 518.7 | 0.550, 562.9 | 0.507, 518.6 |
-| DTC noise at full code (fs rms) | | 91.6 | 143.3 | 64.9 |
-| cpu_s | at most 840 | 694 | 662 | 604 |
+| jitter_undithered_ps | | 1.640 | 2.042 | 1.378 |
+| tone_undithered_dbc | | -25.98 | -25.49 | -27.34 |
+| DTC LSB, range (ps) | | 0.490, 501.5 | 0.533, 545.0 | 0.490, 501.1 |
+| DTC noise at full code (fs rms) | | 88.1 | 137.5 | 62.2 |
+| r at the end of the jitter run, true r | | 0.0780, 0.0777 | 0.0633, 0.0661 | 0.0897, 0.0912 |
+| cpu_s | at most 840 | 624 | 649 | 640 |
 
-Every row of the model bench is met at every corner, the stretch of jitter_ps too. tone_dbc meets the stretch at tt and ss only by chance (notes on the jitter split, Dithered TDC). The dithered TDC is linear, so the fitted bandwidth is 0.3 to 0.5 MHz higher than with the limit cycle (5.27, 4.10 and 6.29 MHz before) and the peaking 0.3 to 0.6 dB higher. At ff the bandwidth lies 0.12 MHz inside its limit. r ends 15 %, 35 % and 4 % below the true ratio at tt, ss and ff, because the logic's dither and r were set for a 0.7 ps LSB (notes on the learned ratio on the measured DTC).
+Every row of the model bench is met at every corner, and so is the stretch of jitter_ps. tone_dbc misses its stretch at every corner (notes on the jitter split, Dithered TDC). The dithered TDC is linear, so the fitted bandwidth is 0.2 to 0.5 MHz higher than with the limit cycle (5.27, 4.10 and 6.29 MHz before) and the peaking 0.2 to 0.5 dB higher. At ff the bandwidth lies only 0.06 MHz inside its limit, and on the DTC of commit 8d43b8b the same logic gave 6.545 MHz, past it (notes on the learned ratio on the measured DTC).
 
 ### Before the dither
 
@@ -97,7 +98,7 @@ The model simulates a microsecond in about 0.7 ms of CPU in this bench. The loop
 
 ## Bench time
 
-The DTC's curve and noise are measured by the DTC bench's own code with the stem `model_dtc`. They start once the DCO and the ILFD have ended, so the bench holds at most four cores, and they run beside the TDC and the edge noise. In the runs of the results above the DTC's part took 115, 126 and 103 s of wall time at tt, ss and ff, the whole bench 694, 662 and 604 s of CPU, and the model 10.0, 10.1 and 4.7 s. The budget is 14 core-minutes (840 s) a corner.
+The DTC's curve and noise are measured by the DTC bench's own code with the stem `model_dtc`. They start once the DCO and the ILFD have ended, so the bench holds at most four cores, and they run beside the TDC and the edge noise. In the runs of the results above the DTC's part took 96, 118 and 134 s of wall time at tt, ss and ff, the whole bench 624, 649 and 640 s of CPU, and the model 12.1, 12.3 and 8.8 s, on a machine loaded with other benches. The budget is 14 core-minutes (840 s) a corner.
 
 The bench makes every block measurement itself. The DCO, the ILFD and the TDC share nothing, so their measurements run side by side, and the DCO's own decks run two at a time. The plan's budget is 10 core-minutes a corner, and the fine-unit fault reruns the whole bench at every corner. The table below is from the bench before the measurements ran side by side.
 
