@@ -73,7 +73,7 @@ The model bench with the TDC dithered through the DTC, run by `signoff sim signo
 | r at the end of the jitter run, true r | | 0.0780, 0.0777 | 0.0633, 0.0661 | 0.0897, 0.0912 |
 | cpu_s | at most 840 | 624 | 649 | 640 |
 
-Every row of the model bench is met at every corner, and so is the stretch of jitter_ps. tone_dbc misses its stretch at every corner (notes on the jitter split, Dithered TDC). The dithered TDC is linear, so the fitted bandwidth is 0.2 to 0.5 MHz higher than with the limit cycle (5.27, 4.10 and 6.29 MHz before) and the peaking 0.2 to 0.5 dB higher. At ff the bandwidth lies only 0.06 MHz inside its limit, and on the DTC of commit 8d43b8b the same logic gave 6.545 MHz, past it (notes on the learned ratio on the measured DTC).
+Every row of the model bench is met at every corner, and so is the stretch of jitter_ps. tone_dbc misses its stretch at every corner (notes on the jitter split, Dithered TDC). The dithered TDC is linear, so the fitted bandwidth is 0.15 to 0.5 MHz higher than with the limit cycle (5.27, 4.10 and 6.29 MHz in the runs of Attempt 1 below) and the peaking 0.2 to 0.35 dB higher (1.14, 1.25 and 0.88 dB). At ff the bandwidth lies only 0.06 MHz inside its limit, and on the DTC of commit 8d43b8b the same logic gave 6.545 MHz, past it (notes on the learned ratio on the measured DTC).
 
 ### Before the dither
 
