@@ -156,8 +156,8 @@ constexpr double tone_margin_db = 20.0;
 constexpr int tone_lobe_bins = 5;
 constexpr int tone_floor_bins = 64;
 
-// bound is the largest power summed over the lobe of any peak in the band, floor included,
-// which no tone hidden in the floor can exceed
+// bound is the largest power summed over the main lobe of any peak in the band, floor
+// included, the level that a tone hidden in the floor is taken not to exceed
 struct Tone {
     bool found = false;
     double frequency = 0.0;

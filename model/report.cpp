@@ -67,7 +67,7 @@ std::string describe(const Level& level)
     else
         text << "no tone stands " << fixed(tone_margin_db, 0) << " dB above the floor, and the largest lobe of any peak, "
              << "floor included, holds " << fixed(level.dbc, 2) << " dBc at " << fixed(level.frequency / 1e6, 4)
-             << " MHz, which bounds any tone";
+             << " MHz, taken as the bound of any tone hidden there";
     return text.str();
 }
 
