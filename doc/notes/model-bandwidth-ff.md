@@ -12,4 +12,4 @@ The dither makes the TDC's mean response linear with a gain of one over its step
 
 Every model bench run above is `signoff sim signoff/henclockgen.toml model --corner ff`. The runs at b29d319 and f250ac4 measured the same DTC and blocks and differ only in how hcg_dtc forms the products of r, yet the bandwidth moved by 0.07 MHz. Each dithered step response carries the dither's residual and the TDC's quantisation as noise, so the mean of 8 runs no longer pins the fit to a few hundredths of a megahertz. The step response is now the mean of 32 runs from different start phases (commit df7f512), which costs about 0.3 s of CPU a corner, and it gives 6.489 MHz at ff, 0.011 MHz inside the limit. bandwidth_high at ff is met, but within the fit's own scatter. It missed at f250ac4 with 8 runs.
 
-Nothing was changed in the logic to move the bandwidth. The loop-gain calibration of the fourth revision, which holds the bandwidth at 5 MHz over corners, is the planned fix. Without it, a KP_AT_16 about 2 % lower would restore the margin at ff, at the cost of the same share at ss (4.61 MHz against the lower limit of 3.5 MHz).
+Nothing was changed in the logic to move the bandwidth. The loop-gain calibration of the fourth revision, which holds the bandwidth at 5 MHz over corners, is the planned fix. Without it, a KP_AT_16 a few percent lower would be expected to restore a margin at ff, since the bandwidth moves nearly in proportion to KP, with room to spare at ss (4.61 MHz against the lower limit of 3.5 MHz). No such gain was run.
