@@ -40,7 +40,7 @@ The DCO's noise is the DCO bench's estimate from the impulse sensitivity functio
 | breakdown | the linear loop fitted below, with each random source through its transfer (the DCO's through 1 - H, the reference's, the edge jitter's, the DTC's noise and the TDC's Delta^2/12 through H, the dithered fine code as white timing noise of g / sqrt(12) through 1 - H). A run with no random source gives the jitter of the quantisation in the logic, with the dither's residual. |
 | tone_dbc | the largest tone from 10 kHz to 125 MHz of the dithered run with no random source, one 2^18-point FFT of its output timing error (notes on the jitter split, Telling a tone from the floor). Where no peak stands 20 dB above its floor, the figure is the largest power summed over the main lobe of any peak in the band with the floor included, which bounds any tone hidden there, and the output says so. tone_offset_mhz gives its frequency. |
 | jitter_undithered_ps, tone_undithered_dbc | the same runs with every source and with none, with the dither and r's update turned off through the DTC control register before the write of N2, for comparison |
-| bw_mhz, peaking_db | at N2 = 10, 13 and 16: a cold start, 1,500 cycles of settling, then every reference edge after the next one moved 30 ps early, so div reads 30 ps late. The mean of 8 runs from different start phases is fitted by least squares with L(z) = z^-2 (alpha + beta / (1 - z^-1)) / (1 - z^-1), and the -3 dB frequency and the largest gain of L / (1 + L) are read from the fit. A channel that does not hold lock for the step takes both figures from the linear loop instead, with alpha and beta from the measured fine gain at 2 N2 f_ref, the TDC step and the logic's gains, and the output says which channel did. The worst channel is the one whose bandwidth lies nearest a limit of 3.5 and 6.5 MHz, and the largest peaking. linear_loop_settles is 0 when such a linear loop does not settle. |
+| bw_mhz, peaking_db | at N2 = 10, 13 and 16: a cold start, 1,500 cycles of settling, then every reference edge after the next one moved 30 ps early, so div reads 30 ps late. The mean of 32 runs from different start phases (8 before the dither, notes on the bandwidth at ff with the dithered TDC) is fitted by least squares with L(z) = z^-2 (alpha + beta / (1 - z^-1)) / (1 - z^-1), and the -3 dB frequency and the largest gain of L / (1 + L) are read from the fit. A channel that does not hold lock for the step takes both figures from the linear loop instead, with alpha and beta from the measured fine gain at 2 N2 f_ref, the TDC step and the logic's gains, and the output says which channel did. The worst channel is the one whose bandwidth lies nearest a limit of 3.5 and 6.5 MHz, and the largest peaking. linear_loop_settles is 0 when such a linear loop does not settle. |
 | lock_us | cold starts over N2 = 10 to 16, 32 start phases of the ring, the ILFD and the divider (the last also sets where the divider restarts after sync), and map_offset from MAP_OFFSET_RESET - 2 to MAP_OFFSET_RESET + 2, 1,120 starts in all. Time from the release of rst_n to the rise of the lock flag, counted only when the flag then holds 100 cycles. A start that does not hold lock in 20,000 cycles counts as 80 us, so the row fails, and cold_start_failures gives their number. |
 | retry_lock_us | the same cold starts at 8 start phases ((k + 0.5) / 8), 280 in all, each run first as it is and then again with one fault of the surroundings: the ILFD divides by 3 from the low end of its divide-by-2 range to 1.5 times its high end, from the relock whose check ended the search in the first run until the logic's status register counts a retry. Where 1.5 times the channel lies within the DCO's range the relock locks in divide-by-3 and the band check calls it false, and above that it is abandoned. Time as for lock_us, and the output gives the worst start of each channel with the faulted relocks, the locks called false, the retries and the state it ended in. retry_failures counts the starts that never held lock and retry_unforced those in which the fault made no retry, which leaves the figure untested. |
 | false_lock_distance_bands | the band that holds 7.5 GHz less the band that holds 5.0 GHz, each as band + (fine - 128) / W. The report says whether the code kept on the 5.0 GHz channel divides 7.5 GHz by 3. |
