@@ -37,30 +37,30 @@ The model's unit test reads tones of known power and frequency in white noise an
 
 The DTC in the reference path now dithers the TDC (DTC code and dither in the logic's reference), and the logic subtracts r (d + e) from the reading again. The model delays ref_d by the measured DTC curve at the code the logic registered, with the DTC's measured noise as a sixth random source (`dtc`). `jitter_ps` and the split come from the dithered runs, and the runs with every source and with none are repeated with the dither off through its register for comparison (`jitter_undithered_ps`, `jitter_undithered_none_ps`). `tone_dbc` is the largest tone of the dithered run with no random source, and `tone_undithered_dbc` that of the undithered one.
 
-Model bench runs through `signoff sim signoff/henclockgen.toml model --corner <corner>` at commit b29d319 (the logic of commit 0163f67 with DITHER_STEP 13 and RATIO_RESET 5299, the DTC of commit 90b9e52), one corner at a time:
+Model bench runs through `signoff sim signoff/henclockgen.toml model --corner <corner>` at commit df7f512 (the logic of commit e13d9cc with DITHER_STEP 13 and RATIO_RESET 5299, the DTC of commit 90b9e52), one corner at a time:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| jitter_ps | 0.752 | 0.920 | 0.676 |
-| jitter_none_ps | 0.513 | 0.630 | 0.507 |
-| jitter_dco_thermal_added_ps | 0.416 | 0.567 | 0.321 |
-| jitter_dco_flicker_added_ps | 0.283 | 0.293 | 0.252 |
-| jitter_reference_added_ps | 0.186 | 0.184 | 0.182 |
-| jitter_edges_added_ps | 0.081 | 0.123 | 0.069 |
-| jitter_dtc_added_ps | 0.042 | 0.049 | -0.006 |
-| jitter_random_ps | 0.550 | 0.671 | 0.447 |
-| tone_dbc (bound, no tone found) | -59.86 | -57.50 | -58.93 |
-| tone_offset_mhz | 2.85 | 1.69 | 2.60 |
+| jitter_ps | 0.755 | 0.921 | 0.677 |
+| jitter_none_ps | 0.513 | 0.629 | 0.505 |
+| jitter_dco_thermal_added_ps | 0.420 | 0.564 | 0.323 |
+| jitter_dco_flicker_added_ps | 0.290 | 0.294 | 0.258 |
+| jitter_reference_added_ps | 0.191 | 0.184 | 0.185 |
+| jitter_edges_added_ps | 0.086 | 0.124 | 0.051 |
+| jitter_dtc_added_ps | -0.047 | 0.058 | -0.031 |
+| jitter_random_ps | 0.554 | 0.673 | 0.451 |
+| tone_dbc (bound, no tone found) | -58.88 | -56.97 | -58.65 |
+| tone_offset_mhz | 2.49 | 1.36 | 2.53 |
 | jitter_undithered_ps | 1.640 | 2.042 | 1.378 |
 | jitter_undithered_none_ps | 1.518 | 1.958 | 1.254 |
 | tone_undithered_dbc | -25.98 | -25.49 | -27.34 |
 | tone_undithered_offset_mhz | 0.121 | 0.097 | 0.189 |
-| linear sum of squares | 0.732 | 0.947 | 0.626 |
+| linear sum of squares | 0.732 | 0.945 | 0.626 |
 
-The dither removes the limit cycle. The run with no random source falls from 1.52 to 0.51 ps at tt, and what is left is the TDC's quantisation as white noise through the loop (0.46 ps linear) with the fine code's (0.24 ps). In none of the dithered runs does a peak stand 20 dB above its floor, so `tone_dbc` is the bound, the largest power in the main lobe of any peak with the floor included. It is set by the in-band floor of the TDC's quantisation (about -100 dBc/Hz over a lobe of 10.5 kHz) and moves by about 1.5 dB from one record to the next (the rerun of the plots on the same block records gave -59.37, -56.35 and -58.54 dBc). It meets the row of -50 dBc with 7.5 dB or more to spare, and misses the stretch of -60 dBc at every corner. The undithered runs repeat the limit cycle of before (1.52 ps and -26.0 dBc at 121 kHz at tt).
+The dither removes the limit cycle. The run with no random source falls from 1.52 to 0.51 ps at tt, and what is left is the TDC's quantisation as white noise through the loop (0.46 ps linear) with the fine code's (0.24 ps). In none of the dithered runs does a peak stand 20 dB above its floor, so `tone_dbc` is the bound, the largest power in the main lobe of any peak with the floor included. It is set by the in-band floor of the TDC's quantisation (about -100 dBc/Hz over a lobe of 10.5 kHz) and moves by about 1.5 dB from one record to the next (the runs at commit b29d319 gave -59.86, -57.50 and -58.93 dBc). It meets the row of -50 dBc with 7 dB or more to spare, and misses the stretch of -60 dBc at every corner. A small DTC noise can lower the jitter of the run with no random source a little, as the edge noise did before the dither, so its added part is negative at tt and ff. The undithered runs repeat the limit cycle of before (1.52 ps and -26.0 dBc at 121 kHz at tt).
 
-With the TDC linear, the time-domain and linear splits agree. The random sources add 1.15, 0.90 and 1.43 times their linear power at tt, ss and ff, against 2 to 4 times without the dither, the single-source parts add in power to within 0.01 ps of the run with every source, and the linear sum of squares lies within 0.05 ps of `jitter_ps`. The DTC's noise (88, 137 and 62 fs rms at full code) adds at most 0.05 ps.
+With the TDC linear, the time-domain and linear splits agree. The random sources add 1.18, 0.91 and 1.46 times their linear power at tt, ss and ff, against 2 to 4 times without the dither, the single-source parts add in power to within 0.01 ps of the run with every source, and the linear sum of squares lies within 0.06 ps of `jitter_ps`. The DTC's noise (88, 137 and 62 fs rms at full code) adds at most 0.06 ps.
 
-The whole bench took 624, 649 and 640 s of CPU (`cpu_s`) and 5 min 39 s, 5 min 46 s and 4 min 51 s of wall time on a machine loaded with other benches, of which the DTC's curve, power and noise took 96, 118 and 134 s of wall time and the model 12.1, 12.3 and 8.8 s.
+The whole bench took 583, 549 and 600 s of CPU (`cpu_s`) and 7 min 9 s, 3 min 49 s and 11 min 29 s of wall time on a machine loaded with other benches (the DCO's decks at ff waited for cores from the pool), of which the DTC's curve, power and noise took 113, 97 and 152 s of wall time and the model 6.3, 6.4 and 5.2 s. The runs at commit b29d319, with the step response from 8 runs and the products of r formed otherwise in the logic, gave jitter_ps 0.752, 0.920 and 0.676 ps.
 
 The first runs of the dithered model, at commit 2257907 with the logic's first DTC parameters (DITHER_STEP 9 and RATIO_RESET 7316, set for a 0.7 ps LSB) and the DTC of commit 8d43b8b, gave jitter_ps 0.699, 0.870 and 0.631 ps and tone_dbc -60.18, -60.41 and -59.29 dBc at tt, ss and ff (notes on the learned ratio on the measured DTC).

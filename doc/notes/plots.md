@@ -39,6 +39,6 @@ The densities come from `noise_sources` in the model, which `jitter_breakdown` i
 
 Their printed lines matched the sign-off run but the times and the dco bench's noise figures, which moved in the seventh digit (`l1mhz_dbc` -89.8242278 against -89.8242335). The four tt plots drawn from them were byte for byte those drawn from the sign-off folder. The ss and ff runs of `plot-runs` were not made here. `make plots` on the sign-off folder takes about 6 s.
 
-The phase-noise images of the dithered loop in `doc/img` (tt, ss and ff) and `lock-model-tt.png` were drawn by `make plots RUNS=<folder> PLOT_DCO_CORNERS= PLOT_LOOP_CORNERS= PLOT_COLD_START_CORNERS=tt PLOT_NOISE_CORNERS=tt,ss,ff` at commit b29d319 (about 6 s), where the folder held `model/<corner>` of the model bench runs `signoff sim signoff/henclockgen.toml model --corner <corner>` at the same commit. The rerun's linear split matched the bench's lines at every corner. The rerun's time-domain runs moved by up to 0.005 ps against the bench's with the dither and 0.008 ps without it. The bound of the dithered run's tone moved by up to 1.2 dB (-56.35 dBc at 1.21 MHz against -57.50 dBc at 1.69 MHz at ss) and the undithered tone at ss by 1.5 dB (-24.00 against -25.49 dBc at 97 kHz), because the bound follows the floor's largest peak and the limit cycle follows the last digits of the record. The DCO and loop images were not redrawn.
+The phase-noise images of the dithered loop in `doc/img` (tt, ss and ff) and `lock-model-tt.png` were drawn by `make plots RUNS=<folder> PLOT_DCO_CORNERS= PLOT_LOOP_CORNERS= PLOT_COLD_START_CORNERS=tt PLOT_NOISE_CORNERS=tt,ss,ff` at commit df7f512 (about 6 s), where the folder held `model/<corner>` of the model bench runs `signoff sim signoff/henclockgen.toml model --corner <corner>` at the same commit. The rerun's linear split matched the bench's lines at every corner. The rerun's time-domain runs moved by up to 0.003 ps against the bench's with the dither and 0.008 ps without it. The bound of the dithered run's tone moved by up to 0.5 dB (-59.34 against -58.88 dBc at tt) and the undithered tone at ss by 1.5 dB (-24.00 against -25.49 dBc at 97 kHz), because the bound follows the floor's largest peak and the limit cycle follows the last digits of the record. The DCO and loop images were not redrawn.
 
 Before the dither, the phase-noise images were drawn by `make plots RUNS=<folder> PLOT_DCO_CORNERS= PLOT_COLD_START_CORNERS= PLOT_LOOP_CORNERS=` at commit 975256b (3.9 s), where the folder held `model/<corner>/blocks.txt` and `model/<corner>/command.log` of the clean-clone sign-off run of commit d08a461 at tt, ss and ff. The rerun's linear split matched the bench's lines at every corner. The other images were not redrawn.
