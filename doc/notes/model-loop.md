@@ -53,14 +53,14 @@ Gains are stated at N2 = 16 in fine codes per TDC step times 2^8, and the logic 
 
 ## Results
 
-The model bench with the TDC dithered through the DTC, run by `signoff sim signoff/henclockgen.toml model --corner <corner>` at commit b29d319 (the logic of commit 0163f67 and the DTC of commit 90b9e52), one corner at a time. The logic ran at its reset values (KP_AT_16 179, KI_AT_16 4, MAP_OFFSET_RESET -1, DITHER_STEP 13, RATIO_RESET 5299):
+The model bench with the TDC dithered through the DTC, run by `signoff sim signoff/henclockgen.toml model --corner <corner>` at commit df7f512 (the logic of commit e13d9cc and the DTC of commit 90b9e52), one corner at a time. The logic ran at its reset values (KP_AT_16 179, KI_AT_16 4, MAP_OFFSET_RESET -1, DITHER_STEP 13, RATIO_RESET 5299):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| jitter_ps | at most 1.2 (stretch 1.0), and 5.0 | 0.752 | 0.920 | 0.676 |
-| tone_dbc (bound, no tone found) | at most -50 (stretch -60) | -59.86 | -57.50 | -58.93 |
-| bw_mhz (worst of N2 = 10, 13, 16) | 3.5 to 6.5 | 5.47 | 4.61 | 6.44 |
-| peaking_db | at most 2 | 1.37 | 1.58 | 1.16 |
+| jitter_ps | at most 1.2 (stretch 1.0), and 5.0 | 0.755 | 0.921 | 0.677 |
+| tone_dbc (bound, no tone found) | at most -50 (stretch -60) | -58.88 | -56.97 | -58.65 |
+| bw_mhz (worst of N2 = 10, 13, 16) | 3.5 to 6.5 | 5.41 | 4.60 | 6.489 |
+| peaking_db | at most 2 | 1.40 | 1.56 | 1.16 |
 | lock_us | at most 30 | 17.7 | 20.0 | 16.1 |
 | cold_start_failures (of 1,120) | | 0 | 0 | 0 |
 | retry_lock_us | | 23.7 | 25.2 | 22.3 |
@@ -70,10 +70,10 @@ The model bench with the TDC dithered through the DTC, run by `signoff sim signo
 | tone_undithered_dbc | | -25.98 | -25.49 | -27.34 |
 | DTC LSB, range (ps) | | 0.490, 501.5 | 0.533, 545.0 | 0.490, 501.1 |
 | DTC noise at full code (fs rms) | | 88.1 | 137.5 | 62.2 |
-| r at the end of the jitter run, true r | | 0.0780, 0.0777 | 0.0633, 0.0661 | 0.0897, 0.0912 |
-| cpu_s | at most 840 | 624 | 649 | 640 |
+| r at the end of the jitter run, true r | | 0.0777, 0.0777 | 0.0635, 0.0661 | 0.0895, 0.0912 |
+| cpu_s | at most 840 | 583 | 549 | 600 |
 
-Every row of the model bench is met at every corner, and so is the stretch of jitter_ps. tone_dbc misses its stretch at every corner (notes on the jitter split, Dithered TDC). The dithered TDC is linear, so the fitted bandwidth is 0.15 to 0.5 MHz higher than with the limit cycle (5.27, 4.10 and 6.29 MHz in the runs of Attempt 1 below) and the peaking 0.2 to 0.35 dB higher (1.14, 1.25 and 0.88 dB). At ff the bandwidth lies only 0.06 MHz inside its limit, and on the DTC of commit 8d43b8b the same logic gave 6.545 MHz, past it (notes on the learned ratio on the measured DTC).
+Every row of the model bench is met at every corner, and so is the stretch of jitter_ps. tone_dbc misses its stretch at every corner (notes on the jitter split, Dithered TDC). The dithered TDC is linear, so the fitted bandwidth is 0.15 to 0.5 MHz higher than with the limit cycle (5.27, 4.10 and 6.29 MHz in the runs of Attempt 1 below) and the peaking 0.2 to 0.35 dB higher (1.14, 1.25 and 0.88 dB). At ff the bandwidth lies only 0.011 MHz inside its limit, within the fit's own scatter, and a run with the step response from 8 runs at commit f250ac4 gave 6.509 MHz, past it (notes on the bandwidth at ff with the dithered TDC).
 
 ### Before the dither
 
@@ -98,7 +98,7 @@ The model simulates a microsecond in about 0.7 ms of CPU in this bench. The loop
 
 ## Bench time
 
-The DTC's curve and noise are measured by the DTC bench's own code with the stem `model_dtc`. They start once the DCO and the ILFD have ended, so the bench holds at most four cores, and they run beside the TDC and the edge noise. In the runs of the results above the DTC's part took 96, 118 and 134 s of wall time at tt, ss and ff, the whole bench 624, 649 and 640 s of CPU, and the model 12.1, 12.3 and 8.8 s, on a machine loaded with other benches. The budget is 14 core-minutes (840 s) a corner.
+The DTC's curve and noise are measured by the DTC bench's own code with the stem `model_dtc`. They start once the DCO and the ILFD have ended, so the bench holds at most four cores, and they run beside the TDC and the edge noise. In the runs of the results above the DTC's part took 113, 97 and 152 s of wall time at tt, ss and ff, the whole bench 583, 549 and 600 s of CPU, and the model 6.3, 6.4 and 5.2 s, on a machine loaded with other benches. The budget is 14 core-minutes (840 s) a corner.
 
 The bench makes every block measurement itself. The DCO, the ILFD and the TDC share nothing, so their measurements run side by side, and the DCO's own decks run two at a time. The plan's budget is 10 core-minutes a corner, and the fine-unit fault reruns the whole bench at every corner. The table below is from the bench before the measurements ran side by side.
 
