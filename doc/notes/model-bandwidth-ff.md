@@ -1,6 +1,6 @@
 # Bandwidth at ff with the dithered TDC
 
-The dither makes the TDC's mean response linear with a gain of one over its step, where the limit cycle of the undithered loop left a lower effective gain. The fitted bandwidth therefore rose by 0.15 to 0.5 MHz at every corner, and at ff, where the loop gain is 1.17 times that at tt, it reached the limit of 6.5 MHz. The gains KP_AT_16 179 and KI_AT_16 4 are those of the undithered loop and were kept.
+The dither makes the TDC's mean response linear with a gain of one over its step, where the limit cycle of the undithered loop left a lower effective gain. The fitted bandwidth therefore rose by 0.14 to 0.5 MHz at every corner, and at ff, where the loop gain is 1.17 times that at tt, it reached the limit of 6.5 MHz. The gains KP_AT_16 179 and KI_AT_16 4 are those of the undithered loop and were kept.
 
 | run | DTC, logic | step runs | bw_mhz at ff | N2 = 10, 13, 16 (MHz) |
 |---|---|---|---|---|

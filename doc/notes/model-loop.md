@@ -73,7 +73,7 @@ The model bench with the TDC dithered through the DTC, run by `signoff sim signo
 | r at the end of the jitter run, true r | | 0.0777, 0.0777 | 0.0635, 0.0661 | 0.0895, 0.0912 |
 | cpu_s | at most 840 | 583 | 549 | 600 |
 
-Every row of the model bench is met at every corner, and so is the stretch of jitter_ps. tone_dbc misses its stretch at every corner (notes on the jitter split, Dithered TDC). The dithered TDC is linear, so the fitted bandwidth is 0.15 to 0.5 MHz higher than with the limit cycle (5.27, 4.10 and 6.29 MHz in the runs of Attempt 1 below) and the peaking 0.2 to 0.35 dB higher (1.14, 1.25 and 0.88 dB). At ff the bandwidth lies only 0.011 MHz inside its limit, within the fit's own scatter, and a run with the step response from 8 runs at commit f250ac4 gave 6.509 MHz, past it (notes on the bandwidth at ff with the dithered TDC).
+Every row of the model bench is met at every corner, and so is the stretch of jitter_ps. tone_dbc misses its stretch at every corner (notes on the jitter split, Dithered TDC). The dithered TDC is linear, so the fitted bandwidth is 0.14 to 0.5 MHz higher than with the limit cycle (5.27, 4.10 and 6.29 MHz in the runs of Attempt 1 below) and the peaking 0.2 to 0.35 dB higher (1.14, 1.25 and 0.88 dB). At ff the bandwidth lies only 0.011 MHz inside its limit, within the fit's own scatter, and a run with the step response from 8 runs at commit f250ac4 gave 6.509 MHz, past it (notes on the bandwidth at ff with the dithered TDC).
 
 ### Before the dither
 
@@ -182,6 +182,8 @@ The scan holds each of its 17 inputs for 4 ns and judges the last 2 ns. A progra
 Every run of the healthy bench after the change stayed under 10 core-minutes (455 to 577 s at tt, ss and ff), with the decks at 99 % of it. The fault's run took 608 s, 594 s of it in decks that had cost 462 s in the run before the change. The largest parts are the TDC's two decks (a third or more), the DCO's band table and the ILFD's lock ranges. Because the decks' CPU grows by up to a third on a busy machine, the bench and its fault can pass 10 core-minutes inside a full sign-off run. Further savings lie in the shared block measurements, which the DCO, ILFD and loop benches use as well.
 
 ## Planted fault
+
+With the dithered loop, on a copy of commit b29d319 with `tests/faults/fine-unit.patch` applied, `signoff sim signoff/henclockgen.toml model --corner tt` printed bw_mhz = 43.25 from the linear loop (no channel held lock for the step), peaking_db = 1.72, jitter_ps = 1.86 from the linear loop and no tone_dbc, lock_us = 80 with 1,023 failed starts and drift_lost_lock = 1, so bandwidth_high fails and the fault is caught. The run took 660 s of CPU (`cpu_s`) and 5 min 37 s of wall time.
 
 `tests/faults/fine-unit.patch` builds the fine bank from a unit of twelve fins instead of three. On a copy of the project with the patch applied, the model bench at tt measured K_fine 6.8 MHz a code and W 45. With the logic's gains of that time (330 and 7) the loop rang at N2 = 10 (59 MHz, 7.6 dB fitted) and did not hold lock at N2 = 13 and 16, and the bench exited with status 1 after 1,368 s without printing bw_mhz, which sign-off counts as a fault not caught.
 
