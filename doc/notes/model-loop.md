@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is an event-driven C++ simulator of the whole PLL that steps once a reference cycle. It runs `hcg_ctrl` itself through Verilator's C++ interface, so the sequencer, the frequency detector, the SAR, the PI filter with its dither and band stepping, and the lock detector are the RTL. The analog blocks are behavioural and take their tables, gains and noise from the block benches at the same corner. The model bench (`build/model/bench`, from `model/bench.cpp`) measures the blocks through the shared bench library and then runs the model, so every figure it prints comes from the model on blocks simulated at that corner.
+The loop model is an event-driven C++ simulator of the whole PLL that steps once a reference cycle. It runs `hcg_ctrl` itself through Verilator's C++ interface, so the sequencer, the frequency detector, the SAR, the PI filter with its dither and band stepping, the lock detector and the DTC's code with the TDC's subtractive dither are the RTL. The analog blocks are behavioural and take their tables, gains and noise from the block benches at the same corner. The model bench (`build/model/bench`, from `model/bench.cpp`) measures the blocks through the shared bench library and then runs the model, so every figure it prints comes from the model on blocks simulated at that corner.
 
 ## Blocks
 
@@ -11,8 +11,9 @@ Between two reference edges the codes that the logic registered on the first edg
 | DCO | frequency of (band, fine) from the band table and the fine table. The period of each band moves with the fine code as the measured table's period does at its own band, so the fine table's DNL is carried to every band. Stopped while dco_en is low. | every band at fine 0 and 255, all 256 fine codes at the band that holds 8.0 GHz, W, L(f) at that band |
 | ILFD | divides by 2 while the DCO lies in the code's lock range, by 3 inside its divide-by-3 range, and otherwise runs at the code's free-running frequency, as it does while the DCO is stopped. Pulling outside the lock range is not modelled. | free-running frequency and divide-by-2 range of each code, divide-by-3 range of the code kept on the 5.0 GHz channel |
 | divider | counts ILFD cycles by N2 = n + 1. divq_i leads divq_q by one divided cycle (a quarter of their period). sync holds the counter, and it restarts from the run's start phase on the reference edge that releases it. | none |
-| TDC | tap j holds div as it was (set point + (j - 7.5) step) before the reference edge, so eight ones read zero at the set point, and the clipped patterns (all ones, all zeros, the falling edge) come out of div's own waveform | set point, step |
-| lock window | in1 while the nearest divided edge lies within dT of the window centre, in2 within 2dT | centre, dT, 2dT |
+| DTC | delays the reference edge that the TDC and the lock window sample (ref_d) by the measured delay at `dtc_code`, the code that the logic registered on ref's falling edge in the cycle before. The delay is taken against the delay at the code that the logic puts out with the dither off (its centre code, read from a fresh hcg_ctrl at the run's N2), so the TDC's set point and the placement of a phase step keep their meaning. A step of the wrong sign in the curve is the DTC's own DNL and is simulated as it is. | every code's delay from ref_in to the DTC's output, rms delay noise at full code |
+| TDC | tap j holds div as it was (set point + (j - 7.5) step) before ref_d, so eight ones read zero at the set point, and the clipped patterns (all ones, all zeros, the falling edge) come out of div's own waveform | set point, step |
+| lock window | in1 while the divided edge nearest ref_d lies within dT of the window centre, in2 within 2dT | centre, dT, 2dT |
 | duty detector | the comparator reads the DCC code against mid range, inverted by det_chop, so the DCC search runs but does not act on the loop | none |
 
 ## Noise
@@ -24,17 +25,22 @@ Every source is a seeded sequence, one sample a reference cycle, made by shaping
 | DCO, thermal and flicker | L(f) = L(1 MHz) (1 MHz / f)^2 (1 + f_c / f), scaled by the carrier squared from the measured carrier | the DCO's phase |
 | reference | -140 dBc/Hz at 10 kHz falling to -155 dBc/Hz at 1 MHz, flat above | the reference edges |
 | dividers and TDC | white, rms edge jitter per sample | the TDC's sampling instant |
-| fine-code and TDC quantisation | from the logic itself (the dither and the reading) | |
+| DTC | white, the measured rms delay noise at full code on every code | the TDC's sampling instant |
+| fine-code and TDC quantisation | from the logic itself (the fine code's dither, the DTC's dither and the reading) | |
 
-The DCO's noise is the DCO bench's estimate from the impulse sensitivity function (charge kicks in one transient) and .noise at bias points of the cycle, so the integrated jitter is an estimate on the same grounds. The noise that refbuf, the TDC, the ILFD and tspc_div add to each comparison of div's edge with ref's edge is measured by the model bench at its corner, from .noise at bias points along each edge of their paths (notes on the edge noise of the dividers, the reference buffer and the TDC), and enters the loop as white timing noise on the TDC's sample.
+The DCO's noise is the DCO bench's estimate from the impulse sensitivity function (charge kicks in one transient) and .noise at bias points of the cycle, so the integrated jitter is an estimate on the same grounds. The noise that refbuf, the TDC, the ILFD and tspc_div add to each comparison of div's edge with ref's edge is measured by the model bench at its corner, from .noise at bias points along each edge of their paths (notes on the edge noise of the dividers, the reference buffer and the TDC), and enters the loop as white timing noise on the TDC's sample. The DTC's noise is measured the same way by the DTC bench's own code at full code and is drawn from its own generator, seeded from the run's seed like the edge noise.
+
+`record.error`, the phase error that the step response, the drift case and the cold-start trace read, is taken at the reference edge delayed by the DTC's centre code, with the edge and DTC noise but without the dither's delay, so the dither does not enter those figures.
 
 ## Measurements
 
 | figure | how it is made |
 |---|---|
-| jitter_ps | a cold start to lock at N2 = 16 with every source on, 1,500 cycles of settling, then 2^18 reference cycles of the DCO's time error at the reference edges. Welch spectrum with Hann windows of 2^16 samples, half overlapped, integrated from 10 kHz to 125 MHz. When N2 = 16 does not hold lock, the breakdown's sum of squares on the linear loop with the logic's gains, which leaves out the deterministic jitter of the logic, and the output says so. |
-| breakdown | the linear loop fitted below, with each random source through its transfer (the DCO's through 1 - H, the reference's, the edge jitter's and the TDC's Delta^2/12 through H, the dithered fine code as white timing noise of g / sqrt(12) through 1 - H). A run with no random source gives the deterministic jitter of the quantisation in the logic. |
-| bw_mhz, peaking_db | at N2 = 10, 13 and 16: a cold start, 1,500 cycles of settling, then every reference edge after the next one moved 30 ps early, so div reads 30 ps late. The mean of 8 runs from different start phases is fitted by least squares with L(z) = z^-2 (alpha + beta / (1 - z^-1)) / (1 - z^-1), and the -3 dB frequency and the largest gain of L / (1 + L) are read from the fit. A channel that does not hold lock for the step takes both figures from the linear loop instead, with alpha and beta from the measured fine gain at 2 N2 f_ref, the TDC step and the logic's gains, and the output says which channel did. The worst channel is the one whose bandwidth lies nearest a limit of 3.5 and 6.5 MHz, and the largest peaking. linear_loop_settles is 0 when such a linear loop does not settle. |
+| jitter_ps | a cold start to lock at N2 = 16 with every source on and the TDC dithered, 1,500 cycles of settling, then 2^18 reference cycles of the DCO's time error at the reference edges. Welch spectrum with Hann windows of 2^16 samples, half overlapped, integrated from 10 kHz to 125 MHz. When N2 = 16 does not hold lock, the breakdown's sum of squares on the linear loop with the logic's gains, which leaves out the deterministic jitter of the logic, and the output says so. |
+| breakdown | the linear loop fitted below, with each random source through its transfer (the DCO's through 1 - H, the reference's, the edge jitter's, the DTC's noise and the TDC's Delta^2/12 through H, the dithered fine code as white timing noise of g / sqrt(12) through 1 - H). A run with no random source gives the jitter of the quantisation in the logic, with the dither's residual. |
+| tone_dbc | the largest tone from 10 kHz to 125 MHz of the dithered run with no random source, one 2^18-point FFT of its output timing error (notes on the jitter split, Telling a tone from the floor). Where no peak stands 20 dB above its floor, the figure is the largest power summed over the main lobe of any peak in the band with the floor included, which bounds any tone hidden there, and the output says so. tone_offset_mhz gives its frequency. |
+| jitter_undithered_ps, tone_undithered_dbc | the same runs with every source and with none, with the dither and r's update turned off through the DTC control register before the write of N2, for comparison |
+| bw_mhz, peaking_db | at N2 = 10, 13 and 16: a cold start, 1,500 cycles of settling, then every reference edge after the next one moved 30 ps early, so div reads 30 ps late. The mean of 32 runs from different start phases (8 before the dither, notes on the bandwidth at ff with the dithered TDC) is fitted by least squares with L(z) = z^-2 (alpha + beta / (1 - z^-1)) / (1 - z^-1), and the -3 dB frequency and the largest gain of L / (1 + L) are read from the fit. A channel that does not hold lock for the step takes both figures from the linear loop instead, with alpha and beta from the measured fine gain at 2 N2 f_ref, the TDC step and the logic's gains, and the output says which channel did. The worst channel is the one whose bandwidth lies nearest a limit of 3.5 and 6.5 MHz, and the largest peaking. linear_loop_settles is 0 when such a linear loop does not settle. |
 | lock_us | cold starts over N2 = 10 to 16, 32 start phases of the ring, the ILFD and the divider (the last also sets where the divider restarts after sync), and map_offset from MAP_OFFSET_RESET - 2 to MAP_OFFSET_RESET + 2, 1,120 starts in all. Time from the release of rst_n to the rise of the lock flag, counted only when the flag then holds 100 cycles. A start that does not hold lock in 20,000 cycles counts as 80 us, so the row fails, and cold_start_failures gives their number. |
 | retry_lock_us | the same cold starts at 8 start phases ((k + 0.5) / 8), 280 in all, each run first as it is and then again with one fault of the surroundings: the ILFD divides by 3 from the low end of its divide-by-2 range to 1.5 times its high end, from the relock whose check ended the search in the first run until the logic's status register counts a retry. Where 1.5 times the channel lies within the DCO's range the relock locks in divide-by-3 and the band check calls it false, and above that it is abandoned. Time as for lock_us, and the output gives the worst start of each channel with the faulted relocks, the locks called false, the retries and the state it ended in. retry_failures counts the starts that never held lock and retry_unforced those in which the fault made no retry, which leaves the figure untested. |
 | false_lock_distance_bands | the band that holds 7.5 GHz less the band that holds 5.0 GHz, each as band + (fine - 128) / W. The report says whether the code kept on the 5.0 GHz channel divides 7.5 GHz by 3. |
@@ -46,6 +52,30 @@ Every run uses the logic with its own reset values, read back from hcg_ctrl afte
 Gains are stated at N2 = 16 in fine codes per TDC step times 2^8, and the logic scales them as 1/N2. The loop gain per reference cycle is alpha = Kp K_fine / (Delta f f_ref), and damping is alpha / (2 sqrt(beta)).
 
 ## Results
+
+The model bench with the TDC dithered through the DTC, run by `signoff sim signoff/henclockgen.toml model --corner <corner>` at commit df7f512 (the logic of commit e13d9cc and the DTC of commit 90b9e52), one corner at a time. The logic ran at its reset values (KP_AT_16 179, KI_AT_16 4, MAP_OFFSET_RESET -1, DITHER_STEP 13, RATIO_RESET 5299):
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| jitter_ps | at most 1.2 (stretch 1.0), and 5.0 | 0.755 | 0.921 | 0.677 |
+| tone_dbc (bound, no tone found) | at most -50 (stretch -60) | -58.88 | -56.97 | -58.65 |
+| bw_mhz (worst of N2 = 10, 13, 16) | 3.5 to 6.5 | 5.41 | 4.60 | 6.489 |
+| peaking_db | at most 2 | 1.40 | 1.56 | 1.16 |
+| lock_us | at most 30 | 17.7 | 20.0 | 16.1 |
+| cold_start_failures (of 1,120) | | 0 | 0 | 0 |
+| retry_lock_us | | 23.7 | 25.2 | 22.3 |
+| false_lock_distance_bands | | 14.1 | 12.9 | 14.1 |
+| drift_lost_lock | 0 | 0 | 0 | 0 |
+| jitter_undithered_ps | | 1.640 | 2.042 | 1.378 |
+| tone_undithered_dbc | | -25.98 | -25.49 | -27.34 |
+| DTC LSB, range (ps) | | 0.490, 501.5 | 0.533, 545.0 | 0.490, 501.1 |
+| DTC noise at full code (fs rms) | | 88.1 | 137.5 | 62.2 |
+| r at the end of the jitter run, true r | | 0.0777, 0.0777 | 0.0635, 0.0661 | 0.0895, 0.0912 |
+| cpu_s | at most 840 | 583 | 549 | 600 |
+
+Every row of the model bench is met at every corner, and so is the stretch of jitter_ps. tone_dbc misses its stretch at every corner (notes on the jitter split, Dithered TDC). The dithered TDC is linear, so the fitted bandwidth is 0.14 to 0.5 MHz higher than with the limit cycle (5.27, 4.10 and 6.29 MHz in the runs of Attempt 1 below) and the peaking 0.2 to 0.35 dB higher (1.14, 1.25 and 0.88 dB). At ff the bandwidth lies only 0.011 MHz inside its limit, within the fit's own scatter, and a run with the step response from 8 runs at commit f250ac4 gave 6.509 MHz, past it (notes on the bandwidth at ff with the dithered TDC).
+
+### Before the dither
 
 Model bench (`make run-bench COMMAND=build/model/bench CORNER=...`), with the block figures that the bench measured at each corner and recorded in its run folder. The model was rerun on those figures by `build/model/model` with the logic at its own reset values (KP_AT_16 179, KI_AT_16 4, MAP_OFFSET_RESET -1, FD_GAIN_AT_16 37, BAND_GAIN_AT_16 53) and the sequencer's lock timeout at 1,024 cycles. Jitter is an estimate from the impulse sensitivity function and .noise.
 
@@ -67,6 +97,8 @@ Every bandwidth, peaking and jitter figure above comes from the fitted time-doma
 The model simulates a microsecond in about 0.7 ms of CPU in this bench. The loop bench measures both sides on its own runs: at ff (commit e434d52) the ten-cycle transistor run took 14,680 s of CPU a simulated microsecond (20.4 ms a time point) and the model's step response 0.25 ms, a speed_ratio of 5.9e7 (notes on the loop bench's cost).
 
 ## Bench time
+
+The DTC's curve and noise are measured by the DTC bench's own code with the stem `model_dtc`. They start once the DCO and the ILFD have ended, so the bench holds at most four cores, and they run beside the TDC and the edge noise. In the runs of the results above the DTC's part took 113, 97 and 152 s of wall time at tt, ss and ff, the whole bench 583, 549 and 600 s of CPU, and the model 6.3, 6.4 and 5.2 s, on a machine loaded with other benches. The budget is 14 core-minutes (840 s) a corner.
 
 The bench makes every block measurement itself. The DCO, the ILFD and the TDC share nothing, so their measurements run side by side, and the DCO's own decks run two at a time. The plan's budget is 10 core-minutes a corner, and the fine-unit fault reruns the whole bench at every corner. The table below is from the bench before the measurements ran side by side.
 
@@ -151,6 +183,8 @@ Every run of the healthy bench after the change stayed under 10 core-minutes (45
 
 ## Planted fault
 
+With the dithered loop, on a copy of commit b29d319 with `tests/faults/fine-unit.patch` applied, `signoff sim signoff/henclockgen.toml model --corner tt` printed bw_mhz = 43.25 from the linear loop (no channel held lock for the step), peaking_db = 1.72, jitter_ps = 1.86 from the linear loop and no tone_dbc, lock_us = 80 with 1,023 failed starts and drift_lost_lock = 1, so bandwidth_high fails and the fault is caught. The run took 660 s of CPU (`cpu_s`) and 5 min 37 s of wall time.
+
 `tests/faults/fine-unit.patch` builds the fine bank from a unit of twelve fins instead of three. On a copy of the project with the patch applied, the model bench at tt measured K_fine 6.8 MHz a code and W 45. With the logic's gains of that time (330 and 7) the loop rang at N2 = 10 (59 MHz, 7.6 dB fitted) and did not hold lock at N2 = 13 and 16, and the bench exited with status 1 after 1,368 s without printing bw_mhz, which sign-off counts as a fault not caught.
 
 The model was rerun by `build/model/model` on the block figures that run recorded, with the logic at its present defaults. No channel held lock for the step, so bw_mhz = 43.9 and peaking_db = 1.85 came from the linear loop (alpha 0.43 at N2 = 16, a loop that settles), 853 of 1,120 cold starts never held lock (lock_us = 80, cold_start_failures = 853), drift_lost_lock = 1, and the model exited with status 0. bandwidth_high therefore fails with the fault, and so do the lock time and drift rows. The whole model bench was then run on a new copy with the patch applied (`make run-bench COMMAND=build/model/bench CORNER=tt RUN=/tmp/hcg/tune/fault-tt`, new block measurements). It printed the same figures (bw_mhz = 43.9, peaking_db = 1.85, jitter_ps = 1.88 from the linear loop, lock_us = 80 with 853 failed starts, drift_lost_lock = 1) and exited with status 0 after 1,741 s of wall time (1,986 s of CPU, 335 s of it in the model).
@@ -158,6 +192,8 @@ The model was rerun by `build/model/model` on the block figures that run recorde
 On a copy of commit 9f3a343 with the patch applied, the bench at tt (`make run-bench COMMAND=build/model/bench CORNER=tt RUN=/tmp/hcg/model/a1-fault-tt`) measured K_fine 6.81 MHz a code and W 44.9, printed bw_mhz = 43.0668 and peaking_db = 1.679 from the linear loop, jitter_ps = 1.840 from the linear loop, lock_us = 80 with 1,030 failed starts and drift_lost_lock = 1, and exited with status 0 after 608 s of CPU, 13.6 s of it outside ngspice (Bench time).
 
 ## Phase-step response for the loop bench
+
+The step response takes the DTC's centre code from a fresh instance of the built logic, and `model::one_band_blocks` takes the DTC's curve and noise as two optional arguments. Given no curve, the DTC is a straight line whose LSB is the logic's reset ratio times the TDC step, which the subtraction cancels exactly.
 
 `model::phase_step_response(blocks, presets, cycles, step, folder, root)` (model/model.hpp) returns the divided clock's error against the set point (reference edge less divided edge less set point, in seconds, negative while div is late) at each of `cycles` reference edges. It builds `hcg_ctrl` with TRACK_AT_RESET, N2_RESET, BAND_PRESET, FINE_PRESET, ILFD_PRESET, KP_AT_16 and KI_AT_16 from `presets` in `folder` from the sources under `root`, and loads it as a library. The first edge is the first whose TDC sample the filter reads, and div is placed `step` late there by a placement pass, as the ten-cycle transistor run does. `model::one_band_blocks` makes the block figures of such a run from the preset band's fine table, W and the TDC and lock window figures. A program that calls them links `build/model/libmodel.a`, `build/model/verilated/libVhcg_ctrl.a`, `build/model/verilated/libverilated.a`, `-ldl` and `-pthread`, and needs Verilator at run time. The build takes about 20 s.
 
