@@ -8,7 +8,7 @@ module hcg_cosim #(
   parameter int ILFD_PRESET = 8,
   parameter int DCC_PRESET = 16,
   parameter int MAP_OFFSET_RESET = -1,
-  parameter int KP_AT_16 = 179,
+  parameter int KP_AT_16 = 170,
   parameter int KI_AT_16 = 4,
   parameter bit TRACK_AT_RESET = 1'b0,
   parameter int FD_GAIN_AT_16 = 37,

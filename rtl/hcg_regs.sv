@@ -3,7 +3,7 @@
 module hcg_regs #(
   parameter int N2_RESET = 16,
   parameter int MAP_OFFSET_RESET = -1,
-  parameter int KP_AT_16 = 179,
+  parameter int KP_AT_16 = 170,
   parameter int KI_AT_16 = 4,
   parameter int FD_GAIN_AT_16 = 37,
   parameter int BAND_GAIN_AT_16 = 53
