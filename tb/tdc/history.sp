@@ -1,6 +1,6 @@
-tdc sampler at tt: threshold after a decision of 0 and after a decision of 1, three latch couplings
-.include ../build/corner/tt.sp
-.include ../spice/tdc.sp
+tdc sampler: threshold after a decision of 0 and after a decision of 1, three latch couplings
+.include corner.sp
+.include ../../spice/tdc.sp
 
 * the former sampler, set devices straight on om and op
 .subckt sa_direct clk inp inn q VDD VSS
@@ -121,6 +121,13 @@ end
 let changes_least = vecmin(changes)
 let changes_most = vecmax(changes)
 print changes_least changes_most
+* a probe whose decisions did not change exactly once leaves its threshold outside the probes
+if changes_least ne 1
+  echo Error: a probe's decisions did not change exactly once
+end
+if changes_most ne 1
+  echo Error: a probe's decisions did not change exactly once
+end
 let threshold = 20 + 0.1 * ones - 0.05
 let after0_direct = threshold[0]
 let after1_direct = threshold[1]

@@ -4,7 +4,7 @@
 
 The strongarm samplers of the TDC (`tdc_sa`) and of the lock window (`ld_window_sa`) did not flip at one fixed offset. After a decision of 1 a threshold lay about 5 ps lower than after a decision of 0, so each sampler favoured its previous decision. The set-keeper latch caused it, since inverters between the latch and om and op remove the shift. The two set devices had their gates on om and op and their drains on q and qb, so the state that the previous decision left in the latch set how each of om and op was loaded while both fell at the start of an evaluation.
 
-`tb/tdc_sampler_history_tt.sp` shows it on one sampler (`make sim DECK=tb/tdc_sampler_history_tt.sp RUN=/tmp/hcg/sampler/deck_tt2` at commit 3692ccc, 111 s of CPU). Ideal differential inputs with 10 ps edges cross 0.1 ps later at each probe, and the clock edge before each probe sets the previous decision (inputs held high across it for 1, left low for 0). The deck holds three samplers side by side.
+The study deck `tb/tdc/history.sp` (then `tb/tdc_sampler_history_tt.sp`) shows it on one sampler (`make sim DECK=tb/tdc_sampler_history_tt.sp RUN=/tmp/hcg/sampler/deck_tt2` at commit 3692ccc, 111 s of CPU). Ideal differential inputs with 10 ps edges cross 0.1 ps later at each probe, and the clock edge before each probe sets the previous decision (inputs held high across it for 1, left low for 0). The deck holds three samplers side by side.
 
 | sampler at tt | threshold shift after a 1 |
 |---|---|
@@ -12,7 +12,7 @@ The strongarm samplers of the TDC (`tdc_sa`) and of the lock window (`ld_window_
 | lvt inverters of equal fins between om, op and nmos set devices | 0.7 ps |
 | mended `tdc_sa` (inverters with slvt pmos) | 0.0 ps |
 
-The shift in the table is the threshold after a 1 less the threshold after a 0 in the deck's input timing, where a later crossing reads 0, so it has the opposite sign of the offsets below. Copies of the deck with other latch couplings, at tt with probes 0.05 or 0.1 ps apart, placed the fault in the latch and not in the input stage. Precharging xp and xn as well (two devices more) left the former sampler at 5.5 ps. With equal lvt inverters the shift grew to 1.15 ps with one-fin set devices and fell to 0.5 ps with three fins. Inverters with a weaker pmos (rvt, or a 40 nm channel) raised it to 1.55 to 1.75 ps, and above 2.4 ps with an slvt nmos as well, and a three-fin tail gave 0.55 ps. Inverters that switch high, with an slvt pmos or a two-fin lvt pmos, left no shift at the 0.05 ps resolution. The same deck with the slvt and the two-fin inverters found no shift at ss (0.1 ps probes) or at ff (0.05 ps probes) either.
+The shift in the table is the threshold after a 1 less the threshold after a 0 in the deck's input timing, where a later crossing reads 0, so it has the opposite sign of the offsets below. Copies of the deck with other latch couplings, at tt with probes 0.05 or 0.1 ps apart, placed the fault in the latch and not in the input stage. Precharging xp and xn as well (two devices more) left the former sampler at 5.5 ps. With equal lvt inverters the shift grew to 1.15 ps with one-fin set devices and fell to 0.5 ps with three fins. Inverters with a weaker pmos (rvt, or a 40 nm channel) raised it to 1.55 to 1.75 ps, and above 2.4 ps with an slvt nmos as well, and a three-fin tail gave 0.55 ps. Inverters that switch high, with an slvt pmos or a two-fin lvt pmos, left no shift at the 0.05 ps resolution. The same deck with the slvt and the two-fin inverters found no shift at ss (0.1 ps probes) or at ff (0.05 ps probes) either. The deck as committed (`make sim DECK=tb/tdc/history.sp CORNER=X`, on the samplers of commit c1ab513) gives 5.3, 0.7 and 0 ps for the former, equal-inverter and mended samplers at tt and 0.4, 0 and 0 ps at ff. Its probes from 20 to 28 ps do not reach the thresholds at ss, where no decision changed, and the deck now reports that as an error instead of a threshold, so the shift at ss rests on the copy with other probes.
 
 ## Fix
 
