@@ -152,3 +152,43 @@ The architecture was reviewed before design by reviewers who had no part in it. 
      - low
      - The reference gives the move as g (-c + c^2 / 128), as the logic computes it.
      - None, a text fault.
+
+Fractional-N extension
+----------------------
+
+Once every row had been met inside sign-off, the plan's fourth revision added a 10-bit DTC in the reference path, a subtractive dither of the TDC, a first-order fractional accumulator with a learned DTC gain, a triangular spread-spectrum mode and a loop-gain calibration at lock. Before it was written, the built design was read from a clean-clone sign-off run, and the revision was broken by a reviewer who had no part in it, by reading and arithmetic with small discrete-time sketches of the loop, the probe and the code's rounding. The integer-mode DTC and the dither are built. The fractional mode, the spread spectrum and the loop-gain calibration are not, and their rows stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R21
+     - tspc_div loads n[3:1] at each half period and n0 acts near the end of the low half, so an n changed in mid-count gives one count the next one's length. On N2 = 13 with F = 32768 every count of N2 + 1 comes a cycle early and the divided edge is one ILFD period (296 ps) late before each carry, 148 ps either way once the loop removes the mean, against the TDC's 50 ps. The loop cannot lock, and the spread spectrum fails the same way.
+     - high
+     - The divider captures n once a count in a register of its own, at the load that starts the high half, and both halves use that copy. n is set on ref's falling edge one cycle ahead, about 1.5 ns before the capture.
+     - Not built. In integer mode n changes only with a write of N2, which restarts the search, so the built loop never meets the case. A divider deck with a new n every cycle at every corner, odd and even N2 and counts 9 to 16, and the fractional transistor run on an odd N2 (frac_tran) come with the fractional mode, and the rows stand pending.
+   * - R22
+     - The DTC's gain g starts from the LSB at tt, 28 % off at ss and 15 % at ff. Between carries the residue ramps and a type-2 loop follows a ramp, so only the cycles after a carry inform g, once every 4,096 cycles at N2 = 10 and F = 16. The first carry then steps the phase by 112 ps at ss, outside 2dT for 9 cycles, and the lock is lost.
+     - high
+     - A zero-mean training pattern on the accumulator's input moves the residue above the loop's bandwidth on every channel where the counts stay within 9 to 16, in integer mode too, so g converges in phase mode, before the lock count.
+     - Not built. In integer mode the residue is held at one half and g only places the code's mean, so a wrong g moves the lock point by a fixed time and nothing else. frac_lock_time with F = 16 at N2 = 10 at every corner and logic-bench cases with g started 30 % off both ways come with the fractional mode.
+   * - R23
+     - The loop-gain calibration was placed after the final relock and before the lock flag, but only CHECK knows that a relock was the last one. Run in every relock it adds 10 to 12 us to a cold start, run on the final pick alone an early stop skips it, and a probe of 8 codes for 8 cycles swings the phase by about 30 ps, outside dT.
+     - high
+     - The calibration runs once a search, in a state entered from CHECK when a lock is accepted, with the lock flag held and the DCC search after it. The probe and the dither stay inside 2dT at every corner (m about 6 at ff), and the estimate's standard deviation is at most 1.5 % within 1.5 us.
+     - Not built. bandwidth_cal_low and bandwidth_cal_high stand pending, and the bandwidth is still set by the fixed gains (bw_mhz in the model bench at every corner).
+   * - R24
+     - The fractional spur budget took twice the sideband of a timing modulation, so it allowed a DTC bow of 2.2 ps for -40 dBc where 1.0 ps is the limit (0.31 ps for -50 dBc). It also left out the rounding of the DTC code, a sawtooth of one LSB whose tone moves with F (-42 dBc at 8 GHz for a 1.0 ps LSB).
+     - medium
+     - The code's rounding error e is subtracted with the dither, the bow is budgeted at 1.0 ps for the row and 0.31 ps for the target, a second-order term of the DTC's curve is calibrated from the start, and the DTC bench reports the bow after a best-fit line and after a best-fit parabola.
+     - Partly built. The DTC bench prints the bow after a best-fit line (0.416, 0.561 and 0.474 ps at tt, ss and ff) and after a best-fit parabola (0.415, 0.476 and 0.475 ps), inside the row's 1.0 ps and above the target's 0.31 ps (``signoff sim`` of the dtc bench at commit 90b9e52). The logic subtracts the code's rounding e with the dither, a constant in integer mode. The calibration of the second-order term and frac_spur on the fractional channels come with the fractional mode, and the rows stand pending.
+   * - R25
+     - The CPU budgets of the revision added up to 480 core-minutes, which at the measured packing of the sign-off run (7.8 cores busy in the bench phase, 5.8 in the faults) is 66 minutes, past the 60-minute line.
+     - medium
+     - The budgets are cut to 112 core-minutes a corner and about 420 in all: loop 60, dcc 20, model 14, dtc 6, dco 6, ilfd 6, logic 3, flow 40 and the faults 45.
+     - CPU_RUN_TEXT

@@ -61,7 +61,7 @@ Verilator is two-state and sees no falling edge on a reset that is low from time
 | ILFD_PRESET | 8 | ILFD code at reset |
 | DCC_PRESET | 16 | DCC code at reset |
 | MAP_OFFSET_RESET | -1 | map_offset at reset, signed, in bands |
-| KP_AT_16 | 179 | proportional gain at N2 = 16, in 2^-8 fine codes per TDC step |
+| KP_AT_16 | 170 | proportional gain at N2 = 16, in 2^-8 fine codes per TDC step |
 | KI_AT_16 | 4 | integral gain at N2 = 16, same unit |
 | TRACK_AT_RESET | 0 | track from the presets after every reset, with no calibration |
 | FD_GAIN_AT_16 | 37 | fine codes per FD count of a 128-cycle window, at N2 = 16 |
@@ -74,19 +74,22 @@ Verilator is two-state and sees no falling edge on a reset that is low from time
 | G_AT_16 | 126233 | g, the ILFD period in DTC codes at N2 = 16, in 2^-8 codes (250 ps over the 0.507 ps LSB at tt, 493.1 codes) |
 | RATIO_RESET | 5299 | r at reset, the DTC's LSB in TDC steps, in 2^-16 (0.507 ps over 6.27 ps at tt, 0.0809) |
 | RATIO_SHIFT | 14 | the ratio's update moves r by 2^-RATIO_SHIFT of the subtracted reading |
-| DITHER_STEP | 13 | DTC codes in one half of the dither, about one TDC step (12.4 codes at tt) |
+| DITHER_MIN | 8 | fewest DTC codes in one half of the dither |
+| DITHER_MAX | 24 | most DTC codes in one half of the dither |
 
 KP_AT_16 and KI_AT_16 give the specification's bandwidth at every corner in the loop model with the DCO, ILFD and TDC figures measured at that corner. MAP_OFFSET_RESET centres the ILFD codes on the DCO's bands at tt and ss. The figures and the runs that made them are in the notes on loop gains and on the loop model.
 
-The DTC parameters come from the DTC as measured by its own bench in sign-off runs at commit 8d43b8b (branch dtc).
+The DTC parameters come from the DTC as measured by its own bench in sign-off runs at commit 8d43b8b (branch dtc). The DTC as committed measures 0.490, 0.533 and 0.490 ps at tt, ss and ff (commit 90b9e52), 3 % below those, which the learned r takes up.
 
-| corner | DTC LSB (ps) | TDC step (ps) | r | one TDC step in codes | 13 codes in TDC steps |
-|---|---|---|---|---|---|
-| tt | 0.507 | 6.27 | 0.0809 | 12.4 | 1.05 |
-| ss | 0.550 | 8.02 | 0.0686 | 14.6 | 0.89 |
-| ff | 0.507 | 5.33 | 0.0951 | 10.5 | 1.24 |
+| corner | DTC LSB (ps) | TDC step (ps) | r | one TDC step in codes |
+|---|---|---|---|---|
+| tt | 0.507 | 6.27 | 0.0809 | 12.4 |
+| ss | 0.550 | 8.02 | 0.0686 | 14.6 |
+| ff | 0.507 | 5.33 | 0.0951 | 10.5 |
 
-g and r at reset are the tt figures. A half of 13 codes leaves the residual ripple of the subtracted dither's mean error near 0.3 ps at both ends.
+g and r at reset are the tt figures. The dither's half follows the learned r (Dither), because the ratio moves by -15 % and +17 % from tt at the slow and fast corners.
+
+KP_AT_16 was 179 before the DTC. The dithered TDC is linear, where the undithered one acted as a quantiser of lower mean gain, so the loop's bandwidth rose by 0.2 to 0.4 MHz at every corner and reached 6.43 to 6.51 MHz at ff against the specification's 6.5. At 170 the loop model gives 5.21, 4.39 and 6.11 MHz with at most 1.70 dB of peaking at tt, ss and ff (the model program with KP_AT_16 170 written, on the model bench's block records of commit df7f512 with the logic of commit c1ab513).
 
 The last four of the first group set the frequency mode and the band check. FD_GAIN_AT_16 and BAND_GAIN_AT_16 follow from the DCO's fine-code scale at 8 GHz at tt. They are fixed for every corner, because the chip cannot know its corner, and the band check measures the gain it uses in the relock. EARLY_STOP_COUNT keeps the target at least 5 % inside the top of the divide-by-2 range of the code that ends the search. With L the smallest upper half range over corners, in percent of the target, it is 128 (1 - 1.05 / (1 + L)) less one count for the FD's truncation, 19 for L = 25 %. The defaults fit the behavioural DCO of the logic bench.
 
@@ -287,13 +290,15 @@ g, the ILFD period in DTC codes, is G_AT_16 scaled by 16 / N2 with the register 
 
 code = DTC_BASE + round(g / 2) + d, clamped to 0 .. 1023,
 
-which is 32 + 247 + d at N2 = 16. The code is registered on the falling edge of ref. With the dither off, d = 0 and the code is DTC_BASE + round(g / 2). DTC_BASE leaves room for the fractional mode's DTC_BASE + g (1 - residue) + d. g at N2 = 10 (400 ps) is 789 codes at the LSB of tt and ff and 727 codes at ss, so the largest code is 32 + 789 + 12 = 833, which leaves 190 codes (24 % of g) below 1023, and the smallest is 32 - 13 = 19.
+which is 32 + 247 + d at N2 = 16 (279 with the dither off). The code is registered on the falling edge of ref. With the dither off, d = 0 and the code is DTC_BASE + round(g / 2). DTC_BASE leaves room for the fractional mode's DTC_BASE + g (1 - residue) + d. g at N2 = 10 (400 ps) is 789 codes at the LSB of tt and ff and 727 codes at ss, so the largest code is 32 + 789 + 23 = 844 with the largest half of 24 codes, which leaves 179 codes (23 % of g) below 1023, and the smallest is 32 - 24 = 8.
 
 ### Dither
 
-The dither is uniform over two halves, d from -13 to +12 codes at DITHER_STEP = 13 (6.6 ps either way at tt and ff and 7.2 ps at ss, about plus and minus one TDC step). It is drawn as a half h (one bit) and a place p uniform over the half (0 to 12), d = DITHER_STEP h + p - DITHER_STEP. The bits come from an LFSR on x^31 + x^28 + 1, stepped 11 times a cycle. Its period is 2^31 - 1 cycles (8.6 s) at any number of steps that is not a multiple of the prime 2^31 - 1, so every cycle's 11 bits are fresh and the dither has no tone of its own anywhere in 10 kHz to 125 MHz. The place is the 10 fresh bits times DITHER_STEP over 1024, which gives each place 78 or 79 chances in 1024.
+The dither is uniform over two halves of H codes each, d from -H to H - 1. It is drawn as a half h (one bit) and a place p uniform over the half (0 to H - 1), d = H h + p - H. The bits come from an LFSR on x^31 + x^28 + 1, stepped 11 times a cycle. Its period is 2^31 - 1 cycles (8.6 s) at any number of steps that is not a multiple of the prime 2^31 - 1, so every cycle's 11 bits are fresh and the dither has no tone of its own anywhere in 10 kHz to 125 MHz. The place is the 10 fresh bits times H over 1024, which gives every place the same chance within one in 1024.
 
-A half that spans one TDC step makes the TDC's mean response to the half a straight line whose slope is exactly r, for any phase error: averaged over the place, the TDC's rounding of x + r d is the rounding of a value spread uniformly over one step. The ratio is therefore learned from the half alone. A dither learned as a whole would fit a line to the TDC's staircase, and because the loop holds the phase error within a fraction of a step, r then settles about 9 % above the true ratio (notes on the DTC dither). The half is fixed in codes, so it spans 0.89 of a step at ss and 1.24 at ff, and there r settles a few percent below the true ratio (notes on the DTC's logic size).
+A half that spans one TDC step makes the TDC's mean response to the half a straight line whose slope is exactly r, for any phase error: averaged over the place, the TDC's rounding of x + r d is the rounding of a value spread uniformly over one step. The ratio is therefore learned from the half alone. A dither learned as a whole would fit a line to the TDC's staircase, and because the loop holds the phase error within a fraction of a step, r then settles about 9 % above the true ratio (notes on the DTC dither).
+
+The half therefore follows the learned ratio, H = round(1 / r) limited to DITHER_MIN .. DITHER_MAX, registered every cycle from r. It is 12 codes at reset (r = 0.0809) and settles at 13, 15 and 11 codes at tt, ss and ff, about plus and minus 6.4, 8.0 and 5.4 ps, one TDC step either way. A half fixed at 13 codes spanned 0.89 of a step at ss and 1.24 at ff, and r settled 2 to 4 % below the true ratio there (notes on the DTC's logic size). The subtracted term uses d itself, so a change of H between cycles leaves the subtraction exact.
 
 ### Subtraction
 
@@ -307,17 +312,7 @@ The PI filter's input is the reading less r (d + e), with e = round(g / 2) - g /
 
 The code of edge k + 2 is registered on the falling edge of cycle k + 1.
 
-Only the three products with d are formed every cycle: r d with the r of that cycle, as before, and (kp r) d and (ki r) d. d is a 5-bit integer, so each is a small product. The terms in parentheses come from one shared multiplier, which takes two bits of its narrow operand a cycle and forms five products in turn, 7 cycles each, in a round of 35 cycles. Its operands are taken when a product starts and its result is registered when it ends.
-
-| product | narrow operand | held as | trails r by (cycles) |
-|---|---|---|---|
-| kp r | kp | 2^-5 of the cancel's unit (2^-13 fine codes) per code, 17 bits | 7 to 41 |
-| ki r | ki | the same | 7 to 41 |
-| r e | e in 2^-9 codes | 2^-25 TDC steps, 26 bits | 8 to 42 |
-| (kp r) e | e, with kp r | 2^-5 of the cancel's unit, 17 bits | 28 to 62 |
-| (ki r) e | e, with ki r | the same | 28 to 62 |
-
-A lag counts the updates of r between the r that a term uses and the r that the previous form of the block used for the same term (the r before the rising edge that registers r (d + e) for that edge), and it runs through the round. kp, ki and e are taken with the same lags, but they change only on a write of N2 or of a gain, inside the search reset. After reset the five products are zero until their first round ends, 8, 15, 22, 29 and 36 cycles after the first rising edge out of reset, and a write of r reaches kp r and ki r within 42 cycles. r moves by 2^-14 of the subtracted reading a cycle, so even a reading of 8 steps of one sign in every cycle moves r by at most 41 x 8 x 2^-14 = 0.020 in a lag, which moves kp r (d + e) by at most 0.30 fine codes at the largest normal gain (Kp = 287 at N2 = 10). At lock the subtracted reading is mostly within a step, and the logic bench finds the products within 2 of 2^-8 fine codes of kp r (d + e) and ki r (d + e) at the r of the cycle (Logic bench). The held forms round kp r and ki r to 2^-5 of the cancel's unit, so each product is within 0.73 of the cancel's unit of kp r (d + e) at the lagged r, where the previous form, which rounded r (d + e) to 2^-8 of a step before the gain, was within 0.5 + kp / 512. The filter subtracts kp (reading - r (d + e)) and ki (reading - r (d + e)), so it adds the two products to its sums from rising-edge state, and its half cycle still adds one term (notes on the PI filter's half-cycle path). In gear the products stay at the normal gains, because a clipped reading holds only its sign.
+Each product is formed every cycle from the r of that cycle: r (d + e) with a 16 x 15 multiplier, and kp r (d + e) and ki r (d + e) with two 12 x 14 multipliers on the registered r (d + e). A shared serial multiplier that formed kp r, ki r and the e terms in turn, with only the products with d formed every cycle, saved 730 cells of 13,029 at synthesis, drew more power (1.84 against 1.69 mW at typical), and let the products trail r by up to 62 cycles, which raised r's own noise above 1 % rms in the logic bench, so it was dropped (notes on the DTC's logic size). The filter subtracts kp (reading - r (d + e)) and ki (reading - r (d + e)), so it adds the two products to its sums from rising-edge state, and its half cycle still adds one term (notes on the PI filter's half-cycle path). In gear the products stay at the normal gains, because a clipped reading holds only its sign.
 
 ### Ratio update
 
@@ -327,7 +322,7 @@ r = r + 2^-RATIO_SHIFT y s,
 
 with y the subtracted reading in TDC steps and s = +1 in the upper half and -1 in the lower. The reading of edge k is paired with edge k's half and subtracted term on rising edge k + 1 and updates r on rising edge k + 2. r is frozen while the reading is clipped, while the filter does not run, and with the dither off, and it is clamped to 0 .. 1 - 2^-22.
 
-With the ratio r_t, E[y s] = (r_t - r) E[d s] = 6.5 (r_t - r) at DITHER_STEP = 13, so the error decays with a time constant of 2^14 / 6.5 = 2,521 cycles (10.1 us). From 30 % off it is within 2 % after ln(15) x 2,521 = 6,827 cycles (27 us). The part of y that r does not explain is at least the TDC's rounding, about 1/12 of a step squared, so r's own variance is at least 2^-14 x (1/12) / 13 = 3.9 x 10^-7, 0.77 % rms of r = 0.0809. r is smaller than the 0.112 that the bench used before the DTC was measured, so the same update gives more noise relative to r. Each halving of the time constant multiplies the noise by 1.41, and RATIO_SHIFT = 15 would give 0.55 % rms but reach 2 % only after 13,650 cycles. The logic bench's figures are under Logic bench.
+With the ratio r_t, E[y s] = (r_t - r) E[d s] = (H / 2) (r_t - r), so at H = 13 the error decays with a time constant of 2^14 / 6.5 = 2,521 cycles (10.1 us). From 30 % off it is within 2 % after ln(15) x 2,521 = 6,827 cycles (27 us). The part of y that r does not explain is at least the TDC's rounding, about 1/12 of a step squared, so r's own variance is at least 2^-14 x (1/12) / 13 = 3.9 x 10^-7, 0.77 % rms of r = 0.0809. r is smaller than the 0.112 that the bench used before the DTC was measured, so the same update gives more noise relative to r. Each halving of the time constant multiplies the noise by 1.41, and RATIO_SHIFT = 15 would give 0.55 % rms but reach 2 % only after 13,650 cycles. The logic bench's figures are under Logic bench.
 
 ## Lock detector
 
@@ -421,9 +416,8 @@ A library is built from every file in `rtl/`, with `hcg_cosim` first because vln
 | co-simulation smoke deck (ngspice, `tb/logic/cosim_smoke.sp`) | dco_en in and after reset, fine code before, at and after a step of the reading, the falling edge pattern, lock flag low, the DTC code in reset and on the first five dithered edges, the code line's edge under 30 ps, the spare bits low. The dither is on, so the expected fine codes and DTC codes are those of `hcg_cosim` run in Icarus on the same stimulus |
 | PI lockstep test (Verilator, `tb/logic/hcg_pi_lockstep_tb.sv`) | `hcg_pi` beside its previous form (`tests/cases/pi-timing/hcg_pi_reference.sv`) for 1,000,000 cycles (notes on the PI filter's half-cycle path). The reference has no cancel inputs, so they are held at zero and the test covers the filter without the subtraction, which the PI testbench covers |
 | sequencer lockstep test (Verilator, `tb/logic/hcg_seq_lockstep_tb.sv`) | `hcg_seq` beside the sequencer with a multiplier for each product and the same retry rule (`tests/cases/logic-size/hcg_seq_reference.sv`), each with its own SAR, PI filter and lock detector, for 4,000,000 cycles of random counts, gains, map offsets, TDC samples, lock windows, restarts and resets from a fixed seed. Every output, every register both hold with the same timing and every check's verdict and position error must agree in every cycle, the move whenever adjust is high, the search register and the offset in fine codes once their inputs have been steady for 8 cycles, and each division must end 2 cycles after the reference's with the same quotient. The band gain changes only outside FREQ, SYNC, PHASE and CHECK, and each window lasts at least 16 cycles |
-| DTC lockstep test (Verilator, `tb/logic/hcg_dtc_lockstep_tb.sv`) | `hcg_dtc` beside its previous form with a multiplier for each product (`tests/cases/dtc-size/hcg_dtc_reference.sv`) for 2,000,000 cycles in 1,000 segments from a fixed seed, each with its own gains (half of them up to 4095) and true ratio (0.04 to 0.12), with N2 writes, writes of r, the dither and the filter turned off and on, and resets. The reading follows the code of its edge through the true ratio, a wandering phase and a jitter, with 2 % of the readings clipped. The code must agree in every cycle and r within 32 of 2^-16. Outside 64 cycles after a change of gain, N2 or r, kp_cancel and ki_cancel must agree within 1.5 + g / 512 + 13.5 g D / 2^16 of the cancel's unit, with g the gain and D the spread of r over the last 64 cycles plus the two ratios' difference (2^-16), and the subtracted term within 1 + 6912 D / 2^17 of 2^-8 steps |
 
-Each bench ends with a line `N passed, N failed`, and a failed case stays in the bench. A check of the logic bench that fails on the design as it stands is kept in a list of known misses in the bench. It prints as MISS, stays out of the failed count of the closing line, and is still counted by the sign-off bench. `make rtl-test` runs the first five, `make pi-lockstep`, `make seq-lockstep` and `make dtc-lockstep` the lockstep tests, and `make test` all eight. `make rtl-lint` runs Verilator's lint with -Wall on every module and a Yosys synthesis of `hcg_ctrl` through read_slang.
+Each bench ends with a line `N passed, N failed`, and a failed case stays in the bench. A check of the logic bench that fails on the design as it stands is kept in a list of known misses in the bench. It prints as MISS, stays out of the failed count of the closing line, and is still counted by the sign-off bench. `make rtl-test` runs the first five, `make pi-lockstep` and `make seq-lockstep` the lockstep tests, and `make test` all seven. `make rtl-lint` runs Verilator's lint with -Wall on every module and a Yosys synthesis of `hcg_ctrl` through read_slang.
 
 ### Logic bench
 
@@ -493,20 +487,20 @@ Results of the logic bench (Icarus 13.0, no transistor and no corner):
 
 | dither case | result |
 |---|---|
-| r from 30 % high (0.1051) | 0.0806 after 16,000 cycles (mean of the last 1,024), first within 2 % after 6,631 cycles |
-| r from 30 % low (0.0566) | 0.0803 after 16,000 cycles, first within 2 % after 7,941 cycles |
-| r over the next 32,000 cycles | mean 0.08026 against 0.0809, 1.08 % rms (listed miss) |
-| correlation with d | 0.895 raw, 0.137 subtracted |
-| correlation with the dither's half | 0.723 raw, -0.0006 subtracted |
-| kp_cancel and ki_cancel against kp r (d + e) and ki r (d + e) | within 1.33 of 2^-8 fine codes |
-| dither span at ss, N2 = 16 | 14.0 ps of dither, phase error at ref_d at most 12.0 ps against dT = 20 ps, no miss in 40,000 cycles, lock held, r 0.0682 against 0.0686 |
-| dither span at ff, N2 = 10 | 12.9 ps of dither, phase error at ref_d at most 9.2 ps, no miss in 40,000 cycles, lock held, r 0.0925 against 0.0951 (2.7 % low, listed miss) |
+| r from 30 % high (0.1051) | 0.0794 after 16,000 cycles (mean of the last 1,024), first within 2 % after 6,949 cycles |
+| r from 30 % low (0.0566) | 0.0797 after 16,000 cycles, first within 2 % after 5,230 cycles |
+| r over the next 32,000 cycles | mean 0.08038 against 0.0809, 0.68 % rms |
+| correlation with d | 0.882 raw, 0.153 subtracted |
+| correlation with the dither's half | 0.704 raw, 0.0030 subtracted |
+| kp_cancel and ki_cancel against kp r (d + e) and ki r (d + e) | within 0.92 of 2^-8 fine codes |
+| dither span at ss, N2 = 16 | 16.3 ps of dither, phase error at ref_d at most 11.8 ps against dT = 20 ps, no miss in 40,000 cycles, lock held, r 0.0685 against 0.0686 |
+| dither span at ff, N2 = 10 | 10.9 ps of dither, phase error at ref_d at most 9.1 ps, no miss in 40,000 cycles, lock held, r 0.0947 against 0.0951 |
 
-The figures are from `signoff sim signoff/henclockgen.toml logic --corner tt` at commit e13d9cc, with the dither on in every case and the DTC at the measured LSBs. Against the bench without the DTC (commit f579248) the lock times moved by up to 2.4 us (the divide-by-3 case at tt, 13.21 to 15.65 us) and the margins by none. Against the previous form of `hcg_dtc` with the same parameters, in the same bench, the lock times of the 72 locks moved by at most 0.10 us (13.28 to 13.18 us in the drift case at N2 = 15), the slowest start stayed at 16.27 us, the margins moved by at most 0.1 %, the R1 relocks by at most 5 cycles, and the fine codes at lock by one code (notes on the DTC's logic size). The TDC jitter of the bench comes from one random stream that runs through all the cases, so a case that ends sooner (here the calibration that cannot succeed) shifts the jitter of every later case.
+The dither cases are from `build/tb/logic_bench` at commit c1ab513 (KP_AT_16 170, the half from the learned r), which gave checks = 621, failures = 0, listed_misses = 0, reset_unknowns = 0 and cold_start_us_max = 16.25 in 61 s. The case table above is from `signoff sim signoff/henclockgen.toml logic --corner tt` at commit e13d9cc (KP_AT_16 179, a fixed half of 13 codes), with the dither on in every case and the DTC at the measured LSBs. Against the bench without the DTC (commit f579248) the lock times moved by up to 2.4 us (the divide-by-3 case at tt, 13.21 to 15.65 us) and the margins by none. The TDC jitter of the bench comes from one random stream that runs through all the cases, so a case that ends sooner (here the calibration that cannot succeed) shifts the jitter of every later case.
 
 The subtracted reading keeps a correlation of 0.14 with d. That part is the TDC's own rounding, which follows d because the loop holds the phase error within a fraction of a step, and it is not a part that r can remove: along the dither's half, which r learns from, the correlation is nil.
 
-In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. 619 of the 621 checks passed and 2 are listed misses: r within 2 % at the fast scale (0.0925 against 0.0951), and r's own noise at most 1 % rms (1.08 %). The first comes from the measured DTC, whose half of 13 codes spans 1.24 TDC steps at ff, so r settles low there (at ss it settles 0.6 to 3.4 % low over five seeds, and this seed passes). The second comes from the products that trail r (notes on the DTC's logic size). The reset test saw 0 unknown output bits over 2,477 samples. In the loss-of-lock case the reading was clipped in TRACK and the gear did not act. The bench and the reset test took 60 s of CPU on one core (103 s of wall time beside the flow's four threads).
+In the drift cases with the ILFD drifting too, the band rose from 22 to 25 (N2 = 15) and from 24 to 26 (N2 = 16), and the ILFD code stepped from 10 to 11, with no loss of lock. All 621 checks passed at commit c1ab513, with no listed miss. At commit e13d9cc, with a fixed half of 13 codes and products that trailed r, two checks were listed misses: r within 2 % at the fast scale (0.0925 against 0.0951) and r's own noise at most 1 % rms (1.08 %). The reset test saw 0 unknown output bits over 2,477 samples. In the loss-of-lock case the reading was clipped in TRACK and the gear did not act. The bench and the reset test took 60 s of CPU on one core (103 s of wall time beside the flow's four threads).
 
 ### Sign-off bench
 

@@ -62,3 +62,7 @@ The two faulted tests were edited copies under `/tmp/hcg/rtl2/lsfault`, run once
 | r's own noise 0.67 to 1.22 % rms (0.97 % on average) against 0.70 to 0.81 % (0.77 %) | the products trailing r, by a path not understood | a parallel multiplier with a lag of 0 to 4 cycles gave 0.72 to 1.17 % at 13,016 cells and was not kept; listed miss |
 | power at typical 1.84 mW against 1.69 mW | the shared multiplier's 161 flops and its 30-bit sum switch in every cycle, and the products with d still glitch | none; a multiplier that runs only when r has moved by more than a set amount, or fewer result registers, were not tried |
 | r within 2 % fails at ff (and at ss on most seeds) | the half of 13 codes spans 1.24 TDC steps at ff and 0.89 at ss, so averaging over the place leaves a slope that is not r | listed miss; a half that follows r (round(1 / r) codes) would remove it |
+
+## Outcome
+
+The shared multiplier was dropped at commit 19fbeb7. Every product of r is formed in every cycle again from the r of that cycle, as at commit 1a22f57, which kept r's own noise at 0.68 % rms in the logic bench (commit c1ab513) and drew 1.69 mW at typical against the shared form's 1.84 mW. The half of the dither now follows the learned ratio (round(1 / r) codes, 8 to 24), and r settles within 0.5 % of the true ratio at the slow and fast scales (0.0685 against 0.0686 and 0.0947 against 0.0951), so neither listed miss remains. The cell count is the price: 13,029 cells at the flow's synthesis at commit 1a22f57, the same products, against 8,926 before the DTC (pending list, flow-cost).

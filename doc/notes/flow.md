@@ -88,3 +88,5 @@ The logic with `hcg_dtc` (commit 1a22f57) has 13,029 cells at the flow's synthes
 With the products of r on one shared serial multiplier (commit a7be239, notes on the DTC's logic size) the synthesis has 12,303 cells (1,467 um2, 936 flops) against 13,029 (1,485 um2, 789 flops). The run met every row, setup with 68.0 ps at the slow corner on the band[4] port's 500 ps budget and hold with 18.2 ps, but it took 49.7 core-minutes, no less than before: detailed routing alone took 760 s of wall time and 1,952 s of user CPU, placement 129 s and 210 s, and global routing 222 s and 322 s. The flow stays above the plan's 40 core-minutes.
 
 Two earlier runs in the same folder were stopped by hand: one of the same logic at commit 62fc99c, in detailed routing, when the parallel form was tried, and one of the parallel shared multiplier (commit 133dded) after its synthesis gave 13,016 cells (1,520 um2, 876 flops).
+
+The shared multiplier was dropped again (notes on the DTC's logic size), so the logic as committed has the products of commit 1a22f57 (13,029 cells at synthesis, +82.6 ps setup, +17.5 ps hold, no violation, 49.5 core-minutes) with the dither's half taken from the learned ratio and KP_AT_16 at 170.
