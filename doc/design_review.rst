@@ -191,4 +191,4 @@ Once every row had been met inside sign-off, the plan's fourth revision added a 
      - The CPU budgets of the revision added up to 480 core-minutes, which at the measured packing of the sign-off run (7.8 cores busy in the bench phase, 5.8 in the faults) is 66 minutes, past the 60-minute line.
      - medium
      - The budgets are cut to 112 core-minutes a corner and about 420 in all: loop 60, dcc 20, model 14, dtc 6, dco 6, ilfd 6, logic 3, flow 40 and the faults 45.
-     - CPU_RUN_TEXT
+     - Each bench prints its CPU seconds (``cpu_s``), and the README's table of CI time gives them for every bench and fault from the clean-clone run of ``.ci/run`` that it names. The model bench measured 549 to 600 s of CPU a corner with the DTC (``signoff sim`` at commit df7f512), the dtc bench 168 to 242 s (commit 90b9e52), and the loop bench without the samplers' history search stays inside its 60 core-minutes; the flow took 49.5 core-minutes, over its 40 (pending list, flow-cost).
