@@ -4,11 +4,13 @@
 + icode0 icode1 icode2 icode3
 + n0 n1 n2 n3 sync dco_en
 + dcc0 dcc1 dcc2 dcc3 dcc4 cmp_clk det_rst det_chop
++ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + in1 in2 cmp_q div divq_i divq_q dco_out spine VDD VSS
 
 * reference path
 Xrefbuf ref_in ref VDD VSS refbuf
+Xdtc ref dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 ref_d VDD VSS dtc
 
 * oscillator and dividers
 Xdco dco_en band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
@@ -17,8 +19,8 @@ Xilfd dco_out icode0 icode1 icode2 icode3 ilfd_out VDD VSS ilfd
 Xdiv ilfd_out n0 n1 n2 n3 sync div divq_i divq_q VDD VSS tspc_div
 
 * phase detection
-Xtdc div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 VDD VSS tdc
-Xwindow ref tap8 in1 in2 VDD VSS ld_window
+Xtdc div ref_d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 VDD VSS tdc
+Xwindow ref_d tap8 in1 in2 VDD VSS ld_window
 
 * output path
 Xdcc dco_out dcc0 dcc1 dcc2 dcc3 dcc4 dcc_out VDD VSS dcc
@@ -28,6 +30,7 @@ Xcmp cmp_clk det_p det_n cmp_q VDD VSS strongarm
 
 * wires between blocks
 Cw_ref ref VSS {1f*wire}
+Cw_ref_d ref_d VSS {1f*wire}
 Cw_dco_out dco_out VSS {1f*wire}
 Cw_ilfd_out ilfd_out VSS {1f*wire}
 Cw_div div VSS {1f*wire}

@@ -278,6 +278,22 @@ double interpolate(const std::vector<double>& time, const std::vector<double>& v
     return value[i - 1] + x * (value[i] - value[i - 1]);
 }
 
+int code_at(const meas::Waveform& wave, int first, int bits, double at, double vdd)
+{
+    if (first < 0 || first + bits > static_cast<int>(wave.signals.size()))
+        throw Failure("the record holds no code lines " + std::to_string(first) + " to " +
+                      std::to_string(first + bits - 1));
+    int code = 0;
+    for (int bit = 0; bit < bits; ++bit) {
+        const double level = interpolate(wave.time, wave.signals[first + bit], at) / vdd;
+        if (level > 0.25 && level < 0.75)
+            throw Failure("code line " + std::to_string(bit) + " is at " + number(level) + " of the supply at " +
+                          number(at * 1e9) + " ns");
+        code |= (level >= 0.75 ? 1 : 0) << bit;
+    }
+    return code;
+}
+
 std::string preamble(const Corner& corner, const std::string& title, bool top, bool tight_charge)
 {
     std::string text = title + "\n";
@@ -323,6 +339,19 @@ std::string alter_code(const std::string& prefix, int bits, int value, double vd
 void print(const std::string& name, double value)
 {
     std::cout << name << " = " << number(value) << "\n";
+}
+
+int parameter_default(const std::string& source, const std::string& name)
+{
+    std::smatch match;
+    if (!std::regex_search(source, match, std::regex("parameter\\s+int\\s+" + name + "\\s*=\\s*(-?[0-9]+)\\s*[,;)]")))
+        throw Failure("the wrapper declares no integer parameter " + name);
+    return std::stoi(match[1]);
+}
+
+int wrapper_default(const Corner& corner, const std::string& name)
+{
+    return parameter_default(read_file(corner.root + "/rtl/hcg_cosim.sv"), name);
 }
 
 }

@@ -81,6 +81,10 @@ std::vector<double> rising(const meas::Waveform& wave, int signal, double thresh
 // linear between the samples around at; a time outside the record is a Failure
 double interpolate(const std::vector<double>& time, const std::vector<double>& value, double at);
 
+// the code on `bits` lines of the wave from signal `first` on, least significant first, at
+// time at; a line between a quarter and three quarters of the supply there is a Failure
+int code_at(const meas::Waveform& wave, int first, int bits, double at, double vdd);
+
 // title, corner header, the listed cells, supplies, a bench inverter and options
 std::string preamble(const Corner& corner, const std::string& title, bool top, bool tight_charge = true);
 
@@ -90,5 +94,10 @@ std::string code_sources(const std::string& prefix, int bits, int value, double 
 std::string alter_code(const std::string& prefix, int bits, int value, double vdd);
 
 void print(const std::string& name, double value);
+
+// a parameter's default as rtl/hcg_cosim.sv declares it, so that benches run the logic's own
+// constants; a parameter that is missing or not a plain integer is a Failure
+int wrapper_default(const Corner& corner, const std::string& name);
+int parameter_default(const std::string& source, const std::string& name);
 
 }

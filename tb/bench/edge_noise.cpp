@@ -30,7 +30,8 @@ constexpr double edge_start = 0.1;
 constexpr double reference_time = 0.4e-9;
 constexpr double reference_edge = 30e-12;
 constexpr double div_edge = 15e-12;
-constexpr double tdc_tail = 60e-12;
+// the deck ends this long after div's edge, past the samplers' decision at the set point
+constexpr double tdc_tail = 100e-12;
 
 // the ilfd deck: lock from the bias start, then the flop's data falls and div rises on
 // the ck edge after it
@@ -341,7 +342,7 @@ EdgeDeck tdc_deck(const Corner& corner, double setpoint)
     EdgeDeck deck;
     deck.stem = "edge_tdc";
     deck.title = "refbuf, tdc line and sampler edges at the set point";
-    deck.circuit = tdc_options() + phase_detector();
+    deck.circuit = tdc_options() + phase_detector(corner);
 
     const double div_time = reference_time - setpoint;
     deck.stimulus = "Vref_s ref_s 0 pwl(0 0 " + number(reference_time - reference_edge / 2) + " 0 " +
@@ -353,10 +354,11 @@ EdgeDeck tdc_deck(const Corner& corner, double setpoint)
     // every latch of the samplers is held as well, because with them free each op went
     // through gmin and source stepping and took seconds. the window is left out of the noise
     // decks for the same reason; with ref and tap8 held its load plays no part there
+    // the DTC's noise is a source of its own, so with ref_d held it is left out too
     deck.noise_circuit = "Xrefbuf ref_in ref vdd 0 refbuf\n";
-    deck.noise_circuit += "Xtdc div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
-    deck.holds = {"ref_in", "xrefbuf.r1", "xrefbuf.r2", "xrefbuf.r3", "ref", "div", "xtdc.s1", "xtdc.t8b", "xtdc.d8b",
-                  "tap8"};
+    deck.noise_circuit += "Xtdc div ref_d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
+    deck.holds = {"ref_in", "xrefbuf.r1", "xrefbuf.r2", "xrefbuf.r3", "ref", "ref_d", "div", "xtdc.s1", "xtdc.t8b",
+                  "xtdc.d8b", "tap8"};
     for (const char* line : {"a", "b"})
         for (int k = 0; k <= 17; ++k)
             deck.holds.push_back(std::string("xtdc.") + line + std::to_string(k));
@@ -380,8 +382,10 @@ EdgeDeck tdc_deck(const Corner& corner, double setpoint)
     }
     deck.chains.push_back(a);
     deck.chains.push_back(b);
-    deck.after = div_time - 20e-12;
-    deck.stop = reference_time + tdc_tail;
+    // ref crosses ahead of div by about the DTC's delay, and each chain's last edge is its first
+    // after this time
+    deck.after = std::min(reference_time, div_time) - 20e-12;
+    deck.stop = div_time + tdc_tail;
     return deck;
 }
 
@@ -393,7 +397,7 @@ EdgeDeck tdc_deck(const Corner& corner, double setpoint)
 NodeNoise measure_sampler(const Corner& corner, const EdgeDeck& deck, const meas::Waveform& wave)
 {
     const double vdd = corner.vdd;
-    const int ref = hold_index(deck, "ref"), om = hold_index(deck, "xtdc.xs7.om"), op = hold_index(deck, "xtdc.xs7.op");
+    const int ref = hold_index(deck, "ref_d"), om = hold_index(deck, "xtdc.xs7.om"), op = hold_index(deck, "xtdc.xs7.op");
     const int a8 = hold_index(deck, "xtdc.a8"), b8 = hold_index(deck, "xtdc.b8");
     const double start = last_before(crossings(wave, ref, vdd / 2, true), deck.stop, "edge_tdc: ref");
 

@@ -16,8 +16,9 @@ constexpr double sample_delay = 0.4e-9;
 constexpr double reference_edge = 30e-12;
 constexpr double div_edge = 15e-12;
 
-// the first edge is a dummy that sets every latch before the samples count
-std::string tdc_deck(const Corner& corner, const std::vector<double>& offsets, const std::string& data)
+// the first edge is a dummy that sets every latch before the samples count. lag is the
+// DTC's delay from ref to ref_d as far as it is known, by which the samplers decide later
+std::string tdc_deck(const Corner& corner, const std::vector<double>& offsets, const std::string& data, double lag)
 {
     const double vdd = corner.vdd;
     const std::size_t count = offsets.size() + 1;
@@ -43,27 +44,29 @@ std::string tdc_deck(const Corner& corner, const std::vector<double>& offsets, c
     }
     deck += ")\nXdrv1 div_s div_b vbench 0 bench_inv\nXdrv2 div_b div vbench 0 bench_inv\n";
 
-    deck += phase_detector();
+    deck += phase_detector(corner);
 
-    const double stop = edge_time(count - 1) + sample_period * 0.6;
+    const double stop = edge_time(count - 1) + sample_period * 0.6 + lag;
     deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
     deck += "wrdata " + data + " v(ref_in) v(div) v(in1) v(in2)";
     for (int k = 0; k < 16; ++k)
         deck += " v(q" + std::to_string(k) + ")";
-    deck += "\necho loop_deck_done\n.endc\n.end\n";
+    deck += " v(ref) v(ref_d)\necho loop_deck_done\n.endc\n.end\n";
     return deck;
 }
 
 // a sample near a threshold leaves a sampler metastable, and its late regeneration stops
 // Newton at 10 and 20 ps steps, so the staircases run at 5 ps
-std::vector<TdcSample> run_samples(const Corner& corner, const std::string& stem, const std::vector<double>& offsets)
+std::vector<TdcSample> run_samples(const Corner& corner, const std::string& stem, const std::vector<double>& offsets,
+                                   double lag)
 {
-    simulate(corner, stem, tdc_deck(corner, offsets, stem + ".txt"), 5e-12);
-    const double stop = first_edge + offsets.size() * sample_period + sample_period * 0.6;
+    simulate(corner, stem, tdc_deck(corner, offsets, stem + ".txt", lag), 5e-12);
+    const double stop = first_edge + offsets.size() * sample_period + sample_period * 0.6 + lag;
     meas::Waveform wave = waveform(corner, stem + ".txt", stop);
     const double half = corner.vdd / 2;
     auto ref_edges = rising(wave, 0, half);
     auto div_edges = rising(wave, 1, half);
+    auto sampling_edges = rising(wave, 21, half);
 
     std::vector<TdcSample> samples;
     for (std::size_t k = 1; k <= offsets.size(); ++k) {
@@ -71,11 +74,14 @@ std::vector<TdcSample> run_samples(const Corner& corner, const std::string& stem
         auto ref_at = std::lower_bound(ref_edges.begin(), ref_edges.end(), nominal - 0.2e-9);
         if (ref_at == ref_edges.end() || *ref_at > nominal + 0.2e-9)
             throw Failure(stem + ": no ref_in edge near sample " + std::to_string(k));
-        auto div_at = std::lower_bound(div_edges.begin(), div_edges.end(), *ref_at - 0.4e-9);
-        if (div_at == div_edges.end() || *div_at > *ref_at + 0.4e-9)
+        auto sampling_at = std::upper_bound(sampling_edges.begin(), sampling_edges.end(), *ref_at);
+        if (sampling_at == sampling_edges.end() || *sampling_at > *ref_at + sample_period / 2)
+            throw Failure(stem + ": no ref_d edge within half a period after sample " + std::to_string(k));
+        auto div_at = std::lower_bound(div_edges.begin(), div_edges.end(), *sampling_at - 0.4e-9);
+        if (div_at == div_edges.end() || *div_at > *sampling_at + 0.4e-9)
             throw Failure(stem + ": no div edge near sample " + std::to_string(k));
 
-        const double at = *ref_at + sample_delay;
+        const double at = *sampling_at + sample_delay;
         const auto row = std::lower_bound(wave.time.begin(), wave.time.end(), at) - wave.time.begin();
         if (static_cast<std::size_t>(row) >= wave.time.size())
             throw Failure(stem + ": the run ends before sample " + std::to_string(k) + " is read");
@@ -129,18 +135,50 @@ double fit_step(const std::vector<TdcSample>& samples, double& setpoint)
     return 1.0 / slope;
 }
 
+// a delay line's lag is at most a reference half period, which the pass checks
+double dtc_lag(const Corner& corner, const std::string& stem)
+{
+    const double longest = sample_period / 2;
+    simulate(corner, stem, tdc_deck(corner, {}, stem + ".txt", longest), 5e-12);
+    const double stop = first_edge + sample_period * 0.6 + longest;
+    meas::Waveform wave = waveform(corner, stem + ".txt", stop);
+    const double lag = first_delay(rising(wave, 20, corner.vdd / 2), rising(wave, 21, corner.vdd / 2),
+                                   first_edge - sample_period / 4, longest);
+    std::cout << ("# " + stem + ": the DTC delays ref by " + number(lag * 1e12) + " ps at code " +
+                  std::to_string(dtc_integer_code(corner)) + "\n");
+    return lag;
 }
 
-std::string phase_detector()
+}
+
+std::string phase_detector(const Corner& corner, bool code_from_logic)
 {
     std::string text = "Xrefbuf ref_in ref vdd 0 refbuf\n";
-    text += "Xtdc div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
-    text += "Xwindow ref tap8 in1 in2 vdd 0 ld_window\n";
-    text += "Cw_ref ref 0 {2f*wire}\nCw_div div 0 {1f*wire}\nCw_tap8 tap8 0 {1f*wire}\n";
+    text += "Xdtc ref dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 ref_d vdd 0 dtc\n";
+    text += "Xtdc div ref_d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
+    text += "Xwindow ref_d tap8 in1 in2 vdd 0 ld_window\n";
+    text += "Cw_ref ref 0 {2f*wire}\nCw_ref_d ref_d 0 {1f*wire}\nCw_div div 0 {1f*wire}\nCw_tap8 tap8 0 {1f*wire}\n";
+    if (!code_from_logic) {
+        text += code_sources("dtc", 10, dtc_integer_code(corner), corner.vdd);
+        for (int k = 0; k < 10; ++k)
+            text += "Cw_dtc" + std::to_string(k) + " dtc" + std::to_string(k) + " 0 {1f*wire}\n";
+    }
     for (int k = 0; k < 16; ++k)
         text += "Cw_q" + std::to_string(k) + " q" + std::to_string(k) + " 0 {1f*wire}\n";
     text += "Cw_in1 in1 0 {1f*wire}\nCw_in2 in2 0 {1f*wire}\n";
     return text;
+}
+
+double first_delay(const std::vector<double>& from, const std::vector<double>& to, double after, double longest)
+{
+    auto start = std::lower_bound(from.begin(), from.end(), after);
+    if (start == from.end())
+        throw Failure("no launching edge after " + number(after * 1e12) + " ps");
+    auto end = std::upper_bound(to.begin(), to.end(), *start);
+    if (end == to.end() || *end - *start > longest)
+        throw Failure("no delayed edge within " + number(longest * 1e12) + " ps of the launching edge at " +
+                      number(*start * 1e12) + " ps");
+    return *end - *start;
 }
 
 std::string tdc_options()
@@ -177,11 +215,15 @@ TdcFigures analyse_tdc(const std::vector<TdcSample>& samples)
 
 TdcFigures measure_tdc(const Corner& corner, const std::string& stem)
 {
+    // the DTC's delay from ref to ref_d at the held code, from the dummy edge alone, moves
+    // the staircase and the reading of the samplers
+    const double lag = dtc_lag(corner, stem + "_lag");
+
     // coarse staircase over the whole line and both windows
     std::vector<double> coarse;
     for (int k = 0; k < 16; ++k)
-        coarse.push_back(-50e-12 + 12e-12 * k);
-    auto samples = run_samples(corner, stem + "_coarse", coarse);
+        coarse.push_back(-50e-12 + 12e-12 * k - lag);
+    auto samples = run_samples(corner, stem + "_coarse", coarse, lag);
     const TdcFigures first = analyse_tdc(samples);
 
     double bias = 0;
@@ -198,7 +240,7 @@ TdcFigures measure_tdc(const Corner& corner, const std::string& stem)
     for (double edge : {low1, high1, low2, high2})
         for (double part : {-0.25, 0.0, 0.25})
             fine.push_back(edge + part * 12e-12 - bias);
-    auto more = run_samples(corner, stem + "_fine", fine);
+    auto more = run_samples(corner, stem + "_fine", fine, lag);
     samples.insert(samples.end(), more.begin(), more.end());
     return analyse_tdc(samples);
 }

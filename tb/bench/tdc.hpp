@@ -38,15 +38,28 @@ struct TdcSample {
 // offset, or a window output with no high run inside the samples
 TdcFigures analyse_tdc(const std::vector<TdcSample>& samples);
 
-// refbuf, tdc and ld_window at the corner as the loop wires them, ref_in from 100 Ohm with
-// 30 ps edges and div through two bench inverters. two transients in stem's files: a coarse
-// staircase of offsets, then samples around the set point and the four window edges
+// refbuf, dtc, tdc and ld_window at the corner as the loop wires them, the DTC at the
+// logic's integer-mode code, ref_in from 100 Ohm with 30 ps edges and div through two bench
+// inverters. three transients in stem's files: the DTC's delay on one edge, a coarse
+// staircase of offsets, then samples around the set point and the four window edges. the
+// offsets include the DTC's delay at that code
 TdcFigures measure_tdc(const Corner& corner, const std::string& stem = "tdc");
 
 // the deck lines that the loop's decks share: .options for the TDC's small nodes
 std::string tdc_options();
 
-// refbuf, tdc and ld_window with their wire loads, driven by ref_in and div
-std::string phase_detector();
+// refbuf, dtc, tdc and ld_window with their wire loads, driven by ref_in and div. the DTC's
+// code lines dtc0 to dtc9 are held through 1 kOhm at dtc_integer_code, or left to the deck
+// when the logic drives them
+std::string phase_detector(const Corner& corner, bool code_from_logic = false);
+
+// the DTC code of the logic in integer mode with the dither off at N2 = 16, from the
+// wrapper's parameter defaults
+int dtc_integer_code(const Corner& corner);
+int dtc_integer_code(const std::string& wrapper_source);
+
+// the first edge of `to` after the first edge of `from` at or after `after`; a Failure when
+// either is missing or the delay exceeds longest
+double first_delay(const std::vector<double>& from, const std::vector<double>& to, double after, double longest);
 
 }

@@ -1,4 +1,5 @@
 #include "bench.hpp"
+#include "dtc.hpp"
 #include "model.hpp"
 #include "tdc.hpp"
 
@@ -347,16 +348,6 @@ void check_ilfd_divides(const Corner& corner, const Presets& presets)
 
 // logic through d_cosim, built for this corner's presets
 
-// a parameter's default as the wrapper declares it, so the bench runs the logic's own constants
-int wrapper_default(const Corner& corner, const std::string& name)
-{
-    const std::string wrapper = read_file(corner.root + "/rtl/hcg_cosim.sv");
-    std::smatch match;
-    if (!std::regex_search(wrapper, match, std::regex("parameter\\s+int\\s+" + name + "\\s*=\\s*(-?[0-9]+)")))
-        throw Failure("rtl/hcg_cosim.sv declares no integer parameter " + name);
-    return std::stoi(match[1]);
-}
-
 // every rtl source goes in, and each setting is passed only if the wrapper has that parameter,
 // so that the bench builds the wrapper with held presets and the one around hcg_ctrl alike
 std::string build_logic(const Corner& corner, const Presets& presets)
@@ -393,9 +384,23 @@ std::string build_logic(const Corner& corner, const Presets& presets)
     return library;
 }
 
-// analog to logic, the logic, and its fine and lock outputs back to analog
-std::string logic_instance(const std::string& library, double vdd, bool transistors)
+// the DTC's code lines as the decks write them, least significant first
+std::string dtc_lines()
 {
+    std::string text;
+    for (int k = 0; k < dtc_bits; ++k)
+        text += " v(dtc" + std::to_string(k) + ")";
+    return text;
+}
+
+// which logic outputs reach analog nets: none (the behavioural probe), the DTC's code lines
+// alone (the settling run), or every code line of the whole transistor deck
+enum class LogicDrive { none, dtc, all };
+
+// analog to logic, the logic, and its fine and lock outputs back to analog
+std::string logic_instance(const std::string& library, double vdd, LogicDrive drive)
+{
+    const bool transistors = drive == LogicDrive::all;
     std::string text;
     text += "Vrst_s rst_s 0 pwl(0 0 " + number(reset_release) + " 0 " + number(reset_release + 20e-12) + " " +
             number(vdd) + ")\n";
@@ -420,6 +425,7 @@ std::string logic_instance(const std::string& library, double vdd, bool transist
     text += " d_n3 d_n2 d_n1 d_n0 d_icode3 d_icode2 d_icode1 d_icode0 d_band4 d_band3 d_band2 d_band1 d_band0";
     for (int k = 7; k >= 0; --k)
         text += " d_fine" + std::to_string(k);
+    text += DTC_VECTOR_PLACEHOLDER;
     text += "] logic\n";
     text += ".model logic d_cosim(simulation=\"" + library + "\" delay=10p)\n";
 
@@ -438,21 +444,25 @@ std::string logic_instance(const std::string& library, double vdd, bool transist
         text += (k ? "+" : "") + std::to_string(1 << k) + "*v(fine_a" + std::to_string(k) + ")";
     text += "\n";
 
-    if (transistors) {
-        // logic outputs reach the blocks through the bridge and a 1 kOhm source
-        const char* nets[] = {"fine0", "fine1", "fine2", "fine3", "fine4", "fine5", "fine6", "fine7",
-                              "band0", "band1", "band2", "band3", "band4", "icode0", "icode1", "icode2",
-                              "icode3", "n0", "n1", "n2", "n3", "sync", "en", "dcc0", "dcc1", "dcc2",
-                              "dcc3", "dcc4", "cmp_clk", "det_rst", "det_chop"};
+    // logic outputs reach the blocks through the bridge and a 1 kOhm source
+    std::vector<std::string> nets;
+    if (transistors)
+        nets = {"fine0", "fine1", "fine2", "fine3", "fine4", "fine5", "fine6", "fine7", "band0", "band1", "band2",
+                "band3", "band4", "icode0", "icode1", "icode2", "icode3", "n0", "n1", "n2", "n3", "sync", "en",
+                "dcc0", "dcc1", "dcc2", "dcc3", "dcc4", "cmp_clk", "det_rst", "det_chop"};
+    if (drive != LogicDrive::none)
+        for (int k = 0; k < dtc_bits; ++k)
+            nets.push_back("dtc" + std::to_string(k));
+    if (!nets.empty()) {
         text += "adrive [";
-        for (const char* net : nets)
-            text += std::string(" d_") + net;
+        for (const auto& net : nets)
+            text += " d_" + net;
         text += "]\n+ [";
-        for (const char* net : nets)
-            text += std::string(" ") + net + "_s";
+        for (const auto& net : nets)
+            text += " " + net + "_s";
         text += "] codes\n.model codes dac_bridge(out_low=0 out_high=" + number(vdd) + " t_rise=20p t_fall=20p)\n";
-        for (const char* net : nets)
-            text += std::string("R") + net + " " + net + "_s " + net + " 1k\nCw_" + net + " " + net + " 0 {1f*wire}\n";
+        for (const auto& net : nets)
+            text += "R" + net + " " + net + "_s " + net + " 1k\nCw_" + net + " " + net + " 0 {1f*wire}\n";
     }
     return text;
 }
@@ -486,9 +496,9 @@ std::string settle_deck(const Corner& corner, const Presets& presets, const std:
             deck += "Rq_tie" + std::to_string(k) + " q" + std::to_string(k) + " 0 1\n";
         deck += "Rin1_tie in1 0 1\nRin2_tie in2 0 1\n";
     } else {
-        deck += phase_detector();
+        deck += phase_detector(corner, true);
     }
-    deck += logic_instance(library, corner.vdd, false);
+    deck += logic_instance(library, corner.vdd, behavioural_only ? LogicDrive::none : LogicDrive::dtc);
 
     // DCO from its measured fine table at the preset band, with the ILFD and the divider
     // folded in as an exact divide by 32, so the oscillator's events come at the div rate
@@ -508,7 +518,7 @@ std::string settle_deck(const Corner& corner, const Presets& presets, const std:
 
     deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
     deck += "wrdata " + data + " v(ref_in) v(" + std::string(behavioural_only ? "div_s" : "div") +
-            ") v(lock_a) v(fine_code)\necho loop_deck_done\n.endc\n.end\n";
+            ") v(lock_a) v(fine_code)" + (behavioural_only ? "" : dtc_lines()) + "\necho loop_deck_done\n.endc\n.end\n";
     return deck;
 }
 
@@ -533,12 +543,43 @@ double settle_phase(const Corner& corner, Presets& presets, const std::string& l
     return 360.0 * advance / period;
 }
 
+// the DTC codes at the reference edges of a run, read on its code lines
+struct CodeRange {
+    int least = 0;
+    int largest = 0;
+    int distinct = 0;
+    int edges = 0;
+};
+
+CodeRange dtc_codes_seen(const meas::Waveform& wave, int first_line, const std::vector<double>& edges, double vdd)
+{
+    std::vector<int> codes;
+    for (double at : edges)
+        codes.push_back(code_at(wave, first_line, dtc_bits, at, vdd));
+    if (codes.empty())
+        throw Failure("no reference edge to read the DTC code at");
+    CodeRange range;
+    range.least = *std::min_element(codes.begin(), codes.end());
+    range.largest = *std::max_element(codes.begin(), codes.end());
+    std::sort(codes.begin(), codes.end());
+    range.distinct = static_cast<int>(std::unique(codes.begin(), codes.end()) - codes.begin());
+    range.edges = static_cast<int>(edges.size());
+    return range;
+}
+
+std::string describe(const CodeRange& range, const std::string& run)
+{
+    return "# " + run + ": DTC codes " + std::to_string(range.least) + " to " + std::to_string(range.largest) + ", " +
+           std::to_string(range.distinct) + " distinct over " + std::to_string(range.edges) + " reference edges\n";
+}
+
 struct SettleResult {
     int locked = 0;
     double lock_cycle = -1;
     double held_cycles = 0;
     double start_error = 0;
     double final_error = 0;
+    CodeRange codes;
 };
 
 // the presets are the run's own copy, which takes the TDC figures once they are measured
@@ -574,7 +615,9 @@ SettleResult settling_run(const Corner& corner, Presets presets, const std::stri
     const double setpoint = presets.tdc.setpoint;
     result.start_error = errors.front() - setpoint;
     result.final_error = errors.back() - setpoint;
-    std::string lines;
+    result.codes = dtc_codes_seen(wave, 4, meas::in_window(rising(wave, 0, corner.vdd / 2), {start - 1e-10, edges.back() - 1e-10}),
+                                  corner.vdd);
+    std::string lines = describe(result.codes, "settling run");
     for (std::size_t k = 0; k < errors.size(); k += 8)
         lines += "# settle cycle " + std::to_string(k) + ": phase error " + number((errors[k] - setpoint) * 1e12) + " ps\n";
     std::cout << lines;
@@ -594,6 +637,7 @@ struct TransistorResult {
     double power_mw = 0;
     double dco_at_preset = 0;
     std::vector<double> errors;
+    CodeRange codes;
 };
 
 // ngspice's own rusage figures are wall times, so the deck reads its process's user and system
@@ -633,15 +677,17 @@ std::string transistor_deck(const Corner& corner, const std::string& library, do
     deck += reference_source(edges, corner.vdd);
     deck += "Xpll ref_in ref fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 band0 band1 band2 band3 band4\n";
     deck += "+ icode0 icode1 icode2 icode3 n0 n1 n2 n3 sync en dcc0 dcc1 dcc2 dcc3 dcc4 cmp_clk det_rst det_chop\n";
+    deck += "+ dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9\n";
     deck += "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 in1 in2 cmp_q div divq_i divq_q dco_out spine\n";
     deck += "+ vdd 0 henclockgen\n";
 
     // spine load: 50 fF of wire and the input of a BUFx16f, drawn as its input inverter
     deck += "Cspine spine 0 {50f*wire}\n";
     deck += "Nspine_p spine_y spine vbench vbench pmos_rvt l=20n nfin=6\nNspine_n spine_y spine 0 0 nmos_rvt l=20n nfin=6\n";
-    deck += logic_instance(library, corner.vdd, true);
+    deck += logic_instance(library, corner.vdd, LogicDrive::all);
     deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
-    deck += "wrdata " + data + " v(ref_in) v(div) v(dco_out) v(spine) i(Vsupply) v(fine_code) v(lock_a)\n";
+    deck += "wrdata " + data + " v(ref_in) v(div) v(dco_out) v(spine) i(Vsupply) v(fine_code) v(lock_a)" +
+            dtc_lines() + "\n";
     deck += "rusage tranpoints\nshell sh ngspice_cpu.sh " + cpu + "\n";
     deck += "echo loop_deck_done\n.endc\n.end\n";
     return deck;
@@ -706,7 +752,8 @@ TransistorResult transistor_run(const Corner& corner, const Presets& presets, co
         result.errors.push_back(error - setpoint);
     result.error_start = errors.front() - setpoint;
     result.error_end = errors.back() - setpoint;
-    std::string lines;
+    result.codes = dtc_codes_seen(wave, 7, ref_rising, corner.vdd);
+    std::string lines = describe(result.codes, "transistor run");
     for (std::size_t k = 0; k < errors.size(); ++k)
         lines += "# transistor cycle " + std::to_string(k) + ": phase error " + number((errors[k] - setpoint) * 1e12) +
                  " ps\n";
@@ -917,6 +964,7 @@ int main()
         figure("window_dt_ps", presets.tdc.dt * 1e12);
         figure("window_dt2_ps", presets.tdc.dt2 * 1e12);
         figure("loop_gain_relative", gain.cycle_gain / design_cycle_gain);
+        figure("dtc_integer_code", dtc_integer_code(corner));
         std::cout << ("# gains " + std::to_string(wrapper_default(corner, "KP_AT_16")) + " and " +
                       std::to_string(wrapper_default(corner, "KI_AT_16")) + "; " + number(gain.ideal_kp) + " and " +
                       number(gain.ideal_ki) + " would give 5 MHz and a damping of 1.1 here\n");
@@ -936,6 +984,11 @@ int main()
         figure("tran_sign_right", tran.sign_right);
         figure("tran_correct", tran.correct);
         figure("spur_dbc", tran.spur_dbc);
+        figure("tran_dtc_code_min", tran.codes.least);
+        figure("tran_dtc_code_max", tran.codes.largest);
+        figure("tran_dtc_codes", tran.codes.distinct);
+        figure("settle_dtc_code_min", settle.codes.least);
+        figure("settle_dtc_code_max", settle.codes.largest);
         if (corner.name == "tt")
             figure("power_mw", tran.power_mw);
         else
