@@ -16,6 +16,10 @@ constexpr double sample_delay = 0.4e-9;
 constexpr double reference_edge = 30e-12;
 constexpr double div_edge = 15e-12;
 
+// the DTC's delay at the logic's code is about 0.4 ns at tt and a third more at ss. a sampling
+// edge less than 0.2 ns ahead of the next ref_in edge would still be read apart from it
+constexpr double longest_lag = 0.8e-9;
+
 // the first edge is a dummy that sets every latch before the samples count. lag is the
 // DTC's delay from ref to ref_d as far as it is known, by which the samplers decide later
 std::string tdc_deck(const Corner& corner, const std::vector<double>& offsets, const std::string& data, double lag)
@@ -75,8 +79,9 @@ std::vector<TdcSample> run_samples(const Corner& corner, const std::string& stem
         if (ref_at == ref_edges.end() || *ref_at > nominal + 0.2e-9)
             throw Failure(stem + ": no ref_in edge near sample " + std::to_string(k));
         auto sampling_at = std::upper_bound(sampling_edges.begin(), sampling_edges.end(), *ref_at);
-        if (sampling_at == sampling_edges.end() || *sampling_at > *ref_at + sample_period / 2)
-            throw Failure(stem + ": no ref_d edge within half a period after sample " + std::to_string(k));
+        if (sampling_at == sampling_edges.end() || *sampling_at > *ref_at + longest_lag)
+            throw Failure(stem + ": no ref_d edge within " + number(longest_lag * 1e12) + " ps after sample " +
+                          std::to_string(k));
         auto div_at = std::lower_bound(div_edges.begin(), div_edges.end(), *sampling_at - 0.4e-9);
         if (div_at == div_edges.end() || *div_at > *sampling_at + 0.4e-9)
             throw Failure(stem + ": no div edge near sample " + std::to_string(k));
@@ -135,15 +140,13 @@ double fit_step(const std::vector<TdcSample>& samples, double& setpoint)
     return 1.0 / slope;
 }
 
-// a delay line's lag is at most a reference half period, which the pass checks
 double dtc_lag(const Corner& corner, const std::string& stem)
 {
-    const double longest = sample_period / 2;
-    simulate(corner, stem, tdc_deck(corner, {}, stem + ".txt", longest), 5e-12);
-    const double stop = first_edge + sample_period * 0.6 + longest;
+    simulate(corner, stem, tdc_deck(corner, {}, stem + ".txt", longest_lag), 5e-12);
+    const double stop = first_edge + sample_period * 0.6 + longest_lag;
     meas::Waveform wave = waveform(corner, stem + ".txt", stop);
     const double lag = first_delay(rising(wave, 20, corner.vdd / 2), rising(wave, 21, corner.vdd / 2),
-                                   first_edge - sample_period / 4, longest);
+                                   first_edge - sample_period / 4, longest_lag);
     std::cout << ("# " + stem + ": the DTC delays ref by " + number(lag * 1e12) + " ps at code " +
                   std::to_string(dtc_integer_code(corner)) + "\n");
     return lag;
@@ -167,6 +170,22 @@ std::string phase_detector(const Corner& corner, bool code_from_logic)
         text += "Cw_q" + std::to_string(k) + " q" + std::to_string(k) + " 0 {1f*wire}\n";
     text += "Cw_in1 in1 0 {1f*wire}\nCw_in2 in2 0 {1f*wire}\n";
     return text;
+}
+
+// hcg_dtc's code in integer mode: the base plus g / 2 rounded, where g is G_AT_16 in 2^-8
+// codes at N2 = 16
+int dtc_integer_code(const std::string& wrapper_source)
+{
+    const long base = parameter_default(wrapper_source, "DTC_BASE");
+    const long period = parameter_default(wrapper_source, "G_AT_16");
+    if (base < 0 || period < 0)
+        throw Failure("the wrapper's DTC_BASE or G_AT_16 is negative");
+    return static_cast<int>(std::min(1023L, base + ((period + 256) >> 9)));
+}
+
+int dtc_integer_code(const Corner& corner)
+{
+    return dtc_integer_code(read_file(corner.root + "/rtl/hcg_cosim.sv"));
 }
 
 double first_delay(const std::vector<double>& from, const std::vector<double>& to, double after, double longest)

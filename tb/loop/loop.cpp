@@ -418,14 +418,19 @@ std::string logic_instance(const std::string& library, double vdd, LogicDrive dr
             " rise_delay=1p fall_delay=1p)\n";
 
     // d_cosim lists each vector from its most significant bit
+    // outputs in the order of vlnggen's outputs.h: dtc_out, whose bits 15 to 10 are spare, then dout
     text += "alogic [d_divq_q d_divq_i d_cmp d_in2 d_in1";
     for (int k = 15; k >= 0; --k)
         text += " d_q" + std::to_string(k);
-    text += " d_rst d_ref]\n+ [d_lock d_chop d_det_rst d_cmp_clk d_dcc4 d_dcc3 d_dcc2 d_dcc1 d_dcc0 d_en d_sync";
+    text += " d_rst d_ref]\n+ [";
+    for (int k = 15; k >= dtc_bits; --k)
+        text += "d_spare" + std::to_string(k) + " ";
+    for (int k = dtc_bits - 1; k >= 0; --k)
+        text += "d_dtc" + std::to_string(k) + " ";
+    text += "\n+ d_lock d_chop d_det_rst d_cmp_clk d_dcc4 d_dcc3 d_dcc2 d_dcc1 d_dcc0 d_en d_sync";
     text += " d_n3 d_n2 d_n1 d_n0 d_icode3 d_icode2 d_icode1 d_icode0 d_band4 d_band3 d_band2 d_band1 d_band0";
     for (int k = 7; k >= 0; --k)
         text += " d_fine" + std::to_string(k);
-    text += DTC_VECTOR_PLACEHOLDER;
     text += "] logic\n";
     text += ".model logic d_cosim(simulation=\"" + library + "\" delay=10p)\n";
 

@@ -104,6 +104,41 @@ int main()
     check_throws([&] { bench::analyse_tdc(shut); }, "closed in1 fails");
     check_throws([&] { bench::analyse_tdc({}); }, "no samples fail");
 
+    // the DTC's delay: the first ref_d edge after the first ref edge from the given time on
+    check_near(bench::first_delay({0.4e-9, 1.4e-9}, {0.1e-9, 0.62e-9, 1.62e-9}, 0.3e-9, 0.5e-9), 0.22e-9, 1e-18,
+               "DTC delay after a known edge");
+    check_near(bench::first_delay({0.4e-9, 1.4e-9}, {0.1e-9, 1.7e-9}, 1.0e-9, 0.5e-9), 0.3e-9, 1e-18,
+               "DTC delay from the later edge");
+    check_throws([] { bench::first_delay({0.4e-9}, {0.1e-9, 1.2e-9}, 0.3e-9, 0.5e-9); }, "delay past the longest fails");
+    check_throws([] { bench::first_delay({0.4e-9}, {0.1e-9}, 0.3e-9, 0.5e-9); }, "no delayed edge fails");
+    check_throws([] { bench::first_delay({}, {0.5e-9}, 0.0, 0.5e-9); }, "no launching edge fails");
+
+    // the logic's integer-mode code: base 32 and g of 357.14 codes give 32 + 179
+    const std::string wrapper = "module hcg_cosim #(\n  parameter int DTC_BASE = 32,\n  parameter int G_AT_16 = 91429,\n"
+                                "  parameter int RATIO_SHIFT = 16\n) ();\n";
+    check(bench::dtc_integer_code(wrapper) == 211, "integer-mode code from the wrapper");
+    check(bench::dtc_integer_code("parameter int DTC_BASE = 0,\nparameter int G_AT_16 = 91904;") == 180,
+          "integer-mode code rounds half up");
+    check(bench::dtc_integer_code("parameter int DTC_BASE = 40,\nparameter int G_AT_16 = 182858;") == 397,
+          "integer-mode code at twice g");
+    check_throws([] { bench::dtc_integer_code("parameter int G_AT_16 = 91429;"); }, "missing base fails");
+    check_throws([] { bench::dtc_integer_code("parameter int DTC_BASE = 32,\nparameter int G_AT_16 = 91429 * 2;"); },
+                 "an expression as g fails");
+
+    // a code read on its lines, least significant first, and a line caught mid-swing
+    meas::Waveform lines;
+    lines.time = {0.0, 1e-9, 2e-9};
+    const double vdd = 0.7;
+    for (int bit = 0; bit < 10; ++bit) {
+        const double before = ((211 >> bit) & 1) ? vdd : 0.0, after = ((203 >> bit) & 1) ? vdd : 0.0;
+        lines.signals.push_back({0.0, before, after});
+    }
+    check(bench::code_at(lines, 0, 10, 1e-9, vdd) == 211, "code on the lines");
+    check(bench::code_at(lines, 0, 10, 2e-9, vdd) == 203, "code after a change");
+    check_throws([&] { bench::code_at(lines, 0, 10, 1.5e-9, vdd); }, "a line mid-swing fails");
+    check_throws([&] { bench::code_at(lines, 1, 10, 1e-9, vdd); }, "too few lines fail");
+    check_throws([&] { bench::code_at(lines, 0, 10, 3e-9, vdd); }, "a time outside the record fails");
+
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }
