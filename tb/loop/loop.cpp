@@ -814,7 +814,8 @@ double thread_cpu_seconds()
 
 // the model from the same presets and the same start lateness, against the transistor
 // run's error at each reference edge from the first sample on, in percent of the 30 ps step
-StepComparison compare_step(const Corner& corner, const Presets& presets, const TransistorResult& tran)
+StepComparison compare_step(const Corner& corner, const Presets& presets, const TransistorResult& tran,
+                            const std::shared_future<DtcFigures>& dtc)
 {
     const int band_step = std::isnan(presets.band_step) ? static_cast<int>(band_step_guess)
                                                         : static_cast<int>(std::lround(presets.band_step));
@@ -832,8 +833,8 @@ StepComparison compare_step(const Corner& corner, const Presets& presets, const 
              number((scale - 1) * table_frequency(presets, presets.fine) / 1e6) + " MHz above the table)\n";
 
     const model::Blocks blocks = model::one_band_blocks(
-        presets.band, presets.table_codes, frequencies, band_step, presets.tdc.step,
-        presets.tdc.setpoint, presets.tdc.window_centre, presets.tdc.dt, presets.tdc.dt2);
+        presets.band, presets.table_codes, frequencies, band_step, presets.tdc.step, presets.tdc.setpoint,
+        presets.tdc.window_centre, presets.tdc.dt, presets.tdc.dt2, dtc.get().delay);
     model::Presets start;
     start.n2 = divide_ratio / 2;
     start.band = presets.band;
@@ -891,12 +892,20 @@ int main()
             return choose_ilfd_code(corner, target);
         });
 
+        // the model's DTC curve, measured here because benches share no results. its noise is
+        // left out, because the step response runs with no random source
+        std::shared_future<DtcFigures> dtc = std::async(std::launch::async, [&] {
+                                                 StageTimer timer("dtc curve");
+                                                 return measure_dtc_curve(corner, "dtc", nullptr);
+                                             }).share();
+
         // a block that cannot reach the target is a design figure, not a failed simulation
         try {
             StageTimer timer("dco search");
             find_dco_presets(corner, target, presets);
         } catch (const Miss& miss) {
             tdc.wait();
+            dtc.wait();
             ilfd_code.wait();
             figure("dco_reaches_target", 0);
             std::cout << ("# " + std::string(miss.what()) + "\n" + figures);
@@ -931,13 +940,14 @@ int main()
                 tran = transistor_run(corner, own, library, shift);
             }
             StageTimer timer("model step response");
-            return std::make_pair(tran, compare_step(corner, own, tran));
+            return std::make_pair(tran, compare_step(corner, own, tran, dtc));
         });
 
         try {
             divides.get();
         } catch (const Miss& miss) {
             tdc.wait();
+            dtc.wait();
             transistors.wait();
             figure("ilfd_divides", 0);
             std::cout << ("# " + std::string(miss.what()) + "\n" + figures);
@@ -969,7 +979,16 @@ int main()
         figure("window_dt_ps", presets.tdc.dt * 1e12);
         figure("window_dt2_ps", presets.tdc.dt2 * 1e12);
         figure("loop_gain_relative", gain.cycle_gain / design_cycle_gain);
-        figure("dtc_integer_code", dtc_integer_code(corner));
+        const int code = dtc_integer_code(corner);
+        const DtcFigures& curve = dtc.get();
+        figure("dtc_integer_code", code);
+        figure("dtc_lsb_ps", curve.lsb * 1e12);
+        figure("dtc_range_ps", curve.range * 1e12);
+        figure("dtc_monotonic", curve.monotonic ? 1 : 0);
+        figure("dtc_ratio", curve.lsb / presets.tdc.step);
+        std::cout << describe(curve);
+        std::cout << ("# dtc delay at code " + std::to_string(code) + ": " + number(curve.delay.at(code) * 1e12) +
+                      " ps from ref_in\n");
         std::cout << ("# gains " + std::to_string(wrapper_default(corner, "KP_AT_16")) + " and " +
                       std::to_string(wrapper_default(corner, "KI_AT_16")) + "; " + number(gain.ideal_kp) + " and " +
                       number(gain.ideal_ki) + " would give 5 MHz and a damping of 1.1 here\n");
