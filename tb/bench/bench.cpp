@@ -349,6 +349,24 @@ int parameter_default(const std::string& source, const std::string& name)
     return std::stoi(match[1]);
 }
 
+std::vector<std::string> cosim_outputs(const std::string& header)
+{
+    static const std::regex entry(R"(^VL_DATA\(([0-9]*),(\w+,[0-9]+,[0-9]+)\)\s*$)");
+    std::vector<std::string> vectors;
+    std::istringstream lines(header);
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind("VL_DATA", 0) != 0)
+            continue;
+        std::smatch match;
+        if (!std::regex_match(line, match, entry))
+            throw Failure("outputs.h: unreadable line '" + line + "'");
+        vectors.push_back(match[2]);
+    }
+    if (vectors.empty())
+        throw Failure("outputs.h lists no output vector");
+    return vectors;
+}
+
 int wrapper_default(const Corner& corner, const std::string& name)
 {
     return parameter_default(read_file(corner.root + "/rtl/hcg_cosim.sv"), name);

@@ -98,6 +98,11 @@ void print(const std::string& name, double value);
 // a parameter's default as rtl/hcg_cosim.sv declares it, so that benches run the logic's own
 // constants; a parameter that is missing or not a plain integer is a Failure
 int wrapper_default(const Corner& corner, const std::string& name);
+
+// the output vectors of a vlnggen build in the order of its outputs.h, each as name,msb,lsb,
+// the order in which d_cosim lists them; a header with no vector or an unreadable VL_DATA line
+// is a Failure
+std::vector<std::string> cosim_outputs(const std::string& header);
 int parameter_default(const std::string& source, const std::string& name);
 
 }

@@ -381,6 +381,12 @@ std::string build_logic(const Corner& corner, const Presets& presets)
     const std::string library = dir + "/hcg_cosim.so";
     if (!std::ifstream(library))
         throw Failure("vlnggen did not build the logic, see logic/vlnggen.log");
+
+    // logic_instance lists the output vectors in this order
+    const auto order = cosim_outputs(read_file(dir + "/hcg_cosim_obj_dir/outputs.h"));
+    if (order != std::vector<std::string>{"dtc_out,15,0", "dout,31,0"})
+        throw Failure("the logic's outputs.h lists its output vectors as " + order.front() + " ... " + order.back() +
+                      ", not dtc_out,15,0 then dout,31,0");
     return library;
 }
 

@@ -139,6 +139,15 @@ int main()
     check_throws([&] { bench::code_at(lines, 1, 10, 1e-9, vdd); }, "too few lines fail");
     check_throws([&] { bench::code_at(lines, 0, 10, 3e-9, vdd); }, "a time outside the record fails");
 
+    // the output vectors of a vlnggen build in the order that d_cosim takes them
+    const auto order = bench::cosim_outputs("/* Generated code: do not edit. */\nVL_DATA(16,dtc_out,15,0)\n"
+                                            "VL_DATA(,dout,31,0)\n");
+    check(order == std::vector<std::string>{"dtc_out,15,0", "dout,31,0"}, "output vectors in header order");
+    const auto swapped_order = bench::cosim_outputs("VL_DATA(,dout,31,0)\nVL_DATA(16,dtc_out,15,0)\n");
+    check(swapped_order.front() == "dout,31,0" && swapped_order.size() == 2, "output vectors in the other order");
+    check_throws([] { bench::cosim_outputs("/* nothing */\n"); }, "a header without vectors fails");
+    check_throws([] { bench::cosim_outputs("VL_DATA(16,dtc_out,15)\n"); }, "a garbled vector line fails");
+
     std::cout << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }

@@ -3,15 +3,17 @@
 henclockgen is the clock generator of the SoC: an all-digital PLL on ASAP7 FinFETs at 0.7 V that drives the clock spine at 5.0 to 8.0 GHz from a 250 MHz reference. A single-ended three-stage ring DCO with a 5-bit coarse bank and an 8-bit fine bank of equal MOS varactor units feeds a ring-type injection-locked divide-by-2 and a TSPC divide-by-10 to 16. A 16-tap TDC compares the divided clock with the reference, and a PI filter with a sigma-delta dither of the fine code closes the loop at 5 MHz. A SAR search, driven by a digital quadricorrelator frequency detector, centres the injection-locked divider on the channel, and a switched-edge duty-cycle corrector with an integrating detector and a StrongARM comparator trims the spine's duty cycle. Circuits are hand-written SPICE for ngspice, the logic is SystemVerilog, and the loop bench, the measurements and the model are C++17.
 
 ```
-ref_in -> refbuf -> ref ------------------------------+-------------------+
-                                                      |                   |
-        +-> dco --+-> dcc -> outbuf -+-> spine        v                   v
-        |   ^     |                  +-> duty_det -> strongarm ->  +------------+
-        |   |     v                                                |            |
-        |   |   ilfd (/2) -> tspc_div (/N2) -> div -> tdc -------->|  hcg_ctrl  |
-        |   |     ^            |  divq_i/q ----------------------->|  (logic,   |
-        |   |     |            |                 ld_window ------->|  ref clock)|
-        |   +-----+------------+--- band, fine, ilfd code, N2, sync, dcc code -+
+ref_in -> refbuf -+-> ref (logic clock) ----------------------------+
+                  |                                                 |
+                  +-> dtc -> ref_d --------------+                  |
+                       ^                         v                  v
+        +-> dco --+-> dcc -> outbuf -+-> spine  tdc, ld_window -> +-----------+
+        |   ^     |                  +-> duty_det -> strongarm -> |           |
+        |   |     v                                               |  hcg_ctrl |
+        |   |   ilfd (/2) -> tspc_div (/N2) -> div -------------->|  (logic,  |
+        |   |     ^            |  divq_i/q ---------------------->|  ref clk) |
+        |   +-----+------------+--- band, fine, ilfd code, N2, sync,          |
+        |                           dcc code, dtc code -----------+-----------+
 ```
 
 ## Results
