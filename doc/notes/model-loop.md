@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is an event-driven C++ simulator of the whole PLL that steps once a reference cycle. It runs `hcg_ctrl` itself through Verilator's C++ interface, so the sequencer, the frequency detector, the SAR, the PI filter with its dither and band stepping, and the lock detector are the RTL. The analog blocks are behavioural and take their tables, gains and noise from the block benches at the same corner. The model bench (`build/model/bench`, from `model/bench.cpp`) measures the blocks through the shared bench library and then runs the model, so every figure it prints comes from the model on blocks simulated at that corner.
+The loop model is an event-driven C++ simulator of the whole PLL that steps once a reference cycle. It runs `hcg_ctrl` itself through Verilator's C++ interface, so the sequencer, the frequency detector, the SAR, the PI filter with its dither and band stepping, the lock detector and the DTC's code with the TDC's subtractive dither are the RTL. The analog blocks are behavioural and take their tables, gains and noise from the block benches at the same corner. The model bench (`build/model/bench`, from `model/bench.cpp`) measures the blocks through the shared bench library and then runs the model, so every figure it prints comes from the model on blocks simulated at that corner.
 
 ## Blocks
 
@@ -11,8 +11,9 @@ Between two reference edges the codes that the logic registered on the first edg
 | DCO | frequency of (band, fine) from the band table and the fine table. The period of each band moves with the fine code as the measured table's period does at its own band, so the fine table's DNL is carried to every band. Stopped while dco_en is low. | every band at fine 0 and 255, all 256 fine codes at the band that holds 8.0 GHz, W, L(f) at that band |
 | ILFD | divides by 2 while the DCO lies in the code's lock range, by 3 inside its divide-by-3 range, and otherwise runs at the code's free-running frequency, as it does while the DCO is stopped. Pulling outside the lock range is not modelled. | free-running frequency and divide-by-2 range of each code, divide-by-3 range of the code kept on the 5.0 GHz channel |
 | divider | counts ILFD cycles by N2 = n + 1. divq_i leads divq_q by one divided cycle (a quarter of their period). sync holds the counter, and it restarts from the run's start phase on the reference edge that releases it. | none |
-| TDC | tap j holds div as it was (set point + (j - 7.5) step) before the reference edge, so eight ones read zero at the set point, and the clipped patterns (all ones, all zeros, the falling edge) come out of div's own waveform | set point, step |
-| lock window | in1 while the nearest divided edge lies within dT of the window centre, in2 within 2dT | centre, dT, 2dT |
+| DTC | delays the reference edge that the TDC and the lock window sample (ref_d) by the measured delay at `dtc_code`, the code that the logic registered on ref's falling edge in the cycle before. The delay is taken against the delay at the code that the logic puts out with the dither off (its centre code, read from a fresh hcg_ctrl at the run's N2), so the TDC's set point and the placement of a phase step keep their meaning. A step of the wrong sign in the curve is the DTC's own DNL and is simulated as it is. | every code's delay from ref_in to the DTC's output, rms delay noise at full code |
+| TDC | tap j holds div as it was (set point + (j - 7.5) step) before ref_d, so eight ones read zero at the set point, and the clipped patterns (all ones, all zeros, the falling edge) come out of div's own waveform | set point, step |
+| lock window | in1 while the divided edge nearest ref_d lies within dT of the window centre, in2 within 2dT | centre, dT, 2dT |
 | duty detector | the comparator reads the DCC code against mid range, inverted by det_chop, so the DCC search runs but does not act on the loop | none |
 
 ## Noise
@@ -24,16 +25,21 @@ Every source is a seeded sequence, one sample a reference cycle, made by shaping
 | DCO, thermal and flicker | L(f) = L(1 MHz) (1 MHz / f)^2 (1 + f_c / f), scaled by the carrier squared from the measured carrier | the DCO's phase |
 | reference | -140 dBc/Hz at 10 kHz falling to -155 dBc/Hz at 1 MHz, flat above | the reference edges |
 | dividers and TDC | white, rms edge jitter per sample | the TDC's sampling instant |
-| fine-code and TDC quantisation | from the logic itself (the dither and the reading) | |
+| DTC | white, the measured rms delay noise at full code on every code | the TDC's sampling instant |
+| fine-code and TDC quantisation | from the logic itself (the fine code's dither, the DTC's dither and the reading) | |
 
-The DCO's noise is the DCO bench's estimate from the impulse sensitivity function (charge kicks in one transient) and .noise at bias points of the cycle, so the integrated jitter is an estimate on the same grounds. The noise that refbuf, the TDC, the ILFD and tspc_div add to each comparison of div's edge with ref's edge is measured by the model bench at its corner, from .noise at bias points along each edge of their paths (notes on the edge noise of the dividers, the reference buffer and the TDC), and enters the loop as white timing noise on the TDC's sample.
+The DCO's noise is the DCO bench's estimate from the impulse sensitivity function (charge kicks in one transient) and .noise at bias points of the cycle, so the integrated jitter is an estimate on the same grounds. The noise that refbuf, the TDC, the ILFD and tspc_div add to each comparison of div's edge with ref's edge is measured by the model bench at its corner, from .noise at bias points along each edge of their paths (notes on the edge noise of the dividers, the reference buffer and the TDC), and enters the loop as white timing noise on the TDC's sample. The DTC's noise is measured the same way by the DTC bench's own code at full code and is drawn from its own generator, seeded from the run's seed like the edge noise.
+
+`record.error`, the phase error that the step response, the drift case and the cold-start trace read, is taken at the reference edge delayed by the DTC's centre code, with the edge and DTC noise but without the dither's delay, so the dither does not enter those figures.
 
 ## Measurements
 
 | figure | how it is made |
 |---|---|
-| jitter_ps | a cold start to lock at N2 = 16 with every source on, 1,500 cycles of settling, then 2^18 reference cycles of the DCO's time error at the reference edges. Welch spectrum with Hann windows of 2^16 samples, half overlapped, integrated from 10 kHz to 125 MHz. When N2 = 16 does not hold lock, the breakdown's sum of squares on the linear loop with the logic's gains, which leaves out the deterministic jitter of the logic, and the output says so. |
-| breakdown | the linear loop fitted below, with each random source through its transfer (the DCO's through 1 - H, the reference's, the edge jitter's and the TDC's Delta^2/12 through H, the dithered fine code as white timing noise of g / sqrt(12) through 1 - H). A run with no random source gives the deterministic jitter of the quantisation in the logic. |
+| jitter_ps | a cold start to lock at N2 = 16 with every source on and the TDC dithered, 1,500 cycles of settling, then 2^18 reference cycles of the DCO's time error at the reference edges. Welch spectrum with Hann windows of 2^16 samples, half overlapped, integrated from 10 kHz to 125 MHz. When N2 = 16 does not hold lock, the breakdown's sum of squares on the linear loop with the logic's gains, which leaves out the deterministic jitter of the logic, and the output says so. |
+| breakdown | the linear loop fitted below, with each random source through its transfer (the DCO's through 1 - H, the reference's, the edge jitter's, the DTC's noise and the TDC's Delta^2/12 through H, the dithered fine code as white timing noise of g / sqrt(12) through 1 - H). A run with no random source gives the jitter of the quantisation in the logic, with the dither's residual. |
+| tone_dbc | the largest tone from 10 kHz to 125 MHz of the dithered run with no random source, one 2^18-point FFT of its output timing error (notes on the jitter split, Telling a tone from the floor). Where no peak stands 20 dB above its floor, the figure is the largest power summed over the main lobe of any peak in the band with the floor included, which bounds any tone hidden there, and the output says so. tone_offset_mhz gives its frequency. |
+| jitter_undithered_ps, tone_undithered_dbc | the same runs with every source and with none, with the dither and r's update turned off through the DTC control register before the write of N2, for comparison |
 | bw_mhz, peaking_db | at N2 = 10, 13 and 16: a cold start, 1,500 cycles of settling, then every reference edge after the next one moved 30 ps early, so div reads 30 ps late. The mean of 8 runs from different start phases is fitted by least squares with L(z) = z^-2 (alpha + beta / (1 - z^-1)) / (1 - z^-1), and the -3 dB frequency and the largest gain of L / (1 + L) are read from the fit. A channel that does not hold lock for the step takes both figures from the linear loop instead, with alpha and beta from the measured fine gain at 2 N2 f_ref, the TDC step and the logic's gains, and the output says which channel did. The worst channel is the one whose bandwidth lies nearest a limit of 3.5 and 6.5 MHz, and the largest peaking. linear_loop_settles is 0 when such a linear loop does not settle. |
 | lock_us | cold starts over N2 = 10 to 16, 32 start phases of the ring, the ILFD and the divider (the last also sets where the divider restarts after sync), and map_offset from MAP_OFFSET_RESET - 2 to MAP_OFFSET_RESET + 2, 1,120 starts in all. Time from the release of rst_n to the rise of the lock flag, counted only when the flag then holds 100 cycles. A start that does not hold lock in 20,000 cycles counts as 80 us, so the row fails, and cold_start_failures gives their number. |
 | retry_lock_us | the same cold starts at 8 start phases ((k + 0.5) / 8), 280 in all, each run first as it is and then again with one fault of the surroundings: the ILFD divides by 3 from the low end of its divide-by-2 range to 1.5 times its high end, from the relock whose check ended the search in the first run until the logic's status register counts a retry. Where 1.5 times the channel lies within the DCO's range the relock locks in divide-by-3 and the band check calls it false, and above that it is abandoned. Time as for lock_us, and the output gives the worst start of each channel with the faulted relocks, the locks called false, the retries and the state it ended in. retry_failures counts the starts that never held lock and retry_unforced those in which the fault made no retry, which leaves the figure untested. |
@@ -46,6 +52,29 @@ Every run uses the logic with its own reset values, read back from hcg_ctrl afte
 Gains are stated at N2 = 16 in fine codes per TDC step times 2^8, and the logic scales them as 1/N2. The loop gain per reference cycle is alpha = Kp K_fine / (Delta f f_ref), and damping is alpha / (2 sqrt(beta)).
 
 ## Results
+
+The model bench with the TDC dithered through the DTC, run by `signoff sim signoff/henclockgen.toml model --corner <corner>` at commit 2257907 (the logic of commit 1a22f57 and the DTC of commit 8d43b8b), one corner at a time. The logic ran at its reset values (KP_AT_16 179, KI_AT_16 4, MAP_OFFSET_RESET -1, DITHER_STEP 9, RATIO_RESET 7316):
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| jitter_ps | at most 1.2 (stretch 1.0), and 5.0 | 0.699 | 0.870 | 0.631 |
+| tone_dbc (bound, no tone found) | at most -50 (stretch -60) | -60.18 | -60.41 | -59.29 |
+| bw_mhz (worst of N2 = 10, 13, 16) | 3.5 to 6.5 | 5.55 | 4.63 | 6.38 |
+| peaking_db | at most 2 | 1.51 | 1.66 | 1.32 |
+| lock_us | at most 30 | 17.7 | 20.0 | 16.1 |
+| cold_start_failures (of 1,120) | | 0 | 0 | 0 |
+| retry_lock_us | | 23.6 | 25.1 | 22.2 |
+| false_lock_distance_bands | | 14.1 | 12.9 | 14.1 |
+| drift_lost_lock | 0 | 0 | 0 | 0 |
+| jitter_undithered_ps | | 1.642 | 2.042 | 1.385 |
+| tone_undithered_dbc | | -25.61 | -25.34 | -28.21 |
+| DTC LSB, range (ps) | | 0.507, 518.7 | 0.550, 562.9 | 0.507, 518.6 |
+| DTC noise at full code (fs rms) | | 91.6 | 143.3 | 64.9 |
+| cpu_s | at most 840 | 694 | 662 | 604 |
+
+Every row of the model bench is met at every corner, the stretch of jitter_ps too. tone_dbc meets the stretch at tt and ss only by chance (notes on the jitter split, Dithered TDC). The dithered TDC is linear, so the fitted bandwidth is 0.3 to 0.5 MHz higher than with the limit cycle (5.27, 4.10 and 6.29 MHz before) and the peaking 0.3 to 0.6 dB higher. At ff the bandwidth lies 0.12 MHz inside its limit. r ends 15 %, 35 % and 4 % below the true ratio at tt, ss and ff, because the logic's dither and r were set for a 0.7 ps LSB (notes on the learned ratio on the measured DTC).
+
+### Before the dither
 
 Model bench (`make run-bench COMMAND=build/model/bench CORNER=...`), with the block figures that the bench measured at each corner and recorded in its run folder. The model was rerun on those figures by `build/model/model` with the logic at its own reset values (KP_AT_16 179, KI_AT_16 4, MAP_OFFSET_RESET -1, FD_GAIN_AT_16 37, BAND_GAIN_AT_16 53) and the sequencer's lock timeout at 1,024 cycles. Jitter is an estimate from the impulse sensitivity function and .noise.
 
@@ -67,6 +96,8 @@ Every bandwidth, peaking and jitter figure above comes from the fitted time-doma
 The model simulates a microsecond in about 0.7 ms of CPU in this bench. The loop bench measures both sides on its own runs: at ff (commit e434d52) the ten-cycle transistor run took 14,680 s of CPU a simulated microsecond (20.4 ms a time point) and the model's step response 0.25 ms, a speed_ratio of 5.9e7 (notes on the loop bench's cost).
 
 ## Bench time
+
+The DTC's curve and noise are measured by the DTC bench's own code with the stem `model_dtc`. They start once the DCO and the ILFD have ended, so the bench holds at most four cores, and they run beside the TDC and the edge noise. In the runs of the results above the DTC's part took 115, 126 and 103 s of wall time at tt, ss and ff, the whole bench 694, 662 and 604 s of CPU, and the model 10.0, 10.1 and 4.7 s. The budget is 14 core-minutes (840 s) a corner.
 
 The bench makes every block measurement itself. The DCO, the ILFD and the TDC share nothing, so their measurements run side by side, and the DCO's own decks run two at a time. The plan's budget is 10 core-minutes a corner, and the fine-unit fault reruns the whole bench at every corner. The table below is from the bench before the measurements ran side by side.
 
@@ -158,6 +189,8 @@ The model was rerun by `build/model/model` on the block figures that run recorde
 On a copy of commit 9f3a343 with the patch applied, the bench at tt (`make run-bench COMMAND=build/model/bench CORNER=tt RUN=/tmp/hcg/model/a1-fault-tt`) measured K_fine 6.81 MHz a code and W 44.9, printed bw_mhz = 43.0668 and peaking_db = 1.679 from the linear loop, jitter_ps = 1.840 from the linear loop, lock_us = 80 with 1,030 failed starts and drift_lost_lock = 1, and exited with status 0 after 608 s of CPU, 13.6 s of it outside ngspice (Bench time).
 
 ## Phase-step response for the loop bench
+
+The step response takes the DTC's centre code from a fresh instance of the built logic, and `model::one_band_blocks` takes the DTC's curve and noise as two optional arguments. Given no curve, the DTC is a straight line whose LSB is the logic's reset ratio times the TDC step, which the subtraction cancels exactly.
 
 `model::phase_step_response(blocks, presets, cycles, step, folder, root)` (model/model.hpp) returns the divided clock's error against the set point (reference edge less divided edge less set point, in seconds, negative while div is late) at each of `cycles` reference edges. It builds `hcg_ctrl` with TRACK_AT_RESET, N2_RESET, BAND_PRESET, FINE_PRESET, ILFD_PRESET, KP_AT_16 and KI_AT_16 from `presets` in `folder` from the sources under `root`, and loads it as a library. The first edge is the first whose TDC sample the filter reads, and div is placed `step` late there by a placement pass, as the ten-cycle transistor run does. `model::one_band_blocks` makes the block figures of such a run from the preset band's fine table, W and the TDC and lock window figures. A program that calls them links `build/model/libmodel.a`, `build/model/verilated/libVhcg_ctrl.a`, `build/model/verilated/libverilated.a`, `-ldl` and `-pthread`, and needs Verilator at run time. The build takes about 20 s.
 
