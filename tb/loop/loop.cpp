@@ -51,7 +51,9 @@ constexpr double phase_step = 30e-12;
 constexpr int start_cycles = 2;
 constexpr int first_sample_edge = enable_edge + start_cycles;
 
-constexpr int settle_cycles = 72;
+// with the TDC dithered, in1 reads steadily only once the error is inside dT less the dither's
+// span, so the flag comes about cycle 40 from a 30 ps step and the run leaves room to hold it
+constexpr int settle_cycles = 80;
 constexpr int transistor_cycles = 10;
 constexpr int speed_cycles = 25000;
 constexpr int lock_hold_cycles = 32;
