@@ -628,8 +628,8 @@ SettleResult settling_run(const Corner& corner, Presets presets, const std::stri
     const double setpoint = presets.tdc.setpoint;
     result.start_error = errors.front() - setpoint;
     result.final_error = errors.back() - setpoint;
-    result.codes = dtc_codes_seen(wave, 4, meas::in_window(rising(wave, 0, corner.vdd / 2), {start - 1e-10, edges.back() - 1e-10}),
-                                  corner.vdd);
+    const auto sampled = meas::in_window(rising(wave, 0, corner.vdd / 2), {start - 1e-10, edges.back() - 1e-10});
+    result.codes = dtc_codes_seen(wave, 4, sampled, corner.vdd);
     std::string lines = describe(result.codes, "settling run");
     for (std::size_t k = 0; k < errors.size(); k += 8)
         lines += "# settle cycle " + std::to_string(k) + ": phase error " + number((errors[k] - setpoint) * 1e12) + " ps\n";
@@ -895,10 +895,6 @@ int main()
                                                  StageTimer timer("tdc measurement");
                                                  return measure_tdc(corner);
                                              }).share();
-        auto history = std::async(std::launch::async, [&, tdc] {
-            StageTimer timer("tdc history");
-            return measure_tdc_history(corner, tdc.get());
-        });
         auto ilfd_code = std::async(std::launch::async, [&] {
             StageTimer timer("ilfd search");
             return choose_ilfd_code(corner, target);
@@ -990,9 +986,6 @@ int main()
         figure("window_centre_ps", (presets.tdc.window_centre - presets.tdc.setpoint) * 1e12);
         figure("window_dt_ps", presets.tdc.dt * 1e12);
         figure("window_dt2_ps", presets.tdc.dt2 * 1e12);
-        const TdcHistory memory = history.get();
-        figure("tdc_history_ps", memory.tdc_shift * 1e12);
-        figure("window_history_ps", memory.window_shift * 1e12);
         figure("loop_gain_relative", gain.cycle_gain / design_cycle_gain);
         const int code = dtc_integer_code(corner);
         const DtcFigures& curve = dtc.get();
