@@ -150,3 +150,24 @@ Both corners meet the plan's 50 core-minutes and 40 minutes of wall time alone. 
 | speed_ratio | 5.9e7 | 5.1e7 |
 
 The speed figures come from the bench's own runs. transistor_cpu_s_per_us is the CPU of the ten-cycle transistor run's ngspice process, read from /proc at the end of its analysis, over the 52 ns it simulates from time zero. ngspice's own `rusage` times are wall times and were not used. model_cpu_s_per_us is the CPU of the thread that runs the model's step response over the time it simulates. That response runs on for 25,000 reference cycles (100 us), of which the first eleven are compared, because loading the logic costs about 2 ms and would otherwise set the figure (0.05 s a microsecond over the eleven cycles alone, measured outside the bench). The Verilator build of the logic is a child process and is not counted.
+
+## With the DTC
+
+The DTC adds 104 instances to the settling run's deck (refbuf, tdc and ld_window hold 531) and to the whole transistor deck, and its edges add time points in every reference cycle. The bench also measures the DTC's curve for the model (`measure_dtc_curve`, a power deck and one transient of 28 copies of refbuf and the DTC) beside the TDC measurement, and the settling run lasts 80 reference cycles instead of 72 (notes on the loop bench with the DTC).
+
+Stage times of `signoff sim signoff/henclockgen.toml loop --corner tt` at commit 5e521c0, three cores for this bench and two others of the same kind on a machine with a load average of 10 to 12 on 8 cores. That run still held the samplers' history search, which ended undecided, so it printed no figures:
+
+| stage | wall (s) | note |
+|---|---|---|
+| DCO search | 83 | |
+| ILFD search | 44 | |
+| DTC curve | 140 | beside the TDC measurement |
+| TDC measurement | 392 | the coarse staircase ran again at 2.5 ps after a stop at 5 ps |
+| placement pass | 293 | 143 s of CPU, 4,965 time points (4,954 without the DTC) |
+| transistor run | 1,108 | 882 s of CPU, 27,604 time points, 31.9 ms a time point |
+| history search | 3,137 | |
+| settling run, with its wait for the TDC | 3,216 | |
+| whole bench | 3,349 | 5,192 s of CPU with the history search, whose own share was not read |
+
+The transistor run's time points hardly moved with the DTC (27,604 against 27,759 at commit e434d52), and its cost a time point rose from 21.7 to 31.9 ms, mostly from the machine's load (the placement pass kept its time points and took 143 s against 101.5 s). The settling run alone took close to an hour of wall time while it shared its core.
+

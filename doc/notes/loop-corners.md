@@ -2,7 +2,7 @@
 
 ## Blocks at each corner
 
-The TDC and the lock window were measured with `measure_tdc` (schematic, refbuf, tdc and ld_window as the loop wires them), through `build/tb/tdc_probe` at ss and ff and inside the loop bench at tt. Offsets are ref_in after div, and the window centre is given against the set point.
+The TDC and the lock window were measured with `measure_tdc` (schematic, refbuf, tdc and ld_window as the loop wires them), through `build/tb/tdc_probe` at ss and ff and inside the loop bench at tt. Offsets are ref_in after div, and the window centre is given against the set point. These figures predate the DTC. With the DTC in the reference path the set point also holds the DTC's delay at the logic's dither-off code (notes on the loop bench with the DTC).
 
 | corner | set point (ps) | step (ps) | window centre (ps) | dT (ps) | 2dT (ps) |
 |---|---|---|---|---|---|
