@@ -75,3 +75,8 @@ The whole model bench with the measurement, at commit 2c3467a, printed the same 
 | ff | 198.15 | 1.390 | 6.219 | 0.891 | 18.79 | 198 | 503 | 464 |
 
 The same sign-off run at tt at commit 50276d6 printed the same figures with a cpu_s of 396 in 151 s. The CPU time of a bench moves by tens of seconds with the load of the machine, so the cost of the measurement is taken from its own runs above.
+
+## With the DTC
+
+The TDC's deck holds the DTC between refbuf and the TDC (`bench::phase_detector`), its code lines at the logic's dither-off code. ref therefore crosses about the DTC's delay ahead of div, each chain's last edge is its first after the earlier of ref's and div's edges less 20 ps, the deck ends 100 ps after div's edge, and the sampler's integration starts at ref_d's crossing. The noise analyses hold ref_d as the TDC's stop input and leave the DTC out, because the DTC's own noise is a separate source of the model. `make edge-noise BLOCKS=<file> CORNER=tt RUN=/tmp/hcg/loop/edge-tt ILFD_CODE=11` at commit 8d19c36, with a blocks file whose set point was -305.6 ps (the set point without the DTC less its delay of 335.2 ps at code 279 in the loop bench's TDC measurement at tt), gave refbuf 98.8, tdc line 156, tdc sampler 13.8, ilfd 166 (code 11), tspc_div 153 and a sum of 292 fs, in 142 s of CPU. The refbuf, TDC and divider parts match the table above; the ILFD ran at another code.
+
