@@ -40,3 +40,32 @@ The samplers' history search (`measure_tdc_history`) first ran inside the loop b
 
 The loop decks of that run had ended normally: the transistor run went from -29.9 to -14.1 ps with the model within 1.34 ps of it (4.5 % of the step), and the DTC codes ran from 266 to 290 in the transistor run and from 266 to 291 (24 distinct over 80 edges) in the settling run, around the dither-off code of 279.
 
+## Figures at tt, ss and ff
+
+`signoff sim signoff/henclockgen.toml loop --corner tt` (then ss and ff) on commit 68242ee, each from its own copy of that commit (`git archive`, built there) so that the three could run side by side: ss and ff from 07:01 and tt from 07:10 UTC, on three cores until 07:15 and six after, on a machine that other benches shared.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| presets (band, fine, ILFD code) | 24, 159, 11 | 30, 97, 14 | 20, 174, 10 |
+| TDC set point, with the DTC at code 279 (ps) | -304.8 | -380.8 | -256.4 |
+| DTC delay from ref to ref_d at code 279 (ps) | 335.2 | not printed | 283.4 |
+| TDC step (ps) | 6.07 | 7.68 | 5.21 |
+| window centre against the set point, dT, 2dT (ps) | -0.42, 18.01, 37.48 | +3.87, 22.41, 47.79 | -0.90, 14.70, 32.88 |
+| loop_gain_relative | 1.035 | 0.894 | 1.191 |
+| DTC curve for the model: LSB, range (ps), monotonic | 0.490, 501.5, 1 | 0.533, 545.0, 1 | 0.490, 501.1, 1 |
+| DTC LSB over the TDC step | 0.0808 | 0.0694 | 0.0940 |
+| settling run: start error, lock cycle, cycles held, final error | -32.4 ps, 41.0, 39.0, +0.97 ps | -33.2 ps, 41.0, 39.0, -0.96 ps | -30.9 ps, 41.0, 39.0, +1.30 ps |
+| settle_locked | 1 | 1 | 1 |
+| settling run: DTC codes (distinct over 80 edges) | 266 to 291 (24) | 266 to 291 (24) | 266 to 291 (24) |
+| transistor run: DCO cycles in each divided cycle | 32 to 32 | 32 to 32 | 32 to 32 |
+| transistor run: error at the first and last cycle | -29.9 ps, -14.1 ps | -29.9 ps, -14.4 ps | -30.0 ps, +3.2 ps |
+| transistor run: DTC codes (distinct over 11 edges) | 266 to 290 (9) | 266 to 290 (9) | 266 to 290 (9) |
+| tran_correct | 1 | 1 | 1 |
+| spur_dbc | -59.6 | -47.2 | -64.3 |
+| power_mw (analog blocks, the DTC included) | 4.39 | 2.98 (printed as a comment) | 6.66 (printed as a comment) |
+| step_error_pct | 4.45 | 7.17 | 3.49 |
+| transistor run: CPU, time points | 740 s, 27,604 | 684 s, 26,123 | 1,043 s, 37,630 |
+| whole bench: cpu_s, wall | 3,002 s, 34 min 48 s | 2,683 s, 34 min 44 s | 3,778 s, 45 min 42 s |
+
+The dither moves the code every cycle, by plus and minus 13 codes around 279, and the same codes appear at every corner, because the LFSR starts from its reset value in every run. At ff the bench took 63 core-minutes and 45.7 minutes of wall time, over its budget of 60 and 40. Part of that is the machine's load, which also moved the wall times of the other two; the ten-cycle transistor run cost 26 to 28 ms a time point at every corner, against 20 to 22 ms on a lightly loaded machine before the DTC.
+
