@@ -17,8 +17,13 @@ constexpr double sample_delay = 0.4e-9;
 constexpr double reference_edge = 30e-12;
 constexpr double div_edge = 15e-12;
 
-// the first edge is a dummy that sets every latch before the samples count
-std::string tdc_deck(const Corner& corner, const std::vector<double>& offsets, const std::string& data,
+// the DTC's delay at the logic's code is about 0.4 ns at tt and a third more at ss. a sampling
+// edge less than 0.2 ns ahead of the next ref_in edge would still be read apart from it
+constexpr double longest_lag = 0.8e-9;
+
+// the first edge is a dummy that sets every latch before the samples count. lag is the
+// DTC's delay from ref to ref_d as far as it is known, by which the samplers decide later
+std::string tdc_deck(const Corner& corner, const std::vector<double>& offsets, const std::string& data, double lag,
                      const std::string& extra = "")
 {
     const double vdd = corner.vdd;
@@ -45,19 +50,20 @@ std::string tdc_deck(const Corner& corner, const std::vector<double>& offsets, c
     }
     deck += ")\nXdrv1 div_s div_b vbench 0 bench_inv\nXdrv2 div_b div vbench 0 bench_inv\n";
 
-    deck += phase_detector();
+    deck += phase_detector(corner);
 
-    const double stop = edge_time(count - 1) + sample_period * 0.6;
+    const double stop = edge_time(count - 1) + sample_period * 0.6 + lag;
     deck += ".control\nset num_threads=1\ntran 1p " + number(stop) + " 0 MAXSTEP uic\n";
     deck += "wrdata " + data + " v(ref_in) v(div) v(in1) v(in2)";
     for (int k = 0; k < 16; ++k)
         deck += " v(q" + std::to_string(k) + ")";
-    deck += extra + "\necho loop_deck_done\n.endc\n.end\n";
+    deck += extra + " v(ref) v(ref_d)\necho loop_deck_done\n.endc\n.end\n";
     return deck;
 }
 
 // a sample's offset, the delay of the bench's div driver and the level of every signal after
-// v(div) in the deck's wrdata line: in1, in2, q0 to q15 and any extra signals
+// v(div) in the deck's wrdata line: in1, in2, q0 to q15 and any extra signals, read after the
+// sampling edge at ref_d
 struct Record {
     double offset = 0.0;
     double drive_delay = 0.0;
@@ -67,18 +73,19 @@ struct Record {
 // a sample near a threshold leaves a sampler metastable, and its late regeneration stops
 // Newton at 10 and 20 ps steps, so the staircases run at 5 ps
 std::vector<Record> run_records(const Corner& corner, const std::string& stem, const std::vector<double>& offsets,
-                                const std::string& extra = "", std::size_t extra_count = 0)
+                                double lag, const std::string& extra = "", std::size_t extra_count = 0)
 {
-    simulate(corner, stem, tdc_deck(corner, offsets, stem + ".txt", extra), 5e-12);
-    const double stop = first_edge + offsets.size() * sample_period + sample_period * 0.6;
+    simulate(corner, stem, tdc_deck(corner, offsets, stem + ".txt", lag, extra), 5e-12);
+    const double stop = first_edge + offsets.size() * sample_period + sample_period * 0.6 + lag;
     meas::Waveform wave = waveform(corner, stem + ".txt", stop);
     const std::size_t count = 18 + extra_count;
-    if (wave.signals.size() != 2 + count)
+    if (wave.signals.size() != 4 + count)
         throw Failure(stem + ": " + std::to_string(wave.signals.size()) + " signals written, not " +
-                      std::to_string(2 + count));
+                      std::to_string(4 + count));
     const double half = corner.vdd / 2;
     auto ref_edges = rising(wave, 0, half);
     auto div_edges = rising(wave, 1, half);
+    auto sampling_edges = rising(wave, static_cast<int>(3 + count), half);
 
     std::vector<Record> records;
     for (std::size_t k = 1; k <= offsets.size(); ++k) {
@@ -86,11 +93,15 @@ std::vector<Record> run_records(const Corner& corner, const std::string& stem, c
         auto ref_at = std::lower_bound(ref_edges.begin(), ref_edges.end(), nominal - 0.2e-9);
         if (ref_at == ref_edges.end() || *ref_at > nominal + 0.2e-9)
             throw Failure(stem + ": no ref_in edge near sample " + std::to_string(k));
-        auto div_at = std::lower_bound(div_edges.begin(), div_edges.end(), *ref_at - 0.4e-9);
-        if (div_at == div_edges.end() || *div_at > *ref_at + 0.4e-9)
+        auto sampling_at = std::upper_bound(sampling_edges.begin(), sampling_edges.end(), *ref_at);
+        if (sampling_at == sampling_edges.end() || *sampling_at > *ref_at + longest_lag)
+            throw Failure(stem + ": no ref_d edge within " + number(longest_lag * 1e12) + " ps after sample " +
+                          std::to_string(k));
+        auto div_at = std::lower_bound(div_edges.begin(), div_edges.end(), *sampling_at - 0.4e-9);
+        if (div_at == div_edges.end() || *div_at > *sampling_at + 0.4e-9)
             throw Failure(stem + ": no div edge near sample " + std::to_string(k));
 
-        const double at = *ref_at + sample_delay;
+        const double at = *sampling_at + sample_delay;
         const auto row = std::lower_bound(wave.time.begin(), wave.time.end(), at) - wave.time.begin();
         if (static_cast<std::size_t>(row) >= wave.time.size())
             throw Failure(stem + ": the run ends before sample " + std::to_string(k) + " is read");
@@ -102,10 +113,11 @@ std::vector<Record> run_records(const Corner& corner, const std::string& stem, c
     return records;
 }
 
-std::vector<TdcSample> run_samples(const Corner& corner, const std::string& stem, const std::vector<double>& offsets)
+std::vector<TdcSample> run_samples(const Corner& corner, const std::string& stem, const std::vector<double>& offsets,
+                                   double lag)
 {
     std::vector<TdcSample> samples;
-    for (const auto& record : run_records(corner, stem, offsets)) {
+    for (const auto& record : run_records(corner, stem, offsets, lag)) {
         TdcSample sample{record.offset, 0, record.levels[0], record.levels[1], record.drive_delay};
         for (int bit = 0; bit < 16; ++bit)
             sample.reading += record.levels[2 + bit];
@@ -154,18 +166,64 @@ double fit_step(const std::vector<TdcSample>& samples, double& setpoint)
     return 1.0 / slope;
 }
 
+double dtc_lag(const Corner& corner, const std::string& stem)
+{
+    simulate(corner, stem, tdc_deck(corner, {}, stem + ".txt", longest_lag), 5e-12);
+    const double stop = first_edge + sample_period * 0.6 + longest_lag;
+    meas::Waveform wave = waveform(corner, stem + ".txt", stop);
+    const double lag = first_delay(rising(wave, 20, corner.vdd / 2), rising(wave, 21, corner.vdd / 2),
+                                   first_edge - sample_period / 4, longest_lag);
+    std::cout << ("# " + stem + ": the DTC delays ref by " + number(lag * 1e12) + " ps at code " +
+                  std::to_string(dtc_integer_code(corner)) + "\n");
+    return lag;
 }
 
-std::string phase_detector()
+}
+
+std::string phase_detector(const Corner& corner, bool code_from_logic)
 {
     std::string text = "Xrefbuf ref_in ref vdd 0 refbuf\n";
-    text += "Xtdc div ref q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
-    text += "Xwindow ref tap8 in1 in2 vdd 0 ld_window\n";
-    text += "Cw_ref ref 0 {2f*wire}\nCw_div div 0 {1f*wire}\nCw_tap8 tap8 0 {1f*wire}\n";
+    text += "Xdtc ref dtc0 dtc1 dtc2 dtc3 dtc4 dtc5 dtc6 dtc7 dtc8 dtc9 ref_d vdd 0 dtc\n";
+    text += "Xtdc div ref_d q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tap8 vdd 0 tdc\n";
+    text += "Xwindow ref_d tap8 in1 in2 vdd 0 ld_window\n";
+    text += "Cw_ref ref 0 {2f*wire}\nCw_ref_d ref_d 0 {1f*wire}\nCw_div div 0 {1f*wire}\nCw_tap8 tap8 0 {1f*wire}\n";
+    if (!code_from_logic) {
+        text += code_sources("dtc", 10, dtc_integer_code(corner), corner.vdd);
+        for (int k = 0; k < 10; ++k)
+            text += "Cw_dtc" + std::to_string(k) + " dtc" + std::to_string(k) + " 0 {1f*wire}\n";
+    }
     for (int k = 0; k < 16; ++k)
         text += "Cw_q" + std::to_string(k) + " q" + std::to_string(k) + " 0 {1f*wire}\n";
     text += "Cw_in1 in1 0 {1f*wire}\nCw_in2 in2 0 {1f*wire}\n";
     return text;
+}
+
+// hcg_dtc's code in integer mode: the base plus g / 2 rounded, where g is G_AT_16 in 2^-8
+// codes at N2 = 16
+int dtc_integer_code(const std::string& wrapper_source)
+{
+    const long base = parameter_default(wrapper_source, "DTC_BASE");
+    const long period = parameter_default(wrapper_source, "G_AT_16");
+    if (base < 0 || period < 0)
+        throw Failure("the wrapper's DTC_BASE or G_AT_16 is negative");
+    return static_cast<int>(std::min(1023L, base + ((period + 256) >> 9)));
+}
+
+int dtc_integer_code(const Corner& corner)
+{
+    return dtc_integer_code(read_file(corner.root + "/rtl/hcg_cosim.sv"));
+}
+
+double first_delay(const std::vector<double>& from, const std::vector<double>& to, double after, double longest)
+{
+    auto start = std::lower_bound(from.begin(), from.end(), after);
+    if (start == from.end())
+        throw Failure("no launching edge after " + number(after * 1e12) + " ps");
+    auto end = std::upper_bound(to.begin(), to.end(), *start);
+    if (end == to.end() || *end - *start > longest)
+        throw Failure("no delayed edge within " + number(longest * 1e12) + " ps of the launching edge at " +
+                      number(*start * 1e12) + " ps");
+    return *end - *start;
 }
 
 std::string tdc_options()
@@ -202,11 +260,15 @@ TdcFigures analyse_tdc(const std::vector<TdcSample>& samples)
 
 TdcFigures measure_tdc(const Corner& corner, const std::string& stem)
 {
+    // the DTC's delay from ref to ref_d at the held code, from the dummy edge alone, moves
+    // the staircase and the reading of the samplers
+    const double lag = dtc_lag(corner, stem + "_lag");
+
     // coarse staircase over the whole line and both windows
     std::vector<double> coarse;
     for (int k = 0; k < 16; ++k)
-        coarse.push_back(-50e-12 + 12e-12 * k);
-    auto samples = run_samples(corner, stem + "_coarse", coarse);
+        coarse.push_back(-50e-12 + 12e-12 * k - lag);
+    auto samples = run_samples(corner, stem + "_coarse", coarse, lag);
     const TdcFigures first = analyse_tdc(samples);
 
     double bias = 0;
@@ -223,9 +285,11 @@ TdcFigures measure_tdc(const Corner& corner, const std::string& stem)
     for (double edge : {low1, high1, low2, high2})
         for (double part : {-0.25, 0.0, 0.25})
             fine.push_back(edge + part * 12e-12 - bias);
-    auto more = run_samples(corner, stem + "_fine", fine);
+    auto more = run_samples(corner, stem + "_fine", fine, lag);
     samples.insert(samples.end(), more.begin(), more.end());
-    return analyse_tdc(samples);
+    TdcFigures figures = analyse_tdc(samples);
+    figures.dtc_lag = lag;
+    return figures;
 }
 
 namespace {
@@ -280,35 +344,27 @@ struct Bracket {
     }
 };
 
-// a probe aimed at one threshold: where, how far the sample before it must lie, and which
-// sampler and previous decision it serves (a lead sample serves none)
-struct Target {
-    double offset = 0.0;
-    double guard = 0.0;
-    int bracket = -1;
-};
-
 // one run of probes in the order that makes the sample before each probe decide `previous`
 // for the probed sampler: ascending for 0, descending for 1. a probe follows the sample before it
 // by at least its guard, and a lead sample is placed where no remaining probe can
-std::vector<Target> probe_run(std::vector<Target> targets, int previous)
+std::vector<double> probe_run(std::vector<std::pair<double, double>> targets, int previous)
 {
     const double sign = previous ? -1.0 : 1.0;
     std::sort(targets.begin(), targets.end(),
-              [&](const Target& a, const Target& b) { return sign * a.offset < sign * b.offset; });
-    std::vector<Target> run;
+              [&](const auto& a, const auto& b) { return sign * a.first < sign * b.first; });
+    std::vector<double> run;
     bool started = false;
     double last = 0.0;
     while (!targets.empty()) {
-        auto next = std::find_if(targets.begin(), targets.end(), [&](const Target& target) {
-            return started && sign * (target.offset - last) >= target.guard;
+        auto next = std::find_if(targets.begin(), targets.end(), [&](const auto& target) {
+            return started && sign * (target.first - last) >= target.second;
         });
         if (next == targets.end()) {
             next = targets.begin();
-            run.push_back({next->offset - sign * 2 * next->guard, 0.0, -1});
+            run.push_back(next->first - sign * 2 * next->second);
         }
-        run.push_back(*next);
-        last = next->offset;
+        run.push_back(next->first);
+        last = next->first;
         started = true;
         targets.erase(next);
     }
@@ -376,33 +432,27 @@ TdcHistory measure_tdc_history(const Corner& corner, const TdcFigures& start, co
         }
 
     std::vector<HistoryProbe> probes;
-    // the measured offset less the deck's moves by a few tenths of a picosecond with the
-    // offset, so each threshold's probes are placed by the error of its own last probe
-    std::vector<double> bias(2 * history_samplers, -start.drive_delay);
+    double bias = -start.drive_delay;
     for (int iteration = 0; iteration < history_iterations; ++iteration) {
-        std::vector<Target> run;
+        std::vector<double> offsets;
         for (int previous = 0; previous < 2; ++previous) {
-            std::vector<Target> targets;
+            std::vector<std::pair<double, double>> targets;
             for (int sampler = 0; sampler < history_samplers; ++sampler) {
                 const Bracket& bracket = brackets[sampler][previous];
                 if (!bracket.done())
-                    targets.push_back({bracket.middle(), (bracket.high - bracket.low) / 2 + margin,
-                                       2 * sampler + previous});
+                    targets.emplace_back(bracket.middle(), (bracket.high - bracket.low) / 2 + margin);
             }
-            for (const Target& target : probe_run(targets, previous))
-                run.push_back(target);
+            for (double offset : probe_run(targets, previous))
+                offsets.push_back(offset - bias);
         }
-        if (run.empty())
+        if (offsets.empty())
             break;
 
-        std::vector<double> offsets;
-        for (const Target& target : run)
-            offsets.push_back(target.offset - (target.bracket < 0 ? -start.drive_delay : bias[target.bracket]));
         const auto records =
-            run_records(corner, stem + "_" + std::to_string(iteration), offsets, window_samplers, 4);
+            run_records(corner, stem + "_" + std::to_string(iteration), offsets, start.dtc_lag, window_samplers, 4);
+        double moved = 0;
         for (std::size_t k = 0; k < records.size(); ++k) {
-            if (run[k].bracket >= 0)
-                bias[run[k].bracket] = records[k].offset - offsets[k];
+            moved += (records[k].offset - offsets[k]) / records.size();
             if (k == 0)
                 continue;
             for (int sampler = 0; sampler < history_samplers; ++sampler) {
@@ -412,6 +462,7 @@ TdcHistory measure_tdc_history(const Corner& corner, const TdcFigures& start, co
                 brackets[sampler][probe.previous].add(probe.offset, probe.decision);
             }
         }
+        bias = moved;
 
         // a bound never crossed moves out by a span once the search has closed on it, so a
         // threshold outside the first bracket is still found
