@@ -48,7 +48,7 @@ The loop decks of that run had ended normally: the transistor run went from -29.
 |---|---|---|---|
 | presets (band, fine, ILFD code) | 24, 159, 11 | 30, 97, 14 | 20, 174, 10 |
 | TDC set point, with the DTC at code 279 (ps) | -304.8 | -380.8 | -256.4 |
-| DTC delay from ref to ref_d at code 279 (ps) | 335.2 | not printed | 283.4 |
+| DTC delay from ref to ref_d at code 279 (ps) | 335.2 | 417.7 | 283.4 |
 | TDC step (ps) | 6.07 | 7.68 | 5.21 |
 | window centre against the set point, dT, 2dT (ps) | -0.42, 18.01, 37.48 | +3.87, 22.41, 47.79 | -0.90, 14.70, 32.88 |
 | loop_gain_relative | 1.035 | 0.894 | 1.191 |
