@@ -8,17 +8,18 @@ Block diagram
 
 ::
 
-  ref_in -> refbuf -> ref ------------------------------+-------------------+
-                                                        |                   |
-          +-> dco --+-> dcc -> outbuf -+-> spine        v                   v
-          |   ^     |                  +-> duty_det -> strongarm ->  +------------+
-          |   |     v                                                |            | <- rst_n
-          |   |   ilfd (/2) -> tspc_div (/N2) -> div -> tdc -------->|  hcg_ctrl  | <- reg_write, reg_address, reg_write_data
-          |   |     ^            |  divq_i/q ----------------------->|  (logic,   | -> reg_read_data
-          |   |     |            |                 ld_window ------->|  ref clock)| -> locked, cal_fail, state
-          |   +-----+------------+--- band, fine, ilfd code, N2, sync, dcc code -+
+  ref_in -> refbuf -+-> ref (logic clock) -------------------------------+
+                    |                                                    |
+                    +-> dtc -> ref_d ------------------+                 |
+                         ^                             v                 v
+          +-> dco --+-> dcc -> outbuf -+-> spine  tdc, ld_window -> +------------+
+          |   ^     |                  +-> duty_det -> strongarm -> |            | <- rst_n
+          |   |     v                                               |  hcg_ctrl  | <- reg_write, reg_address, reg_write_data
+          |   |   ilfd (/2) -> tspc_div (/N2) -> div -------------->|  (logic,   | -> reg_read_data
+          |   |     ^            |  divq_i/q ---------------------->|  ref clock)| -> locked, cal_fail, state
+          |   +-----+------------+--- band, fine, ilfd code, N2, sync, dcc code, dtc code
 
-One MOS varactor unit (nmos_lvt at 60 nm) loads the DCO's banks, the ILFD's bank, the TDC's taps and the lock window's delay cells, so their spreads over corners track each other.
+One MOS varactor unit (nmos_lvt at 60 nm) loads the DCO's banks, the ILFD's bank, the TDC's taps, the lock window's delay cells and the DTC's stages, so their spreads over corners track each other.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +28,9 @@ One MOS varactor unit (nmos_lvt at 60 nm) loads the DCO's banks, the ILFD's bank
    * - block
      - function
    * - refbuf
-     - Two buffers that give the TDC's samplers, the lock window and the logic a reference with sharp edges.
+     - Two buffers that give the DTC and the logic a reference with sharp edges.
+   * - dtc
+     - Delay line of an input inverter, eight inverter stages loaded by the varactor unit and an output inverter, delaying ref to ref_d by a base delay plus the 10-bit code times an LSB of about 0.5 ps. Bits 3 to 9 are split evenly over the eight stages, and bits 7 to 9 carry a little more than their binary weight, so that every carry steps up. It buffers its own code lines, and a code bit of 1 lengthens the delay.
    * - dco
      - Three-stage ring with one NAND2 stage for the enable, 32 coarse bands and a fine bank of 255 equal units, code line drivers and an output buffer. A code bit of 1 raises the frequency.
    * - ilfd
@@ -35,9 +38,9 @@ One MOS varactor unit (nmos_lvt at 60 nm) loads the DCO's banks, the ILFD's bank
    * - tspc_div
      - TSPC divide by N2 = n + 1, from 10 to 16. sync holds the counter and releases it on a reference edge. A Johnson counter gives divq_i leading divq_q by a quarter of their period (div/4) for the FD.
    * - tdc
-     - 16-tap pseudo-differential inverter line started by div and sampled by ref, set point at tap 8. tap8 feeds the lock window.
+     - 16-tap pseudo-differential inverter line started by div and sampled by ref_d, set point at tap 8. Each sampler's latch sits behind two inverters that switch high, so its threshold does not depend on its previous decision. tap8 feeds the lock window.
    * - ld_window
-     - Delay cells of dT and 2dT with samplers. in1 is high when ref lies within dT of the set point and in2 within 2dT.
+     - Delay cells of dT and 2dT with samplers. in1 is high when ref_d lies within dT of the set point and in2 within 2dT.
    * - dcc
      - Switched-edge corrector on varactor-loaded nodes with a 5-bit code. A higher code gives a higher duty cycle.
    * - outbuf
@@ -47,7 +50,7 @@ One MOS varactor unit (nmos_lvt at 60 nm) loads the DCO's banks, the ILFD's bank
    * - strongarm
      - Clocked comparator with an SR latch behind equal inverters.
    * - hcg_ctrl
-     - Logic on ref: sequencer, FD, SAR, PI filter with band stepping and fine-code dither, lock detector, DCC search and register block.
+     - Logic on ref: sequencer, FD, SAR, PI filter with band stepping and fine-code dither, the DTC's code with its dither and the subtraction of the dither from the TDC's reading, lock detector, DCC search and register block.
 
 Pins
 ----

@@ -86,5 +86,5 @@ RESULTS_LABEL ?= the sign-off run in $(RESULTS_RUNS)
 
 datasheet-results: $(MARGINS)
 	@$(MARGINS) results --limits signoff/henclockgen.limits.toml --corners tt,ss,ff \
-	  --benches dco,ilfd,dcc,model,loop,logic,flow --runs $(RESULTS_RUNS) --runs-label "$(RESULTS_LABEL)" \
+	  --benches dco,ilfd,dcc,dtc,model,loop,logic,flow --runs $(RESULTS_RUNS) --runs-label "$(RESULTS_LABEL)" \
 	  --generator "make datasheet-results (meas/margins.cpp)" > doc/datasheet-results.rst

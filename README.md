@@ -1,6 +1,6 @@
 # henclockgen
 
-henclockgen is the clock generator of the SoC: an all-digital PLL on ASAP7 FinFETs at 0.7 V that drives the clock spine at 5.0 to 8.0 GHz from a 250 MHz reference. A single-ended three-stage ring DCO with a 5-bit coarse bank and an 8-bit fine bank of equal MOS varactor units feeds a ring-type injection-locked divide-by-2 and a TSPC divide-by-10 to 16. A 16-tap TDC compares the divided clock with the reference, and a PI filter with a sigma-delta dither of the fine code closes the loop at 5 MHz. A SAR search, driven by a digital quadricorrelator frequency detector, centres the injection-locked divider on the channel, and a switched-edge duty-cycle corrector with an integrating detector and a StrongARM comparator trims the spine's duty cycle. Circuits are hand-written SPICE for ngspice, the logic is SystemVerilog, and the loop bench, the measurements and the model are C++17.
+henclockgen is the clock generator of the SoC: an all-digital PLL on ASAP7 FinFETs at 0.7 V that drives the clock spine at 5.0 to 8.0 GHz from a 250 MHz reference. A single-ended three-stage ring DCO with a 5-bit coarse bank and an 8-bit fine bank of equal MOS varactor units feeds a ring-type injection-locked divide-by-2 and a TSPC divide-by-10 to 16. A 16-tap TDC compares the divided clock with the reference delayed by a 10-bit DTC, and a PI filter with a sigma-delta dither of the fine code closes the loop at 5 MHz. The logic dithers the DTC's code by about one TDC step either way and subtracts the dither from the TDC's reading with a learned ratio, so the TDC is linear and its limit cycle is gone. The fractional mode, the spread spectrum and the loop-gain calibration that the DTC will also carry are not built yet, and their rows stand in `signoff/pending`. A SAR search, driven by a digital quadricorrelator frequency detector, centres the injection-locked divider on the channel, and a switched-edge duty-cycle corrector with an integrating detector and a StrongARM comparator trims the spine's duty cycle. Circuits are hand-written SPICE for ngspice, the logic is SystemVerilog, and the loop bench, the measurements and the model are C++17.
 
 ```
 ref_in -> refbuf -+-> ref (logic clock) ----------------------------+
@@ -81,7 +81,7 @@ The limit cycle sets most of the jitter at every corner. DCO flicker alone adds 
 
 ASAP7 draws no analog block, so the layout step is stood in for by doubling every wire load (wire = 2). The dco, ilfd and dcc benches run their wire = 2 decks beside their wire = 1 decks and print both, and `make wire-table` reruns the model and loop benches with WIRE=2 at tt, ss and ff and writes the wire-load table (`doc/wire-table.md`), every row at both scales with the margin left, worst corner first. Its wire = 1 column is the clean-clone run of commit 7a04479, and its wire = 2 runs were made at the commits listed in its table of runs, all before the core pool, the divider's diffusion and the smaller sequencer. The doubled spine wire made the outbuf multiply the DCC's duty error by 2.0 at ss and one mismatch sample missed duty_low, so the DCC is four times larger and the outbuf's last stage 80 and 120 fins (notes on the wire = 2 miss). In that table, with every wire load doubled the loop model's bandwidth falls by 7 to 10 % (4.76 MHz at tt and 3.83 MHz at ss against 3.5, model bench with WIRE=2 at commit 856a9d0), because the TDC's taps slow down, and the transistor loop locks at every corner (settling run and ten-cycle transistor run, loop bench with WIRE=2 at commit 677fd4e). At ff the model bench at wire = 2 first stopped on the operating point of its DCO noise deck, where gmin stepping from the zero start failed. The deck now reaches every operating point by source stepping and checks that each ring node sits on its hold (notes on the DCO noise deck's operating point), and the bench at ff and wire = 2 (commit 31ab3f3) gives 5.85 MHz, 0.92 dB of peaking, 1.48 ps of jitter and a lock in 17.5 us.
 
-`make crossings` runs each block's bench once at four crossings of the corners (`doc/crossings.md`): ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and the passives spread against the transistors (ss with rscale and cscale 0.8, ff with 1.2). The model, dco and ilfd benches ran at commit beed98d and the dcc bench at commit ff7277a, whose bench and blocks are unchanged since, and every row held at every crossing (jitter at most 2.07 ps, lock_time at most 22.9 us, and a forced-retry cold start within 29.3 us). The DCO's noise decks had failed their operating point at ss and -40 C, where source stepping from deep subthreshold stalls, and they now reach it with rshunt, which `.noise` leaves out (notes on the DCO noise deck's operating point). The first runs at ss and -40 C stopped on two faults of the ILFD's measurement, a free-running window too short for 1.93 GHz and a lock-range search that ended inside the range, and both are mended (notes on the ILFD bench at the slow and cold crossing). `make dcc-sweep` runs the DCC's search over 32 mismatch seeds at tt, ss and ff (`doc/dcc-mismatch.md`, commit 07236df): the duty stays within 49.37 and 50.96 %, with the worst seeds 18 at ff and 2 at ss. The sweep was made before the search deck took ngspice's default trtol, and has not been rerun whole since. Its program (`build/tb/dcc_sweep`) ran seeds 1 to 8 at tt on the current deck, which ended at the same codes with duties 0.03 to 0.06 % lower.
+`make crossings` runs each block's bench once at four crossings of the corners (`doc/crossings.md`): ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and the passives spread against the transistors (ss with rscale and cscale 0.8, ff with 1.2). The model, dco and ilfd benches ran at commit beed98d and the dcc bench at commit ff7277a, whose bench and blocks are unchanged since, and every row held at every crossing (jitter at most 2.07 ps, lock_time at most 22.9 us, and a forced-retry cold start within 29.3 us). The DCO's noise decks had failed their operating point at ss and -40 C, where source stepping from deep subthreshold stalls, and they now reach it with rshunt, which `.noise` leaves out (notes on the DCO noise deck's operating point). The first runs at ss and -40 C stopped on two faults of the ILFD's measurement, a free-running window too short for 1.93 GHz and a lock-range search that ended inside the range, and both are mended (notes on the ILFD bench at the slow and cold crossing). `make dcc-sweep` runs the DCC's search over 32 mismatch seeds at tt, ss and ff (`doc/dcc-mismatch.md`). Rerun whole on the current deck at commit 85379a4, whose DCC path is the one signed off here, it kept the duty within 49.55 and 50.80 % over all 96 samples, with the worst seeds 17 at ff and 7 at ss, in 126 core-minutes on two cores.
 
 ## CI time
 
@@ -111,6 +111,7 @@ On a fresh machine of this project's kind, as root, from the repository's root:
 |---|---|
 | the closed loop at tt, printing its figures | `make deps loop-tt` |
 | one bench at one corner in its own folder | `make run-bench COMMAND=build/tb/dco CORNER=ss RUN=/tmp/dco-ss` |
+| one hand-run deck at one corner (the first-cut decks of refbuf, tspc_div, the comparator and the TDC's sampler) | `make sim DECK=tb/refbuf/refbuf.sp CORNER=ss RUN=/tmp/refbuf-ss` |
 | the tests | `make deps test` |
 | the wire-load table, after a sign-off run of the same commit | `make wire-table` |
 | the crossings | `make crossings` |
@@ -131,7 +132,7 @@ On a fresh machine of this project's kind, as root, from the repository's root:
 |---|---|
 | `spice/` | one subcircuit a block, the shared varactor unit, and the top netlist `henclockgen.sp` |
 | `rtl/` | the loop logic (`hcg_ctrl` and its modules) and its co-simulation wrapper |
-| `tb/` | the block benches (`tb/dco`, `tb/ilfd`, `tb/dcc`), the loop bench (`tb/loop`), the logic bench (`tb/logic`), the flow bench (`tb/flow`) and the shared bench library (`tb/bench`) |
+| `tb/` | the block benches (`tb/dco`, `tb/ilfd`, `tb/dcc`, `tb/dtc`), the first-cut decks of their blocks (`tb/refbuf`, `tb/tspc_div`, `tb/tdc`, `tb/dcc`), the loop bench (`tb/loop`), the logic bench (`tb/logic`), the flow bench (`tb/flow`) and the shared bench library (`tb/bench`) |
 | `model/` | the C++ loop model around the Verilated logic, and the model bench |
 | `meas/` | measurement library, its command-line program, the table writer and the plots' program |
 | `tests/` | unit tests of the measurements, the model and the benches' analyses, with their inputs in `tests/cases`, and the planted faults in `tests/faults` |
