@@ -18,6 +18,8 @@ ref_in -> refbuf -+-> ref (logic clock) ----------------------------+
 
 ## Results
 
+The clean-clone run of `.ci/run` at commit 1e32316 (8 cores, empty HOME) ended in SIGNOFF OPEN with exit 0 in 3,941 s (benches 2,625 s, faults 1,155 s): 37 of 47 items passed, the 10 open items are the fractional, spread-spectrum and calibrated-bandwidth rows of the fractional-N extension, which are not built and stand in `signoff/pending`, and 5 of 5 faults were caught (the fifth, `tests/faults/dither-sign.patch`, adds the dither to the TDC reading and fails the logic bench). `make test` gave 2,507 passed, 0 failed. In that run, with the TDC dithered through the DTC, the jitter is at most 0.947 ps (ss, 0.648 ps at best) against 1.2, the largest tone of the run with no random source at most -56.9 dBc against -50 (a bound, no tone stands above the floor), the bandwidth 4.53 to 6.38 MHz with at most 1.62 dB of peaking, the DTC's range at least 501 ps and its LSB at most 0.533 ps at both wire scales, and the locked transistor deck draws 4.38 mW at tt, the DTC included. The tables below are from the earlier run of commit 5908313, before the DTC, and are kept until they are redrawn from a run of the current design.
+
 Every figure is from the schematic (no block is drawn on ASAP7) or from the loop model, as its row says. The benches run at tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.2) and ff (0.735 V, -40 C, passives 0.8) with the wire loads of the specification. The figures below come from the clean-clone run of `.ci/run` at commit 5908313 (`signoff run`, 8 cores, SIGNOFF PASS, 2,342 s), except the logic's power, which comes from a run by hand. The datasheet (`doc/datasheet.rst`) holds the same run's table, written by `make datasheet-results`. Parts not yet built and figures not yet met stand in `signoff/pending`.
 
 | row | limit | tt | ss | ff | run, source |
