@@ -30,7 +30,7 @@ One MOS varactor unit (nmos_lvt at 60 nm) loads the DCO's banks, the ILFD's bank
    * - refbuf
      - Two buffers that give the DTC and the logic a reference with sharp edges.
    * - dtc
-     - Delay line of an input inverter, eight inverter stages loaded by the varactor unit and an output inverter, delaying ref to ref_d by a base delay plus the 10-bit code times an LSB of about 0.5 ps. Bits 3 to 9 are split evenly over the eight stages, and bits 7 to 9 carry a little more than their binary weight, so that every carry steps up. It buffers its own code lines, and a code bit of 1 lengthens the delay.
+     - Delay line of an input inverter, eight inverter stages loaded by the varactor unit and an output inverter, delaying ref to ref_d by a base delay plus the 10-bit code times an LSB (0.490, 0.533 and 0.490 ps at tt, ss and ff in the dtc bench of the clean-clone sign-off run of commit 1e32316). Bits 3 to 9 are split evenly over the eight stages, and bits 7 to 9 carry a little more than their binary weight, so that every carry steps up. It buffers its own code lines, and a code bit of 1 lengthens the delay.
    * - dco
      - Three-stage ring with one NAND2 stage for the enable, 32 coarse bands and a fine bank of 255 equal units, code line drivers and an output buffer. A code bit of 1 raises the frequency.
    * - ilfd

@@ -131,8 +131,8 @@ module hcg_lock_tb;
     check("no lock flag after reset", dout[31] == 1'b0);
     cycles(40, 1'b1, 1'b1);
     check("wrapper lock flag", dout[31] == 1'b1);
-    check("dithered dtc code within 13 codes of 279", dtc_out[15:10] == '0 && dtc_out[9:0] >= 10'd266 &&
-                                                     dtc_out[9:0] <= 10'd291);
+    check("dithered dtc code within the reset half of 12 codes of 279", dtc_out[15:10] == '0 &&
+                                                                     dtc_out[9:0] >= 10'd267 && dtc_out[9:0] <= 10'd290);
     if ($isunknown(dout)) $display("  dout %b", dout);
 
     $display("%0d passed, %0d failed", passed, failed);
