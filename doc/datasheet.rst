@@ -222,7 +222,7 @@ The logic has parameters whose defaults are the product's settings. TRACK_AT_RES
      - -1
      - Reset value of map_offset (register 0x2).
    * - KP_AT_16, KI_AT_16
-     - 179, 4
+     - 170, 4
      - Reset values of kp_at_16 and ki_at_16 (registers 0x3 and 0x4).
    * - FD_GAIN_AT_16, BAND_GAIN_AT_16
      - 37, 53
@@ -243,7 +243,7 @@ The logic has parameters whose defaults are the product's settings. TRACK_AT_RES
 Register map
 ------------
 
-The registers are 16 bits wide and belong to the ref clock domain. A write takes effect on the rising edge of ref with reg_write high, so reg_write, reg_address and reg_write_data must be synchronous to ref. reg_read_data follows reg_address combinationally. Addresses that are not listed (0x7 and 0xD to 0xF) read zero and ignore writes. Bits outside the listed fields ignore writes and read zero, except that map_offset and count read sign-extended. Because the logic leaves reset on the second rising edge of ref after rst_n rises, the first write must come on the third rising edge or later.
+The registers are 16 bits wide and belong to the ref clock domain. A write takes effect on the rising edge of ref with reg_write high, so reg_write, reg_address and reg_write_data must be synchronous to ref. reg_read_data follows reg_address combinationally. Addresses 0xE and 0xF read zero and ignore writes. Bits outside the listed fields ignore writes and read zero, except that map_offset and count read sign-extended. Because the logic leaves reset on the second rising edge of ref after rst_n rises, the first write must come on the third rising edge or later.
 
 .. list-table::
    :header-rows: 1
@@ -282,7 +282,7 @@ The registers are 16 bits wide and belong to the ref clock domain. A write takes
      - RW
      - [15:0]
      - kp_at_16
-     - 179 (0x00B3)
+     - 170 (0x00AA)
      - Kp at N2 = 16, in 2^-8 fine codes per TDC step.
    * - 0x4
      - ki_at_16
@@ -305,6 +305,13 @@ The registers are 16 bits wide and belong to the ref clock domain. A write takes
      - band_gain_at_16
      - 53 (0x0035)
      - 2^-8 bands per FD count of a 128-cycle window at N2 = 16, used by the band check until a relock measures its own gain.
+   * - 0x7
+     - dtc
+     - RW
+     - [0]
+     - dither_on
+     - 1 (0x0001)
+     - Dither of the DTC's code and the ratio's update on.
    * - 0x8
      - status
      - R
@@ -389,6 +396,13 @@ The registers are 16 bits wide and belong to the ref clock domain. A write takes
      - DCC code
      - 16
      - DCC code in use.
+   * - 0xD
+     - ratio
+     - RW
+     - [15:0]
+     - r
+     - 5299 (0x14B3)
+     - r, the DTC's LSB in TDC steps, in 2^-16. A write sets r, and the update moves it on from there.
 
 The four gains in use are the register values times 16 / N2, rounded and limited to 4095. One multiplier computes them in turn, so a gain follows a write of N2 or of its register within 4 cycles. Writes to the gain registers and to map_offset do not restart the search.
 
@@ -549,17 +563,17 @@ A retry does not run the search again. It keeps the SAR's result, the measured b
 
 The DCO's gain per fine code moves with the corner, so the band gain that the check uses is measured in each cold relock from its first frequency-mode move and the change of count it causes. The table's gain (band_gain_at_16) is used until a relock has measured one.
 
-In the loop model (the lock_time row) the slowest cold start to a lock held for 100 cycles was 17.7 us at tt, 19.9 us at ss and 16.0 us at ff, over N2 = 10 to 16, 32 start phases and map_offset from 2 bands below to 2 bands above MAP_OFFSET_RESET (1,120 starts a corner, model bench in the clean-clone sign-off run of commit 5908313). At ff 34 of those starts made a retry. The same starts at 8 start phases, each run again with the ILFD forced to divide by 3 from the relock that ends the search until the logic counts a retry, locked within 23.5 us at tt, 25.1 us at ss and 22.1 us at ff, and within 29.3 us at the four crossings (ff at 0.735 V and -40 C with the passives at 1.2 the slowest, Crossings). In the logic bench's behavioural loop (Icarus) the cold starts at N2 = 10, 12, 13, 15 and 16 locked in 4.16 to 13.52 us with no retry, and the divide-by-3 false locks at N2 = 10 locked after one retry in 13.21 us (tt) and 15.00 us (ff scaling).
+In the loop model (the lock_time row) the slowest cold start to a lock held for 100 cycles was 17.7 us at tt, 19.9 us at ss and 16.0 us at ff, over N2 = 10 to 16, 32 start phases and map_offset from 2 bands below to 2 bands above MAP_OFFSET_RESET (1,120 starts a corner, model bench in the clean-clone sign-off run of commit 5908313, before the DTC and with KP_AT_16 179). At ff 34 of those starts made a retry. The same starts at 8 start phases, each run again with the ILFD forced to divide by 3 from the relock that ends the search until the logic counts a retry, locked within 23.5 us at tt, 25.1 us at ss and 22.1 us at ff, and within 29.3 us at the four crossings (ff at 0.735 V and -40 C with the passives at 1.2 the slowest, Crossings). In the logic bench's behavioural loop (Icarus), before the DTC and with KP_AT_16 179, the cold starts at N2 = 10, 12, 13, 15 and 16 locked in 4.16 to 13.52 us with no retry, and the divide-by-3 false locks at N2 = 10 locked after one retry in 13.21 us (tt) and 15.00 us (ff scaling).
 
 Tracking
 ~~~~~~~~
 
-In TRACK the PI filter runs on every TDC sample with the normal gains (KP_AT_16 179 and KI_AT_16 4, scaled by 16 / N2). The fine code carries a first-order sigma-delta dither of the integrator's 8 fractional bits. When the integrator leaves 0 to 255, the band steps by one and the integrator moves by W (180) fine codes on the same edge, so the loop follows a drift of several bands without losing lock. The ILFD code follows the DCO's position. It steps by one when the position has moved 1.125 bands from where the code was set, and its reference moves by two bands, which leaves a quarter of a band of hysteresis. The model bench drifts the ring by 3 bands over 500 us after a lock at N2 = 16, down and then up, and the lock held at tt, ss and ff (drift_lost_lock 0, notes on the loop model). In the logic bench the DCO and the ILFD drifting together by 8.5 % over 16,000 cycles raised the band by 2 or 3 and stepped the ILFD code up, with no loss of lock.
+In TRACK the PI filter runs on every TDC sample with the normal gains (KP_AT_16 170 and KI_AT_16 4, scaled by 16 / N2). The fine code carries a first-order sigma-delta dither of the integrator's 8 fractional bits. When the integrator leaves 0 to 255, the band steps by one and the integrator moves by W (180) fine codes on the same edge, so the loop follows a drift of several bands without losing lock. The ILFD code follows the DCO's position. It steps by one when the position has moved 1.125 bands from where the code was set, and its reference moves by two bands, which leaves a quarter of a band of hysteresis. The model bench drifts the ring by 3 bands over 500 us after a lock at N2 = 16, down and then up, and the lock held at tt, ss and ff (drift_lost_lock 0, notes on the loop model). In the logic bench the DCO and the ILFD drifting together by 8.5 % over 16,000 cycles raised the band by 2 or 3 and stepped the ILFD code up, with no loss of lock.
 
 Duty-cycle correction
 ~~~~~~~~~~~~~~~~~~~~~
 
-The DCC search starts on the first cycle of TRACK with the lock flag high, and again after every later lock. It is a binary search for the code at which the detector's decision flips, made once with the detector's inputs straight (det_chop low) and once with them swapped (det_chop high). The final code is the rounded midpoint of the two flip codes, (R0 + R1 + 2) >> 1 clipped at 31, so the offset of the detector and the comparator cancels. Every register of the search changes on the falling edge of ref, the comparator evaluates while ref is high, and the detector has 2 ns to settle before each decision. The search takes ten decisions and ends 40 ns after the falling edge that sees its start, when DCC done (status bit 12) is asserted. Both flips must lie inside the DCC's range for the offset to cancel. Until the first search ends the code is DCC_PRESET (16).
+The DCC search starts on the first cycle of TRACK with the lock flag high, and again after every later lock. The code is then held while the loop tracks, so the duty rows hold at the supply and temperature of the last search. A held code leaves 47.5 to 52.5 % when the temperature or the supply moves across its range afterwards. A write of 1 to the restart bit runs the search again, after a cold start with the spine stopped. Each search is a binary search for the code at which the detector's decision flips, made once with the detector's inputs straight (det_chop low) and once with them swapped (det_chop high). The final code is the rounded midpoint of the two flip codes, (R0 + R1 + 2) >> 1 clipped at 31, so the offset of the detector and the comparator cancels. Every register of the search changes on the falling edge of ref, the comparator evaluates while ref is high, and the detector has 2 ns to settle before each decision. The search takes ten decisions and ends 40 ns after the falling edge that sees its start, when DCC done (status bit 12) is asserted. Both flips must lie inside the DCC's range for the offset to cancel. Until the first search ends the code is DCC_PRESET (16).
 
 Loss of lock and relock
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -617,11 +631,13 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 Results
 ~~~~~~~
 
+The tables and figures of this subsection, of Jitter and phase noise and of Plots are from the clean-clone sign-off run of commit 5908313, before the DTC and with KP_AT_16 179. In the clean-clone run of commit 1e32316 the jitter is at most 0.947 ps, the bandwidth 4.53 to 6.38 MHz with at most 1.62 dB of peaking, the largest tone at most -56.9 dBc, and the locked transistor deck draws 4.38 mW at tt with the DTC.
+
 The table below is written by ``make datasheet-results`` from the sign-off run that it names, every row at each corner where the specification judges it. The dco, ilfd and dcc rows come from the schematic benches; jitter, bandwidth, peaking and lock_time from the loop model, which takes its parameters from block simulations made in the same run at the same corner; lock_settle from the settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window); lock_tran, ref_spur, power and model_agreement from the ten cycles of the whole transistor deck (power covers the analog blocks only); the logic rows from the logic bench in Icarus. The ``_tt`` rows hold the same figures at the typical corner alone. The flow rows have no value there because the sign-off run does not include the flow yet; their figures from the hand run are under Logic implementation. Stretch rows are printed and gate nothing. The jitter and phase noise figures are estimates from the impulse sensitivity function and .noise.
 
 .. include:: datasheet-results.rst
 
-The whole transistor deck runs at a 2 ps maximum step at every corner. At ff the ten-cycle run corrects the 30 ps step to +4.8 ps, and the model follows it within 3.5 ps, under one TDC step of 5.33 ps (model_agreement 11.7 %). A deck with XSPICE devices runs at a trtol of 1, which reads the ring 3.6 MHz faster at 8 GHz at ff than the fine table, so the loop bench scales the model's fine table to the transistor run's own DCO while the preset is held (notes on the loop's model agreement and on the loop decks at ff). The model's rows use the logic's own reset values (KP_AT_16 179, KI_AT_16 4), found with the model at tt for 5 MHz and a damping of 1.1 and held at every corner.
+The whole transistor deck runs at a 2 ps maximum step at every corner. At ff the ten-cycle run corrects the 30 ps step to +4.8 ps, and the model follows it within 3.5 ps, under one TDC step of 5.33 ps (model_agreement 11.7 %). A deck with XSPICE devices runs at a trtol of 1, which reads the ring 3.6 MHz faster at 8 GHz at ff than the fine table, so the loop bench scales the model's fine table to the transistor run's own DCO while the preset is held (notes on the loop's model agreement and on the loop decks at ff). The model's rows of that run use the reset values of the logic before the DTC (KP_AT_16 179, KI_AT_16 4), found with the model at tt for 5 MHz and a damping of 1.1 and held at every corner. The dithered TDC is linear and raised the loop gain, so KP_AT_16 is now 170 (Loop logic, Parameters).
 
 Other figures of the same benches, from the same sign-off run (schematic, the loop figures from the loop bench):
 
@@ -682,9 +698,9 @@ Other figures of the same benches, from the same sign-off run (schematic, the lo
 Jitter and phase noise
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The jitter row comes from a time-domain run of the loop model at N2 = 16 over 2^18 reference cycles with every random source on, integrated from 10 kHz to 125 MHz. The random sources are the DCO's thermal and flicker noise, the reference's noise, and the timing noise of the divided edges and their TDC samples. On the linear model they come to 0.38 to 0.72 ps, far below the TDC's step of 5.3 to 8.0 ps, and the TDC is not dithered. The phase therefore wanders inside one step until it crosses a threshold and the loop turns it back. This limit cycle is deterministic, so the run with no random source holds it alone, and it sets most of the jitter at every corner. Its largest spur is the cycle's fundamental, 14.5 to 153 kHz from the carrier at -25.3 to -28.4 dBc, which alone carries 1.1 to 1.5 ps rms.
+Before the DTC, the TDC was not dithered, and this subsection gives that design's figures from the run named under Results. The jitter row comes from a time-domain run of the loop model at N2 = 16 over 2^18 reference cycles with every random source on, integrated from 10 kHz to 125 MHz. The random sources are the DCO's thermal and flicker noise, the reference's noise, and the timing noise of the divided edges and their TDC samples. On the linear model they came to 0.38 to 0.72 ps, far below the TDC's step of 5.3 to 8.0 ps. The phase therefore wandered inside one step until it crossed a threshold and the loop turned it back. This limit cycle was deterministic, so the run with no random source held it alone, and it set most of the jitter at every corner. Its largest spur was the cycle's fundamental, 14.5 to 153 kHz from the carrier at -25.3 to -28.4 dBc, which alone carried 1.1 to 1.5 ps rms. The DTC's dither removes the limit cycle. In the clean-clone run of commit 1e32316 no tone of the run with no random source stands 20 dB above its floor, and the jitter is 0.648 to 0.947 ps.
 
-The random sources do not add to the limit cycle in power as the linear model assumes, so the budget by source is judged on time-domain runs with one random source on at a time. DCO flicker adds 13 to 18 times its linear power, most likely because the loop does not correct a slow error while it stays inside one step, and DCO thermal noise adds 1.9 to 2.8 times. The reference's noise and the noise of the edges each lower the jitter of the run with no random source at every corner, most likely by dithering the TDC. Every run uses seed 1, so a source alone draws the same sequence as in the run with every source. A difference in power is given as the root of its magnitude with its sign, so a negative entry is a source that lowers the jitter.
+The random sources did not add to the limit cycle in power as the linear model assumes, so the budget by source was judged on time-domain runs with one random source on at a time. DCO flicker added 13 to 18 times its linear power, most likely because the loop did not correct a slow error while it stayed inside one step, and DCO thermal noise added 1.9 to 2.8 times. The reference's noise and the noise of the edges each lowered the jitter of the run with no random source at every corner, most likely by dithering the TDC. Every run uses seed 1, so a source alone draws the same sequence as in the run with every source. A difference in power is given as the root of its magnitude with its sign, so a negative entry is a source that lowers the jitter.
 
 Both tables below are from the model bench of the clean-clone sign-off run of commit 5908313 at each corner, with the dividers', refbuf's and TDC's noise measured at the corner as described below.
 
@@ -764,7 +780,7 @@ Both tables below are from the model bench of the clean-clone sign-off run of co
 
 The spur is read from the same record as the run's jitter, the output's timing error at each reference edge, so a tone above 125 MHz would fold into the band. One 2^18-point FFT with a four-term Blackman-Harris window is taken. A tone is a bin that is the largest of its main lobe (5 bins each side) and stands 20 dB above the floor, the geometric mean of the median densities of the 64 bins on either side of the lobe. Its power is the density above the floor summed over the lobe, and its level is the single sideband of that timing error at 8.0 GHz. The model's unit test reads known tones in white noise and on a floor falling as 1/f^2 to within 0.3 dB, and in white noise to a tenth of a bin.
 
-The linear model on the loop fitted to the model's step response, at the band and fine code of the run with every source, splits the jitter as below. It treats the TDC's quantisation as white noise and adds every source in power, which the time-domain runs above do not bear out.
+The linear model on the loop fitted to the model's step response, at the band and fine code of the run with every source, splits the jitter as below. It treats the TDC's quantisation as white noise and adds every source in power, which the time-domain runs above did not bear out.
 
 .. list-table::
    :header-rows: 1
@@ -835,7 +851,7 @@ The noise of refbuf, the TDC and the dividers is measured by the model bench at 
 Doubled wire loads
 ~~~~~~~~~~~~~~~~~~
 
-Every wire load doubled (wire = 2) stands in for layout. The table gives each row at wire = 2 from the wire-load table (``make wire-table``). There the dco, ilfd and dcc figures are the ``_wire2`` figures of the clean-clone sign-off run of commit 7a04479, and the model and loop figures are from those benches run with WIRE=2 by ``make wire-runs`` (model at commit 856a9d0 at tt and ss and 31ab3f3 at ff, loop at commit 677fd4e). The same table gives the wire = 1 figure and the change for every row.
+Every wire load doubled (wire = 2) stands in for layout. The table gives each row at wire = 2 from the wire-load table (``make wire-table``). There the dco, ilfd and dcc figures are the ``_wire2`` figures of the clean-clone sign-off run of commit 7a04479, and the model and loop figures are from those benches run with WIRE=2 by ``make wire-runs`` (model at commit 856a9d0 at tt and ss and 31ab3f3 at ff, loop at commit 677fd4e). All of these runs were made before the DTC, the model and loop runs with KP_AT_16 179. The same table gives the wire = 1 figure and the change for every row.
 
 .. list-table::
    :header-rows: 1
@@ -943,7 +959,7 @@ With every wire load doubled the loop model's bandwidth falls by 7 to 10 %, beca
 Crossings
 ~~~~~~~~~
 
-Each block's bench was run once by ``make crossing-runs`` at each of four crossings of the corners, the model, dco and ilfd benches at commit beed98d and the dcc bench at commit ff7277a, whose bench and blocks are unchanged since (``doc/crossings.md``). The dco, ilfd and dcc figures are from the schematic and the model figures from the loop model on blocks measured at the crossing. Every row holds at every crossing.
+Each block's bench was run once by ``make crossing-runs`` at each of four crossings of the corners, the model, dco and ilfd benches at commit beed98d and the dcc bench at commit ff7277a, whose bench and blocks are unchanged since (``doc/crossings.md``). All of them were made before the DTC, the model runs with KP_AT_16 179. The dco, ilfd and dcc figures are from the schematic and the model figures from the loop model on blocks measured at the crossing. Every row holds at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -1101,7 +1117,12 @@ The loop bench prints the supply power of the whole transistor deck, locked at 8
      - ss (mW)
      - ff (mW)
      - run
-   * - analog blocks together
+   * - analog blocks together, the DTC included
+     - 4.38
+     -
+     -
+     - loop bench in the clean-clone sign-off run of commit 1e32316, transistor run at 8.0 GHz, transistor loop
+   * - analog blocks together, before the DTC
      - 4.15
      - 2.78
      - 6.34
@@ -1111,6 +1132,11 @@ The loop bench prints the supply power of the whole transistor deck, locked at 8
      - 2.24
      - 5.43
      - dco bench at the code for 8.0 GHz, code drivers and output buffer included, schematic
+   * - dtc at full code
+     - 0.473
+     - 0.358
+     - 0.696
+     - dtc bench through ``signoff sim`` at commit 90b9e52, with the bench's gate load in place of the TDC and lock window, code changes not included, schematic
    * - dcc with its line drivers
      - 0.156
      -
@@ -1132,12 +1158,12 @@ The loop bench prints the supply power of the whole transistor deck, locked at 8
      -
      - in the analog total only
    * - logic at 250 MHz, locked at 8.0 GHz
-     - 0.85
-     - 1.29
-     - 0.87
-     - ``make logic-power`` on the routed netlist of the flow bench in the clean-clone sign-off run of commit 08bd2a6 (the logic of the current commit), with the activity of a gate-level simulation of 2,000 reference cycles of tracking (tt: timed run with the typical corner's cell delays; ss, ff: the libraries of the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) corners on the zero-delay run's activity), notes on the logic's power
+     - 1.69
+     - 2.02
+     - 1.64
+     - ``make logic-power`` on the routed netlist of ``make flow-run`` at commit 1a22f57, whose products of r are formed in every cycle as now, with the activity of a gate-level simulation of 2,000 reference cycles of tracking with the DTC's dither (tt: timed run with the typical corner's cell delays; ss, ff: the libraries of the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) corners on the zero-delay run's activity), notes on the logic's power
 
-The total at tt is 4.15 mW of analog blocks and 0.85 mW of logic, 5.00 mW against the specification's 40 mW. The logic's power covers tracking only, and exceeds the architecture's 0.6 mW for the logic. Before the sequencer's products shared one squarer and one multiplier it was 0.58 mW at tt (routed netlist of commit cd4bdd8), and the shared arithmetic raised the dynamic power of the combinational logic and the clock tree (notes on the logic's power). The flow's own report gives 8.30 mW at the fast corner and 6.76 mW at the slow one with OpenSTA's default activity (0.1 at every input, propagated through the arithmetic), an upper bound that is not used.
+The total at tt is 4.38 mW of analog blocks and 1.69 mW of logic, 6.07 mW against the specification's 40 mW. The logic's power covers tracking only, and exceeds the architecture's 1.2 mW for the logic. Before the DTC the logic drew 0.85 mW at tt (routed netlist of the flow bench in the clean-clone sign-off run of commit 08bd2a6). The DTC's dither changes in every cycle, so the three products of its subtraction switch in every cycle, and their glitches are the largest part of the rise. Before the sequencer's products shared one squarer and one multiplier the logic drew 0.58 mW at tt (routed netlist of commit cd4bdd8), and the shared arithmetic raised the dynamic power of the combinational logic and the clock tree (notes on the logic's power). On the logic before the DTC the flow's own report gave 8.30 mW at the fast corner and 6.76 mW at the slow one with OpenSTA's default activity (0.1 at every input, propagated through the arithmetic), an upper bound that is not used.
 
 Logic implementation
 --------------------
@@ -1228,6 +1254,8 @@ No row of the specification is unmet. The items below are design targets of the 
      - The DCC's step (see DCC mismatch over 32 seeds) exceeds the architecture's design target of 0.6 %, traded for its range of 10.1 to 12.6 % each way. The duty rows are met at both wire scales.
    * - DCC bias at ff
      - At ff every sample settles about 0.5 % below 50 %, most likely the difference between the spine's area, which the detector compares with half the supply, and its 50 % crossings.
+   * - DCC code held
+     - The DCC's code is held while the loop tracks, so the duty rows hold at the supply and temperature of the last search. A held code leaves 47.5 to 52.5 % when the temperature or the supply moves across its range afterwards. A write of 1 to the restart bit runs the search again, after a cold start with the spine stopped.
    * - output path power
      - The power of the detector and comparator is measured only in the loop bench's whole transistor deck at tt, not by the dcc bench.
    * - phase noise margin
@@ -1240,10 +1268,6 @@ No row of the specification is unmet. The items below are design targets of the 
      - The samplers' set-keeper latches now sit behind inverters that switch high (80 devices in tdc and ld_window). In the loop bench at tt a threshold moves at most 0.17 ps with the previous decision among the taps and 0.14 ps among the window's edges, against about 5 ps before (notes on the TDC samplers' history). At ss the search ended undecided on one tap, because the measured offset scatters by 0.2 to 0.4 ps between transients, so the loop bench fails there until the search allows for it. ff was not run, and the search's cost is far above the 6 core-minutes aimed at.
    * - DCO step dependence
      - The simulated DCO runs about 0.07 % faster at a 1 ps maximum step than at 2 ps, and a deck with XSPICE devices, where ngspice cuts trtol to 1, reads the ring about 3.6 MHz faster at 8 GHz at ff than the fine table. The loop bench scales the model's table to its transistor run, and the range and overlap rows keep their margins of several percent.
-   * - TDC limit cycle
-     - With no random source the loop's phase wanders inside one TDC step until it crosses a threshold. That limit cycle sets most of the jitter and puts a tone of -25 to -28 dBc at 15 to 150 kHz from the carrier (see Jitter and phase noise). No row of the specification judges it. A dither of the TDC's set point would be the design's fix.
-   * - DCO share of the jitter
-     - The runs with DCO thermal or flicker noise alone, each less the run with no random source, exceed the architecture's 0.9 ps for the DCO at every corner, because the limit cycle amplifies slow phase noise (see Jitter and phase noise).
    * - cold start
      - The usual cold start takes 16 to 20 us against the architecture's design target of 12 us. The specification's 30 us is met, with one forced retry too (see Operation).
    * - DCC sweep
@@ -1260,7 +1284,7 @@ No row of the specification is unmet. The items below are design targets of the 
 Plots
 -----
 
-Every plot below was drawn by ``make plots`` from the clean-clone sign-off run of commit 5908313.
+Every plot below was drawn by ``make plots`` from the clean-clone sign-off run of commit 5908313, before the DTC and with KP_AT_16 179. The TDC was not dithered in that run, so the phase noise plots show its limit cycle.
 
 .. figure:: img/dco-tuning-tt.png
 

@@ -49,7 +49,7 @@ Every figure is from the schematic (no block is drawn on ASAP7) or from the loop
 
 The stretch rows are met in the same run: jitter at most 2.06 ps against 4.0, and duty within 49.64 and 50.80 % against 48.5 to 51.5 %.
 
-The whole transistor deck runs at a 2 ps step at every corner. At ff it used to stop there and run again at 1 ps, because the divider's nodes between series devices held only 0.024 fF of gate overlap (the kit's device cards give a diffusion no capacitance) and the solution went to NaN on the terminal count. Each of those nodes now carries 0.05 fF of diffusion (notes on the loop decks at ff). A deck with XSPICE devices runs at a trtol of 1, which reads the ring a few MHz faster than the fine table, so the loop bench scales the model's fine table to the transistor run's own DCO while the preset is held (notes on the loop's model agreement). The loop bench runs the logic's own reset values (KP_AT_16 179, KI_AT_16 4). The model's rows use the same values, which were found with the model at tt for 5 MHz and a damping of 1.1 and are held at every corner. The R1 relock (0.5 % off at half a period) locks within its 512 cycles through the phase path's gear shift, which raises both gains eight times while the TDC reading stays clipped before lock (Loop logic, Gear shift).
+The whole transistor deck runs at a 2 ps step at every corner. At ff it used to stop there and run again at 1 ps, because the divider's nodes between series devices held only 0.024 fF of gate overlap (the kit's device cards give a diffusion no capacitance) and the solution went to NaN on the terminal count. Each of those nodes now carries 0.05 fF of diffusion (notes on the loop decks at ff). A deck with XSPICE devices runs at a trtol of 1, which reads the ring a few MHz faster than the fine table, so the loop bench scales the model's fine table to the transistor run's own DCO while the preset is held (notes on the loop's model agreement). The loop bench and the model run the logic's own reset values (KP_AT_16 170, KI_AT_16 4) at every corner. The run of commit 5908313 that the tables above come from ran KP_AT_16 179, found with the model at tt for 5 MHz and a damping of 1.1 before the DTC. The dithered TDC is linear and raised the loop gain, so KP_AT_16 is now 170 (Loop logic, Parameters). The R1 relock (0.5 % off at half a period) locks within its 512 cycles through the phase path's gear shift, which raises both gains eight times while the TDC reading stays clipped before lock (Loop logic, Gear shift).
 
 Other figures of the block benches, from the same clean-clone run of commit 5908313 (schematic):
 
