@@ -631,13 +631,13 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 Results
 ~~~~~~~
 
-The tables and figures of this subsection, of Jitter and phase noise and of Plots are from the clean-clone sign-off run of commit 5908313, before the DTC and with KP_AT_16 179. In the clean-clone run of commit 1e32316 the jitter is at most 0.947 ps, the bandwidth 4.53 to 6.38 MHz with at most 1.62 dB of peaking, the largest tone at most -56.9 dBc, and the locked transistor deck draws 4.38 mW at tt with the DTC.
+The tables and figures of this subsection are from the clean-clone sign-off run of commit 5908313, before the DTC and with KP_AT_16 179. In the clean-clone run of commit 1e32316 the jitter is at most 0.947 ps, the bandwidth 4.53 to 6.38 MHz with at most 1.62 dB of peaking, the largest tone at most -56.9 dBc, and the locked transistor deck draws 4.38 mW at tt with the DTC.
 
 The table below is written by ``make datasheet-results`` from the sign-off run that it names, every row at each corner where the specification judges it. The dco, ilfd and dcc rows come from the schematic benches; jitter, bandwidth, peaking and lock_time from the loop model, which takes its parameters from block simulations made in the same run at the same corner; lock_settle from the settling run (behavioural DCO and dividers, transistor refbuf, tdc and ld_window); lock_tran, ref_spur, power and model_agreement from the ten cycles of the whole transistor deck (power covers the analog blocks only); the logic rows from the logic bench in Icarus. The ``_tt`` rows hold the same figures at the typical corner alone. The flow rows have no value there because the sign-off run does not include the flow yet; their figures from the hand run are under Logic implementation. Stretch rows are printed and gate nothing. The jitter and phase noise figures are estimates from the impulse sensitivity function and .noise.
 
 .. include:: datasheet-results.rst
 
-The whole transistor deck runs at a 2 ps maximum step at every corner. At ff the ten-cycle run corrects the 30 ps step to +4.8 ps, and the model follows it within 3.5 ps, under one TDC step of 5.33 ps (model_agreement 11.7 %). A deck with XSPICE devices runs at a trtol of 1, which reads the ring 3.6 MHz faster at 8 GHz at ff than the fine table, so the loop bench scales the model's fine table to the transistor run's own DCO while the preset is held (notes on the loop's model agreement and on the loop decks at ff). The model's rows of that run use the reset values of the logic before the DTC (KP_AT_16 179, KI_AT_16 4), found with the model at tt for 5 MHz and a damping of 1.1 and held at every corner. The dithered TDC is linear and raised the loop gain, so KP_AT_16 is now 170 (Loop logic, Parameters).
+The whole transistor deck runs at a 2 ps maximum step at every corner. At ff the ten-cycle run corrects the 30 ps step to +4.8 ps, and the model follows it within 3.5 ps, under one TDC step of 5.33 ps (model_agreement 11.7 %). A deck with XSPICE devices runs at a trtol of 1, which reads the ring 3.6 MHz faster at 8 GHz at ff than the fine table, so the loop bench scales the model's fine table to the transistor run's own DCO while the preset is held (notes on the loop's model agreement and on the loop decks at ff). The model's rows of that run use the logic's reset gains of that time, found with the model at tt for 5 MHz and a damping of 1.1 and held at every corner. KP_AT_16 is now 170, because the dithered TDC is linear and raised the loop gain (Loop logic, Parameters).
 
 Other figures of the same benches, from the same sign-off run (schematic, the loop figures from the loop bench):
 
@@ -698,7 +698,7 @@ Other figures of the same benches, from the same sign-off run (schematic, the lo
 Jitter and phase noise
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Before the DTC, the TDC was not dithered, and this subsection gives that design's figures from the run named under Results. The jitter row comes from a time-domain run of the loop model at N2 = 16 over 2^18 reference cycles with every random source on, integrated from 10 kHz to 125 MHz. The random sources are the DCO's thermal and flicker noise, the reference's noise, and the timing noise of the divided edges and their TDC samples. On the linear model they came to 0.38 to 0.72 ps, far below the TDC's step of 5.3 to 8.0 ps. The phase therefore wandered inside one step until it crossed a threshold and the loop turned it back. This limit cycle was deterministic, so the run with no random source held it alone, and it set most of the jitter at every corner. Its largest spur was the cycle's fundamental, 14.5 to 153 kHz from the carrier at -25.3 to -28.4 dBc, which alone carried 1.1 to 1.5 ps rms. The DTC's dither removes the limit cycle. In the clean-clone run of commit 1e32316 no tone of the run with no random source stands 20 dB above its floor, and the jitter is 0.648 to 0.947 ps.
+Before the DTC, the TDC was not dithered, and this subsection gives that design's figures. The jitter row comes from a time-domain run of the loop model at N2 = 16 over 2^18 reference cycles with every random source on, integrated from 10 kHz to 125 MHz. The random sources are the DCO's thermal and flicker noise, the reference's noise, and the timing noise of the divided edges and their TDC samples. On the linear model they came to 0.38 to 0.72 ps, far below the TDC's step of 5.3 to 8.0 ps. The phase therefore wandered inside one step until it crossed a threshold and the loop turned it back. This limit cycle was deterministic, so the run with no random source held it alone, and it set most of the jitter at every corner. Its largest spur was the cycle's fundamental, 14.5 to 153 kHz from the carrier at -25.3 to -28.4 dBc, which alone carried 1.1 to 1.5 ps rms. The DTC's dither removes the limit cycle, and in the clean-clone run of commit 1e32316 no tone of the run with no random source stands 20 dB above its floor.
 
 The random sources did not add to the limit cycle in power as the linear model assumes, so the budget by source was judged on time-domain runs with one random source on at a time. DCO flicker added 13 to 18 times its linear power, most likely because the loop did not correct a slow error while it stayed inside one step, and DCO thermal noise added 1.9 to 2.8 times. The reference's noise and the noise of the edges each lowered the jitter of the run with no random source at every corner, most likely by dithering the TDC. Every run uses seed 1, so a source alone draws the same sequence as in the run with every source. A difference in power is given as the root of its magnitude with its sign, so a negative entry is a source that lowers the jitter.
 
@@ -1255,7 +1255,7 @@ No row of the specification is unmet. The items below are design targets of the 
    * - DCC bias at ff
      - At ff every sample settles about 0.5 % below 50 %, most likely the difference between the spine's area, which the detector compares with half the supply, and its 50 % crossings.
    * - DCC code held
-     - The DCC's code is held while the loop tracks, so the duty rows hold at the supply and temperature of the last search. A held code leaves 47.5 to 52.5 % when the temperature or the supply moves across its range afterwards. A write of 1 to the restart bit runs the search again, after a cold start with the spine stopped.
+     - The code is held after each search, so a later move of the temperature or the supply across its range takes the duty outside 47.5 to 52.5 % until a restart (see Operation).
    * - output path power
      - The power of the detector and comparator is measured only in the loop bench's whole transistor deck at tt, not by the dcc bench.
    * - phase noise margin
@@ -1284,7 +1284,7 @@ No row of the specification is unmet. The items below are design targets of the 
 Plots
 -----
 
-Every plot below was drawn by ``make plots`` from the clean-clone sign-off run of commit 5908313, before the DTC and with KP_AT_16 179. The TDC was not dithered in that run, so the phase noise plots show its limit cycle.
+Every plot below was drawn by ``make plots`` from the clean-clone sign-off run of commit 5908313, before the DTC and with KP_AT_16 179.
 
 .. figure:: img/dco-tuning-tt.png
 
