@@ -81,13 +81,13 @@ The limit cycle sets most of the jitter at every corner. DCO flicker alone adds 
 
 ## Wire loads and crossings
 
-ASAP7 draws no analog block, so the layout step is stood in for by doubling every wire load (wire = 2). The dco, ilfd and dcc benches run their wire = 2 decks beside their wire = 1 decks and print both, and `make wire-table` reruns the model and loop benches with WIRE=2 at tt, ss and ff and writes the wire-load table (`doc/wire-table.md`), every row at both scales with the margin left, worst corner first. Its wire = 1 column is the clean-clone run of commit 7a04479, and its wire = 2 runs were made at the commits listed in its table of runs, all before the core pool, the divider's diffusion and the smaller sequencer. The doubled spine wire made the outbuf multiply the DCC's duty error by 2.0 at ss and one mismatch sample missed duty_low, so the DCC is four times larger and the outbuf's last stage 80 and 120 fins (notes on the wire = 2 miss). In that table, with every wire load doubled the loop model's bandwidth falls by 7 to 10 % (4.76 MHz at tt and 3.83 MHz at ss against 3.5, model bench with WIRE=2 at commit 856a9d0), because the TDC's taps slow down, and the transistor loop locks at every corner (settling run and ten-cycle transistor run, loop bench with WIRE=2 at commit 677fd4e). At ff the model bench at wire = 2 first stopped on the operating point of its DCO noise deck, where gmin stepping from the zero start failed. The deck now reaches every operating point by source stepping and checks that each ring node sits on its hold (notes on the DCO noise deck's operating point), and the bench at ff and wire = 2 (commit 31ab3f3) gives 5.85 MHz, 0.92 dB of peaking, 1.48 ps of jitter and a lock in 17.5 us.
+ASAP7 draws no analog block, so the layout step is stood in for by doubling every wire load (wire = 2). The dco, ilfd and dcc benches run their wire = 2 decks beside their wire = 1 decks and print both, and `make wire-table` reruns the model and loop benches with WIRE=2 at tt, ss and ff and writes the wire-load table (`doc/wire-table.md`), every row at both scales with the margin left, worst corner first. Its wire = 1 column is the clean-clone run of commit 7a04479, and its wire = 2 runs were made at the commits listed in its table of runs, all before the core pool, the divider's diffusion and the smaller sequencer. The doubled spine wire made the outbuf multiply the DCC's duty error by 2.0 at ss (probe decks recorded at commit adf47aa) and one mismatch sample missed duty_low, so the DCC is four times larger and the outbuf's last stage 80 and 120 fins (notes on the wire = 2 miss). In that table, with every wire load doubled the loop model's bandwidth falls by 7 to 10 % (4.76 MHz at tt and 3.83 MHz at ss against 3.5, model bench with WIRE=2 at commit 856a9d0), because the TDC's taps slow down, and the transistor loop locks at every corner (settling run and ten-cycle transistor run, loop bench with WIRE=2 at commit 677fd4e). At ff the model bench at wire = 2 first stopped on the operating point of its DCO noise deck, where gmin stepping from the zero start failed. The deck now reaches every operating point by source stepping and checks that each ring node sits on its hold (notes on the DCO noise deck's operating point), and the bench at ff and wire = 2 (commit 31ab3f3) gives 5.85 MHz, 0.92 dB of peaking, 1.48 ps of jitter and a lock in 17.5 us.
 
 `make crossings` runs each block's bench once at four crossings of the corners (`doc/crossings.md`): ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, and the passives spread against the transistors (ss with rscale and cscale 0.8, ff with 1.2). The model, dco and ilfd benches ran at commit beed98d and the dcc bench at commit ff7277a, whose bench and blocks are unchanged since, and every row held at every crossing (jitter at most 2.07 ps, lock_time at most 22.9 us, and a forced-retry cold start within 29.3 us). The DCO's noise decks had failed their operating point at ss and -40 C, where source stepping from deep subthreshold stalls, and they now reach it with rshunt, which `.noise` leaves out (notes on the DCO noise deck's operating point). The first runs at ss and -40 C stopped on two faults of the ILFD's measurement, a free-running window too short for 1.93 GHz and a lock-range search that ended inside the range, and both are mended (notes on the ILFD bench at the slow and cold crossing). `make dcc-sweep` runs the DCC's search over 32 mismatch seeds at tt, ss and ff (`doc/dcc-mismatch.md`). Rerun whole on the current deck at commit 85379a4, whose DCC path is the one signed off here, it kept the duty within 49.55 and 50.80 % over all 96 samples, with the worst seeds 17 at ff and 7 at ss, in 126 core-minutes on two cores.
 
 ## CI time
 
-Every ngspice run of the benches takes a core from a pool of lock files shared by all benches on the machine (`tb/bench`), so the benches that sign-off starts together keep one simulation a core, and the loop bench, the longest, takes a free core first. With the same decks and the same time points, the earlier runs with up to 20 processes on the 8 cores had cost 2.1 to 2.8 times the CPU (notes on the DCO and ILFD benches). The clean-clone run of `.ci/run` at commit 5908313 took 2,342 s in all on 8 cores with an empty HOME, of which sign-off's benches took 1,794 s and its faults 430 s. Each bench prints its own CPU seconds (`cpu_s`). From that run's logs:
+Every ngspice run of the benches takes a core from a pool of lock files shared by all benches on the machine (`tb/bench`), so the benches that sign-off starts together keep one simulation a core, and the loop bench, the longest, takes a free core first. With the same decks and the same time points, the earlier runs with up to 20 processes on the 8 cores had cost up to 2.8 times the CPU (the dco bench at ff, commit a069901 against its run before the pool, notes on the DCO and ILFD benches). The clean-clone run of `.ci/run` at commit 5908313 took 2,342 s in all on 8 cores with an empty HOME, of which sign-off's benches took 1,794 s and its faults 430 s. Each bench prints its own CPU seconds (`cpu_s`). From that run's logs:
 
 | bench | tt | ss | ff | budget (core-minutes a corner) |
 |---|---|---|---|---|
@@ -99,11 +99,11 @@ Every ngspice run of the benches takes a core from a pool of lock files shared b
 | flow (once) | 1,108 s, 36.2 | | | 40 |
 | logic (once) | 18 s | | | 2 |
 
-The wall times include the wait for a core. The model bench now also measures the edge noise of refbuf, the TDC and the dividers (20 to 40 s of CPU a corner) and runs the jitter split and the forced-retry cold starts, and at ff it comes within 1.2 core-minutes of its budget. The faults ran after the benches, each as its own sign-off run on two workers: dco_coarse_order 344 s (dco_overlap -125.3 % at ff, 15.8 core-minutes over three corners), fine_unit 428 s (bandwidth_high 50.1 MHz at ff, 23.9 core-minutes), sdc_units 118 s (flow_setup -3,355 ps, stopped after the floorplan, 1.6 core-minutes) and sar_sign 21 s (131 failures of the logic bench). The run on two cores is not timed. A later clean-clone run of `.ci/run`, of commit 7d0804f (the same circuits, logic and benches, with the tests' shared checks), took 1,858 s on the otherwise idle machine, with SIGNOFF PASS, benches 1,434 s and faults 323 s; the loop bench at ff ended it after 1,351 s and 28.3 core-minutes.
+The wall times include the wait for a core. The model bench now also measures the edge noise of refbuf, the TDC and the dividers (20 to 39 s of CPU a corner, `make edge-noise` at commit 50276d6) and runs the jitter split and the forced-retry cold starts, and at ff it comes within 1.2 core-minutes of its budget. The faults ran after the benches, each as its own sign-off run on two workers: dco_coarse_order 344 s (dco_overlap -125.3 % at ff, 15.8 core-minutes over three corners), fine_unit 428 s (bandwidth_high 50.1 MHz at ff, 23.9 core-minutes), sdc_units 118 s (flow_setup -3,355 ps, stopped after the floorplan, 1.6 core-minutes) and sar_sign 21 s (131 failures of the logic bench). The run on two cores is not timed. A later clean-clone run of `.ci/run`, of commit 7d0804f (the same circuits, logic and benches, with the tests' shared checks), took 1,858 s on the otherwise idle machine, with SIGNOFF PASS, benches 1,434 s and faults 323 s; the loop bench at ff ended it after 1,351 s and 28.3 core-minutes.
 
 ## Logic through the OpenROAD flow
 
-`make flow-run RUN=<folder>` takes `hcg_ctrl` through the stock ORFS flow on the ASAP7 SLVT cells (`flow/config.mk`, `flow/constraint.sdc`, the bench `build/tb/flow`), timed at the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) libraries with a 5 % derate and the port budgets of the SDC, and prints `setup_slack_ps`, `hold_slack_ps` and `violations` from the flow's own reports. The first three runs missed setup by 659 to 847 ps on the PI filter's half-cycle path (notes on the flow). The PI filter now decodes the TDC reading before the falling-edge capture and sums the outcomes of its band step side by side, with the same behaviour in every cycle, which a million-cycle lockstep test against the previous filter shows (`make pi-lockstep`, part of `make test`; notes on the PI filter's half-cycle path). The sequencer's once-a-window products (the band check and the frequency-mode move) now share one squarer and one multiplier. Their results are the same as before, except that the search register can trail a change by up to 10 cycles and a written band gain reaches the band check up to 14 cycles later (the logic's reference), which a lockstep test against the previous sequencer shows (`make seq-lockstep`, part of `make test`; notes on the logic's size). That cut the logic from 10,036 to 8,772 cells at the flow's synthesis, and the retry that keeps the search brought it to 8,926. The flow runs on four threads inside the sign-off run, every repair_timing call is bounded to 500 iterations, and the bench stops after the floorplan's repair when the worst setup slack there is below -500 ps (the clean design sits at +104 ps there), so that its planted fault (`tests/faults/sdc-units.patch`) ends in minutes (notes on the flow). In the clean-clone run of commit 5908313 the flow met every row with +96.3 ps of setup slack, +16.9 ps of hold slack and no routing violation, in 1,108 s and 36 core-minutes. `make logic-power FLOW_RUN=<folder>` simulates the routed netlist in lock on the 8.0 GHz channel and gives the logic's power from that activity: 0.85 mW at typical, 1.29 mW at the slow corner and 0.87 mW at the fast one on the routed netlist of the clean-clone run of commit 08bd2a6, the same logic (notes on the logic's power). That is above the architecture's 0.6 mW for the logic, which it met with 0.58 mW before the sequencer's shared arithmetic.
+`make flow-run RUN=<folder>` takes `hcg_ctrl` through the stock ORFS flow on the ASAP7 SLVT cells (`flow/config.mk`, `flow/constraint.sdc`, the bench `build/tb/flow`), timed at the kit's slow (SS, 0.63 V, 100 C) and fast (FF, 0.77 V, 0 C) libraries with a 5 % derate and the port budgets of the SDC, and prints `setup_slack_ps`, `hold_slack_ps` and `violations` from the flow's own reports. The first three runs missed setup by 659 to 847 ps on the PI filter's half-cycle path (attempts 2 and 3, recorded at commit 04e6d41, notes on the flow). The PI filter now decodes the TDC reading before the falling-edge capture and sums the outcomes of its band step side by side, with the same behaviour in every cycle, which a million-cycle lockstep test against the previous filter shows (`make pi-lockstep`, part of `make test`; notes on the PI filter's half-cycle path). The sequencer's once-a-window products (the band check and the frequency-mode move) now share one squarer and one multiplier. Their results are the same as before, except that the search register can trail a change by up to 10 cycles and a written band gain reaches the band check up to 14 cycles later (the logic's reference), which a lockstep test against the previous sequencer shows (`make seq-lockstep`, part of `make test`; notes on the logic's size). That cut the logic from 10,036 to 8,772 cells at the flow's synthesis (ORFS synthesis of commit a069901 against `make flow-run` at commit 3c45839), and the retry that keeps the search brought it to 8,926 (flow bench in the clean-clone run of commit 5908313). The logic with hcg_dtc is 13,029 cells (`make flow-run` at commit 1a22f57). The flow runs on four threads inside the sign-off run, every repair_timing call is bounded to 500 iterations, and the bench stops after the floorplan's repair when the worst setup slack there is below -500 ps (the logic with hcg_dtc sat at +68.3 ps there in `make flow-run` at commit 1a22f57), so that its planted fault (`tests/faults/sdc-units.patch`) ends in minutes (notes on the flow). In the clean-clone run of commit 5908313 the flow met every row with +96.3 ps of setup slack, +16.9 ps of hold slack and no routing violation, in 1,108 s and 36 core-minutes. `make logic-power FLOW_RUN=<folder>` simulates the routed netlist in lock on the 8.0 GHz channel and gives the logic's power from that activity: 0.85 mW at typical, 1.29 mW at the slow corner and 0.87 mW at the fast one on the routed netlist of the clean-clone run of commit 08bd2a6, the same logic (notes on the logic's power). That is above the architecture's 0.6 mW for the logic, which it met with 0.58 mW before the sequencer's shared arithmetic (routed netlist of commit cd4bdd8). The logic with hcg_dtc draws 1.69 mW at typical (`make logic-power` on the routed netlist of `make flow-run` at commit 1a22f57, notes on the logic's power).
 
 ## Getting started
 
@@ -122,7 +122,7 @@ On a fresh machine of this project's kind, as root, from the repository's root:
 | the logic's power from that flow run's routed netlist | `make logic-power FLOW_RUN=/tmp/flow` |
 | the datasheet's table of results, from the last sign-off run of this tree | `make datasheet-results` |
 | the datasheet's plots, from the last sign-off run of this tree | `make plots` |
-| the datasheet's plots, making their own runs first (about 40 minutes for the loop at tt) | `make plots-fresh` |
+| the datasheet's plots, making their own runs first (the loop bench at tt took 66.5 core-minutes in the clean-clone run of commit f866241) | `make plots-fresh` |
 
 `make deps` installs the Debian packages of the build (g++, make, FFTW3, and gnuplot for the plots). The simulators come with the machine: ngspice 45 with XSPICE and OSDI, Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the ASAP7 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine, which runs the benches at every corner and holds each figure to the specification. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is not a sign-off. On a clean clone of commit 5908313, `signoff run signoff/henclockgen.toml --release`, which applies the release bars and allows nothing open, ended in SIGNOFF PASS: 29 of 29 specification items in 1,758 s and 4 of 4 faults caught in 323 s, with the stretch rows met. The pending list's rows are the project's own (design targets of the architecture and open items of the verification, none a row of the specification), and the release run did not count them as open items.
 
